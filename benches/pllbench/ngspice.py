@@ -1,0 +1,123 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.I | re.M),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"no such vector", re.I),
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+
+def corner():
+    """Corner settings and netlists that signoff hands to a command bench."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                           "SIGNOFF_CORNER", "SIGNOFF_VDD") if not os.environ.get(k)]
+    if missing:
+        raise SimulationError("environment lacks " + ", ".join(missing))
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        workdir=Path(os.environ["SIGNOFF_DIR"]),
+    )
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SimulationError("kit cell netlist missing: %s" % path)
+    return path
+
+
+def project_root():
+    return Path(__file__).resolve().parents[2]
+
+
+def includes(c, analog=()):
+    """Include lines for a deck: models, the listed cells, kit cells and upper levels."""
+    lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
+    for name in analog:
+        lines.append(".include %s" % (project_root() / "analog" / (name + ".spice")))
+    return "\n".join(lines)
+
+
+def run(deck, name, workdir, timeout_steps=None):
+    """Run one batch deck and fail on any ngspice error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    log = workdir / (name + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
+    for pattern in ERROR_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            line = text[max(0, match.start() - 80):match.end() + 120].strip()
+            raise SimulationError("%s: %s (see %s)" % (name, line, log))
+    return text
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("missing simulation output %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError("empty simulation output %s" % path)
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError("garbled simulation output %s" % path)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError("non-finite values in %s" % path)
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def measures(text, names):
+    """Values of named .meas or print results from an ngspice log; each must be present."""
+    values = {}
+    for name in names:
+        match = re.search(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), text, re.M)
+        if not match:
+            raise SimulationError("measure %s failed or is missing" % name)
+        values[name] = float(match.group(1))
+    return values
+
+
+CONTROL_HEAD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9"""
