@@ -183,3 +183,90 @@ def report(figures):
     """Print figures as name = value lines for signoff."""
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+
+
+def charge_per_cycle(t, i, start, period, cycles):
+    """Integral of i over whole cycles from start, divided by the cycle count."""
+    t, i = _check_wave(t, i)
+    if period <= 0 or cycles < 1:
+        raise MeasureError("period and cycle count must be positive")
+    stop = start + cycles * period
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("cycles %.4g to %.4g s lie outside the waveform" % (start, stop))
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    iw = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / cycles)
+
+
+def line_slope(x, y):
+    """Least-squares slope of y against x; two distinct x values or more."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or np.unique(x).size < 2:
+        raise MeasureError("need matching arrays with two distinct x values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("non-finite point")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def sampled_bits(t, v, times, level, margin=0.1):
+    """Logic value of v at each sample time, 1 above level and 0 below.
+
+    A sample closer to level than margin times level is undecided and fails,
+    as does a sample time outside the waveform.
+    """
+    t, v = _check_wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasureError("need one or more finite sample times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("sample time outside the waveform")
+    values = np.interp(times, t, v)
+    if np.any(np.abs(values - level) < margin * abs(level)):
+        raise MeasureError("sample too close to the threshold to decide")
+    return (values > level).astype(int)
+
+
+def span_pct(freqs):
+    """Tuning span of one band over the window: highest over lowest frequency, less one, in percent."""
+    f = np.asarray(freqs, dtype=float)
+    if f.ndim != 1 or f.size < 2 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("band curve missing or not positive")
+    return float(100.0 * (f.max() / f.min() - 1.0))
+
+
+def band_steps_pct(freqs):
+    """Step from each band to the next slower one at one control voltage, in percent of the slower.
+
+    freqs runs from band 0 (fastest) up; a band that is not slower than the one
+    before it is an error, because the search relies on a monotonic bank.
+    """
+    f = np.asarray(freqs, dtype=float)
+    if f.ndim != 1 or f.size < 2 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("band frequencies missing or not positive")
+    steps = 100.0 * (f[:-1] / f[1:] - 1.0)
+    if np.any(steps <= 0):
+        raise MeasureError("band %d is not slower than band %d" % (int(np.argmin(steps)) + 1, int(np.argmin(steps))))
+    return steps
+
+
+def transition_times(t, v, low, high, direction="rise"):
+    """Durations of each full transition between low and high (10 to 90 % when given those levels)."""
+    t, v = _check_wave(t, v)
+    if not low < high:
+        raise MeasureError("low level must lie below high level")
+    if direction == "rise":
+        starts, ends = edges(t, v, low, "rise"), edges(t, v, high, "rise")
+    elif direction == "fall":
+        starts, ends = edges(t, v, high, "fall"), edges(t, v, low, "fall")
+    else:
+        raise MeasureError("direction must be rise or fall")
+    times = []
+    for start in starts:
+        later = ends[ends >= start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise MeasureError("no complete %s transition between %g and %g" % (direction, low, high))
+    return np.asarray(times)

@@ -59,9 +59,28 @@ def project_root():
     return Path(__file__).resolve().parents[2]
 
 
+def defined_cells(path):
+    """Names of the subcircuits a netlist defines, in lower case."""
+    text = Path(path).read_text(errors="replace")
+    return set(name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I))
+
+
 def includes(c, analog=()):
-    """Include lines for a deck: models, the listed cells, kit cells and upper levels."""
+    """Include lines for a deck: models, the handed-over cells, kit cells, the other blocks.
+
+    signoff hands over the bench's own cell (schematic or extracted). Every other
+    leaf block comes from analog/, and the upper levels named in analog come last.
+    """
+    if not c.netlist.is_file():
+        raise SimulationError("netlist missing: %s" % c.netlist)
     lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
+    have = defined_cells(c.netlist)
+    upper = set(analog)
+    for path in sorted((project_root() / "analog").glob("pll_*.spice")):
+        name = path.stem
+        if name in upper or name == "pll_core" or name in have:
+            continue
+        lines.append(".include %s" % path)
     for name in analog:
         lines.append(".include %s" % (project_root() / "analog" / (name + ".spice")))
     return "\n".join(lines)

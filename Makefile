@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CORNER ?= tt
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
+
+.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check vmon-check
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the transistor loop at one corner, with its plot
+loop: setup
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	$(PYTHON) benches/pllbench/plot_loop.py $(LOOP_RUN) doc/lock_transient_$(CORNER).png
+
+vco pump lockwin: setup
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+plots: setup
+	signoff sim signoff/pll.toml vco --corner tt
+	$(PYTHON) benches/pllbench/plot_vco.py build/signoff/pll.sim.vco/spec/vco/tt doc/vco_tuning_tt.png
+
+# tests: unit tests of the measurements, then the whole sign-off of every configuration
+test: setup unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+
+divider-check:
+	benches/run_deck.sh benches/divider.sp $(CORNER)
+
+cp-amp-check:
+	benches/run_deck.sh benches/cp_amp.sp $(CORNER)
+
+vmon-check:
+	benches/run_deck.sh benches/vmon.sp $(CORNER)

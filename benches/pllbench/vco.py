@@ -1,0 +1,291 @@
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pllbench import measure, ngspice
+
+WINDOW = (0.45, 1.25)
+POINTS = 9
+BANDS = 32
+BITS = 5
+LOAD = "200f"
+DIVIDER_LOAD = "3f"
+RUN_EDGE = 0.2e-9
+SKIP_EDGES = 3
+COUNT_EDGES = 12
+STEPS_PER_CYCLE = 50
+LOCK_TOLERANCE = 13e-3
+LOCK_RUNS = 8
+GAIN_STEP = 25e-3
+
+
+def vcal(c):
+    return 0.5 * c.vdd
+
+
+def bench_circuit(c):
+    """Oscillator group with its own bias diode, run buffer and output load."""
+    bits = "\n".join("vband%d band%d 0 dc 0" % (k, k) for k in range(BITS))
+    return """
+* supplies and bias
+vcore vddcore 0 {vdd}
+vbuf vddbuf 0 {vdd}
+vlogic vddlogic 0 {vdd}
+ibias vddlogic nbias 10u
+xbiasdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vctrl vctrl 0 dc %(vctrl)g
+%(bits)s
+
+* run through a kit buffer
+vrunsrc runsrc 0 pulse(0 {vdd} %(edge)g 50p 50p 1 2)
+xrunbuf runsrc 0 0 vddlogic vddlogic run sky130_fd_sc_hd__buf_2
+
+* oscillator group
+xvtoi vctrl nbias ntail ptail vddcore 0 pll_vtoi
+xring ntail ptail run p0 p1 p2 vddcore 0 pll_ring
+xbank0 p0 band0 band1 band2 band3 band4 0 pll_bank
+xbank1 p1 band0 band1 band2 band3 band4 0 pll_bank
+xbank2 p2 band0 band1 band2 band3 band4 0 pll_bank
+xbuffer p0 p1 p2 out vddbuf 0 pll_buffer
+
+* clock load and divider input estimate
+cload out 0 %(load)s
+cdivider out 0 %(divider)s
+""" % dict(vctrl=vcal(c), bits=bits, edge=RUN_EDGE, load=LOAD, divider=DIVIDER_LOAD)
+
+
+def _band_lines(band, vdd):
+    if not 0 <= band < BANDS:
+        raise ValueError("band %r outside 0 to %d" % (band, BANDS - 1))
+    return ["alter vband%d dc=%g" % (k, vdd if band >> k & 1 else 0.0) for k in range(BITS)]
+
+
+def _stop_time(period):
+    return RUN_EDGE + 1e-9 + (SKIP_EDGES + COUNT_EDGES + 2) * period
+
+
+def _deck(c, points, name):
+    lines = [ngspice.CONTROL_HEAD, "option method=trap"]
+    for index, (band, vctrl, period) in enumerate(points):
+        step = period / STEPS_PER_CYCLE
+        lines += _band_lines(band, c.vdd)
+        lines.append("alter vctrl dc=%g" % vctrl)
+        lines.append("tran %g %g 0 %g" % (step, _stop_time(period), step))
+        lines.append("wrdata %s_%d.txt v(out) v(run) i(vcore)" % (name, index))
+        lines.append("destroy all")
+    lines += ["quit", ".endc"]
+    return "\n".join(["* oscillator group tuning", ngspice.includes(c), bench_circuit(c)]
+                     + lines + [".end", ""])
+
+
+def _measure(c, path):
+    data = ngspice.read_wrdata(path)
+    t, v = data["time"], data["v(out)"]
+    rises = measure.edges(t, v, 0.5 * c.vdd, "rise")
+    if rises.size < SKIP_EDGES + COUNT_EDGES // 2:
+        return None
+    start = measure.edges(t, data["v(run)"], 0.5 * c.vdd, "rise")
+    first = measure.edges(t, v, 0.5 * c.vdd, "fall")
+    if start.size != 1 or first.size == 0:
+        raise measure.MeasureError("%s: no run edge or no clk_out edge after it" % path)
+    counted = rises[SKIP_EDGES:]
+    inside = (t >= counted[0]) & (t <= counted[-1])
+    charge = -np.trapezoid(data["i(vcore)"][inside], t[inside])
+    late = t >= counted[0]
+    return {
+        "freq": measure.frequency(counted),
+        "power": charge / (counted[-1] - counted[0]) * c.vdd,
+        "latency": first[0] - start[0],
+        "rise": float(measure.transition_times(t[late], v[late], 0.1 * c.vdd, 0.9 * c.vdd, "rise").max()),
+        "fall": float(measure.transition_times(t[late], v[late], 0.1 * c.vdd, 0.9 * c.vdd, "fall").max()),
+    }
+
+
+def simulate(c, points, name, workdir, power=False, details=False):
+    """Frequency at clk_out for each (band, vctrl, period guess) point.
+
+    The ring starts from run at every point, so each result is also a start-up.
+    A point whose guess was too short for the edge count is run again, longer.
+    Returns frequencies in Hz, with the core supply power in W when asked, or
+    every figure of each point as a dictionary when details is set.
+    """
+    workdir = Path(workdir)
+    results = [None] * len(points)
+    todo = list(range(len(points)))
+    guesses = [p[2] for p in points]
+    for attempt in range(3):
+        if not todo:
+            break
+        label = "%s_%d" % (name, attempt)
+        ngspice.run(_deck(c, [(points[i][0], points[i][1], guesses[i]) for i in todo], label),
+                    label, workdir)
+        missed = []
+        for index, i in enumerate(todo):
+            results[i] = _measure(c, workdir / ("%s_%d.txt" % (label, index)))
+            if results[i] is None:
+                guesses[i] *= 3
+                missed.append(i)
+        todo = missed
+    if todo:
+        raise ngspice.SimulationError("%s: too few clk_out edges at band %d, %.3f V; the ring did not run"
+                                      % (name, points[todo[0]][0], points[todo[0]][1]))
+    if details:
+        return results
+    freqs = [r["freq"] for r in results]
+    return (freqs, [r["power"] for r in results]) if power else freqs
+
+
+def _subdir(c, part):
+    return Path(c.workdir) / "vco" / part
+
+
+def tune(c, band, voltages, name="tune"):
+    """Frequencies in Hz of one band at the given control voltages."""
+    guess = 1.0e-9
+    points = [(band, float(v), guess) for v in voltages]
+    return simulate(c, points, name, _subdir(c, name))
+
+
+def preset_band(c, f_target):
+    """Band nearest f_target at vcal, by a binary search over the code and one neighbour check."""
+    work = _subdir(c, "preset")
+    cache = {}
+
+    def at(band):
+        if band not in cache:
+            cache[band] = simulate(c, [(band, vcal(c), 1.0 / f_target)], "band%d" % band, work)[0]
+        return cache[band]
+
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high) // 2
+        # higher codes are slower
+        if at(middle) > f_target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [b for b in (low - 1, low) if 0 <= b < BANDS]
+    return min(candidates, key=lambda b: abs(at(b) / f_target - 1.0))
+
+
+def lock_voltage(c, band, f_target):
+    """Control voltage at which band runs at f_target, to within 13 mV."""
+    work = _subdir(c, "lock")
+    runs = [0]
+
+    def at(v):
+        runs[0] += 1
+        return simulate(c, [(band, v, 1.0 / f_target)], "lock%d" % runs[0], work)[0] - f_target
+
+    low, high = WINDOW
+    f_low, f_high = at(low), at(high)
+    if f_low > 0 or f_high < 0:
+        raise ngspice.SimulationError("band %d does not reach %.4g Hz over %.2f to %.2f V"
+                                      % (band, f_target, low, high))
+    # regula falsi with the Illinois step, bounded by run count
+    side = 0
+    while runs[0] < LOCK_RUNS + 2:
+        v = high - f_high * (high - low) / (f_high - f_low)
+        error = at(v)
+        slope = (f_high - f_low) / (high - low)
+        if abs(error / slope) < 0.25 * LOCK_TOLERANCE:
+            return v
+        if error < 0:
+            low, f_low = v, error
+            if side == -1:
+                f_high *= 0.5
+            side = -1
+        else:
+            high, f_high = v, error
+            if side == 1:
+                f_low *= 0.5
+            side = 1
+        if high - low < 0.5 * LOCK_TOLERANCE:
+            return 0.5 * (low + high)
+    raise ngspice.SimulationError("band %d: lock voltage not found in %d runs" % (band, runs[0]))
+
+
+def gain(c, band, vctrl, details=False):
+    """Oscillator gain in Hz/V at vctrl, from a central difference."""
+    points = [(band, vctrl + d, 1.0e-9) for d in (-GAIN_STEP, GAIN_STEP)]
+    result = simulate(c, points, "gain", _subdir(c, "gain"), details=True)
+    k = (result[1]["freq"] - result[0]["freq"]) / (2 * GAIN_STEP)
+    return (k, result) if details else k
+
+
+def sweep(c):
+    """Tuning curves of every band on the window grid plus vcal."""
+    voltages = list(np.linspace(WINDOW[0], WINDOW[1], POINTS)) + [vcal(c)]
+    work = _subdir(c, "sweep")
+
+    # end bands first, then period guesses for the rest
+    ends = [(b, v, 1.0e-9) for b in (0, BANDS - 1) for v in voltages]
+    f_ends = simulate(c, ends, "ends", work)
+    n = len(voltages)
+    fastest, slowest = f_ends[:n], f_ends[n:]
+    points = []
+    for band in range(1, BANDS - 1):
+        for k, v in enumerate(voltages):
+            period = 1 / fastest[k] + (1 / slowest[k] - 1 / fastest[k]) * band / (BANDS - 1)
+            points.append((band, v, period))
+    half = len(points) // 2
+    f_mid = simulate(c, points[:half], "mid_a", work) + simulate(c, points[half:], "mid_b", work)
+
+    curves = {0: fastest, BANDS - 1: slowest}
+    for band in range(1, BANDS - 1):
+        curves[band] = f_mid[(band - 1) * n:band * n]
+    return voltages, curves
+
+
+def write_curves(path, voltages, curves):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "freq_hz"])
+        for band in sorted(curves):
+            for v, f in zip(voltages, curves[band]):
+                writer.writerow([band, "%.4f" % v, "%.6e" % f])
+
+
+def figures_of(c, voltages, curves):
+    cal = len(voltages) - 1
+    bands = [np.asarray(curves[b][:POINTS]) for b in sorted(curves)]
+    f_low, f_high, overlap = measure.band_figures(bands)
+    at_cal = np.array([curves[b][cal] for b in sorted(curves)])
+    steps = measure.band_steps_pct(at_cal)
+    return {
+        "f_low_ghz": f_low / 1e9,
+        "f_high_ghz": f_high / 1e9,
+        "overlap_min_pct": overlap,
+        "span_min_pct": min(measure.span_pct(f) for f in bands),
+        "bank_ratio": at_cal[0] / at_cal[-1],
+        "step_max_pct": float(steps.max()),
+        "f_vcal_fastest_ghz": at_cal[0] / 1e9,
+        "f_vcal_slowest_ghz": at_cal[-1] / 1e9,
+    }
+
+
+def run():
+    c = ngspice.corner()
+    voltages, curves = sweep(c)
+    write_curves(Path(c.workdir) / "vco_curves.csv", voltages, curves)
+    figures = figures_of(c, voltages, curves)
+
+    # gain, power, start-up and clock edges on the band nearest 1.2 GHz at vcal
+    cal = len(voltages) - 1
+    band = min(curves, key=lambda b: abs(math.log(curves[b][cal] / 1.2e9)))
+    k, near = gain(c, band, vcal(c), details=True)
+    figures["k_vcal_mhz_per_v"] = k / 1e6
+    figures["k_vcal_band"] = band
+    figures["core_power_mw"] = 0.5e3 * (near[0]["power"] + near[1]["power"])
+    figures["core_power_f_ghz"] = 0.5e-9 * (near[0]["freq"] + near[1]["freq"])
+    figures["startup_ps"] = 1e12 * max(r["latency"] for r in near)
+    figures["clk_edge_ps"] = 1e12 * max(max(r["rise"], r["fall"]) for r in near)
+    measure.report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())
