@@ -12,7 +12,7 @@ xrbottom vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ equal halves put vr
 * share of the stage current is set by device ratios and stays under 40 % at every corner.
 xina psum vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vt for the bottom of the window
 xinb vdd vref sb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xina
-xdeg sa sb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.5 $ steers fully within 0.4 v of vref
+xdeg sa sb vss sky130_fd_pr__res_xhigh_po_0p35 l=2 $ steers fully within 0.4 v of vref
 xtaila sa nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 10.5 ua, half the tuning current
 xtailb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches xtaila
 

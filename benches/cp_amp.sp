@@ -17,10 +17,10 @@ xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 ibiasp vdd nbiasp 10u
 xdiodep nbiasp nbiasp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* taps at the window ends and centre
-vtlo vedge_lo 0 0.45
-vtcal vcal 0 0.9
-vthi vedge_hi 0 1.25
+* ladder taps at 0.3, 0.5 and 0.7 of vdd
+vtlo vedge_lo 0 {0.3*vdd}
+vtcal vcal 0 {0.5*vdd}
+vthi vedge_hi 0 {0.7*vdd}
 
 * controls through kit buffers
 vlow low 0 0
@@ -72,6 +72,7 @@ xpw3 idle3 upb sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 
 .control
 set num_threads=1
+option method=trap
 option numdgt=7
 
 * offset and leakage over the window
@@ -91,6 +92,12 @@ let offset_090_mv = 1e3 * (v(idle2) - v(vc2))
 print power_uw offset_090_mv
 
 tran 10p 1.3u 0 50p
+
+* supply power of the presetting amplifier, settled on the low tap
+meas tran supply find v(vddp) at=10n
+meas tran ipreset avg i(vddp) from=20n to=50n
+let preset_power_uw = -1e6 * supply * ipreset
+print preset_power_uw
 
 * 10 mv step on vctrl
 let overshoot_pct = -100
@@ -125,7 +132,8 @@ end
 print recovery_ns
 
 * preset slewing of out and mid to within 5 mv of the tap
-compose targets values 0.9 1.25 0.9 0.45
+compose fractions values 0.5 0.7 0.5 0.3
+let targets = supply * fractions
 compose starts values 150n 450n 750n 1050n
 compose slew_ns values 0 0 0 0
 foreach k 0 1 2 3
@@ -145,10 +153,10 @@ foreach k 0 1 2 3
     end
   end
 end
-let slew_045_090_ns = slew_ns[0]
-let slew_090_125_ns = slew_ns[1]
-let slew_125_090_ns = slew_ns[2]
-let slew_090_045_ns = slew_ns[3]
-print slew_045_090_ns slew_090_125_ns slew_125_090_ns slew_090_045_ns
+let slew_lo_cal_ns = slew_ns[0]
+let slew_cal_hi_ns = slew_ns[1]
+let slew_hi_cal_ns = slew_ns[2]
+let slew_cal_lo_ns = slew_ns[3]
+print slew_lo_cal_ns slew_cal_hi_ns slew_hi_cal_ns slew_cal_lo_ns
 .endc
 .end

@@ -32,8 +32,11 @@ xfiltref vbare midref idleref 0 pll_filter
 
 .control
 set num_threads=1
+option method=trap
 option numdgt=7
-tran 20p 16.5u 0 100p
+* keep the step at 20 ps or less, because the latch regenerates in tens of ps at the
+* fast corner and coarser steps flip its decisions
+tran 10p 16.5u 0 20p
 
 * trip points, where each output changes on the ramp
 meas tran supply find v(vdd) at=1u

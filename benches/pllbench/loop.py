@@ -138,6 +138,7 @@ xcore ref_clk run_req bias_en cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
 cload clk_out 0 200f
 .ic v(vctrl)=%.5f v(xcore.mid)=%.5f
 %s
+save ref_clk fb vctrl vsup#branch
 tran %g %g 0 %g
 meas tran supply_current avg i(vsup) from=%g to=%g
 wrdata loop_waves.txt v(ref_clk) v(fb) v(vctrl)
