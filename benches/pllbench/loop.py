@@ -114,12 +114,11 @@ def reference_wave(vdd, wake):
     return " ".join("%.6g %.6g" % p for p in points)
 
 
-def loop_deck(includes, vdd, band, vlock, code, ratio_bits, wake, stop):
-    levels = {"bias_en": 1, "cp_en": 1, "preset": 0, "vsel0": 0, "vsel1": 0,
-              "sel0": ratio_bits[0], "sel1": ratio_bits[1]}
+def loop_deck(includes, vdd, band, vlock, code, wake, stop, outputs, pump=1):
+    levels = {"bias_en": 1, "cp_en": pump, "preset": 0, "vsel0": 0, "vsel1": 0,
+              "sel0": 0, "sel1": 1}
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"icp%d" % k: b for k, b in enumerate(bits(code, 4))})
-    window = (wake + 90 * REF_PERIOD + STEP_ERROR, wake + 100 * REF_PERIOD + STEP_ERROR)
     return """* closed loop, N = %d, 2 ns reference step
 %s
 .options method=trap
@@ -138,15 +137,48 @@ xcore ref_clk run_req bias_en cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
 cload clk_out 0 200f
 .ic v(vctrl)=%.5f v(xcore.mid)=%.5f
 %s
-save ref_clk fb vctrl vsup#branch
 tran %g %g 0 %g
-meas tran supply_current avg i(vsup) from=%g to=%g
-wrdata loop_waves.txt v(ref_clk) v(fb) v(vctrl)
+%s
 .endc
 .end
 """ % (RATIO, includes, logic_sources(vdd, levels), reference_wave(vdd, wake),
        wake - 0.75 * REF_PERIOD, wake - 0.75 * REF_PERIOD + 200e-12, vlock, vlock,
-       ngspice.CONTROL_HEAD, TMAX, stop, TMAX, window[0], window[1])
+       ngspice.CONTROL_HEAD, TMAX, stop, TMAX, outputs)
+
+
+def core_frequency(c, includes, band, code, vctrl, workdir, name):
+    """clk_out frequency of the whole core with the pump off and the filter at vctrl."""
+    wake = (WAKE_EDGE - 0.5) * REF_PERIOD
+    outputs = "wrdata %s.txt v(clk_out)" % name
+    deck = loop_deck(includes, c.vdd, band, vctrl, code, wake, wake + 3 * REF_PERIOD,
+                     outputs, pump=0).replace("\ntran ", "\nsave clk_out\ntran ", 1)
+    ngspice.run(deck, name, workdir)
+    data = ngspice.read_wrdata(Path(workdir) / (name + ".txt"))
+    rises = measure.edges(data["time"], data["v(clk_out)"], c.vdd / 2, "rise")
+    rises = rises[rises > wake + 15e-9]
+    if rises.size < 20:
+        raise ngspice.SimulationError("%s: %d clk_out edges with the pump off" % (name, rises.size))
+    return measure.frequency(rises)
+
+
+def core_lock_voltage(c, includes, band, code, start, workdir, steps=6, tolerance=2e-3):
+    """Refine a lock voltage by secant steps on the whole core, its own bias and loads included.
+
+    The oscillator bench biases the V-I converter from an ideal 10 uA, so its lock voltage
+    can miss the core's by more than the 13 mV that settling allows.
+    """
+    v0, f0 = start, core_frequency(c, includes, band, code, start, workdir, "tune0")
+    v1 = v0 + (0.02 if f0 < TARGET else -0.02)
+    f1 = core_frequency(c, includes, band, code, v1, workdir, "tune1")
+    for step in range(2, steps):
+        if f1 == f0:
+            break
+        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        if abs(v2 - v1) < tolerance:
+            return v2
+        v0, f0 = v1, f1
+        v1, f1 = v2, core_frequency(c, includes, band, code, v2, workdir, "tune%d" % step)
+    raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, steps))
 
 
 def closed_loop(c, includes, band, vlock, code, workdir, name="loop"):
@@ -154,7 +186,11 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop"):
     workdir = Path(workdir)
     wake = (WAKE_EDGE - 0.5) * REF_PERIOD
     stop = wake + CYCLES * REF_PERIOD + STEP_ERROR + 8e-9
-    deck = loop_deck(includes, c.vdd, band, vlock, code, (0, 1), wake, stop)
+    window = (wake + 90 * REF_PERIOD + STEP_ERROR, wake + 100 * REF_PERIOD + STEP_ERROR)
+    outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
+    outputs += "wrdata loop_waves.txt v(ref_clk) v(fb) v(vctrl)"
+    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs)
+    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl vsup#branch\ntran ", 1)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = ngspice.run(deck, name, workdir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -195,7 +231,7 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop"):
     }
 
 
-def figures_of(result, band, vlock, code):
+def figures_of(result, band, vlock, code, vlock_oscillator):
     figures = {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
@@ -203,6 +239,7 @@ def figures_of(result, band, vlock, code):
         "power_mw": result["power_mw"],
         "band": band,
         "vlock_v": vlock,
+        "vlock_oscillator_v": vlock_oscillator,
         "icp_code": code,
     }
     if np.isfinite(result["first_error_ps"]):
@@ -224,11 +261,12 @@ def report_loop(result, figures):
 def run():
     c = ngspice.corner()
     band = vco.preset_band(c, TARGET)
-    vlock = vco.lock_voltage(c, band, TARGET)
+    start = vco.lock_voltage(c, band, TARGET)
     code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_core"])
+    vlock = core_lock_voltage(c, includes, band, code, start, Path(c.workdir) / "tune")
     result = closed_loop(c, includes, band, vlock, code, c.workdir)
-    return report_loop(result, figures_of(result, band, vlock, code))
+    return report_loop(result, figures_of(result, band, vlock, code, start))
 
 
 def swap_run(transistor, corner_name, workdir, table=None):
@@ -243,11 +281,12 @@ def swap_run(transistor, corner_name, workdir, table=None):
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     band = vco.preset_band(c, TARGET)
-    vlock = vco.lock_voltage(c, band, TARGET)
+    start = vco.lock_voltage(c, band, TARGET)
     code = icp_code(band, table)
+    vlock = core_lock_voltage(c, includes, band, code, start, workdir / "tune")
     result = closed_loop(c, includes, band, vlock, code, workdir)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = figures_of(result, band, vlock, code)
+    figures = figures_of(result, band, vlock, code, start)
     figures["cpu_loop_s"] = result["cpu_s"]
     figures["cpu_total_s"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
     return report_loop(result, figures)

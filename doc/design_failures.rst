@@ -1,0 +1,116 @@
+Design failures
+===============
+
+Each entry names a failure met while the first-cut blocks were designed,
+with its cause and the fix taken. The runs were schematic simulations at the
+corner named.
+
+Oscillator group
+----------------
+
+Band span of 9.5 % at tt
+   The headers and footers of the first ring worked in triode, so the
+   frequency followed the tail current only weakly. The stages are now
+   starved through saturated lvt headers, and the band span is 28.9 % at tt.
+
+No headroom in the V-I converter
+   Regular pfets need about 0.95 V of gate drive, which pulled ptail down to
+   0.24 V. The diodes and headers are pfet_01v8_lvt and the tuning input
+   drains into a low-density summing diode.
+
+Band overlap of 9.4 % at the slow corner
+   A single resistor-degenerated input loses tuning current at high R, while
+   the ring is least starved at ss and 125 C. The tuning current now comes
+   from a differential pair whose tails are mirrored from nbias, so its share
+   is set by device ratios. The pull-ups are minimum-length regular pfets and
+   the bank switches were halved to cut the fixed load. The overlap is now
+   20.8 % at slow.
+
+Band 0 span of 10 % at the fast corner
+   The rising edge of the regular pfet dominated at -40 C. Widening the
+   pull-up to 36 um and narrowing the pull-down to 14 um balanced the edges.
+
+clk_out edge of 100.3 ps at the slow corner
+   The last buffer stage was too small for 200 fF. It is now 16/48 um with a
+   5.5/14 um driver, which gives 82 ps.
+
+Ring inverters at minimum length
+   At twice the minimum length the ring could not reach the speed of band 0
+   with the required span at the slow corner, so the inverters use the
+   minimum length. The headers are at the lvt minimum of 0.35 um. The phase
+   noise of this choice has not been estimated yet.
+
+Timing blocks
+-------------
+
+Detector reset pulse too long
+   The up and dn pulses were set by the flop's slow reset-to-output path
+   through a weak pull-up, 347 to 484 ps. up and dn are now gated by the
+   delayed reset, which gives 210 ps at tt, 270 ps at slow and 177 ps at fast.
+
+late returning after its clear
+   A 140 ps clear pulse did not reset the master latch of the window flop.
+   The clear is now about 300 ps long, and the flop's clock is delayed by one
+   long-channel stage so that it always arrives after the clear ends.
+
+Lock window too wide
+   Six delay stages gave 0.93 to 0.96 ns at tt. Four stages give 0.62 ns,
+   near the middle of the 0.4 to 1.0 ns range.
+
+Skew from the reference pin
+   The window's clear inverter and the logic's flops loaded ref, which slowed
+   its edge to 100 ps and gave 20 ps of up/dn skew. A small inverter now
+   isolates the window's ref input.
+
+Johnson counter and the first-edge rule
+   With fb taken from one stage, the first fb edge can come after half a
+   count. The counter now resets to all ones, and a kit flop set on the tap's
+   first fall holds fb low until the full count. The counter steps on the
+   falling edge of q, because q rises on odd input edges and N is even.
+
+Divide-by-2 reset
+   Forcing only the output let the stage toggle as soon as run rose while the
+   clock was high. The reset now holds the precharge node low.
+
+Kit delay cell
+   sky130_fd_sc_hd__dlygate4sd3_1 stops the simulation at ss with a model
+   parameter error, so the delays are built from long-channel inverters.
+
+Pump
+----
+
+Up/down mismatch of 7 to 12 % at the window edges
+   The sink current rose about 3 % across the window. The sink is now
+   4 um long and the source 2 um, with the reference widths trimmed.
+
+Pump gain of 105 % at tt
+   The detector's slow edges left both steering paths of one side open, and
+   the charge parked on the source node was shared in proportion to the pulse
+   width. Local kit inverters now drive the steering switches.
+
+Amplifier and monitor
+---------------------
+
+Input pair out of the window
+   pfet_01v8 needs about 1.15 V of gate drive in these models, so a pmos pair
+   could not reach the top of the window. The pair, current sources, cascodes
+   and switches use pfet_01v8_lvt.
+
+Output device pushed the cascode into triode
+   An lvt output pmos put the first stage's output at 1.36 V and the offset
+   at 2.7 mV. A regular-threshold output device centres that node and the
+   offset falls to 0.45 mV.
+
+Preset boost leg
+   A 400 uA sink switched on nbias gave an 80 mV bump on idle when preset
+   fell and disturbed the shared nbias. It was replaced by a class-AB sink
+   whose gate is driven from the first stage through 1 pF.
+
+Monitor latch
+   With regular-threshold latch pmos the regeneration started late, and the
+   NAND latch tripped while both sides were still falling (-31 mV offset).
+   The latch pmos are lvt.
+
+Monitor kickback
+   10 to 13 fC per clock edge put 6 to 9 mV on vctrl. A static preamp ahead
+   of the StrongARM cuts the charge to about 0.1 fC.
