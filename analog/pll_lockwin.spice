@@ -1,7 +1,12 @@
 .subckt pll_lockwin up dn ref late vdd vss
 
+* input taps
+* up and dn each see one minimum inverter, so the window adds equal loads to both pump paths
+xupin up vss vss vdd vdd upi sky130_fd_sc_hd__inv_1 $ smallest load on up
+xdnin dn vss vss vdd vdd dni sky130_fd_sc_hd__inv_1 $ same load on dn
+
 * comparison length
-xdiff up dn vss vss vdd vdd x sky130_fd_sc_hd__xor2_1 $ high for the length of the comparison
+xdiff upi dni vss vss vdd vdd x sky130_fd_sc_hd__xor2_1 $ high for the length of the comparison
 
 * window delay
 xw1n w1 x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, about 130 ps a stage
@@ -29,5 +34,6 @@ xr1n r1 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 xr1p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
 xr2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
 xr2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
-xclr ref r2 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 300 ps, long enough to reset the flop's master latch
+xr0b r0 vss vss vdd vdd rr sky130_fd_sc_hd__inv_1 $ keeps ref to a single inverter load
+xclr rr r2 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 300 ps, long enough to reset the flop's master latch
 .ends

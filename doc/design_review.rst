@@ -104,3 +104,52 @@ Plan review
        at 1 MHz, static error design target 50 ps.
      - Not built yet (jitter budget at the slow corner with g at 0.9, pump
        spur with the offset forced to 150 ps).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases.
+Each was checked against the plan and holds for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Code tracking never ends while locked. The running band is never
+       changed, so once the die heats past vtap_hi, vhi stays high and every
+       64 cycles all three retained codes move another step, up to the end
+       stop within about 40 us. The next rate change then starts more than
+       the band's reach off target and needs a search.
+     - serious
+     - Tracking moves the retained codes one step and is then blocked until
+       a restart has used the new code. A wake whose band code changed
+       during standby goes through the preset path.
+     - Not built yet. The rule is part of the logic's description in the
+       pending list, with a logic bench case of a slow temperature ramp
+       while locked.
+   * - 12
+     - The plan sets icp from K measured at each corner, which the chip
+       cannot measure. With one stored code per band, a part whose K/N is
+       1.3 times the value behind its code runs at g = 1.5, outside the
+       usable range, while benches that recompute the code pass.
+     - serious
+     - Every bench takes icp from one table, model/icp_table.csv, made at
+       tt from the measured K at vcal of each band for g = 1.15. It is the
+       register block's reset table.
+     - loop bench at tt, slow and fast with the tt table. The model bench
+       is not built yet and must use the same table.
+   * - 13
+     - A bank ratio of 2.4 cannot centre all three ratios at every corner.
+       At the slow corner the fastest band reaches only 1.09 GHz at vcal, so
+       1.2 GHz needs about 1.21 V and vhi trips without any drift.
+     - serious
+     - Bank ratio of at least 2.9, and bands covering 0.8 to 1.2 GHz at
+       vcal at every corner.
+     - vco bench, rows bank_ratio, band_top_at_vcal and band_bottom_at_vcal
+       at every corner.
