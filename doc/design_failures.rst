@@ -76,6 +76,20 @@ Kit delay cell
    sky130_fd_sc_hd__dlygate4sd3_1 stops the simulation at ss with a model
    parameter error, so the delays are built from long-channel inverters.
 
+Detector pulse end depended on its history
+   The minimum-size output gate was still settling on the later side when
+   the reset edge came, so that side's pulse ended early, and the old reset
+   gate switched only on the second edge. The pulse width then grew at 113 %
+   of the offset on the up side at the slow corner, and the pump's up slope
+   read 111.8 %. Each flop now drives its own inverter ahead of a NOR reset,
+   and the output gates are nand2_2. The width slope is 101.0 % up and
+   100.5 % down at slow, and the pump's up slope 101.5 %.
+
+Unequal loads from the lock window
+   The xor2's two inputs loaded up and dn differently and ref carried two
+   gate loads. Each of up, dn and ref now enters the window through its own
+   inv_1.
+
 Pump
 ----
 
@@ -114,3 +128,14 @@ Monitor latch
 Monitor kickback
    10 to 13 fC per clock edge put 6 to 9 mV on vctrl. A static preamp ahead
    of the StrongARM cuts the charge to about 0.1 fC.
+
+Pump slope above 100 % from switching gaps
+   At the slow corner each steering switch drops about 0.27 V, so the source
+   and sink nodes settle through about 3.4 kohm with a 400 ps time constant.
+   The charge kicked at each switching gap reaches out only partly within a
+   250 to 450 ps pulse, which adds 2 to 4 points to the slope. Gating the
+   switch drivers with en through nand2 and nor2 widened the gap and gave
+   107.6 and 114.2 % at slow, so that version was dropped. The off-state
+   leakage fix waits for a steering design that is not sensitive to the idle
+   path.
+
