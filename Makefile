@@ -5,7 +5,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check vmon-check
+.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check vmon-check \
+	loop-behavioural loop-swap icp-table
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,3 +40,22 @@ cp-amp-check:
 
 vmon-check:
 	benches/run_deck.sh benches/vmon.sp $(CORNER)
+
+# closed loop from any mix of behavioural and transistor blocks, outside sign-off
+BLOCKS ?=
+ICP_TABLE ?= $(CURDIR)/model/icp_table.csv
+BEHAVIOURAL_TABLE = $(CURDIR)/build/loop/icp_behavioural.csv
+
+# the behavioural oscillator has its own gain, so its pump codes come from its own table
+$(BEHAVIOURAL_TABLE): model/icp_table.py $(wildcard model/behavioural/*.spice)
+	$(PYTHON) model/icp_table.py --behavioural --out $@ --dir build/loop/icp_behavioural
+
+loop-behavioural: setup $(BEHAVIOURAL_TABLE)
+	cd benches && $(PYTHON) -m pllbench.loop --corner $(CORNER) --icp-table $(BEHAVIOURAL_TABLE)
+
+loop-swap: setup
+	cd benches && $(PYTHON) -m pllbench.loop --corner $(CORNER) --blocks "$(BLOCKS)" --icp-table $(ICP_TABLE)
+
+# pump code table, regenerated whenever the oscillator group changes
+icp-table: setup
+	$(PYTHON) model/icp_table.py

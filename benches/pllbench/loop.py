@@ -98,14 +98,14 @@ def icp_code(band, path=None):
     return table[band]
 
 
-def reference_wave(vdd, wake):
+def reference_wave(vdd, wake, step=STEP_ERROR):
     """PWL reference: edges every period, those after the wake edge shifted by the step."""
     edge, points, stop = 100e-12, [(0.0, 0.0)], wake + (CYCLES + 1) * REF_PERIOD
     k = 0
     while True:
         t = (k + 0.5) * REF_PERIOD
         if t > wake + 1e-12:
-            t += STEP_ERROR
+            t += step
         if t > stop:
             break
         points += [(t, 0.0), (t + edge, vdd), (t + REF_PERIOD / 2, vdd),
@@ -114,7 +114,7 @@ def reference_wave(vdd, wake):
     return " ".join("%.6g %.6g" % p for p in points)
 
 
-def loop_deck(includes, vdd, band, vlock, code, wake, stop, outputs, pump=1):
+def loop_deck(includes, vdd, band, vlock, code, wake, stop, outputs, pump=1, step=STEP_ERROR):
     levels = {"bias_en": 1, "cp_en": pump, "preset": 0, "vsel0": 0, "vsel1": 0,
               "sel0": 0, "sel1": 1}
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
@@ -141,19 +141,28 @@ tran %g %g 0 %g
 %s
 .endc
 .end
-""" % (RATIO, includes, logic_sources(vdd, levels), reference_wave(vdd, wake),
+""" % (RATIO, includes, logic_sources(vdd, levels), reference_wave(vdd, wake, step),
        wake - 0.75 * REF_PERIOD, wake - 0.75 * REF_PERIOD + 200e-12, vlock, vlock,
        ngspice.CONTROL_HEAD, TMAX, stop, TMAX, outputs)
+
+
+def check_preset(data, vctrl, name):
+    """The run must start with the filter at its preset; a transient start drops .ic."""
+    start = data["v(vctrl)"][0]
+    if abs(start - vctrl) > 5e-3:
+        raise ngspice.SimulationError("%s: vctrl starts at %.4f V, not the preset %.4f V"
+                                      % (name, start, vctrl))
 
 
 def core_frequency(c, includes, band, code, vctrl, workdir, name):
     """clk_out frequency of the whole core with the pump off and the filter at vctrl."""
     wake = (WAKE_EDGE - 0.5) * REF_PERIOD
-    outputs = "wrdata %s.txt v(clk_out)" % name
+    outputs = "wrdata %s.txt v(clk_out) v(vctrl)" % name
     deck = loop_deck(includes, c.vdd, band, vctrl, code, wake, wake + 3 * REF_PERIOD,
-                     outputs, pump=0).replace("\ntran ", "\nsave clk_out\ntran ", 1)
+                     outputs, pump=0).replace("\ntran ", "\nsave clk_out vctrl\ntran ", 1)
     ngspice.run(deck, name, workdir)
     data = ngspice.read_wrdata(Path(workdir) / (name + ".txt"))
+    check_preset(data, vctrl, name)
     rises = measure.edges(data["time"], data["v(clk_out)"], c.vdd / 2, "rise")
     rises = rises[rises > wake + 15e-9]
     if rises.size < 20:
@@ -181,15 +190,15 @@ def core_lock_voltage(c, includes, band, code, start, workdir, steps=6, toleranc
     raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, steps))
 
 
-def closed_loop(c, includes, band, vlock, code, workdir, name="loop"):
+def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_ERROR):
     """Run the loop from the preset band and lock voltage, and measure its response."""
     workdir = Path(workdir)
     wake = (WAKE_EDGE - 0.5) * REF_PERIOD
-    stop = wake + CYCLES * REF_PERIOD + STEP_ERROR + 8e-9
-    window = (wake + 90 * REF_PERIOD + STEP_ERROR, wake + 100 * REF_PERIOD + STEP_ERROR)
+    stop = wake + CYCLES * REF_PERIOD + step + 8e-9
+    window = (wake + 90 * REF_PERIOD + step, wake + 100 * REF_PERIOD + step)
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
     outputs += "wrdata loop_waves.txt v(ref_clk) v(fb) v(vctrl)"
-    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs)
+    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs, step=step)
     deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl vsup#branch\ntran ", 1)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = ngspice.run(deck, name, workdir)
@@ -198,6 +207,7 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop"):
     current = ngspice.measures(text, ["supply_current"])["supply_current"]
 
     data = ngspice.read_wrdata(workdir / "loop_waves.txt")
+    check_preset(data, vlock, name)
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
@@ -269,7 +279,7 @@ def run():
     return report_loop(result, figures_of(result, band, vlock, code, start))
 
 
-def swap_run(transistor, corner_name, workdir, table=None):
+def swap_run(transistor, corner_name, workdir, table=None, step=STEP_ERROR):
     """Loop from any mix of behavioural and transistor blocks, outside sign-off."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -279,16 +289,16 @@ def swap_run(transistor, corner_name, workdir, table=None):
     c = ngspice.Corner(corner_name, CORNERS[corner_name][3], header, netlist, workdir)
     includes = ngspice.includes(c, analog=["pll_core"])
 
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     band = vco.preset_band(c, TARGET)
     start = vco.lock_voltage(c, band, TARGET)
     code = icp_code(band, table)
     vlock = core_lock_voltage(c, includes, band, code, start, workdir / "tune")
-    result = closed_loop(c, includes, band, vlock, code, workdir)
+    result = closed_loop(c, includes, band, vlock, code, workdir, step=step)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = figures_of(result, band, vlock, code, start)
     figures["cpu_loop_s"] = result["cpu_s"]
-    figures["cpu_total_s"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
+    figures["cpu_total_s"] = end.ru_utime - before.ru_utime + end.ru_stime - before.ru_stime
     return report_loop(result, figures)
 
 
@@ -297,6 +307,8 @@ def main(argv):
     parser.add_argument("--blocks", default="", help="blocks taken from analog/, or 'all'")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--dir", default=None, help="run folder")
+    parser.add_argument("--step-ns", type=float, default=STEP_ERROR * 1e9,
+                        help="delay of the reference edges after the wake edge")
     parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
     args = parser.parse_args(argv)
     names = args.blocks.split()
@@ -309,7 +321,7 @@ def main(argv):
         label = "swap_" + "_".join(sorted(n.replace("pll_", "") for n in transistor))
     workdir = args.dir or ngspice.project_root() / "build" / "loop" / ("%s_%s" % (label, args.corner))
     started = time.time()
-    status = swap_run(transistor, args.corner, workdir, args.icp_table)
+    status = swap_run(transistor, args.corner, workdir, args.icp_table, args.step_ns * 1e-9)
     print("run folder %s, %.0f s" % (workdir, time.time() - started), file=sys.stderr)
     return status
 
