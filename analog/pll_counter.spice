@@ -108,5 +108,9 @@ xlast s4 e4 s5 e5 s6 sel1 vss vss vdd vdd last sky130_fd_sc_hd__a222oi_1 $ inver
 * all ones after reset puts the first rise of the tap at the end of a full count, and the
 * armed flop, set by the tap's first fall, keeps fb low until then
 xarm last vdd run vss vss vdd vdd armed armedb sky130_fd_sc_hd__dfrbp_1 $ clocked once a count
-xfb last armedb runb vss vss vdd vdd fb sky130_fd_sc_hd__nor3_1 $ glitch free, inputs settle apart
+xfb last armedb runb vss vss vdd vdd fbn sky130_fd_sc_hd__nor3_1 $ glitch free, inputs settle apart
+
+* output driver
+* the detector flop fires late on a slow clock edge, so fb is buffered rather than taken from the nor3
+xfbbuf fbn vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2 $ detector clock and its wire, equal edges
 .ends

@@ -20,8 +20,13 @@ targets are:
 
 Every run is at tt with N = 24 for 100 reference cycles. The band and the
 starting lock voltage come from the oscillator bench's functions on the run's
-own netlist, the lock voltage is then refined on the whole core with the pump
-off, and the reference edges after the wake edge are moved 2 ns late. Runs
+own netlist, and the lock voltage is then refined on the whole core with the
+pump off. A short run of the same deck, with the reference moved half a period
+late so that no reference edge arrives before the first feedback edge,
+measures the wake latency from the reference edge after the wake edge to the
+first fb edge. The reference edges after the wake edge are then moved by 2 ns
+plus that latency, so the first phase error is -2.00 ns. The bench fails if
+the first error misses -2.00 ns by more than 50 ps. Runs
 with the behavioural oscillator take their pump code from a table of that
 oscillator's gain (``model/icp_table.py --behavioural``), because
 model/icp_table.csv holds the transistor oscillator's bands.
@@ -30,7 +35,9 @@ Results
 -------
 
 Each row adds the blocks named to the transistor set of the row above. The
-CPU time is that of the closed-loop simulation alone. Rows 0 to 5 were run
+CPU time is that of the closed-loop simulation alone. Rows 0 to 6 moved the
+reference by a fixed 2 ns, so their first error is 2 ns less the wake latency.
+Rows 0 to 5 were run
 before the lock voltage was refined on the core, and row 5 used an earlier
 ring and V-I converter with pump code 7. Row 6 is the loop bench itself, with
 every block on transistors, band 6, pump code 6 and vctrl starting at
@@ -101,13 +108,14 @@ Observations
 ------------
 
 The transistor divider and counter take about 0.6 ns from run to the first
-feedback edge, and the started ring and buffer another 0.55 ns. This
-start-up latency is subtracted from the 2 ns reference step, so the loop
-sees a first error of about 0.6 ns at tt and 0.2 ns at the slow corner, and
-settling gets shorter with each of these swaps. With the reference moved
-3.38 ns instead (``--step-ns 3.38``, all blocks on transistors, tt), the
-first error is -2.00 ns and the error settles in 24 cycles to a static error
-of 83.6 ps.
+feedback edge, and the started ring and buffer another 0.55 ns. With a
+fixed 2 ns shift this start-up latency was taken off the step, so the loop
+saw a first error of about 0.6 ns at tt and 0.2 ns at the slow corner, and
+settling got shorter with each of these swaps. The bench now adds the
+measured latency to the shift. With the buffered counter output the wake
+latency is 1.28 ns at tt, 1.72 ns at the slow corner and 1.00 ns at the fast
+corner, and the first error is -2.00 ns at all three. ``--error-ns`` sets
+another first error for a swap run.
 
 The static error rose from 5 ps to 68 ps when the counter was swapped in.
 Its fb output rises in about 600 ps (10 to 90 %) from a sky130_fd_sc_hd__nor3_1,

@@ -63,6 +63,26 @@ def test_phase_errors_missing_feedback_is_nan():
         measure.phase_errors([], fb, period)
 
 
+def test_wake_latency_known():
+    ref = np.array([30e-9, 50e-9])
+    fb = np.array([21.4e-9, 41.4e-9])
+    assert measure.wake_latency(ref, fb, 10e-9) == pytest.approx(1.4e-9)
+    assert measure.wake_latency(ref, fb, 9.5e-9) == pytest.approx(0.9e-9)
+
+
+def test_wake_latency_rejects_bad_order_and_input():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_latency([30e-9], [31e-9], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_latency([30e-9], [19e-9], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_latency([], [21e-9], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_latency([30e-9], [float("nan")], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_latency([30e-9], [21e-9], -10e-9)
+
+
 def test_window_mean_and_bounds():
     errors = np.arange(1, 101) * 1e-12
     assert measure.window_mean(errors, 91, 100) == pytest.approx(95.5e-12)

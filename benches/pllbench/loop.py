@@ -30,6 +30,8 @@ TARGET = 1.2e9
 RATIO = 24
 CYCLES = 100
 STEP_ERROR = 2e-9
+STEP_TOLERANCE = 50e-12
+PROBE_SHIFT = REF_PERIOD / 2
 WAKE_EDGE = 3
 TMAX = 16e-12
 
@@ -37,7 +39,9 @@ TMAX = 16e-12
 def write_header(name, path):
     """Model header of a corner, the same as the one signoff hands to a bench."""
     process, level, rescap, vdd, temp = CORNERS[name]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not os.environ.get("PDK_ROOT"):
+        raise ngspice.SimulationError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
     lines = ["* %s" % name, ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     files = ["continuous/parameters_fet_%s.spice" % process,
@@ -190,8 +194,33 @@ def core_lock_voltage(c, includes, band, code, start, workdir, steps=6, toleranc
     raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, steps))
 
 
+def wake_latency(c, includes, band, vlock, code, workdir, name="latency"):
+    """Delay from the reference edge after the wake edge to the first fb edge, in the loop deck.
+
+    The reference is moved half a period late, so that no reference edge reaches the detector,
+    window or comparators before the first fb edge and the run matches the loop run up to it.
+    """
+    workdir = Path(workdir)
+    wake = (WAKE_EDGE - 0.5) * REF_PERIOD
+    stop = wake + REF_PERIOD + PROBE_SHIFT + 2e-9
+    outputs = "wrdata %s_waves.txt v(ref_clk) v(fb) v(vctrl)" % name
+    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs, step=PROBE_SHIFT)
+    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl\ntran ", 1)
+    ngspice.run(deck, name, workdir)
+
+    data = ngspice.read_wrdata(workdir / ("%s_waves.txt" % name))
+    check_preset(data, vlock, name)
+    t = data["time"]
+    ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
+    fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
+    return measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)
+
+
 def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_ERROR):
-    """Run the loop from the preset band and lock voltage, and measure its response."""
+    """Run the loop from the preset band and lock voltage, and measure its response.
+
+    step delays every reference edge after the wake edge.
+    """
     workdir = Path(workdir)
     wake = (WAKE_EDGE - 0.5) * REF_PERIOD
     stop = wake + CYCLES * REF_PERIOD + step + 8e-9
@@ -241,6 +270,23 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_
     }
 
 
+def check_step(result, error):
+    """The loop must start from the phase step asked for."""
+    first = result["first_error_ps"] * 1e-12
+    if not np.isfinite(first) or abs(first + error) > STEP_TOLERANCE:
+        raise ngspice.SimulationError("first phase error %.1f ps, not %.1f ps"
+                                      % (result["first_error_ps"], -error * 1e12))
+
+
+def step_response(c, includes, band, vlock, code, workdir, error=STEP_ERROR):
+    """Closed loop with the reference moved by the wake latency plus the error asked for."""
+    latency = wake_latency(c, includes, band, vlock, code, workdir)
+    result = closed_loop(c, includes, band, vlock, code, workdir, step=error + latency)
+    check_step(result, error)
+    result["wake_latency_ps"] = latency * 1e12
+    return result
+
+
 def figures_of(result, band, vlock, code, vlock_oscillator):
     figures = {
         "lock_cycles": result["lock_cycles"],
@@ -251,9 +297,9 @@ def figures_of(result, band, vlock, code, vlock_oscillator):
         "vlock_v": vlock,
         "vlock_oscillator_v": vlock_oscillator,
         "icp_code": code,
+        "first_error_ps": result["first_error_ps"],
+        "wake_latency_ps": result["wake_latency_ps"],
     }
-    if np.isfinite(result["first_error_ps"]):
-        figures["first_error_ps"] = result["first_error_ps"]
     return figures
 
 
@@ -275,11 +321,11 @@ def run():
     code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_core"])
     vlock = core_lock_voltage(c, includes, band, code, start, Path(c.workdir) / "tune")
-    result = closed_loop(c, includes, band, vlock, code, c.workdir)
+    result = step_response(c, includes, band, vlock, code, c.workdir)
     return report_loop(result, figures_of(result, band, vlock, code, start))
 
 
-def swap_run(transistor, corner_name, workdir, table=None, step=STEP_ERROR):
+def swap_run(transistor, corner_name, workdir, table=None, error=STEP_ERROR):
     """Loop from any mix of behavioural and transistor blocks, outside sign-off."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -294,7 +340,7 @@ def swap_run(transistor, corner_name, workdir, table=None, step=STEP_ERROR):
     start = vco.lock_voltage(c, band, TARGET)
     code = icp_code(band, table)
     vlock = core_lock_voltage(c, includes, band, code, start, workdir / "tune")
-    result = closed_loop(c, includes, band, vlock, code, workdir, step=step)
+    result = step_response(c, includes, band, vlock, code, workdir, error)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = figures_of(result, band, vlock, code, start)
     figures["cpu_loop_s"] = result["cpu_s"]
@@ -307,8 +353,8 @@ def main(argv):
     parser.add_argument("--blocks", default="", help="blocks taken from analog/, or 'all'")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--dir", default=None, help="run folder")
-    parser.add_argument("--step-ns", type=float, default=STEP_ERROR * 1e9,
-                        help="delay of the reference edges after the wake edge")
+    parser.add_argument("--error-ns", type=float, default=STEP_ERROR * 1e9,
+                        help="phase error at the first feedback edge, fb leading")
     parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
     args = parser.parse_args(argv)
     names = args.blocks.split()
@@ -321,7 +367,7 @@ def main(argv):
         label = "swap_" + "_".join(sorted(n.replace("pll_", "") for n in transistor))
     workdir = args.dir or ngspice.project_root() / "build" / "loop" / ("%s_%s" % (label, args.corner))
     started = time.time()
-    status = swap_run(transistor, args.corner, workdir, args.icp_table, args.step_ns * 1e-9)
+    status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
     print("run folder %s, %.0f s" % (workdir, time.time() - started), file=sys.stderr)
     return status
 

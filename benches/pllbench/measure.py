@@ -72,6 +72,28 @@ def phase_errors(ref, fb, period):
     return errors
 
 
+def wake_latency(ref, fb, shift):
+    """Delay from the first reference edge, taken back by shift, to the first feedback edge.
+
+    ref holds the reference edges after the wake edge, every one delayed by shift,
+    and the first feedback edge must come ahead of the first of them.
+    """
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ref.size == 0 or fb.size == 0:
+        raise MeasureError("need a reference and a feedback edge")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb)) and math.isfinite(shift)):
+        raise MeasureError("non-finite edge time or shift")
+    if shift <= 0:
+        raise MeasureError("shift must be positive")
+    if fb[0] >= ref[0]:
+        raise MeasureError("first feedback edge does not lead the shifted reference edge")
+    latency = float(fb[0] - (ref[0] - shift))
+    if latency <= 0:
+        raise MeasureError("first feedback edge leads the unshifted reference edge")
+    return latency
+
+
 def window_mean(errors, first, last):
     """Mean of cycles first to last, counted from 1, both included."""
     errors = np.asarray(errors, dtype=float)
