@@ -139,3 +139,41 @@ Pump slope above 100 % from switching gaps
    leakage fix waits for a steering design that is not sensitive to the idle
    path.
 
+
+Closed loop
+-----------
+
+Slow feedback edge
+   The counter's nor3_1 drove the detector's clock, its wire and the fb port,
+   and fb rose in 600 ps in the loop. The detector flop fired after the vdd/2
+   crossing at which the error is measured, so the loop locked with fb early
+   by 87 ps at tt and 133.5 ps at slow. A clkbuf_2 now drives fb, which rises
+   in about 100 ps, and the static error is 28.8 ps at tt and 42.1 ps at
+   slow.
+
+Wake latency ate the phase step
+   The reference edges after the wake edge were moved 2 ns, but the start-up
+   latency from run to the first fb edge (1.0 to 1.7 ns) cancelled most of
+   it, so the loop started from -0.62 ns at tt and -0.18 ns at slow. The
+   loop bench now measures the latency with a short run of the same deck and
+   moves the reference by 2 ns plus that latency. The first error is
+   -2.00 ns at every corner.
+
+Lock voltage from the oscillator bench
+   The oscillator bench biases the ring from an ideal 10 uA, and its lock
+   voltage at slow lay 30.5 mV above that of the whole core. The loop then
+   started 1.3 % off frequency and settled in 58 cycles. The loop bench now
+   refines the lock voltage on the whole core with the pump off, in at most
+   six runs, to 2 mV.
+
+Operating point at the fast corner
+   With a buf_2 or buf_4 driving fb, the operating point of the core at the
+   fast corner needed source stepping and reported a singular matrix at the
+   V-I converter's reference node, which the benches treat as a failure. A
+   clkbuf_2 converges at every corner, but the margin of that operating
+   point is small and has not been examined further.
+
+Behavioural ring
+   A nested .func inside a subcircuit gave "no such function" in ngspice, so
+   the call was inlined. The behavioural ring nodes had no DC path and gave
+   a singular matrix, so each has 10 Mohm to vss.
