@@ -75,7 +75,9 @@ xfilter out mid idle 0 pll_filter
 
 
 def deck(c, title, body, stop, probes, data_name, initial=""):
-    control = [ngspice.CONTROL_HEAD, "option method=trap",
+    # tighter truncation control: with the filter free, some mismatch samples
+    # stalled on a time step too small at the default tolerances
+    control = [ngspice.CONTROL_HEAD, "option method=trap", "option reltol=1e-4 trtol=1",
                "tran %g %g 0 %g" % (TMAX, stop, TMAX),
                "wrdata %s %s" % (data_name, " ".join(probes)), "quit", ".endc"]
     return "\n".join(["* " + title, ngspice.includes(c), body, initial] + control + [".end", ""])
