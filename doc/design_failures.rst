@@ -177,3 +177,13 @@ Behavioural ring
    A nested .func inside a subcircuit gave "no such function" in ngspice, so
    the call was inlined. The behavioural ring nodes had no DC path and gave
    a singular matrix, so each has 10 Mohm to vss.
+
+Pump bench
+----------
+
+Time step too small in one mismatch sample
+   In the ripple run, where the filter is free, mismatch sample 4 at tt
+   stopped at 134 ns with a time step too small at a body node of the pump's
+   sink. The bench now runs with reltol = 1e-4 and trtol = 1, and all eight
+   samples complete. The tighter control also lowered the computed ripple,
+   so the spur at tt moved from -81 to -87 dBc.

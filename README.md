@@ -37,7 +37,30 @@ The control logic (pll_ctrl), the real-number loop model, the stock flow and the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on commit 981241f, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop figures come from the loop bench, the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error. A row marked "project" is one of the project's own, not one of the specification's.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency of the slowest band (GHz) | at most 0.8 | 0.441 | 0.405 | 0.495 | vco |
+| Highest frequency of the fastest band (GHz) | at least 1.2 | 1.788 | 1.600 | 2.091 | vco |
+| Smallest overlap of adjacent bands (%) | at least 10 | 26.7 | 20.9 | 35.1 | vco |
+| Smallest band span (%), project | at least 22 | 28.9 | 22.6 | 33.1 | vco |
+| Bank ratio at vcal, project | at least 2.9 | 2.99 | 3.07 | 2.98 | vco |
+| Band 0 / band 31 at vcal (GHz), project | 1.2 / 0.8 | 1.597 / 0.535 | 1.461 / 0.475 | 1.835 / 0.616 | vco |
+| clk_out edge into 200 fF (ps), project | at most 100 | 68.9 | 82.1 | 59.1 | vco |
+| Cycles locked at the end of the run | at least 16 | 97 | 96 | 98 | loop |
+| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 27 | 26 | 20 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 28.8 | 42.1 | 18.5 | loop |
+| Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 4.26 | | | loop |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 28.3 | | | pump |
+| Reference spur (dBc) | at most -35 | -87.0 | -89.3 | -72.9 | pump |
+| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.7 / 101.9 | 102.1 / 105.0 | 100.4 / 99.4 | pump |
+| Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.615 | 0.813 / 0.865 | 0.415 / 0.456 | lockwin |
+| Detector reset pulse (ps), project | 150 to 300 | 214 | 274 | 173 | lockwin |
+
+The phase margin, relock, cold start and model agreement rows need the real-number loop model, and the jitter row needs the jitter budget. Neither is built, so those rows have no figure yet and stand in signoff/pending. No jitter or phase noise estimate has been made. The CPU time of the loop bench's closed-loop simulation in the same run was 661 s at tt, 608 s at slow and 680 s at fast, and the whole sign-off run took about 15 minutes on 8 cores.
+
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, from `signoff sim signoff/pll.toml vco --corner tt`) and the lock transient (doc/lock_transient_tt.png, from `signoff sim signoff/pll.toml loop --corner tt`).
 
 ## Set-up and use
 
