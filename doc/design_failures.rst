@@ -2,8 +2,11 @@ Design failures
 ===============
 
 Each entry names a failure met while the first-cut blocks were designed,
-with its cause and the fix taken. The runs were schematic simulations at the
-corner named.
+with its cause and the fix taken. Every figure comes from a schematic
+simulation at the corner named, made by the block's bench (`signoff sim
+signoff/pll.toml BENCH --corner CORNER` for vco, pump, lockwin and loop) or
+by its check deck (`benches/run_deck.sh benches/DECK.sp CORNER` for the
+divider, amplifier and monitor).
 
 Oscillator group
 ----------------

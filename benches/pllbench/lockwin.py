@@ -11,14 +11,6 @@ LOW, HIGH = 0.3e-9, 1.5e-9
 STEPS = 7
 
 
-def upper_cells(c):
-    """The PFD, from analog/ when the netlist handed over holds the window alone."""
-    if not c.netlist.is_file():
-        raise SimulationError("netlist missing: %s" % c.netlist)
-    text = c.netlist.read_text(errors="replace").lower()
-    return () if ".subckt pll_pfd " in text else ("pll_pfd",)
-
-
 def deck(c, offsets, name):
     """PFD and window behind kit buffers; run wakes on the first reference edge."""
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(offsets) + 1)]
@@ -30,7 +22,7 @@ def deck(c, offsets, name):
     stop = ref_edges[-1] + PERIOD / 2 + 1e-9
     return "\n".join([
         "lock window bench",
-        includes(c, upper_cells(c)),
+        includes(c),
         ".option method=trap",
         "vsup vdd 0 {vdd}",
         "",
