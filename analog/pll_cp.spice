@@ -59,10 +59,10 @@ xdrv_dnb dn vss vss vdd vdd s_dnb sky130_fd_sc_hd__inv_2
 xdrv_dn dnb vss vss vdd vdd s_dn sky130_fd_sc_hd__inv_2
 xup_out out s_upb src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at the top of the window
 xup_idle idle s_up src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn_out out s_dn snk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at the bottom of the window
-xdn_idle idle s_dnb snk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup_out_n out s_up src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the gate near vdd
-xup_idle_n idle s_upb src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_out_p out s_dnb snk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ completes the gate near vss
-xdn_idle_p idle s_dn snk vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_out out s_dn snk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the drop of w=2, so snk settles sooner after each switching gap
+xdn_idle idle s_dnb snk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xdn_out
+xup_out_n out s_up src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where src is too low for the pmos; small, for little injected charge
+xup_idle_n idle s_upb src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xup_out_n
+xdn_out_p out s_dnb snk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts where snk is too high for the nmos; small, for little injected charge
+xdn_idle_p idle s_dn snk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xdn_out_p
 .ends pll_cp
