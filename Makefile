@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check vmon-check \
+.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check cp-match-check vmon-check \
 	loop-behavioural loop-swap icp-table
 
 setup:
@@ -41,6 +41,9 @@ divider-check:
 
 cp-amp-check:
 	benches/run_deck.sh benches/cp_amp.sp $(CORNER)
+
+cp-match-check:
+	benches/run_deck.sh benches/cp_match.sp $(CORNER)
 
 vmon-check:
 	benches/run_deck.sh benches/vmon.sp $(CORNER)

@@ -37,7 +37,7 @@ The control logic (pll_ctrl), the real-number loop model, the stock flow and the
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on commit 981241f, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop figures come from the loop bench, the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error. A row marked "project" is one of the project's own, not one of the specification's.
+Every figure below comes from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 401790c, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop figures come from the loop bench, the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error. A row marked "project" is one of the project's own, not one of the specification's.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -50,17 +50,17 @@ Every figure below comes from one run of `signoff run signoff/pll.toml`, made by
 | clk_out edge into 200 fF (ps), project | at most 100 | 68.9 | 82.1 | 59.1 | vco |
 | Cycles locked at the end of the run | at least 16 | 97 | 96 | 98 | loop |
 | Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 27 | 26 | 20 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 28.8 | 42.1 | 18.5 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 25.5 | 38.9 | 10.9 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 4.26 | | | loop |
-| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 28.3 | | | pump |
-| Reference spur (dBc) | at most -35 | -87.0 | -89.3 | -72.9 | pump |
-| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.7 / 101.9 | 102.1 / 105.0 | 100.4 / 99.4 | pump |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 32.2 | | | pump |
+| Reference spur (dBc) | at most -35 | -74.9 | -85.5 | -100.3 | pump |
+| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.0 / 99.9 | 101.2 / 104.0 | 98.5 / 97.2 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.615 | 0.813 / 0.865 | 0.415 / 0.456 | lockwin |
 | Detector reset pulse (ps), project | 150 to 300 | 214 | 274 | 173 | lockwin |
 
-The phase margin, relock, cold start and model agreement rows need the real-number loop model, and the jitter row needs the jitter budget. Neither is built, so those rows have no figure yet and stand in signoff/pending. No jitter or phase noise estimate has been made. The CPU time of the loop bench's closed-loop simulation in the same run was 661 s at tt, 608 s at slow and 680 s at fast, and the whole sign-off run took about 15 minutes on 8 cores.
+The phase margin, relock, cold start and model agreement rows need the real-number loop model, and the jitter row needs the jitter budget. Neither is built, so those rows have no figure yet and stand in signoff/pending. No jitter or phase noise estimate has been made. The CPU time of the loop bench's closed-loop simulation in the same run was 2670 s at tt, 2362 s at slow and 2851 s at fast, and the whole `.ci/run` took 55 minutes on 8 cores (238 minutes of CPU). This machine ran about half as fast during that run as an hour before it: the same short deck took 46 s and then 87 s. The run behind the previous version of this table (981241f) needed 608 to 680 s of CPU a corner for the closed loop, and a run of 793e63c on 2 cores took 75.5 minutes.
 
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, from `signoff sim signoff/pll.toml vco --corner tt`) and the lock transient (doc/lock_transient_tt.png, from `signoff sim signoff/pll.toml loop --corner tt`).
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, from `signoff sim signoff/pll.toml vco --corner tt`) and the lock transient (doc/lock_transient_tt.png, from the loop bench at tt in the sign-off run of 401790c; `make loop` redraws it from `signoff sim signoff/pll.toml loop --corner tt`).
 
 ## Set-up and use
 
@@ -73,7 +73,7 @@ make test    # tests: unit tests of the measurements, then signoff run on every 
 
 `signoff run signoff/pll.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-Other targets run one bench at one corner while designing (`make vco CORNER=slow`, `make pump`, `make lockwin`), the plain check decks (`make divider-check`, `make cp-amp-check`, `make vmon-check`), the behavioural loop and the block swaps (`make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"`), and the pump code table (`make icp-table`).
+Other targets run one bench at one corner while designing (`make vco CORNER=slow`, `make pump`, `make lockwin`), the plain check decks (`make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check`), the behavioural loop and the block swaps (`make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"`), and the pump code table (`make icp-table`).
 
 ## Layout of the repository
 
