@@ -215,8 +215,10 @@ Loop bench near its time limit on 2 cores
    time, `.ci/run` of 793e63c took 75.5 minutes (148 minutes of CPU), and
    the loop bench 28 to 34 minutes a corner against its limit of 40; its
    closed-loop simulation took 1367 to 1696 s of CPU, 2.3 times the
-   figures of the 8-core run behind the README of 981241f. The limit is now
-   90 minutes. A time step of 32 or 64 ps in place of 16 ps cut the closed
+   figures of the 8-core run behind the README of 981241f. The sign-off
+   run of 401790c on 8 cores then took 46 to 55 minutes a corner for the
+   bench, while the same short deck ran in 87 s against 46 s an hour
+   before. The limit is now 120 minutes. A time step of 32 or 64 ps in place of 16 ps cut the closed
    loop's CPU by only 28 %: the time points fell by 37 to 40 %, but more
    of them were rejected and each took more Newton iterations. It moved the static error at tt from 28.8 to 34.5 and
    22.2 ps and the settling from 27 to 28 and 33 cycles, so the step stays
