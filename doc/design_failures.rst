@@ -109,17 +109,17 @@ Down slope at its limit at the slow corner
    The sign-off run of 981241f read the down slope at 104.95 % at slow
    (limit 105), and the same bench run outside signoff, with the kit cells
    from the kit's netlist alone, read 104.83 %: the margin lay inside the
-   bench's numerical spread.
-   A CI run of 793e63c on another machine then failed its spec group, and
-   the kept tail of its log does not name the row. Of the excess, about
-   1 point is the sink's DC surplus at slow (+1.1 % at vcal, make
-   cp-match-check) and the rest the sink node's slow recovery after each
-   switching gap. Doubling every steering switch gave 106.6 / 107.0 % at
-   slow and doubling only the main switches 104.0 / 104.5 %, so wider
-   switches alone do not help: their own injected charge grows. The sink
-   steering nmos are now 4 um and the complementary devices half their
-   width, and the signoff run of 401790c reads 101.2 / 104.0 % at slow,
-   99.0 / 99.9 % at tt and 98.5 / 97.2 % at fast (up / down).
+   bench's numerical spread. A CI run of 793e63c on another machine then
+   failed its spec group, and the kept tail of its log does not name the
+   row. Of the excess, about 1 point is the sink's DC surplus at slow (+1.1
+   % at vcal, make cp-match-check) and the rest the sink node's slow
+   recovery after each switching gap. In runs of the pump bench outside
+   signoff, doubling every steering switch gave 106.6 / 107.0 % at slow and
+   doubling only the main switches 104.0 / 104.5 %, so wider switches alone
+   do not help: their own injected charge grows. The sink steering nmos are
+   now 4 um and the complementary devices half their width, and the
+   sign-off run of 401790c reads 101.2 / 104.0 % at slow, 99.0 / 99.9 % at
+   tt and 98.5 / 97.2 % at fast (up / down).
 
 Amplifier and monitor
 ---------------------
@@ -211,15 +211,17 @@ Sign-off runs
 -------------
 
 Loop bench near its time limit on 2 cores
-   On 2 cores of this machine, shared with other runs for part of the
-   time, `.ci/run` of 793e63c took 75.5 minutes (148 minutes of CPU), and
-   the loop bench 28 to 34 minutes a corner against its limit of 40; its
-   closed-loop simulation took 1367 to 1696 s of CPU, 2.3 times the
-   figures of the 8-core run behind the README of 981241f. The sign-off
-   run of 401790c on 8 cores then took 46 to 55 minutes a corner for the
-   bench, while the same short deck ran in 87 s against 46 s an hour
-   before. The limit is now 120 minutes. A time step of 32 or 64 ps in place of 16 ps cut the closed
-   loop's CPU by only 28 %: the time points fell by 37 to 40 %, but more
-   of them were rejected and each took more Newton iterations. It moved the static error at tt from 28.8 to 34.5 and
-   22.2 ps and the settling from 27 to 28 and 33 cycles, so the step stays
-   at 16 ps (50 steps a cycle at 1.2 GHz).
+   On 2 cores of this machine, shared with other runs for part of the time,
+   `.ci/run` of 793e63c took 75.5 minutes (148 minutes of CPU), and the
+   loop bench 28 to 34 minutes a corner against its limit of 40; its
+   closed-loop simulation took 1367 to 1696 s of CPU, 2.3 times the figures
+   of the 8-core run behind the README of 981241f. The sign-off run of
+   401790c on 8 cores then took 46 to 55 minutes a corner for the bench,
+   while the same short deck ran in 87 s against 46 s an hour before. The
+   limit is now 120 minutes. A time step of 32 or 64 ps in place of 16 ps
+   cut the closed loop's CPU by only 28 %: the time points fell by 37 to 40
+   %, but more of them were rejected and each took more Newton iterations.
+   It moved the static error at tt from 28.8 to 34.5 and 22.2 ps and the
+   settling from 27 to 28 and 33 cycles, so the step stays at 16 ps (50
+   steps a cycle at 1.2 GHz). These step trials were runs of `python3
+   benches/pllbench/loop.py --blocks all --corner tt`.
