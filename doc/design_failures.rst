@@ -112,14 +112,15 @@ Down slope at its limit at the slow corner
    bench's numerical spread. A CI run of 793e63c on another machine then
    failed its spec group, and the kept tail of its log does not name the
    row. Of the excess, about 1 point is the sink's DC surplus at slow (+1.1
-   % at vcal, make cp-match-check) and the rest the sink node's slow
-   recovery after each switching gap. In runs of the pump bench outside
-   signoff, doubling every steering switch gave 106.6 / 107.0 % at slow and
-   doubling only the main switches 104.0 / 104.5 %, so wider switches alone
-   do not help: their own injected charge grows. The sink steering nmos are
-   now 4 um and the complementary devices half their width, and the
-   sign-off run of 401790c reads 101.2 / 104.0 % at slow, 99.0 / 99.9 % at
-   tt and 98.5 / 97.2 % at fast (up / down).
+   % at vcal at code 8, from a DC run of the earlier pump outside the
+   project's decks, with idle held at vdd/2) and the rest the sink node's
+   slow recovery after each switching gap. In runs of the pump bench
+   outside signoff, doubling every steering switch gave 106.6 / 107.0 % at
+   slow and doubling only the main switches 104.0 / 104.5 %, so wider
+   switches alone do not help: their own injected charge grows. The sink
+   steering nmos are now 4 um and the complementary devices half their
+   width, and the sign-off run of 401790c reads 101.2 / 104.0 % at slow,
+   99.0 / 99.9 % at tt and 98.5 / 97.2 % at fast (up / down).
 
 Amplifier and monitor
 ---------------------

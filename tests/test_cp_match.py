@@ -3,7 +3,6 @@
 The real deck and benches/run_deck.sh run unchanged in a copy of the tree whose analog/
 holds the stand-ins of tests/cases, at tt.
 """
-import os
 import re
 import shutil
 import subprocess
@@ -17,8 +16,6 @@ CASES = Path(__file__).parent / "cases"
 VCAL = 0.903
 GRID = np.round(np.arange(0.45, 1.2500001, 0.01), 6)
 
-pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
-                                reason="needs ngspice and the kit")
 
 
 def tree(tmp_path, su, sd, m0, m1, pump=True, garble=False):
@@ -60,16 +57,15 @@ def figures(log):
 
 def expected(su, sd, m0, m1):
     near = np.abs(GRID - VCAL) <= 0.2
-    mism = near_dev = window_dev = 0.0
+    # each current relative to its value at vcal is the same at every code
+    shape = np.abs(np.concatenate([su * (GRID - VCAL), sd * (GRID - VCAL)]))
+    mism = 0.0
     for code in (1, 8, 15):
         up = code * 12.5e-6 * (1 + su * (GRID - VCAL))
         down = code * 12.5e-6 * (1 + sd * (GRID - VCAL)) * (1 + m0 + m1 * code)
         mism = max(mism, 100 * np.max(np.abs(down - up)[near] / up[near]))
-        up_rel = np.abs((1 + su * (GRID - VCAL)) - 1)
-        down_rel = np.abs((1 + sd * (GRID - VCAL)) - 1)
-        near_dev = max(near_dev, 100 * up_rel[near].max(), 100 * down_rel[near].max())
-        window_dev = max(window_dev, 100 * up_rel.max(), 100 * down_rel.max())
-    return {"mism": mism, "dev_near": near_dev, "dev_window": window_dev}
+    return {"mism": mism, "dev_near": 100 * shape[np.concatenate([near, near])].max(),
+            "dev_window": 100 * shape.max()}
 
 
 def test_known_currents(tmp_path):
