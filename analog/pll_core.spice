@@ -1,4 +1,4 @@
-.subckt pll_core ref_clk run_req bias_en cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
+.subckt pll_core ref_clk run_req bias_en bias_start cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
 + band0 band1 band2 band3 band4 sel0 sel1 clk_out fb up dn late vhi vlo vctrl vdd vss
 
 * phase-aligned wake
@@ -17,12 +17,7 @@ xamp vctrl vcal vedge_lo vedge_hi vsel0 vsel1 preset nbias idle vctrl mid vdd vs
 xfilter vctrl mid idle vss pll_filter
 
 * oscillator
-xvtoi vctrl nbias ntail ptail vdd vss pll_vtoi
-xring ntail ptail run p0 p1 p2 vdd vss pll_ring
-xbank0 p0 band0 band1 band2 band3 band4 vss pll_bank
-xbank1 p1 band0 band1 band2 band3 band4 vss pll_bank
-xbank2 p2 band0 band1 band2 band3 band4 vss pll_bank
-xbuffer p0 p1 p2 clk_out vdd vss pll_buffer
+xosc vctrl nbias bias_start run band0 band1 band2 band3 band4 clk_out vdd vss pll_osc
 
 * feedback divider
 xdiv2 clk_out run div_q div_qb vdd vss pll_div2

@@ -1,4 +1,4 @@
-.subckt pll_vtoi vctrl nbias ntail ptail vdd vss
+.subckt pll_vtoi vctrl nbias bias_start ntail ptail vdd vss
 
 * fixed current
 xfix psum nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 x the bias diode, 30 ua

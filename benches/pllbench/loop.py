@@ -119,7 +119,7 @@ def reference_wave(vdd, wake, step=STEP_ERROR):
 
 
 def loop_deck(includes, vdd, band, vlock, code, wake, stop, outputs, pump=1, step=STEP_ERROR):
-    levels = {"bias_en": 1, "cp_en": pump, "preset": 0, "vsel0": 0, "vsel1": 0,
+    levels = {"bias_en": 1, "bias_start": 0, "cp_en": pump, "preset": 0, "vsel0": 0, "vsel1": 0,
               "sel0": 0, "sel1": 1}
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"icp%d" % k: b for k, b in enumerate(bits(code, 4))})
@@ -136,7 +136,7 @@ xrefbuf ref_src 0 0 logic logic ref_clk sky130_fd_sc_hd__clkbuf_4
 vreq req_src 0 pwl(0 0 %g 0 %g {vdd})
 xreqbuf req_src 0 0 logic logic run_req sky130_fd_sc_hd__buf_2
 
-xcore ref_clk run_req bias_en cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
+xcore ref_clk run_req bias_en bias_start cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
 + band0 band1 band2 band3 band4 sel0 sel1 clk_out fb up dn late vhi vlo vctrl vdd 0 pll_core
 cload clk_out 0 200f
 .ic v(vctrl)=%.5f v(xcore.mid)=%.5f
@@ -319,7 +319,7 @@ def run():
     band = vco.preset_band(c, TARGET)
     start = vco.lock_voltage(c, band, TARGET)
     code = icp_code(band)
-    includes = ngspice.includes(c, analog=["pll_core"])
+    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
     vlock = core_lock_voltage(c, includes, band, code, start, Path(c.workdir) / "tune")
     result = step_response(c, includes, band, vlock, code, c.workdir)
     return report_loop(result, figures_of(result, band, vlock, code, start))
@@ -333,7 +333,7 @@ def swap_run(transistor, corner_name, workdir, table=None, error=STEP_ERROR):
     write_header(corner_name, header)
     netlist = write_netlist(workdir / "blocks.spice", transistor)
     c = ngspice.Corner(corner_name, CORNERS[corner_name][3], header, netlist, workdir)
-    includes = ngspice.includes(c, analog=["pll_core"])
+    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     band = vco.preset_band(c, TARGET)

@@ -65,12 +65,18 @@ def defined_cells(path):
     return set(name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I))
 
 
+UPPER_LEVELS = ("pll_osc", "pll_core")
+
+
 def includes(c, analog=()):
     """Include lines for a deck: models, the handed-over cells, kit cells, the other blocks.
 
     signoff hands over the bench's own cell (schematic or extracted). Every other
     leaf block comes from analog/, and the upper levels named in analog come last.
     """
+    unknown = set(analog) - set(UPPER_LEVELS)
+    if unknown:
+        raise SimulationError("not an upper level: " + ", ".join(sorted(unknown)))
     if not c.netlist.is_file():
         raise SimulationError("netlist missing: %s" % c.netlist)
     lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
@@ -78,10 +84,10 @@ def includes(c, analog=()):
     upper = set(analog)
     for path in sorted((project_root() / "analog").glob("pll_*.spice")):
         name = path.stem
-        if name in upper or name == "pll_core" or name in have:
+        if name in UPPER_LEVELS or name in have:
             continue
         lines.append(".include %s" % path)
-    for name in analog:
+    for name in (level for level in UPPER_LEVELS if level in upper):
         lines.append(".include %s" % (project_root() / "analog" / (name + ".spice")))
     return "\n".join(lines)
 

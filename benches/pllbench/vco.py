@@ -32,7 +32,6 @@ def bench_circuit(c):
     return """
 * supplies and bias
 vcore vddcore 0 {vdd}
-vbuf vddbuf 0 {vdd}
 vlogic vddlogic 0 {vdd}
 ibias vddlogic nbias 10u
 xbiasdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,12 +43,8 @@ vrunsrc runsrc 0 pulse(0 {vdd} %(edge)g 50p 50p 1 2)
 xrunbuf runsrc 0 0 vddlogic vddlogic run sky130_fd_sc_hd__buf_2
 
 * oscillator group
-xvtoi vctrl nbias ntail ptail vddcore 0 pll_vtoi
-xring ntail ptail run p0 p1 p2 vddcore 0 pll_ring
-xbank0 p0 band0 band1 band2 band3 band4 0 pll_bank
-xbank1 p1 band0 band1 band2 band3 band4 0 pll_bank
-xbank2 p2 band0 band1 band2 band3 band4 0 pll_bank
-xbuffer p0 p1 p2 out vddbuf 0 pll_buffer
+vstart bias_start 0 dc 0
+xosc vctrl nbias bias_start run band0 band1 band2 band3 band4 out vddcore 0 pll_osc
 
 * clock load and divider input estimate
 cload out 0 %(load)s
@@ -77,7 +72,7 @@ def _deck(c, points, name):
         lines.append("wrdata %s_%d.txt v(out) v(run) i(vcore)" % (name, index))
         lines.append("destroy all")
     lines += ["quit", ".endc"]
-    return "\n".join(["* oscillator group tuning", ngspice.includes(c), bench_circuit(c)]
+    return "\n".join(["* oscillator group tuning", ngspice.includes(c, analog=["pll_osc"]), bench_circuit(c)]
                      + lines + [".end", ""])
 
 

@@ -1,4 +1,4 @@
-.subckt pll_vtoi vctrl nbias ntail ptail vdd vss
+.subckt pll_vtoi vctrl nbias bias_start ntail ptail vdd vss
 btune vdd ntail i = 60u + 34u*max(0, v(vctrl,vss))
 xmn ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail mirror diode
 bcopy ptail vss i = 60u + 34u*max(0, v(vctrl,vss))
