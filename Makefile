@@ -66,3 +66,16 @@ loop-swap: setup
 # pump code table, regenerated whenever the oscillator group changes
 icp-table: setup
 	$(PYTHON) model/icp_table.py
+
+# oscillator group: bias bench, tail-current noise, ring wire load doubled
+.PHONY: bias osc-noise vco-wire-doubled
+
+bias: setup
+	signoff sim signoff/pll.toml bias --corner $(CORNER)
+
+osc-noise:
+	benches/run_deck.sh benches/osc_noise.sp $(CORNER)
+
+# the slow corner also runs its -40 C crossing rows
+vco-wire-doubled: setup
+	VCO_WIRE_SCALE=2 signoff sim signoff/pll.toml vco --corner $(CORNER) --out build/signoff/vco_wire_doubled_$(CORNER)

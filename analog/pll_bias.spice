@@ -1,19 +1,44 @@
 .subckt pll_bias vdd vss en nbias pbias vcal vtap_lo vtap_hi vedge_lo vedge_hi
 
 * beta multiplier
-xmirror_n nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the pbias diode
-xdiode_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias unit, 10 ua
+* The diffusion resistor's positive temperature coefficient cancels most of the mobility's,
+* so this core rises about 14 % from -40 to 125 c and the threshold core below takes the rest.
+xbeta_p pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.4 ua unit
+xbeta_mirror nbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xbeta_p
+xbeta_n nbeta nbeta vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+xbeta_wide pbeta nbeta degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units for the delta vgs
+xdegen degen vss vss sky130_fd_pr__res_generic_nd w=1 l=83 $ 10 kohm, tc1 +1.4e-3
+
+* threshold-referenced core
+xvt_p pvt pvt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.7 ua at tt
+xvt_mirror vt_drain pvt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xvt_p
+xvt_sense vt_drain vt_gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion, falls with temperature
+xvt_follow pvt vt_drain vt_gate vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide to keep vt_drain below vdd - 0.35 v
+xvt_res vt_gate vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ 0.5 v of vgs over 88 kohm
+* the follower loop rings without a dominant pole on vt_drain
+xvt_comp vt_drain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, four times the smallest that holds at tt
+
+* output units
+xout_beta nbias pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ half of nbias from the rising core
+xout_vt nbias pvt vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half from the falling core
 xdiode_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit, 10 ua
-xwide_n pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units for the delta vgs
-xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=39.7 $ 10 ua at tt, flat over corners
+xcopy_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xdiode_n
+xdiode_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias unit, 10 ua
 
 * start-up and enable
 xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
 xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
 xkick_pu kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua
-xkick_pd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the pull-up once biased
+xkick_pd kick nbeta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overrides the pull-up once biased
 xkick_off kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds start-up off when disabled
-xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls pbias down to start
+xkick pbeta kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls pbeta down to start
+xkick_vt_pu kick_vt enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1 ua
+* vt_gate sits near the threshold, so the running state is sensed on vt_drain instead
+xkick_vt_pd kick_vt vt_drain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vt_drain is near 1.3 v once running
+xkick_vt_off kick_vt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds start-up off when disabled
+xkick_vt pvt kick_vt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls pvt down to start
+xoff_beta pbeta en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, pbeta to vdd
+xoff_vt pvt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, pvt to vdd
 xoff_p pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, pbias to vdd
 xoff_n nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disable, nbias to vss
 

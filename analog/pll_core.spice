@@ -27,6 +27,9 @@ xcounter div_q run sel0 sel1 fb vdd vss pll_counter
 xvmon vctrl vtap_lo vtap_hi ref_clk vhi vlo vdd vss pll_vmon
 
 * estimated wire loads until drawn
+* clock nets at 0.2 ff/um of metal2 with neighbours
+cwire_clk_out clk_out vss 12f $ 60 um from the buffer to the divider input
+cwire_div_q div_q vss 8f $ 40 um from the divider to the counter
 cwire_run run vss 20f
 cwire_vctrl vctrl vss 30f
 cwire_fb fb vss 10f

@@ -113,4 +113,8 @@ xfb last armedb runb vss vss vdd vdd fbn sky130_fd_sc_hd__nor3_1 $ glitch free, 
 * output driver
 * the detector flop fires late on a slow clock edge, so fb is buffered rather than taken from the nor3
 xfbbuf fbn vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_2 $ detector clock and its wire, equal edges
+
+* estimated wire loads until drawn, 0.2 ff/um of metal1 or metal2 with neighbours
+cwire_ck ck vss 12f $ 60 um clock strap along the six stages
+cwire_in in vss 2f $ 10 um from the cell edge to the clock inverter
 .ends

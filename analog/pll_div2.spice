@@ -25,4 +25,8 @@ xqn q out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.8
 xqp q out vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice n for equal edges
 xbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ qb is lightly loaded
 xbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal edges
+
+* estimated wire loads until drawn, 0.2 ff/um of metal1 or metal2 with neighbours
+cwire_in in vss 3f $ 15 um clock strap across the cell
+cwire_q q vss 2f $ 10 um to the cell edge
 .ends

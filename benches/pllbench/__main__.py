@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-BENCHES = ("vco", "pump", "lockwin", "loop")
+BENCHES = ("vco", "bias", "pump", "lockwin", "loop")
 
 
 def main(argv):

@@ -292,3 +292,57 @@ def transition_times(t, v, low, high, direction="rise"):
     if not times:
         raise MeasureError("no complete %s transition between %g and %g" % (direction, low, high))
     return np.asarray(times)
+
+
+def spread_pct(values):
+    """Largest deviation of any value from the mean of all, in percent of the mean."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)) or np.any(v <= 0):
+        raise MeasureError("need two or more positive finite values")
+    return float(100.0 * np.max(np.abs(v / v.mean() - 1.0)))
+
+
+def final_value(t, y, window, flatness_pct):
+    """Mean of y over the last window seconds, which must lie within flatness_pct of it."""
+    t, y = _check_wave(t, y)
+    if window <= 0 or t[-1] - t[0] < window:
+        raise MeasureError("waveform shorter than the final window")
+    tail = y[t >= t[-1] - window]
+    mean = float(tail.mean())
+    if mean == 0 or np.max(np.abs(tail / mean - 1.0)) * 100.0 > flatness_pct:
+        raise MeasureError("not settled over the final %.3g s" % window)
+    return mean
+
+
+def error_at_pct(t, y, when, final):
+    """Magnitude of y at time when, relative to final, in percent."""
+    t, y = _check_wave(t, y)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError("time %.4g s lies outside the waveform" % when)
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError("final value must be finite and non-zero")
+    return float(100.0 * abs(np.interp(when, t, y) / final - 1.0))
+
+
+def settle_time(t, y, final, tolerance_pct, start):
+    """Time after start from which y stays within tolerance_pct of final to the end."""
+    t, y = _check_wave(t, y)
+    if final == 0 or tolerance_pct <= 0:
+        raise MeasureError("final value and tolerance must be non-zero")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError("start lies outside the waveform")
+    outside = np.nonzero((np.abs(y / final - 1.0) * 100.0 > tolerance_pct) & (t >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasureError("never settles within %g %%" % tolerance_pct)
+    return float(t[last + 1] - start)
+
+
+def centre_error_pct(fastest, slowest, low=0.8e9, high=1.2e9):
+    """Geometric middle of the bank at one voltage against that of low to high, in percent."""
+    values = np.array([fastest, slowest, low, high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or fastest <= slowest:
+        raise MeasureError("need positive frequencies with the fastest band above the slowest")
+    return float(100.0 * (np.sqrt(fastest * slowest / (low * high)) - 1.0))

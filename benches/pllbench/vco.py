@@ -1,5 +1,8 @@
 import csv
+import dataclasses
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +15,6 @@ POINTS = 9
 BANDS = 32
 BITS = 5
 LOAD = "200f"
-DIVIDER_LOAD = "3f"
 RUN_EDGE = 0.2e-9
 SKIP_EDGES = 3
 COUNT_EDGES = 12
@@ -27,16 +29,19 @@ def vcal(c):
 
 
 def bench_circuit(c):
-    """Oscillator group with its own bias diode, run buffer and output load."""
+    """Oscillator group biased by pll_bias, started through a kit buffer, loaded by the divider."""
     bits = "\n".join("vband%d band%d 0 dc 0" % (k, k) for k in range(BITS))
     return """
-* supplies and bias
+* supplies, the core's own for its power
 vcore vddcore 0 {vdd}
 vlogic vddlogic 0 {vdd}
-ibias vddlogic nbias 10u
-xbiasdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vbias vddbias 0 {vdd}
+vdivider vdddiv 0 {vdd}
 vctrl vctrl 0 dc %(vctrl)g
 %(bits)s
+
+* bias
+xbias vddbias 0 vddbias nbias pbias vcal vtap_lo vtap_hi vedge_lo vedge_hi pll_bias
 
 * run through a kit buffer
 vrunsrc runsrc 0 pulse(0 {vdd} %(edge)g 50p 50p 1 2)
@@ -46,10 +51,10 @@ xrunbuf runsrc 0 0 vddlogic vddlogic run sky130_fd_sc_hd__buf_2
 vstart bias_start 0 dc 0
 xosc vctrl nbias bias_start run band0 band1 band2 band3 band4 out vddcore 0 pll_osc
 
-* clock load and divider input estimate
+* clock load and the divider
 cload out 0 %(load)s
-cdivider out 0 %(divider)s
-""" % dict(vctrl=vcal(c), bits=bits, edge=RUN_EDGE, load=LOAD, divider=DIVIDER_LOAD)
+xdivider out run div_q div_qb vdddiv 0 pll_div2
+""" % dict(vctrl=vcal(c), bits=bits, edge=RUN_EDGE, load=LOAD)
 
 
 def _band_lines(band, vdd):
@@ -259,11 +264,27 @@ def figures_of(c, voltages, curves):
         "step_max_pct": float(steps.max()),
         "f_vcal_fastest_ghz": at_cal[0] / 1e9,
         "f_vcal_slowest_ghz": at_cal[-1] / 1e9,
+        "centre_error_pct": measure.centre_error_pct(at_cal[0], at_cal[-1]),
     }
+
+
+def wire_scaled(c, scale):
+    """The corner with every estimated ring wire load of its netlist multiplied by scale."""
+    pattern = re.compile(r"^(cwire\d+\s+\S+\s+\S+\s+)([0-9.]+)f\b", re.M | re.I)
+    text, count = pattern.subn(lambda m: "%s%gf" % (m.group(1), float(m.group(2)) * scale),
+                               c.netlist.read_text())
+    if count == 0:
+        raise ngspice.SimulationError("no ring wire load to scale in %s" % c.netlist)
+    path = Path(c.workdir) / "wire_scaled_cells.spice"
+    path.write_text(text)
+    return dataclasses.replace(c, netlist=path)
 
 
 def run():
     c = ngspice.corner()
+    scale = os.environ.get("VCO_WIRE_SCALE")
+    if scale:
+        c = wire_scaled(c, float(scale))
     voltages, curves = sweep(c)
     write_curves(Path(c.workdir) / "vco_curves.csv", voltages, curves)
     figures = figures_of(c, voltages, curves)
