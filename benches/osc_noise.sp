@@ -32,6 +32,9 @@ let relative = onoise_spectrum*op1.gm_over_id
 let filtered_100k_db = 20*log10(relative[0])
 let filtered_1m_db = 20*log10(relative[1])
 print filtered_100k_db filtered_1m_db
+* pass limit: filter in, at most -125 db/hz at 1 mhz
+let noise_pass = filtered_1m_db lt -125
+print noise_pass
 alter vstart dc=$&op1.supply
 noise v(xosc.ntail) vctrl dec 1 100k 1meg
 setplot noise3
@@ -39,9 +42,5 @@ let relative = onoise_spectrum*op1.gm_over_id
 let bypassed_100k_db = 20*log10(relative[0])
 let bypassed_1m_db = 20*log10(relative[1])
 print bypassed_100k_db bypassed_1m_db
-* pass limit: filter in, at most -125 db/hz at 1 mhz
-let improvement_1m_db = bypassed_1m_db - noise1.filtered_1m_db
-let noise_pass = noise1.filtered_1m_db < -125
-print improvement_1m_db noise_pass
 .endc
 .end

@@ -41,7 +41,68 @@ Ring inverters at minimum length
    At twice the minimum length the ring could not reach the speed of band 0
    with the required span at the slow corner, so the inverters use the
    minimum length. The headers are at the lvt minimum of 0.35 um. The phase
-   noise of this choice has not been estimated yet.
+   noise of this choice has not been estimated yet. The resized ring was
+   tried again at 0.3 um in a short run of four points at ss, 1.71 V and
+   -40 C with the ring wire load doubled: band 0 reached 0.70 GHz at vcal
+   against the 1.2 GHz it needs, so the minimum length stays.
+
+Bias current rising with temperature
+   The beta multiplier gave 7.34, 8.64 and 10.33 uA at -40, 27 and 125 C on
+   the ss models, because the poly resistor's +0.5e-3 per kelvin does not
+   cancel the fall of mobility. An n-diffusion resistor (+1.4e-3 per kelvin)
+   cut the rise to 14 %, still a spread of 6.7 % about the mean. Half of
+   nbias now comes from a threshold-referenced core in weak inversion, whose
+   current falls with temperature. A DC sweep of temperature in the bias
+   bench gives a worst deviation from the mean of 3.6 % (tt), 3.7 % (slow)
+   and 3.9 % (fast).
+
+Threshold-referenced core held by its start-up
+   The start-up device was released by vt_gate, which sits near the
+   threshold, so it stayed on and the core ran at 33 uA through the follower
+   in triode. The release now senses vt_drain, which stands near 1.3 V once
+   the core runs.
+
+Threshold-referenced core ringing
+   A 20 us transient of pll_bias alone at tt showed vt_gate swinging between
+   0.31 and 0.55 V, and the bias bench saw the diode current move by 40 %.
+   0.2 pF on vt_drain stops it at every corner, and 0.8 pF of MIM is fitted.
+
+Wrong DC solution in the V-I converter
+   At ss, 1.71 V and -40 C the operating point put sb at 79 V and psum
+   below ground, and a short run of the oscillator group saw the frequency fall as vctrl
+   rose. The xhigh_po model's voltage coefficient turns its resistance
+   negative at large voltages, which admits such a solution. The pair's
+   degeneration and the half-supply divider are now res_high_po, whose model
+   has no voltage term. The 1.6 Mohm nbias filter resistor stays xhigh_po,
+   because it carries no DC voltage.
+
+Long tail references compressed the span
+   Tail references of 8 um2 (L of 2 um) against ring devices of 0.25 and
+   0.35 um let the ring's current grow less than the reference's, and band
+   0 spanned 20 % at tt and fast. The references keep the ring devices'
+   lengths, and the 8 um2 gates are the nbias mirrors of pll_vtoi.
+
+Bias too slow for the reset count
+   With 14 pF of filter capacitance on nbias during bias start, the bias
+   slews for 1.5 us at tt and about 3 us at ss and -40 C. With bias_start
+   high for 128 cycles the tail current was still 5 % low at the end of a
+   256-cycle reset at the slow-cold crossing. bias_start is now high for the
+   first 256 reference cycles of a 384-cycle reset.
+
+Trap ringing in the bias bench
+   The nbias diode current alternated by 0.4 % from one time step to the
+   next over the last 10 us of the start-up run, so the final-value check
+   failed. The bias bench's transients use gear integration.
+
+Band 0 span of 19 % at the slow corner
+   Sized for band 0 at the slow-cold crossing with the wire load doubled,
+   the ring ran band 0 at 1.69 GHz at vcal at ss and 125 C, where it barely
+   followed its current (19.1 %, row limit 22 %). The ring runs faster hot
+   than cold once the bias is flat. The tuning tails were widened so that
+   the tuning share reaches 40 % at the top of the window, the pair's
+   degeneration was cut to 7.6 kohm so that it steers fully inside the
+   window, and the inverters were widened to 2.5 times their first size.
+   The slow corner's smallest span is now 24.8 %.
 
 Timing blocks
 -------------
