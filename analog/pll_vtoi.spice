@@ -23,7 +23,7 @@ xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ equal halves put vr
 xina psum vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vt for the bottom of the window
 xinb vdd vref sb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xina
 xdeg sa sb vss sky130_fd_pr__res_high_po_0p35 l=7 $ 7.6 kohm, steers fully within the window at every corner
-xtaila sa nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ half the tuning current, 8.4 um2 of gate
+xtaila sa nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ half the tuning current, 9.6 um2 of gate, tuning share near 40 % at the top of the window
 xtailb sb nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ matches xtaila
 
 * sum and copy

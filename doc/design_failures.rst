@@ -65,16 +65,19 @@ Threshold-referenced core held by its start-up
 Threshold-referenced core ringing
    A 20 us transient of pll_bias alone at tt showed vt_gate swinging between
    0.31 and 0.55 V, and the bias bench saw the diode current move by 40 %.
-   0.2 pF on vt_drain stops it at every corner, and 0.8 pF of MIM is fitted.
+   0.2 pF on vt_drain stops it at tt. 0.8 pF of MIM is fitted, and the same
+   run holds still at tt, slow, fast and the slow-cold crossing.
 
 Wrong DC solution in the V-I converter
    At ss, 1.71 V and -40 C the operating point put sb at 79 V and psum
-   below ground, and a short run of the oscillator group saw the frequency fall as vctrl
-   rose. The xhigh_po model's voltage coefficient turns its resistance
-   negative at large voltages, which admits such a solution. The pair's
-   degeneration and the half-supply divider are now res_high_po, whose model
-   has no voltage term. The 1.6 Mohm nbias filter resistor stays xhigh_po,
-   because it carries no DC voltage.
+   below ground, and a short run of the oscillator group saw the frequency
+   fall as vctrl rose. The xhigh_po model's voltage coefficient turns its
+   resistance negative at large voltages, which admits such a solution. With
+   the larger ring the half-supply divider also stopped the fast corner's
+   operating point on a singular matrix at vref. The pair's degeneration and
+   the divider are now res_high_po, whose model has no voltage term. The
+   1.6 Mohm nbias filter resistor stays xhigh_po, because it carries no DC
+   voltage.
 
 Long tail references compressed the span
    Tail references of 8 um2 (L of 2 um) against ring devices of 0.25 and
