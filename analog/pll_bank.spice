@@ -8,9 +8,9 @@ xcap3 node d3 sky130_fd_pr__cap_mim_m3_1 w=5.56 l=11.28 $ 8 units
 xcap4 node d4 sky130_fd_pr__cap_mim_m3_1 w=11.28 l=11.28 $ 16 units
 
 * switches
-xsw0 d0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 $ minimum width class
-xsw1 d1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ rc near 20 ps
-xsw2 d2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.15 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ rc near 20 ps, less off-state load
+xsw0 d0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72 $ rc near 25 ps
+xsw1 d1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ rc near 35 ps, scaled with the capacitor from here
+xsw2 d2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.15 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ scaled with the capacitor
 xsw3 d3 band3 vss vss sky130_fd_pr__nfet_01v8 w=5.71 l=0.15 ad=1.6559 as=1.6559 pd=12 ps=12 $ scaled with the capacitor
 xsw4 d4 band4 vss vss sky130_fd_pr__nfet_01v8 w=11.42 l=0.15 ad=3.3118 as=3.3118 pd=23.42 ps=23.42 $ scaled with the capacitor
 .ends pll_bank

@@ -1,5 +1,8 @@
 .subckt pll_ring ntail ptail run p0 p1 p2 vdd vss
 
+* The inverters stay at the minimum length, because at 0.3 um band 0 misses 1.2 GHz at vcal
+* at the slow-cold crossing with the wire load doubled.
+
 * stage 0, stopped by run
 xhead0 h0 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=0.35 ad=23.664 as=23.664 pd=163.78 ps=163.78 $ 20.4 x the ptail diode
 xup0 p0 p2 h0 vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=2 ad=13.05 as=26.1 pd=90.58 ps=181.16 $ pull-up edge balanced against the pull-down at -40 c
