@@ -123,8 +123,6 @@ def run():
         errors.append(error)
     figures["startup_ns"] = max(startups)
     figures["nbias_settle_error_pct"] = max(errors)
-    figures["reset_start_cycles"] = START_CYCLES
-    figures["reset_cycles"] = RESET_CYCLES
     measure.report(figures)
     return 0
 
