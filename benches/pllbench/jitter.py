@@ -1,0 +1,452 @@
+import argparse
+import csv
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    __package__ = "pllbench"
+
+from pllbench import loop, measure, ngspice, vco  # noqa: E402
+
+sys.path.insert(0, str(ngspice.project_root() / "model"))
+
+import jitter as budget  # noqa: E402
+import loop_equations  # noqa: E402
+
+TARGET = 1.2e9
+RATIO = 24
+ICP_STEP = 12.5e-6
+SETTLE_CYCLES = 10
+STEPS_PER_CYCLE = 400
+KICKS = 48
+KICK_SPACING = 5
+KICK_CHARGE = 3e-15
+KICK_WIDTH = 10e-12
+STATES = 16
+NUDGE_CURRENT = 2e-6
+NUDGE_VOLTAGE = 10e-3
+SENSITIVITY_CYCLES = 40
+NOISE_SWEEP = "dec 10 1e4 1e8"
+TUNE_RUNS = 4
+
+
+def copy_circuit(name, vctrl):
+    """One oscillator group with its own bias, its divider and the output load."""
+    return """
+* copy {n}
+vctrl_{n} ctrl_{n} 0 dc {v:.6f}
+xbias_{n} vdd 0 vdd nbias_{n} pbias_{n} vcal_{n} taplo_{n} taphi_{n} edgelo_{n} edgehi_{n} pll_bias
+cwire_nbias_{n} nbias_{n} 0 20f $ the wire load that pll_core gives nbias until drawn
+xosc_{n} ctrl_{n} nbias_{n} 0 run band0 band1 band2 band3 band4 clk_{n} vdd 0 pll_osc
+xdiv_{n} clk_{n} run q_{n} qb_{n} vdd 0 pll_div2
+cload_{n} clk_{n} 0 200f
+""".format(n=name, v=vctrl)
+
+
+def common_circuit(c, band):
+    bits = "\n".join("vband%d band%d 0 dc %g" % (k, k, c.vdd if band >> k & 1 else 0.0)
+                     for k in range(vco.BITS))
+    return """
+* supplies and band
+vdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+%s
+
+* run through a kit buffer
+vrunsrc runsrc 0 pulse(0 {vdd} %g 50p 50p 1 2)
+xrunbuf runsrc 0 0 logic logic run sky130_fd_sc_hd__buf_2
+""" % (bits, vco.RUN_EDGE)
+
+
+def deck(c, band, title, circuits, control):
+    return "\n".join(["* " + title, ngspice.includes(c, analog=["pll_osc"]), common_circuit(c, band)]
+                     + circuits + [ngspice.CONTROL_HEAD, control, "quit", ".endc", ".end", ""])
+
+
+def transient(period, cycles, outputs, name, steps=STEPS_PER_CYCLE):
+    step = period / steps
+    stop = vco.RUN_EDGE + (SETTLE_CYCLES + cycles) * period
+    return "option method=trap\ntran %g %g 0 %g\nwrdata %s.txt %s" % (step, stop, step, name, outputs)
+
+
+def rises(c, data, node):
+    return measure.edges(data["time"], data["v(%s)" % node], 0.5 * c.vdd, "rise")
+
+
+def settled(edges, period):
+    return edges[edges > vco.RUN_EDGE + SETTLE_CYCLES * period]
+
+
+# lock point on the deck's own bias
+
+def frequency_at(c, band, vctrl, workdir, name):
+    period = 1 / TARGET
+    text = deck(c, band, "oscillator frequency", [copy_circuit("a", vctrl)],
+                transient(period, 24, "v(clk_a)", name, steps=100))
+    ngspice.run(text, name, workdir)
+    data = ngspice.read_wrdata(Path(workdir) / (name + ".txt"))
+    edges = settled(rises(c, data, "clk_a"), period)
+    if edges.size < 16:
+        raise ngspice.SimulationError("%s: %d clk_out edges, the ring did not run" % (name, edges.size))
+    return measure.frequency(edges)
+
+
+def lock_point(c, workdir):
+    """Preset band for 1.2 GHz and the control voltage at which it runs there with pll_bias."""
+    band = vco.preset_band(c, TARGET)
+    v0 = vco.lock_voltage(c, band, TARGET)
+    f0 = frequency_at(c, band, v0, workdir, "tune0")
+    v1 = v0 + (0.02 if f0 < TARGET else -0.02)
+    f1 = frequency_at(c, band, v1, workdir, "tune1")
+    for run in range(2, TUNE_RUNS + 2):
+        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        v0, f0 = v1, f1
+        v1, f1 = v2, frequency_at(c, band, v2, workdir, "tune%d" % run)
+        if abs(f1 / TARGET - 1) < 1e-3:
+            return band, v1, f1
+    raise ngspice.SimulationError("band %d: 1.2 GHz not reached within 0.1 %% in %d runs"
+                                  % (band, TUNE_RUNS + 2))
+
+
+# sensitivities to the tail gates and to vctrl
+
+def mean_over(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def sensitivities(c, band, vlock, frequency, workdir):
+    period = 1 / frequency
+    copies = {"base": vlock, "ntail": vlock, "ptail": vlock,
+              "low": vlock - NUDGE_VOLTAGE, "high": vlock + NUDGE_VOLTAGE}
+    circuits = [copy_circuit(name, v) for name, v in copies.items()]
+    circuits.append("* small steady currents into the tail gate nodes\n"
+                    "inudge_n 0 xosc_ntail.ntail dc %g\ninudge_p 0 xosc_ptail.ptail dc %g\n"
+                    % (NUDGE_CURRENT, NUDGE_CURRENT))
+    outputs = " ".join(["v(clk_%s)" % name for name in copies]
+                       + ["v(xosc_%s.%s)" % (name, node) for name in ("base", "ntail", "ptail")
+                          for node in ("ntail", "ptail")])
+    ngspice.run(deck(c, band, "tail and control sensitivity", circuits,
+                     transient(period, SENSITIVITY_CYCLES, outputs, "sensitivity", steps=200)),
+                "sensitivity", workdir)
+    data = ngspice.read_wrdata(Path(workdir) / "sensitivity.txt")
+
+    freq = {name: measure.frequency(settled(rises(c, data, "clk_" + name), period)) for name in copies}
+    start = vco.RUN_EDGE + SETTLE_CYCLES * period
+    volts = {(name, node): mean_over(data["time"], data["v(xosc_%s.%s)" % (name, node)], start,
+                                     data["time"][-1])
+             for name in ("base", "ntail", "ptail") for node in ("ntail", "ptail")}
+    moves = np.array([[volts[(name, "ntail")] - volts[("base", "ntail")],
+                       volts[(name, "ptail")] - volts[("base", "ptail")]] for name in ("ntail", "ptail")])
+    shifts = np.array([freq["ntail"] - freq["base"], freq["ptail"] - freq["base"]])
+    if abs(np.linalg.det(moves)) < 1e-12:
+        raise ngspice.SimulationError("tail gate nudges moved ntail and ptail together; no sensitivity")
+    k_ntail, k_ptail = np.linalg.solve(moves, shifts)
+    return {
+        "k_ntail": float(k_ntail),
+        "k_ptail": float(k_ptail),
+        "gain": (freq["high"] - freq["low"]) / (2 * NUDGE_VOLTAGE),
+        "frequency": freq["base"],
+        "ntail_v": volts[("base", "ntail")],
+        "ptail_v": volts[("base", "ptail")],
+    }
+
+
+# impulse sensitivity from charge kicks
+
+def kick_times(start, period):
+    spacing = (KICK_SPACING + 1.0 / KICKS) * period
+    return start + np.arange(KICKS) * spacing
+
+
+def kick_source(times):
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for t in times:
+        points += ["%.6e 0" % (t - KICK_WIDTH / 2), "%.6e %.6e" % (t, peak), "%.6e 0" % (t + KICK_WIDTH / 2)]
+    return "* charge kicks into p0 of the kicked copy\nikick 0 xosc_kick.p0 pwl(%s)\n" % " ".join(points)
+
+
+def impulse_sensitivity(c, band, vlock, frequency, workdir):
+    period = 1 / frequency
+    start = vco.RUN_EDGE + (SETTLE_CYCLES + 3) * period
+    times = kick_times(start, period)
+    cycles = int(math.ceil((times[-1] - vco.RUN_EDGE) / period)) + KICK_SPACING - SETTLE_CYCLES
+    circuits = [copy_circuit("ref", vlock), copy_circuit("kick", vlock), kick_source(times)]
+    outputs = "v(clk_ref) v(clk_kick) v(xosc_kick.p0) v(xosc_ref.p0) v(xosc_ref.p1) v(xosc_ref.p2)"
+    ngspice.run(deck(c, band, "ring impulse sensitivity", circuits,
+                     "option reltol=1e-4\n" + transient(period, cycles, outputs, "kicks")),
+                "kicks", workdir)
+    data = ngspice.read_wrdata(Path(workdir) / "kicks.txt")
+
+    reference = settled(rises(c, data, "clk_ref"), period)
+    kicked = settled(rises(c, data, "clk_kick"), period)
+    count = min(reference.size, kicked.size)
+    period = float(np.mean(np.diff(reference)))
+    phases, sensitivity = budget.isf_from_edges(reference[:count], kicked[:count], times, KICK_CHARGE,
+                                                period, rises(c, data, "xosc_kick.p0"))
+    return data, phases, sensitivity, period
+
+
+def node_offsets(c, data, period):
+    """Delay of p1 and p2 after p0, in periods, from their rising edges."""
+    p0 = settled(rises(c, data, "xosc_ref.p0"), period)
+    offsets = [0.0]
+    for node in ("p1", "p2"):
+        edges = settled(rises(c, data, "xosc_ref." + node), period)
+        delays = [((e - p0[p0 <= e][-1]) / period) % 1.0 for e in edges[-10:]]
+        offsets.append(float(np.median(delays)))
+    return offsets
+
+
+def cycle_states(c, data, period):
+    """Ring node voltages at evenly spread phases of the last full cycle of the unkicked copy."""
+    p0 = settled(rises(c, data, "xosc_ref.p0"), period)
+    origin = p0[-2]
+    phases = np.arange(STATES) / STATES
+    t = data["time"]
+    states = [[float(np.interp(origin + x * period, t, data["v(xosc_ref.%s)" % node]))
+               for node in ("p0", "p1", "p2")] for x in phases]
+    return phases, states
+
+
+# device noise at the cycle's bias points
+
+def noise_control(states, outputs, name):
+    lines = ["option sparse"]
+    plot = 0
+    for s, volts in enumerate(states):
+        lines += ["alter vforce%d dc=%.6f" % (k, v) for k, v in enumerate(volts)]
+        for output in outputs:
+            plot += 1
+            lines += ["noise v(%s) vnin %s 1" % (output, NOISE_SWEEP), "setplot noise%d" % (2 * plot - 1),
+                      "wrdata %s_%d_%s.txt all" % (name, s, output)]
+        lines += ["ac lin 1 1e8 1e8", "let cnode%d = -imag(i(vforce0))/(2*pi*1e8)" % s, "print cnode%d" % s]
+    return "\n".join(lines)
+
+
+def noise_states(c, band, vlock, states, sens, workdir):
+    circuit = copy_circuit("noise", vlock) + """
+* ring nodes forced to a state of the cycle, their currents sensed
+vforce0 xosc_noise.p0 0 dc 0 ac 1
+vforce1 xosc_noise.p1 0 dc 0
+vforce2 xosc_noise.p2 0 dc 0
+hsense0 sense0 0 vforce0 1
+hsense1 sense1 0 vforce1 1
+hsense2 sense2 0 vforce2 1
+
+* frequency deviation from the tail gates, in Hz
+etail_n ftail_n 0 xosc_noise.ntail 0 %.6e
+etail_p ftail ftail_n xosc_noise.ptail 0 %.6e
+
+* input of the noise analysis, not connected to the circuit
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+""" % (sens["k_ntail"], sens["k_ptail"])
+    outputs = ("sense0", "sense1", "sense2", "ftail")
+    text = ngspice.run(deck(c, band, "device noise at the cycle's bias points", [circuit],
+                            noise_control(states, outputs, "noise")), "noise", workdir)
+    if "Using SPARSE" not in text or "KLU" in text.replace("Compiled with KLU", ""):
+        raise ngspice.SimulationError("noise deck did not run on the sparse solver")
+    capacitance = ngspice.measures(text, ["cnode%d" % s for s in range(len(states))])
+    spectra = {}
+    for s in range(len(states)):
+        for output in outputs:
+            spectra[(s, output)] = budget.read_noise(Path(workdir) / ("noise_%d_%s.txt" % (s, output)))
+    return spectra, [capacitance["cnode%d" % s] for s in range(len(states))]
+
+
+# filter at the corner
+
+def filter_values(c, workdir):
+    """R, C1 and C2 of pll_filter at this corner, from its admittance at a low and a high frequency."""
+    low, middle, high = 1e3, 4e5, 1e9
+    text = "\n".join([
+        "* loop filter admittance", ".include %s" % c.header,
+        ".include %s" % (ngspice.project_root() / "analog" / "pll_filter.spice"),
+        "vdrive drive 0 dc 0.9 ac 1", "xfilter drive mid idle 0 pll_filter", "vidle idle 0 dc 0.9",
+        ngspice.CONTROL_HEAD, "option sparse"]
+        + ["ac lin 1 %g %g\nlet y%d = -i(vdrive)\nprint real(y%d) imag(y%d)" % (f, f, k, k, k)
+           for k, f in enumerate((low, middle, high))]
+        + ["quit", ".endc", ".end", ""])
+    log = ngspice.run(text, "filter", workdir)
+    values = []
+    for k in range(3):
+        found = [line for line in log.splitlines() if line.strip().startswith("real(y%d)" % k)
+                 or line.strip().startswith("imag(y%d)" % k)]
+        if len(found) != 2:
+            raise ngspice.SimulationError("filter admittance %d missing from the log" % k)
+        values.append(complex(float(found[0].split("=")[1]), float(found[1].split("=")[1])))
+    return fit_filter(values, (low, middle, high))
+
+
+def fit_filter(admittances, frequencies):
+    """R, C1, C2 of R in series with C1, shunted by C2, from admittances at low, middle, high f."""
+    (y_low, y_mid, y_high), (f_low, f_mid, f_high) = admittances, frequencies
+    total = y_low.imag / (2 * math.pi * f_low)
+    c2 = y_high.imag / (2 * math.pi * f_high)
+    for _ in range(50):
+        branch = 1 / (y_mid - 2j * math.pi * f_mid * c2)
+        resistance = branch.real
+        c1 = -1 / (2 * math.pi * f_mid * branch.imag)
+        c2 = total - c1
+    if not (resistance > 0 and c1 > 0 and c2 > 0):
+        raise ngspice.SimulationError("filter fit failed: R %.4g, C1 %.4g, C2 %.4g" % (resistance, c1, c2))
+    return resistance, c1, c2
+
+
+# budget
+
+def ring_devices(spectra, states, offsets, phases, sensitivity, f):
+    """Free-running L(f) of every device that feeds a ring node, by its node's ISF."""
+    per_device = {}
+    nodes = ("sense0", "sense1", "sense2")
+    for n, output in enumerate(nodes):
+        gamma = budget.periodic_interp(np.arange(len(states)) / len(states) - offsets[n], phases, sensitivity)
+        white, flicker = {}, {}
+        for s in range(len(states)):
+            freq, columns = spectra[(s, output)]
+            for device, (w, fl) in budget.device_densities(columns).items():
+                if budget.group_of(device) in ("V-I converter", "bias", "other"):
+                    continue
+                white.setdefault(device, [None] * len(states))[s] = np.interp(f, freq, w)
+                flicker.setdefault(device, [None] * len(states))[s] = np.interp(f, freq, fl)
+        for device in white:
+            if any(row is None for row in white[device]):
+                raise budget.BudgetError("%s is missing from some states" % device)
+            level = budget.device_phase_noise(f, gamma, np.array(white[device]), np.array(flicker[device]))
+            per_device[device] = per_device.get(device, 0.0) + level
+    return per_device
+
+
+def tail_devices(spectra, states, f):
+    """Free-running L(f) of the bias and V-I devices, from the frequency noise they put on the tail gates."""
+    per_device = {}
+    for s in range(len(states)):
+        freq, columns = spectra[(s, "ftail")]
+        for device, (w, fl) in budget.device_densities(columns).items():
+            if budget.group_of(device) not in ("V-I converter", "bias"):
+                continue
+            density = np.interp(f, freq, w + fl) / len(states)
+            per_device[device] = per_device.get(device, 0.0) + density
+    return {device: budget.frequency_noise_phase_noise(f, density) for device, density in per_device.items()}
+
+
+def offsets_grid():
+    decades = np.log10(budget.BAND)
+    return np.logspace(decades[0], decades[1], 121)
+
+
+def run_budget(corner_name, workdir, temperature):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / ("%s.spice" % corner_name)
+    loop.write_header(corner_name, header)
+    netlist = loop.write_netlist(workdir / "blocks.spice", set(loop.BLOCKS))
+    c = ngspice.Corner(corner_name, loop.CORNERS[corner_name][3], header, netlist, workdir)
+
+    band, vlock, f_lock = lock_point(c, workdir / "tune")
+    sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity")
+    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, f_lock, workdir / "kicks")
+    offsets = node_offsets(c, data, period)
+    state_phases, states = cycle_states(c, data, period)
+    spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
+    resistance, c1, c2 = filter_values(c, workdir / "filter")
+
+    f = offsets_grid()
+    ring = ring_devices(spectra, states, offsets, phases, sensitivity, f)
+    tail = tail_devices(spectra, states, f)
+    sources = dict(ring)
+    sources.update(tail)
+    oscillator = sum(sources.values())
+
+    code = loop.icp_code(band)
+    loop_model = loop_equations.Loop(current=code * ICP_STEP, resistance=resistance, c1=c1, c2=c2,
+                                     gain=sens["gain"], ratio=RATIO)
+    resistor = budget.resistor_phase_noise(loop_model, f, temperature)
+    output = budget.closed_loop(loop_model, f, oscillator) + resistor
+    carrier = 1 / period
+    jitter = budget.integrated_jitter(f, output, carrier)
+
+    q_max = float(np.mean(capacitance)) * c.vdd
+    gamma_rms, gamma_dc = budget.isf_figures(phases, sensitivity, q_max)
+    groups = {}
+    for device, level in sources.items():
+        groups[budget.group_of(device)] = groups.get(budget.group_of(device), 0.0) + level
+    shares = {name: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, level), carrier)
+              for name, level in groups.items()}
+    device_shares = {device: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, level), carrier)
+                     for device, level in sources.items()}
+    at_mhz = lambda level: float(budget.dbc(np.exp(np.interp(np.log(1e6), np.log(f), np.log(level)))))
+
+    result = {
+        "corner": corner_name,
+        "band": band,
+        "vlock_v": vlock,
+        "carrier_hz": carrier,
+        "kick_charge_c": KICK_CHARGE,
+        "node_capacitance_f": float(np.mean(capacitance)),
+        "q_max_c": q_max,
+        "gamma_rms": gamma_rms,
+        "gamma_dc": gamma_dc,
+        "node_offsets": offsets,
+        "k_ntail_hz_per_v": sens["k_ntail"],
+        "k_ptail_hz_per_v": sens["k_ptail"],
+        "gain_hz_per_v": sens["gain"],
+        "icp_code": code,
+        "resistance_ohm": resistance,
+        "c1_f": c1,
+        "c2_f": c2,
+        "loop_gain": loop_model.loop_gain(),
+        "crossover_hz": loop_model.crossover(),
+        "phase_margin_deg": loop_model.phase_margin(),
+        "ring_phase_noise_1mhz_dbc": at_mhz(oscillator),
+        "group_phase_noise_1mhz_dbc": {name: at_mhz(level) for name, level in groups.items()},
+        "jitter_ps": jitter * 1e12,
+        "resistor_jitter_ps": budget.integrated_jitter(f, resistor, carrier) * 1e12,
+        "group_jitter_ps": {name: value * 1e12 for name, value in shares.items()},
+        "largest_devices_ps": {budget.short_name(d): device_shares[d] * 1e12
+                               for d in sorted(device_shares, key=device_shares.get, reverse=True)[:8]},
+    }
+    with open(workdir / "isf.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["phase", "gamma"])
+        for x, g in sorted(zip(phases, sensitivity * q_max)):
+            out.writerow(["%.4f" % x, "%.5f" % g])
+    with open(workdir / "phase_noise.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        names = sorted(groups)
+        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "resistor_dbc"] + names)
+        for k, offset in enumerate(f):
+            out.writerow(["%.6g" % offset, "%.2f" % budget.dbc(oscillator[k]), "%.2f" % budget.dbc(output[k]),
+                          "%.2f" % budget.dbc(resistor[k])] + ["%.2f" % budget.dbc(groups[n][k]) for n in names])
+    (workdir / "budget.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="random jitter estimate of the oscillator group at 1.2 GHz")
+    parser.add_argument("--corner", default="tt", choices=sorted(loop.CORNERS))
+    parser.add_argument("--dir", default=None, help="run folder")
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir) if args.dir else ngspice.project_root() / "build" / "jitter" / args.corner
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = run_budget(args.corner, workdir, loop.CORNERS[args.corner][4])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(json.dumps(result, indent=2))
+    print("estimate from the schematic, not a simulated random jitter; cpu %.0f s, %.0f s, run folder %s"
+          % (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, time.time() - started,
+             workdir), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

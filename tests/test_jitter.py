@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import jitter as budget  # noqa: E402
+import loop_equations as le  # noqa: E402
+
+from pllbench import jitter as runner, ngspice  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+STATES = np.arange(16) / 16
+OFFSETS = np.array([1e4, 1e5, 1e6, 1e7])
+
+
+# phase noise of a known source through a known ISF
+
+def test_white_source_through_known_isf():
+    level = budget.white_phase_noise(1e6, 0.5, (10e-12) ** 2, 200e-15)
+    assert budget.dbc(level) == pytest.approx(-111.02, abs=0.02)
+
+
+def test_cyclostationary_form_matches_hajimiri_form():
+    q_max = 200e-15
+    gamma = 0.6 * np.cos(2 * math.pi * STATES) + 0.2
+    white = np.full((16, OFFSETS.size), 1e-22)
+    level = budget.device_phase_noise(OFFSETS, gamma / q_max, white, np.zeros_like(white))
+    expected = budget.white_phase_noise(OFFSETS, math.sqrt(0.18 + 0.04), 1e-22, q_max)
+    assert np.allclose(level, expected, rtol=1e-9)
+
+
+def test_flicker_upconverts_through_the_isf_mean_only():
+    q_max = 200e-15
+    flicker = np.tile(1e-17 / OFFSETS, (16, 1))
+    odd = budget.device_phase_noise(OFFSETS, 0.6 * np.cos(2 * math.pi * STATES) / q_max,
+                                    np.zeros_like(flicker), flicker)
+    offset = budget.device_phase_noise(OFFSETS, np.full(16, -0.2) / q_max, np.zeros_like(flicker), flicker)
+    assert np.all(odd < 1e-12 * offset)
+    assert np.allclose(offset, budget.flicker_phase_noise(OFFSETS, 0.2, 1e-17 / OFFSETS, q_max))
+    assert offset[0] / offset[1] == pytest.approx(1000)
+
+
+def test_noise_only_where_the_isf_is_large_counts():
+    gamma = np.where(STATES < 0.5, 1.0, 0.0)
+    first = np.where(STATES < 0.5, 1.0, 0.0)[:, None] * np.ones((16, OFFSETS.size))
+    second = np.where(STATES < 0.5, 0.0, 1.0)[:, None] * np.ones((16, OFFSETS.size))
+    zero = np.zeros_like(first)
+    assert np.all(budget.device_phase_noise(OFFSETS, gamma, second, zero) == 0)
+    assert np.all(budget.device_phase_noise(OFFSETS, gamma, first, zero) > 0)
+
+
+def test_frequency_noise_form():
+    assert budget.frequency_noise_phase_noise(1e6, 2e12) == pytest.approx(1.0)
+
+
+def test_device_noise_needs_a_row_for_every_state():
+    with pytest.raises(budget.BudgetError):
+        budget.device_phase_noise(OFFSETS, np.ones(16), np.ones((15, 4)), np.ones((15, 4)))
+
+
+# integration
+
+def test_integrated_jitter_of_a_known_phase_noise():
+    f = np.logspace(4, math.log10(25e6), 61)
+    level = 1e-9 * (1e6 / f) ** 2
+    expected = math.sqrt(2 * 1e3 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 1.2e9)
+    assert budget.integrated_jitter(f, level, 1.2e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(59.30e-12, rel=1e-3)
+
+
+def test_integrated_jitter_of_a_flat_phase_noise_on_a_wide_grid():
+    f = np.array([1e3, 1e9])
+    expected = math.sqrt(2 * 1e-12 * (25e6 - 1e4)) / (2 * math.pi * 1e9)
+    assert budget.integrated_jitter(f, np.full(2, 1e-12), 1e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integrated_jitter_needs_the_whole_band():
+    f = np.logspace(5, 7, 21)
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f, 1e-9 * (1e6 / f) ** 2, 1.2e9)
+    f = np.logspace(4, 8, 21)
+    bad = 1e-9 * (1e6 / f) ** 2
+    bad[3] = np.nan
+    with pytest.raises(budget.BudgetError):
+        budget.integrated_jitter(f, bad, 1.2e9)
+
+
+def test_loop_shaping_of_the_planned_ring():
+    f = np.logspace(4, math.log10(25e6), 121)
+    ring = 1e-9 * (1e6 / f) ** 2
+    low = le.with_gain(le.PLAN, 0.9)
+    assert budget.integrated_jitter(f, budget.closed_loop(low, f, ring), 1.2e9) == pytest.approx(6.33e-12, rel=0.01)
+    high = le.with_gain(le.PLAN, 1.4)
+    assert budget.integrated_jitter(f, budget.closed_loop(high, f, ring), 1.2e9) < 6.0e-12
+
+
+def test_resistor_noise_level():
+    f = np.array([1e6])
+    level = budget.resistor_phase_noise(le.PLAN, f, 27.0)
+    density = 4 * 1.380649e-23 * 300.15 * 7.0e3
+    assert level[0] == pytest.approx(abs(le.PLAN.resistor_transfer(1e6)) ** 2 * density / 2)
+    assert 1e-14 < level[0] < 1e-9
+
+
+# impulse sensitivity from edges
+
+def edges_with_shifts(period, count, kicks, shifts):
+    reference = (np.arange(count) + 0.3) * period
+    kicked = reference.copy()
+    for when, shift in zip(kicks, shifts):
+        kicked[reference > when] += shift
+    return reference, kicked
+
+
+@pytest.mark.parametrize("shifts", [(1e-13, -2e-13, 4e-13), (-4e-13, 2e-13, -1e-13)])
+def test_isf_from_edges_reads_delay_as_negative_phase(shifts):
+    period = 1e-9
+    kicks = np.array([5.25, 10.5, 15.75]) * period
+    reference, kicked = edges_with_shifts(period, 22, kicks, shifts)
+    node = np.arange(22) * period
+    phases, sensitivity = budget.isf_from_edges(reference, kicked, kicks, 2e-15, period, node)
+    assert np.allclose(phases, [0.25, 0.5, 0.75])
+    expected = -2 * math.pi * np.array(shifts) / period / 2e-15
+    assert np.allclose(sensitivity, expected, rtol=1e-6)
+
+
+def test_isf_from_edges_rejects_unpaired_edges():
+    period = 1e-9
+    reference = np.arange(20) * period
+    with pytest.raises(budget.BudgetError):
+        budget.isf_from_edges(reference, reference[:-1], [5e-9], 2e-15, period, reference)
+    kicked = reference + 0.3 * period
+    with pytest.raises(budget.BudgetError):
+        budget.isf_from_edges(reference, kicked, [5e-9, 10e-9], 2e-15, period, reference)
+
+
+def test_isf_figures_and_periodic_mean():
+    phases = np.sort(np.random.default_rng(1).uniform(0, 1, 200))
+    gamma = 0.5 * np.sin(2 * math.pi * phases) + 0.1
+    rms, dc = budget.isf_figures(phases, gamma / 1e-13, 1e-13)
+    assert dc == pytest.approx(0.1, abs=0.005)
+    assert rms == pytest.approx(math.sqrt(0.125 + 0.01), rel=0.02)
+    assert budget.periodic_interp(1.25, [0.0, 0.25, 0.5], [0.0, 1.0, 2.0]) == pytest.approx(1.0)
+
+
+# simulator output
+
+def test_read_noise_and_device_split():
+    frequency, columns = budget.read_noise(CASES / "noise_good.txt")
+    assert np.allclose(frequency, [1e4, 1e5])
+    devices = budget.device_densities(columns)
+    white, flicker = devices["m.xosc.xring.xup0.msky130_fd_pr__pfet_01v8"]
+    assert np.allclose(flicker, [16e-24, 1.6e-24], rtol=1e-6)
+    assert np.allclose(white, [9e-24, 8.4e-24], rtol=1e-6)
+    name = "m.xosc.xvtoi.xfix.msky130_fd_pr__nfet_01v8"
+    assert budget.group_of(name) == "V-I converter"
+    assert budget.short_name(name) == "xosc.xvtoi.xfix"
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short.txt", "noise_no_total.txt",
+                                  "noise_absent.txt"])
+def test_read_noise_rejects_bad_files(name):
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(CASES / name)
+
+
+def test_device_split_rejects_a_plot_that_lost_devices():
+    frequency, columns = budget.read_noise(CASES / "noise_partial.txt")
+    with pytest.raises(budget.BudgetError):
+        budget.device_densities(columns)
+
+
+# filter values from its admittance
+
+def test_filter_fit_recovers_the_planned_values():
+    frequencies = (1e3, 4e5, 1e9)
+    admittances = [complex(1 / le.PLAN.impedance(2j * math.pi * f)) for f in frequencies]
+    resistance, c1, c2 = runner.fit_filter(admittances, frequencies)
+    assert resistance == pytest.approx(7.0e3, rel=1e-4)
+    assert c1 == pytest.approx(57e-12, rel=1e-4)
+    assert c2 == pytest.approx(1.9e-12, rel=1e-3)
+
+
+def test_filter_fit_rejects_a_negative_value():
+    frequencies = (1e3, 4e5, 1e9)
+    admittances = [-complex(1 / le.PLAN.impedance(2j * math.pi * f)) for f in frequencies]
+    with pytest.raises(ngspice.SimulationError):
+        runner.fit_filter(admittances, frequencies)
