@@ -66,3 +66,10 @@ loop-swap: setup
 # pump code table, regenerated whenever the oscillator group changes
 icp-table: setup
 	$(PYTHON) model/icp_table.py
+
+# jitter budget of the oscillator group at 1.2 GHz, an estimate from the schematic
+.PHONY: jitter
+JITTER_PLOT ?= $(CURDIR)/build/jitter/phase_noise_$(CORNER).png
+jitter: setup
+	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
+		--run "make jitter CORNER=$(CORNER)"

@@ -56,15 +56,16 @@ def read_noise(path):
 def device_densities(columns):
     """Flicker and white power densities of each device in a noise plot.
 
-    A device is a vector onoise_NAME for which onoise_NAME_1overf exists. White is the
+    A device is a vector onoise_NAME for which onoise_NAME_1overf exists (ngspice writes a
+    dot in place of either underscore for transistors in a subcircuit). White is the
     rest of the device's total. Devices must add up to onoise_spectrum, to catch a
     plot that lost some of its vectors.
     """
     devices = {}
     for name, total in columns.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
+        if not name.startswith(("onoise_", "onoise.")) or name == "onoise_spectrum":
             continue
-        flicker = columns.get(name + "_1overf")
+        flicker = columns.get(name + "_1overf", columns.get(name + ".1overf"))
         if flicker is None:
             continue
         power = total ** 2

@@ -149,8 +149,9 @@ def test_isf_figures_and_periodic_mean():
 
 # simulator output
 
-def test_read_noise_and_device_split():
-    frequency, columns = budget.read_noise(CASES / "noise_good.txt")
+@pytest.mark.parametrize("case", ["noise_good.txt", "noise_dotted.txt"])
+def test_read_noise_and_device_split(case):
+    frequency, columns = budget.read_noise(CASES / case)
     assert np.allclose(frequency, [1e4, 1e5])
     devices = budget.device_densities(columns)
     white, flicker = devices["m.xosc.xring.xup0.msky130_fd_pr__pfet_01v8"]

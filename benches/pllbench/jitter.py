@@ -29,6 +29,8 @@ KICKS = 48
 KICK_SPACING = 5
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 10e-12
+KICK_OPTIONS = "option reltol=1e-4\n"
+NODE_CURRENT = 1e-6
 STATES = 16
 NUDGE_CURRENT = 2e-6
 NUDGE_VOLTAGE = 10e-3
@@ -40,12 +42,14 @@ TUNE_RUNS = 4
 def copy_circuit(name, vctrl):
     """One oscillator group with its own bias, its divider and the output load."""
     return """
-* copy {n}
+* copy {n}, with its own run buffer, because ring ripple on a shared run net slows every copy
+xrunbuf_{n} runsrc 0 0 logic logic run_{n} sky130_fd_sc_hd__buf_2
+cwire_run_{n} run_{n} 0 20f $ the wire load that pll_core gives run until drawn
 vctrl_{n} ctrl_{n} 0 dc {v:.6f}
 xbias_{n} vdd 0 vdd nbias_{n} pbias_{n} vcal_{n} taplo_{n} taphi_{n} edgelo_{n} edgehi_{n} pll_bias
 cwire_nbias_{n} nbias_{n} 0 20f $ the wire load that pll_core gives nbias until drawn
-xosc_{n} ctrl_{n} nbias_{n} 0 run band0 band1 band2 band3 band4 clk_{n} vdd 0 pll_osc
-xdiv_{n} clk_{n} run q_{n} qb_{n} vdd 0 pll_div2
+xosc_{n} ctrl_{n} nbias_{n} 0 run_{n} band0 band1 band2 band3 band4 clk_{n} vdd 0 pll_osc
+xdiv_{n} clk_{n} run_{n} q_{n} qb_{n} vdd 0 pll_div2
 cload_{n} clk_{n} 0 200f
 """.format(n=name, v=vctrl)
 
@@ -59,9 +63,8 @@ vdd vdd 0 {vdd}
 vlogic logic 0 {vdd}
 %s
 
-* run through a kit buffer
+* run edge, buffered in each copy
 vrunsrc runsrc 0 pulse(0 {vdd} %g 50p 50p 1 2)
-xrunbuf runsrc 0 0 logic logic run sky130_fd_sc_hd__buf_2
 """ % (bits, vco.RUN_EDGE)
 
 
@@ -86,10 +89,10 @@ def settled(edges, period):
 
 # lock point on the deck's own bias
 
-def frequency_at(c, band, vctrl, workdir, name):
+def frequency_at(c, band, vctrl, workdir, name, steps=100, options=""):
     period = 1 / TARGET
     text = deck(c, band, "oscillator frequency", [copy_circuit("a", vctrl)],
-                transient(period, 24, "v(clk_a)", name, steps=100))
+                options + transient(period, 24, "v(clk_a)", name, steps=steps))
     ngspice.run(text, name, workdir)
     data = ngspice.read_wrdata(Path(workdir) / (name + ".txt"))
     edges = settled(rises(c, data, "clk_a"), period)
@@ -124,12 +127,12 @@ def mean_over(t, v, start, stop):
 
 def sensitivities(c, band, vlock, frequency, workdir):
     period = 1 / frequency
-    copies = {"base": vlock, "ntail": vlock, "ptail": vlock,
+    copies = {"base": vlock, "ntail": vlock, "ptail": vlock, "node": vlock,
               "low": vlock - NUDGE_VOLTAGE, "high": vlock + NUDGE_VOLTAGE}
     circuits = [copy_circuit(name, v) for name, v in copies.items()]
-    circuits.append("* small steady currents into the tail gate nodes\n"
+    circuits.append("* small steady currents into the tail gates and into p0\n"
                     "inudge_n 0 xosc_ntail.ntail dc %g\ninudge_p 0 xosc_ptail.ptail dc %g\n"
-                    % (NUDGE_CURRENT, NUDGE_CURRENT))
+                    "inudge_node 0 xosc_node.p0 dc %g\n" % (NUDGE_CURRENT, NUDGE_CURRENT, NODE_CURRENT))
     outputs = " ".join(["v(clk_%s)" % name for name in copies]
                        + ["v(xosc_%s.%s)" % (name, node) for name in ("base", "ntail", "ptail")
                           for node in ("ntail", "ptail")])
@@ -153,6 +156,7 @@ def sensitivities(c, band, vlock, frequency, workdir):
         "k_ntail": float(k_ntail),
         "k_ptail": float(k_ptail),
         "gain": (freq["high"] - freq["low"]) / (2 * NUDGE_VOLTAGE),
+        "node_mean_isf": 2 * math.pi * (freq["node"] - freq["base"]) / NODE_CURRENT,
         "frequency": freq["base"],
         "ntail_v": volts[("base", "ntail")],
         "ptail_v": volts[("base", "ptail")],
@@ -174,15 +178,16 @@ def kick_source(times):
     return "* charge kicks into p0 of the kicked copy\nikick 0 xosc_kick.p0 pwl(%s)\n" % " ".join(points)
 
 
-def impulse_sensitivity(c, band, vlock, frequency, workdir):
-    period = 1 / frequency
+def impulse_sensitivity(c, band, vlock, workdir):
+    # the kicks step through the cycle only if the period comes from the same time step and tolerance
+    period = 1 / frequency_at(c, band, vlock, workdir, "period", STEPS_PER_CYCLE, KICK_OPTIONS)
     start = vco.RUN_EDGE + (SETTLE_CYCLES + 3) * period
     times = kick_times(start, period)
     cycles = int(math.ceil((times[-1] - vco.RUN_EDGE) / period)) + KICK_SPACING - SETTLE_CYCLES
     circuits = [copy_circuit("ref", vlock), copy_circuit("kick", vlock), kick_source(times)]
     outputs = "v(clk_ref) v(clk_kick) v(xosc_kick.p0) v(xosc_ref.p0) v(xosc_ref.p1) v(xosc_ref.p2)"
     ngspice.run(deck(c, band, "ring impulse sensitivity", circuits,
-                     "option reltol=1e-4\n" + transient(period, cycles, outputs, "kicks")),
+                     KICK_OPTIONS + transient(period, cycles, outputs, "kicks")),
                 "kicks", workdir)
     data = ngspice.read_wrdata(Path(workdir) / "kicks.txt")
 
@@ -314,7 +319,7 @@ def ring_devices(spectra, states, offsets, phases, sensitivity, f):
         for s in range(len(states)):
             freq, columns = spectra[(s, output)]
             for device, (w, fl) in budget.device_densities(columns).items():
-                if budget.group_of(device) in ("V-I converter", "bias", "other"):
+                if budget.group_of(device) in ("V-I converter", "bias"):
                     continue
                 white.setdefault(device, [None] * len(states))[s] = np.interp(f, freq, w)
                 flicker.setdefault(device, [None] * len(states))[s] = np.interp(f, freq, fl)
@@ -354,7 +359,7 @@ def run_budget(corner_name, workdir, temperature):
 
     band, vlock, f_lock = lock_point(c, workdir / "tune")
     sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity")
-    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, f_lock, workdir / "kicks")
+    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks")
     offsets = node_offsets(c, data, period)
     state_phases, states = cycle_states(c, data, period)
     spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
@@ -380,11 +385,19 @@ def run_budget(corner_name, workdir, temperature):
     groups = {}
     for device, level in sources.items():
         groups[budget.group_of(device)] = groups.get(budget.group_of(device), 0.0) + level
-    shares = {name: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, level), carrier)
+    shares = {name: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, np.maximum(level, 1e-300)), carrier)
               for name, level in groups.items()}
-    device_shares = {device: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, level), carrier)
+    device_shares = {device: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, np.maximum(level, 1e-300)), carrier)
                      for device, level in sources.items()}
-    at_mhz = lambda level: float(budget.dbc(np.exp(np.interp(np.log(1e6), np.log(f), np.log(level)))))
+    ring_only = sum(level for device, level in sources.items() if device in ring)
+    without_bias = oscillator - sum(level for device, level in sources.items()
+                                    if budget.group_of(device) == "bias")
+
+    def at_mhz(level):
+        return float(budget.dbc(max(float(np.interp(1e6, f, level)), 1e-300)))
+
+    def name_of(device):
+        return budget.short_name(device).replace("_noise", "")
 
     result = {
         "corner": corner_name,
@@ -407,12 +420,17 @@ def run_budget(corner_name, workdir, temperature):
         "loop_gain": loop_model.loop_gain(),
         "crossover_hz": loop_model.crossover(),
         "phase_margin_deg": loop_model.phase_margin(),
+        "isf_mean_from_kicks_rad_per_c": budget.periodic_mean(phases, sensitivity),
+        "isf_mean_from_node_current_rad_per_c": sens["node_mean_isf"],
         "ring_phase_noise_1mhz_dbc": at_mhz(oscillator),
+        "ring_devices_phase_noise_1mhz_dbc": at_mhz(ring_only),
         "group_phase_noise_1mhz_dbc": {name: at_mhz(level) for name, level in groups.items()},
         "jitter_ps": jitter * 1e12,
+        "jitter_without_bias_ps": budget.integrated_jitter(
+            f, budget.closed_loop(loop_model, f, without_bias) + resistor, carrier) * 1e12,
         "resistor_jitter_ps": budget.integrated_jitter(f, resistor, carrier) * 1e12,
         "group_jitter_ps": {name: value * 1e12 for name, value in shares.items()},
-        "largest_devices_ps": {budget.short_name(d): device_shares[d] * 1e12
+        "largest_devices_ps": {name_of(d): device_shares[d] * 1e12
                                for d in sorted(device_shares, key=device_shares.get, reverse=True)[:8]},
     }
     with open(workdir / "isf.csv", "w", newline="") as handle:
@@ -423,18 +441,43 @@ def run_budget(corner_name, workdir, temperature):
     with open(workdir / "phase_noise.csv", "w", newline="") as handle:
         out = csv.writer(handle)
         names = sorted(groups)
-        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "resistor_dbc"] + names)
+        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "filter_resistor_dbc"] + names)
         for k, offset in enumerate(f):
-            out.writerow(["%.6g" % offset, "%.2f" % budget.dbc(oscillator[k]), "%.2f" % budget.dbc(output[k]),
-                          "%.2f" % budget.dbc(resistor[k])] + ["%.2f" % budget.dbc(groups[n][k]) for n in names])
+            levels = [oscillator[k], output[k], resistor[k]] + [groups[n][k] for n in names]
+            out.writerow(["%.6g" % offset] + ["%.2f" % budget.dbc(max(level, 1e-300)) for level in levels])
     (workdir / "budget.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
+
+
+def plot(workdir, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(Path(workdir) / "phase_noise.csv") as handle:
+        rows = list(csv.reader(handle))
+    names, values = rows[0], np.array([[float(x) for x in row] for row in rows[1:]])
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for index, name in enumerate(names[1:], 1):
+        label = name.replace("_dbc", "").replace("_", " ")
+        style = {"free running": ("k", 2.0), "output": ("C3", 2.0)}.get(label, (None, 1.0))
+        axes.semilogx(values[:, 0], values[:, index], color=style[0], linewidth=style[1], label=label)
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_ylim(bottom=max(values[:, 1:].min() - 5, -170))
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="random jitter estimate of the oscillator group at 1.2 GHz")
     parser.add_argument("--corner", default="tt", choices=sorted(loop.CORNERS))
     parser.add_argument("--dir", default=None, help="run folder")
+    parser.add_argument("--plot", default=None, help="phase noise plot to write")
+    parser.add_argument("--run", default="make jitter", help="command named in the plot title")
     args = parser.parse_args(argv)
     workdir = Path(args.dir) if args.dir else ngspice.project_root() / "build" / "jitter" / args.corner
     started = time.time()
@@ -442,6 +485,10 @@ def main(argv):
     result = run_budget(args.corner, workdir, loop.CORNERS[args.corner][4])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(json.dumps(result, indent=2))
+    if args.plot:
+        title = "estimate from the schematic, %s, %.2f GHz, %s" % (args.corner, result["carrier_hz"] / 1e9,
+                                                                   args.run)
+        plot(workdir, args.plot, title)
     print("estimate from the schematic, not a simulated random jitter; cpu %.0f s, %.0f s, run folder %s"
           % (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, time.time() - started,
              workdir), file=sys.stderr)
