@@ -37,6 +37,7 @@ NUDGE_VOLTAGE = 10e-3
 SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 10 1e4 1e8"
 TUNE_RUNS = 4
+USABLE_GAIN = (0.9, 1.15, 1.4)
 
 
 def copy_circuit(name, vctrl):
@@ -385,10 +386,17 @@ def run_budget(corner_name, workdir, temperature):
     groups = {}
     for device, level in sources.items():
         groups[budget.group_of(device)] = groups.get(budget.group_of(device), 0.0) + level
-    shares = {name: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, np.maximum(level, 1e-300)), carrier)
-              for name, level in groups.items()}
-    device_shares = {device: budget.integrated_jitter(f, budget.closed_loop(loop_model, f, np.maximum(level, 1e-300)), carrier)
-                     for device, level in sources.items()}
+
+    def share(level, model=loop_model):
+        return budget.integrated_jitter(f, budget.closed_loop(model, f, np.maximum(level, 1e-300)), carrier)
+
+    shares = {name: share(level) for name, level in groups.items()}
+    device_shares = {device: share(level) for device, level in sources.items()}
+    by_gain = {"%.2f" % g: 1e12 * math.hypot(share(oscillator, loop_equations.with_gain(loop_model, g)),
+                                             budget.integrated_jitter(f, budget.resistor_phase_noise(
+                                                 loop_equations.with_gain(loop_model, g), f, temperature),
+                                                 carrier))
+               for g in USABLE_GAIN}
     ring_only = sum(level for device, level in sources.items() if device in ring)
     without_bias = oscillator - sum(level for device, level in sources.items()
                                     if budget.group_of(device) == "bias")
@@ -429,6 +437,7 @@ def run_budget(corner_name, workdir, temperature):
         "jitter_without_bias_ps": budget.integrated_jitter(
             f, budget.closed_loop(loop_model, f, without_bias) + resistor, carrier) * 1e12,
         "resistor_jitter_ps": budget.integrated_jitter(f, resistor, carrier) * 1e12,
+        "jitter_by_loop_gain_ps": by_gain,
         "group_jitter_ps": {name: value * 1e12 for name, value in shares.items()},
         "largest_devices_ps": {name_of(d): device_shares[d] * 1e12
                                for d in sorted(device_shares, key=device_shares.get, reverse=True)[:8]},
@@ -458,10 +467,17 @@ def plot(workdir, path, title):
         rows = list(csv.reader(handle))
     names, values = rows[0], np.array([[float(x) for x in row] for row in rows[1:]])
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    middle = int(np.argmin(np.abs(values[:, 0] - 1e6)))
+    colours = iter(["C0", "C1", "C2", "C4", "C5", "C6", "C8", "C9", "C7"])
     for index, name in enumerate(names[1:], 1):
         label = name.replace("_dbc", "").replace("_", " ")
-        style = {"free running": ("k", 2.0), "output": ("C3", 2.0)}.get(label, (None, 1.0))
-        axes.semilogx(values[:, 0], values[:, index], color=style[0], linewidth=style[1], label=label)
+        # sources far under the total only crowd the plot
+        if label not in ("free running", "output") and values[middle, index] < values[middle, 1] - 60:
+            continue
+        colour, width, line = {"free running": ("k", 1.5, "--"), "output": ("C3", 2.0, "-")}.get(
+            label, (next(colours), 1.0, "-"))
+        axes.semilogx(values[:, 0], values[:, index], color=colour, linewidth=width, linestyle=line,
+                      label=label)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=9)
