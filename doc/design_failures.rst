@@ -226,3 +226,24 @@ Loop bench near its time limit on 2 cores
    settling from 27 to 28 and 33 cycles, so the step stays at 16 ps (50
    steps a cycle at 1.2 GHz). These step trials were runs of `python3
    benches/pllbench/loop.py --blocks all --corner tt`.
+
+Jitter budget
+-------------
+
+Random jitter of 100 ps at tt
+   The first budget on the oscillator group gave 100.5 ps at tt and 87.3 ps
+   at slow against 12 ps. The nbias diode of the beta multiplier is mirrored
+   into every ring header and footer, so its flicker noise becomes frequency
+   noise in all three stages at once, and nbias has no low-pass yet. The V-I
+   converter's ntail and ptail diodes, of 0.5 um^2 of gate each, add 35 ps
+   on their own. The fix is the nbias low-pass and larger mirror gates in the
+   V-I converter. The ring's own devices give 3.8 ps. Runs of `make jitter
+   CORNER=tt` and `make jitter CORNER=slow` at ddffa74.
+
+Oscillator copies slowed by a shared run net
+   Two oscillator groups on one run buffer ran 0.33 % slower than one alone,
+   so the charge kicks of the first impulse sensitivity run covered only 0.4
+   of the cycle. Ring ripple couples through the wide stop switches onto run,
+   and two rings doubled it. Each copy in the budget's decks now has its own
+   kit buffer and the core's 20 fF run wire, and the copies agree within
+   2e-8. Runs of the budget's frequency deck with one and two copies at tt.

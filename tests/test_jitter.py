@@ -191,3 +191,53 @@ def test_filter_fit_rejects_a_negative_value():
     admittances = [-complex(1 / le.PLAN.impedance(2j * math.pi * f)) for f in frequencies]
     with pytest.raises(ngspice.SimulationError):
         runner.fit_filter(admittances, frequencies)
+
+
+# bench-side helpers
+
+def pulses_of(source):
+    values = [float(x) for x in source.split("pwl(")[1].split(")")[0].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_kick_pulses_carry_the_stated_charge():
+    times = runner.kick_times(10e-9, 1e-9)
+    t, i = pulses_of(runner.kick_source(times))
+    assert np.trapezoid(i, t) == pytest.approx(runner.KICKS * runner.KICK_CHARGE, rel=1e-9)
+    assert "ikick 0 xosc_kick.p0" in runner.kick_source(times)
+
+
+def test_kicks_step_evenly_through_the_cycle():
+    phases = np.sort(np.mod((runner.kick_times(10e-9, 1e-9) - 10e-9) / 1e-9 + 1e-9, 1.0))
+    assert np.allclose(np.diff(phases), 1.0 / runner.KICKS, atol=1e-6)
+    assert np.all(np.diff(runner.kick_times(10e-9, 1e-9)) > runner.KICK_SPACING * 1e-9)
+
+
+def ring_waves(delays, period=1e-9, vdd=1.8):
+    t = np.linspace(0, 40 * period, 40 * 400 + 1)
+    data = {"time": t}
+    for node, delay in zip(("p0", "p1", "p2"), delays):
+        data["v(xosc_ref.%s)" % node] = 0.5 * vdd * (1 - np.cos(2 * math.pi * (t - delay * period) / period))
+    return data
+
+
+@pytest.mark.parametrize("delays", [(0.0, 2 / 3, 1 / 3), (0.0, 1 / 3, 2 / 3)])
+def test_node_offsets_in_both_orders(delays):
+    corner = ngspice.Corner("tt", 1.8, Path("header"), Path("netlist"), Path("."))
+    offsets = runner.node_offsets(corner, ring_waves(delays), 1e-9)
+    assert offsets == pytest.approx(list(delays), abs=1e-3)
+
+
+def test_cycle_states_follow_the_waveforms():
+    corner = ngspice.Corner("tt", 1.8, Path("header"), Path("netlist"), Path("."))
+    phases, states = runner.cycle_states(corner, ring_waves((0.0, 2 / 3, 1 / 3)), 1e-9)
+    assert len(states) == runner.STATES
+    assert states[0][0] == pytest.approx(0.9, abs=0.01)
+    quarter = runner.STATES // 4
+    assert states[quarter][0] == pytest.approx(1.8, abs=0.01)
+    assert states[3 * quarter][0] == pytest.approx(0.0, abs=0.01)
+
+
+def test_mean_over_a_ramp():
+    t = np.linspace(0, 1, 101)
+    assert runner.mean_over(t, 2 * t, 0.5, 1.0) == pytest.approx(1.5)

@@ -1,0 +1,226 @@
+Jitter budget
+=============
+
+The random jitter of clk_out at 1.2 GHz is an estimate. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+budget combines the ring's simulated impulse sensitivity with the device
+noise that .noise gives at the bias points of the ring's cycle. The result is
+shaped by the loop's transfer and integrated from 10 kHz to 25 MHz. Every
+figure below is an estimate from the schematic netlists, because no block is
+drawn yet.
+
+Method
+------
+
+The budget is built by benches/pllbench/jitter.py, which runs the decks and
+hands their results to model/jitter.py and model/loop_equations.py. Each deck
+holds pll_osc with its own pll_bias, the core's wire loads on nbias and run,
+pll_div2 on clk_out and the 200 fF output load. vctrl is held at the lock
+voltage of the preset band for 1.2 GHz. The band comes from the oscillator
+bench's search at vcal, and the lock voltage is refined on the budget's own
+deck to within 0.1 % of 1.2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+   * - impulse sensitivity
+     - two copies of the oscillator group in one transient, 400 steps a
+       cycle with reltol = 1e-4. The kicked copy gets 48 triangular charge
+       kicks of 3 fC, 10 ps wide, into p0, one every 5.02 periods so that
+       they step through the cycle. The phase shift of each kick is read
+       from the clk_out rising edges against the unkicked copy, which shares
+       the time grid.
+   * - sensitivities
+     - six copies in one transient: one plain, one with 2 uA into ntail, one
+       with 2 uA into ptail, one with 1 uA into p0, and two with vctrl 10 mV
+       below and above the lock voltage. They give the frequency per volt on
+       ntail and ptail, the oscillator gain K, and a check of the mean ISF.
+   * - device noise
+     - 16 states of the cycle, evenly spread, with p0, p1 and p2 forced by
+       voltage sources to their transient values. At each state .noise (KLU
+       off) gives the noise current into each forced node and the frequency
+       noise carried by ntail and ptail, device by device, from 10 kHz to 100
+       MHz. An AC run gives the capacitance of p0 at each state.
+   * - filter
+     - the admittance of pll_filter at 1 kHz, 400 kHz and 1 GHz, which gives
+       R, C1 and C2 at the corner.
+
+The impulse sensitivity is normalised as Gamma(x) = q_max dphi/dq, with the
+phase x in periods from the rising vdd/2 crossing of p0 and q_max = C vdd,
+where C is the mean small-signal capacitance of p0 over the cycle. A later
+clk_out edge is a negative phase shift. p1 and p2 take the ISF of p0 shifted
+by their measured delays, which assumes that the three stages are alike.
+
+A device of the ring, the bank or the buffer feeds one forced node with one
+sign over the whole cycle. Its phase noise is
+
+.. math::
+
+   L(f) = \frac{\overline{\Gamma^2 S_w} + \left(\overline{\Gamma \sqrt{S_{1/f}(f)}}\right)^2}
+          {8 \pi^2 f^2 q_{max}^2}
+
+where S_w and S_1/f are the device's own one-sided white and flicker current
+densities at each state and the bars are means over the 16 states. For a
+stationary white source this is Gamma_rms^2 S / (8 pi^2 f^2 q_max^2), which
+counts the one-sided density into a random walk of phase and is 3 dB above the
+expression printed by A. Hajimiri and T. H. Lee ("A general theory of phase
+noise in electrical oscillators", IEEE Journal of Solid-State Circuits, 1998,
+section IV). Noise at the harmonics of the carrier reaches the phase only
+through the white term.
+
+The bias and V-I converter devices reach all three stages together through
+ntail and ptail, and a noise current of theirs changes sign at the node from
+the rising to the falling half of the cycle. They are therefore taken through
+the measured frequency sensitivity instead. The .noise output is the sum of
+K_n v(ntail) and K_p v(ptail), and L(f) = S_f(f) / (2 f^2). The two partial
+sensitivities are solved from the two tail nudges, because each nudge moves
+both gates.
+
+The output phase noise is the free-running L(f) times the loop's high-pass
+1/(1+G)^2, plus the thermal noise of the filter resistor through its own
+transfer. G(s) is Icp/(2 pi) Z(s) 2 pi K / (N s) with the half-period
+sampling delay, taken with N = 24, the pump code of the preset band from
+model/icp_table.csv in 12.5 uA steps, the fitted filter and the measured K.
+The rms jitter is the square root of twice the integral of L(f) over 10 kHz
+to 25 MHz, divided by 2 pi times the carrier.
+
+Results
+-------
+
+Both corners were run on the circuits of commit ddffa74 with `make jitter
+CORNER=slow` and `make jitter CORNER=tt`. The runs took 187 s (slow) and 190 s (tt) of CPU. The fast
+corner has not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - preset band, lock voltage (V)
+     - 6, 0.909
+     - 4, 0.767
+   * - carrier in the kicked run (GHz)
+     - 1.201
+     - 1.201
+   * - mean capacitance of p0 (fF)
+     - 140.5
+     - 140.2
+   * - Gamma_rms, Gamma_dc
+     - 2.57, 0.003
+     - 2.86, 0.205
+   * - mean dphi/dq from the kicks, from 1 uA into p0 (rad/pC)
+     - 0.014, -0.026
+     - 0.86, 0.78
+   * - K (MHz/V), K_n and K_p (GHz/V)
+     - 648, 2.38, -1.64
+     - 527, 1.12, -1.65
+   * - R (kOhm), C1 (pF), C2 (pF)
+     - 7.00, 57.0, 1.90
+     - 8.38, 64.0, 2.14
+   * - pump code, loop gain g, crossover (MHz), margin (degrees)
+     - 6, 1.08, 2.19, 61.8
+     - 6, 1.05, 2.09, 61.5
+   * - free-running L at 1 MHz, all sources (dBc/Hz)
+     - -63.9
+     - -65.7
+   * - free-running L at 1 MHz, ring devices only (dBc/Hz)
+     - -92.2
+     - -93.5
+   * - rms jitter, 10 kHz to 25 MHz (ps)
+     - 100.5
+     - 87.3
+   * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
+     - 111.9, 97.0, 87.0
+     - 95.2, 83.3, 75.4
+   * - rms jitter with the bias generator's devices left out (ps)
+     - 35.7
+     - 31.9
+
+The share of each group, integrated alone through the same loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - L at 1 MHz, tt (dBc/Hz)
+     - tt (ps)
+     - slow (ps)
+   * - bias generator (pll_bias)
+     - -64.5
+     - 93.9
+     - 81.3
+   * - V-I converter (pll_vtoi)
+     - -72.4
+     - 35.5
+     - 31.7
+   * - ring headers, footers and run switches
+     - -93.2
+     - 3.4
+     - 3.0
+   * - ring inverters
+     - -99.1
+     - 1.7
+     - 2.1
+   * - ring hold devices
+     - -116.3
+     - 0.3
+     - 0.3
+   * - filter resistor
+     -
+     - 0.8
+     - 0.9
+
+The largest single sources at tt are the bias generator's nbias diode
+(xbias.xdiode_n, 79 ps), its mirror, pbias diode and wide device (25 to 28
+ps each), the V-I converter's ntail diode (xvtoi.xndiode, 28 ps), the
+degeneration resistor's body (20 ps) and the V-I converter's fixed-current
+and ptail reference devices (14 to 15 ps). The bank switches, the buffer and
+the divider add less than 0.1 ps.
+
+doc/phase_noise_tt.png shows the free-running phase noise of each group, the
+filter resistor's share and the output phase noise at tt from the same run.
+
+Discussion
+----------
+
+The estimate of about 69 ps that the design review made for the first loop's
+ring (finding 16) rested on the same cause. The nbias diode of the beta
+multiplier is mirrored into every header and footer at once, and its flicker
+noise becomes frequency noise through all three stages. The budget puts the
+free-running phase noise 3 dB above that estimate, because it takes the
+frequency sensitivity of ntail and ptail from simulation and adds the V-I
+converter's own diodes. The figures are far over the specification's 12 ps at
+both corners, and the loop gain within the usable window does not change that.
+
+Today's V-I converter has no low-pass on nbias. Leaving the bias generator
+out, which is the limit of a perfect filter, still leaves 35.7 ps at tt and
+31.9 ps at slow. The V-I converter's ntail and ptail diodes and its fixed
+current device carry most of that. They are 0.5 to 6 um^2 of gate, under the
+8 um^2 that the V-I converter's budget asks for.
+
+The ring's own devices give -92.2 dBc/Hz at 1 MHz at tt and -93.5 dBc/Hz at
+slow, inside the ring budget of -90 and -88 dBc/Hz, and 3.8 ps and 3.6 ps of
+jitter. The inverters are 1.7 to 2.1 ps of that, and their gate length is
+the only length that the choice between 0.15 um and twice it would move.
+The budget therefore does not need the ring inverters at twice the minimum
+length. The minimum length of 0.15 um can stay, and the design must first
+lower the bias and V-I converter noise by filtering and larger gate areas.
+The budget must then be run again on the resized circuits.
+
+Limits of the estimate
+----------------------
+
+- The pump, detector, divider and reference noise are not included.
+- The cycle is sampled at 16 quasi-static states. Internal nodes of the
+  stages settle to their DC values at each state rather than following the
+  transient.
+- Flicker noise reaches the phase only through the mean of the effective ISF.
+- The free-running L(f) of today's circuits reaches -8 dBc/Hz at 10 kHz,
+  where the small-angle form is rough for the free-running oscillator. The
+  closed-loop output there is -87 dBc/Hz, where the form holds.
+- At tt the mean ISF from the kicks and from a steady current into p0 are
+  both under 0.3 % of the rms ISF and differ in sign, which is the
+  resolution of the kick run. At slow they agree within 9 %.
