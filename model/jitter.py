@@ -40,39 +40,57 @@ def read_noise(path):
     if len(rows) < 2:
         raise BudgetError("%s holds fewer than two frequencies" % path)
     data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data < 0):
-        raise BudgetError("%s holds negative or non-finite values" % path)
+    if np.any(np.isinf(data)) or np.any(data < 0):
+        raise BudgetError("%s holds negative or infinite values" % path)
     columns = {}
     for index, name in enumerate(names):
         columns.setdefault(name, data[:, index])
     if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise BudgetError("%s lacks frequency or onoise_spectrum" % path)
+    if not (np.all(np.isfinite(columns["frequency"])) and np.all(np.isfinite(columns["onoise_spectrum"]))):
+        raise BudgetError("%s: frequency or onoise_spectrum is not a number" % path)
     frequency = columns.pop("frequency")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise BudgetError("%s: frequency does not increase" % path)
     return frequency, columns
 
 
-def device_densities(columns):
+def components_of(columns, total):
+    return [name for name in columns if name != total and name.startswith(total)
+            and name[len(total)] in "._" and not set("._") & set(name[len(total) + 1:])]
+
+
+def device_densities(columns, clipped=None):
     """Flicker and white power densities of each device in a noise plot.
 
     A device is a vector onoise_NAME for which onoise_NAME_1overf exists (ngspice writes a
-    dot in place of either underscore for transistors in a subcircuit). White is the
-    rest of the device's total. Devices must add up to onoise_spectrum, to catch a
-    plot that lost some of its vectors.
+    dot in place of either underscore for transistors in a subcircuit). White is the sum
+    of its other components. A component that is not a number is a negative density that
+    the model produced (a fully-on device's thermal noise can come out negative), so it is
+    taken as zero and the device's name is added to clipped. The totals of the devices must
+    add up to onoise_spectrum, to catch a plot that lost some of its vectors.
     """
     devices = {}
+    totals = 0.0
     for name, total in columns.items():
         if not name.startswith(("onoise_", "onoise.")) or name == "onoise_spectrum":
             continue
         flicker = columns.get(name + "_1overf", columns.get(name + ".1overf"))
         if flicker is None:
             continue
-        power = total ** 2
-        devices[name[len("onoise_"):]] = (np.maximum(power - flicker ** 2, 0.0), flicker ** 2)
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
+            raise BudgetError("noise of %s is not a number" % name)
+        parts = [columns[part] for part in components_of(columns, name) if not part.endswith("1overf")]
+        if any(not np.all(np.isfinite(part)) for part in parts) and clipped is not None:
+            clipped.append(name[len("onoise_"):])
+        white = sum(np.where(np.isfinite(part), part, 0.0) ** 2 for part in parts) if parts else 0.0
+        if not parts:
+            white = np.maximum(total ** 2 - flicker ** 2, 0.0)
+        devices[name[len("onoise_"):]] = (white * np.ones_like(total), flicker ** 2)
+        totals = totals + total ** 2
     if not devices:
         raise BudgetError("no device noise in the plot")
-    summed = sum(white + flicker for white, flicker in devices.values())
+    summed = totals
     spectrum = columns["onoise_spectrum"] ** 2
     if not np.allclose(summed, spectrum, rtol=1e-3, atol=1e-60):
         raise BudgetError("device noise does not add up to onoise_spectrum")
@@ -192,6 +210,20 @@ def resistor_phase_noise(loop, f, temperature):
     """L(f) at the output from the thermal noise of the filter resistor, loop closed."""
     density = 4 * BOLTZMANN * (temperature + 273.15) * loop.resistance
     return np.abs(loop.resistor_transfer(f)) ** 2 * density / 2
+
+
+def pump_phase_noise(loop, f, white, flicker, duty):
+    """Output L(f) from the pump's noise current while both sides are on for a fraction duty of each cycle.
+
+    White noise is gated, so its mean power scales with duty. Flicker noise is slow against the
+    reference, so its gated mean scales with duty and its power with duty squared. The noise
+    current is referred to the detector as a phase error of 2 pi i / Icp.
+    """
+    if not 0 < duty < 1:
+        raise BudgetError("duty must lie between 0 and 1, not %r" % duty)
+    density = duty * np.asarray(white, dtype=float) + duty ** 2 * np.asarray(flicker, dtype=float)
+    referred = (2 * math.pi / loop.current) ** 2 * density
+    return np.abs(loop.reference_transfer(f)) ** 2 * referred / 2
 
 
 def closed_loop(loop, f, oscillator):

@@ -241,3 +241,69 @@ def test_cycle_states_follow_the_waveforms():
 def test_mean_over_a_ramp():
     t = np.linspace(0, 1, 101)
     assert runner.mean_over(t, 2 * t, 0.5, 1.0) == pytest.approx(1.5)
+
+
+RING_DEVICE = "m.xosc_noise.xring.xup0.msky130_fd_pr__pfet_01v8"
+BIAS_DEVICE = "m.xbias_noise.xdiode_n.msky130_fd_pr__nfet_01v8"
+
+
+def plot_of(freq, densities):
+    columns = {}
+    for device, (white, flicker) in densities.items():
+        columns["onoise_" + device] = np.sqrt(white + flicker) * np.ones_like(freq)
+        columns["onoise_" + device + "_1overf"] = np.sqrt(flicker) * np.ones_like(freq)
+    columns["onoise_spectrum"] = np.sqrt(sum(w + fl for w, fl in densities.values())) * np.ones_like(freq)
+    return freq, columns
+
+
+def synthetic_spectra(states):
+    freq = np.logspace(4, 8, 41)
+    spectra = {}
+    for s in range(states):
+        spectra[(s, "sense0")] = plot_of(freq, {RING_DEVICE: (1e-22, 0.0), BIAS_DEVICE: (1e-20, 0.0)})
+        for output in ("sense1", "sense2"):
+            spectra[(s, output)] = plot_of(freq, {RING_DEVICE: (0.0, 0.0), BIAS_DEVICE: (1e-20, 0.0)})
+        spectra[(s, "ftail")] = plot_of(freq, {RING_DEVICE: (1e6, 0.0), BIAS_DEVICE: (2e12, 0.0)})
+    return spectra
+
+
+def test_ring_devices_weight_each_node_by_its_isf():
+    phases = np.arange(48) / 48
+    gamma = (0.6 * np.cos(2 * math.pi * phases) + 0.2) / 200e-15
+    states = [[0.0, 0.0, 0.0]] * 16
+    ring = runner.ring_devices(synthetic_spectra(16), states, [0.0, 2 / 3, 1 / 3], phases, gamma, OFFSETS)
+    assert list(ring) == [RING_DEVICE]
+    expected = budget.white_phase_noise(OFFSETS, math.sqrt(0.18 + 0.04), 1e-22, 200e-15)
+    assert np.allclose(ring[RING_DEVICE], expected, rtol=1e-6)
+
+
+def test_tail_devices_take_the_frequency_noise_of_bias_devices_only():
+    tail = runner.tail_devices(synthetic_spectra(16), [[0.0, 0.0, 0.0]] * 16, OFFSETS)
+    assert list(tail) == [BIAS_DEVICE]
+    assert np.allclose(tail[BIAS_DEVICE], 2e12 / (2 * OFFSETS ** 2))
+
+
+def test_pump_noise_in_band():
+    level = budget.pump_phase_noise(le.PLAN, np.array([1e3]), np.array([4e-23]), np.array([0.0]), 0.015)
+    expected = 24 ** 2 * (2 * math.pi / 100e-6) ** 2 * 0.015 * 4e-23 / 2
+    assert level[0] == pytest.approx(expected, rel=1e-3)
+    flicker = budget.pump_phase_noise(le.PLAN, np.array([1e3]), np.array([0.0]), np.array([4e-23]), 0.015)
+    assert flicker[0] == pytest.approx(0.015 * expected, rel=1e-3)
+    with pytest.raises(budget.BudgetError):
+        budget.pump_phase_noise(le.PLAN, np.array([1e3]), np.array([4e-23]), np.array([0.0]), 1.5)
+
+
+def test_device_with_a_negative_thermal_component_is_clipped_and_named():
+    frequency, columns = budget.read_noise(CASES / "noise_nan_component.txt")
+    clipped = []
+    devices = budget.device_densities(columns, clipped)
+    white, flicker = devices["m.xosc.xring.xrun2.msky130_fd_pr__nfet_01v8"]
+    assert np.allclose(white, 1e-24)
+    assert np.allclose(flicker, [16e-24, 1.6e-24], rtol=1e-6)
+    assert clipped == ["m.xosc.xring.xrun2.msky130_fd_pr__nfet_01v8"]
+
+
+def test_device_total_that_is_not_a_number_fails():
+    frequency, columns = budget.read_noise(CASES / "noise_nan_total.txt")
+    with pytest.raises(budget.BudgetError):
+        budget.device_densities(columns)

@@ -37,6 +37,9 @@ NUDGE_VOLTAGE = 10e-3
 SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 10 1e4 1e8"
 TUNE_RUNS = 4
+REF_PERIOD = 20e-9
+# both pump sides are on for the detector's reset pulse, taken at the 300 ps top of its row
+PUMP_ON = 300e-12
 USABLE_GAIN = (0.9, 1.15, 1.4)
 
 
@@ -226,13 +229,12 @@ def cycle_states(c, data, period):
 # device noise at the cycle's bias points
 
 def noise_control(states, outputs, name):
+    # the spectra are the plot before the integrated noise that each analysis leaves current
     lines = ["option sparse"]
-    plot = 0
     for s, volts in enumerate(states):
         lines += ["alter vforce%d dc=%.6f" % (k, v) for k, v in enumerate(volts)]
         for output in outputs:
-            plot += 1
-            lines += ["noise v(%s) vnin %s 1" % (output, NOISE_SWEEP), "setplot noise%d" % (2 * plot - 1),
+            lines += ["noise v(%s) vnin %s 1" % (output, NOISE_SWEEP), "setplot previous",
                       "wrdata %s_%d_%s.txt all" % (name, s, output)]
         lines += ["ac lin 1 1e8 1e8", "let cnode%d = -imag(i(vforce0))/(2*pi*1e8)" % s, "print cnode%d" % s]
     return "\n".join(lines)
@@ -267,6 +269,56 @@ rnin nin 0 1k
         for output in outputs:
             spectra[(s, output)] = budget.read_noise(Path(workdir) / ("noise_%d_%s.txt" % (s, output)))
     return spectra, [capacitance["cnode%d" % s] for s in range(len(states))]
+
+
+# pump noise with both sides on
+
+def pump_noise(c, vlock, code, workdir):
+    """Output current noise of the pump with up and dn both high and its output held at the lock voltage."""
+    bits = "\n".join("vicp%d icp%d 0 dc %g" % (k, k, c.vdd if code >> k & 1 else 0.0) for k in range(4))
+    circuit = """
+* supply and static controls
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 dc 0
+vsel0 vsel0 0 dc 0
+vsel1 vsel1 0 dc 0
+vup up 0 dc {vdd}
+vupb upb 0 dc 0
+vdn dn 0 dc {vdd}
+vdnb dnb 0 dc 0
+%s
+
+* pump group with its output held
+xbias vdd 0 en nbias pbias vcal vtap_lo vtap_hi vedge_lo vedge_hi pll_bias
+xcp up upb dn dnb en icp0 icp1 icp2 icp3 nbias pbias idle out vdd 0 pll_cp
+xamp out vcal vedge_lo vedge_hi vsel0 vsel1 preset nbias idle out mid vdd 0 pll_cp_amp
+xfilter out mid idle 0 pll_filter
+vforce out 0 dc %.6f
+hsense sense 0 vforce 1
+
+* input of the noise analysis, not connected to the circuit
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+""" % (bits, vlock)
+    control = "\n".join(["option sparse",
+                         "op", "let both = i(vforce)", "print both",
+                         "alter vdn dc=0", "alter vdnb dc=%g" % c.vdd, "op", "let source = i(vforce)",
+                         "print source", "alter vdn dc=%g" % c.vdd, "alter vdnb dc=0",
+                         "noise v(sense) vnin %s 1" % NOISE_SWEEP, "setplot previous", "wrdata pump.txt all"])
+    text = "\n".join(["* pump noise", ngspice.includes(c), circuit, ngspice.CONTROL_HEAD, control,
+                      "quit", ".endc", ".end", ""])
+    log = ngspice.run(text, "pump", workdir)
+    currents = ngspice.measures(log, ["both", "source"])
+    expected = code * ICP_STEP
+    if not 0.8 < abs(currents["source"]) / expected < 1.2 or abs(currents["both"]) > 0.1 * expected:
+        raise ngspice.SimulationError("pump not on as set: %.3g A with up alone, %.3g A with both, code %d"
+                                      % (currents["source"], currents["both"], code))
+    freq, columns = budget.read_noise(Path(workdir) / "pump.txt")
+    devices = budget.device_densities(columns)
+    white = sum(w for w, fl in devices.values())
+    flicker = sum(fl for w, fl in devices.values())
+    return freq, white, flicker, abs(currents["source"])
 
 
 # filter at the corner
@@ -310,7 +362,7 @@ def fit_filter(admittances, frequencies):
 
 # budget
 
-def ring_devices(spectra, states, offsets, phases, sensitivity, f):
+def ring_devices(spectra, states, offsets, phases, sensitivity, f, clipped=None):
     """Free-running L(f) of every device that feeds a ring node, by its node's ISF."""
     per_device = {}
     nodes = ("sense0", "sense1", "sense2")
@@ -319,7 +371,7 @@ def ring_devices(spectra, states, offsets, phases, sensitivity, f):
         white, flicker = {}, {}
         for s in range(len(states)):
             freq, columns = spectra[(s, output)]
-            for device, (w, fl) in budget.device_densities(columns).items():
+            for device, (w, fl) in budget.device_densities(columns, clipped).items():
                 if budget.group_of(device) in ("V-I converter", "bias"):
                     continue
                 white.setdefault(device, [None] * len(states))[s] = np.interp(f, freq, w)
@@ -332,12 +384,12 @@ def ring_devices(spectra, states, offsets, phases, sensitivity, f):
     return per_device
 
 
-def tail_devices(spectra, states, f):
+def tail_devices(spectra, states, f, clipped=None):
     """Free-running L(f) of the bias and V-I devices, from the frequency noise they put on the tail gates."""
     per_device = {}
     for s in range(len(states)):
         freq, columns = spectra[(s, "ftail")]
-        for device, (w, fl) in budget.device_densities(columns).items():
+        for device, (w, fl) in budget.device_densities(columns, clipped).items():
             if budget.group_of(device) not in ("V-I converter", "bias"):
                 continue
             density = np.interp(f, freq, w + fl) / len(states)
@@ -367,8 +419,9 @@ def run_budget(corner_name, workdir, temperature):
     resistance, c1, c2 = filter_values(c, workdir / "filter")
 
     f = offsets_grid()
-    ring = ring_devices(spectra, states, offsets, phases, sensitivity, f)
-    tail = tail_devices(spectra, states, f)
+    clipped = []
+    ring = ring_devices(spectra, states, offsets, phases, sensitivity, f, clipped)
+    tail = tail_devices(spectra, states, f, clipped)
     sources = dict(ring)
     sources.update(tail)
     oscillator = sum(sources.values())
@@ -376,8 +429,16 @@ def run_budget(corner_name, workdir, temperature):
     code = loop.icp_code(band)
     loop_model = loop_equations.Loop(current=code * ICP_STEP, resistance=resistance, c1=c1, c2=c2,
                                      gain=sens["gain"], ratio=RATIO)
-    resistor = budget.resistor_phase_noise(loop_model, f, temperature)
-    output = budget.closed_loop(loop_model, f, oscillator) + resistor
+    pump_freq, pump_white, pump_flicker, pump_current = pump_noise(c, vlock, code, workdir / "pump")
+
+    def loop_sources(model):
+        resistor = budget.resistor_phase_noise(model, f, temperature)
+        pump = budget.pump_phase_noise(model, f, np.interp(f, pump_freq, pump_white),
+                                       np.interp(f, pump_freq, pump_flicker), PUMP_ON / REF_PERIOD)
+        return resistor, pump
+
+    resistor, pump = loop_sources(loop_model)
+    output = budget.closed_loop(loop_model, f, oscillator) + resistor + pump
     carrier = 1 / period
     jitter = budget.integrated_jitter(f, output, carrier)
 
@@ -392,11 +453,11 @@ def run_budget(corner_name, workdir, temperature):
 
     shares = {name: share(level) for name, level in groups.items()}
     device_shares = {device: share(level) for device, level in sources.items()}
-    by_gain = {"%.2f" % g: 1e12 * math.hypot(share(oscillator, loop_equations.with_gain(loop_model, g)),
-                                             budget.integrated_jitter(f, budget.resistor_phase_noise(
-                                                 loop_equations.with_gain(loop_model, g), f, temperature),
-                                                 carrier))
-               for g in USABLE_GAIN}
+    by_gain = {}
+    for g in USABLE_GAIN:
+        model = loop_equations.with_gain(loop_model, g)
+        level = budget.closed_loop(model, f, oscillator) + sum(loop_sources(model))
+        by_gain["%.2f" % g] = budget.integrated_jitter(f, level, carrier) * 1e12
     ring_only = sum(level for device, level in sources.items() if device in ring)
     without_bias = oscillator - sum(level for device, level in sources.items()
                                     if budget.group_of(device) == "bias")
@@ -434,9 +495,12 @@ def run_budget(corner_name, workdir, temperature):
         "ring_devices_phase_noise_1mhz_dbc": at_mhz(ring_only),
         "group_phase_noise_1mhz_dbc": {name: at_mhz(level) for name, level in groups.items()},
         "jitter_ps": jitter * 1e12,
+        "negative_thermal_noise_devices": sorted(set(name_of(device) for device in clipped)),
         "jitter_without_bias_ps": budget.integrated_jitter(
-            f, budget.closed_loop(loop_model, f, without_bias) + resistor, carrier) * 1e12,
+            f, budget.closed_loop(loop_model, f, without_bias) + resistor + pump, carrier) * 1e12,
         "resistor_jitter_ps": budget.integrated_jitter(f, resistor, carrier) * 1e12,
+        "pump_current_a": pump_current,
+        "pump_jitter_ps": budget.integrated_jitter(f, pump, carrier) * 1e12,
         "jitter_by_loop_gain_ps": by_gain,
         "group_jitter_ps": {name: value * 1e12 for name, value in shares.items()},
         "largest_devices_ps": {name_of(d): device_shares[d] * 1e12
@@ -450,9 +514,9 @@ def run_budget(corner_name, workdir, temperature):
     with open(workdir / "phase_noise.csv", "w", newline="") as handle:
         out = csv.writer(handle)
         names = sorted(groups)
-        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "filter_resistor_dbc"] + names)
+        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "filter_resistor_dbc", "pump_dbc"] + names)
         for k, offset in enumerate(f):
-            levels = [oscillator[k], output[k], resistor[k]] + [groups[n][k] for n in names]
+            levels = [oscillator[k], output[k], resistor[k], pump[k]] + [groups[n][k] for n in names]
             out.writerow(["%.6g" % offset] + ["%.2f" % budget.dbc(max(level, 1e-300)) for level in levels])
     (workdir / "budget.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
