@@ -93,7 +93,9 @@ def test_loop_shaping_of_the_planned_ring():
     f = np.logspace(4, math.log10(25e6), 121)
     ring = 1e-9 * (1e6 / f) ** 2
     low = le.with_gain(le.PLAN, 0.9)
-    assert budget.integrated_jitter(f, budget.closed_loop(low, f, ring), 1.2e9) == pytest.approx(6.33e-12, rel=0.01)
+    # the design review's 6.3 ps for a ring of -90 dBc/Hz at 1 MHz with g at 0.9
+    jitter = budget.integrated_jitter(f, budget.closed_loop(low, f, ring), 1.2e9)
+    assert jitter == pytest.approx(6.33e-12, rel=0.01)
     high = le.with_gain(le.PLAN, 1.4)
     assert budget.integrated_jitter(f, budget.closed_loop(high, f, ring), 1.2e9) < 6.0e-12
 

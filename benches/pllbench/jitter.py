@@ -310,8 +310,9 @@ rnin nin 0 1k
                       "quit", ".endc", ".end", ""])
     log = ngspice.run(text, "pump", workdir)
     currents = ngspice.measures(log, ["both", "source"])
+    # the pump current follows vdd/R over corners, so only a gross error is caught here
     expected = code * ICP_STEP
-    if not 0.8 < abs(currents["source"]) / expected < 1.2 or abs(currents["both"]) > 0.1 * expected:
+    if not 0.6 < abs(currents["source"]) / expected < 1.6 or abs(currents["both"]) > 0.1 * expected:
         raise ngspice.SimulationError("pump not on as set: %.3g A with up alone, %.3g A with both, code %d"
                                       % (currents["source"], currents["both"], code))
     freq, columns = budget.read_noise(Path(workdir) / "pump.txt")
@@ -427,9 +428,9 @@ def run_budget(corner_name, workdir, temperature):
     oscillator = sum(sources.values())
 
     code = loop.icp_code(band)
-    loop_model = loop_equations.Loop(current=code * ICP_STEP, resistance=resistance, c1=c1, c2=c2,
-                                     gain=sens["gain"], ratio=RATIO)
     pump_freq, pump_white, pump_flicker, pump_current = pump_noise(c, vlock, code, workdir / "pump")
+    loop_model = loop_equations.Loop(current=pump_current, resistance=resistance, c1=c1, c2=c2,
+                                     gain=sens["gain"], ratio=RATIO)
 
     def loop_sources(model):
         resistor = budget.resistor_phase_noise(model, f, temperature)
@@ -514,7 +515,8 @@ def run_budget(corner_name, workdir, temperature):
     with open(workdir / "phase_noise.csv", "w", newline="") as handle:
         out = csv.writer(handle)
         names = sorted(groups)
-        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "filter_resistor_dbc", "pump_dbc"] + names)
+        out.writerow(["offset_hz", "free_running_dbc", "output_dbc", "filter_resistor_dbc", "pump_dbc"]
+                     + names)
         for k, offset in enumerate(f):
             levels = [oscillator[k], output[k], resistor[k], pump[k]] + [groups[n][k] for n in names]
             out.writerow(["%.6g" % offset] + ["%.2f" % budget.dbc(max(level, 1e-300)) for level in levels])
