@@ -231,14 +231,15 @@ Jitter budget
 -------------
 
 Random jitter of 100 ps at tt
-   The first budget on the oscillator group gave 100.5 ps at tt and 87.3 ps
-   at slow against 12 ps. The nbias diode of the beta multiplier is mirrored
-   into every ring header and footer, so its flicker noise becomes frequency
-   noise in all three stages at once, and nbias has no low-pass yet. The V-I
-   converter's ntail and ptail diodes, of 0.5 um^2 of gate each, add 35 ps
-   on their own. The fix is the nbias low-pass and larger mirror gates in the
-   V-I converter. The ring's own devices give 3.8 ps. Runs of `make jitter
-   CORNER=tt` and `make jitter CORNER=slow` at ddffa74.
+   The first budget on the oscillator group gave 101.1 ps at tt, 99.9 ps at
+   slow and 86.1 ps at fast against 12 ps. The nbias diode of the beta
+   multiplier is mirrored into every ring header and footer, so its flicker
+   noise becomes frequency noise in all three stages at once, and nbias has
+   no low-pass yet. The V-I converter's ntail and ptail diodes, of 0.5 um^2
+   of gate each, and its fixed-current device add 30 to 37 ps on their own.
+   The fix is the nbias low-pass and larger mirror gates in the V-I
+   converter. The ring's own devices give 3.2 to 3.8 ps. Runs of `make
+   jitter CORNER=fast`, `CORNER=slow` and `CORNER=tt` at dbb320b.
 
 Oscillator copies slowed by a shared run net
    Two oscillator groups on one run buffer ran 0.33 % slower than one alone,

@@ -43,6 +43,11 @@ deck to within 0.1 % of 1.2 GHz.
        off) gives the noise current into each forced node and the frequency
        noise carried by ntail and ptail, device by device, from 10 kHz to 100
        MHz. An AC run gives the capacitance of p0 at each state.
+   * - pump
+     - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
+       the lock voltage with the preset band's code. A DC run with up alone
+       gives Icp, and .noise with up and dn both high gives the output
+       current noise.
    * - filter
      - the admittance of pll_filter at 1 kHz, 400 kHz and 1 GHz, which gives
        R, C1 and C2 at the corner.
@@ -80,18 +85,25 @@ both gates.
 
 The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
-transfer. G(s) is Icp/(2 pi) Z(s) 2 pi K / (N s) with the half-period
-sampling delay, taken with N = 24, the pump code of the preset band from
-model/icp_table.csv in 12.5 uA steps, the fitted filter and the measured K.
+transfer and the pump's noise through N G/(1+G). G(s) is Icp/(2 pi) Z(s) 2 pi
+K / (N s) with the half-period sampling delay, taken with N = 24, the measured
+Icp of the preset band's code from model/icp_table.csv, the fitted filter and
+the measured K. Both sides of the pump are on only for the detector's reset
+pulse, taken as 300 ps, the top of its row. The pump's white noise is scaled
+by that duty of 1.5 % and its flicker noise by the duty squared.
+
+A transistor whose thermal noise comes out of the model negative (ngspice
+prints it as not a number) has that component taken as zero. The budget
+lists such devices.
 The rms jitter is the square root of twice the integral of L(f) over 10 kHz
 to 25 MHz, divided by 2 pi times the carrier.
 
 Results
 -------
 
-Both corners were run on the circuits of commit ddffa74 with `make jitter
-CORNER=slow` and `make jitter CORNER=tt`. The runs took 187 s (slow) and 190 s (tt) of CPU. The fast
-corner has not been run.
+Every corner was run on the circuits of commit dbb320b with `make jitter
+CORNER=fast`, `make jitter CORNER=slow` and `make jitter CORNER=tt`, in that
+order. The runs took 212 s (fast), 193 s (slow) and 194 s (tt) of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -99,45 +111,63 @@ corner has not been run.
    * - Figure
      - tt
      - slow
+     - fast
    * - preset band, lock voltage (V)
      - 6, 0.909
      - 4, 0.767
+     - 9, 0.956
    * - carrier in the kicked run (GHz)
+     - 1.201
      - 1.201
      - 1.201
    * - mean capacitance of p0 (fF)
      - 140.5
      - 140.2
+     - 141.6
    * - Gamma_rms, Gamma_dc
      - 2.57, 0.003
      - 2.86, 0.205
+     - 2.78, -0.179
    * - mean dphi/dq from the kicks, from 1 uA into p0 (rad/pC)
      - 0.014, -0.026
      - 0.86, 0.78
+     - -0.67, -0.72
    * - K (MHz/V), K_n and K_p (GHz/V)
      - 648, 2.38, -1.64
      - 527, 1.12, -1.65
+     - 876, 4.07, -1.62
    * - R (kOhm), C1 (pF), C2 (pF)
      - 7.00, 57.0, 1.90
      - 8.38, 64.0, 2.14
-   * - pump code, loop gain g, crossover (MHz), margin (degrees)
-     - 6, 1.08, 2.19, 61.8
-     - 6, 1.05, 2.09, 61.5
+     - 5.85, 50.4, 1.68
+   * - pump code, Icp (uA)
+     - 6, 74.2
+     - 6, 59.0
+     - 7, 108.5
+   * - loop gain g, crossover (MHz), margin (degrees)
+     - 1.07, 2.16, 61.8
+     - 0.83, 1.67, 63.6
+     - 1.76, 3.53, 56.7
    * - free-running L at 1 MHz, all sources (dBc/Hz)
      - -63.9
      - -65.7
+     - -62.3
    * - free-running L at 1 MHz, ring devices only (dBc/Hz)
      - -92.2
      - -93.5
+     - -90.0
    * - rms jitter, 10 kHz to 25 MHz (ps)
-     - 100.5
-     - 87.3
+     - 101.1
+     - 99.9
+     - 86.1
    * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
      - 111.9, 97.0, 87.0
      - 95.2, 83.3, 75.4
+     - 127.5, 109.7, 97.7
    * - rms jitter with the bias generator's devices left out (ps)
-     - 35.7
-     - 31.9
+     - 36.0
+     - 37.4
+     - 30.0
 
 The share of each group, integrated alone through the same loop:
 
@@ -148,40 +178,55 @@ The share of each group, integrated alone through the same loop:
      - L at 1 MHz, tt (dBc/Hz)
      - tt (ps)
      - slow (ps)
+     - fast (ps)
    * - bias generator (pll_bias)
      - -64.5
-     - 93.9
-     - 81.3
+     - 94.5
+     - 92.6
+     - 80.7
    * - V-I converter (pll_vtoi)
      - -72.4
-     - 35.5
-     - 31.7
+     - 35.8
+     - 37.2
+     - 29.8
    * - ring headers, footers and run switches
      - -93.2
      - 3.4
-     - 3.0
+     - 3.3
+     - 3.2
    * - ring inverters
      - -99.1
      - 1.7
-     - 2.1
+     - 2.4
+     - 1.1
    * - ring hold devices
      - -116.3
      - 0.3
-     - 0.3
+     - 0.4
+     - 0.2
    * - filter resistor
      -
-     - 0.8
      - 0.9
+     - 1.0
+     - 0.8
+   * - pump
+     -
+     - 0.7
+     - 0.8
+     - 0.8
 
 The largest single sources at tt are the bias generator's nbias diode
-(xbias.xdiode_n, 79 ps), its mirror, pbias diode and wide device (25 to 28
+(xbias.xdiode_n, 80 ps), its mirror, pbias diode and wide device (26 to 28
 ps each), the V-I converter's ntail diode (xvtoi.xndiode, 28 ps), the
 degeneration resistor's body (20 ps) and the V-I converter's fixed-current
 and ptail reference devices (14 to 15 ps). The bank switches, the buffer and
-the divider add less than 0.1 ps.
+the divider add less than 0.1 ps. At fast the thermal noise of the last
+buffer nfet and of the two always-on run switches of the ring came out
+negative and was taken as zero.
 
 doc/phase_noise_tt.png shows the free-running phase noise of each group, the
-filter resistor's share and the output phase noise at tt from the same run.
+filter resistor's and the pump's shares and the output phase noise at tt from
+the same run.
 
 Discussion
 ----------
@@ -193,27 +238,35 @@ noise becomes frequency noise through all three stages. The budget puts the
 free-running phase noise 3 dB above that estimate, because it takes the
 frequency sensitivity of ntail and ptail from simulation and adds the V-I
 converter's own diodes. The figures are far over the specification's 12 ps at
-both corners, and the loop gain within the usable window does not change that.
+every corner, and no loop gain within the usable window changes that.
 
 Today's V-I converter has no low-pass on nbias. Leaving the bias generator
-out, which is the limit of a perfect filter, still leaves 35.7 ps at tt and
-31.9 ps at slow. The V-I converter's ntail and ptail diodes and its fixed
-current device carry most of that. They are 0.5 to 6 um^2 of gate, under the
-8 um^2 that the V-I converter's budget asks for.
+out, which is the limit of a perfect filter, still leaves 30 to 37 ps. The V-I
+converter's ntail and ptail diodes and its fixed-current device carry most of
+that. They have 0.5 to 6 um^2 of gate, under the 8 um^2 that the V-I
+converter's budget asks for.
 
-The ring's own devices give -92.2 dBc/Hz at 1 MHz at tt and -93.5 dBc/Hz at
-slow, inside the ring budget of -90 and -88 dBc/Hz, and 3.8 ps and 3.6 ps of
-jitter. The inverters are 1.7 to 2.1 ps of that, and their gate length is
-the only length that the choice between 0.15 um and twice it would move.
-The budget therefore does not need the ring inverters at twice the minimum
-length. The minimum length of 0.15 um can stay, and the design must first
-lower the bias and V-I converter noise by filtering and larger gate areas.
-The budget must then be run again on the resized circuits.
+The ring's own devices give -92.2, -93.5 and -90.0 dBc/Hz at 1 MHz at tt,
+slow and fast, inside the ring budget of -90 dBc/Hz at tt and -88 dBc/Hz at
+slow, and 3.2 to 3.8 ps of jitter. The inverters are 1.1 to 2.4 ps of that,
+and their gate length is the only length that the choice between 0.15 um and
+twice it would move. The budget therefore does not need the ring inverters at
+twice the minimum length, and the minimum length of 0.15 um can stay. The
+headers and footers, already longer, are the larger part of the ring's own
+noise. The design must first lower the bias and V-I converter noise by
+filtering and larger gate areas, and the budget must then be run again on
+the resized circuits.
+
+The measured pump current follows vdd over R, so with the tt code table the
+loop gain at N = 24 is 0.83 at slow and 1.76 at fast, outside the usable
+window of 0.9 to 1.4. The margin from these equations is still 56.7 degrees
+at fast.
 
 Limits of the estimate
 ----------------------
 
-- The pump, detector, divider and reference noise are not included.
+- The detector's and divider's own noise and the reference's phase noise are
+  not included.
 - The cycle is sampled at 16 quasi-static states. Internal nodes of the
   stages settle to their DC values at each state rather than following the
   transient.
