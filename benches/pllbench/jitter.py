@@ -174,21 +174,21 @@ def kick_times(start, period):
     return start + np.arange(KICKS) * spacing
 
 
-def kick_source(times):
-    peak = 2 * KICK_CHARGE / KICK_WIDTH
+def kick_source(times, charge=KICK_CHARGE):
+    peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for t in times:
         points += ["%.6e 0" % (t - KICK_WIDTH / 2), "%.6e %.6e" % (t, peak), "%.6e 0" % (t + KICK_WIDTH / 2)]
     return "* charge kicks into p0 of the kicked copy\nikick 0 xosc_kick.p0 pwl(%s)\n" % " ".join(points)
 
 
-def impulse_sensitivity(c, band, vlock, workdir):
+def impulse_sensitivity(c, band, vlock, workdir, charge=KICK_CHARGE):
     # the kicks step through the cycle only if the period comes from the same time step and tolerance
     period = 1 / frequency_at(c, band, vlock, workdir, "period", STEPS_PER_CYCLE, KICK_OPTIONS)
     start = vco.RUN_EDGE + (SETTLE_CYCLES + 3) * period
     times = kick_times(start, period)
     cycles = int(math.ceil((times[-1] - vco.RUN_EDGE) / period)) + KICK_SPACING - SETTLE_CYCLES
-    circuits = [copy_circuit("ref", vlock), copy_circuit("kick", vlock), kick_source(times)]
+    circuits = [copy_circuit("ref", vlock), copy_circuit("kick", vlock), kick_source(times, charge)]
     outputs = "v(clk_ref) v(clk_kick) v(xosc_kick.p0) v(xosc_ref.p0) v(xosc_ref.p1) v(xosc_ref.p2)"
     ngspice.run(deck(c, band, "ring impulse sensitivity", circuits,
                      KICK_OPTIONS + transient(period, cycles, outputs, "kicks")),
@@ -199,7 +199,7 @@ def impulse_sensitivity(c, band, vlock, workdir):
     kicked = settled(rises(c, data, "clk_kick"), period)
     count = min(reference.size, kicked.size)
     period = float(np.mean(np.diff(reference)))
-    phases, sensitivity = budget.isf_from_edges(reference[:count], kicked[:count], times, KICK_CHARGE,
+    phases, sensitivity = budget.isf_from_edges(reference[:count], kicked[:count], times, charge,
                                                 period, rises(c, data, "xosc_kick.p0"))
     return data, phases, sensitivity, period
 
@@ -403,7 +403,7 @@ def offsets_grid():
     return np.logspace(decades[0], decades[1], 121)
 
 
-def run_budget(corner_name, workdir, temperature):
+def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / ("%s.spice" % corner_name)
@@ -413,7 +413,7 @@ def run_budget(corner_name, workdir, temperature):
 
     band, vlock, f_lock = lock_point(c, workdir / "tune")
     sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity")
-    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks")
+    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks", kick_charge)
     offsets = node_offsets(c, data, period)
     state_phases, states = cycle_states(c, data, period)
     spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
@@ -474,7 +474,7 @@ def run_budget(corner_name, workdir, temperature):
         "band": band,
         "vlock_v": vlock,
         "carrier_hz": carrier,
-        "kick_charge_c": KICK_CHARGE,
+        "kick_charge_c": kick_charge,
         "node_capacitance_f": float(np.mean(capacitance)),
         "q_max_c": q_max,
         "gamma_rms": gamma_rms,
@@ -559,12 +559,13 @@ def main(argv):
     parser.add_argument("--corner", default="tt", choices=sorted(loop.CORNERS))
     parser.add_argument("--dir", default=None, help="run folder")
     parser.add_argument("--plot", default=None, help="phase noise plot to write")
+    parser.add_argument("--kick-fc", type=float, default=KICK_CHARGE * 1e15, help="charge of each kick in fC")
     parser.add_argument("--run", default="make jitter", help="command named in the plot title")
     args = parser.parse_args(argv)
     workdir = Path(args.dir) if args.dir else ngspice.project_root() / "build" / "jitter" / args.corner
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = run_budget(args.corner, workdir, loop.CORNERS[args.corner][4])
+    result = run_budget(args.corner, workdir, loop.CORNERS[args.corner][4], args.kick_fc * 1e-15)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(json.dumps(result, indent=2))
     if args.plot:
