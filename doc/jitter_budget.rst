@@ -274,6 +274,10 @@ Limits of the estimate
 - The free-running L(f) of today's circuits reaches -8 dBc/Hz at 10 kHz,
   where the small-angle form is rough for the free-running oscillator. The
   closed-loop output there is -87 dBc/Hz, where the form holds.
+- A tt run with kicks of 1.5 fC in place of 3 fC (`cd benches && python3 -m
+  pllbench.jitter --corner tt --kick-fc 1.5` at aabd25d) gave Gamma_rms of
+  2.565 against 2.567 and the same ring devices' L at 1 MHz within 0.02 dB,
+  so the kicks lie inside the linear range.
 - At tt the mean ISF from the kicks and from a steady current into p0 are
   both under 0.3 % of the rms ISF and differ in sign, which is the
   resolution of the kick run. At slow they agree within 9 %.

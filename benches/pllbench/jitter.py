@@ -404,13 +404,19 @@ def offsets_grid():
 
 
 def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
+    """The budget outside sign-off, on a header and netlist of its own."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / ("%s.spice" % corner_name)
     loop.write_header(corner_name, header)
     netlist = loop.write_netlist(workdir / "blocks.spice", set(loop.BLOCKS))
     c = ngspice.Corner(corner_name, loop.CORNERS[corner_name][3], header, netlist, workdir)
+    return estimate(c, temperature, workdir, kick_charge)
 
+
+def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE):
+    """The budget at corner c, as a command bench with the header and netlist it was handed."""
+    workdir = Path(workdir)
     band, vlock, f_lock = lock_point(c, workdir / "tune")
     sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity")
     data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks", kick_charge)
@@ -470,7 +476,7 @@ def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
         return budget.short_name(device).replace("_noise", "")
 
     result = {
-        "corner": corner_name,
+        "corner": c.name,
         "band": band,
         "vlock_v": vlock,
         "carrier_hz": carrier,
