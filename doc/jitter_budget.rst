@@ -90,13 +90,13 @@ K / (N s) with the half-period sampling delay, taken with N = 24, the measured
 Icp of the preset band's code from model/icp_table.csv, the fitted filter and
 the measured K. Both sides of the pump are on only for the detector's reset
 pulse, taken as 300 ps, the top of its row. The pump's white noise is scaled
-by that duty of 1.5 % and its flicker noise by the duty squared.
+by that duty of 1.5 % and its flicker noise by the duty squared. The rms
+jitter is the square root of twice the integral of L(f) over 10 kHz to 25
+MHz, divided by 2 pi times the carrier.
 
 A transistor whose thermal noise comes out of the model negative (ngspice
 prints it as not a number) has that component taken as zero. The budget
 lists such devices.
-The rms jitter is the square root of twice the integral of L(f) over 10 kHz
-to 25 MHz, divided by 2 pi times the carrier.
 
 Results
 -------
@@ -231,8 +231,8 @@ the same run.
 Discussion
 ----------
 
-The estimate of about 69 ps that the design review made for the first loop's
-ring (finding 16) rested on the same cause. The nbias diode of the beta
+The estimate of about 69 ps that the design review of the first loop made for
+its ring rested on the same cause. The nbias diode of the beta
 multiplier is mirrored into every header and footer at once, and its flicker
 noise becomes frequency noise through all three stages. The budget puts the
 free-running phase noise 3 dB above that estimate, because it takes the
@@ -280,4 +280,5 @@ Limits of the estimate
   so the kicks lie inside the linear range.
 - At tt the mean ISF from the kicks and from a steady current into p0 are
   both under 0.3 % of the rms ISF and differ in sign, which is the
-  resolution of the kick run. At slow they agree within 9 %.
+  resolution of the kick run. At slow they agree within 9 % and at fast
+  within 7 %.
