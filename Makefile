@@ -69,7 +69,7 @@ icp-table: setup
 
 # jitter budget of the oscillator group at 1.2 GHz, an estimate from the schematic
 .PHONY: jitter
-JITTER_PLOT ?= $(CURDIR)/build/jitter/phase_noise_$(CORNER).png
+JITTER_PLOT ?= $(CURDIR)/doc/phase_noise_$(CORNER).png
 jitter: setup
 	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
 		--run "make jitter CORNER=$(CORNER)"
