@@ -79,3 +79,10 @@ osc-noise:
 # the slow corner also runs its -40 C crossing rows
 vco-wire-doubled: setup
 	VCO_WIRE_SCALE=2 signoff sim signoff/pll.toml vco --corner $(CORNER) --out build/signoff/vco_wire_doubled_$(CORNER)
+
+# jitter budget of the oscillator group at 1.2 GHz, an estimate from the schematic
+.PHONY: jitter
+JITTER_PLOT ?= $(CURDIR)/doc/phase_noise_$(CORNER).png
+jitter: setup
+	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
+		--run "make jitter CORNER=$(CORNER)"
