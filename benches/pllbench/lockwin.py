@@ -1,14 +1,19 @@
+import sys
+
 import numpy as np
 
 from . import measure
 from . import ngspice
-from .ngspice import CONTROL_HEAD, SimulationError, corner, includes, read_wrdata
+from .ngspice import CONTROL_HEAD, corner, includes, read_wrdata
 
 PERIOD = 20e-9
 FIRST_EDGE = 2e-9
-FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 0.0)
-LOW, HIGH = 0.3e-9, 1.5e-9
+FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
+
+# verdict rule
+LOCK_LIMIT = 1.0e-9
+WINDOW_FLOOR = 0.4e-9
 
 
 def deck(c, offsets, name):
@@ -63,95 +68,171 @@ def deck(c, offsets, name):
     ]) + "\n"
 
 
-def simulate(c, offsets, name):
-    """Phase error at the PFD pins and late at the falling reference edge, per comparison."""
-    ngspice.run(deck(c, offsets, name), name, c.workdir)
-    wave = read_wrdata(c.workdir / (name + ".dat"))
-    t = wave["time"]
-    half = c.vdd / 2
-    ref_rise = measure.edges(t, wave["v(ref)"], half, "rise")
-    ref_fall = measure.edges(t, wave["v(ref)"], half, "fall")
-    fb_rise = measure.edges(t, wave["v(fb)"], half, "rise")
-    if ref_rise.size != len(offsets) + 1 or fb_rise.size != len(offsets):
-        raise SimulationError("%s: expected %d reference and %d feedback edges, found %d and %d"
-                              % (name, len(offsets) + 1, len(offsets), ref_rise.size, fb_rise.size))
+def comparisons(t, ref, fb, late, level, count):
+    """Phase error at the detector pins and late at the falling reference edge, per comparison.
+
+    The first reference edge is the wake edge and has no feedback edge. Every later
+    one must have exactly one feedback edge within half a period.
+    """
+    ref_rise = measure.edges(t, ref, level, "rise")
+    ref_fall = measure.edges(t, ref, level, "fall")
+    fb_rise = measure.edges(t, fb, level, "rise")
+    if ref_rise.size != count + 1 or fb_rise.size != count:
+        raise measure.MeasureError("expected %d reference and %d feedback edges, found %d and %d"
+                                   % (count + 1, count, ref_rise.size, fb_rise.size))
     errors = measure.phase_errors(ref_rise[1:], fb_rise, PERIOD)
     if not np.all(np.isfinite(errors)):
-        raise SimulationError("%s: a comparison has no feedback edge" % name)
-    falls = np.array([ref_fall[ref_fall > r][0] for r in ref_rise[1:]])
-    late = measure.sampled_bits(t, wave["v(late)"], falls, half)
+        raise measure.MeasureError("a comparison has no feedback edge")
+    falls = []
+    for rise in ref_rise[1:]:
+        later = ref_fall[ref_fall > rise]
+        if later.size == 0:
+            raise measure.MeasureError("no falling reference edge after %.4g s" % rise)
+        falls.append(later[0])
+    return errors, measure.sampled_bits(t, late, np.array(falls), level)
+
+
+def simulate(c, offsets, name):
+    ngspice.run(deck(c, offsets, name), name, c.workdir)
+    wave = read_wrdata(c.workdir / (name + ".dat"))
+    errors, late = comparisons(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(late)"],
+                               c.vdd / 2, len(offsets))
     return errors, late, wave
 
 
-def pulse_figures(wave, vdd):
-    """Reset pulse and up/dn path skew from the comparison with no offset, the last one."""
-    t = wave["time"]
-    half = vdd / 2
-    ref = measure.edges(t, wave["v(ref)"], half, "rise")[-1]
-    fb = measure.edges(t, wave["v(fb)"], half, "rise")[-1]
-    up_rise = measure.edges(t, wave["v(up)"], half, "rise")[-1]
-    up_fall = measure.edges(t, wave["v(up)"], half, "fall")[-1]
-    dn_rise = measure.edges(t, wave["v(dn)"], half, "rise")[-1]
-    dn_fall = measure.edges(t, wave["v(dn)"], half, "fall")[-1]
-    if not (ref < up_rise < up_fall and fb < dn_rise < dn_fall):
-        raise SimulationError("up or dn pulse missing in the comparison with no offset")
-    width = 0.5 * ((up_fall - up_rise) + (dn_fall - dn_rise))
-    skew = (up_rise - ref) - (dn_rise - fb)
-    return width, skew
+def reset_pulses(t, ref, fb, up, dn, level):
+    """Narrower and wider of the up and dn pulses, and the up/dn path skew, in the last comparison.
+
+    The last comparison has no offset, so both pulses are reset pulses.
+    """
+    ref_rise = measure.edges(t, ref, level, "rise")
+    fb_rise = measure.edges(t, fb, level, "rise")
+    up_rise = measure.edges(t, up, level, "rise")
+    up_fall = measure.edges(t, up, level, "fall")
+    dn_rise = measure.edges(t, dn, level, "rise")
+    dn_fall = measure.edges(t, dn, level, "fall")
+    if min(ref_rise.size, fb_rise.size, up_rise.size, up_fall.size, dn_rise.size, dn_fall.size) == 0:
+        raise measure.MeasureError("an edge of ref, fb, up or dn is missing")
+    ref_edge, fb_edge = ref_rise[-1], fb_rise[-1]
+    up_start, up_end = up_rise[-1], up_fall[-1]
+    dn_start, dn_end = dn_rise[-1], dn_fall[-1]
+    if abs(ref_edge - fb_edge) > PERIOD / 4:
+        raise measure.MeasureError("the last comparison has no feedback edge near its reference edge")
+    if not (ref_edge < up_start < up_end and fb_edge < dn_start < dn_end):
+        raise measure.MeasureError("up or dn pulse missing in the last comparison")
+    widths = (up_end - up_start, dn_end - dn_start)
+    skew = (up_start - ref_edge) - (dn_start - fb_edge)
+    return min(widths), max(widths), skew
 
 
-def bisect(c):
-    """Threshold of each sign by bisection of the feedback offset, both signs in one run a step."""
-    bounds = {1: [LOW, HIGH], -1: [LOW, HIGH]}
-    seen = {1: {}, -1: {}}
-    for step in range(STEPS):
-        middle = {s: 0.5 * sum(bounds[s]) for s in (1, -1)}
-        errors, late, _ = simulate(c, (middle[1], -middle[-1]), "lockwin_step%d" % step)
-        for index, sign in enumerate((1, -1)):
-            seen[sign][middle[sign]] = abs(errors[index])
-            bounds[sign][1 if late[index] else 0] = middle[sign]
-    return bounds, seen
+def misjudged(cases, limit=LOCK_LIMIT, floor=WINDOW_FLOOR):
+    """Comparisons whose late verdict is wrong.
+
+    cases holds (phase error, late) pairs. late must be high for an error of
+    limit or more, because that is out of lock, and low for an error under
+    floor, the smallest window allowed. In between either verdict is right, but
+    the verdicts of one sign must rise with the error: a late comparison with a
+    larger error of the same sign judged in lock is wrong too.
+    """
+    cases = [(float(error), int(late)) for error, late in cases]
+    if not cases:
+        raise measure.MeasureError("no comparisons to judge")
+    for error, late in cases:
+        if not np.isfinite(error) or late not in (0, 1):
+            raise measure.MeasureError("garbled comparison (%r, %r)" % (error, late))
+    count = 0
+    for error, late in cases:
+        size = abs(error)
+        if size >= limit and not late:
+            count += 1
+        elif size < floor and late:
+            count += 1
+        elif late and any(not other_late and abs(other) > size and np.sign(other) == np.sign(error)
+                          for other, other_late in cases):
+            count += 1
+    return count
+
+
+def window_of(cases):
+    """Window of one sign: midway between the largest error in lock and the smallest late one.
+
+    Returns None when the cases do not bracket the window, or bracket it out of order.
+    """
+    sizes = [(abs(float(error)), int(late)) for error, late in cases]
+    inside = [size for size, late in sizes if not late]
+    outside = [size for size, late in sizes if late]
+    if not inside or not outside:
+        return None
+    largest, smallest = max(inside), min(outside)
+    if largest >= smallest:
+        return None
+    return 0.5 * (largest + smallest)
+
+
+def narrow(bounds, offset, late):
+    """Bisection bounds after one verdict at offset."""
+    low, high = bounds
+    if not low < offset < high:
+        raise measure.MeasureError("offset %.4g lies outside the bounds %.4g to %.4g" % (offset, low, high))
+    return (low, offset) if late else (offset, high)
+
+
+def case_label(offset):
+    return "late_%s%s" % ("p" if offset > 0 else "m", ("%.2f" % abs(offset * 1e9)).rstrip("0").replace(".", "p"))
+
+
+def start_bounds(offsets, verdicts):
+    """Tightest bisection bounds of one sign: the largest offset in lock and the smallest late one."""
+    inside = [abs(o) for o, late in zip(offsets, verdicts) if not late]
+    outside = [abs(o) for o, late in zip(offsets, verdicts) if late]
+    if not inside or not outside or max(inside) >= min(outside):
+        raise measure.MeasureError("the offsets do not bracket the window")
+    return max(inside), min(outside)
+
+
+def bisect(c, cases, fixed):
+    """Bisection of the feedback offset for each sign that the fixed cases bracket, both signs in one run."""
+    signs = [s for s in (1, -1) if window_of(cases[s]) is not None]
+    bounds = {s: start_bounds(*zip(*fixed[s])) for s in signs}
+    for step in range(STEPS if signs else 0):
+        middle = {s: 0.5 * sum(bounds[s]) for s in signs}
+        errors, late, _ = simulate(c, [s * middle[s] for s in signs], "lockwin_step%d" % step)
+        for index, sign in enumerate(signs):
+            cases[sign].append((errors[index], late[index]))
+            bounds[sign] = narrow(bounds[sign], middle[sign], late[index])
 
 
 def run():
     c = corner()
     errors, late, wave = simulate(c, FIXED, "lockwin_cases")
-    reset_width, skew = pulse_figures(wave, c.vdd)
-    cases = dict(zip(FIXED[:-1], zip(errors[:-1], late[:-1])))
-    for sign in (1, -1):
-        if cases[sign * LOW][1] or not cases[sign * HIGH][1]:
-            raise SimulationError("window of sign %+d lies outside %.1f to %.1f ns, so bisection can't bracket it"
-                                  % (sign, LOW * 1e9, HIGH * 1e9))
-
-    bounds, seen = bisect(c)
-    pin = {1: abs(cases[LOW][0]) - LOW, -1: abs(cases[-LOW][0]) - LOW}
-    window = {}
-    for sign in (1, -1):
-        low, high = bounds[sign]
-        low_error = seen[sign].get(low, low + pin[sign])
-        high_error = seen[sign].get(high, high + pin[sign])
-        window[sign] = 0.5 * (low_error + high_error)
-
-    misjudged = 0
-    figures = {}
-    for offset in FIXED[:-1]:
-        error, verdict = cases[offset]
+    narrower, wider, skew = reset_pulses(wave["time"], wave["v(ref)"], wave["v(fb)"],
+                                         wave["v(up)"], wave["v(dn)"], c.vdd / 2)
+    cases = {1: [], -1: []}
+    fixed = {1: [], -1: []}
+    labels = {}
+    for offset, error, verdict in zip(FIXED[:-1], errors[:-1], late[:-1]):
         sign = 1 if offset > 0 else -1
-        if abs(offset) == LOW:
-            expected = 0
-        elif abs(offset) == HIGH:
-            expected = 1
-        else:
-            expected = int(abs(error) > window[sign])
-        misjudged += int(verdict != expected)
-        figures["late_%s%s" % ("p" if offset > 0 else "m", ("%.1f" % abs(offset * 1e9)).replace(".", "p"))] = verdict
+        cases[sign].append((error, verdict))
+        fixed[sign].append((offset, verdict))
+        labels[case_label(offset)] = verdict
 
-    measure.report(dict(
-        window_early_ns=window[-1] * 1e9,
-        window_late_ns=window[1] * 1e9,
-        misjudged=misjudged,
-        pfd_reset_ps=reset_width * 1e12,
+    bisect(c, cases, fixed)
+    window = {sign: window_of(cases[sign]) for sign in (1, -1)}
+    figures = dict(
+        misjudged=misjudged(cases[1] + cases[-1]),
+        pfd_reset_ps=narrower * 1e12,
+        pfd_reset_wide_ps=wider * 1e12,
         pfd_skew_ps=skew * 1e12,
-        **figures,
-    ))
+        **labels,
+    )
+    for name, sign in (("window_early_ns", -1), ("window_late_ns", 1)):
+        if window[sign] is not None:
+            figures[name] = window[sign] * 1e9
+    measure.report(figures)
+
+    missing = [sign for sign in (1, -1) if window[sign] is None]
+    if missing:
+        print("lock window of sign %s not bracketed by the fixed cases, or judged out of order"
+              % " and ".join("%+d" % s for s in missing), file=sys.stderr)
+        return 1
     return 0

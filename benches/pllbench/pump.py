@@ -1,15 +1,15 @@
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice, vco
+from pllbench import loop, measure, ngspice, vco
 
 REF_PERIOD = 20e-9
 FIRST_EDGE = 4e-9
 RUN_EDGE = 1e-9
 SOURCE_EDGE = 60e-12
-CODE = 8
 OFFSETS = (-200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12)
 SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
@@ -17,10 +17,6 @@ RIPPLE_CYCLES = 4
 TARGET = 1.2e9
 TMAX = 20e-12
 HOLD_RESISTANCE = 100
-
-
-def vcal(c):
-    return 0.5 * c.vdd
 
 
 def pwl_clock(rises, high, stop):
@@ -33,12 +29,12 @@ def pwl_clock(rises, high, stop):
     return "pwl(" + " ".join("%.6e %.4g" % p for p in points) + ")"
 
 
-def circuit(c, ref_rises, fb_rises, stop, hold):
-    code = "\n".join("vicp%d icp%d 0 dc %g" % (k, k, c.vdd if CODE >> k & 1 else 0.0)
+def circuit(c, point, ref_rises, fb_rises, stop, hold):
+    code = "\n".join("vicp%d icp%d 0 dc %g" % (k, k, c.vdd if point.code >> k & 1 else 0.0)
                      for k in range(4))
     out_source = ""
     if hold:
-        out_source = "vhold held 0 dc %g\nrhold held out %g" % (vcal(c), HOLD_RESISTANCE)
+        out_source = "vhold held 0 dc %g\nrhold held out %g" % (point.vctrl, HOLD_RESISTANCE)
     return """
 * supplies, measured apart
 vbias vddbias 0 {vdd}
@@ -83,80 +79,116 @@ def deck(c, title, body, stop, probes, data_name, initial=""):
     return "\n".join(["* " + title, ngspice.includes(c), body, initial] + control + [".end", ""])
 
 
-def charge_run(c):
-    """Net charge per cycle at each offset, then the current of a held up."""
-    cycles = len(OFFSETS) * (SETTLE_CYCLES + AVERAGE_CYCLES)
-    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles + SETTLE_CYCLES + AVERAGE_CYCLES)]
+def schedule():
+    """Reference and feedback edges of the charge run: each offset in turn, then fb stopped."""
+    groups = len(OFFSETS) + 1
+    cycles = SETTLE_CYCLES + AVERAGE_CYCLES
+    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(groups * cycles)]
     fb_rises = []
     for index, offset in enumerate(OFFSETS):
-        for k in range(SETTLE_CYCLES + AVERAGE_CYCLES):
-            fb_rises.append(ref_rises[index * (SETTLE_CYCLES + AVERAGE_CYCLES) + k] + offset)
+        for k in range(cycles):
+            fb_rises.append(ref_rises[index * cycles + k] + offset)
+    return ref_rises, fb_rises
 
-    # fb stops for the last cycles, so up stays high
+
+def charges_of(t, current, ref_rises):
+    """Net charge per cycle of each offset group, and the current of the held up that follows."""
+    cycles = SETTLE_CYCLES + AVERAGE_CYCLES
+    if len(ref_rises) != (len(OFFSETS) + 1) * cycles:
+        raise measure.MeasureError("expected %d reference edges, found %d"
+                                   % ((len(OFFSETS) + 1) * cycles, len(ref_rises)))
+    charges = []
+    for index in range(len(OFFSETS) + 1):
+        start = ref_rises[index * cycles + SETTLE_CYCLES] - 0.25 * REF_PERIOD
+        count = AVERAGE_CYCLES if index < len(OFFSETS) else AVERAGE_CYCLES - 1
+        charges.append(measure.charge_per_cycle(t, current, start, REF_PERIOD, count))
+    return np.array(charges[:-1]), charges[-1] / REF_PERIOD
+
+
+def gain_figures(offsets, charges, icp):
+    """Zero-charge offset and the slope of each side in percent of the held current.
+
+    A positive offset is a lagging feedback edge, which the up side corrects.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if not np.isfinite(icp) or icp <= 0:
+        raise measure.MeasureError("held up gives no current into out")
+    if offsets.shape != charges.shape or offsets.ndim != 1:
+        raise measure.MeasureError("offsets and charges do not match")
+    up = offsets > 0
+    down = offsets < 0
+    if np.count_nonzero(up) < 2 or np.count_nonzero(down) < 2:
+        raise measure.MeasureError("need two offsets or more of each sign")
+    return {
+        "zero": measure.zero_crossing(offsets, charges),
+        "slope_up_pct": 100.0 * measure.line_slope(offsets[up], charges[up]) / icp,
+        "slope_down_pct": 100.0 * measure.line_slope(offsets[down], charges[down]) / icp,
+    }
+
+
+def ripple_figures(t, vout, bias_current, pump_current, vdd):
+    """Ripple amplitude of out at the reference and the supply power of bias and pump, last cycles."""
+    ripple = measure.fundamental(t, vout, 1.0 / REF_PERIOD, RIPPLE_CYCLES)
+    start = t[-1] - RIPPLE_CYCLES * REF_PERIOD
+    powers = {}
+    for name, current in (("vbias", bias_current), ("vcp", pump_current)):
+        drawn = -measure.charge_per_cycle(t, current, start, REF_PERIOD, RIPPLE_CYCLES)
+        powers[name] = drawn / REF_PERIOD * vdd
+    return ripple, powers
+
+
+# the 1.2 GHz loop's band, pump code and lock voltage at this corner
+Point = namedtuple("Point", "band code vctrl")
+
+
+def operating_point(c):
+    band = vco.preset_band(c, TARGET)
+    return Point(band, loop.icp_code(band), vco.lock_voltage(c, band, TARGET))
+
+
+def charge_run(c, point):
+    ref_rises, fb_rises = schedule()
     stop = ref_rises[-1] + REF_PERIOD
-    body = circuit(c, ref_rises, fb_rises, stop, hold=True)
+    body = circuit(c, point, ref_rises, fb_rises, stop, hold=True)
     work = Path(c.workdir)
     ngspice.run(deck(c, "pump charge against offset", body, stop,
                      ["i(vhold)", "v(idle)"], "charge.txt"), "charge", work)
     data = ngspice.read_wrdata(work / "charge.txt")
-    t, current = data["time"], data["i(vhold)"]
-
-    charges = []
-    for index in range(len(OFFSETS)):
-        first = index * (SETTLE_CYCLES + AVERAGE_CYCLES) + SETTLE_CYCLES
-        start = ref_rises[first] - 0.25 * REF_PERIOD
-        charges.append(measure.charge_per_cycle(t, current, start, REF_PERIOD, AVERAGE_CYCLES))
-
-    held = cycles + SETTLE_CYCLES
-    start = ref_rises[held] - 0.25 * REF_PERIOD
-    icp = measure.charge_per_cycle(t, current, start, REF_PERIOD, AVERAGE_CYCLES - 1) / REF_PERIOD
-    return np.array(charges), icp
+    return charges_of(data["time"], data["i(vhold)"], ref_rises)
 
 
-def ripple_run(c, offset):
-    """Control voltage ripple with the filter free, at the offset of zero net charge."""
+def ripple_run(c, point, offset):
+    """Control voltage ripple with the filter free from the lock voltage, at the offset of zero net charge."""
     cycles = SETTLE_CYCLES + RIPPLE_CYCLES
     ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
     fb_rises = [t + offset for t in ref_rises]
     stop = ref_rises[-1] + REF_PERIOD - 0.25 * REF_PERIOD
-    body = circuit(c, ref_rises, fb_rises, stop, hold=False)
-    initial = ".ic v(out)=%g v(mid)=%g" % (vcal(c), vcal(c))
+    body = circuit(c, point, ref_rises, fb_rises, stop, hold=False)
+    initial = ".ic v(out)=%g v(mid)=%g" % (point.vctrl, point.vctrl)
     work = Path(c.workdir)
     probes = ["v(out)", "i(vbias)", "i(vcp)"]
     ngspice.run(deck(c, "pump ripple", body, stop, probes, "ripple.txt", initial), "ripple", work)
     data = ngspice.read_wrdata(work / "ripple.txt")
-    t = data["time"]
-    ripple = measure.fundamental(t, data["v(out)"], 1.0 / REF_PERIOD, RIPPLE_CYCLES)
-
-    start = t[-1] - RIPPLE_CYCLES * REF_PERIOD
-    powers = {}
-    for name in ("vbias", "vcp"):
-        drawn = -measure.charge_per_cycle(t, data["i(%s)" % name], start, REF_PERIOD, RIPPLE_CYCLES)
-        powers[name] = drawn / REF_PERIOD * c.vdd
-    return ripple, powers
+    return ripple_figures(data["time"], data["v(out)"], data["i(vbias)"], data["i(vcp)"], c.vdd)
 
 
 def run():
     c = ngspice.corner()
-    offsets = np.array(OFFSETS)
-    charges, icp = charge_run(c)
-    if icp <= 0:
-        raise measure.MeasureError("held up gives no current into out")
-    zero = measure.zero_crossing(offsets, charges)
-    up = offsets > 0
-    slope_up = measure.line_slope(offsets[up], charges[up])
-    slope_down = measure.line_slope(offsets[~up], charges[~up])
-
-    ripple, powers = ripple_run(c, zero)
-    band = vco.preset_band(c, TARGET)
-    lock = vco.lock_voltage(c, band, TARGET)
-    kvco = vco.gain(c, band, lock)
+    point = operating_point(c)
+    charges, icp = charge_run(c, point)
+    gains = gain_figures(OFFSETS, charges, icp)
+    ripple, powers = ripple_run(c, point, gains["zero"])
+    kvco = vco.gain(c, point.band, point.vctrl)
     figures = {
-        "static_error_ps": abs(zero) * 1e12,
-        "zero_offset_ps": zero * 1e12,
-        "slope_up_pct": 100.0 * slope_up / icp,
-        "slope_down_pct": 100.0 * slope_down / icp,
+        "static_error_ps": abs(gains["zero"]) * 1e12,
+        "zero_offset_ps": gains["zero"] * 1e12,
+        "slope_up_pct": gains["slope_up_pct"],
+        "slope_down_pct": gains["slope_down_pct"],
         "icp_ua": icp * 1e6,
+        "icp_code": point.code,
+        "band": point.band,
+        "vlock_v": point.vctrl,
         "ripple_mv": ripple * 1e3,
         "kvco_mhz_per_v": kvco / 1e6,
         "spur_dbc": measure.spur_dbc(ripple, kvco, 1.0 / REF_PERIOD),

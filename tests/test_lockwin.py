@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from pllbench import lockwin
+from pllbench.measure import MeasureError
+
+VDD = 1.8
+EDGE = 20e-12
+
+
+def wave(t, pulses):
+    """Logic wave high over each (start, end) pulse, with 20 ps edges."""
+    points = [(0.0, 0.0)]
+    for start, end in pulses:
+        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, VDD), (end - EDGE / 2, VDD), (end + EDGE / 2, 0.0)]
+    points.append((t[-1] + 1.0, 0.0))
+    x, y = zip(*points)
+    return np.interp(t, x, y)
+
+
+def grid(stop):
+    return np.arange(0.0, stop, 2e-12)
+
+
+def reference(count):
+    rises = [lockwin.FIRST_EDGE + k * lockwin.PERIOD for k in range(count + 1)]
+    return rises, [(r, r + lockwin.PERIOD / 2) for r in rises]
+
+
+# comparisons
+
+def test_comparisons_errors_and_verdicts():
+    offsets = (0.9e-9, -0.3e-9)
+    rises, ref_pulses = reference(len(offsets))
+    t = grid(rises[-1] + lockwin.PERIOD)
+    fb = [(r + o, r + o + lockwin.PERIOD / 2) for r, o in zip(rises[1:], offsets)]
+    late = [(rises[1] + 2e-9, rises[2] + 1e-9)]
+    errors, verdicts = lockwin.comparisons(t, wave(t, ref_pulses), wave(t, fb), wave(t, late), VDD / 2, 2)
+    assert errors == pytest.approx(offsets, abs=2e-12)
+    assert list(verdicts) == [1, 0]
+
+
+def test_comparisons_fail_on_a_missing_feedback_edge():
+    rises, ref_pulses = reference(2)
+    t = grid(rises[-1] + lockwin.PERIOD)
+    fb = [(rises[1], rises[1] + 5e-9)]
+    with pytest.raises(MeasureError):
+        lockwin.comparisons(t, wave(t, ref_pulses), wave(t, fb), wave(t, []), VDD / 2, 2)
+
+
+def test_comparisons_fail_on_garbled_wave():
+    rises, ref_pulses = reference(1)
+    t = grid(rises[-1] + lockwin.PERIOD)
+    fb = wave(t, [(rises[1], rises[1] + 5e-9)])
+    late = wave(t, [])
+    late[100] = np.nan
+    with pytest.raises(MeasureError):
+        lockwin.comparisons(t, wave(t, ref_pulses), fb, late, VDD / 2, 1)
+    with pytest.raises(MeasureError):
+        lockwin.comparisons(t, wave(t, ref_pulses), fb[:-5], wave(t, []), VDD / 2, 1)
+
+
+# reset pulses
+
+def pulse_waves(up_width, dn_width, up_delay=50e-12, dn_delay=50e-12):
+    edge = 22e-9
+    t = grid(30e-9)
+    ref = wave(t, [(2e-9, 12e-9), (edge, 28e-9)])
+    fb = wave(t, [(edge, 28e-9)])
+    up = wave(t, [(2e-9 + 50e-12, 2e-9 + 300e-12), (edge + up_delay, edge + up_delay + up_width)])
+    dn = wave(t, [(edge + dn_delay, edge + dn_delay + dn_width)])
+    return t, ref, fb, up, dn
+
+
+def test_reset_pulses_narrower_and_wider_in_both_orders():
+    narrow, wide, _ = lockwin.reset_pulses(*pulse_waves(140e-12, 260e-12), VDD / 2)
+    assert narrow == pytest.approx(140e-12, abs=3e-12)
+    assert wide == pytest.approx(260e-12, abs=3e-12)
+    narrow, wide, _ = lockwin.reset_pulses(*pulse_waves(260e-12, 140e-12), VDD / 2)
+    assert narrow == pytest.approx(140e-12, abs=3e-12)
+    assert wide == pytest.approx(260e-12, abs=3e-12)
+
+
+def test_reset_pulses_skew_sign():
+    _, _, skew = lockwin.reset_pulses(*pulse_waves(200e-12, 200e-12, up_delay=80e-12, dn_delay=50e-12), VDD / 2)
+    assert skew == pytest.approx(30e-12, abs=3e-12)
+    _, _, skew = lockwin.reset_pulses(*pulse_waves(200e-12, 200e-12, up_delay=50e-12, dn_delay=80e-12), VDD / 2)
+    assert skew == pytest.approx(-30e-12, abs=3e-12)
+
+
+def test_reset_pulses_fail_without_a_pulse():
+    t, ref, fb, up, _ = pulse_waves(200e-12, 200e-12)
+    with pytest.raises(MeasureError):
+        lockwin.reset_pulses(t, ref, fb, up, np.zeros_like(t), VDD / 2)
+    with pytest.raises(MeasureError):
+        lockwin.reset_pulses(t, ref, fb, up, up[:-1], VDD / 2)
+
+
+# verdicts
+
+def test_misjudged_counts_each_rule():
+    good = [(1.5e-9, 1), (1.0e-9, 1), (0.9e-9, 0), (0.3e-9, 0), (-1.5e-9, 1), (-0.9e-9, 1), (-0.39e-9, 0)]
+    assert lockwin.misjudged(good) == 0
+    assert lockwin.misjudged([(1.0e-9, 0), (0.3e-9, 0)]) == 1
+    assert lockwin.misjudged([(-1.2e-9, 0), (-0.3e-9, 0)]) == 1
+    assert lockwin.misjudged([(0.35e-9, 1), (1.5e-9, 1)]) == 1
+    assert lockwin.misjudged([(-0.3e-9, 1), (-1.5e-9, 1)]) == 1
+    # a case over 1 ns in lock also puts the late ones below it out of order
+    assert lockwin.misjudged(good + [(-1.2e-9, 0)]) == 2
+
+
+def test_misjudged_catches_a_window_out_of_order():
+    chattering = [(0.5e-9, 1), (0.7e-9, 0), (1.5e-9, 1)]
+    assert lockwin.misjudged(chattering) == 1
+    # the other sign's verdicts do not count against this one
+    assert lockwin.misjudged([(0.5e-9, 1), (-0.7e-9, 0), (1.5e-9, 1), (-1.5e-9, 1)]) == 0
+
+
+def test_misjudged_fails_on_garbled_cases():
+    with pytest.raises(MeasureError):
+        lockwin.misjudged([])
+    with pytest.raises(MeasureError):
+        lockwin.misjudged([(np.nan, 1)])
+    with pytest.raises(MeasureError):
+        lockwin.misjudged([(0.5e-9, 2)])
+
+
+# window
+
+def stand_in_window(threshold):
+    """Bisection against a stand-in detector whose window is threshold."""
+    bounds = (0.35e-9, 0.9e-9)
+    cases = [(0.3e-9, 0), (0.35e-9, 0), (0.9e-9, int(0.9e-9 > threshold)), (1.5e-9, 1)]
+    for _ in range(lockwin.STEPS):
+        middle = 0.5 * sum(bounds)
+        late = int(middle > threshold)
+        cases.append((middle, late))
+        bounds = lockwin.narrow(bounds, middle, late)
+    return lockwin.window_of(cases), bounds
+
+
+def test_window_from_bisection():
+    window, bounds = stand_in_window(0.615e-9)
+    assert window == pytest.approx(0.615e-9, abs=5e-12)
+    assert bounds[0] < 0.615e-9 < bounds[1]
+    assert lockwin.window_of([(-0.5e-9, 0), (-0.7e-9, 1)]) == pytest.approx(0.6e-9)
+
+
+def test_window_missing_when_not_bracketed():
+    assert lockwin.window_of([(0.3e-9, 1), (1.5e-9, 1)]) is None
+    assert lockwin.window_of([(0.3e-9, 0), (1.5e-9, 0)]) is None
+    assert lockwin.window_of([(0.3e-9, 0), (0.5e-9, 1), (0.7e-9, 0), (1.5e-9, 1)]) is None
+
+
+def test_start_bounds_and_narrow():
+    offsets = (1.5e-9, 0.3e-9, 0.9e-9, 1.1e-9, 0.35e-9)
+    assert lockwin.start_bounds(offsets, (1, 0, 1, 1, 0)) == pytest.approx((0.35e-9, 0.9e-9))
+    assert lockwin.start_bounds([-o for o in offsets], (1, 0, 0, 1, 0)) == pytest.approx((0.9e-9, 1.1e-9))
+    with pytest.raises(MeasureError):
+        lockwin.start_bounds(offsets, (1, 1, 1, 1, 1))
+    assert lockwin.narrow((0.4e-9, 0.8e-9), 0.6e-9, 1) == (0.4e-9, 0.6e-9)
+    assert lockwin.narrow((0.4e-9, 0.8e-9), 0.6e-9, 0) == (0.6e-9, 0.8e-9)
+    with pytest.raises(MeasureError):
+        lockwin.narrow((0.4e-9, 0.8e-9), 0.9e-9, 0)
+
+
+def test_case_labels():
+    assert lockwin.case_label(1.5e-9) == "late_p1p5"
+    assert lockwin.case_label(-0.3e-9) == "late_m0p3"
+    assert lockwin.case_label(0.35e-9) == "late_p0p35"

@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import pump
+from pllbench.measure import MeasureError
+
+ICP = 87.5e-6
+
+
+def pump_current(zero, gain_up, gain_down, step=1e-12):
+    """Output current of a stand-in pump: one pulse a cycle, then a held up after fb stops."""
+    ref_rises, fb_rises = pump.schedule()
+    t = np.arange(0.0, ref_rises[-1] + pump.REF_PERIOD, step)
+    current = np.zeros_like(t)
+    for ref, fb in zip(ref_rises, fb_rises):
+        error = (fb - ref) - zero
+        gain = gain_up if error > 0 else gain_down
+        start = ref if error > 0 else ref + error
+        inside = (t >= start) & (t < start + abs(error))
+        current[inside] = math.copysign(gain * ICP, error)
+    current[t >= ref_rises[len(fb_rises)]] = ICP
+    return t, current, ref_rises
+
+
+def test_schedule_holds_each_offset_then_stops_fb():
+    ref_rises, fb_rises = pump.schedule()
+    cycles = pump.SETTLE_CYCLES + pump.AVERAGE_CYCLES
+    assert len(ref_rises) == (len(pump.OFFSETS) + 1) * cycles
+    assert len(fb_rises) == len(pump.OFFSETS) * cycles
+    offsets = np.array(fb_rises) - np.array(ref_rises[:len(fb_rises)])
+    assert offsets[::cycles] == pytest.approx(pump.OFFSETS)
+
+
+def test_charges_and_gain_known_answer():
+    t, current, ref_rises = pump_current(12e-12, 0.97, 1.03)
+    charges, icp = pump.charges_of(t, current, ref_rises)
+    assert icp == pytest.approx(ICP, rel=1e-3)
+    assert charges[-1] == pytest.approx(0.97 * ICP * (200e-12 - 12e-12), rel=0.01)
+    assert charges[0] == pytest.approx(1.03 * ICP * (-200e-12 - 12e-12), rel=0.01)
+    gains = pump.gain_figures(pump.OFFSETS, charges, icp)
+    # the zero lies on the line between the two smallest offsets
+    below, above = 1.03 * (-50e-12 - 12e-12), 0.97 * (50e-12 - 12e-12)
+    assert gains["zero"] == pytest.approx(-50e-12 - below * 100e-12 / (above - below), abs=0.5e-12)
+    assert gains["slope_up_pct"] == pytest.approx(97.0, abs=0.3)
+    assert gains["slope_down_pct"] == pytest.approx(103.0, abs=0.3)
+
+
+def test_gain_sides_in_both_orders():
+    offsets = np.array(pump.OFFSETS)
+    charges = np.where(offsets > 0, 1.04, 0.96) * ICP * (offsets + 20e-12)
+    for order in (slice(None), slice(None, None, -1)):
+        gains = pump.gain_figures(offsets[order], charges[order], ICP)
+        assert gains["zero"] == pytest.approx(-50e-12 + 28.8e-12 * 100e-12 / 101.6e-12)
+        assert gains["slope_up_pct"] == pytest.approx(104.0)
+        assert gains["slope_down_pct"] == pytest.approx(96.0)
+
+
+def test_gain_sign_of_a_swapped_pump():
+    offsets = np.array(pump.OFFSETS)
+    gains = pump.gain_figures(offsets, -ICP * offsets, ICP)
+    assert gains["slope_up_pct"] == pytest.approx(-100.0)
+    assert gains["slope_down_pct"] == pytest.approx(-100.0)
+
+
+def test_gain_fails_on_bad_input():
+    offsets = np.array(pump.OFFSETS)
+    charges = ICP * offsets
+    with pytest.raises(MeasureError):
+        pump.gain_figures(offsets, charges, 0.0)
+    with pytest.raises(MeasureError):
+        pump.gain_figures(offsets, charges, float("nan"))
+    with pytest.raises(MeasureError):
+        pump.gain_figures(offsets, charges[:-1], ICP)
+    with pytest.raises(MeasureError):
+        pump.gain_figures(offsets[2:4], charges[2:4], ICP)
+    with pytest.raises(MeasureError):
+        pump.gain_figures(offsets, np.abs(charges) + 1e-15, ICP)
+
+
+def test_charges_fail_on_garbled_wave():
+    t, current, ref_rises = pump_current(0.0, 1.0, 1.0, step=5e-12)
+    with pytest.raises(MeasureError):
+        pump.charges_of(t, current, ref_rises[:-1])
+    with pytest.raises(MeasureError):
+        pump.charges_of(t[: t.size // 2], current[: t.size // 2], ref_rises)
+    current[1000] = np.nan
+    with pytest.raises(MeasureError):
+        pump.charges_of(t, current, ref_rises)
+
+
+def test_ripple_and_power_known_answer():
+    t = np.arange(0.0, 8 * pump.REF_PERIOD, 10e-12)
+    vout = 0.9 + 1e3 * t * 1e-3 + 0.5e-3 * np.sin(2 * np.pi * t / pump.REF_PERIOD + 0.3)
+    bias = np.full_like(t, -60e-6)
+    cp = np.full_like(t, -150e-6)
+    ripple, powers = pump.ripple_figures(t, vout, bias, cp, 1.8)
+    assert ripple == pytest.approx(0.5e-3, rel=0.01)
+    assert powers["vbias"] == pytest.approx(108e-6, rel=1e-6)
+    assert powers["vcp"] == pytest.approx(270e-6, rel=1e-6)
+
+
+def test_ripple_fails_on_short_or_garbled_wave():
+    t = np.arange(0.0, 2 * pump.REF_PERIOD, 10e-12)
+    flat = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        pump.ripple_figures(t, flat + 0.9, flat, flat, 1.8)
+    t = np.arange(0.0, 8 * pump.REF_PERIOD, 10e-12)
+    flat = np.zeros_like(t)
+    vout = flat + 0.9
+    vout[7] = np.inf
+    with pytest.raises(MeasureError):
+        pump.ripple_figures(t, vout, flat, flat, 1.8)
