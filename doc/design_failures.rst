@@ -84,7 +84,7 @@ Detector pulse end depended on its history
    the reset edge came, so that side's pulse ended early, and the old reset
    gate switched only on the second edge. The pulse width then grew at 113 %
    of the offset on the up side at the slow corner, and the pump's up slope
-   read 111.8 %. Each flop now drives its own inverter ahead of a NOR reset,
+   read 111.8 %. Each flop now drives its own inverter ahead of the NAND reset,
    and the output gates are nand2_2. The width slope is 101.0 % up and
    100.5 % down at slow, and the pump's up slope 101.5 %.
 
@@ -92,6 +92,27 @@ Unequal loads from the lock window
    The xor2's two inputs loaded up and dn differently and ref carried two
    gate loads. Each of up, dn and ref now enters the window through its own
    inv_1.
+
+Lock window judged against its own bisection
+   The lockwin_judged row could not fail. The bench stopped unless 0.3 ns
+   gave late low and 1.5 ns gave late high, and it judged 0.9 ns against
+   the window that it had bisected itself. Every comparison is now judged
+   against the specification's 1 ns lock limit and the 0.4 ns floor of the
+   window rows, and within one sign late must not be set for an error
+   smaller than one judged in lock. A window that the fixed cases do not
+   bracket in order is left out and fails the bench, while the misjudged
+   count is still printed. Cases at 0.35 and 1.1 ns were added, and the
+   bisection starts from the tightest fixed bracket. The window then reads
+   0.567 / 0.610 ns at tt, 0.810 / 0.865 ns at slow and 0.416 / 0.452 ns at
+   fast (fb leading / lagging), with no case misjudged, in runs of the
+   lockwin bench on dabf821.
+
+Reset pulse judged on its mean
+   pfd_reset took the mean of the up and dn pulses, so pulses of 140 and
+   260 ps would have passed as 200 ps. The narrower pulse is now bounded in
+   pfd_reset and the wider in pfd_reset_wide, each to 150 to 300 ps. They
+   read 208.9 / 217.2 ps at tt, 267.4 / 279.9 ps at slow and 169.1 / 175.5 ps
+   at fast in the same runs.
 
 Pump
 ----
@@ -207,6 +228,20 @@ Time step too small in one mismatch sample
    sink. The bench now runs with reltol = 1e-4 and trtol = 1, and all eight
    samples complete. The tighter control also lowered the computed ripple,
    so the spur at tt moved from -81 to -87 dBc.
+
+Pump measured away from the loop's operating point
+   The bench ran the pump at code 8 with out held at vdd/2, while the
+   1.2 GHz loop runs codes 6 and 7 at its lock voltage, and the spur took the
+   oscillator's gain at the lock voltage but the ripple at vdd/2. The bench
+   now finds the preset band and its lock voltage at the corner with the
+   oscillator bench's searches, takes that band's code from the pump code
+   table, and holds out at the lock voltage in the charge run and starts
+   the filter there in the ripple run. The slopes read 100.1 / 102.2 % at tt
+   (band 6, code 6, 0.908 V), 102.1 / 103.7 % at slow (band 4, code 6,
+   0.805 V) and 99.1 / 98.1 % at fast (band 9, code 7, 0.966 V), up / down.
+   The down slope at tt rose from 99.9 % at code 8. The spur reads -74.1,
+   -85.0 and -87.1 dBc. These are runs of the pump bench on dabf821, whose
+   pump also carries the estimated wire loads of its internal nodes.
 
 Sign-off runs
 -------------

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -168,3 +170,47 @@ def test_case_labels():
     assert lockwin.case_label(1.5e-9) == "late_p1p5"
     assert lockwin.case_label(-0.3e-9) == "late_m0p3"
     assert lockwin.case_label(0.35e-9) == "late_p0p35"
+
+
+# whole bench on a stand-in detector
+
+def stand_in_bench(monkeypatch, capsys, early, late):
+    """Run the bench with a detector whose window is early for a leading fb and late for a lagging one."""
+    waves = dict(zip(("time", "v(ref)", "v(fb)", "v(up)", "v(dn)"), pulse_waves(210e-12, 220e-12)))
+
+    def simulate(c, offsets, name):
+        errors = np.array(offsets, dtype=float) + 3e-12
+        verdicts = np.array([int(e > late or -e > early) for e in errors])
+        return errors, verdicts, waves
+
+    monkeypatch.setattr(lockwin, "corner", lambda: SimpleNamespace(vdd=VDD))
+    monkeypatch.setattr(lockwin, "simulate", simulate)
+    status = lockwin.run()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}
+
+
+def test_bench_on_a_good_window(monkeypatch, capsys):
+    status, figures = stand_in_bench(monkeypatch, capsys, 0.55e-9, 0.65e-9)
+    assert status == 0
+    assert figures["misjudged"] == 0
+    assert figures["window_early_ns"] == pytest.approx(0.55, abs=0.005)
+    assert figures["window_late_ns"] == pytest.approx(0.65, abs=0.005)
+    assert figures["pfd_reset_ps"] == pytest.approx(210, abs=3)
+    assert figures["pfd_reset_wide_ps"] == pytest.approx(220, abs=3)
+
+
+def test_bench_fails_when_the_window_is_not_bracketed(monkeypatch, capsys):
+    status, figures = stand_in_bench(monkeypatch, capsys, 0.55e-9, 0.2e-9)
+    assert status == 1
+    assert "window_late_ns" not in figures
+    assert figures["window_early_ns"] == pytest.approx(0.55, abs=0.005)
+    assert figures["misjudged"] == 2
+
+
+def test_bench_counts_a_wide_window(monkeypatch, capsys):
+    status, figures = stand_in_bench(monkeypatch, capsys, 1.2e-9, 0.65e-9)
+    assert status == 0
+    # -1.1 ns and the bisection step at -1.2 ns are in lock
+    assert figures["misjudged"] == 2
+    assert figures["window_early_ns"] == pytest.approx(1.2, abs=0.005)

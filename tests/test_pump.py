@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from pllbench import pump
 from pllbench.measure import MeasureError
 
 ICP = 87.5e-6
+TABLE = Path(__file__).parent / "cases" / "icp_table_bands.csv"
 
 
 def pump_current(zero, gain_up, gain_down, step=1e-12):
@@ -112,3 +114,23 @@ def test_ripple_fails_on_short_or_garbled_wave():
     vout[7] = np.inf
     with pytest.raises(MeasureError):
         pump.ripple_figures(t, vout, flat, flat, 1.8)
+
+
+def test_operating_point_takes_the_preset_band_code_and_lock_voltage(monkeypatch):
+    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 5 if target == 1.2e9 else 0)
+    monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.8 + 0.02 * band)
+    point = pump.operating_point(None, TABLE)
+    assert point.band == 5
+    assert point.code == 6
+    assert point.vctrl == pytest.approx(0.9)
+    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 12)
+    assert pump.operating_point(None, TABLE).code == 9
+
+
+def test_operating_point_fails_without_a_code(monkeypatch):
+    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 7)
+    monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.9)
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.operating_point(None, TABLE)
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.operating_point(None, TABLE.with_name("missing.csv"))

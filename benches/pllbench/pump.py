@@ -142,9 +142,9 @@ def ripple_figures(t, vout, bias_current, pump_current, vdd):
 Point = namedtuple("Point", "band code vctrl")
 
 
-def operating_point(c):
+def operating_point(c, table=None):
     band = vco.preset_band(c, TARGET)
-    return Point(band, loop.icp_code(band), vco.lock_voltage(c, band, TARGET))
+    return Point(band, loop.icp_code(band, table), vco.lock_voltage(c, band, TARGET))
 
 
 def charge_run(c, point):
