@@ -11,6 +11,9 @@ FIRST_EDGE = 2e-9
 FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
 
+# the pump's code does not change its input load
+CODE = 6
+
 # verdict rule
 LOCK_LIMIT = 1.0e-9
 WINDOW_FLOOR = 0.4e-9
@@ -47,11 +50,20 @@ def deck(c, offsets, name):
         "xpfd ref fb run up upb dn dnb vdd 0 pll_pfd",
         "xwin up dn ref late vdd 0 pll_lockwin",
         "",
-        "* pump switch gates, estimated",
-        "cup up 0 10f",
-        "cupb upb 0 10f",
-        "cdn dn 0 10f",
-        "cdnb dnb 0 10f",
+        "* pump group as the detector's load, filter started at vdd/2",
+        "ven en 0 {vdd}",
+        "vpreset preset 0 0",
+        "vsel0 vsel0 0 0",
+        "vsel1 vsel1 0 0",
+        "\n".join("vicp%d icp%d 0 %s" % (k, k, "{vdd}" if CODE >> k & 1 else "0") for k in range(4)),
+        "xbias vdd 0 en nbias pbias vcal vtap_lo vtap_hi vedge_lo vedge_hi pll_bias",
+        "xcp up upb dn dnb en icp0 icp1 icp2 icp3 nbias pbias idle out vdd 0 pll_cp",
+        "xamp out vcal vedge_lo vedge_hi vsel0 vsel1 preset nbias idle out mid vdd 0 pll_cp_amp",
+        "xfilter out mid idle 0 pll_filter",
+        ".ic v(out)=%g v(mid)=%g" % (c.vdd / 2, c.vdd / 2),
+        "",
+        "* detector to pump, estimated",
+        "\n".join("cwire_%s %s 0 2.6f $ 30 um of met1 at 0.085 ff/um" % (n, n) for n in ("up", "upb", "dn", "dnb")),
         "",
         "* synchronisers of the logic",
         "xrefb clk 0 0 vdd vdd refb sky130_fd_sc_hd__inv_1",
