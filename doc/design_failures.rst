@@ -105,14 +105,22 @@ Lock window judged against its own bisection
    bisection starts from the tightest fixed bracket. The window then reads
    0.567 / 0.610 ns at tt, 0.810 / 0.865 ns at slow and 0.416 / 0.452 ns at
    fast (fb leading / lagging), with no case misjudged, in runs of the
-   lockwin bench on dabf821.
+   lockwin bench on 7cf9473.
 
 Reset pulse judged on its mean
    pfd_reset took the mean of the up and dn pulses, so pulses of 140 and
    260 ps would have passed as 200 ps. The narrower pulse is now bounded in
    pfd_reset and the wider in pfd_reset_wide, each to 150 to 300 ps. They
-   read 208.9 / 217.2 ps at tt, 267.4 / 279.9 ps at slow and 169.1 / 175.5 ps
+   read 210.1 / 218.1 ps at tt, 267.5 / 279.6 ps at slow and 170.9 / 177.1 ps
    at fast in the same runs.
+
+Detector loaded by capacitors in the window bench
+   The lock window bench loaded up, upb, dn and dnb with 10 fF capacitors
+   where the pump, whose inputs are now kit inv_2 drivers, should be. The
+   bench now carries the pump group (bias, pump, amplifier and filter) and
+   30 um of estimated wire on each line. The pulses moved by 1 to 2 ps and
+   the window not at all, while the bench's CPU time at tt rose from 203 to
+   345 s.
 
 Pump
 ----
@@ -241,7 +249,12 @@ Pump measured away from the loop's operating point
    0.805 V) and 99.1 / 98.1 % at fast (band 9, code 7, 0.966 V), up / down.
    The down slope at tt rose from 99.9 % at code 8. The spur reads -74.1,
    -85.0 and -87.1 dBc. These are runs of the pump bench on dabf821, whose
-   pump also carries the estimated wire loads of its internal nodes.
+   pump also carries the estimated wire loads of its internal nodes. With
+   mismatch (`signoff sim signoff/pll.toml pump --corner tt --samples 8` on
+   6d2ce94) the static error is at most 28.4 ps. The preset band then
+   ranges from 3 to 7 and the code from 6 to 7, and one sample's up slope
+   reads 94.3 %, which no row judges because the slope rows hold the
+   nominal run.
 
 Sign-off runs
 -------------
