@@ -251,7 +251,7 @@ Pump measured away from the loop's operating point
    -85.0 and -87.1 dBc. These are runs of the pump bench on dabf821, whose
    pump also carries the estimated wire loads of its internal nodes. With
    mismatch (`signoff sim signoff/pll.toml pump --corner tt --samples 8` on
-   6d2ce94) the static error is at most 28.4 ps. The preset band then
+   dabf821) the static error is at most 28.4 ps. The preset band then
    ranges from 3 to 7 and the code from 6 to 7, and one sample's up slope
    reads 94.3 %, which no row judges because the slope rows hold the
    nominal run.
