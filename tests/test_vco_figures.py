@@ -65,7 +65,6 @@ def test_figures_fail_on_garbled_curves():
         vco.figures_of(None, voltages, curves)
 
 
-@pytest.mark.xfail(strict=True, reason="figures_of does not check that every band is present")
 def test_figures_fail_on_a_missing_band():
     voltages, curves = band_curves()
     del curves[15]

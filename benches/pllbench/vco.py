@@ -250,6 +250,11 @@ def write_curves(path, voltages, curves):
 
 
 def figures_of(c, voltages, curves):
+    if sorted(curves) != list(range(BANDS)):
+        raise measure.MeasureError("tuning curves of bands %s are missing"
+                                   % sorted(set(range(BANDS)) - set(curves)))
+    if any(len(curves[b]) != len(voltages) for b in curves):
+        raise measure.MeasureError("a tuning curve does not match the voltage grid")
     cal = len(voltages) - 1
     bands = [np.asarray(curves[b][:POINTS]) for b in sorted(curves)]
     f_low, f_high, overlap = measure.band_figures(bands)
