@@ -2,23 +2,25 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
-LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check cp-match-check vmon-check \
-	loop-behavioural loop-swap icp-table
+	loop-behavioural loop-swap loop-runs icp-table
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# main job: the transistor loop at one corner, with its plot
-# signoff sim exits non-zero while the model_agreement row has no figure, so the
-# plot step below is what fails when the bench itself failed
+# main job: the whole transistor loop of 100 cycles at one corner, outside sign-off, with its plot
 loop: setup
 	rm -rf $(LOOP_RUN)
-	signoff sim signoff/pll.toml loop --corner $(CORNER) || echo "loop: some rows are unmet or not measured, see signoff/pending"
+	cd benches && $(PYTHON) -m pllbench.swaps --blocks all --corner $(CORNER) --dir $(CURDIR)/$(LOOP_RUN)
 	$(PYTHON) benches/pllbench/plot_loop.py $(LOOP_RUN) --corner $(CORNER) \
-		--run "signoff sim loop --corner $(CORNER)" --out doc/lock_transient_$(CORNER).png
+		--run "make loop CORNER=$(CORNER)" --out doc/lock_transient_$(CORNER).png
+
+# the loop bench of sign-off: settling run and transistor run
+loop-runs: setup
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 vco pump lockwin: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
@@ -58,10 +60,10 @@ $(BEHAVIOURAL_TABLE): model/icp_table.py $(wildcard model/behavioural/*.spice)
 	$(PYTHON) model/icp_table.py --behavioural --out $@ --dir build/loop/icp_behavioural
 
 loop-behavioural: setup $(BEHAVIOURAL_TABLE)
-	cd benches && $(PYTHON) -m pllbench.loop --corner $(CORNER) --icp-table $(BEHAVIOURAL_TABLE)
+	cd benches && $(PYTHON) -m pllbench.swaps --corner $(CORNER) --icp-table $(BEHAVIOURAL_TABLE)
 
 loop-swap: setup
-	cd benches && $(PYTHON) -m pllbench.loop --corner $(CORNER) --blocks "$(BLOCKS)" --icp-table $(ICP_TABLE)
+	cd benches && $(PYTHON) -m pllbench.swaps --corner $(CORNER) --blocks "$(BLOCKS)" --icp-table $(ICP_TABLE)
 
 # pump code table, regenerated whenever the oscillator group changes
 icp-table: setup

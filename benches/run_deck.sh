@@ -12,7 +12,7 @@ name=$(basename "$deck" .sp)
 root=$(cd "$(dirname "$0")/.." && pwd)
 dir=$root/build/checks/$name-$corner
 mkdir -p "$dir"
-PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.loop import write_header; write_header(sys.argv[1], sys.argv[2])' "$corner" "$dir/header.spice"
+PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.ngspice import write_header; write_header(sys.argv[1], sys.argv[2])' "$corner" "$dir/header.spice"
 cp "$root/$deck" "$dir/"
 cd "$dir"
 ngspice -b "$(basename "$deck")" > run.log 2>&1 || { tail -20 run.log; exit 1; }

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pllbench import loop, ngspice, vco  # noqa: E402
+from pllbench import loop, ngspice, swaps, vco  # noqa: E402
 
 GAIN = 1.15
 REFERENCE_GAIN = 100e-6 * 7.0e3 * 450e6 / 24
@@ -31,10 +31,10 @@ def main(argv):
     workdir = Path(args.dir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "tt.spice"
-    loop.write_header("tt", header)
+    ngspice.write_header("tt", header)
     transistor = set() if args.behavioural else set(OSCILLATOR)
-    netlist = loop.write_netlist(workdir / "blocks.spice", transistor)
-    c = ngspice.Corner("tt", loop.CORNERS["tt"][3], header, netlist, workdir)
+    netlist = swaps.write_netlist(workdir / "blocks.spice", transistor)
+    c = ngspice.Corner("tt", ngspice.CORNERS["tt"][3], header, netlist, workdir)
     vcal = vco.vcal(c)
 
     rows = []

@@ -1,9 +1,6 @@
-import argparse
 import csv
-import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,17 +11,6 @@ if __package__ in (None, ""):
 
 from pllbench import measure, ngspice, vco  # noqa: E402
 
-BLOCKS = (
-    "pll_bias", "pll_pfd", "pll_lockwin", "pll_cp", "pll_cp_amp", "pll_filter", "pll_vtoi",
-    "pll_ring", "pll_bank", "pll_div2", "pll_counter", "pll_buffer", "pll_vmon",
-)
-
-CORNERS = {
-    "tt": ("tt", "nom", "typical", 1.8, 27),
-    "slow": ("ss", "high", "high", 1.71, 125),
-    "fast": ("ff", "low", "low", 1.89, -40),
-}
-
 REF_PERIOD = 20e-9
 TARGET = 1.2e9
 RATIO = 24
@@ -34,49 +20,27 @@ STEP_TOLERANCE = 50e-12
 PROBE_SHIFT = REF_PERIOD / 2
 WAKE_EDGE = 3
 TMAX = 16e-12
+LOCK_LIMIT = 1e-9
+SETTLE_TOLERANCE = 100e-12
+FINAL_WINDOW = (91, 100)
+SAMPLE_DELAY = 0.75 * REF_PERIOD
 
+# settling run
+STAND_INS = ("pll_osc", "pll_div2", "pll_counter")
+STAND_IN_DIR = ngspice.project_root() / "model" / "behavioural" / "settling"
+SETTLING_TMAX = 100e-12
+# the default charge tolerance is larger than a kit cell node holds, so without these the
+# stand-in's fb edges and the detector's edges fall on the 100 ps steps
+SETTLING_OPTIONS = ".options chgtol=1e-16 trtol=1"
+TUNE_SPAN = 40e-3
+LOCK_SPAN = 13e-3
 
-def write_header(name, path):
-    """Model header of a corner, the same as the one signoff hands to a bench."""
-    process, level, rescap, vdd, temp = CORNERS[name]
-    if not os.environ.get("PDK_ROOT"):
-        raise ngspice.SimulationError("PDK_ROOT is not set")
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    lines = ["* %s" % name, ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    files = ["continuous/parameters_fet_%s.spice" % process,
-             "continuous/parameters_res_%s.spice" % level,
-             "continuous/parameters_cap_%s.spice" % level]
-    files += ["continuous/models_%s.spice" % part
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
-              "rescap/res_%s__cap_%s.spice" % (rescap, rescap),
-              "rescap/res_%s__cap_%s__lin.spice" % (rescap, rescap)]
-    lines += [".include %s" % (kit / f) for f in files]
-    lines += [".option seed=1", ".temp %g" % temp, ".param vdd=%g" % vdd]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def block_file(name, transistor):
-    root = ngspice.project_root()
-    if name in transistor:
-        return root / "analog" / (name + ".spice")
-    return root / "model" / "behavioural" / (name + ".spice")
-
-
-def write_netlist(path, transistor):
-    """One netlist of every block, each from analog/ or from the behavioural models."""
-    unknown = set(transistor) - set(BLOCKS)
-    if unknown:
-        raise ngspice.SimulationError("no such block: " + ", ".join(sorted(unknown)))
-    parts = []
-    for name in BLOCKS:
-        source = block_file(name, transistor)
-        if not source.is_file():
-            raise ngspice.SimulationError("block file missing: %s" % source)
-        parts.append(source.read_text().rstrip() + "\n")
-    Path(path).write_text("\n".join(parts))
-    return Path(path)
+# transistor run
+TRANSISTOR_CYCLES = 10
+CORRECTION = 300e-12
+LEAD_CYCLES = (4, 6)
+LAG_CYCLES = (7, 10)
+VCTRL_LEAD_TIME = 1e-9
 
 
 def bits(value, count):
@@ -102,30 +66,36 @@ def icp_code(band, path=None):
     return table[band]
 
 
-def reference_wave(vdd, wake, step=STEP_ERROR):
-    """PWL reference: edges every period, those after the wake edge shifted by the step."""
-    edge, points, stop = 100e-12, [(0.0, 0.0)], wake + (CYCLES + 1) * REF_PERIOD
-    k = 0
-    while True:
-        t = (k + 0.5) * REF_PERIOD
-        if t > wake + 1e-12:
-            t += step
-        if t > stop:
-            break
-        points += [(t, 0.0), (t + edge, vdd), (t + REF_PERIOD / 2, vdd),
-                   (t + REF_PERIOD / 2 + edge, 0.0)]
-        k += 1
+def wake_time():
+    return (WAKE_EDGE - 0.5) * REF_PERIOD
+
+
+def reference_edges(wake, shifts):
+    """Rising reference edges: every period up to the wake edge, then one per shift, each moved by it."""
+    before = [(k + 0.5) * REF_PERIOD for k in range(WAKE_EDGE)]
+    after = [wake + (k + 1) * REF_PERIOD + s for k, s in enumerate(shifts)]
+    return before + after
+
+
+def reference_wave(vdd, edges):
+    """PWL of the reference with 100 ps edges and a high half period after each rising edge."""
+    edge, points = 100e-12, [(0.0, 0.0)]
+    for t in edges:
+        points += [(t, 0.0), (t + edge, vdd), (t + REF_PERIOD / 2, vdd), (t + REF_PERIOD / 2 + edge, 0.0)]
     return " ".join("%.6g %.6g" % p for p in points)
 
 
-def loop_deck(includes, vdd, band, vlock, code, wake, stop, outputs, pump=1, step=STEP_ERROR):
+def loop_deck(includes, vdd, band, vlock, code, shifts, stop, outputs, pump=1, tmax=TMAX, params=""):
     levels = {"bias_en": 1, "bias_start": 0, "cp_en": pump, "preset": 0, "vsel0": 0, "vsel1": 0,
               "sel0": 0, "sel1": 1}
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"icp%d" % k: b for k, b in enumerate(bits(code, 4))})
-    return """* closed loop, N = %d, 2 ns reference step
+    wake = wake_time()
+    edges = reference_edges(wake, shifts) + [wake + (len(shifts) + 1) * REF_PERIOD + shifts[-1]]
+    return """* closed loop, N = %d
 %s
 .options method=trap
+%s
 vsup vdd 0 {vdd}
 vlog logic 0 {vdd}
 %s
@@ -139,15 +109,30 @@ xreqbuf req_src 0 0 logic logic run_req sky130_fd_sc_hd__buf_2
 xcore ref_clk run_req bias_en bias_start cp_en preset vsel0 vsel1 icp0 icp1 icp2 icp3
 + band0 band1 band2 band3 band4 sel0 sel1 clk_out fb up dn late vhi vlo vctrl vdd 0 pll_core
 cload clk_out 0 200f
+
+* synchronisers of the logic on the falling reference edge
+vpor por_src 0 pwl(0 0 1n 0 1.05n {vdd})
+xporbuf por_src 0 0 logic logic por sky130_fd_sc_hd__buf_1
+xrefb ref_clk 0 0 logic logic refb sky130_fd_sc_hd__inv_1
+xsync_late refb late por 0 0 logic logic sync_late sky130_fd_sc_hd__dfrtp_1
+xsync_up refb up por 0 0 logic logic sync_up sky130_fd_sc_hd__dfrtp_1
+xsync_dn refb dn por 0 0 logic logic sync_dn sky130_fd_sc_hd__dfrtp_1
+
 .ic v(vctrl)=%.5f v(xcore.mid)=%.5f
 %s
 tran %g %g 0 %g
 %s
 .endc
 .end
-""" % (RATIO, includes, logic_sources(vdd, levels), reference_wave(vdd, wake, step),
+""" % (RATIO, includes, params, logic_sources(vdd, levels), reference_wave(vdd, edges),
        wake - 0.75 * REF_PERIOD, wake - 0.75 * REF_PERIOD + 200e-12, vlock, vlock,
-       ngspice.CONTROL_HEAD, TMAX, stop, TMAX, outputs)
+       ngspice.CONTROL_HEAD, TMAX, stop, tmax, outputs)
+
+
+def stand_in_params(fit, start):
+    v0, f0, k1, k2 = fit
+    return "%s\n.param osc_v0=%.6f osc_f0=%.6e osc_k1=%.6e osc_k2=%.6e fb_start=%.6f" % (
+        SETTLING_OPTIONS, v0, f0, k1, k2, start)
 
 
 def check_preset(data, vctrl, name):
@@ -158,84 +143,83 @@ def check_preset(data, vctrl, name):
                                       % (name, start, vctrl))
 
 
-def core_frequency(c, includes, band, code, vctrl, workdir, name):
-    """clk_out frequency of the whole core with the pump off and the filter at vctrl."""
-    wake = (WAKE_EDGE - 0.5) * REF_PERIOD
-    outputs = "wrdata %s.txt v(clk_out) v(vctrl)" % name
-    deck = loop_deck(includes, c.vdd, band, vctrl, code, wake, wake + 3 * REF_PERIOD,
-                     outputs, pump=0).replace("\ntran ", "\nsave clk_out vctrl\ntran ", 1)
-    ngspice.run(deck, name, workdir)
-    data = ngspice.read_wrdata(Path(workdir) / (name + ".txt"))
-    check_preset(data, vctrl, name)
-    rises = measure.edges(data["time"], data["v(clk_out)"], c.vdd / 2, "rise")
-    rises = rises[rises > wake + 15e-9]
-    if rises.size < 20:
-        raise ngspice.SimulationError("%s: %d clk_out edges with the pump off" % (name, rises.size))
-    return measure.frequency(rises)
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def core_lock_voltage(c, includes, band, code, start, workdir, steps=6, tolerance=2e-3):
-    """Refine a lock voltage by secant steps on the whole core, its own bias and loads included.
+def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", clock=True):
+    """Wake latency, and clk_out frequency when clock is set, with the pump off and the filter at vctrl.
 
-    The oscillator bench biases the V-I converter from an ideal 10 uA, so its lock voltage
-    can miss the core's by more than the 13 mV that settling allows.
-    """
-    v0, f0 = start, core_frequency(c, includes, band, code, start, workdir, "tune0")
-    v1 = v0 + (0.02 if f0 < TARGET else -0.02)
-    f1 = core_frequency(c, includes, band, code, v1, workdir, "tune1")
-    for step in range(2, steps):
-        if f1 == f0:
-            break
-        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
-        if abs(v2 - v1) < tolerance:
-            return v2
-        v0, f0 = v1, f1
-        v1, f1 = v2, core_frequency(c, includes, band, code, v2, workdir, "tune%d" % step)
-    raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, steps))
-
-
-def wake_latency(c, includes, band, vlock, code, workdir, name="latency"):
-    """Delay from the reference edge after the wake edge to the first fb edge, in the loop deck.
-
-    The reference is moved half a period late, so that no reference edge reaches the detector,
-    window or comparators before the first fb edge and the run matches the loop run up to it.
+    Every reference edge after the wake edge is half a period late, so the first
+    fb edge comes ahead of the reference edge after the wake edge.
     """
     workdir = Path(workdir)
-    wake = (WAKE_EDGE - 0.5) * REF_PERIOD
-    stop = wake + REF_PERIOD + PROBE_SHIFT + 2e-9
-    outputs = "wrdata %s_waves.txt v(ref_clk) v(fb) v(vctrl)" % name
-    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs, step=PROBE_SHIFT)
-    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl\ntran ", 1)
+    wake = wake_time()
+    cycles = 2 if clock else 1
+    stop = wake + max(cycles * REF_PERIOD, REF_PERIOD + PROBE_SHIFT + 2e-9)
+    saved = "ref_clk fb vctrl" + (" clk_out" if clock else "")
+    outputs = "wrdata %s.txt %s" % (name, " ".join("v(%s)" % s for s in saved.split()))
+    deck = loop_deck(includes, c.vdd, band, vctrl, code, [PROBE_SHIFT] * cycles, stop, outputs,
+                     pump=0, tmax=tmax, params=params)
+    deck = deck.replace("\ntran ", "\nsave %s\ntran " % saved, 1)
     ngspice.run(deck, name, workdir)
 
-    data = ngspice.read_wrdata(workdir / ("%s_waves.txt" % name))
-    check_preset(data, vlock, name)
+    data = ngspice.read_wrdata(workdir / (name + ".txt"))
+    check_preset(data, vctrl, name)
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
-    return measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)
+    result = {"latency": measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)}
+    if clock:
+        rises = measure.edges(t, data["v(clk_out)"], c.vdd / 2, "rise")
+        rises = rises[rises > wake + 15e-9]
+        if rises.size < 20:
+            raise ngspice.SimulationError("%s: %d clk_out edges with the pump off" % (name, rises.size))
+        result["freq"] = measure.frequency(rises)
+    return result
 
 
-def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_ERROR):
-    """Run the loop from the preset band and lock voltage, and measure its response.
+def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=2e-3):
+    """Lock voltage of the whole core by Newton and secant steps, with the wake latency at it.
 
-    step delays every reference edge after the wake edge.
+    The oscillator bench biases the V-I converter from an ideal 10 uA, so its lock
+    voltage can miss the core's by more than the 13 mV that settling allows.
     """
+    points = []
+    v = start
+    for k in range(runs):
+        result = probe(c, includes, band, code, v, workdir, "core%d" % k)
+        points.append((v, result["freq"], result["latency"]))
+        if len(points) > 1 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        step = (TARGET - result["freq"]) / slope
+        if abs(step) < tolerance:
+            vlock, freq, latency = v + step, result["freq"], result["latency"]
+            return {"vlock": vlock, "v_probe": v, "f_probe": freq,
+                    "latency": measure.latency_at(latency, freq, TARGET, RATIO)}
+        v += step
+    raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, runs))
+
+
+def step_run(c, includes, band, vlock, code, step, workdir, name, tmax=TMAX, params=""):
+    """100 cycles from the preset with every reference edge after the wake edge moved by step."""
     workdir = Path(workdir)
-    wake = (WAKE_EDGE - 0.5) * REF_PERIOD
-    stop = wake + CYCLES * REF_PERIOD + step + 8e-9
-    window = (wake + 90 * REF_PERIOD + step, wake + 100 * REF_PERIOD + step)
+    wake = wake_time()
+    shifts = [step] * CYCLES
+    last = wake + CYCLES * REF_PERIOD + step
+    window = (wake + FINAL_WINDOW[0] * REF_PERIOD + step, last)
+    stop = last + SAMPLE_DELAY + 1e-9
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
-    outputs += "wrdata loop_waves.txt v(ref_clk) v(fb) v(vctrl)"
-    deck = loop_deck(includes, c.vdd, band, vlock, code, wake, stop, outputs, step=step)
-    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl vsup#branch\ntran ", 1)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(vctrl) v(sync_late) v(sync_up) v(sync_dn)" % name
+    deck = loop_deck(includes, c.vdd, band, vlock, code, shifts, stop, outputs, tmax=tmax, params=params)
+    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl sync_late sync_up sync_dn vsup#branch\ntran ", 1)
+    before = cpu_seconds()
     text = ngspice.run(deck, name, workdir)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = cpu_seconds() - before
     current = ngspice.measures(text, ["supply_current"])["supply_current"]
 
-    data = ngspice.read_wrdata(workdir / "loop_waves.txt")
+    data = ngspice.read_wrdata(workdir / ("%s_waves.txt" % name))
     check_preset(data, vlock, name)
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
@@ -244,25 +228,15 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_
     if ref.size != CYCLES:
         raise ngspice.SimulationError("%s: %d reference edges after the wake" % (name, ref.size))
     errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    late = measure.late_samples(t, [data["v(sync_late)"], data["v(sync_up)"], data["v(sync_dn)"]],
+                                ref, SAMPLE_DELAY, c.vdd)
+    write_csv(workdir, name, ref, errors, late, t, data["v(vctrl)"])
 
-    with open(workdir / ("%s_errors.csv" % name), "w", newline="") as handle:
-        out = csv.writer(handle)
-        out.writerow(["cycle", "ref_time_ns", "error_ps"])
-        for k, (r, e) in enumerate(zip(ref, errors), 1):
-            out.writerow([k, "%.4f" % (r * 1e9), "" if not np.isfinite(e) else "%.2f" % (e * 1e12)])
-    grid = np.arange(0.0, t[-1], 1e-9)
-    with open(workdir / ("%s_vctrl.csv" % name), "w", newline="") as handle:
-        out = csv.writer(handle)
-        out.writerow(["time_ns", "vctrl_v"])
-        for g, v in zip(grid, np.interp(grid, t, data["v(vctrl)"])):
-            out.writerow(["%.1f" % (g * 1e9), "%.5f" % v])
-
-    final = measure.window_mean(errors, 91, 100)
+    final = measure.window_mean(errors, *FINAL_WINDOW)
     return {
         "errors": errors,
-        "final": final,
-        "lock_cycles": measure.lock_cycles(errors, 1e-9),
-        "settle_cycles": measure.settle_cycles(errors, final, 100e-12),
+        "lock_cycles": measure.lock_from_samples(late),
+        "settle_cycles": measure.settle_cycles(errors, final, SETTLE_TOLERANCE),
         "static_error_ps": abs(final) * 1e12,
         "power_mw": -current * c.vdd * 1e3,
         "first_error_ps": errors[0] * 1e12,
@@ -270,107 +244,179 @@ def closed_loop(c, includes, band, vlock, code, workdir, name="loop", step=STEP_
     }
 
 
-def check_step(result, error):
-    """The loop must start from the phase step asked for."""
+def write_csv(workdir, name, ref, errors, late, t, vctrl):
+    with open(workdir / ("%s_errors.csv" % name), "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["cycle", "ref_time_ns", "error_ps", "late"])
+        for k, (r, e, s) in enumerate(zip(ref, errors, late), 1):
+            out.writerow([k, "%.4f" % (r * 1e9), "" if not np.isfinite(e) else "%.2f" % (e * 1e12), s])
+    grid = np.arange(0.0, t[-1], 1e-9)
+    with open(workdir / ("%s_vctrl.csv" % name), "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["time_ns", "vctrl_v"])
+        for g, v in zip(grid, np.interp(grid, t, vctrl)):
+            out.writerow(["%.1f" % (g * 1e9), "%.5f" % v])
+
+
+def check_first(result, error):
+    """The run must start from the phase error asked for."""
     first = result["first_error_ps"] * 1e-12
-    if not np.isfinite(first) or abs(first + error) > STEP_TOLERANCE:
+    if not np.isfinite(first) or abs(first - error) > STEP_TOLERANCE:
         raise ngspice.SimulationError("first phase error %.1f ps, not %.1f ps"
-                                      % (result["first_error_ps"], -error * 1e12))
+                                      % (result["first_error_ps"], error * 1e12))
 
 
-def step_response(c, includes, band, vlock, code, workdir, error=STEP_ERROR):
-    """Closed loop with the reference moved by the wake latency plus the error asked for."""
-    latency = wake_latency(c, includes, band, vlock, code, workdir)
-    result = closed_loop(c, includes, band, vlock, code, workdir, step=error + latency)
-    check_step(result, error)
-    result["wake_latency_ps"] = latency * 1e12
-    return result
+def transistor_shifts(latency):
+    """Aligned cycles, then fb leading, then fb lagging, each by the correction step."""
+    shifts = []
+    for k in range(1, TRANSISTOR_CYCLES + 1):
+        offset = CORRECTION if LEAD_CYCLES[0] <= k <= LEAD_CYCLES[1] else 0.0
+        offset = -CORRECTION if LAG_CYCLES[0] <= k <= LAG_CYCLES[1] else offset
+        shifts.append(latency + offset)
+    return shifts
 
 
-def figures_of(result, band, vlock, code, vlock_oscillator):
-    figures = {
-        "lock_cycles": result["lock_cycles"],
-        "settle_cycles": result["settle_cycles"],
-        "static_error_ps": result["static_error_ps"],
-        "power_mw": result["power_mw"],
-        "band": band,
-        "vlock_v": vlock,
-        "vlock_oscillator_v": vlock_oscillator,
-        "icp_code": code,
-        "first_error_ps": result["first_error_ps"],
-        "wake_latency_ps": result["wake_latency_ps"],
+def transistor_run(c, includes, band, vlock, code, latency, gain, workdir, name="transistor"):
+    """Ten reference cycles of the whole transistor core, started in lock, then led and lagged."""
+    workdir = Path(workdir)
+    wake = wake_time()
+    shifts = transistor_shifts(latency)
+    last = wake + TRANSISTOR_CYCLES * REF_PERIOD + shifts[-1]
+    stop = last + SAMPLE_DELAY + 1e-9
+    window = (wake + REF_PERIOD + shifts[0], last)
+    outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
+    outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(clk_out) v(vctrl)" % name
+    deck = loop_deck(includes, c.vdd, band, vlock, code, shifts, stop, outputs)
+    deck = deck.replace("\ntran ", "\nsave ref_clk fb clk_out vctrl vsup#branch\ntran ", 1)
+    before = cpu_seconds()
+    text = ngspice.run(deck, name, workdir)
+    cpu = cpu_seconds() - before
+    current = ngspice.measures(text, ["supply_current"])["supply_current"]
+
+    data = ngspice.read_wrdata(workdir / ("%s_waves.txt" % name))
+    check_preset(data, vlock, name)
+    t = data["time"]
+    ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
+    ref = ref[ref > wake + REF_PERIOD / 2]
+    fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
+    fb = fb[fb > wake]
+    clk = measure.edges(t, data["v(clk_out)"], c.vdd / 2, "rise")
+    if ref.size != TRANSISTOR_CYCLES or fb.size != TRANSISTOR_CYCLES:
+        raise ngspice.SimulationError("%s: %d reference and %d fb edges after the wake, not %d"
+                                      % (name, ref.size, fb.size, TRANSISTOR_CYCLES))
+    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    counts = measure.counts_per_cycle(fb, clk)
+
+    # vctrl before the first edge of each part and after the last pulse
+    times = [ref[LEAD_CYCLES[0] - 1] - VCTRL_LEAD_TIME, ref[LAG_CYCLES[0] - 1] - VCTRL_LEAD_TIME,
+             ref[-1] + SAMPLE_DELAY]
+    if times[-1] > t[-1]:
+        raise ngspice.SimulationError("%s: run ends before the last vctrl sample" % name)
+    held, turned, end = np.interp(times, t, data["v(vctrl)"])
+    lead_move, lag_move = turned - held, end - turned
+    return {
+        "errors": errors,
+        "first_error_ps": errors[0] * 1e12,
+        "count_min": int(counts.min()),
+        "count_max": int(counts.max()),
+        "correction_sign_ok": measure.correction_ok(lead_move, lag_move, gain),
+        "vctrl_lead_mv": lead_move * 1e3,
+        "vctrl_lag_mv": lag_move * 1e3,
+        "power_mw": -current * c.vdd * 1e3,
+        "cpu_s": cpu,
     }
-    return figures
 
 
-def report_loop(result, figures):
-    """Print the figures; a loop that never settled fails rather than print a guess."""
-    settled = np.isfinite(figures["settle_cycles"])
-    measure.report({k: v for k, v in figures.items() if k != "settle_cycles" or settled})
-    print("loop cpu time %.0f s" % result["cpu_s"], file=sys.stderr)
-    if not settled:
-        print("phase error did not settle within 100 ps in %d cycles" % CYCLES, file=sys.stderr)
-        return 1
-    return 0
+def oscillator_fit(c, band, start):
+    """Quadratic fit of the preset band around its lock voltage on the transistor oscillator bench."""
+    voltages = [start - TUNE_SPAN, start, start + TUNE_SPAN]
+    return measure.tuning_fit(voltages, vco.tune(c, band, voltages, name="loop_fit"))
+
+
+def settling_includes(c):
+    return ngspice.includes(c, analog=["pll_osc", "pll_core"], stand_ins=STAND_INS, stand_in_dir=STAND_IN_DIR)
+
+
+def fit_stand_ins(c, band, code, fit, core, workdir):
+    """Stand-in fit: the bench curve scaled to the core's frequency, the start phase to its latency."""
+    v0, f0, k1, k2 = fit
+    scale = core["f_probe"] / float(measure.tuning_frequency(fit, core["v_probe"]))
+    scaled = (v0, f0 * scale, k1 * scale, k2 * scale)
+    vlock = measure.tuning_voltage(scaled, TARGET, 2 * TUNE_SPAN)
+    if abs(vlock - core["vlock"]) > LOCK_SPAN:
+        raise ngspice.SimulationError("stand-in lock voltage %.4f V misses the core's %.4f V"
+                                      % (vlock, core["vlock"]))
+    includes = settling_includes(c)
+    rate = TARGET / RATIO
+    guess = 1.0 - (REF_PERIOD + core["latency"]) * rate
+    result = probe(c, includes, band, code, vlock, workdir, "stand_in_latency",
+                   tmax=SETTLING_TMAX, params=stand_in_params(scaled, guess), clock=False)
+    start = guess - (core["latency"] - result["latency"]) * rate
+    return {"fit": scaled, "vlock": vlock, "start": start, "latency_guess": result["latency"]}
 
 
 def run():
     c = ngspice.corner()
+    work = Path(c.workdir)
+    cpu = {}
+
+    # fits
+    before = cpu_seconds()
     band = vco.preset_band(c, TARGET)
     start = vco.lock_voltage(c, band, TARGET)
+    fit = oscillator_fit(c, band, start)
     code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-    vlock = core_lock_voltage(c, includes, band, code, start, Path(c.workdir) / "tune")
-    result = step_response(c, includes, band, vlock, code, c.workdir)
-    return report_loop(result, figures_of(result, band, vlock, code, start))
+    core = core_lock(c, includes, band, code, start, fit[2], work / "core")
+    stand_in = fit_stand_ins(c, band, code, fit, core, work / "settling")
+    cpu["fits"] = cpu_seconds() - before
+
+    # settling run
+    before = cpu_seconds()
+    settling = step_run(c, settling_includes(c), band, stand_in["vlock"], code, STEP_ERROR + core["latency"],
+                        work / "settling", "loop", tmax=SETTLING_TMAX,
+                        params=stand_in_params(stand_in["fit"], stand_in["start"]))
+    check_first(settling, -STEP_ERROR)
+    cpu["settling"] = cpu_seconds() - before
+
+    # transistor run
+    before = cpu_seconds()
+    transistor = transistor_run(c, includes, band, core["vlock"], code, core["latency"], fit[2],
+                                work / "transistor")
+    check_first(transistor, 0.0)
+    cpu["transistor"] = cpu_seconds() - before
+
+    figures = {
+        "lock_cycles": settling["lock_cycles"],
+        "settle_cycles": settling["settle_cycles"],
+        "static_error_ps": settling["static_error_ps"],
+        "power_mw": transistor["power_mw"],
+        "count_min": transistor["count_min"],
+        "count_max": transistor["count_max"],
+        "correction_sign_ok": transistor["correction_sign_ok"],
+        "vctrl_lead_mv": transistor["vctrl_lead_mv"],
+        "vctrl_lag_mv": transistor["vctrl_lag_mv"],
+        "band": band,
+        "icp_code": code,
+        "vlock_v": core["vlock"],
+        "vlock_stand_in_v": stand_in["vlock"],
+        "vlock_oscillator_v": start,
+        "wake_latency_ps": core["latency"] * 1e12,
+        "first_error_ps": settling["first_error_ps"],
+        "transistor_first_error_ps": transistor["first_error_ps"],
+        "settling_power_mw": settling["power_mw"],
+        "cpu_fits_s": cpu["fits"],
+        "cpu_settling_s": cpu["settling"],
+        "cpu_transistor_s": cpu["transistor"],
+    }
+    return report(figures)
 
 
-def swap_run(transistor, corner_name, workdir, table=None, error=STEP_ERROR):
-    """Loop from any mix of behavioural and transistor blocks, outside sign-off."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / ("%s.spice" % corner_name)
-    write_header(corner_name, header)
-    netlist = write_netlist(workdir / "blocks.spice", transistor)
-    c = ngspice.Corner(corner_name, CORNERS[corner_name][3], header, netlist, workdir)
-    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band = vco.preset_band(c, TARGET)
-    start = vco.lock_voltage(c, band, TARGET)
-    code = icp_code(band, table)
-    vlock = core_lock_voltage(c, includes, band, code, start, workdir / "tune")
-    result = step_response(c, includes, band, vlock, code, workdir, error)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = figures_of(result, band, vlock, code, start)
-    figures["cpu_loop_s"] = result["cpu_s"]
-    figures["cpu_total_s"] = end.ru_utime - before.ru_utime + end.ru_stime - before.ru_stime
-    return report_loop(result, figures)
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(description="closed loop from behavioural and transistor blocks")
-    parser.add_argument("--blocks", default="", help="blocks taken from analog/, or 'all'")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--dir", default=None, help="run folder")
-    parser.add_argument("--error-ns", type=float, default=STEP_ERROR * 1e9,
-                        help="phase error at the first feedback edge, fb leading")
-    parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
-    args = parser.parse_args(argv)
-    names = args.blocks.split()
-    transistor = set(BLOCKS) if names == ["all"] else set(names)
-    if not transistor:
-        label = "behavioural"
-    elif transistor == set(BLOCKS):
-        label = "transistor"
-    else:
-        label = "swap_" + "_".join(sorted(n.replace("pll_", "") for n in transistor))
-    workdir = args.dir or ngspice.project_root() / "build" / "loop" / ("%s_%s" % (label, args.corner))
-    started = time.time()
-    status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
-    print("run folder %s, %.0f s" % (workdir, time.time() - started), file=sys.stderr)
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+def report(figures):
+    """Print the figures; a loop that never settled fails rather than print a guess."""
+    settled = np.isfinite(figures["settle_cycles"])
+    measure.report({k: v for k, v in figures.items() if k != "settle_cycles" or settled})
+    if not settled:
+        print("phase error did not settle within 100 ps in %d cycles" % CYCLES, file=sys.stderr)
+        return 1
+    return 0

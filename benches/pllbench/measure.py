@@ -292,3 +292,116 @@ def transition_times(t, v, low, high, direction="rise"):
     if not times:
         raise MeasureError("no complete %s transition between %g and %g" % (direction, low, high))
     return np.asarray(times)
+
+
+def tuning_fit(voltages, freqs):
+    """Quadratic fit of a band's frequency around the middle one of three or more points.
+
+    Returns (v0, f0, k1, k2) with f = f0 + k1*(v - v0) + k2*(v - v0)**2. The band
+    must tune upward at v0, because the loop's sign of correction relies on it.
+    """
+    v = np.asarray(voltages, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if v.ndim != 1 or v.shape != f.shape or np.unique(v).size < 3:
+        raise MeasureError("need matching arrays with three distinct voltages")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))) or np.any(f <= 0):
+        raise MeasureError("tuning points missing or not positive")
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    v0 = float(v[v.size // 2])
+    k2, k1, f0 = np.polyfit(v - v0, f, 2)
+    if k1 <= 0:
+        raise MeasureError("band does not tune upward at %.3f V" % v0)
+    return v0, float(f0), float(k1), float(k2)
+
+
+def tuning_frequency(fit, v):
+    v0, f0, k1, k2 = fit
+    d = np.asarray(v, dtype=float) - v0
+    return f0 + k1 * d + k2 * d * d
+
+
+def tuning_voltage(fit, target, span):
+    """Control voltage at which the fit gives target, within span of the fit's centre."""
+    v0, f0, k1, k2 = fit
+    if target <= 0 or span <= 0:
+        raise MeasureError("target and span must be positive")
+    if abs(k2) < 1e-12 * abs(k1):
+        roots = [(target - f0) / k1]
+    else:
+        disc = k1 * k1 + 4 * k2 * (target - f0)
+        if disc < 0:
+            raise MeasureError("fit never reaches %.4g Hz" % target)
+        roots = [(-k1 + s * math.sqrt(disc)) / (2 * k2) for s in (1, -1)]
+    d = min(roots, key=abs)
+    if abs(d) > span:
+        raise MeasureError("fit reaches %.4g Hz %.0f mV from its centre, outside %.0f mV"
+                           % (target, d * 1e3, span * 1e3))
+    return v0 + d
+
+
+def latency_at(latency, freq, target, ratio):
+    """Wake latency moved from a run at freq to one at target: the first fb edge takes ratio periods."""
+    if not (math.isfinite(latency) and freq > 0 and target > 0 and ratio > 0):
+        raise MeasureError("latency, frequencies and ratio must be finite and positive")
+    return latency + ratio / target - ratio / freq
+
+
+def late_samples(t, waves, ref, delay, vdd):
+    """Late as the logic reads it in each reference cycle: any synchronised flag high.
+
+    waves holds the synchronised flags (late, up, dn), each read delay after
+    each reference edge, after the falling edge that clocks the synchronisers.
+    """
+    if not waves:
+        raise MeasureError("no synchronised flags")
+    ref = np.asarray(ref, dtype=float)
+    if ref.ndim != 1 or ref.size == 0 or not np.all(np.isfinite(ref)):
+        raise MeasureError("no reference edges")
+    flags = [sampled_bits(t, v, ref + delay, vdd / 2) for v in waves]
+    return np.bitwise_or.reduce(flags).astype(int)
+
+
+def lock_from_samples(samples):
+    """Consecutive cycles at the end with late read low."""
+    s = np.asarray(samples)
+    if s.ndim != 1 or s.size == 0 or not np.all((s == 0) | (s == 1)):
+        raise MeasureError("late samples must be a list of 0 and 1")
+    high = np.nonzero(s == 1)[0]
+    return int(s.size) if high.size == 0 else int(s.size - 1 - high[-1])
+
+
+def counts_per_cycle(fb, clk):
+    """clk_out rising edges inside each feedback period, from one fb rise to the next."""
+    fb = np.asarray(fb, dtype=float)
+    clk = np.asarray(clk, dtype=float)
+    if fb.ndim != 1 or clk.ndim != 1 or fb.size < 2:
+        raise MeasureError("need two feedback edges or more")
+    if not (np.all(np.isfinite(fb)) and np.all(np.isfinite(clk))):
+        raise MeasureError("non-finite edge time")
+    if np.any(np.diff(fb) <= 0) or np.any(np.diff(clk) <= 0):
+        raise MeasureError("edge times do not increase")
+    if clk.size == 0 or clk[0] > fb[0] or clk[-1] < fb[-1]:
+        raise MeasureError("clk_out edges do not cover the feedback edges")
+    return np.diff(np.searchsorted(clk, fb, side="right"))
+
+
+def correction_ok(lead_move, lag_move, gain):
+    """1 when vctrl moves to slow the oscillator for a leading fb and to speed it for a lagging one."""
+    if not all(math.isfinite(x) for x in (lead_move, lag_move, gain)) or gain == 0:
+        raise MeasureError("moves and gain must be finite, gain not zero")
+    return int(lead_move * gain < 0 and lag_move * gain > 0)
+
+
+def model_error_pct(model, transistor, step, cycles=40):
+    """Largest difference of two phase-error runs over the first cycles after the step, in percent of it."""
+    a = np.asarray(model, dtype=float)
+    b = np.asarray(transistor, dtype=float)
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("step must be finite and not zero")
+    if a.ndim != 1 or b.ndim != 1 or min(a.size, b.size) < cycles:
+        raise MeasureError("both runs need %d cycles" % cycles)
+    a, b = a[:cycles], b[:cycles]
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("a cycle in the first %d has no feedback edge" % cycles)
+    return float(100.0 * np.max(np.abs(a - b)) / abs(step))

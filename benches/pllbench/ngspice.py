@@ -68,11 +68,12 @@ def defined_cells(path):
 UPPER_LEVELS = ("pll_osc", "pll_core")
 
 
-def includes(c, analog=()):
+def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
     """Include lines for a deck: models, the handed-over cells, kit cells, the other blocks.
 
     signoff hands over the bench's own cell (schematic or extracted). Every other
     leaf block comes from analog/, and the upper levels named in analog come last.
+    A block named in stand_ins comes from stand_in_dir instead, ahead of the upper levels.
     """
     unknown = set(analog) - set(UPPER_LEVELS)
     if unknown:
@@ -81,15 +82,50 @@ def includes(c, analog=()):
         raise SimulationError("netlist missing: %s" % c.netlist)
     lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
     have = defined_cells(c.netlist)
-    upper = set(analog)
+    upper = set(analog) - set(stand_ins)
     for path in sorted((project_root() / "analog").glob("pll_*.spice")):
         name = path.stem
-        if name in UPPER_LEVELS or name in have:
+        if name in UPPER_LEVELS or name in have or name in stand_ins:
             continue
+        lines.append(".include %s" % path)
+    for name in stand_ins:
+        path = Path(stand_in_dir) / (name + ".spice")
+        if not path.is_file():
+            raise SimulationError("stand-in missing: %s" % path)
         lines.append(".include %s" % path)
     for name in (level for level in UPPER_LEVELS if level in upper):
         lines.append(".include %s" % (project_root() / "analog" / (name + ".spice")))
     return "\n".join(lines)
+
+
+CORNERS = {
+    "tt": ("tt", "nom", "typical", 1.8, 27),
+    "slow": ("ss", "high", "high", 1.71, 125),
+    "fast": ("ff", "low", "low", 1.89, -40),
+}
+
+
+def write_header(name, path):
+    """Model header of a corner, the same as the one signoff hands to a bench."""
+    if name not in CORNERS:
+        raise SimulationError("no corner %s" % name)
+    process, level, rescap, vdd, temp = CORNERS[name]
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
+    lines = ["* %s" % name, ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = ["continuous/parameters_fet_%s.spice" % process,
+             "continuous/parameters_res_%s.spice" % level,
+             "continuous/parameters_cap_%s.spice" % level]
+    files += ["continuous/models_%s.spice" % part
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += ["corners/%s.spice" % process, "corners/%s/specialized_cells.spice" % process,
+              "rescap/res_%s__cap_%s.spice" % (rescap, rescap),
+              "rescap/res_%s__cap_%s__lin.spice" % (rescap, rescap)]
+    lines += [".include %s" % (kit / f) for f in files]
+    lines += [".option seed=1", ".temp %g" % temp, ".param vdd=%g" % vdd]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def run(deck, name, workdir, timeout_steps=None):

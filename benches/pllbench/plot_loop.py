@@ -17,8 +17,24 @@ def read_columns(path, names):
     return [[float(row[n]) if row[n] != "" else float("nan") for row in rows] for n in names]
 
 
+class RunFailed(RuntimeError):
+    pass
+
+
+def check_result(folder, name="loop_result.txt"):
+    """A run is drawn only when it finished and passed; its csv files are written before that."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise RunFailed("no result file %s: the run did not finish" % path)
+    status = [line.split("=", 1)[1].strip() for line in path.read_text().splitlines()
+              if line.split("=", 1)[0].strip() == "status"]
+    if status != ["pass"]:
+        raise RunFailed("%s: status %s" % (path, status[0] if status else "missing"))
+
+
 def plot(folder, out, corner, run_name, prefix="loop"):
     folder = Path(folder)
+    check_result(folder)
     cycles, errors = read_columns(folder / ("%s_errors.csv" % prefix), ["cycle", "error_ps"])
     times, vctrl = read_columns(folder / ("%s_vctrl.csv" % prefix), ["time_ns", "vctrl_v"])
 
@@ -43,7 +59,11 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", required=True, help="run name for the title")
     args = parser.parse_args(argv)
-    plot(args.folder, args.out, args.corner, args.run)
+    try:
+        plot(args.folder, args.out, args.corner, args.run)
+    except (RunFailed, OSError, ValueError, KeyError) as failure:
+        print("plot_loop: %s" % failure, file=sys.stderr)
+        return 1
     return 0
 
 

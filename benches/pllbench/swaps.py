@@ -1,0 +1,110 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    __package__ = "pllbench"
+
+from pllbench import loop, measure, ngspice, vco  # noqa: E402
+
+BLOCKS = (
+    "pll_bias", "pll_pfd", "pll_lockwin", "pll_cp", "pll_cp_amp", "pll_filter", "pll_vtoi",
+    "pll_ring", "pll_bank", "pll_div2", "pll_counter", "pll_buffer", "pll_vmon",
+)
+RESULT = "loop_result.txt"
+
+
+def block_file(name, transistor):
+    root = ngspice.project_root()
+    if name in transistor:
+        return root / "analog" / (name + ".spice")
+    return root / "model" / "behavioural" / (name + ".spice")
+
+
+def write_netlist(path, transistor):
+    """One netlist of every block, each from analog/ or from the behavioural models."""
+    unknown = set(transistor) - set(BLOCKS)
+    if unknown:
+        raise ngspice.SimulationError("no such block: " + ", ".join(sorted(unknown)))
+    parts = []
+    for name in BLOCKS:
+        source = block_file(name, transistor)
+        if not source.is_file():
+            raise ngspice.SimulationError("block file missing: %s" % source)
+        parts.append(source.read_text().rstrip() + "\n")
+    Path(path).write_text("\n".join(parts))
+    return Path(path)
+
+
+def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR):
+    """The whole loop of 100 cycles from any mix of behavioural and transistor blocks."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / RESULT).unlink(missing_ok=True)
+    header = workdir / ("%s.spice" % corner_name)
+    ngspice.write_header(corner_name, header)
+    netlist = write_netlist(workdir / "blocks.spice", transistor)
+    c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
+    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
+
+    before = loop.cpu_seconds()
+    band = vco.preset_band(c, loop.TARGET)
+    start = vco.lock_voltage(c, band, loop.TARGET)
+    fit = loop.oscillator_fit(c, band, start)
+    code = loop.icp_code(band, table)
+    core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
+    result = loop.step_run(c, includes, band, core["vlock"], code, error + core["latency"], workdir, "loop")
+    loop.check_first(result, -error)
+    figures = {
+        "lock_cycles": result["lock_cycles"],
+        "settle_cycles": result["settle_cycles"],
+        "static_error_ps": result["static_error_ps"],
+        "power_mw": result["power_mw"],
+        "band": band,
+        "icp_code": code,
+        "vlock_v": core["vlock"],
+        "vlock_oscillator_v": start,
+        "wake_latency_ps": core["latency"] * 1e12,
+        "first_error_ps": result["first_error_ps"],
+        "cpu_loop_s": result["cpu_s"],
+        "cpu_total_s": loop.cpu_seconds() - before,
+    }
+    status = loop.report(figures)
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    lines.append("status = %s" % ("pass" if status == 0 else "fail"))
+    (workdir / RESULT).write_text("\n".join(lines) + "\n")
+    return status
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="closed loop from behavioural and transistor blocks")
+    parser.add_argument("--blocks", default="", help="blocks taken from analog/, or 'all'")
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--dir", default=None, help="run folder")
+    parser.add_argument("--error-ns", type=float, default=loop.STEP_ERROR * 1e9,
+                        help="phase error at the first feedback edge, fb leading")
+    parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
+    args = parser.parse_args(argv)
+    names = args.blocks.split()
+    transistor = set(BLOCKS) if names == ["all"] else set(names)
+    if not transistor:
+        label = "behavioural"
+    elif transistor == set(BLOCKS):
+        label = "transistor"
+    else:
+        label = "swap_" + "_".join(sorted(n.replace("pll_", "") for n in transistor))
+    workdir = args.dir or ngspice.project_root() / "build" / "loop" / ("%s_%s" % (label, args.corner))
+    started = time.time()
+    try:
+        status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
+    except (ngspice.SimulationError, measure.MeasureError) as failure:
+        print("loop failed: %s" % failure, file=sys.stderr)
+        status = 1
+    print("run folder %s, %.0f s" % (workdir, time.time() - started), file=sys.stderr)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
