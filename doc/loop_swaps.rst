@@ -8,7 +8,7 @@ gates and ideal switches. The bias diodes, the V-I converter's tail diode and
 its replica in the ring are kit devices, so the bias voltages that pass
 between blocks mean the same on either side of a swap.
 
-benches/pllbench/loop.py builds one netlist from any mix of the two sets and
+benches/pllbench/swaps.py builds one netlist from any mix of the two sets and
 runs the deck of the loop bench on it through analog/pll_core.spice. The
 targets are:
 
