@@ -226,3 +226,20 @@ Loop bench near its time limit on 2 cores
    settling from 27 to 28 and 33 cycles, so the step stays at 16 ps (50
    steps a cycle at 1.2 GHz). These step trials were runs of `python3
    benches/pllbench/loop.py --blocks all --corner tt`.
+
+Settling run
+------------
+
+Feedback and detector edges on the time steps
+   The first settling runs at tt, with 100 ps steps at most, settled in 45
+   to 47 cycles with a static error of 32 ps. The same deck with 16 ps steps
+   gave 32 cycles and 19.2 ps. ngspice took whole 100 ps steps through the
+   stand-in's fb edges and the detector's edges, because the default charge
+   tolerance (chgtol, 1e-14 C) is larger than the charge of a kit cell's
+   node, so the truncation error never cut the step. The stand-ins alone,
+   at 1.26 GHz over 24, gave fb periods that alternated by 96 ps. The
+   settling deck now sets chgtol = 1e-15 and trtol = 1, with which it gave
+   31 cycles and 18.8 ps at 100 ps steps, and the stand-ins alone keep
+   every fb period within 3 ps. A chgtol of 1e-16 gave 32 cycles and
+   20.0 ps for 40 % more CPU. These were runs of the settling deck of
+   f817d3d at tt, with the options added to the deck.

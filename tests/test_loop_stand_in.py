@@ -42,16 +42,16 @@ def fb_edges(tmp_path, vctrl=0.9, sel1=1.8, start=-0.05):
 
 def test_feedback_at_the_fitted_frequency_over_n(tmp_path):
     run, fb = fb_edges(tmp_path)
-    assert np.diff(fb) == pytest.approx(20e-9, abs=2e-12)
+    assert np.diff(fb) == pytest.approx(20e-9, abs=5e-12)
     # 1.05 feedback cycles from run to the first edge, plus the buffer
     assert fb[0] - run == pytest.approx(21e-9, abs=0.2e-9)
 
 
 def test_feedback_follows_vctrl_and_ratio(tmp_path):
     _, fb = fb_edges(tmp_path, vctrl=1.0)
-    assert np.diff(fb) == pytest.approx(24 / 1.26e9, abs=2e-12)
+    assert np.diff(fb) == pytest.approx(24 / 1.26e9, abs=5e-12)
     _, fb = fb_edges(tmp_path, sel1=0.0)
-    assert np.diff(fb) == pytest.approx(16 / 1.2e9, abs=2e-12)
+    assert np.diff(fb) == pytest.approx(16 / 1.2e9, abs=5e-12)
 
 
 def test_start_phase_moves_the_first_edge(tmp_path):

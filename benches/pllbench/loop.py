@@ -31,7 +31,7 @@ STAND_IN_DIR = ngspice.project_root() / "model" / "behavioural" / "settling"
 SETTLING_TMAX = 100e-12
 # the default charge tolerance is larger than a kit cell node holds, so without these the
 # stand-in's fb edges and the detector's edges fall on the 100 ps steps
-SETTLING_OPTIONS = ".options chgtol=1e-16 trtol=1"
+SETTLING_OPTIONS = ".options chgtol=1e-15 trtol=1"
 TUNE_SPAN = 40e-3
 LOCK_SPAN = 13e-3
 
