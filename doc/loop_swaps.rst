@@ -21,11 +21,11 @@ targets are:
 Every run is at tt with N = 24 for 100 reference cycles. The band and the
 starting lock voltage come from the oscillator bench's functions on the run's
 own netlist, and the lock voltage is then refined on the whole core with the
-pump off. A short run of the same deck, with the reference moved half a period
-late so that no reference edge arrives before the first feedback edge,
-measures the wake latency from the reference edge after the wake edge to the
-first fb edge. The reference edges after the wake edge are then moved by 2 ns
-plus that latency, so the first phase error is -2.00 ns. The bench fails if
+pump off. The same runs, with the reference moved half a period late so that
+no reference edge arrives before the first feedback edge, measure the wake
+latency from the reference edge after the wake edge to the first fb edge. The
+reference edges after the wake edge are then moved by 2 ns plus that latency,
+so the first phase error is -2.00 ns. The run fails if
 the first error misses -2.00 ns by more than 50 ps. Runs
 with the behavioural oscillator take their pump code from a table of that
 oscillator's gain (``model/icp_table.py --behavioural``), because
@@ -39,7 +39,7 @@ CPU time is that of the closed-loop simulation alone. Rows 0 to 6 moved the
 reference by a fixed 2 ns, so their first error is 2 ns less the wake latency.
 Rows 0 to 5 were run
 before the lock voltage was refined on the core, and row 5 used an earlier
-ring and V-I converter with pump code 7. Row 6 is the loop bench itself, with
+ring and V-I converter with pump code 7. Row 6 is the whole transistor loop, then the loop bench of sign-off, with
 every block on transistors, band 6, pump code 6 and vctrl starting at
 0.915 V.
 Its supply power over cycles 91 to 100 is 4.26 mW.

@@ -42,6 +42,9 @@ LEAD_CYCLES = (4, 6)
 LAG_CYCLES = (7, 10)
 VCTRL_LEAD_TIME = 1e-9
 
+# filter start offsets tried when the operating point needs source stepping
+OP_OFFSETS = (0.0, 0.3e-3, -0.3e-3, 0.6e-3)
+
 
 def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
@@ -148,6 +151,23 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_from(deck_at, vctrl, name, workdir):
+    """Run a deck with the filter preset at vctrl, or a fraction of a mV off it.
+
+    At the fast corner the core's operating point sometimes needs source stepping,
+    which ngspice reports as a singular matrix and the benches take as a failure.
+    Which start voltages do so is erratic, so a few nearby ones are tried in turn.
+    """
+    for offset in OP_OFFSETS:
+        try:
+            return ngspice.run(deck_at(vctrl + offset), name, workdir), vctrl + offset
+        except ngspice.SimulationError as failure:
+            if "singular matrix" not in str(failure):
+                raise
+            last = failure
+    raise last
+
+
 def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", clock=True):
     """Wake latency, and clk_out frequency when clock is set, with the pump off and the filter at vctrl.
 
@@ -160,17 +180,21 @@ def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", c
     stop = wake + max(cycles * REF_PERIOD, REF_PERIOD + PROBE_SHIFT + 2e-9)
     saved = "ref_clk fb vctrl" + (" clk_out" if clock else "")
     outputs = "wrdata %s.txt %s" % (name, " ".join("v(%s)" % s for s in saved.split()))
-    deck = loop_deck(includes, c.vdd, band, vctrl, code, [PROBE_SHIFT] * cycles, stop, outputs,
-                     pump=0, tmax=tmax, params=params)
-    deck = deck.replace("\ntran ", "\nsave %s\ntran " % saved, 1)
-    ngspice.run(deck, name, workdir)
+
+    def deck_at(v):
+        deck = loop_deck(includes, c.vdd, band, v, code, [PROBE_SHIFT] * cycles, stop, outputs,
+                         pump=0, tmax=tmax, params=params)
+        return deck.replace("\ntran ", "\nsave %s\ntran " % saved, 1)
+
+    vctrl = run_from(deck_at, vctrl, name, workdir)[1]
 
     data = ngspice.read_wrdata(workdir / (name + ".txt"))
     check_preset(data, vctrl, name)
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
-    result = {"latency": measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)}
+    result = {"vctrl": vctrl,
+              "latency": measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)}
     if clock:
         rises = measure.edges(t, data["v(clk_out)"], c.vdd / 2, "rise")
         rises = rises[rises > wake + 15e-9]
@@ -190,6 +214,7 @@ def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=
     v = start
     for k in range(runs):
         result = probe(c, includes, band, code, v, workdir, "core%d" % k)
+        v = result["vctrl"]
         points.append((v, result["freq"], result["latency"]))
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
@@ -212,10 +237,13 @@ def step_run(c, includes, band, vlock, code, step, workdir, name, tmax=TMAX, par
     stop = last + SAMPLE_DELAY + 1e-9
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
     outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(vctrl) v(sync_late) v(sync_up) v(sync_dn)" % name
-    deck = loop_deck(includes, c.vdd, band, vlock, code, shifts, stop, outputs, tmax=tmax, params=params)
-    deck = deck.replace("\ntran ", "\nsave ref_clk fb vctrl sync_late sync_up sync_dn vsup#branch\ntran ", 1)
+
+    def deck_at(v):
+        deck = loop_deck(includes, c.vdd, band, v, code, shifts, stop, outputs, tmax=tmax, params=params)
+        return deck.replace("\ntran ", "\nsave ref_clk fb vctrl sync_late sync_up sync_dn vsup#branch\ntran ", 1)
+
     before = cpu_seconds()
-    text = ngspice.run(deck, name, workdir)
+    text, vlock = run_from(deck_at, vlock, name, workdir)
     cpu = cpu_seconds() - before
     current = ngspice.measures(text, ["supply_current"])["supply_current"]
 
@@ -286,10 +314,13 @@ def transistor_run(c, includes, band, vlock, code, latency, gain, workdir, name=
     window = (wake + REF_PERIOD + shifts[0], last)
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
     outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(clk_out) v(vctrl)" % name
-    deck = loop_deck(includes, c.vdd, band, vlock, code, shifts, stop, outputs)
-    deck = deck.replace("\ntran ", "\nsave ref_clk fb clk_out vctrl vsup#branch\ntran ", 1)
+
+    def deck_at(v):
+        deck = loop_deck(includes, c.vdd, band, v, code, shifts, stop, outputs)
+        return deck.replace("\ntran ", "\nsave ref_clk fb clk_out vctrl vsup#branch\ntran ", 1)
+
     before = cpu_seconds()
-    text = ngspice.run(deck, name, workdir)
+    text, vlock = run_from(deck_at, vlock, name, workdir)
     cpu = cpu_seconds() - before
     current = ngspice.measures(text, ["supply_current"])["supply_current"]
 
@@ -322,6 +353,7 @@ def transistor_run(c, includes, band, vlock, code, latency, gain, workdir, name=
         "correction_sign_ok": measure.correction_ok(lead_move, lag_move, gain),
         "vctrl_lead_mv": lead_move * 1e3,
         "vctrl_lag_mv": lag_move * 1e3,
+        "vctrl_start_v": vlock,
         "power_mw": -current * c.vdd * 1e3,
         "cpu_s": cpu,
     }
@@ -399,6 +431,7 @@ def run():
         "band": band,
         "icp_code": code,
         "vlock_v": core["vlock"],
+        "vlock_transistor_run_v": transistor["vctrl_start_v"],
         "vlock_stand_in_v": stand_in["vlock"],
         "vlock_oscillator_v": start,
         "wake_latency_ps": core["latency"] * 1e12,

@@ -1,0 +1,113 @@
+Loop records
+============
+
+The loop bench of sign-off runs the closed loop at N = 24 and 1.2 GHz in
+two runs at each corner. The settling run takes 100 reference cycles from
+the preset band with the filter at the lock voltage and fb leading by
+2 ns. Its oscillator and dividers are behavioural stand-ins fitted at the
+corner, and every other block is on transistors (pll_bias, pll_pfd,
+pll_lockwin, pll_cp, pll_cp_amp, pll_filter, pll_vmon and the wake flop).
+The transistor run takes ten reference cycles of the whole pll_core on
+transistors, started in lock, and then leads and lags fb. Each figure of
+the bench names the run that made it. The whole transistor loop of 100
+cycles is a make target outside sign-off.
+
+Settling run
+------------
+
+The stand-ins in model/behavioural/settling/ keep the ports and the wiring
+of pll_core. They carry frequency rather than a waveform, so the run takes
+no time steps at 1.2 GHz and only the detector and pump edges need fine
+steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - Output
+   * - pll_osc
+     - clk_out at 1 V a GHz, the fitted f(vctrl) of the preset band while
+       run is high, 0 V while it is low
+   * - pll_div2
+     - div_q at half of clk_out
+   * - pll_counter
+     - fb phase integrated from div_q over 8, 10 or 12 (sel0, sel1), held
+       at a fitted start while run is low, with a rising fb edge at each
+       whole cycle through a clkbuf_2 of the kit
+
+The fit is made in the same bench run, in this order:
+
+1. The preset band and its lock voltage come from the oscillator bench's
+   search on the transistor pll_osc.
+2. Three points of that band, at the lock voltage and 40 mV either side,
+   give a quadratic f(vctrl).
+3. The whole core on transistors, with the pump off and the filter held at
+   a trial voltage, gives clk_out's frequency and the wake latency (from
+   the reference edge after the wake edge to the first fb edge). Newton
+   and secant steps find the core's lock voltage to 2 mV, usually in two
+   runs. The latency is moved to 1.2 GHz by the difference of 24 periods.
+4. The quadratic is scaled to the core's frequency at the last voltage
+   run, because the oscillator bench biases the ring from an ideal 10 uA
+   and the core from pll_bias. The scaled fit must reach 1.2 GHz within
+   13 mV of the core's lock voltage.
+5. A short run of the settling deck measures the stand-ins' own latency,
+   and the start phase is moved so that it equals the core's.
+
+The reference edges after the wake edge are then moved by 2 ns plus the
+latency, and the run fails unless the first phase error is -2.00 ns within
+50 ps. The settling deck sets chgtol = 1e-15 and trtol = 1 with steps of
+100 ps at most. Without these options the edges fall on the time steps.
+
+Lock is counted as the logic reads it. Late, up and dn each go through a
+kit flop clocked on the falling edge of ref_clk, and the three are read
+15 ns after each rising reference edge. A cycle with any of them high is
+out of lock, and lock_cycles is the number of cycles at the end of the run
+with all three low. Settling and static error come from the edge times of
+ref_clk and fb at the core's ports. The final value is the mean error of
+cycles 91 to 100, and settle_cycles is the number of cycles until the error
+stays within 100 ps of it.
+
+Transistor run
+--------------
+
+The run starts with the filter at the core's lock voltage and the
+reference aligned to the wake latency. Cycles 1 to 3 stay aligned,
+cycles 4 to 6 have the reference 300 ps late (fb leads), and cycles 7 to
+10 have it 300 ps early (fb lags).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - count_min, count_max
+     - clk_out rising edges in each fb period over the ten cycles
+   * - vctrl_lead_mv
+     - vctrl 1 ns before the reference edge of cycle 7, less that before
+       cycle 4
+   * - vctrl_lag_mv
+     - vctrl 15 ns after the reference edge of cycle 10, less that before
+       cycle 7
+   * - correction_sign_ok
+     - 1 when the lead moves vctrl against the oscillator's gain and the
+       lag with it
+   * - power_mw
+     - supply power of vdd from the reference edge of cycle 1 to that of
+       cycle 10
+
+Results
+-------
+
+RESULTS
+
+Whole transistor loop
+---------------------
+
+``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
+transistors for 100 cycles from the preset band and a 2 ns error, with the
+same fits, and draws doc/lock_transient_CORNER.png. It needs about 40
+minutes of CPU a corner. It exits non-zero when a simulation or a
+measurement fails or the loop does not settle, and the plot step refuses
+a run folder whose result file is missing or does not say pass.
+
+WHOLE
