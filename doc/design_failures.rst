@@ -227,10 +227,10 @@ Loop bench near its time limit on 2 cores
    steps a cycle at 1.2 GHz). These step trials were runs of `python3
    benches/pllbench/loop.py --blocks all --corner tt`.
 
-Settling run
-------------
+Loop bench of two runs
+----------------------
 
-Feedback and detector edges on the time steps
+Feedback and detector edges in the settling run on the time steps
    The first settling runs at tt, with 100 ps steps at most, settled in 45
    to 47 cycles with a static error of 32 ps. The same deck with 16 ps steps
    gave 32 cycles and 19.2 ps. ngspice took whole 100 ps steps through the
@@ -243,3 +243,15 @@ Feedback and detector edges on the time steps
    every fb period within 3 ps. A chgtol of 1e-16 gave 32 cycles and
    20.0 ps for 40 % more CPU. These were runs of the settling deck of
    f817d3d at tt, with the options added to the deck.
+
+Operating point of the core at the fast corner
+   The first fast-corner run of the loop bench of 9b30985 failed in its
+   second core run, with the filter preset at 0.96987 V. Gmin stepping
+   failed there, and source stepping reported a singular matrix at the V-I
+   converter's reference node. The first core run, at 0.96616 V, converged
+   by gmin stepping. Shortened copies of both decks needed source stepping
+   at every start voltage tried between 0.960 and 0.972 V, so which runs
+   converge is erratic. The core and transistor runs now try the start
+   voltage again 0.3 mV above, 0.3 mV below and 0.6 mV above when ngspice
+   reports a singular matrix, and fail after that. The cause in the core
+   has not been examined.

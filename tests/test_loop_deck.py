@@ -82,3 +82,35 @@ def test_report_fails_an_unsettled_loop(capsys):
     assert "settle_cycles" not in capsys.readouterr().out
     figures["settle_cycles"] = 30
     assert loop.report(figures) == 0
+
+
+def test_run_from_moves_the_start_only_on_a_singular_matrix(monkeypatch):
+    tried = []
+
+    def fake_run(deck, name, workdir):
+        tried.append(deck)
+        if len(tried) < 3:
+            raise ngspice.SimulationError("%s: Warning: singular matrix: check node x" % name)
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    text, vctrl = loop.run_from(lambda v: v, 0.9, "probe", ".")
+    assert text == "log"
+    assert vctrl == pytest.approx(0.9 + loop.OP_OFFSETS[2])
+    assert tried == pytest.approx([0.9 + x for x in loop.OP_OFFSETS[:3]])
+
+
+def test_run_from_passes_other_failures_and_gives_up(monkeypatch):
+    def timestep(deck, name, workdir):
+        raise ngspice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(ngspice, "run", timestep)
+    with pytest.raises(ngspice.SimulationError, match="timestep"):
+        loop.run_from(lambda v: v, 0.9, "probe", ".")
+
+    def singular(deck, name, workdir):
+        raise ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(ngspice, "run", singular)
+    with pytest.raises(ngspice.SimulationError, match="singular"):
+        loop.run_from(lambda v: v, 0.9, "probe", ".")
