@@ -98,7 +98,128 @@ cycles 4 to 6 have the reference 300 ps late (fb leads), and cycles 7 to
 Results
 -------
 
-RESULTS
+The figures below are from the schematic netlists. They come from
+``signoff sim signoff/pll.toml loop --corner CORNER``, at tt and slow on
+commit 9b30985 and at fast on 448fc06, which adds only the start retry
+described in the design failure notes. The fast run's second core run
+and its transistor run started 0.3 mV above the voltage asked for. The
+model_agreement row has no figure because the real-number model is not
+built, so each run ended with signoff's non-zero status for that row
+alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - slow
+     - fast
+   * - lock_cycles
+     - settling
+     - 96
+     - 96
+     - 97
+   * - settle_cycles
+     - settling
+     - 31
+     - 39
+     - 20
+   * - static_error_ps
+     - settling
+     - 18.8
+     - 10.5
+     - 12.6
+   * - first_error_ps
+     - settling
+     - -2000.0
+     - -2001.4
+     - -2000.2
+   * - power_mw
+     - transistor
+     - 4.27
+     - 3.86
+     - 4.82
+   * - count_min, count_max
+     - transistor
+     - 24, 24
+     - 24, 24
+     - 24, 24
+   * - correction_sign_ok
+     - transistor
+     - 1
+     - 1
+     - 1
+   * - vctrl_lead_mv, vctrl_lag_mv
+     - transistor
+     - -3.75, +7.59
+     - -4.52, +8.33
+     - -2.72, +5.62
+   * - transistor_first_error_ps
+     - transistor
+     - -0.81
+     - -0.05
+     - -0.37
+   * - band, icp code
+     - fits
+     - 6, 6
+     - 4, 6
+     - 9, 7
+   * - core lock voltage (V)
+     - fits
+     - 0.9154
+     - 0.7742
+     - 0.9699
+   * - oscillator bench lock voltage (V)
+     - fits
+     - 0.9079
+     - 0.8046
+     - 0.9662
+   * - wake latency (ps)
+     - fits
+     - 1276
+     - 1719
+     - 998
+
+The stand-ins' lock voltage equals the core's to 0.1 mV at every corner.
+Settling at slow is 39 cycles against a limit of 40. The whole transistor
+loop of 401790c settled in 26 cycles at slow, but the oscillator group has
+changed since, and the whole loop has not been run on this commit at slow.
+
+CPU time
+--------
+
+The CPU seconds below are those of ngspice in the same runs, on a machine
+shared with other work (load 4 to 8 on 8 cores). The fits include the
+oscillator bench's band search and lock voltage, the three tuning points,
+the core runs and the stand-ins' latency run. The fast run's fits include
+the failed start of its second core run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - slow
+     - fast
+   * - fits
+     - 107
+     - 99
+     - 147
+   * - settling run
+     - 215
+     - 204
+     - 210
+   * - transistor run
+     - 131
+     - 120
+     - 165
+   * - whole bench (user time of signoff sim)
+     - 453
+     - 423
+     - 522
+
+The bench's limit in signoff/pll.toml is 45 minutes a corner.
 
 Whole transistor loop
 ---------------------

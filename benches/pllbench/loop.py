@@ -5,11 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    __package__ = "pllbench"
-
-from pllbench import measure, ngspice, vco  # noqa: E402
+from pllbench import measure, ngspice, vco
 
 REF_PERIOD = 20e-9
 TARGET = 1.2e9
@@ -20,7 +16,6 @@ STEP_TOLERANCE = 50e-12
 PROBE_SHIFT = REF_PERIOD / 2
 WAKE_EDGE = 3
 TMAX = 16e-12
-LOCK_LIMIT = 1e-9
 SETTLE_TOLERANCE = 100e-12
 FINAL_WINDOW = (91, 100)
 SAMPLE_DELAY = 0.75 * REF_PERIOD
