@@ -231,4 +231,35 @@ minutes of CPU a corner. It exits non-zero when a simulation or a
 measurement fails or the loop does not settle, and the plot step refuses
 a run folder whose result file is missing or does not say pass.
 
-WHOLE
+One run was made at tt, ``make loop CORNER=tt`` on commit 7edb7de, on the
+schematic netlists, with no other simulation of this bench running. It
+drew doc/lock_transient_tt.png. The whole loop and the settling run of
+9b30985 start from the same band, code, lock voltage and latency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole transistor loop
+     - Settling run
+   * - lock_cycles
+     - 96
+     - 96
+   * - settle_cycles
+     - 27
+     - 31
+   * - static_error_ps
+     - 27.4
+     - 18.8
+   * - power_mw
+     - 4.26
+     - 4.27 (transistor run)
+   * - CPU of the closed loop (s)
+     - 882
+     - 215
+
+The largest difference of the phase error between the two over the 40
+cycles after the step is 4.2 % of the step (83 ps), with the settling run
+ahead of the whole loop from the second cycle on. The comparison was made
+with the model comparison function of the bench on the two runs' error
+files. The whole loop has not been run at slow or fast on this commit.
