@@ -360,3 +360,32 @@ Oscillator copies slowed by a shared run net
    and two rings doubled it. Each copy in the budget's decks now has its own
    kit buffer and the core's 20 fF run wire, and the copies agree within
    2e-8. Runs of the budget's frequency deck with one and two copies at tt.
+
+Loop bench of two runs
+----------------------
+
+Feedback and detector edges in the settling run on the time steps
+   The first settling runs at tt, with 100 ps steps at most, settled in 45
+   to 47 cycles with a static error of 32 ps. The same deck with 16 ps steps
+   gave 32 cycles and 19.2 ps. ngspice took whole 100 ps steps through the
+   stand-in's fb edges and the detector's edges, because the default charge
+   tolerance (chgtol, 1e-14 C) is larger than the charge of a kit cell's
+   node, so the truncation error never cut the step. The stand-ins alone,
+   at 1.26 GHz over 24, gave fb periods that alternated by 96 ps. The
+   settling deck now sets chgtol = 1e-15 and trtol = 1, with which it gave
+   31 cycles and 18.8 ps at 100 ps steps, and the stand-ins alone keep
+   every fb period within 3 ps. A chgtol of 1e-16 gave 32 cycles and
+   20.0 ps for 40 % more CPU. These were runs of the settling deck of
+   f817d3d at tt, with the options added to the deck.
+
+Operating point of the core at the fast corner
+   The first fast-corner run of the loop bench of 9b30985 failed in its
+   second core run, with the filter preset at 0.96987 V. Gmin stepping
+   failed there, and source stepping reported a singular matrix at the V-I
+   converter's reference node. The first core run, at 0.96616 V, converged
+   by gmin stepping. Shortened copies of both decks needed source stepping
+   at every start voltage tried between 0.960 and 0.972 V, so which runs
+   converge is erratic. The core and transistor runs now try the start
+   voltage again 0.3 mV above, 0.3 mV below and 0.6 mV above when ngspice
+   reports a singular matrix, and fail after that. The cause in the core
+   has not been examined.

@@ -13,7 +13,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     __package__ = "pllbench"
 
-from pllbench import loop, measure, ngspice, vco  # noqa: E402
+from pllbench import loop, measure, ngspice, swaps, vco  # noqa: E402
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
@@ -408,9 +408,9 @@ def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / ("%s.spice" % corner_name)
-    loop.write_header(corner_name, header)
-    netlist = loop.write_netlist(workdir / "blocks.spice", set(loop.BLOCKS))
-    c = ngspice.Corner(corner_name, loop.CORNERS[corner_name][3], header, netlist, workdir)
+    ngspice.write_header(corner_name, header)
+    netlist = swaps.write_netlist(workdir / "blocks.spice", set(swaps.BLOCKS))
+    c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
     return estimate(c, temperature, workdir, kick_charge)
 
 
@@ -562,7 +562,7 @@ def plot(workdir, path, title):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="random jitter estimate of the oscillator group at 1.2 GHz")
-    parser.add_argument("--corner", default="tt", choices=sorted(loop.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
     parser.add_argument("--dir", default=None, help="run folder")
     parser.add_argument("--plot", default=None, help="phase noise plot to write")
     parser.add_argument("--kick-fc", type=float, default=KICK_CHARGE * 1e15, help="charge of each kick in fC")
@@ -571,7 +571,7 @@ def main(argv):
     workdir = Path(args.dir) if args.dir else ngspice.project_root() / "build" / "jitter" / args.corner
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = run_budget(args.corner, workdir, loop.CORNERS[args.corner][4], args.kick_fc * 1e-15)
+    result = run_budget(args.corner, workdir, ngspice.CORNERS[args.corner][4], args.kick_fc * 1e-15)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(json.dumps(result, indent=2))
     if args.plot:
