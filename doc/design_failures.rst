@@ -273,7 +273,7 @@ Wake latency ate the phase step
    -2.00 ns at every corner.
 
 Lock voltage from the oscillator bench
-   The oscillator bench biases the ring from an ideal 10 uA, and its lock
+   The oscillator bench biased the ring from an ideal 10 uA, and its lock
    voltage at slow lay 30.5 mV above that of the whole core. The loop then
    started 1.3 % off frequency and settled in 58 cycles. The loop bench now
    refines the lock voltage on the whole core with the pump off, in at most

@@ -153,3 +153,170 @@ Each was checked against the plan and holds for it.
        vcal at every corner.
      - vco bench, rows bank_ratio, band_top_at_vcal and band_bottom_at_vcal
        at every corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists, benches and waveforms, with
+short single-block runs where a fault needed showing. Rows 11 to 13 hold the
+second review of the plan, so these findings start at 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The ring node's fixed capacitance is about 73 fF with 5 fF of
+       estimated wire. At slow, band 0 at 1.25 V gives 1.606, 1.261 and
+       1.041 GHz with 0, 20 and 40 fF more a node, so a drawn ring that adds
+       23 fF loses range_high, and the bank ratio falls to 2.6 at 20 fF.
+     - serious
+     - Ring wire load from a floorplan of ring and bank, at least 20 fF a
+       node. Ring current and widths raised and the bank scaled so that
+       range_high, bank ratio and band 0 at vcal hold at slow and slow-cold
+       with that load doubled.
+     - vco bench rows range_high, bank_ratio and band_top_at_vcal at every
+       corner, and range_high_cold, bank_ratio_cold and band_top_at_vcal_cold
+       at slow with -40 C. make vco-wire-doubled CORNER=slow runs both with
+       the ring wire load doubled, and its figures are kept in the
+       oscillator records. The extracted ring is not drawn yet.
+   * - 15
+     - The beta multiplier's current rises with temperature (7.34, 8.64 and
+       10.33 uA at -40, 27 and 125 C on ss), and the vco bench fed the ring
+       from an ideal 10 uA. With pll_bias in the deck at ss, 1.71 V, -40 C,
+       band 0 reaches only 1.212 GHz at 1.25 V.
+     - serious
+     - Bias current flat within 5 % from -40 to 125 C at each process
+       corner. Every bench takes nbias from pll_bias.
+     - bias bench, row bias_flat at every corner (tests/test_bias.py for its
+       figures). The vco, pump, lock window, loop and jitter decks all take
+       nbias from pll_bias.
+   * - 16
+     - Random jitter estimated at about 69 ps against 12 ps. The ring's
+       current comes from the bias diode with 20 fF on nbias, mirrored by
+       8 into every header and footer.
+     - serious
+     - nbias low-passed below 10 kHz in pll_vtoi, mirror gates of at least
+       8 um2. The impulse-sensitivity and .noise budget sets the ring length.
+     - make osc-noise gives the tail current's noise with the filter in and
+       bypassed. make jitter gives the budget at each corner. Both are in the
+       jitter budget and oscillator records. The estimate is still over 12
+       ps (the V-I converter's tail references), so the jitter row is in the
+       pending list.
+   * - 17
+     - The loop bench counted lock from edge times, not from the detector.
+       At fast the window is 0.415 to 0.456 ns, so a 0.5 ns error counted as
+       locked while late was high in the circuit.
+     - serious
+     - Lock counted from late, sampled as the logic samples it.
+     - loop bench, settling run, lock_cycles from late through a kit flop on
+       the falling edge of ref_clk (tests/test_loop_measure.py).
+   * - 18
+     - make loop passed when the loop failed, because the Makefile swallowed
+       signoff's status and the CSVs were written before the figures could
+       fail.
+     - serious
+     - make fails when the bench fails.
+     - make loop stops when the run fails, and the plot step refuses a run
+       without a passing result (tests/test_loop_plot.py).
+   * - 19
+     - lockwin_judged could not fail. The bench aborted unless 0.3 ns was
+       early and 1.5 ns late, and judged 0.9 ns against the window that the
+       same bench bisected.
+     - serious
+     - Every error judged against the 1 ns lock limit, misjudged cases
+       counted.
+     - lock window bench, row lockwin_judged, with the fixed cases and every
+       bisection step judged. tests/test_lockwin.py runs the bench on a
+       stand-in detector.
+   * - 20
+     - pfd_reset was judged on the mean of the up and dn pulses, so 140 and
+       260 ps passed as 200.
+     - minor
+     - The narrower and the wider pulse are bounded separately.
+     - rows pfd_reset (narrower pulse) and pfd_reset_wide (wider pulse), and a
+       test with unequal widths in both orders.
+   * - 21
+     - Measurement code outside measure.py had no tests (window bisection,
+       the pump's zero crossing and slopes, vco.figures_of, the loop's
+       final-value window).
+     - serious
+     - Pure functions with known-answer, both-order and garbled-input tests.
+     - tests/test_lockwin.py, tests/test_pump.py, tests/test_vco_figures.py and
+       tests/test_loop_measure.py.
+   * - 22
+     - The pump bench measured at code 8 with the output at vdd/2, while the
+       1.2 GHz loop runs codes 6 to 7 at its lock voltage.
+     - minor
+     - Measure at the preset band's code and lock voltage of the corner.
+     - pump bench at the preset band's code and lock voltage, rows
+       pump_slope_up, pump_slope_down and reference_spur, and the operating
+       point tests in tests/test_pump.py.
+   * - 23
+     - CI took 238 CPU minutes, so on 2 cores it would pass the 120-minute
+       limit before the verdict.
+     - serious
+     - The specification's two runs in CI, the full transistor loop as a
+       make target with recorded results.
+     - loop bench as the settling run and the ten-cycle transistor run. The
+       CPU of every bench is given in the README.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - An nbias filter below 10 kHz has a time constant of at least 16 us.
+       After a reset of 256 cycles nbias stands at 27 % of its value, so the
+       first search ends on code 0 with cal_fail.
+     - serious
+     - The filter's resistor is bypassed while the bias starts, reset ends
+       after a count that covers the rest at the slow-cold crossing, and the
+       bias stays on in standby.
+     - pll_vtoi bypasses the nbias filter while bias_start is high (256
+       reference cycles), and reset ends at 384 cycles. Bias bench rows
+       nbias_settle at every corner and nbias_settle_cold at slow with -40 C.
+       The model's cold start is not built yet.
+   * - 25
+     - The icp table took N = 24 for every band, so N = 16 runs at g = 1.77
+       at tt and about 1.97 at fast, where the margin is 54.5 degrees.
+     - serious
+     - Each band's code from the ratio it serves at vcal.
+     - model/icp_table.py takes each band's ratio at vcal
+       (tests/test_vco_icp.py). The phase margin rows at N = 16, 20 and 24
+       wait for the model bench.
+   * - 26
+     - A settling run whose behavioural oscillator still draws 1.2 GHz edges
+       costs 50 to 80 % of the whole loop.
+     - serious
+     - The settling run's oscillator and dividers give fb directly from
+       vctrl, and each bench fits only what it uses.
+     - loop bench, settling run on rate stand-ins that give fb from vctrl,
+       fitted in the same run. Its CPU is in the loop records.
+   * - 27
+     - A sentence still gave 5 fF a ring node until drawn.
+     - minor
+     - One statement of the floorplan estimate.
+     - None needed. The estimate is stated once, in pll_ring.
+   * - 28
+     - The row key at moves only temperature, supply and load, and a row
+       without corners runs at all three corners.
+     - minor
+     - Crossing rows narrowed with corners. The passives crossing is a
+       recorded make target.
+     - rows range_high_cold, bank_ratio_cold, band_top_at_vcal_cold and
+       nbias_settle_cold with corners = ["slow"]. The passives crossing has
+       not been run and is in the pending list.

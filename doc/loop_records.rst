@@ -47,8 +47,8 @@ The fit is made in the same bench run, in this order:
    and secant steps find the core's lock voltage to 2 mV, usually in two
    runs. The latency is moved to 1.2 GHz by the difference of 24 periods.
 4. The quadratic is scaled to the core's frequency at the last voltage
-   run, because the oscillator bench biases the ring from an ideal 10 uA
-   and the core from pll_bias. The scaled fit must reach 1.2 GHz within
+   run, because the oscillator bench has its own bias generator, supply
+   and loads, not those of the core. The scaled fit must reach 1.2 GHz within
    13 mV of the core's lock voltage.
 5. A short run of the settling deck measures the stand-ins' own latency,
    and the start phase is moved so that it equals the core's.

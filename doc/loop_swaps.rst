@@ -123,7 +123,7 @@ and the PFD flop switches later on so slow a clock than at the vdd/2
 crossing from which the error is measured. The pump and detector on their own
 (row 2) give 4.5 ps.
 
-The oscillator bench biases the V-I converter from an ideal 10 uA. Its lock
+The oscillator bench then biased the V-I converter from an ideal 10 uA. Its lock
 voltage was 7 mV from that of the whole core at tt and 30.5 mV at the slow
 corner, where the loop then started with a 1.3 % frequency error and took
 58 cycles to settle. The loop bench therefore refines the lock voltage on the

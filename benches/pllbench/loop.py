@@ -202,7 +202,7 @@ def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", c
 def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=2e-3):
     """Lock voltage of the whole core by Newton and secant steps, with the wake latency at it.
 
-    The oscillator bench biases the V-I converter from an ideal 10 uA, so its lock
+    The oscillator bench has its own bias generator, supply and loads, so its lock
     voltage can miss the core's by more than the 13 mV that settling allows.
     """
     points = []
