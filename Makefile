@@ -6,7 +6,7 @@ LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check cp-match-check vmon-check \
-	loop-behavioural loop-swap loop-runs icp-table
+	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,7 +18,11 @@ loop: setup
 	$(PYTHON) benches/pllbench/plot_loop.py $(LOOP_RUN) --corner $(CORNER) \
 		--run "make loop CORNER=$(CORNER)" --out doc/lock_transient_$(CORNER).png
 
-# the loop bench of sign-off: settling run and transistor run
+# the settling run on rate stand-ins, recorded beside the whole loop
+loop-settling: setup
+	cd benches && $(PYTHON) -m pllbench.swaps --settling --corner $(CORNER)
+
+# the loop bench of sign-off: whole transistor loop and ten-cycle transistor run
 loop-runs: setup
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 

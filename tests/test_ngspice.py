@@ -38,3 +38,21 @@ def test_run_fails_on_ngspice_error(tmp_path):
     deck = "broken deck\nx1 a b nosuchcell\n.control\nset num_threads=1\ntran 1n 10n\n.endc\n.end\n"
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, "broken", tmp_path)
+
+
+def test_log_error_forgives_a_singular_matrix_that_stepping_recovers():
+    recovered = (CASES / "ngspice_op_recovered.txt").read_text()
+    assert ngspice.log_error(recovered) is None
+    transient = (CASES / "ngspice_op_recovered_by_transient.txt").read_text()
+    assert ngspice.log_error(transient) is None
+
+
+@pytest.mark.parametrize("name", ["ngspice_op_failed.txt", "ngspice_singular_in_transient.txt"])
+def test_log_error_keeps_a_singular_matrix_that_is_not_recovered(name):
+    problem = ngspice.log_error((CASES / name).read_text())
+    assert problem is not None and "singular matrix" in problem
+
+
+def test_log_error_reports_other_errors_after_a_recovered_one():
+    text = (CASES / "ngspice_op_recovered.txt").read_text() + "\nError: no such vector v(out)\n"
+    assert "no such vector" in ngspice.log_error(text)

@@ -382,6 +382,16 @@ def fit_stand_ins(c, band, code, fit, core, workdir):
     return {"fit": scaled, "vlock": vlock, "start": start, "latency_guess": result["latency"]}
 
 
+def settling_run(c, band, code, fit, core, work):
+    """100 cycles on the rate stand-ins fitted at this corner, every other block on transistors."""
+    stand_in = fit_stand_ins(c, band, code, fit, core, work / "settling")
+    result = step_run(c, settling_includes(c), band, stand_in["vlock"], code, STEP_ERROR + core["latency"],
+                      work / "settling", "loop", tmax=SETTLING_TMAX,
+                      params=stand_in_params(stand_in["fit"], stand_in["start"]))
+    check_first(result, -STEP_ERROR)
+    return result, stand_in
+
+
 def run():
     c = ngspice.corner()
     work = Path(c.workdir)
@@ -395,18 +405,16 @@ def run():
     code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
     core = core_lock(c, includes, band, code, start, fit[2], work / "core")
-    stand_in = fit_stand_ins(c, band, code, fit, core, work / "settling")
     cpu["fits"] = cpu_seconds() - before
 
-    # settling run
+    # the whole loop on transistors, 100 cycles from the 2 ns step
+    # the settling run on rate stand-ins is kept out of sign-off until it agrees with this run at slow
     before = cpu_seconds()
-    settling = step_run(c, settling_includes(c), band, stand_in["vlock"], code, STEP_ERROR + core["latency"],
-                        work / "settling", "loop", tmax=SETTLING_TMAX,
-                        params=stand_in_params(stand_in["fit"], stand_in["start"]))
-    check_first(settling, -STEP_ERROR)
-    cpu["settling"] = cpu_seconds() - before
+    whole = step_run(c, includes, band, core["vlock"], code, STEP_ERROR + core["latency"], work / "whole", "loop")
+    check_first(whole, -STEP_ERROR)
+    cpu["whole"] = cpu_seconds() - before
 
-    # transistor run
+    # ten cycles in lock, then a lead and a lag
     before = cpu_seconds()
     transistor = transistor_run(c, includes, band, core["vlock"], code, core["latency"], fit[2],
                                 work / "transistor")
@@ -414,9 +422,9 @@ def run():
     cpu["transistor"] = cpu_seconds() - before
 
     figures = {
-        "lock_cycles": settling["lock_cycles"],
-        "settle_cycles": settling["settle_cycles"],
-        "static_error_ps": settling["static_error_ps"],
+        "lock_cycles": whole["lock_cycles"],
+        "settle_cycles": whole["settle_cycles"],
+        "static_error_ps": whole["static_error_ps"],
         "power_mw": transistor["power_mw"],
         "count_min": transistor["count_min"],
         "count_max": transistor["count_max"],
@@ -427,14 +435,13 @@ def run():
         "icp_code": code,
         "vlock_v": core["vlock"],
         "vlock_transistor_run_v": transistor["vctrl_start_v"],
-        "vlock_stand_in_v": stand_in["vlock"],
         "vlock_oscillator_v": start,
         "wake_latency_ps": core["latency"] * 1e12,
-        "first_error_ps": settling["first_error_ps"],
+        "first_error_ps": whole["first_error_ps"],
         "transistor_first_error_ps": transistor["first_error_ps"],
-        "settling_power_mw": settling["power_mw"],
+        "whole_loop_power_mw": whole["power_mw"],
         "cpu_fits_s": cpu["fits"],
-        "cpu_settling_s": cpu["settling"],
+        "cpu_whole_s": cpu["whole"],
         "cpu_transistor_s": cpu["transistor"],
     }
     return report(figures)

@@ -141,12 +141,33 @@ def run(deck, name, workdir, timeout_steps=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
-    for pattern in ERROR_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            line = text[max(0, match.start() - 80):match.end() + 120].strip()
-            raise SimulationError("%s: %s (see %s)" % (name, line, log))
+    problem = log_error(text)
+    if problem:
+        raise SimulationError("%s: %s (see %s)" % (name, problem, log))
     return text
+
+
+OPERATING_POINT_FOUND = re.compile(r"source stepping completed|transient op finished successfully", re.I)
+RECOVERY_LINES = 5
+
+
+def log_error(text):
+    """The first error in an ngspice log, with its context, or None.
+
+    A singular matrix met during source stepping is a warning of the operating-point search, which
+    ngspice recovers from by the next steps. It counts only when no found operating point is reported
+    within the next few lines.
+    """
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if OPERATING_POINT_FOUND.search(line)]
+    for pattern in ERROR_PATTERNS:
+        for match in pattern.finditer(text):
+            index = text.count("\n", 0, match.start())
+            recovered = pattern.pattern == "singular matrix" and any(
+                index < i <= index + RECOVERY_LINES for i in found)
+            if not recovered:
+                return text[max(0, match.start() - 80):match.end() + 120].strip()
+    return None
 
 
 def read_wrdata(path):

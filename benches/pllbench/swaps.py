@@ -78,6 +78,42 @@ def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR
     return status
 
 
+def settling_record(corner_name, workdir):
+    """The settling run on rate stand-ins beside the whole transistor loop's fits, outside sign-off."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / RESULT).unlink(missing_ok=True)
+    header = workdir / ("%s.spice" % corner_name)
+    ngspice.write_header(corner_name, header)
+    netlist = write_netlist(workdir / "blocks.spice", set(BLOCKS))
+    c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
+    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
+
+    before = loop.cpu_seconds()
+    band = vco.preset_band(c, loop.TARGET)
+    start = vco.lock_voltage(c, band, loop.TARGET)
+    fit = loop.oscillator_fit(c, band, start)
+    code = loop.icp_code(band)
+    core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
+    result, stand_in = loop.settling_run(c, band, code, fit, core, workdir)
+    figures = {
+        "lock_cycles": result["lock_cycles"],
+        "settle_cycles": result["settle_cycles"],
+        "static_error_ps": result["static_error_ps"],
+        "band": band,
+        "icp_code": code,
+        "vlock_v": core["vlock"],
+        "vlock_stand_in_v": stand_in["vlock"],
+        "first_error_ps": result["first_error_ps"],
+        "cpu_total_s": loop.cpu_seconds() - before,
+    }
+    status = loop.report(figures)
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    lines.append("status = %s" % ("pass" if status == 0 else "fail"))
+    (workdir / RESULT).write_text("\n".join(lines) + "\n")
+    return status
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="closed loop from behavioural and transistor blocks")
     parser.add_argument("--blocks", default="", help="blocks taken from analog/, or 'all'")
@@ -86,6 +122,7 @@ def main(argv):
     parser.add_argument("--error-ns", type=float, default=loop.STEP_ERROR * 1e9,
                         help="phase error at the first feedback edge, fb leading")
     parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
+    parser.add_argument("--settling", action="store_true", help="the settling run on rate stand-ins instead")
     args = parser.parse_args(argv)
     names = args.blocks.split()
     transistor = set(BLOCKS) if names == ["all"] else set(names)
@@ -95,10 +132,15 @@ def main(argv):
         label = "transistor"
     else:
         label = "swap_" + "_".join(sorted(n.replace("pll_", "") for n in transistor))
+    if args.settling:
+        label = "settling"
     workdir = args.dir or ngspice.project_root() / "build" / "loop" / ("%s_%s" % (label, args.corner))
     started = time.time()
     try:
-        status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
+        if args.settling:
+            status = settling_record(args.corner, workdir)
+        else:
+            status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
     except (ngspice.SimulationError, measure.MeasureError) as failure:
         print("loop failed: %s" % failure, file=sys.stderr)
         status = 1
