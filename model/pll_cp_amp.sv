@@ -1,0 +1,26 @@
+`timescale 1ps/1fs
+module pll_cp_amp (
+  input logic [1:0] vsel,
+  output real tap_v,
+  output real slope
+);
+
+  real vdd;
+
+  // vsel1 wins over vsel0, as in the tap decode of the circuit
+  function automatic real tap();
+    if (vsel[1] === 1'b1) return 0.7 * vdd;
+    if (vsel[0] === 1'b1) return 0.3 * vdd;
+    return 0.5 * vdd;
+  endfunction
+
+  initial begin
+    vdd = pll_fits::value("vdd_v");
+    slope = pll_fits::value("preset_current_a")
+          / (pll_fits::value("filter_c1_f") + pll_fits::value("filter_c2_f") + pll_fits::value("idle_c_f"));
+    tap_v = tap();
+  end
+
+  always @(vsel) tap_v = tap();
+
+endmodule

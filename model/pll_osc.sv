@@ -1,0 +1,94 @@
+`timescale 1ps/1fs
+module pll_osc
+  import pll_math::*;
+#(
+  parameter real STEP_S = 10e-12
+) (
+  input logic run,
+  input logic [4:0] band,
+  input real bias_level,
+  input segment_t segment,
+  output logic ring,
+  output real freq_hz
+);
+
+  localparam int BANDS = 32;
+
+  real grid [0:39];
+  real curve [0:BANDS-1][0:39];
+  int points;
+  real r, c1, c2;
+  real phase, next_phase, next_edge, fraction;
+  real f_last, f_next;
+  logic level;
+
+  initial begin
+    points = pll_fits::count("osc_grid_v");
+    for (int i = 0; i < points; i++) grid[i] = pll_fits::item("osc_grid_v", i);
+    for (int b = 0; b < BANDS; b++)
+      for (int i = 0; i < points; i++) curve[b][i] = pll_fits::item(pll_fits::band_name(b), i);
+    r = pll_fits::value("filter_r_ohm");
+    c1 = pll_fits::value("filter_c1_f");
+    c2 = pll_fits::value("filter_c2_f");
+    ring = 1;
+    freq_hz = 0.0;
+  end
+
+  // piecewise linear over the grid, the end segments extended
+  function automatic real frequency(input int b, input real v);
+    int i = 0;
+    real f;
+    while (i < points - 2 && v > grid[i + 1]) i++;
+    f = curve[b][i] + (curve[b][i + 1] - curve[b][i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
+    return f > 0.0 ? f : 0.0;
+  endfunction
+
+  function automatic real voltage_for(input int b, input real f);
+    real low, high, middle;
+    low = grid[0] - 1.0;
+    high = grid[points - 1] + 1.0;
+    repeat (80) begin
+      middle = 0.5 * (low + high);
+      if (frequency(b, middle) < f) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  function automatic real running_frequency();
+    if ($isunknown(band)) return 0.0;
+    return bias_level * frequency(band, node(segment, $realtime * 1e-12, 0, r, c1, c2));
+  endfunction
+
+  // The ring is stepped on a fixed grid and each edge is issued one step after the crossing
+  // found in that step, so the output is the true ring delayed by exactly STEP_S.
+  always @(posedge run) begin
+    phase = 0.0;
+    next_edge = 0.5;
+    level = 1;
+    f_last = running_frequency();
+    freq_hz = f_last;
+    while (run === 1'b1) begin
+      #(STEP_S * 1e12);
+      if (run !== 1'b1) break;
+      f_next = running_frequency();
+      next_phase = phase + 0.5 * (f_last + f_next) * STEP_S;
+      if (next_phase >= next_edge) begin
+        fraction = (next_edge - phase) / (next_phase - phase);
+        level = ~level;
+        ring <= #(fraction * STEP_S * 1e12) level;
+        next_edge += 0.5;
+      end
+      phase = next_phase;
+      f_last = f_next;
+      freq_hz = f_next;
+    end
+  end
+
+  // stopped high, as the ring is held by run
+  always @(negedge run) begin
+    ring <= #(STEP_S * 1e12) 1'b1;
+    freq_hz = 0.0;
+  end
+
+endmodule
