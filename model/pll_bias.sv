@@ -11,8 +11,8 @@ module pll_bias #(
   real target, tau;
 
   initial begin
-    settle_s = pll_fits::value("bias_settle_us") * 1e-6;
-    start_settle_s = pll_fits::value("bias_start_settle_us") * 1e-6;
+    settle_s = fits_pkg::value("bias_settle_us") * 1e-6;
+    start_settle_s = fits_pkg::value("bias_start_settle_us") * 1e-6;
     level = 0.0;
     forever begin
       target = (en === 1'b1) ? 1.0 : 0.0;

@@ -22,10 +22,10 @@ module pll_cp (
 
   initial begin
     for (int code = 0; code < 16; code++) begin
-      up_a[code] = pll_fits::item("icp_up_a", code);
-      down_a[code] = pll_fits::item("icp_down_a", code);
+      up_a[code] = fits_pkg::item("icp_up_a", code);
+      down_a[code] = fits_pkg::item("icp_down_a", code);
     end
-    leak_a = pll_fits::value("pump_leak_a");
+    leak_a = fits_pkg::value("pump_leak_a");
     current = drive();
   end
 

@@ -15,9 +15,9 @@ module pll_cp_amp (
   endfunction
 
   initial begin
-    vdd = pll_fits::value("vdd_v");
-    slope = pll_fits::value("preset_current_a")
-          / (pll_fits::value("filter_c1_f") + pll_fits::value("filter_c2_f") + pll_fits::value("idle_c_f"));
+    vdd = fits_pkg::value("vdd_v");
+    slope = fits_pkg::value("preset_current_a")
+          / (fits_pkg::value("filter_c1_f") + fits_pkg::value("filter_c2_f") + fits_pkg::value("idle_c_f"));
     tap_v = tap();
   end
 

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_divider
-  import pll_fits::fail;
+  import fits_pkg::fail;
 #(
   parameter real RING_DELAY_S = 10e-12
 ) (
@@ -24,7 +24,7 @@ module pll_divider
   endfunction
 
   initial begin
-    delay_ps = (pll_fits::value("wake_latency_s") - RING_DELAY_S) * 1e12;
+    delay_ps = (fits_pkg::value("wake_latency_s") - RING_DELAY_S) * 1e12;
     if (delay_ps < 0.0) fail("wake_latency_s is shorter than the ring step");
     fb = 0;
   end

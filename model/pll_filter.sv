@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_filter
-  import pll_math::*;
+  import math_pkg::*;
 (
   input real current,
   input logic preset,
@@ -18,9 +18,9 @@ module pll_filter
   bit clamped = 0;
 
   initial begin
-    r = pll_fits::value("filter_r_ohm");
-    c1 = pll_fits::value("filter_c1_f");
-    c2 = pll_fits::value("filter_c2_f");
+    r = fits_pkg::value("filter_r_ohm");
+    c1 = fits_pkg::value("filter_c1_f");
+    c2 = fits_pkg::value("filter_c2_f");
     segment = pack($realtime * 1e-12, 0.0, 0.0, current, preset === 1'b1, tap_v, slope);
     vctrl_v = 0.0;
     mid_v = 0.0;

@@ -12,8 +12,8 @@ module pll_lockwin (
   bit leading;
 
   initial begin
-    lead_s = pll_fits::value("lockwin_lead_s");
-    lag_s = pll_fits::value("lockwin_lag_s");
+    lead_s = fits_pkg::value("lockwin_lead_s");
+    lag_s = fits_pkg::value("lockwin_lag_s");
     late = 0;
   end
 

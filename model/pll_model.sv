@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_model
-  import pll_math::*;
+  import math_pkg::*;
 (
   input logic ref_clk,
   input logic run_req,

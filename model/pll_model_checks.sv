@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_model_checks
-  import pll_math::*;
+  import math_pkg::*;
 #(
   parameter real OVERLAP_MARGIN_S = 50e-12,
   parameter int QUIET_CYCLES = 16
@@ -26,12 +26,12 @@ module pll_model_checks
   bit ratio_reported = 0;
 
   initial begin
-    window_low = pll_fits::value("window_low_v");
-    window_high = pll_fits::value("window_high_v");
-    overlap_limit = (pll_fits::value("pfd_reset_s") + OVERLAP_MARGIN_S) * 1e12;
-    r = pll_fits::value("filter_r_ohm");
-    c1 = pll_fits::value("filter_c1_f");
-    c2 = pll_fits::value("filter_c2_f");
+    window_low = fits_pkg::value("window_low_v");
+    window_high = fits_pkg::value("window_high_v");
+    overlap_limit = (fits_pkg::value("pfd_reset_s") + OVERLAP_MARGIN_S) * 1e12;
+    r = fits_pkg::value("filter_r_ohm");
+    c1 = fits_pkg::value("filter_c1_f");
+    c2 = fits_pkg::value("filter_c2_f");
   end
 
   task automatic report(input string what);

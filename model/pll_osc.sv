@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_osc
-  import pll_math::*;
+  import math_pkg::*;
 #(
   parameter real STEP_S = 10e-12
 ) (
@@ -23,13 +23,13 @@ module pll_osc
   logic level;
 
   initial begin
-    points = pll_fits::count("osc_grid_v");
-    for (int i = 0; i < points; i++) grid[i] = pll_fits::item("osc_grid_v", i);
+    points = fits_pkg::count("osc_grid_v");
+    for (int i = 0; i < points; i++) grid[i] = fits_pkg::item("osc_grid_v", i);
     for (int b = 0; b < BANDS; b++)
-      for (int i = 0; i < points; i++) curve[b][i] = pll_fits::item(pll_fits::band_name(b), i);
-    r = pll_fits::value("filter_r_ohm");
-    c1 = pll_fits::value("filter_c1_f");
-    c2 = pll_fits::value("filter_c2_f");
+      for (int i = 0; i < points; i++) curve[b][i] = fits_pkg::item(fits_pkg::band_name(b), i);
+    r = fits_pkg::value("filter_r_ohm");
+    c1 = fits_pkg::value("filter_c1_f");
+    c2 = fits_pkg::value("filter_c2_f");
     ring = 1;
     freq_hz = 0.0;
   end

@@ -11,7 +11,7 @@ module pll_pfd (
   bit clearing = 0;
 
   initial begin
-    reset_s = pll_fits::value("pfd_reset_s");
+    reset_s = fits_pkg::value("pfd_reset_s");
     up = 0;
     dn = 0;
   end

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 module pll_vmon
-  import pll_math::*;
+  import math_pkg::*;
 (
   input logic ref_clk,
   input segment_t segment,
@@ -11,10 +11,10 @@ module pll_vmon
   real vdd, r, c1, c2, v;
 
   initial begin
-    vdd = pll_fits::value("vdd_v");
-    r = pll_fits::value("filter_r_ohm");
-    c1 = pll_fits::value("filter_c1_f");
-    c2 = pll_fits::value("filter_c2_f");
+    vdd = fits_pkg::value("vdd_v");
+    r = fits_pkg::value("filter_r_ohm");
+    c1 = fits_pkg::value("filter_c1_f");
+    c2 = fits_pkg::value("filter_c2_f");
     vhi = 0;
     vlo = 0;
   end

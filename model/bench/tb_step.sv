@@ -54,7 +54,7 @@ module tb_step;
     end
 
     target = RATIO / (PERIOD_PS * 1e-12);
-    vcal = 0.5 * pll_fits::value("vdd_v");
+    vcal = 0.5 * fits_pkg::value("vdd_v");
     preset_band = 0;
     best = 1e30;
     for (int b = 0; b < 32; b++)
@@ -70,7 +70,7 @@ module tb_step;
     end
     band = preset_band;
     icp = code;
-    shift_ps = (pll_fits::value("wake_latency_s") + error_ns * 1e-9) * 1e12;
+    shift_ps = (fits_pkg::value("wake_latency_s") + error_ns * 1e-9) * 1e12;
   end
 
   // reference, moved after the wake edge so that the first fb edge leads by the error
@@ -107,7 +107,7 @@ module tb_step;
     $display("band = %0d", preset_band);
     $display("icp_code = %0d", code);
     $display("vlock_v = %.6f", vlock);
-    $display("wake_latency_ps = %.3f", pll_fits::value("wake_latency_s") * 1e12);
+    $display("wake_latency_ps = %.3f", fits_pkg::value("wake_latency_s") * 1e12);
     $display("cycles = %0d", cycles);
     for (int k = 0; k < cycles; k++) begin
       error = 1e30;

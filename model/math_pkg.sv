@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-package pll_math;
+package math_pkg;
 
   typedef logic [384:0] segment_t;
 

@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-package pll_fits;
+package fits_pkg;
 
   localparam int MAX_NAMES = 64;
   localparam int MAX_VALUES = 40;
