@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "logic"
+CASES_DIR = ROOT / "tests" / "cases"
+RTL = sorted((ROOT / "rtl").glob("pll_ctrl*.sv"))
+
+# case name, fits file, plusargs for the development stand-in
+CASES = [
+    ("cold_16", "fits_tt.txt", ""),
+    ("cold_20", "fits_tt.txt", ""),
+    ("cold_24", "fits_tt.txt", ""),
+    ("rate_changes", "fits_tt.txt", ""),
+    ("standby_short", "fits_tt.txt", ""),
+    ("standby_long", "fits_tt.txt", ""),
+    ("ref_jump_5ns", "fits_tt.txt", ""),
+    ("unreachable", "fits_tt.txt", ""),
+    ("drift_vhi", "fits_tt.txt", ""),
+    ("band_slow_4p7", "fits_tt.txt", ""),
+    ("band_fast_4p7", "fits_tt.txt", ""),
+    ("rail_high", "fits_tt.txt", ""),
+    ("rail_low", "fits_tt.txt", ""),
+    ("slow_fits_24", "fits_slow.txt", "+stub_scale=0.732"),
+    ("fast_fits_16", "fits_fast.txt", "+stub_scale=1.535"),
+    ("neighbours", "fits_neighbours.txt", "+stub_neighbours"),
+    ("registers", "fits_tt.txt", ""),
+    ("mid_search_standby", "fits_tt.txt", ""),
+    ("mid_search_rate", "fits_tt.txt", ""),
+    ("mid_search_reset", "fits_tt.txt", ""),
+]
+CAL_FAIL_CASE = "unreachable"
+
+RESULT = re.compile(r"^result (\S+) failures (\d+) cal_fail ([01]) band (\d+) cp_en ([01])$")
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class CaseResult:
+    name: str
+    failures: int
+    cal_fail: bool
+    band: int
+    cp_en: bool
+    model_errors: int
+
+    @property
+    def total(self):
+        return self.failures + self.model_errors
+
+    @property
+    def cal_fail_closed(self):
+        """cal_fail set with the loop closed on end code 0."""
+        return self.cal_fail and self.cp_en and self.band == 0
+
+
+def parse_case(text, name):
+    """Result of one case from its simulation output; a missing or garbled result fails."""
+    results = []
+    bench_errors = 0
+    model_errors = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("result"):
+            match = RESULT.match(line)
+            if not match:
+                raise BenchError(f"{name}: garbled result line {line!r}")
+            results.append(match)
+        elif line.startswith("ERROR logic"):
+            bench_errors += 1
+        elif "ERROR" in line or line.startswith("FATAL"):
+            model_errors += 1
+    if len(results) != 1:
+        raise BenchError(f"{name}: {len(results)} result lines, expected one")
+    match = results[0]
+    if match.group(1) != name:
+        raise BenchError(f"{name}: result belongs to case {match.group(1)}")
+    failures = int(match.group(2))
+    if failures != bench_errors:
+        raise BenchError(f"{name}: {failures} failures counted, {bench_errors} printed")
+    return CaseResult(name, failures, match.group(3) == "1", int(match.group(4)),
+                      match.group(5) == "1", model_errors)
+
+
+def parse_reset(text):
+    """Unknown output count of the reset test; every printed ERROR must be counted in it."""
+    counts = [UNKNOWN.match(line.strip()) for line in text.splitlines()]
+    counts = [match for match in counts if match]
+    if len(counts) != 1:
+        raise BenchError(f"reset test: {len(counts)} unknown_outputs lines, expected one")
+    unknown = int(counts[0].group(1))
+    errors = sum(1 for line in text.splitlines() if line.startswith("ERROR reset"))
+    if errors != unknown:
+        raise BenchError(f"reset test: {unknown} unknown outputs counted, {errors} printed")
+    return unknown
+
+
+def figures(cases, unknown):
+    """Bench figures from the case results and the reset test."""
+    by_name = {case.name: case for case in cases}
+    missing = [name for name, _, _ in CASES if name not in by_name]
+    if missing:
+        raise BenchError("cases without a result: " + ", ".join(missing))
+    return {
+        "failures": sum(case.total for case in cases),
+        "cal_fail_flagged": int(by_name[CAL_FAIL_CASE].cal_fail_closed),
+        "unknown_outputs": unknown,
+    }
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} not found on PATH")
+    return path
+
+
+def compile_bench(sources, top, out):
+    command = [tool("iverilog"), "-g2012", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(out)]
+    command += [str(source) for source in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed for {top}:\n{done.stdout}{done.stderr}")
+
+
+def simulate(image, plusargs):
+    done = subprocess.run([tool("vvp"), "-n", str(image)] + plusargs, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"vvp {image.name} {' '.join(plusargs)} exited with {done.returncode}:\n"
+                         f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def model_sources(stub):
+    if stub:
+        return [BENCH / "stub" / "pll_model.sv"]
+    sources = sorted((ROOT / "model").glob("*.sv"))
+    if not any(source.name == "pll_model.sv" for source in sources):
+        raise BenchError("model/pll_model.sv not found")
+    return sources
+
+
+def run(work, stub, only):
+    work.mkdir(parents=True, exist_ok=True)
+    reset_image = work / "pll_ctrl_reset_tb.vvp"
+    compile_bench(RTL + [BENCH / "pll_ctrl_reset_tb.sv"], "pll_ctrl_reset_tb", reset_image)
+    reset_text = simulate(reset_image, [])
+    (work / "reset.log").write_text(reset_text)
+    unknown = parse_reset(reset_text)
+
+    image = work / "pll_logic_tb.vvp"
+    compile_bench(RTL + model_sources(stub) + [BENCH / "pll_logic_tb.sv"], "pll_logic_tb", image)
+    results = []
+    for name, fits, stub_args in CASES:
+        if only and name not in only:
+            continue
+        if stub:
+            plusargs = [f"+case={name}"] + stub_args.split()
+        else:
+            fits_path = CASES_DIR / fits
+            if not fits_path.is_file():
+                raise BenchError(f"{name}: fits file {fits_path} not found")
+            plusargs = [f"+case={name}", f"+fits={fits_path}"]
+        text = simulate(image, plusargs)
+        (work / f"{name}.log").write_text(text)
+        case = parse_case(text, name)
+        verdict = "pass" if case.total == 0 else f"FAIL ({case.failures} bench, {case.model_errors} model)"
+        print(f"case {name}: {verdict}", file=sys.stderr)
+        results.append(case)
+    return results, unknown
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="self-checking bench of pll_ctrl around the loop model")
+    parser.add_argument("--stub", action="store_true", help="use the development stand-in, not model/")
+    parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    parser.add_argument("cases", nargs="*", help="run only these cases (no figures)")
+    args = parser.parse_args(argv)
+    try:
+        results, unknown = run(args.work, args.stub, set(args.cases))
+        if args.cases:
+            return 0 if all(case.total == 0 for case in results) and unknown == 0 else 1
+        values = figures(results, unknown)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+module pll_ctrl_search #(
+  parameter int PRESET_CYCLES = 8,
+  parameter int RACE_CYCLES   = 38
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       abort,
+  input  logic       up_seen,
+  input  logic       dn_seen,
+  output logic       busy,
+  output logic       done,
+  output logic       fail,
+  output logic       run,
+  output logic [1:0] vsel,
+  output logic [4:0] band
+);
+
+  localparam logic [5:0] NONE = 6'h3f;
+  localparam logic [1:0] VSEL_CAL = 2'b00, VSEL_LOW = 2'b01, VSEL_HIGH = 2'b10;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, RACE} phase_t;
+  typedef enum logic [1:0] {TRIAL, ZERO, EDGE} step_t;
+
+  phase_t     phase;
+  step_t      step;
+  logic [2:0] bit_index;
+  logic [4:0] prefix;
+  logic       kept_any, cleared_any;
+  logic [5:0] kept_first, cleared_first;
+  logic [5:0] count;
+  logic [5:0] first;
+  logic       first_up;
+
+  // race result including this cycle's sample
+  logic       hit;
+  logic [5:0] first_now;
+  logic       slow_now, fast_now;
+
+  assign hit       = first == NONE && (up_seen || dn_seen);
+  assign first_now = hit ? count : first;
+  assign slow_now  = first_now != NONE && (hit ? up_seen : first_up);
+  assign fast_now  = first_now != NONE && !slow_now;
+
+  assign busy = phase != IDLE;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase         <= IDLE;
+      step          <= TRIAL;
+      bit_index     <= '0;
+      prefix        <= '0;
+      kept_any      <= 1'b0;
+      cleared_any   <= 1'b0;
+      kept_first    <= NONE;
+      cleared_first <= NONE;
+      count         <= '0;
+      first         <= NONE;
+      first_up      <= 1'b0;
+      done          <= 1'b0;
+      fail          <= 1'b0;
+      run           <= 1'b0;
+      vsel          <= VSEL_CAL;
+      band          <= 5'd16;
+    end else begin
+      done <= 1'b0;
+
+      if (abort) begin
+        phase <= IDLE;
+        run   <= 1'b0;
+        vsel  <= VSEL_CAL;
+      end else if (start) begin
+        phase       <= SETTLE;
+        step        <= TRIAL;
+        bit_index   <= 3'd4;
+        prefix      <= '0;
+        kept_any    <= 1'b0;
+        cleared_any <= 1'b0;
+        count       <= '0;
+        fail        <= 1'b0;
+        run         <= 1'b0;
+        vsel        <= VSEL_CAL;
+        band        <= 5'd16;
+      end else begin
+        case (phase)
+          SETTLE: begin
+            if (count == 6'(PRESET_CYCLES - 1)) begin
+              phase <= RACE;
+              count <= '0;
+              first <= NONE;
+              run   <= 1'b1;
+            end else begin
+              count <= count + 6'd1;
+            end
+          end
+
+          RACE: begin
+            if (hit) begin
+              first    <= count;
+              first_up <= up_seen;
+            end
+            if (count != 6'(RACE_CYCLES - 1)) begin
+              count <= count + 6'd1;
+            end else begin
+              phase <= SETTLE;
+              count <= '0;
+              run   <= 1'b0;
+              vsel  <= VSEL_CAL;
+
+              case (step)
+                // a slow band (up first) clears the trial bit, a fast or close one keeps it
+                TRIAL: begin : trial_step
+                  logic [4:0] next_prefix;
+                  logic       next_kept_any, next_cleared_any;
+                  logic [5:0] next_kept_first, next_cleared_first;
+                  next_prefix        = prefix;
+                  next_kept_any      = kept_any;
+                  next_cleared_any   = cleared_any;
+                  next_kept_first    = kept_first;
+                  next_cleared_first = cleared_first;
+                  if (slow_now) begin
+                    next_cleared_any   = 1'b1;
+                    next_cleared_first = first_now;
+                  end else begin
+                    next_prefix     = band;
+                    next_kept_any   = 1'b1;
+                    next_kept_first = first_now;
+                  end
+                  prefix        <= next_prefix;
+                  kept_any      <= next_kept_any;
+                  cleared_any   <= next_cleared_any;
+                  kept_first    <= next_kept_first;
+                  cleared_first <= next_cleared_first;
+
+                  if (bit_index != 3'd0) begin
+                    bit_index <= bit_index - 3'd1;
+                    band      <= next_prefix | (5'd1 << (bit_index - 3'd1));
+                  end else if (!next_cleared_any) begin
+                    if (next_kept_first != NONE) begin
+                      step <= EDGE;
+                      vsel <= VSEL_LOW;
+                    end else begin
+                      phase <= IDLE;
+                      done  <= 1'b1;
+                    end
+                  end else if (!next_kept_any) begin
+                    step <= ZERO;
+                    band <= 5'd0;
+                  end else begin
+                    phase <= IDLE;
+                    done  <= 1'b1;
+                    band  <= next_cleared_first > next_kept_first ? next_prefix + 5'd1 : next_prefix;
+                  end
+                end
+
+                ZERO: begin
+                  if (slow_now) begin
+                    step <= EDGE;
+                    vsel <= VSEL_HIGH;
+                  end else begin
+                    phase <= IDLE;
+                    done  <= 1'b1;
+                    band  <= fast_now && cleared_first > first_now ? 5'd1 : 5'd0;
+                  end
+                end
+
+                // end code: the sign must hold at the window edge to fail
+                default: begin
+                  phase <= IDLE;
+                  done  <= 1'b1;
+                  fail  <= band == 5'd0 ? slow_now : fast_now;
+                end
+              endcase
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+
+endmodule
