@@ -24,6 +24,7 @@ module pll_model_checks
   bit overlap_reported = 0;
   bit tristate_reported = 0;
   bit ratio_reported = 0;
+  bit window_reported = 0;
 
   initial begin
     window_low = fits_pkg::value("window_low_v");
@@ -43,11 +44,12 @@ module pll_model_checks
   always @(posedge ref_clk) begin
     if (run === 1'b1 && cp_en === 1'b1 && late === 1'b0) quiet++;
     else quiet = 0;
-    if (locked === 1'b1 || quiet >= QUIET_CYCLES) begin
-      v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
-      if (v < window_low || v > window_high)
+    v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
+    if ((locked === 1'b1 || quiet >= QUIET_CYCLES) && (v < window_low || v > window_high)) begin
+      if (!window_reported)
         report($sformatf("vctrl %.4f V outside %.3f to %.3f V while locked", v, window_low, window_high));
-    end
+      window_reported = 1;
+    end else window_reported = 0;
   end
 
   // up and dn overlap

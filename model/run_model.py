@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+STEP_BENCH = MODEL / "bench" / "tb_step.sv"
+ICP_TABLE = MODEL / "icp_table.csv"
+BANDS = 32
+MAX_CYCLES = 1000
+STEP_ERROR_NS = 2.0
+STEP_TOLERANCE_PS = 50.0
+SETTLE_TOLERANCE_PS = 100.0
+FINAL_CYCLES = 10
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+SERIES = re.compile(r"^(error_ps|late) (\d+) (\S+)$")
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+class ModelError(Exception):
+    pass
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ModelError("%s is not on PATH" % name)
+    return path
+
+
+def sources(extra=()):
+    files = sorted(MODEL.glob("*.sv"))
+    if not files:
+        raise ModelError("no model sources in %s" % MODEL)
+    return files + [Path(f) for f in extra]
+
+
+def compile_bench(testbench, binary, extra=()):
+    testbench = Path(testbench)
+    if not testbench.is_file():
+        raise ModelError("missing testbench %s" % testbench)
+    binary = Path(binary)
+    binary.parent.mkdir(parents=True, exist_ok=True)
+    command = [tool("iverilog"), "-g2012", "-s", testbench.stem, "-o", str(binary)]
+    command += [str(f) for f in sources(extra)]
+    command.append(str(testbench))
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        raise ModelError("iverilog failed on %s:\n%s%s" % (testbench.name, done.stdout, done.stderr))
+    return binary
+
+
+def number(text, line):
+    if text == "nan":
+        return math.nan
+    if not NUMBER.match(text):
+        raise ModelError("bad number in line: %s" % line)
+    return float(text)
+
+
+def parse(text):
+    """Figures and per-cycle series from a model run; an ERROR line or any other line fails."""
+    figures, series, errors = {}, {}, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("ERROR"):
+            errors.append(line)
+            continue
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.groups()
+            if name in figures:
+                raise ModelError("figure %s printed twice" % name)
+            figures[name] = number(value, line)
+            if math.isnan(figures[name]):
+                raise ModelError("figure %s is nan" % name)
+            continue
+        match = SERIES.match(line)
+        if match:
+            name, cycle, value = match.groups()
+            cycles = series.setdefault(name, {})
+            if int(cycle) in cycles:
+                raise ModelError("%s of cycle %s printed twice" % (name, cycle))
+            cycles[int(cycle)] = number(value, line)
+            continue
+        raise ModelError("unparsed line: %s" % line)
+    if errors:
+        raise ModelError("model reported errors:\n" + "\n".join(errors[:20]))
+    if "model_errors" not in figures:
+        raise ModelError("model_errors missing: the run did not finish")
+    if figures["model_errors"] != 0:
+        raise ModelError("model_errors = %g" % figures["model_errors"])
+    return figures, series
+
+
+def series_list(series, name, cycles):
+    values = series.get(name, {})
+    if sorted(values) != list(range(1, cycles + 1)):
+        raise ModelError("%s has %d of %d cycles" % (name, len(values), cycles))
+    return [values[k] for k in range(1, cycles + 1)]
+
+
+def run(binary, fits, plusargs=()):
+    fits = Path(fits)
+    if not fits.is_file():
+        raise ModelError("missing fits file %s" % fits)
+    command = [tool("vvp"), "-n", str(binary), "+fits=%s" % fits] + list(plusargs)
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.stderr.strip():
+        raise ModelError("vvp wrote to stderr:\n" + done.stderr[:2000])
+    figures, series = parse(done.stdout)
+    if done.returncode != 0:
+        raise ModelError("vvp exited with %d" % done.returncode)
+    return figures, series
+
+
+def icp_codes(path=ICP_TABLE):
+    """The pump code of each band as one hex digit a band."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError("missing %s" % path)
+    with open(path) as handle:
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
+    if not rows or rows[0] != ["band", "f_vcal_mhz", "gain_mhz_per_v", "icp_code"]:
+        raise ModelError("%s has no pump code header" % path)
+    codes = {}
+    for row in rows[1:]:
+        if len(row) != 4 or not row[0].isdigit() or not row[3].isdigit():
+            raise ModelError("bad row in %s: %s" % (path, ",".join(row)))
+        band, code = int(row[0]), int(row[3])
+        if band in codes or not 0 <= band < BANDS or not 1 <= code <= 15:
+            raise ModelError("bad row in %s: %s" % (path, ",".join(row)))
+        codes[band] = code
+    if sorted(codes) != list(range(BANDS)):
+        raise ModelError("%s lacks a band" % path)
+    return "".join("%x" % codes[band] for band in range(BANDS))
+
+
+def window_mean(errors, first, last):
+    """Mean of cycles first to last, counted from 1, both included."""
+    if first < 1 or last < first or last > len(errors):
+        raise ModelError("cycles %d to %d lie outside %d cycles" % (first, last, len(errors)))
+    part = errors[first - 1:last]
+    if not all(math.isfinite(e) for e in part):
+        raise ModelError("a cycle in %d to %d has no feedback edge" % (first, last))
+    return sum(part) / len(part)
+
+
+def settle_cycles(errors, final, tolerance):
+    """Cycles until the error stays within tolerance of final, or inf."""
+    if not errors:
+        raise ModelError("no cycles")
+    inside = [math.isfinite(e) and abs(e - final) <= tolerance for e in errors]
+    if not inside[-1]:
+        return math.inf
+    outside = [k for k, good in enumerate(inside) if not good]
+    return outside[-1] + 1 if outside else 0
+
+
+def lock_cycles(late):
+    """Consecutive cycles at the end with late low."""
+    if not late:
+        raise ModelError("no cycles")
+    if any(value not in (0, 1) for value in late):
+        raise ModelError("late is neither 0 nor 1")
+    count = 0
+    for value in reversed(late):
+        if value:
+            break
+        count += 1
+    return count
+
+
+def step_response(fits, workdir, cycles=100, error_ns=STEP_ERROR_NS, table=ICP_TABLE):
+    """The specification's step: preset band at its lock voltage, fb leading by error_ns at N = 24."""
+    if not FINAL_CYCLES < cycles <= MAX_CYCLES:
+        raise ModelError("cycles must lie in %d to %d" % (FINAL_CYCLES + 1, MAX_CYCLES))
+    binary = compile_bench(STEP_BENCH, Path(workdir) / "tb_step.vvp")
+    figures, series = run(binary, fits, ["+cycles=%d" % cycles, "+error_ns=%.6g" % error_ns,
+                                         "+icp_codes=%s" % icp_codes(table)])
+    for name in ("band", "icp_code", "vlock_v", "wake_latency_ps", "cycles"):
+        if name not in figures:
+            raise ModelError("figure %s missing" % name)
+    if figures["cycles"] != cycles:
+        raise ModelError("bench ran %g cycles, not %d" % (figures["cycles"], cycles))
+    errors = series_list(series, "error_ps", cycles)
+    late = series_list(series, "late", cycles)
+    if not math.isfinite(errors[0]) or abs(errors[0] + error_ns * 1e3) > STEP_TOLERANCE_PS:
+        raise ModelError("first phase error %.1f ps, not %.1f ps" % (errors[0], -error_ns * 1e3))
+    final = window_mean(errors, cycles - FINAL_CYCLES + 1, cycles)
+    result = dict(figures)
+    result.update({
+        "first_error_ps": errors[0],
+        "final_error_ps": final,
+        "static_error_ps": abs(final),
+        "settle_cycles": settle_cycles(errors, final, SETTLE_TOLERANCE_PS),
+        "lock_cycles": lock_cycles(late),
+    })
+    return result, errors
+
+
+def settling_check(fits, workdir, table=ICP_TABLE):
+    """Settling judged on cycles 91 to 100 must equal that of a 200-cycle run."""
+    short, _ = step_response(fits, workdir, 100, table=table)
+    long, _ = step_response(fits, workdir, 200, table=table)
+    return short["settle_cycles"], long["settle_cycles"]
+
+
+def write_errors(path, errors):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["cycle", "error_ps"])
+        for cycle, error in enumerate(errors, 1):
+            out.writerow([cycle, "" if not math.isfinite(error) else "%.3f" % error])
+
+
+def report(figures):
+    for name, value in figures.items():
+        print("%s = %s" % (name, "%d" % value if float(value).is_integer() else "%.6g" % value))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="real-number loop model runs in Icarus")
+    parser.add_argument("run", choices=["step", "settling-check"])
+    parser.add_argument("--fits", required=True, help="fits file of one corner")
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--error-ns", type=float, default=STEP_ERROR_NS,
+                        help="phase error at the first feedback edge, fb leading")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "model"), help="run folder")
+    parser.add_argument("--errors-csv", default=None, help="per-cycle phase error of the step")
+    args = parser.parse_args(argv)
+    try:
+        if args.run == "step":
+            result, errors = step_response(args.fits, args.dir, args.cycles, args.error_ns)
+            if args.errors_csv:
+                write_errors(args.errors_csv, errors)
+            report(result)
+            if not math.isfinite(result["settle_cycles"]):
+                print("phase error did not settle within %g ps" % SETTLE_TOLERANCE_PS, file=sys.stderr)
+                return 1
+            return 0
+        short, long = settling_check(args.fits, args.dir)
+        report({"settle_cycles_100": short, "settle_cycles_200": long})
+        return 0 if short == long and math.isfinite(short) else 1
+    except ModelError as error:
+        print("model run failed: %s" % error, file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

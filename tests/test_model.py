@@ -1,0 +1,175 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import run_model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FITS = CASES / "fits_tt.txt"
+
+# figures typed in from fits_tt.txt
+R, C1, C2 = 7.0e3, 57e-12, 1.9e-12
+UP_SLOPE, DOWN_SLOPE, STEP = 0.990, 0.999, 12.5e-6
+RESET, LEAK, PERIOD = 214e-12, 9e-9, 20e-9
+LATENCY = 1.3e-9
+BAND6_VCAL, BAND6_GAIN, VCAL = 1193.9e6, 647.5e6, 0.9
+
+
+def bench(name, tmp_path, plusargs=(), fits=FITS):
+    binary = run_model.compile_bench(CASES / ("%s.sv" % name), tmp_path / ("%s.vvp" % name))
+    figures, _ = run_model.run(binary, fits, plusargs)
+    return figures
+
+
+def filter_state(x, current, span):
+    """Both filter nodes after span at a constant current, from the state matrix's eigenvectors."""
+    a = np.array([[-1 / (R * C2), 1 / (R * C2)], [1 / (R * C1), -1 / (R * C1)]])
+    b = np.array([current / C2, 0.0])
+    values, vectors = np.linalg.eig(a)
+    inverse = np.linalg.inv(vectors)
+    grow = np.diag(np.exp(values * span))
+    integral = np.diag([span if abs(v) * span < 1e-12 else (math.exp(v * span) - 1) / v for v in values])
+    return (vectors @ grow @ inverse @ x + vectors @ integral @ inverse @ b).real
+
+
+@pytest.mark.parametrize("current, width", [(100e-6, 500e-12), (-40e-6, 2e-9)])
+def test_filter_packet_closed_form(tmp_path, current, width):
+    figures = bench("tb_filter", tmp_path, ["+current_a=%g" % current, "+width_ps=%g" % (width * 1e12)])
+    x = np.array([0.9, 0.9])
+    expected = {"middle": filter_state(x, current, width / 2)}
+    x = filter_state(x, current, width)
+    expected["end"] = x
+    x = filter_state(x, 0.0, 10e-9)
+    expected["after_10ns"] = x
+    expected["after_100ns"] = filter_state(x, 0.0, 90e-9)
+    for name, (out_v, mid_v) in expected.items():
+        assert figures[name + "_out_v"] == pytest.approx(out_v, abs=1e-9)
+        assert figures[name + "_mid_v"] == pytest.approx(mid_v, abs=1e-9)
+    total = 0.9 + current * width / (C1 + C2)
+    assert figures["after_100ns_out_v"] == pytest.approx(total, abs=2e-5)
+
+
+@pytest.mark.parametrize("offset, code", [(300e-12, 8), (-300e-12, 8), (300e-12, 4), (-1.2e-9, 12)])
+def test_pump_charge_per_cycle(tmp_path, offset, code):
+    figures = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12), "+code=%d" % code])
+    up = code * STEP * UP_SLOPE
+    down = code * STEP * DOWN_SLOPE
+    up_time = RESET + max(offset, 0.0)
+    down_time = RESET + max(-offset, 0.0)
+    expected = up * up_time - down * down_time - LEAK * PERIOD
+    assert figures["charge_per_cycle_fc"] == pytest.approx(expected * 1e15, abs=0.01)
+
+
+@pytest.mark.parametrize("offset, late", [(-590e-12, True), (590e-12, False), (640e-12, True),
+                                          (-540e-12, False), (300e-12, False)])
+def test_lock_window_each_sign(tmp_path, offset, late):
+    figures = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
+    assert (figures["late"] > 0) == late
+
+
+@pytest.mark.parametrize("clamp", [0.9, 0.93])
+def test_divider_first_edge(tmp_path, clamp):
+    figures = bench("tb_divider", tmp_path, ["+clamp_v=%g" % clamp])
+    frequency = BAND6_VCAL + BAND6_GAIN * (clamp - VCAL)
+    for ratio in (16, 20, 24):
+        first = figures["first_fb_ps_%d" % ratio] * 1e-12
+        period = figures["fb_period_ps_%d" % ratio] * 1e-12
+        assert first == pytest.approx(ratio / frequency + LATENCY, abs=1e-12)
+        assert period == pytest.approx(ratio / frequency, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["fits_garbled.txt", "fits_incomplete.txt", "fits_uneven.txt",
+                                  "fits_absent.txt"])
+def test_bad_fits_fail(tmp_path, name):
+    with pytest.raises(run_model.ModelError):
+        bench("tb_divider", tmp_path, fits=CASES / name)
+
+
+def test_window_assertion_fails_the_run(tmp_path):
+    with pytest.raises(run_model.ModelError, match="outside"):
+        run_model.step_response(CASES / "fits_narrow_window.txt", tmp_path)
+
+
+def test_pump_enabled_while_stopped_fails(tmp_path):
+    with pytest.raises(run_model.ModelError, match="cp_en high while run is low"):
+        bench("tb_tristate", tmp_path)
+
+
+def test_step_settling_equals_long_run(tmp_path):
+    short, errors = run_model.step_response(FITS, tmp_path, 100)
+    long, _ = run_model.step_response(FITS, tmp_path, 200)
+    assert short["first_error_ps"] == pytest.approx(-2000.0, abs=run_model.STEP_TOLERANCE_PS)
+    assert errors[1] > errors[0]
+    assert 20 <= short["settle_cycles"] <= 40
+    assert short["settle_cycles"] == long["settle_cycles"]
+    assert short["static_error_ps"] < 50.0
+    assert short["lock_cycles"] >= 16
+
+
+def test_missing_iverilog_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run_model.ModelError, match="iverilog"):
+        run_model.compile_bench(CASES / "tb_filter.sv", tmp_path / "tb_filter.vvp")
+
+
+def test_parse_good_output():
+    figures, series = run_model.parse((CASES / "model_output_good.txt").read_text())
+    assert figures == {"band": 6, "cycles": 3, "model_errors": 0}
+    errors = run_model.series_list(series, "error_ps", 3)
+    assert errors[0] == -1999.5 and math.isnan(errors[1]) and errors[2] == 12.5
+    assert run_model.series_list(series, "late", 3) == [1, 0, 0]
+    with pytest.raises(run_model.ModelError):
+        run_model.series_list(series, "late", 4)
+
+
+@pytest.mark.parametrize("name", ["model_output_garbled.txt", "model_output_unfinished.txt",
+                                  "model_output_error.txt"])
+def test_parse_bad_output_fails(name):
+    with pytest.raises(run_model.ModelError):
+        run_model.parse((CASES / name).read_text())
+
+
+def test_parse_refuses_repeats_and_nan():
+    with pytest.raises(run_model.ModelError):
+        run_model.parse("band = 6\nband = 7\nmodel_errors = 0\n")
+    with pytest.raises(run_model.ModelError):
+        run_model.parse("band = nan\nmodel_errors = 0\n")
+    with pytest.raises(run_model.ModelError):
+        run_model.parse("late 1 0\nlate 1 1\nmodel_errors = 0\n")
+
+
+def test_settle_cycles_known_answer():
+    errors = [-2000.0, 500.0, 150.0, 90.0, 20.0, 10.0, 10.0]
+    assert run_model.settle_cycles(errors, 10.0, 100.0) == 3
+    assert run_model.settle_cycles(errors, -60.0, 100.0) == 4
+    assert run_model.settle_cycles(errors + [300.0], 10.0, 100.0) == math.inf
+    assert run_model.settle_cycles([5.0, math.nan, 5.0], 5.0, 100.0) == 2
+    with pytest.raises(run_model.ModelError):
+        run_model.settle_cycles([], 0.0, 100.0)
+
+
+def test_window_mean_and_lock_cycles():
+    assert run_model.window_mean([1.0, 2.0, 4.0, 8.0], 2, 4) == pytest.approx(14.0 / 3)
+    with pytest.raises(run_model.ModelError):
+        run_model.window_mean([1.0, 2.0], 1, 3)
+    with pytest.raises(run_model.ModelError):
+        run_model.window_mean([1.0, math.nan], 1, 2)
+    assert run_model.lock_cycles([1, 1, 0, 1, 0, 0]) == 2
+    assert run_model.lock_cycles([0, 0, 1]) == 0
+    with pytest.raises(run_model.ModelError):
+        run_model.lock_cycles([0, 2])
+
+
+def test_icp_codes():
+    codes = run_model.icp_codes()
+    assert len(codes) == 32 and codes[6] == "6" and codes[31] == "d"
+    with pytest.raises(run_model.ModelError):
+        run_model.icp_codes(CASES / "icp_table_bad.csv")
+    with pytest.raises(run_model.ModelError):
+        run_model.icp_codes(CASES / "icp_table_absent.csv")
