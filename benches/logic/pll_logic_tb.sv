@@ -53,9 +53,14 @@ module pll_logic_tb;
     .cp_en (cp_en), .preset (preset), .vsel (vsel), .icp (icp), .band (band), .sel (sel)
   );
 
+  // the model checks vctrl inside the window while locked, except while the bench clamps it
+  logic model_checks_lock = 1'b1;
+  wire  model_locked = model_checks_lock ? locked : 1'bz;
+
   pll_model model (
     .ref_clk (ref_clk), .run_req (run_req), .bias_en (1'b1), .bias_start (bias_start),
     .cp_en (cp_en), .preset (preset), .vsel (vsel), .icp (icp), .band (band), .sel (sel),
+    .locked (model_locked),
     .fb (fb), .up (up), .dn (dn), .late (late), .vhi (vhi), .vlo (vlo), .run (run),
     .vctrl_v (vctrl_v), .freq_hz (freq_hz)
   );
@@ -110,19 +115,10 @@ module pll_logic_tb;
       end
   end
 
-  // band frequency at vcal seen during the search races
-  real f_seen [32];
-  int  raced [32];
-  real vctrl_last = 0.0;
-
-  always @(posedge ref_clk) begin
-    if (mode == SEARCH && preset && vsel == 2'b00 && run && run_req
-        && vctrl_v - vctrl_last < 1e-3 && vctrl_last - vctrl_v < 1e-3) begin
-      f_seen[band] = freq_hz;
-      raced[band] = 1;
-    end
-    vctrl_last = vctrl_v;
-  end
+  // settled frequency of a band at vcal, from the model's own curves
+  function automatic real band_hz(int code);
+    return model.osc.frequency(code, 0.5 * fits_pkg::value("vdd_v"));
+  endfunction
 
   // invariants checked in every case
   logic [4:0] band_locked;
@@ -204,30 +200,27 @@ module pll_logic_tb;
     #3.1 rst_n = 1'b1;
   endtask
 
-  // the chosen band must be the nearest of those raced, within the search resolution
+  // the chosen band must be the nearest at vcal with the bias settled, within the search resolution
   task automatic check_band(logic [1:0] code);
     logic [7:0] value;
     real error, best, other;
+    int best_band;
     read_register(5'h02 + code, value);
-    if (!raced[value[4:0]]) begin
-      fail($sformatf("ratio %0d: band %0d chosen without a race at vcal", divide_of(code), value));
-      return;
-    end
-    error = 100.0 * (f_seen[value[4:0]] / target_hz(code) - 1.0);
-    best = error < 0 ? -error : error;
-    for (int other_band = 0; other_band < 32; other_band++)
-      if (raced[other_band]) begin
-        other = 100.0 * (f_seen[other_band] / target_hz(code) - 1.0);
-        other = other < 0 ? -other : other;
-        if (other + RESOLUTION_PCT < best)
-          fail($sformatf("ratio %0d: band %0d at %.2f %% chosen, band %0d lies at %.2f %%",
-                         divide_of(code), value, error, other_band, other));
+    error = 100.0 * (band_hz(value[4:0]) / target_hz(code) - 1.0);
+    best = 1e9;
+    best_band = 0;
+    for (int other_band = 0; other_band < 32; other_band++) begin
+      other = 100.0 * (band_hz(other_band) / target_hz(code) - 1.0);
+      other = other < 0 ? -other : other;
+      if (other < best) begin
+        best = other;
+        best_band = other_band;
       end
+    end
+    if ((error < 0 ? -error : error) > best + RESOLUTION_PCT)
+      fail($sformatf("ratio %0d: band %0d at %.2f %% chosen, band %0d lies within %.2f %%",
+                     divide_of(code), value, error, best_band, best));
     $display("note ratio %0d: band %0d at %.2f %% of the target at vcal", divide_of(code), value, error);
-  endtask
-
-  task automatic clear_races();
-    for (int index = 0; index < 32; index++) raced[index] = 0;
   endtask
 
   task automatic expect_mode_seen(string what, mode_t wanted, mode_t unwanted, int cycles);
@@ -346,7 +339,7 @@ module pll_logic_tb;
     what = $sformatf("band %.1f %% off", 100.0 * offset);
     start_cold(2'd1);
     expect_lock("cold start", COLD_CYCLES);
-    f_band = f_seen[code_of(2'd2)];
+    f_band = band_hz(code_of(2'd2));
     @(negedge ref_clk);
     standby = 1'b1;
     wait_cycles(10);
@@ -359,16 +352,17 @@ module pll_logic_tb;
     expect_held(what, 200);
   endtask
 
-  // the loop pushed past the band's reach by a step of the reference
-  task automatic case_rail(real step);
+  // vctrl held at a rail, as in a runaway loop
+  task automatic case_rail(real rail_v);
     int cycles;
     string what;
-    what = $sformatf("reference step of %.0f %%", 100.0 * step);
+    what = $sformatf("vctrl held at %.2f V", rail_v);
     start_cold(2'd1);
     expect_lock("cold start", COLD_CYCLES);
-    expect_held("before the step", 100);
+    expect_held("before the clamp", 100);
     @(negedge ref_clk);
-    period_ns = period_ns / (1.0 + step);
+    model_checks_lock = 1'b0;
+    model.filter.clamp(rail_v);
     cycles = -1;
     for (int count = 0; count < 8; count++) begin
       @(posedge ref_clk);
@@ -379,6 +373,10 @@ module pll_logic_tb;
       end
     end
     if (cycles < 0) fail($sformatf("%s: lock not lost within 8 cycles", what));
+    else $display("note %s: lock lost after %0d cycles", what, cycles + 1);
+    wait_cycles(20);
+    model.filter.release_clamp();
+    model_checks_lock = 1'b1;
     expect_lock($sformatf("%s, after a new search", what), COLD_CYCLES);
     if (cal_fail) fail($sformatf("%s: cal_fail set", what));
   endtask
@@ -398,7 +396,7 @@ module pll_logic_tb;
     expect_lock("cold start", COLD_CYCLES);
     check_band(2'd2);
     read_register(5'h04, value);
-    error = 100.0 * (f_seen[value[4:0]] / target_hz(2'd2) - 1.0);
+    error = 100.0 * (band_hz(value[4:0]) / target_hz(2'd2) - 1.0);
     if (error > -2.5 || error < -3.5) fail($sformatf("band at %.2f %% chosen, not the one at -3.0 %%", error));
   endtask
 
@@ -523,8 +521,8 @@ module pll_logic_tb;
     else if (case_name == "drift_vhi") case_drift();
     else if (case_name == "band_slow_4p7") case_band_off(-0.047);
     else if (case_name == "band_fast_4p7") case_band_off(0.047);
-    else if (case_name == "rail_high") case_rail(0.30);
-    else if (case_name == "rail_low") case_rail(-0.30);
+    else if (case_name == "rail_high") case_rail(1.8);
+    else if (case_name == "rail_low") case_rail(0.0);
     else if (case_name == "slow_fits_24") case_corner(2'd2);
     else if (case_name == "fast_fits_16") case_corner(2'd0);
     else if (case_name == "neighbours") case_neighbours();

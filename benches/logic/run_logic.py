@@ -13,33 +13,33 @@ BENCH = ROOT / "benches" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
 RTL = sorted((ROOT / "rtl").glob("pll_ctrl*.sv"))
 
-# case name, fits file, plusargs for the development stand-in
 CASES = [
-    ("cold_16", "fits_tt.txt", ""),
-    ("cold_20", "fits_tt.txt", ""),
-    ("cold_24", "fits_tt.txt", ""),
-    ("rate_changes", "fits_tt.txt", ""),
-    ("standby_short", "fits_tt.txt", ""),
-    ("standby_long", "fits_tt.txt", ""),
-    ("ref_jump_5ns", "fits_tt.txt", ""),
-    ("unreachable", "fits_tt.txt", ""),
-    ("drift_vhi", "fits_tt.txt", ""),
-    ("band_slow_4p7", "fits_tt.txt", ""),
-    ("band_fast_4p7", "fits_tt.txt", ""),
-    ("rail_high", "fits_tt.txt", ""),
-    ("rail_low", "fits_tt.txt", ""),
-    ("slow_fits_24", "fits_slow.txt", "+stub_scale=0.732"),
-    ("fast_fits_16", "fits_fast.txt", "+stub_scale=1.535"),
-    ("neighbours", "fits_neighbours.txt", "+stub_neighbours"),
-    ("registers", "fits_tt.txt", ""),
-    ("mid_search_standby", "fits_tt.txt", ""),
-    ("mid_search_rate", "fits_tt.txt", ""),
-    ("mid_search_reset", "fits_tt.txt", ""),
+    ("cold_16", "fits_tt.txt"),
+    ("cold_20", "fits_tt.txt"),
+    ("cold_24", "fits_tt.txt"),
+    ("rate_changes", "fits_tt.txt"),
+    ("standby_short", "fits_tt.txt"),
+    ("standby_long", "fits_tt.txt"),
+    ("ref_jump_5ns", "fits_tt.txt"),
+    ("unreachable", "fits_tt.txt"),
+    ("drift_vhi", "fits_tt.txt"),
+    ("band_slow_4p7", "fits_tt.txt"),
+    ("band_fast_4p7", "fits_tt.txt"),
+    ("rail_high", "fits_tt.txt"),
+    ("rail_low", "fits_tt.txt"),
+    ("slow_fits_24", "fits_slow.txt"),
+    ("fast_fits_16", "fits_fast.txt"),
+    ("neighbours", "fits_neighbours.txt"),
+    ("registers", "fits_tt.txt"),
+    ("mid_search_standby", "fits_tt.txt"),
+    ("mid_search_rate", "fits_tt.txt"),
+    ("mid_search_reset", "fits_tt.txt"),
 ]
 CAL_FAIL_CASE = "unreachable"
 
 RESULT = re.compile(r"^result (\S+) failures (\d+) cal_fail ([01]) band (\d+) cp_en ([01])$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+MODEL_ERRORS = re.compile(r"^model_errors = (\d+)$")
 
 
 class BenchError(RuntimeError):
@@ -68,11 +68,17 @@ class CaseResult:
 def parse_case(text, name):
     """Result of one case from its simulation output; a missing or garbled result fails."""
     results = []
+    counts = []
     bench_errors = 0
     model_errors = 0
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("result"):
+        if line.startswith("model_errors"):
+            match = MODEL_ERRORS.match(line)
+            if not match:
+                raise BenchError(f"{name}: garbled model error count {line!r}")
+            counts.append(int(match.group(1)))
+        elif line.startswith("result"):
             match = RESULT.match(line)
             if not match:
                 raise BenchError(f"{name}: garbled result line {line!r}")
@@ -83,6 +89,8 @@ def parse_case(text, name):
             model_errors += 1
     if len(results) != 1:
         raise BenchError(f"{name}: {len(results)} result lines, expected one")
+    if len(counts) != 1:
+        raise BenchError(f"{name}: {len(counts)} model error counts, expected one")
     match = results[0]
     if match.group(1) != name:
         raise BenchError(f"{name}: result belongs to case {match.group(1)}")
@@ -90,7 +98,7 @@ def parse_case(text, name):
     if failures != bench_errors:
         raise BenchError(f"{name}: {failures} failures counted, {bench_errors} printed")
     return CaseResult(name, failures, match.group(3) == "1", int(match.group(4)),
-                      match.group(5) == "1", model_errors)
+                      match.group(5) == "1", max(model_errors, counts[0]))
 
 
 def parse_reset(text):
@@ -109,7 +117,7 @@ def parse_reset(text):
 def figures(cases, unknown):
     """Bench figures from the case results and the reset test."""
     by_name = {case.name: case for case in cases}
-    missing = [name for name, _, _ in CASES if name not in by_name]
+    missing = [name for name, _ in CASES if name not in by_name]
     if missing:
         raise BenchError("cases without a result: " + ", ".join(missing))
     return {
@@ -142,16 +150,14 @@ def simulate(image, plusargs):
     return done.stdout
 
 
-def model_sources(stub):
-    if stub:
-        return [BENCH / "stub" / "pll_model.sv"]
+def model_sources():
     sources = sorted((ROOT / "model").glob("*.sv"))
     if not any(source.name == "pll_model.sv" for source in sources):
         raise BenchError("model/pll_model.sv not found")
     return sources
 
 
-def run(work, stub, only):
+def run(work, only):
     work.mkdir(parents=True, exist_ok=True)
     reset_image = work / "pll_ctrl_reset_tb.vvp"
     compile_bench(RTL + [BENCH / "pll_ctrl_reset_tb.sv"], "pll_ctrl_reset_tb", reset_image)
@@ -160,18 +166,15 @@ def run(work, stub, only):
     unknown = parse_reset(reset_text)
 
     image = work / "pll_logic_tb.vvp"
-    compile_bench(RTL + model_sources(stub) + [BENCH / "pll_logic_tb.sv"], "pll_logic_tb", image)
+    compile_bench(RTL + model_sources() + [BENCH / "pll_logic_tb.sv"], "pll_logic_tb", image)
     results = []
-    for name, fits, stub_args in CASES:
+    for name, fits in CASES:
         if only and name not in only:
             continue
-        if stub:
-            plusargs = [f"+case={name}"] + stub_args.split()
-        else:
-            fits_path = CASES_DIR / fits
-            if not fits_path.is_file():
-                raise BenchError(f"{name}: fits file {fits_path} not found")
-            plusargs = [f"+case={name}", f"+fits={fits_path}"]
+        fits_path = CASES_DIR / fits
+        if not fits_path.is_file():
+            raise BenchError(f"{name}: fits file {fits_path} not found")
+        plusargs = [f"+case={name}", f"+fits={fits_path}"]
         text = simulate(image, plusargs)
         (work / f"{name}.log").write_text(text)
         case = parse_case(text, name)
@@ -183,12 +186,11 @@ def run(work, stub, only):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="self-checking bench of pll_ctrl around the loop model")
-    parser.add_argument("--stub", action="store_true", help="use the development stand-in, not model/")
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
     parser.add_argument("cases", nargs="*", help="run only these cases (no figures)")
     args = parser.parse_args(argv)
     try:
-        results, unknown = run(args.work, args.stub, set(args.cases))
+        results, unknown = run(args.work, set(args.cases))
         if args.cases:
             return 0 if all(case.total == 0 for case in results) and unknown == 0 else 1
         values = figures(results, unknown)
