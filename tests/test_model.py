@@ -173,3 +173,24 @@ def test_icp_codes():
         run_model.icp_codes(CASES / "icp_table_bad.csv")
     with pytest.raises(run_model.ModelError):
         run_model.icp_codes(CASES / "icp_table_absent.csv")
+
+
+def test_preset_slew_and_taps(tmp_path):
+    figures = bench("tb_preset", tmp_path)
+    slope = 160e-6 / (C1 + C2 + 5e-12)
+    starts = {"edge_low": 0.9, "vcal": 0.54, "edge_high": 0.9}
+    taps = {"edge_low": 0.54, "vcal": 0.9, "edge_high": 1.26, "both": 1.26}
+    for name, start in starts.items():
+        direction = 1.0 if taps[name] > start else -1.0
+        assert figures[name + "_50ns_mid_v"] == pytest.approx(start + direction * slope * 50e-9, abs=1e-4)
+    for name, tap in taps.items():
+        assert figures[name + "_300ns_v"] == pytest.approx(tap, abs=1e-9)
+    assert [figures[name + "_vhi"] for name in taps] == [0, 0, 1, 1]
+    assert [figures[name + "_vlo"] for name in taps] == [1, 0, 0, 0]
+
+
+def test_bias_settling(tmp_path):
+    figures = bench("tb_bias", tmp_path)
+    assert figures["off_level"] == 0.0
+    assert figures["start_1us_level"] == pytest.approx(1 - math.exp(-1.0 / 0.5), abs=2e-3)
+    assert figures["settle_5us_level"] == pytest.approx(1 - math.exp(-2.0 - 5.0 / 5.0), abs=2e-3)
