@@ -43,7 +43,7 @@ package fits_pkg;
     return $sformatf("osc_band_%0d_hz", band);
   endfunction
 
-  // count a name must carry: 0 for the grid's own length, -1 for an unknown name
+  // 0 asks for the grid's length, -1 marks an unknown name
   function automatic int expected_count(input string name);
     for (int index = 0; scalar_name(index) != ""; index++)
       if (scalar_name(index) == name) return 1;

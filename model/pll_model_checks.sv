@@ -70,7 +70,7 @@ module pll_model_checks
       report("up and dn held together");
     end
 
-  // the pump is tri-stated whenever the ring is stopped; checked mid-cycle, when both have settled
+  // tri-state and ratio, checked mid-cycle because cp_en and run move on the rising edge
   always @(negedge ref_clk) begin
     if (run !== 1'b1 && cp_en === 1'b1) begin
       if (!tristate_reported) report("cp_en high while run is low");

@@ -60,8 +60,8 @@ module pll_osc
     return bias_level * frequency(band, node(segment, $realtime * 1e-12, 0, r, c1, c2));
   endfunction
 
-  // The ring is stepped on a fixed grid and each edge is issued one step after the crossing
-  // found in that step, so the output is the true ring delayed by exactly STEP_S.
+  // each edge leaves one step after the crossing found in that step, so the ring output
+  // lags the true ring by exactly STEP_S
   always @(posedge run) begin
     phase = 0.0;
     next_edge = 0.5;
