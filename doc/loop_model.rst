@@ -141,7 +141,7 @@ The ports are those of pll_core, with one input added for the assertions.
    * - vctrl_v
      - out
      - real
-     - vctrl in volts, refreshed at every event and ref_clk edge
+     - vctrl in volts, refreshed at every event and rising edge of ref_clk
    * - freq_hz
      - out
      - real

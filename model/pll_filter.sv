@@ -41,10 +41,7 @@ module pll_filter
 
   always @(current or preset or tap_v or slope) restart();
 
-  always @(observe) begin
-    vctrl_v = voltage(0);
-    mid_v = voltage(1);
-  end
+  always @(posedge observe) vctrl_v = voltage(0);
 
   // bench hooks: an initial condition on both capacitors, or both held at a voltage
   task automatic set_voltage(input real v);

@@ -44,8 +44,9 @@ module pll_model_checks
   always @(posedge ref_clk) begin
     if (run === 1'b1 && cp_en === 1'b1 && late === 1'b0) quiet++;
     else quiet = 0;
-    v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
-    if ((locked === 1'b1 || quiet >= QUIET_CYCLES) && (v < window_low || v > window_high)) begin
+    if (locked === 1'b1 || quiet >= QUIET_CYCLES) v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
+    else v = window_low;
+    if (v < window_low || v > window_high) begin
       if (!window_reported)
         report($sformatf("vctrl %.4f V outside %.3f to %.3f V while locked", v, window_low, window_high));
       window_reported = 1;

@@ -55,14 +55,32 @@ module pll_osc
     return 0.5 * (low + high);
   endfunction
 
+  // the segment unpacked once, for the many steps that read it
+  real start_s, out_v, mid_v, current, tap, slope;
+  bit preset;
+
+  task automatic unpack();
+    start_s = $bitstoreal(segment[63:0]);
+    out_v = $bitstoreal(segment[127:64]);
+    mid_v = $bitstoreal(segment[191:128]);
+    current = $bitstoreal(segment[255:192]);
+    tap = $bitstoreal(segment[319:256]);
+    slope = $bitstoreal(segment[383:320]);
+    preset = segment[384];
+  endtask
+
+  always @(segment) unpack();
+
   function automatic real running_frequency();
     if ($isunknown(band)) return 0.0;
-    return bias_level * frequency(band, node(segment, $realtime * 1e-12, 0, r, c1, c2));
+    return bias_level * frequency(band, voltage($realtime * 1e-12 - start_s, out_v, mid_v, current, preset,
+                                                tap, slope, 0, r, c1, c2));
   endfunction
 
   // each edge leaves one step after the crossing found in that step, so the ring output
   // lags the true ring by exactly STEP_S
   always @(posedge run) begin
+    unpack();
     phase = 0.0;
     next_edge = 0.5;
     level = 1;

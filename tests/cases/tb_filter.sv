@@ -15,10 +15,11 @@ module tb_filter;
   pll_filter filter (.current, .preset(1'b0), .tap_v, .slope, .observe, .segment, .vctrl_v, .mid_v);
 
   task automatic sample(input string name);
-    observe = ~observe;
+    observe = 1;
     #0;
     $display("%s_out_v = %.12f", name, vctrl_v);
-    $display("%s_mid_v = %.12f", name, mid_v);
+    $display("%s_mid_v = %.12f", name, filter.voltage(1));
+    observe = 0;
   endtask
 
   initial begin
