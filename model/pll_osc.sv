@@ -91,6 +91,10 @@ module pll_osc
       if (run !== 1'b1) break;
       f_next = running_frequency();
       next_phase = phase + 0.5 * (f_last + f_next) * STEP_S;
+      if (next_phase - phase >= 0.5) begin
+        $display("ERROR ring at %.3g Hz passes two edges in one step", f_next);
+        $fatal(1, "ring step too long");
+      end
       if (next_phase >= next_edge) begin
         fraction = (next_edge - phase) / (next_phase - phase);
         level = ~level;
