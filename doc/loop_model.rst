@@ -7,7 +7,7 @@ under the block's name in model/, and pll_model connects them with the
 digital ports of pll_core. Every block value comes from a fits file given as
 ``+fits=PATH``. The model is event driven. Between two edges of up, dn,
 cp_en, icp, preset or vsel the filter is solved exactly, and the oscillator
-integrates the frequency of vctrl on a 10 ps grid, so that the proportional
+integrates the frequency of vctrl on a 25 ps grid, so that the proportional
 kick of each pump pulse reaches the phase of fb.
 
 Blocks
@@ -72,7 +72,7 @@ The packages sort ahead of the blocks, so ``model/*.sv`` compiles in the
 order the shell gives. Testbenches of the model live in model/bench/ and are
 selected with ``-s``, so that no other module becomes a root.
 
-The ring is stepped on a fixed grid of 10 ps, and each edge is issued one
+The ring is stepped on a fixed grid of 25 ps, and each edge is issued one
 step after the crossing found in that step. The ring output is then the true
 ring delayed by exactly one step, and the divider takes that step off the
 wake latency. Outputs that a flop of pll_ctrl samples on the edge that
@@ -273,7 +273,7 @@ lock counts the cycles at the end with late low.
    python3 model/run_model.py settling-check --fits tests/cases/fits_tt.txt
 
 The figures below come from the model on the hand-made fits file
-tests/cases/fits_tt.txt, from these two commands at commit 58ee6fc. They
+tests/cases/fits_tt.txt, from these two commands at commit 810014e. They
 are not transistor figures. The settling check runs the step for 100 and
 for 200 cycles and requires the same settling from both final values.
 
@@ -295,7 +295,7 @@ for 200 cycles and requires the same settling from both final values.
    * - Cycles locked at the end of the run
      - 96
 
-The run of 600 reference cycles takes about 3 s of CPU.
+The run of 600 reference cycles takes about 1 s of CPU.
 
 Not modelled
 ------------
