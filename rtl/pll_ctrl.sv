@@ -1,5 +1,6 @@
 module pll_ctrl #(
-  parameter int BIAS_START_CYCLES = 32,
+  // bias_start spans most of reset, because nbias settles with 0.5 us only while it is high
+  parameter int BIAS_START_CYCLES = 192,
   parameter int RESET_CYCLES      = 256
 ) (
   input  logic       ref_clk,

@@ -1,5 +1,6 @@
 module pll_ctrl_search #(
   parameter int PRESET_CYCLES = 8,
+  parameter int PRESET_LIMIT  = 48,
   parameter int RACE_CYCLES   = 38
 ) (
   input  logic       clk,
@@ -8,6 +9,7 @@ module pll_ctrl_search #(
   input  logic       abort,
   input  logic       up_seen,
   input  logic       dn_seen,
+  input  logic       outside,
   output logic       busy,
   output logic       done,
   output logic       fail,
@@ -29,6 +31,7 @@ module pll_ctrl_search #(
   logic       kept_any, cleared_any;
   logic [5:0] kept_first, cleared_first;
   logic [5:0] count;
+  logic [5:0] settle_count;
   logic [5:0] first;
   logic       first_up;
 
@@ -44,6 +47,17 @@ module pll_ctrl_search #(
 
   assign busy = phase != IDLE;
 
+  // a slow band (up first) clears the trial bit, a fast or close one keeps it
+  logic [4:0] next_prefix;
+  logic       next_kept_any, next_cleared_any;
+  logic [5:0] next_kept_first, next_cleared_first;
+
+  assign next_prefix        = slow_now ? prefix : band;
+  assign next_kept_any      = kept_any || !slow_now;
+  assign next_cleared_any   = cleared_any || slow_now;
+  assign next_kept_first    = slow_now ? kept_first : first_now;
+  assign next_cleared_first = slow_now ? first_now : cleared_first;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase         <= IDLE;
@@ -55,6 +69,7 @@ module pll_ctrl_search #(
       kept_first    <= NONE;
       cleared_first <= NONE;
       count         <= '0;
+      settle_count  <= '0;
       first         <= NONE;
       first_up      <= 1'b0;
       done          <= 1'b0;
@@ -77,18 +92,25 @@ module pll_ctrl_search #(
         kept_any    <= 1'b0;
         cleared_any <= 1'b0;
         count       <= '0;
+        settle_count <= '0;
         fail        <= 1'b0;
         run         <= 1'b0;
         vsel        <= VSEL_CAL;
         band        <= 5'd16;
       end else begin
         case (phase)
+          // the preset count starts once vctrl is back between the taps, so that a filter
+          // left at a rail is settled too; a window-edge step presets outside them by design
           SETTLE: begin
-            if (count == 6'(PRESET_CYCLES - 1)) begin
-              phase <= RACE;
+            if (settle_count != 6'(PRESET_LIMIT)) settle_count <= settle_count + 6'd1;
+            if (outside && step != EDGE && settle_count != 6'(PRESET_LIMIT)) begin
               count <= '0;
-              first <= NONE;
-              run   <= 1'b1;
+            end else if (count == 6'(PRESET_CYCLES - 1)) begin
+              phase        <= RACE;
+              count        <= '0;
+              settle_count <= '0;
+              first        <= NONE;
+              run          <= 1'b1;
             end else begin
               count <= count + 6'd1;
             end
@@ -108,24 +130,7 @@ module pll_ctrl_search #(
               vsel  <= VSEL_CAL;
 
               case (step)
-                // a slow band (up first) clears the trial bit, a fast or close one keeps it
-                TRIAL: begin : trial_step
-                  logic [4:0] next_prefix;
-                  logic       next_kept_any, next_cleared_any;
-                  logic [5:0] next_kept_first, next_cleared_first;
-                  next_prefix        = prefix;
-                  next_kept_any      = kept_any;
-                  next_cleared_any   = cleared_any;
-                  next_kept_first    = kept_first;
-                  next_cleared_first = cleared_first;
-                  if (slow_now) begin
-                    next_cleared_any   = 1'b1;
-                    next_cleared_first = first_now;
-                  end else begin
-                    next_prefix     = band;
-                    next_kept_any   = 1'b1;
-                    next_kept_first = first_now;
-                  end
+                TRIAL: begin
                   prefix        <= next_prefix;
                   kept_any      <= next_kept_any;
                   cleared_any   <= next_cleared_any;

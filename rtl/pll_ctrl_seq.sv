@@ -1,7 +1,9 @@
 module pll_ctrl_seq #(
-  parameter int BIAS_START_CYCLES = 32,
+  // bias_start spans most of reset, because nbias settles with 0.5 us only while it is high
+  parameter int BIAS_START_CYCLES = 192,
   parameter int RESET_CYCLES      = 256,
   parameter int PRESET_CYCLES     = 8,
+  parameter int PRESET_LIMIT      = 48,
   parameter int ACQUIRE_CYCLES    = 256,
   parameter int STANDBY_CYCLES    = 1 << 15
 ) (
@@ -48,6 +50,7 @@ module pll_ctrl_seq #(
   logic [2:0]  pending;
   logic [1:0]  search_ratio;
   logic        retried;
+  logic [5:0]  wait_count;
 
   logic        search_start, search_abort, search_busy, search_done, search_fail, search_run;
   logic [1:0]  search_vsel;
@@ -71,7 +74,8 @@ module pll_ctrl_seq #(
   assign next_pending  = remaining[0] ? 2'd0 : remaining[1] ? 2'd1 : 2'd2;
 
   pll_ctrl_search #(
-    .PRESET_CYCLES (PRESET_CYCLES)
+    .PRESET_CYCLES (PRESET_CYCLES),
+    .PRESET_LIMIT  (PRESET_LIMIT)
   ) search (
     .clk     (clk),
     .rst_n   (rst_n),
@@ -79,6 +83,7 @@ module pll_ctrl_seq #(
     .abort   (search_abort),
     .up_seen (up_seen),
     .dn_seen (dn_seen),
+    .outside (vhi || vlo),
     .busy    (search_busy),
     .done    (search_done),
     .fail    (search_fail),
@@ -117,6 +122,7 @@ module pll_ctrl_seq #(
       pending      <= 3'b111;
       search_ratio <= 2'd0;
       retried      <= 1'b0;
+      wait_count   <= '0;
       cal_fail     <= 1'b0;
       search_start <= 1'b0;
       search_abort <= 1'b0;
@@ -136,6 +142,7 @@ module pll_ctrl_seq #(
       code_we      <= '0;
       code_used    <= 1'b0;
       timer        <= timer + 16'd1;
+      if (mode != WAKE) wait_count <= '0;
 
       if (mode != RESET && standby && mode != STANDBY) begin
         mode         <= STANDBY;
@@ -195,7 +202,8 @@ module pll_ctrl_seq #(
             end
           end
 
-          // preset path: filter to vcal with the ring stopped, then a phase-aligned restart
+          // preset path: filter to vcal with the ring stopped, then a phase-aligned restart;
+          // the count waits for vctrl between the taps, up to the same limit as a search step
           WAKE: begin
             run    <= 1'b0;
             cp_en  <= 1'b0;
@@ -203,7 +211,8 @@ module pll_ctrl_seq #(
             vsel   <= 2'b00;
             sel    <= ratio;
             band   <= code_of_ratio;
-            if (ratio != sel || code_of_ratio != band) begin
+            if (wait_count != 6'(PRESET_LIMIT)) wait_count <= wait_count + 6'd1;
+            if (ratio != sel || code_of_ratio != band || ((vhi || vlo) && wait_count != 6'(PRESET_LIMIT))) begin
               timer <= '0;
             end else if (timer >= 16'(PRESET_CYCLES - 1)) begin
               mode      <= ACQUIRE;

@@ -437,7 +437,10 @@ module pll_logic_tb;
     logic [4:0] running;
     start_cold(2'd2);
     expect_lock("cold start", COLD_CYCLES);
-    for (int address = 0; address < 32; address++) read_register(5'(address), snapshot[address]);
+    for (int address = 0; address < 32; address++) begin
+      read_register(5'(address), again);
+      snapshot[address] = again;
+    end
     if (snapshot[1] != {3'd0, 3'(LOCKED), 1'b0, 1'b1}) fail($sformatf("status reads %02h while locked", snapshot[1]));
 
     // unmapped addresses

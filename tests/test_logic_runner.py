@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import run_logic  # noqa: E402
+from run_logic import BenchError, CaseResult  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def passing_results():
+    return [CaseResult(name, 0, name == "unreachable", 0 if name == "unreachable" else 6, True, 0)
+            for name, _ in run_logic.CASES]
+
+
+def test_case_passing():
+    case = run_logic.parse_case(read("logic_case_good.txt"), "cold_24")
+    assert (case.failures, case.model_errors, case.cal_fail, case.band, case.cp_en) == (0, 0, False, 6, True)
+    assert case.total == 0
+
+
+def test_case_counts_bench_and_model_errors():
+    case = run_logic.parse_case(read("logic_case_failed.txt"), "rate_changes")
+    assert (case.failures, case.model_errors, case.total) == (2, 1, 3)
+
+
+def test_case_garbled_result_fails():
+    with pytest.raises(BenchError, match="garbled"):
+        run_logic.parse_case(read("logic_case_garbled.txt"), "cold_24")
+
+
+def test_case_without_result_fails():
+    with pytest.raises(BenchError, match="0 result lines"):
+        run_logic.parse_case(read("logic_case_truncated.txt"), "cold_24")
+
+
+def test_case_of_another_name_fails():
+    with pytest.raises(BenchError, match="belongs to case"):
+        run_logic.parse_case(read("logic_case_good.txt"), "cold_16")
+
+
+def test_case_with_uncounted_error_fails():
+    text = "ERROR logic cold_24 at cycle 5: extra\n" + read("logic_case_good.txt")
+    with pytest.raises(BenchError, match="1 printed"):
+        run_logic.parse_case(text, "cold_24")
+
+
+def test_case_without_model_count_fails():
+    text = read("logic_case_good.txt").replace("model_errors = 0\n", "")
+    with pytest.raises(BenchError, match="model error counts"):
+        run_logic.parse_case(text, "cold_24")
+
+
+def test_model_errors_taken_from_the_larger_count():
+    lines = read("logic_case_good.txt").replace("model_errors = 0", "model_errors = 3")
+    assert run_logic.parse_case(lines, "cold_24").model_errors == 3
+    lines = "ERROR checks: up and dn overlap\n" + read("logic_case_good.txt")
+    assert run_logic.parse_case(lines, "cold_24").model_errors == 1
+
+
+def test_reset_known_answers():
+    assert run_logic.parse_reset(read("logic_reset_good.txt")) == 0
+    assert run_logic.parse_reset(read("logic_reset_unknown.txt")) == 2
+
+
+def test_reset_count_disagreeing_with_errors_fails():
+    with pytest.raises(BenchError, match="1 printed"):
+        run_logic.parse_reset(read("logic_reset_garbled.txt"))
+
+
+def test_reset_without_count_fails():
+    with pytest.raises(BenchError, match="0 unknown_outputs"):
+        run_logic.parse_reset("ERROR reset: icp was unknown\n")
+
+
+def test_figures_sum_failures():
+    results = passing_results()
+    results[3] = CaseResult(results[3].name, 2, False, 6, True, 1)
+    results[5] = CaseResult(results[5].name, 1, False, 6, True, 0)
+    assert run_logic.figures(results, 0) == {"failures": 4, "cal_fail_flagged": 1, "unknown_outputs": 0}
+    assert run_logic.figures(list(reversed(results)), 3)["failures"] == 4
+
+
+def test_cal_fail_flag_needs_closed_loop_on_end_code():
+    case = run_logic.parse_case(read("logic_case_unreachable.txt"), "unreachable")
+    assert case.cal_fail_closed
+    for flag, band, cp_en in ((False, 0, True), (True, 1, True), (True, 0, False)):
+        results = [case if case.name != "unreachable" else CaseResult("unreachable", 0, flag, band, cp_en, 0)
+                   for case in passing_results()]
+        assert run_logic.figures(results, 0)["cal_fail_flagged"] == 0
+
+
+def test_figures_with_a_missing_case_fail():
+    with pytest.raises(BenchError, match="without a result: registers"):
+        run_logic.figures([case for case in passing_results() if case.name != "registers"], 0)
