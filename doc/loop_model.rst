@@ -47,7 +47,9 @@ Blocks
    * - pll_filter
      - model/pll_filter.sv
      - R in series with C1, C2 shunt, solved exactly for a constant current,
-       and during preset both nodes moved to the tap at the preset slope
+       and during preset both nodes moved to the tap at the preset slope.
+       vctrl is held at 0 V or vdd_v once the pump drives it there, while
+       C1 settles to the rail through R
    * - pll_osc
      - model/pll_osc.sv
      - frequency of the band, linear between the grid voltages and extended
@@ -301,7 +303,8 @@ Not modelled
 ------------
 
 The model has no noise, so it gives no jitter. The pump current does not
-depend on vctrl, the amplifier holds the idle node without offset, and the
+depend on vctrl, and it falls to zero only at the rails, not over the last
+few hundred millivolts before them, the amplifier holds the idle node without offset, and the
 charge shared with the idle node is left in the fitted pump slopes. The
 detector has no clock-to-output delay, and the reference edge that wakes
 the loop is never captured. The bias level scales the ring alone, not the

@@ -12,16 +12,20 @@ module pll_filter
   output real mid_v
 );
 
-  real r, c1, c2;
-  real out_now, mid_now;
+  localparam real RAIL_TOLERANCE_V = 1e-9;
+
+  real r, c1, c2, vdd;
   real clamp_v;
   bit clamped = 0;
+  real pin_at = -1.0;
+  event rearm;
 
   initial begin
     r = fits_pkg::value("filter_r_ohm");
     c1 = fits_pkg::value("filter_c1_f");
     c2 = fits_pkg::value("filter_c2_f");
-    segment = pack($realtime * 1e-12, 0.0, 0.0, current, preset === 1'b1, tap_v, slope);
+    vdd = fits_pkg::value("vdd_v");
+    segment = pack($realtime * 1e-12, 0.0, 0.0, current, preset === 1'b1, tap_v, slope, 0);
     vctrl_v = 0.0;
     mid_v = 0.0;
   end
@@ -30,24 +34,57 @@ module pll_filter
     return node(segment, $realtime * 1e-12, mid, r, c1, c2);
   endfunction
 
+  // the pump can't drive vctrl past a rail, so vctrl is held there until its current turns
+  task automatic start_segment(input real out_v, input real mid_now);
+    real now, drive, top, bottom;
+    now = $realtime * 1e-12;
+    pin_at = -1.0;
+    drive = current - (out_v - mid_now) / r;
+    if (clamped)
+      segment = pack(now, clamp_v, clamp_v, 0.0, 1, clamp_v, 0.0, 0);
+    else if (preset === 1'b1)
+      segment = pack(now, out_v, mid_now, current, 1, tap_v, slope, 0);
+    else if (out_v >= vdd - RAIL_TOLERANCE_V && drive > 0.0)
+      segment = pack(now, vdd, mid_now, current, 0, vdd, 0.0, 1);
+    else if (out_v <= RAIL_TOLERANCE_V && drive < 0.0)
+      segment = pack(now, 0.0, mid_now, current, 0, 0.0, 0.0, 1);
+    else begin
+      segment = pack(now, out_v, mid_now, current, 0, tap_v, slope, 0);
+      top = rail_time(out_v, mid_now, current, vdd, 1, r, c1, c2);
+      bottom = rail_time(out_v, mid_now, current, 0.0, 0, r, c1, c2);
+      if (bottom >= 0.0 && (top < 0.0 || bottom < top)) top = bottom;
+      if (top >= 0.0) pin_at = $realtime + top * 1e12;
+    end
+    vctrl_v = voltage(0);
+    mid_v = voltage(1);
+    -> rearm;
+  endtask
+
   task automatic restart();
-    out_now = voltage(0);
-    mid_now = voltage(1);
-    if (clamped) segment = pack($realtime * 1e-12, clamp_v, clamp_v, 0.0, 1, clamp_v, 0.0);
-    else segment = pack($realtime * 1e-12, out_now, mid_now, current, preset === 1'b1, tap_v, slope);
-    vctrl_v = out_now;
-    mid_v = mid_now;
+    start_segment(voltage(0), voltage(1));
   endtask
 
   always @(current or preset or tap_v or slope) restart();
+
+  always begin
+    if (pin_at < 0.0) @(rearm);
+    else begin
+      fork : rail
+        begin
+          #(pin_at - $realtime);
+          restart();
+        end
+        @(rearm);
+      join_any
+      disable rail;
+    end
+  end
 
   always @(posedge observe) vctrl_v = voltage(0);
 
   // bench hooks: an initial condition on both capacitors, or both held at a voltage
   task automatic set_voltage(input real v);
-    segment = pack($realtime * 1e-12, v, v, current, preset === 1'b1, tap_v, slope);
-    vctrl_v = v;
-    mid_v = v;
+    start_segment(v, v);
   endtask
 
   task automatic clamp(input real v);

@@ -57,7 +57,7 @@ module pll_osc
 
   // the segment unpacked once, for the many steps that read it
   real start_s, out_v, mid_v, current, tap, slope;
-  bit preset;
+  bit preset, pinned;
 
   task automatic unpack();
     start_s = $bitstoreal(segment[63:0]);
@@ -67,6 +67,7 @@ module pll_osc
     tap = $bitstoreal(segment[319:256]);
     slope = $bitstoreal(segment[383:320]);
     preset = segment[384];
+    pinned = segment[385];
   endtask
 
   always @(segment) unpack();
@@ -74,7 +75,7 @@ module pll_osc
   function automatic real running_frequency();
     if ($isunknown(band)) return 0.0;
     return bias_level * frequency(band, voltage($realtime * 1e-12 - start_s, out_v, mid_v, current, preset,
-                                                tap, slope, 0, r, c1, c2));
+                                                tap, slope, pinned, 0, r, c1, c2));
   endfunction
 
   // each edge leaves one step after the crossing found in that step, so the ring output

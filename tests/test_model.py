@@ -194,3 +194,33 @@ def test_bias_settling(tmp_path):
     assert figures["off_level"] == 0.0
     assert figures["start_1us_level"] == pytest.approx(1 - math.exp(-1.0 / 0.5), abs=2e-3)
     assert figures["settle_5us_level"] == pytest.approx(1 - math.exp(-2.0 - 5.0 / 5.0), abs=2e-3)
+
+
+def crossing(x, current, rail, upward, horizon):
+    low, high = 0.0, horizon
+    assert (filter_state(x, current, high)[0] >= rail) == upward
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if (filter_state(x, current, middle)[0] >= rail) == upward:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def test_filter_held_at_the_rails(tmp_path):
+    figures = bench("tb_rail", tmp_path)
+    vdd = 1.8
+    x = np.array([0.9, 0.9])
+    hit = crossing(x, 100e-6, vdd, True, 200e-9)
+    mid = filter_state(x, 100e-6, hit)[1]
+    top = np.array([vdd, vdd + (mid - vdd) * math.exp(-(200e-9 - hit) / (R * C1))])
+    assert figures["top_out_v"] == pytest.approx(vdd, abs=1e-12)
+    assert figures["top_mid_v"] == pytest.approx(top[1], abs=1e-9)
+    leaving = filter_state(top, -100e-6, 1e-9)
+    assert figures["leaving_out_v"] == pytest.approx(leaving[0], abs=1e-9)
+    assert figures["leaving_mid_v"] == pytest.approx(leaving[1], abs=1e-9)
+    assert figures["bottom_out_v"] == 0.0
+    assert figures["bottom_mid_v"] == pytest.approx(0.0, abs=1e-6)
+    rising = filter_state(np.array([0.0, figures["bottom_mid_v"]]), 2e-6, 1e-9)
+    assert figures["rising_out_v"] == pytest.approx(rising[0], abs=1e-9)
