@@ -273,6 +273,14 @@ lock counts the cycles at the end with late low.
 
    python3 model/run_model.py step --fits tests/cases/fits_tt.txt --errors-csv build/model/errors.csv
    python3 model/run_model.py settling-check --fits tests/cases/fits_tt.txt
+   python3 model/run_model.py compare --fits FITS --transistor loop_errors.csv
+
+The compare run gives model_error_pct, the largest difference between the
+model's phase error and that of a transistor loop run over the first 40
+cycles, in percent of the step. It reads the per-cycle errors that the loop
+bench writes (columns cycle and error_ps) and runs the model for as many
+cycles. No transistor run has been compared yet, because the fits bench
+that would make the fits of the same corner is not built.
 
 The figures below come from the model on the hand-made fits file
 tests/cases/fits_tt.txt, from these two commands at commit 810014e. They

@@ -18,6 +18,7 @@ STEP_ERROR_NS = 2.0
 STEP_TOLERANCE_PS = 50.0
 SETTLE_TOLERANCE_PS = 100.0
 FINAL_CYCLES = 10
+AGREEMENT_CYCLES = 40
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SERIES = re.compile(r"^(error_ps|late) (\d+) (\S+)$")
@@ -214,6 +215,39 @@ def settling_check(fits, workdir, table=ICP_TABLE):
     return short["settle_cycles"], long["settle_cycles"]
 
 
+def read_errors(path):
+    """Per-cycle phase error of a loop run, from a CSV with cycle and error_ps columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError("missing %s" % path)
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or "cycle" not in rows[0] or "error_ps" not in rows[0]:
+        raise ModelError("%s has no cycle and error_ps columns" % path)
+    errors = {}
+    for row in rows:
+        cycle = row["cycle"]
+        if not cycle.isdigit() or int(cycle) in errors:
+            raise ModelError("bad cycle in %s: %s" % (path, cycle))
+        text = row["error_ps"]
+        errors[int(cycle)] = math.nan if text == "" else number(text, text)
+    if sorted(errors) != list(range(1, len(errors) + 1)):
+        raise ModelError("%s skips a cycle" % path)
+    return [errors[k] for k in range(1, len(errors) + 1)]
+
+
+def agreement_pct(model, transistor, step_ps=STEP_ERROR_NS * 1e3, cycles=AGREEMENT_CYCLES):
+    """Largest difference of the phase error over the first cycles, in percent of the step."""
+    if len(model) < cycles or len(transistor) < cycles:
+        raise ModelError("need %d cycles of both runs" % cycles)
+    if step_ps <= 0:
+        raise ModelError("step must be positive")
+    pairs = list(zip(model[:cycles], transistor[:cycles]))
+    if not all(math.isfinite(a) and math.isfinite(b) for a, b in pairs):
+        raise ModelError("a cycle in the first %d has no feedback edge" % cycles)
+    return max(abs(a - b) for a, b in pairs) / step_ps * 100.0
+
+
 def write_errors(path, errors):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
@@ -229,13 +263,15 @@ def report(figures):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="real-number loop model runs in Icarus")
-    parser.add_argument("run", choices=["step", "settling-check"])
+    parser.add_argument("run", choices=["step", "settling-check", "compare"])
     parser.add_argument("--fits", required=True, help="fits file of one corner")
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--error-ns", type=float, default=STEP_ERROR_NS,
                         help="phase error at the first feedback edge, fb leading")
     parser.add_argument("--dir", default=str(ROOT / "build" / "model"), help="run folder")
     parser.add_argument("--errors-csv", default=None, help="per-cycle phase error of the step")
+    parser.add_argument("--transistor", default=None,
+                        help="per-cycle phase error of the transistor loop run, for compare")
     args = parser.parse_args(argv)
     try:
         if args.run == "step":
@@ -246,6 +282,13 @@ def main(argv):
             if not math.isfinite(result["settle_cycles"]):
                 print("phase error did not settle within %g ps" % SETTLE_TOLERANCE_PS, file=sys.stderr)
                 return 1
+            return 0
+        if args.run == "compare":
+            if not args.transistor:
+                raise ModelError("compare needs --transistor")
+            transistor = read_errors(args.transistor)
+            result, errors = step_response(args.fits, args.dir, len(transistor), args.error_ns)
+            report({"model_error_pct": agreement_pct(errors, transistor, args.error_ns * 1e3)})
             return 0
         short, long = settling_check(args.fits, args.dir)
         report({"settle_cycles_100": short, "settle_cycles_200": long})

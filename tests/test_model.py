@@ -224,3 +224,24 @@ def test_filter_held_at_the_rails(tmp_path):
     assert figures["bottom_mid_v"] == pytest.approx(0.0, abs=1e-6)
     rising = filter_state(np.array([0.0, figures["bottom_mid_v"]]), 2e-6, 1e-9)
     assert figures["rising_out_v"] == pytest.approx(rising[0], abs=1e-9)
+
+
+def test_agreement_known_answer_both_orders():
+    model = [-2000.0, -1000.0, 0.0, 100.0]
+    transistor = [-2000.0, -1100.0, 300.0, 100.0]
+    assert run_model.agreement_pct(model, transistor, 2000.0, 4) == pytest.approx(15.0)
+    assert run_model.agreement_pct(transistor, model, 2000.0, 4) == pytest.approx(15.0)
+    assert run_model.agreement_pct(model, transistor, 2000.0, 2) == pytest.approx(5.0)
+    with pytest.raises(run_model.ModelError):
+        run_model.agreement_pct(model, transistor[:3], 2000.0, 4)
+    with pytest.raises(run_model.ModelError):
+        run_model.agreement_pct(model, [math.nan] + transistor[1:], 2000.0, 4)
+
+
+def test_read_transistor_errors():
+    errors = run_model.read_errors(CASES / "loop_errors_good.csv")
+    assert errors == [-2000.0, -1500.0, -900.5]
+    assert math.isnan(run_model.read_errors(CASES / "loop_errors_gap.csv")[2])
+    for name in ("loop_errors_skip.csv", "loop_errors_absent.csv", "model_output_good.txt"):
+        with pytest.raises(run_model.ModelError):
+            run_model.read_errors(CASES / name)
