@@ -226,3 +226,22 @@ Loop bench near its time limit on 2 cores
    settling from 27 to 28 and 33 cycles, so the step stays at 16 ps (50
    steps a cycle at 1.2 GHz). These step trials were runs of `python3
    benches/pllbench/loop.py --blocks all --corner tt`.
+
+Loop model
+----------
+
+Wrong times inside package functions
+   The first step run of the real-number model, made before e94a781 with
+   `vvp` on model/bench/tb_step.sv and the tt fits, lost lock at once and
+   printed a stream of vpip_scope_from_handle errors. The filter's
+   evaluation read $realtime inside a package function, where Icarus 13
+   has no module time scale. Every module now passes its own $realtime to
+   the package functions, and the same run settles in 32 cycles.
+
+vctrl above the supply
+   The logic bench's unreachable case, run on the model before de552f4,
+   ended locked with vctrl at 1.99 V, above vdd, because the filter had no
+   bound and the end segment of the band curve extends without limit. The
+   filter now holds vctrl at 0 V or vdd_v once the pump drives it there,
+   with the time of reaching the rail solved exactly, and the model's
+   fastest frequency of band 0 at tt is 2.26 GHz.
