@@ -2,7 +2,7 @@
 module pll_divider
   import fits_pkg::fail;
 #(
-  parameter real RING_DELAY_S = 10e-12
+  parameter real RING_DELAY_S = 25e-12
 ) (
   input logic ring,
   input logic run,

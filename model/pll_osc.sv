@@ -2,7 +2,7 @@
 module pll_osc
   import math_pkg::*;
 #(
-  parameter real STEP_S = 10e-12
+  parameter real STEP_S = 25e-12
 ) (
   input logic run,
   input logic [4:0] band,
