@@ -245,3 +245,12 @@ def test_read_transistor_errors():
     for name in ("loop_errors_skip.csv", "loop_errors_absent.csv", "model_output_good.txt"):
         with pytest.raises(run_model.ModelError):
             run_model.read_errors(CASES / name)
+
+
+@pytest.mark.parametrize("offset", [-800e-12, 800e-12])
+def test_late_cleared_once_the_error_is_small(tmp_path, offset):
+    figures = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12), "+later_offset_ps=100"])
+    assert figures["late"] >= 3
+    assert figures["late_final"] == 0
+    steady = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
+    assert steady["late_final"] == 1

@@ -10,6 +10,8 @@ module tb_pump;
   logic up, dn, late;
   real current;
   real offset_ps = 0.0;
+  real later_offset_ps = 0.0;
+  bit later = 0;
   int code = 8;
   real charge = 0.0;
   real last_current = 0.0;
@@ -32,11 +34,17 @@ module tb_pump;
   initial begin
     void'($value$plusargs("offset_ps=%f", offset_ps));
     void'($value$plusargs("code=%d", code));
+    later = $value$plusargs("later_offset_ps=%f", later_offset_ps);
     last_current = current;
     for (int k = 1; k <= CYCLES + 2; k++) begin
       fork
         begin #(k * PERIOD_PS - $realtime); ref_clk = 1; #(PERIOD_PS / 2); ref_clk = 0; end
-        begin #(k * PERIOD_PS + offset_ps - $realtime); fb = 1; #(PERIOD_PS / 2); fb = 0; end
+        begin
+          #(k * PERIOD_PS + ((later && k > CYCLES / 2) ? later_offset_ps : offset_ps) - $realtime);
+          fb = 1;
+          #(PERIOD_PS / 2);
+          fb = 0;
+        end
       join
       if (k == 2) begin
         #(PERIOD_PS / 4 + 2000.0 - $realtime % PERIOD_PS);
@@ -50,6 +58,7 @@ module tb_pump;
     charge += last_current * ($realtime - last_time) * 1e-12;
     $display("charge_per_cycle_fc = %.6f", charge / CYCLES * 1e15);
     $display("late = %0d", late_count);
+    $display("late_final = %0d", late);
     $finish(0);
   end
 
