@@ -10,6 +10,7 @@ module pll_cp (
   real up_a [0:15];
   real down_a [0:15];
   real leak_a;
+  real scale = 1.0;
 
   function automatic real drive();
     real sum = 0.0;
@@ -17,7 +18,7 @@ module pll_cp (
       if (up === 1'b1) sum += up_a[icp];
       if (dn === 1'b1) sum -= down_a[icp];
     end
-    return sum - leak_a;
+    return scale * sum - leak_a;
   endfunction
 
   initial begin
@@ -30,5 +31,11 @@ module pll_cp (
   end
 
   always @(up or dn or en or icp) current = drive();
+
+  // bench hook for loop gain sweeps
+  task automatic set_scale(input real value);
+    scale = value;
+    current = drive();
+  endtask
 
 endmodule

@@ -43,6 +43,12 @@ module pll_osc
     return f > 0.0 ? f : 0.0;
   endfunction
 
+  function automatic real gain(input int b, input real v);
+    int i = 0;
+    while (i < points - 2 && v > grid[i + 1]) i++;
+    return (curve[b][i + 1] - curve[b][i]) / (grid[i + 1] - grid[i]);
+  endfunction
+
   function automatic real voltage_for(input int b, input real f);
     real low, high, middle;
     low = grid[0] - 1.0;

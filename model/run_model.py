@@ -180,14 +180,21 @@ def lock_cycles(late):
     return count
 
 
-def step_response(fits, workdir, cycles=100, error_ns=STEP_ERROR_NS, table=ICP_TABLE):
-    """The specification's step: preset band at its lock voltage, fb leading by error_ns at N = 24."""
+def step_response(fits, workdir, cycles=100, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
+    """The specification's step: preset band at its lock voltage, fb leading by error_ns at N = 24.
+
+    gain, when given, scales the pump so that the loop gain at the lock voltage is gain.
+    """
     if not FINAL_CYCLES < cycles <= MAX_CYCLES:
         raise ModelError("cycles must lie in %d to %d" % (FINAL_CYCLES + 1, MAX_CYCLES))
     binary = compile_bench(STEP_BENCH, Path(workdir) / "tb_step.vvp")
-    figures, series = run(binary, fits, ["+cycles=%d" % cycles, "+error_ns=%.6g" % error_ns,
-                                         "+icp_codes=%s" % icp_codes(table)])
-    for name in ("band", "icp_code", "vlock_v", "wake_latency_ps", "cycles"):
+    plusargs = ["+cycles=%d" % cycles, "+error_ns=%.6g" % error_ns, "+icp_codes=%s" % icp_codes(table)]
+    if gain is not None:
+        if not gain > 0:
+            raise ModelError("loop gain must be positive")
+        plusargs.append("+gain=%.6g" % gain)
+    figures, series = run(binary, fits, plusargs)
+    for name in ("band", "icp_code", "vlock_v", "wake_latency_ps", "loop_gain", "pump_scale", "cycles"):
         if name not in figures:
             raise ModelError("figure %s missing" % name)
     if figures["cycles"] != cycles:
@@ -268,6 +275,8 @@ def main(argv):
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--error-ns", type=float, default=STEP_ERROR_NS,
                         help="phase error at the first feedback edge, fb leading")
+    parser.add_argument("--gain", type=float, default=None,
+                        help="loop gain at the lock voltage, set by scaling the pump")
     parser.add_argument("--dir", default=str(ROOT / "build" / "model"), help="run folder")
     parser.add_argument("--errors-csv", default=None, help="per-cycle phase error of the step")
     parser.add_argument("--transistor", default=None,
@@ -275,7 +284,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         if args.run == "step":
-            result, errors = step_response(args.fits, args.dir, args.cycles, args.error_ns)
+            result, errors = step_response(args.fits, args.dir, args.cycles, args.error_ns, gain=args.gain)
             if args.errors_csv:
                 write_errors(args.errors_csv, errors)
             report(result)

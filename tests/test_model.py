@@ -254,3 +254,17 @@ def test_late_cleared_once_the_error_is_small(tmp_path, offset):
     assert figures["late_final"] == 0
     steady = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
     assert steady["late_final"] == 1
+
+
+def test_step_loop_gain(tmp_path):
+    nominal, _ = run_model.step_response(FITS, tmp_path, 100)
+    current = 6 * STEP * (UP_SLOPE + DOWN_SLOPE) / 2
+    expected = current * R * BAND6_GAIN / (100e-6 * 7.0e3 * 450e6)
+    assert nominal["loop_gain"] == pytest.approx(expected, rel=5e-4)
+    assert nominal["pump_scale"] == 1.0
+    high, _ = run_model.step_response(FITS, tmp_path, 100, gain=1.4)
+    assert high["loop_gain"] == pytest.approx(1.4, rel=1e-4)
+    assert high["pump_scale"] == pytest.approx(1.4 / expected, rel=5e-4)
+    assert high["settle_cycles"] < nominal["settle_cycles"]
+    with pytest.raises(run_model.ModelError):
+        run_model.step_response(FITS, tmp_path, 100, gain=0.0)

@@ -7,6 +7,8 @@ module tb_step;
   localparam int WAKE_EDGE = 500;
   localparam int MAX_CYCLES = 1000;
   localparam int MAX_FB = 1200;
+  // loop gain g = 1
+  localparam real REFERENCE_GAIN = 100e-6 * 7.0e3 * 450e6 / 24;
 
   logic ref_clk = 0;
   logic run_req = 0;
@@ -28,6 +30,7 @@ module tb_step;
   real error_ns = 2.0;
   string codes;
   real target, vcal, vlock, shift_ps, best;
+  real loop_gain, asked_gain, pump_scale = 1.0;
   int preset_band, code;
 
   real ref_edges [0:MAX_CYCLES];
@@ -70,6 +73,14 @@ module tb_step;
     end
     band = preset_band;
     icp = code;
+
+    loop_gain = 0.5 * (fits_pkg::item("icp_up_a", code) + fits_pkg::item("icp_down_a", code))
+              * fits_pkg::value("filter_r_ohm") * dut.osc.gain(preset_band, vlock) / RATIO / REFERENCE_GAIN;
+    if ($value$plusargs("gain=%f", asked_gain)) begin
+      pump_scale = asked_gain / loop_gain;
+      loop_gain = asked_gain;
+      dut.cp.set_scale(pump_scale);
+    end
     shift_ps = (fits_pkg::value("wake_latency_s") + error_ns * 1e-9) * 1e12;
   end
 
@@ -108,6 +119,8 @@ module tb_step;
     $display("icp_code = %0d", code);
     $display("vlock_v = %.6f", vlock);
     $display("wake_latency_ps = %.3f", fits_pkg::value("wake_latency_s") * 1e12);
+    $display("loop_gain = %.5f", loop_gain);
+    $display("pump_scale = %.5f", pump_scale);
     $display("cycles = %0d", cycles);
     for (int k = 0; k < cycles; k++) begin
       error = 1e30;
