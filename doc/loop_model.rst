@@ -260,7 +260,11 @@ The filter is then set to the lock voltage and run_req is raised, and every
 reference edge after the wake edge is moved by the wake latency plus 2 ns,
 so that the first fb edge leads by 2 ns, as in the transistor loop bench.
 The bench prints the phase error of every cycle (nearest fb edge minus the
-reference edge) and late as the logic samples it.
+reference edge) and late as the logic samples it. It also prints the loop
+gain g at the lock voltage, Icp·R·K/N relative to 100 µA × 7.0 kΩ ×
+450 MHz/V / 24, with Icp the mean of the code's up and down currents and K
+the slope of the band's curve there. ``--gain G`` scales the pump currents
+so that g is G, for sweeps of the loop gain.
 
 model/run_model.py compiles the model with a testbench, runs vvp with the
 cycle count given and parses its output. A figure printed twice or missing,
@@ -283,8 +287,9 @@ cycles. No transistor run has been compared yet, because the fits bench
 that would make the fits of the same corner is not built.
 
 The figures below come from the model on the hand-made fits file
-tests/cases/fits_tt.txt, from these two commands at commit 810014e. They
-are not transistor figures. The settling check runs the step for 100 and
+tests/cases/fits_tt.txt, from the step and settling-check commands above
+(with ``--gain`` for the last row) at commit afaece3. They are not transistor
+figures. The settling check runs the step for 100 and
 for 200 cycles and requires the same settling from both final values.
 
 .. list-table::
@@ -304,6 +309,10 @@ for 200 cycles and requires the same settling from both final values.
      - 6.2
    * - Cycles locked at the end of the run
      - 96
+   * - Loop gain g
+     - 1.073
+   * - Settling with the pump scaled to g = 0.9, 1.15 and 1.4 (cycles)
+     - 36, 30 and 25
 
 The run of 600 reference cycles takes about 1 s of CPU.
 
