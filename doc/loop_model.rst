@@ -213,7 +213,7 @@ runs that its first line names.
      - us
      - settling time constant of the tail current, without and with
        bias_start
-     - bias
+     - bias (not built yet)
    * - osc_grid_v
      - V
      - rising tuning voltages of the curves

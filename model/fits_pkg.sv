@@ -169,7 +169,8 @@ package fits_pkg;
       index = find(band_name(band));
       if (index < 0) fail($sformatf("%s is missing", band_name(band)));
       if (counts[index] != counts[grid])
-        fail($sformatf("%s has %0d values for %0d grid voltages", band_name(band), counts[index], counts[grid]));
+        fail($sformatf("%s has %0d values for %0d grid voltages", band_name(band), counts[index],
+                       counts[grid]));
     end
   endfunction
 
