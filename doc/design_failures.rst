@@ -245,3 +245,33 @@ vctrl above the supply
    filter now holds vctrl at 0 V or vdd_v once the pump drives it there,
    with the time of reaching the rail solved exactly, and the model's
    fastest frequency of band 0 at tt is 2.26 GHz.
+
+Control logic
+-------------
+
+Cold search with the bias still settling
+   The first logic bench run around the loop model (458af20) chose band 15
+   (3.85 % fast) at N = 16 and band 9 (3.71 % fast) at N = 20 on a cold
+   start, where bands 16 and 10 lie within 0.11 %. bias_start was high for
+   32 cycles only. With the planning settling of the model's tt fits (0.5 us
+   with bias_start high, 5 us without) the bias was still about 11 % low when
+   the search began, so every band raced slow and the search moved one step
+   too fast. BIAS_START_CYCLES is now 192 of the 256 reset cycles, which
+   leaves the bias within 0.1 %. Run: `python3 benches/logic/run_logic.py
+   cold_16 cold_20`.
+
+Search started with the filter at a rail
+   With vctrl clamped at 1.8 V to force a loss of lock, the search that
+   followed the release raced its bands while the amplifier was still
+   slewing the filter down, and the loop relocked with vctrl at 1.32 V,
+   outside the window. Eight preset cycles move the filter by only about
+   0.4 V. The preset count of a search step and of the preset wake now
+   starts once vhi and vlo are both low, at most 48 cycles after the preset
+   began. Run: `python3 benches/logic/run_logic.py rail_high` on 458af20
+   with the bias_start count above (fixed in 5dcd3ef).
+
+Loss of lock one cycle over its bound
+   On the development stand-in of the model that preceded pll_model, a loop
+   pushed off lock lost it 9 cycles after the error began, against 8. The
+   two synchronisers, the 4-cycle count and the mode register add up to
+   that. The fourth late sample now ends the lock in the same cycle.

@@ -223,17 +223,27 @@ module pll_logic_tb;
     $display("note ratio %0d: band %0d at %.2f %% of the target at vcal", divide_of(code), value, error);
   endtask
 
-  task automatic expect_mode_seen(string what, mode_t wanted, mode_t unwanted, int cycles);
+  // the restart's path, then lock within the limit
+  task automatic expect_restart(string what, mode_t wanted, mode_t unwanted, int limit);
     logic seen_wanted, seen_unwanted;
+    int cycles;
     seen_wanted = 1'b0;
     seen_unwanted = 1'b0;
-    for (int count = 0; count < cycles && !(locked && count > 4); count++) begin
+    cycles = -1;
+    for (int count = 0; count < limit; count++) begin
       @(posedge ref_clk);
+      #1;
       seen_wanted |= mode == wanted;
       seen_unwanted |= mode == unwanted;
+      if (locked && count > 4) begin
+        cycles = count + 1;
+        break;
+      end
     end
     if (!seen_wanted) fail($sformatf("%s: mode %s never entered", what, wanted.name()));
     if (seen_unwanted) fail($sformatf("%s: mode %s entered", what, unwanted.name()));
+    if (cycles < 0) fail($sformatf("%s: no lock within %0d cycles", what, limit));
+    else $display("note %s: relocked after %0d cycles (%.2f us)", what, cycles, cycles * period_ns * 1e-3);
   endtask
 
   function automatic logic [4:0] code_of(logic [1:0] code);
@@ -260,8 +270,7 @@ module pll_logic_tb;
     what = $sformatf("rate change %0d to %0d", divide_of(ratio), divide_of(code));
     @(negedge ref_clk);
     ratio = code;
-    expect_mode_seen(what, WAKE, SEARCH, RELOCK_CYCLES);
-    if (!locked) expect_lock(what, RELOCK_CYCLES);
+    expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
     if (band != code_of(code) || sel != code) fail($sformatf("%s: running band or ratio wrong", what));
     expect_held(what, 200);
   endtask
@@ -287,9 +296,8 @@ module pll_logic_tb;
     wait_cycles(cycles - 3);
     @(negedge ref_clk);
     standby = 1'b0;
-    if (path == WAKE) expect_mode_seen(what, WAKE, SEARCH, RELOCK_CYCLES);
-    else expect_mode_seen(what, ACQUIRE, WAKE, RELOCK_CYCLES);
-    if (!locked) expect_lock(what, RELOCK_CYCLES);
+    if (path == WAKE) expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+    else expect_restart(what, ACQUIRE, WAKE, RELOCK_CYCLES);
     expect_held(what, 200);
   endtask
 
@@ -469,8 +477,7 @@ module pll_logic_tb;
 
     // ratio and standby from the control register
     write_register(5'h00, 8'h11);
-    expect_mode_seen("ratio from the register", WAKE, SEARCH, RELOCK_CYCLES);
-    if (!locked) expect_lock("ratio from the register", RELOCK_CYCLES);
+    expect_restart("ratio from the register", WAKE, SEARCH, RELOCK_CYCLES);
     if (sel != 2'd1) fail("registers: ratio field of the control register not used");
     write_register(5'h00, 8'h15);
     wait_cycles(5);
