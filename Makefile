@@ -66,3 +66,12 @@ loop-swap: setup
 # pump code table, regenerated whenever the oscillator group changes
 icp-table: setup
 	$(PYTHON) model/icp_table.py
+
+# control logic: pump code reset table of pll_ctrl, and the logic bench
+.PHONY: rtl-table logic
+
+rtl-table:
+	$(PYTHON) rtl/gen_icp_table.py
+
+logic: setup
+	signoff sim signoff/pll.toml logic

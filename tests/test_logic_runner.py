@@ -101,3 +101,18 @@ def test_cal_fail_flag_needs_closed_loop_on_end_code():
 def test_figures_with_a_missing_case_fail():
     with pytest.raises(BenchError, match="without a result: registers"):
         run_logic.figures([case for case in passing_results() if case.name != "registers"], 0)
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_logic.shutil, "which", lambda name: None)
+    with pytest.raises(BenchError, match="iverilog not found"):
+        run_logic.run(tmp_path, set())
+    assert run_logic.main(["--work", str(tmp_path)]) == 1
+
+
+def test_missing_fits_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(run_logic, "CASES_DIR", tmp_path)
+    monkeypatch.setattr(run_logic, "compile_bench", lambda sources, top, out: None)
+    monkeypatch.setattr(run_logic, "simulate", lambda image, plusargs: "unknown_outputs = 0\n")
+    with pytest.raises(BenchError, match="fits file"):
+        run_logic.run(tmp_path, set())
