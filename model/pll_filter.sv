@@ -12,7 +12,9 @@ module pll_filter
   output real mid_v
 );
 
-  localparam real RAIL_TOLERANCE_V = 1e-9;
+  // well above the rounding of voltage() at a 1 fs time step, so a node that has reached a
+  // rail is pinned there and the rail timer can't re-arm itself at zero delay
+  localparam real RAIL_TOLERANCE_V = 1e-6;
 
   real r, c1, c2, vdd;
   real clamp_v;

@@ -49,6 +49,6 @@ module pll_model
 
   pll_vmon vmon (.ref_clk, .segment, .vhi, .vlo);
 
-  pll_model_checks checks (.ref_clk, .run, .cp_en, .up, .dn, .late, .locked, .sel, .segment);
+  pll_model_checks checks (.ref_clk, .run, .cp_en, .up, .dn, .late, .locked, .sel, .clamped(filter.clamped), .segment);
 
 endmodule

@@ -13,6 +13,7 @@ module pll_model_checks
   input logic late,
   input logic locked,
   input logic [1:0] sel,
+  input bit clamped,
   input segment_t segment
 );
 
@@ -42,9 +43,11 @@ module pll_model_checks
 
   // control window while locked
   always @(posedge ref_clk) begin
-    if (run === 1'b1 && cp_en === 1'b1 && late === 1'b0) quiet++;
+    // a bench clamp holds vctrl itself, so the window is judged again only 16 cycles after release
+    if (clamped) quiet = 0;
+    else if (run === 1'b1 && cp_en === 1'b1 && late === 1'b0) quiet++;
     else quiet = 0;
-    if (locked === 1'b1 || quiet >= QUIET_CYCLES) v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
+    if (!clamped && (locked === 1'b1 || quiet >= QUIET_CYCLES)) v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
     else v = window_low;
     if (v < window_low || v > window_high) begin
       if (!window_reported)
