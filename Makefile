@@ -92,3 +92,12 @@ JITTER_PLOT ?= $(CURDIR)/doc/phase_noise_$(CORNER).png
 jitter: setup
 	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
 		--run "make jitter CORNER=$(CORNER)"
+
+# control logic: pump code reset table of pll_ctrl, and the logic bench
+.PHONY: rtl-table logic
+
+rtl-table:
+	$(PYTHON) rtl/gen_icp_table.py
+
+logic: setup
+	signoff sim signoff/pll.toml logic
