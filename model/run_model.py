@@ -130,13 +130,14 @@ def icp_codes(path=ICP_TABLE):
         raise ModelError("missing %s" % path)
     with open(path) as handle:
         rows = list(csv.reader(line for line in handle if not line.startswith("#")))
-    if not rows or rows[0] != ["band", "f_vcal_mhz", "gain_mhz_per_v", "icp_code"]:
+    if not rows or rows[0][0] != "band" or rows[0][-1] != "icp_code":
         raise ModelError("%s has no pump code header" % path)
+    width = len(rows[0])
     codes = {}
     for row in rows[1:]:
-        if len(row) != 4 or not row[0].isdigit() or not row[3].isdigit():
+        if len(row) != width or not row[0].isdigit() or not row[-1].isdigit():
             raise ModelError("bad row in %s: %s" % (path, ",".join(row)))
-        band, code = int(row[0]), int(row[3])
+        band, code = int(row[0]), int(row[-1])
         if band in codes or not 0 <= band < BANDS or not 1 <= code <= 15:
             raise ModelError("bad row in %s: %s" % (path, ",".join(row)))
         codes[band] = code
