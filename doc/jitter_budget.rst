@@ -101,6 +101,97 @@ lists such devices.
 Results
 -------
 
+Every corner was run on the re-sized oscillator group, with nbias low-passed
+in the V-I converter, at commit f1ac3e4 with `make jitter CORNER=tt`, `make
+jitter CORNER=slow` and `make jitter CORNER=fast`. The runs took 236 s (tt),
+225 s (slow) and 269 s (fast) of CPU. doc/phase_noise_tt.png shows the
+free-running phase noise of each group and the output phase noise at tt from
+this run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - preset band, lock voltage (V)
+     - 8, 0.942
+     - 5, 0.924
+     - 12, 0.943
+   * - Gamma_rms, Gamma_dc
+     - 2.11, 0.016
+     - 2.36, 0.130
+     - 2.21, -0.184
+   * - K (MHz/V)
+     - 669
+     - 492
+     - 927
+   * - pump code, Icp (uA)
+     - 6, 74.2
+     - 5, 49.1
+     - 6, 93.3
+   * - loop gain g, crossover (MHz), margin (degrees)
+     - 1.10, 2.23, 61.6
+     - 0.64, 1.32, 64.4
+     - 1.61, 3.23, 58.0
+   * - free-running L at 1 MHz, all sources (dBc/Hz)
+     - -75.4
+     - -77.1
+     - -73.8
+   * - free-running L at 1 MHz, ring devices only (dBc/Hz)
+     - -98.8
+     - -99.5
+     - -96.6
+   * - rms jitter, 10 kHz to 25 MHz (ps)
+     - 24.9
+     - 30.8
+     - 22.3
+   * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
+     - 28.6, 24.2, 21.4
+     - 24.5, 20.9, 18.5
+     - 32.7, 27.7, 24.3
+   * - V-I converter (ps)
+     - 24.8
+     - 30.7
+     - 22.2
+   * - bias generator (ps)
+     - 0.5
+     - 0.7
+     - 0.4
+   * - ring headers, footers and run switches (ps)
+     - 1.5
+     - 1.7
+     - 1.5
+   * - ring inverters (ps)
+     - 0.9
+     - 1.6
+     - 0.7
+   * - filter resistor, pump (ps)
+     - 0.9, 0.8
+     - 1.0, 0.7
+     - 0.8, 0.7
+
+The filter on nbias removed the bias generator's share, from 94.5 to 0.5 ps
+at tt. The V-I converter now carries almost all of the jitter. Its ntail
+diode (xvtoi.xndiode, 20.0 ps at tt and 23.7 ps at slow), its ptail
+reference (xvtoi.xpref, 10.5 and 15.7 ps) and its fixed-current device
+(xvtoi.xfix, 7.4 and 8.3 ps) lead. These references keep gates of 0.5 to
+1.4 um2 because larger ones cut band 0's span, so the estimate stays over
+12 ps at every corner. At fast the thermal noise of xbuffer.xn4 and of the
+ring's two always-on run switches came out negative and was taken as zero.
+
+The ring's own devices give -98.8, -99.5 and -96.6 dBc/Hz at 1 MHz at tt,
+slow and fast, inside the ring budget, and the ring inverters add 0.7 to
+1.6 ps, so the minimum inverter length can stay.
+
+With the tt code table the loop gain at N = 24 is 1.10 at tt, 0.64 at slow
+and 1.61 at fast by these equations, outside the usable window of 0.9 to 1.4
+at slow and fast.
+
+Results before the nbias filter
+-------------------------------
+
 Every corner was run on the circuits of commit dbb320b with `make jitter
 CORNER=fast`, `make jitter CORNER=slow` and `make jitter CORNER=tt`, in that
 order. The runs took 212 s (fast), 193 s (slow) and 194 s (tt) of CPU.
@@ -224,12 +315,8 @@ the divider add less than 0.1 ps. At fast the thermal noise of the last
 buffer nfet and of the two always-on run switches of the ring came out
 negative and was taken as zero.
 
-doc/phase_noise_tt.png shows the free-running phase noise of each group, the
-filter resistor's and the pump's shares and the output phase noise at tt from
-the same run.
-
-Discussion
-----------
+Discussion of the first run
+---------------------------
 
 The estimate of about 69 ps that the design review of the first loop made for
 its ring rested on the same cause. The nbias diode of the beta
