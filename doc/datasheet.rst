@@ -2,9 +2,10 @@ Datasheet
 =========
 
 The analog core, pll_core, multiplies a 50 MHz reference by N = 16, 20 or
-24. It runs from one supply of 1.71 to 1.89 V between -40 and 125 C. The
-control logic that drives its digital inputs is not built yet, so in every
-figure below those inputs are set by the testbench.
+24. It runs from one supply of 1.71 to 1.89 V between -40 and 125 C. Its
+digital inputs are driven by the control logic pll_ctrl, which is described
+in the control logic manual. In the transistor benches those inputs are set
+by the testbench.
 
 Ports of pll_core
 -----------------
@@ -23,7 +24,11 @@ Ports of pll_core
      - run request from the logic, retimed to run on the next ref_clk edge
    * - bias_en
      - in
-     - enables the bias generator
+     - enables the bias generator, tied high (the bias stays on in standby)
+   * - bias_start
+     - in
+     - bypasses the nbias filter of the V-I converter while the bias starts,
+       high for the first 256 reference cycles of reset
    * - cp_en
      - in
      - enables the pump; low tri-states it
@@ -78,4 +83,5 @@ Operating figures
 
 The figures of every corner, with the run that made each, are in the results
 table of the README. They come from schematic simulations. Nothing has been
-drawn or extracted yet, and no jitter or phase noise estimate has been made.
+drawn or extracted yet. Random jitter and phase noise are estimates from the
+jitter budget, given in the jitter budget document by source.
