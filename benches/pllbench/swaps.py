@@ -38,8 +38,8 @@ def write_netlist(path, transistor):
     return Path(path)
 
 
-def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR):
-    """The whole loop of 100 cycles from any mix of behavioural and transistor blocks."""
+def prepare(transistor, corner_name, workdir, table=None):
+    """Corner, includes and the fits of the preset band, for a loop run outside sign-off."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / RESULT).unlink(missing_ok=True)
@@ -48,16 +48,30 @@ def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR
     netlist = write_netlist(workdir / "blocks.spice", transistor)
     c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-
-    before = loop.cpu_seconds()
     band = vco.preset_band(c, loop.TARGET)
     start = vco.lock_voltage(c, band, loop.TARGET)
     fit = loop.oscillator_fit(c, band, start)
     code = loop.icp_code(band, table)
     core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
+    return c, includes, band, start, fit, code, core
+
+
+def finish(workdir, figures):
+    status = loop.report(figures)
+    lines = ["%s = %.6g" % item for item in figures.items()]
+    lines.append("status = %s" % ("pass" if status == 0 else "fail"))
+    (Path(workdir) / RESULT).write_text("\n".join(lines) + "\n")
+    return status
+
+
+def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR):
+    """The whole loop of 100 cycles from any mix of behavioural and transistor blocks."""
+    workdir = Path(workdir)
+    before = loop.cpu_seconds()
+    c, includes, band, start, fit, code, core = prepare(transistor, corner_name, workdir, table)
     result = loop.step_run(c, includes, band, core["vlock"], code, error + core["latency"], workdir, "loop")
     loop.check_first(result, -error)
-    figures = {
+    return finish(workdir, {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
         "static_error_ps": result["static_error_ps"],
@@ -70,33 +84,16 @@ def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR
         "first_error_ps": result["first_error_ps"],
         "cpu_loop_s": result["cpu_s"],
         "cpu_total_s": loop.cpu_seconds() - before,
-    }
-    status = loop.report(figures)
-    lines = ["%s = %.6g" % item for item in figures.items()]
-    lines.append("status = %s" % ("pass" if status == 0 else "fail"))
-    (workdir / RESULT).write_text("\n".join(lines) + "\n")
-    return status
+    })
 
 
 def settling_record(corner_name, workdir):
-    """The settling run on rate stand-ins beside the whole transistor loop's fits, outside sign-off."""
+    """The settling run on rate stand-ins, fitted as the sign-off loop bench would fit it."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / RESULT).unlink(missing_ok=True)
-    header = workdir / ("%s.spice" % corner_name)
-    ngspice.write_header(corner_name, header)
-    netlist = write_netlist(workdir / "blocks.spice", set(BLOCKS))
-    c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
-    includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-
     before = loop.cpu_seconds()
-    band = vco.preset_band(c, loop.TARGET)
-    start = vco.lock_voltage(c, band, loop.TARGET)
-    fit = loop.oscillator_fit(c, band, start)
-    code = loop.icp_code(band)
-    core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
+    c, includes, band, start, fit, code, core = prepare(set(BLOCKS), corner_name, workdir)
     result, stand_in = loop.settling_run(c, band, code, fit, core, workdir)
-    figures = {
+    return finish(workdir, {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
         "static_error_ps": result["static_error_ps"],
@@ -106,12 +103,7 @@ def settling_record(corner_name, workdir):
         "vlock_stand_in_v": stand_in["vlock"],
         "first_error_ps": result["first_error_ps"],
         "cpu_total_s": loop.cpu_seconds() - before,
-    }
-    status = loop.report(figures)
-    lines = ["%s = %.6g" % item for item in figures.items()]
-    lines.append("status = %s" % ("pass" if status == 0 else "fail"))
-    (workdir / RESULT).write_text("\n".join(lines) + "\n")
-    return status
+    })
 
 
 def main(argv):
