@@ -3,8 +3,10 @@
 * reference
 * pbias is left unused, because the pump sets its own current as half of vdd across five units of the
 * filter resistor, so that icp times r holds over corners.
-xdiv_top vdd half vss sky130_fd_pr__res_xhigh_po_0p69 l=50 $ divider, about 6 ua
-xdiv_bot half vss vss sky130_fd_pr__res_xhigh_po_0p69 l=50 $ same as xdiv_top, so half sits at vdd/2
+* the divider is res_high_po, because an xhigh_po node made the core's operating point
+* search singular at the fast corner
+xdiv_top vdd half vss sky130_fd_pr__res_high_po_0p69 l=308 $ divider, about 6 ua
+xdiv_bot half vss vss sky130_fd_pr__res_high_po_0p69 l=308 $ same as xdiv_top, so half sits at vdd/2
 xota_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit, 10 ua
 xota_fb fold sense tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vt keeps the tail in saturation
 xota_ref pgate half tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xota_fb, matched pair

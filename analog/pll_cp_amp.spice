@@ -57,7 +57,7 @@ xsink idle ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 * to its ceiling and the output undershoots by 77 mv before it recovers
 xsinkp idle ng skp vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second 80 ua while presetting
 xenp skp presetd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, about 10 mv drop
-xrb nbias ng vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ with xcb, holds the sink bias for about 0.6 us
+xrb nbias ng vss sky130_fd_pr__res_high_po_0p35 l=615 $ with xcb, holds the sink bias for about 0.6 us
 xcb o1 ng sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ couples o1 into the sink gate for class ab slewing
 xrz o1 cz vss sky130_fd_pr__res_high_po_0p35 l=4 $ nulling resistor, zero near the output pole
 xcc cz idle sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ miller capacitor

@@ -3,7 +3,7 @@
 * nbias filter
 * The resistor is shorted while bias_start is high, so nbias_filtered follows the bias as it
 * starts and the 22 us time constant only has to clear the switch's own charge.
-xfilter_res nbias nbias_filtered vss sky130_fd_pr__res_xhigh_po_0p35 l=240 $ 1.6 mohm, corner near 7 khz with the caps
+xfilter_res nbias nbias_filtered vss sky130_fd_pr__res_high_po_0p35 l=1477 $ 1.6 mohm, corner near 7 khz with the caps
 xbypass nbias bias_start nbias_filtered vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 14 pf in under 0.1 us, injects under 0.1 mv
 xfilter_cap1 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 xfilter_cap2 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap

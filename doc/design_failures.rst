@@ -75,9 +75,20 @@ Wrong DC solution in the V-I converter
    resistance negative at large voltages, which admits such a solution. With
    the larger ring the half-supply divider also stopped the fast corner's
    operating point on a singular matrix at vref. The pair's degeneration and
-   the divider are now res_high_po, whose model has no voltage term. The
-   1.6 Mohm nbias filter resistor stays xhigh_po, because it carries no DC
-   voltage.
+   the divider are now res_high_po, whose model has no voltage term.
+
+Operating point of the core at the fast corner
+   With the re-sized oscillator group the whole core's operating point at
+   the fast corner failed both gmin steppings, and source stepping stopped
+   on a singular matrix at the pump's half-supply divider and then at the
+   amplifier's sink gate, both xhigh_po resistors. ngspice then fell back
+   to a transient operating point, which drops the .ic of the filter, so
+   the loop bench's core run started with vctrl at 0.185 V in place of
+   0.950 V and failed its preset check (signoff sim signoff/pll.toml loop
+   --corner fast, on 9c2750e). The pump's divider, the amplifier's sink
+   gate resistor and the 1.6 Mohm nbias filter resistor are now
+   res_high_po of the same resistance, and source stepping then completes
+   on the same deck without the warning.
 
 Long tail references compressed the span
    Tail references of 8 um2 (L of 2 um) against ring devices of 0.25 and
