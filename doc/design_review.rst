@@ -34,8 +34,10 @@ Plan review
      - serious
      - C2 = 1.9 pF, 4-bit pump DAC in 12.5 uA steps, icp code aimed at
        g = 1.15, usable g of 0.9 to 1.4.
-     - Not built yet. The model bench sweep of g and the loop run at the
-       slow corner on the lowest code are pending.
+     - The model's step bench at g = 0.9 and 1.4 (model/run_model.py step
+       --gain, on the hand-made tt fits) settles in 36 and 25 cycles. The
+       sweep at every corner on fitted parameters waits for the model
+       bench.
    * - 3
      - A 60-cycle loop run judges settling against a final value that
        still holds the zero's tail, so it reports 31 to 36 cycles where the
@@ -44,8 +46,8 @@ Plan review
      - Start the filter at the corner's lock voltage for the preset band
        (within 13 mV), run 100 cycles, take the final value from cycles 91
        to 100.
-     - loop bench at every corner. The model check against a 200-cycle run
-       is not built yet.
+     - loop bench at every corner, and a model test that the 100-cycle
+       window gives the settling of a 200-cycle run (tests/test_model.py).
    * - 4
      - An XOR-and-delay lock window sampled at a fixed time after ref sees
        errors of one sign only, so a rate change 4.7 % off declares lock at
@@ -55,8 +57,8 @@ Plan review
        the XOR delayed by the window. An up or dn seen high at the falling
        edge of ref counts as late.
      - lockwin bench at 0.3, 0.9 and 1.5 ns of both signs at every corner.
-       The logic cases (band 4.7 % slow and fast, vctrl at each rail) are
-       not built yet.
+       Logic bench cases band_slow_4p7, band_fast_4p7, rail_high and
+       rail_low.
    * - 5
      - Retained codes go stale with temperature. A code searched at 27 C
        and reused at 117 C needs vctrl above the window, and relock takes
@@ -64,14 +66,17 @@ Plan review
      - serious
      - pll_vmon compares vctrl with 0.375 and 0.625 of vdd. 64 cycles
        outside moves the retained codes one step for their next restart.
-     - Not built yet (model case with cold and hot fits).
+     - Logic bench case drift_vhi (one tracking step, then relock through
+       the preset path within 2 us). The model case on cold-end and hot-end
+       fits at each corner waits for the model bench.
    * - 6
      - After 43 ms of standby at 1.2 nA of leakage the filter reaches 0 V
        and relock takes 2.02 to 2.14 us at the slow corner.
      - serious
      - A standby longer than 2^15 cycles wakes through the preset path.
-     - Not built yet (model case of 50 ms standby with the pump's measured
-       leakage).
+     - Logic bench case standby_long (2^15 + 200 cycles, through the preset
+       path). The 50 ms standby with the measured leakage waits for the
+       model bench.
    * - 7
      - Nothing holds the pump's idle node during a one-sided pulse. The
        node droops 43 mV in 50 ps and returns 3.7 of 5.0 fC, so the pump
@@ -88,13 +93,13 @@ Plan review
      - minor
      - At an end code, race again with the filter preset to the window
        edge, and set cal_fail only if the sign holds.
-     - Not built yet (logic bench cases).
+     - Logic bench cases slow_fits_24 and fast_fits_16.
    * - 9
      - Comparing neighbours by the count of out-of-window samples picks the
        farther band, because the count stops rising past about 3 % error.
      - minor
      - Compare the first cycle at which a high sample is seen.
-     - Not built yet (logic bench case with bands at -3.0 % and +6.1 %).
+     - Logic bench case neighbours.
    * - 10
      - Jitter and spur were estimated low. A ring at -85 dBc/Hz at 1 MHz
        gives 12.6 ps at the slow corner, and a 150 ps offset at the fast
@@ -102,8 +107,10 @@ Plan review
      - minor
      - Ring phase noise of at most -90 dBc/Hz (tt) and -88 dBc/Hz (slow)
        at 1 MHz, static error design target 50 ps.
-     - Not built yet (jitter budget at the slow corner with g at 0.9, pump
-       spur with the offset forced to 150 ps).
+     - The jitter budget gives 24.5 ps at slow with g at 0.9 (make jitter
+       CORNER=slow, an estimate), over the 12 ps limit, so the jitter row is
+       in the pending list. The pump spur with the offset forced to 150 ps
+       has not been run.
 
 Second review of the plan
 -------------------------
@@ -130,9 +137,8 @@ Each was checked against the plan and holds for it.
      - Tracking moves the retained codes one step and is then blocked until
        a restart has used the new code. A wake whose band code changed
        during standby goes through the preset path.
-     - Not built yet. The rule is part of the logic's description in the
-       pending list, with a logic bench case of a slow temperature ramp
-       while locked.
+     - Logic bench case drift_vhi, a slow drift while locked that must
+       step the retained codes exactly once in 2000 cycles.
    * - 12
      - The plan sets icp from K measured at each corner, which the chip
        cannot measure. With one stored code per band, a part whose K/N is
@@ -142,8 +148,10 @@ Each was checked against the plan and holds for it.
      - Every bench takes icp from one table, model/icp_table.csv, made at
        tt from the measured K at vcal of each band for g = 1.15. It is the
        register block's reset table.
-     - loop bench at tt, slow and fast with the tt table. The model bench
-       is not built yet and must use the same table.
+     - loop bench at tt, slow and fast with the tt table. pll_ctrl's reset
+       table is generated from it (rtl/gen_icp_table.py, with a test that
+       the committed file is current). The model bench is not built yet
+       and must use the same table.
    * - 13
      - A bank ratio of 2.4 cannot centre all three ratios at every corner.
        At the slow corner the fastest band reaches only 1.09 GHz at vcal, so

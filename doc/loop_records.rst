@@ -1,16 +1,19 @@
 Loop records
 ============
 
-The loop bench of sign-off runs the closed loop at N = 24 and 1.2 GHz in
-two runs at each corner. The settling run takes 100 reference cycles from
-the preset band with the filter at the lock voltage and fb leading by
-2 ns. Its oscillator and dividers are behavioural stand-ins fitted at the
-corner, and every other block is on transistors (pll_bias, pll_pfd,
-pll_lockwin, pll_cp, pll_cp_amp, pll_filter, pll_vmon and the wake flop).
-The transistor run takes ten reference cycles of the whole pll_core on
-transistors, started in lock, and then leads and lags fb. Each figure of
-the bench names the run that made it. The whole transistor loop of 100
-cycles is a make target outside sign-off.
+The loop bench of sign-off runs the whole pll_core on transistors at N = 24
+and 1.2 GHz. The whole loop run takes 100 reference cycles from the preset
+band with the filter at the core's lock voltage and fb leading by 2 ns. The
+transistor run then takes ten reference cycles started in lock, and leads
+and lags fb. Lock is counted from late as the logic samples it. The whole
+loop takes 15 to 16 minutes of CPU a corner on a quiet machine, under the
+30 minutes past which the specification puts two runs in its place.
+
+The settling run on rate stand-ins is built (``make loop-settling``) but is
+not used in sign-off yet. On the re-sized oscillator group it settled in 47
+cycles at slow, with a 249 ps overshoot, where the whole transistor loop
+settles in 29 cycles with 80 ps, so its fit is not yet faithful enough to
+stand in for the transistors.
 
 Settling run
 ------------
@@ -95,8 +98,13 @@ cycles 4 to 6 have the reference 300 ps late (fb leads), and cycles 7 to
      - supply power of vdd from the reference edge of cycle 1 to that of
        cycle 10
 
-Results
--------
+Results in sign-off
+-------------------
+
+RESULTS_PLACEHOLDER
+
+Settling run before the oscillator group was re-sized
+-----------------------------------------------------
 
 The figures below are from the schematic netlists. They come from
 ``signoff sim signoff/pll.toml loop --corner CORNER``, at tt and slow on
@@ -219,15 +227,15 @@ the failed start of its second core run.
      - 423
      - 522
 
-The bench's limit in signoff/pll.toml is 45 minutes a corner.
 
 Whole transistor loop
 ---------------------
 
 ``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
 transistors for 100 cycles from the preset band and a 2 ns error, with the
-same fits, and draws doc/lock_transient_CORNER.png. It needs about 40
-minutes of CPU a corner. It exits non-zero when a simulation or a
+same fits, and draws doc/lock_transient_CORNER.png. It needs 15 to 16
+minutes of CPU a corner on a quiet machine and up to three times that on a
+busy one. It exits non-zero when a simulation or a
 measurement fails or the loop does not settle, and the plot step refuses
 a run folder whose result file is missing or does not say pass.
 
@@ -263,3 +271,35 @@ cycles after the step is 4.2 % of the step (83 ps), with the settling run
 ahead of the whole loop from the second cycle on. The comparison was made
 with the model comparison function of the bench on the two runs' error
 files. The whole loop has not been run at slow or fast on this commit.
+
+The whole loop was run again on the re-sized oscillator group, with ``make
+loop CORNER=tt`` and ``make loop CORNER=slow`` on the analog blocks of
+commit f1ac3e4 (run from a branch with the loop bench of 7edb7de), on the
+schematic netlists. ``make loop CORNER=fast`` failed there on the core's
+operating point, which the resistor change of 08a8028 mends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - lock_cycles
+     - 96
+     - 94
+   * - settle_cycles
+     - 25
+     - 29
+   * - static_error_ps
+     - 29.0
+     - 51.8
+   * - power_mw (whole loop, cycles 91 to 100)
+     - 7.37
+     - 6.29
+   * - band, icp code
+     - 8, 6
+     - 5, 5
+   * - CPU of the closed loop (s)
+     - 896
+     - 818
+
