@@ -77,6 +77,15 @@ Wrong DC solution in the V-I converter
    operating point on a singular matrix at vref. The pair's degeneration and
    the divider are now res_high_po, whose model has no voltage term.
 
+A false point in the bias's temperature sweep
+   The bias bench took the nbias current over temperature from a dc sweep.
+   At the fast corner every point of it needed gmin or source stepping, and
+   in the sign-off run of 08a8028 the point at -20 C came out at 8.65 uA
+   between 11.27 and 11.25 uA, so bias_flat read 20.8 %. The same deck run
+   again gave no such point. The bench now starts the bias from a supply
+   ramp at eight temperatures and takes each settled current, as a part
+   would start, and gives 3.5, 3.3 and 3.8 % at tt, slow and fast.
+
 Operating point of the core at the fast corner
    With the re-sized oscillator group the whole core's operating point at
    the fast corner failed both gmin steppings, and source stepping stopped
@@ -87,8 +96,11 @@ Operating point of the core at the fast corner
    0.950 V and failed its preset check (signoff sim signoff/pll.toml loop
    --corner fast, on 9c2750e). The pump's divider, the amplifier's sink
    gate resistor and the 1.6 Mohm nbias filter resistor are now
-   res_high_po of the same resistance, and source stepping then completes
-   on the same deck without the warning.
+   res_high_po of the same resistance, and source stepping then completed
+   on the same deck without the warning. In the sign-off run of 08a8028 the
+   core's first run at fast still fell back to a transient operating point,
+   so the loop bench now treats such a start like a singular matrix and
+   tries the next start a fraction of a mV away.
 
 Long tail references compressed the span
    Tail references of 8 um2 (L of 2 um) against ring devices of 0.25 and

@@ -69,3 +69,18 @@ def test_ramp_figures_fail_on_a_bias_that_does_not_settle_before_release():
     tail = np.full_like(t, 300e-6)
     with pytest.raises(measure.MeasureError):
         bias.ramp_figures(t, diode, tail, ramp)
+
+
+def test_started_current_takes_the_settled_end():
+    t = np.linspace(0.0, bias.START_TIME, 601)
+    diode = 10e-6 * (1.0 - np.exp(-t / 0.5e-6))
+    assert bias.started_current(t, diode) == pytest.approx(10e-6, rel=1e-4)
+    assert bias.started_current(t, 2 * diode) == pytest.approx(20e-6, rel=1e-4)
+
+
+def test_started_current_fails_when_still_moving():
+    t = np.linspace(0.0, bias.START_TIME, 601)
+    with pytest.raises(measure.MeasureError):
+        bias.started_current(t, 10e-6 * t / t[-1])
+    with pytest.raises(measure.MeasureError):
+        bias.started_current(t[:10], np.full(10, 10e-6))

@@ -114,3 +114,22 @@ def test_run_from_passes_other_failures_and_gives_up(monkeypatch):
     monkeypatch.setattr(ngspice, "run", singular)
     with pytest.raises(ngspice.SimulationError, match="singular"):
         loop.run_from(lambda v: v, 0.9, "probe", ".")
+
+
+def test_run_from_tries_again_after_a_transient_operating_point(monkeypatch):
+    tried = []
+
+    def fake_run(deck, name, workdir):
+        tried.append(deck)
+        if len(tried) < 2:
+            return "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+        return "Note: Source stepping completed\n"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    text, vctrl = loop.run_from(lambda v: v, 0.9, "probe", ".")
+    assert "Source stepping completed" in text
+    assert vctrl == pytest.approx(0.9 + loop.OP_OFFSETS[1])
+
+    monkeypatch.setattr(ngspice, "run", lambda deck, name, workdir: "Note: Transient op started\n")
+    with pytest.raises(ngspice.SimulationError, match="transient start"):
+        loop.run_from(lambda v: v, 0.9, "probe", ".")

@@ -9,7 +9,11 @@ REF_PERIOD = 20e-9
 START_CYCLES = 256
 RESET_CYCLES = 384
 RAMPS = {"fast": 100e-9, "slow": 100e-6}
-TEMPERATURES = (-40, 125, 5)
+TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+START_RAMP = 100e-9
+START_TIME = 6e-6
+START_WINDOW = 1e-6
+START_FLATNESS = 0.2
 SETTLE_TOLERANCE = 1.0
 STARTUP_TOLERANCE = 1.0
 TAIL_TIME = 300e-6
@@ -50,11 +54,26 @@ def _includes(c):
 
 
 def temperature_deck(c, name):
-    circuit = bench_circuit(dict(supply="{vdd}", start="dc 0"))
-    control = [ngspice.CONTROL_HEAD, "save %s" % DIODE_CURRENT,
-               "dc temp %g %g %g" % TEMPERATURES,
-               "wrdata %s.txt %s" % (name, DIODE_CURRENT), "quit", ".endc"]
+    """One start-up from a supply ramp at each temperature, with the filter bypassed.
+
+    A dc sweep of temperature solves every point by gmin or source stepping, and in one
+    run at the fast corner it landed on a point 23 % low between two normal ones, so each
+    temperature is taken from a real start-up instead.
+    """
+    supply = "pwl(0 0 %g {vdd})" % START_RAMP
+    circuit = bench_circuit(dict(supply=supply, start="pwl(0 0 %g {vdd})" % START_RAMP))
+    control = [ngspice.CONTROL_HEAD, "option method=gear"]
+    for index, temp in enumerate(TEMPERATURES):
+        control += ["option temp=%g" % temp, "save %s" % DIODE_CURRENT,
+                    "tran 2n %g 0 20n" % START_TIME,
+                    "wrdata %s_%d.txt %s" % (name, index, DIODE_CURRENT), "destroy all"]
+    control += ["quit", ".endc"]
     return "\n".join(["* bias over temperature", _includes(c), circuit] + control + [".end", ""])
+
+
+def started_current(t, diode):
+    """The diode current at the end of a start-up, which must have settled."""
+    return measure.final_value(t, diode, START_WINDOW, START_FLATNESS)
 
 
 def ramp_stop(ramp):
@@ -102,11 +121,11 @@ def run():
     figures = {}
 
     ngspice.run(temperature_deck(c, "temperature"), "temperature", work)
-    data = ngspice.read_wrdata(work / "temperature.txt")
-    current = column(data, DIODE_CURRENT)
-    expected = int(round((TEMPERATURES[1] - TEMPERATURES[0]) / TEMPERATURES[2])) + 1
-    if current.size != expected:
-        raise ngspice.SimulationError("temperature sweep gave %d points, not %d" % (current.size, expected))
+    current = []
+    for index in range(len(TEMPERATURES)):
+        data = ngspice.read_wrdata(work / ("temperature_%d.txt" % index))
+        current.append(started_current(data["time"], column(data, DIODE_CURRENT)))
+    current = np.array(current)
     figures["current_spread_pct"] = measure.spread_pct(current)
     figures["current_min_ua"] = float(current.min()) * 1e6
     figures["current_max_ua"] = float(current.max()) * 1e6

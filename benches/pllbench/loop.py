@@ -1,4 +1,5 @@
 import csv
+import re
 import resource
 import sys
 from pathlib import Path
@@ -38,7 +39,7 @@ LAG_CYCLES = (7, 10)
 VCTRL_LEAD_TIME = 1e-9
 
 # filter start offsets tried when the operating point needs source stepping
-OP_OFFSETS = (0.0, 0.3e-3, -0.3e-3, 0.6e-3)
+OP_OFFSETS = (0.0, 0.3e-3, -0.3e-3, 0.6e-3, -0.6e-3, 0.9e-3)
 
 
 def bits(value, count):
@@ -146,6 +147,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+TRANSIENT_OP = re.compile(r"transient op started", re.I)
+
+
 def run_from(deck_at, vctrl, name, workdir):
     """Run a deck with the filter preset at vctrl, or a fraction of a mV off it.
 
@@ -155,11 +159,17 @@ def run_from(deck_at, vctrl, name, workdir):
     """
     for offset in OP_OFFSETS:
         try:
-            return ngspice.run(deck_at(vctrl + offset), name, workdir), vctrl + offset
+            text = ngspice.run(deck_at(vctrl + offset), name, workdir)
         except ngspice.SimulationError as failure:
             if "singular matrix" not in str(failure):
                 raise
             last = failure
+            continue
+        # a transient operating point drops the filter's .ic, so that start is tried again too
+        if not TRANSIENT_OP.search(text):
+            return text, vctrl + offset
+        last = ngspice.SimulationError("%s: the operating point came from a transient start, which drops the preset"
+                                       % name)
     raise last
 
 
