@@ -101,7 +101,74 @@ cycles 4 to 6 have the reference 300 ps late (fb leads), and cycles 7 to
 Results in sign-off
 -------------------
 
-RESULTS_PLACEHOLDER
+The figures below come from the sign-off run of ``.ci/run`` on a clean
+clone of commit 09acf48, on the schematic netlists. The rows lock,
+settling and static_error take the whole loop run, and power and the
+project rows loop_count_min, loop_count_max and loop_correction_sign the
+transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - slow
+     - fast
+   * - lock_cycles
+     - whole loop
+     - 96
+     - 94
+     - 97
+   * - settle_cycles
+     - whole loop
+     - 25
+     - 29
+     - 20
+   * - static_error_ps
+     - whole loop
+     - 29.1
+     - 51.8
+     - 15.5
+   * - power_mw
+     - transistor
+     - 7.38
+     - 6.31
+     - 8.63
+   * - count_min, count_max
+     - transistor
+     - 24, 24
+     - 24, 24
+     - 24, 24
+   * - vctrl_lead_mv, vctrl_lag_mv
+     - transistor
+     - -3.61, +7.79
+     - -4.12, +7.35
+     - -2.38, +5.25
+   * - band, icp code
+     - fits
+     - 8, 6
+     - 5, 5
+     - 12, 6
+   * - core lock voltage (V)
+     - fits
+     - 0.9465
+     - 0.9305
+     - 0.9496
+   * - wake latency (ps)
+     - fits
+     - 1615
+     - 2129
+     - 1273
+   * - CPU of fits, whole loop, transistor run (s)
+     - all
+     - 99, 1196, 130
+     - 94, 1114, 130
+     - 211, 1300, 137
+
+The whole loop of the loop bench is the run that ``make loop`` makes, so
+these are also the recorded figures of the whole transistor loop at the
+three corners for this commit.
 
 Settling run before the oscillator group was re-sized
 -----------------------------------------------------

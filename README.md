@@ -2,86 +2,114 @@
 
 This is transistor-level clocking IP for the PHY of a wide stacked-memory interface. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by 16, 20 or 24 to give 800, 1000 or 1200 MHz, at 1.8 V ± 5 % from −40 to 125 °C. The PHY changes rate often and parks the loop in standby between bursts, so the loop is built for fast relock: it keeps one searched band code per ratio and wakes phase-aligned, restarting the ring and the divider together on a reference edge, so relock is a small phase step that settles linearly.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices and standard cells, simulated in ngspice with junction areas and estimated wire loads. No ideal source, switch, delay or amplifier stands in or between the blocks.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices and standard cells, simulated in ngspice with junction areas and estimated wire loads. No ideal source, switch, delay or amplifier stands in or between the blocks. The control logic pll_ctrl is synthesisable SystemVerilog clocked from the reference, and the loop model is real-number SystemVerilog run in Icarus.
 
 ## Block diagram
 
 ```
-            run_req ──► wake flop (ref_clk) ──► run ──────────────────────────────┐
-                                                                               │
- ref_clk ─┬─► pll_pfd ─ up/dn ─► pll_cp ──► pll_filter ── vctrl ──► pll_vtoi ──► pll_ring ──► pll_buffer ──► clk_out
-          │      ▲   └─► pll_lockwin ─► late   ▲ idle                │          + 3 × pll_bank            │   (200 fF)
-          │      │                     pll_cp_amp          pll_vmon ─► vhi, vlo                        │
-          │      └───────────── fb ◄── pll_counter (/8, /10, /12) ◄── pll_div2 ◄────────────────────────┘
+ pll_ctrl (ref_clk domain): sequencer, band search, lock and loss of lock, code tracking, registers
+     │ run, bias_start, cp_en, preset, vsel, icp, band, sel                 ▲ up, dn, late, vhi, vlo
+     ▼                                                                      │
+ run_req ──► wake flop (ref_clk) ──► run ──────────────────────────────┐    │
+                                                                        │    │
+ ref_clk ─┬─► pll_pfd ─ up/dn ─► pll_cp ──► pll_filter ── vctrl ──► pll_osc ───────────────► clk_out
+          │      ▲   └─► pll_lockwin ─► late   ▲ idle          │     (pll_vtoi, pll_ring,      (200 fF)
+          │      │                     pll_cp_amp   pll_vmon ─► vhi, vlo   3 × pll_bank,      │
+          │      │                                                       pll_buffer)        │
+          │      └───────────── fb ◄── pll_counter (/8, /10, /12) ◄── pll_div2 ◄────────────┘
           └─► pll_vmon clock        pll_bias feeds the pump, amplifier, V-I converter and the vdd taps
 ```
 
-| Block | File | Content |
-|---|---|---|
-| pll_bias | analog/pll_bias.spice | beta multiplier with start-up, 10 µA units, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd |
-| pll_pfd | analog/pll_pfd.spice | two kit flops with a NOR reset, held in reset while run is low |
-| pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay |
-| pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type |
-| pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap |
-| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node |
-| pll_vtoi | analog/pll_vtoi.spice | fixed plus tuning current, tuning share under 40 % |
-| pll_ring | analog/pll_ring.spice | three current-starved stages, stopped in a defined state by run |
-| pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest |
-| pll_div2 | analog/pll_div2.spice | TSPC divide-by-2 with reset |
-| pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods |
-| pll_buffer | analog/pll_buffer.spice | tapered inverter chain into 200 fF, dummy taps on the other ring nodes |
-| pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd |
-| pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop |
+| Block | Netlist | Content | Bench | Sign-off rows |
+|---|---|---|---|---|
+| pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core in equal shares, flat within 4 % over temperature, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
+| pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset, held in reset while run is low | lockwin | pfd_reset, pfd_reset_wide |
+| pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
+| pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
+| pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
+| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop | as pll_cp, loop rows |
+| pll_vtoi | analog/pll_vtoi.spice | fixed plus tuning current, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco | vco rows |
+| pll_ring | analog/pll_ring.spice | three current-starved stages, stopped in a defined state by run | vco | range_low, range_high, band_overlap, band_span, range_high_cold |
+| pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest | vco | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold |
+| pll_buffer | analog/pll_buffer.spice | tapered inverter chain into 200 fF, dummy taps on the other ring nodes | vco | clock_edge |
+| pll_osc | analog/pll_osc.spice | the oscillator group: pll_vtoi, pll_ring, three pll_bank and pll_buffer | vco, loop | as its blocks |
+| pll_div2 | analog/pll_div2.spice | TSPC divide-by-2 with reset | loop, `make divider-check` | loop_count_min, loop_count_max |
+| pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods | loop, `make divider-check` | as pll_div2 |
+| pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
+| pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, loop_correction_sign |
+| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
 
-The control logic (pll_ctrl), the real-number loop model, the stock flow and the drawn ring are not built yet. signoff/pending lists them with every row not yet met.
+The loop model, its runner and tests are in model/, and the jitter budget and the loop equations beside them. The model bench that fits the model at each corner, the stock flow and the drawn ring are not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 401790c, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop figures come from the loop bench, the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error. A row marked "project" is one of the project's own, not one of the specification's.
+The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 09acf48, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with lock counted from late as the logic samples it, and ten transistor cycles started in lock for the count and the sign of the correction. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (GHz) | at most 0.8 | 0.441 | 0.405 | 0.495 | vco |
-| Highest frequency of the fastest band (GHz) | at least 1.2 | 1.788 | 1.600 | 2.091 | vco |
-| Smallest overlap of adjacent bands (%) | at least 10 | 26.7 | 20.9 | 35.1 | vco |
-| Smallest band span (%), project | at least 22 | 28.9 | 22.6 | 33.1 | vco |
-| Bank ratio at vcal, project | at least 2.9 | 2.99 | 3.07 | 2.98 | vco |
-| Band 0 / band 31 at vcal (GHz), project | 1.2 / 0.8 | 1.597 / 0.535 | 1.461 / 0.475 | 1.835 / 0.616 | vco |
-| clk_out edge into 200 fF (ps), project | at most 100 | 68.9 | 82.1 | 59.1 | vco |
-| Cycles locked at the end of the run | at least 16 | 97 | 96 | 98 | loop |
-| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 27 | 26 | 20 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 25.5 | 38.9 | 10.9 | loop |
-| Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 4.26 | | | loop |
-| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 32.2 | | | pump |
-| Reference spur (dBc) | at most -35 | -74.9 | -85.5 | -100.3 | pump |
-| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.0 / 99.9 | 101.2 / 104.0 | 98.5 / 97.2 | pump |
-| Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.615 | 0.813 / 0.865 | 0.415 / 0.456 | lockwin |
-| Detector reset pulse (ps), project | 150 to 300 | 214 | 274 | 173 | lockwin |
+| Lowest frequency of the slowest band (GHz) | at most 0.8 | 0.443 | 0.373 | 0.536 | vco |
+| Highest frequency of the fastest band (GHz) | at least 1.2 | 2.040 | 1.710 | 2.535 | vco |
+| Highest frequency at ss, 1.71 V, −40 °C (GHz), project | at least 1.2 | | 1.619 | | vco |
+| Smallest overlap of adjacent bands (%) | at least 10 | 30.8 | 22.7 | 39.7 | vco |
+| Smallest band span (%), project | at least 22 | 30.8 | 24.7 | 36.6 | vco |
+| Bank ratio at vcal, project | at least 2.9 | 3.34 | 3.51 | 3.29 | vco |
+| Band 0 / band 31 at vcal (GHz), project | 1.2 / 0.8 | 1.819 / 0.545 | 1.554 / 0.443 | 2.222 / 0.676 | vco |
+| Band 0 at vcal and bank ratio at ss, 1.71 V, −40 °C, project | 1.2 GHz, 2.9 | | 1.413, 3.58 | | vco |
+| clk_out edge into 200 fF (ps), project | at most 100 | 69.6 | 83.3 | 60.1 | vco |
+| Bias current over −40 to 125 °C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
+| Tail current error at the end of reset (%), project | at most 1 | 0.026 | 0.007 (−40 °C: 0.42) | 0.033 | bias |
+| Cycles locked at the end of the run | at least 16 | 96 | 94 | 97 | loop |
+| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 25 | 29 | 20 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 29.1 | 51.8 | 15.5 | loop |
+| Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
+| Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 7.38 | | | loop |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 44.8 | | | pump |
+| Reference spur (dBc) | at most −35 | -72.9 | -87.8 | -91.2 | pump |
+| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 100.0 / 102.9 | 102.2 / 104.8 | 99.3 / 98.2 | pump |
+| Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
+| Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 210 / 218 | 267 / 280 | 171 / 177 | lockwin |
+| Logic bench failures, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-The phase margin, relock, cold start and model agreement rows need the real-number loop model, and the jitter row needs the jitter budget. Neither is built, so those rows have no figure yet and stand in signoff/pending. No jitter or phase noise estimate has been made. The CPU time of the loop bench's closed-loop simulation in the same run was 2670 s at tt, 2362 s at slow and 2851 s at fast, and the whole `.ci/run` took 55 minutes on 8 cores (238 minutes of CPU). This machine ran about half as fast during that run as an hour before it: the same short deck took 46 s and then 87 s. The run behind the previous version of this table (981241f) needed 608 to 680 s of CPU a corner for the closed loop, and a run of 793e63c on 2 cores took 75.5 minutes.
+The logic rows come from pll_ctrl's RTL closed around the real-number model in Icarus, on fits files written by hand from the transistor benches (tests/cases/fits_*.txt), because the model bench that fits the model at each corner is not built yet. For the same reason the phase margin, relock, cold start and model agreement rows have no figure and stand in signoff/pending.
 
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, from `signoff sim signoff/pll.toml vco --corner tt`) and the lock transient (doc/lock_transient_tt.png, from the loop bench at tt in the sign-off run of 401790c; `make loop` redraws it from `signoff sim signoff/pll.toml loop --corner tt`).
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter budget (`make jitter CORNER=...`, schematic, commit f1ac3e4) combines the ring's impulse sensitivity from 48 charge kicks with .noise at 16 states of the cycle and the loop's transfer. It gives 24.9 ps at tt, 30.8 ps at slow and 22.3 ps at fast from 10 kHz to 25 MHz, against 12 ps. The largest source is the V-I converter's tail reference diode, whose gate stays under 8 µm² to keep the band span. The row stands in signoff/pending.
+
+The whole transistor loop was also run outside sign-off with `make loop CORNER=...` after the oscillator group was re-sized. Its figures and CPU time are in doc/loop_records.rst, together with the settling run on rate stand-ins (`make loop-settling`), which is not yet used in sign-off because it settles in 47 cycles at slow where the whole transistor loop takes 29.
+
+CPU time of each bench in the same run, all corners together, in minutes: vco 21.9, pump 33.7 (nominal at three corners and 8 mismatch samples at tt), lockwin 20.9, loop 78.5 (the whole transistor loop 59.3 of it), bias 0.5, logic 4.4. The whole `.ci/run` took 29.4 minutes on 8 cores (150.6 minutes of CPU).
+
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, `make plots`), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
 
 ## Set-up and use
 
-The project needs the tools that this machine carries: ngspice, Python 3, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages come from requirements.txt. Two commands set up and run everything on a fresh machine:
+The project needs the tools that this machine carries: ngspice, Icarus Verilog, Python 3, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages come from requirements.txt. Two commands set up and run everything on a fresh machine:
 
 ```sh
-make loop    # main job: the closed transistor loop at tt, with its plot in doc/lock_transient_tt.png
-make test    # tests: unit tests of the measurements, then signoff run on every configuration in signoff/
+make loop    # main job: the whole transistor loop at tt, with its plot in doc/lock_transient_tt.png
+make test    # tests: unit tests, then signoff run on every configuration in signoff/
 ```
 
 `signoff run signoff/pll.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-Other targets run one bench at one corner while designing (`make vco CORNER=slow`, `make pump`, `make lockwin`), the plain check decks (`make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check`), the behavioural loop and the block swaps (`make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"`), and the pump code table (`make icp-table`).
+| Target | Runs |
+|---|---|
+| `make vco`, `make pump`, `make lockwin`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
+| `make loop-runs` | the sign-off loop bench at one corner |
+| `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles, and the settling run on rate stand-ins, outside sign-off |
+| `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
+| `make vco-wire-doubled CORNER=slow` | the oscillator bench with the ring wire load doubled, with its slow-cold rows |
+| `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
+| `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
+| `make icp-table`, `make rtl-table` | the pump code table from the oscillator at tt, and pll_ctrl's reset table from it |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| analog/ | one subcircuit a file, and pll_core.spice |
-| benches/ | the bench package (pll_bench.py and pllbench/) and plain check decks |
-| model/ | behavioural stand-ins of the blocks and the pump code table with its generator |
+| analog/ | one subcircuit a file, pll_osc.spice and pll_core.spice |
+| rtl/ | pll_ctrl and its parts, and the generator of its pump code table |
+| model/ | the real-number loop model and its runner, the loop equations, the jitter budget, the pump code table with its generator, and the behavioural SPICE stand-ins |
+| benches/ | the bench package (pll_bench.py and pllbench/), the logic bench and plain check decks |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, with inputs in tests/cases/ |
-| doc/ | design review table, design failure notes, loop swaps and plots |
+| tests/ | unit tests, with inputs in tests/cases/ |
+| doc/ | datasheet, control logic, loop model, detector, oscillator, loop and jitter records, design review table, design failure notes and plots |
