@@ -78,7 +78,7 @@ The whole transistor loop was also run outside sign-off with `make loop CORNER=.
 
 CPU time of each bench in the same run, all corners together, in minutes: vco 21.9, pump 33.7 (nominal at three corners and 8 mismatch samples at tt), lockwin 20.9, loop 78.5 (the whole transistor loop 59.3 of it), bias 0.5, logic 4.4. The whole `.ci/run` took 29.4 minutes on 8 cores (150.6 minutes of CPU).
 
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, `make plots`), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, drawn from the vco bench at tt in the sign-off run of 09acf48; `make plots` redraws it), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4, whose loop figures differ from those above by under 0.1 ps) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
 
 ## Set-up and use
 
