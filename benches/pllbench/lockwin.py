@@ -19,7 +19,7 @@ LOCK_LIMIT = 1.0e-9
 WINDOW_FLOOR = 0.4e-9
 
 
-def deck(c, offsets, name):
+def deck(c, offsets, name, title="lock window bench"):
     """PFD and window behind kit buffers; run wakes on the first reference edge."""
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(offsets) + 1)]
     points = ["0 0"]
@@ -29,7 +29,7 @@ def deck(c, offsets, name):
                    "%.4e {vdd}" % (rise + PERIOD / 2 - 25e-12), "%.4e 0" % (rise + PERIOD / 2 + 25e-12)]
     stop = ref_edges[-1] + PERIOD / 2 + 1e-9
     return "\n".join([
-        "lock window bench",
+        title,
         includes(c),
         ".option method=trap",
         "vsup vdd 0 {vdd}",
