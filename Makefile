@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff loop vco pump lockwin pfd plots divider-check cp-amp-check cp-match-check vmon-check \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
 setup:
@@ -26,7 +26,7 @@ loop-settling: setup
 loop-runs: setup
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-vco pump lockwin: setup
+vco pump lockwin pfd: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 plots: setup
