@@ -78,7 +78,7 @@ The table gives the schematic figures of ``signoff sim signoff/pll.toml pfd
 the sign-off run of 09acf48 beside them. The two benches differ by up to 2 ps in
 the narrower pulse and by up to 4 ps in the wider one. The lock window bench
 measures the same comparison after ten comparisons of 0.3 to 1.5 ns, and the
-cause of the difference was not examined. Each corner took 52 to 75 s of
+cause of the difference was not examined. Each corner took 52 to 76 s of
 CPU.
 
 .. list-table::
