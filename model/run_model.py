@@ -43,13 +43,14 @@ def sources(extra=()):
     return files + [Path(f) for f in extra]
 
 
-def compile_bench(testbench, binary, extra=()):
+def compile_bench(testbench, binary, extra=(), include=()):
     testbench = Path(testbench)
     if not testbench.is_file():
         raise ModelError("missing testbench %s" % testbench)
     binary = Path(binary)
     binary.parent.mkdir(parents=True, exist_ok=True)
     command = [tool("iverilog"), "-g2012", "-s", testbench.stem, "-o", str(binary)]
+    command += ["-I%s" % folder for folder in include]
     command += [str(f) for f in sources(extra)]
     command.append(str(testbench))
     done = subprocess.run(command, capture_output=True, text=True)

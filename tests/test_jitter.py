@@ -215,6 +215,14 @@ def test_kicks_step_evenly_through_the_cycle():
     assert np.all(np.diff(runner.kick_times(10e-9, 1e-9)) > runner.KICK_SPACING * 1e-9)
 
 
+def test_fewer_kicks_step_evenly_through_the_cycle():
+    times = runner.kick_times(10e-9, 1e-9, 20, 4)
+    phases = np.sort(np.mod((times - 10e-9) / 1e-9 + 1e-9, 1.0))
+    assert times.size == 20
+    assert np.allclose(np.diff(phases), 1.0 / 20, atol=1e-6)
+    assert np.all(np.diff(times) > 4e-9) and np.all(np.diff(times) < 5e-9)
+
+
 def ring_waves(delays, period=1e-9, vdd=1.8):
     t = np.linspace(0, 40 * period, 40 * 400 + 1)
     data = {"time": t}

@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-BENCHES = ("vco", "bias", "pump", "lockwin", "loop")
+BENCHES = ("vco", "bias", "pump", "lockwin", "loop", "model")
 
 
 def main(argv):

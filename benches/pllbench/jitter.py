@@ -105,10 +105,16 @@ def frequency_at(c, band, vctrl, workdir, name, steps=100, options=""):
     return measure.frequency(edges)
 
 
-def lock_point(c, workdir):
-    """Preset band for 1.2 GHz and the control voltage at which it runs there with pll_bias."""
-    band = vco.preset_band(c, TARGET)
-    v0 = vco.lock_voltage(c, band, TARGET)
+def lock_point(c, workdir, start=None):
+    """Preset band for 1.2 GHz and the control voltage at which it runs there with pll_bias.
+
+    start, when given, is a band and a voltage near its lock point taken from other runs.
+    """
+    if start is None:
+        band = vco.preset_band(c, TARGET)
+        v0 = vco.lock_voltage(c, band, TARGET)
+    else:
+        band, v0 = start
     f0 = frequency_at(c, band, v0, workdir, "tune0")
     v1 = v0 + (0.02 if f0 < TARGET else -0.02)
     f1 = frequency_at(c, band, v1, workdir, "tune1")
@@ -129,7 +135,7 @@ def mean_over(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def sensitivities(c, band, vlock, frequency, workdir):
+def sensitivities(c, band, vlock, frequency, workdir, cycles=SENSITIVITY_CYCLES):
     period = 1 / frequency
     copies = {"base": vlock, "ntail": vlock, "ptail": vlock, "node": vlock,
               "low": vlock - NUDGE_VOLTAGE, "high": vlock + NUDGE_VOLTAGE}
@@ -141,7 +147,7 @@ def sensitivities(c, band, vlock, frequency, workdir):
                        + ["v(xosc_%s.%s)" % (name, node) for name in ("base", "ntail", "ptail")
                           for node in ("ntail", "ptail")])
     ngspice.run(deck(c, band, "tail and control sensitivity", circuits,
-                     transient(period, SENSITIVITY_CYCLES, outputs, "sensitivity", steps=200)),
+                     transient(period, cycles, outputs, "sensitivity", steps=200)),
                 "sensitivity", workdir)
     data = ngspice.read_wrdata(Path(workdir) / "sensitivity.txt")
 
@@ -169,9 +175,9 @@ def sensitivities(c, band, vlock, frequency, workdir):
 
 # impulse sensitivity from charge kicks
 
-def kick_times(start, period):
-    spacing = (KICK_SPACING + 1.0 / KICKS) * period
-    return start + np.arange(KICKS) * spacing
+def kick_times(start, period, kicks=KICKS, spacing=KICK_SPACING):
+    spacing = (spacing + 1.0 / kicks) * period
+    return start + np.arange(kicks) * spacing
 
 
 def kick_source(times, charge=KICK_CHARGE):
@@ -182,12 +188,12 @@ def kick_source(times, charge=KICK_CHARGE):
     return "* charge kicks into p0 of the kicked copy\nikick 0 xosc_kick.p0 pwl(%s)\n" % " ".join(points)
 
 
-def impulse_sensitivity(c, band, vlock, workdir, charge=KICK_CHARGE):
+def impulse_sensitivity(c, band, vlock, workdir, charge=KICK_CHARGE, kicks=KICKS, spacing=KICK_SPACING):
     # the kicks step through the cycle only if the period comes from the same time step and tolerance
     period = 1 / frequency_at(c, band, vlock, workdir, "period", STEPS_PER_CYCLE, KICK_OPTIONS)
     start = vco.RUN_EDGE + (SETTLE_CYCLES + 3) * period
-    times = kick_times(start, period)
-    cycles = int(math.ceil((times[-1] - vco.RUN_EDGE) / period)) + KICK_SPACING - SETTLE_CYCLES
+    times = kick_times(start, period, kicks, spacing)
+    cycles = int(math.ceil((times[-1] - vco.RUN_EDGE) / period)) + spacing - SETTLE_CYCLES
     circuits = [copy_circuit("ref", vlock), copy_circuit("kick", vlock), kick_source(times, charge)]
     outputs = "v(clk_ref) v(clk_kick) v(xosc_kick.p0) v(xosc_ref.p0) v(xosc_ref.p1) v(xosc_ref.p2)"
     ngspice.run(deck(c, band, "ring impulse sensitivity", circuits,
@@ -414,12 +420,18 @@ def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
     return estimate(c, temperature, workdir, kick_charge)
 
 
-def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE):
-    """The budget at corner c, as a command bench with the header and netlist it was handed."""
+def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spacing=KICK_SPACING,
+             cycles=SENSITIVITY_CYCLES, start=None):
+    """The budget at corner c, as a command bench with the header and netlist it was handed.
+
+    kicks and spacing set the charge kicks of the ISF, cycles the length of the sensitivity run,
+    and start, a band and a voltage near its lock point, saves the band search.
+    """
     workdir = Path(workdir)
-    band, vlock, f_lock = lock_point(c, workdir / "tune")
-    sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity")
-    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks", kick_charge)
+    band, vlock, f_lock = lock_point(c, workdir / "tune", start)
+    sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity", cycles)
+    data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks", kick_charge, kicks,
+                                                              spacing)
     offsets = node_offsets(c, data, period)
     state_phases, states = cycle_states(c, data, period)
     spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
@@ -481,6 +493,9 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE):
         "vlock_v": vlock,
         "carrier_hz": carrier,
         "kick_charge_c": kick_charge,
+        "kicks": kicks,
+        "kick_spacing_periods": spacing,
+        "sensitivity_cycles": cycles,
         "node_capacitance_f": float(np.mean(capacitance)),
         "q_max_c": q_max,
         "gamma_rms": gamma_rms,

@@ -1,0 +1,211 @@
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+
+from pllbench import fits, jitter, loop, ngspice
+
+sys.path.insert(0, str(ngspice.project_root() / "model"))
+
+import loop_equations  # noqa: E402
+import run_model  # noqa: E402
+
+REFERENCE = 50e6
+RATIOS = (16, 20, 24)
+USABLE_GAIN = (0.9, 1.4)
+RELOCK_BENCH = ngspice.project_root() / "model" / "bench" / "tb_relock.sv"
+RTL = ngspice.project_root() / "rtl"
+
+# the budget's ISF from 20 kicks 4 periods apart and a sensitivity run of 15 cycles, where make jitter
+# takes 48 kicks 5 apart and 40 cycles; at tt the figure moved from 24.94 to 25.03 ps for 40 % of the CPU
+JITTER_KICKS = 20
+JITTER_SPACING = 4
+JITTER_CYCLES = 15
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def loop_of(values, voltages, curves, band, code, ratio):
+    """Loop of one ratio on the fits: the band's gain at its lock voltage, the code's mean current."""
+    target = ratio * REFERENCE
+    vlock = fits.lock_voltage(voltages, curves[band], target)
+    current = 0.5 * (values["icp_up_a"][code] + values["icp_down_a"][code])
+    return loop_equations.Loop(current=current, resistance=values["filter_r_ohm"], c1=values["filter_c1_f"],
+                               c2=values["filter_c2_f"], gain=fits.curve_gain(voltages, curves[band], vlock),
+                               ratio=ratio), vlock
+
+
+def margins(values, voltages, curves, bands, table=None):
+    """Phase margin, loop gain and crossover of each ratio with the logic's band and its table code."""
+    figures = {}
+    loops = {}
+    for ratio in RATIOS:
+        band = bands[ratio]
+        code = loop.icp_code(band, table)
+        model, vlock = loop_of(values, voltages, curves, band, code, ratio)
+        loops[ratio] = model
+        figures.update({
+            "pm_n%d_deg" % ratio: model.phase_margin(),
+            "g_n%d" % ratio: model.loop_gain(),
+            "crossover_n%d_mhz" % ratio: model.crossover() / 1e6,
+            "band_n%d" % ratio: band,
+            "icp_code_n%d" % ratio: code,
+            "vlock_n%d_v" % ratio: vlock,
+        })
+    return figures, loops
+
+
+def relock_figures(runs):
+    """Row figures from the relock bench's runs: cold starts and the worst relock of each kind.
+
+    runs holds the figures of the cold start of each ratio and of the relock run, which
+    starts cold at N = 16. A relock that did not happen prints a negative time and fails.
+    """
+    if sorted(runs) != ["cold_n20", "cold_n24", "relock"]:
+        raise BenchError("relock bench runs missing: %s" % ", ".join(sorted(runs)))
+    cold = {16: runs["relock"], 20: runs["cold_n20"], 24: runs["cold_n24"]}
+    figures = {"cold_start_ratios": 0}
+    for ratio, run in cold.items():
+        name = "cold_lock_n%d" % ratio
+        if name not in run or name + "_us" not in run:
+            raise BenchError("cold start at N = %d printed no result" % ratio)
+        figures["cold_start_ratios"] += int(run[name] == 1)
+        if run[name] == 1:
+            figures["cold_lock_n%d_us" % ratio] = run[name + "_us"]
+    relock = runs["relock"]
+    rates = {k: v for k, v in relock.items() if k.startswith("rate_n")}
+    standby = {k: v for k, v in relock.items() if k.startswith("standby_")}
+    if len(rates) != 6 or len(standby) != 6:
+        raise BenchError("relock run printed %d rate changes and %d standby cases, not 6 and 6"
+                         % (len(rates), len(standby)))
+    for name, value in list(rates.items()) + list(standby.items()):
+        if not value > 0:
+            raise BenchError("%s: no relock" % name)
+    failures = sum(run.get("tb_failures", math.nan) for run in runs.values())
+    if not failures == 0:
+        raise BenchError("relock bench counted %g failures" % failures)
+    figures["relock_rate_us"] = max(rates.values())
+    figures["relock_standby_us"] = max(standby.values())
+    figures["relock_standby_short_us"] = max(v for k, v in standby.items() if "_short_" in k)
+    figures["relock_standby_long_us"] = max(v for k, v in standby.items() if "_long_" in k)
+    figures["bias_error_at_search_pct"] = max(run["bias_error_at_search_pct"] for run in runs.values())
+    return figures
+
+
+def bands_of(run):
+    bands = {}
+    for ratio in RATIOS:
+        name = "band_n%d" % ratio
+        if name not in run:
+            raise BenchError("the logic's band for N = %d is missing" % ratio)
+        bands[ratio] = int(run[name])
+    return bands
+
+
+def relock_runs(fits_path, work):
+    binary = run_model.compile_bench(RELOCK_BENCH, Path(work) / "tb_relock.vvp",
+                                     extra=sorted(RTL.glob("pll_ctrl*.sv")), include=[RTL])
+    runs = {}
+    for ratio, code in ((20, 1), (24, 2)):
+        runs["cold_n%d" % ratio] = run_model.run(binary, fits_path, ["+case=cold", "+ratio=%d" % code])[0]
+    runs["relock"] = run_model.run(binary, fits_path, ["+case=relock"])[0]
+    return runs
+
+
+def model_checks(fits_path, work, loop24):
+    """Settling window, and margin and settling at the ends of the usable loop gain."""
+    short, long = run_model.settling_check(fits_path, work)
+    if not (math.isfinite(short) and math.isfinite(long)):
+        raise BenchError("the step did not settle in the settling check")
+    figures = {"settle_cycles_100": short, "settle_cycles_200": long,
+               "settle_window_diff_cycles": abs(short - long)}
+    for g in USABLE_GAIN:
+        label = ("%.1f" % g).replace(".", "")
+        result, _ = run_model.step_response(fits_path, work, 100, gain=g)
+        if not math.isfinite(result["settle_cycles"]):
+            raise BenchError("the step at g = %.1f did not settle" % g)
+        figures["settle_g%s_cycles" % label] = result["settle_cycles"]
+        figures["pm_g%s_deg" % label] = loop_equations.with_gain(loop24, g).phase_margin()
+    step, _ = run_model.step_response(fits_path, work, 100)
+    figures["settle_cycles_n24"] = step["settle_cycles"]
+    figures["static_error_n24_ps"] = step["static_error_ps"]
+    return figures
+
+
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
+def run():
+    c = ngspice.corner()
+    work = Path(c.workdir)
+    cpu = {}
+
+    # fits
+    before = cpu_seconds()
+    path, values, voltages, curves, extra = fits.measure_fits(c, work)
+    cpu["fits"] = cpu_seconds() - before
+
+    # the logic around the model, and the model's own checks
+    before = cpu_seconds()
+    try:
+        runs = relock_runs(path, work / "relock")
+        figures = relock_figures(runs)
+        pm, loops = margins(values, voltages, curves, bands_of(runs["relock"]))
+        figures.update(pm)
+        figures.update(model_checks(path, work / "step", loops[24]))
+    except (run_model.ModelError, BenchError) as error:
+        print("model bench: %s" % error, file=sys.stderr)
+        return 1
+    cpu["model"] = cpu_seconds() - before
+
+    # jitter budget, an estimate
+    before = cpu_seconds()
+    budget = jitter.estimate(c, temperature(), work / "jitter", kicks=JITTER_KICKS, spacing=JITTER_SPACING,
+                             cycles=JITTER_CYCLES,
+                             start=(extra["band_1200"], extra["vlock_1200_v"]))
+    cpu["jitter"] = cpu_seconds() - before
+    figures["jitter_ps"] = budget["jitter_ps"]
+    figures["jitter_band"] = budget["band"]
+    figures["jitter_loop_gain"] = budget["loop_gain"]
+
+    figures.update({
+        "filter_r_ohm": values["filter_r_ohm"],
+        "filter_c1_pf": values["filter_c1_f"] * 1e12,
+        "filter_c2_pf": values["filter_c2_f"] * 1e12,
+        "pump_leak_na": values["pump_leak_a"] * 1e9,
+        "pfd_reset_ps": values["pfd_reset_s"] * 1e12,
+        "lockwin_lead_ps": values["lockwin_lead_s"] * 1e12,
+        "lockwin_lag_ps": values["lockwin_lag_s"] * 1e12,
+        "wake_latency_ps": values["wake_latency_s"] * 1e12,
+        "preset_current_ua": values["preset_current_a"] * 1e6,
+        "bias_settle_us": values["bias_settle_us"],
+        "bias_start_settle_us": values["bias_start_settle_us"],
+        "cpu_oscillator_s": extra["cpu"]["oscillator"],
+        "cpu_blocks_s": extra["cpu"]["blocks"],
+        "cpu_fits_s": cpu["fits"],
+        "cpu_model_s": cpu["model"],
+        "cpu_jitter_s": cpu["jitter"],
+    })
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    print("jitter_ps is an estimate from .noise and the ring's simulated impulse sensitivity, "
+          "not a simulated random jitter; every other figure comes from the model on this run's fits",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

@@ -1,0 +1,130 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pllbench import model
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_equations  # noqa: E402
+
+VOLTAGES = [0.45, 0.65, 0.85, 1.05, 1.25]
+
+
+def relock_run(rate=0.7, standby=0.5, first=None):
+    run = {"cold_lock_n16": 1, "cold_lock_n16_us": 22.0, "band_n16": 16, "band_n20": 10, "band_n24": 6,
+           "bias_error_at_search_pct": 0.01, "tb_failures": 0, "model_errors": 0}
+    pairs = [(16, 20), (20, 24), (24, 16), (16, 24), (24, 20), (20, 16)]
+    run.update({"rate_n%d_n%d_us" % pair: rate for pair in pairs})
+    for kind in ("short", "long"):
+        run.update({"standby_%s_n%d_us" % (kind, n): standby for n in (16, 20, 24)})
+    run.update(first or {})
+    return run
+
+
+def cold_run(ratio, locked=1):
+    return {"cold_lock_n%d" % ratio: locked, "cold_lock_n%d_us" % ratio: 21.5 if locked else -1.0,
+            "bias_error_at_search_pct": 0.02, "tb_failures": 0 if locked else 1, "model_errors": 0}
+
+
+def runs(**relock):
+    return {"relock": relock_run(**relock), "cold_n20": cold_run(20), "cold_n24": cold_run(24)}
+
+
+@pytest.mark.parametrize("worst", ["rate_n24_n16_us", "rate_n20_n16_us"])
+def test_worst_rate_change(worst):
+    figures = model.relock_figures(runs(first={worst: 1.3}))
+    assert figures["relock_rate_us"] == 1.3
+    assert figures["relock_standby_us"] == 0.5
+    assert figures["cold_start_ratios"] == 3
+
+
+@pytest.mark.parametrize("worst, kind", [("standby_long_n20_us", "long"), ("standby_short_n24_us", "short")])
+def test_worst_standby_of_either_length(worst, kind):
+    figures = model.relock_figures(runs(first={worst: 0.9}))
+    assert figures["relock_standby_us"] == 0.9
+    assert figures["relock_standby_%s_us" % kind] == 0.9
+    assert figures["bias_error_at_search_pct"] == 0.02
+
+
+def test_relock_without_lock_fails():
+    with pytest.raises(model.BenchError):
+        model.relock_figures(runs(first={"standby_long_n16_us": -1.0}))
+    with pytest.raises(model.BenchError):
+        model.relock_figures(runs(first={"tb_failures": 2}))
+
+
+def test_missing_relock_case_or_run_fails():
+    broken = runs()
+    del broken["relock"]["rate_n16_n24_us"]
+    with pytest.raises(model.BenchError):
+        model.relock_figures(broken)
+    broken = runs()
+    del broken["cold_n20"]
+    with pytest.raises(model.BenchError):
+        model.relock_figures(broken)
+
+
+def test_failed_cold_start_counts_out_and_fails_the_bench():
+    broken = runs()
+    broken["cold_n24"] = cold_run(24, locked=0)
+    with pytest.raises(model.BenchError):
+        model.relock_figures(broken)
+    broken["cold_n24"]["tb_failures"] = 0
+    assert model.relock_figures(broken)["cold_start_ratios"] == 2
+
+
+def plan_values(slope=450e6):
+    """Fits of the planning loop: 100 uA at code 8, 7.0 kohm, 57 and 1.9 pF, K = 450 MHz/V."""
+    values = {"icp_up_a": [12.5e-6 * k for k in range(16)], "icp_down_a": [12.5e-6 * k for k in range(16)],
+              "filter_r_ohm": 7.0e3, "filter_c1_f": 57e-12, "filter_c2_f": 1.9e-12}
+    curves = {b: [1.2e9 - 25e6 * b + slope * (v - 0.85) for v in VOLTAGES] for b in range(32)}
+    return values, curves
+
+
+def table(tmp_path, code):
+    path = tmp_path / "icp.csv"
+    path.write_text("band,ratio,icp_code\n" + "".join("%d,24,%d\n" % (b, code) for b in range(32)))
+    return path
+
+
+def test_margin_of_the_planning_loop(tmp_path):
+    values, curves = plan_values()
+    figures, loops = model.margins(values, VOLTAGES, curves, {16: 16, 20: 8, 24: 0}, table(tmp_path, 8))
+    expected = loop_equations.PLAN.phase_margin()
+    assert figures["pm_n24_deg"] == pytest.approx(expected, abs=1e-6)
+    assert figures["g_n24"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["g_n16"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["vlock_n24_v"] == pytest.approx(0.85)
+    assert figures["vlock_n16_v"] == pytest.approx(0.85)
+    assert loops[24].phase_margin() == pytest.approx(expected)
+
+
+def test_margin_follows_the_code_and_the_band(tmp_path):
+    values, curves = plan_values()
+    curves[3] = [1.2e9 + 900e6 * (v - 0.85) for v in VOLTAGES]
+    bands = {16: 16, 20: 8, 24: 0}
+    low, _ = model.margins(values, VOLTAGES, curves, bands, table(tmp_path, 4))
+    high, _ = model.margins(values, VOLTAGES, curves, {16: 16, 20: 8, 24: 3}, table(tmp_path, 8))
+    assert low["g_n24"] == pytest.approx(0.5, rel=1e-9)
+    assert high["g_n24"] == pytest.approx(2.0, rel=1e-9)
+    assert high["g_n20"] == pytest.approx(1.2, rel=1e-9)
+    assert low["pm_n24_deg"] == pytest.approx(loop_equations.with_gain(loop_equations.PLAN, 0.5).phase_margin())
+
+
+def test_margin_needs_the_logic_band_of_every_ratio():
+    with pytest.raises(model.BenchError):
+        model.bands_of({"band_n16": 16, "band_n24": 6})
+    assert model.bands_of({"band_n16": 16, "band_n20": 10, "band_n24": 6}) == {16: 16, 20: 10, 24: 6}
+
+
+def test_halved_resistor_loses_the_margin(tmp_path):
+    values, curves = plan_values(slope=700e6)
+    values["icp_up_a"] = list(np.array(values["icp_up_a"]) * 74 / 75)
+    good, _ = model.margins(values, VOLTAGES, curves, {16: 16, 20: 8, 24: 0}, table(tmp_path, 6))
+    values["filter_r_ohm"] /= 2
+    bad, _ = model.margins(values, VOLTAGES, curves, {16: 16, 20: 8, 24: 0}, table(tmp_path, 6))
+    assert good["pm_n24_deg"] > 55 > bad["pm_n24_deg"]
