@@ -161,10 +161,11 @@ Parameters
 A fits file holds one parameter a line as ``name = value [value ...]``,
 with ``#`` starting a comment. Every name below must be present exactly
 once, and an unknown name, a value that is not a plain decimal number or a
-list of the wrong length stops the run with an ERROR line. The block bench
-that fits each parameter at a corner is given in the last column. That fits
-bench is not built yet, so tests/cases/fits_tt.txt is made by hand from the
-runs that its first line names.
+list of the wrong length stops the run with an ERROR line. The last column
+gives the run of benches/pllbench/fits.py that measures each parameter at a
+corner (see Block fits below). The test input tests/cases/fits_tt.txt was
+made by hand before that bench existed, from the runs that its first line
+names, and stays as the logic bench's input.
 
 .. list-table::
    :header-rows: 1
@@ -180,48 +181,48 @@ runs that its first line names.
    * - window_low_v, window_high_v
      - V
      - control window
-     - vco bench grid
+     - the vco bench's window
    * - pfd_reset_s
      - s
      - detector reset pulse
-     - lockwin
+     - window run
    * - lockwin_lead_s, lockwin_lag_s
      - s
      - lock window with fb leading and lagging
-     - lockwin
+     - window run
    * - icp_up_a, icp_down_a
      - A
      - up and down current of codes 0 to 15
-     - pump
+     - pump run
    * - pump_leak_a
      - A
      - off-state leakage, positive out of vctrl
-     - pump
+     - pump run
    * - filter_r_ohm, filter_c1_f, filter_c2_f, idle_c_f
      - ohm, F
      - filter resistor, series and shunt capacitors, idle node capacitor
-     - the kit's R and C at the corner
+     - filter run
    * - preset_current_a
      - A
      - amplifier current during the preset slew
-     - amplifier check deck
+     - preset run
    * - wake_latency_s
      - s
      - first fb edge after the wake edge, less N ring periods
-     - loop (wake run)
+     - wake run
    * - bias_settle_us, bias_start_settle_us
      - us
      - settling time constant of the tail current, without and with
        bias_start
-     - bias (not built yet)
+     - bias runs
    * - osc_grid_v
      - V
      - rising tuning voltages of the curves
-     - vco
+     - the vco bench's grid and vcal
    * - osc_band_0_hz to osc_band_31_hz
      - Hz
      - frequency of each band at the grid voltages
-     - vco
+     - oscillator runs
 
 The test inputs tests/cases/fits_slow.txt, fits_fast.txt, fits_hot.txt,
 fits_unreachable.txt and fits_neighbours.txt are variants of fits_tt.txt for

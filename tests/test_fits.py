@@ -34,15 +34,18 @@ def test_band_curves_rebuild_every_band():
 
 
 def test_band_curves_take_the_shape_of_the_neighbours():
+    lower, bent, upper = fits.SHAPE_BANDS[1:4]
     truth = true_curves()
-    bent = {b: truth[b] * np.where(np.array(VOLTAGES) > VCAL, 1.1, 1.0) if b == 10 else truth[b] for b in truth}
+    bent_curves = {b: truth[b] * np.where(np.array(VOLTAGES) > VCAL, 1.1, 1.0) if b == bent else truth[b]
+                   for b in truth}
     at_vcal = [truth[b][VOLTAGES.index(VCAL)] for b in range(32)]
-    built = fits.band_curves(at_vcal, {b: bent[b] for b in fits.SHAPE_BANDS}, VOLTAGES, VCAL)
+    built = fits.band_curves(at_vcal, {b: bent_curves[b] for b in fits.SHAPE_BANDS}, VOLTAGES, VCAL)
     top = len(VOLTAGES) - 1
-    # band 5 lies halfway between the straight band 0 and the bent band 10
-    assert built[5][top] / truth[5][top] == pytest.approx(1.05, rel=1e-3)
-    assert built[15][top] / truth[15][top] == pytest.approx(1.05, rel=1e-3)
-    assert built[10][top] / truth[10][top] == pytest.approx(1.10, rel=1e-9)
+    # a band halfway between a straight shape band and the bent one takes half the bend
+    assert built[(lower + bent) // 2][top] / truth[(lower + bent) // 2][top] == pytest.approx(1.05, rel=1e-3)
+    assert built[(bent + upper) // 2][top] / truth[(bent + upper) // 2][top] == pytest.approx(1.05, rel=1e-3)
+    assert built[bent][top] / truth[bent][top] == pytest.approx(1.10, rel=1e-9)
+    assert built[bent][0] / truth[bent][0] == pytest.approx(1.0, rel=1e-9)
     assert fits.curve_error_pct(built, truth) == pytest.approx(10.0, rel=1e-6)
 
 

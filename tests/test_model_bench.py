@@ -36,7 +36,8 @@ def runs(**relock):
 
 @pytest.mark.parametrize("worst", ["rate_n24_n16_us", "rate_n20_n16_us"])
 def test_worst_rate_change(worst):
-    figures = model.relock_figures(runs(first={worst: 1.3}))
+    figures, problems = model.relock_figures(runs(first={worst: 1.3}))
+    assert not problems
     assert figures["relock_rate_us"] == 1.3
     assert figures["relock_standby_us"] == 0.5
     assert figures["cold_start_ratios"] == 3
@@ -44,37 +45,40 @@ def test_worst_rate_change(worst):
 
 @pytest.mark.parametrize("worst, kind", [("standby_long_n20_us", "long"), ("standby_short_n24_us", "short")])
 def test_worst_standby_of_either_length(worst, kind):
-    figures = model.relock_figures(runs(first={worst: 0.9}))
+    figures, _ = model.relock_figures(runs(first={worst: 0.9}))
     assert figures["relock_standby_us"] == 0.9
     assert figures["relock_standby_%s_us" % kind] == 0.9
     assert figures["bias_error_at_search_pct"] == 0.02
 
 
-def test_relock_without_lock_fails():
-    with pytest.raises(model.BenchError):
-        model.relock_figures(runs(first={"standby_long_n16_us": -1.0}))
-    with pytest.raises(model.BenchError):
-        model.relock_figures(runs(first={"tb_failures": 2}))
+@pytest.mark.parametrize("change", [{"standby_long_n16_us": -1.0}, {"tb_failures": 2}])
+def test_relock_without_lock_leaves_the_figures_out(change):
+    figures, problems = model.relock_figures(runs(first=change))
+    assert problems
+    assert "relock_standby_us" not in figures and "relock_rate_us" not in figures
+    assert figures["cold_start_ratios"] == 3
 
 
 def test_missing_relock_case_or_run_fails():
     broken = runs()
     del broken["relock"]["rate_n16_n24_us"]
-    with pytest.raises(model.BenchError):
-        model.relock_figures(broken)
+    figures, problems = model.relock_figures(broken)
+    assert problems and "relock_rate_us" not in figures
     broken = runs()
     del broken["cold_n20"]
     with pytest.raises(model.BenchError):
         model.relock_figures(broken)
 
 
-def test_failed_cold_start_counts_out_and_fails_the_bench():
+def test_failed_cold_start_counts_out():
     broken = runs()
     broken["cold_n24"] = cold_run(24, locked=0)
+    figures, problems = model.relock_figures(broken)
+    assert figures["cold_start_ratios"] == 2
+    assert len(problems) == 2 and "relock_rate_us" not in figures
+    del broken["cold_n24"]["cold_lock_n24"]
     with pytest.raises(model.BenchError):
         model.relock_figures(broken)
-    broken["cold_n24"]["tb_failures"] = 0
-    assert model.relock_figures(broken)["cold_start_ratios"] == 2
 
 
 def plan_values(slope=450e6):

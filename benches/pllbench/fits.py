@@ -15,11 +15,13 @@ RATIO = 24
 BANDS = vco.BANDS
 CODES = 16
 
-# bands swept over the whole grid; every other band takes its shape from its two neighbours here
-SHAPE_BANDS = (0, 10, 20, 31)
+# bands swept over the whole grid; every other band takes its shape from its two neighbours here.
+# Against a full sweep at tt, bands 0, 10, 20 and 31 gave gains up to 5 % low on the bands of N = 24,
+# these six 2.5 %
+SHAPE_BANDS = (0, 4, 8, 14, 20, 31)
 
 # lock window: fixed offsets of each sign, then a short bisection
-WINDOW_OFFSETS = (0.45e-9, -0.45e-9, 0.75e-9, -0.75e-9, 1.05e-9, -1.05e-9, 0.0)
+WINDOW_OFFSETS = (0.3e-9, -0.3e-9, 0.6e-9, -0.6e-9, 0.9e-9, -0.9e-9, 0.0)
 WINDOW_STEPS = 2
 # the lockwin bench's 5 ps step cost 15 s of CPU a reference period; at 50 ps the reset pulse
 # came out 8 ps wider at tt
@@ -130,7 +132,7 @@ def oscillator_curves(c):
     work = Path(c.workdir) / "oscillator"
     guesses = [1 / (1.8e9 - 1.4e9 * b / (BANDS - 1)) for b in range(BANDS)]
     at_vcal = vco.simulate(c, [(b, cal, guesses[b]) for b in range(BANDS)], "vcal", work)
-    points = [(b, v, guesses[b]) for b in SHAPE_BANDS for v in voltages if v != cal]
+    points = [(b, v, 1 / at_vcal[b]) for b in SHAPE_BANDS for v in voltages if v != cal]
     swept = iter(vco.simulate(c, points, "shapes", work))
     shapes = {b: [at_vcal[b] if v == cal else next(swept) for v in voltages] for b in SHAPE_BANDS}
     return voltages, band_curves(at_vcal, shapes, voltages, cal)

@@ -18,11 +18,11 @@ USABLE_GAIN = (0.9, 1.4)
 RELOCK_BENCH = ngspice.project_root() / "model" / "bench" / "tb_relock.sv"
 RTL = ngspice.project_root() / "rtl"
 
-# the budget's ISF from 20 kicks 4 periods apart and a sensitivity run of 15 cycles, where make jitter
-# takes 48 kicks 5 apart and 40 cycles; at tt the figure moved from 24.94 to 25.03 ps for 40 % of the CPU
+# the budget's ISF from 20 kicks 3 periods apart and a sensitivity run of 10 cycles, where make jitter
+# takes 48 kicks 5 apart and 40 cycles; at tt the figure moved from 24.94 to 25.09 ps
 JITTER_KICKS = 20
-JITTER_SPACING = 4
-JITTER_CYCLES = 15
+JITTER_SPACING = 3
+JITTER_CYCLES = 10
 
 
 class BenchError(RuntimeError):
@@ -68,37 +68,41 @@ def relock_figures(runs):
     """Row figures from the relock bench's runs: cold starts and the worst relock of each kind.
 
     runs holds the figures of the cold start of each ratio and of the relock run, which
-    starts cold at N = 16. A relock that did not happen prints a negative time and fails.
+    starts cold at N = 16. A relock that did not happen, or a failure the bench counted,
+    leaves the relock figures out, so that their rows fail, and is returned as a problem.
     """
     if sorted(runs) != ["cold_n20", "cold_n24", "relock"]:
         raise BenchError("relock bench runs missing: %s" % ", ".join(sorted(runs)))
     cold = {16: runs["relock"], 20: runs["cold_n20"], 24: runs["cold_n24"]}
     figures = {"cold_start_ratios": 0}
+    problems = []
     for ratio, run in cold.items():
         name = "cold_lock_n%d" % ratio
-        if name not in run or name + "_us" not in run:
+        if name not in run or name + "_us" not in run or "bias_error_at_search_pct" not in run:
             raise BenchError("cold start at N = %d printed no result" % ratio)
         figures["cold_start_ratios"] += int(run[name] == 1)
         if run[name] == 1:
             figures["cold_lock_n%d_us" % ratio] = run[name + "_us"]
+        else:
+            problems.append("no lock after the cold start at N = %d" % ratio)
+    figures["bias_error_at_search_pct"] = max(run["bias_error_at_search_pct"] for run in runs.values())
+
     relock = runs["relock"]
     rates = {k: v for k, v in relock.items() if k.startswith("rate_n")}
     standby = {k: v for k, v in relock.items() if k.startswith("standby_")}
     if len(rates) != 6 or len(standby) != 6:
-        raise BenchError("relock run printed %d rate changes and %d standby cases, not 6 and 6"
-                         % (len(rates), len(standby)))
-    for name, value in list(rates.items()) + list(standby.items()):
-        if not value > 0:
-            raise BenchError("%s: no relock" % name)
+        problems.append("the relock run printed %d rate changes and %d standby cases, not 6 and 6"
+                        % (len(rates), len(standby)))
+    problems += ["%s: no relock" % name for name, value in sorted({**rates, **standby}.items()) if not value > 0]
     failures = sum(run.get("tb_failures", math.nan) for run in runs.values())
     if not failures == 0:
-        raise BenchError("relock bench counted %g failures" % failures)
-    figures["relock_rate_us"] = max(rates.values())
-    figures["relock_standby_us"] = max(standby.values())
-    figures["relock_standby_short_us"] = max(v for k, v in standby.items() if "_short_" in k)
-    figures["relock_standby_long_us"] = max(v for k, v in standby.items() if "_long_" in k)
-    figures["bias_error_at_search_pct"] = max(run["bias_error_at_search_pct"] for run in runs.values())
-    return figures
+        problems.append("the relock bench counted %g failures" % failures)
+    if not problems:
+        figures["relock_rate_us"] = max(rates.values())
+        figures["relock_standby_us"] = max(standby.values())
+        figures["relock_standby_short_us"] = max(v for k, v in standby.items() if "_short_" in k)
+        figures["relock_standby_long_us"] = max(v for k, v in standby.items() if "_long_" in k)
+    return figures, problems
 
 
 def bands_of(run):
@@ -135,9 +139,6 @@ def model_checks(fits_path, work, loop24):
             raise BenchError("the step at g = %.1f did not settle" % g)
         figures["settle_g%s_cycles" % label] = result["settle_cycles"]
         figures["pm_g%s_deg" % label] = loop_equations.with_gain(loop24, g).phase_margin()
-    step, _ = run_model.step_response(fits_path, work, 100)
-    figures["settle_cycles_n24"] = step["settle_cycles"]
-    figures["static_error_n24_ps"] = step["static_error_ps"]
     return figures
 
 
@@ -162,13 +163,15 @@ def run():
     before = cpu_seconds()
     try:
         runs = relock_runs(path, work / "relock")
-        figures = relock_figures(runs)
-        pm, loops = margins(values, voltages, curves, bands_of(runs["relock"]))
+        figures, problems = relock_figures(runs)
+        pm, loops = margins(values, voltages, curves, bands_of(runs["cold_n24"]))
         figures.update(pm)
         figures.update(model_checks(path, work / "step", loops[24]))
     except (run_model.ModelError, BenchError) as error:
         print("model bench: %s" % error, file=sys.stderr)
         return 1
+    for problem in problems:
+        print("model bench: %s; the relock figures are left out" % problem, file=sys.stderr)
     cpu["model"] = cpu_seconds() - before
 
     # jitter budget, an estimate

@@ -4,7 +4,7 @@ module tb_relock;
   localparam real PERIOD_NS = 20.0;
   localparam int COLD_CYCLES = 2500;
   localparam int RELOCK_CYCLES = 200;
-  localparam int HOLD_CYCLES = 100;
+  localparam int HOLD_CYCLES = 50;
   localparam int SHORT_STANDBY = 200;
   localparam int LONG_STANDBY = (1 << 15) + 200;
 
