@@ -284,8 +284,8 @@ The compare run gives model_error_pct, the largest difference between the
 model's phase error and that of a transistor loop run over the first 40
 cycles, in percent of the step. It reads the per-cycle errors that the loop
 bench writes (columns cycle and error_ps) and runs the model for as many
-cycles. No transistor run has been compared yet, because the fits bench
-that would make the fits of the same corner is not built.
+cycles. No transistor run has been compared yet, because the loop bench
+does not yet take the fits of its own corner.
 
 The figures below come from the model on the hand-made fits file
 tests/cases/fits_tt.txt, from the step and settling-check commands above
@@ -322,8 +322,11 @@ Not modelled
 
 The model has no noise, so it gives no jitter. The pump current does not
 depend on vctrl, and it falls to zero only at the rails, not over the last
-few hundred millivolts before them, the amplifier holds the idle node without offset, and the
-charge shared with the idle node is left in the fitted pump slopes. The
+few hundred millivolts before them, and the amplifier holds the idle node
+without offset. The pump currents are fitted with out held and the pump on
+continuously, so the charge that a short pulse shares with the idle node is
+not in them (the pump bench holds the slope against the phase offset within
+95 to 105 % of these currents). The
 detector has no clock-to-output delay, and the reference edge that wakes
 the loop is never captured. The bias level scales the ring alone, not the
 pump, and the taps follow vdd exactly. The comparators have no offset. A

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench import fits
+from pllbench import fits, ngspice
 from pllbench.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,6 +67,16 @@ def test_band_curves_refuse_bad_input():
     broken[31] = list(truth[31][:-1]) + [math.nan]
     with pytest.raises(MeasureError):
         fits.band_curves(at_vcal, broken, VOLTAGES, VCAL)
+
+
+@pytest.mark.parametrize("vdd, dropped", [(1.8, None), (1.71, 0.85), (1.89, 0.95)])
+def test_grid_leaves_out_a_point_next_to_vcal(vdd, dropped):
+    corner = ngspice.Corner("x", vdd, Path("header"), Path("netlist"), Path("."))
+    voltages = fits.grid(corner)
+    assert vdd / 2 in voltages
+    assert voltages == sorted(voltages) and voltages[0] == 0.45 and voltages[-1] == 1.25
+    assert len(voltages) == (10 if dropped is None else 9)
+    assert dropped is None or dropped not in voltages
 
 
 @pytest.mark.parametrize("scale", [1.03, 0.97])

@@ -20,6 +20,12 @@ CODES = 16
 # these six 2.5 %
 SHAPE_BANDS = (0, 4, 8, 14, 20, 31)
 
+# two runs of one band at vcal differ by up to 0.6 % with their time steps
+SHAPE_TOLERANCE = 0.02
+
+# closest a window grid point may come to vcal
+GRID_CLEARANCE = 25e-3
+
 # lock window: fixed offsets of each sign, then a short bisection
 WINDOW_OFFSETS = (0.3e-9, -0.3e-9, 0.6e-9, -0.6e-9, 0.9e-9, -0.9e-9, 0.0)
 WINDOW_STEPS = 2
@@ -67,11 +73,14 @@ def in_folder(c, name):
 # oscillator curves
 
 def grid(c):
-    """The control window's grid with vcal placed in order; vcal may not fall on a grid point."""
-    voltages = sorted(set(np.round(np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS), 6)) | {vco.vcal(c)})
-    if len(voltages) != vco.POINTS + 1:
-        raise ngspice.SimulationError("vcal %.3f V falls on a grid point" % vco.vcal(c))
-    return [float(v) for v in voltages]
+    """The control window's grid with vcal placed in order.
+
+    A grid point a few mV from vcal comes from another run than vcal itself, so the small
+    difference between the runs would show as a steep segment; such a point is left out.
+    """
+    cal = vco.vcal(c)
+    window = np.round(np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS), 6)
+    return [float(v) for v in sorted([v for v in window if abs(v - cal) >= GRID_CLEARANCE] + [cal])]
 
 
 def band_curves(at_vcal, shapes, voltages, vcal):
@@ -99,7 +108,7 @@ def band_curves(at_vcal, shapes, voltages, vcal):
         curve = np.asarray(shapes[band], dtype=float)
         if curve.shape != voltages.shape or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
             raise measures.MeasureError("curve of band %d does not match the grid" % band)
-        if abs(curve[cal] / at_vcal[band] - 1) > 1e-3:
+        if abs(curve[cal] / at_vcal[band] - 1) > SHAPE_TOLERANCE:
             raise measures.MeasureError("band %d runs at %.4g Hz at vcal in its sweep and %.4g Hz alone"
                                        % (band, curve[cal], at_vcal[band]))
         ratios[band] = curve / curve[cal]
@@ -132,9 +141,10 @@ def oscillator_curves(c):
     work = Path(c.workdir) / "oscillator"
     guesses = [1 / (1.8e9 - 1.4e9 * b / (BANDS - 1)) for b in range(BANDS)]
     at_vcal = vco.simulate(c, [(b, cal, guesses[b]) for b in range(BANDS)], "vcal", work)
-    points = [(b, v, 1 / at_vcal[b]) for b in SHAPE_BANDS for v in voltages if v != cal]
+    # vcal again in the shape run, so that each shape is a ratio within one run
+    points = [(b, v, 1 / at_vcal[b]) for b in SHAPE_BANDS for v in voltages]
     swept = iter(vco.simulate(c, points, "shapes", work))
-    shapes = {b: [at_vcal[b] if v == cal else next(swept) for v in voltages] for b in SHAPE_BANDS}
+    shapes = {b: [next(swept) for v in voltages] for b in SHAPE_BANDS}
     return voltages, band_curves(at_vcal, shapes, voltages, cal)
 
 
