@@ -317,6 +317,274 @@ for 200 cycles and requires the same settling from both final values.
 
 The run of 600 reference cycles takes about 1 s of CPU.
 
+Block fits
+----------
+
+benches/pllbench/fits.py measures every parameter of the fits file on the
+product's own blocks at one corner, through the model header and netlist
+that signoff hands to the bench, and writes fits_CORNER.txt in the run
+folder. Nothing is kept from one bench to the next. ``fits.measure(c,
+workdir)`` returns the path of the file, and ``fits.measure_fits`` also
+returns the values. The runs are given below in the order they are made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Parameters
+   * - oscillator
+     - pll_bias, pll_osc and the pll_div2 load, as in the vco bench. Every
+       band at vcal, then bands 0, 4, 8, 14, 20 and 31 over the grid
+     - osc_grid_v, osc_band_*_hz
+   * - pump
+     - pll_bias, pll_cp, pll_cp_amp and pll_filter, with out held by a
+       source at the lock voltage of the band nearest 1.2 GHz at vcal.
+       Operating points with up alone and dn alone for each code, and with
+       the pump's en low
+     - icp_up_a, icp_down_a, pump_leak_a
+   * - filter
+     - pll_filter in an AC run, driven at out with idle held (1 kHz,
+       400 kHz and 1 GHz), and at idle (1 MHz)
+     - filter_r_ohm, filter_c1_f, filter_c2_f, idle_c_f
+   * - window
+     - the lockwin bench's deck with a largest time step of 50 ps. Offsets
+       of ±0.3, ±0.6 and ±0.9 ns and zero, then two bisection steps of each
+       sign
+     - pfd_reset_s, lockwin_lead_s, lockwin_lag_s
+   * - wake
+     - pll_bias, pll_osc, pll_div2 and pll_counter at N = 24 with the wire
+       loads of pll_core, run set by a kit flop on the reference edge as in
+       pll_core, vctrl at the same lock voltage
+     - wake_latency_s
+   * - preset
+     - the pump group with preset high and the pump off, the taps
+       selected in turn (vedge_hi, then vedge_lo) for 400 ns each
+     - preset_current_a
+   * - bias
+     - the bias bench's circuit after a 100 ns supply ramp, for 6 us with
+       bias_start high and for 60 us with it low
+     - bias_start_settle_us, bias_settle_us
+
+The grid is the vco bench's nine voltages from 0.45 to 1.25 V with vcal
+added. A grid point within 25 mV of vcal is left out, because it comes from
+a shape interpolated between two runs and the short segment to vcal would
+turn the small difference between them into a steep slope. Each band's
+curve is its own frequency at vcal times the shape f(v)/f(vcal) of the
+swept bands on either side, interpolated linearly in the band code. Each
+swept band's shape is taken within one run, vcal included. Against a full
+sweep of all 32 bands at tt on the vco bench's runs (``vco.sweep`` on the
+blocks of commit c51265f, 375 s of CPU), the curves built from bands 0, 10,
+20 and 31 were within 0.99 % in frequency, but their gains were up to 5 %
+low on the bands of N = 24. The fits of the model bench's run at tt on
+commit 5b5835e, with bands 0, 4, 8, 14, 20 and 31, lie within 0.65 % of
+that sweep in frequency. Their segment gains lie within 3.7 % (band 0
+from 0.55 to 0.65 V, a band that both runs simulate, so this is the
+difference between the runs themselves), and within
+1.2 % on the bands that the logic chose at tt (7, 11 and 17), counting
+every segment whose gain is over a fifth of the band's largest.
+
+The pump currents are DC currents into the holding source, positive for
+up. The leakage is the current with en low, given positive out of vctrl.
+The reset pulse is the narrower of up and dn at zero offset. Each side of
+the lock window is placed midway between the largest error judged in lock
+and the smallest judged late. The 50 ps step widened the reset pulse at tt
+from the 209 ps of the lockwin bench's 5 ps step to 217 ps, and the two
+bisection steps leave each side of the window within 38 ps. The wake
+latency is the first fb edge after the wake edge less 24 periods of clk_out
+measured in the same run. The preset current is the slope of mid (C1's
+node) between 20 and 80 % of each move, times C1, C2 and the idle
+capacitor, for the slower move. bias_start_settle_us is the time to settle
+within 1 % with bias_start high over ln 100, and bias_settle_us comes from
+three samples of the tail current at 20, 35 and 50 us, taken as a first
+order approach.
+
+Model bench
+-----------
+
+``signoff sim signoff/pll.toml model --corner CORNER`` runs
+benches/pllbench/model.py. It makes the fits of the corner, then runs
+pll_ctrl's RTL around the model in Icarus on those fits
+(model/bench/tb_relock.sv, compiled with the model and rtl/pll_ctrl*.sv),
+and then the jitter budget.
+
+The relock testbench has two cases. A cold start (``+case=cold`` with
+``+ratio=`` 0, 1 or 2, of which the bench runs 1 and 2) releases reset with
+the model's bias at zero, searches all three ratios and acquires the one
+asked for. The relock case starts cold at N = 16, makes the six rate
+changes between the three ratios in the order
+16, 20, 24, 16, 24, 20, 16, then for each ratio a standby of 200 cycles
+(the filter kept, through acquire) and one of 2^15 + 200 cycles (through
+the preset wake). Every time is taken from the event (reset release, ratio
+change or the end of standby) to the reference edge on which the logic's
+own locked rises, and lock must then hold for 50 cycles. The testbench
+fails a relock that searches again, misses the expected path or runs on
+another band than the retained one. The model's pump leaks at the fitted
+rate in standby.
+
+The bench prints the rows' figures and the model's own checks below. A
+relock that does not happen leaves the relock figures out, so that their
+rows fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Content
+   * - pm_n16_deg, pm_n20_deg, pm_n24_deg
+     - phase margin from model/loop_equations.py for each ratio, with the
+       band the logic chose in the cold start at N = 24, the code of that
+       band in model/icp_table.csv, the code's mean fitted current, the
+       fitted R, C1 and C2, and the slope of the band's fitted curve at its
+       lock voltage (the segment's own, as the model takes it)
+   * - g_n16, g_n20, g_n24
+     - loop gain of each ratio
+   * - relock_rate_us
+     - worst of the six rate changes
+   * - relock_standby_us
+     - worst of the six standby cases
+   * - cold_start_ratios
+     - cold starts that locked on the ratio asked for without cal_fail
+   * - jitter_ps
+     - the jitter budget of doc/jitter_budget.rst at this corner, with 20
+       charge kicks 3 periods apart and a sensitivity run of 10 cycles in
+       place of 48 kicks 5 apart and 40 cycles. It is an estimate, which the
+       bench says in its output. At tt the shorter runs gave 25.09 ps where
+       the full budget gives 24.94 ps
+   * - settle_cycles_100, settle_cycles_200, settle_window_diff_cycles
+     - settling of the 2 ns step at N = 24 (tb_step) judged on cycles 91 to
+       100 of a 100-cycle run and on a 200-cycle run, and their difference
+   * - pm_g09_deg, pm_g14_deg, settle_g09_cycles, settle_g14_cycles
+     - margin and settling at N = 24 with the pump scaled to g = 0.9 and 1.4
+   * - bias_error_at_search_pct
+     - shortfall of the model's bias level from 1 when the logic leaves
+       reset after power-up, worst of the three cold starts
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/pll.toml model --corner
+CORNER`` on commit 5b5835e, on the schematic netlists. Every figure but the
+jitter comes from the model on the fits that the same run measured; the
+jitter is an estimate from the schematic. The stretch rows on relock (1 us)
+are met only at fast. settle_window_diff_cycles is 1 at slow, so the
+project row model_settling_window fails there and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - pm_n16_deg, pm_n20_deg, pm_n24_deg
+     - 61.9, 60.5, 60.8
+     - 63.1, 63.4, 63.8
+     - 55.8, 60.0, 58.4
+   * - g_n16, g_n20, g_n24
+     - 1.07, 1.25, 1.21
+     - 0.89, 0.86, 0.80
+     - 1.87, 1.30, 1.54
+   * - band and pump code of N = 16, 20, 24
+     - 17/5, 11/6, 7/6
+     - 13/6, 8/6, 4/5
+     - 24/7, 17/5, 12/6
+   * - relock_rate_us
+     - 1.15
+     - 1.53
+     - 0.75
+   * - relock_standby_us (short, long)
+     - 1.11 (0.47, 1.11)
+     - 1.49 (0.49, 1.49)
+     - 0.71 (0.47, 0.71)
+   * - cold_start_ratios (lock after reset, us)
+     - 3 (22.6 to 22.8)
+     - 3 (22.3 to 23.2)
+     - 3 (22.3 to 22.4)
+   * - jitter_ps (estimate)
+     - 25.1
+     - 30.9
+     - 22.3
+   * - settle_cycles_100, settle_cycles_200
+     - 31, 31
+     - 48, 49
+     - 22, 22
+   * - pm_g09_deg, pm_g14_deg
+     - 62.7, 59.1
+     - 63.0, 57.4
+     - 60.8, 59.4
+   * - settle_g09_cycles, settle_g14_cycles
+     - 36, 25
+     - 38, 24
+     - 32, 23
+   * - bias_error_at_search_pct
+     - 0
+     - 0.0006
+     - 0
+   * - filter R (ohm), C1 and C2 (pF)
+     - 7000, 57.0, 1.90
+     - 8376, 64.0, 2.14
+     - 5852, 50.4, 1.68
+   * - pump leakage (nA), reset pulse (ps)
+     - 0.0007, 217
+     - 0.25, 267
+     - 0.00001, 175
+   * - lock window lead and lag (ps)
+     - 569, 631
+     - 803, 848
+     - 422, 479
+   * - wake latency (ps), preset current (uA)
+     - 1593, 1190
+     - 2119, 976
+     - 1248, 1406
+   * - bias time constants without and with bias_start (us)
+     - 70.2, 0.32
+     - 198, 0.43
+     - 41.4, 0.25
+   * - CPU of fits, model and jitter (s)
+     - 195, 68, 154
+     - 182, 65, 156
+     - 250, 60, 206
+
+The step at N = 24 in tb_step takes the band nearest 1.2 GHz at vcal, which
+at slow is band 5 with code 5 and g = 0.66, one band faster than the
+logic's choice. Its decay there is still 9 ps above the final value at
+cycles 91 to 100, which moves settling from 48 to 49 cycles. The whole
+transistor loop of commit 09acf48 settled in 29 cycles at slow on the same
+band and code, so the model and the transistors do not agree at slow. That
+comparison is the loop bench's model_agreement row, which has no figure
+yet.
+
+The three runs were made side by side on a machine shared with other
+work, and the CPU above is that of ngspice, iverilog and vvp in each run.
+
+The fault tests/faults/filter_resistor_halved.patch draws the filter's
+resistor at half its length, and the [[fault]] entry of signoff/pll.toml
+expects it to fail phase_margin_n24. The patched resistor measures 3639,
+4346 and 3047 ohm at tt, slow and fast. The model bench run with ``signoff
+sim`` in a copy of commit 5b5835e with the patch applied gave the margins
+below, every one under 55 degrees, where the clean runs above give 55.8 to
+63.8 degrees. The loop equations on the clean runs' fits with the patched
+R, C1 and C2 give the same figures to 0.01 degree. ``signoff run --only
+faults`` was not run, because it takes the clean figures of the spec check
+from a run of every bench in the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Halved resistor, model
+     - tt
+     - slow
+     - fast
+   * - pm_n16_deg, pm_n20_deg, pm_n24_deg
+     - 51.6, 53.7, 53.3
+     - 54.3, 53.9, 52.8
+     - 52.8, 48.7, 50.9
+   * - g_n24
+     - 0.63
+     - 0.41
+     - 0.80
+
 Not modelled
 ------------
 
