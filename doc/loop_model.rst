@@ -367,9 +367,11 @@ returns the values. The runs are given below in the order they are made.
      - bias_start_settle_us, bias_settle_us
 
 The grid is the vco bench's nine voltages from 0.45 to 1.25 V with vcal
-added. A grid point within 25 mV of vcal is left out, because it comes from
-a shape interpolated between two runs and the short segment to vcal would
-turn the small difference between them into a steep slope. Each band's
+added. A grid point within 25 mV of vcal is left out, because the short
+segment to vcal would turn the small errors of the built curves into a
+slope far off the band's gain. At slow (vcal 0.855 V) the point at 0.85 V
+did so on commit 7b8f315, where band 5's segment from 0.855 to 0.95 V gave
+478 MHz/V against 513 MHz/V from two vco runs at 0.85 and 0.95 V. Each band's
 curve is its own frequency at vcal times the shape f(v)/f(vcal) of the
 swept bands on either side, interpolated linearly in the band code. Each
 swept band's shape is taken within one run, vcal included. Against a full

@@ -75,8 +75,8 @@ def in_folder(c, name):
 def grid(c):
     """The control window's grid with vcal placed in order.
 
-    A grid point a few mV from vcal comes from another run than vcal itself, so the small
-    difference between the runs would show as a steep segment; such a point is left out.
+    A grid point a few mV from vcal is left out, because the short segment to vcal would turn
+    the small errors of the built curves into a slope far off the band's gain.
     """
     cal = vco.vcal(c)
     window = np.round(np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS), 6)
@@ -365,9 +365,9 @@ xdiv2 clk_out run div_q div_qb vdd 0 pll_div2
 xcounter div_q run sel0 sel1 fb vdd 0 pll_counter
 cwire_clk_out clk_out 0 12f $ 60 um from the buffer to the divider input
 cwire_div_q div_q 0 8f $ 40 um from the divider to the counter
-cwire_run run 0 20f
-cwire_fb fb 0 10f
-cwire_nbias nbias 0 20f
+cwire_run run 0 20f $ the wire load that pll_core gives run until drawn
+cwire_fb fb 0 10f $ the wire load that pll_core gives fb until drawn
+cwire_nbias nbias 0 20f $ the wire load that pll_core gives nbias until drawn
 """ % dict(vctrl=vctrl, bits=bits, edge=WAKE_EDGE, high=REF_PERIOD / 2 - 100e-12, period=REF_PERIOD)
     control = [ngspice.CONTROL_HEAD, "option method=trap",
                "tran %g %g 0 %g" % (WAKE_TMAX, stop, WAKE_TMAX), "wrdata wake.txt v(ref_clk) v(fb) v(clk_out)",
