@@ -371,10 +371,11 @@ added. A grid point within 25 mV of vcal is left out, because the short
 segment to vcal would turn the small errors of the built curves into a
 slope far off the band's gain. At slow (vcal 0.855 V) the point at 0.85 V
 did so on commit 7b8f315, where band 5's segment from 0.855 to 0.95 V gave
-478 MHz/V against 513 MHz/V from the oscillator simulated at 0.85 and 0.95 V. Each band's
-curve is its own frequency at vcal times the shape f(v)/f(vcal) of the
-swept bands on either side, interpolated linearly in the band code. Each
-swept band's shape is taken within one run, vcal included. Against a full
+478 MHz/V against 513 MHz/V from the oscillator simulated at 0.85 and
+0.95 V. Each band's curve is its own frequency at vcal times the shape
+f(v)/f(vcal) of the swept bands on either side, interpolated linearly in
+the band code. Each swept band's shape is taken within one run, vcal
+included. Against a full
 sweep of all 32 bands at tt on the vco bench's runs (``vco.sweep`` on the
 blocks of commit c51265f, 375 s of CPU), the curves built from bands 0, 10,
 20 and 31 were within 0.99 % in frequency, but their gains were up to 5 %
