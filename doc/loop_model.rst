@@ -596,10 +596,10 @@ depend on vctrl, and it falls to zero only at the rails, not over the last
 few hundred millivolts before them, and the amplifier holds the idle node
 without offset. The pump currents are fitted with out held and the pump on
 continuously, so the charge that a short pulse shares with the idle node is
-not in them (the pump bench holds the slope against the phase offset within
-95 to 105 % of these currents). The
-detector has no clock-to-output delay, and the reference edge that wakes
-the loop is never captured. The bias level scales the ring alone, not the
+not in them. The pump bench's rows hold the net charge per cycle against
+the phase offset within 95 to 105 % of the held up current. The detector
+has no clock-to-output delay, and the reference edge that wakes the loop is
+never captured. The bias level scales the ring alone, not the
 pump, and the taps follow vdd exactly. The comparators have no offset. A
 ratio change while running keeps the count, where the Johnson counter may
 pass through an illegal state until the next restart. Temperature drift
