@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop")
+BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop", "model")
 
 
 def main(argv):
