@@ -6,6 +6,7 @@ LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff loop vco pump lockwin plots divider-check cp-amp-check cp-match-check vmon-check \
+	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
 setup:
@@ -53,6 +54,18 @@ cp-match-check:
 
 vmon-check:
 	benches/run_deck.sh benches/vmon.sp $(CORNER)
+
+# crossings of the corners' ranges, outside sign-off; the check decks take a crossing as CORNER
+CROSSINGS := slow_cold fast_hot fast_passives_high slow_passives_low
+CHECK_DECKS := divider vmon cp_amp cp_match
+
+# the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin
+crossing-passives: setup
+	cd benches && $(PYTHON) -m pllbench.crossing $(BENCH)
+
+crossing-checks:
+	@set -e; for crossing in $(CROSSINGS); do for deck in $(CHECK_DECKS); do \
+		echo "$$deck at $$crossing"; benches/run_deck.sh benches/$$deck.sp $$crossing; done; done
 
 # closed loop from any mix of behavioural and transistor blocks, outside sign-off
 BLOCKS ?=

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# run a plain check deck at one corner: benches/run_deck.sh DECK CORNER
+# run a plain check deck at one corner or crossing: benches/run_deck.sh DECK CORNER
 set -euo pipefail
 deck=$1
 corner=${2:-tt}
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 case $corner in
   tt|slow|fast) ;;
+  slow_cold|fast_hot|fast_passives_high|slow_passives_low) ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 name=$(basename "$deck" .sp)

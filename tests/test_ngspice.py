@@ -56,3 +56,49 @@ def test_log_error_keeps_a_singular_matrix_that_is_not_recovered(name):
 def test_log_error_reports_other_errors_after_a_recovered_one():
     text = (CASES / "ngspice_op_recovered.txt").read_text() + "\nError: no such vector v(out)\n"
     assert "no such vector" in ngspice.log_error(text)
+
+
+def header_lines(tmp_path, monkeypatch, name):
+    """The header's lines, with the kit's path cut from its includes."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = tmp_path / "header.spice"
+    ngspice.write_header(name, path)
+    kit = str(tmp_path / "sky130A/libs.tech/combined") + "/"
+    return [line.replace(kit, "") for line in path.read_text().splitlines()]
+
+
+def test_header_swaps_passives_against_transistors(tmp_path, monkeypatch):
+    lines = header_lines(tmp_path, monkeypatch, "fast_passives_high")
+    text = "\n".join(lines)
+    assert "parameters_fet_ff.spice" in text and "corners/ff.spice" in text
+    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
+    assert "rescap/res_high__cap_high.spice" in text
+    assert "low" not in text and "_ss" not in text
+    assert ".temp -40" in lines and ".param vdd=1.89" in lines
+
+    text = "\n".join(header_lines(tmp_path, monkeypatch, "slow_passives_low"))
+    assert "parameters_fet_ss.spice" in text and "rescap/res_low__cap_low.spice" in text
+    assert "high" not in text and "_ff" not in text
+
+
+def test_header_of_supply_and_temperature_crossings(tmp_path, monkeypatch):
+    lines = header_lines(tmp_path, monkeypatch, "fast_hot")
+    assert ".temp 125" in lines and ".param vdd=1.71" in lines
+    assert any("parameters_fet_ff" in line for line in lines)
+    lines = header_lines(tmp_path, monkeypatch, "slow_cold")
+    assert ".temp -40" in lines and ".param vdd=1.71" in lines
+    assert any("res_high__cap_high.spice" in line for line in lines)
+
+
+def test_corner_headers_unchanged_by_crossings(tmp_path, monkeypatch):
+    text = "\n".join(header_lines(tmp_path, monkeypatch, "slow"))
+    assert "parameters_fet_ss" in text and "res_high__cap_high.spice" in text and ".temp 125" in text
+    text = "\n".join(header_lines(tmp_path, monkeypatch, "tt"))
+    assert "res_typical__cap_typical.spice" in text and "parameters_res_nom" in text
+
+
+def test_header_of_unknown_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.write_header("nokit_cold", tmp_path / "header.spice")
+    assert not (tmp_path / "header.spice").exists()

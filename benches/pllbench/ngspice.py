@@ -104,12 +104,27 @@ CORNERS = {
     "fast": ("ff", "low", "low", 1.89, -40),
 }
 
+# crossings of the corners' ranges, run outside sign-off
+CROSSINGS = {
+    "slow_cold": ("ss", "high", "high", 1.71, -40),
+    "fast_hot": ("ff", "low", "low", 1.71, 125),
+    "fast_passives_high": ("ff", "high", "high", 1.89, -40),
+    "slow_passives_low": ("ss", "low", "low", 1.71, 125),
+}
+
+
+def corner_settings(name):
+    """Process, passive level, rescap file level, supply and temperature of a corner or crossing."""
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    raise SimulationError("no corner %s" % name)
+
 
 def write_header(name, path):
-    """Model header of a corner, the same as the one signoff hands to a bench."""
-    if name not in CORNERS:
-        raise SimulationError("no corner %s" % name)
-    process, level, rescap, vdd, temp = CORNERS[name]
+    """Model header of a corner or crossing, the same as the one signoff hands to a bench."""
+    process, level, rescap, vdd, temp = corner_settings(name)
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
