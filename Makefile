@@ -59,9 +59,10 @@ vmon-check:
 CROSSINGS := slow_cold fast_hot fast_passives_high slow_passives_low
 CHECK_DECKS := divider vmon cp_amp cp_match
 
-# the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin
+# the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin, and CROSSING to run one
+CROSSING ?=
 crossing-passives: setup
-	cd benches && $(PYTHON) -m pllbench.crossing $(BENCH)
+	cd benches && $(PYTHON) -m pllbench.crossing $(BENCH) $(addprefix --crossing ,$(CROSSING))
 
 crossing-checks:
 	@set -e; for crossing in $(CROSSINGS); do for deck in $(CHECK_DECKS); do \

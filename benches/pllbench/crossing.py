@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -52,7 +53,10 @@ def main(argv=None):
         folder = root / folder
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "pll.toml"
-    config.write_text(config_text(base.read_text(), source, PASSIVES))
+    # written whole and renamed, because a run of another bench may be reading it
+    temporary = folder / ("pll.toml.%d" % os.getpid())
+    temporary.write_text(config_text(base.read_text(), source, PASSIVES))
+    os.replace(temporary, config)
 
     status = 0
     for name in args.crossing or PASSIVES:
