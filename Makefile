@@ -57,16 +57,18 @@ vmon-check:
 
 # crossings of the corners' ranges, outside sign-off; the check decks take a crossing as CORNER
 CROSSINGS := slow_cold fast_hot fast_passives_high slow_passives_low
-CHECK_DECKS := divider vmon cp_amp cp_match
+CHECK_DECKS := cp_match cp_amp divider vmon
 
 # the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin, and CROSSING to run one
 CROSSING ?=
 crossing-passives: setup
 	cd benches && $(PYTHON) -m pllbench.crossing $(BENCH) $(addprefix --crossing ,$(CROSSING))
 
+# every deck runs, and the target fails at the end if any of them failed
 crossing-checks:
-	@set -e; for crossing in $(CROSSINGS); do for deck in $(CHECK_DECKS); do \
-		echo "$$deck at $$crossing"; benches/run_deck.sh benches/$$deck.sp $$crossing; done; done
+	@failed=""; for crossing in $(CROSSINGS); do for deck in $(CHECK_DECKS); do \
+		echo "$$deck at $$crossing"; benches/run_deck.sh benches/$$deck.sp $$crossing || failed="$$failed $$deck:$$crossing"; \
+	done; done; if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # closed loop from any mix of behavioural and transistor blocks, outside sign-off
 BLOCKS ?=

@@ -1,0 +1,472 @@
+Crossings
+=========
+
+The sign-off corners move process, supply, temperature and the passives
+together. The slow corner is ss at 1.71 V and 125 C with resistors and
+capacitors high, and the fast corner is ff at 1.89 V and -40 C with them low.
+The specification's ranges also allow their crossings, so each block's
+shortest bench was run once at four of them, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Resistors and capacitors
+     - Supply
+     - Temperature
+   * - slow_cold
+     - ss
+     - high
+     - 1.71 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - low
+     - 1.71 V
+     - 125 C
+   * - fast_passives_high
+     - ff
+     - high
+     - 1.89 V
+     - -40 C
+   * - slow_passives_low
+     - ss
+     - low
+     - 1.71 V
+     - 125 C
+
+Running a crossing
+------------------
+
+slow_cold and fast_hot are sign-off corners with temperature and supply
+moved, so signoff runs them directly::
+
+   signoff sim signoff/pll.toml BENCH --corner slow --at temp=-40
+   signoff sim signoff/pll.toml BENCH --corner fast --at temp=125 --at vdd=1.71
+
+A row's ``at`` key can't move the passives, so the other two crossings are a
+make target::
+
+   make crossing-passives BENCH=bias       (or vco, pump, lockwin; CROSSING=NAME for one)
+
+benches/pllbench/crossing.py writes build/crossings/pll.toml, which is
+signoff/pll.toml with the two crossings added as corners, and runs
+``signoff sim`` on it at each crossing with the crossing's own temperature and
+supply. The model header and the verdict of every row are then signoff's
+own, with the passive files swapped against the transistor corner as signoff
+does for its slow and fast corners. Mismatch samples are left out
+(``--samples 0``). The target fails when a bench fails or a row is missed.
+
+The plain check decks take a crossing's name in place of a corner, for
+example ``make divider-check CORNER=fast_hot``. benches/run_deck.sh gets the
+header from ``write_header`` in benches/pllbench/ngspice.py, which holds the
+four crossings beside the three corners. ``make crossing-checks`` runs the
+cp_match, cp_amp, divider and vmon decks at all four crossings, one after the
+other (about 2 hours of CPU), and fails at the end if any deck failed.
+
+The slow-cold crossing already has rows of its own in sign-off
+(nbias_settle_cold, range_high_cold, bank_ratio_cold and
+band_top_at_vcal_cold), and its bias and vco runs below give the other
+figures of the same benches.
+
+Runs
+----
+
+Every figure below comes from the schematic netlists with the estimated wire
+loads, on the analog blocks and benches of commit 164a604. Commit 1518af7,
+which added the crossing targets, changes neither. Each bench ran once at
+each crossing with the commands above, with ``-j 1``, an ``--out`` folder
+under build/ and, for the pump, ``--samples 0``. The check decks ran through
+``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as ``make
+divider-check CORNER=CROSSING`` and the other check targets), and the cp_amp
+and cp_match decks also at tt, slow and fast for comparison.
+
+Sign-off benches
+----------------
+
+A figure outside its row's limit is marked "miss".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot
+     - fast_passives_high
+     - slow_passives_low
+   * - bias_flat (%)
+     - at most 5
+     - 3.26
+     - 2.93
+     - 5.22 miss
+     - 6.48 miss
+   * - nbias current over temperature (uA)
+     -
+     - 9.22 to 9.78
+     - 10.36 to 10.97
+     - 7.77 to 8.56
+     - 11.95 to 13.16
+   * - bias_startup (ns)
+     - at most 4000
+     - 2728
+     - 1569
+     - 1366
+     - 1740
+   * - nbias_settle (%)
+     - at most 1
+     - 0.42
+     - 0.011
+     - 0.040
+     - 0.0074
+   * - range_low (GHz)
+     - at most 0.8
+     - 0.323
+     - 0.538
+     - 0.358
+     - 0.533
+   * - range_high (GHz)
+     - at least 1.2
+     - 1.619
+     - 2.144
+     - 2.219
+     - 1.867
+   * - band_overlap (%)
+     - at least 10
+     - 26.2
+     - 29.0
+     - 37.2
+     - 19.4
+   * - band_span (%)
+     - at least 22
+     - 35.4
+     - 25.6
+     - 38.2
+     - 20.8 miss
+   * - bank_ratio
+     - at least 2.9
+     - 3.58
+     - 2.98
+     - 4.22
+     - 2.80 miss
+   * - band_top_at_vcal (GHz)
+     - at least 1.2
+     - 1.413
+     - 1.943
+     - 1.927
+     - 1.719
+   * - band_bottom_at_vcal (GHz)
+     - at most 0.8
+     - 0.395
+     - 0.651
+     - 0.456
+     - 0.614
+   * - clock_edge (ps)
+     - at most 100
+     - 82.6
+     - 75.2
+     - 59.8
+     - 83.3
+   * - pump_slope_up (%)
+     - 95 to 105
+     - 98.4
+     - 100.9
+     - 99.5
+     - 101.9
+   * - pump_slope_down (%)
+     - 95 to 105
+     - 102.8
+     - 100.4
+     - 98.4
+     - 103.3
+   * - reference_spur (dBc)
+     - at most -35
+     - -82.8
+     - -82.0
+     - -100.2
+     - -81.2
+   * - pump static error without mismatch (ps)
+     -
+     - 10.3
+     - 3.1
+     - 13.4
+     - 16.3
+   * - lockwin_early (ns)
+     - 0.4 to 1.0
+     - 0.716
+     - 0.580
+     - 0.416
+     - 0.810
+   * - lockwin_late (ns)
+     - 0.4 to 1.0
+     - 0.779
+     - 0.622
+     - 0.452
+     - 0.865
+   * - lockwin_judged
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pfd_reset (ps)
+     - 150 to 300
+     - 309 miss
+     - 202
+     - 171
+     - 267
+   * - pfd_reset_wide (ps)
+     - 150 to 300
+     - 323 miss
+     - 210
+     - 177
+     - 280
+
+The pump bench chose code 5 on band 2 at slow_cold, and code 6 on bands 11,
+6 and 8 at the other three, where the oscillator's gain at the lock voltage
+was 842, 633, 1002 and 521 MHz/V. The row static_error_mismatch takes
+mismatch samples, which these runs leave out, so its nominal figure is given
+without a verdict.
+
+Check decks
+-----------
+
+These decks have no sign-off rows. Their limits are the block budgets:
+cp_amp offset under 10 mV, and the preset within 5 mV of its tap by the end
+of each 200 ns step (the deck's own check); pump current within 5 % for
+vctrl in vcal +/- 0.2 V and within 10 % over the window, up/down mismatch
+under 2 %; comparator offset under 20 mV; first fb edge after exactly N ring
+periods, and every edge counted at the ring's highest frequency (the deck
+runs 2.5 and 3.5 GHz at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - slow_cold
+     - fast_hot
+     - fast_passives_high
+     - slow_passives_low
+   * - cp_amp offset, largest over the window (mV)
+     - 10
+     - 0.12
+     - 16.4 miss (at 0.45 V)
+     - 1.35
+     - 1.91
+   * - cp_amp offset at 0.9 V (mV)
+     - 10
+     - -0.07
+     - 4.47
+     - 0.48
+     - 0.75
+   * - cp_amp preset error on the low tap (mV)
+     - 5
+     - under 5
+     - 7.2 miss
+     - under 5
+     - under 5
+   * - cp_amp slowest preset step to 5 mV (ns)
+     - 160
+     - 149
+     - low tap never within 5 mV
+     - 93
+     - 137
+   * - cp_amp recovery after a pump pulse (ns)
+     - 20
+     - 10.9
+     - 10.6
+     - 7.0
+     - 10.4
+   * - cp_match mismatch, codes 1 / 8 / 15 (%)
+     - 2
+     - 5.72 / 1.79 / 1.59
+     - 6.13 / 1.15 / 1.35
+     - 3.93 / 1.16 / 1.26
+     - 6.10 / 1.68 / 2.03
+   * - cp_match deviation near vcal (%)
+     - 5
+     - 0.49
+     - 0.52
+     - 0.65
+     - 1.18
+   * - cp_match deviation over the window (%)
+     - 10
+     - 2.96
+     - 3.94
+     - 1.87
+     - 9.61
+   * - vmon offset, low / high comparator (mV)
+     - 20
+     - 4.26 / 1.66
+     - 5.26 / 3.26
+     - 6.86 / 4.06
+     - 4.66 / 2.46
+   * - vmon kick on the filter (mV)
+     -
+     - 0.41
+     - 1.03
+     - 0.94
+     - 0.67
+   * - divider, input edges to the first fb edge, N = 16 / 20 / 24
+     - exactly N
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+   * - divider, fb period in input periods, N = 16 / 20 / 24
+     - exactly N
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+     - 16 / 20 / 24
+   * - divider, run to the first fb edge, N = 24 (ps past 24 periods)
+     -
+     - 940
+     - 627
+     - 539
+     - 895
+   * - divider at 2.5 GHz, edges counted per edge given
+     - 1
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - divider at 3.5 GHz, edges counted per edge given
+     - 1
+     - no fb edge
+     - 1.000
+     - 1.000
+     - no fb edge
+
+For comparison, at tt, slow and fast the cp_amp offset is at most 1.17,
+1.91 and 1.35 mV, every preset step lands within 5 mV, and cp_match gives
+5.10, 5.83 and 4.02 % on code 1 and a deviation over the window of 1.44,
+2.55 and 1.70 %.
+
+Cases left open
+---------------
+
+Nothing was mended. Every case below stands in signoff/pending with its
+figure.
+
+pll_bias at both passives crossings. The nbias current over -40 to 125 C
+deviates 5.22 % from its mean at fast_passives_high (falling with
+temperature) and 6.48 % at slow_passives_low (bowed, low at -40 C), against
+5 %. Flatness comes from balancing the rising beta multiplier against the
+falling threshold core, and the resistor corners upset that balance
+differently at the two crossings. An estimate from the two cores' currents
+at -40, 27 and 125 C (start-ups of pll_bias alone, a deck not kept in the
+project) found no weighting of the two shares, from 0.8 to 1.3 times the
+beta multiplier's present one, that brings both crossings under 5 %. More
+beta share flattens fast_passives_high and steepens slow_passives_low, and
+less does the opposite. A mend needs cores whose temperature slopes track
+the passives, which is a redesign of the bias, not a trim. The vco and pump benches at the same crossings take nbias from this
+pll_bias and meet their other rows.
+
+pll_osc at slow_passives_low. Low capacitors shrink the bank's MIM against
+the ring's own device capacitance, and the bank ratio falls to 2.80 (row
+2.9). The smallest band span falls to 20.8 % (row 22 %) as well. The rows
+that the specification sets still hold there: adjacent bands overlap by 19.4 %, the
+range runs from 0.533 to 1.867 GHz, and band 0 and band 31 at vcal lie at
+1.719 and 0.614 GHz. Raising the bank moves every corner's band steps and
+overlap, so it was left for the next re-sizing of the oscillator group.
+
+pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
+300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss
+gates are slower at -40 C than at 125 C. The pulse is set by kit cells alone,
+so any speed-up scales it at every corner, and the spread of 171 to 323 ps
+(a ratio of 1.89) leaves a scale factor between 0.88 and 0.93 that fits both
+ends, too narrow a margin to count as safe. The case belongs on the
+detector's short bench as a row at slow with temp = -40.
+
+pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
+0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends
+7.2 mV off the low tap, so the deck fails its own 5 mV check. Runs of the same
+deck with the header's temperature and supply edited put the cause at ff and
+125 C, not at the lower supply: at ff the largest offset is 0.72 mV at -40 C
+and 1.71 V, 1.86 mV at 27 C and 1.71 V, and 21.6 mV at 125 C and 1.89 V. With
+the deck's pump switches removed from idle it is still 15.9 mV, so it comes
+from the amplifier itself and not from leakage of its load. The cause inside
+the amplifier was not located, so it was not mended. The pump bench at
+fast_hot, which runs the amplifier at the lock voltage of 0.868 V, keeps
+both slopes within 1 % of the pump current.
+
+Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
+edge at slow_cold and slow_passives_low, and the deck fails. It fails the
+same way at the slow corner itself (``make divider-check CORNER=slow``, 302 s
+of CPU), so this is not a crossing case. The 3.5 GHz case stands for the
+runaway at the fast corner, where it passes. On ss transistors the ring
+reaches at most 1.87 GHz over the control window (vco bench at the ss
+crossings) and the 2.5 GHz chain counts every edge, but the ring's frequency
+with vctrl at vdd was not measured there. The deck runs both chains at
+every corner, so its failure at ss is listed in signoff/pending.
+
+pll_cp mismatch. Code 1 stays between 3.9 and 6.1 % at every crossing, as at
+the corners, and code 15 reaches 2.03 % at slow_passives_low. The pump
+current deviates 9.61 % over the window there, inside its 10 %. These add
+crossing figures to the mismatch budget row that is already pending.
+
+Not run at the crossings: the loop bench (the whole transistor loop is not a
+shortest bench), the jitter budget, mismatch samples of the pump bench, and
+the osc_noise deck.
+
+CPU time
+--------
+
+CPU seconds of each run (user and system) on the shared machine, whose load
+was 7 to 10 on 8 cores during the runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot
+     - fast_passives_high
+     - slow_passives_low
+   * - bias
+     - 12
+     - 10
+     - 26 (one run of both)
+     - 26 (one run of both)
+   * - vco
+     - 517
+     - 370
+     - 721
+     - 346
+   * - pump (no samples)
+     - 272
+     - 240
+     - 666 (one run of both)
+     - 666 (one run of both)
+   * - lockwin
+     - 571
+     - 538
+     - 750
+     - 779
+   * - cp_amp deck
+     - 62
+     - 70
+     - 68
+     - 63
+   * - cp_match deck
+     - 6
+     - 10
+     - 6
+     - 8
+   * - vmon deck
+     - 576
+     - 638
+     - 629
+     - 505
+   * - divider deck
+     - 316
+     - 323
+     - 379
+     - 340
+
+No row was added to sign-off. Every case found is a miss that can't be
+mended now, the passives crossings can't be rows, and the detector's case
+would add a whole lockwin run (7 to 10 minutes of CPU) to every CI.
