@@ -378,8 +378,13 @@ pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
 gates are slower at -40 C than at 125 C. The pulse is set by kit cells alone,
 so any speed-up scales it at every corner, and the spread of 171 to 323 ps
 (a ratio of 1.89) leaves a scale factor between 0.88 and 0.93 that fits both
-ends, too narrow a margin to count as safe. The case belongs on the
-detector's short bench as a row at slow with temp = -40.
+ends, too narrow a margin to count as safe. Three one-cell changes of the
+reset path were tried on a cut of the lock window deck with two comparisons
+(run outside the project, 390 s of CPU in all). A nor2_2 for xboth gives a
+narrower pulse of 144 ps at fast and a wider one of 273 ps at slow_cold,
+inv_2 taps give 160 and 308 ps, and a nor2_4 for xrst lengthens both (227
+and 428 ps), so none fits both ends. The case belongs on the detector's
+short bench as a row at slow with temp = -40.
 
 pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
 0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends
