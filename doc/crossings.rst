@@ -362,8 +362,9 @@ project) found no weighting of the two shares, from 0.8 to 1.3 times the
 beta multiplier's present one, that brings both crossings under 5 %. More
 beta share flattens fast_passives_high and steepens slow_passives_low, and
 less does the opposite. A mend needs cores whose temperature slopes track
-the passives, which is a redesign of the bias, not a trim. The vco and pump benches at the same crossings take nbias from this
-pll_bias and meet their other rows.
+the passives, which is a redesign of the bias, not a trim. The pump and
+lockwin benches at both crossings, and the vco bench at
+fast_passives_high, take their bias from this pll_bias and meet every row.
 
 pll_osc at slow_passives_low. Low capacitors shrink the bank's MIM against
 the ring's own device capacitance, and the bank ratio falls to 2.80 (row
