@@ -6,6 +6,7 @@ LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff loop vco pump lockwin pfd plots divider-check cp-amp-check cp-match-check vmon-check \
+	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
 setup:
@@ -53,6 +54,21 @@ cp-match-check:
 
 vmon-check:
 	benches/run_deck.sh benches/vmon.sp $(CORNER)
+
+# crossings of the corners' ranges, outside sign-off; the check decks take a crossing as CORNER
+CROSSINGS := slow_cold fast_hot fast_passives_high slow_passives_low
+CHECK_DECKS := cp_match cp_amp divider vmon
+
+# the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin, and CROSSING to run one
+CROSSING ?=
+crossing-passives: setup
+	cd benches && $(PYTHON) -m pllbench.crossing $(BENCH) $(addprefix --crossing ,$(CROSSING))
+
+# every deck runs, and the target fails at the end if any of them failed
+crossing-checks:
+	@failed=""; for crossing in $(CROSSINGS); do for deck in $(CHECK_DECKS); do \
+		echo "$$deck at $$crossing"; benches/run_deck.sh benches/$$deck.sp $$crossing || failed="$$failed $$deck:$$crossing"; \
+	done; done; if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # closed loop from any mix of behavioural and transistor blocks, outside sign-off
 BLOCKS ?=
