@@ -384,8 +384,11 @@ reset path were tried on a cut of the lock window deck with two comparisons
 (run outside the project, 390 s of CPU in all). A nor2_2 for xboth gives a
 narrower pulse of 144 ps at fast and a wider one of 273 ps at slow_cold,
 inv_2 taps give 160 and 308 ps, and a nor2_4 for xrst lengthens both (227
-and 428 ps), so none fits both ends. The case belongs on the detector's
-short bench as a row at slow with temp = -40.
+and 428 ps), so none fits both ends. The case is now the pair of rows pfd_reset_cold
+and pfd_reset_wide_cold on the detector's short bench (pfd), at slow with
+temp = -40. That bench gives 307.1 and 325.6 ps there
+(``signoff sim signoff/pll.toml pfd --corner slow``, schematic), and both
+rows stand in signoff/pending.
 
 pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
 0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends
