@@ -178,7 +178,11 @@ module pll_logic_tb;
   task automatic expect_lock(string what, int limit);
     int cycles;
     wait_locked(limit, cycles);
-    if (cycles < 0) fail($sformatf("%s: no lock within %0d cycles", what, limit));
+    // every later step of a case starts from lock, so a missed lock ends the case
+    if (cycles < 0) begin
+      fail($sformatf("%s: no lock within %0d cycles", what, limit));
+      finish_case();
+    end
     else $display("note %s: locked after %0d cycles (%.2f us)", what, cycles, cycles * period_ns * 1e-3);
   endtask
 
@@ -242,7 +246,10 @@ module pll_logic_tb;
     end
     if (!seen_wanted) fail($sformatf("%s: mode %s never entered", what, wanted.name()));
     if (seen_unwanted) fail($sformatf("%s: mode %s entered", what, unwanted.name()));
-    if (cycles < 0) fail($sformatf("%s: no lock within %0d cycles", what, limit));
+    if (cycles < 0) begin
+      fail($sformatf("%s: no lock within %0d cycles", what, limit));
+      finish_case();
+    end
     else $display("note %s: relocked after %0d cycles (%.2f us)", what, cycles, cycles * period_ns * 1e-3);
   endtask
 
