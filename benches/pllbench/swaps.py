@@ -1,6 +1,8 @@
 import argparse
+import dataclasses
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -14,6 +16,7 @@ BLOCKS = (
     "pll_ring", "pll_bank", "pll_div2", "pll_counter", "pll_buffer", "pll_vmon",
 )
 RESULT = "loop_result.txt"
+LIMITS = "signoff/pll.limits.toml"
 
 
 def block_file(name, transistor):
@@ -23,13 +26,15 @@ def block_file(name, transistor):
     return root / "model" / "behavioural" / (name + ".spice")
 
 
-def write_netlist(path, transistor):
+def write_netlist(path, transistor, leave_out=()):
     """One netlist of every block, each from analog/ or from the behavioural models."""
     unknown = set(transistor) - set(BLOCKS)
     if unknown:
         raise ngspice.SimulationError("no such block: " + ", ".join(sorted(unknown)))
     parts = []
     for name in BLOCKS:
+        if name in leave_out:
+            continue
         source = block_file(name, transistor)
         if not source.is_file():
             raise ngspice.SimulationError("block file missing: %s" % source)
@@ -56,8 +61,32 @@ def prepare(transistor, corner_name, workdir, table=None):
     return c, includes, band, start, fit, code, core
 
 
-def finish(workdir, figures):
+def limit_misses(figures, corner_name, path=None):
+    """Sign-off rows of the loop bench that these figures miss at this corner, as text."""
+    path = Path(path) if path else ngspice.project_root() / LIMITS
+    if not path.is_file():
+        raise ngspice.SimulationError("missing %s" % path)
+    rows = tomllib.loads(path.read_text()).get("spec", [])
+    misses = []
+    for row in rows:
+        bench, _, name = row.get("figure", "").partition(".")
+        if bench != "loop" or name not in figures:
+            continue
+        if "corners" in row and corner_name not in row["corners"]:
+            continue
+        value = figures[name]
+        if "min" in row and not value >= row["min"]:
+            misses.append("%s: %s = %g under %g" % (row["name"], name, value, row["min"]))
+        if "max" in row and not value <= row["max"]:
+            misses.append("%s: %s = %g over %g" % (row["name"], name, value, row["max"]))
+    return misses
+
+
+def finish(workdir, corner_name, figures):
     status = loop.report(figures)
+    for miss in limit_misses(figures, corner_name):
+        print("limit missed, %s" % miss, file=sys.stderr)
+        status = 1
     lines = ["%s = %.6g" % item for item in figures.items()]
     lines.append("status = %s" % ("pass" if status == 0 else "fail"))
     (Path(workdir) / RESULT).write_text("\n".join(lines) + "\n")
@@ -71,7 +100,7 @@ def swap_run(transistor, corner_name, workdir, table=None, error=loop.STEP_ERROR
     c, includes, band, start, fit, code, core = prepare(transistor, corner_name, workdir, table)
     result = loop.step_run(c, includes, band, core["vlock"], code, error + core["latency"], workdir, "loop")
     loop.check_first(result, -error)
-    return finish(workdir, {
+    return finish(workdir, corner_name, {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
         "static_error_ps": result["static_error_ps"],
@@ -92,8 +121,13 @@ def settling_record(corner_name, workdir):
     workdir = Path(workdir)
     before = loop.cpu_seconds()
     c, includes, band, start, fit, code, core = prepare(set(BLOCKS), corner_name, workdir)
-    result, stand_in = loop.settling_run(c, band, code, fit, core, workdir)
-    return finish(workdir, {
+
+    # the stand-ins must be the only pll_div2 and pll_counter the settling deck sees
+    netlist = write_netlist(workdir / "blocks_settling.spice", set(BLOCKS), leave_out=loop.STAND_INS)
+    c = dataclasses.replace(c, netlist=netlist)
+    drift = loop.oscillator_drift(c, band, start, workdir / "drift")
+    result, stand_in = loop.settling_run(c, band, code, fit, drift, core, workdir)
+    return finish(workdir, corner_name, {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
         "static_error_ps": result["static_error_ps"],
@@ -101,6 +135,14 @@ def settling_record(corner_name, workdir):
         "icp_code": code,
         "vlock_v": core["vlock"],
         "vlock_stand_in_v": stand_in["vlock"],
+        "fit_v0": stand_in["fit"][0],
+        "fit_f0": stand_in["fit"][1],
+        "fit_k1": stand_in["fit"][2],
+        "fit_k2": stand_in["fit"][3],
+        "drift_a1_mhz": drift["a1"] * 1e-6,
+        "drift_tau1_ns": drift["tau1"] * 1e9,
+        "drift_a2_mhz": drift["a2"] * 1e-6,
+        "drift_tau2_ns": drift["tau2"] * 1e9,
         "first_error_ps": result["first_error_ps"],
         "cpu_total_s": loop.cpu_seconds() - before,
     })
