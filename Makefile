@@ -18,11 +18,11 @@ loop: setup
 	$(PYTHON) benches/pllbench/plot_loop.py $(LOOP_RUN) --corner $(CORNER) \
 		--run "make loop CORNER=$(CORNER)" --out doc/lock_transient_$(CORNER).png
 
-# the settling run on rate stand-ins, recorded beside the whole loop
+# the settling run on rate stand-ins alone, fitted as the loop bench fits it
 loop-settling: setup
 	cd benches && $(PYTHON) -m pllbench.swaps --settling --corner $(CORNER)
 
-# the loop bench of sign-off: whole transistor loop and ten-cycle transistor run
+# the loop bench of sign-off: fits, settling run on rate stand-ins and ten-cycle transistor run
 loop-runs: setup
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 

@@ -1,19 +1,15 @@
 Loop records
 ============
 
-The loop bench of sign-off runs the whole pll_core on transistors at N = 24
-and 1.2 GHz. The whole loop run takes 100 reference cycles from the preset
-band with the filter at the core's lock voltage and fb leading by 2 ns. The
-transistor run then takes ten reference cycles started in lock, and leads
-and lags fb. Lock is counted from late as the logic samples it. The whole
-loop takes 15 to 16 minutes of CPU a corner on a quiet machine, under the
-30 minutes past which the specification puts two runs in its place.
-
-The settling run on rate stand-ins is built (``make loop-settling``) but is
-not used in sign-off yet. On the re-sized oscillator group it settled in 47
-cycles at slow, with a 249 ps overshoot, where the whole transistor loop
-settles in 29 cycles with 80 ps, so its fit is not yet faithful enough to
-stand in for the transistors.
+The loop bench of sign-off closes the loop at N = 24 and 1.2 GHz in two
+runs after its fits. The settling run takes 100 reference cycles on rate
+stand-ins of the oscillator and both dividers, every other block on
+transistors, from the preset band with the filter at the core's lock
+voltage and fb leading by 2 ns. It gives lock_cycles, settle_cycles and
+static_error_ps. The transistor run then takes ten reference cycles of the
+whole core on transistors, started in lock, and leads and lags fb. It gives
+power_mw, the cycle counts and the sign of correction. The whole transistor
+loop of 100 cycles is kept outside sign-off as ``make loop``.
 
 Settling run
 ------------
@@ -29,8 +25,8 @@ steps.
    * - Stand-in
      - Output
    * - pll_osc
-     - clk_out at 1 V a GHz, the fitted f(vctrl) of the preset band while
-       run is high, 0 V while it is low
+     - clk_out at 1 V a GHz, the fitted f(vctrl) of the preset band plus
+       the fitted drift since run while run is high, 0 V while it is low
    * - pll_div2
      - div_q at half of clk_out
    * - pll_counter
@@ -44,16 +40,24 @@ The fit is made in the same bench run, in this order:
    search on the transistor pll_osc.
 2. Three points of that band, at the lock voltage and 40 mV either side,
    give a quadratic f(vctrl).
-3. The whole core on transistors, with the pump off and the filter held at
+3. The oscillator bench runs the band at its lock voltage for 2.06 us from
+   run, with 50 steps a period. The cycle count of the clk_out rises from
+   20 ns on is fitted as a steady frequency plus the integral of a drift
+   a1 (1 - exp(-t/tau1)) + a2 (1 - exp(-t/tau2)). Each time constant is
+   taken from 31 values from 20 ns to 20 us, and the fit fails if it misses
+   the rises by more than 0.02 cycles rms.
+4. The whole core on transistors, with the pump off and the filter held at
    a trial voltage, gives clk_out's frequency and the wake latency (from
    the reference edge after the wake edge to the first fb edge). Newton
    and secant steps find the core's lock voltage to 2 mV, usually in two
    runs. The latency is moved to 1.2 GHz by the difference of 24 periods.
-4. The quadratic is scaled to the core's frequency at the last voltage
-   run, because the oscillator bench has its own bias generator, supply
-   and loads, not those of the core. The scaled fit must reach 1.2 GHz within
-   13 mV of the core's lock voltage.
-5. A short run of the settling deck measures the stand-ins' own latency,
+5. The quadratic is scaled to the core's frequency at the last voltage
+   run, less the fitted drift over that run's count window (15 to 40 ns
+   after the wake), because the oscillator bench has its own bias
+   generator, supply and loads, not those of the core. With the drift put
+   back the scaled fit must reach 1.2 GHz within 13 mV of the core's lock
+   voltage.
+6. A short run of the settling deck measures the stand-ins' own latency,
    and the start phase is moved so that it equals the core's.
 
 The reference edges after the wake edge are then moved by 2 ns plus the
@@ -68,7 +72,91 @@ out of lock, and lock_cycles is the number of cycles at the end of the run
 with all three low. Settling and static error come from the edge times of
 ref_clk and fb at the core's ports. The final value is the mean error of
 cycles 91 to 100, and settle_cycles is the number of cycles until the error
-stays within 100 ps of it.
+stays within 100 ps of it. The errors of every cycle are written to
+loop_errors.csv in the settling folder of the run.
+
+Oscillator drift after run
+--------------------------
+
+At a fixed vctrl the transistor oscillator group speeds up after run by a
+few MHz over the first microseconds. At slow it is 1.0 MHz after 90 ns,
+2.0 MHz after 250 ns, 3.0 MHz after 810 ns and 3.8 MHz after 2 us, from the
+oscillator bench at band 5 and 0.9176 V. A run of the whole core with the
+pump off and the filter at 0.9291 V gave 2.1 MHz after 290 ns, while nbias,
+pbias, vcal, the filtered bias and the tail nodes of the V-I converter
+stayed within 0.1 mV of their values at run. The drift is therefore in the
+ring group itself. The fits of the tuning curve and of the core's lock
+voltage count edges within 40 ns of run and so see almost none of it.
+
+For the loop the drift acts as a frequency ramp that pulls fb earlier. In
+the whole transistor loop at slow the frequency of each fb period, less
+the stand-in's f(vctrl) at that period's mean vctrl, rose from 0.5 MHz in
+cycle 4 to 1.9 MHz in cycle 13, 3.0 MHz in cycle 40 and 3.7 MHz in cycle
+97, in line with the oscillator bench. The same figure of the settling run
+without the drift stayed within 0.1 MHz of zero. The ramp cuts the
+overshoot of the step response, and the type-2 loop holds a static error
+against it, which is why the whole loop at slow settles sooner and holds
+a larger static error than the stand-ins did without it. The stand-in now
+carries the drift as two first-order states that sit at 0 while run is low
+and rise towards 1 with tau1 and tau2 once it is high.
+
+Other causes were ruled out by runs at slow. The core's own gain between
+its two probe voltages, 493 MHz/V, agreed with the scaled fit's within
+1 %. The settling run with steps of 16 ps at most and without the chgtol
+and trtol options settled in 47 cycles with a 249 ps overshoot, as with
+the options and 100 ps steps.
+
+The runs at slow are listed below, on the schematic netlists, with the
+analog blocks of 09acf48. The whole loop and the first two settling runs
+were made with the bench code of 164a604, which saved the filter's
+integrating node as well, and with the settling deck given a netlist
+without the transistor divider and counter (without that, the deck of
+``make loop-settling`` holds two definitions of each). The core run with
+the pump off and the oscillator bench run were made from the decks of
+those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - settle_cycles
+     - largest error after the step (ps)
+     - static_error_ps
+     - CPU (s)
+   * - whole transistor loop (``make loop CORNER=slow``)
+     - 29
+     - 79.5
+     - 51.8
+     - 1381 (loop), 1488 (with fits)
+   * - settling run without the drift (``make loop-settling CORNER=slow``)
+     - 47
+     - 250.3
+     - 18.4
+     - 424 (with fits)
+   * - the same deck with steps of 16 ps and no options
+     - 47
+     - 248.9
+     - 18.4
+     - 680 (loop)
+   * - core with the pump off, 15 cycles
+     - 
+     - 
+     - 
+     - 265
+   * - oscillator bench, 2.1 us from run
+     - 
+     - 
+     - 
+     - 170
+   * - settling run with the drift (``make loop-settling CORNER=slow``, 7e164a5)
+     - 30
+     - 83.1
+     - 52.1
+     - 628 (with fits)
+
+Over the 40 cycles after the step the settling run with the drift stays
+within 34 ps (1.7 % of the step) of the whole loop, where without the
+drift it was 175 ps (8.8 %) away.
 
 Transistor run
 --------------
@@ -101,11 +189,13 @@ cycles 4 to 6 have the reference 300 ps late (fb leads), and cycles 7 to
 Results in sign-off
 -------------------
 
-The figures below come from the sign-off run of ``.ci/run`` on a clean
-clone of commit 09acf48, on the schematic netlists. The rows lock,
-settling and static_error take the whole loop run, and power and the
-project rows loop_count_min, loop_count_max and loop_correction_sign the
-transistor run.
+The settling-run and transistor-run figures below come from ``signoff sim
+signoff/pll.toml loop --corner CORNER`` on commit 7e164a5, on the schematic
+netlists, with the three corners run at once. The whole-loop figures beside
+them come from the sign-off run of ``.ci/run`` on a clean clone of commit
+09acf48, whose analog blocks are those of 7e164a5. The model_agreement row
+has no figure, so each run ended with signoff's non-zero status for that
+row alone. Every other row of the bench is met at every corner it names.
 
 .. list-table::
    :header-rows: 1
@@ -116,20 +206,40 @@ transistor run.
      - slow
      - fast
    * - lock_cycles
-     - whole loop
+     - settling
+     - 96
+     - 94
+     - 97
+   * - lock_cycles
+     - whole loop, 09acf48
      - 96
      - 94
      - 97
    * - settle_cycles
-     - whole loop
+     - settling
+     - 26
+     - 30
+     - 20
+   * - settle_cycles
+     - whole loop, 09acf48
      - 25
      - 29
      - 20
    * - static_error_ps
-     - whole loop
+     - settling
+     - 27.1
+     - 52.9
+     - 13.8
+   * - static_error_ps
+     - whole loop, 09acf48
      - 29.1
      - 51.8
      - 15.5
+   * - first_error_ps
+     - settling
+     - -1999.8
+     - -2001.0
+     - -2000.2
    * - power_mw
      - transistor
      - 7.38
@@ -140,6 +250,11 @@ transistor run.
      - 24, 24
      - 24, 24
      - 24, 24
+   * - correction_sign_ok
+     - transistor
+     - 1
+     - 1
+     - 1
    * - vctrl_lead_mv, vctrl_lag_mv
      - transistor
      - -3.61, +7.79
@@ -160,115 +275,18 @@ transistor run.
      - 1615
      - 2129
      - 1273
-   * - CPU of fits, whole loop, transistor run (s)
-     - all
-     - 99, 1196, 130
-     - 94, 1114, 130
-     - 211, 1300, 137
-
-The whole loop of the loop bench is the run that ``make loop`` makes, so
-these are also the recorded figures of the whole transistor loop at the
-three corners for this commit.
-
-Settling run before the oscillator group was re-sized
------------------------------------------------------
-
-The figures below are from the schematic netlists. They come from
-``signoff sim signoff/pll.toml loop --corner CORNER``, at tt and slow on
-commit 9b30985 and at fast on 448fc06, which adds only the start retry
-described in the design failure notes. The fast run's second core run
-and its transistor run started 0.3 mV above the voltage asked for. The
-model_agreement row has no figure because the real-number model is not
-built, so each run ended with signoff's non-zero status for that row
-alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Run
-     - tt
-     - slow
-     - fast
-   * - lock_cycles
-     - settling
-     - 96
-     - 96
-     - 97
-   * - settle_cycles
-     - settling
-     - 31
-     - 39
-     - 20
-   * - static_error_ps
-     - settling
-     - 18.8
-     - 10.5
-     - 12.6
-   * - first_error_ps
-     - settling
-     - -2000.0
-     - -2001.4
-     - -2000.2
-   * - power_mw
-     - transistor
-     - 4.27
-     - 3.86
-     - 4.82
-   * - count_min, count_max
-     - transistor
-     - 24, 24
-     - 24, 24
-     - 24, 24
-   * - correction_sign_ok
-     - transistor
-     - 1
-     - 1
-     - 1
-   * - vctrl_lead_mv, vctrl_lag_mv
-     - transistor
-     - -3.75, +7.59
-     - -4.52, +8.33
-     - -2.72, +5.62
-   * - transistor_first_error_ps
-     - transistor
-     - -0.81
-     - -0.05
-     - -0.37
-   * - band, icp code
+   * - drift 2 us after run (MHz)
      - fits
-     - 6, 6
-     - 4, 6
-     - 9, 7
-   * - core lock voltage (V)
-     - fits
-     - 0.9154
-     - 0.7742
-     - 0.9699
-   * - oscillator bench lock voltage (V)
-     - fits
-     - 0.9079
-     - 0.8046
-     - 0.9662
-   * - wake latency (ps)
-     - fits
-     - 1276
-     - 1719
-     - 998
-
-The stand-ins' lock voltage equals the core's to 0.1 mV at every corner.
-Settling at slow is 39 cycles against a limit of 40. The whole transistor
-loop of 401790c settled in 26 cycles at slow, but the oscillator group has
-changed since, and the whole loop has not been run on this commit at slow.
-
-CPU time
---------
+     - 1.94
+     - 4.08
+     - 0.99
 
 The CPU seconds below are those of ngspice in the same runs, on a machine
-shared with other work (load 4 to 8 on 8 cores). The fits include the
+shared with other work (load 6 to 9 on 8 cores). The fits include the
 oscillator bench's band search and lock voltage, the three tuning points,
-the core runs and the stand-ins' latency run. The fast run's fits include
-the failed start of its second core run.
+the drift run, the core runs and the stand-ins' latency run. The whole
+bench is the user time of signoff sim. The 09acf48 run needed 1114 to 1300
+s for its whole loop alone.
 
 .. list-table::
    :header-rows: 1
@@ -278,33 +296,34 @@ the failed start of its second core run.
      - slow
      - fast
    * - fits
-     - 107
-     - 99
-     - 147
+     - 318
+     - 292
+     - 490
    * - settling run
-     - 215
-     - 204
-     - 210
+     - 335
+     - 319
+     - 320
    * - transistor run
-     - 131
-     - 120
-     - 165
+     - 226
+     - 195
+     - 244
    * - whole bench (user time of signoff sim)
-     - 453
-     - 423
-     - 522
-
+     - 877
+     - 805
+     - 1052
 
 Whole transistor loop
 ---------------------
 
 ``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
 transistors for 100 cycles from the preset band and a 2 ns error, with the
-same fits, and draws doc/lock_transient_CORNER.png. It needs 15 to 16
+fits of band, code, lock voltage and latency, and draws
+doc/lock_transient_CORNER.png. It needs 15 to 16
 minutes of CPU a corner on a quiet machine and up to three times that on a
-busy one. It exits non-zero when a simulation or a
-measurement fails or the loop does not settle, and the plot step refuses
-a run folder whose result file is missing or does not say pass.
+busy one. It exits non-zero when a simulation or a measurement fails, the
+loop does not settle, or a figure misses a loop row of the limits file at
+that corner, and the plot step refuses a run folder whose result file is
+missing or does not say pass.
 
 One run was made at tt, ``make loop CORNER=tt`` on commit 7edb7de, on the
 schematic netlists, with no other simulation of this bench running. It
