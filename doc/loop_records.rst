@@ -100,18 +100,22 @@ a larger static error than the stand-ins did without it. The stand-in now
 carries the drift as two first-order states that sit at 0 while run is low
 and rise towards 1 with tau1 and tau2 once it is high.
 
-Other causes were ruled out by runs at slow. The core's own gain between
+Other causes were looked for at slow and not found. The core's own gain between
 its two probe voltages, 493 MHz/V, agreed with the scaled fit's within
 1 %. The settling run with steps of 16 ps at most and without the chgtol
 and trtol options settled in 47 cycles with a 249 ps overshoot, as with
-the options and 100 ps steps.
+the options and 100 ps steps. One difference is left. In the first cycle
+after the step, while the 2 ns dn pulse pulls vctrl 40 mV down, the
+transistor oscillator runs 1.9 MHz above the stand-in at the same mean
+vctrl, which moves fb by about 30 ps in the whole loop.
 
 The runs at slow are listed below, on the schematic netlists, with the
 analog blocks of 09acf48. The whole loop and the first two settling runs
-were made with the bench code of 164a604, which saved the filter's
-integrating node as well, and with the settling deck given a netlist
-without the transistor divider and counter (without that, the deck of
-``make loop-settling`` holds two definitions of each). The core run with
+were made with the bench code of 164a604 changed only to save the filter's
+integrating node as well and to give the settling deck a netlist without
+the transistor divider and counter (without that change, the deck of
+``make loop-settling`` holds two definitions of each and its fb never
+rises). The core run with
 the pump off and the oscillator bench run were made from the decks of
 those runs.
 
