@@ -7,7 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice, vco
+from pllbench import fits, measure, ngspice, vco
+
+sys.path.insert(0, str(ngspice.project_root() / "model"))
+
+import run_model  # noqa: E402
 
 REF_PERIOD = 20e-9
 TARGET = 1.2e9
@@ -492,6 +496,18 @@ def settling_run(c, band, code, fit, drift, core, work):
     return result, stand_in
 
 
+def model_agreement(c, band, code, errors, workdir):
+    """The model's step on this corner's block fits against the settling run, in percent of the step."""
+    path = fits.measure(c, workdir)
+    result, model_errors = run_model.step_response(path, workdir, len(errors))
+    if int(result["band"]) != band or int(result["icp_code"]) != code:
+        raise ngspice.SimulationError("the model steps band %d at code %d, the settling run band %d at code %d"
+                                      % (result["band"], result["icp_code"], band, code))
+    transistor = [e * 1e12 for e in errors]
+    run_model.write_errors(Path(workdir) / "model_errors.csv", model_errors)
+    return run_model.agreement_pct(model_errors, transistor), result
+
+
 def run():
     c = ngspice.corner()
     work = Path(c.workdir)
@@ -520,7 +536,16 @@ def run():
     check_first(transistor, 0.0)
     cpu["transistor"] = cpu_seconds() - before
 
+    # the model on this corner's fits, over the same step
+    before = cpu_seconds()
+    try:
+        agreement, model = model_agreement(c, band, code, settling["errors"], work / "model")
+    except run_model.ModelError as error:
+        raise ngspice.SimulationError("model run failed: %s" % error)
+    cpu["model"] = cpu_seconds() - before
+
     figures = {
+        "model_error_pct": agreement,
         "lock_cycles": settling["lock_cycles"],
         "settle_cycles": settling["settle_cycles"],
         "static_error_ps": settling["static_error_ps"],
@@ -543,7 +568,11 @@ def run():
         "cpu_fits_s": cpu["fits"],
         "cpu_settling_s": cpu["settling"],
         "cpu_transistor_s": cpu["transistor"],
+        "cpu_model_s": cpu["model"],
+        "model_static_error_ps": model["static_error_ps"],
     }
+    if math.isfinite(model["settle_cycles"]):
+        figures["model_settle_cycles"] = model["settle_cycles"]
     return report(figures)
 
 
