@@ -285,6 +285,49 @@ row alone. Every other row of the bench is met at every corner it names.
      - 4.08
      - 0.99
 
+The whole transistor loop was also run from this branch, with the command
+that ``make loop CORNER=CORNER`` runs (without its plot), on 7e164a5 at tt
+and fast and on the bench code of 164a604 at slow. The table compares its
+phase error with that of the settling run above, over the 40 cycles after
+the step. At fast the first start of the whole loop took its operating
+point from a transient start and was run again 0.3 mV higher, and its
+fits found a core lock voltage of 0.9465 V where the sign-off run found
+0.9496 V. In every case the largest difference falls in the first cycles,
+where the transistor oscillator runs faster than the stand-in during the
+long dn pulses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - settle_cycles, whole loop
+     - 25
+     - 29
+     - 21
+   * - static_error_ps, whole loop
+     - 29.0
+     - 51.8
+     - 15.8
+   * - largest error after the step (ps), whole loop
+     - 182.8
+     - 79.5
+     - 231.9
+   * - largest error after the step (ps), settling run
+     - 179.9
+     - 82.5
+     - 214.1
+   * - largest difference of the two (ps)
+     - 40.4 (cycle 2)
+     - 36.0 (cycle 3)
+     - 44.7 (cycle 2)
+   * - CPU of the whole loop (s)
+     - 1512
+     - 1381
+     - 3505 (two starts)
+
 The CPU seconds below are those of ngspice in the same runs, on a machine
 shared with other work (load 6 to 9 on 8 cores). The fits include the
 oscillator bench's band search and lock voltage, the three tuning points,
