@@ -290,7 +290,7 @@ that ``make loop CORNER=CORNER`` runs (without its plot), on 7e164a5 at tt
 and fast and on the bench code of 164a604 at slow. The table compares its
 phase error with that of the settling run above, over the 40 cycles after
 the step. At fast the first start of the whole loop took its operating
-point from a transient start and was run again 0.3 mV higher, and its
+point from a transient start and was run again 0.3 mV lower, and its
 fits found a core lock voltage of 0.9465 V where the sign-off run found
 0.9496 V. In every case the largest difference falls in the first cycles,
 where the transistor oscillator runs faster than the stand-in during the
