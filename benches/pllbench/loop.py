@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import fits, measure, ngspice, vco
+from pllbench import measure, ngspice, vco
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
@@ -498,6 +498,9 @@ def settling_run(c, band, code, fit, drift, core, work):
 
 def model_agreement(c, band, code, errors, workdir):
     """The model's step on this corner's block fits against the settling run, in percent of the step."""
+    # fits reaches this module through the jitter budget, so it is imported here and not at the top
+    from pllbench import fits
+
     path = fits.measure(c, workdir)
     result, model_errors = run_model.step_response(path, workdir, len(errors))
     if int(result["band"]) != band or int(result["icp_code"]) != code:

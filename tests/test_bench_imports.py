@@ -1,0 +1,15 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+@pytest.mark.parametrize("name", ["vco", "bias", "pump", "lockwin", "pfd", "loop", "model", "fits", "jitter", "swaps"])
+def test_bench_module_imports_first(name):
+    # each bench module is the first one its process imports, so a circular import shows only there
+    done = subprocess.run([sys.executable, "-c", "import pllbench.%s" % name], cwd=BENCHES,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-800:]
