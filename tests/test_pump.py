@@ -134,3 +134,40 @@ def test_operating_point_fails_without_a_code(monkeypatch):
         pump.operating_point(None, TABLE)
     with pytest.raises(pump.ngspice.SimulationError):
         pump.operating_point(None, TABLE.with_name("missing.csv"))
+
+
+def fake_bench(monkeypatch, seed):
+    calls = []
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(pump.ngspice, "corner", lambda: pump.ngspice.Corner("tt", 1.8, None, None, None))
+    monkeypatch.setattr(pump, "operating_point", lambda c: pump.Point(5, 6, 0.9))
+    offsets = np.array(pump.OFFSETS)
+    monkeypatch.setattr(pump, "charge_run", lambda c, point: (20e-6 * (offsets - 10e-12), 20e-6))
+
+    def ripple(c, point, offset):
+        calls.append("ripple")
+        return 1e-3, {"vbias": 1e-4, "vcp": 2e-4}
+
+    def gain(c, band, vctrl):
+        calls.append("gain")
+        return 1e9
+    monkeypatch.setattr(pump, "ripple_run", ripple)
+    monkeypatch.setattr(pump.vco, "gain", gain)
+    return calls
+
+
+def test_bench_plain_run_prints_ripple_and_spur(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "")
+    assert pump.run() == 0
+    out = capsys.readouterr().out
+    assert calls == ["ripple", "gain"]
+    assert "spur_dbc" in out and "static_error_ps" in out
+
+
+def test_bench_sample_skips_ripple(monkeypatch, capsys):
+    calls = fake_bench(monkeypatch, "10001")
+    assert pump.run() == 0
+    out = capsys.readouterr().out
+    assert calls == []
+    assert "spur_dbc" not in out
+    assert "static_error_ps = 10\n" in out

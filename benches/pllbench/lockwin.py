@@ -10,6 +10,7 @@ PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
+TMAX = 5e-12
 
 # the pump's code does not change its input load
 CODE = 6
@@ -71,7 +72,7 @@ def deck(c, offsets, name, title="lock window bench"):
         "xsdn refb dn por 0 0 vdd vdd sdn sky130_fd_sc_hd__dfrtp_1",
         "xslate refb late por 0 0 vdd vdd slate sky130_fd_sc_hd__dfrtp_1",
         "",
-        ".tran 5p %.4e" % stop,
+        ".tran %g %.4e 0 %g" % (TMAX, stop, TMAX),
         CONTROL_HEAD,
         "run",
         "wrdata %s.dat v(ref) v(fb) v(up) v(dn) v(late)" % name,
