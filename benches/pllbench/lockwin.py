@@ -10,6 +10,9 @@ PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
+
+# keep 5 ps: 10 and 20 ps stop on a time step too small, and 50 ps moves
+# the windows by up to 28 ps (doc/bench_steps.rst)
 TMAX = 5e-12
 
 # the pump's code does not change its input load

@@ -16,6 +16,8 @@ SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
 RIPPLE_CYCLES = 4
 TARGET = 1.2e9
+# keep 20 ps: at 50 to 200 ps the slow slopes move by up to half a point and
+# the slow spur by up to 6 dB against a 10 ps run (doc/bench_steps.rst)
 TMAX = 20e-12
 HOLD_RESISTANCE = 100
 
