@@ -83,3 +83,27 @@ corners with a time step too small on the pump code sources (``vicp2``,
 ``vicp3``), at 112 ns and 82 ns. At 50 ps the windows move by 7 to 28 ps.
 The 5 ps step agrees with 2.5 ps to within 0.1 ps, so it is kept. The slow
 corner was not run.
+
+Sign-off runs
+-------------
+
+These runs are on the schematic, the tt and lock window runs at commit
+b4caa68 and the slow and fast runs at d79c110, which differ in comments
+only. CPU is from the shell's ``time`` of the whole command. The tt run holds
+the plain run and the eight mismatch samples.
+
+=================================================================  ==============================================  =======
+Command                                                            Figures                                         CPU/s
+=================================================================  ==============================================  =======
+``signoff sim signoff/pll.toml pump --corner tt -j 3``             up 99.96 %, down 102.91 %, spur -72.9 dBc,      1633
+                                                                   worst sample 44.8 ps
+``signoff sim signoff/pll.toml pump --corner slow --samples 0``     up 102.16 %, down 104.80 %, spur -87.8 dBc      184
+``signoff sim signoff/pll.toml pump --corner fast --samples 0``     up 99.29 %, down 98.21 %, spur -91.2 dBc        198
+``signoff sim signoff/pll.toml lockwin --corner fast -j 1``        early 0.416 ns, late 0.452 ns, misjudged 0      449
+=================================================================  ==============================================  =======
+
+The samples took about 178 s each and the plain run about 205 s (from the
+run folders' times, one thread each), so leaving out the ripple run saves
+close to 30 s a sample. The study's own header gives a lock window 4 ps wider
+at fast than sign-off's header does, so figures are compared only within
+one table.
