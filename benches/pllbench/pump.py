@@ -1,3 +1,4 @@
+import os
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -15,6 +16,8 @@ SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
 RIPPLE_CYCLES = 4
 TARGET = 1.2e9
+# keep 20 ps: at 50 to 200 ps the slow slopes move by up to half a point and
+# the slow spur by up to 6 dB against a 10 ps run (doc/bench_steps.rst)
 TMAX = 20e-12
 HOLD_RESISTANCE = 100
 
@@ -178,8 +181,6 @@ def run():
     point = operating_point(c)
     charges, icp = charge_run(c, point)
     gains = gain_figures(OFFSETS, charges, icp)
-    ripple, powers = ripple_run(c, point, gains["zero"])
-    kvco = vco.gain(c, point.band, point.vctrl)
     figures = {
         "static_error_ps": abs(gains["zero"]) * 1e12,
         "zero_offset_ps": gains["zero"] * 1e12,
@@ -189,12 +190,19 @@ def run():
         "icp_code": point.code,
         "band": point.band,
         "vlock_v": point.vctrl,
-        "ripple_mv": ripple * 1e3,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "spur_dbc": measure.spur_dbc(ripple, kvco, 1.0 / REF_PERIOD),
-        "power_bias_uw": powers["vbias"] * 1e6,
-        "power_cp_uw": powers["vcp"] * 1e6,
     }
+
+    # a mismatch sample is judged on static_error_ps alone, so ripple and spur are left out
+    if not os.environ.get("SIGNOFF_SEED"):
+        ripple, powers = ripple_run(c, point, gains["zero"])
+        kvco = vco.gain(c, point.band, point.vctrl)
+        figures.update({
+            "ripple_mv": ripple * 1e3,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "spur_dbc": measure.spur_dbc(ripple, kvco, 1.0 / REF_PERIOD),
+            "power_bias_uw": powers["vbias"] * 1e6,
+            "power_cp_uw": powers["vcp"] * 1e6,
+        })
     measure.report(figures)
     return 0
 
