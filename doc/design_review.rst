@@ -25,8 +25,9 @@ Plan review
        the 10 % band overlap limit.
      - serious
      - 5-bit bank, per-band span of at least 22 % at every corner.
-     - vco bench, row band_overlap at tt, slow and fast. The slow-cold
-       crossing has not been run yet.
+     - vco bench, row band_overlap at tt, slow and fast. At the four
+       crossings the smallest overlap is 19.4 to 37.2 % (crossings
+       document).
    * - 2
      - A loop-gain window of 0.75 to 1.4 fails at the slow corner, where R
        and C move the zero and pole down by 1.26. g = 0.75 settles in 44
@@ -34,10 +35,11 @@ Plan review
      - serious
      - C2 = 1.9 pF, 4-bit pump DAC in 12.5 uA steps, icp code aimed at
        g = 1.15, usable g of 0.9 to 1.4.
-     - The model's step bench at g = 0.9 and 1.4 (model/run_model.py step
-       --gain, on the hand-made tt fits) settles in 36 and 25 cycles. The
-       sweep at every corner on fitted parameters waits for the model
-       bench.
+     - model bench at every corner, on the block fits of the same run:
+       rows model_margin_low_gain, model_margin_high_gain,
+       model_settling_low_gain and model_settling_high_gain at g = 0.9 and
+       1.4, and g printed for each ratio. The planted fault
+       filter_resistor_halved fails phase_margin_n24.
    * - 3
      - A 60-cycle loop run judges settling against a final value that
        still holds the zero's tail, so it reports 31 to 36 cycles where the
@@ -46,8 +48,10 @@ Plan review
      - Start the filter at the corner's lock voltage for the preset band
        (within 13 mV), run 100 cycles, take the final value from cycles 91
        to 100.
-     - loop bench at every corner, and a model test that the 100-cycle
-       window gives the settling of a 200-cycle run (tests/test_model.py).
+     - loop bench at every corner, and the model bench's row
+       model_settling_window, which compares the 100-cycle window with a
+       200-cycle run at each corner. At slow the model gives 48 and 49
+       cycles, so that row stands in the pending list.
    * - 4
      - An XOR-and-delay lock window sampled at a fixed time after ref sees
        errors of one sign only, so a rate change 4.7 % off declares lock at
@@ -67,16 +71,16 @@ Plan review
      - pll_vmon compares vctrl with 0.375 and 0.625 of vdd. 64 cycles
        outside moves the retained codes one step for their next restart.
      - Logic bench case drift_vhi (one tracking step, then relock through
-       the preset path within 2 us). The model case on cold-end and hot-end
-       fits at each corner waits for the model bench.
+       the preset path within 2 us). The model bench's relock rows run
+       pll_ctrl around the model on each corner's own fits.
    * - 6
      - After 43 ms of standby at 1.2 nA of leakage the filter reaches 0 V
        and relock takes 2.02 to 2.14 us at the slow corner.
      - serious
      - A standby longer than 2^15 cycles wakes through the preset path.
      - Logic bench case standby_long (2^15 + 200 cycles, through the preset
-       path). The 50 ms standby with the measured leakage waits for the
-       model bench.
+       path), and the model bench's row relock_standby at every corner, whose
+       long standby uses the pump leakage measured in the same run.
    * - 7
      - Nothing holds the pump's idle node during a one-sided pulse. The
        node droops 43 mV in 50 ps and returns 3.7 of 5.0 fC, so the pump
@@ -150,8 +154,8 @@ Each was checked against the plan and holds for it.
        register block's reset table.
      - loop bench at tt, slow and fast with the tt table. pll_ctrl's reset
        table is generated from it (rtl/gen_icp_table.py, with a test that
-       the committed file is current). The model bench is not built yet
-       and must use the same table.
+       the committed file is current). The model bench takes its codes from
+       the same table.
    * - 13
      - A bank ratio of 2.4 cannot centre all three ratios at every corner.
        At the slow corner the fastest band reaches only 1.09 GHz at vcal, so
@@ -247,8 +251,10 @@ second review of the plan, so these findings start at 14.
        260 ps passed as 200.
      - minor
      - The narrower and the wider pulse are bounded separately.
-     - rows pfd_reset (narrower pulse) and pfd_reset_wide (wider pulse), and a
-       test with unequal widths in both orders.
+     - rows pfd_reset (narrower pulse) and pfd_reset_wide (wider pulse) on
+       the detector bench pfd, and a test with unequal widths in both
+       orders (tests/test_pfd.py). The planted fault
+       pfd_reset_delay_removed fails pfd_reset.
    * - 21
      - Measurement code outside measure.py had no tests (window bisection,
        the pump's zero crossing and slopes, vco.figures_of, the loop's
@@ -297,15 +303,17 @@ Review of the revised plan
      - pll_vtoi bypasses the nbias filter while bias_start is high (256
        reference cycles), and reset ends at 384 cycles. Bias bench rows
        nbias_settle at every corner and nbias_settle_cold at slow with -40 C.
-       The model's cold start is not built yet.
+       The model bench's row model_bias_wait checks that the cold start
+       waits for the bias settling fitted in the same run.
    * - 25
      - The icp table took N = 24 for every band, so N = 16 runs at g = 1.77
        at tt and about 1.97 at fast, where the margin is 54.5 degrees.
      - serious
      - Each band's code from the ratio it serves at vcal.
      - model/icp_table.py takes each band's ratio at vcal
-       (tests/test_vco_icp.py). The phase margin rows at N = 16, 20 and 24
-       wait for the model bench.
+       (tests/test_vco_icp.py). The model bench prints g for each ratio, and
+       its rows phase_margin_n16, _n20 and _n24 use the band and code that
+       the logic chooses at each corner.
    * - 26
      - A settling run whose behavioural oscillator still draws 1.2 GHz edges
        costs 50 to 80 % of the whole loop.
@@ -313,7 +321,8 @@ Review of the revised plan
      - The settling run's oscillator and dividers give fb directly from
        vctrl, and each bench fits only what it uses.
      - loop bench, settling run on rate stand-ins that give fb from vctrl,
-       fitted in the same run. Its CPU is in the loop records.
+       fitted in the same run, including the oscillator's drift after run.
+       Its CPU is in the loop records.
    * - 27
      - A sentence still gave 5 fF a ring node until drawn.
      - minor
@@ -325,6 +334,8 @@ Review of the revised plan
      - minor
      - Crossing rows narrowed with corners. The passives crossing is a
        recorded make target.
-     - rows range_high_cold, bank_ratio_cold, band_top_at_vcal_cold and
-       nbias_settle_cold with corners = ["slow"]. The passives crossing has
-       not been run and is in the pending list.
+     - rows range_high_cold, bank_ratio_cold, band_top_at_vcal_cold,
+       nbias_settle_cold, pfd_reset_cold and pfd_reset_wide_cold with
+       corners = ["slow"]. make crossing-passives and make crossing-checks
+       run the passives crossings and the check decks, recorded in the
+       crossings document. The cases that miss stand in the pending list.
