@@ -6,19 +6,9 @@ import pytest
 from pllbench import pfd
 from pllbench.measure import MeasureError
 
-VDD = 1.8
-EDGE = 20e-12
+from logic_waves import VDD, wave
+
 FIRST = 2e-9
-
-
-def wave(t, pulses):
-    """Logic wave high over each (start, end) pulse, with 20 ps edges."""
-    points = [(0.0, 0.0)]
-    for start, end in pulses:
-        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, VDD), (end - EDGE / 2, VDD), (end + EDGE / 2, 0.0)]
-    points.append((t[-1] + 1.0, 0.0))
-    x, y = zip(*points)
-    return np.interp(t, x, y)
 
 
 def detector(offsets, up_widths, dn_widths, up_delay=50e-12, dn_delay=50e-12):
