@@ -23,11 +23,11 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | Block | Netlist | Content | Bench | Sign-off rows |
 |---|---|---|---|---|
 | pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core in equal shares, flat within 4 % over temperature, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
-| pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset, held in reset while run is low | lockwin | pfd_reset, pfd_reset_wide |
+| pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
 | pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
-| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop | as pll_cp, loop rows |
+| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop, model | as pll_cp, loop rows, model rows |
 | pll_vtoi | analog/pll_vtoi.spice | fixed plus tuning current, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco | vco rows |
 | pll_ring | analog/pll_ring.spice | three current-starved stages, stopped in a defined state by run | vco | range_low, range_high, band_overlap, band_span, range_high_cold |
 | pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest | vco | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold |
@@ -36,10 +36,11 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_div2 | analog/pll_div2.spice | TSPC divide-by-2 with reset | loop, `make divider-check` | loop_count_min, loop_count_max |
 | pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods | loop, `make divider-check` | as pll_div2 |
 | pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
-| pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, loop_correction_sign |
+| pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, model_agreement, loop_count_min, loop_count_max, loop_correction_sign |
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
+| loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
 
-The loop model, its runner and tests are in model/, and the jitter budget and the loop equations beside them. The model bench that fits the model at each corner, the stock flow and the drawn ring are not built yet. signoff/pending lists them with every row not yet met.
+The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Three planted faults (tests/faults/) must each fail a row: the filter resistor halved fails phase_margin_n24, the detector's reset delay removed fails pfd_reset, and the band search's direction swapped fails logic_bench. The stock flow and the drawn ring are not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
@@ -93,9 +94,10 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 
 | Target | Runs |
 |---|---|
-| `make vco`, `make pump`, `make lockwin`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
+| `make vco`, `make pump`, `make lockwin`, `make pfd`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
 | `make loop-runs` | the sign-off loop bench at one corner |
-| `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles, and the settling run on rate stand-ins, outside sign-off |
+| `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles outside sign-off (fails on a missed loop row), and the settling run on rate stand-ins alone, fitted as the loop bench fits it |
+| `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/crossings.rst) |
 | `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
 | `make vco-wire-doubled CORNER=slow` | the oscillator bench with the ring wire load doubled, with its slow-cold rows |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
@@ -111,5 +113,5 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | model/ | the real-number loop model and its runner, the loop equations, the jitter budget, the pump code table with its generator, and the behavioural SPICE stand-ins |
 | benches/ | the bench package (pll_bench.py and pllbench/), the logic bench and plain check decks |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests, with inputs in tests/cases/ |
-| doc/ | datasheet, control logic, loop model, detector, oscillator, loop and jitter records, design review table, design failure notes and plots |
+| tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, control logic, loop model, detector, oscillator, loop and jitter records, crossings, bench time steps, design review table, design failure notes and plots |
