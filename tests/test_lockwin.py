@@ -203,3 +203,26 @@ def test_bench_counts_a_wide_window(monkeypatch, capsys):
     # -1.1 ns and the bisection step at -1.2 ns are in lock
     assert figures["misjudged"] == 2
     assert figures["window_early_ns"] == pytest.approx(1.2, abs=0.005)
+
+
+def transient_line(text):
+    lines = [line for line in text.splitlines() if line.startswith(".tran ")]
+    assert len(lines) == 1
+    return lines[0].split()
+
+
+def test_deck_transient_takes_its_largest_step(monkeypatch):
+    monkeypatch.setattr(lockwin, "includes", lambda c: "* includes")
+    c = SimpleNamespace(vdd=VDD)
+    fields = transient_line(lockwin.deck(c, [0.0, 1e-9], "case"))
+    assert len(fields) == 5 and float(fields[1]) == lockwin.TMAX and float(fields[4]) == lockwin.TMAX
+    fields = transient_line(lockwin.deck(c, [0.0, 1e-9], "case", tmax=50e-12))
+    assert len(fields) == 5 and float(fields[4]) == 50e-12
+
+
+def test_fits_window_deck_has_one_largest_step(monkeypatch):
+    from pllbench import fits
+
+    monkeypatch.setattr(lockwin, "includes", lambda c: "* includes")
+    fields = transient_line(fits.window_deck(SimpleNamespace(vdd=VDD), [0.0, 1e-9], "case"))
+    assert len(fields) == 5 and float(fields[4]) == fits.WINDOW_TMAX

@@ -290,10 +290,7 @@ def capacitance(admittance, frequency):
 
 def window_deck(c, offsets, name):
     """The lockwin bench's deck with a longer largest step, which the pulse edges still break up."""
-    text = lockwin.deck(c, offsets, name)
-    start = text.index("\n.tran ")
-    end = text.index("\n", start + 1)
-    return text[:end] + " 0 %g" % WINDOW_TMAX + text[end:]
+    return lockwin.deck(c, offsets, name, tmax=WINDOW_TMAX)
 
 
 def comparisons(c, offsets, name):

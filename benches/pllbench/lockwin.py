@@ -23,7 +23,7 @@ LOCK_LIMIT = 1.0e-9
 WINDOW_FLOOR = 0.4e-9
 
 
-def deck(c, offsets, name, title="lock window bench"):
+def deck(c, offsets, name, title="lock window bench", tmax=TMAX):
     """PFD and window behind kit buffers; run wakes on the first reference edge."""
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(offsets) + 1)]
     points = ["0 0"]
@@ -75,7 +75,7 @@ def deck(c, offsets, name, title="lock window bench"):
         "xsdn refb dn por 0 0 vdd vdd sdn sky130_fd_sc_hd__dfrtp_1",
         "xslate refb late por 0 0 vdd vdd slate sky130_fd_sc_hd__dfrtp_1",
         "",
-        ".tran %g %.4e 0 %g" % (TMAX, stop, TMAX),
+        ".tran %g %.4e 0 %g" % (TMAX, stop, tmax),
         CONTROL_HEAD,
         "run",
         "wrdata %s.dat v(ref) v(fb) v(up) v(dn) v(late)" % name,
