@@ -554,9 +554,14 @@ at slow is band 5 with code 5 and g = 0.66, one band faster than the
 logic's choice. Its decay there is still 9 ps above the final value at
 cycles 91 to 100, which moves settling from 48 to 49 cycles. The whole
 transistor loop of commit 09acf48 settled in 29 cycles at slow on the same
-band and code, so the model and the transistors do not agree at slow. That
-comparison is the loop bench's model_agreement row, which has no figure
-yet.
+band and code. The difference is the oscillator's drift after run, which
+the settling run's stand-in carries and the model does not (loop records,
+"Oscillator drift after run"). The loop bench's model_agreement row
+compares the model's step on the same run's fits with the settling run.
+In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811 the
+largest difference over the 40 cycles after the step was 3.8, 10.0 and
+2.8 % of the step at tt, slow and fast (limit 20 %), and the model settled
+in 31, 48 and 22 cycles against the settling run's 26, 30 and 20.
 
 The three runs were made side by side on a machine shared with other
 work, and the CPU above is that of ngspice, iverilog and vvp in each run.

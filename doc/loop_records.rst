@@ -198,8 +198,14 @@ signoff/pll.toml loop --corner CORNER`` on commit 7e164a5, on the schematic
 netlists, with the three corners run at once. The whole-loop figures beside
 them come from the sign-off run of ``.ci/run`` on a clean clone of commit
 09acf48, whose analog blocks are those of 7e164a5. The model_agreement row
-has no figure, so each run ended with signoff's non-zero status for that
-row alone. Every other row of the bench is met at every corner it names.
+had no figure in those runs, so each ended with signoff's non-zero status
+for that row alone. Every other row of the bench was met at every corner it
+names. The loop bench has since also run the model on its corner's block
+fits. In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811
+its settling-run figures equal the ones below within 0.1 ps, and
+model_error_pct is 3.8, 10.0 and 2.8 % at tt, slow and fast. That bench took
+960, 887 and 1231 s a corner, of which the model's fits and step took 166,
+149 and 221 s.
 
 .. list-table::
    :header-rows: 1

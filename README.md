@@ -44,7 +44,7 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 09acf48, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the whole transistor loop at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with lock counted from late as the logic samples it, and ten transistor cycles started in lock for the count and the sign of the correction. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 7e52811, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -60,26 +60,32 @@ The figures in this table come from one run of `signoff run signoff/pll.toml`, m
 | Bias current over −40 to 125 °C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
 | Tail current error at the end of reset (%), project | at most 1 | 0.026 | 0.007 (−40 °C: 0.42) | 0.033 | bias |
 | Cycles locked at the end of the run | at least 16 | 96 | 94 | 97 | loop |
-| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 25 | 29 | 20 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 29.1 | 51.8 | 15.5 | loop |
+| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 26 | 30 | 20 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 27.1 | 52.9 | 13.8 | loop |
+| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 3.8 | 10.0 | 2.8 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 7.38 | | | loop |
 | Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 44.8 | | | pump |
 | Reference spur (dBc) | at most −35 | -72.9 | -87.8 | -91.2 | pump |
 | Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 100.0 / 102.9 | 102.2 / 104.8 | 99.3 / 98.2 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
-| Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 210 / 218 | 267 / 280 | 171 / 177 | lockwin |
+| Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 209 / 222 | 266 / 284 (−40 °C: 307 / 326, missed) | 169 / 181 | pfd |
+| Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 61.9 / 60.5 / 60.8 | 63.1 / 63.4 / 63.8 | 55.8 / 60.0 / 58.4 | model |
+| Loop gain g at N = 16 / 20 / 24, model | printed | 1.07 / 1.25 / 1.21 | 0.89 / 0.86 / 0.80 | 1.87 / 1.30 / 1.54 | model |
+| Relock after standby, worst ratio (µs), model | at most 2 | 1.11 | 1.49 | 0.71 | model |
+| Relock after a rate change, worst of six (µs), model | at most 2 | 1.15 | 1.53 | 0.75 | model |
+| Ratios locked after a cold start, model | 3 | 3 | 3 | 3 | model |
+| Settling judged on 100 / 200 cycles, model, project | equal | 31 / 31 | 48 / 49 (missed) | 22 / 22 | model |
+| Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 25.1 | 30.9 | 22.3 | model |
 | Logic bench failures, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-The logic rows come from pll_ctrl's RTL closed around the real-number model in Icarus, on fits files written by hand from the transistor benches (tests/cases/fits_*.txt), because the model bench that fits the model at each corner is not built yet. For the same reason the phase margin, relock, cold start and model agreement rows have no figure and stand in signoff/pending.
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The largest source is the V-I converter's tail reference diode, whose gate stays under 8 µm² to keep the band span. The row stands in signoff/pending, as do the slow-cold reset pulse and the model's settling window at slow (loop gain 0.80 at N = 24 there).
 
-Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter budget (`make jitter CORNER=...`, schematic, commit f1ac3e4) combines the ring's impulse sensitivity from 48 charge kicks with .noise at 16 states of the cycle and the loop's transfer. It gives 24.9 ps at tt, 30.8 ps at slow and 22.3 ps at fast from 10 kHz to 25 MHz, against 12 ps. The largest source is the V-I converter's tail reference diode, whose gate stays under 8 µm² to keep the band span. The row stands in signoff/pending.
+The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures beside the settling run, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-The whole transistor loop was also run outside sign-off with `make loop CORNER=...` after the oscillator group was re-sized. Its figures and CPU time are in doc/loop_records.rst, together with the settling run on rate stand-ins (`make loop-settling`), which is not yet used in sign-off because it settles in 47 cycles at slow where the whole transistor loop takes 29.
+Time of each bench in the same run, all corners together, in minutes: vco 25.7, pump 38.3 (three corners and 8 mismatch samples at tt), lockwin 25.7, pfd 4.2, loop 51.3, model 19.6, bias 0.8, logic 6.1. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 778 s of wall time, and each was caught. The whole `.ci/run` took 38.5 minutes on 8 cores and 202 minutes of CPU, which is over the 160 minutes that CI is allowed, so cutting the benches' CPU is still open.
 
-CPU time of each bench in the same run, all corners together, in minutes: vco 21.9, pump 33.7 (nominal at three corners and 8 mismatch samples at tt), lockwin 20.9, loop 78.5 (the whole transistor loop 59.3 of it), bias 0.5, logic 4.4. The whole `.ci/run` took 29.4 minutes on 8 cores (150.6 minutes of CPU).
-
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, drawn from the vco bench at tt in the sign-off run of 09acf48; `make plots` redraws it), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4, whose loop figures differ from those above by under 0.1 ps) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, drawn from the vco bench at tt in the sign-off run of 09acf48, whose oscillator figures equal those above; `make plots` redraws it), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
 
 ## Set-up and use
 
