@@ -401,6 +401,37 @@ Feedback and detector edges in the settling run on the time steps
    20.0 ps for 40 % more CPU. These were runs of the settling deck of
    f817d3d at tt, with the options added to the deck.
 
+Settling run slower than the transistor loop at slow
+   On the re-sized oscillator group the settling run settled in 47 cycles
+   at slow with a 250 ps overshoot, where the whole transistor loop took 29
+   cycles and 80 ps. The transistor oscillator group speeds up by a few MHz
+   over the microseconds after run at a fixed vctrl (4.1 MHz after 2 us at
+   slow), and the stand-in did not. The stand-in now carries that drift as
+   two first-order states fitted on a 2 us oscillator run in the same bench
+   run, and settled in 30 cycles at slow. Runs: ``make loop-settling
+   CORNER=slow`` and ``make loop CORNER=slow`` on the analog blocks of
+   09acf48 (loop records, "Oscillator drift after run").
+
+Lock window fits with two largest steps
+   The first sign-off run of 72dec67 failed every loop and model row. The
+   lock window bench had made its 5 ps largest step an explicit .tran field,
+   and the fits still appended their own 50 ps field to that line, which
+   ngspice rejects. The lock window deck now takes the largest step as an
+   argument, and a test reads the .tran line of both decks (fixed in
+   7e52811).
+
+Circular import of the loop bench
+   The loop bench imported the fits module, which reaches the loop module
+   through the jitter budget, so the loop bench failed at import when it was
+   the first module loaded. The fits are now imported where the model
+   comparison needs them, and a test imports each bench module first
+   (fixed in 7f45f9f).
+
+Oscillator gain near vcal in the fits
+   At slow a grid point 0.02 V from vcal made band 5's fitted gain 478 MHz/V
+   against 513 MHz/V measured directly. The fits leave out grid points
+   within 25 mV of vcal (fixed in 5b5835e, model bench at slow).
+
 Operating point of the core at the fast corner
    The first fast-corner run of the loop bench of 9b30985 failed in its
    second core run, with the filter preset at 0.96987 V. Gmin stepping
