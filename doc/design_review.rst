@@ -278,7 +278,9 @@ second review of the plan, so these findings start at 14.
      - The specification's two runs in CI, the full transistor loop as a
        make target with recorded results.
      - loop bench as the settling run and the ten-cycle transistor run. The
-       CPU of every bench is given in the README.
+       CPU of every bench is given in the README. Not met yet: the CI run of
+       7e52811 took 202 CPU minutes, over the 160 allowed, and stands in
+       the pending list.
 
 Review of the revised plan
 --------------------------
