@@ -8,10 +8,13 @@ runs with a 5 ps step. Both steps were checked by a convergence study on the
 schematic, and both are kept, because no larger step gives the same figures.
 
 A mismatch sample of the pump bench (``$SIGNOFF_SEED`` not empty) runs the
-operating point search and the charge run only. Sign-off judges a sample on
-row static_error_mismatch alone, since every other row that reads a pump
-figure has no samples, so the ripple run and the oscillator gain are left
-out of a sample.
+operating point search and the charge run only, and its charge run takes a
+100 ps step. Sign-off judges a sample on row static_error_mismatch alone,
+since every other row that reads a pump figure has no samples, so the ripple
+run, the oscillator gain and the two slopes are left out of a sample. The
+zero offset is the one figure that every step up to 200 ps keeps within 1 ps
+in the study below, and the eight samples confirm it (section "Mismatch
+samples").
 
 Study
 -----
@@ -107,3 +110,30 @@ run folders' times, one thread each), so leaving out the ripple run saves
 close to 30 s a sample. The study's own header gives a lock window 4 ps wider
 at fast than sign-off's header does, so figures are compared only within
 one table.
+
+
+Mismatch samples
+----------------
+
+The eight samples of row static_error_mismatch were run with the charge run
+at 20 ps in the CI run of f7a6052 and at 100 ps with
+``signoff sim signoff/pll.toml pump --corner tt --samples 8 -j 2`` on the
+working tree that followed it, schematic. CPU seconds are run-folder times
+with the machine shared by three other workers.
+
+======  ===============  ================  ===========  ==========  ==========
+Sample  Zero/ps, 20 ps   Zero/ps, 100 ps   Change/ps    CPU/s 20    CPU/s 100
+======  ===============  ================  ===========  ==========  ==========
+1       -29.12           -29.07            0.05         210         107
+2       -24.71           -25.13            0.42         214         105
+3       -16.07           -16.21            0.14         194         106
+4       17.06            17.12             0.06         203         113
+5       7.43             7.25              0.18         219         140
+6       6.96             6.89              0.07         222         142
+7       44.82            44.84             0.01         220         138
+8       -10.74           -10.68            0.06         222         135
+======  ===============  ================  ===========  ==========  ==========
+
+The worst sample stays 44.8 ps against the 150 ps limit, and no sample moves
+by more than 0.42 ps. The tt corner itself keeps the 20 ps step and gave the
+same zero offset (4.24 ps) and slopes (99.96 and 102.91 %) as before.

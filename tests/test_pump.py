@@ -142,7 +142,11 @@ def fake_bench(monkeypatch, seed):
     monkeypatch.setattr(pump.ngspice, "corner", lambda: pump.ngspice.Corner("tt", 1.8, None, None, None))
     monkeypatch.setattr(pump, "operating_point", lambda c: pump.Point(5, 6, 0.9))
     offsets = np.array(pump.OFFSETS)
-    monkeypatch.setattr(pump, "charge_run", lambda c, point: (20e-6 * (offsets - 10e-12), 20e-6))
+
+    def charge(c, point, tmax):
+        calls.append("charge %g ps" % (tmax * 1e12))
+        return 20e-6 * (offsets - 10e-12), 20e-6
+    monkeypatch.setattr(pump, "charge_run", charge)
 
     def ripple(c, point, offset):
         calls.append("ripple")
@@ -160,14 +164,27 @@ def test_bench_plain_run_prints_ripple_and_spur(monkeypatch, capsys):
     calls = fake_bench(monkeypatch, "")
     assert pump.run() == 0
     out = capsys.readouterr().out
-    assert calls == ["ripple", "gain"]
-    assert "spur_dbc" in out and "static_error_ps" in out
+    assert calls == ["charge 20 ps", "ripple", "gain"]
+    assert "spur_dbc" in out and "static_error_ps" in out and "slope_down_pct" in out
 
 
 def test_bench_sample_skips_ripple(monkeypatch, capsys):
     calls = fake_bench(monkeypatch, "10001")
     assert pump.run() == 0
     out = capsys.readouterr().out
-    assert calls == []
-    assert "spur_dbc" not in out
+    assert calls == ["charge 100 ps"]
+    assert "spur_dbc" not in out and "slope_up_pct" not in out
     assert "static_error_ps = 10\n" in out
+
+
+def test_deck_transient_takes_its_largest_step(monkeypatch):
+    monkeypatch.setattr(pump.ngspice, "includes", lambda c: "* includes")
+    c = pump.ngspice.Corner("tt", 1.8, None, None, None)
+
+    def fields(**step):
+        lines = [line for line in pump.deck(c, "t", "", 1e-6, ["v(out)"], "d.txt", **step).splitlines()
+                 if line.startswith("tran ")]
+        assert len(lines) == 1
+        return [float(x) for x in lines[0].split()[1:]]
+    assert fields() == [pump.TMAX, 1e-6, 0, pump.TMAX]
+    assert fields(tmax=pump.SAMPLE_TMAX) == [100e-12, 1e-6, 0, 100e-12]

@@ -19,6 +19,9 @@ TARGET = 1.2e9
 # keep 20 ps: at 50 to 200 ps the slow slopes move by up to half a point and
 # the slow spur by up to 6 dB against a 10 ps run (doc/bench_steps.rst)
 TMAX = 20e-12
+# a mismatch sample is judged on its zero offset alone, which 100 ps moved by at most 0.42 ps
+# over the eight samples (doc/bench_steps.rst)
+SAMPLE_TMAX = 100e-12
 HOLD_RESISTANCE = 100
 
 
@@ -73,11 +76,11 @@ xfilter out mid idle 0 pll_filter
            hold=out_source)
 
 
-def deck(c, title, body, stop, probes, data_name, initial=""):
+def deck(c, title, body, stop, probes, data_name, initial="", tmax=TMAX):
     # tighter truncation control: with the filter free, some mismatch samples
     # stalled on a time step too small at the default tolerances
     control = [ngspice.CONTROL_HEAD, "option method=trap", "option reltol=1e-4 trtol=1",
-               "tran %g %g 0 %g" % (TMAX, stop, TMAX),
+               "tran %g %g 0 %g" % (tmax, stop, tmax),
                "wrdata %s %s" % (data_name, " ".join(probes)), "quit", ".endc"]
     return "\n".join(["* " + title, ngspice.includes(c), body, initial] + control + [".end", ""])
 
@@ -150,13 +153,13 @@ def operating_point(c, table=None):
     return Point(band, loop.icp_code(band, table), vco.lock_voltage(c, band, TARGET))
 
 
-def charge_run(c, point):
+def charge_run(c, point, tmax=TMAX):
     ref_rises, fb_rises = schedule()
     stop = ref_rises[-1] + REF_PERIOD
     body = circuit(c, point, ref_rises, fb_rises, stop, hold=True)
     work = Path(c.workdir)
     ngspice.run(deck(c, "pump charge against offset", body, stop,
-                     ["i(vhold)", "v(idle)"], "charge.txt"), "charge", work)
+                     ["i(vhold)", "v(idle)"], "charge.txt", tmax=tmax), "charge", work)
     data = ngspice.read_wrdata(work / "charge.txt")
     return charges_of(data["time"], data["i(vhold)"], ref_rises)
 
@@ -178,22 +181,24 @@ def ripple_run(c, point, offset):
 
 def run():
     c = ngspice.corner()
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     point = operating_point(c)
-    charges, icp = charge_run(c, point)
+    charges, icp = charge_run(c, point, SAMPLE_TMAX if sample else TMAX)
     gains = gain_figures(OFFSETS, charges, icp)
     figures = {
         "static_error_ps": abs(gains["zero"]) * 1e12,
         "zero_offset_ps": gains["zero"] * 1e12,
-        "slope_up_pct": gains["slope_up_pct"],
-        "slope_down_pct": gains["slope_down_pct"],
         "icp_ua": icp * 1e6,
         "icp_code": point.code,
         "band": point.band,
         "vlock_v": point.vctrl,
     }
 
-    # a mismatch sample is judged on static_error_ps alone, so ripple and spur are left out
-    if not os.environ.get("SIGNOFF_SEED"):
+    # a mismatch sample is judged on static_error_ps alone; its coarser step leaves the slopes,
+    # ripple and spur out
+    if not sample:
+        figures["slope_up_pct"] = gains["slope_up_pct"]
+        figures["slope_down_pct"] = gains["slope_down_pct"]
         ripple, powers = ripple_run(c, point, gains["zero"])
         kvco = vco.gain(c, point.band, point.vctrl)
         figures.update({
