@@ -30,8 +30,9 @@ loop-runs: setup
 vco pump lockwin pfd: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
+# the plot needs every band over the whole grid, which the sign-off sweep leaves out
 plots: setup
-	signoff sim signoff/pll.toml vco --corner $(CORNER)
+	VCO_FULL_GRID=1 signoff sim signoff/pll.toml vco --corner $(CORNER)
 	$(PYTHON) benches/pllbench/plot_vco.py $(VCO_RUN)/vco_curves.csv --output doc/vco_tuning_tt.png
 
 # tests: unit tests of the measurements, then the whole sign-off of every configuration

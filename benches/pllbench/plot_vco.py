@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def read_curves(path):
     curves = defaultdict(list)
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames is None or not {"band", "vctrl_v", "freq_hz"} <= set(reader.fieldnames):
             raise ValueError("%s lacks the band, vctrl_v and freq_hz columns" % path)
         for row in reader:
