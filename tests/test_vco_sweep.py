@@ -121,16 +121,27 @@ def test_falling_or_flat_end_fails(index, factor):
 
 def test_dip_inside_a_whole_grid_band_fails():
     voltages, curves = full_curves()
-    curves[16][4] = curves[16][3] * 0.999
+    curves[16][4] = curves[16][3] * 0.99
     with pytest.raises(MeasureError):
         vco.figures_of(None, voltages, reduced(curves))
 
 
 def test_top_inside_the_window_fails():
     voltages, curves = full_curves()
-    curves[24][7] = curves[24][8] * 1.001
+    curves[24][7] = curves[24][8] * 1.005
     with pytest.raises(MeasureError):
         vco.figures_of(None, voltages, reduced(curves))
+
+
+@pytest.mark.parametrize("fall, fails", [(0.0025, False), (0.0035, True)])
+def test_flat_foot_within_the_slack(fall, fails):
+    voltages, curves = full_curves()
+    curves[0][1] = curves[0][0] * (1 - fall)
+    if fails:
+        with pytest.raises(MeasureError):
+            vco.check_rise(0, voltages, curves[0])
+    else:
+        vco.check_rise(0, voltages, curves[0])
 
 
 def test_vcal_on_a_grid_point_stands_twice():

@@ -27,6 +27,11 @@ GAIN_STEP = 25e-3
 # so that a bend inside the window is looked for at every state of the bank's two top bits
 GRID_BANDS = (0, 8, 16, 24, 31)
 
+# the bands are flat from 0.45 to 0.55 V, below the V-I converter's threshold, and a 1 % change
+# of the time step moves a frequency by up to 0.15 %, so a fall of up to twice that is taken as
+# flat there and anywhere else (band 0 falls 0.15 % from 0.45 to 0.55 V at fast)
+RISE_SLACK = 3e-3
+
 
 def vcal(c):
     return 0.5 * c.vdd
@@ -277,11 +282,16 @@ def write_curves(path, voltages, curves):
 
 
 def check_rise(band, voltages, curve):
-    """Fail unless every simulated point of band lies above those at lower control voltages.
+    """Fail unless band rises from the low window end through vcal to the high end, and no
+    simulated point lies more than RISE_SLACK below a point at a lower control voltage.
 
-    The band figures take a band's lowest and highest frequency over the window from
-    the points simulated, which are its window ends only when its curve rises.
+    The band figures take a band's lowest and highest frequency over the window from the
+    points simulated, which are its window ends when its curve rises.
     """
+    cal = len(voltages) - 1
+    for k in (0, POINTS - 1, cal):
+        if curve[k] is None:
+            raise measure.MeasureError("band %d has no point at %.3f V" % (band, voltages[k]))
     points = []
     for v, f in zip(voltages, curve):
         if f is None:
@@ -293,11 +303,14 @@ def check_rise(band, voltages, curve):
         if not math.isfinite(f) or f <= 0:
             raise measure.MeasureError("band %d: %r at %.3f V is not a frequency" % (band, f, v))
         points.append((float(v), f))
+    low, high, at_cal = (float(curve[k]) for k in (0, POINTS - 1, cal))
+    if not low < at_cal < high:
+        raise measure.MeasureError("band %d does not rise over %.3f, %.3f (vcal) and %.3f V: %.4g, %.4g and %.4g Hz"
+                                   % (band, voltages[0], voltages[cal], voltages[POINTS - 1], low, at_cal, high))
     for v_low, f_low in points:
         for v_high, f_high in points:
-            # vcal can coincide with a grid point, which then stands twice
-            if v_high - v_low > 1e-9 and not f_high > f_low:
-                raise measure.MeasureError("band %d does not rise from %.3f V (%.4g Hz) to %.3f V (%.4g Hz)"
+            if v_high - v_low > 1e-9 and not f_high > f_low * (1 - RISE_SLACK):
+                raise measure.MeasureError("band %d falls from %.3f V (%.4g Hz) to %.3f V (%.4g Hz)"
                                            % (band, v_low, f_low, v_high, f_high))
 
 
@@ -309,9 +322,6 @@ def figures_of(c, voltages, curves):
         raise measure.MeasureError("a tuning curve does not match the voltage grid")
     cal = len(voltages) - 1
     for band in range(BANDS):
-        for k in (0, POINTS - 1, cal):
-            if curves[band][k] is None:
-                raise measure.MeasureError("band %d has no point at %.3f V" % (band, voltages[k]))
         check_rise(band, voltages, curves[band])
     bands = [np.array([f for f in curves[b][:POINTS] if f is not None], dtype=float) for b in range(BANDS)]
     f_low, f_high, overlap = measure.band_figures(bands)
