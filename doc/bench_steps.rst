@@ -107,3 +107,97 @@ run folders' times, one thread each), so leaving out the ripple run saves
 close to 30 s a sample. The study's own header gives a lock window 4 ps wider
 at fast than sign-off's header does, so figures are compared only within
 one table.
+
+Oscillator sweep
+----------------
+
+The vco bench simulates bands 0, 8, 16, 24 and 31 at every point of the
+control window grid (0.45 to 1.25 V in nine points) and at vcal, and every
+other band at 0.45 V, 1.25 V and vcal only. That is 131 transients in place of
+320. Each point keeps the period guess, and so the time step, that it has in a
+sweep of the whole grid. Bands 0 and 31 run with a 1 ns guess, and every other
+band takes a period interpolated in the band code between theirs at the same
+voltage. A point's frequency is therefore the same number in either sweep.
+
+The judged figures read each band's lowest and highest frequency over the
+window and its frequency at vcal. The first two are the window ends when the
+band rises, so the bench fails when a band does not rise from 0.45 V through
+vcal to 1.25 V, or when any simulated point lies more than 0.3 % below a point
+at a lower control voltage. The five bands on the whole grid stand in for the
+shape of the others between the ends, which is not simulated. The 0.3 % allows
+for the foot of the curves from 0.45 to 0.55 V, which is nearly flat. There
+band 0 falls 0.15 % at fast on the schematic, while the other bands rise by
+0.02 to 0.08 %.
+
+``VCO_FULL_GRID=1`` in the environment makes the bench sweep every band over
+the whole grid, and ``make plots`` sets it for doc/vco_tuning_tt.png. The
+first line of vco_curves.csv says which points were simulated, and the file
+holds only those.
+
+Time step scatter
+~~~~~~~~~~~~~~~~~
+
+The frequency of a point moves with its time step, which is a fiftieth of its
+period guess. It was measured at fast on the schematic by running the bench's
+``vco.simulate`` with the sign-off run's header, netlist and ngspice settings,
+and with the guess set to a multiple of the period found at a 1 ns guess. The
+script stayed outside the project. Changes are in percent of the frequency at
+a guess of one period.
+
+==================  =======  =======  =======  =======  =======  =======
+Point               0.9      0.95     1.05     1.1      1.25     1.86
+==================  =======  =======  =======  =======  =======  =======
+band 0, 0.45 V      +0.154   +0.077   -0.064   -0.132   -0.271   -0.674
+band 0, 0.55 V      +0.148   +0.073   -0.062   -0.133   -0.273   -0.729
+band 0, 1.25 V      +0.060   +0.012   -0.047   -0.091   -0.199   -0.575
+band 16, vcal       +0.034   +0.019   -0.012   -0.043   -0.108   -0.211
+band 31, 0.45 V     +0.046   +0.041   +0.007   -0.009   -0.076   -0.338
+==================  =======  =======  =======  =======  =======  =======
+
+The frequency falls by 0.2 to 0.7 % when the step grows by 86 %, and it also
+scatters. Band 0 at 0.55 V reads 1.85574 GHz at the sweep's 1 ns guess and
+1.85817 GHz at a guess 0.6 % shorter, a difference of 0.13 %. The rise check's
+0.3 % is twice that.
+
+Runs
+~~~~
+
+Every run is ``signoff sim signoff/pll.toml vco --corner CORNER --at temp=T
+-j 1`` on the schematic, with the corner's own temperature so that each
+command is one run. The whole-grid sweep ran on 9d3c39d and the reduced sweep
+on 7aae40d. The 131 frequencies of the reduced sweep equal those of the same
+points in the whole-grid sweep at every corner, so every figure the bench
+prints is unchanged to all six digits it prints, and every row keeps its
+verdict. CPU is the shell's ``time`` of the whole command. Other simulations shared
+the machine during both sets of runs, so the seconds read high against a
+quiet machine.
+
+==============  ================  ==============  ===========
+Corner          Whole grid CPU/s  Reduced CPU/s   Saved
+==============  ================  ==============  ===========
+tt              450               205             55 %
+slow            454               191             58 %
+fast            656               284             57 %
+slow at -40 C   515               195             62 %
+all four        2075              875             58 %
+==============  ================  ==============  ===========
+
+The figures of both sweeps:
+
+====================  ========  ========  ========  ==============
+Figure                tt        slow      fast      slow at -40 C
+====================  ========  ========  ========  ==============
+f_low_ghz             0.442911  0.372775  0.535619  0.32269
+f_high_ghz            2.04032   1.70978   2.53533   1.61916
+overlap_min_pct       30.7891   22.6914   39.7093   26.2306
+span_min_pct          30.8258   24.7412   36.621    35.3704
+bank_ratio            3.3373    3.50616   3.28887   3.57821
+step_max_pct          6.49429   6.94321   6.34234   7.7673
+f_vcal_fastest_ghz    1.81933   1.55417   2.22194   1.41302
+f_vcal_slowest_ghz    0.545149  0.443268  0.675595  0.394894
+centre_error_pct      1.64299   -15.2878  25.0472   -23.7608
+k_vcal_mhz_per_v      694.657   551.503   937.509   798.103
+core_power_mw         6.02875   5.12891   7.20555   4.67002
+startup_ps            488.899   590.706   415.608   632.941
+clk_edge_ps           69.6386   83.3392   60.1208   82.6238
+====================  ========  ========  ========  ==============

@@ -27,9 +27,9 @@ GAIN_STEP = 25e-3
 # so that a bend inside the window is looked for at every state of the bank's two top bits
 GRID_BANDS = (0, 8, 16, 24, 31)
 
-# the bands are flat from 0.45 to 0.55 V, below the V-I converter's threshold, and a 1 % change
-# of the time step moves a frequency by up to 0.15 %, so a fall of up to twice that is taken as
-# flat there and anywhere else (band 0 falls 0.15 % from 0.45 to 0.55 V at fast)
+# the bands are nearly flat from 0.45 to 0.55 V, where the time step alone moves a frequency by
+# about 0.15 % (0.13 % for a 0.6 % change of band 0's step at fast), so a fall of up to twice that
+# between two points is taken as flat
 RISE_SLACK = 3e-3
 
 
