@@ -222,3 +222,20 @@ def test_plot_reads_a_case_file_and_rejects_a_bad_one(tmp_path):
     for name in ("vco_curves_no_columns.csv", "vco_curves_garbled.csv"):
         with pytest.raises(ValueError):
             plot_vco.read_curves(CASES / name)
+
+
+def test_fast_sweep_gives_its_printed_figures_from_the_subset():
+    rows = plot_vco.read_curves(CASES / "vco_curves_fast_full.csv")
+    voltages = [v for v, _ in rows[0] if abs(v - 0.945) > 1e-6] + [0.945]
+    curves = {}
+    for band, points in rows.items():
+        at = dict(points)
+        curves[band] = [at[round(v, 4)] for v in voltages]
+    printed = {"f_low_ghz": 0.535619, "f_high_ghz": 2.53533, "overlap_min_pct": 39.7093,
+               "span_min_pct": 36.621, "bank_ratio": 3.28887, "step_max_pct": 6.34234,
+               "f_vcal_fastest_ghz": 2.22194, "f_vcal_slowest_ghz": 0.675595, "centre_error_pct": 25.0472}
+    whole = vco.figures_of(None, voltages, curves)
+    assert vco.figures_of(None, voltages, reduced(curves)) == whole
+    for name, value in printed.items():
+        assert whole[name] == pytest.approx(value, rel=1e-5, abs=1e-4)
+    assert curves[0][1] < curves[0][0]
