@@ -282,10 +282,10 @@ def write_curves(path, voltages, curves):
 
 
 def check_rise(band, voltages, curve):
-    """Fail unless band rises from the low window end through vcal to the high end, and no
-    simulated point lies more than RISE_SLACK below a point at a lower control voltage.
+    """Fail unless band rises from the low window end through vcal to the high end.
 
-    The band figures take a band's lowest and highest frequency over the window from the
+    No simulated point may lie more than RISE_SLACK below one at a lower control voltage
+    either. The band figures take a band's lowest and highest frequency over the window from the
     points simulated, which are its window ends when its curve rises.
     """
     cal = len(voltages) - 1
