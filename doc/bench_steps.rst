@@ -170,9 +170,8 @@ points in the whole-grid sweep at every corner, so every figure the bench
 prints is unchanged to all six digits it prints, and every row keeps its
 verdict. With ``VCO_FULL_GRID=1`` the bench on 7aae40d gave the same 320
 frequencies as 9d3c39d at tt, in 388 s of CPU. CPU is the shell's ``time`` of
-the whole command. Other simulations shared
-the machine during both sets of runs, so the seconds read high against a
-quiet machine.
+the whole command. Other simulations shared the machine during both sets of
+runs, so the seconds read high against a quiet machine.
 
 ==============  ================  ==============  ===========
 Corner          Whole grid CPU/s  Reduced CPU/s   Saved
