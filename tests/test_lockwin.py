@@ -211,13 +211,28 @@ def transient_line(text):
     return lines[0].split()
 
 
+def option_lines(text):
+    return [line for line in text.splitlines() if line.startswith(".option")]
+
+
 def test_deck_transient_takes_its_largest_step(monkeypatch):
     monkeypatch.setattr(lockwin, "includes", lambda c: "* includes")
     c = SimpleNamespace(vdd=VDD)
     fields = transient_line(lockwin.deck(c, [0.0, 1e-9], "case"))
-    assert len(fields) == 5 and float(fields[1]) == lockwin.TMAX and float(fields[4]) == lockwin.TMAX
+    assert len(fields) == 5 and float(fields[1]) == 5e-12 and float(fields[4]) == 100e-12
     fields = transient_line(lockwin.deck(c, [0.0, 1e-9], "case", tmax=50e-12))
-    assert len(fields) == 5 and float(fields[4]) == 50e-12
+    assert len(fields) == 5 and float(fields[1]) == 5e-12 and float(fields[4]) == 50e-12
+
+
+def test_deck_tightens_the_tolerances_at_its_own_step_only(monkeypatch):
+    monkeypatch.setattr(lockwin, "includes", lambda c: "* includes")
+    c = SimpleNamespace(vdd=VDD)
+    text = lockwin.deck(c, [0.0, 1e-9], "case")
+    assert option_lines(text) == [".option method=trap", ".options chgtol=1e-15 trtol=1"]
+    lines = text.splitlines()
+    assert lines.index(".options chgtol=1e-15 trtol=1") < lines.index(" ".join(transient_line(text)))
+    text = lockwin.deck(c, [0.0, 1e-9], "case", tmax=5e-12)
+    assert option_lines(text) == [".option method=trap"]
 
 
 def test_fits_window_deck_has_one_largest_step(monkeypatch):

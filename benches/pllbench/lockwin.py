@@ -11,9 +11,11 @@ FIRST_EDGE = 2e-9
 FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
 
-# keep 5 ps: 10 and 20 ps stop on a time step too small, and 50 ps moves
-# the windows by up to 28 ps (doc/bench_steps.rst)
-TMAX = 5e-12
+# a kit cell node holds less than the default charge tolerance, so the tighter one lets the
+# step control find every edge, and 100 ps then gives the 5 ps step's figures (doc/bench_steps.rst)
+TMAX = 100e-12
+TOLERANCES = ".options chgtol=1e-15 trtol=1"
+PRINT_STEP = 5e-12
 
 # the pump's code does not change its input load
 CODE = 6
@@ -23,8 +25,14 @@ LOCK_LIMIT = 1.0e-9
 WINDOW_FLOOR = 0.4e-9
 
 
-def deck(c, offsets, name, title="lock window bench", tmax=TMAX):
-    """PFD and window behind kit buffers; run wakes on the first reference edge."""
+def deck(c, offsets, name, title="lock window bench", tmax=None):
+    """PFD and window behind kit buffers; run wakes on the first reference edge.
+
+    Without tmax the deck runs at the bench's own largest step and tolerances. A caller that
+    gives its own tmax gets the simulator's default tolerances.
+    """
+    options = [TOLERANCES] if tmax is None else []
+    tmax = TMAX if tmax is None else tmax
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(offsets) + 1)]
     points = ["0 0"]
     for k, offset in enumerate(offsets, start=1):
@@ -75,7 +83,8 @@ def deck(c, offsets, name, title="lock window bench", tmax=TMAX):
         "xsdn refb dn por 0 0 vdd vdd sdn sky130_fd_sc_hd__dfrtp_1",
         "xslate refb late por 0 0 vdd vdd slate sky130_fd_sc_hd__dfrtp_1",
         "",
-        ".tran %g %.4e 0 %g" % (TMAX, stop, tmax),
+        *options,
+        ".tran %g %.4e 0 %g" % (PRINT_STEP, stop, tmax),
         CONTROL_HEAD,
         "run",
         "wrdata %s.dat v(ref) v(fb) v(up) v(dn) v(late)" % name,
