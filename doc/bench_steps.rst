@@ -90,9 +90,9 @@ Lock window step control
 ------------------------
 
 The lock window bench runs at TMAX = 100 ps with ``.options chgtol=1e-15
-trtol=1``. The default charge tolerance of 10 fC is more than a kit cell node
-swings, so at the default the truncation error estimate does not shorten the
-step at an edge, and only a forced 5 ps step held the edges in place. With
+trtol=1``. The default charge tolerance of 10 fC is larger than the charge on
+most kit cell nodes, so at the default the truncation error estimate does not
+shorten the step at an edge, and only a forced 5 ps step held the edges in place. With
 the tighter tolerance the step control shortens the step at every edge by
 itself, and the largest step bounds only the quiet time between comparisons.
 This replaces the 5 ps step that the study above kept. A caller that gives
@@ -123,12 +123,15 @@ tt      100      default     570.84    616.42   207.74    220.71   8.97     86
 slow    5        default     810.17    865.33   267.47    279.59   5.03     641
 slow    50       tight       810.32    865.16   267.74    279.84   4.99     220
 slow    100      tight       810.19    865.43   267.74    279.84   4.99     150
+fast    2.5      default     415.77    451.73   170.93    177.10   3.07     1027
 fast    5        default     415.79    451.71   170.92    177.10   3.12     646
 fast    50       tight       415.87    451.64   170.99    177.16   3.07     260
 fast    100      tight       415.86    451.68   170.99    177.16   3.07     144
 fast    200      tight       415.88    451.68   170.99    177.16   3.07     160
 ======  =======  ==========  ========  =======  ========  =======  =======  =====
 
+The 2.5 ps run at fast, with the default tolerance, agrees with the 5 ps
+reference to within 0.05 ps, so the reference holds on the present netlist.
 With the tight tolerance every step from 50 to 200 ps stays within 0.3 ps of
 the reference on each side of the window and on both reset pulses, and
 within 0.06 ps on the skew. At 200 ps the run takes no less CPU than at
@@ -150,17 +153,18 @@ Command                                                         Figures         
 
 Each gave misjudged = 0.
 
-Two first study runs at 50 ps were made without the sign-off start-up file,
-which sets ``ngbehavior=hsa``. They gave the same figures at tt, but at fast
-an early side of 420.03 ps, a late side of 455.91 ps and a reset pulse of
-173.51 ps, about 4 ps above the runs with the file. The study above was run
-the same way, and its fast figures at 5 ps (419.9, 456.1 and 173.4 ps) match
-these, so the 4 ps it saw against sign-off most likely comes from the
-start-up file and not from the header.
+The first two study runs, at 50 ps with the tight tolerance, were made
+without the sign-off start-up file, which sets ``ngbehavior=hsa``. They gave
+the same figures at tt, but at fast an early side of 420.03 ps, a late side
+of 455.91 ps and a reset pulse of 173.51 ps, about 4 ps above the runs with
+the file. The study above gave 419.9, 456.1 and 173.4 ps at fast with its
+5 ps step, which match these, so the 4 ps it saw against sign-off most
+likely comes from the start-up file and not from the header.
 
 The detector reset bench uses the same deck without a step of its own, so it
-runs at the new setting too. Its figures stay within 0.4 ps of the 5 ps
-bench at every corner and at the slow-cold crossing:
+runs at the new setting too. Its reset pulses and skew stay within 0.3 ps
+of the 5 ps bench at every corner and at the slow-cold crossing, and its net
+pulses within 0.6 ps:
 
 ==========================  =======  ==========  ========  =======  =======  =======  ========
 Run                         TMAX/ps  Tolerance   Reset/ps  Wide/ps  Skew/ps  Lag/ps   Lead/ps
