@@ -478,4 +478,6 @@ was 7 to 10 on 8 cores during the runs:
 
 No row was added to sign-off. Every case found is a miss that can't be
 mended now, the passives crossings can't be rows, and the detector's case
-would add a whole lockwin run (7 to 10 minutes of CPU) to every CI.
+would have added a whole lockwin run (7 to 10 minutes of CPU at its 5 ps
+step then) to every CI. The reset pulse at slow-cold is now a row of the pfd
+bench (pfd_reset_cold).

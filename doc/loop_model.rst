@@ -392,7 +392,8 @@ up. The leakage is the current with en low, given positive out of vctrl.
 The reset pulse is the narrower of up and dn at zero offset. Each side of
 the lock window is placed midway between the largest error judged in lock
 and the smallest judged late. The 50 ps step widened the reset pulse at tt
-from the 209 ps of the lockwin bench's 5 ps step to 217 ps, and the two
+from the 209 ps of the lockwin bench's 5 ps step to 217 ps (the lockwin
+bench now gives 210 ps at 100 ps with a tight charge tolerance), and the two
 bisection steps leave each side of the window within 38 ps. The wake
 latency is the first fb edge after the wake edge less 24 periods of clk_out
 measured in the same run. The preset current is the slope of mid (C1's
