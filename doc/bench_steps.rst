@@ -72,7 +72,8 @@ run, because slow already rules out every larger step.
 
 The lock window bench's setting (section "Lock window step control") was
 tried on the pump too, at TMAX = 100 ps with ``chgtol=1e-15`` added, on
-d15ff72 with ``signoff sim signoff/pll.toml pump --corner CORNER --samples 0``
+91ab532 (the step and the option set for the study only) with ``signoff sim
+signoff/pll.toml pump --corner CORNER --samples 0``
 and a 10 ps run at slow as the reference. At slow the zero offset moved by 0.13 ps and
 the slopes by at most 0.14 points, but the spur moved by 1.4 dB, and at fast
 the down slope moved by 0.30 points (98.52 against 98.21 % at 20 ps) and the
