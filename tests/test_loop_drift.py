@@ -55,3 +55,12 @@ def test_drift_mean_of_a_window():
     assert loop.drift_mean(DRIFT, 15e-9, 40e-9) < loop.drift_at(DRIFT, 40e-9)
     with pytest.raises(MeasureError):
         loop.drift_mean(DRIFT, 40e-9, 15e-9)
+
+
+def test_drift_at_known_times():
+    drift = {"a1": 1e6, "tau1": 100e-9, "a2": 3e6, "tau2": 1e-6}
+    assert loop.drift_at(drift, 0.0) == 0.0
+    assert loop.drift_at(drift, 1e-6) == pytest.approx(1e6 * (1 - math.exp(-10)) + 3e6 * (1 - math.exp(-1)))
+    early, late = loop.drift_at(drift, [100e-9, 2e-6])
+    assert early == pytest.approx(1e6 * (1 - math.exp(-1)) + 3e6 * (1 - math.exp(-0.1)))
+    assert late == pytest.approx(1e6 + 3e6 * (1 - math.exp(-2)), rel=1e-6)

@@ -135,16 +135,37 @@ def curve_error_pct(built, full):
     return worst
 
 
-def oscillator_curves(c):
+def step_shape_bands(band):
+    """The end bands and the shape bands that the curve of band is built from."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+        raise measures.MeasureError("band %r outside 0 to %d" % (band, BANDS - 1))
+    lower = max(b for b in SHAPE_BANDS if b <= band)
+    upper = min(b for b in SHAPE_BANDS if b >= band)
+    return tuple(sorted({0, BANDS - 1, lower, upper}))
+
+
+def check_shape_bands(shape_bands):
+    """Shape bands must rise, lie in the bank and include both end bands, so that no band is extrapolated."""
+    bands = list(shape_bands)
+    if not all(isinstance(b, (int, np.integer)) and not isinstance(b, bool) for b in bands):
+        raise measures.MeasureError("shape bands must be band numbers")
+    if not bands or bands[0] != 0 or bands[-1] != BANDS - 1 or any(b >= a for a, b in zip(bands[1:], bands)):
+        raise measures.MeasureError("shape bands %s must rise from 0 to %d" % (bands, BANDS - 1))
+    return tuple(int(b) for b in bands)
+
+
+def oscillator_curves(c, shape_bands=SHAPE_BANDS):
+    """Curves of every band, built from the frequencies at vcal and the shape bands swept over the grid."""
+    shape_bands = check_shape_bands(shape_bands)
     voltages = grid(c)
     cal = vco.vcal(c)
     work = Path(c.workdir) / "oscillator"
     guesses = [1 / (1.8e9 - 1.4e9 * b / (BANDS - 1)) for b in range(BANDS)]
     at_vcal = vco.simulate(c, [(b, cal, guesses[b]) for b in range(BANDS)], "vcal", work)
     # vcal again in the shape run, so that each shape is a ratio within one run
-    points = [(b, v, 1 / at_vcal[b]) for b in SHAPE_BANDS for v in voltages]
+    points = [(b, v, 1 / at_vcal[b]) for b in shape_bands for v in voltages]
     swept = iter(vco.simulate(c, points, "shapes", work))
-    shapes = {b: [next(swept) for v in voltages] for b in SHAPE_BANDS}
+    shapes = {b: [next(swept) for v in voltages] for b in shape_bands}
     return voltages, band_curves(at_vcal, shapes, voltages, cal)
 
 
@@ -545,13 +566,19 @@ def fits_text(values, voltages, curves, source):
     return "\n".join(lines) + "\n"
 
 
-def measure_blocks(c):
-    """Every fitted value of the model at this corner, with the figures the model bench prints."""
+def measure_blocks(c, shape_bands=SHAPE_BANDS):
+    """Every fitted value of the model at this corner, with the figures the model bench prints.
+
+    The block fits are made at the lock voltage of the band nearest 1.2 GHz, so that band
+    must be built from swept shape bands alone.
+    """
     cpu = {}
     before = cpu_seconds()
-    voltages, curves = oscillator_curves(c)
+    voltages, curves = oscillator_curves(c, shape_bands)
     cal = voltages.index(vco.vcal(c))
     band = nearest_band(curves, cal, TARGET)
+    if not set(step_shape_bands(band)) <= set(shape_bands):
+        raise measures.MeasureError("band %d is built from shape bands that were not swept" % band)
     vlock = lock_voltage(voltages, curves[band], TARGET)
     cpu["oscillator"] = cpu_seconds() - before
 
@@ -575,14 +602,20 @@ def measure_blocks(c):
     return values, voltages, curves, {"band_1200": band, "vlock_1200_v": vlock, "cpu": cpu}
 
 
-def measure_fits(c, workdir=None):
-    """Measure the blocks at corner c and write the model's fits file; returns its path and the values."""
+def measure_fits(c, workdir=None, shape_bands=SHAPE_BANDS):
+    """Measure the blocks at corner c and write the model's fits file; returns its path and the values.
+
+    A file built from other shape bands than SHAPE_BANDS names them in its first line.
+    """
     if workdir is not None:
         c = dataclasses.replace(c, workdir=Path(workdir))
     c = in_folder(c, "fits")
-    values, voltages, curves, extra = measure_blocks(c)
+    values, voltages, curves, extra = measure_blocks(c, shape_bands)
+    source = "block simulations at corner %s" % c.name
+    if tuple(shape_bands) != SHAPE_BANDS:
+        source += ", shape bands %s only" % " ".join("%d" % b for b in shape_bands)
     path = Path(c.workdir) / ("fits_%s.txt" % c.name)
-    path.write_text(fits_text(values, voltages, curves, "block simulations at corner %s" % c.name))
+    path.write_text(fits_text(values, voltages, curves, source))
     return path, values, voltages, curves, extra
 
 

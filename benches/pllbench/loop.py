@@ -497,18 +497,22 @@ def settling_run(c, band, code, fit, drift, core, work):
 
 
 def model_agreement(c, band, code, errors, workdir):
-    """The model's step on this corner's block fits against the settling run, in percent of the step."""
+    """The model's step on this corner's block fits against the settling run, in percent of the step.
+
+    The step reads the curve of the preset band alone, so the fits sweep only the shape bands
+    that this curve is built from, with the end bands. The curve is then the one of a full sweep.
+    """
     # fits reaches this module through the jitter budget, so it is imported here and not at the top
     from pllbench import fits
 
-    path = fits.measure(c, workdir)
+    path, _, _, _, extra = fits.measure_fits(c, workdir, shape_bands=fits.step_shape_bands(band))
     result, model_errors = run_model.step_response(path, workdir, len(errors))
     if int(result["band"]) != band or int(result["icp_code"]) != code:
         raise ngspice.SimulationError("the model steps band %d at code %d, the settling run band %d at code %d"
                                       % (result["band"], result["icp_code"], band, code))
     transistor = [e * 1e12 for e in errors]
     run_model.write_errors(Path(workdir) / "model_errors.csv", model_errors)
-    return run_model.agreement_pct(model_errors, transistor), result
+    return run_model.agreement_pct(model_errors, transistor), result, extra["cpu"]
 
 
 def run():
@@ -521,11 +525,17 @@ def run():
     band = vco.preset_band(c, TARGET)
     start = vco.lock_voltage(c, band, TARGET)
     fit = oscillator_fit(c, band, start)
+    cpu["preset"] = cpu_seconds() - before
+
+    before = cpu_seconds()
     drift = oscillator_drift(c, band, start, work / "drift")
+    cpu["drift"] = cpu_seconds() - before
+
+    before = cpu_seconds()
     code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
     core = core_lock(c, includes, band, code, start, fit[2], work / "core")
-    cpu["fits"] = cpu_seconds() - before
+    cpu["core_lock"] = cpu_seconds() - before
 
     # 100 cycles from the 2 ns step on the rate stand-ins
     before = cpu_seconds()
@@ -542,7 +552,7 @@ def run():
     # the model on this corner's fits, over the same step
     before = cpu_seconds()
     try:
-        agreement, model = model_agreement(c, band, code, settling["errors"], work / "model")
+        agreement, model, model_cpu = model_agreement(c, band, code, settling["errors"], work / "model")
     except run_model.ModelError as error:
         raise ngspice.SimulationError("model run failed: %s" % error)
     cpu["model"] = cpu_seconds() - before
@@ -565,13 +575,20 @@ def run():
         "vlock_transistor_run_v": transistor["vctrl_start_v"],
         "vlock_oscillator_v": start,
         "wake_latency_ps": core["latency"] * 1e12,
+        "drift_500ns_mhz": float(drift_at(drift, 500e-9)) * 1e-6,
+        "drift_1us_mhz": float(drift_at(drift, 1e-6)) * 1e-6,
         "drift_2us_mhz": float(drift_at(drift, CYCLES * REF_PERIOD)) * 1e-6,
         "first_error_ps": settling["first_error_ps"],
         "transistor_first_error_ps": transistor["first_error_ps"],
-        "cpu_fits_s": cpu["fits"],
+        "cpu_fits_s": cpu["preset"] + cpu["drift"] + cpu["core_lock"],
+        "cpu_preset_s": cpu["preset"],
+        "cpu_drift_s": cpu["drift"],
+        "cpu_core_lock_s": cpu["core_lock"],
         "cpu_settling_s": cpu["settling"],
         "cpu_transistor_s": cpu["transistor"],
         "cpu_model_s": cpu["model"],
+        "cpu_model_oscillator_s": model_cpu["oscillator"],
+        "cpu_model_blocks_s": model_cpu["blocks"],
         "model_static_error_ps": model["static_error_ps"],
     }
     if math.isfinite(model["settle_cycles"]):
