@@ -442,3 +442,226 @@ operating point, which the resistor change of 08a8028 mends.
      - 896
      - 818
 
+
+CPU of the bench
+----------------
+
+The model comparison measures the blocks in the loop bench's own run and
+sweeps only as much of the oscillator as the step reads. The step picks
+the band nearest 1.2 GHz at vcal and then reads the curve of that band
+alone. Every band is therefore still run at vcal, but the grid is swept
+only for the end bands and for the shape bands that the preset band's
+curve is built from. These are bands 0, 8 and 31 for band 8 at tt, 0, 4, 8
+and 31 for band 5 at slow, and 0, 8, 14 and 31 for band 12 at fast. The
+preset band's curve is then exactly that of the model bench's six shape
+bands, and the first line of the fits file names the bands swept. The
+curves of the bands between the swept ones move by up to 0.7 %, and the
+step does not read them. The bias settling and the preset slew are still
+measured, because the step reads both. pll_bias scales the ring's
+frequency by its level, and pll_cp_amp reads the preset current when it
+starts. The model bench itself keeps all six shape bands.
+
+The table gives the model figures of ``signoff sim signoff/pll.toml loop
+--corner CORNER`` on the schematic netlists. The tt figures before the
+change come from the same command on commit 9d3c39d. At slow and fast
+the figures before come from the model bench's own fits (all six shape
+bands) and the model's step, run from a script on commit 6f60667 and
+compared with the settling run of that commit. The settling run did not
+change between the two commits. In every case the model's phase error of
+each cycle is the same to the 0.001 ps written in model_errors.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - model_error_pct
+     - 3.7797
+     - 3.7797
+     - 10.0056
+     - 10.0056
+     - 2.7801
+     - 2.7801
+   * - model_static_error_ps
+     - 0.8243
+     - 0.8243
+     - 8.1389
+     - 8.1389
+     - 1.1677
+     - 1.1677
+   * - model_settle_cycles
+     - 31
+     - 31
+     - 48
+     - 48
+     - 22
+     - 22
+   * - oscillator points (at vcal, on the grid)
+     - 32, 60
+     - 32, 30
+     - 32, 54
+     - 32, 36
+     - 32, 54
+     - 32, 36
+
+The drift run was left at 50 steps a period and 2.06 us after run. The
+table gives the fitted drift of the preset band at its oscillator-bench
+lock voltage for three step counts, from the loop bench's drift deck
+driven by a script on commit 6f60667. The row of 50 steps at tt comes from
+the bench run after the change. The fast corner was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, steps a period
+     - drift at 0.5 us (MHz)
+     - at 1 us (MHz)
+     - at 2 us (MHz)
+     - fit residual (cycles rms)
+     - CPU (s)
+   * - tt, 50
+     - 1.393
+     - 1.677
+     - 1.938
+     - 0.0003
+     - 179
+   * - tt, 35
+     - 1.320
+     - 1.613
+     - 1.841
+     - 0.0016
+     - 126
+   * - tt, 25
+     - 1.124
+     - 1.415
+     - 1.704
+     - 0.0006
+     - 120
+   * - slow, 50
+     - 2.899
+     - 3.514
+     - 4.079
+     - 0.0010
+     - 160
+   * - slow, 35
+     - 2.722
+     - 3.332
+     - 3.929
+     - 0.0010
+     - 129
+   * - slow, 25
+     - 5.281
+     - 6.079
+     - 6.857
+     - 0.0150
+     - 109
+
+Fewer steps save only a fifth to a third of the run, because ngspice's
+own step control sets many of the steps around the edges, and they move
+the drift at 2 us by 0.10 to 2.8 MHz. A shorter run does not hold either.
+Fitted to the rises of its first 1.5 us, the 50-step run at slow gives
+4.260 MHz at 2 us instead of 4.079 MHz, and fitted to its first 1 us,
+4.441 MHz. At tt the same fits give 1.940 and 1.917 MHz.
+
+The settling run through the 35-step drift, with the same core lock
+voltage and latency, moved as below against the bench runs of 6f60667.
+At slow its static error moved by more than 1 ps and it settled one cycle
+later, so 35 steps would change what the bench judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 50 steps
+     - tt, 35 steps
+     - slow, 50 steps
+     - slow, 35 steps
+   * - lock_cycles
+     - 96
+     - 96
+     - 94
+     - 94
+   * - settle_cycles
+     - 26
+     - 26
+     - 30
+     - 31
+   * - static_error_ps
+     - 27.10
+     - 26.38
+     - 52.87
+     - 54.02
+   * - model_error_pct
+     - 3.78
+     - 3.66
+     - 10.01
+     - 9.69
+
+The preset band search on the oscillator bench and the fits' run of every
+band at vcal are both kept. Sharing them would save about 10 s a corner,
+and the check that the model steps the loop's own band and code would
+then compare one choice with itself.
+
+The CPU seconds below are those of ngspice in ``signoff sim
+signoff/pll.toml loop --corner CORNER`` on the schematic netlists, before
+(commit 9d3c39d, tt only) and after (commit 6f60667) the change, with two
+simulations of this work and those of other work on the machine at once
+(load 6 to 9 on 8 cores). The same deck took 319 s in one run and 200 s in
+the other, so only the oscillator's point count above is a firm measure of
+the saving. The whole bench is the user time of signoff sim. At slow and
+fast the model's fits and step before the change come from the script
+named above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt before
+     - tt after
+     - slow after
+     - fast after
+   * - preset band, lock voltage and tuning fit
+     - 344 (with the next two)
+     - 18
+     - 24
+     - 29
+   * - drift run
+     - 
+     - 179
+     - 170
+     - 167
+   * - core lock voltage
+     - 
+     - 181
+     - 186
+     - 258
+   * - settling run
+     - 422
+     - 423
+     - 384
+     - 309
+   * - transistor run
+     - 319
+     - 200
+     - 249
+     - 224
+   * - model's fits and step
+     - 203
+     - 115
+     - 163 (139 before)
+     - 173 (216 before)
+   * - of which the oscillator curves
+     - 
+     - 64
+     - 89 (89 before)
+     - 114 (149 before)
+   * - whole bench
+     - 1284
+     - 1114
+     - 1173
+     - 1159
