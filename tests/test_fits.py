@@ -89,6 +89,18 @@ def test_shape_bands_must_rise_from_end_to_end(bands):
         fits.check_shape_bands(bands)
 
 
+def test_shape_bands_pass_as_band_numbers():
+    assert fits.check_shape_bands(fits.SHAPE_BANDS) == fits.SHAPE_BANDS
+    assert fits.check_shape_bands([np.int64(0), 12, 31]) == (0, 12, 31)
+
+
+def test_oscillator_curves_refuse_bad_shape_bands_before_a_run(monkeypatch):
+    monkeypatch.setattr(fits.vco, "simulate", lambda *args: pytest.fail("oscillator run"))
+    corner = ngspice.Corner("x", 2 * VCAL, Path("header"), Path("netlist"), Path("."))
+    with pytest.raises(MeasureError):
+        fits.oscillator_curves(corner, (0, 8))
+
+
 def bent_curves():
     """The curves of true_curves with band 14 bent above vcal, so that a band's shape bands matter."""
     v = np.array(VOLTAGES)
