@@ -67,3 +67,40 @@ def test_drift_states_start_at_run(tmp_path):
     assert np.diff(fb)[-3:] == pytest.approx(24 / 1.212e9, abs=5e-12)
     run, down = fb_edges(tmp_path, drift=(0.0, 1e-6, -12e6, 20e-9))
     assert np.diff(down)[-3:] == pytest.approx(24 / 1.188e9, abs=5e-12)
+
+
+def fake_core(monkeypatch, vlock, gain, curve=0.0):
+    """A core whose clk_out runs at 1.2 GHz at vlock, with gain in Hz/V and a curvature."""
+    runs = []
+
+    def probe(c, includes, band, code, v, workdir, name, **options):
+        runs.append(v)
+        dv = v - vlock
+        return {"vctrl": v, "freq": loop.TARGET + gain * dv + curve * dv * dv, "latency": 1.5e-9}
+    monkeypatch.setattr(loop, "probe", probe)
+    return runs
+
+
+def test_core_lock_takes_a_short_first_step_without_a_second_probe(monkeypatch):
+    runs = fake_core(monkeypatch, 0.95, 7e8)
+    core = loop.core_lock(None, "", 5, 6, 0.94, 6.5e8, "work")
+    assert runs == [0.94]
+    # the bench's slope is 7 % low, so the step overshoots by 7 % of 10 mV
+    assert core["vlock"] == pytest.approx(0.94 + 0.01 * 7e8 / 6.5e8, abs=1e-9)
+    assert core["v_probe"] == 0.94 and core["f_probe"] == pytest.approx(1.2e9 - 7e6)
+
+
+def test_core_lock_probes_again_after_a_long_first_step(monkeypatch):
+    runs = fake_core(monkeypatch, 0.97, 7e8, curve=-2e9)
+    core = loop.core_lock(None, "", 5, 6, 0.94, 7e8, "work")
+    assert len(runs) >= 2
+    assert core["vlock"] == pytest.approx(0.97, abs=1e-4)
+    runs = fake_core(monkeypatch, 0.97, 7e8)
+    loop.core_lock(None, "", 5, 6, 0.94, 7e8, "work", first=0.0)
+    assert len(runs) == 2
+
+
+def test_core_lock_fails_when_the_probes_do_not_converge(monkeypatch):
+    fake_core(monkeypatch, 0.95, 7e8)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.core_lock(None, "", 5, 6, 0.80, 7e8, "work", runs=1)

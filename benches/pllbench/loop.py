@@ -50,6 +50,10 @@ LEAD_CYCLES = (4, 6)
 LAG_CYCLES = (7, 10)
 VCTRL_LEAD_TIME = 1e-9
 
+# a Newton step from the first probe on the oscillator bench's slope landed within 0.1 mV of a
+# second probe at tt, slow and fast (steps of 4 to 11 mV, run of b0fdb64), so such a step needs none
+FIRST_STEP_SPAN = 15e-3
+
 # filter start offsets tried when the operating point needs source stepping
 OP_OFFSETS = (0.0, 0.3e-3, -0.3e-3, 0.6e-3, -0.6e-3, 0.9e-3)
 
@@ -224,7 +228,7 @@ def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", c
     return result
 
 
-def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=2e-3):
+def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=2e-3, first=FIRST_STEP_SPAN):
     """Lock voltage of the whole core by Newton and secant steps, with the wake latency at it.
 
     The oscillator bench has its own bias generator, supply and loads, so its lock
@@ -239,7 +243,7 @@ def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         step = (TARGET - result["freq"]) / slope
-        if abs(step) < tolerance:
+        if abs(step) < (first if k == 0 else tolerance):
             vlock, freq, latency = v + step, result["freq"], result["latency"]
             return {"vlock": vlock, "v_probe": v, "f_probe": freq,
                     "latency": measure.latency_at(latency, freq, TARGET, RATIO)}
