@@ -665,3 +665,53 @@ named above.
      - 1114
      - 1173
      - 1159
+
+Since 43df890 the core's lock voltage comes from one probe when the first Newton
+step, on the oscillator bench's slope, is under 15 mV. In the CI run of
+b0fdb64 the first steps were 4.2, 11.4 and 3.6 mV at tt, slow and fast, and
+the second probe moved the lock voltage by 0.02, 0.02 and 0.09 mV and the
+wake latency by 1.0, 2.5 and 1.0 ps. ``signoff sim signoff/pll.toml loop
+--corner CORNER -j 1`` on 43df890, schematic, with another simulation
+sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, b0fdb64 CI
+     - tt, 43df890
+     - slow, b0fdb64 CI
+     - slow, 43df890
+   * - lock_cycles
+     - 96
+     - 96
+     - 94
+     - 94
+   * - settle_cycles
+     - 26
+     - 26
+     - 30
+     - 31
+   * - static_error_ps
+     - 27.10
+     - 27.00
+     - 52.87
+     - 52.90
+   * - model_error_pct
+     - 3.78
+     - 3.75
+     - 10.01
+     - 9.80
+   * - core lock CPU (s)
+     - 194
+     - 49
+     - 169
+     - 50
+   * - whole bench CPU (s)
+     - 
+     - 887
+     - 
+     - 831
+
+The slow settling count moved by one cycle with the 2.5 ps of wake latency,
+because its cycle 31 lies near the 100 ps bound.
