@@ -76,41 +76,57 @@ module pll_osc
     pinned = segment[385];
   endtask
 
-  always @(segment) unpack();
-
   function automatic real running_frequency();
     if ($isunknown(band)) return 0.0;
     return bias_level * frequency(band, voltage($realtime * 1e-12 - start_s, out_v, mid_v, current, preset,
                                                 tap, slope, pinned, 0, r, c1, c2));
   endfunction
 
-  // each edge leaves one step after the crossing found in that step, so the ring output
-  // lags the true ring by exactly STEP_S
+  real step_start, span, crossing;
+
+  // A step ends early at a change of segment or at the fall of run. Its end point is read on the
+  // old segment, the left limit, so the trapezoid never spans a kink of vctrl. Each edge leaves
+  // STEP_S after its crossing, so the ring output lags the true ring by exactly STEP_S.
   always @(posedge run) begin
     unpack();
     phase = 0.0;
     next_edge = 0.5;
     level = 1;
+    step_start = $realtime;
     f_last = running_frequency();
     freq_hz = f_last;
     while (run === 1'b1) begin
-      #(STEP_S * 1e12);
+      fork : step
+        #(STEP_S * 1e12);
+        @(segment or negedge run);
+      join_any
+      disable step;
+
+      span = ($realtime - step_start) * 1e-12;
+      if (span > 0.0) begin
+        f_next = running_frequency();
+        if (0.5 * (f_last + f_next) * STEP_S >= 0.5) begin
+          $display("ERROR ring at %.3g Hz passes two edges in one step", f_next);
+          $fatal(1, "ring step too long");
+        end
+        next_phase = phase + 0.5 * (f_last + f_next) * span;
+        if (next_phase >= next_edge) begin
+          fraction = (next_edge - phase) / (next_phase - phase);
+          crossing = step_start + fraction * span * 1e12;
+          if (run === 1'b1 || crossing < $realtime) begin
+            level = ~level;
+            ring <= #(crossing + STEP_S * 1e12 - $realtime) level;
+          end
+          next_edge += 0.5;
+        end
+        phase = next_phase;
+      end
       if (run !== 1'b1) break;
-      f_next = running_frequency();
-      next_phase = phase + 0.5 * (f_last + f_next) * STEP_S;
-      if (next_phase - phase >= 0.5) begin
-        $display("ERROR ring at %.3g Hz passes two edges in one step", f_next);
-        $fatal(1, "ring step too long");
-      end
-      if (next_phase >= next_edge) begin
-        fraction = (next_edge - phase) / (next_phase - phase);
-        level = ~level;
-        ring <= #(fraction * STEP_S * 1e12) level;
-        next_edge += 0.5;
-      end
-      phase = next_phase;
-      f_last = f_next;
-      freq_hz = f_next;
+
+      unpack();
+      step_start = $realtime;
+      f_last = running_frequency();
+      freq_hz = f_last;
     end
   end
 
