@@ -7,8 +7,9 @@ under the block's name in model/, and pll_model connects them with the
 digital ports of pll_core. Every block value comes from a fits file given as
 ``+fits=PATH``. The model is event driven. Between two edges of up, dn,
 cp_en, icp, preset or vsel the filter is solved exactly, and the oscillator
-integrates the frequency of vctrl on a 25 ps grid, so that the proportional
-kick of each pump pulse reaches the phase of fb.
+integrates the frequency of vctrl in steps of at most 100 ps that end at every
+change of the filter's segment, so that the proportional kick of each pump
+pulse reaches the phase of fb.
 
 Blocks
 ------
@@ -74,13 +75,21 @@ The packages sort ahead of the blocks, so ``model/*.sv`` compiles in the
 order the shell gives. Testbenches of the model live in model/bench/ and are
 selected with ``-s``, so that no other module becomes a root.
 
-The ring is stepped on a fixed grid of 25 ps, and each edge is issued one
-step after the crossing found in that step. The ring output is then the true
-ring delayed by exactly one step, and the divider takes that step off the
-wake latency. Outputs that a flop of pll_ctrl samples on the edge that
-changes them (run, late, vhi and vlo) change 1 fs after that edge, so the
-flop takes the old value. A comparison that the reference edge closes sets
-late 2 fs after the edge, after that edge's clear.
+The ring is stepped by the trapezoid rule in steps of 100 ps (RING_STEP_S in
+pll_model). A step ends early when the filter starts a new segment or run
+falls, and its end point is evaluated on the old segment, so that no step
+spans a kink of vctrl. The next step starts there on the new segment. Each
+edge is issued exactly 100 ps after its crossing, whatever the length of the
+step that found it. The ring output is then the true ring delayed by exactly
+one nominal step, and the divider takes that step off the wake latency. A
+run fails when the ring's phase would advance by half a cycle in one nominal
+step, which at 100 ps is 5 GHz. The fastest band of the fast corner's fits
+reaches 2.55 GHz at the top of the grid.
+
+Outputs that a flop of pll_ctrl samples on the edge that changes them (run,
+late, vhi and vlo) change 1 fs after that edge, so the flop takes the old
+value. A comparison that the reference edge closes sets late 2 fs after the
+edge, after that edge's clear.
 
 Ports
 -----

@@ -24,7 +24,7 @@ module pll_model
   output logic run
 );
 
-  localparam real RING_STEP_S = 25e-12;
+  localparam real RING_STEP_S = 100e-12;
 
   real bias_level, pump_current, tap_v, slope, mid_v;
   segment_t segment;

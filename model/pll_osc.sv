@@ -83,6 +83,9 @@ module pll_osc
   endfunction
 
   real step_start, span, crossing;
+  int serial = 0;
+  int due = 0;
+  segment_t held;
 
   // A step ends early at a change of segment or at the fall of run. Its end point is read on the
   // old segment, the left limit, so the trapezoid never spans a kink of vctrl. Each edge leaves
@@ -96,11 +99,12 @@ module pll_osc
     f_last = running_frequency();
     freq_hz = f_last;
     while (run === 1'b1) begin
-      fork : step
-        #(STEP_S * 1e12);
-        @(segment or negedge run);
-      join_any
-      disable step;
+      // a timer from an earlier, cut step can still fire, and is passed over by its number
+      serial++;
+      due <= #(STEP_S * 1e12) serial;
+      held = segment;
+      do @(due or segment or negedge run);
+      while (run === 1'b1 && segment === held && due != serial);
 
       span = ($realtime - step_start) * 1e-12;
       if (span > 0.0) begin
@@ -123,9 +127,13 @@ module pll_osc
       end
       if (run !== 1'b1) break;
 
-      unpack();
       step_start = $realtime;
-      f_last = running_frequency();
+      if (segment !== held) begin
+        unpack();
+        f_last = running_frequency();
+      end else begin
+        f_last = f_next;
+      end
       freq_hz = f_last;
     end
   end
