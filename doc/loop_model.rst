@@ -620,3 +620,99 @@ ratio change while running keeps the count, where the Johnson counter may
 pass through an illegal state until the next restart. Temperature drift
 within a run is not modelled, and a hot or cold part is a separate fits
 file.
+
+Ring step
+---------
+
+Up to commit 43df890 the ring was stepped on a fixed grid of 25 ps. From
+commit 8c1b92b the step is 100 ps and ends early at every change of the
+filter's segment (see Blocks). Because C2 holds vctrl continuous, a pump
+edge bends vctrl rather than stepping it, so the error that the early end
+removes is small. The model of commit 43df890 with RING_STEP_S alone set to
+100 ps moved the per-cycle phase error of the step response by up to
+0.083 ps from the 25 ps model, and the present model moves it by at most
+0.005 ps (table below). The known answer in tests/test_model_osc.py, a 185 uA pump
+pulse of 50 ps from the start of a step, shows the same effect on one pulse.
+The ring edges of the unsynchronised 100 ps step were 66 fs from the exact
+integral, and those of the present model are within 1 fs of it.
+
+The figures below come from the model on the fits of each run. The model
+and logic benches were run with ``signoff sim signoff/pll.toml model
+--corner X -j 1`` and ``signoff sim signoff/pll.toml logic -j 1`` in a copy
+of commit 43df890 and in the branch at commit 8c1b92b. The two model runs at
+each corner measured identical fits files. Every figure that the model bench
+printed, CPU apart, is unchanged at all three corners to the six digits
+printed. These are the phase margins, the relock and cold-lock times,
+cold_start_ratios, bias_error_at_search_pct, the settling figures of the
+step and of the gain checks, and the bands, codes and lock voltages. The
+logic bench printed the same lines in both runs (20 cases passed,
+failures = 0, cal_fail_flagged = 1, unknown_outputs = 0) and the reset test
+passed.
+
+The step of run_model.step_response (100 cycles) was run with both models,
+by a script outside the project that loads run_model from each tree, on the
+three runs' fits and on tests/cases/fits_tt.txt. No transistor loop was run
+for this comparison. model_error_pct, the loop bench's agreement figure, is
+the largest difference from the transistor run over 40 cycles in percent of
+the 2 ns step, so it can move by at most the largest change of the model's
+error divided by 20 ps. That bound is 0.0003 points here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step response, model
+     - static error (ps), 25 ps / 100 ps
+     - settle cycles
+     - largest change of the error (ps)
+   * - tt fits
+     - 0.824 / 0.823
+     - 31 / 31
+     - 0.004
+   * - slow fits
+     - 8.139 / 8.140
+     - 48 / 48
+     - 0.002
+   * - fast fits
+     - 1.168 / 1.168
+     - 22 / 22
+     - 0.005
+   * - tests/cases/fits_tt.txt
+     - 6.160 / 6.160
+     - 32 / 32
+     - 0.003
+
+The model bench in a copy of commit 8c1b92b with
+tests/faults/filter_resistor_halved.patch applied, run at tt only, gave
+pm_n24_deg = 53.3, under the limit of 55 degrees, against 60.8 on the clean
+run, so the fault is still caught at tt. The margin comes from the loop equations,
+not from the oscillator model. Its runs at slow and fast were not repeated.
+The logic bench in a copy of commit 8c1b92b with
+tests/faults/search_direction_swapped.patch applied failed every one of the
+20 cases, with failures = 21 and cal_fail_flagged = 0, in 212.5 s of CPU.
+
+The CPU of each run is given below. The logic bench prints no CPU, so
+the logic bench was run a second time in each tree as ``python3
+benches/logic/run_logic.py`` under a wrapper that counts the CPU of every
+process it started. Those runs printed the same lines as the sign-off runs. The model bench's is its own
+cpu_model_s figure (relock runs, margins and step checks). The runs shared
+the machine with other simulations, so the CPU of the unchanged ngspice parts
+grew by 12 to 32 % between the two sets of runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU (s)
+     - 25 ps
+     - 100 ps
+   * - logic bench, 20 cases and the reset test
+     - 385.6
+     - 169.6
+   * - model bench cpu_model_s, tt
+     - 57.7
+     - 29.9
+   * - model bench cpu_model_s, slow
+     - 56.5
+     - 28.5
+   * - model bench cpu_model_s, fast
+     - 51.3
+     - 25.4
