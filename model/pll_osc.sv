@@ -117,6 +117,7 @@ module pll_osc
         if (next_phase >= next_edge) begin
           fraction = (next_edge - phase) / (next_phase - phase);
           crossing = step_start + fraction * span * 1e12;
+          // drop an edge found at the fall itself, where the held-high output must win
           if (run === 1'b1 || crossing < $realtime) begin
             level = ~level;
             ring <= #(crossing + STEP_S * 1e12 - $realtime) level;
