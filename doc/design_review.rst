@@ -278,9 +278,11 @@ second review of the plan, so these findings start at 14.
      - The specification's two runs in CI, the full transistor loop as a
        make target with recorded results.
      - loop bench as the settling run and the ten-cycle transistor run. The
-       CPU of every bench is given in the README. Not met yet: the CI run of
-       7e52811 took 202 CPU minutes, over the 160 allowed, and stands in
-       the pending list.
+       CPU of every bench is given in the README. The CI run of 5008304 took
+       32.3 minutes on 8 cores and 142 CPU minutes, after the step studies
+       of doc/bench_steps.rst, the shorter oscillator sweep, the one-probe
+       lock voltage and the model's 100 ps ring step (the run of 7e52811
+       took 202).
 
 Review of the revised plan
 --------------------------

@@ -44,7 +44,7 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 7e52811, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 5008304, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -60,9 +60,9 @@ The figures in this table come from one run of `signoff run signoff/pll.toml`, m
 | Bias current over −40 to 125 °C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
 | Tail current error at the end of reset (%), project | at most 1 | 0.026 | 0.007 (−40 °C: 0.42) | 0.033 | bias |
 | Cycles locked at the end of the run | at least 16 | 96 | 94 | 97 | loop |
-| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 26 | 30 | 20 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 27.1 | 52.9 | 13.8 | loop |
-| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 3.8 | 10.0 | 2.8 | loop |
+| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 26 | 31 | 20 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 27.0 | 52.9 | 13.7 | loop |
+| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 3.7 | 9.8 | 2.8 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 7.38 | | | loop |
 | Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 44.8 | | | pump |
@@ -83,7 +83,7 @@ Random jitter is an estimate, not a simulated figure, because ngspice has no per
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures beside the settling run, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the same run, all corners together, in minutes: vco 25.7, pump 38.3 (three corners and 8 mismatch samples at tt), lockwin 25.7, pfd 4.2, loop 51.3, model 19.6, bias 0.8, logic 6.1. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 778 s of wall time, and each was caught. The whole `.ci/run` took 38.5 minutes on 8 cores and 202 minutes of CPU, which is over the 160 minutes that CI is allowed, so cutting the benches' CPU is still open.
+Time of each bench in the same run, all corners together, in minutes: vco 12.6, pump 28.5 (three corners and 8 mismatch samples at tt), lockwin 6.1, pfd 0.8, loop 51.0, model 17.9, bias 0.7, logic 2.3. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 726 s of wall time (21.5 minutes of run folders), and each was caught. The whole `.ci/run` took 32.3 minutes on 8 cores and 142 minutes of CPU (8447 s user, 75 s system), inside the 160 minutes that CI is allowed; the same work took 202 minutes in the run of 7e52811. The cut came from step studies of the lock window and pump benches (doc/bench_steps.rst), an oscillator sweep that runs 27 of the 32 bands only at the window ends and vcal, a model comparison in the loop bench that sweeps only the shape bands it reads, one core probe for the lock voltage (doc/loop_records.rst) and the model's ring step of 100 ps ended at every change of the filter's segment (doc/loop_model.rst). No 2-core run was made; the same CPU spread over 2 cores would need about 71 minutes.
 
 The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, drawn from the vco bench at tt in the sign-off run of 09acf48, whose oscillator figures equal those above; `make plots` redraws it), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
 
