@@ -1,4 +1,4 @@
-.subckt pll_vtoi vctrl nbias bias_start ntail ptail vdd vss
+.subckt pll_vtoi vctrl nbias bias_start run nfix pfix ntail ptail vdd vss
 
 * nbias filter
 * The resistor is shorted while bias_start is high, so nbias_filtered follows the bias as it
@@ -11,27 +11,64 @@ xfilter_cap3 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8
 xfilter_cap4 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 xfilter_cap5 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 
-* fixed current
-xfix psum nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 x the bias diode's w/l, 24 um2 of gate for low flicker noise
+* fixed references
+* Each reference is one finger of the ring's own header or footer, so the ring's fixed share
+* is a finger count at every corner.
+xfix_sink pfix_ref nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ bias diode's length, about 130 ua at tt
+xpfix_diode pfix_ref pfix_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=0.35 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 $ one header finger
+xfix_source nfix_ref pfix_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=0.35 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 $ copy of the header finger
+xnfix_diode nfix_ref nfix_ref vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.25 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 $ one footer finger
+
+* fixed line filters
+* Stopping and starting the footers moves their gate charge, so both resistors are shorted while
+* run is low and for about 8 reference cycles after it rises, and while the bias starts.
+xnfix_res nfix_ref nfix vss sky130_fd_pr__res_high_po_0p35 l=1477 $ 1.6 mohm, corner near 7 khz with the caps
+xpfix_res pfix_ref pfix vss sky130_fd_pr__res_high_po_0p35 l=1477 $ 1.6 mohm, corner near 7 khz with the caps
+xnfix_hold nfix_ref hold nfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest switch, injects about 25 uv
+xnfix_start nfix_ref bias_start nfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest switch
+xpfix_hold pfix_ref hold pfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfix sits near 0.8 v, so an nmos passes it
+xpfix_start pfix_ref bias_start pfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest switch
+xnfix_cap1 vss nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xnfix_cap2 vss nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xnfix_cap3 vss nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xnfix_cap4 vss nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xnfix_cap5 vss nfix vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xpfix_cap1 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf to vdd, which the headers' gates follow
+xpfix_cap2 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xpfix_cap3 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xpfix_cap4 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+xpfix_cap5 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
+
+* hold after run
+* run_slow follows run through about 0.2 us of rc and is emptied at once when run falls.
+xrun_inv run vss vss vdd vdd runb sky130_fd_sc_hd__inv_1 $ smallest cell
+xhold_res run run_slow vss sky130_fd_pr__res_high_po_0p35 l=200 $ 215 kohm
+xhold_cap run_slow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
+xhold_clear run_slow runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.8 pf in a few ns
+xhold_inv run_slow vss vss vdd vdd hold sky130_fd_sc_hd__inv_1 $ smallest cell
 
 * half-supply reference
 xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=120 $ 7 ua divider
 xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ equal halves put vref at vcal
+* the divider's noise reaches the pair as vctrl's does
+xvref_cap1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
+xvref_cap2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
+xvref_cap3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
 
 * degenerated pair
 * tuning current steered by a degenerated pair whose tails come from nbias, so its share is set by ratios
-xina psum vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vt for the bottom of the window
-xinb vdd vref sb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xina
-xdeg sa sb vss sky130_fd_pr__res_high_po_0p35 l=7 $ 7.6 kohm, steers fully within the window at every corner
-xtaila sa nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ half the tuning current, 9.6 um2 of gate, tuning share near 40 % at the top of the window
-xtailb sb nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ matches xtaila
+xina psum vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low vt for the bottom of the window
+xinb vdd vref sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xina
+xdeg sa sb vss sky130_fd_pr__res_high_po_0p35 l=3.5 $ 3.8 kohm, steers fully within the window at every corner
+xtaila sa nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ half the tuning current, 19 um2 of gate
+xtailb sb nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matches xtaila
 
 * sum and copy
-xsum psum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low density keeps psum high
-xcopy ntail psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 x the sum
+xsum psum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low density keeps psum high
+xcopy ntail psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=108.8 l=1 ad=31.552 as=31.552 pd=218.18 ps=218.18 $ 3.4 x the sum
 
-* header and footer references
-xndiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring footer's length, so the ratio holds at every corner
-xpref ptail ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xndiode
-xpdiode ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring header's length
+* tuning references
+xndiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.25 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 $ one footer finger
+xpref ptail ntail vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.25 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 $ matches xndiode
+xpdiode ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.08 l=0.35 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 $ one header finger
 .ends pll_vtoi
