@@ -40,12 +40,15 @@ xpfix_cap4 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=4
 xpfix_cap5 vdd pfix vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 
 * hold after run
-* run_slow follows run through about 0.2 us of rc and is emptied at once when run falls.
-xrun_inv run vss vss vdd vdd runb sky130_fd_sc_hd__inv_1 $ smallest cell
-xhold_res run run_slow vss sky130_fd_pr__res_high_po_0p35 l=200 $ 215 kohm
+* hold stays high for about 8 reference cycles after run rises and rises again at once when run falls.
+* plain inverters, because the kit cell here stalls the operating-point search
+xrunb_p runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xrunb_n runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xhold_res run run_slow vss sky130_fd_pr__res_high_po_0p35 l=330 $ 355 kohm, about 0.16 us with the cap at tt
 xhold_cap run_slow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 xhold_clear run_slow runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 0.8 pf in a few ns
-xhold_inv run_slow vss vss vdd vdd hold sky130_fd_sc_hd__inv_1 $ smallest cell
+xhold_p hold run_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the slow ramp draws little
+xhold_n hold run_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the slow ramp draws little
 
 * half-supply reference
 xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=120 $ 7 ua divider

@@ -1,8 +1,11 @@
-.subckt pll_ring ntail ptail run p0 p1 p2 vdd vss
-xsense sense ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica of the tail diode
+.subckt pll_ring nfix pfix ntail ptail run p0 p1 p2 vdd vss
+xsense sense ntail vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.25 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 ; replica of a tuning footer finger
+xsense_fixed sense_fixed nfix vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.25 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 ; replica of a fixed footer finger
 vsense held sense 0
+vsense_fixed held sense_fixed 0
 bheld held vss v = 0.5*v(vdd,vss)
-bstage tail vss v = 5.5*i(vsense)
+* 14 fixed and 6 tuning fingers against the 20.4 of the stand-in's first tail
+bstage tail vss v = 5.5*(14*i(vsense_fixed) + 6*i(vsense))/20.4
 
 * three starved stages, the first gated by run
 b0 vss p0 i = v(tail)*stage(min(v(p2,vss), v(run,vss)), v(p0,vss), v(vdd,vss))
@@ -15,5 +18,6 @@ r0 p0 vss 10meg
 r1 p1 vss 10meg
 r2 p2 vss 10meg
 rpt ptail vdd 1g
+rpf pfix vdd 1g
 .func stage(x, y, s) { tanh((0.5*s - x)/0.1)*(x < 0.5*s ? min(1, (s - y)/0.1) : min(1, y/0.1)) }
 .ends
