@@ -263,7 +263,7 @@ def dbc(level):
 
 GROUPS = (
     ("ring inverters", re.compile(r"\.xring\.x(up|down)\d")),
-    ("ring headers and footers", re.compile(r"\.xring\.x(head|foot|run)\d")),
+    ("ring headers and footers", re.compile(r"\.xring\.x(head_fixed|head_tune|foot_fixed|foot_tune|run)\d")),
     ("ring hold devices", re.compile(r"\.xring\.xhold\d")),
     ("bank switches", re.compile(r"\.xbank\d")),
     ("buffer", re.compile(r"\.xbuffer\.")),

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -317,3 +318,157 @@ def test_device_total_that_is_not_a_number_fails():
     frequency, columns = budget.read_noise(CASES / "noise_nan_total.txt")
     with pytest.raises(budget.BudgetError):
         budget.device_densities(columns)
+
+
+@pytest.mark.parametrize("device, group", [
+    ("m.xosc.xring.xhead_fixed0.msky130_fd_pr__pfet_01v8_lvt", "ring headers and footers"),
+    ("m.xosc.xring.xfoot_tune2.msky130_fd_pr__nfet_01v8", "ring headers and footers"),
+    ("m.xosc.xring.xrun1.msky130_fd_pr__nfet_01v8", "ring headers and footers"),
+    ("m.xosc.xring.xhold0.msky130_fd_pr__pfet_01v8", "ring hold devices"),
+    ("m.xosc.xvtoi.xnfix_diode.msky130_fd_pr__nfet_01v8", "V-I converter"),
+    ("m.xosc.xvtoi.xnfix_hold.msky130_fd_pr__nfet_01v8", "V-I converter"),
+])
+def test_groups_of_the_split_tail(device, group):
+    assert budget.group_of(device) == group
+
+
+# gate lines of the split tail
+
+def test_copy_takes_run_from_the_given_source():
+    assert "xrunbuf_a runsrc 0 0 logic logic run_a " in runner.copy_circuit("a", 0.9)
+    assert "xrunbuf_b runhigh 0 0 logic logic run_b " in runner.copy_circuit("b", 0.9, "runhigh")
+
+
+def test_each_nudge_goes_into_its_own_line():
+    currents = {"ntail": 2e-6, "ptail": 1.5e-6, "nfix": 1e-8, "pfix": 1.8e-7}
+    text = runner.nudge_circuit(currents)
+    for line, current in currents.items():
+        found = re.search(r"^inudge_%s 0 xosc_%s\.%s dc (\S+)$" % (line, line, line), text, re.M)
+        assert float(found.group(1)) == pytest.approx(current, rel=1e-6)
+    assert re.search(r"^inudge_node 0 xosc_node\.p0 dc 1e-06$", text, re.M)
+
+
+def test_each_probe_goes_into_its_own_line():
+    text = runner.line_probes()
+    for line in runner.LINES:
+        assert re.search(r"^iprobe_%s 0 xosc_%s\.%s dc 0 ac 1$" % (line, line, line), text, re.M)
+
+
+def test_nudges_are_sized_for_five_millivolts_up_to_two_microamps():
+    currents = runner.nudge_currents({"ntail": 1.7e3, "ptail": 2.5e3, "nfix": 5e5, "pfix": 2.8e4})
+    assert currents["ntail"] == pytest.approx(2e-6)
+    assert currents["ptail"] == pytest.approx(2e-6)
+    assert currents["nfix"] == pytest.approx(1e-8)
+    assert currents["pfix"] == pytest.approx(5e-3 / 2.8e4)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e3, float("nan"), float("inf"), None])
+def test_nudge_sizing_rejects_a_missing_or_garbled_resistance(bad):
+    resistances = {"ntail": 1.7e3, "ptail": 2.5e3, "nfix": 5e5, "pfix": bad}
+    if bad is None:
+        del resistances["pfix"]
+    with pytest.raises(ngspice.SimulationError, match="pfix"):
+        runner.nudge_currents(resistances)
+
+
+def test_nudge_moves_put_the_nudged_copy_in_rows():
+    volts = {("base", line): 1.0 for line in runner.LINES}
+    for row, nudged in enumerate(runner.LINES):
+        for column, line in enumerate(runner.LINES):
+            volts[(nudged, line)] = 1.0 + 1e-3 * (10 * row + column + 1)
+    moves = runner.nudge_moves(volts)
+    assert moves[0, 1] == pytest.approx(2e-3)
+    assert moves[1, 0] == pytest.approx(11e-3)
+    assert moves[3, 2] == pytest.approx(33e-3)
+
+
+# moves as the split tail gives them: ntail pulls ptail down through xpref, pfix pulls nfix down
+SPLIT_MOVES = np.array([[3.5e-3, -5.0e-3, 0.0, 0.0],
+                        [0.0, 5.4e-3, 0.0, 0.0],
+                        [0.0, 0.0, 4.0e-3, 0.0],
+                        [0.0, 0.0, -3.0e-3, 4.9e-3]])
+SPLIT_K = np.array([1.1e9, -0.8e9, 2.6e9, -1.9e9])
+
+
+def test_line_sensitivities_recover_known_gains():
+    k = runner.line_sensitivities(SPLIT_MOVES, SPLIT_MOVES @ SPLIT_K)
+    assert [k[line] for line in runner.LINES] == pytest.approx(list(SPLIT_K), rel=1e-9)
+
+
+def test_line_sensitivities_reject_a_singular_matrix():
+    # the pfix row is the sum of the ntail and nfix rows, with every own move in range
+    moves = SPLIT_MOVES.copy()
+    moves[0, 3] = 2.0e-3
+    moves[2, 3] = 2.0e-3
+    moves[3] = moves[0] + moves[2]
+    with pytest.raises(ngspice.SimulationError, match="do not separate"):
+        runner.line_sensitivities(moves, moves @ SPLIT_K)
+
+
+def test_line_sensitivities_reject_lines_moved_together():
+    moves = SPLIT_MOVES.copy()
+    moves[2] = [0.0, 0.0, 4.0e-3, 4.0e-3]
+    moves[3] = [0.0, 0.0, 4.9e-3, 4.91e-3]
+    with pytest.raises(ngspice.SimulationError, match="do not separate"):
+        runner.line_sensitivities(moves, moves @ SPLIT_K)
+
+
+@pytest.mark.parametrize("row, move", [(2, 0.5e-3), (3, 25e-3), (0, -0.2e-3)])
+def test_line_sensitivities_reject_an_own_move_out_of_range(row, move):
+    moves = SPLIT_MOVES.copy()
+    moves[row, row] = move
+    with pytest.raises(ngspice.SimulationError, match="outside 1 to 20 mV"):
+        runner.line_sensitivities(moves, moves @ SPLIT_K)
+
+
+def test_a_falling_own_move_counts_by_its_size():
+    moves = SPLIT_MOVES.copy()
+    moves[1, 1] = -5.4e-3
+    k = runner.line_sensitivities(moves, moves @ SPLIT_K)
+    assert k["ptail"] == pytest.approx(SPLIT_K[1], rel=1e-9)
+
+
+def test_line_sensitivities_reject_garbled_input():
+    with pytest.raises(ngspice.SimulationError):
+        runner.line_sensitivities(SPLIT_MOVES[:2, :2], SPLIT_K[:2])
+    bad = SPLIT_MOVES.copy()
+    bad[1, 2] = np.nan
+    with pytest.raises(ngspice.SimulationError):
+        runner.line_sensitivities(bad, SPLIT_K)
+
+
+def test_noise_copy_weights_all_four_lines():
+    sens = {"k_ntail": 1.1e9, "k_ptail": -0.8e9, "k_nfix": 2.6e9, "k_pfix": -1.9e9}
+    text = runner.noise_circuit(0.9, sens)
+    assert "xrunbuf_noise runhigh 0 0 logic logic run_noise " in text
+    assert re.search(r"^vrunhigh runhigh 0 dc \{vdd\}$", text, re.M)
+    sources = re.findall(r"^eline_(\w+) (\S+) (\S+) xosc_noise\.(\w+) 0 (\S+)$", text, re.M)
+    assert [s[0] for s in sources] == list(runner.LINES)
+    for line, plus, minus, node, gain in sources:
+        assert node == line
+        assert float(gain) == pytest.approx(sens["k_" + line], rel=1e-6)
+    # one series chain from ground to ftail
+    assert sources[0][2] == "0" and sources[-1][1] == "ftail"
+    assert all(sources[n][1] == sources[n + 1][2] for n in range(3))
+
+
+def test_noise_control_checks_hold_once_before_the_first_noise():
+    text = runner.noise_control([[0.1, 0.2, 0.3], [0.4, 0.5, 0.6]], ("sense0",), "noise")
+    lines = text.splitlines()
+    assert lines.count("op") == 1
+    assert lines.index("alter vforce2 dc=0.300000") < lines.index("op") < lines.index(
+        "noise v(sense0) vnin %s 1" % runner.NOISE_SWEEP)
+    assert "print hold_level" in lines
+    assert "let hold_level = v(xosc_noise.xvtoi.hold)" in lines
+
+
+def test_hold_level_low_passes_and_high_fails():
+    assert runner.hold_level("hold_level = 4.672e-09\n", 1.8) == pytest.approx(4.672e-9)
+    with pytest.raises(ngspice.SimulationError, match="bypassed"):
+        runner.hold_level("hold_level = 1.800000e+00\n", 1.8)
+
+
+@pytest.mark.parametrize("log", ["", "hold_level = nan\n", "hold_level =\n"])
+def test_hold_level_missing_or_garbled_fails(log):
+    with pytest.raises(ngspice.SimulationError):
+        runner.hold_level(log, 1.8)

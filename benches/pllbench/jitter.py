@@ -33,6 +33,10 @@ KICK_OPTIONS = "option reltol=1e-4\n"
 NODE_CURRENT = 1e-6
 STATES = 16
 NUDGE_CURRENT = 2e-6
+NUDGE_TARGET = 5e-3
+NUDGE_MOVE = (1e-3, 20e-3)
+NUDGE_CONDITION = 1e3
+LINES = ("ntail", "ptail", "nfix", "pfix")
 NUDGE_VOLTAGE = 10e-3
 SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 10 1e4 1e8"
@@ -43,11 +47,11 @@ PUMP_ON = 300e-12
 USABLE_GAIN = (0.9, 1.15, 1.4)
 
 
-def copy_circuit(name, vctrl):
+def copy_circuit(name, vctrl, run_source="runsrc"):
     """One oscillator group with its own bias, its divider and the output load."""
     return """
 * copy {n}, with its own run buffer, because ring ripple on a shared run net slows every copy
-xrunbuf_{n} runsrc 0 0 logic logic run_{n} sky130_fd_sc_hd__buf_2
+xrunbuf_{n} {r} 0 0 logic logic run_{n} sky130_fd_sc_hd__buf_2
 cwire_run_{n} run_{n} 0 20f $ the wire load that pll_core gives run until drawn
 vctrl_{n} ctrl_{n} 0 dc {v:.6f}
 xbias_{n} vdd 0 vdd nbias_{n} pbias_{n} vcal_{n} taplo_{n} taphi_{n} edgelo_{n} edgehi_{n} pll_bias
@@ -55,7 +59,7 @@ cwire_nbias_{n} nbias_{n} 0 20f $ the wire load that pll_core gives nbias until 
 xosc_{n} ctrl_{n} nbias_{n} 0 run_{n} band0 band1 band2 band3 band4 clk_{n} vdd 0 pll_osc
 xdiv_{n} clk_{n} run_{n} q_{n} qb_{n} vdd 0 pll_div2
 cload_{n} clk_{n} 0 200f
-""".format(n=name, v=vctrl)
+""".format(n=name, v=vctrl, r=run_source)
 
 
 def common_circuit(c, band):
@@ -128,49 +132,113 @@ def lock_point(c, workdir, start=None):
                                   % (band, TUNE_RUNS + 2))
 
 
-# sensitivities to the tail gates and to vctrl
+# sensitivities to the gate lines and to vctrl
 
 def mean_over(t, v, start, stop):
     inside = (t >= start) & (t <= stop)
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def line_probes():
+    lines = ["* unit AC current into each copy's own line"]
+    lines += ["iprobe_%s 0 xosc_%s.%s dc 0 ac 1" % (line, line, line) for line in LINES]
+    return "\n".join(lines) + "\n"
+
+
+def line_resistances(c, band, vlock, workdir):
+    """Small-signal resistance of each gate line at the transient's starting point, from a 1 Hz AC run."""
+    circuits = [copy_circuit(line, vlock) for line in LINES] + [line_probes()]
+    control = ["option sparse", "ac lin 1 1 1"]
+    for line in LINES:
+        control += ["let z_%s = real(v(xosc_%s.%s))" % (line, line, line), "print z_%s" % line]
+    log = ngspice.run(deck(c, band, "gate line resistance", circuits, "\n".join(control)), "lines", workdir)
+    found = ngspice.measures(log, ["z_" + line for line in LINES])
+    return {line: found["z_" + line] for line in LINES}
+
+
+def nudge_currents(resistances):
+    """Nudge of each line, sized to move it by about 5 mV and at most 2 uA.
+
+    A fixed line whose bypass switch does not conduct is held only by its 1.6 Mohm resistor, where
+    2 uA would move it by volts, so each nudge is sized from its line's own resistance.
+    """
+    currents = {}
+    for line in LINES:
+        resistance = resistances.get(line)
+        if resistance is None or not (math.isfinite(resistance) and resistance > 0):
+            raise ngspice.SimulationError("gate line %s has no usable resistance (%r)" % (line, resistance))
+        currents[line] = min(NUDGE_CURRENT, NUDGE_TARGET / resistance)
+    return currents
+
+
+def nudge_circuit(currents):
+    lines = ["* small steady currents into each gate line of its own copy and into p0"]
+    lines += ["inudge_%s 0 xosc_%s.%s dc %.6e" % (line, line, line, currents[line]) for line in LINES]
+    lines.append("inudge_node 0 xosc_node.p0 dc %g" % NODE_CURRENT)
+    return "\n".join(lines) + "\n"
+
+
+def nudge_moves(volts):
+    """Move of every line (columns) under each line's nudge (rows), from the mean line voltages."""
+    return np.array([[volts[(nudged, line)] - volts[("base", line)] for line in LINES] for nudged in LINES])
+
+
+def line_sensitivities(moves, shifts):
+    """Frequency per volt on each gate line, solved from the nudged copies.
+
+    Every nudge moves other lines too (ntail drives ptail through xpref, pfix drives nfix through
+    the fixed source), so the lines are separated by a solve. Each nudge must move its own line by
+    1 to 20 mV, and the nudges must not move the lines together.
+    """
+    moves = np.asarray(moves, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if moves.shape != (len(LINES), len(LINES)) or shifts.shape != (len(LINES),):
+        raise ngspice.SimulationError("nudge moves of shape %s and shifts of shape %s"
+                                      % (moves.shape, shifts.shape))
+    if not (np.all(np.isfinite(moves)) and np.all(np.isfinite(shifts))):
+        raise ngspice.SimulationError("nudge moves or shifts are not finite")
+    own = np.abs(np.diag(moves))
+    for line, move in zip(LINES, own):
+        if not NUDGE_MOVE[0] <= move <= NUDGE_MOVE[1]:
+            raise ngspice.SimulationError("the %s nudge moved %s by %.3g mV, outside %g to %g mV"
+                                          % (line, line, 1e3 * move, 1e3 * NUDGE_MOVE[0], 1e3 * NUDGE_MOVE[1]))
+    condition = np.linalg.cond(moves / own[:, None])
+    if not condition < NUDGE_CONDITION:
+        raise ngspice.SimulationError("the nudges do not separate the gate lines (condition %.3g)" % condition)
+    return dict(zip(LINES, (float(k) for k in np.linalg.solve(moves, shifts))))
+
+
 def sensitivities(c, band, vlock, frequency, workdir, cycles=SENSITIVITY_CYCLES):
     period = 1 / frequency
-    copies = {"base": vlock, "ntail": vlock, "ptail": vlock, "node": vlock,
-              "low": vlock - NUDGE_VOLTAGE, "high": vlock + NUDGE_VOLTAGE}
-    circuits = [copy_circuit(name, v) for name, v in copies.items()]
-    circuits.append("* small steady currents into the tail gates and into p0\n"
-                    "inudge_n 0 xosc_ntail.ntail dc %g\ninudge_p 0 xosc_ptail.ptail dc %g\n"
-                    "inudge_node 0 xosc_node.p0 dc %g\n" % (NUDGE_CURRENT, NUDGE_CURRENT, NODE_CURRENT))
+    copies = {"base": vlock}
+    copies.update((line, vlock) for line in LINES)
+    copies.update({"node": vlock, "low": vlock - NUDGE_VOLTAGE, "high": vlock + NUDGE_VOLTAGE})
+    currents = nudge_currents(line_resistances(c, band, vlock, workdir))
+    circuits = [copy_circuit(name, v) for name, v in copies.items()] + [nudge_circuit(currents)]
+    watched = ("base",) + LINES
     outputs = " ".join(["v(clk_%s)" % name for name in copies]
-                       + ["v(xosc_%s.%s)" % (name, node) for name in ("base", "ntail", "ptail")
-                          for node in ("ntail", "ptail")])
-    ngspice.run(deck(c, band, "tail and control sensitivity", circuits,
+                       + ["v(xosc_%s.%s)" % (name, line) for name in watched for line in LINES])
+    ngspice.run(deck(c, band, "gate line and control sensitivity", circuits,
                      transient(period, cycles, outputs, "sensitivity", steps=200)),
                 "sensitivity", workdir)
     data = ngspice.read_wrdata(Path(workdir) / "sensitivity.txt")
 
     freq = {name: measure.frequency(settled(rises(c, data, "clk_" + name), period)) for name in copies}
     start = vco.RUN_EDGE + SETTLE_CYCLES * period
-    volts = {(name, node): mean_over(data["time"], data["v(xosc_%s.%s)" % (name, node)], start,
-                                     data["time"][-1])
-             for name in ("base", "ntail", "ptail") for node in ("ntail", "ptail")}
-    moves = np.array([[volts[(name, "ntail")] - volts[("base", "ntail")],
-                       volts[(name, "ptail")] - volts[("base", "ptail")]] for name in ("ntail", "ptail")])
-    shifts = np.array([freq["ntail"] - freq["base"], freq["ptail"] - freq["base"]])
-    if abs(np.linalg.det(moves)) < 1e-12:
-        raise ngspice.SimulationError("tail gate nudges moved ntail and ptail together; no sensitivity")
-    k_ntail, k_ptail = np.linalg.solve(moves, shifts)
-    return {
-        "k_ntail": float(k_ntail),
-        "k_ptail": float(k_ptail),
+    volts = {(name, line): mean_over(data["time"], data["v(xosc_%s.%s)" % (name, line)], start, data["time"][-1])
+             for name in watched for line in LINES}
+    moves = nudge_moves(volts)
+    k = line_sensitivities(moves, [freq[line] - freq["base"] for line in LINES])
+    result = {"k_" + line: k[line] for line in LINES}
+    result.update({line + "_v": volts[("base", line)] for line in LINES})
+    result.update({line + "_move_v": float(moves[n, n]) for n, line in enumerate(LINES)})
+    result.update({line + "_nudge_a": currents[line] for line in LINES})
+    result.update({
         "gain": (freq["high"] - freq["low"]) / (2 * NUDGE_VOLTAGE),
         "node_mean_isf": 2 * math.pi * (freq["node"] - freq["base"]) / NODE_CURRENT,
         "frequency": freq["base"],
-        "ntail_v": volts[("base", "ntail")],
-        "ptail_v": volts[("base", "ptail")],
-    }
+    })
+    return result
 
 
 # impulse sensitivity from charge kicks
@@ -239,6 +307,8 @@ def noise_control(states, outputs, name):
     lines = ["option sparse"]
     for s, volts in enumerate(states):
         lines += ["alter vforce%d dc=%.6f" % (k, v) for k, v in enumerate(volts)]
+        if s == 0:
+            lines += ["op", "let hold_level = v(xosc_noise.xvtoi.hold)", "print hold_level"]
         for output in outputs:
             lines += ["noise v(%s) vnin %s 1" % (output, NOISE_SWEEP), "setplot previous",
                       "wrdata %s_%d_%s.txt all" % (name, s, output)]
@@ -246,8 +316,16 @@ def noise_control(states, outputs, name):
     return "\n".join(lines)
 
 
-def noise_states(c, band, vlock, states, sens, workdir):
-    circuit = copy_circuit("noise", vlock) + """
+def noise_circuit(vlock, sens):
+    """The noise copy, run high from DC so that the fixed lines are filtered, with its ring nodes forced."""
+    chain = ["ftail_%s" % line for line in LINES[:-1]] + ["ftail"]
+    sources = ["eline_%s %s %s xosc_noise.%s 0 %.6e" % (line, chain[n], chain[n - 1] if n else "0", line,
+                                                          sens["k_" + line])
+               for n, line in enumerate(LINES)]
+    return copy_circuit("noise", vlock, "runhigh") + """
+* run high at the operating point, so that hold is low
+vrunhigh runhigh 0 dc {vdd}
+
 * ring nodes forced to a state of the cycle, their currents sensed
 vforce0 xosc_noise.p0 0 dc 0 ac 1
 vforce1 xosc_noise.p1 0 dc 0
@@ -256,25 +334,37 @@ hsense0 sense0 0 vforce0 1
 hsense1 sense1 0 vforce1 1
 hsense2 sense2 0 vforce2 1
 
-* frequency deviation from the tail gates, in Hz
-etail_n ftail_n 0 xosc_noise.ntail 0 %.6e
-etail_p ftail ftail_n xosc_noise.ptail 0 %.6e
+* frequency deviation from the four gate lines, in Hz
+%s
 
 * input of the noise analysis, not connected to the circuit
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
-""" % (sens["k_ntail"], sens["k_ptail"])
+""" % "\n".join(sources)
+
+
+def hold_level(text, vdd):
+    """hold inside the noise copy's V-I converter at the operating point, which must be low."""
+    level = ngspice.measures(text, ["hold_level"])["hold_level"]
+    if not level < 0.1 * vdd:
+        raise ngspice.SimulationError("hold is %.3g V at the noise operating point, so the fixed lines "
+                                      "are bypassed" % level)
+    return level
+
+
+def noise_states(c, band, vlock, states, sens, workdir):
     outputs = ("sense0", "sense1", "sense2", "ftail")
-    text = ngspice.run(deck(c, band, "device noise at the cycle's bias points", [circuit],
+    text = ngspice.run(deck(c, band, "device noise at the cycle's bias points", [noise_circuit(vlock, sens)],
                             noise_control(states, outputs, "noise")), "noise", workdir)
     if "Using SPARSE" not in text or "KLU" in text.replace("Compiled with KLU", ""):
         raise ngspice.SimulationError("noise deck did not run on the sparse solver")
+    hold = hold_level(text, c.vdd)
     capacitance = ngspice.measures(text, ["cnode%d" % s for s in range(len(states))])
     spectra = {}
     for s in range(len(states)):
         for output in outputs:
             spectra[(s, output)] = budget.read_noise(Path(workdir) / ("noise_%d_%s.txt" % (s, output)))
-    return spectra, [capacitance["cnode%d" % s] for s in range(len(states))]
+    return spectra, [capacitance["cnode%d" % s] for s in range(len(states))], hold
 
 
 # pump noise with both sides on
@@ -434,7 +524,7 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
                                                               spacing)
     offsets = node_offsets(c, data, period)
     state_phases, states = cycle_states(c, data, period)
-    spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
+    spectra, capacitance, hold = noise_states(c, band, vlock, states, sens, workdir / "noise")
     resistance, c1, c2 = filter_values(c, workdir / "filter")
 
     f = offsets_grid()
@@ -503,6 +593,12 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
         "node_offsets": offsets,
         "k_ntail_hz_per_v": sens["k_ntail"],
         "k_ptail_hz_per_v": sens["k_ptail"],
+        "k_nfix_hz_per_v": sens["k_nfix"],
+        "k_pfix_hz_per_v": sens["k_pfix"],
+        "line_voltages_v": {line: sens[line + "_v"] for line in LINES},
+        "nudge_currents_a": {line: sens[line + "_nudge_a"] for line in LINES},
+        "nudge_moves_v": {line: sens[line + "_move_v"] for line in LINES},
+        "noise_hold_v": hold,
         "gain_hz_per_v": sens["gain"],
         "icp_code": code,
         "resistance_ohm": resistance,
