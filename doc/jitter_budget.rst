@@ -33,16 +33,19 @@ deck to within 0.1 % of 1.2 GHz.
        from the clk_out rising edges against the unkicked copy, which shares
        the time grid.
    * - sensitivities
-     - six copies in one transient: one plain, one with 2 uA into ntail, one
-       with 2 uA into ptail, one with 1 uA into p0, and two with vctrl 10 mV
-       below and above the lock voltage. They give the frequency per volt on
-       ntail and ptail, the oscillator gain K, and a check of the mean ISF.
+     - eight copies in one transient: one plain, one for each gate line
+       (ntail, ptail, nfix and pfix) with a small steady current into that
+       line, one with 1 uA into p0, and two with vctrl 10 mV below and above
+       the lock voltage. They give the frequency per volt on each gate line,
+       the oscillator gain K, and a check of the mean ISF.
    * - device noise
      - 16 states of the cycle, evenly spread, with p0, p1 and p2 forced by
-       voltage sources to their transient values. At each state .noise (KLU
-       off) gives the noise current into each forced node and the frequency
-       noise carried by ntail and ptail, device by device, from 10 kHz to 100
-       MHz. An AC run gives the capacitance of p0 at each state.
+       voltage sources to their transient values. The copy's run is high at
+       the operating point, so hold is low and the fixed lines sit behind
+       their filters. At each state .noise (KLU off) gives the noise current
+       into each forced node and the frequency noise carried by the four gate
+       lines, device by device, from 10 kHz to 100 MHz. An AC run gives the
+       capacitance of p0 at each state.
    * - pump
      - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
        the lock voltage with the preset band's code. A DC run with up alone
@@ -76,12 +79,23 @@ section IV). Noise at the harmonics of the carrier reaches the phase only
 through the white term.
 
 The bias and V-I converter devices reach all three stages together through
-ntail and ptail, and a noise current of theirs changes sign at the node from
-the rising to the falling half of the cycle. They are therefore taken through
-the measured frequency sensitivity instead. The .noise output is the sum of
-K_n v(ntail) and K_p v(ptail), and L(f) = S_f(f) / (2 f^2). The two partial
-sensitivities are solved from the two tail nudges, because each nudge moves
-both gates.
+the gate lines of the split tail. nfix and pfix drive the fixed share of
+every header and footer (14 of 20 fingers) through their RC filters, and
+ntail and ptail drive the tuning share. A noise current of these devices
+changes sign at the node from the rising to the falling half of the cycle, so
+they are taken through the measured frequency sensitivity instead. The
+.noise output is the sum of K_x v(x) over the four lines, and L(f) = S_f(f) /
+(2 f^2). The run fails unless hold reads low at the operating point.
+
+The four partial sensitivities are solved from the four nudged copies,
+because a nudge also moves other lines (ntail moves ptail through the pmos
+reference, and pfix moves nfix through the fixed source). The transient
+starts with run low, so the fixed lines are still in their bypass during the
+sensitivity run. Each nudge is sized from its line's resistance in a 1 Hz AC
+run to move the line by about 5 mV, with at most 2 uA, because a bypass
+switch that does not conduct leaves a fixed line on its 1.6 Mohm resistor.
+The run fails unless every nudge moves its own line by 1 to 20 mV and the
+moves separate the four lines.
 
 The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
