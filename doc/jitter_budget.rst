@@ -88,8 +88,8 @@ they are taken through the measured frequency sensitivity instead. The
 (2 f^2). The run fails unless hold reads low at the operating point.
 
 The four partial sensitivities are solved from the four nudged copies,
-because a nudge also moves other lines (ntail moves ptail through the pmos
-reference, and pfix moves nfix through the fixed source). The transient
+because a nudge also moves other lines (ntail moves ptail through xpref, and
+pfix moves nfix through xfix_source while the fixed lines are bypassed). The transient
 starts with run low, so the fixed lines are still in their bypass during the
 sensitivity run. Each nudge is sized from its line's resistance in a 1 Hz AC
 run to move the line by about 5 mV, with at most 2 uA, because a bypass
