@@ -89,13 +89,13 @@ they are taken through the measured frequency sensitivity instead. The
 
 The four partial sensitivities are solved from the four nudged copies,
 because a nudge also moves other lines (ntail moves ptail through xpref, and
-pfix moves nfix through xfix_source while the fixed lines are bypassed). The transient
-starts with run low, so the fixed lines are still in their bypass during the
-sensitivity run. Each nudge is sized from its line's resistance in a 1 Hz AC
-run to move the line by about 5 mV, with at most 2 uA, because a bypass
-switch that does not conduct leaves a fixed line on its 1.6 Mohm resistor.
-The run fails unless every nudge moves its own line by 1 to 20 mV and the
-moves separate the four lines.
+pfix moves nfix through xfix_source while the fixed lines are bypassed). The
+transient starts with run low, so the fixed lines are still in their bypass
+during the sensitivity run. Each nudge is sized from its line's resistance in
+a 1 Hz AC run to move the line by about 5 mV, with at most 2 uA, because a
+bypass switch that does not conduct leaves a fixed line on its 1.6 Mohm
+resistor. The run fails unless every nudge moves its own line by 1 to 20 mV
+and the moves separate the four lines.
 
 The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
