@@ -1,7 +1,7 @@
 .subckt pll_osc vctrl nbias bias_start run band0 band1 band2 band3 band4 clk_out vdd vss
 
 * tuning current
-xvtoi vctrl nbias bias_start run nfix pfix ntail ptail vdd vss pll_vtoi
+xvtoi vctrl nbias bias_start nfix pfix ntail ptail vdd vss pll_vtoi
 
 * ring and bands
 xring nfix pfix ntail ptail run p0 p1 p2 vdd vss pll_ring

@@ -326,7 +326,7 @@ def test_device_total_that_is_not_a_number_fails():
     ("m.xosc.xring.xrun1.msky130_fd_pr__nfet_01v8", "ring headers and footers"),
     ("m.xosc.xring.xhold0.msky130_fd_pr__pfet_01v8", "ring hold devices"),
     ("m.xosc.xvtoi.xnfix_diode.msky130_fd_pr__nfet_01v8", "V-I converter"),
-    ("m.xosc.xvtoi.xnfix_hold.msky130_fd_pr__nfet_01v8", "V-I converter"),
+    ("m.xosc.xvtoi.xpfix_sink.msky130_fd_pr__nfet_01v8", "V-I converter"),
 ])
 def test_groups_of_the_split_tail(device, group):
     assert budget.group_of(device) == group
@@ -450,25 +450,3 @@ def test_noise_copy_weights_all_four_lines():
     # one series chain from ground to ftail
     assert sources[0][2] == "0" and sources[-1][1] == "ftail"
     assert all(sources[n][1] == sources[n + 1][2] for n in range(3))
-
-
-def test_noise_control_checks_hold_once_before_the_first_noise():
-    text = runner.noise_control([[0.1, 0.2, 0.3], [0.4, 0.5, 0.6]], ("sense0",), "noise")
-    lines = text.splitlines()
-    assert lines.count("op") == 1
-    assert lines.index("alter vforce2 dc=0.300000") < lines.index("op") < lines.index(
-        "noise v(sense0) vnin %s 1" % runner.NOISE_SWEEP)
-    assert "print hold_level" in lines
-    assert "let hold_level = v(xosc_noise.xvtoi.hold)" in lines
-
-
-def test_hold_level_low_passes_and_high_fails():
-    assert runner.hold_level("hold_level = 4.672e-09\n", 1.8) == pytest.approx(4.672e-9)
-    with pytest.raises(ngspice.SimulationError, match="bypassed"):
-        runner.hold_level("hold_level = 1.800000e+00\n", 1.8)
-
-
-@pytest.mark.parametrize("log", ["", "hold_level = nan\n", "hold_level =\n"])
-def test_hold_level_missing_or_garbled_fails(log):
-    with pytest.raises(ngspice.SimulationError):
-        runner.hold_level(log, 1.8)

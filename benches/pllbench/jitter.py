@@ -157,11 +157,7 @@ def line_resistances(c, band, vlock, workdir):
 
 
 def nudge_currents(resistances):
-    """Nudge of each line, sized to move it by about 5 mV and at most 2 uA.
-
-    A fixed line whose bypass switch does not conduct is held only by its 1.6 Mohm resistor, where
-    2 uA would move it by volts, so each nudge is sized from its line's own resistance.
-    """
+    """Nudge of each line, sized from its own resistance to move it by about 5 mV, at most 2 uA."""
     currents = {}
     for line in LINES:
         resistance = resistances.get(line)
@@ -307,8 +303,6 @@ def noise_control(states, outputs, name):
     lines = ["option sparse"]
     for s, volts in enumerate(states):
         lines += ["alter vforce%d dc=%.6f" % (k, v) for k, v in enumerate(volts)]
-        if s == 0:
-            lines += ["op", "let hold_level = v(xosc_noise.xvtoi.hold)", "print hold_level"]
         for output in outputs:
             lines += ["noise v(%s) vnin %s 1" % (output, NOISE_SWEEP), "setplot previous",
                       "wrdata %s_%d_%s.txt all" % (name, s, output)]
@@ -317,13 +311,13 @@ def noise_control(states, outputs, name):
 
 
 def noise_circuit(vlock, sens):
-    """The noise copy, run high from DC so that the fixed lines are filtered, with its ring nodes forced."""
+    """The noise copy, run high from DC as in operation, with its ring nodes forced."""
     chain = ["ftail_%s" % line for line in LINES[:-1]] + ["ftail"]
     sources = ["eline_%s %s %s xosc_noise.%s 0 %.6e" % (line, chain[n], chain[n - 1] if n else "0", line,
                                                           sens["k_" + line])
                for n, line in enumerate(LINES)]
     return copy_circuit("noise", vlock, "runhigh") + """
-* run high at the operating point, so that hold is low
+* run high at the operating point, as in operation
 vrunhigh runhigh 0 dc {vdd}
 
 * ring nodes forced to a state of the cycle, their currents sensed
@@ -343,28 +337,18 @@ rnin nin 0 1k
 """ % "\n".join(sources)
 
 
-def hold_level(text, vdd):
-    """hold inside the noise copy's V-I converter at the operating point, which must be low."""
-    level = ngspice.measures(text, ["hold_level"])["hold_level"]
-    if not level < 0.1 * vdd:
-        raise ngspice.SimulationError("hold is %.3g V at the noise operating point, so the fixed lines "
-                                      "are bypassed" % level)
-    return level
-
-
 def noise_states(c, band, vlock, states, sens, workdir):
     outputs = ("sense0", "sense1", "sense2", "ftail")
     text = ngspice.run(deck(c, band, "device noise at the cycle's bias points", [noise_circuit(vlock, sens)],
                             noise_control(states, outputs, "noise")), "noise", workdir)
     if "Using SPARSE" not in text or "KLU" in text.replace("Compiled with KLU", ""):
         raise ngspice.SimulationError("noise deck did not run on the sparse solver")
-    hold = hold_level(text, c.vdd)
     capacitance = ngspice.measures(text, ["cnode%d" % s for s in range(len(states))])
     spectra = {}
     for s in range(len(states)):
         for output in outputs:
             spectra[(s, output)] = budget.read_noise(Path(workdir) / ("noise_%d_%s.txt" % (s, output)))
-    return spectra, [capacitance["cnode%d" % s] for s in range(len(states))], hold
+    return spectra, [capacitance["cnode%d" % s] for s in range(len(states))]
 
 
 # pump noise with both sides on
@@ -524,7 +508,7 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
                                                               spacing)
     offsets = node_offsets(c, data, period)
     state_phases, states = cycle_states(c, data, period)
-    spectra, capacitance, hold = noise_states(c, band, vlock, states, sens, workdir / "noise")
+    spectra, capacitance = noise_states(c, band, vlock, states, sens, workdir / "noise")
     resistance, c1, c2 = filter_values(c, workdir / "filter")
 
     f = offsets_grid()
@@ -598,7 +582,6 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
         "line_voltages_v": {line: sens[line + "_v"] for line in LINES},
         "nudge_currents_a": {line: sens[line + "_nudge_a"] for line in LINES},
         "nudge_moves_v": {line: sens[line + "_move_v"] for line in LINES},
-        "noise_hold_v": hold,
         "gain_hz_per_v": sens["gain"],
         "icp_code": code,
         "resistance_ohm": resistance,
