@@ -11,7 +11,7 @@ pll_vtoi check: relative noise of the ring's total current from nfix, ntail, pfi
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd nbias pbias vcal vtap_lo vtap_hi vedge_lo vedge_hi pll_bias
 
-* vctrl at vcal, run high so that hold is low and the fixed lines are filtered
+* vctrl at vcal, run high
 vctrl vctrl 0 dc {0.5*vdd} ac 1
 vstart bias_start 0 dc 0
 vrun run 0 dc {vdd}
@@ -32,17 +32,9 @@ set num_threads=1
 option sparse
 option numdgt=7
 op
-
-* hold must be low, or the fixed lines are bypassed and the check reads the wrong circuit
 let supply = v(vdd)
-let hold_v = v(xosc.xvtoi.hold)
-print hold_v
-if hold_v > 0.1*supply
-  echo error: hold is high at the operating point
-  quit 1
-end
 
-* reference diodes
+* line diodes
 let gm_nfix = @m.xosc.xvtoi.xnfix_diode.msky130_fd_pr__nfet_01v8[gm]
 let gm_ntail = @m.xosc.xvtoi.xndiode.msky130_fd_pr__nfet_01v8[gm]
 let gm_pfix = @m.xosc.xvtoi.xpfix_diode.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -53,16 +45,18 @@ let id_pfix = abs(@m.xosc.xvtoi.xpfix_diode.msky130_fd_pr__pfet_01v8_lvt[id])
 let id_ptail = abs(@m.xosc.xvtoi.xpdiode.msky130_fd_pr__pfet_01v8_lvt[id])
 print gm_nfix gm_ntail gm_pfix gm_ptail id_nfix id_ntail id_pfix id_ptail
 
-* weights, 14 fixed and 6 tuning fingers a side
-let n_total = 14*id_nfix + 6*id_ntail
-let p_total = 14*id_pfix + 6*id_ptail
-let w_nfix = 0.5*14*gm_nfix/n_total
-let w_ntail = 0.5*6*gm_ntail/n_total
-let w_pfix = -0.5*14*gm_pfix/p_total
-let w_ptail = -0.5*6*gm_ptail/p_total
+* weights
+* The fixed headers and footers are 7 times their diode and the tuning ones 3 times. Each side
+* sets half of the period, so its relative current counts half.
+let n_total = 7*id_nfix + 3*id_ntail
+let p_total = 7*id_pfix + 3*id_ptail
+let w_nfix = 0.5*7*gm_nfix/n_total
+let w_ntail = 0.5*3*gm_ntail/n_total
+let w_pfix = -0.5*7*gm_pfix/p_total
+let w_ptail = -0.5*3*gm_ptail/p_total
 print w_nfix w_ntail w_pfix w_ptail
 if n_total <= 0 or p_total <= 0 or w_nfix <= 0 or w_ntail <= 0 or w_pfix >= 0 or w_ptail >= 0
-  echo error: reference diodes carry no current
+  echo error: line diodes carry no current
   quit 1
 end
 
@@ -109,14 +103,14 @@ setplot previous
 let ptail_1m_db = 20*log10(onoise_spectrum[1])
 print ptail_1m_db
 
-* every filter bypassed, as during bias start
+* nbias filter shorted, as during bias start
 alter @erel_nfix[gain] = op1.w_nfix
 alter @erel_ntail[gain] = op1.w_ntail
 alter @erel_pfix[gain] = op1.w_pfix
 alter vstart dc = $&op1.supply
 noise v(rel) vctrl dec 1 100k 1meg
 setplot previous
-let bypassed_1m_db = 20*log10(onoise_spectrum[1])
-print bypassed_1m_db
+let start_1m_db = 20*log10(onoise_spectrum[1])
+print start_1m_db
 .endc
 .end

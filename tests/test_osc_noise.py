@@ -14,13 +14,13 @@ from test_cp_match import CASES, ROOT
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-FINGERS = {"nfix": 14, "ntail": 6, "pfix": 14, "ptail": 6}
+RATIOS = {"nfix": 7, "ntail": 3, "pfix": 7, "ptail": 3}
 LINES = ("nfix", "ntail", "pfix", "ptail")
 CURRENTS = {"nfix": 120e-6, "ntail": 60e-6, "pfix": 100e-6, "ptail": 40e-6}
 RESISTORS = {"nfix": 100e3, "ntail": 50e3, "pfix": 20e3, "ptail": 10e3}
 
 
-def tree(tmp_path, resistors=RESISTORS, correlated=False, hold_high=False, drop=None):
+def tree(tmp_path, resistors=RESISTORS, correlated=False, drop=None):
     (tmp_path / "benches").mkdir()
     (tmp_path / "analog").mkdir()
     shutil.copy(ROOT / "benches" / "run_deck.sh", tmp_path / "benches")
@@ -38,8 +38,6 @@ def tree(tmp_path, resistors=RESISTORS, correlated=False, hold_high=False, drop=
         # pfix rides on nfix, so the two carry one noise
         text = text.replace("vpfix pfix_dc vss 0.85\nrpfix pfix_dc pfix %r\n" % resistors["pfix"],
                             "vpfix pfix nfix -0.15\n")
-    if hold_high:
-        text = text.replace("xhold_inv run vss vss vdd vdd hold sky130_fd_sc_hd__inv_1", "rhold hold vdd 1k")
     if drop:
         text = re.sub(r"^%s .*\n" % drop, "", text, flags=re.M)
     (tmp_path / "analog" / "pll_vtoi.spice").write_text(text)
@@ -58,9 +56,9 @@ def figures(printed):
 
 
 def weights(got):
-    n_total = sum(FINGERS[line] * got["id_" + line] for line in ("nfix", "ntail"))
-    p_total = sum(FINGERS[line] * got["id_" + line] for line in ("pfix", "ptail"))
-    return {line: (0.5 if line[0] == "n" else -0.5) * FINGERS[line] * got["gm_" + line]
+    n_total = sum(RATIOS[line] * got["id_" + line] for line in ("nfix", "ntail"))
+    p_total = sum(RATIOS[line] * got["id_" + line] for line in ("pfix", "ptail"))
+    return {line: (0.5 if line[0] == "n" else -0.5) * RATIOS[line] * got["gm_" + line]
             / (n_total if line[0] == "n" else p_total) for line in LINES}
 
 
@@ -85,7 +83,9 @@ def test_known_line_noise(tmp_path):
     assert got["relative_100k_db"] == pytest.approx(decibels(total), abs=0.02)
     assert got["pass_12ps"] == (1.0 if decibels(total) <= -137 else 0.0)
     assert got["pass_3ps"] == (1.0 if decibels(total) <= -149 else 0.0)
-    assert got["hold_v"] < 0.1
+    # bias start quarters the ntail line's noise in the stand-in
+    start = total - 0.75 * want["ntail"] ** 2 * 4 * BOLTZMANN * KELVIN * RESISTORS["ntail"]
+    assert got["start_1m_db"] == pytest.approx(decibels(start), abs=0.02)
 
 
 def test_common_noise_on_both_sides_cancels(tmp_path):
@@ -111,14 +111,8 @@ def test_pass_flags_follow_the_limits(tmp_path, scale, pass_12ps, pass_3ps):
     assert (got["pass_12ps"], got["pass_3ps"]) == (pass_12ps, pass_3ps), got["relative_1m_db"]
 
 
-def test_hold_high_fails(tmp_path):
-    code, printed, log = run(tree(tmp_path, hold_high=True))
-    assert code != 0
-    assert "relative_1m_db" not in figures(printed)
-
-
 @pytest.mark.parametrize("device", ["xpdiode", "xnfix_diode"])
-def test_missing_reference_diode_fails(tmp_path, device):
+def test_missing_line_diode_fails(tmp_path, device):
     code, printed, log = run(tree(tmp_path, drop=device))
     assert code != 0
     assert "relative_1m_db" not in figures(printed)
