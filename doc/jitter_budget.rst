@@ -41,11 +41,10 @@ deck to within 0.1 % of 1.2 GHz.
    * - device noise
      - 16 states of the cycle, evenly spread, with p0, p1 and p2 forced by
        voltage sources to their transient values. The copy's run is high at
-       the operating point, so hold is low and the fixed lines sit behind
-       their filters. At each state .noise (KLU off) gives the noise current
-       into each forced node and the frequency noise carried by the four gate
-       lines, device by device, from 10 kHz to 100 MHz. An AC run gives the
-       capacitance of p0 at each state.
+       the operating point, as in operation. At each state .noise (KLU off)
+       gives the noise current into each forced node and the frequency noise
+       carried by the four gate lines, device by device, from 10 kHz to 100
+       MHz. An AC run gives the capacitance of p0 at each state.
    * - pump
      - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
        the lock voltage with the preset band's code. A DC run with up alone
@@ -80,22 +79,21 @@ through the white term.
 
 The bias and V-I converter devices reach all three stages together through
 the gate lines of the split tail. nfix and pfix drive the fixed share of
-every header and footer (14 of 20 fingers) through their RC filters, and
-ntail and ptail drive the tuning share. A noise current of these devices
-changes sign at the node from the rising to the falling half of the cycle, so
-they are taken through the measured frequency sensitivity instead. The
-.noise output is the sum of K_x v(x) over the four lines, and L(f) = S_f(f) /
-(2 f^2). The run fails unless hold reads low at the operating point.
+every header and footer (14 of 20 fingers), and ntail and ptail drive the
+tuning share. Each line is held directly by a diode of two fingers of the
+devices that it drives, with no filter between them. The fixed footers and
+headers are therefore 7 times their diode and the tuning ones 3 times. A noise
+current of these devices changes sign at the node from the rising to the
+falling half of the cycle, so they are taken through the measured frequency
+sensitivity instead. The .noise output is the sum of K_x v(x) over the four
+lines, and L(f) = S_f(f) / (2 f^2).
 
 The four partial sensitivities are solved from the four nudged copies,
-because a nudge also moves other lines (ntail moves ptail through xpref, and
-pfix moves nfix through xfix_source while the fixed lines are bypassed). The
-transient starts with run low, so the fixed lines are still in their bypass
-during the sensitivity run. Each nudge is sized from its line's resistance in
-a 1 Hz AC run to move the line by about 5 mV, with at most 2 uA, because a
-bypass switch that does not conduct leaves a fixed line on its 1.6 Mohm
-resistor. The run fails unless every nudge moves its own line by 1 to 20 mV
-and the moves separate the four lines.
+because a nudge can also move another line (ntail moves ptail through
+xpref). Each nudge is sized from its line's resistance in a 1 Hz AC run to
+move the line by about 5 mV, with at most 2 uA. The run fails unless every
+nudge moves its own line by 1 to 20 mV and the moves separate the four
+lines.
 
 The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
