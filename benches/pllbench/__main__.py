@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop", "model")
+BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop", "model", "drift")
 
 
 def main(argv):

@@ -37,8 +37,11 @@ def vcal(c):
     return 0.5 * c.vdd
 
 
-def bench_circuit(c):
-    """Oscillator group biased by pll_bias, started through a kit buffer, loaded by the divider."""
+def bench_circuit(c, control=None):
+    """Oscillator group biased by pll_bias, started through a kit buffer, loaded by the divider.
+
+    control holds the lines that drive vctrl, by default an ideal source at vcal.
+    """
     bits = "\n".join("vband%d band%d 0 dc 0" % (k, k) for k in range(BITS))
     return """
 * supplies, the core's own for its power
@@ -46,7 +49,7 @@ vcore vddcore 0 {vdd}
 vlogic vddlogic 0 {vdd}
 vbias vddbias 0 {vdd}
 vdivider vdddiv 0 {vdd}
-vctrl vctrl 0 dc %(vctrl)g
+%(control)s
 %(bits)s
 
 * bias
@@ -63,7 +66,7 @@ xosc vctrl nbias bias_start run band0 band1 band2 band3 band4 out vddcore 0 pll_
 * clock load and the divider
 cload out 0 %(load)s
 xdivider out run div_q div_qb vdddiv 0 pll_div2
-""" % dict(vctrl=vcal(c), bits=bits, edge=RUN_EDGE, load=LOAD)
+""" % dict(control=control or "vctrl vctrl 0 dc %g" % vcal(c), bits=bits, edge=RUN_EDGE, load=LOAD)
 
 
 def _band_lines(band, vdd):
