@@ -130,6 +130,18 @@ Band 0 span of 19 % at the slow corner
    window, and the inverters were widened to 2.5 times their first size.
    The slow corner's smallest span is now 24.8 %.
 
+Oscillator speeding up after run
+   At a fixed vctrl the oscillator group sped up for microseconds after
+   run, by 1.8 MHz at tt over 2 us and roughly logarithmically in time. The
+   off bank plates had no DC path but their switches, so the operating point
+   with the ring stopped left them at 0 V. On the two nodes that the stopped
+   ring holds high the swing then drove them to -0.48 V, where the switch
+   clamped them, and leakage brought them back far more slowly than a
+   relock. Each off plate is now tied to its own ring node by a minimum pfet
+   gated by the band bit. The drift bench gives drift_after_run of 0.0056 %
+   at tt and 0.0013 % at slow on f2daaab, against 0.090 % and 0.19 % with
+   the plates floating (limit 0.05 %).
+
 Timing blocks
 -------------
 

@@ -86,7 +86,10 @@ pump off and the filter at 0.9291 V gave 2.1 MHz after 290 ns, while nbias,
 pbias, vcal, the filtered bias and the tail nodes of the V-I converter
 stayed within 0.1 mV of their values at run. The drift is therefore in the
 ring group itself. The fits of the tuning curve and of the core's lock
-voltage count edges within 40 ns of run and so see almost none of it.
+voltage count edges within 40 ns of run and so see almost none of it. The
+slow node was later found in the banks' off plates, which the first edges
+after run drove below vss. They are now tied to their ring node, as the
+section Drift after run of the oscillator group records describes.
 
 For the loop the drift acts as a frequency ramp that pulls fb earlier. In
 the whole transistor loop at slow the frequency of each fb period, less

@@ -30,9 +30,9 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop, model | as pll_cp, loop rows, model rows |
 | pll_vtoi | analog/pll_vtoi.spice | fixed plus tuning current, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco | vco rows |
 | pll_ring | analog/pll_ring.spice | three current-starved stages, stopped in a defined state by run | vco | range_low, range_high, band_overlap, band_span, range_high_cold |
-| pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest | vco | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold |
+| pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest, each off plate tied to its node | vco, drift | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold, drift_after_run, drift_phase |
 | pll_buffer | analog/pll_buffer.spice | tapered inverter chain into 200 fF, dummy taps on the other ring nodes | vco | clock_edge |
-| pll_osc | analog/pll_osc.spice | the oscillator group: pll_vtoi, pll_ring, three pll_bank and pll_buffer | vco, loop | as its blocks |
+| pll_osc | analog/pll_osc.spice | the oscillator group: pll_vtoi, pll_ring, three pll_bank and pll_buffer | vco, loop, drift | as its blocks |
 | pll_div2 | analog/pll_div2.spice | TSPC divide-by-2 with reset | loop, `make divider-check` | loop_count_min, loop_count_max |
 | pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods | loop, `make divider-check` | as pll_div2 |
 | pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
