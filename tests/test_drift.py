@@ -113,34 +113,38 @@ def test_line_bound_known_and_bad_terms():
             drift.line_bound(terms)
 
 
-def probes_of(case, split_tail):
+SINGLE_LINES = [("nbias_filtered", "nbias", "xfix")]
+SPLIT_LINES = SINGLE_LINES + [("nfix", "nfix_ref", "xnfix_diode"), ("pfix", "pfix_ref", "xpfix_diode")]
+
+
+def probes_of(case, lines):
     cells = drift.subcircuits([(CASES / case).read_text()])
-    return drift.line_probes(cells, drift.top_elements(TOP), drift.active_lines(split_tail))
+    return drift.line_probes(cells, drift.top_elements(TOP), lines)
 
 
-def test_today_lines_resolve_through_the_ports():
-    (probe,) = probes_of("drift_vtoi_single.spice", False)
+def test_one_line_resolves_through_the_ports():
+    (probe,) = probes_of("drift_vtoi_single.spice", SINGLE_LINES)
     assert probe["line"] == "v(xosc.xvtoi.nbias_filtered)"
     assert probe["reference"] == "v(nbias)"
     assert probe["gm"] == "@m.xosc.xvtoi.xfix.msky130_fd_pr__nfet_01v8[gm]"
     assert probe["id"] == "@m.xosc.xvtoi.xfix.msky130_fd_pr__nfet_01v8[id]"
 
 
-def test_split_tail_lines_on_a_split_tail_netlist():
-    probes = probes_of("drift_vtoi_split.spice", True)
+def test_lines_behind_ports_on_a_netlist_with_three():
+    probes = probes_of("drift_vtoi_split.spice", SPLIT_LINES)
     assert [p["line"] for p in probes] == ["v(xosc.xvtoi.nbias_filtered)", "v(xosc.nfix)", "v(xosc.pfix)"]
     assert [p["reference"] for p in probes] == ["v(nbias)", "v(xosc.xvtoi.nfix_ref)", "v(xosc.xvtoi.pfix_ref)"]
     assert probes[2]["gm"] == "@m.xosc.xvtoi.xpfix_diode.msky130_fd_pr__pfet_01v8_lvt[gm]"
 
 
-def test_split_tail_lines_fail_on_a_single_tail():
+def test_lines_missing_from_the_netlist_fail():
     with pytest.raises(ngspice.SimulationError, match="nfix"):
-        probes_of("drift_vtoi_single.spice", True)
+        probes_of("drift_vtoi_single.spice", SPLIT_LINES)
 
 
-def test_project_netlist_holds_the_active_lines():
+def test_project_netlist_holds_the_lines():
     texts = [(PROJECT / "analog" / name).read_text() for name in ("pll_vtoi.spice", "pll_osc.spice")]
-    probes = drift.line_probes(drift.subcircuits(texts), drift.top_elements(TOP), drift.active_lines())
+    probes = drift.line_probes(drift.subcircuits(texts), drift.top_elements(TOP), drift.LINES)
     assert [p["label"] for p in probes] == ["nbias_filtered"]
 
 
@@ -152,11 +156,11 @@ def test_missing_device_or_wrong_gate_fails():
     with pytest.raises(ngspice.SimulationError, match="gate"):
         drift.line_probes(cells, top, [("nbias_filtered", "nbias", "xcopy")])
     with pytest.raises(ngspice.SimulationError, match="xosc"):
-        drift.line_probes(cells, drift.top_elements("xother a b pll_osc\n"), drift.active_lines())
+        drift.line_probes(cells, drift.top_elements("xother a b pll_osc\n"), SINGLE_LINES)
 
 
 def test_line_terms_read_the_end_of_the_run():
-    (probe,) = probes_of("drift_vtoi_single.spice", False)
+    (probe,) = probes_of("drift_vtoi_single.spice", SINGLE_LINES)
     t = np.linspace(0.0, 100e-9, 101)
     # 20 uV of leakage offset in standby, then a kick that leaves the line 10 mV over its reference
     reference = np.where(t > 50e-9, 0.6, 0.7)

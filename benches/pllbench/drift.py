@@ -25,18 +25,11 @@ CORNER_STEPS = {"fast": 100}
 # instances from the bench down to pll_vtoi
 HIERARCHY = ("xosc", "xvtoi")
 
-# filtered lines of pll_vtoi: the line, the reference side of its resistor, the device whose gm/Id
-# turns the line's residual into current, and whether the line belongs to the split tail
+# filtered lines of pll_vtoi: the line, the reference side of its resistor, and the device whose
+# gm/Id turns the line's residual into current
 LINES = (
-    ("nbias_filtered", "nbias", "xfix", False),
-    ("nfix", "nfix_ref", "xnfix_diode", True),
-    ("pfix", "pfix_ref", "xpfix_diode", True),
+    ("nbias_filtered", "nbias", "xpfix_sink"),
 )
-SPLIT_TAIL = False
-
-
-def active_lines(split_tail=SPLIT_TAIL):
-    return [row[:3] for row in LINES if split_tail or not row[3]]
 
 
 def _check_rises(rises):
@@ -296,12 +289,12 @@ def wake_deck(c, includes, band, vlock, probes):
                      + control + [".end", ""])
 
 
-def wake_run(c, band, vlock, workdir, split_tail=SPLIT_TAIL):
+def wake_run(c, band, vlock, workdir, lines=LINES):
     """Figures of one wake: run rises after an operating point taken with run low."""
     workdir = Path(workdir)
     includes = ngspice.includes(c, analog=["pll_osc"])
     cells = subcircuits(netlist_texts(includes, c))
-    probes = line_probes(cells, top_elements(circuit(c, vlock)), active_lines(split_tail))
+    probes = line_probes(cells, top_elements(circuit(c, vlock)), lines)
 
     text, vstart = loop.run_from(lambda v: wake_deck(c, includes, band, v, probes), vlock, "wake", workdir)
     data = ngspice.read_wrdata(workdir / "wake.txt")

@@ -13,7 +13,7 @@ r0 p0 vss 1k
 r1 p1 vss 1k
 r2 p2 vss 1k
 .ends
-.subckt pll_bank node band0 band1 band2 band3 band4 vss
+.subckt pll_bank node band0 band1 band2 band3 band4 vdd vss
 rnode node vss 1meg
 .ends
 .subckt pll_buffer in tap1 tap2 out vdd vss
