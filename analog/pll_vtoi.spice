@@ -5,11 +5,9 @@
 * starts and the 22 us time constant only has to clear the switch's own charge.
 xfilter_res nbias nbias_filtered vss sky130_fd_pr__res_high_po_0p35 l=1477 $ 1.6 mohm, corner near 7 khz with the caps
 xbypass nbias bias_start nbias_filtered vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 14 pf in under 0.1 us, injects under 0.1 mv
+* the gates of the fixed sinks and tuning tails give about 8 pf more, so two caps make up the 14 pf
 xfilter_cap1 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 xfilter_cap2 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
-xfilter_cap3 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
-xfilter_cap4 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
-xfilter_cap5 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pf gate cap
 
 * fixed references
 * Each line is held by its own diode, because a filtered gate line drifts after run. The headers and
@@ -25,9 +23,10 @@ xnfix_source nfix nfix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 a
 xnfix_diode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=16.32 l=1 nf=2 ad=2.3664 as=4.7328 pd=16.9 ps=33.8 $ two footer fingers
 
 * half-supply reference
-xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=120 $ 7 ua divider
-xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ equal halves put vref at vcal
-* the divider's noise reaches the pair as vctrl's does
+* the divider's noise reaches the pair as vctrl's does, and it must settle its caps well inside
+* the 5.12 us of bias_start
+xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=28 $ 30 kohm, 30 ua divider, 0.6 us with the caps
+xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ equal halves put vref at vcal
 xvref_cap1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
 xvref_cap2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
 xvref_cap3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 13 pf gate cap
