@@ -15,12 +15,12 @@ xfilter_cap2 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8
 * 1.6 na on nfix at 1.2 ghz), which over a filter resistor moves the line for tens of microseconds.
 * The diodes are two fingers of the ring's own header and footer, so the fixed share is a finger count
 * at every corner, and area keeps their flicker noise low.
-xpfix_sink pfix nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ 12.5 x the bias diode's w/l, 400 um2 of gate for low flicker noise, centres the bands at tt
+xpfix_sink pfix nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 15.6 x the bias diode's w/l, 500 um2 of gate for low flicker noise, centres the bands at tt
 xpfix_diode pfix pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.16 l=0.35 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two header fingers
-xnfix_sink nfix_mirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ matches xpfix_sink
+xnfix_sink nfix_mirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ matches xpfix_sink
 xnfix_mirror nfix_mirror nfix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ long, for low flicker noise
 xnfix_source nfix nfix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xnfix_mirror
-xnfix_diode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=16.32 l=1 nf=2 ad=2.3664 as=4.7328 pd=16.9 ps=33.8 $ two footer fingers
+xnfix_diode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two footer fingers
 
 * half-supply reference
 * the divider's noise reaches the pair as vctrl's does, and it must settle its caps well inside
@@ -41,7 +41,7 @@ xtailb sb nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=4 ad=11.136 as
 
 * sum and copy
 xsum psum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ low density keeps psum high, and its gate small enough to keep the psum pole near 40 mhz
-xcopy ntail psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 2 x the sum, tuning share under 40 % at the top of the window
+xcopy ntail psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 2.5 x the sum, tuning share under 40 % at the top of the window
 
 * tuning references
 xndiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two tuning footer fingers, at twice the footer's length for low flicker noise

@@ -76,7 +76,9 @@ with fb low and the detector is held in reset. run_req is sampled by a kit
 flop on the rising edge of ref_clk, so run rises a clock-to-output delay
 after a reference edge. The first fb edge then trails the next reference
 edge by the start-up latency of the ring and the divider only, and the loop
-starts from a small phase error with no cycle slip.
+starts from a small phase error with no cycle slip. The oscillator starts at
+its final frequency, because no node of the group holds a slow charge from
+standby (rows drift_after_run and drift_phase).
 
 Operating figures
 -----------------

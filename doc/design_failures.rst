@@ -142,6 +142,84 @@ Oscillator speeding up after run
    at tt and 0.0013 % at slow on f2daaab, against 0.090 % and 0.19 % with
    the plates floating (limit 0.05 %).
 
+Random jitter of 22 to 31 ps
+   The jitter budget gave 25.1, 30.9 and 22.3 ps at tt, slow and fast
+   (limit 12 ps). The ring's whole current passed through tail references
+   of 0.5 to 1.4 um2 after the fixed-plus-tuning sum, and their flicker
+   noise reached every stage at full weight. Three attempts were made,
+   each estimated by the jitter budget (`python3 -m pllbench.jitter`, or
+   the model bench for the last) on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt (ps)
+        - slow (ps)
+        - fast (ps)
+      * - 1, nbias low-passed near 7 kHz (make jitter on f1ac3e4), before and
+          after
+        - 101.1 to 24.9
+        - 99.9 to 30.8
+        - 86.1 to 22.3
+      * - 2, split tail with RC-filtered fixed lines (718bd81, fast on
+          fd47d68)
+        - 7.80
+        - 9.14
+        - 7.16
+      * - 3, tuning diodes and fingers at twice the length and two
+          fingers, pair and sum at twice the current (40d4de3)
+        - 4.94
+        - not run
+        - not run
+      * - 3 as landed, fixed lines held by their own diodes (see below)
+        - JITTER_TT
+        - JITTER_SLOW
+        - JITTER_FAST
+
+   Attempt 2 counted the fixed lines' devices through the ring nodes only,
+   because the budget's gate-line sources still covered ntail and ptail.
+   In attempt 3 xndiode and xpref still carried most of the V-I
+   converter's share, and the fixed footers about 0.9 ps each.
+
+Filtered fixed lines drifting after run
+   With the fixed lines behind 1.6 Mohm and 14 pF and bypassed for about 8
+   reference cycles after run, nfix stood 0.31 mV high and pfix 0.35 to
+   0.57 mV low 1 us after run at tt and at the slow-cold crossing, and
+   both kept moving after the bypass opened (+30 and -350 uV/us at tt).
+   An nmos bypass was below threshold at mid-supply (0.77 to 8.6 Mohm), and
+   low-threshold transmission gates of 4 um still left a time constant
+   near the hold time. The drift after the bypass comes from the device
+   models. A footer of 28.6 um with its drain switched at 1.2 GHz puts
+   about 0.5 aC a cycle on its gate, so a ring's headers push about 5 nA
+   into pfix and its footers 0.4 to 1.6 nA into nfix, and a filtered line
+   settles up to 8 mV away over 22 us. The fixed lines now carry no
+   filter. Each is held by its own two-finger diode, so a kick decays in
+   nanoseconds and the pumped charge moves it by microvolts. The flicker
+   noise the filter removed is kept low by area instead: the fixed footers
+   and their diode run at 0.5 um, and the diodes' sinks are 500 um2 devices
+   on the filtered nbias. The drift figures are in the README's results
+   table.
+
+First periods after run fast with 1 um footers
+   With the fixed footers at 1 um (a8474ee) the first ten periods after
+   run ran up to 2.4 % fast at the fast corner, and drift_phase was 0.12 ns
+   there (limit 0.1 ns), 0.07 ns of it in the first 200 ns. The stopped ring
+   leaves its footer drains at 0 V and its header drains at vdd, and the
+   1 um footers had doubled the drain capacitance that this charge sits
+   on. At 0.5 um the same bench gave 0.066 ns at fast, 0.022 ns of it in
+   the first 200 ns. The fixed current was then raised 25 % to centre the
+   bands again.
+
+Half-supply reference too slow for bias_start
+   The 40 pF added on vref settled through the 65 kohm of its divider with
+   a time constant near 2.5 us, so the tuning current was still 3.4 % low
+   when bias_start fell and nbias_settle was 1.13 % at tt and 1.49 % at
+   slow (limit 1 %). The divider is now 30 kohm a side. With the larger
+   sink and tail gates on nbias_filtered, two of its five filter caps were
+   removed to keep about 14 pF, and nbias_settle_cold is 0.19 % at ss and
+   -40 C.
+
 Timing blocks
 -------------
 

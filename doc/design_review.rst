@@ -343,3 +343,139 @@ Review of the revised plan
        corners = ["slow"]. make crossing-passives and make crossing-checks
        run the passives crossings and the check decks, recorded in the
        crossings document. The cases that miss stand in the pending list.
+
+Review of the logic, model and corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The settling row holds at slow only for fb leading. With fb lagging
+       by 2 ns the settling deck at slow settles in 59 cycles, because the
+       ring's drift after run (about 4 MHz over 2 us) helps one sign and
+       hurts the other.
+     - serious
+     - The slow node was the bank's floating off plates, which are now tied
+       to their ring node. Both step signs, the band and code of the
+       logic's search and a centred g are not built yet.
+     - drift bench, rows drift_after_run and drift_phase at tt, slow and
+       fast. The settling run on both signs is not built yet.
+   * - 30
+     - The pump code table widens the gain spread over corners (g of 0.80
+       to 0.89 at slow and 1.30 to 1.87 at fast).
+     - serious
+     - Not built yet.
+     - Not built yet. The model bench prints g for each ratio.
+   * - 31
+     - The band search prefers the faster band, because the first fb edge
+       trails by the wake latency.
+     - serious
+     - Not built yet.
+     - Not built yet.
+   * - 32
+     - The logic samples late on the rising reference edge that clears it.
+     - serious
+     - Not built yet. pll_ctrl samples late on the rising edge through its
+       synchroniser.
+     - Not built yet.
+   * - 33
+     - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
+     - serious (stretch row)
+     - Not built yet.
+     - Not built yet. The relock rows print the figures.
+   * - 34
+     - Random jitter of 24.9 ps at tt. The ring's whole current passed
+       through references of 0.5 to 1.4 um2 after the fixed-plus-tuning sum.
+     - serious
+     - Split tail. 14 of the 20 fingers of each header and footer sit on
+       fixed lines, each held by its own two-finger diode of large area,
+       and only 6 fingers on the tuning lines, whose diodes and fingers run
+       at twice the length. The RC filter of the plan on the fixed lines
+       was built and taken out again (design failures, "Filtered fixed
+       lines drifting after run").
+     - Model bench, row jitter at tt, slow and fast. The tail noise check
+       (make osc-noise) reads all four lines. The range and span rows at
+       the slow-cold crossing and with the drawn wire load are recorded in
+       the crossings document.
+   * - 35
+     - The tail noise check passed at -125 dB/Hz and read only ntail.
+     - minor
+     - The check weights all four lines by their finger ratios and takes
+       its limits from the jitter budget (-137 dB/Hz for 12 ps, -149 dB/Hz
+       for the 3 ps goal).
+     - make osc-noise at tt, slow and fast (oscillator records, "Tail
+       current noise").
+   * - 36
+     - The model's settling window row fails on the tail whatever the
+       gain, and two pending reasons were wrong.
+     - minor
+     - Not built yet.
+     - Not built yet.
+   * - 37
+     - model_agreement compares the model with a settling run fitted from
+       the same data, so a disagreement with the whole transistor loop is
+       invisible to the row.
+     - minor
+     - The drift is removed (row 29). The recorded whole-loop runs are not
+       built yet.
+     - Not built yet.
+   * - 38
+     - The documents disagree and the README table marks no row met or
+       missed.
+     - serious for users
+     - Not built yet.
+     - Not built yet.
+
+Review of the plan revised after the logic, model and corners
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Every run edge kicks a filtered fixed line by 0.34 to 1.2 mV, which
+       decays with a time constant near 22 us.
+     - serious
+     - The fixed lines carry no filter. Each is held by its own diode, so a
+       kick decays in nanoseconds. The bypass of the plan was built and
+       failed (design failures, "Filtered fixed lines drifting after run").
+     - drift bench at tt, slow and fast. The bench also bounds what the
+       remaining filtered line (nbias_filtered) still holds at the end of
+       its 3 us run.
+   * - 40
+     - A large error that decays fast passes the 0.2 us frequency bound but
+       adds 1.35 ns of phase.
+     - serious
+     - The integral of the relative frequency error from run to 2 us is
+       bounded under 0.1 ns.
+     - drift bench, row drift_phase at tt, slow and fast. Settling on both
+       signs is not built yet.
+   * - 41
+     - A pump table indexed by band offset reads temperature as process.
+     - serious
+     - Not built yet.
+     - Not built yet.
+   * - 42
+     - Skipping the long-standby preset unless vhi or vlo is set misses a
+       vctrl carried from one tap to the other.
+     - serious
+     - Not built yet. pll_ctrl presets after a standby of 2^15 cycles.
+     - Not built yet.
+   * - 43
+     - A 2-cycle preset can't reach vcal from inside the taps.
+     - serious
+     - Not built yet.
+     - Not built yet.

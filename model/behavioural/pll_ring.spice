@@ -1,6 +1,6 @@
 .subckt pll_ring nfix pfix ntail ptail run p0 p1 p2 vdd vss
 xsense sense ntail vss vss sky130_fd_pr__nfet_01v8 w=4.08 l=0.5 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 ; replica of a tuning footer finger
-xsense_fixed sense_fixed nfix vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=1 ad=2.3664 as=2.3664 pd=16.9 ps=16.9 ; replica of a fixed footer finger
+xsense_fixed sense_fixed nfix vss vss sky130_fd_pr__nfet_01v8 w=4.08 l=0.5 ad=1.1832 as=1.1832 pd=8.74 ps=8.74 ; replica of a fixed footer finger
 vsense held sense 0
 vsense_fixed held sense_fixed 0
 bheld held vss v = 0.5*v(vdd,vss)

@@ -28,8 +28,8 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
 | pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop, model | as pll_cp, loop rows, model rows |
-| pll_vtoi | analog/pll_vtoi.spice | fixed plus tuning current, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco | vco rows |
-| pll_ring | analog/pll_ring.spice | three current-starved stages, stopped in a defined state by run | vco | range_low, range_high, band_overlap, band_span, range_high_cold |
+| pll_vtoi | analog/pll_vtoi.spice | split tail: fixed lines nfix and pfix each held by a two-finger diode, tuning lines ntail and ptail from a degenerated pair, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco, model (jitter), `make osc-noise` | vco rows, jitter |
+| pll_ring | analog/pll_ring.spice | three current-starved stages, each header and footer of 14 fixed and 6 tuning fingers, stopped in a defined state by run | vco, drift | range_low, range_high, band_overlap, band_span, range_high_cold, drift_after_run, drift_phase |
 | pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest, each off plate tied to its node | vco, drift | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold, drift_after_run, drift_phase |
 | pll_buffer | analog/pll_buffer.spice | tapered inverter chain into 200 fF, dummy taps on the other ring nodes | vco | clock_edge |
 | pll_osc | analog/pll_osc.spice | the oscillator group: pll_vtoi, pll_ring, three pll_bank and pll_buffer | vco, loop, drift | as its blocks |
