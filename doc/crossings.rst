@@ -74,13 +74,16 @@ Runs
 ----
 
 Every figure below comes from the schematic netlists with the estimated wire
-loads, on the analog blocks and benches of commit 164a604. Commit 1518af7,
-which added the crossing targets, changes neither. Each bench ran once at
-each crossing with the commands above, with ``-j 1``, an ``--out`` folder
-under build/ and, for the pump, ``--samples 0``. The check decks ran through
-``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as ``make
-divider-check CORNER=CROSSING`` and the other check targets), and the cp_amp
-and cp_match decks also at tt, slow and fast for comparison.
+loads. The oscillator group's figures come from the analog blocks and benches
+of commit a8474ee, with the ring's split tail and the bank's tied off plates.
+Every other figure comes from commit 164a604, whose oscillator group had a
+single tail. Commit 1518af7, which added the crossing targets, changes
+neither. Each bench ran once at each crossing with the commands above, with
+``-j 1``, an ``--out`` folder under build/ and, for the pump,
+``--samples 0``. The check decks ran through
+``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as
+``make divider-check CORNER=CROSSING`` and the other check targets), and the
+cp_amp and cp_match decks also at tt, slow and fast for comparison.
 
 Sign-off benches
 ----------------
@@ -120,54 +123,6 @@ A figure outside its row's limit is marked "miss".
      - 0.011
      - 0.040
      - 0.0074
-   * - range_low (GHz)
-     - at most 0.8
-     - 0.323
-     - 0.538
-     - 0.358
-     - 0.533
-   * - range_high (GHz)
-     - at least 1.2
-     - 1.619
-     - 2.144
-     - 2.219
-     - 1.867
-   * - band_overlap (%)
-     - at least 10
-     - 26.2
-     - 29.0
-     - 37.2
-     - 19.4
-   * - band_span (%)
-     - at least 22
-     - 35.4
-     - 25.6
-     - 38.2
-     - 20.8 miss
-   * - bank_ratio
-     - at least 2.9
-     - 3.58
-     - 2.98
-     - 4.22
-     - 2.80 miss
-   * - band_top_at_vcal (GHz)
-     - at least 1.2
-     - 1.413
-     - 1.943
-     - 1.927
-     - 1.719
-   * - band_bottom_at_vcal (GHz)
-     - at most 0.8
-     - 0.395
-     - 0.651
-     - 0.456
-     - 0.614
-   * - clock_edge (ps)
-     - at most 100
-     - 82.6
-     - 75.2
-     - 59.8
-     - 83.3
    * - pump_slope_up (%)
      - 95 to 105
      - 98.4
@@ -223,11 +178,122 @@ A figure outside its row's limit is marked "miss".
      - 177
      - 280
 
-The pump bench chose code 5 on band 2 at slow_cold, and code 6 on bands 11,
-6 and 8 at the other three, where the oscillator's gain at the lock voltage
-was 842, 633, 1002 and 521 MHz/V. The row static_error_mismatch takes
-mismatch samples, which these runs leave out, so its nominal figure is given
-without a verdict.
+The pump bench finds its band, lock voltage and oscillator gain on the
+oscillator group, so its figures here, reference_spur among them, are of the
+single-tail group of 164a604. It was not run again on the rebuilt group. The
+row static_error_mismatch takes mismatch samples, which these runs leave out,
+so its nominal figure is given without a verdict.
+
+Oscillator group
+----------------
+
+The vco bench ran on the rebuilt group of commit a8474ee, schematic, with the
+netlist's wire loads of 22, 20 and 26 fF on p0, p1 and p2. The ring's headers
+and footers are split into 14 fixed fingers on nfix and pfix and 6 tuning
+fingers on ntail and ptail, and each bank's off plates are tied to their ring
+node. fast_hot ran with the command above. slow_cold ran as the slow
+corner's own -40 C rows
+(``signoff sim signoff/pll.toml vco --corner slow -j 1``, which also runs the
+slow corner), and the passives crossings with
+``make crossing-passives BENCH=vco``. Every row holds at every crossing. At
+slow_cold the rows range_high_cold, bank_ratio_cold and band_top_at_vcal_cold
+take the figures of range_high, bank_ratio and band_top_at_vcal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot
+     - fast_passives_high
+     - slow_passives_low
+   * - range_low (GHz)
+     - at most 0.8
+     - 0.268
+     - 0.439
+     - 0.295
+     - 0.436
+   * - range_high (GHz)
+     - at least 1.2
+     - 1.639
+     - 2.712
+     - 2.939
+     - 2.085
+   * - band_overlap (%)
+     - at least 10
+     - 30.0
+     - 33.5
+     - 37.5
+     - 29.2
+   * - band_span (%)
+     - at least 22
+     - 41.1
+     - 28.9
+     - 36.1
+     - 30.9
+   * - bank_ratio
+     - at least 2.9
+     - 4.20
+     - 4.31
+     - 6.87
+     - 3.49
+   * - band_top_at_vcal (GHz)
+     - at least 1.2
+     - 1.445
+     - 2.490
+     - 2.693
+     - 1.914
+   * - band_bottom_at_vcal (GHz)
+     - at most 0.8
+     - 0.344
+     - 0.578
+     - 0.392
+     - 0.548
+   * - clock_edge (ps)
+     - at most 100
+     - 82.7
+     - 75.2
+     - 60.2
+     - 83.3
+   * - largest band step at vcal (%)
+     -
+     - 9.07
+     - 8.01
+     - 12.93
+     - 7.18
+   * - centring of the bank at vcal (%)
+     -
+     - -28.0
+     - 22.4
+     - 4.9
+     - 4.5
+   * - band nearest 1.2 GHz at vcal
+     -
+     - 2
+     - 14
+     - 8
+     - 9
+   * - gain near 1.2 GHz at vcal (MHz/V)
+     -
+     - 698
+     - 625
+     - 721
+     - 587
+   * - oscillator group power near 1.2 GHz (mW)
+     -
+     - 5.73
+     - 6.93
+     - 7.30
+     - 6.74
+
+The gain and power are those of the band nearest 1.2 GHz, at 1.230, 1.187,
+1.195 and 1.193 GHz in the order of the columns. With capacitors high at
+fast_passives_high the bank spans 6.87 between band 0 and band 31 at vcal,
+and its largest step of 12.9 % is the widest of any case, while adjacent
+bands still overlap by 37.5 %. The single-tail group of 164a604 missed two
+rows at slow_passives_low, bank_ratio at 2.80 and band_span at 20.8 %. The
+rebuilt group meets both there, at 3.49 and 30.9 %.
 
 Check decks
 -----------
@@ -363,16 +429,8 @@ beta multiplier's present one, that brings both crossings under 5 %. More
 beta share flattens fast_passives_high and steepens slow_passives_low, and
 less does the opposite. A mend needs cores whose temperature slopes track
 the passives, which is a redesign of the bias, not a trim. The pump and
-lockwin benches at both crossings, and the vco bench at
-fast_passives_high, take their bias from this pll_bias and meet every row.
-
-pll_osc at slow_passives_low. Low capacitors shrink the bank's MIM against
-the ring's own device capacitance, and the bank ratio falls to 2.80 (row
-2.9). The smallest band span falls to 20.8 % (row 22 %) as well. The rows
-that the specification sets still hold there: adjacent bands overlap by 19.4 %, the
-range runs from 0.533 to 1.867 GHz, and band 0 and band 31 at vcal lie at
-1.719 and 0.614 GHz. Raising the bank moves every corner's band steps and
-overlap, so it was left for the next re-sizing of the oscillator group.
+lockwin benches (164a604) and the vco bench (a8474ee) at both crossings take
+their bias from this pll_bias and meet every row.
 
 pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
 300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss
@@ -399,18 +457,19 @@ and 1.71 V, 1.86 mV at 27 C and 1.71 V, and 21.6 mV at 125 C and 1.89 V. With
 the deck's pump switches removed from idle it is still 15.9 mV, so it comes
 from the amplifier itself and not from leakage of its load. The cause inside
 the amplifier was not located, so it was not mended. The pump bench at
-fast_hot, which runs the amplifier at the lock voltage of 0.868 V, keeps
-both slopes within 1 % of the pump current.
+fast_hot, which ran the amplifier at the single-tail group's lock voltage of
+0.868 V, keeps both slopes within 1 % of the pump current.
 
 Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
 edge at slow_cold and slow_passives_low, and the deck fails. It fails the
 same way at the slow corner itself (``make divider-check CORNER=slow``, 302 s
 of CPU), so this is not a crossing case. The 3.5 GHz case stands for the
-runaway at the fast corner, where it passes. On ss transistors the ring
-reaches at most 1.87 GHz over the control window (vco bench at the ss
-crossings) and the 2.5 GHz chain counts every edge, but the ring's frequency
-with vctrl at vdd was not measured there. The deck runs both chains at
-every corner, so its failure at ss is listed in signoff/pending.
+runaway at the fast corner, where it passes. On ss transistors the rebuilt
+ring reaches at most 1.639 GHz at slow_cold and 2.085 GHz at
+slow_passives_low over the control window (vco bench, a8474ee), and the
+2.5 GHz chain counts every edge, but the ring's frequency with vctrl at vdd
+was not measured there. The deck runs both chains at every corner, so its
+failure at ss is listed in signoff/pending.
 
 pll_cp mismatch. Code 1 stays between 3.9 and 6.1 % at every crossing, as at
 the corners, and code 15 reaches 2.03 % at slow_passives_low. The pump
@@ -425,7 +484,8 @@ CPU time
 --------
 
 CPU seconds of each run (user and system) on the shared machine, whose load
-was 7 to 10 on 8 cores during the runs:
+was 7 to 10 on 8 cores during the runs of 164a604 and 3 to 5 during the vco
+runs of a8474ee:
 
 .. list-table::
    :header-rows: 1
@@ -441,10 +501,10 @@ was 7 to 10 on 8 cores during the runs:
      - 26 (one run of both)
      - 26 (one run of both)
    * - vco
-     - 517
-     - 370
-     - 721
-     - 346
+     - 431 (with the slow corner)
+     - 201
+     - 537 (one run of both, about 355)
+     - 537 (one run of both, about 180)
    * - pump (no samples)
      - 272
      - 240
