@@ -166,7 +166,7 @@ def test_line_terms_read_the_end_of_the_run():
     reference = np.where(t > 50e-9, 0.6, 0.7)
     data = {"time": t, probe["line"]: np.where(t > 0, 0.61, 0.70002), probe["reference"]: reference,
             probe["gm"]: 2e-4 + 0.0 * t, probe["id"]: 1e-5 + 0.0 * t}
-    ((label, gm_over_id, residual, offset),) = drift.line_terms(data, [probe])
+    ((label, gm_over_id, residual, offset),) = drift.line_terms(data, [probe], 20e-9)
     assert label == "nbias_filtered"
     assert gm_over_id == pytest.approx(20.0)
     assert offset == pytest.approx(20e-6)
@@ -175,15 +175,28 @@ def test_line_terms_read_the_end_of_the_run():
     # a line kicked below its reference gives a negative residual, and a pfet's negative current counts
     data[probe["line"]] = np.where(t > 0, 0.59, 0.7)
     data[probe["id"]] = -1e-5 + 0.0 * t
-    ((_, gm_over_id, residual, offset),) = drift.line_terms(data, [probe])
+    ((_, gm_over_id, residual, offset),) = drift.line_terms(data, [probe], 20e-9)
     assert (gm_over_id, offset) == (pytest.approx(20.0), pytest.approx(0.0))
     assert residual == pytest.approx(-0.01)
     with pytest.raises(ngspice.SimulationError):
-        drift.line_terms({k: v for k, v in data.items() if k != probe["gm"]}, [probe])
+        drift.line_terms({k: v for k, v in data.items() if k != probe["gm"]}, [probe], 20e-9)
     with pytest.raises(MeasureError):
-        drift.line_terms(dict(data, **{probe["id"]: 0.0 * t}), [probe])
+        drift.line_terms(dict(data, **{probe["id"]: 0.0 * t}), [probe], 20e-9)
 
 
 def test_fast_corner_takes_the_finer_step():
     assert drift.steps_per_cycle("fast") == 100
     assert drift.steps_per_cycle("tt") == drift.steps_per_cycle("slow") == 50
+
+
+def test_line_terms_average_a_ringing_reference():
+    (probe,) = probes_of("drift_vtoi_single.spice", SINGLE_LINES)
+    t = np.linspace(0.0, 3e-6, 30001)
+    # 40 uV of ringing at 37 MHz on the reference, and the line 5 uV above it on average
+    reference = 0.7 + 40e-6 * np.sin(2 * np.pi * 37e6 * t) * (t > 0)
+    data = {"time": t, probe["line"]: 0.7 + 5e-6 * (t > 0), probe["reference"]: reference,
+            probe["gm"]: 2e-4 + 0.0 * t, probe["id"]: 1e-5 + 0.0 * t}
+    ((_, _, residual, _),) = drift.line_terms(data, [probe])
+    assert residual == pytest.approx(5e-6, abs=1e-6)
+    with pytest.raises(MeasureError):
+        drift.line_terms({k: v[t < 0.4e-6] for k, v in data.items()}, [probe])

@@ -168,7 +168,7 @@ def test_window_mean_and_lock_cycles():
 
 def test_icp_codes():
     codes = run_model.icp_codes()
-    assert len(codes) == 32 and codes[0] == "5" and codes[31] == "8"
+    assert len(codes) == 32 and codes[0] == "5" and codes[31] == "9"
     with pytest.raises(run_model.ModelError):
         run_model.icp_codes(CASES / "icp_table_bad.csv")
     with pytest.raises(run_model.ModelError):

@@ -8,12 +8,11 @@ import numpy as np
 from pllbench import loop, measure, ngspice, vco
 
 TARGET = 1.2e9
-RUN_SPAN = 3e-6
+RUN_SPAN = 2.5e-6
 SETTLE = 0.2e-6
 PHASE_SPAN = 2e-6
 FINAL_SPAN = 0.5e-6
 WINDOW_PERIODS = 4
-END_WINDOW = 20e-9
 
 # time step
 # at ff and -40 c the sharper edges leave the trapezoidal step's phase error wandering by 0.005 % over
@@ -231,8 +230,11 @@ def line_probes(cells, top, rows):
     return probes
 
 
-def line_terms(data, probes, window=END_WINDOW):
+def line_terms(data, probes, window=FINAL_SPAN):
     """(label, gm/Id, residual, offset) of each line, in V, over the last window of the run.
+
+    The window is long because nbias, the reference side, still rings by tens of uV from the
+    ring's start, with a period of tens of ns.
 
     The offset is the line less its reference at the operating point, taken with run low. Junction
     leakage into a line flows through its resistor and holds this offset in standby and in run alike
