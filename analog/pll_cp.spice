@@ -23,8 +23,8 @@ xrref5 rref4 vss vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor un
 * sink reference
 xcopy_sw copy_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ same as xref_sw
 xcopy_p ngate pgate copy_s vdd sky130_fd_pr__pfet_01v8 w=41.54 l=2 ad=12.05 as=12.05 pd=83.66 ps=83.66 $ same as xref_p
-xnref ngate ngate nref_s vss sky130_fd_pr__nfet_01v8 w=21.05 l=4 ad=6.104 as=6.104 pd=42.68 ps=42.68 $ set for up and down match at vcal
-xnref_sw nref_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0525 l=0.15 ad=0.3052 as=0.3052 pd=2.685 ps=2.685 $ replica of the bit switches
+xnref ngate ngate nref_s vss sky130_fd_pr__nfet_01v8 w=21.37 l=4 ad=6.197 as=6.197 pd=43.32 ps=43.32 $ 1.5 % over the up and down match at vcal, which centres the down slope over the corners
+xnref_sw nref_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0685 l=0.15 ad=0.3099 as=0.3099 pd=2.717 ps=2.717 $ replica of the bit switches
 
 * current bits
 xbit0_nand icp0 en vss vss vdd vdd off0 sky130_fd_sc_hd__nand2_1 $ static bit gate, smallest cell

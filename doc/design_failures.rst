@@ -328,6 +328,15 @@ Down slope at its limit at the slow corner
    width, and the sign-off run of 401790c reads 101.2 / 104.0 % at slow,
    99.0 / 99.9 % at tt and 98.5 / 97.2 % at fast (up / down).
 
+Down slope of 105.08 % at the slow corner
+   With the split-tail oscillator the slow corner's preset band moved to
+   band 5 at code 6 and 0.890 V, and the sign-off run of c313eca read the
+   down slope at 105.08 % there (limit 105), against 103.08 % at tt and
+   98.09 % at fast. The sink reference xnref is now 1.5 % wider than the
+   width that matches up and down at vcal, which moves every down slope by
+   about 1.5 points. The pump bench (without mismatch samples) then read
+   101.5 % at tt, 103.4 % at slow and 96.7 % at fast.
+
 Amplifier and monitor
 ---------------------
 
