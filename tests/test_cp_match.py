@@ -37,11 +37,17 @@ def tree(tmp_path, su, sd, m0, m1, pump=True, garble=False):
     return tmp_path
 
 
-def run(root):
-    result = subprocess.run(["bash", str(root / "benches" / "run_deck.sh"), "benches/cp_match.sp", "tt"],
+def run_check(root, deck):
+    """A plain check deck through benches/run_deck.sh at tt: exit status, printed figures and its log."""
+    result = subprocess.run(["bash", str(root / "benches" / "run_deck.sh"), "benches/%s.sp" % deck, "tt"],
                             cwd=root, capture_output=True, text=True)
-    log = root / "build" / "checks" / "cp_match-tt" / "run.log"
-    return result.returncode, log.read_text() if log.is_file() else ""
+    log = root / "build" / "checks" / ("%s-tt" % deck) / "run.log"
+    return result.returncode, result.stdout, log.read_text() if log.is_file() else ""
+
+
+def run(root):
+    code, _, log = run_check(root, "cp_match")
+    return code, log
 
 
 def figures(log):

@@ -6,11 +6,10 @@ blocks are the stand-ins of tests/cases, at tt.
 import math
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from test_cp_match import CASES, ROOT
+from test_cp_match import CASES, ROOT, run_check
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -45,10 +44,7 @@ def tree(tmp_path, resistors=RESISTORS, correlated=False, drop=None):
 
 
 def run(root):
-    result = subprocess.run(["bash", str(root / "benches" / "run_deck.sh"), "benches/osc_noise.sp", "tt"],
-                            cwd=root, capture_output=True, text=True)
-    log = root / "build" / "checks" / "osc_noise-tt" / "run.log"
-    return result.returncode, result.stdout, log.read_text() if log.is_file() else ""
+    return run_check(root, "osc_noise")
 
 
 def figures(printed):
