@@ -172,15 +172,20 @@ Random jitter of 22 to 31 ps
         - 4.94
         - not run
         - not run
-      * - 3 as landed, fixed lines held by their own diodes (see below)
-        - JITTER_TT
-        - JITTER_SLOW
-        - JITTER_FAST
+      * - 3 as landed, fixed lines held by their own diodes (see below),
+          model bench of the sign-off run of ec14384
+        - 7.36
+        - 7.10
+        - 7.06
 
    Attempt 2 counted the fixed lines' devices through the ring nodes only,
    because the budget's gate-line sources still covered ntail and ptail.
    In attempt 3 xndiode and xpref still carried most of the V-I
-   converter's share, and the fixed footers about 0.9 ps each.
+   converter's share, and the fixed footers about 0.9 ps each. As landed,
+   the fixed lines' noise is no longer filtered, and xnfix_diode (3.9 ps at
+   tt, 4.6 ps at fast) stands beside xndiode (3.9 ps) and xpref (2.3 ps) as
+   the largest source. The row is met at every corner, and the 3 ps goal is
+   not.
 
 Filtered fixed lines drifting after run
    With the fixed lines behind 1.6 Mohm and 14 pF and bypassed for about 8

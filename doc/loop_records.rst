@@ -89,7 +89,9 @@ ring group itself. The fits of the tuning curve and of the core's lock
 voltage count edges within 40 ns of run and so see almost none of it. The
 slow node was later found in the banks' off plates, which the first edges
 after run drove below vss. They are now tied to their ring node, as the
-section Drift after run of the oscillator group records describes.
+section Drift after run of the oscillator group records describes. The
+loop bench's drift fit of the split-tail oscillator gives -0.07, -0.12 and -0.08 MHz
+at 2 us after run at tt, slow and fast (sign-off run of ec14384).
 
 For the loop the drift acts as a frequency ramp that pulls fb earlier. In
 the whole transistor loop at slow the frequency of each fb period, less

@@ -44,48 +44,50 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit 5008304, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `signoff run signoff/pll.toml`, made by `.ci/run` on a clean clone of commit ec14384, on the schematic netlists (no block is drawn yet, so nothing is extracted). The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (GHz) | at most 0.8 | 0.443 | 0.373 | 0.536 | vco |
-| Highest frequency of the fastest band (GHz) | at least 1.2 | 2.040 | 1.710 | 2.535 | vco |
-| Highest frequency at ss, 1.71 V, −40 °C (GHz), project | at least 1.2 | | 1.619 | | vco |
-| Smallest overlap of adjacent bands (%) | at least 10 | 30.8 | 22.7 | 39.7 | vco |
-| Smallest band span (%), project | at least 22 | 30.8 | 24.7 | 36.6 | vco |
-| Bank ratio at vcal, project | at least 2.9 | 3.34 | 3.51 | 3.29 | vco |
-| Band 0 / band 31 at vcal (GHz), project | 1.2 / 0.8 | 1.819 / 0.545 | 1.554 / 0.443 | 2.222 / 0.676 | vco |
-| Band 0 at vcal and bank ratio at ss, 1.71 V, −40 °C, project | 1.2 GHz, 2.9 | | 1.413, 3.58 | | vco |
-| clk_out edge into 200 fF (ps), project | at most 100 | 69.6 | 83.3 | 60.1 | vco |
-| Bias current over −40 to 125 °C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
-| Tail current error at the end of reset (%), project | at most 1 | 0.026 | 0.007 (−40 °C: 0.42) | 0.033 | bias |
-| Cycles locked at the end of the run | at least 16 | 96 | 94 | 97 | loop |
-| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 26 | 31 | 20 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 27.0 | 52.9 | 13.7 | loop |
-| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 3.7 | 9.8 | 2.8 | loop |
+| Lowest frequency of the slowest band (GHz) | at most 0.8 | 0.397 | 0.324 | 0.504 | vco |
+| Highest frequency of the fastest band (GHz) | at least 1.2 | 2.134 | 1.798 | 2.780 | vco |
+| Highest frequency at ss, 1.71 V, −40 °C (GHz), project | at least 1.2 | | 1.672 | | vco |
+| Smallest overlap of adjacent bands (%) | at least 10 | 40.3 | 34.9 | 43.9 | vco |
+| Smallest band span (%), project | at least 22 | 43.7 | 39.6 | 48.0 | vco |
+| Bank ratio at vcal, project | at least 2.9 | 3.67 | 3.92 | 3.68 | vco |
+| Band 0 / band 31 at vcal (GHz), project | 1.2 / 0.8 | 1.908 / 0.520 | 1.622 / 0.414 | 2.459 / 0.669 | vco |
+| Band 0 at vcal and bank ratio at ss, 1.71 V, −40 °C, project | 1.2 GHz, 2.9 | | 1.468, 3.73 | | vco |
+| clk_out edge into 200 fF (ps), project | at most 100 | 68.9 | 83.3 | 59.9 | vco |
+| Frequency error from 0.2 us after a wake (%), project | at most 0.05 | 0.0052 | 0.0071 | 0.0030 | drift |
+| Phase gathered from run to 2 us after a wake (ns), project | at most 0.1 | 0.027 | 0.031 | 0.027 | drift |
+| Bias current over −40 to 125 °C, worst deviation (%), project | at most 5 | 3.54 | 3.25 | 3.82 | bias |
+| Tail current error at the end of reset (%), project | at most 1 | 0.026 | 0.008 (−40 °C: 0.29) | 0.034 | bias |
+| Cycles locked at the end of the run | at least 16 | 96 | 96 | 97 | loop |
+| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 33 | 35 | 23 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 24.2 | 21.3 | 16.7 | loop |
+| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 3.4 | 2.3 | 3.3 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
-| Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 7.38 | | | loop |
-| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 44.8 | | | pump |
-| Reference spur (dBc) | at most −35 | -72.9 | -87.8 | -91.2 | pump |
-| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 100.0 / 102.9 | 102.2 / 104.8 | 99.3 / 98.2 | pump |
+| Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 9.11 |  |  | loop |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 37.1 | | | pump |
+| Reference spur (dBc) | at most −35 | -74.2 | -87.6 | -99.1 | pump |
+| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 100.0 / 101.5 | 102.5 / 103.4 | 99.1 / 96.7 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
 | Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 209 / 222 | 266 / 284 (−40 °C: 307 / 326, missed) | 169 / 181 | pfd |
-| Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 61.9 / 60.5 / 60.8 | 63.1 / 63.4 / 63.8 | 55.8 / 60.0 / 58.4 | model |
-| Loop gain g at N = 16 / 20 / 24, model | printed | 1.07 / 1.25 / 1.21 | 0.89 / 0.86 / 0.80 | 1.87 / 1.30 / 1.54 | model |
-| Relock after standby, worst ratio (µs), model | at most 2 | 1.11 | 1.49 | 0.71 | model |
-| Relock after a rate change, worst of six (µs), model | at most 2 | 1.15 | 1.53 | 0.75 | model |
+| Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 61.0 / 61.2 / 59.3 | 62.9 / 63.1 / 63.3 | 57.5 / 60.3 / 59.3 | model |
+| Loop gain g at N = 16 / 20 / 24, model | printed | 1.18 / 1.16 / 1.38 | 0.91 / 0.89 / 0.87 | 1.67 / 1.24 / 1.42 | model |
+| Relock after standby, worst ratio (µs), model | at most 2 | 1.19 | 0.91 | 0.71 | model |
+| Relock after a rate change, worst of six (µs), model | at most 2 | 1.23 | 0.95 | 0.75 | model |
 | Ratios locked after a cold start, model | 3 | 3 | 3 | 3 | model |
-| Settling judged on 100 / 200 cycles, model, project | equal | 31 / 31 | 48 / 49 (missed) | 22 / 22 | model |
-| Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 25.1 | 30.9 | 22.3 | model |
+| Settling judged on 100 / 200 cycles, model, project | equal | 33 / 33 | 38 / 40 (missed) | 23 / 23 | model |
+| Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 7.36 | 7.10 | 7.06 | model |
 | Logic bench failures, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | logic |
 
-Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The largest source is the V-I converter's tail reference diode, whose gate stays under 8 µm² to keep the band span. The row stands in signoff/pending, as do the slow-cold reset pulse and the model's settling window at slow (loop gain 0.80 at N = 24 there).
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse and the model's settling window at slow stand in signoff/pending.
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures beside the settling run, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the same run, all corners together, in minutes: vco 12.6, pump 28.5 (three corners and 8 mismatch samples at tt), lockwin 6.1, pfd 0.8, loop 51.0, model 17.9, bias 0.7, logic 2.3. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 726 s of wall time (21.5 minutes of run folders), and each was caught. The whole `.ci/run` took 32.3 minutes on 8 cores and 142 minutes of CPU (8447 s user, 75 s system), inside the 160 minutes that CI is allowed; the same work took 202 minutes in the run of 7e52811. The cut came from step studies of the lock window and pump benches (doc/bench_steps.rst), an oscillator sweep that runs 27 of the 32 bands only at the window ends and vcal, a model comparison in the loop bench that sweeps only the shape bands it reads, one core probe for the lock voltage (doc/loop_records.rst) and the model's ring step of 100 ps ended at every change of the filter's segment (doc/loop_model.rst). No 2-core run was made; the same CPU spread over 2 cores would need about 71 minutes.
+Time of each bench in the same run, all corners together, in minutes: vco 14.2, pump 23.9 (three corners and 8 mismatch samples at tt), lockwin 4.9, pfd 0.7, loop 47.0, drift 12.8, model 22.7, bias 0.8, logic 2.0. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 863 s of wall time, and each was caught. The whole `.ci/run` took 32.6 minutes on 8 cores and 152.7 minutes of CPU (9038 s user, 127 s system), inside the 160 minutes that CI is allowed. The split tail added the drift bench and about 10 minutes to the model and oscillator benches, against 142 CPU minutes in the run of 5008304. No 2-core run was made; the same CPU spread over 2 cores would need about 76 minutes.
 
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, drawn from the vco bench at tt in the sign-off run of 09acf48, whose oscillator figures equal those above; `make plots` redraws it), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter`).
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, `make plots` on ec14384), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4, before the split tail, not run again) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384).
 
 ## Set-up and use
 
