@@ -113,12 +113,15 @@ lists such devices.
 Results
 -------
 
-Every corner was run on the re-sized oscillator group, with nbias low-passed
-in the V-I converter, at commit f1ac3e4 with `make jitter CORNER=tt`, `make
-jitter CORNER=slow` and `make jitter CORNER=fast`. The runs took 236 s (tt),
-225 s (slow) and 269 s (fast) of CPU. doc/phase_noise_tt.png shows the
-free-running phase noise of each group and the output phase noise at tt from
-this run.
+Every corner was run on the schematic netlists of commit ec14384, with the
+split tail in the V-I converter. The tt run was `make jitter CORNER=tt`, which
+also drew doc/phase_noise_tt.png. The slow and fast runs were `python3 -m
+pllbench.jitter --corner slow` and `--corner fast` from benches/, with the run
+folders build/jitter/slow and build/jitter/fast. They took 359 s (tt), 344 s
+(slow) and 413 s (fast) of CPU. Every figure is an estimate from .noise and
+the ring's impulse sensitivity, not a simulated random jitter. The plot shows
+the free-running phase noise of each group and the output phase noise at tt
+from this run.
 
 .. list-table::
    :header-rows: 1
@@ -128,238 +131,104 @@ this run.
      - slow
      - fast
    * - preset band, lock voltage (V)
-     - 8, 0.942
-     - 5, 0.924
-     - 12, 0.943
-   * - Gamma_rms, Gamma_dc
-     - 2.11, 0.016
-     - 2.36, 0.130
-     - 2.21, -0.184
-   * - K (MHz/V)
-     - 669
-     - 492
-     - 927
-   * - pump code, Icp (uA)
-     - 6, 74.2
-     - 5, 49.1
-     - 6, 93.3
-   * - loop gain g, crossover (MHz), margin (degrees)
-     - 1.10, 2.23, 61.6
-     - 0.64, 1.32, 64.4
-     - 1.61, 3.23, 58.0
-   * - free-running L at 1 MHz, all sources (dBc/Hz)
-     - -75.4
-     - -77.1
-     - -73.8
-   * - free-running L at 1 MHz, ring devices only (dBc/Hz)
-     - -98.8
-     - -99.5
-     - -96.6
-   * - rms jitter, 10 kHz to 25 MHz (ps)
-     - 24.9
-     - 30.8
-     - 22.3
-   * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
-     - 28.6, 24.2, 21.4
-     - 24.5, 20.9, 18.5
-     - 32.7, 27.7, 24.3
-   * - V-I converter (ps)
-     - 24.8
-     - 30.7
-     - 22.2
-   * - bias generator (ps)
-     - 0.5
-     - 0.7
-     - 0.4
-   * - ring headers, footers and run switches (ps)
-     - 1.5
-     - 1.7
-     - 1.5
-   * - ring inverters (ps)
-     - 0.9
-     - 1.6
-     - 0.7
-   * - filter resistor, pump (ps)
-     - 0.9, 0.8
-     - 1.0, 0.7
-     - 0.8, 0.7
-
-The filter on nbias removed the bias generator's share, from 94.5 to 0.5 ps
-at tt. The V-I converter now carries almost all of the jitter. Its ntail
-diode (xvtoi.xndiode, 20.0 ps at tt and 23.7 ps at slow), its ptail
-reference (xvtoi.xpref, 10.5 and 15.7 ps) and its fixed-current device
-(xvtoi.xfix, 7.4 and 8.3 ps) lead. These references keep gates of 0.5 to
-1.4 um2 because larger ones cut band 0's span, so the estimate stays over
-12 ps at every corner. At fast the thermal noise of xbuffer.xn4 and of the
-ring's two always-on run switches came out negative and was taken as zero.
-
-The ring's own devices give -98.8, -99.5 and -96.6 dBc/Hz at 1 MHz at tt,
-slow and fast, inside the ring budget, and the ring inverters add 0.7 to
-1.6 ps, so the minimum inverter length can stay.
-
-With the tt code table the loop gain at N = 24 is 1.10 at tt, 0.64 at slow
-and 1.61 at fast by these equations, outside the usable window of 0.9 to 1.4
-at slow and fast.
-
-Results before the nbias filter
--------------------------------
-
-Every corner was run on the circuits of commit dbb320b with `make jitter
-CORNER=fast`, `make jitter CORNER=slow` and `make jitter CORNER=tt`, in that
-order. The runs took 212 s (fast), 193 s (slow) and 194 s (tt) of CPU.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - preset band, lock voltage (V)
-     - 6, 0.909
-     - 4, 0.767
-     - 9, 0.956
-   * - carrier in the kicked run (GHz)
-     - 1.201
-     - 1.201
-     - 1.201
+     - 8, 0.953
+     - 5, 0.889
+     - 13, 0.970
    * - mean capacitance of p0 (fF)
-     - 140.5
-     - 140.2
-     - 141.6
+     - 474
+     - 442
+     - 522
    * - Gamma_rms, Gamma_dc
-     - 2.57, 0.003
-     - 2.86, 0.205
-     - 2.78, -0.179
-   * - mean dphi/dq from the kicks, from 1 uA into p0 (rad/pC)
-     - 0.014, -0.026
-     - 0.86, 0.78
-     - -0.67, -0.72
-   * - K (MHz/V), K_n and K_p (GHz/V)
-     - 648, 2.38, -1.64
-     - 527, 1.12, -1.65
-     - 876, 4.07, -1.62
+     - 2.77, 0.012
+     - 3.38, 0.238
+     - 2.85, -0.184
+   * - K (MHz/V)
+     - 589
+     - 575
+     - 729
+   * - K_ntail, K_ptail, K_nfix, K_pfix (GHz/V)
+     - 0.61, -0.59, 1.43, -0.99
+     - 0.29, -0.63, 0.67, -1.02
+     - 1.05, -0.58, 2.52, -0.94
    * - R (kOhm), C1 (pF), C2 (pF)
      - 7.00, 57.0, 1.90
      - 8.38, 64.0, 2.14
      - 5.85, 50.4, 1.68
    * - pump code, Icp (uA)
      - 6, 74.2
-     - 6, 59.0
-     - 7, 108.5
+     - 6, 58.9
+     - 7, 108.4
    * - loop gain g, crossover (MHz), margin (degrees)
-     - 1.07, 2.16, 61.8
-     - 0.83, 1.67, 63.6
-     - 1.76, 3.53, 56.7
+     - 0.97, 1.98, 62.4
+     - 0.90, 1.81, 63.0
+     - 1.47, 2.97, 59.0
    * - free-running L at 1 MHz, all sources (dBc/Hz)
-     - -63.9
-     - -65.7
-     - -62.3
+     - -86.9
+     - -88.4
+     - -84.7
    * - free-running L at 1 MHz, ring devices only (dBc/Hz)
-     - -92.2
-     - -93.5
-     - -90.0
+     - -97.6
+     - -97.2
+     - -96.6
    * - rms jitter, 10 kHz to 25 MHz (ps)
-     - 101.1
-     - 99.9
-     - 86.1
+     - 7.5
+     - 7.1
+     - 7.0
    * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
-     - 111.9, 97.0, 87.0
-     - 95.2, 83.3, 75.4
-     - 127.5, 109.7, 97.7
-   * - rms jitter with the bias generator's devices left out (ps)
-     - 36.0
-     - 37.4
-     - 30.0
-
-The share of each group, integrated alone through the same loop:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - L at 1 MHz, tt (dBc/Hz)
-     - tt (ps)
-     - slow (ps)
-     - fast (ps)
-   * - bias generator (pll_bias)
-     - -64.5
-     - 94.5
-     - 92.6
-     - 80.7
-   * - V-I converter (pll_vtoi)
-     - -72.4
-     - 35.8
-     - 37.2
-     - 29.8
-   * - ring headers, footers and run switches
-     - -93.2
-     - 3.4
-     - 3.3
-     - 3.2
-   * - ring inverters
-     - -99.1
-     - 1.7
-     - 2.4
-     - 1.1
-   * - ring hold devices
-     - -116.3
-     - 0.3
-     - 0.4
-     - 0.2
-   * - filter resistor
-     -
-     - 0.9
-     - 1.0
-     - 0.8
-   * - pump
-     -
+     - 7.8, 6.7, 6.0
+     - 7.1, 6.2, 5.6
+     - 9.6, 8.2, 7.2
+   * - V-I converter (ps)
+     - 7.0
+     - 6.4
+     - 6.7
+   * - bias generator (ps)
      - 0.7
-     - 0.8
-     - 0.8
+     - 0.7
+     - 0.5
+   * - ring headers, footers and run switches (ps)
+     - 1.8
+     - 1.9
+     - 1.6
+   * - ring inverters (ps)
+     - 1.3
+     - 1.7
+     - 0.9
+   * - filter resistor, pump (ps)
+     - 0.8, 0.7
+     - 1.0, 0.8
+     - 0.7, 0.7
 
-The largest single sources at tt are the bias generator's nbias diode
-(xbias.xdiode_n, 80 ps), its mirror, pbias diode and wide device (26 to 28
-ps each), the V-I converter's ntail diode (xvtoi.xndiode, 28 ps), the
-degeneration resistor's body (20 ps) and the V-I converter's fixed-current
-and ptail reference devices (14 to 15 ps). The bank switches, the buffer and
-the divider add less than 0.1 ps. At fast the thermal noise of the last
-buffer nfet and of the two always-on run switches of the ring came out
-negative and was taken as zero.
+Each share is its group integrated alone through the same loop, and the shares
+add as squares to the rms jitter. The bank switches, the buffer, the hold
+devices and the divider and run buffer on the ring's nodes add under 0.05 ps
+together. The pmos lines have a negative gain because a higher gate voltage
+lowers the current. Every corner is inside the specification's 12 ps and over
+the 3 ps goal.
 
-Discussion of the first run
----------------------------
+The eight largest single sources at every corner are devices of the V-I
+converter. The nfix and ntail diodes (xvtoi.xnfix_diode and xvtoi.xndiode)
+lead with 4.0 and 3.9 ps at tt and 2.2 to 4.5 ps over the corners, and the
+ptail reference (xvtoi.xpref) follows with 1.6 to 2.8 ps. These three are two
+fingers of the ring's footers and have 4.1 um2 of gate each, which keeps the
+fixed and tuning shares at finger counts. The pair's tail (xtaila), the sum
+device (xsum), the fixed sinks, the pfix diode and the copy device (xcopy)
+give 0.8 to 1.9 ps each. Without the three references, the rest of the
+converter would still give 3.1 to 3.8 ps and the sources outside it 2.2 to 3.0
+ps, or 3.8 to 4.9 ps in all. The 3 ps goal therefore needs lower flicker noise
+across the whole converter. At slow the sources outside the converter already
+give 3.0 ps, and the ring's own headers, footers and inverters alone give 2.6
+ps. At fast the thermal noise of xbuffer.xn4 and of the three run switches
+(xring.xrun0 to xrun2) came out negative and was taken as zero.
 
-The estimate of about 69 ps that the design review of the first loop made for
-its ring rested on the same cause. The nbias diode of the beta
-multiplier is mirrored into every header and footer at once, and its flicker
-noise becomes frequency noise through all three stages. The budget puts the
-free-running phase noise 3 dB above that estimate, because it takes the
-frequency sensitivity of ntail and ptail from simulation and adds the V-I
-converter's own diodes. The figures are far over the specification's 12 ps at
-every corner, and no loop gain within the usable window changes that.
+With the tt code table the loop gain at N = 24 is 0.97 at tt, 0.90 at slow
+and 1.47 at fast by these equations. Slow sits at the lower edge of the
+usable window of 0.9 to 1.4 and fast just above it. A higher gain lowers the
+jitter at every corner, by 1.9 ps at tt from g = 0.9 to 1.4.
 
-Today's V-I converter has no low-pass on nbias. Leaving the bias generator
-out, which is the limit of a perfect filter, still leaves 30 to 37 ps. The V-I
-converter's ntail and ptail diodes and its fixed-current device carry most of
-that. They have 0.5 to 6 um^2 of gate, under the 8 um^2 that the V-I
-converter's budget asks for.
-
-The ring's own devices give -92.2, -93.5 and -90.0 dBc/Hz at 1 MHz at tt,
-slow and fast, inside the ring budget of -90 dBc/Hz at tt and -88 dBc/Hz at
-slow, and 3.2 to 3.8 ps of jitter. The inverters are 1.1 to 2.4 ps of that,
-and their gate length is the only length that the choice between 0.15 um and
-twice it would move. The budget therefore does not need the ring inverters at
-twice the minimum length, and the minimum length of 0.15 um can stay. The
-headers and footers, already longer, are the larger part of the ring's own
-noise. The design must first lower the bias and V-I converter noise by
-filtering and larger gate areas, and the budget must then be run again on
-the resized circuits.
-
-The measured pump current follows vdd over R, so with the tt code table the
-loop gain at N = 24 is 0.83 at slow and 1.76 at fast, outside the usable
-window of 0.9 to 1.4. The margin from these equations is still 56.7 degrees
-at fast.
+The single tail of commit f1ac3e4 gave 24.9, 30.8 and 22.3 ps at tt, slow
+and fast by the same method. The sign-off figure is the model bench's own run
+of this budget, given in the jitter row of the README's results table.
 
 Limits of the estimate
 ----------------------
@@ -370,14 +239,15 @@ Limits of the estimate
   stages settle to their DC values at each state rather than following the
   transient.
 - Flicker noise reaches the phase only through the mean of the effective ISF.
-- The free-running L(f) of today's circuits reaches -8 dBc/Hz at 10 kHz,
-  where the small-angle form is rough for the free-running oscillator. The
-  closed-loop output there is -87 dBc/Hz, where the form holds.
+- The free-running L(f) reaches -17 to -22 dBc/Hz at 10 kHz, where the
+  small-angle form is rough for the free-running oscillator. The closed-loop
+  output there is -96 to -101 dBc/Hz, where the form holds.
 - A tt run with kicks of 1.5 fC in place of 3 fC (`cd benches && python3 -m
   pllbench.jitter --corner tt --kick-fc 1.5` at aabd25d) gave Gamma_rms of
   2.565 against 2.567 and the same ring devices' L at 1 MHz within 0.02 dB,
-  so the kicks lie inside the linear range.
+  so the kicks lie inside the linear range. It was not repeated on the split
+  tail, whose p0 carries about three times that capacitance, so the same kick
+  is a smaller step there.
 - At tt the mean ISF from the kicks and from a steady current into p0 are
-  both under 0.3 % of the rms ISF and differ in sign, which is the
-  resolution of the kick run. At slow they agree within 9 % and at fast
-  within 7 %.
+  0.4 % and 0.7 % of the rms ISF with the same sign, which is the resolution
+  of the kick run. At slow they agree within 0.3 % and at fast within 4 %.
