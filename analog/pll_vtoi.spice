@@ -50,7 +50,7 @@ xsum psum psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd
 xcopy ntail psum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 2.5 x the sum, tuning share under 40 % at the top of the window
 
 * tuning references
-xndiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two tuning footer fingers, at twice the footer's length for low flicker noise
+xndiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two tuning footer fingers
 xpref ptail ntail vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ matches xndiode
 xpdiode ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.32 l=0.7 nf=2 ad=2.3664 as=4.7328 pd=16.9 ps=33.8 $ two tuning header fingers
 .ends pll_vtoi
