@@ -75,12 +75,13 @@ Runs
 
 Every figure below comes from the schematic netlists with the estimated wire
 loads. The oscillator group's figures come from the analog blocks and benches
-of commit a8474ee, with the ring's split tail and the bank's tied off plates.
-Every other figure comes from commit 164a604, whose oscillator group had a
-single tail. Commit 1518af7, which added the crossing targets, changes
-neither. Each bench ran once at each crossing with the commands above, with
-``-j 1``, an ``--out`` folder under build/ and, for the pump,
-``--samples 0``. The check decks ran through
+of commit ec14384, the final netlists of the split-tail group. Every other
+figure comes from commit 164a604, whose oscillator group had a single tail.
+Commit 1518af7, which added the crossing targets, changes neither. Each bench
+ran once at each crossing with the commands above, with ``-j 1``, an
+``--out`` folder under build/ and, for the pump, ``--samples 0``. At
+slow_cold the vco figures come instead from the slow corner's -40 C rows in
+the sign-off run of ec14384. The check decks ran through
 ``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as
 ``make divider-check CORNER=CROSSING`` and the other check targets), and the
 cp_amp and cp_match decks also at tt, slow and fast for comparison.
@@ -187,17 +188,17 @@ so its nominal figure is given without a verdict.
 Oscillator group
 ----------------
 
-The vco bench ran on the rebuilt group of commit a8474ee, schematic, with the
+The vco bench ran on the final group of commit ec14384, schematic, with the
 netlist's wire loads of 22, 20 and 26 fF on p0, p1 and p2. The ring's headers
 and footers are split into 14 fixed fingers on nfix and pfix and 6 tuning
-fingers on ntail and ptail, and each bank's off plates are tied to their ring
-node. fast_hot ran with the command above. slow_cold ran as the slow
-corner's own -40 C rows
-(``signoff sim signoff/pll.toml vco --corner slow -j 1``, which also runs the
-slow corner), and the passives crossings with
-``make crossing-passives BENCH=vco``. Every row holds at every crossing. At
-slow_cold the rows range_high_cold, bank_ratio_cold and band_top_at_vcal_cold
-take the figures of range_high, bank_ratio and band_top_at_vcal.
+fingers on ntail and ptail, the fixed footers are 0.5 um long, each fixed
+sink's drain sits behind 1 kohm and 1.8 pF, and each bank's off plates are
+tied to their ring node. slow_cold is the slow corner's bench at -40 C in the
+sign-off run of ec14384, where the rows range_high_cold, bank_ratio_cold and
+band_top_at_vcal_cold take the figures of range_high, bank_ratio and
+band_top_at_vcal. fast_hot ran with the command above (with ``-j 1``), and
+the passives crossings with ``make crossing-passives BENCH=vco``. Every row
+is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -210,90 +211,96 @@ take the figures of range_high, bank_ratio and band_top_at_vcal.
      - slow_passives_low
    * - range_low (GHz)
      - at most 0.8
-     - 0.268
-     - 0.439
-     - 0.295
-     - 0.436
+     - 0.307
+     - 0.467
+     - 0.337
+     - 0.465
    * - range_high (GHz)
      - at least 1.2
-     - 1.639
-     - 2.712
-     - 2.939
-     - 2.085
+     - 1.672
+     - 2.390
+     - 2.461
+     - 1.960
    * - band_overlap (%)
      - at least 10
-     - 30.0
-     - 33.5
-     - 37.5
-     - 29.2
+     - 34.2
+     - 45.3
+     - 45.4
+     - 32.9
    * - band_span (%)
      - at least 22
-     - 41.1
-     - 28.9
-     - 36.1
-     - 30.9
+     - 44.4
+     - 43.4
+     - 49.2
+     - 35.6
    * - bank_ratio
      - at least 2.9
-     - 4.20
-     - 4.31
-     - 6.87
-     - 3.49
+     - 3.73
+     - 3.53
+     - 4.86
+     - 3.07
    * - band_top_at_vcal (GHz)
      - at least 1.2
-     - 1.445
-     - 2.490
-     - 2.693
-     - 1.914
+     - 1.468
+     - 2.162
+     - 2.183
+     - 1.794
    * - band_bottom_at_vcal (GHz)
      - at most 0.8
-     - 0.344
-     - 0.578
-     - 0.392
-     - 0.548
+     - 0.394
+     - 0.613
+     - 0.449
+     - 0.585
    * - clock_edge (ps)
      - at most 100
-     - 82.7
+     - 82.6
      - 75.2
-     - 60.2
+     - 60.1
      - 83.3
    * - largest band step at vcal (%)
      -
-     - 9.07
-     - 8.01
-     - 12.93
-     - 7.18
+     - 8.11
+     - 6.48
+     - 10.81
+     - 6.24
    * - centring of the bank at vcal (%)
      -
-     - -28.0
-     - 22.4
-     - 4.9
-     - 4.5
+     - -22.4
+     - 17.5
+     - 1.1
+     - 4.6
    * - band nearest 1.2 GHz at vcal
      -
-     - 2
-     - 14
+     - 3
+     - 11
+     - 7
      - 8
-     - 9
    * - gain near 1.2 GHz at vcal (MHz/V)
      -
-     - 698
-     - 625
-     - 721
-     - 587
+     - 705
+     - 741
+     - 799
+     - 616
    * - oscillator group power near 1.2 GHz (mW)
      -
-     - 5.73
-     - 6.93
-     - 7.30
-     - 6.74
+     - 6.34
+     - 7.53
+     - 8.09
+     - 7.42
+   * - start-up to the first clk_out edge (ps)
+     -
+     - 535
+     - 434
+     - 390
+     - 507
 
-The gain and power are those of the band nearest 1.2 GHz, at 1.230, 1.187,
-1.195 and 1.193 GHz in the order of the columns. With capacitors high at
-fast_passives_high the bank spans 6.87 between band 0 and band 31 at vcal,
-and its largest step of 12.9 % is the widest of any case, while adjacent
-bands still overlap by 37.5 %. The single-tail group of 164a604 missed two
-rows at slow_passives_low, bank_ratio at 2.80 and band_span at 20.8 %. The
-rebuilt group meets both there, at 3.49 and 30.9 %.
+The gain, power and start-up are those of the band nearest 1.2 GHz, at
+1.182, 1.207, 1.199 and 1.216 GHz in the order of the columns. The row with
+least margin is bank_ratio at slow_passives_low, 3.07 against 2.9, where the
+bank's capacitors sit at their low corner. With capacitors high at
+fast_passives_high the bank spans 4.86 between band 0 and band 31 at vcal,
+and its largest step of 10.8 % is the widest of any case, while adjacent
+bands still overlap by 45.4 %.
 
 Check decks
 -----------
@@ -429,7 +436,7 @@ beta multiplier's present one, that brings both crossings under 5 %. More
 beta share flattens fast_passives_high and steepens slow_passives_low, and
 less does the opposite. A mend needs cores whose temperature slopes track
 the passives, which is a redesign of the bias, not a trim. The pump and
-lockwin benches (164a604) and the vco bench (a8474ee) at both crossings take
+lockwin benches (164a604) and the vco bench (ec14384) at both crossings take
 their bias from this pll_bias and meet every row.
 
 pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
@@ -464,9 +471,9 @@ Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
 edge at slow_cold and slow_passives_low, and the deck fails. It fails the
 same way at the slow corner itself (``make divider-check CORNER=slow``, 302 s
 of CPU), so this is not a crossing case. The 3.5 GHz case stands for the
-runaway at the fast corner, where it passes. On ss transistors the rebuilt
-ring reaches at most 1.639 GHz at slow_cold and 2.085 GHz at
-slow_passives_low over the control window (vco bench, a8474ee), and the
+runaway at the fast corner, where it passes. On ss transistors the final
+ring reaches at most 1.672 GHz at slow_cold and 1.960 GHz at
+slow_passives_low over the control window (vco bench, ec14384), and the
 2.5 GHz chain counts every edge, but the ring's frequency with vctrl at vdd
 was not measured there. The deck runs both chains at every corner, so its
 failure at ss is listed in signoff/pending.
@@ -484,8 +491,9 @@ CPU time
 --------
 
 CPU seconds of each run (user and system) on the shared machine, whose load
-was 7 to 10 on 8 cores during the runs of 164a604 and 3 to 5 during the vco
-runs of a8474ee:
+was 7 to 10 on 8 cores during the runs of 164a604 and 1 to 3 during the vco
+runs of ec14384. The vco bench at slow_cold ran inside the sign-off run, whose
+run folder took 200 s of wall time on a fully loaded machine:
 
 .. list-table::
    :header-rows: 1
@@ -501,10 +509,10 @@ runs of a8474ee:
      - 26 (one run of both)
      - 26 (one run of both)
    * - vco
-     - 431 (with the slow corner)
-     - 201
-     - 537 (one run of both, about 355)
-     - 537 (one run of both, about 180)
+     - 200 s of wall time (sign-off run)
+     - 157
+     - 447 (one run of both, about 285)
+     - 447 (one run of both, about 160)
    * - pump (no samples)
      - 272
      - 240
