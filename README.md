@@ -87,7 +87,7 @@ The whole transistor loop is run outside sign-off with `make loop CORNER=...`. I
 
 Time of each bench in the same run, all corners together, in minutes: vco 14.2, pump 23.9 (three corners and 8 mismatch samples at tt), lockwin 4.9, pfd 0.7, loop 47.0, drift 12.8, model 22.7, bias 0.8, logic 2.0. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run. The three planted faults then took 863 s of wall time, and each was caught. The whole `.ci/run` took 32.6 minutes on 8 cores and 152.7 minutes of CPU (9038 s user, 127 s system), inside the 160 minutes that CI is allowed. The split tail added the drift bench and about 10 minutes to the model and oscillator benches, against 142 CPU minutes in the run of 5008304. No 2-core run was made; the same CPU spread over 2 cores would need about 76 minutes.
 
-The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, `make plots` on ec14384), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4, before the split tail, not run again) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384).
+The plots in doc/ are from the schematic at tt: the tuning curves of all 32 bands (doc/vco_tuning_tt.png, `make plots` on ec14384, which gives the same tt figures as the sign-off run), the lock transient of the whole transistor loop (doc/lock_transient_tt.png, `make loop CORNER=tt` on the analog blocks of f1ac3e4, before the split tail, not run again) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384).
 
 ## Set-up and use
 
