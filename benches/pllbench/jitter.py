@@ -183,8 +183,8 @@ def line_sensitivities(moves, shifts):
     """Frequency per volt on each gate line, solved from the nudged copies.
 
     A nudge moves other lines too (ntail drives ptail through xpref), so the lines are separated
-    by a solve. Each nudge must move its own line by
-    1 to 20 mV, and the nudges must not move the lines together.
+    by a solve. Each nudge must move its own line by 1 to 20 mV, and the nudges must not move the
+    lines together.
     """
     moves = np.asarray(moves, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
