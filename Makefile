@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff loop vco pump lockwin pfd plots divider-check cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff layout loop vco pump lockwin pfd plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
@@ -35,13 +35,25 @@ plots: setup
 	VCO_FULL_GRID=1 signoff sim signoff/pll.toml vco --corner $(CORNER)
 	$(PYTHON) benches/pllbench/plot_vco.py $(VCO_RUN)/vco_curves.csv --output doc/vco_tuning_tt.png
 
+# drawn cells: each Magic script writes its GDS into build/gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := pll_ring pll_bank
+
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@ || { tail -20 build/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+
 # tests: unit tests of the measurements, then the whole sign-off of every configuration
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 divider-check:

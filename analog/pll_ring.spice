@@ -12,7 +12,6 @@ xrun0 n0 run f0 vss sky130_fd_pr__nfet_01v8 w=45.9 l=0.15 ad=13.311 as=13.311 pd
 xfoot_fixed0 f0 nfix vss vss sky130_fd_pr__nfet_01v8 w=57.12 l=0.5 nf=14 ad=8.282 as=9.466 pd=61.18 ps=69.92 $ 14 fingers at 0.5 um, 7 x the nfix diode
 xfoot_tune0 f0 ntail vss vss sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=6 ad=3.55 as=4.733 pd=26.22 ps=34.96 $ 6 tuning fingers, 3 x the ntail diode
 xhold0 p0 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls p0 high while stopped
-cwire0 p0 vss 22f $ estimated until drawn: 110 um of metal2 (stage 0 to stage 1 and the buffer, across bank 0) at 0.2 ff/um
 
 * stage 1
 xhead_fixed1 h1 pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.12 l=0.35 nf=14 ad=8.282 as=9.466 pd=61.18 ps=69.92 $ 14 fingers, 7 x the pfix diode
@@ -23,7 +22,6 @@ xrun1 n1 vdd f1 vss sky130_fd_pr__nfet_01v8 w=45.9 l=0.15 ad=13.311 as=13.311 pd
 xfoot_fixed1 f1 nfix vss vss sky130_fd_pr__nfet_01v8 w=57.12 l=0.5 nf=14 ad=8.282 as=9.466 pd=61.18 ps=69.92 $ 14 fingers at 0.5 um, 7 x the nfix diode
 xfoot_tune1 f1 ntail vss vss sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=6 ad=3.55 as=4.733 pd=26.22 ps=34.96 $ 6 tuning fingers, 3 x the ntail diode
 xhold1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off copy of the hold device
-cwire1 p1 vss 20f $ estimated until drawn: 100 um of metal2 (stage 1 to stage 2, across bank 1) at 0.2 ff/um
 
 * stage 2
 xhead_fixed2 h2 pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.12 l=0.35 nf=14 ad=8.282 as=9.466 pd=61.18 ps=69.92 $ 14 fingers, 7 x the pfix diode
@@ -34,5 +32,4 @@ xrun2 n2 vdd f2 vss sky130_fd_pr__nfet_01v8 w=45.9 l=0.15 ad=13.311 as=13.311 pd
 xfoot_fixed2 f2 nfix vss vss sky130_fd_pr__nfet_01v8 w=57.12 l=0.5 nf=14 ad=8.282 as=9.466 pd=61.18 ps=69.92 $ 14 fingers at 0.5 um, 7 x the nfix diode
 xfoot_tune2 f2 ntail vss vss sky130_fd_pr__nfet_01v8 w=24.48 l=0.5 nf=6 ad=3.55 as=4.733 pd=26.22 ps=34.96 $ 6 tuning fingers, 3 x the ntail diode
 xhold2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off copy of the hold device
-cwire2 p2 vss 26f $ estimated until drawn: 130 um of metal2 (stage 2 back to stage 0, across bank 2) at 0.2 ff/um
 .ends pll_ring
