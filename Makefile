@@ -39,7 +39,12 @@ plots: setup
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := pll_ring pll_bank
 
-layout: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+layout: $(addprefix build/extracted/,$(addsuffix .spice,$(LAYOUT_CELLS)))
+
+# the benches simulate the drawn blocks from the sign-off's own extraction
+build/extracted/%.spice: build/gds/%.gds analog/%.spice
+	signoff extract signoff/ring.toml $*
+	test -s $@
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
@@ -103,17 +108,13 @@ icp-table: setup
 	$(PYTHON) model/icp_table.py
 
 # oscillator group: bias bench, tail-current noise, ring wire load doubled
-.PHONY: bias osc-noise vco-wire-doubled
+.PHONY: bias osc-noise
 
 bias: setup
 	signoff sim signoff/pll.toml bias --corner $(CORNER)
 
-osc-noise:
+osc-noise: layout
 	benches/run_deck.sh benches/osc_noise.sp $(CORNER)
-
-# the slow corner also runs its -40 C crossing rows
-vco-wire-doubled: setup
-	VCO_WIRE_SCALE=2 signoff sim signoff/pll.toml vco --corner $(CORNER) --out build/signoff/vco_wire_doubled_$(CORNER)
 
 # jitter budget of the oscillator group at 1.2 GHz, an estimate from the schematic
 .PHONY: jitter

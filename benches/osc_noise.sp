@@ -3,8 +3,8 @@ pll_vtoi check: relative noise of the ring's total current from nfix, ntail, pfi
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_bias.spice
 .include ../../../analog/pll_vtoi.spice
-.include ../../../analog/pll_ring.spice
-.include ../../../analog/pll_bank.spice
+.include ../../../build/extracted/pll_ring.spice
+.include ../../../build/extracted/pll_bank.spice
 .include ../../../analog/pll_buffer.spice
 .include ../../../analog/pll_osc.spice
 

@@ -67,12 +67,27 @@ def defined_cells(path):
 
 UPPER_LEVELS = ("pll_osc", "pll_core")
 
+# leaf blocks with a layout, simulated from their extraction (make layout)
+DRAWN = ("pll_ring", "pll_bank")
+
+
+def block_netlist(name):
+    """Netlist file of one leaf block: the extraction of a drawn block, else its schematic."""
+    root = project_root()
+    if name in DRAWN:
+        path = root / "build" / "extracted" / (name + ".spice")
+        if not path.is_file():
+            raise SimulationError("extracted netlist missing: %s (make layout)" % path)
+        return path
+    return root / "analog" / (name + ".spice")
+
 
 def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
     """Include lines for a deck: models, the handed-over cells, kit cells, the other blocks.
 
     signoff hands over the bench's own cell (schematic or extracted). Every other
-    leaf block comes from analog/, and the upper levels named in analog come last.
+    leaf block comes from analog/, or from build/extracted/ once drawn, and the upper
+    levels named in analog come last.
     A block named in stand_ins comes from stand_in_dir instead, ahead of the upper levels.
     """
     unknown = set(analog) - set(UPPER_LEVELS)
@@ -83,11 +98,10 @@ def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
     lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
     have = defined_cells(c.netlist)
     upper = set(analog) - set(stand_ins)
-    for path in sorted((project_root() / "analog").glob("pll_*.spice")):
-        name = path.stem
+    for name in sorted(path.stem for path in (project_root() / "analog").glob("pll_*.spice")):
         if name in UPPER_LEVELS or name in have or name in stand_ins:
             continue
-        lines.append(".include %s" % path)
+        lines.append(".include %s" % block_netlist(name))
     for name in stand_ins:
         path = Path(stand_in_dir) / (name + ".spice")
         if not path.is_file():

@@ -20,10 +20,9 @@ LIMITS = "signoff/pll.limits.toml"
 
 
 def block_file(name, transistor):
-    root = ngspice.project_root()
     if name in transistor:
-        return root / "analog" / (name + ".spice")
-    return root / "model" / "behavioural" / (name + ".spice")
+        return ngspice.block_netlist(name)
+    return ngspice.project_root() / "model" / "behavioural" / (name + ".spice")
 
 
 def write_netlist(path, transistor, leave_out=()):

@@ -1,8 +1,6 @@
 import csv
-import dataclasses
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -352,23 +350,8 @@ def full_grid(value):
     raise ValueError("VCO_FULL_GRID must be 0 or 1, not %r" % value)
 
 
-def wire_scaled(c, scale):
-    """The corner with every estimated ring wire load of its netlist multiplied by scale."""
-    pattern = re.compile(r"^(cwire\d+\s+\S+\s+\S+\s+)([0-9.]+)f\b", re.M | re.I)
-    text, count = pattern.subn(lambda m: "%s%gf" % (m.group(1), float(m.group(2)) * scale),
-                               c.netlist.read_text())
-    if count == 0:
-        raise ngspice.SimulationError("no ring wire load to scale in %s" % c.netlist)
-    path = Path(c.workdir) / "wire_scaled_cells.spice"
-    path.write_text(text)
-    return dataclasses.replace(c, netlist=path)
-
-
 def run():
     c = ngspice.corner()
-    scale = os.environ.get("VCO_WIRE_SCALE")
-    if scale:
-        c = wire_scaled(c, float(scale))
     voltages, curves = sweep(c, full_grid(os.environ.get("VCO_FULL_GRID")))
     write_curves(Path(c.workdir) / "vco_curves.csv", voltages, curves)
     figures = figures_of(c, voltages, curves)
