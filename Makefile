@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
@@ -31,9 +32,10 @@ vco pump lockwin pfd: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # the plot needs every band over the whole grid, which the sign-off sweep leaves out
-plots: setup
+plots: setup layout
 	VCO_FULL_GRID=1 signoff sim signoff/pll.toml vco --corner $(CORNER)
 	$(PYTHON) benches/pllbench/plot_vco.py $(VCO_RUN)/vco_curves.csv --output doc/vco_tuning_tt.png
+	$(PYTHON_EXE) layout/plot_layout.py --out doc/ring_layout.png
 
 # drawn cells: each Magic script writes its GDS into build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
