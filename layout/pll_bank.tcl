@@ -68,45 +68,46 @@ foreach row {0 1 2 3 4} bit {3 4 2 1 0} {
     set row_y($bit) [expr {23.9 + 1.58 * $row}]
     place sky130_fd_pr__pfet_01v8 xtie$bit $tie_x $row_y($bit) 1 w 0.42 l 0.15 nf 1
 }
-foreach bit {2 1 0} width {2.86 1.43 1.07} {
-    place sky130_fd_pr__nfet_01v8 xsw$bit $switch_x $row_y($bit) 1 w $width l 0.15 nf 1
+# switch 1 shares both long guard sides, whose contacts would fall between its neighbours' contacts
+foreach bit {2 1 0} width {2.86 1.43 1.07} sides {1 0 1} {
+    place sky130_fd_pr__nfet_01v8 xsw$bit $switch_x $row_y($bit) 1 w $width l 0.15 nf 1 glc $sides grc $sides
     set switch_w($bit) $width
 }
 
 # node, metal4 over the top plates
-rect metal4 8.2 0 8.8 0.8
+rect metal4 8.3 0 8.9 0.8
 rect metal4 2.0 11.3 4.0 13.7
 rect metal4 9.5 11.3 11.2 13.7
 rect metal4 9.5 18.4 11.2 20.9
 rect metal4 2.0 24.2 4.0 26.6
-rect metal4 2.0 25.0 8.45 25.7
+rect metal4 2.0 25.0 8.55 25.7
 
 # it reaches the ties on a metal3 bus, which keeps 1.2 um from every bottom plate
-rect metal3 7.93 24.7 8.37 31.5
-via3 8.15 25.35
+rect metal3 8.03 24.7 8.47 31.5
+via3 8.25 25.35
 foreach bit {3 4 2 1 0} side {1.01 0.57 1.01 0.57 1.01} {
     set y [expr {$row_y($bit) + $side}]
-    via2 8.15 $y
-    rect metal2 8.0 [expr {$y - 0.13}] 9.3 [expr {$y + 0.13}]
+    via2 8.25 $y
+    rect metal2 8.1 [expr {$y - 0.13}] 9.3 [expr {$y + 0.13}]
     via1 9.14 $y
 }
 
 # plates 4 and 1 climb on metal3 tabs beside the capacitors
-rect metal3 13.2 11.0 14.99 11.58
-rect metal3 14.49 11.0 14.99 26.75
-via2 14.74 11.3
-rect metal2 14.6 11.17 15.7 11.43
+rect metal3 13.2 11.0 15.19 11.58
+rect metal3 14.69 11.0 15.19 26.75
+via2 14.94 11.3
+rect metal2 14.94 11.17 15.7 11.43
 via1 15.67 11.3
 set y [expr {$row_y(4) + 1.01}]
-via2 14.74 $y
-rect metal2 9.0 [expr {$y - 0.13}] 14.74 [expr {$y + 0.13}]
+via2 14.94 $y
+rect metal2 9.0 [expr {$y - 0.13}] 14.94 [expr {$y + 0.13}]
 via1 9.14 $y
 
-rect metal3 13.2 13.5 14.19 14.0
-rect metal3 13.69 13.5 14.19 29.9
+rect metal3 13.2 13.5 14.29 14.0
+rect metal3 13.79 13.5 14.29 29.9
 set y [expr {$row_y(1) + 1.01}]
-via2 13.94 $y
-rect metal2 9.0 [expr {$y - 0.13}] 13.94 [expr {$y + 0.13}]
+via2 14.04 $y
+rect metal2 9.0 [expr {$y - 0.13}] 14.04 [expr {$y + 0.13}]
 via1 9.14 $y
 via1 12.2 $y
 
@@ -150,6 +151,14 @@ via1 15.89 12.78
 rect metal2 15.89 12.65 16.73 12.91
 rect metal2 16.47 12.65 16.73 [expr {$row_y(4) + 0.79}]
 via1 16.6 [expr {$row_y(4) + 0.79}]
+
+# unused gate pads, grown to the metal1 minimum area
+rect metal1 15.745 0.6 16.035 0.925
+rect metal1 15.745 13.59 16.035 13.915
+foreach bit {0 1 2 3 4} {
+    set y [expr {$row_y($bit) + 0.79}]
+    rect metal1 8.42 [expr {$y - 0.145}] 8.725 [expr {$y + 0.145}]
+}
 
 # vss, column rail and sources
 rect metal1 16.3 0.1 16.9 20.75
@@ -198,7 +207,7 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-pin node metal4 8.2 0 8.8 0.3
+pin node metal4 8.3 0 8.9 0.3
 foreach bit {0 1 2 3 4} {
     set y [expr {$row_y($bit) + 0.79}]
     pin band$bit metal1 16.7 [expr {$y - 0.145}] 17.0 [expr {$y + 0.145}]
