@@ -10,7 +10,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# cuts with their metal, widened along x where the rules want two longer sides
+# cuts with their metal
 proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
@@ -34,7 +34,7 @@ proc via3 {x y} {
     rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
 }
 
-# x y is the lower left corner of a capacitor's metal3 and the centre of a transistor's guard ring corner
+# x y is the lower left corner of a capacitor's metal3, or of a transistor's guard ring centre line
 proc place {device name x y turn args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -57,11 +57,11 @@ place sky130_fd_pr__cap_mim_m3_1 xcap1 8.82 13.08 0 w 2.71 l 5.56
 place sky130_fd_pr__cap_mim_m3_1 xcap0 8.82 20.24 0 w 2.71 l 2.71
 place sky130_fd_pr__cap_mim_m3_1 xcap2 0.2 25.96 0 w 5.56 l 5.56
 
-# switches 4 and 3 stand in the right column
+# column switches
 place sky130_fd_pr__nfet_01v8 xsw4 15.1 0.3 0 w 11.42 l 0.15 nf 1
 place sky130_fd_pr__nfet_01v8 xsw3 15.1 13.29 0 w 5.71 l 0.15 nf 1
 
-# rows above the capacitors, ties on the left
+# rows above the capacitors
 set tie_x 8.1
 set switch_x 10.7
 foreach row {0 1 2 3 4} bit {3 4 2 1 0} {
@@ -74,7 +74,7 @@ foreach bit {2 1 0} width {2.86 1.43 1.07} sides {1 0 1} {
     set switch_w($bit) $width
 }
 
-# node, metal4 over the top plates
+# node on metal4
 rect metal4 8.3 0 8.9 0.8
 rect metal4 2.0 11.3 4.0 13.7
 rect metal4 9.5 11.3 11.2 13.7
@@ -92,7 +92,7 @@ foreach bit {3 4 2 1 0} side {1.01 0.57 1.01 0.57 1.01} {
     via1 9.14 $y
 }
 
-# plates 4 and 1 climb on metal3 tabs beside the capacitors
+# plates 4 and 1 on metal3
 rect metal3 13.2 11.0 15.19 11.58
 rect metal3 14.69 11.0 15.19 26.75
 via2 14.94 11.3
@@ -111,7 +111,7 @@ rect metal2 9.0 [expr {$y - 0.13}] 14.04 [expr {$y + 0.13}]
 via1 9.14 $y
 via1 12.2 $y
 
-# plate 0 from its top edge
+# plate 0 on metal3
 rect metal3 12.0 23.2 12.5 31.0
 set y [expr {$row_y(0) + 0.57}]
 via2 12.25 $y
@@ -119,7 +119,7 @@ rect metal2 9.0 [expr {$y - 0.13}] 12.25 [expr {$y + 0.13}]
 via1 9.14 $y
 via1 11.7 $y
 
-# plates 3 and 2 drop to metal2 beside their capacitors
+# plates 3 and 2 on metal2
 via2 6.45 17.05
 rect metal2 6.4 16.92 15.7 17.18
 via1 15.67 17.05
@@ -133,7 +133,7 @@ rect metal2 6.4 [expr {$y - 0.13}] 11.7 [expr {$y + 0.13}]
 via1 9.14 $y
 via1 11.7 $y
 
-# band lines, each gate pair joined on metal1
+# band lines
 foreach bit {2 1 0} {
     set y [expr {$row_y($bit) + 0.79}]
     rect metal1 9.555 [expr {$y - 0.145}] 11.325 [expr {$y + 0.145}]
@@ -152,7 +152,7 @@ rect metal2 15.89 12.65 16.73 12.91
 rect metal2 16.47 12.65 16.73 [expr {$row_y(4) + 0.79}]
 via1 16.6 [expr {$row_y(4) + 0.79}]
 
-# unused gate pads, grown to the metal1 minimum area
+# unused gate pads
 rect metal1 15.745 0.6 16.035 0.925
 rect metal1 15.745 13.59 16.035 13.915
 foreach bit {0 1 2 3 4} {
@@ -160,7 +160,7 @@ foreach bit {0 1 2 3 4} {
     rect metal1 8.42 [expr {$y - 0.145}] 8.725 [expr {$y + 0.145}]
 }
 
-# vss, column rail and sources
+# vss rail and sources
 rect metal1 16.3 0.1 16.9 20.75
 rect metal1 15.995 1.085 16.3 12.505
 rect metal1 15.995 14.075 16.3 19.785
@@ -168,7 +168,7 @@ foreach y {0.3 2.3 4.3 6.3 8.3 10.3 12.3 14.3 16.3 18.3 20.3} {
     mcon 16.68 $y
 }
 
-# row sources share the rail between rows 2 and 1, and row 0 uses the top strap
+# row sources
 set rail_y $row_y(1)
 rect metal1 10.55 [expr {$rail_y - 0.15}] 15.9 [expr {$rail_y + 0.15}]
 rect metal1 11.485 [expr {$row_y(2) + 1.125}] 14.345 $rail_y
@@ -194,7 +194,7 @@ via2 16.65 31.28
 rect metal2 16.47 31.14 16.83 31.91
 via1 16.6 31.78
 
-# vdd strap and the tie wells
+# vdd strap
 rect metal1 0.2 32.2 17.0 32.55
 rect metal1 8.4 31.65 9.9 32.2
 foreach x {8.6 9.1 9.6} {
