@@ -1,0 +1,260 @@
+snap internal
+drc off
+load pll_ring
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# the metal1 pad runs along the strip or bar below, which needs no more
+proc via1 {x y {along v}} {
+    if {$along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square m3 $x $y 0.185
+    square via2 $x $y 0.14
+}
+
+proc stack {x y {along v}} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    via1 $x $y $along
+    via2 $x $y
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+    port make
+}
+
+# device masters
+proc master {device args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device master_tmp {*}$args
+    set def [instance list celldef master_tmp]
+    select cell master_tmp
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    box 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+set head_fixed [master sky130_fd_pr__pfet_01v8_lvt w 4.08 l 0.35 nf 14 guard 0 topc 0]
+set head_tune [master sky130_fd_pr__pfet_01v8_lvt w 8.16 l 0.7 nf 6 guard 0 topc 0]
+set up [master sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 24 guard 0]
+set hold [master sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
+set down [master sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf 10 guard 0]
+set run [master sky130_fd_pr__nfet_01v8 w 4.59 l 0.15 nf 10 guard 0]
+set foot_fixed [master sky130_fd_pr__nfet_01v8 w 4.08 l 0.5 nf 14 guard 0 botc 0]
+set foot_tune [master sky130_fd_pr__nfet_01v8 w 4.08 l 0.5 nf 6 guard 0 botc 0]
+
+# floorplan
+set pitch 17.0
+set width 51.5
+set height 32.0
+set origin 0.2
+set track_y0 12.2
+set track_step 0.7
+# band lines from the bottom: vss p2 vdd p1 vss p0 vdd
+set track_of {0 5 1 3 2 1}
+
+proc track {line} {
+    global track_y0 track_step
+    return [expr {$track_y0 + $line * $track_step + 0.15}]
+}
+
+proc strips {x0 step count parity} {
+    set result {}
+    for {set i $parity} {$i <= $count} {incr i 2} {
+        lappend result [expr {$x0 + $i * $step}]
+    }
+    return $result
+}
+
+proc stage {k} {
+    global head_fixed head_tune up hold down run foot_fixed foot_tune
+    global pitch origin track_of
+    set x [expr {$origin + $k * $pitch}]
+    set previous [expr {($k + 2) % 3}]
+
+    # devices
+    place $foot_fixed xfoot_fixed$k [expr {$x + 5.98}] 3.495
+    place $foot_tune xfoot_tune$k [expr {$x + 14.44}] 3.495
+    place $down xdown$k [expr {$x + 3.5}] 9.65
+    place $run xrun$k [expr {$x + 9.1}] 9.105
+    place $up xup$k [expr {$x + 6.86}] 19.375
+    place $hold xhold$k [expr {$x + 13.6}] 17.9
+    place $head_tune xhead_tune$k [expr {$x + 13.67}] 26.45
+    place $head_fixed xhead_fixed$k [expr {$x + 5.58}] 28.49
+
+    # footers
+    foreach xs [concat [strips [expr {$x + 0.45}] 0.79 14 0] [strips [expr {$x + 12.07}] 0.79 6 0]] {
+        rect m1 [expr {$xs - 0.115}] 0.85 [expr {$xs + 0.115}] 1.45
+    }
+    foreach xs [concat [strips [expr {$x + 0.45}] 0.79 14 1] [strips [expr {$x + 12.07}] 0.79 6 1]] {
+        via1 $xs 4.9
+    }
+    rect m2 [expr {$x + 1.11}] 4.74 [expr {$x + 16.15}] 5.06
+    rect m1 [expr {$x + 0.45}] 5.525 [expr {$x + 11.51}] 5.785
+    rect m1 [expr {$x + 12.07}] 5.525 [expr {$x + 16.81}] 5.785
+    foreach xs {2.03 5.98 9.93} {
+        via1 [expr {$x + $xs}] 5.655 h
+    }
+    rect m1 [expr {$x + 13.87}] 5.525 [expr {$x + 14.13}] 6.46
+    via1 [expr {$x + 14.0}] 6.3
+
+    # footer node up to the run device
+    via2 [expr {$x + 10.5}] 4.9
+    rect m3 [expr {$x + 10.35}] 4.9 [expr {$x + 10.65}] 11.0
+    via2 [expr {$x + 10.5}] 11.0
+
+    # pull-down and run devices
+    foreach xs [strips [expr {$x + 1.1}] 0.48 10 1] {
+        via1 $xs 11.0
+    }
+    rect m2 [expr {$x + 1.45}] 10.84 [expr {$x + 5.55}] 11.16
+    foreach xs [strips [expr {$x + 6.7}] 0.48 10 1] {
+        via1 $xs 11.0
+    }
+    rect m2 [expr {$x + 7.05}] 10.84 [expr {$x + 11.15}] 11.16
+    foreach xs [concat [strips [expr {$x + 1.1}] 0.48 10 0] [strips [expr {$x + 6.7}] 0.48 10 0]] {
+        via1 $xs 8.3
+    }
+    rect m2 [expr {$x + 0.97}] 8.14 [expr {$x + 11.63}] 8.46
+    rect m1 [expr {$x + 0.5}] 11.545 [expr {$x + 5.9}] 11.805
+    rect m1 [expr {$x + 0.5}] 7.495 [expr {$x + 5.9}] 7.755
+    rect m1 [expr {$x + 0.5}] 7.495 [expr {$x + 0.76}] 11.805
+    rect m1 [expr {$x + 6.7}] 11.545 [expr {$x + 13.73}] 11.805
+    rect m1 [expr {$x + 6.7}] 6.405 [expr {$x + 12.04}] 6.665
+    rect m1 [expr {$x + 11.78}] 6.405 [expr {$x + 12.04}] 11.805
+
+    # ring node stubs
+    rect m1 [expr {$x + 2.87}] 11.545 [expr {$x + 3.13}] 17.325
+    stack [expr {$x + 3.0}] [track [lindex $track_of [expr {2 * $previous + 1}]]]
+    rect m2 [expr {$x + 4.3}] 10.84 [expr {$x + 4.62}] 18.06
+    via2 [expr {$x + 4.46}] [track [lindex $track_of [expr {2 * $k + 1}]]]
+
+    # run gate and hold gate
+    rect m1 [expr {$x + 13.47}] 11.545 [expr {$x + 13.73}] 17.485
+    if {$k == 0} {
+        stack [expr {$x + 13.2}] 11.675 h
+        rect m3 0 11.525 [expr {$x + 13.385}] 11.825
+    } else {
+        stack [expr {$x + 13.6}] [track 6]
+    }
+
+    # pull-up and hold devices
+    foreach xs [concat [strips [expr {$x + 1.1}] 0.48 24 1] [expr {$x + 13.36}]] {
+        via1 $xs 17.9
+    }
+    rect m2 [expr {$x + 1.45}] 17.74 [expr {$x + 13.49}] 18.06
+    foreach xs [strips [expr {$x + 1.1}] 0.48 24 0] {
+        via1 $xs 20.85
+    }
+    rect m2 [expr {$x + 0.97}] 20.69 [expr {$x + 12.75}] 21.01
+    rect m1 [expr {$x + 0.5}] 17.065 [expr {$x + 12.62}] 17.325
+    rect m1 [expr {$x + 0.5}] 21.425 [expr {$x + 12.62}] 21.685
+    rect m1 [expr {$x + 0.5}] 17.065 [expr {$x + 0.76}] 21.685
+    rect m1 [expr {$x + 13.455}] 18.315 [expr {$x + 13.745}] 18.63
+    via1 [expr {$x + 13.84}] 17.9
+    rect m2 [expr {$x + 13.68}] 16.365 [expr {$x + 14.0}] 18.06
+    via2 [expr {$x + 13.84}] [track 6]
+
+    # riser to the bank
+    via2 [expr {$x + 8.5}] 17.9
+    rect m3 [expr {$x + 8.35}] 17.9 [expr {$x + 8.65}] 32.0
+
+    # headers
+    foreach xs [concat [strips [expr {$x + 1.1}] 0.64 14 1] [strips [expr {$x + 10.7}] 0.99 6 1]] {
+        via1 $xs 27.08
+    }
+    rect m2 [expr {$x + 1.61}] 26.92 [expr {$x + 15.78}] 27.24
+    via2 [expr {$x + 2.0}] 27.08
+    rect m3 [expr {$x + 1.85}] 20.85 [expr {$x + 2.15}] 27.08
+    via2 [expr {$x + 2.0}] 20.85
+    rect m1 [expr {$x + 1.1}] 26.195 [expr {$x + 10.06}] 26.455
+    foreach xs {3.0 7.0} {
+        via1 [expr {$x + $xs}] 26.325 h
+    }
+    rect m1 [expr {$x + 10.7}] 22.115 [expr {$x + 16.64}] 22.375
+    foreach xs {12.0 15.0} {
+        via1 [expr {$x + $xs}] 22.245 h
+    }
+    foreach xs [concat [strips [expr {$x + 1.1}] 0.64 14 0] [strips [expr {$x + 10.7}] 0.99 6 0]] {
+        rect m1 [expr {$xs - 0.115}] 30.6 [expr {$xs + 0.115}] 31.05
+    }
+}
+
+for {set k 0} {$k < 3} {incr k} {
+    stage $k
+}
+
+# supply rails and taps
+rect m1 0 0 $width 0.9
+rect ptap 0.3 0.25 [expr {$width - 0.3}] 0.65
+rect li 0.42 0.365 [expr {$width - 0.42}] 0.535
+rect psc 0.5 0.365 [expr {$width - 0.5}] 0.535
+rect mcon 0.5 0.365 [expr {$width - 0.5}] 0.535
+rect nwell 0 17.0 $width $height
+rect m1 0 31.0 $width 31.9
+rect ntap 0.3 31.25 [expr {$width - 0.3}] 31.65
+rect li 0.42 31.365 [expr {$width - 0.42}] 31.535
+rect nsc 0.5 31.365 [expr {$width - 0.5}] 31.535
+rect mcon 0.5 31.365 [expr {$width - 0.5}] 31.535
+
+# ring tracks between shields
+foreach line {1 3 5} {
+    set y [expr {[track $line] - 0.15}]
+    rect m3 0.7 $y [expr {$width - 0.7}] [expr {$y + 0.3}]
+}
+foreach line {2 6} {
+    set y [expr {[track $line] - 0.15}]
+    rect m3 0 $y [expr {$width - 0.7}] [expr {$y + 0.3}]
+}
+foreach line {0 4} {
+    set y [expr {[track $line] - 0.15}]
+    rect m3 0.7 $y $width [expr {$y + 0.3}]
+}
+rect m3 0 [expr {[track 2] - 0.15}] 0.4 31.635
+stack 0.2 31.45
+rect m3 [expr {$width - 0.4}] 0.265 $width [expr {[track 4] + 0.15}]
+stack [expr {$width - 0.2}] 0.45
+
+# bias straps
+foreach {name y} {nfix 5.655 ntail 6.3 ptail 22.245 pfix 26.325} {
+    rect m2 0 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+    pin $name m2 0 [expr {$y - 0.16}] 0.3 [expr {$y + 0.16}]
+}
+
+# ports
+pin run m3 0 11.525 0.3 11.825
+pin vdd m1 0 31.0 0.9 31.9
+pin vss m1 0 0 0.9 0.9
+for {set k 0} {$k < 3} {incr k} {
+    set xc [expr {$origin + $k * $pitch + 8.5}]
+    pin p$k m3 [expr {$xc - 0.15}] 31.7 [expr {$xc + 0.15}] $height
+}
+
+select top cell
+gds write pll_ring.gds
+quit -noprompt
