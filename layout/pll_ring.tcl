@@ -61,20 +61,20 @@ proc place {def name x y} {
 
 set head_fixed [master sky130_fd_pr__pfet_01v8_lvt w 4.08 l 0.35 nf 14 guard 0 topc 0]
 set head_tune [master sky130_fd_pr__pfet_01v8_lvt w 8.16 l 0.7 nf 6 guard 0 topc 0]
-set up [master sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 24 guard 0]
+set up [master sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 24 guard 0 viasrc +35 viadrn -35]
 set hold [master sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
-set down [master sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf 10 guard 0]
-set run [master sky130_fd_pr__nfet_01v8 w 4.59 l 0.15 nf 10 guard 0]
+set down [master sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf 10 guard 0 viasrc -35 viadrn +35]
+set run [master sky130_fd_pr__nfet_01v8 w 4.59 l 0.15 nf 10 guard 0 viasrc -45 viadrn +45]
 set foot_fixed [master sky130_fd_pr__nfet_01v8 w 4.08 l 0.5 nf 14 guard 0 botc 0]
 set foot_tune [master sky130_fd_pr__nfet_01v8 w 4.08 l 0.5 nf 6 guard 0 botc 0]
 
 # floorplan
 set pitch 17.0
 set width 51.5
-set height 32.0
+set height 33.2
 set origin 0.2
 set track_y0 12.2
-set track_step 0.7
+set track_step 0.9
 # band lines from the bottom: vss p2 vdd p1 vss p0 vdd
 set track_of {0 5 1 3 2 1}
 
@@ -102,10 +102,10 @@ proc stage {k} {
     place $foot_tune xfoot_tune$k [expr {$x + 14.44}] 3.495
     place $down xdown$k [expr {$x + 3.5}] 9.65
     place $run xrun$k [expr {$x + 9.1}] 9.105
-    place $up xup$k [expr {$x + 6.86}] 19.375
-    place $hold xhold$k [expr {$x + 13.6}] 17.9
-    place $head_tune xhead_tune$k [expr {$x + 13.67}] 26.45
-    place $head_fixed xhead_fixed$k [expr {$x + 5.58}] 28.49
+    place $up xup$k [expr {$x + 6.86}] 20.575
+    place $hold xhold$k [expr {$x + 13.6}] 19.1
+    place $head_tune xhead_tune$k [expr {$x + 13.67}] 27.65
+    place $head_fixed xhead_fixed$k [expr {$x + 5.58}] 29.69
 
     # footers
     foreach xs [concat [strips [expr {$x + 0.45}] 0.79 14 0] [strips [expr {$x + 12.07}] 0.79 6 0]] {
@@ -149,13 +149,13 @@ proc stage {k} {
     rect m1 [expr {$x + 11.78}] 6.405 [expr {$x + 12.04}] 11.805
 
     # ring node stubs
-    rect m1 [expr {$x + 2.87}] 11.545 [expr {$x + 3.13}] 17.325
+    rect m1 [expr {$x + 2.87}] 11.545 [expr {$x + 3.13}] 18.525
     stack [expr {$x + 3.0}] [track [lindex $track_of [expr {2 * $previous + 1}]]]
-    rect m2 [expr {$x + 4.3}] 10.84 [expr {$x + 4.62}] 18.06
+    rect m2 [expr {$x + 4.3}] 10.84 [expr {$x + 4.62}] 19.26
     via2 [expr {$x + 4.46}] [track [lindex $track_of [expr {2 * $k + 1}]]]
 
     # run gate and hold gate
-    rect m1 [expr {$x + 13.47}] 11.545 [expr {$x + 13.73}] 17.485
+    rect m1 [expr {$x + 13.47}] 11.545 [expr {$x + 13.73}] 18.685
     if {$k == 0} {
         stack [expr {$x + 13.2}] 11.675 h
         rect m3 0 11.525 [expr {$x + 13.385}] 11.825
@@ -165,43 +165,43 @@ proc stage {k} {
 
     # pull-up and hold devices
     foreach xs [concat [strips [expr {$x + 1.1}] 0.48 24 1] [expr {$x + 13.36}]] {
-        via1 $xs 17.9
+        via1 $xs 19.1
     }
-    rect m2 [expr {$x + 1.45}] 17.74 [expr {$x + 13.49}] 18.06
+    rect m2 [expr {$x + 1.45}] 18.94 [expr {$x + 13.49}] 19.26
     foreach xs [strips [expr {$x + 1.1}] 0.48 24 0] {
-        via1 $xs 20.85
+        via1 $xs 22.05
     }
-    rect m2 [expr {$x + 0.97}] 20.69 [expr {$x + 12.75}] 21.01
-    rect m1 [expr {$x + 0.5}] 17.065 [expr {$x + 12.62}] 17.325
-    rect m1 [expr {$x + 0.5}] 21.425 [expr {$x + 12.62}] 21.685
-    rect m1 [expr {$x + 0.5}] 17.065 [expr {$x + 0.76}] 21.685
-    rect m1 [expr {$x + 13.455}] 18.315 [expr {$x + 13.745}] 18.63
-    via1 [expr {$x + 13.84}] 17.9
-    rect m2 [expr {$x + 13.68}] 16.365 [expr {$x + 14.0}] 18.06
+    rect m2 [expr {$x + 0.97}] 21.89 [expr {$x + 12.75}] 22.21
+    rect m1 [expr {$x + 0.5}] 18.265 [expr {$x + 12.62}] 18.525
+    rect m1 [expr {$x + 0.5}] 22.625 [expr {$x + 12.62}] 22.885
+    rect m1 [expr {$x + 0.5}] 18.265 [expr {$x + 0.76}] 22.885
+    rect m1 [expr {$x + 13.455}] 19.515 [expr {$x + 13.745}] 19.83
+    via1 [expr {$x + 13.84}] 19.1
+    rect m2 [expr {$x + 13.68}] 17.565 [expr {$x + 14.0}] 19.26
     via2 [expr {$x + 13.84}] [track 6]
 
     # riser to the bank
-    via2 [expr {$x + 8.5}] 17.9
-    rect m3 [expr {$x + 8.35}] 17.9 [expr {$x + 8.65}] 32.0
+    via2 [expr {$x + 8.5}] 19.1
+    rect m3 [expr {$x + 8.35}] 19.1 [expr {$x + 8.65}] 33.2
 
     # headers
     foreach xs [concat [strips [expr {$x + 1.1}] 0.64 14 1] [strips [expr {$x + 10.7}] 0.99 6 1]] {
-        via1 $xs 27.08
+        via1 $xs 28.28
     }
-    rect m2 [expr {$x + 1.61}] 26.92 [expr {$x + 15.78}] 27.24
-    via2 [expr {$x + 2.0}] 27.08
-    rect m3 [expr {$x + 1.85}] 20.85 [expr {$x + 2.15}] 27.08
-    via2 [expr {$x + 2.0}] 20.85
-    rect m1 [expr {$x + 1.1}] 26.195 [expr {$x + 10.06}] 26.455
+    rect m2 [expr {$x + 1.61}] 28.12 [expr {$x + 15.78}] 28.44
+    via2 [expr {$x + 2.0}] 28.28
+    rect m3 [expr {$x + 1.85}] 22.05 [expr {$x + 2.15}] 28.28
+    via2 [expr {$x + 2.0}] 22.05
+    rect m1 [expr {$x + 1.1}] 27.395 [expr {$x + 10.06}] 27.655
     foreach xs {3.0 7.0} {
-        via1 [expr {$x + $xs}] 26.325 h
+        via1 [expr {$x + $xs}] 27.525 h
     }
-    rect m1 [expr {$x + 10.7}] 22.115 [expr {$x + 16.64}] 22.375
+    rect m1 [expr {$x + 10.7}] 23.315 [expr {$x + 16.64}] 23.575
     foreach xs {12.0 15.0} {
-        via1 [expr {$x + $xs}] 22.245 h
+        via1 [expr {$x + $xs}] 23.445 h
     }
     foreach xs [concat [strips [expr {$x + 1.1}] 0.64 14 0] [strips [expr {$x + 10.7}] 0.99 6 0]] {
-        rect m1 [expr {$xs - 0.115}] 30.6 [expr {$xs + 0.115}] 31.05
+        rect m1 [expr {$xs - 0.115}] 31.8 [expr {$xs + 0.115}] 32.25
     }
 }
 
@@ -215,17 +215,19 @@ rect ptap 0.3 0.25 [expr {$width - 0.3}] 0.65
 rect li 0.42 0.365 [expr {$width - 0.42}] 0.535
 rect psc 0.5 0.365 [expr {$width - 0.5}] 0.535
 rect mcon 0.5 0.365 [expr {$width - 0.5}] 0.535
-rect nwell 0 17.0 $width $height
-rect m1 0 31.0 $width 31.9
-rect ntap 0.3 31.25 [expr {$width - 0.3}] 31.65
-rect li 0.42 31.365 [expr {$width - 0.42}] 31.535
-rect nsc 0.5 31.365 [expr {$width - 0.5}] 31.535
-rect mcon 0.5 31.365 [expr {$width - 0.5}] 31.535
+rect nwell 0 18.2 $width $height
+rect m1 0 32.2 $width 33.1
+rect ntap 0.3 32.45 [expr {$width - 0.3}] 32.85
+rect li 0.42 32.565 [expr {$width - 0.42}] 32.735
+rect nsc 0.5 32.565 [expr {$width - 0.5}] 32.735
+rect mcon 0.5 32.565 [expr {$width - 0.5}] 32.735
 
 # ring tracks between shields
+set track_left [expr {$origin + 3.0 - 0.3}]
+set track_right [expr {$origin + 2 * $pitch + 4.46 + 0.3}]
 foreach line {1 3 5} {
     set y [expr {[track $line] - 0.15}]
-    rect m3 0.7 $y [expr {$width - 0.7}] [expr {$y + 0.3}]
+    rect m3 $track_left $y $track_right [expr {$y + 0.3}]
 }
 foreach line {2 6} {
     set y [expr {[track $line] - 0.15}]
@@ -235,24 +237,24 @@ foreach line {0 4} {
     set y [expr {[track $line] - 0.15}]
     rect m3 0.7 $y $width [expr {$y + 0.3}]
 }
-rect m3 0 [expr {[track 2] - 0.15}] 0.4 31.635
-stack 0.2 31.45
+rect m3 0 [expr {[track 2] - 0.15}] 0.4 32.835
+stack 0.2 32.65
 rect m3 [expr {$width - 0.4}] 0.265 $width [expr {[track 4] + 0.15}]
 stack [expr {$width - 0.2}] 0.45
 
 # bias straps
-foreach {name y} {nfix 5.655 ntail 6.3 ptail 22.245 pfix 26.325} {
+foreach {name y} {nfix 5.655 ntail 6.3 ptail 23.445 pfix 27.525} {
     rect m2 0 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
     pin $name m2 0 [expr {$y - 0.16}] 0.3 [expr {$y + 0.16}]
 }
 
 # ports
 pin run m3 0 11.525 0.3 11.825
-pin vdd m1 0 31.0 0.9 31.9
+pin vdd m1 0 32.2 0.9 33.1
 pin vss m1 0 0 0.9 0.9
 for {set k 0} {$k < 3} {incr k} {
     set xc [expr {$origin + $k * $pitch + 8.5}]
-    pin p$k m3 [expr {$xc - 0.15}] 31.7 [expr {$xc + 0.15}] $height
+    pin p$k m3 [expr {$xc - 0.15}] 32.9 [expr {$xc + 0.15}] $height
 }
 
 select top cell
