@@ -15,7 +15,7 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# the metal1 pad runs along the strip or bar below, which needs no more
+# the metal1 pad grows along the strip or bar it lands on, since growing across would crowd the device strips
 proc via1 {x y {along v}} {
     if {$along eq "v"} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -61,6 +61,7 @@ proc place {def name x y} {
 
 set head_fixed [master sky130_fd_pr__pfet_01v8_lvt w 4.08 l 0.35 nf 14 guard 0 topc 0]
 set head_tune [master sky130_fd_pr__pfet_01v8_lvt w 8.16 l 0.7 nf 6 guard 0 topc 0]
+# inverter strips carry metal1 only near their own strap, which keeps the ring nodes off the neighbouring strips
 set up [master sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 24 guard 0 viasrc +35 viadrn -35]
 set hold [master sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
 set down [master sky130_fd_pr__nfet_01v8 w 3.5 l 0.15 nf 10 guard 0 viasrc -35 viadrn +35]
@@ -76,7 +77,7 @@ set origin 0.2
 set track_y0 12.2
 set track_step 0.9
 # band lines from the bottom: vss p2 vdd p1 vss p0 vdd
-set track_of {0 5 1 3 2 1}
+set node_line {5 3 1}
 
 proc track {line} {
     global track_y0 track_step
@@ -93,11 +94,12 @@ proc strips {x0 step count parity} {
 
 proc stage {k} {
     global head_fixed head_tune up hold down run foot_fixed foot_tune
-    global pitch origin track_of
+    global pitch origin node_line
     set x [expr {$origin + $k * $pitch}]
     set previous [expr {($k + 2) % 3}]
 
     # devices
+    # footers and headers sit 0.155 and 0.18 um off their diffusion centre, because only one side has gate contacts
     place $foot_fixed xfoot_fixed$k [expr {$x + 5.98}] 3.495
     place $foot_tune xfoot_tune$k [expr {$x + 14.44}] 3.495
     place $down xdown$k [expr {$x + 3.5}] 9.65
@@ -150,9 +152,9 @@ proc stage {k} {
 
     # ring node stubs
     rect m1 [expr {$x + 2.87}] 11.545 [expr {$x + 3.13}] 18.525
-    stack [expr {$x + 3.0}] [track [lindex $track_of [expr {2 * $previous + 1}]]]
+    stack [expr {$x + 3.0}] [track [lindex $node_line $previous]]
     rect m2 [expr {$x + 4.3}] 10.84 [expr {$x + 4.62}] 19.26
-    via2 [expr {$x + 4.46}] [track [lindex $track_of [expr {2 * $k + 1}]]]
+    via2 [expr {$x + 4.46}] [track [lindex $node_line $k]]
 
     # run gate and hold gate
     rect m1 [expr {$x + 13.47}] 11.545 [expr {$x + 13.73}] 18.685
@@ -257,6 +259,5 @@ for {set k 0} {$k < 3} {incr k} {
     pin p$k m3 [expr {$xc - 0.15}] 32.9 [expr {$xc + 0.15}] $height
 }
 
-select top cell
 gds write pll_ring.gds
 quit -noprompt
