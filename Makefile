@@ -43,6 +43,9 @@ LAYOUT_CELLS := pll_ring pll_bank
 
 layout: $(addprefix build/extracted/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 
+# signoff reads the GDS too, so make must not remove it as an intermediate
+.SECONDARY: $(addprefix build/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
 # the benches simulate the drawn blocks from the sign-off's own extraction
 build/extracted/%.spice: build/gds/%.gds analog/%.spice
 	signoff extract signoff/ring.toml $*
