@@ -15,7 +15,7 @@ xfilter_cap2 vss nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8
 * 1.6 na on nfix at 1.2 ghz), which over a filter resistor moves the line for tens of microseconds.
 * The diodes are two fingers of the ring's own header and footer, so the fixed share is a finger count
 * at every corner, and area keeps their flicker noise low.
-xpfix_sink pfix_sink nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 15.6 x the bias diode's w/l, 500 um2 of gate for low flicker noise, centres the bands at tt
+xpfix_sink pfix_sink nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=136 l=4 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ 17 x the bias diode's w/l, 544 um2 of gate for low flicker noise, holds band 0 above 1.2 ghz at vcal on the drawn ring at slow -40 c
 * The ring's ripple on a sink's drain puts a net charge on nbias_filtered through the sink's gate,
 * so each drain sits behind an rc that cuts the ripple about tenfold.
 xpfix_iso pfix pfix_sink vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm, 0.25 v of drop leaves the sink saturated
@@ -23,7 +23,7 @@ xpfix_iso_cap pfix_sink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, corne
 xnfix_iso nfix_mirror nfix_sink vss sky130_fd_pr__res_high_po_0p69 l=1 $ matches xpfix_iso
 xnfix_iso_cap nfix_sink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches xpfix_iso_cap
 xpfix_diode pfix pfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.16 l=0.35 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two header fingers
-xnfix_sink nfix_sink nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=125 l=4 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ matches xpfix_sink
+xnfix_sink nfix_sink nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=136 l=4 ad=39.44 as=39.44 pd=272.58 ps=272.58 $ matches xpfix_sink
 xnfix_mirror nfix_mirror nfix_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ long for low flicker noise, low vt for the sink's headroom
 xnfix_source nfix nfix_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xnfix_mirror
 xnfix_diode nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=0.5 nf=2 ad=1.1832 as=2.3664 pd=8.74 ps=17.48 $ two footer fingers

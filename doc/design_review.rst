@@ -194,9 +194,12 @@ second review of the plan, so these findings start at 14.
        with that load doubled.
      - vco bench rows range_high, bank_ratio and band_top_at_vcal at every
        corner, and range_high_cold, bank_ratio_cold and band_top_at_vcal_cold
-       at slow with -40 C. make vco-wire-doubled CORNER=slow runs both with
-       the ring wire load doubled, and its figures are kept in the
-       oscillator records. The extracted ring is not drawn yet.
+       at slow with -40 C, now on the drawn ring and banks simulated from
+       their extraction (ring layout document). The drawn ring carries 37 fF
+       a node against the 22 fF estimate, and the fixed sinks were widened
+       for it. range_high_drawn in signoff/ring.toml holds at tt, slow and
+       fast. The runs with the estimated load doubled are kept in the
+       oscillator records.
    * - 15
      - The beta multiplier's current rises with temperature (7.34, 8.64 and
        10.33 uA at -40, 27 and 125 C on ss), and the vco bench fed the ring
@@ -423,9 +426,11 @@ Review of the logic, model and corners
        the same data, so a disagreement with the whole transistor loop is
        invisible to the row.
      - minor
-     - The drift is removed (row 29). The recorded whole-loop runs are not
-       built yet.
-     - Not built yet.
+     - The drift is removed (row 29). The whole transistor loop is run
+       with make loop at tt, slow and fast on the extracted ring and
+       compared with the model bench of the same commit.
+     - The recorded whole-loop runs in the loop records, "Whole transistor
+       loop on the drawn ring".
    * - 38
      - The documents disagree and the README table marks no row met or
        missed.

@@ -29,8 +29,8 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
 | pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop, model | as pll_cp, loop rows, model rows |
 | pll_vtoi | analog/pll_vtoi.spice | split tail: fixed lines nfix and pfix each held by a two-finger diode, tuning lines ntail and ptail from a degenerated pair, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco, model (jitter), `make osc-noise` | vco rows, jitter |
-| pll_ring | analog/pll_ring.spice | three current-starved stages, each header and footer of 14 fixed and 6 tuning fingers, stopped in a defined state by run | vco, drift | range_low, range_high, band_overlap, band_span, range_high_cold, drift_after_run, drift_phase |
-| pll_bank | analog/pll_bank.spice | 5-bit binary MIM bank on each ring node, code 0 fastest, each off plate tied to its node | vco, drift | bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold, drift_after_run, drift_phase |
+| pll_ring | analog/pll_ring.spice, layout/pll_ring.tcl | three current-starved stages, each header and footer of 14 fixed and 6 tuning fingers, stopped in a defined state by run; drawn, and simulated from its extraction | vco, drift, ring (signoff/ring.toml) | range_low, range_high, band_overlap, band_span, range_high_cold, drift_after_run, drift_phase, range_high_drawn, drc, lvs |
+| pll_bank | analog/pll_bank.spice, layout/pll_bank.tcl | 5-bit binary MIM bank on each ring node, code 0 fastest, each off plate tied to its node; drawn, and simulated from its extraction | vco, drift, ring (signoff/ring.toml) | drc, lvs, bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold, drift_after_run, drift_phase |
 | pll_buffer | analog/pll_buffer.spice | tapered inverter chain into 200 fF, dummy taps on the other ring nodes | vco | clock_edge |
 | pll_osc | analog/pll_osc.spice | the oscillator group: pll_vtoi, pll_ring, three pll_bank and pll_buffer | vco, loop, drift | as its blocks |
 | pll_div2 | analog/pll_div2.spice | TSPC divide-by-2 with reset | loop, `make divider-check` | loop_count_min, loop_count_max |
@@ -40,7 +40,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
 | loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
 
-The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Three planted faults (tests/faults/) must each fail a row: the filter resistor halved fails phase_margin_n24, the detector's reset delay removed fails pfd_reset, and the band search's direction swapped fails logic_bench. The stock flow and the drawn ring are not built yet. signoff/pending lists them with every row not yet met.
+The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails phase_margin_n24, the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails logic_bench, and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
@@ -107,7 +107,7 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles outside sign-off (fails on a missed loop row), and the settling run on rate stand-ins alone, fitted as the loop bench fits it |
 | `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/crossings.rst) |
 | `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
-| `make vco-wire-doubled CORNER=slow` | the oscillator bench with the ring wire load doubled, with its slow-cold rows |
+| `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
 | `make icp-table`, `make rtl-table` | the pump code table from the oscillator at tt, and pll_ctrl's reset table from it |
@@ -120,6 +120,7 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | rtl/ | pll_ctrl and its parts, and the generator of its pump code table |
 | model/ | the real-number loop model and its runner, the loop equations, the jitter budget, the pump code table with its generator, and the behavioural SPICE stand-ins |
 | benches/ | the bench package (pll_bench.py and pllbench/), the logic bench and plain check decks |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic scripts of the drawn ring and bank, and the layout picture's script |
+| signoff/ | the configurations (pll.toml, and ring.toml for the drawn cells), the locked limits and the pending list |
 | tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, control logic, loop model, detector, oscillator, loop and jitter records, crossings, bench time steps, design review table, design failure notes and plots |
