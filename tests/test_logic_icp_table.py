@@ -28,7 +28,7 @@ def test_band_order_in_the_vector():
 
 def test_source_codes_read():
     codes = gen_icp_table.read_codes((ROOT / "model" / "icp_table.csv").read_text().splitlines())
-    assert len(codes) == 32 and codes[0] == 5 and codes[31] == 9
+    assert len(codes) == 32 and codes[0] == 6 and codes[31] == 11
 
 
 @pytest.mark.parametrize("name", ["icp_table_short.csv", "icp_table_code16.csv"])

@@ -1,7 +1,8 @@
 """The tail noise deck (benches/osc_noise.sp) on stand-in lines whose noise is known.
 
 The real deck, pll_osc and benches/run_deck.sh run unchanged in a copy of the tree whose other
-blocks are the stand-ins of tests/cases, at tt.
+blocks are the stand-ins of tests/cases, at tt. The ring and bank stand-ins take the place of the
+extracted netlists that the deck reads.
 """
 import math
 import re
@@ -26,10 +27,12 @@ def tree(tmp_path, resistors=RESISTORS, correlated=False, drop=None):
     shutil.copy(ROOT / "benches" / "osc_noise.sp", tmp_path / "benches")
     shutil.copy(ROOT / "analog" / "pll_osc.spice", tmp_path / "analog")
     (tmp_path / "benches" / "pllbench").symlink_to(ROOT / "benches" / "pllbench")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
     others = (CASES / "osc_noise_others.spice").read_text()
     for block in re.findall(r"^\.subckt (\w+)", others, re.M):
         text = re.search(r"^\.subckt %s .*?^\.ends\n" % block, others, re.M | re.S).group(0)
-        (tmp_path / "analog" / (block + ".spice")).write_text(text)
+        folder = "build/extracted" if block in ("pll_ring", "pll_bank") else "analog"
+        (tmp_path / folder / (block + ".spice")).write_text(text)
     text = (CASES / "osc_noise_vtoi.spice").read_text()
     for line in LINES:
         text = text.replace("{i_%s}" % line, repr(CURRENTS[line])).replace("{r_%s}" % line, repr(resistors[line]))
