@@ -21,6 +21,12 @@ def test_transistor_shifts_lead_then_lag():
     assert shifts[6:] == pytest.approx([-300e-12] * 4)
 
 
+@pytest.fixture(autouse=True)
+def schematic_blocks(monkeypatch):
+    # the decks' structure, not the drawn blocks' extraction, is under test
+    monkeypatch.setattr(ngspice, "DRAWN", ())
+
+
 def corner_in(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")

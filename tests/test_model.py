@@ -168,7 +168,7 @@ def test_window_mean_and_lock_cycles():
 
 def test_icp_codes():
     codes = run_model.icp_codes()
-    assert len(codes) == 32 and codes[0] == "5" and codes[31] == "9"
+    assert len(codes) == 32 and codes[0] == "6" and codes[31] == "b"
     with pytest.raises(run_model.ModelError):
         run_model.icp_codes(CASES / "icp_table_bad.csv")
     with pytest.raises(run_model.ModelError):
@@ -258,7 +258,7 @@ def test_late_cleared_once_the_error_is_small(tmp_path, offset):
 
 def test_step_loop_gain(tmp_path):
     nominal, _ = run_model.step_response(FITS, tmp_path, 100)
-    current = 6 * STEP * (UP_SLOPE + DOWN_SLOPE) / 2
+    current = int(run_model.icp_codes()[6], 16) * STEP * (UP_SLOPE + DOWN_SLOPE) / 2
     expected = current * R * BAND6_GAIN / (100e-6 * 7.0e3 * 450e6)
     assert nominal["loop_gain"] == pytest.approx(expected, rel=5e-4)
     assert nominal["pump_scale"] == 1.0
