@@ -225,6 +225,17 @@ Half-supply reference too slow for bias_start
    removed to keep about 14 pF, and nbias_settle_cold is 0.19 % at ss and
    -40 C.
 
+Drawn ring slower than its estimate at slow -40 C
+   The drawn ring carries 37 fF of wiring on each node against the 20 to
+   26 fF that the schematic estimated, and each bank adds 31 fF of node
+   wiring and the vss load of its off plates through their ties. On the
+   extracted cells band 0 at vcal fell to 0.74 of the schematic without wire
+   load, and at ss, 1.71 V, -40 C it gave 1.188 GHz against the 1.2 GHz of
+   band_top_at_vcal_cold (vco bench, extracted, fixed sinks at W = 125 um).
+   Both fixed sinks of pll_vtoi were widened to W = 136 um, which raises the
+   fixed share of the ring current by 9 %, and band 0 at vcal is now
+   1.231 GHz there (ring layout document, "Re-centring").
+
 Timing blocks
 -------------
 
