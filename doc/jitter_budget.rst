@@ -121,7 +121,10 @@ folders build/jitter/slow and build/jitter/fast. They took 359 s (tt), 344 s
 (slow) and 413 s (fast) of CPU. Every figure is an estimate from .noise and
 the ring's impulse sensitivity, not a simulated random jitter. The plot shows
 the free-running phase noise of each group and the output phase noise at tt
-from this run.
+from this run. These runs were made before the ring was drawn. The model
+bench now takes the ring and banks from their extraction, and its jitter
+figures on the drawn ring are those of the README's results table. make
+jitter and the plot were not run again on the drawn ring.
 
 .. list-table::
    :header-rows: 1

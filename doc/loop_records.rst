@@ -448,6 +448,59 @@ operating point, which the resistor change of 08a8028 mends.
      - 818
 
 
+Whole transistor loop on the drawn ring
+---------------------------------------
+
+``make loop CORNER=tt``, ``slow`` and ``fast`` were run on commit 1bbf47a,
+with the ring and its three banks taken from their extraction (capacitance
+only) and every other block on its schematic. The three corners ran at
+once, with three sign-off benches and one oscillator bench beside them on
+the 8 cores. Each run exited 0, so every loop row of the limits file holds
+on the whole transistor loop at its corner. The tt run drew
+doc/lock_transient_tt.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band, icp code
+     - 4, 7
+     - 1, 6
+     - 9, 7
+   * - lock_cycles
+     - 97
+     - 96
+     - 96
+   * - settle_cycles
+     - 24
+     - 33
+     - 23
+   * - static_error_ps
+     - 19.0
+     - 18.4
+     - 17.2
+   * - power_mw (cycles 91 to 100)
+     - 8.91
+     - 7.56
+     - 10.94
+   * - wake latency (ps)
+     - 1701
+     - 2263
+     - 1326
+   * - CPU of the closed loop (s)
+     - 1448
+     - 1327
+     - 1539
+   * - CPU of the run with its fits (s)
+     - 1590
+     - 1468
+     - 1698
+
+MODEL_AGREEMENT_TABLE
+
 CPU of the bench
 ----------------
 
