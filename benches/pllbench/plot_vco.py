@@ -47,7 +47,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="tuning curves of the oscillator bands")
     parser.add_argument("curves", help="vco_curves.csv written by the vco bench")
     parser.add_argument("--output", default=str(Path(__file__).resolve().parents[2] / "doc" / "vco_tuning_tt.png"))
-    parser.add_argument("--title", default="Oscillator tuning curves, 32 bands (schematic, tt, 1.8 V, 27 C)")
+    parser.add_argument("--title", default="Oscillator tuning curves, 32 bands (extracted ring and banks, tt, 1.8 V, 27 C)")
     args = parser.parse_args(argv)
     plot(read_curves(args.curves), args.title, args.output)
     return 0
