@@ -16,6 +16,13 @@ mkdir -p "$dir"
 PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.ngspice import write_header; write_header(sys.argv[1], sys.argv[2])' "$corner" "$dir/header.spice"
 cp "$root/$deck" "$dir/"
 cd "$dir"
+
+# the kit's start-up settings where sign-off has not given them, because without ngbehavior=hsa
+# ngspice does not read the kit's W and nf as the kit intends
+if [ -z "${SPICE_USERINIT_DIR:-}" ]; then
+  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > .spiceinit
+  export SPICE_USERINIT_DIR=$dir
+fi
 ngspice -b "$(basename "$deck")" > run.log 2>&1 || { tail -20 run.log; exit 1; }
 if grep -q -i -E '^\s*error|could not find a valid modelname|timestep too small' run.log; then
   grep -i -E 'error|modelname|timestep' run.log | head; exit 1

@@ -102,3 +102,19 @@ def test_header_of_unknown_corner_fails(tmp_path, monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         ngspice.write_header("nokit_cold", tmp_path / "header.spice")
     assert not (tmp_path / "header.spice").exists()
+
+
+def test_kit_init_written_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    env = ngspice.spice_environment(tmp_path / "init")
+    assert env["SPICE_USERINIT_DIR"] == str(tmp_path / "init")
+    lines = (tmp_path / "init" / ".spiceinit").read_text().split("\n")
+    assert "set ngbehavior=hsa" in lines
+    assert "set num_threads=1" in lines
+
+
+def test_kit_init_left_to_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "signoff"))
+    env = ngspice.spice_environment(tmp_path / "init")
+    assert env["SPICE_USERINIT_DIR"] == str(tmp_path / "signoff")
+    assert not (tmp_path / "init").exists()

@@ -157,6 +157,26 @@ def write_header(name, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# the kit's start-up settings, as sign-off gives them to its own runs
+KIT_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+
+def spice_environment(folder=None):
+    """Environment for ngspice. Outside sign-off the kit's start-up file is written here first.
+
+    Without ngbehavior=hsa ngspice does not read the kit's W and nf as the kit intends, and the
+    drawn ring, whose devices have several fingers, ran about 2 % slower than under sign-off.
+    """
+    env = dict(os.environ)
+    if env.get("SPICE_USERINIT_DIR"):
+        return env
+    folder = Path(folder) if folder else project_root() / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
 def run(deck, name, workdir, timeout_steps=None):
     """Run one batch deck and fail on any ngspice error."""
     workdir = Path(workdir)
@@ -165,7 +185,7 @@ def run(deck, name, workdir, timeout_steps=None):
     path.write_text(deck)
     log = workdir / (name + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=spice_environment(),
                                 stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
