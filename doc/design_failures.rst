@@ -461,6 +461,20 @@ Pump measured away from the loop's operating point
 Sign-off runs
 -------------
 
+Whole-loop runs without the kit's start-up settings
+   `make loop CORNER=tt` on ec69b1e preset band 4 where the loop bench of
+   the sign-off run of the same commit presets band 5. Its oscillator ran
+   2 % slow (band 4 at vcal 1.230 GHz against 1.255 GHz under sign-off, the
+   same deck). ngspice started outside sign-off had no start-up file, so it
+   ran without the kit's ngbehavior=hsa, which sets how W and nf of the
+   kit's devices are read. Sign-off writes that file for its own runs. The
+   benches' runner and run_deck.sh now write the same settings wherever
+   sign-off has not given them (c0e2717), and the deck above gives
+   1.255 GHz outside sign-off too. Every make-target figure recorded before
+   c0e2717 (make loop, make jitter, make osc-noise, the check decks) was
+   made without them. The affected devices are those with several fingers
+   (pll_vtoi, pll_buffer, the schematic ring).
+
 Loop bench near its time limit on 2 cores
    On 2 cores of this machine, shared with other runs for part of the time,
    `.ci/run` of 793e63c took 75.5 minutes (148 minutes of CPU), and the

@@ -428,7 +428,7 @@ Review of the logic, model and corners
      - minor
      - The drift is removed (row 29). The whole transistor loop is run
        with make loop at tt, slow and fast on the extracted ring and
-       compared with the model bench of the same commit.
+       compared with the model bench on the same analog blocks.
      - The recorded whole-loop runs in the loop records, "Whole transistor
        loop on the drawn ring".
    * - 38

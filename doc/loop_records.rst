@@ -451,13 +451,20 @@ operating point, which the resistor change of 08a8028 mends.
 Whole transistor loop on the drawn ring
 ---------------------------------------
 
-``make loop CORNER=tt``, ``slow`` and ``fast`` were run on commit 1bbf47a,
+``make loop CORNER=tt``, ``slow`` and ``fast`` were run on commit c0e2717,
 with the ring and its three banks taken from their extraction (capacitance
 only) and every other block on its schematic. The three corners ran at
-once, with three sign-off benches and one oscillator bench beside them on
-the 8 cores. Each run exited 0, so every loop row of the limits file holds
-on the whole transistor loop at its corner. The tt run drew
-doc/lock_transient_tt.png.
+once, on the 8 cores shared with other simulations, so the CPU figures
+are those of a loaded machine. Each run exited 0, so every loop row of the
+limits file holds on the whole transistor loop at its corner. The tt run
+drew doc/lock_transient_tt.png.
+
+An earlier set of these runs on 1bbf47a preset band 4 at tt and band 9 at
+fast, one band faster than the sign-off benches, because ngspice ran
+outside sign-off without the kit's start-up settings (design failures,
+"Whole-loop runs without the kit's start-up settings"). Those figures are
+not kept. The whole-loop runs of the earlier sections of this file were
+made the same way, on the schematic ring.
 
 .. list-table::
    :header-rows: 1
@@ -467,39 +474,74 @@ doc/lock_transient_tt.png.
      - slow
      - fast
    * - band, icp code
-     - 4, 7
+     - 5, 7
      - 1, 6
-     - 9, 7
+     - 10, 7
    * - lock_cycles
-     - 97
+     - 96
      - 96
      - 96
    * - settle_cycles
+     - 28
+     - 32
      - 24
-     - 33
-     - 23
    * - static_error_ps
-     - 19.0
-     - 18.4
-     - 17.2
+     - 22.8
+     - 18.3
+     - 19.1
    * - power_mw (cycles 91 to 100)
-     - 8.91
-     - 7.56
-     - 10.94
+     - 9.22
+     - 7.53
+     - 11.14
    * - wake latency (ps)
-     - 1701
-     - 2263
-     - 1326
+     - 1703
+     - 2266
+     - 1306
    * - CPU of the closed loop (s)
-     - 1448
-     - 1327
-     - 1539
+     - 2346
+     - 2111
+     - 2458
    * - CPU of the run with its fits (s)
-     - 1590
-     - 1468
-     - 1698
+     - 2548
+     - 2322
+     - 2690
 
-MODEL_AGREEMENT_TABLE
+The model's step and the loop bench's settling run are the ones of the
+sign-off run of ec69b1e, which has the same analog blocks, bands and pump
+codes. The model bench steps the band and code of the logic's search at
+N = 24. The loop bench's settling run has the oscillator and dividers as
+rate stand-ins fitted at its corner. All three step +2 ns (fb leading)
+from the same preset band and code at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle_cycles
+     - tt
+     - slow
+     - fast
+   * - whole transistor loop (make loop)
+     - 28
+     - 32
+     - 24
+   * - loop bench settling run
+     - 30
+     - 34
+     - 25
+   * - model bench step (settle_cycles_100)
+     - 30
+     - 35
+     - 26
+   * - model against the whole loop (cycles)
+     - +2
+     - +3
+     - +2
+
+The model settles 2 to 3 cycles later than the whole transistor
+loop, the side on which the settling row errs safe. The loop bench's
+model_agreement row (4.0, 3.6 and 2.3 % of the step at tt, slow and fast
+in that run) compares the model with the settling run, whose stand-ins
+are fitted from the same data, so the whole loop is the independent check.
 
 CPU of the bench
 ----------------
