@@ -461,6 +461,18 @@ Pump measured away from the loop's operating point
 Sign-off runs
 -------------
 
+Sign-off run slowed by the extracted fingers
+   The first sign-off run on the drawn ring (ec69b1e) took 38.9 minutes of
+   bench time for the vco bench against 14.2 on the schematic, 73.7 for the
+   loop bench against 47.0 and 37.8 for the drift bench against 12.8. The
+   machine was shared for part of that run, but the make loop runs of
+   c0e2717 also took 2111 to 2458 s of CPU for the closed loop against 1327
+   to 1539 s before. Magic extracts every finger as its own device, and the
+   ring had gone from 24 transistors to 255. The benches now merge the
+   parallel fingers of the drawn cells into instances with m set (ring
+   layout document, "Extracted over schematic frequency"), which ran the
+   tuning deck 2.8 times faster with the same frequency to 1 ppm.
+
 Whole-loop runs without the kit's start-up settings
    `make loop CORNER=tt` on ec69b1e preset band 4 where the loop bench of
    the sign-off run of the same commit presets band 5. Its oscillator ran

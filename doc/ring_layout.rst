@@ -105,6 +105,16 @@ node's 31.3 fF is edge coupling to its own bottom plates (12.4 fF to d4,
 carries 1.4 to 8.7 fF to vss, which the tie puts on the node when its band
 bit is off.
 
+Magic extracts every finger as a device of its own, so the drawn ring has
+255 transistors against the 24 of its schematic. The benches include the
+extraction with the parallel fingers of each transistor merged into one
+instance with m set, keeping the sums of the junction areas and perimeters
+of each net (build/extracted/merged, and the merged copy of the cells that
+sign-off hands over). The ring then has 24 instances again. On the tuning
+deck of band 4 at vcal and tt the merged ring runs at 1.2550694 GHz against
+1.2550701 GHz unmerged, in 1.97 s of CPU against 5.48 s. The drawn-ring
+bench of signoff/ring.toml simulates the extraction as it is.
+
 Extracted over schematic frequency
 ----------------------------------
 

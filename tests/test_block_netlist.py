@@ -1,6 +1,10 @@
 import pytest
 
+from pathlib import Path
+
 from pllbench import ngspice
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -16,7 +20,9 @@ def test_drawn_block_comes_from_its_extraction(project):
     extracted = project / "build" / "extracted"
     extracted.mkdir(parents=True)
     (extracted / "pll_bank.spice").write_text("* pll_bank, extracted by Magic\n")
-    assert ngspice.block_netlist("pll_bank") == extracted / "pll_bank.spice"
+    merged = ngspice.block_netlist("pll_bank")
+    assert merged == extracted / "merged" / "pll_bank.merged.spice"
+    assert str(extracted / "pll_bank.spice") in merged.read_text().split("\n")[0]
     assert ngspice.block_netlist("pll_cp") == project / "analog" / "pll_cp.spice"
 
 
@@ -37,7 +43,47 @@ def test_includes_take_extractions_and_leave_the_handed_over_cell(project, tmp_p
     monkeypatch.setattr(ngspice, "kit_cells", lambda: kit)
     c = ngspice.Corner("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path)
     text = ngspice.includes(c)
-    assert ".include %s" % (extracted / "pll_bank.spice") in text
-    assert str(extracted / "pll_ring.spice") not in text
+    assert ".include %s" % (extracted / "merged" / "pll_bank.merged.spice") in text
+    assert "pll_ring.merged" not in text
+    assert ".include %s" % (tmp_path / "merged" / "cells.merged.spice") in text
     assert ".include %s" % (project / "analog" / "pll_cp.spice") in text
     assert str(project / "analog" / "pll_bank.spice") not in text
+
+
+def instances(text, cell):
+    inside, found = False, []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] == cell
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "xX":
+            found.append(words)
+    return found
+
+
+def test_fingers_merged_per_net_in_drawn_cells():
+    text = ngspice.merge_fingers((CASES / "fingers.spice").read_text())
+    ring = instances(text, "pll_ring")
+    assert [words[0] for words in ring] == ["X0", "X2", "X3"]
+    merged = dict(word.split("=") for word in ring[0][6:])
+    assert merged["m"] == "2"
+    # X1 is drawn source first, so its as belongs to net a: (1 + 4) / 2 on a, (2 + 3) / 2 on c
+    assert float(merged["ad"]) == pytest.approx(2.5)
+    assert float(merged["as"]) == pytest.approx(2.5)
+    assert float(merged["pd"]) == pytest.approx(7.0)
+    assert float(merged["ps"]) == pytest.approx(7.0)
+    assert "m" not in dict(word.split("=") for word in ring[1][6:])
+    assert len(instances(text, "pll_bank")) == 1
+    assert "C0 a vss 1f" in text
+
+
+def test_schematic_cells_left_alone():
+    text = ngspice.merge_fingers((CASES / "fingers.spice").read_text())
+    assert len(instances(text, "pll_vtoi")) == 2
+
+
+def test_unexpected_instance_in_drawn_cell_fails():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.merge_fingers(".subckt pll_ring a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends\n")

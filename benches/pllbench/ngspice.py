@@ -71,14 +71,75 @@ UPPER_LEVELS = ("pll_osc", "pll_core")
 DRAWN = ("pll_ring", "pll_bank")
 
 
+FINGER_AREAS = ("ad", "as", "pd", "ps")
+
+
+def merge_fingers(text):
+    """A netlist whose drawn cells have the parallel fingers of each kit transistor as one instance.
+
+    Magic extracts every finger as its own device, which makes the drawn ring about ten times
+    as many devices as its schematic. Fingers with the same gate, bulk, model, W and L and the
+    same pair of drain and source nets are one device with m set and their junction areas and
+    perimeters averaged per net, so their sums are kept.
+    """
+    groups, out, cell = {}, [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        if (cell not in DRAWN or len(words) < 6 or not words[0][0] in "xX"
+                or not words[5].startswith("sky130_fd_pr__")):
+            out.append(line)
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "m" in values or "mult" in values or any("=" not in word for word in words[6:]):
+            raise SimulationError("finger merge: unexpected instance line: %s" % line)
+        key = (cell, tuple(sorted(words[1:4:2])), words[2], words[4], words[5],
+               tuple(sorted((k, v) for k, v in values.items() if k not in FINGER_AREAS)))
+        if key not in groups:
+            groups[key] = (words, [])
+            out.append(key)
+        if words[1] != groups[key][0][1]:
+            for drain, source in (("ad", "as"), ("pd", "ps")):
+                if drain in values and source in values:
+                    values[drain], values[source] = values[source], values[drain]
+        groups[key][1].append(values)
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        words, fingers = groups[item]
+        values = dict(fingers[0])
+        for name in FINGER_AREAS:
+            if name in values:
+                values[name] = "%.6g" % (sum(float(f[name]) for f in fingers) / len(fingers))
+        parts = words[:6] + ["%s=%s" % (k, v) for k, v in values.items()]
+        if len(fingers) > 1:
+            parts.append("m=%d" % len(fingers))
+        lines.append(" ".join(parts))
+    return "\n".join(lines)
+
+
+def merged_copy(path, folder):
+    """The netlist at path with its fingers merged, written into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / (Path(path).stem + ".merged.spice")
+    target.write_text("* parallel fingers merged from %s\n%s" % (path, merge_fingers(Path(path).read_text())))
+    return target
+
+
 def block_netlist(name):
-    """Netlist file of one leaf block: the extraction of a drawn block, else its schematic."""
+    """Netlist file of one leaf block: the extraction of a drawn block, fingers merged, else its schematic."""
     root = project_root()
     if name in DRAWN:
         path = root / "build" / "extracted" / (name + ".spice")
         if not path.is_file():
             raise SimulationError("extracted netlist missing: %s (make layout)" % path)
-        return path
+        return merged_copy(path, root / "build" / "extracted" / "merged")
     return root / "analog" / (name + ".spice")
 
 
@@ -95,7 +156,10 @@ def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
         raise SimulationError("not an upper level: " + ", ".join(sorted(unknown)))
     if not c.netlist.is_file():
         raise SimulationError("netlist missing: %s" % c.netlist)
-    lines = [".include %s" % c.header, ".include %s" % c.netlist, ".include %s" % kit_cells()]
+    netlist = c.netlist
+    if defined_cells(netlist) & set(DRAWN):
+        netlist = merged_copy(netlist, c.workdir / "merged")
+    lines = [".include %s" % c.header, ".include %s" % netlist, ".include %s" % kit_cells()]
     have = defined_cells(c.netlist)
     upper = set(analog) - set(stand_ins)
     for name in sorted(path.stem for path in (project_root() / "analog").glob("pll_*.spice")):
