@@ -461,6 +461,17 @@ Pump measured away from the loop's operating point
 Sign-off runs
 -------------
 
+CI over its CPU limit on the drawn ring
+   `.ci/run` on a clean clone of 7936677, with the parallel fingers merged,
+   took 41.5 minutes on 8 cores and 174.0 minutes of CPU, against 160. The
+   run of ec14384 on the schematic took 152.7. The extracted ring still
+   carries its wiring and junction capacitances on many more nodes than the
+   schematic, and the oscillator, drift and fault runs grew most. The filter
+   fault reruns the whole model bench at three corners, and the loop bench
+   runs an oscillator drift deck that the drift bench already judges. Both
+   are taken up with the loop's calibration, which aims the fault at a short
+   bench and drops the loop bench's drift deck. Not fixed yet.
+
 Sign-off run slowed by the extracted fingers
    The first sign-off run on the drawn ring (ec69b1e) took 38.9 minutes of
    bench time for the vco bench against 14.2 on the schematic, 73.7 for the

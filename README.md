@@ -44,32 +44,32 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `signoff run signoff/pll.toml` on commit ec69b1e, the command that `.ci/run` makes. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `.ci/run` on a clean clone of commit 7936677, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band (GHz), extracted | at most 0.8 | 0.391 | 0.314 | 0.493 | vco |
+| Lowest frequency of the slowest band (GHz), extracted | at most 0.8 | 0.390 | 0.314 | 0.493 | vco |
 | Highest frequency of the fastest band (GHz), extracted | at least 1.2 | 1.738 | 1.427 | 2.169 | vco |
 | Highest frequency at ss, 1.71 V, −40 °C (GHz), extracted, project | at least 1.2 |  | 1.396 |  | vco |
 | Smallest overlap of adjacent bands (%), extracted | at least 10 | 35.4 | 30.0 | 39.4 | vco |
 | Smallest band span (%), extracted, project | at least 22 | 41.0 | 37.2 | 43.9 | vco |
 | Bank ratio at vcal, extracted, project | at least 2.9 | 3.11 | 3.27 | 3.02 | vco |
-| Band 0 / band 31 at vcal (GHz), extracted, project | 1.2 / 0.8 | 1.558 / 0.501 | 1.290 / 0.395 | 1.929 / 0.639 | vco |
+| Band 0 / band 31 at vcal (GHz), extracted, project | 1.2 / 0.8 | 1.558 / 0.501 | 1.290 / 0.395 | 1.930 / 0.639 | vco |
 | Band 0 at vcal and bank ratio at ss, 1.71 V, −40 °C, extracted, project | 1.2 GHz, 2.9 |  | 1.231, 3.24 |  | vco |
 | clk_out edge into 200 fF (ps), extracted ring, project | at most 100 | 69.6 | 83.3 | 59.9 | vco |
-| Frequency error from 0.2 us after a wake (%), extracted, project | at most 0.05 | 0.0081 | 0.0061 | 0.0018 | drift |
-| Phase gathered from run to 2 us after a wake (ns), extracted, project | at most 0.1 | 0.027 | 0.034 | 0.020 | drift |
+| Frequency error from 0.2 us after a wake (%), extracted, project | at most 0.05 | 0.0078 | 0.0061 | 0.0024 | drift |
+| Phase gathered from run to 2 us after a wake (ns), extracted, project | at most 0.1 | 0.027 | 0.033 | 0.020 | drift |
 | Bias current over -40 to 125 C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
 | Tail current error at the end of reset (%), project | at most 1 | 0.025 | 0.007 (−40 °C: 0.38) | 0.033 | bias |
 | Cycles locked at the end of the run | at least 16 | 96 | 96 | 96 | loop |
 | Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 30 | 34 | 25 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 22.7 | 18.5 | 17.0 | loop |
-| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 4.0 | 3.6 | 2.3 | loop |
+| Static phase error, cycles 91 to 100 (ps) | at most 150 | 22.5 | 18.5 | 17.0 | loop |
+| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 4.0 | 3.5 | 2.2 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 9.23 |  |  | loop |
-| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.6 |  |  | pump |
-| Reference spur (dBc) | at most −35 | -75.5 | -84.8 | -90.4 | pump |
-| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.5 / 99.9 | 102.5 / 102.7 | 99.0 / 96.9 | pump |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.8 |  |  | pump |
+| Reference spur (dBc) | at most −35 | -75.5 | -84.8 | -91.0 | pump |
+| Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.5 / 99.9 | 102.1 / 102.5 | 99.0 / 96.9 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
 | Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 209 / 222 | 266 / 284 (−40 °C: 307 / 326, missed) | 169 / 181 | pfd |
 | Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 60.4 / 61.7 / 61.8 | 59.2 / 62.9 / 62.2 | 58.7 / 60.0 / 60.2 | model |
@@ -81,13 +81,13 @@ The figures in this table come from one run of `signoff run signoff/pll.toml` on
 | Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 6.32 | 6.11 | 6.72 | model |
 | Logic bench failures, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 |  |  | logic |
 
-`signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.170 GHz at tt, slow and fast. The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
+`signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.171 GHz at tt, slow and fast, in the same run. That bench simulates the extraction with every finger as its own device, and the other benches merge the parallel fingers (doc/ring_layout.rst). The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
 
 Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse and the model's settling window at tt and slow stand in signoff/pending.
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures on the drawn ring, beside the model's, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the run of ec69b1e, all corners together, in minutes: vco 38.5, pump 25.4 (three corners and 8 mismatch samples at tt), lockwin 5.0, pfd 0.6, loop 73.7, drift 37.8, model 57.1, bias 2.5, logic 1.6. Each is the sum of its run folders' wall times with one thread a run. That run shared the 8 cores with other simulations (a load near 10), so these times are about 1.8 times those of a quiet machine, and its filter fault timed out at fast after 30 minutes. The last whole `.ci/run` timed on a quiet machine, of ec14384 on the schematic, took 32.6 minutes on 8 cores and 152.7 minutes of CPU; the drawn cells add `make layout` and `signoff run signoff/ring.toml`, about 2 CPU minutes. No 2-core run was made.
+Time of each bench in the same run, all corners together, in minutes: vco 17.9, pump 25.7 (three corners and 8 mismatch samples at tt), lockwin 5.7, pfd 0.7, loop 48.0, drift 15.4, model 23.1, bias 0.9, logic 1.8. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 1202 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 41.5 minutes on 8 cores and 174.0 minutes of CPU (10305 s user, 133 s system), over the 160 CPU minutes that CI is allowed. The drawn ring added about 21 CPU minutes against the run of ec14384 (152.7), most of it in the oscillator, drift and fault runs, after the parallel fingers were merged. No 2-core run was made.
 
 The plots in doc/ are at tt: the tuning curves of all 32 bands on the extracted ring and banks (doc/vco_tuning_tt.png, `make plots` on 85cf641, which gives the same tt figures as the sign-off run), the lock transient of the whole transistor loop on the drawn ring (doc/lock_transient_tt.png, `make loop CORNER=tt` on c0e2717), the layout of the ring and bank (doc/ring_layout.png, from the GDS of `make layout`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384 on the schematic ring, not run again).
 
