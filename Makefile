@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff layout loop vco pump lockwin pfd plots divider-check cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
@@ -28,7 +28,7 @@ loop-settling: setup
 loop-runs: setup
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-vco pump lockwin pfd: setup
+vco pump lockwin pfd filter: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # the plot needs every band over the whole grid, which the sign-off sweep leaves out

@@ -18,6 +18,16 @@ zero offset is the one figure that every step up to 200 ps keeps within 1 ps
 in the study below, and the eight samples confirm it (section "Mismatch
 samples").
 
+A sample's charge run holds four offsets, -150, -50, 50 and 150 ps, where a
+plain run holds six from -200 to 200 ps. The zero is read between the two
+offsets that bracket it, which are the same -50 and 50 ps groups in both
+while it lies within 50 ps, and the four reach the row's 150 ps on either
+side; a zero beyond them leaves no crossing and the sample fails. ``signoff
+sim signoff/pll.toml pump --corner tt`` on the working tree of 42058a2 gave
+samples from 1.49 to 36.81 ps with six offsets and from 1.77 to 36.50 ps
+with four, in 1071 and 754 s of CPU for the whole command: the groups before
+the bracketing pair differ, which moved each zero by at most 0.3 ps.
+
 Study
 -----
 

@@ -461,6 +461,19 @@ Pump measured away from the loop's operating point
 Sign-off runs
 -------------
 
+Merged netlist read half-written
+   A CI run of the commits up to 42058a2 on another machine failed the loop
+   bench at tt, where ngspice exited with 1 on a band search deck, and the
+   pump bench at slow, in its lock voltage search; the run of 7936677 here
+   had passed both. Every bench wrote the finger-merged copy of each drawn
+   cell to the same file, build/extracted/merged/NAME.merged.spice, with a
+   plain write, and sign-off runs the benches side by side, so a deck could
+   include a copy that another bench had just emptied and not yet filled.
+   The copy is now written to a file of its own and renamed into place,
+   and left alone when its text is unchanged, so a deck reads a whole copy;
+   a unit test makes the rename fail and finds the old copy whole and no
+   part file left (fixed in the commit after 42058a2).
+
 CI over its CPU limit on the drawn ring
    `.ci/run` on a clean clone of 7936677, with the parallel fingers merged,
    took 41.5 minutes on 8 cores and 174.0 minutes of CPU, against 160. The

@@ -39,7 +39,9 @@ Plan review
        rows model_margin_low_gain, model_margin_high_gain,
        model_settling_low_gain and model_settling_high_gain at g = 0.9 and
        1.4, and g printed for each ratio. The planted fault
-       filter_resistor_halved fails phase_margin_n24.
+       filter_resistor_halved fails filter_margin_plan on the filter
+       bench, the filter's margin in the plan's loop (section "The filter
+       fault on the filter bench" of the loop model document).
    * - 3
      - A 60-cycle loop run judges settling against a final value that
        still holds the zero's tail, so it reports 31 to 36 cycles where the

@@ -577,8 +577,9 @@ The three runs were made side by side on a machine shared with other
 work, and the CPU above is that of ngspice, iverilog and vvp in each run.
 
 The fault tests/faults/filter_resistor_halved.patch draws the filter's
-resistor at half its length, and the [[fault]] entry of signoff/pll.toml
-expects it to fail phase_margin_n24. The patched resistor measures 3639,
+resistor at half its length. Until the filter bench came (section "The
+filter fault on the filter bench" below), the [[fault]] entry of
+signoff/pll.toml expected it to fail phase_margin_n24. The patched resistor measures 3639,
 4346 and 3047 ohm at tt, slow and fast. The model bench run with ``signoff
 sim`` in a copy of commit 5b5835e with the patch applied gave the margins
 below, every one under 55 degrees, where the clean runs above give 55.8 to
@@ -716,3 +717,51 @@ grew by 12 to 32 % between the two sets of runs.
    * - model bench cpu_model_s, fast
      - 51.3
      - 25.4
+
+The filter fault on the filter bench
+------------------------------------
+
+The filter fault reran the whole model bench at three corners, about 20 of
+the 174 CPU minutes of the CI run of 7936677. It now fails row
+filter_margin_plan of the filter bench (``benches/pllbench/filter.py``),
+which runs the filter's AC deck alone and puts its R, C1 and C2 into the
+plan's loop: a pump of 100 uA and an oscillator gain of 450 MHz/V at
+N = 24, with the half-period sampling delay of the loop equations. The
+limit is phase_margin_n24's 55 degrees.
+
+The model bench's own margin rows, model_margin_low_gain and
+model_margin_high_gain, can't stand in for it. They scale the pump to a
+loop gain g of 0.9 and 1.4, and g counts the resistor, so with the resistor
+halved the pump is scaled up by two and only the zero moves: the loop
+equations on the plan's filter with R = 3.5 kohm give 56.3 and 57.5 degrees,
+both over 55. The filter bench holds the pump current and oscillator gain
+instead, so a wrong resistor moves both the crossover and the zero, as it
+does in the loop.
+
+``signoff sim signoff/pll.toml filter --corner CORNER`` on the schematic
+filter, in a clean tree and in a copy with the patch applied (working tree
+of 42058a2 with the filter bench added), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R (ohm), clean / patched
+     - g in the plan's loop
+     - Margin (deg), clean / patched
+   * - tt
+     - 7000 / 3639
+     - 1.00 / 0.52
+     - 62.2 / 50.7
+   * - slow
+     - 8376 / 4346
+     - 1.20 / 0.62
+     - 59.9 / 57.9
+   * - fast
+     - 5852 / 3047
+     - 0.84 / 0.44
+     - 60.6 / 42.3
+
+The row fails at tt and fast with the patch, so the fault is caught; at
+slow the kit's resistor comes out 20 % above tt and the patched margin stays
+over 55. Each run took about a second of CPU.

@@ -87,3 +87,21 @@ def test_schematic_cells_left_alone():
 def test_unexpected_instance_in_drawn_cell_fails():
     with pytest.raises(ngspice.SimulationError):
         ngspice.merge_fingers(".subckt pll_ring a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends\n")
+
+
+def test_merged_copy_is_renamed_into_place_whole(tmp_path, monkeypatch):
+    source = tmp_path / "pll_bank.spice"
+    source.write_text(".subckt pll_bank a b\n.ends pll_bank\n")
+    folder = tmp_path / "merged"
+    target = ngspice.merged_copy(source, folder)
+    first = target.read_text()
+    assert first.startswith("* parallel fingers merged from %s" % source)
+    # a writer that dies halfway leaves the old whole copy and no part file
+    source.write_text(".subckt pll_bank a b c\n.ends pll_bank\n")
+    monkeypatch.setattr(ngspice.os, "replace", lambda a, b: (_ for _ in ()).throw(OSError("disk full")))
+    with pytest.raises(OSError, match="disk full"):
+        ngspice.merged_copy(source, folder)
+    assert target.read_text() == first
+    assert sorted(p.name for p in folder.iterdir()) == ["pll_bank.merged.spice"]
+    monkeypatch.undo()
+    assert "a b c" in ngspice.merged_copy(source, folder).read_text()

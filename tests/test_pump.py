@@ -11,9 +11,9 @@ ICP = 87.5e-6
 TABLE = Path(__file__).parent / "cases" / "icp_table_bands.csv"
 
 
-def pump_current(zero, gain_up, gain_down, step=1e-12):
+def pump_current(zero, gain_up, gain_down, step=1e-12, offsets=pump.OFFSETS):
     """Output current of a stand-in pump: one pulse a cycle, then a held up after fb stops."""
-    ref_rises, fb_rises = pump.schedule()
+    ref_rises, fb_rises = pump.schedule(offsets)
     t = np.arange(0.0, ref_rises[-1] + pump.REF_PERIOD, step)
     current = np.zeros_like(t)
     for ref, fb in zip(ref_rises, fb_rises):
@@ -33,6 +33,28 @@ def test_schedule_holds_each_offset_then_stops_fb():
     assert len(fb_rises) == len(pump.OFFSETS) * cycles
     offsets = np.array(fb_rises) - np.array(ref_rises[:len(fb_rises)])
     assert offsets[::cycles] == pytest.approx(pump.OFFSETS)
+
+
+def test_sample_schedule_runs_the_inner_offsets_and_finds_the_same_zero():
+    ref_rises, fb_rises = pump.schedule(pump.SAMPLE_OFFSETS)
+    cycles = pump.SETTLE_CYCLES + pump.AVERAGE_CYCLES
+    assert len(ref_rises) == (len(pump.SAMPLE_OFFSETS) + 1) * cycles
+    offsets = np.array(fb_rises) - np.array(ref_rises[:len(fb_rises)])
+    assert offsets[::cycles] == pytest.approx(pump.SAMPLE_OFFSETS)
+    for zero in (-31e-12, 12e-12, 44e-12):
+        whole = pump.gain_figures(pump.OFFSETS, *pump.charges_of(*pump_current(zero, 0.97, 1.03)))
+        t, current, rises = pump_current(zero, 0.97, 1.03, offsets=pump.SAMPLE_OFFSETS)
+        inner = pump.gain_figures(pump.SAMPLE_OFFSETS, *pump.charges_of(t, current, rises, pump.SAMPLE_OFFSETS))
+        # the same two groups bracket the zero; only the 1 ps grid of the stand-in moves it
+        assert inner["zero"] == pytest.approx(whole["zero"], abs=0.5e-12)
+        assert inner["zero"] == pytest.approx(zero, abs=3e-12)
+    # a sample schedule read as a whole one has the wrong edge count, and fails
+    with pytest.raises(MeasureError):
+        pump.charges_of(t, current, rises)
+    # past 150 ps, the row's limit, the offsets hold no crossing, which fails instead of giving a figure
+    t, current, rises = pump_current(170e-12, 0.97, 1.03, offsets=pump.SAMPLE_OFFSETS)
+    with pytest.raises(MeasureError):
+        pump.gain_figures(pump.SAMPLE_OFFSETS, *pump.charges_of(t, current, rises, pump.SAMPLE_OFFSETS))
 
 
 def test_charges_and_gain_known_answer():
@@ -141,11 +163,10 @@ def fake_bench(monkeypatch, seed):
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.setattr(pump.ngspice, "corner", lambda: pump.ngspice.Corner("tt", 1.8, None, None, None))
     monkeypatch.setattr(pump, "operating_point", lambda c: pump.Point(5, 6, 0.9))
-    offsets = np.array(pump.OFFSETS)
 
-    def charge(c, point, tmax):
-        calls.append("charge %g ps" % (tmax * 1e12))
-        return 20e-6 * (offsets - 10e-12), 20e-6
+    def charge(c, point, tmax, offsets):
+        calls.append("charge %g ps at %s ps" % (tmax * 1e12, " ".join("%g" % (x * 1e12) for x in offsets)))
+        return 20e-6 * (np.array(offsets) - 10e-12), 20e-6
     monkeypatch.setattr(pump, "charge_run", charge)
 
     def ripple(c, point, offset):
@@ -164,7 +185,7 @@ def test_bench_plain_run_prints_ripple_and_spur(monkeypatch, capsys):
     calls = fake_bench(monkeypatch, "")
     assert pump.run() == 0
     out = capsys.readouterr().out
-    assert calls == ["charge 20 ps", "ripple", "gain"]
+    assert calls == ["charge 20 ps at -200 -100 -50 50 100 200 ps", "ripple", "gain"]
     assert "spur_dbc" in out and "static_error_ps" in out and "slope_down_pct" in out
 
 
@@ -172,7 +193,7 @@ def test_bench_sample_skips_ripple(monkeypatch, capsys):
     calls = fake_bench(monkeypatch, "10001")
     assert pump.run() == 0
     out = capsys.readouterr().out
-    assert calls == ["charge 100 ps"]
+    assert calls == ["charge 100 ps at -150 -50 50 150 ps"]
     assert "spur_dbc" not in out and "slope_up_pct" not in out
     assert "static_error_ps = 10\n" in out
 

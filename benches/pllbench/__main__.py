@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop", "model", "drift")
+BENCHES = ("vco", "bias", "pump", "lockwin", "pfd", "loop", "model", "drift", "filter")
 
 
 def main(argv):

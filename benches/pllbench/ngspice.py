@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,11 +125,27 @@ def merge_fingers(text):
 
 
 def merged_copy(path, folder):
-    """The netlist at path with its fingers merged, written into folder."""
+    """The netlist at path with its fingers merged, written into folder.
+
+    Benches run side by side and share build/extracted/merged, so the copy is written
+    to a file of its own and renamed into place: a deck that includes it reads the old
+    whole file or the new whole file, never one cut off halfway (a run of 7936677 read
+    a half-written copy and failed).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / (Path(path).stem + ".merged.spice")
-    target.write_text("* parallel fingers merged from %s\n%s" % (path, merge_fingers(Path(path).read_text())))
+    text = "* parallel fingers merged from %s\n%s" % (path, merge_fingers(Path(path).read_text()))
+    if target.is_file() and target.read_text() == text:
+        return target
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=target.name + ".", suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as out:
+            out.write(text)
+        os.replace(temporary, target)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
     return target
 
 

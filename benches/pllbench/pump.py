@@ -12,6 +12,10 @@ FIRST_EDGE = 4e-9
 RUN_EDGE = 1e-9
 SOURCE_EDGE = 60e-12
 OFFSETS = (-200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12)
+# a mismatch sample is judged on the zero alone, found between the two offsets that bracket it, so a
+# sample runs four offsets that reach the row's 150 ps either side; inside 50 ps its zero comes from
+# the same two groups as in a plain run (the eight samples at tt lay within 37 ps, doc/bench_steps.rst)
+SAMPLE_OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12)
 SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
 RIPPLE_CYCLES = 4
@@ -85,28 +89,28 @@ def deck(c, title, body, stop, probes, data_name, initial="", tmax=TMAX):
     return "\n".join(["* " + title, ngspice.includes(c), body, initial] + control + [".end", ""])
 
 
-def schedule():
+def schedule(offsets=OFFSETS):
     """Reference and feedback edges of the charge run: each offset in turn, then fb stopped."""
-    groups = len(OFFSETS) + 1
+    groups = len(offsets) + 1
     cycles = SETTLE_CYCLES + AVERAGE_CYCLES
     ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(groups * cycles)]
     fb_rises = []
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         for k in range(cycles):
             fb_rises.append(ref_rises[index * cycles + k] + offset)
     return ref_rises, fb_rises
 
 
-def charges_of(t, current, ref_rises):
+def charges_of(t, current, ref_rises, offsets=OFFSETS):
     """Net charge per cycle of each offset group, and the current of the held up that follows."""
     cycles = SETTLE_CYCLES + AVERAGE_CYCLES
-    if len(ref_rises) != (len(OFFSETS) + 1) * cycles:
+    if len(ref_rises) != (len(offsets) + 1) * cycles:
         raise measure.MeasureError("expected %d reference edges, found %d"
-                                   % ((len(OFFSETS) + 1) * cycles, len(ref_rises)))
+                                   % ((len(offsets) + 1) * cycles, len(ref_rises)))
     charges = []
-    for index in range(len(OFFSETS) + 1):
+    for index in range(len(offsets) + 1):
         start = ref_rises[index * cycles + SETTLE_CYCLES] - 0.25 * REF_PERIOD
-        count = AVERAGE_CYCLES if index < len(OFFSETS) else AVERAGE_CYCLES - 1
+        count = AVERAGE_CYCLES if index < len(offsets) else AVERAGE_CYCLES - 1
         charges.append(measure.charge_per_cycle(t, current, start, REF_PERIOD, count))
     return np.array(charges[:-1]), charges[-1] / REF_PERIOD
 
@@ -153,15 +157,15 @@ def operating_point(c, table=None):
     return Point(band, loop.icp_code(band, table), vco.lock_voltage(c, band, TARGET))
 
 
-def charge_run(c, point, tmax=TMAX):
-    ref_rises, fb_rises = schedule()
+def charge_run(c, point, tmax=TMAX, offsets=OFFSETS):
+    ref_rises, fb_rises = schedule(offsets)
     stop = ref_rises[-1] + REF_PERIOD
     body = circuit(c, point, ref_rises, fb_rises, stop, hold=True)
     work = Path(c.workdir)
     ngspice.run(deck(c, "pump charge against offset", body, stop,
                      ["i(vhold)", "v(idle)"], "charge.txt", tmax=tmax), "charge", work)
     data = ngspice.read_wrdata(work / "charge.txt")
-    return charges_of(data["time"], data["i(vhold)"], ref_rises)
+    return charges_of(data["time"], data["i(vhold)"], ref_rises, offsets)
 
 
 def ripple_run(c, point, offset):
@@ -183,8 +187,9 @@ def run():
     c = ngspice.corner()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     point = operating_point(c)
-    charges, icp = charge_run(c, point, SAMPLE_TMAX if sample else TMAX)
-    gains = gain_figures(OFFSETS, charges, icp)
+    offsets = SAMPLE_OFFSETS if sample else OFFSETS
+    charges, icp = charge_run(c, point, SAMPLE_TMAX if sample else TMAX, offsets)
+    gains = gain_figures(offsets, charges, icp)
     figures = {
         "static_error_ps": abs(gains["zero"]) * 1e12,
         "zero_offset_ps": gains["zero"] * 1e12,

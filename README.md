@@ -27,7 +27,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
-| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | pump, loop, model | as pll_cp, loop rows, model rows |
+| pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | filter, pump, loop, model | filter_margin_plan, as pll_cp, loop rows, model rows |
 | pll_vtoi | analog/pll_vtoi.spice | split tail: fixed lines nfix and pfix each held by a two-finger diode, tuning lines ntail and ptail from a degenerated pair, nbias low-passed near 7 kHz with a bypass while bias_start is high | vco, model (jitter), `make osc-noise` | vco rows, jitter |
 | pll_ring | analog/pll_ring.spice, layout/pll_ring.tcl | three current-starved stages, each header and footer of 14 fixed and 6 tuning fingers, stopped in a defined state by run; drawn, and simulated from its extraction | vco, drift, ring (signoff/ring.toml) | range_low, range_high, band_overlap, band_span, range_high_cold, drift_after_run, drift_phase, range_high_drawn, drc, lvs |
 | pll_bank | analog/pll_bank.spice, layout/pll_bank.tcl | 5-bit binary MIM bank on each ring node, code 0 fastest, each off plate tied to its node; drawn, and simulated from its extraction | vco, drift, ring (signoff/ring.toml) | drc, lvs, bank_ratio, band_top_at_vcal, band_bottom_at_vcal, bank_ratio_cold, band_top_at_vcal_cold, drift_after_run, drift_phase |
@@ -40,7 +40,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
 | loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
 
-The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails phase_margin_n24, the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails logic_bench, and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
+The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails filter_margin_plan (the filter bench's phase margin in the plan's loop), the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails logic_bench, and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
@@ -104,7 +104,7 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 
 | Target | Runs |
 |---|---|
-| `make vco`, `make pump`, `make lockwin`, `make pfd`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
+| `make vco`, `make pump`, `make lockwin`, `make pfd`, `make filter`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
 | `make loop-runs` | the sign-off loop bench at one corner |
 | `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles outside sign-off (fails on a missed loop row), and the settling run on rate stand-ins alone, fitted as the loop bench fits it |
 | `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/crossings.rst) |
