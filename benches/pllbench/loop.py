@@ -26,7 +26,11 @@ SETTLE_TOLERANCE = 100e-12
 FINAL_WINDOW = (91, 100)
 SAMPLE_DELAY = 0.75 * REF_PERIOD
 
-# settling run
+# settling run: fb leading by 2 ns and lagging by 2 ns, judged on the worse
+SIGNS = {"lead": -STEP_ERROR, "lag": STEP_ERROR}
+SIGN_CODES = {"lead": -1, "lag": 1}
+RELOCK_BENCH = ngspice.project_root() / "model" / "bench" / "tb_relock.sv"
+RTL = ngspice.project_root() / "rtl"
 STAND_INS = ("pll_osc", "pll_div2", "pll_counter")
 STAND_IN_DIR = ngspice.project_root() / "model" / "behavioural" / "settling"
 SETTLING_TMAX = 100e-12
@@ -490,43 +494,70 @@ def fit_stand_ins(c, band, code, fit, drift, core, workdir):
     return {"fit": scaled, "drift": drift, "vlock": vlock, "start": start, "latency_guess": result["latency"]}
 
 
-def settling_run(c, band, code, fit, drift, core, work):
+def settling_step(c, band, code, core, stand_in, error, work, name="loop"):
+    """100 cycles on the fitted rate stand-ins from a first phase error of error (fb late is positive)."""
+    result = step_run(c, settling_includes(c), band, core["vlock"], code, core["latency"] - error,
+                      work / "settling", name, tmax=SETTLING_TMAX,
+                      params=stand_in_params(stand_in["fit"], stand_in["start"], stand_in["drift"]))
+    check_first(result, error)
+    return result
+
+
+def settling_run(c, band, code, fit, drift, core, work, error=-STEP_ERROR, name="loop"):
     """100 cycles on the rate stand-ins fitted at this corner, every other block on transistors."""
     stand_in = fit_stand_ins(c, band, code, fit, drift, core, work / "settling")
-    result = step_run(c, settling_includes(c), band, core["vlock"], code, STEP_ERROR + core["latency"],
-                      work / "settling", "loop", tmax=SETTLING_TMAX,
-                      params=stand_in_params(stand_in["fit"], stand_in["start"], drift))
-    check_first(result, -STEP_ERROR)
-    return result, stand_in
+    return settling_step(c, band, code, core, stand_in, error, work, name), stand_in
 
 
-def model_agreement(c, band, code, errors, workdir):
-    """The model's step on this corner's block fits against the settling run, in percent of the step.
+def worse(results, name, pick=max):
+    """The worse of the two signs' figure, with the sign that gave it."""
+    sign = pick(results, key=lambda k: results[k][name])
+    return results[sign][name], sign
 
-    The step reads the curve of the preset band alone, so the fits sweep only the shape bands
-    that this curve is built from, with the end bands. The curve is then the one of a full sweep.
-    """
-    # fits reaches this module through the jitter budget, so it is imported here and not at the top
-    from pllbench import fits
 
-    path, _, _, _, extra = fits.measure_fits(c, workdir, shape_bands=fits.step_shape_bands(band))
-    result, model_errors = run_model.step_response(path, workdir, len(errors))
+def logic_choice(fits_path, workdir):
+    """Band and pump code that pll_ctrl's search settles on at N = 24, around the model on these fits."""
+    binary = run_model.compile_bench(RELOCK_BENCH, Path(workdir) / "tb_relock.vvp",
+                                     extra=sorted(RTL.glob("pll_ctrl*.sv")), include=[RTL])
+    figures = run_model.run(binary, fits_path, ["+case=cold", "+ratio=2"])[0]
+    for name in ("cold_lock_n%d" % RATIO, "band_n%d" % RATIO, "icp_code_n%d" % RATIO):
+        if name not in figures:
+            raise ngspice.SimulationError("the logic's cold start printed no %s" % name)
+    if figures["cold_lock_n%d" % RATIO] != 1:
+        raise ngspice.SimulationError("the logic did not lock at N = %d on a cold start" % RATIO)
+    return int(figures["band_n%d" % RATIO]), int(figures["icp_code_n%d" % RATIO])
+
+
+def model_agreement(path, band, code, error, errors, workdir):
+    """The model's step of the same sign on this corner's block fits against the settling run, in % of the step."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    result, model_errors = run_model.step_response(path, workdir, len(errors), error_ns=-error * 1e9,
+                                                   band=band, code=code)
     if int(result["band"]) != band or int(result["icp_code"]) != code:
         raise ngspice.SimulationError("the model steps band %d at code %d, the settling run band %d at code %d"
                                       % (result["band"], result["icp_code"], band, code))
     transistor = [e * 1e12 for e in errors]
-    run_model.write_errors(Path(workdir) / "model_errors.csv", model_errors)
-    return run_model.agreement_pct(model_errors, transistor), result, extra["cpu"]
+    run_model.write_errors(workdir / "model_errors.csv", model_errors)
+    return run_model.agreement_pct(model_errors, transistor), result
 
 
 def run():
+    # fits reaches this module through the jitter budget, so it is imported here and not at the top
+    from pllbench import fits
+
     c = ngspice.corner()
     work = Path(c.workdir)
     cpu = {}
 
-    # fits
+    # block fits and the logic's choice of band and code on them
     before = cpu_seconds()
-    band = vco.preset_band(c, TARGET)
+    path, _, _, _, extra = fits.measure_fits(c, work / "model")
+    band, code = logic_choice(path, work / "logic")
+    cpu["model_fits"] = cpu_seconds() - before
+
+    # transistor oscillator fit, drift and core lock voltage
+    before = cpu_seconds()
     start = vco.lock_voltage(c, band, TARGET)
     fit = oscillator_fit(c, band, start)
     cpu["preset"] = cpu_seconds() - before
@@ -536,14 +567,15 @@ def run():
     cpu["drift"] = cpu_seconds() - before
 
     before = cpu_seconds()
-    code = icp_code(band)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
     core = core_lock(c, includes, band, code, start, fit[2], work / "core")
     cpu["core_lock"] = cpu_seconds() - before
 
-    # 100 cycles from the 2 ns step on the rate stand-ins
+    # 100 cycles from a 2 ns step of each sign on the rate stand-ins
     before = cpu_seconds()
-    settling, stand_in = settling_run(c, band, code, fit, drift, core, work)
+    stand_in = fit_stand_ins(c, band, code, fit, drift, core, work / "settling")
+    settling = {sign: settling_step(c, band, code, core, stand_in, error, work, "loop_" + sign)
+                for sign, error in SIGNS.items()}
     cpu["settling"] = cpu_seconds() - before
 
     # ten cycles in lock, then a lead and a lag
@@ -553,19 +585,32 @@ def run():
     check_first(transistor, 0.0)
     cpu["transistor"] = cpu_seconds() - before
 
-    # the model on this corner's fits, over the same step
+    # the model on this corner's fits, over the same steps
     before = cpu_seconds()
-    try:
-        agreement, model, model_cpu = model_agreement(c, band, code, settling["errors"], work / "model")
-    except run_model.ModelError as error:
-        raise ngspice.SimulationError("model run failed: %s" % error)
+    for sign, error in SIGNS.items():
+        try:
+            agreement, model = model_agreement(path, band, code, error, settling[sign]["errors"],
+                                               work / "model" / sign)
+        except run_model.ModelError as error:
+            raise ngspice.SimulationError("model run failed: %s" % error)
+        settling[sign]["model_error_pct"] = agreement
+        settling[sign]["model_settle_cycles"] = model["settle_cycles"]
+        settling[sign]["model_static_error_ps"] = model["static_error_ps"]
     cpu["model"] = cpu_seconds() - before
 
-    figures = {
-        "model_error_pct": agreement,
-        "lock_cycles": settling["lock_cycles"],
-        "settle_cycles": settling["settle_cycles"],
-        "static_error_ps": settling["static_error_ps"],
+    figures = {}
+    for name, label in (("settle_cycles", "settle_sign"), ("static_error_ps", "static_error_sign"),
+                        ("model_error_pct", "model_error_sign")):
+        figures[name], sign = worse(settling, name)
+        figures[label] = SIGN_CODES[sign]
+    figures["lock_cycles"], _ = worse(settling, "lock_cycles", min)
+    for sign in SIGNS:
+        for name in ("settle_cycles", "static_error_ps", "lock_cycles", "model_error_pct", "first_error_ps",
+                     "model_settle_cycles", "model_static_error_ps"):
+            value = settling[sign][name]
+            if math.isfinite(value):
+                figures["%s_%s" % (sign, name)] = value
+    figures.update({
         "power_mw": transistor["power_mw"],
         "count_min": transistor["count_min"],
         "count_max": transistor["count_max"],
@@ -582,21 +627,17 @@ def run():
         "drift_500ns_mhz": float(drift_at(drift, 500e-9)) * 1e-6,
         "drift_1us_mhz": float(drift_at(drift, 1e-6)) * 1e-6,
         "drift_2us_mhz": float(drift_at(drift, CYCLES * REF_PERIOD)) * 1e-6,
-        "first_error_ps": settling["first_error_ps"],
         "transistor_first_error_ps": transistor["first_error_ps"],
-        "cpu_fits_s": cpu["preset"] + cpu["drift"] + cpu["core_lock"],
+        "cpu_model_fits_s": cpu["model_fits"],
+        "cpu_model_oscillator_s": extra["cpu"]["oscillator"],
+        "cpu_model_blocks_s": extra["cpu"]["blocks"],
         "cpu_preset_s": cpu["preset"],
         "cpu_drift_s": cpu["drift"],
         "cpu_core_lock_s": cpu["core_lock"],
         "cpu_settling_s": cpu["settling"],
         "cpu_transistor_s": cpu["transistor"],
         "cpu_model_s": cpu["model"],
-        "cpu_model_oscillator_s": model_cpu["oscillator"],
-        "cpu_model_blocks_s": model_cpu["blocks"],
-        "model_static_error_ps": model["static_error_ps"],
-    }
-    if math.isfinite(model["settle_cycles"]):
-        figures["model_settle_cycles"] = model["settle_cycles"]
+    })
     return report(figures)
 
 

@@ -98,6 +98,7 @@ module tb_relock;
     if (micro < 0.0) fail($sformatf("no lock after a cold start at N = %0d", divide_of(code)));
     else hold("after the cold start");
     for (int other = 0; other < 3; other++) $display("band_n%0d = %0d", divide_of(2'(other)), code_of(2'(other)));
+    $display("icp_code_n%0d = %0d", divide_of(code), icp);
     $display("bias_error_at_search_pct = %.4f", bias_error_pct);
   endtask
 
