@@ -387,9 +387,13 @@ Review of the logic, model and corners
    * - 32
      - The logic samples late on the rising reference edge that clears it.
      - serious
-     - Not built yet. pll_ctrl samples late on the rising edge through its
-       synchroniser.
-     - Not built yet.
+     - The model clears late after the fitted clear delay lockwin_clear_s
+       (245.6, 325.1 and 179.4 ps at tt, slow and fast), and a verdict that
+       ends inside the clear lands after it. pll_ctrl still samples late on
+       the rising edge through its synchroniser.
+     - Model tests of the clear delay and of a verdict closed by the
+       reference edge. The logic bench's clock delay cases are not built
+       yet.
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)

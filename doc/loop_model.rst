@@ -35,7 +35,8 @@ Blocks
    * - pll_lockwin
      - model/pll_lockwin.sv
      - late set at the end of an XOR pulse of up and dn longer than the
-       window of its sign, cleared on every rising edge of ref_clk
+       window of its sign, cleared lockwin_clear_s after every rising edge
+       of ref_clk
    * - pll_cp
      - model/pll_cp.sv
      - the fitted up and down current of each code, and the off-state
@@ -87,9 +88,12 @@ step, which at 100 ps is 5 GHz. The fastest band of the fast corner's fits
 reaches 2.55 GHz at the top of the grid.
 
 Outputs that a flop of pll_ctrl samples on the edge that changes them (run,
-late, vhi and vlo) change 1 fs after that edge, so the flop takes the old
-value. A comparison that the reference edge closes sets late 2 fs after the
-edge, after that edge's clear.
+vhi and vlo) change 1 fs after that edge, so the flop takes the old value.
+late falls lockwin_clear_s after the rising edge of ref_clk, as the circuit
+clears it, so a flop of pll_ctrl that samples late behind that much clock
+delay sees the clear. A comparison that ends before the clear is over (one
+that the reference edge closes) sets late 1 fs after the clear, because the
+circuit holds the verdict flop's clock off until then.
 
 Ports
 -----
@@ -199,6 +203,10 @@ names, and stays as the logic bench's input.
      - s
      - lock window with fb leading and lagging
      - window run
+   * - lockwin_clear_s
+     - s
+     - clear delay of late after the rising edge of ref_clk, positive
+     - window run
    * - icp_up_a, icp_down_a
      - A
      - up and down current of codes 0 to 15
@@ -235,7 +243,10 @@ names, and stays as the logic bench's input.
 
 The test inputs tests/cases/fits_slow.txt, fits_fast.txt, fits_hot.txt,
 fits_unreachable.txt and fits_neighbours.txt are variants of fits_tt.txt for
-the logic bench, each described in its first line.
+the logic bench, each described in its first line. Every test input carries
+the tt clear delay of late from the fits of the sign-off run of b93bd50,
+except fits_slow.txt and fits_fast.txt, which carry that run's slow and fast
+figures.
 
 Assertions
 ----------
@@ -360,7 +371,7 @@ returns the values. The runs are given below in the order they are made.
      - the lockwin bench's deck with a largest time step of 50 ps. Offsets
        of ±0.3, ±0.6 and ±0.9 ns and zero, then two bisection steps of each
        sign
-     - pfd_reset_s, lockwin_lead_s, lockwin_lag_s
+     - pfd_reset_s, lockwin_lead_s, lockwin_lag_s, lockwin_clear_s
    * - wake
      - pll_bias, pll_osc, pll_div2 and pll_counter at N = 24 with the wire
        loads of pll_core, run set by a kit flop on the reference edge as in
@@ -398,7 +409,13 @@ every segment whose gain is over a fifth of the band's largest.
 
 The pump currents are DC currents into the holding source, positive for
 up. The leakage is the current with en low, given positive out of vctrl.
-The reset pulse is the narrower of up and dn at zero offset. Each side of
+The reset pulse is the narrower of up and dn at zero offset. The clear
+delay is taken from the same run of the fixed offsets: the latest fall of
+late after a rising edge of ref at which late was high, where late must fall
+within half a period of each such edge. The edges lie 236 to 246 ps after ref
+at tt in the fits of the sign-off run of b93bd50, spread by the 50 ps step,
+and the figure is 245.6 ps at tt, 325.1 ps at slow and 179.4 ps at fast
+(schematic lock window). Each side of
 the lock window is placed midway between the largest error judged in lock
 and the smallest judged late. The 50 ps step widened the reset pulse at tt
 from the 209 ps of the lockwin bench's 5 ps step to 217 ps (the lockwin

@@ -26,15 +26,16 @@ package fits_pkg;
       3: return "pfd_reset_s";
       4: return "lockwin_lead_s";
       5: return "lockwin_lag_s";
-      6: return "pump_leak_a";
-      7: return "filter_r_ohm";
-      8: return "filter_c1_f";
-      9: return "filter_c2_f";
-      10: return "idle_c_f";
-      11: return "preset_current_a";
-      12: return "wake_latency_s";
-      13: return "bias_settle_us";
-      14: return "bias_start_settle_us";
+      6: return "lockwin_clear_s";
+      7: return "pump_leak_a";
+      8: return "filter_r_ohm";
+      9: return "filter_c1_f";
+      10: return "filter_c2_f";
+      11: return "idle_c_f";
+      12: return "preset_current_a";
+      13: return "wake_latency_s";
+      14: return "bias_settle_us";
+      15: return "bias_start_settle_us";
       default: return "";
     endcase
   endfunction

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import run_model  # noqa: E402
+from logic_waves import wave as logic  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 VCAL = 0.9
@@ -260,6 +261,33 @@ def test_window_sides_refuse_unbracketed_or_misfiled():
         fits.window_sides({-1: [(-0.45e-9, 0), (-0.75e-9, 0)], 1: [(0.45e-9, 0), (0.75e-9, 1)]})
     with pytest.raises(MeasureError):
         fits.window_sides({-1: [(0.45e-9, 0), (0.75e-9, 1)], 1: [(0.45e-9, 0), (0.75e-9, 1)]})
+
+
+def test_lock_window_takes_the_clear_delay_of_the_fixed_run(monkeypatch, tmp_path):
+    period, first = 20e-9, 2e-9
+    names = []
+
+    def comparisons(c, offsets, name):
+        names.append(name)
+        t = np.arange(0.0, first + (len(offsets) + 1.5) * period, 5e-12)
+        rises = [first + k * period for k in range(len(offsets) + 1)]
+        verdicts = [int(abs(o) > 0.5e-9) for o in offsets]
+        # the step runs clear late later, which the figure must not take
+        delay = 231e-12 if name == "fixed" else 400e-12
+        late = [(r + 5e-9, r + period + delay) for r, v in zip(rises[1:], verdicts) if v]
+        ref = [(r, r + period / 2) for r in rises]
+        flat = np.zeros_like(t)
+        return list(offsets), verdicts, {"time": t, "v(ref)": logic(t, ref), "v(late)": logic(t, late),
+                                         "v(fb)": flat, "v(up)": flat, "v(dn)": flat}
+
+    monkeypatch.setattr(fits, "comparisons", comparisons)
+    monkeypatch.setattr(fits.lockwin, "reset_pulses", lambda *args: (210e-12, 220e-12, 0.0))
+    corner = ngspice.Corner("tt", 1.8, Path("header"), Path("netlist"), tmp_path)
+    reset, clear, (lead, lag) = fits.lock_window(corner)
+    assert names[0] == "fixed" and len(names) == 1 + fits.WINDOW_STEPS
+    assert clear == pytest.approx(231e-12, abs=2e-12)
+    assert reset == 210e-12
+    assert 0.45e-9 < lead < 0.6e-9 and 0.45e-9 < lag < 0.6e-9
 
 
 # wake latency

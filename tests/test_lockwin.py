@@ -51,6 +51,53 @@ def test_comparisons_fail_on_garbled_wave():
         lockwin.comparisons(t, wave(t, ref_pulses), fb[:-5], wave(t, []), VDD / 2, 1)
 
 
+# clear delay of late
+
+def clear_waves(delays, high=(True, True, True)):
+    """Four reference edges after the wake edge; late is set mid-cycle and cleared after each delay."""
+    rises, ref_pulses = reference(4)
+    t = grid(rises[-1] + lockwin.PERIOD)
+    late = []
+    for k, (delay, set_high) in enumerate(zip(delays, high), start=1):
+        if set_high:
+            late.append((rises[k] + 5e-9, rises[k + 1] + delay))
+    return t, wave(t, ref_pulses), wave(t, late)
+
+
+@pytest.mark.parametrize("delays", [(172e-12, 231e-12, 200e-12), (231e-12, 172e-12, 200e-12)])
+def test_clear_delay_takes_the_latest_fall(delays):
+    t, ref, late = clear_waves(delays)
+    assert lockwin.clear_delay(t, ref, late, VDD / 2) == pytest.approx(231e-12, abs=2e-12)
+
+
+def test_clear_delay_only_where_late_was_high():
+    t, ref, late = clear_waves((400e-12, 231e-12, 231e-12), high=(False, True, True))
+    assert lockwin.clear_delay(t, ref, late, VDD / 2) == pytest.approx(231e-12, abs=2e-12)
+
+
+def test_clear_delay_fails_without_a_fall():
+    rises, ref_pulses = reference(4)
+    t = grid(rises[-1] + lockwin.PERIOD)
+    ref = wave(t, ref_pulses)
+    stuck = wave(t, [(rises[1] + 5e-9, rises[3] + 200e-12)])
+    with pytest.raises(MeasureError, match="not cleared"):
+        lockwin.clear_delay(t, ref, stuck, VDD / 2)
+    with pytest.raises(MeasureError, match="no reference edge"):
+        lockwin.clear_delay(t, ref, np.zeros_like(t), VDD / 2)
+
+
+def test_clear_delay_fails_on_garbled_wave():
+    t, ref, late = clear_waves((231e-12, 231e-12, 231e-12))
+    late[100] = np.nan
+    with pytest.raises(MeasureError):
+        lockwin.clear_delay(t, ref, late, VDD / 2)
+    with pytest.raises(MeasureError):
+        lockwin.clear_delay(t, ref, late[:-3], VDD / 2)
+    rises, _ = reference(0)
+    with pytest.raises(MeasureError):
+        lockwin.clear_delay(t, wave(t, [(rises[0], rises[0] + 10e-9)]), late, VDD / 2)
+
+
 # reset pulses
 
 def pulse_waves(up_width, dn_width, up_delay=50e-12, dn_delay=50e-12):

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ R, C1, C2 = 7.0e3, 57e-12, 1.9e-12
 UP_SLOPE, DOWN_SLOPE, STEP = 0.990, 0.999, 12.5e-6
 RESET, LEAK, PERIOD = 214e-12, 9e-9, 20e-9
 LATENCY = 1.3e-9
+CLEAR = 245.6e-12
 BAND6_VCAL, BAND6_GAIN, VCAL = 1193.9e6, 647.5e6, 0.9
 
 
@@ -71,6 +73,37 @@ def test_pump_charge_per_cycle(tmp_path, offset, code):
 def test_lock_window_each_sign(tmp_path, offset, late):
     figures = bench("tb_pump", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
     assert (figures["late"] > 0) == late
+
+
+@pytest.mark.parametrize("offset, rise", [(-900e-12, CLEAR), (900e-12, 900e-12)])
+def test_late_cleared_after_the_fitted_delay(tmp_path, offset, rise):
+    figures = bench("tb_lockwin", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
+    assert figures["late_fall_ps"] == pytest.approx(CLEAR * 1e12, abs=1e-6)
+    # a comparison closed by the reference edge is judged after that edge's clear
+    assert figures["late_rise_ps"] == pytest.approx(rise * 1e12, abs=0.01)
+    assert figures["late_rise_ps"] > figures["late_fall_ps"]
+    assert figures["late_at_falling_edges"] == 6
+
+
+def test_late_stays_low_inside_the_window(tmp_path):
+    figures = bench("tb_lockwin", tmp_path, ["+offset_ps=300"])
+    assert figures["late_rise_ps"] == -1.0 and figures["late_at_falling_edges"] == 0
+
+
+def test_fits_without_the_clear_delay_fail(tmp_path):
+    text = FITS.read_text()
+    assert "lockwin_clear_s" in text
+    binary = run_model.compile_bench(CASES / "tb_lockwin.sv", tmp_path / "tb_lockwin.vvp")
+    path = tmp_path / "fits_no_clear.txt"
+    for changed, message in (
+            ("".join(line for line in text.splitlines(True) if not line.startswith("lockwin_clear_s")),
+             "lockwin_clear_s is missing"),
+            (text.replace("lockwin_clear_s = ", "lockwin_clear_s = -"), "lockwin_clear_s must be positive")):
+        path.write_text(changed)
+        with pytest.raises(run_model.ModelError):
+            run_model.run(binary, path)
+        done = subprocess.run(["vvp", "-n", str(binary), "+fits=%s" % path], capture_output=True, text=True)
+        assert message in done.stdout
 
 
 @pytest.mark.parametrize("clamp", [0.9, 0.93])

@@ -54,7 +54,7 @@ BIAS_FINAL_FLATNESS = 0.2
 
 SCALARS = (
     "vdd_v", "window_low_v", "window_high_v", "pfd_reset_s", "lockwin_lead_s", "lockwin_lag_s",
-    "pump_leak_a", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "idle_c_f", "preset_current_a",
+    "lockwin_clear_s", "pump_leak_a", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "idle_c_f", "preset_current_a",
     "wake_latency_s", "bias_settle_us", "bias_start_settle_us",
 )
 
@@ -323,11 +323,15 @@ def comparisons(c, offsets, name):
 
 
 def lock_window(c):
-    """Reset pulse and the lock window of each sign: fixed offsets, then a short bisection."""
+    """Reset pulse, clear delay of late and the lock window of each sign.
+
+    The fixed offsets give the reset pulse and the clear delay, and a short bisection follows.
+    """
     work = in_folder(c, "lockwin")
     errors, late, wave = comparisons(work, WINDOW_OFFSETS, "fixed")
     narrower, _, _ = lockwin.reset_pulses(wave["time"], wave["v(ref)"], wave["v(fb)"],
                                            wave["v(up)"], wave["v(dn)"], c.vdd / 2)
+    clear = lockwin.clear_delay(wave["time"], wave["v(ref)"], wave["v(late)"], c.vdd / 2)
     cases, fixed = {1: [], -1: []}, {1: [], -1: []}
     for offset, error, verdict in zip(WINDOW_OFFSETS[:-1], errors[:-1], late[:-1]):
         sign = 1 if offset > 0 else -1
@@ -340,7 +344,7 @@ def lock_window(c):
         for index, sign in enumerate((1, -1)):
             cases[sign].append((errors[index], late[index]))
             bounds[sign] = lockwin.narrow(bounds[sign], middle[sign], late[index])
-    return narrower, window_sides(cases)
+    return narrower, clear, window_sides(cases)
 
 
 def window_sides(cases):
@@ -585,7 +589,7 @@ def measure_blocks(c, shape_bands=SHAPE_BANDS):
     before = cpu_seconds()
     up, down, leak = pump(c, vlock)
     resistance, c1, c2, idle = filter_values(c, vlock)
-    reset, (lead, lag) = lock_window(c)
+    reset, clear, (lead, lag) = lock_window(c)
     latency = wake_latency(c, band, vlock, float(np.interp(vlock, voltages, curves[band])))
     preset = preset_current(c, c1 + c2 + idle)
     settle, start_settle = bias_settling(c)
@@ -593,7 +597,7 @@ def measure_blocks(c, shape_bands=SHAPE_BANDS):
 
     values = {
         "vdd_v": c.vdd, "window_low_v": vco.WINDOW[0], "window_high_v": vco.WINDOW[1],
-        "pfd_reset_s": reset, "lockwin_lead_s": lead, "lockwin_lag_s": lag,
+        "pfd_reset_s": reset, "lockwin_lead_s": lead, "lockwin_lag_s": lag, "lockwin_clear_s": clear,
         "pump_leak_a": leak, "filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2,
         "idle_c_f": idle, "preset_current_a": preset, "wake_latency_s": latency,
         "bias_settle_us": settle * 1e6, "bias_start_settle_us": start_settle * 1e6,

@@ -125,6 +125,29 @@ def simulate(c, offsets, name):
     return errors, late, wave
 
 
+def clear_delay(t, ref, late, level, period=PERIOD):
+    """Latest fall of late after a rising reference edge at which late was high.
+
+    The wake edge is left out. late must fall within half a period of every
+    later reference edge that finds it high, and at least one edge must do so.
+    """
+    ref_rise = measure.edges(t, ref, level, "rise")
+    late_fall = measure.edges(t, late, level, "fall")
+    if ref_rise.size < 2:
+        raise measure.MeasureError("no reference edge after the wake edge")
+    delays = []
+    for rise in ref_rise[1:]:
+        if not measure.sampled_bits(t, late, [rise], level)[0]:
+            continue
+        falls = late_fall[(late_fall > rise) & (late_fall < rise + period / 2)]
+        if falls.size == 0:
+            raise measure.MeasureError("late is not cleared after the reference edge at %.4g s" % rise)
+        delays.append(falls[0] - rise)
+    if not delays:
+        raise measure.MeasureError("late is high at no reference edge")
+    return float(max(delays))
+
+
 def reset_pulses(t, ref, fb, up, dn, level):
     """Narrower and wider of the up and dn pulses, and the up/dn path skew, in the last comparison.
 

@@ -192,6 +192,7 @@ def run():
         "pfd_reset_ps": values["pfd_reset_s"] * 1e12,
         "lockwin_lead_ps": values["lockwin_lead_s"] * 1e12,
         "lockwin_lag_ps": values["lockwin_lag_s"] * 1e12,
+        "lockwin_clear_ps": values["lockwin_clear_s"] * 1e12,
         "wake_latency_ps": values["wake_latency_s"] * 1e12,
         "preset_current_ua": values["preset_current_a"] * 1e6,
         "bias_settle_us": values["bias_settle_us"],
