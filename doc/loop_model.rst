@@ -251,14 +251,18 @@ figures.
 Assertions
 ----------
 
-Each assertion prints a line that starts with ERROR and counts in
-``checks.count``. A final block prints ``model_errors = N``.
+pll_model_checks holds one immediate assertion for each property below,
+written as ``assert (...) else $error(...)``. A failing assertion counts in
+``checks.count`` and prints Icarus's two-line message, ``ERROR: FILE:LINE:``
+with the text and then the time and scope. Each assertion fires once an
+occurrence: it is held off after it fires until its property holds again. A
+final block prints ``model_errors = N``, which every bench reads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
-     - When
+   * - Property
+     - Judged
    * - vctrl inside window_low_v to window_high_v
      - at each rising edge of ref_clk while locked is 1, or while run and
        cp_en are high and late has been low for 16 edges
@@ -266,9 +270,22 @@ Each assertion prints a line that starts with ERROR and counts in
      - at the end of each overlap, and at each edge of ref_clk while one
        lasts
    * - cp_en low whenever run is low
-     - at each falling edge of ref_clk, once an occurrence
+     - at each falling edge of ref_clk
    * - sel selects a ratio while run is high
      - at each falling edge of ref_clk
+
+The architecture document (section "Loop model and logic") words the third
+property as run low whenever cp_en is low. Its modes table needs the
+converse, because the search and the preset wake run the ring with the pump
+off, so the model asserts that cp_en is low whenever run is low.
+
+The testbench tests/cases/tb_checks.sv drives pll_model_checks alone and
+plants one violation a case: vctrl at 1.3 V while locked, 0.4 V after 16
+quiet edges, an overlap of 400 ps, one held across a reference edge, cp_en
+high with run low, and sel at 11 while running. tests/test_model.py
+requires each to fire exactly once with its own message, and a clean case
+to fire none. The step response on tests/cases/fits_narrow_window.txt fires
+the window assertion in the whole model.
 
 Step response
 -------------

@@ -21,6 +21,7 @@ module pll_model_checks
   integer quiet = 0;
   real window_low, window_high, overlap_limit, r, c1, c2, v;
   real overlap_start;
+  bit judged, in_window;
   bit overlap = 0;
   bit overlap_reported = 0;
   bit tristate_reported = 0;
@@ -36,10 +37,7 @@ module pll_model_checks
     c2 = fits_pkg::value("filter_c2_f");
   end
 
-  task automatic report(input string what);
-    count++;
-    $display("ERROR %0.3f ns: %s", $realtime * 1e-3, what);
-  endtask
+  // each assertion fires once an occurrence, and its flag holds it off until the property holds again
 
   // control window while locked
   always @(posedge ref_clk) begin
@@ -47,16 +45,18 @@ module pll_model_checks
     if (clamped) quiet = 0;
     else if (run === 1'b1 && cp_en === 1'b1 && late === 1'b0) quiet++;
     else quiet = 0;
-    if (!clamped && (locked === 1'b1 || quiet >= QUIET_CYCLES)) v = node(segment, $realtime * 1e-12, 0, r, c1, c2);
-    else v = window_low;
-    if (v < window_low || v > window_high) begin
-      if (!window_reported)
-        report($sformatf("vctrl %.4f V outside %.3f to %.3f V while locked", v, window_low, window_high));
-      window_reported = 1;
-    end else window_reported = 0;
+    judged = !clamped && (locked === 1'b1 || quiet >= QUIET_CYCLES);
+    v = judged ? node(segment, $realtime * 1e-12, 0, r, c1, c2) : window_low;
+    in_window = v >= window_low && v <= window_high;
+    if (!window_reported)
+      assert (in_window) else begin
+        count++;
+        $error("vctrl %.4f V outside %.3f to %.3f V while locked", v, window_low, window_high);
+      end
+    window_reported = !in_window;
   end
 
-  // up and dn overlap
+  // up and dn overlap, judged when it ends and on each reference edge while it lasts
   always @(up or dn)
     if (up === 1'b1 && dn === 1'b1 && !overlap) begin
       overlap = 1;
@@ -64,26 +64,37 @@ module pll_model_checks
       overlap_start = $realtime;
     end else if (!(up === 1'b1 && dn === 1'b1) && overlap) begin
       overlap = 0;
-      if ($realtime - overlap_start > overlap_limit && !overlap_reported)
-        report($sformatf("up and dn overlapped %.1f ps", $realtime - overlap_start));
+      if (!overlap_reported)
+        assert ($realtime - overlap_start <= overlap_limit) else begin
+          count++;
+          $error("up and dn overlapped %.1f ps", $realtime - overlap_start);
+        end
     end
 
   always @(posedge ref_clk)
-    if (overlap && $realtime - overlap_start > overlap_limit && !overlap_reported) begin
-      overlap_reported = 1;
-      report("up and dn held together");
+    if (overlap && !overlap_reported) begin
+      assert ($realtime - overlap_start <= overlap_limit) else begin
+        count++;
+        $error("up and dn held together %.1f ps", $realtime - overlap_start);
+      end
+      overlap_reported = $realtime - overlap_start > overlap_limit;
     end
 
   // tri-state and ratio, checked mid-cycle because cp_en and run move on the rising edge
   always @(negedge ref_clk) begin
-    if (run !== 1'b1 && cp_en === 1'b1) begin
-      if (!tristate_reported) report("cp_en high while run is low");
-      tristate_reported = 1;
-    end else tristate_reported = 0;
-    if (run === 1'b1 && (sel === 2'b11 || $isunknown(sel))) begin
-      if (!ratio_reported) report($sformatf("sel %b selects no ratio while running", sel));
-      ratio_reported = 1;
-    end else ratio_reported = 0;
+    if (!tristate_reported)
+      assert (run === 1'b1 || cp_en !== 1'b1) else begin
+        count++;
+        $error("cp_en high while run is low");
+      end
+    tristate_reported = run !== 1'b1 && cp_en === 1'b1;
+
+    if (!ratio_reported)
+      assert (run !== 1'b1 || (sel !== 2'b11 && !$isunknown(sel))) else begin
+        count++;
+        $error("sel %b selects no ratio while running", sel);
+      end
+    ratio_reported = run === 1'b1 && (sel === 2'b11 || $isunknown(sel));
   end
 
   final $display("model_errors = %0d", count);

@@ -23,6 +23,8 @@ AGREEMENT_CYCLES = 40
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SERIES = re.compile(r"^(error_ps|late) (\d+) (\S+)$")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+# second line of an $error message
+WHERE = re.compile(r"^\s+Time: \S+\s+Scope: \S+$")
 
 
 class ModelError(Exception):
@@ -70,12 +72,19 @@ def number(text, line):
 def parse(text):
     """Figures and per-cycle series from a model run; an ERROR line or any other line fails."""
     figures, series, errors = {}, {}, []
+    after_error = False
     for line in text.splitlines():
         if not line.strip():
             continue
         if line.startswith("ERROR"):
             errors.append(line)
+            after_error = True
             continue
+        if after_error and WHERE.match(line):
+            errors[-1] += " (%s)" % " ".join(line.split())
+            after_error = False
+            continue
+        after_error = False
         match = FIGURE.match(line)
         if match:
             name, value = match.groups()

@@ -134,6 +134,40 @@ def test_pump_enabled_while_stopped_fails(tmp_path):
         bench("tb_tristate", tmp_path)
 
 
+PLANTED = {
+    "window_locked": ["vctrl 1.3000 V outside"],
+    "window_twice": ["vctrl 0.4000 V outside", "vctrl 1.3000 V outside"],
+    "window_quiet": ["vctrl 0.4000 V outside"],
+    "overlap": ["up and dn overlapped 400.0 ps"],
+    "overlap_held": ["up and dn held together"],
+    "tristate": ["cp_en high while run is low"],
+    "ratio": ["sel 11 selects no ratio while running"],
+}
+
+
+@pytest.fixture(scope="module")
+def checks_bench(tmp_path_factory):
+    return run_model.compile_bench(CASES / "tb_checks.sv", tmp_path_factory.mktemp("checks") / "tb_checks.vvp")
+
+
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_each_assertion_fires_once_an_occurrence(checks_bench, case):
+    done = subprocess.run(["vvp", "-n", str(checks_bench), "+fits=%s" % FITS, "+case=%s" % case],
+                          capture_output=True, text=True)
+    errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")]
+    assert len(errors) == len(PLANTED[case])
+    for line, message in zip(errors, PLANTED[case]):
+        assert line.startswith("ERROR: ") and "pll_model_checks.sv" in line and message in line
+    assert "model_errors = %d" % len(errors) in done.stdout
+    with pytest.raises(run_model.ModelError, match=PLANTED[case][0].split(" ")[0]):
+        run_model.run(checks_bench, FITS, ["+case=%s" % case])
+
+
+def test_assertions_quiet_on_a_clean_loop(checks_bench):
+    figures, _ = run_model.run(checks_bench, FITS, ["+case=clean"])
+    assert figures["model_errors"] == 0
+
+
 def test_step_settling_equals_long_run(tmp_path):
     short, errors = run_model.step_response(FITS, tmp_path, 100)
     long, _ = run_model.step_response(FITS, tmp_path, 200)
@@ -162,10 +196,15 @@ def test_parse_good_output():
 
 
 @pytest.mark.parametrize("name", ["model_output_garbled.txt", "model_output_unfinished.txt",
-                                  "model_output_error.txt"])
+                                  "model_output_error.txt", "model_output_stray_scope.txt"])
 def test_parse_bad_output_fails(name):
     with pytest.raises(run_model.ModelError):
         run_model.parse((CASES / name).read_text())
+
+
+def test_parse_reports_an_assertion_with_its_scope():
+    with pytest.raises(run_model.ModelError, match=r"cp_en high while run is low \(Time: 80000000 Scope: tb_step"):
+        run_model.parse((CASES / "model_output_assertion.txt").read_text())
 
 
 def test_parse_refuses_repeats_and_nan():
