@@ -425,8 +425,14 @@ Review of the logic, model and corners
      - The model's settling window row fails on the tail whatever the
        gain, and two pending reasons were wrong.
      - minor
-     - Not built yet.
-     - Not built yet.
+     - The model's step runs 300 cycles of each sign and judges settling
+       against the final value of cycles 191 to 200. Row
+       model_settling_window now requires that judgement to equal the one
+       against cycles 291 to 300, for the nominal step and those at
+       g = 0.9 and 1.4.
+     - Model bench rows model_settling_window, model_settling_low_gain and
+       model_settling_high_gain at every corner; unit tests of the final
+       windows and of the worse sign in both orders.
    * - 37
      - model_agreement compares the model with a settling run fitted from
        the same data, so a disagreement with the whole transistor loop is

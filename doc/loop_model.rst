@@ -295,64 +295,86 @@ chooses the band nearest 1.2 GHz at vcal and the lock voltage of that band
 on its curve. The pump code is taken from the pump code table. The bias
 settles for 500 reference cycles with bias_start high for the first 400.
 The filter is then set to the lock voltage and run_req is raised, and every
-reference edge after the wake edge is moved by the wake latency plus 2 ns,
-so that the first fb edge leads by 2 ns, as in the transistor loop bench.
-The bench prints the phase error of every cycle (nearest fb edge minus the
-reference edge) and late as the logic samples it. It also prints the loop
-gain g at the lock voltage, Icp·R·K/N relative to 100 µA × 7.0 kΩ ×
-450 MHz/V / 24, with Icp the mean of the code's up and down currents and K
-the slope of the band's curve there. ``--gain G`` scales the pump currents
-so that g is G, for sweeps of the loop gain.
+reference edge after the wake edge is moved by the wake latency plus the
+step (``+error_ns``), so that the first fb edge leads by the step, or lags
+by it when the step is negative. The bench prints the phase error of every
+cycle (nearest fb edge minus the reference edge) and late as the logic
+samples it. It also prints the loop gain g at the lock voltage, Icp·R·K/N
+relative to 100 µA × 7.0 kΩ × 450 MHz/V / 24, with Icp the mean of the
+code's up and down currents and K the slope of the band's curve there.
+``--gain G`` scales the pump currents so that g is G, for sweeps of the
+loop gain.
 
-model/run_model.py compiles the model with a testbench, runs vvp with the
-cycle count given and parses its output. A figure printed twice or missing,
-an ERROR line, a line of any other form, output on stderr or a non-zero exit
-fails the run. The final value is the mean error of the last ten cycles,
-settling counts the cycles until the error stays within 100 ps of it, and
-lock counts the cycles at the end with late low.
+model/run_model.py compiles the model with a testbench, runs vvp and parses
+its output. A figure printed twice or missing, an ERROR line, a line of any
+other form, output on stderr or a non-zero exit fails the run.
+
+The step runs for 300 cycles. Its final value is the mean error of cycles
+191 to 200, settling counts the cycles until the error stays within 100 ps
+of it over the first 200 cycles, and lock counts the cycles at the end of
+those 200 with late low. A final value from cycles 91 to 100 still holds a
+few ps of the zero's slow tail, which moved the settling count by a cycle at
+tt and slow, so it is printed only for the record (settle_cycles_100, judged
+over the first 100 cycles). Cycles 201 to 300 serve the window check below.
+
+The window check compares the settling judged against the final value of
+cycles 191 to 200 with the settling judged against that of cycles 291 to
+300, counted over all 300 cycles, and requires them to be equal. It guards
+the judgement itself: a tail slow enough to move the 200-cycle final value
+by a count, from a lower gain, a leak or a slow drift, fails it. The
+difference of the two final values is printed in ps (final_shift_300_ps),
+beside that of cycles 91 to 100 (final_shift_100_ps).
 
 .. code-block:: sh
 
    python3 model/run_model.py step --fits tests/cases/fits_tt.txt --errors-csv build/model/errors.csv
+   python3 model/run_model.py step --fits tests/cases/fits_tt.txt --error-ns -2
    python3 model/run_model.py settling-check --fits tests/cases/fits_tt.txt
    python3 model/run_model.py compare --fits FITS --transistor loop_errors.csv
 
-The compare run gives model_error_pct, the largest difference between the
-model's phase error and that of a transistor loop run over the first 40
-cycles, in percent of the step. It reads the per-cycle errors that the loop
-bench writes (columns cycle and error_ps) and runs the model for as many
-cycles. No transistor run has been compared yet, because the loop bench
-does not yet take the fits of its own corner.
+settling-check runs the step with fb leading and lagging by 2 ns, prints
+the settling of each sign at the three final values and the worse of each,
+and fails when a window check fails. The compare run gives
+model_error_pct, the largest difference between the model's phase error
+and that of a transistor loop run over the first 40 cycles, in percent of
+the step. It reads the per-cycle errors that the loop bench writes (columns
+cycle and error_ps). The loop bench's model_settle_cycles and
+model_static_error_ps come from the same 300-cycle step, judged on cycles
+191 to 200.
 
 The figures below come from the model on the hand-made fits file
-tests/cases/fits_tt.txt, from the step and settling-check commands above
-(with ``--gain`` for the last row) at commit afaece3. They are not transistor
-figures. The settling check runs the step for 100 and
-for 200 cycles and requires the same settling from both final values.
+tests/cases/fits_tt.txt, from the commands above (settling-check with
+``--gain`` for the last row) on commit @ITEM3@. They are not transistor
+figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Model, fits_tt.txt
+     - Model, fits_tt.txt, fb leading / lagging
    * - Preset band and pump code
-     - 6 and 6
+     - 6 and 7
    * - Lock voltage (V)
      - 0.9094
    * - First phase error (ps)
-     - -1999.5
-   * - Settling to 100 ps (cycles), 100-cycle and 200-cycle runs
-     - 32 and 32
-   * - Static phase error, cycles 91 to 100 (ps)
-     - 6.2
-   * - Cycles locked at the end of the run
-     - 96
+     - -1999.5 / 1994.7
+   * - Settling to 100 ps (cycles), final value from cycles 191 to 200
+     - 28 / 28
+   * - Settling with the final value from cycles 91 to 100 and 291 to 300
+     - 28 and 28 / 28 and 28
+   * - Static phase error, cycles 191 to 200 (ps)
+     - 4.0 / 4.0
+   * - Final value of cycles 91 to 100 and 291 to 300 less that of 191 to
+       200 (ps)
+     - 1.74 and -0.004 / -1.75 and 0.004
+   * - Cycles locked at the end of the first 200
+     - 197 / 197
    * - Loop gain g
-     - 1.073
+     - 1.252
    * - Settling with the pump scaled to g = 0.9, 1.15 and 1.4 (cycles)
-     - 36, 30 and 25
+     - 36, 30 and 26 / 36, 30 and 26
 
-The run of 600 reference cycles takes about 1 s of CPU.
+A step of 800 reference cycles in all takes about 2 s of CPU.
 
 Block fits
 ----------
@@ -498,11 +520,25 @@ rows fail.
        place of 48 kicks 5 apart and 40 cycles. It is an estimate, which the
        bench says in its output. At tt the shorter runs gave 25.09 ps where
        the full budget gives 24.94 ps
-   * - settle_cycles_100, settle_cycles_200, settle_window_diff_cycles
-     - settling of the 2 ns step at N = 24 (tb_step) judged on cycles 91 to
-       100 of a 100-cycle run and on a 200-cycle run, and their difference
+   * - settle_lead_cycles_200, settle_lag_cycles_200, settle_cycles_200
+     - settling of the 2 ns step at N = 24 (tb_step) with fb leading and
+       lagging, judged on cycles 191 to 200, and the worse of the two
+   * - settle_lead_cycles_100, settle_lag_cycles_100, settle_cycles_100
+     - the same judged on cycles 91 to 100, for the record
+   * - settle_lead_cycles_300, settle_lag_cycles_300, settle_cycles_300
+     - the same judged on cycles 291 to 300 over the whole run
+   * - final_shift_lead_100_ps, final_shift_lead_300_ps and those of lag
+     - final value of cycles 91 to 100 and of 291 to 300 less that of 191
+       to 200
+   * - settle_window_diff_cycles
+     - window check (see Step response), worst of the nominal step and the
+       steps at g = 0.9 and 1.4, each of both signs, with the three steps'
+       own figures beside it (settle_step_window_diff_cycles,
+       settle_g09_window_diff_cycles, settle_g14_window_diff_cycles)
    * - pm_g09_deg, pm_g14_deg, settle_g09_cycles, settle_g14_cycles
-     - margin and settling at N = 24 with the pump scaled to g = 0.9 and 1.4
+     - margin, and settling of the worse sign judged on cycles 191 to 200,
+       at N = 24 with the pump scaled to g = 0.9 and 1.4, with each sign's
+       settling beside it (settle_g09_lead_cycles and so on)
    * - bias_error_at_search_pct
      - shortfall of the model's bias level from 1 when the logic leaves
        reset after power-up, worst of the three cold starts

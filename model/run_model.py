@@ -17,8 +17,14 @@ MAX_CYCLES = 1000
 STEP_ERROR_NS = 2.0
 STEP_TOLERANCE_PS = 50.0
 SETTLE_TOLERANCE_PS = 100.0
-FINAL_CYCLES = 10
 AGREEMENT_CYCLES = 40
+
+# Settling is judged against the mean error of cycles 191 to 200, because the zero's slow tail
+# still moves the mean of cycles 91 to 100 by a few ps. The step runs on to cycle 300 so that the
+# 200-cycle final value can itself be checked against a later one.
+STEP_CYCLES = 300
+FINAL_WINDOWS = {100: (91, 100), 200: (191, 200), 300: (291, 300)}
+JUDGED = 200
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SERIES = re.compile(r"^(error_ps|late) (\d+) (\S+)$")
@@ -191,13 +197,16 @@ def lock_cycles(late):
     return count
 
 
-def step_response(fits, workdir, cycles=100, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
-    """The specification's step: preset band at its lock voltage, fb leading by error_ns at N = 24.
+def step_run(fits, workdir, cycles=STEP_CYCLES, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
+    """The specification's step at N = 24: preset band at its lock voltage, fb leading by error_ns.
 
-    gain, when given, scales the pump so that the loop gain at the lock voltage is gain.
+    A negative error_ns makes fb lag. gain, when given, scales the pump so that the loop gain at
+    the lock voltage is gain. Returns the bench's figures and the per-cycle error and late.
     """
-    if not FINAL_CYCLES < cycles <= MAX_CYCLES:
-        raise ModelError("cycles must lie in %d to %d" % (FINAL_CYCLES + 1, MAX_CYCLES))
+    if not AGREEMENT_CYCLES <= cycles <= MAX_CYCLES:
+        raise ModelError("cycles must lie in %d to %d" % (AGREEMENT_CYCLES, MAX_CYCLES))
+    if not abs(error_ns) > 0:
+        raise ModelError("the step needs a phase error")
     binary = compile_bench(STEP_BENCH, Path(workdir) / "tb_step.vvp")
     plusargs = ["+cycles=%d" % cycles, "+error_ns=%.6g" % error_ns, "+icp_codes=%s" % icp_codes(table)]
     if gain is not None:
@@ -214,23 +223,78 @@ def step_response(fits, workdir, cycles=100, error_ns=STEP_ERROR_NS, table=ICP_T
     late = series_list(series, "late", cycles)
     if not math.isfinite(errors[0]) or abs(errors[0] + error_ns * 1e3) > STEP_TOLERANCE_PS:
         raise ModelError("first phase error %.1f ps, not %.1f ps" % (errors[0], -error_ns * 1e3))
-    final = window_mean(errors, cycles - FINAL_CYCLES + 1, cycles)
+    return figures, errors, late
+
+
+def settling(errors):
+    """Settle count and final value judged at each final window, each over the cycles up to its end.
+
+    Keys are the window's last cycle: 200 is the judgement, 100 the earlier one kept for the
+    record, and 300 the check of the 200-cycle final value.
+    """
+    result = {}
+    for end, (first, last) in FINAL_WINDOWS.items():
+        final = window_mean(errors, first, last)
+        result[end] = (settle_cycles(errors[:last], final, SETTLE_TOLERANCE_PS), final)
+    return result
+
+
+def step_response(fits, workdir, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
+    """The step of STEP_CYCLES cycles, judged against the final value of cycles 191 to 200."""
+    figures, errors, late = step_run(fits, workdir, STEP_CYCLES, error_ns, table, gain)
+    judged = settling(errors)
+    settle, final = judged[JUDGED]
     result = dict(figures)
     result.update({
         "first_error_ps": errors[0],
         "final_error_ps": final,
         "static_error_ps": abs(final),
-        "settle_cycles": settle_cycles(errors, final, SETTLE_TOLERANCE_PS),
-        "lock_cycles": lock_cycles(late),
+        "settle_cycles": settle,
+        "lock_cycles": lock_cycles(late[:JUDGED]),
+        "settle_cycles_100": judged[100][0],
+        "settle_cycles_300": judged[300][0],
+        "final_shift_100_ps": judged[100][1] - final,
+        "final_shift_300_ps": judged[300][1] - final,
     })
     return result, errors
 
 
-def settling_check(fits, workdir, table=ICP_TABLE):
-    """Settling judged on cycles 91 to 100 must equal that of a 200-cycle run."""
-    short, _ = step_response(fits, workdir, 100, table=table)
-    long, _ = step_response(fits, workdir, 200, table=table)
-    return short["settle_cycles"], long["settle_cycles"]
+def window_diff(judged, later):
+    """Cycles between two settle counts; a step that settles on one and not the other counts as infinite."""
+    if math.isfinite(judged) and math.isfinite(later):
+        return abs(judged - later)
+    return 0 if judged == later else math.inf
+
+
+def worse_sign(results):
+    """Figures of the step of each sign and the worse of the two.
+
+    results maps lead (fb leading) and lag to step_response results. An unsettled step counts
+    as infinite, so it is the worse.
+    """
+    if sorted(results) != ["lag", "lead"]:
+        raise ModelError("need the step of both signs")
+    figures = {}
+    for sign, result in results.items():
+        for end in (100, 200, 300):
+            name = "settle_cycles" if end == JUDGED else "settle_cycles_%d" % end
+            figures["settle_%s_cycles_%d" % (sign, end)] = result[name]
+        figures["settle_%s_window_diff_cycles" % sign] = window_diff(result["settle_cycles"],
+                                                                   result["settle_cycles_300"])
+        for end in (100, 300):
+            figures["final_shift_%s_%d_ps" % (sign, end)] = result["final_shift_%d_ps" % end]
+    for end in (100, 200, 300):
+        figures["settle_cycles_%d" % end] = max(figures["settle_%s_cycles_%d" % (s, end)] for s in results)
+    figures["settle_window_diff_cycles"] = max(figures["settle_%s_window_diff_cycles" % s] for s in results)
+    return figures
+
+
+def both_signs(fits, workdir, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
+    """The step with fb leading and lagging by error_ns, each judged on cycles 191 to 200."""
+    results = {}
+    for sign, factor in (("lead", 1.0), ("lag", -1.0)):
+        results[sign], _ = step_response(fits, workdir, factor * abs(error_ns), table, gain)
+    return worse_sign(results), results
 
 
 def read_errors(path):
@@ -283,9 +347,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="real-number loop model runs in Icarus")
     parser.add_argument("run", choices=["step", "settling-check", "compare"])
     parser.add_argument("--fits", required=True, help="fits file of one corner")
-    parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--error-ns", type=float, default=STEP_ERROR_NS,
-                        help="phase error at the first feedback edge, fb leading")
+                        help="phase error at the first feedback edge, fb leading; negative lags")
     parser.add_argument("--gain", type=float, default=None,
                         help="loop gain at the lock voltage, set by scaling the pump")
     parser.add_argument("--dir", default=str(ROOT / "build" / "model"), help="run folder")
@@ -295,7 +358,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         if args.run == "step":
-            result, errors = step_response(args.fits, args.dir, args.cycles, args.error_ns, gain=args.gain)
+            result, errors = step_response(args.fits, args.dir, args.error_ns, gain=args.gain)
             if args.errors_csv:
                 write_errors(args.errors_csv, errors)
             report(result)
@@ -307,12 +370,12 @@ def main(argv):
             if not args.transistor:
                 raise ModelError("compare needs --transistor")
             transistor = read_errors(args.transistor)
-            result, errors = step_response(args.fits, args.dir, len(transistor), args.error_ns)
+            result, errors = step_response(args.fits, args.dir, args.error_ns)
             report({"model_error_pct": agreement_pct(errors, transistor, args.error_ns * 1e3)})
             return 0
-        short, long = settling_check(args.fits, args.dir)
-        report({"settle_cycles_100": short, "settle_cycles_200": long})
-        return 0 if short == long and math.isfinite(short) else 1
+        figures, _ = both_signs(args.fits, args.dir, args.error_ns, gain=args.gain)
+        report(figures)
+        return 0 if figures["settle_window_diff_cycles"] == 0 else 1
     except ModelError as error:
         print("model run failed: %s" % error, file=sys.stderr)
         return 1

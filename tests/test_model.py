@@ -168,15 +168,60 @@ def test_assertions_quiet_on_a_clean_loop(checks_bench):
     assert figures["model_errors"] == 0
 
 
-def test_step_settling_equals_long_run(tmp_path):
-    short, errors = run_model.step_response(FITS, tmp_path, 100)
-    long, _ = run_model.step_response(FITS, tmp_path, 200)
-    assert short["first_error_ps"] == pytest.approx(-2000.0, abs=run_model.STEP_TOLERANCE_PS)
-    assert errors[1] > errors[0]
-    assert 20 <= short["settle_cycles"] <= 40
-    assert short["settle_cycles"] == long["settle_cycles"]
-    assert short["static_error_ps"] < 50.0
-    assert short["lock_cycles"] >= 16
+@pytest.mark.parametrize("error_ns", [2.0, -2.0])
+def test_step_of_each_sign_judged_on_cycles_191_to_200(tmp_path, error_ns):
+    result, errors = run_model.step_response(FITS, tmp_path, error_ns)
+    assert len(errors) == run_model.STEP_CYCLES == 300
+    assert result["first_error_ps"] == pytest.approx(-error_ns * 1e3, abs=run_model.STEP_TOLERANCE_PS)
+    assert (errors[1] - errors[0]) * error_ns > 0
+    assert result["final_error_ps"] == pytest.approx(sum(errors[190:200]) / 10)
+    assert 20 <= result["settle_cycles"] <= 40
+    assert result["settle_cycles"] == run_model.settle_cycles(errors[:200], result["final_error_ps"], 100.0)
+    assert result["settle_cycles"] == result["settle_cycles_300"]
+    assert abs(result["final_shift_300_ps"]) < 1.0
+    assert result["static_error_ps"] < 50.0
+    assert result["lock_cycles"] >= 16
+
+
+def test_settling_at_each_final_window():
+    # a tail that drops 30 ps after cycle 100 and holds from cycle 150
+    errors = [-2000.0, -800.0, -150.0] + [-60.0] * 97 + [-60.0 + 0.6 * k for k in range(50)] + [-30.0] * 150
+    judged = run_model.settling(errors)
+    assert judged[100] == (2, -60.0)
+    assert judged[200] == (3, -30.0)
+    assert judged[300] == (3, -30.0)
+    with pytest.raises(run_model.ModelError):
+        run_model.settling(errors[:250])
+    with pytest.raises(run_model.ModelError):
+        run_model.settling(errors[:295] + [math.nan] * 5)
+
+
+def step_result(settle, later=None, earlier=None):
+    later = settle if later is None else later
+    earlier = settle if earlier is None else earlier
+    return {"settle_cycles": settle, "settle_cycles_100": earlier, "settle_cycles_300": later,
+            "final_shift_100_ps": 6.6, "final_shift_300_ps": 0.1}
+
+
+@pytest.mark.parametrize("lead, lag", [(31, 36), (36, 31)])
+def test_worse_sign_in_both_orders(lead, lag):
+    figures = run_model.worse_sign({"lead": step_result(lead, earlier=lead - 1),
+                                    "lag": step_result(lag, later=lag + 1, earlier=lag - 1)})
+    assert figures["settle_cycles_200"] == 36
+    assert figures["settle_cycles_100"] == 35
+    assert figures["settle_lead_cycles_200"] == lead and figures["settle_lag_cycles_200"] == lag
+    assert figures["settle_lag_window_diff_cycles"] == 1 and figures["settle_lead_window_diff_cycles"] == 0
+    assert figures["settle_window_diff_cycles"] == 1
+    assert figures["final_shift_lead_100_ps"] == 6.6
+
+
+def test_worse_sign_needs_both_and_counts_an_unsettled_step():
+    with pytest.raises(run_model.ModelError):
+        run_model.worse_sign({"lead": step_result(31)})
+    figures = run_model.worse_sign({"lead": step_result(31), "lag": step_result(34, later=math.inf)})
+    assert figures["settle_window_diff_cycles"] == math.inf
+    figures = run_model.worse_sign({"lead": step_result(math.inf), "lag": step_result(34)})
+    assert figures["settle_cycles_200"] == math.inf and figures["settle_window_diff_cycles"] == 0
 
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch):
@@ -329,14 +374,14 @@ def test_late_cleared_once_the_error_is_small(tmp_path, offset):
 
 
 def test_step_loop_gain(tmp_path):
-    nominal, _ = run_model.step_response(FITS, tmp_path, 100)
+    nominal, _ = run_model.step_response(FITS, tmp_path)
     current = int(run_model.icp_codes()[6], 16) * STEP * (UP_SLOPE + DOWN_SLOPE) / 2
     expected = current * R * BAND6_GAIN / (100e-6 * 7.0e3 * 450e6)
     assert nominal["loop_gain"] == pytest.approx(expected, rel=5e-4)
     assert nominal["pump_scale"] == 1.0
-    high, _ = run_model.step_response(FITS, tmp_path, 100, gain=1.4)
+    high, _ = run_model.step_response(FITS, tmp_path, gain=1.4)
     assert high["loop_gain"] == pytest.approx(1.4, rel=1e-4)
     assert high["pump_scale"] == pytest.approx(1.4 / expected, rel=5e-4)
     assert high["settle_cycles"] < nominal["settle_cycles"]
     with pytest.raises(run_model.ModelError):
-        run_model.step_response(FITS, tmp_path, 100, gain=0.0)
+        run_model.step_response(FITS, tmp_path, gain=0.0)

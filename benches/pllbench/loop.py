@@ -510,7 +510,7 @@ def model_agreement(c, band, code, errors, workdir):
     from pllbench import fits
 
     path, _, _, _, extra = fits.measure_fits(c, workdir, shape_bands=fits.step_shape_bands(band))
-    result, model_errors = run_model.step_response(path, workdir, len(errors))
+    result, model_errors = run_model.step_response(path, workdir)
     if int(result["band"]) != band or int(result["icp_code"]) != code:
         raise ngspice.SimulationError("the model steps band %d at code %d, the settling run band %d at code %d"
                                       % (result["band"], result["icp_code"], band, code))

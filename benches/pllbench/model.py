@@ -126,19 +126,27 @@ def relock_runs(fits_path, work):
 
 
 def model_checks(fits_path, work, loop24):
-    """Settling window, and margin and settling at the ends of the usable loop gain."""
-    short, long = run_model.settling_check(fits_path, work)
-    if not (math.isfinite(short) and math.isfinite(long)):
-        raise BenchError("the step did not settle in the settling check")
-    figures = {"settle_cycles_100": short, "settle_cycles_200": long,
-               "settle_window_diff_cycles": abs(short - long)}
+    """Settling of the step of each sign, and margin and settling at the ends of the usable loop gain.
+
+    Each settling figure is the worse sign's. The window check is the worst of the three steps.
+    """
+    figures, _ = run_model.both_signs(fits_path, work)
+    if not math.isfinite(figures["settle_cycles_200"]):
+        raise BenchError("the step did not settle")
     for g in USABLE_GAIN:
         label = ("%.1f" % g).replace(".", "")
-        result, _ = run_model.step_response(fits_path, work, 100, gain=g)
-        if not math.isfinite(result["settle_cycles"]):
+        gain, _ = run_model.both_signs(fits_path, work, gain=g)
+        if not math.isfinite(gain["settle_cycles_200"]):
             raise BenchError("the step at g = %.1f did not settle" % g)
-        figures["settle_g%s_cycles" % label] = result["settle_cycles"]
+        figures["settle_g%s_lead_cycles" % label] = gain["settle_lead_cycles_200"]
+        figures["settle_g%s_lag_cycles" % label] = gain["settle_lag_cycles_200"]
+        figures["settle_g%s_cycles" % label] = gain["settle_cycles_200"]
+        figures["settle_g%s_window_diff_cycles" % label] = gain["settle_window_diff_cycles"]
         figures["pm_g%s_deg" % label] = loop_equations.with_gain(loop24, g).phase_margin()
+    figures["settle_step_window_diff_cycles"] = figures["settle_window_diff_cycles"]
+    figures["settle_window_diff_cycles"] = max(figures["settle_step_window_diff_cycles"],
+                                               figures["settle_g09_window_diff_cycles"],
+                                               figures["settle_g14_window_diff_cycles"])
     return figures
 
 
