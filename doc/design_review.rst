@@ -489,8 +489,12 @@ Review of the plan revised after the logic, model and corners
      - Skipping the long-standby preset unless vhi or vlo is set misses a
        vctrl carried from one tap to the other.
      - serious
-     - Not built yet. pll_ctrl presets after a standby of 2^15 cycles.
-     - Not built yet.
+     - Not built yet in pll_ctrl, which presets after a standby of 2^15
+       cycles.
+     - The model bench's relock cases of a standby of 2^16 + 1 cycles at
+       every ratio and of 50 ms at N = 24, each through the preset wake,
+       with the fitted leakage of each corner, under rows relock_standby and
+       relock_standby_stretch.
    * - 43
      - A 2-cycle preset can't reach vcal from inside the taps.
      - serious

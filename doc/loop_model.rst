@@ -483,13 +483,25 @@ the model's bias at zero, searches all three ratios and acquires the one
 asked for. The relock case starts cold at N = 16, makes the six rate
 changes between the three ratios in the order
 16, 20, 24, 16, 24, 20, 16, then for each ratio a standby of 200 cycles
-(the filter kept, through acquire) and one of 2^15 + 200 cycles (through
-the preset wake). Every time is taken from the event (reset release, ratio
-change or the end of standby) to the reference edge on which the logic's
-own locked rises, and lock must then hold for 50 cycles. The testbench
-fails a relock that searches again, misses the expected path or runs on
-another band than the retained one. The model's pump leaks at the fitted
-rate in standby.
+(the filter kept, through acquire) and one of 2^16 + 1 cycles (through the
+preset wake), and last a standby of 50 ms (2,500,000 cycles) at N = 24,
+also through the preset wake. A standby's length is the count of rising
+reference edges with standby high. Every time is taken from the event
+(reset release, ratio change or the end of standby) to the reference edge
+on which the logic's own locked rises, and lock must then hold for 50
+cycles. The testbench fails a relock that searches again, misses the
+expected path or runs on another band than the retained one. The model's
+pump leaks at the fitted rate in standby, so the standby cases of the slow
+corner's run carry that corner's fitted leakage, which moves vctrl by about
+0.19 V in 50 ms. The 50 ms case is run at N = 24 alone because it costs
+about 90 s of CPU. N = 24 gave the slowest long-standby relock at slow
+(the relock bench on the fits of the sign-off run of b93bd50).
+
+Each relock is printed with its three parts. The preset is the time from
+the event to the end of the logic's wake mode (zero for a wake through
+acquire). Acquisition runs from there to the last reference cycle whose
+falling edge finds late, up or dn high at the pins, as the logic samples
+them, and the lock count from that edge to locked.
 
 The bench prints the rows' figures and the model's own checks below. A
 relock that does not happen leaves the relock figures out, so that their
@@ -511,7 +523,13 @@ rows fail.
    * - relock_rate_us
      - worst of the six rate changes
    * - relock_standby_us
-     - worst of the six standby cases
+     - worst of the seven standby cases
+   * - relock_standby_short_us, relock_standby_long_us, relock_standby_50ms_us
+     - worst standby of 200 cycles, of 2^16 + 1 cycles, and the 50 ms case
+   * - relock_worst_us, relock_worst_preset_us, relock_worst_acquire_us,
+       relock_worst_lock_us
+     - the slowest of the rate changes and standby cases, and its parts
+       (its name goes to stderr)
    * - cold_start_ratios
      - cold starts that locked on the ratio asked for without cal_fail
    * - jitter_ps

@@ -14,13 +14,22 @@ import loop_equations  # noqa: E402
 VOLTAGES = [0.45, 0.65, 0.85, 1.05, 1.25]
 
 
+def relock_case(run, name, total, preset=0.2):
+    run.update({name + "_us": total, name + "_preset_us": preset, name + "_acquire_us": total - preset - 0.37,
+                name + "_lock_us": 0.37})
+
+
 def relock_run(rate=0.7, standby=0.5, first=None):
     run = {"cold_lock_n16": 1, "cold_lock_n16_us": 22.0, "band_n16": 16, "band_n20": 10, "band_n24": 6,
            "bias_error_at_search_pct": 0.01, "tb_failures": 0, "model_errors": 0}
     pairs = [(16, 20), (20, 24), (24, 16), (16, 24), (24, 20), (20, 16)]
-    run.update({"rate_n%d_n%d_us" % pair: rate for pair in pairs})
+    for pair in pairs:
+        relock_case(run, "rate_n%d_n%d" % pair, rate)
     for kind in ("short", "long"):
-        run.update({"standby_%s_n%d_us" % (kind, n): standby for n in (16, 20, 24)})
+        for n in (16, 20, 24):
+            relock_case(run, "standby_%s_n%d" % (kind, n), standby, 0.0 if kind == "short" else 0.2)
+    relock_case(run, "standby_50ms_n24", standby)
+    relock_case(run, "move_n20", 1.9)
     run.update(first or {})
     return run
 
@@ -36,34 +45,56 @@ def runs(**relock):
 
 @pytest.mark.parametrize("worst", ["rate_n24_n16_us", "rate_n20_n16_us"])
 def test_worst_rate_change(worst):
-    figures, problems = model.relock_figures(runs(first={worst: 1.3}))
+    figures, problems, name = model.relock_figures(runs(first={worst: 1.3}))
     assert not problems
     assert figures["relock_rate_us"] == 1.3
     assert figures["relock_standby_us"] == 0.5
     assert figures["cold_start_ratios"] == 3
+    assert name == worst[:-3] and figures["relock_worst_us"] == 1.3
 
 
-@pytest.mark.parametrize("worst, kind", [("standby_long_n20_us", "long"), ("standby_short_n24_us", "short")])
-def test_worst_standby_of_either_length(worst, kind):
-    figures, _ = model.relock_figures(runs(first={worst: 0.9}))
+@pytest.mark.parametrize("worst, kind", [("standby_long_n20_us", "long"), ("standby_short_n24_us", "short"),
+                                         ("standby_50ms_n24_us", "50ms")])
+def test_worst_standby_of_each_length(worst, kind):
+    figures, _, _ = model.relock_figures(runs(first={worst: 0.9}))
     assert figures["relock_standby_us"] == 0.9
     assert figures["relock_standby_%s_us" % kind] == 0.9
     assert figures["bias_error_at_search_pct"] == 0.02
 
 
+@pytest.mark.parametrize("order", [("standby_50ms_n24", "rate_n20_n24"), ("rate_n20_n24", "standby_50ms_n24")])
+def test_parts_of_the_worst_relock_in_both_orders(order):
+    relock = relock_run()
+    relock_case(relock, order[0], 1.13, preset=0.23)
+    relock_case(relock, order[1], 1.11, preset=0.21)
+    figures, problems, name = model.relock_figures({"relock": relock, "cold_n20": cold_run(20),
+                                                    "cold_n24": cold_run(24)})
+    assert not problems and name == order[0]
+    assert figures["relock_worst_us"] == 1.13
+    assert figures["relock_worst_preset_us"] == 0.23
+    assert figures["relock_worst_acquire_us"] == pytest.approx(0.53)
+    assert figures["relock_worst_lock_us"] == 0.37
+
+
 @pytest.mark.parametrize("change", [{"standby_long_n16_us": -1.0}, {"tb_failures": 2}])
 def test_relock_without_lock_leaves_the_figures_out(change):
-    figures, problems = model.relock_figures(runs(first=change))
-    assert problems
+    figures, problems, name = model.relock_figures(runs(first=change))
+    assert problems and name is None
     assert "relock_standby_us" not in figures and "relock_rate_us" not in figures
+    assert "relock_worst_us" not in figures
     assert figures["cold_start_ratios"] == 3
 
 
-def test_missing_relock_case_or_run_fails():
+@pytest.mark.parametrize("key", ["rate_n16_n24_us", "standby_50ms_n24_us", "standby_long_n24_preset_us",
+                                 "rate_n16_n20_lock_us"])
+def test_missing_relock_case_or_part_fails(key):
     broken = runs()
-    del broken["relock"]["rate_n16_n24_us"]
-    figures, problems = model.relock_figures(broken)
+    del broken["relock"][key]
+    figures, problems, _ = model.relock_figures(broken)
     assert problems and "relock_rate_us" not in figures
+
+
+def test_missing_run_fails():
     broken = runs()
     del broken["cold_n20"]
     with pytest.raises(model.BenchError):
@@ -73,7 +104,7 @@ def test_missing_relock_case_or_run_fails():
 def test_failed_cold_start_counts_out():
     broken = runs()
     broken["cold_n24"] = cold_run(24, locked=0)
-    figures, problems = model.relock_figures(broken)
+    figures, problems, _ = model.relock_figures(broken)
     assert figures["cold_start_ratios"] == 2
     assert len(problems) == 2 and "relock_rate_us" not in figures
     del broken["cold_n24"]["cold_lock_n24"]

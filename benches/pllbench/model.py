@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -64,12 +65,19 @@ def margins(values, voltages, curves, bands, table=None):
     return figures, loops
 
 
+RELOCK = re.compile(r"^(rate_n\d+_n\d+|standby_(short|long|50ms)_n\d+)_us$")
+PARTS = ("preset", "acquire", "lock")
+RELOCK_COUNTS = {"rate": 6, "short": 3, "long": 3, "50ms": 1}
+
+
 def relock_figures(runs):
     """Row figures from the relock bench's runs: cold starts and the worst relock of each kind.
 
     runs holds the figures of the cold start of each ratio and of the relock run, which
     starts cold at N = 16. A relock that did not happen, or a failure the bench counted,
     leaves the relock figures out, so that their rows fail, and is returned as a problem.
+    The parts of the worst relock of all (preset, acquisition and lock count) are given
+    with it, and its name is returned.
     """
     if sorted(runs) != ["cold_n20", "cold_n24", "relock"]:
         raise BenchError("relock bench runs missing: %s" % ", ".join(sorted(runs)))
@@ -88,21 +96,38 @@ def relock_figures(runs):
     figures["bias_error_at_search_pct"] = max(run["bias_error_at_search_pct"] for run in runs.values())
 
     relock = runs["relock"]
-    rates = {k: v for k, v in relock.items() if k.startswith("rate_n")}
-    standby = {k: v for k, v in relock.items() if k.startswith("standby_")}
-    if len(rates) != 6 or len(standby) != 6:
-        problems.append("the relock run printed %d rate changes and %d standby cases, not 6 and 6"
-                        % (len(rates), len(standby)))
-    problems += ["%s: no relock" % name for name, value in sorted({**rates, **standby}.items()) if not value > 0]
+    cases = {}
+    for key, value in relock.items():
+        match = RELOCK.match(key)
+        if match:
+            cases[match.group(1)] = value
+    kinds = {kind: {k: v for k, v in cases.items() if k.startswith(kind) or "_%s_" % kind in k}
+             for kind in RELOCK_COUNTS}
+    counts = {kind: len(found) for kind, found in kinds.items()}
+    if counts != RELOCK_COUNTS:
+        problems.append("the relock run printed %s relocks, not %s"
+                        % (", ".join("%d %s" % (counts[k], k) for k in RELOCK_COUNTS),
+                           ", ".join("%d" % n for n in RELOCK_COUNTS.values())))
+    problems += ["%s: no relock" % name for name, value in sorted(cases.items()) if not value > 0]
+    for name in cases:
+        missing = [part for part in PARTS if "%s_%s_us" % (name, part) not in relock]
+        if missing:
+            problems.append("%s: no %s time" % (name, " or ".join(missing)))
     failures = sum(run.get("tb_failures", math.nan) for run in runs.values())
     if not failures == 0:
         problems.append("the relock bench counted %g failures" % failures)
+    worst = None
     if not problems:
-        figures["relock_rate_us"] = max(rates.values())
+        standby = {k: v for kind in ("short", "long", "50ms") for k, v in kinds[kind].items()}
+        figures["relock_rate_us"] = max(kinds["rate"].values())
         figures["relock_standby_us"] = max(standby.values())
-        figures["relock_standby_short_us"] = max(v for k, v in standby.items() if "_short_" in k)
-        figures["relock_standby_long_us"] = max(v for k, v in standby.items() if "_long_" in k)
-    return figures, problems
+        for kind in ("short", "long", "50ms"):
+            figures["relock_standby_%s_us" % kind] = max(kinds[kind].values())
+        worst = max(cases, key=lambda name: cases[name])
+        figures["relock_worst_us"] = cases[worst]
+        for part in PARTS:
+            figures["relock_worst_%s_us" % part] = relock["%s_%s_us" % (worst, part)]
+    return figures, problems, worst
 
 
 def bands_of(run):
@@ -171,7 +196,7 @@ def run():
     before = cpu_seconds()
     try:
         runs = relock_runs(path, work / "relock")
-        figures, problems = relock_figures(runs)
+        figures, problems, worst = relock_figures(runs)
         pm, loops = margins(values, voltages, curves, bands_of(runs["cold_n24"]))
         figures.update(pm)
         figures.update(model_checks(path, work / "step", loops[24]))
@@ -180,6 +205,8 @@ def run():
         return 1
     for problem in problems:
         print("model bench: %s; the relock figures are left out" % problem, file=sys.stderr)
+    if worst is not None:
+        print("model bench: the worst relock is %s" % worst, file=sys.stderr)
     cpu["model"] = cpu_seconds() - before
 
     # jitter budget, an estimate

@@ -6,7 +6,9 @@ module tb_relock;
   localparam int RELOCK_CYCLES = 200;
   localparam int HOLD_CYCLES = 50;
   localparam int SHORT_STANDBY = 200;
-  localparam int LONG_STANDBY = (1 << 15) + 200;
+  localparam int LONG_STANDBY = (1 << 16) + 1;
+  // 50 ms of reference cycles
+  localparam int LEAK_STANDBY = 2_500_000;
 
   typedef enum logic [2:0] {
     RESET = 3'd0, SEARCH = 3'd1, ACQUIRE = 3'd2, LOCKED = 3'd3, STANDBY = 3'd4, WAKE = 3'd5
@@ -101,16 +103,27 @@ module tb_relock;
     $display("bias_error_at_search_pct = %.4f", bias_error_pct);
   endtask
 
-  // relock after an event, through the path expected, with the retained band
+  // last comparison out of lock at the pins, sampled as the logic samples it
+  real last_late = 0.0;
+  always @(negedge ref_clk) if (late === 1'b1 || up === 1'b1 || dn === 1'b1) last_late = $realtime;
+
+  // Relock after an event, through the path expected, with the retained band. The time splits
+  // into the preset (the wake mode), acquisition up to the last comparison out of lock, and the
+  // lock count from there to locked.
   task automatic relock(input string what, input string name, input mode_t path, input real since);
-    real micro;
-    logic seen;
+    real micro, wake_end, settled;
+    logic seen, waking;
     seen = 1'b0;
+    waking = 1'b0;
     micro = -1.0;
+    wake_end = since;
+    last_late = since;
     for (int count = 0; count < RELOCK_CYCLES; count++) begin
       @(posedge ref_clk);
       #1;
       seen |= mode == path;
+      if (mode == WAKE) waking = 1'b1;
+      else if (waking && wake_end == since) wake_end = $realtime - 1.0;
       if (mode == SEARCH) fail($sformatf("%s: searched again", what));
       if (locked && count > 2) begin
         micro = ($realtime - 1.0 - since) * 1e-3;
@@ -120,7 +133,11 @@ module tb_relock;
     if (!seen) fail($sformatf("%s: mode %s never entered", what, path.name()));
     if (micro < 0.0) fail($sformatf("%s: no lock within %0d cycles", what, RELOCK_CYCLES));
     if (band != code_of(sel) || sel != ratio) fail($sformatf("%s: running band or ratio wrong", what));
+    settled = last_late > wake_end ? last_late : wake_end;
     $display("%s_us = %.4f", name, micro);
+    $display("%s_preset_us = %.4f", name, (wake_end - since) * 1e-3);
+    $display("%s_acquire_us = %.4f", name, (settled - wake_end) * 1e-3);
+    $display("%s_lock_us = %.4f", name, micro >= 0.0 ? micro - (settled - since) * 1e-3 : -1.0);
     hold(what);
   endtask
 
@@ -158,12 +175,15 @@ module tb_relock;
       rate_change(2'd1, 1);
       rate_change(2'd0, 1);
 
-      // short standby keeps the filter, a long one wakes through the preset path
+      // short standby keeps the filter, one over 2^16 cycles wakes through the preset path
       for (int other = 0; other < 3; other++) begin
         if (other != 0) rate_change(2'(other), 0);
         standby_for(SHORT_STANDBY, $sformatf("standby_short_n%0d", divide_of(2'(other))), ACQUIRE);
         standby_for(LONG_STANDBY, $sformatf("standby_long_n%0d", divide_of(2'(other))), WAKE);
       end
+
+      // the leakage carries vctrl furthest in the longest standby
+      standby_for(LEAK_STANDBY, "standby_50ms_n24", WAKE);
     end else fail("no +case=cold with +ratio=0..2, nor +case=relock");
     $display("tb_failures = %0d", failures);
     $finish(0);
