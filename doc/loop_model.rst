@@ -710,6 +710,18 @@ pass through an illegal state until the next restart. Temperature drift
 within a run is not modelled, and a hot or cold part is a separate fits
 file.
 
+The model's oscillator does not carry the drift after run. The loop bench
+fits that drift for its stand-in oscillator, as two first-order terms from
+the clk_out edges of a 2.5 µs run of the oscillator group, but pll_osc
+runs on the fitted curve from the first edge, the fits file has no key for
+the drift and fits.py makes no drift run. In the sign-off run of b93bd50
+on the extracted ring the loop bench's fit gave -0.018, +0.004 and
++0.123 MHz at 2 µs after run at tt, slow and fast, at most 0.01 % of
+1.2 GHz. The drift bench holds the transistor oscillator's drift under
+0.05 % from 0.2 µs after a wake and under 0.1 ns of phase up to 2 µs (rows
+drift_after_run and drift_phase, 0.0078 % and 0.034 ns at worst in the same
+run), so the model leaves it out.
+
 Ring step
 ---------
 
