@@ -344,7 +344,7 @@ model_static_error_ps come from the same 300-cycle step, judged on cycles
 
 The figures below come from the model on the hand-made fits file
 tests/cases/fits_tt.txt, from the commands above (settling-check with
-``--gain`` for the last row) on commit @ITEM3@. They are not transistor
+``--gain`` for the last row) on commit 88e6ccc. They are not transistor
 figures.
 
 .. list-table::
@@ -565,11 +565,14 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/pll.toml model --corner
-CORNER`` on commit 5b5835e, on the schematic netlists. Every figure but the
-jitter comes from the model on the fits that the same run measured; the
-jitter is an estimate from the schematic. The stretch rows on relock (1 us)
-are met only at fast. settle_window_diff_cycles is 1 at slow, so the
-project row model_settling_window fails there and stands in signoff/pending.
+CORNER`` on commit 5532af0, with the ring and its banks from the
+extraction of ``make layout`` and every other block on its schematic. The
+three runs were made two at a time. The CPU of each part is the bench's
+own count of ngspice, iverilog and vvp, and that of the whole run comes
+from ``/usr/bin/time`` around ``signoff sim``. Every
+figure but the jitter comes from the model on the fits that the same run
+measured, and the jitter is an estimate. Every row of the model bench is
+met at every corner, but for the relock stretch rows (1 us) at slow.
 
 .. list-table::
    :header-rows: 1
@@ -579,90 +582,124 @@ project row model_settling_window fails there and stands in signoff/pending.
      - slow
      - fast
    * - pm_n16_deg, pm_n20_deg, pm_n24_deg
-     - 61.9, 60.5, 60.8
-     - 63.1, 63.4, 63.8
-     - 55.8, 60.0, 58.4
+     - 60.4, 61.7, 61.8
+     - 59.2, 62.9, 62.2
+     - 58.7, 60.0, 60.2
    * - g_n16, g_n20, g_n24
-     - 1.07, 1.25, 1.21
-     - 0.89, 0.86, 0.80
-     - 1.87, 1.30, 1.54
+     - 1.26, 1.10, 1.07
+     - 1.25, 0.92, 0.98
+     - 1.51, 1.29, 1.25
    * - band and pump code of N = 16, 20, 24
-     - 17/5, 11/6, 7/6
-     - 13/6, 8/6, 4/5
-     - 24/7, 17/5, 12/6
+     - 14/7, 9/7, 5/7
+     - 9/7, 5/7, 1/6
+     - 22/8, 15/7, 10/7
    * - relock_rate_us
-     - 1.15
-     - 1.53
-     - 0.75
-   * - relock_standby_us (short, long)
-     - 1.11 (0.47, 1.11)
-     - 1.49 (0.49, 1.49)
-     - 0.71 (0.47, 0.71)
+     - 0.93
+     - 1.11
+     - 0.83
+   * - relock_standby_us (200 cycles, 2^16 + 1 cycles, 50 ms)
+     - 0.89 (0.47, 0.89, 0.67)
+     - 1.13 (0.49, 1.07, 1.13)
+     - 0.79 (0.47, 0.79, 0.79)
+   * - worst relock, and its preset, acquisition and lock count (us)
+     - 16 to 24 to 16: 0.93 (0.21, 0.35, 0.37)
+     - 50 ms at N = 24: 1.13 (0.23, 0.53, 0.37)
+     - 20 to 24: 0.83 (0.21, 0.25, 0.37)
    * - cold_start_ratios (lock after reset, us)
-     - 3 (22.6 to 22.8)
-     - 3 (22.3 to 23.2)
-     - 3 (22.3 to 22.4)
+     - 3 (22.3 to 22.5)
+     - 3 (22.3 to 22.7)
+     - 3 (22.3 to 22.5)
    * - jitter_ps (estimate)
-     - 25.1
-     - 30.9
-     - 22.3
-   * - settle_cycles_100, settle_cycles_200
-     - 31, 31
-     - 48, 49
-     - 22, 22
+     - 6.32
+     - 6.11
+     - 6.72
+   * - settle_lead_cycles_200, settle_lag_cycles_200
+     - 31, 33
+     - 36, 38
+     - 26, 27
+   * - settle_cycles_100, settle_cycles_200, settle_cycles_300 (worse sign)
+     - 33, 33, 33
+     - 36, 38, 38
+     - 27, 27, 27
+   * - final value of cycles 91 to 100 and 291 to 300 less that of 191 to
+       200, lead / lag (ps)
+     - 1.71, -0.003 / -1.83, 0.003
+     - 7.20, -0.080 / -7.55, 0.083
+     - 0.18, 0.000 / -0.18, 0.000
+   * - settle_window_diff_cycles
+     - 0
+     - 0
+     - 0
    * - pm_g09_deg, pm_g14_deg
      - 62.7, 59.1
      - 63.0, 57.4
      - 60.8, 59.4
-   * - settle_g09_cycles, settle_g14_cycles
-     - 36, 25
-     - 38, 24
-     - 32, 23
+   * - settle_g09_cycles, settle_g14_cycles (lead, lag)
+     - 37 (35, 37), 27 (24, 27)
+     - 40 (39, 40), 28 (25, 28)
+     - 33 (32, 33), 25 (24, 25)
    * - bias_error_at_search_pct
+     - 0.0001
      - 0
-     - 0.0006
      - 0
    * - filter R (ohm), C1 and C2 (pF)
      - 7000, 57.0, 1.90
      - 8376, 64.0, 2.14
      - 5852, 50.4, 1.68
    * - pump leakage (nA), reset pulse (ps)
-     - 0.0007, 217
+     - 0.0003, 217
      - 0.25, 267
-     - 0.00001, 175
-   * - lock window lead and lag (ps)
-     - 569, 631
-     - 803, 848
-     - 422, 479
+     - 0.0006, 175
+   * - lock window lead and lag, clear delay of late (ps)
+     - 569, 631, 245.6
+     - 803, 848, 325.1
+     - 422, 479, 179.4
    * - wake latency (ps), preset current (uA)
-     - 1593, 1190
-     - 2119, 976
-     - 1248, 1406
+     - 1677, 1190
+     - 2237, 976
+     - 1281, 1406
    * - bias time constants without and with bias_start (us)
-     - 70.2, 0.32
-     - 198, 0.43
-     - 41.4, 0.25
+     - 43.9, 0.38
+     - 74.8, 0.34
+     - 31.1, 0.35
    * - CPU of fits, model and jitter (s)
-     - 195, 68, 154
-     - 182, 65, 156
-     - 250, 60, 206
+     - 189, 110, 194
+     - 171, 103, 187
+     - 226, 110, 273
+   * - CPU of the whole run, user and system (s)
+     - 501
+     - 470
+     - 620
 
-The step at N = 24 in tb_step takes the band nearest 1.2 GHz at vcal, which
-at slow is band 5 with code 5 and g = 0.66, one band faster than the
-logic's choice. Its decay there is still 9 ps above the final value at
-cycles 91 to 100, which moves settling from 48 to 49 cycles. The whole
-transistor loop of commit 09acf48 settled in 29 cycles at slow on the same
-band and code. The difference is the oscillator's drift after run, which
-the settling run's stand-in carries and the model does not (loop records,
-"Oscillator drift after run"). The loop bench's model_agreement row
-compares the model's step on the same run's fits with the settling run.
-In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811 the
-largest difference over the 40 cycles after the step was 3.8, 10.0 and
+The model bench of the sign-off run of b93bd50 (``.ci/run`` on a clean
+clone), before the settling window and the relock cases changed, judged the
+step with fb leading alone, on a 100-cycle and a 200-cycle run. It gave
+settle_cycles_100 and settle_cycles_200 of 30 and 31 at tt, 35 and 36 at
+slow and 26 and 26 at fast, so model_settling_window failed by 1 cycle at
+tt and slow. Its settle_g09_cycles and settle_g14_cycles were 35 and 24 at
+tt, 37 and 24 at slow and 32 and 23 at fast. Judged on cycles 191 to 200
+and on the worse sign these are now 37 and 27, 40 and 28, and 33 and 25,
+so model_settling_low_gain stands exactly at its limit of 40 cycles at
+slow, with fb lagging. Its relock figures were the same as above, but for
+relock_standby_us at slow (1.07 us), where the 50 ms case now gives 1.13 us
+through a preset of 0.23 us from a vctrl that the leakage has moved down by
+about 0.19 V. The fits and every other figure are the same in both runs,
+and the 50 ms case and the steps of both signs added about 90 s to the
+model part of each run.
+
+On commit 5b5835e the step at N = 24 took the band nearest 1.2 GHz at
+vcal, which at slow was band 5 with code 5 and g = 0.66, one band faster
+than the logic's choice. Its decay there was still 9 ps above the final
+value at cycles 91 to 100, which moved settling from 48 to 49 cycles. The
+whole transistor loop of commit 09acf48 settled in 29 cycles at slow on
+the same band and code. The difference was the oscillator's drift after
+run, which the settling run's stand-in carried and the model did not (loop
+records, "Oscillator drift after run"). The loop bench's model_agreement
+row compares the model's step on the same run's fits with the settling
+run. In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811
+the largest difference over the 40 cycles after the step was 3.8, 10.0 and
 2.8 % of the step at tt, slow and fast (limit 20 %), and the model settled
 in 31, 48 and 22 cycles against the settling run's 26, 30 and 20.
-
-The three runs were made side by side on a machine shared with other
-work, and the CPU above is that of ngspice, iverilog and vvp in each run.
 
 The fault tests/faults/filter_resistor_halved.patch draws the filter's
 resistor at half its length. Until the filter bench came (section "The
@@ -670,8 +707,8 @@ filter fault on the filter bench" below), the [[fault]] entry of
 signoff/pll.toml expected it to fail phase_margin_n24. The patched resistor measures 3639,
 4346 and 3047 ohm at tt, slow and fast. The model bench run with ``signoff
 sim`` in a copy of commit 5b5835e with the patch applied gave the margins
-below, every one under 55 degrees, where the clean runs above give 55.8 to
-63.8 degrees. The loop equations on the clean runs' fits with the patched
+below, every one under 55 degrees, where the clean runs of that commit gave
+55.8 to 63.8 degrees. The loop equations on the clean runs' fits with the patched
 R, C1 and C2 give the same figures to 0.01 degree. ``signoff run --only
 faults`` was not run, because it takes the clean figures of the spec check
 from a run of every bench in the configuration.
