@@ -13,7 +13,6 @@ MODEL = ROOT / "model"
 STEP_BENCH = MODEL / "bench" / "tb_step.sv"
 ICP_TABLE = MODEL / "icp_table.csv"
 BANDS = 32
-MAX_CYCLES = 1000
 STEP_ERROR_NS = 2.0
 STEP_TOLERANCE_PS = 50.0
 SETTLE_TOLERANCE_PS = 100.0
@@ -197,14 +196,13 @@ def lock_cycles(late):
     return count
 
 
-def step_run(fits, workdir, cycles=STEP_CYCLES, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
+def step_run(fits, workdir, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
     """The specification's step at N = 24: preset band at its lock voltage, fb leading by error_ns.
 
     A negative error_ns makes fb lag. gain, when given, scales the pump so that the loop gain at
     the lock voltage is gain. Returns the bench's figures and the per-cycle error and late.
     """
-    if not AGREEMENT_CYCLES <= cycles <= MAX_CYCLES:
-        raise ModelError("cycles must lie in %d to %d" % (AGREEMENT_CYCLES, MAX_CYCLES))
+    cycles = STEP_CYCLES
     if not abs(error_ns) > 0:
         raise ModelError("the step needs a phase error")
     binary = compile_bench(STEP_BENCH, Path(workdir) / "tb_step.vvp")
@@ -241,7 +239,7 @@ def settling(errors):
 
 def step_response(fits, workdir, error_ns=STEP_ERROR_NS, table=ICP_TABLE, gain=None):
     """The step of STEP_CYCLES cycles, judged against the final value of cycles 191 to 200."""
-    figures, errors, late = step_run(fits, workdir, STEP_CYCLES, error_ns, table, gain)
+    figures, errors, late = step_run(fits, workdir, error_ns, table, gain)
     judged = settling(errors)
     settle, final = judged[JUDGED]
     result = dict(figures)
@@ -375,7 +373,8 @@ def main(argv):
             return 0
         figures, _ = both_signs(args.fits, args.dir, args.error_ns, gain=args.gain)
         report(figures)
-        return 0 if figures["settle_window_diff_cycles"] == 0 else 1
+        settled = math.isfinite(figures["settle_cycles_200"])
+        return 0 if settled and figures["settle_window_diff_cycles"] == 0 else 1
     except ModelError as error:
         print("model run failed: %s" % error, file=sys.stderr)
         return 1

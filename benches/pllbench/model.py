@@ -97,12 +97,12 @@ def relock_figures(runs):
 
     relock = runs["relock"]
     cases = {}
+    kinds = {kind: {} for kind in RELOCK_COUNTS}
     for key, value in relock.items():
         match = RELOCK.match(key)
         if match:
             cases[match.group(1)] = value
-    kinds = {kind: {k: v for k, v in cases.items() if k.startswith(kind) or "_%s_" % kind in k}
-             for kind in RELOCK_COUNTS}
+            kinds[match.group(2) or "rate"][match.group(1)] = value
     counts = {kind: len(found) for kind, found in kinds.items()}
     if counts != RELOCK_COUNTS:
         problems.append("the relock run printed %s relocks, not %s"
