@@ -387,9 +387,13 @@ Review of the logic, model and corners
    * - 32
      - The logic samples late on the rising reference edge that clears it.
      - serious
-     - Not built yet. pll_ctrl samples late on the rising edge through its
-       synchroniser.
-     - Not built yet.
+     - The model clears late after the fitted clear delay lockwin_clear_s
+       (245.6, 325.1 and 179.4 ps at tt, slow and fast), and a verdict that
+       ends inside the clear lands after it. pll_ctrl still samples late on
+       the rising edge through its synchroniser.
+     - Model tests of the clear delay and of a verdict closed by the
+       reference edge. The logic bench's clock delay cases are not built
+       yet.
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)
@@ -421,8 +425,14 @@ Review of the logic, model and corners
      - The model's settling window row fails on the tail whatever the
        gain, and two pending reasons were wrong.
      - minor
-     - Not built yet.
-     - Not built yet.
+     - The model's step runs 300 cycles of each sign and judges settling
+       against the final value of cycles 191 to 200. Row
+       model_settling_window now requires that judgement to equal the one
+       against cycles 291 to 300, for the nominal step and those at
+       g = 0.9 and 1.4.
+     - Model bench rows model_settling_window, model_settling_low_gain and
+       model_settling_high_gain at every corner; unit tests of the final
+       windows and of the worse sign in both orders.
    * - 37
      - model_agreement compares the model with a settling run fitted from
        the same data, so a disagreement with the whole transistor loop is
@@ -479,8 +489,12 @@ Review of the plan revised after the logic, model and corners
      - Skipping the long-standby preset unless vhi or vlo is set misses a
        vctrl carried from one tap to the other.
      - serious
-     - Not built yet. pll_ctrl presets after a standby of 2^15 cycles.
-     - Not built yet.
+     - Not built yet in pll_ctrl, which presets after a standby of 2^15
+       cycles.
+     - The model bench's relock cases of a standby of 2^16 + 1 cycles at
+       every ratio and of 50 ms at N = 24, each through the preset wake,
+       with the fitted leakage of each corner, under rows relock_standby and
+       relock_standby_stretch.
    * - 43
      - A 2-cycle preset can't reach vcal from inside the taps.
      - serious

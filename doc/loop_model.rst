@@ -35,7 +35,8 @@ Blocks
    * - pll_lockwin
      - model/pll_lockwin.sv
      - late set at the end of an XOR pulse of up and dn longer than the
-       window of its sign, cleared on every rising edge of ref_clk
+       window of its sign, cleared lockwin_clear_s after every rising edge
+       of ref_clk
    * - pll_cp
      - model/pll_cp.sv
      - the fitted up and down current of each code, and the off-state
@@ -87,9 +88,12 @@ step, which at 100 ps is 5 GHz. The fastest band of the fast corner's fits
 reaches 2.55 GHz at the top of the grid.
 
 Outputs that a flop of pll_ctrl samples on the edge that changes them (run,
-late, vhi and vlo) change 1 fs after that edge, so the flop takes the old
-value. A comparison that the reference edge closes sets late 2 fs after the
-edge, after that edge's clear.
+vhi and vlo) change 1 fs after that edge, so the flop takes the old value.
+late falls lockwin_clear_s after the rising edge of ref_clk, as the circuit
+clears it, so a flop of pll_ctrl that samples late behind that much clock
+delay sees the clear. A comparison that ends before the clear is over (one
+that the reference edge closes) sets late 1 fs after the clear, because the
+circuit holds the verdict flop's clock off until then.
 
 Ports
 -----
@@ -199,6 +203,10 @@ names, and stays as the logic bench's input.
      - s
      - lock window with fb leading and lagging
      - window run
+   * - lockwin_clear_s
+     - s
+     - clear delay of late after the rising edge of ref_clk, positive
+     - window run
    * - icp_up_a, icp_down_a
      - A
      - up and down current of codes 0 to 15
@@ -235,19 +243,26 @@ names, and stays as the logic bench's input.
 
 The test inputs tests/cases/fits_slow.txt, fits_fast.txt, fits_hot.txt,
 fits_unreachable.txt and fits_neighbours.txt are variants of fits_tt.txt for
-the logic bench, each described in its first line.
+the logic bench, each described in its first line. Every test input carries
+the tt clear delay of late from the fits of the sign-off run of b93bd50,
+except fits_slow.txt and fits_fast.txt, which carry that run's slow and fast
+figures.
 
 Assertions
 ----------
 
-Each assertion prints a line that starts with ERROR and counts in
-``checks.count``. A final block prints ``model_errors = N``.
+pll_model_checks holds one immediate assertion for each property below,
+written as ``assert (...) else $error(...)``. A failing assertion counts in
+``checks.count`` and prints Icarus's two-line message, ``ERROR: FILE:LINE:``
+with the text and then the time and scope. Each assertion fires once an
+occurrence: it is held off after it fires until its property holds again. A
+final block prints ``model_errors = N``, which every bench reads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
-     - When
+   * - Property
+     - Judged
    * - vctrl inside window_low_v to window_high_v
      - at each rising edge of ref_clk while locked is 1, or while run and
        cp_en are high and late has been low for 16 edges
@@ -255,9 +270,22 @@ Each assertion prints a line that starts with ERROR and counts in
      - at the end of each overlap, and at each edge of ref_clk while one
        lasts
    * - cp_en low whenever run is low
-     - at each falling edge of ref_clk, once an occurrence
+     - at each falling edge of ref_clk
    * - sel selects a ratio while run is high
      - at each falling edge of ref_clk
+
+The architecture document (section "Loop model and logic") words the third
+property as run low whenever cp_en is low. Its modes table needs the
+converse, because the search and the preset wake run the ring with the pump
+off, so the model asserts that cp_en is low whenever run is low.
+
+The testbench tests/cases/tb_checks.sv drives pll_model_checks alone and
+plants one violation a case: vctrl at 1.3 V while locked, 0.4 V after 16
+quiet edges, an overlap of 400 ps, one held across a reference edge, cp_en
+high with run low, and sel at 11 while running. tests/test_model.py
+requires each to fire exactly once with its own message, and a clean case
+to fire none. The step response on tests/cases/fits_narrow_window.txt fires
+the window assertion in the whole model.
 
 Step response
 -------------
@@ -267,64 +295,86 @@ chooses the band nearest 1.2 GHz at vcal and the lock voltage of that band
 on its curve. The pump code is taken from the pump code table. The bias
 settles for 500 reference cycles with bias_start high for the first 400.
 The filter is then set to the lock voltage and run_req is raised, and every
-reference edge after the wake edge is moved by the wake latency plus 2 ns,
-so that the first fb edge leads by 2 ns, as in the transistor loop bench.
-The bench prints the phase error of every cycle (nearest fb edge minus the
-reference edge) and late as the logic samples it. It also prints the loop
-gain g at the lock voltage, Icp·R·K/N relative to 100 µA × 7.0 kΩ ×
-450 MHz/V / 24, with Icp the mean of the code's up and down currents and K
-the slope of the band's curve there. ``--gain G`` scales the pump currents
-so that g is G, for sweeps of the loop gain.
+reference edge after the wake edge is moved by the wake latency plus the
+step (``+error_ns``), so that the first fb edge leads by the step, or lags
+by it when the step is negative. The bench prints the phase error of every
+cycle (nearest fb edge minus the reference edge) and late as the logic
+samples it. It also prints the loop gain g at the lock voltage, Icp·R·K/N
+relative to 100 µA × 7.0 kΩ × 450 MHz/V / 24, with Icp the mean of the
+code's up and down currents and K the slope of the band's curve there.
+``--gain G`` scales the pump currents so that g is G, for sweeps of the
+loop gain.
 
-model/run_model.py compiles the model with a testbench, runs vvp with the
-cycle count given and parses its output. A figure printed twice or missing,
-an ERROR line, a line of any other form, output on stderr or a non-zero exit
-fails the run. The final value is the mean error of the last ten cycles,
-settling counts the cycles until the error stays within 100 ps of it, and
-lock counts the cycles at the end with late low.
+model/run_model.py compiles the model with a testbench, runs vvp and parses
+its output. A figure printed twice or missing, an ERROR line, a line of any
+other form, output on stderr or a non-zero exit fails the run.
+
+The step runs for 300 cycles. Its final value is the mean error of cycles
+191 to 200, settling counts the cycles until the error stays within 100 ps
+of it over the first 200 cycles, and lock counts the cycles at the end of
+those 200 with late low. A final value from cycles 91 to 100 still holds a
+few ps of the zero's slow tail, which moved the settling count by a cycle at
+tt and slow, so it is printed only for the record (settle_cycles_100, judged
+over the first 100 cycles). Cycles 201 to 300 serve the window check below.
+
+The window check compares the settling judged against the final value of
+cycles 191 to 200 with the settling judged against that of cycles 291 to
+300, counted over all 300 cycles, and requires them to be equal. It guards
+the judgement itself: a tail slow enough to move the 200-cycle final value
+by a count, from a lower gain, a leak or a slow drift, fails it. The
+difference of the two final values is printed in ps (final_shift_300_ps),
+beside that of cycles 91 to 100 (final_shift_100_ps).
 
 .. code-block:: sh
 
    python3 model/run_model.py step --fits tests/cases/fits_tt.txt --errors-csv build/model/errors.csv
+   python3 model/run_model.py step --fits tests/cases/fits_tt.txt --error-ns -2
    python3 model/run_model.py settling-check --fits tests/cases/fits_tt.txt
    python3 model/run_model.py compare --fits FITS --transistor loop_errors.csv
 
-The compare run gives model_error_pct, the largest difference between the
-model's phase error and that of a transistor loop run over the first 40
-cycles, in percent of the step. It reads the per-cycle errors that the loop
-bench writes (columns cycle and error_ps) and runs the model for as many
-cycles. No transistor run has been compared yet, because the loop bench
-does not yet take the fits of its own corner.
+settling-check runs the step with fb leading and lagging by 2 ns, prints
+the settling of each sign at the three final values and the worse of each,
+and fails when a window check fails. The compare run gives
+model_error_pct, the largest difference between the model's phase error
+and that of a transistor loop run over the first 40 cycles, in percent of
+the step. It reads the per-cycle errors that the loop bench writes (columns
+cycle and error_ps). The loop bench's model_settle_cycles and
+model_static_error_ps come from the same 300-cycle step, judged on cycles
+191 to 200.
 
 The figures below come from the model on the hand-made fits file
-tests/cases/fits_tt.txt, from the step and settling-check commands above
-(with ``--gain`` for the last row) at commit afaece3. They are not transistor
-figures. The settling check runs the step for 100 and
-for 200 cycles and requires the same settling from both final values.
+tests/cases/fits_tt.txt, from the commands above (settling-check with
+``--gain`` for the last row) on commit 88e6ccc. They are not transistor
+figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Model, fits_tt.txt
+     - Model, fits_tt.txt, fb leading / lagging
    * - Preset band and pump code
-     - 6 and 6
+     - 6 and 7
    * - Lock voltage (V)
      - 0.9094
    * - First phase error (ps)
-     - -1999.5
-   * - Settling to 100 ps (cycles), 100-cycle and 200-cycle runs
-     - 32 and 32
-   * - Static phase error, cycles 91 to 100 (ps)
-     - 6.2
-   * - Cycles locked at the end of the run
-     - 96
+     - -1999.5 / 1994.7
+   * - Settling to 100 ps (cycles), final value from cycles 191 to 200
+     - 28 / 28
+   * - Settling with the final value from cycles 91 to 100 and 291 to 300
+     - 28 and 28 / 28 and 28
+   * - Static phase error, cycles 191 to 200 (ps)
+     - 4.0 / 4.0
+   * - Final value of cycles 91 to 100 and 291 to 300 less that of 191 to
+       200 (ps)
+     - 1.74 and -0.004 / -1.75 and 0.004
+   * - Cycles locked at the end of the first 200
+     - 197 / 197
    * - Loop gain g
-     - 1.073
+     - 1.252
    * - Settling with the pump scaled to g = 0.9, 1.15 and 1.4 (cycles)
-     - 36, 30 and 25
+     - 36, 30 and 26 / 36, 30 and 26
 
-The run of 600 reference cycles takes about 1 s of CPU.
+A step of 800 reference cycles in all takes about 2 s of CPU.
 
 Block fits
 ----------
@@ -360,7 +410,7 @@ returns the values. The runs are given below in the order they are made.
      - the lockwin bench's deck with a largest time step of 50 ps. Offsets
        of ±0.3, ±0.6 and ±0.9 ns and zero, then two bisection steps of each
        sign
-     - pfd_reset_s, lockwin_lead_s, lockwin_lag_s
+     - pfd_reset_s, lockwin_lead_s, lockwin_lag_s, lockwin_clear_s
    * - wake
      - pll_bias, pll_osc, pll_div2 and pll_counter at N = 24 with the wire
        loads of pll_core, run set by a kit flop on the reference edge as in
@@ -398,7 +448,13 @@ every segment whose gain is over a fifth of the band's largest.
 
 The pump currents are DC currents into the holding source, positive for
 up. The leakage is the current with en low, given positive out of vctrl.
-The reset pulse is the narrower of up and dn at zero offset. Each side of
+The reset pulse is the narrower of up and dn at zero offset. The clear
+delay is taken from the same run of the fixed offsets: the latest fall of
+late after a rising edge of ref at which late was high, where late must fall
+within half a period of each such edge. The edges lie 236 to 246 ps after ref
+at tt in the fits of the sign-off run of b93bd50, spread by the 50 ps step,
+and the figure is 245.6 ps at tt, 325.1 ps at slow and 179.4 ps at fast
+(schematic lock window). Each side of
 the lock window is placed midway between the largest error judged in lock
 and the smallest judged late. The 50 ps step widened the reset pulse at tt
 from the 209 ps of the lockwin bench's 5 ps step to 217 ps (the lockwin
@@ -427,13 +483,25 @@ the model's bias at zero, searches all three ratios and acquires the one
 asked for. The relock case starts cold at N = 16, makes the six rate
 changes between the three ratios in the order
 16, 20, 24, 16, 24, 20, 16, then for each ratio a standby of 200 cycles
-(the filter kept, through acquire) and one of 2^15 + 200 cycles (through
-the preset wake). Every time is taken from the event (reset release, ratio
-change or the end of standby) to the reference edge on which the logic's
-own locked rises, and lock must then hold for 50 cycles. The testbench
-fails a relock that searches again, misses the expected path or runs on
-another band than the retained one. The model's pump leaks at the fitted
-rate in standby.
+(the filter kept, through acquire) and one of 2^16 + 1 cycles (through the
+preset wake), and last a standby of 50 ms (2,500,000 cycles) at N = 24,
+also through the preset wake. A standby's length is the count of rising
+reference edges with standby high. Every time is taken from the event
+(reset release, ratio change or the end of standby) to the reference edge
+on which the logic's own locked rises, and lock must then hold for 50
+cycles. The testbench fails a relock that searches again, misses the
+expected path or runs on another band than the retained one. The model's
+pump leaks at the fitted rate in standby, so the standby cases of the slow
+corner's run carry that corner's fitted leakage, which moves vctrl by about
+0.19 V in 50 ms. The 50 ms case is run at N = 24 alone because it costs
+about 90 s of CPU. N = 24 gave the slowest long-standby relock at slow
+(the relock bench on the fits of the sign-off run of b93bd50).
+
+Each relock is printed with its three parts. The preset is the time from
+the event to the end of the logic's wake mode (zero for a wake through
+acquire). Acquisition runs from there to the last reference cycle whose
+falling edge finds late, up or dn high at the pins, as the logic samples
+them, and the lock count from that edge to locked.
 
 The bench prints the rows' figures and the model's own checks below. A
 relock that does not happen leaves the relock figures out, so that their
@@ -455,7 +523,13 @@ rows fail.
    * - relock_rate_us
      - worst of the six rate changes
    * - relock_standby_us
-     - worst of the six standby cases
+     - worst of the seven standby cases
+   * - relock_standby_short_us, relock_standby_long_us, relock_standby_50ms_us
+     - worst standby of 200 cycles, of 2^16 + 1 cycles, and the 50 ms case
+   * - relock_worst_us, relock_worst_preset_us, relock_worst_acquire_us,
+       relock_worst_lock_us
+     - the slowest of the rate changes and standby cases, and its parts
+       (its name goes to stderr)
    * - cold_start_ratios
      - cold starts that locked on the ratio asked for without cal_fail
    * - jitter_ps
@@ -464,11 +538,25 @@ rows fail.
        place of 48 kicks 5 apart and 40 cycles. It is an estimate, which the
        bench says in its output. At tt the shorter runs gave 25.09 ps where
        the full budget gives 24.94 ps
-   * - settle_cycles_100, settle_cycles_200, settle_window_diff_cycles
-     - settling of the 2 ns step at N = 24 (tb_step) judged on cycles 91 to
-       100 of a 100-cycle run and on a 200-cycle run, and their difference
+   * - settle_lead_cycles_200, settle_lag_cycles_200, settle_cycles_200
+     - settling of the 2 ns step at N = 24 (tb_step) with fb leading and
+       lagging, judged on cycles 191 to 200, and the worse of the two
+   * - settle_lead_cycles_100, settle_lag_cycles_100, settle_cycles_100
+     - the same judged on cycles 91 to 100, for the record
+   * - settle_lead_cycles_300, settle_lag_cycles_300, settle_cycles_300
+     - the same judged on cycles 291 to 300 over the whole run
+   * - final_shift_lead_100_ps, final_shift_lead_300_ps and those of lag
+     - final value of cycles 91 to 100 and of 291 to 300 less that of 191
+       to 200
+   * - settle_window_diff_cycles
+     - window check (see Step response), worst of the nominal step and the
+       steps at g = 0.9 and 1.4, each of both signs, with the three steps'
+       own figures beside it (settle_step_window_diff_cycles,
+       settle_g09_window_diff_cycles, settle_g14_window_diff_cycles)
    * - pm_g09_deg, pm_g14_deg, settle_g09_cycles, settle_g14_cycles
-     - margin and settling at N = 24 with the pump scaled to g = 0.9 and 1.4
+     - margin, and settling of the worse sign judged on cycles 191 to 200,
+       at N = 24 with the pump scaled to g = 0.9 and 1.4, with each sign's
+       settling beside it (settle_g09_lead_cycles and so on)
    * - bias_error_at_search_pct
      - shortfall of the model's bias level from 1 when the logic leaves
        reset after power-up, worst of the three cold starts
@@ -477,11 +565,14 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/pll.toml model --corner
-CORNER`` on commit 5b5835e, on the schematic netlists. Every figure but the
-jitter comes from the model on the fits that the same run measured; the
-jitter is an estimate from the schematic. The stretch rows on relock (1 us)
-are met only at fast. settle_window_diff_cycles is 1 at slow, so the
-project row model_settling_window fails there and stands in signoff/pending.
+CORNER`` on commit 5532af0, with the ring and its banks from the
+extraction of ``make layout`` and every other block on its schematic. The
+three runs were made two at a time. The CPU of each part is the bench's
+own count of ngspice, iverilog and vvp, and that of the whole run comes
+from ``/usr/bin/time`` around ``signoff sim``. Every
+figure but the jitter comes from the model on the fits that the same run
+measured, and the jitter is an estimate. Every row of the model bench is
+met at every corner, but for the relock stretch rows (1 us) at slow.
 
 .. list-table::
    :header-rows: 1
@@ -491,90 +582,124 @@ project row model_settling_window fails there and stands in signoff/pending.
      - slow
      - fast
    * - pm_n16_deg, pm_n20_deg, pm_n24_deg
-     - 61.9, 60.5, 60.8
-     - 63.1, 63.4, 63.8
-     - 55.8, 60.0, 58.4
+     - 60.4, 61.7, 61.8
+     - 59.2, 62.9, 62.2
+     - 58.7, 60.0, 60.2
    * - g_n16, g_n20, g_n24
-     - 1.07, 1.25, 1.21
-     - 0.89, 0.86, 0.80
-     - 1.87, 1.30, 1.54
+     - 1.26, 1.10, 1.07
+     - 1.25, 0.92, 0.98
+     - 1.51, 1.29, 1.25
    * - band and pump code of N = 16, 20, 24
-     - 17/5, 11/6, 7/6
-     - 13/6, 8/6, 4/5
-     - 24/7, 17/5, 12/6
+     - 14/7, 9/7, 5/7
+     - 9/7, 5/7, 1/6
+     - 22/8, 15/7, 10/7
    * - relock_rate_us
-     - 1.15
-     - 1.53
-     - 0.75
-   * - relock_standby_us (short, long)
-     - 1.11 (0.47, 1.11)
-     - 1.49 (0.49, 1.49)
-     - 0.71 (0.47, 0.71)
+     - 0.93
+     - 1.11
+     - 0.83
+   * - relock_standby_us (200 cycles, 2^16 + 1 cycles, 50 ms)
+     - 0.89 (0.47, 0.89, 0.67)
+     - 1.13 (0.49, 1.07, 1.13)
+     - 0.79 (0.47, 0.79, 0.79)
+   * - worst relock, and its preset, acquisition and lock count (us)
+     - 16 to 24 to 16: 0.93 (0.21, 0.35, 0.37)
+     - 50 ms at N = 24: 1.13 (0.23, 0.53, 0.37)
+     - 20 to 24: 0.83 (0.21, 0.25, 0.37)
    * - cold_start_ratios (lock after reset, us)
-     - 3 (22.6 to 22.8)
-     - 3 (22.3 to 23.2)
-     - 3 (22.3 to 22.4)
+     - 3 (22.3 to 22.5)
+     - 3 (22.3 to 22.7)
+     - 3 (22.3 to 22.5)
    * - jitter_ps (estimate)
-     - 25.1
-     - 30.9
-     - 22.3
-   * - settle_cycles_100, settle_cycles_200
-     - 31, 31
-     - 48, 49
-     - 22, 22
+     - 6.32
+     - 6.11
+     - 6.72
+   * - settle_lead_cycles_200, settle_lag_cycles_200
+     - 31, 33
+     - 36, 38
+     - 26, 27
+   * - settle_cycles_100, settle_cycles_200, settle_cycles_300 (worse sign)
+     - 33, 33, 33
+     - 36, 38, 38
+     - 27, 27, 27
+   * - final value of cycles 91 to 100 and 291 to 300 less that of 191 to
+       200, lead / lag (ps)
+     - 1.71, -0.003 / -1.83, 0.003
+     - 7.20, -0.080 / -7.55, 0.083
+     - 0.18, 0.000 / -0.18, 0.000
+   * - settle_window_diff_cycles
+     - 0
+     - 0
+     - 0
    * - pm_g09_deg, pm_g14_deg
      - 62.7, 59.1
      - 63.0, 57.4
      - 60.8, 59.4
-   * - settle_g09_cycles, settle_g14_cycles
-     - 36, 25
-     - 38, 24
-     - 32, 23
+   * - settle_g09_cycles, settle_g14_cycles (lead, lag)
+     - 37 (35, 37), 27 (24, 27)
+     - 40 (39, 40), 28 (25, 28)
+     - 33 (32, 33), 25 (24, 25)
    * - bias_error_at_search_pct
+     - 0.0001
      - 0
-     - 0.0006
      - 0
    * - filter R (ohm), C1 and C2 (pF)
      - 7000, 57.0, 1.90
      - 8376, 64.0, 2.14
      - 5852, 50.4, 1.68
    * - pump leakage (nA), reset pulse (ps)
-     - 0.0007, 217
+     - 0.0003, 217
      - 0.25, 267
-     - 0.00001, 175
-   * - lock window lead and lag (ps)
-     - 569, 631
-     - 803, 848
-     - 422, 479
+     - 0.0006, 175
+   * - lock window lead and lag, clear delay of late (ps)
+     - 569, 631, 245.6
+     - 803, 848, 325.1
+     - 422, 479, 179.4
    * - wake latency (ps), preset current (uA)
-     - 1593, 1190
-     - 2119, 976
-     - 1248, 1406
+     - 1677, 1190
+     - 2237, 976
+     - 1281, 1406
    * - bias time constants without and with bias_start (us)
-     - 70.2, 0.32
-     - 198, 0.43
-     - 41.4, 0.25
+     - 43.9, 0.38
+     - 74.8, 0.34
+     - 31.1, 0.35
    * - CPU of fits, model and jitter (s)
-     - 195, 68, 154
-     - 182, 65, 156
-     - 250, 60, 206
+     - 189, 110, 194
+     - 171, 103, 187
+     - 226, 110, 273
+   * - CPU of the whole run, user and system (s)
+     - 501
+     - 470
+     - 620
 
-The step at N = 24 in tb_step takes the band nearest 1.2 GHz at vcal, which
-at slow is band 5 with code 5 and g = 0.66, one band faster than the
-logic's choice. Its decay there is still 9 ps above the final value at
-cycles 91 to 100, which moves settling from 48 to 49 cycles. The whole
-transistor loop of commit 09acf48 settled in 29 cycles at slow on the same
-band and code. The difference is the oscillator's drift after run, which
-the settling run's stand-in carries and the model does not (loop records,
-"Oscillator drift after run"). The loop bench's model_agreement row
-compares the model's step on the same run's fits with the settling run.
-In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811 the
-largest difference over the 40 cycles after the step was 3.8, 10.0 and
+The model bench of the sign-off run of b93bd50 (``.ci/run`` on a clean
+clone), before the settling window and the relock cases changed, judged the
+step with fb leading alone, on a 100-cycle and a 200-cycle run. It gave
+settle_cycles_100 and settle_cycles_200 of 30 and 31 at tt, 35 and 36 at
+slow and 26 and 26 at fast, so model_settling_window failed by 1 cycle at
+tt and slow. Its settle_g09_cycles and settle_g14_cycles were 35 and 24 at
+tt, 37 and 24 at slow and 32 and 23 at fast. Judged on cycles 191 to 200
+and on the worse sign these are now 37 and 27, 40 and 28, and 33 and 25,
+so model_settling_low_gain stands exactly at its limit of 40 cycles at
+slow, with fb lagging. Its relock figures were the same as above, but for
+relock_standby_us at slow (1.07 us), where the 50 ms case now gives 1.13 us
+through a preset of 0.23 us from a vctrl that the leakage has moved down by
+about 0.19 V. The fits and every other figure are the same in both runs,
+and the 50 ms case and the steps of both signs added about 90 s to the
+model part of each run.
+
+On commit 5b5835e the step at N = 24 took the band nearest 1.2 GHz at
+vcal, which at slow was band 5 with code 5 and g = 0.66, one band faster
+than the logic's choice. Its decay there was still 9 ps above the final
+value at cycles 91 to 100, which moved settling from 48 to 49 cycles. The
+whole transistor loop of commit 09acf48 settled in 29 cycles at slow on
+the same band and code. The difference was the oscillator's drift after
+run, which the settling run's stand-in carried and the model did not (loop
+records, "Oscillator drift after run"). The loop bench's model_agreement
+row compares the model's step on the same run's fits with the settling
+run. In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811
+the largest difference over the 40 cycles after the step was 3.8, 10.0 and
 2.8 % of the step at tt, slow and fast (limit 20 %), and the model settled
 in 31, 48 and 22 cycles against the settling run's 26, 30 and 20.
-
-The three runs were made side by side on a machine shared with other
-work, and the CPU above is that of ngspice, iverilog and vvp in each run.
 
 The fault tests/faults/filter_resistor_halved.patch draws the filter's
 resistor at half its length. Until the filter bench came (section "The
@@ -582,8 +707,8 @@ filter fault on the filter bench" below), the [[fault]] entry of
 signoff/pll.toml expected it to fail phase_margin_n24. The patched resistor measures 3639,
 4346 and 3047 ohm at tt, slow and fast. The model bench run with ``signoff
 sim`` in a copy of commit 5b5835e with the patch applied gave the margins
-below, every one under 55 degrees, where the clean runs above give 55.8 to
-63.8 degrees. The loop equations on the clean runs' fits with the patched
+below, every one under 55 degrees, where the clean runs of that commit gave
+55.8 to 63.8 degrees. The loop equations on the clean runs' fits with the patched
 R, C1 and C2 give the same figures to 0.01 degree. ``signoff run --only
 faults`` was not run, because it takes the clean figures of the spec check
 from a run of every bench in the configuration.
@@ -621,6 +746,18 @@ ratio change while running keeps the count, where the Johnson counter may
 pass through an illegal state until the next restart. Temperature drift
 within a run is not modelled, and a hot or cold part is a separate fits
 file.
+
+The model's oscillator does not carry the drift after run. The loop bench
+fits that drift for its stand-in oscillator, as two first-order terms from
+the clk_out edges of a 2.5 µs run of the oscillator group, but pll_osc
+runs on the fitted curve from the first edge, the fits file has no key for
+the drift and fits.py makes no drift run. In the sign-off run of b93bd50
+on the extracted ring the loop bench's fit gave -0.018, +0.004 and
++0.123 MHz at 2 µs after run at tt, slow and fast, at most 0.01 % of
+1.2 GHz. The drift bench holds the transistor oscillator's drift under
+0.05 % from 0.2 µs after a wake and under 0.1 ns of phase up to 2 µs (rows
+drift_after_run and drift_phase, 0.0078 % and 0.034 ns at worst in the same
+run), so the model leaves it out.
 
 Ring step
 ---------

@@ -8,10 +8,10 @@ from pllbench import loop, ngspice
 def fake_model(monkeypatch, band, code, model_errors):
     asked = {}
 
-    def step_response(path, workdir, cycles, error_ns, band, code):
-        asked.update(cycles=cycles, error_ns=error_ns, band=band, code=code)
+    def step_response(path, workdir, error_ns, band, code):
+        asked.update(error_ns=error_ns, band=band, code=code)
         return {"band": result_band, "icp_code": result_code, "static_error_ps": 20.0,
-                "settle_cycles": 30}, model_errors[:cycles]
+                "settle_cycles": 30}, model_errors
 
     result_band, result_code = band, code
     monkeypatch.setattr(loop.run_model, "step_response", step_response)
@@ -21,11 +21,11 @@ def fake_model(monkeypatch, band, code, model_errors):
 @pytest.mark.parametrize("error, error_ns", [(-2e-9, 2.0), (2e-9, -2.0)])
 def test_model_agreement_steps_the_same_sign_band_and_code(monkeypatch, tmp_path, error, error_ns):
     errors = [error + 10e-12 * k for k in range(100)]
-    model_errors = [e * 1e12 for e in errors]
+    model_errors = [e * 1e12 for e in errors] + [0.0] * 200
     model_errors[7] += 50.0
     asked = fake_model(monkeypatch, 12, 6, model_errors)
     agreement, result = loop.model_agreement(tmp_path / "fits.txt", 12, 6, error, errors, tmp_path / "lead")
-    assert asked == {"cycles": 100, "error_ns": pytest.approx(error_ns), "band": 12, "code": 6}
+    assert asked == {"error_ns": pytest.approx(error_ns), "band": 12, "code": 6}
     assert agreement == pytest.approx(2.5)
     row = (tmp_path / "lead" / "model_errors.csv").read_text().splitlines()[8]
     assert row == "8,%.3f" % (error * 1e12 + 70.0 + 50.0)

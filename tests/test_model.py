@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ R, C1, C2 = 7.0e3, 57e-12, 1.9e-12
 UP_SLOPE, DOWN_SLOPE, STEP = 0.990, 0.999, 12.5e-6
 RESET, LEAK, PERIOD = 214e-12, 9e-9, 20e-9
 LATENCY = 1.3e-9
+CLEAR = 245.6e-12
 BAND6_VCAL, BAND6_GAIN, VCAL = 1193.9e6, 647.5e6, 0.9
 
 
@@ -73,6 +75,37 @@ def test_lock_window_each_sign(tmp_path, offset, late):
     assert (figures["late"] > 0) == late
 
 
+@pytest.mark.parametrize("offset, rise", [(-900e-12, CLEAR), (900e-12, 900e-12)])
+def test_late_cleared_after_the_fitted_delay(tmp_path, offset, rise):
+    figures = bench("tb_lockwin", tmp_path, ["+offset_ps=%g" % (offset * 1e12)])
+    assert figures["late_fall_ps"] == pytest.approx(CLEAR * 1e12, abs=1e-6)
+    # a comparison closed by the reference edge is judged after that edge's clear
+    assert figures["late_rise_ps"] == pytest.approx(rise * 1e12, abs=0.01)
+    assert figures["late_rise_ps"] > figures["late_fall_ps"]
+    assert figures["late_at_falling_edges"] == 6
+
+
+def test_late_stays_low_inside_the_window(tmp_path):
+    figures = bench("tb_lockwin", tmp_path, ["+offset_ps=300"])
+    assert figures["late_rise_ps"] == -1.0 and figures["late_at_falling_edges"] == 0
+
+
+def test_fits_without_the_clear_delay_fail(tmp_path):
+    text = FITS.read_text()
+    assert "lockwin_clear_s" in text
+    binary = run_model.compile_bench(CASES / "tb_lockwin.sv", tmp_path / "tb_lockwin.vvp")
+    path = tmp_path / "fits_no_clear.txt"
+    for changed, message in (
+            ("".join(line for line in text.splitlines(True) if not line.startswith("lockwin_clear_s")),
+             "lockwin_clear_s is missing"),
+            (text.replace("lockwin_clear_s = ", "lockwin_clear_s = -"), "lockwin_clear_s must be positive")):
+        path.write_text(changed)
+        with pytest.raises(run_model.ModelError):
+            run_model.run(binary, path)
+        done = subprocess.run(["vvp", "-n", str(binary), "+fits=%s" % path], capture_output=True, text=True)
+        assert message in done.stdout
+
+
 @pytest.mark.parametrize("clamp", [0.9, 0.93])
 def test_divider_first_edge(tmp_path, clamp):
     figures = bench("tb_divider", tmp_path, ["+clamp_v=%g" % clamp])
@@ -101,15 +134,94 @@ def test_pump_enabled_while_stopped_fails(tmp_path):
         bench("tb_tristate", tmp_path)
 
 
-def test_step_settling_equals_long_run(tmp_path):
-    short, errors = run_model.step_response(FITS, tmp_path, 100)
-    long, _ = run_model.step_response(FITS, tmp_path, 200)
-    assert short["first_error_ps"] == pytest.approx(-2000.0, abs=run_model.STEP_TOLERANCE_PS)
-    assert errors[1] > errors[0]
-    assert 20 <= short["settle_cycles"] <= 40
-    assert short["settle_cycles"] == long["settle_cycles"]
-    assert short["static_error_ps"] < 50.0
-    assert short["lock_cycles"] >= 16
+PLANTED = {
+    "window_locked": ["vctrl 1.3000 V outside"],
+    "window_twice": ["vctrl 0.4000 V outside", "vctrl 1.3000 V outside"],
+    "window_quiet": ["vctrl 0.4000 V outside"],
+    "overlap": ["up and dn overlapped 400.0 ps"],
+    "overlap_held": ["up and dn held together"],
+    "tristate": ["cp_en high while run is low"],
+    "ratio": ["sel 11 selects no ratio while running"],
+}
+
+
+@pytest.fixture(scope="module")
+def checks_bench(tmp_path_factory):
+    return run_model.compile_bench(CASES / "tb_checks.sv", tmp_path_factory.mktemp("checks") / "tb_checks.vvp")
+
+
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_each_assertion_fires_once_an_occurrence(checks_bench, case):
+    done = subprocess.run(["vvp", "-n", str(checks_bench), "+fits=%s" % FITS, "+case=%s" % case],
+                          capture_output=True, text=True)
+    errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")]
+    assert len(errors) == len(PLANTED[case])
+    for line, message in zip(errors, PLANTED[case]):
+        assert line.startswith("ERROR: ") and "pll_model_checks.sv" in line and message in line
+    assert "model_errors = %d" % len(errors) in done.stdout
+    with pytest.raises(run_model.ModelError, match=PLANTED[case][0].split(" ")[0]):
+        run_model.run(checks_bench, FITS, ["+case=%s" % case])
+
+
+def test_assertions_quiet_on_a_clean_loop(checks_bench):
+    figures, _ = run_model.run(checks_bench, FITS, ["+case=clean"])
+    assert figures["model_errors"] == 0
+
+
+@pytest.mark.parametrize("error_ns", [2.0, -2.0])
+def test_step_of_each_sign_judged_on_cycles_191_to_200(tmp_path, error_ns):
+    result, errors = run_model.step_response(FITS, tmp_path, error_ns)
+    assert len(errors) == run_model.STEP_CYCLES == 300
+    assert result["first_error_ps"] == pytest.approx(-error_ns * 1e3, abs=run_model.STEP_TOLERANCE_PS)
+    assert (errors[1] - errors[0]) * error_ns > 0
+    assert result["final_error_ps"] == pytest.approx(sum(errors[190:200]) / 10)
+    assert 20 <= result["settle_cycles"] <= 40
+    assert result["settle_cycles"] == run_model.settle_cycles(errors[:200], result["final_error_ps"], 100.0)
+    assert result["settle_cycles"] == result["settle_cycles_300"]
+    assert abs(result["final_shift_300_ps"]) < 1.0
+    assert result["static_error_ps"] < 50.0
+    assert result["lock_cycles"] >= 16
+
+
+def test_settling_at_each_final_window():
+    # a tail that drops 30 ps after cycle 100 and holds from cycle 150
+    errors = [-2000.0, -800.0, -150.0] + [-60.0] * 97 + [-60.0 + 0.6 * k for k in range(50)] + [-30.0] * 150
+    judged = run_model.settling(errors)
+    assert judged[100] == (2, -60.0)
+    assert judged[200] == (3, -30.0)
+    assert judged[300] == (3, -30.0)
+    with pytest.raises(run_model.ModelError):
+        run_model.settling(errors[:250])
+    with pytest.raises(run_model.ModelError):
+        run_model.settling(errors[:295] + [math.nan] * 5)
+
+
+def step_result(settle, later=None, earlier=None):
+    later = settle if later is None else later
+    earlier = settle if earlier is None else earlier
+    return {"settle_cycles": settle, "settle_cycles_100": earlier, "settle_cycles_300": later,
+            "final_shift_100_ps": 6.6, "final_shift_300_ps": 0.1}
+
+
+@pytest.mark.parametrize("lead, lag", [(31, 36), (36, 31)])
+def test_worse_sign_in_both_orders(lead, lag):
+    figures = run_model.worse_sign({"lead": step_result(lead, earlier=lead - 1),
+                                    "lag": step_result(lag, later=lag + 1, earlier=lag - 1)})
+    assert figures["settle_cycles_200"] == 36
+    assert figures["settle_cycles_100"] == 35
+    assert figures["settle_lead_cycles_200"] == lead and figures["settle_lag_cycles_200"] == lag
+    assert figures["settle_lag_window_diff_cycles"] == 1 and figures["settle_lead_window_diff_cycles"] == 0
+    assert figures["settle_window_diff_cycles"] == 1
+    assert figures["final_shift_lead_100_ps"] == 6.6
+
+
+def test_worse_sign_needs_both_and_counts_an_unsettled_step():
+    with pytest.raises(run_model.ModelError):
+        run_model.worse_sign({"lead": step_result(31)})
+    figures = run_model.worse_sign({"lead": step_result(31), "lag": step_result(34, later=math.inf)})
+    assert figures["settle_window_diff_cycles"] == math.inf
+    figures = run_model.worse_sign({"lead": step_result(math.inf), "lag": step_result(34)})
+    assert figures["settle_cycles_200"] == math.inf and figures["settle_window_diff_cycles"] == 0
 
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch):
@@ -129,10 +241,15 @@ def test_parse_good_output():
 
 
 @pytest.mark.parametrize("name", ["model_output_garbled.txt", "model_output_unfinished.txt",
-                                  "model_output_error.txt"])
+                                  "model_output_error.txt", "model_output_stray_scope.txt"])
 def test_parse_bad_output_fails(name):
     with pytest.raises(run_model.ModelError):
         run_model.parse((CASES / name).read_text())
+
+
+def test_parse_reports_an_assertion_with_its_scope():
+    with pytest.raises(run_model.ModelError, match=r"cp_en high while run is low \(Time: 80000000 Scope: tb_step"):
+        run_model.parse((CASES / "model_output_assertion.txt").read_text())
 
 
 def test_parse_refuses_repeats_and_nan():
@@ -257,14 +374,29 @@ def test_late_cleared_once_the_error_is_small(tmp_path, offset):
 
 
 def test_step_loop_gain(tmp_path):
-    nominal, _ = run_model.step_response(FITS, tmp_path, 100)
+    nominal, _ = run_model.step_response(FITS, tmp_path)
     current = int(run_model.icp_codes()[6], 16) * STEP * (UP_SLOPE + DOWN_SLOPE) / 2
     expected = current * R * BAND6_GAIN / (100e-6 * 7.0e3 * 450e6)
     assert nominal["loop_gain"] == pytest.approx(expected, rel=5e-4)
     assert nominal["pump_scale"] == 1.0
-    high, _ = run_model.step_response(FITS, tmp_path, 100, gain=1.4)
+    high, _ = run_model.step_response(FITS, tmp_path, gain=1.4)
     assert high["loop_gain"] == pytest.approx(1.4, rel=1e-4)
     assert high["pump_scale"] == pytest.approx(1.4 / expected, rel=5e-4)
     assert high["settle_cycles"] < nominal["settle_cycles"]
     with pytest.raises(run_model.ModelError):
-        run_model.step_response(FITS, tmp_path, 100, gain=0.0)
+        run_model.step_response(FITS, tmp_path, gain=0.0)
+
+
+def test_step_takes_the_band_and_code_it_is_given(tmp_path):
+    nominal, _ = run_model.step_response(FITS, tmp_path)
+    band, code = int(nominal["band"]) + 1, int(nominal["icp_code"]) + 2
+    given, _ = run_model.step_response(FITS, tmp_path, band=band, code=code)
+    assert (given["band"], given["icp_code"]) == (band, code)
+    assert given["vlock_v"] > nominal["vlock_v"]
+    assert given["loop_gain"] != pytest.approx(nominal["loop_gain"], rel=0.02)
+
+
+@pytest.mark.parametrize("band, code", [(40, 7), (5, 16), (5, 0)])
+def test_step_refuses_a_band_or_code_out_of_range(tmp_path, band, code):
+    with pytest.raises(run_model.ModelError):
+        run_model.step_response(FITS, tmp_path, band=band, code=code)

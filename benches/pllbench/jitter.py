@@ -495,11 +495,12 @@ def run_budget(corner_name, workdir, temperature, kick_charge=KICK_CHARGE):
 
 
 def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spacing=KICK_SPACING,
-             cycles=SENSITIVITY_CYCLES, start=None):
+             cycles=SENSITIVITY_CYCLES, start=None, code=None):
     """The budget at corner c, as a command bench with the header and netlist it was handed.
 
     kicks and spacing set the charge kicks of the ISF, cycles the length of the sensitivity run,
-    and start, a band and a voltage near its lock point, saves the band search.
+    and start, a band and a voltage near its lock point, saves the band search. code is the pump
+    code the logic runs that band at; without it the band's table code is taken.
     """
     workdir = Path(workdir)
     band, vlock, f_lock = lock_point(c, workdir / "tune", start)
@@ -519,7 +520,8 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
     sources.update(tail)
     oscillator = sum(sources.values())
 
-    code = loop.icp_code(band)
+    if code is None:
+        code = loop.icp_code(band)
     pump_freq, pump_white, pump_flicker, pump_current = pump_noise(c, vlock, code, workdir / "pump")
     loop_model = loop_equations.Loop(current=pump_current, resistance=resistance, c1=c1, c2=c2,
                                      gain=sens["gain"], ratio=RATIO)

@@ -532,8 +532,7 @@ def model_agreement(path, band, code, error, errors, workdir):
     """The model's step of the same sign on this corner's block fits against the settling run, in % of the step."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    result, model_errors = run_model.step_response(path, workdir, len(errors), error_ns=-error * 1e9,
-                                                   band=band, code=code)
+    result, model_errors = run_model.step_response(path, workdir, error_ns=-error * 1e9, band=band, code=code)
     if int(result["band"]) != band or int(result["icp_code"]) != code:
         raise ngspice.SimulationError("the model steps band %d at code %d, the settling run band %d at code %d"
                                       % (result["band"], result["icp_code"], band, code))

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -44,13 +45,12 @@ def loop_of(values, voltages, curves, band, code, ratio):
                                ratio=ratio), vlock
 
 
-def margins(values, voltages, curves, bands, table=None):
-    """Phase margin, loop gain and crossover of each ratio with the logic's band and its table code."""
+def margins(values, voltages, curves, bands, codes):
+    """Phase margin, loop gain and crossover of each ratio with the logic's band and pump code."""
     figures = {}
     loops = {}
     for ratio in RATIOS:
-        band = bands[ratio]
-        code = loop.icp_code(band, table)
+        band, code = bands[ratio], codes[ratio]
         model, vlock = loop_of(values, voltages, curves, band, code, ratio)
         loops[ratio] = model
         figures.update({
@@ -64,12 +64,19 @@ def margins(values, voltages, curves, bands, table=None):
     return figures, loops
 
 
+RELOCK = re.compile(r"^(rate_n\d+_n\d+|standby_(short|long|50ms)_n\d+)_us$")
+PARTS = ("preset", "acquire", "lock")
+RELOCK_COUNTS = {"rate": 6, "short": 3, "long": 3, "50ms": 1}
+
+
 def relock_figures(runs):
     """Row figures from the relock bench's runs: cold starts and the worst relock of each kind.
 
     runs holds the figures of the cold start of each ratio and of the relock run, which
     starts cold at N = 16. A relock that did not happen, or a failure the bench counted,
     leaves the relock figures out, so that their rows fail, and is returned as a problem.
+    The parts of the worst relock of all (preset, acquisition and lock count) are given
+    with it, and its name is returned.
     """
     if sorted(runs) != ["cold_n20", "cold_n24", "relock"]:
         raise BenchError("relock bench runs missing: %s" % ", ".join(sorted(runs)))
@@ -88,21 +95,38 @@ def relock_figures(runs):
     figures["bias_error_at_search_pct"] = max(run["bias_error_at_search_pct"] for run in runs.values())
 
     relock = runs["relock"]
-    rates = {k: v for k, v in relock.items() if k.startswith("rate_n")}
-    standby = {k: v for k, v in relock.items() if k.startswith("standby_")}
-    if len(rates) != 6 or len(standby) != 6:
-        problems.append("the relock run printed %d rate changes and %d standby cases, not 6 and 6"
-                        % (len(rates), len(standby)))
-    problems += ["%s: no relock" % name for name, value in sorted({**rates, **standby}.items()) if not value > 0]
+    cases = {}
+    kinds = {kind: {} for kind in RELOCK_COUNTS}
+    for key, value in relock.items():
+        match = RELOCK.match(key)
+        if match:
+            cases[match.group(1)] = value
+            kinds[match.group(2) or "rate"][match.group(1)] = value
+    counts = {kind: len(found) for kind, found in kinds.items()}
+    if counts != RELOCK_COUNTS:
+        problems.append("the relock run printed %s relocks, not %s"
+                        % (", ".join("%d %s" % (counts[k], k) for k in RELOCK_COUNTS),
+                           ", ".join("%d" % n for n in RELOCK_COUNTS.values())))
+    problems += ["%s: no relock" % name for name, value in sorted(cases.items()) if not value > 0]
+    for name in cases:
+        missing = [part for part in PARTS if "%s_%s_us" % (name, part) not in relock]
+        if missing:
+            problems.append("%s: no %s time" % (name, " or ".join(missing)))
     failures = sum(run.get("tb_failures", math.nan) for run in runs.values())
     if not failures == 0:
         problems.append("the relock bench counted %g failures" % failures)
+    worst = None
     if not problems:
-        figures["relock_rate_us"] = max(rates.values())
+        standby = {k: v for kind in ("short", "long", "50ms") for k, v in kinds[kind].items()}
+        figures["relock_rate_us"] = max(kinds["rate"].values())
         figures["relock_standby_us"] = max(standby.values())
-        figures["relock_standby_short_us"] = max(v for k, v in standby.items() if "_short_" in k)
-        figures["relock_standby_long_us"] = max(v for k, v in standby.items() if "_long_" in k)
-    return figures, problems
+        for kind in ("short", "long", "50ms"):
+            figures["relock_standby_%s_us" % kind] = max(kinds[kind].values())
+        worst = max(cases, key=lambda name: cases[name])
+        figures["relock_worst_us"] = cases[worst]
+        for part in PARTS:
+            figures["relock_worst_%s_us" % part] = relock["%s_%s_us" % (worst, part)]
+    return figures, problems, worst
 
 
 def bands_of(run):
@@ -115,6 +139,20 @@ def bands_of(run):
     return bands
 
 
+def codes_of(runs):
+    """The pump code the logic ran each ratio at after its cold start."""
+    sources = {16: "relock", 20: "cold_n20", 24: "cold_n24"}
+    codes = {}
+    for ratio, run in sources.items():
+        name = "icp_code_n%d" % ratio
+        if name not in runs.get(run, {}):
+            raise BenchError("the logic's pump code for N = %d is missing" % ratio)
+        codes[ratio] = int(runs[run][name])
+        if not 1 <= codes[ratio] <= 15:
+            raise BenchError("the logic ran N = %d at pump code %d" % (ratio, codes[ratio]))
+    return codes
+
+
 def relock_runs(fits_path, work):
     binary = run_model.compile_bench(RELOCK_BENCH, Path(work) / "tb_relock.vvp",
                                      extra=sorted(RTL.glob("pll_ctrl*.sv")), include=[RTL])
@@ -125,20 +163,28 @@ def relock_runs(fits_path, work):
     return runs
 
 
-def model_checks(fits_path, work, loop24):
-    """Settling window, and margin and settling at the ends of the usable loop gain."""
-    short, long = run_model.settling_check(fits_path, work)
-    if not (math.isfinite(short) and math.isfinite(long)):
-        raise BenchError("the step did not settle in the settling check")
-    figures = {"settle_cycles_100": short, "settle_cycles_200": long,
-               "settle_window_diff_cycles": abs(short - long)}
+def model_checks(fits_path, work, loop24, band, code):
+    """Settling of the step of each sign, and margin and settling at the ends of the usable loop gain.
+
+    Each settling figure is the worse sign's. The window check is the worst of the three steps.
+    """
+    figures, _ = run_model.both_signs(fits_path, work, band=band, code=code)
+    if not math.isfinite(figures["settle_cycles_200"]):
+        raise BenchError("the step did not settle")
     for g in USABLE_GAIN:
         label = ("%.1f" % g).replace(".", "")
-        result, _ = run_model.step_response(fits_path, work, 100, gain=g)
-        if not math.isfinite(result["settle_cycles"]):
+        gain, _ = run_model.both_signs(fits_path, work, gain=g, band=band, code=code)
+        if not math.isfinite(gain["settle_cycles_200"]):
             raise BenchError("the step at g = %.1f did not settle" % g)
-        figures["settle_g%s_cycles" % label] = result["settle_cycles"]
+        figures["settle_g%s_lead_cycles" % label] = gain["settle_lead_cycles_200"]
+        figures["settle_g%s_lag_cycles" % label] = gain["settle_lag_cycles_200"]
+        figures["settle_g%s_cycles" % label] = gain["settle_cycles_200"]
+        figures["settle_g%s_window_diff_cycles" % label] = gain["settle_window_diff_cycles"]
         figures["pm_g%s_deg" % label] = loop_equations.with_gain(loop24, g).phase_margin()
+    figures["settle_step_window_diff_cycles"] = figures["settle_window_diff_cycles"]
+    figures["settle_window_diff_cycles"] = max(figures["settle_step_window_diff_cycles"],
+                                               figures["settle_g09_window_diff_cycles"],
+                                               figures["settle_g14_window_diff_cycles"])
     return figures
 
 
@@ -163,22 +209,25 @@ def run():
     before = cpu_seconds()
     try:
         runs = relock_runs(path, work / "relock")
-        figures, problems = relock_figures(runs)
-        pm, loops = margins(values, voltages, curves, bands_of(runs["cold_n24"]))
+        figures, problems, worst = relock_figures(runs)
+        bands, codes = bands_of(runs["cold_n24"]), codes_of(runs)
+        pm, loops = margins(values, voltages, curves, bands, codes)
         figures.update(pm)
-        figures.update(model_checks(path, work / "step", loops[24]))
+        figures.update(model_checks(path, work / "step", loops[24], bands[24], codes[24]))
     except (run_model.ModelError, BenchError) as error:
         print("model bench: %s" % error, file=sys.stderr)
         return 1
     for problem in problems:
         print("model bench: %s; the relock figures are left out" % problem, file=sys.stderr)
+    if worst is not None:
+        print("model bench: the worst relock is %s" % worst, file=sys.stderr)
     cpu["model"] = cpu_seconds() - before
 
     # jitter budget, an estimate
     before = cpu_seconds()
     budget = jitter.estimate(c, temperature(), work / "jitter", kicks=JITTER_KICKS, spacing=JITTER_SPACING,
                              cycles=JITTER_CYCLES,
-                             start=(extra["band_1200"], extra["vlock_1200_v"]))
+                             start=(bands[24], figures["vlock_n24_v"]), code=codes[24])
     cpu["jitter"] = cpu_seconds() - before
     figures["jitter_ps"] = budget["jitter_ps"]
     figures["jitter_band"] = budget["band"]
@@ -192,6 +241,7 @@ def run():
         "pfd_reset_ps": values["pfd_reset_s"] * 1e12,
         "lockwin_lead_ps": values["lockwin_lead_s"] * 1e12,
         "lockwin_lag_ps": values["lockwin_lag_s"] * 1e12,
+        "lockwin_clear_ps": values["lockwin_clear_s"] * 1e12,
         "wake_latency_ps": values["wake_latency_s"] * 1e12,
         "preset_current_ua": values["preset_current_a"] * 1e6,
         "bias_settle_us": values["bias_settle_us"],

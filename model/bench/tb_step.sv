@@ -65,8 +65,15 @@ module tb_step;
         best = (dut.osc.frequency(b, vcal) - target) ** 2;
         preset_band = b;
       end
+
+    // band and code the logic chose, where given
+    if ($value$plusargs("band=%d", preset_band) && (preset_band < 0 || preset_band > 31)) begin
+      $display("ERROR tb_step: +band must lie in 0 to 31");
+      $fatal(1, "bad band");
+    end
     vlock = dut.osc.voltage_for(preset_band, target);
     code = hex_digit(codes[preset_band]);
+    if ($value$plusargs("icp_code=%d", code) && code > 15) code = -1;
     if (code < 1) begin
       $display("ERROR tb_step: no pump code for band %0d", preset_band);
       $fatal(1, "bad icp code");
