@@ -387,9 +387,11 @@ Review of the logic, model and corners
    * - 32
      - The logic samples late on the rising reference edge that clears it.
      - serious
-     - Not built yet. pll_ctrl samples late on the rising edge through its
-       synchroniser.
-     - Not built yet.
+     - pll_ctrl samples late on the falling edge with up and dn, then
+       synchronises it. The model's fitted clear delay and the flow's input
+       constraint on late are not built yet.
+     - Logic bench, every case at 0, 250 and 500 ps of clock-tree delay.
+       The rising-edge sample failed 35 and 36 checks at 250 and 500 ps.
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)

@@ -33,7 +33,7 @@ module pll_ctrl #(
   `include "pll_ctrl_icp_table.svh"
 
   logic        rst_sync_n;
-  logic        up_fall, dn_fall;
+  logic        up_fall, dn_fall, late_fall;
   logic        up_seen, dn_seen, late_sync, vhi_sync, vlo_sync;
   logic [1:0]  ctrl_ratio, ratio_request, ratio_active;
   logic        ctrl_standby, ctrl_ratio_select, restart;
@@ -49,15 +49,17 @@ module pll_ctrl #(
     .rst_sync_n (rst_sync_n)
   );
 
-  // up and dn are sampled where a locked loop has neither pulse
+  // up and dn are sampled where a locked loop has neither pulse. late is sampled with them,
+  // because the lock window clears it shortly after each rising edge and a rising-edge
+  // sample behind the clock tree would see it already cleared.
   always_ff @(negedge ref_clk or negedge rst_sync_n)
-    if (!rst_sync_n) {up_fall, dn_fall} <= 2'b00;
-    else             {up_fall, dn_fall} <= {up, dn};
+    if (!rst_sync_n) {up_fall, dn_fall, late_fall} <= 3'b000;
+    else             {up_fall, dn_fall, late_fall} <= {up, dn, late};
 
   pll_ctrl_sync #(.WIDTH(5)) core_sync (
     .clk   (ref_clk),
     .rst_n (rst_sync_n),
-    .in    ({up_fall, dn_fall, late, vhi, vlo}),
+    .in    ({up_fall, dn_fall, late_fall, vhi, vlo}),
     .out   ({up_seen, dn_seen, late_sync, vhi_sync, vlo_sync})
   );
 

@@ -17,8 +17,8 @@ def read(name):
 
 
 def passing_results():
-    return [CaseResult(name, 0, name == "unreachable", 0 if name == "unreachable" else 6, True, 0)
-            for name, _ in run_logic.CASES]
+    return [CaseResult(name, 0, name == "unreachable", 0 if name == "unreachable" else 6, True, 0, delay)
+            for delay in run_logic.CLOCK_TREE_PS for name, _ in run_logic.CASES]
 
 
 def test_case_passing():
@@ -83,19 +83,37 @@ def test_reset_without_count_fails():
 
 def test_figures_sum_failures():
     results = passing_results()
-    results[3] = CaseResult(results[3].name, 2, False, 6, True, 1)
-    results[5] = CaseResult(results[5].name, 1, False, 6, True, 0)
+    results[3] = CaseResult(results[3].name, 2, False, 6, True, 1, 0)
+    results[-5] = CaseResult(results[-5].name, 1, False, 6, True, 0, 500)
     assert run_logic.figures(results, 0) == {"failures": 4, "cal_fail_flagged": 1, "unknown_outputs": 0}
     assert run_logic.figures(list(reversed(results)), 3)["failures"] == 4
+    by_delay = run_logic.figures_by_delay(results, 0)
+    assert [by_delay[delay]["failures"] for delay in (0, 250, 500)] == [3, 0, 1]
 
 
 def test_cal_fail_flag_needs_closed_loop_on_end_code():
     case = run_logic.parse_case(read("logic_case_unreachable.txt"), "unreachable")
     assert case.cal_fail_closed
     for flag, band, cp_en in ((False, 0, True), (True, 1, True), (True, 0, False)):
-        results = [case if case.name != "unreachable" else CaseResult("unreachable", 0, flag, band, cp_en, 0)
+        results = [case if case.name != "unreachable"
+                   else CaseResult("unreachable", 0, flag, band, cp_en, 0, case.clock_tree_ps)
                    for case in passing_results()]
         assert run_logic.figures(results, 0)["cal_fail_flagged"] == 0
+
+
+def test_cal_fail_flag_needs_every_delay():
+    for missed in run_logic.CLOCK_TREE_PS:
+        results = [case if (case.name, case.clock_tree_ps) != ("unreachable", missed)
+                   else CaseResult("unreachable", 0, False, 0, True, 0, missed)
+                   for case in passing_results()]
+        assert run_logic.figures(results, 0)["cal_fail_flagged"] == 0
+        assert run_logic.figures_by_delay(results, 0)[missed]["cal_fail_flagged"] == 0
+
+
+def test_figures_with_a_missing_delay_fail():
+    results = [case for case in passing_results() if (case.name, case.clock_tree_ps) != ("cold_16", 250)]
+    with pytest.raises(BenchError, match="cold_16 at 250 ps"):
+        run_logic.figures(results, 0)
 
 
 def test_figures_with_a_missing_case_fail():

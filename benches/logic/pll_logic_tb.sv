@@ -30,6 +30,12 @@ module pll_logic_tb;
     end
   end
 
+  // pll_ctrl's flops see the reference late by the delay of its clock tree
+  real  clock_tree_ps = 0.0;
+  logic ctrl_clk = 1'b0;
+
+  always @(ref_clk) ctrl_clk <= #(clock_tree_ps * 1e-3) ref_clk;
+
   // product logic and loop model
   logic       rst_n = 1'b0;
   logic       standby = 1'b0;
@@ -46,7 +52,7 @@ module pll_logic_tb;
   real        vctrl_v, freq_hz;
 
   pll_ctrl ctrl (
-    .ref_clk (ref_clk), .rst_n (rst_n), .standby (standby), .ratio (ratio),
+    .ref_clk (ctrl_clk), .rst_n (rst_n), .standby (standby), .ratio (ratio),
     .addr (addr), .wdata (wdata), .we (we), .rdata (rdata),
     .up (up), .dn (dn), .late (late), .vhi (vhi), .vlo (vlo),
     .locked (locked), .cal_fail (cal_fail), .bias_start (bias_start), .run (run_req),
@@ -526,6 +532,8 @@ module pll_logic_tb;
       fail("no +case given");
       finish_case();
     end
+    if (!$value$plusargs("clock_tree_ps=%f", clock_tree_ps) || clock_tree_ps < 0.0 || clock_tree_ps > 2000.0)
+      fail("no +clock_tree_ps in 0 to 2000 given");
     cycle_limit = 60000;
     if (case_name == "cold_16") case_cold(2'd0);
     else if (case_name == "cold_20") case_cold(2'd1);

@@ -36,6 +36,7 @@ CASES = [
     ("mid_search_reset", "fits_tt.txt"),
 ]
 CAL_FAIL_CASE = "unreachable"
+CLOCK_TREE_PS = (0, 250, 500)
 
 RESULT = re.compile(r"^result (\S+) failures (\d+) cal_fail ([01]) band (\d+) cp_en ([01])$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
@@ -54,6 +55,7 @@ class CaseResult:
     band: int
     cp_en: bool
     model_errors: int
+    clock_tree_ps: int = 0
 
     @property
     def total(self):
@@ -65,7 +67,7 @@ class CaseResult:
         return self.cal_fail and self.cp_en and self.band == 0
 
 
-def parse_case(text, name):
+def parse_case(text, name, clock_tree_ps=0):
     """Result of one case from its simulation output; a missing or garbled result fails."""
     results = []
     counts = []
@@ -98,7 +100,7 @@ def parse_case(text, name):
     if failures != bench_errors:
         raise BenchError(f"{name}: {failures} failures counted, {bench_errors} printed")
     return CaseResult(name, failures, match.group(3) == "1", int(match.group(4)),
-                      match.group(5) == "1", max(model_errors, counts[0]))
+                      match.group(5) == "1", max(model_errors, counts[0]), clock_tree_ps)
 
 
 def parse_reset(text):
@@ -115,16 +117,31 @@ def parse_reset(text):
 
 
 def figures(cases, unknown):
-    """Bench figures from the case results and the reset test."""
-    by_name = {case.name: case for case in cases}
-    missing = [name for name, _ in CASES if name not in by_name]
+    """Bench figures from the case results at every clock-tree delay and the reset test."""
+    by_run = {(case.name, case.clock_tree_ps): case for case in cases}
+    missing = [f"{name} at {delay} ps" for delay in CLOCK_TREE_PS for name, _ in CASES
+               if (name, delay) not in by_run]
     if missing:
         raise BenchError("cases without a result: " + ", ".join(missing))
     return {
         "failures": sum(case.total for case in cases),
-        "cal_fail_flagged": int(by_name[CAL_FAIL_CASE].cal_fail_closed),
+        "cal_fail_flagged": int(all(by_run[CAL_FAIL_CASE, delay].cal_fail_closed for delay in CLOCK_TREE_PS)),
         "unknown_outputs": unknown,
     }
+
+
+def figures_by_delay(cases, unknown):
+    """The same figures at each clock-tree delay alone."""
+    table = {}
+    for delay in CLOCK_TREE_PS:
+        some = [case for case in cases if case.clock_tree_ps == delay]
+        flagged = [case.cal_fail_closed for case in some if case.name == CAL_FAIL_CASE]
+        table[delay] = {
+            "failures": sum(case.total for case in some),
+            "cal_fail_flagged": int(bool(flagged) and all(flagged)),
+            "unknown_outputs": unknown,
+        }
+    return table
 
 
 def tool(name):
@@ -157,7 +174,7 @@ def model_sources():
     return sources
 
 
-def run(work, only):
+def run(work, only, delays=CLOCK_TREE_PS):
     work.mkdir(parents=True, exist_ok=True)
     reset_image = work / "pll_ctrl_reset_tb.vvp"
     compile_bench(RTL + [BENCH / "pll_ctrl_reset_tb.sv"], "pll_ctrl_reset_tb", reset_image)
@@ -168,32 +185,39 @@ def run(work, only):
     image = work / "pll_logic_tb.vvp"
     compile_bench(RTL + model_sources() + [BENCH / "pll_logic_tb.sv"], "pll_logic_tb", image)
     results = []
-    for name, fits in CASES:
-        if only and name not in only:
-            continue
-        fits_path = CASES_DIR / fits
-        if not fits_path.is_file():
-            raise BenchError(f"{name}: fits file {fits_path} not found")
-        plusargs = [f"+case={name}", f"+fits={fits_path}"]
-        text = simulate(image, plusargs)
-        (work / f"{name}.log").write_text(text)
-        case = parse_case(text, name)
-        verdict = "pass" if case.total == 0 else f"FAIL ({case.failures} bench, {case.model_errors} model)"
-        print(f"case {name}: {verdict}", file=sys.stderr)
-        results.append(case)
+    for delay in delays:
+        for name, fits in CASES:
+            if only and name not in only:
+                continue
+            fits_path = CASES_DIR / fits
+            if not fits_path.is_file():
+                raise BenchError(f"{name}: fits file {fits_path} not found")
+            plusargs = [f"+case={name}", f"+fits={fits_path}", f"+clock_tree_ps={delay}"]
+            text = simulate(image, plusargs)
+            (work / f"{name}_{delay}ps.log").write_text(text)
+            case = parse_case(text, name, delay)
+            verdict = "pass" if case.total == 0 else f"FAIL ({case.failures} bench, {case.model_errors} model)"
+            print(f"case {name} at {delay} ps: {verdict}", file=sys.stderr)
+            results.append(case)
     return results, unknown
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="self-checking bench of pll_ctrl around the loop model")
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    parser.add_argument("--clock-tree-ps", type=int, action="append", choices=CLOCK_TREE_PS,
+                        help="run only at this clock-tree delay (no figures)")
     parser.add_argument("cases", nargs="*", help="run only these cases (no figures)")
     args = parser.parse_args(argv)
+    delays = tuple(args.clock_tree_ps) if args.clock_tree_ps else CLOCK_TREE_PS
     try:
-        results, unknown = run(args.work, set(args.cases))
-        if args.cases:
+        results, unknown = run(args.work, set(args.cases), delays)
+        if args.cases or args.clock_tree_ps:
             return 0 if all(case.total == 0 for case in results) and unknown == 0 else 1
         values = figures(results, unknown)
+        for delay, row in figures_by_delay(results, unknown).items():
+            print(f"at {delay} ps: " + ", ".join(f"{name} = {value}" for name, value in row.items()),
+                  file=sys.stderr)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
