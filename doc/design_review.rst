@@ -382,8 +382,11 @@ Review of the logic, model and corners
      - The band search prefers the faster band, because the first fb edge
        trails by the wake latency.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - The neighbours are compared by an error that allows for the wake
+       latency on each side (control logic document, Band search).
+     - Logic bench cases latency_slow, latency_slow_fitted and
+       latency_slow_mirror. The comparison by first sample chose the
+       +3.9 % band in latency_slow_fitted at 0 and 250 ps.
    * - 32
      - The logic samples late on the rising reference edge that clears it.
      - serious

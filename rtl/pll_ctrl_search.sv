@@ -1,7 +1,10 @@
 module pll_ctrl_search #(
-  parameter int PRESET_CYCLES = 8,
-  parameter int PRESET_LIMIT  = 48,
-  parameter int RACE_CYCLES   = 38
+  parameter int PRESET_CYCLES   = 8,
+  parameter int PRESET_LIMIT    = 48,
+  parameter int RACE_CYCLES     = 38,
+  parameter int HALF_PERIOD_PS  = 10000,
+  parameter int WAKE_LATENCY_PS = 1300,
+  parameter int RESET_PULSE_PS  = 200
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -46,6 +49,23 @@ module pll_ctrl_search #(
   assign fast_now  = first_now != NONE && !slow_now;
 
   assign busy = phase != IDLE;
+
+  // Neighbours are compared by error, not by the count of their first hit. The first fb edge
+  // trails its reference edge by the wake latency, so a fast band must gather half a period
+  // plus the latency before dn is seen, and a slow band half a period less the latency and
+  // the detector's reset pulse before up is seen. A hit at count k is the sample of comparison
+  // k - 3 for dn (before its reference edge) and k - 4 for up (after it).
+  localparam int FAST_WEIGHT = (HALF_PERIOD_PS + WAKE_LATENCY_PS) / 100;
+  localparam int SLOW_WEIGHT = (HALF_PERIOD_PS - WAKE_LATENCY_PS - RESET_PULSE_PS) / 100;
+
+  function automatic logic slow_is_nearer(logic [5:0] fast_first, logic [5:0] slow_first);
+    logic [7:0] fast_span, slow_span;
+    if (fast_first == NONE) return 1'b0;
+    if (slow_first == NONE) return 1'b1;
+    fast_span = fast_first > 6'd3 ? {1'b0, fast_first, 1'b0} - 8'd7 : 8'd1;
+    slow_span = slow_first > 6'd4 ? {1'b0, slow_first, 1'b0} - 8'd9 : 8'd1;
+    return 16'(SLOW_WEIGHT) * 16'(fast_span) < 16'(FAST_WEIGHT) * 16'(slow_span);
+  endfunction
 
   // a slow band (up first) clears the trial bit, a fast or close one keeps it
   logic [4:0] next_prefix;
@@ -154,7 +174,7 @@ module pll_ctrl_search #(
                   end else begin
                     phase <= IDLE;
                     done  <= 1'b1;
-                    band  <= next_cleared_first > next_kept_first ? next_prefix + 5'd1 : next_prefix;
+                    band  <= slow_is_nearer(next_kept_first, next_cleared_first) ? next_prefix + 5'd1 : next_prefix;
                   end
                 end
 
@@ -165,7 +185,7 @@ module pll_ctrl_search #(
                   end else begin
                     phase <= IDLE;
                     done  <= 1'b1;
-                    band  <= fast_now && cleared_first > first_now ? 5'd1 : 5'd0;
+                    band  <= fast_now && slow_is_nearer(first_now, cleared_first) ? 5'd1 : 5'd0;
                   end
                 end
 

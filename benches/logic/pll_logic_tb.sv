@@ -410,7 +410,8 @@ module pll_logic_tb;
     expect_held("after cold start", 200);
   endtask
 
-  task automatic case_neighbours();
+  // two neighbours about the target at N = 24, the nearer one expected
+  task automatic case_nearer(real expected_pct);
     logic [7:0] value;
     real error;
     start_cold(2'd2);
@@ -418,7 +419,8 @@ module pll_logic_tb;
     check_band(2'd2);
     read_register(5'h04, value);
     error = 100.0 * (band_hz(value[4:0]) / target_hz(2'd2) - 1.0);
-    if (error > -2.5 || error < -3.5) fail($sformatf("band at %.2f %% chosen, not the one at -3.0 %%", error));
+    if (error > expected_pct + 0.5 || error < expected_pct - 0.5)
+      fail($sformatf("band at %.2f %% chosen, not the one at %.1f %%", error, expected_pct));
   endtask
 
   // the needed vctrl drifts up until vhi trips, as with a heating die
@@ -550,7 +552,10 @@ module pll_logic_tb;
     else if (case_name == "rail_low") case_rail(0.0);
     else if (case_name == "slow_fits_24") case_corner(2'd2);
     else if (case_name == "fast_fits_16") case_corner(2'd0);
-    else if (case_name == "neighbours") case_neighbours();
+    else if (case_name == "neighbours") case_nearer(-3.0);
+    else if (case_name == "latency_slow") case_nearer(-2.6);
+    else if (case_name == "latency_slow_fitted") case_nearer(-2.6);
+    else if (case_name == "latency_slow_mirror") case_nearer(2.6);
     else if (case_name == "registers") case_registers();
     else if (case_name == "mid_search_standby") case_mid_search("standby");
     else if (case_name == "mid_search_rate") case_mid_search("rate");
