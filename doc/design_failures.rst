@@ -657,3 +657,29 @@ Loss of lock one cycle over its bound
    pushed off lock lost it 9 cycles after the error began, against 8. The
    two synchronisers, the 4-cycle count and the mode register add up to
    that. The fourth late sample now ends the lock in the same cycle.
+
+late lost behind the clock tree
+   With pll_ctrl's clock delayed by 250 or 500 ps behind the reference at
+   the pins, the logic bench of b93bd50 (with the delay added to the
+   testbench) failed 35 and 36 checks, with lock declared on errors of 1.02
+   to 2.51 ns in 18 of 20 cases. late entered the synchroniser on the rising
+   edge, just after the lock window had cleared it, so only up and dn at the
+   falling edge were seen. late is now sampled on the falling edge with up
+   and dn. Run: ``run_logic.py --clock-tree-ps 250`` and ``--clock-tree-ps
+   500``.
+
+Faster band chosen with the fitted slow latency
+   With bands at +3.9 % and -2.6 % of 1.2 GHz and the 2119 ps wake latency
+   fitted at slow, the search on fcb3f1d chose the +3.9 % band at 0 and
+   250 ps of clock-tree delay, because it compared the neighbours by the
+   cycle of their first high sample. With the 1.3 ns latency of the slow
+   fits file it chose the right band, so that case alone did not show the
+   fault. The neighbours are now compared by an error that allows for the
+   latency. Run: ``run_logic.py latency_slow latency_slow_fitted`` on a copy
+   of fcb3f1d.
+
+Preset one cycle long after a changed band code
+   A wake through the preset path whose band code had changed held preset
+   for 6 cycles where 5 were wanted (registers case), because the band's
+   update in the first preset cycle restarted the count. Only a change of
+   ratio restarts it now.

@@ -398,8 +398,12 @@ Review of the logic, model and corners
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)
-     - Not built yet.
-     - Not built yet. The relock rows print the figures.
+     - In pll_ctrl: the long-standby preset only after 2^16 cycles
+       (finding 42), a 5-cycle preset from inside the taps (finding 43),
+       the nearer band (finding 31) and g from the gain calibration
+       (findings 30 and 41).
+     - The relock rows print the figures. The model bench has not been run
+       on this logic.
    * - 34
      - Random jitter of 24.9 ps at tt. The ring's whole current passed
        through references of 0.5 to 1.4 um2 after the fixed-plus-tuning sum.
@@ -484,10 +488,14 @@ Review of the plan revised after the logic, model and corners
      - Skipping the long-standby preset unless vhi or vlo is set misses a
        vctrl carried from one tap to the other.
      - serious
-     - Not built yet. pll_ctrl presets after a standby of 2^15 cycles.
-     - Not built yet.
+     - pll_ctrl presets after a standby of more than 2^16 cycles.
+     - Logic bench cases standby_under and standby_over (2^16 - 1 and
+       2^16 + 1 cycles). The model's relock case is not built yet.
    * - 43
      - A 2-cycle preset can't reach vcal from inside the taps.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - A preset that begins with vhi and vlo low lasts 5 cycles, and one
+       from outside the taps 8 cycles once vctrl is back inside.
+     - Logic bench cases rate_changes, standby_over and registers (5
+       cycles) and drift_vhi (at least 8). The preset's end voltage in the
+       model's relock case is not built yet.

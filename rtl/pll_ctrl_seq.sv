@@ -5,7 +5,10 @@ module pll_ctrl_seq #(
   parameter int PRESET_CYCLES     = 8,
   parameter int PRESET_LIMIT      = 48,
   parameter int ACQUIRE_CYCLES    = 256,
-  parameter int STANDBY_CYCLES    = 1 << 15
+  // the time the pump's 125 C leakage needs to move vctrl by 30 mV
+  parameter int STANDBY_CYCLES    = 1 << 16,
+  // inside the taps vctrl lies at most 0.24 V from vcal, and the amplifier slews 0.05 V a cycle
+  parameter int WAKE_INSIDE_CYCLES = 5
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -51,6 +54,7 @@ module pll_ctrl_seq #(
   logic [1:0]  search_ratio;
   logic        retried;
   logic [5:0]  wait_count;
+  logic        wake_inside;
 
   logic        search_start, search_abort, search_busy, search_done, search_fail, search_run;
   logic [1:0]  search_vsel;
@@ -123,6 +127,7 @@ module pll_ctrl_seq #(
       search_ratio <= 2'd0;
       retried      <= 1'b0;
       wait_count   <= '0;
+      wake_inside  <= 1'b0;
       cal_fail     <= 1'b0;
       search_start <= 1'b0;
       search_abort <= 1'b0;
@@ -202,8 +207,9 @@ module pll_ctrl_seq #(
             end
           end
 
-          // preset path: filter to vcal with the ring stopped, then a phase-aligned restart;
-          // the count waits for vctrl between the taps, up to the same limit as a search step
+          // Preset path: filter to vcal with the ring stopped, then a phase-aligned restart.
+          // A preset that starts between the taps is short. One that starts outside waits for
+          // vctrl between the taps, up to the same limit as a search step, then counts in full.
           WAKE: begin
             run    <= 1'b0;
             cp_en  <= 1'b0;
@@ -212,9 +218,10 @@ module pll_ctrl_seq #(
             sel    <= ratio;
             band   <= code_of_ratio;
             if (wait_count != 6'(PRESET_LIMIT)) wait_count <= wait_count + 6'd1;
-            if (ratio != sel || code_of_ratio != band || ((vhi || vlo) && wait_count != 6'(PRESET_LIMIT))) begin
+            if (wait_count == '0) wake_inside <= !(vhi || vlo);
+            if (ratio != sel || ((vhi || vlo) && wait_count != 6'(PRESET_LIMIT))) begin
               timer <= '0;
-            end else if (timer >= 16'(PRESET_CYCLES - 1)) begin
+            end else if (timer >= 16'((wake_inside ? WAKE_INSIDE_CYCLES : PRESET_CYCLES) - 1)) begin
               mode      <= ACQUIRE;
               timer     <= '0;
               run       <= 1'b1;
@@ -271,7 +278,7 @@ module pll_ctrl_seq #(
           end
 
           STANDBY: begin
-            if (timer == 16'(STANDBY_CYCLES)) begin
+            if (timer == 16'(STANDBY_CYCLES - 1)) begin
               standby_long <= 1'b1;
               timer        <= timer;
             end

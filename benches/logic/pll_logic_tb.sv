@@ -5,7 +5,7 @@ module pll_logic_tb;
   localparam real PERIOD_NS      = 20.0;
   localparam int  RELOCK_CYCLES  = 100;
   localparam int  COLD_CYCLES    = 2500;
-  localparam int  LONG_STANDBY   = (1 << 15) + 200;
+  localparam int  STANDBY_LIMIT  = 1 << 16;
   localparam int  HISTORY        = 32;
   localparam real LOCK_ERROR_NS  = 1.0;
   localparam real RESOLUTION_PCT = 1.6;
@@ -234,17 +234,21 @@ module pll_logic_tb;
   endtask
 
   // the restart's path, then lock within the limit
+  int preset_cycles;
+
   task automatic expect_restart(string what, mode_t wanted, mode_t unwanted, int limit);
     logic seen_wanted, seen_unwanted;
     int cycles;
     seen_wanted = 1'b0;
     seen_unwanted = 1'b0;
     cycles = -1;
+    preset_cycles = 0;
     for (int count = 0; count < limit; count++) begin
       @(posedge ref_clk);
       #1;
       seen_wanted |= mode == wanted;
       seen_unwanted |= mode == unwanted;
+      if (mode == WAKE && preset) preset_cycles++;
       if (locked && count > 4) begin
         cycles = count + 1;
         break;
@@ -257,6 +261,12 @@ module pll_logic_tb;
       finish_case();
     end
     else $display("note %s: relocked after %0d cycles (%.2f us)", what, cycles, cycles * period_ns * 1e-3);
+  endtask
+
+  // a preset from between the taps lasts 5 cycles, from outside at least 8
+  task automatic expect_preset(string what, bit from_inside);
+    if (from_inside ? preset_cycles != 5 : preset_cycles < 8)
+      fail($sformatf("%s: preset of %0d cycles from %s the taps", what, preset_cycles, from_inside ? "inside" : "outside"));
   endtask
 
   function automatic logic [4:0] code_of(logic [1:0] code);
@@ -284,6 +294,7 @@ module pll_logic_tb;
     @(negedge ref_clk);
     ratio = code;
     expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+    expect_preset(what, 1'b1);
     if (band != code_of(code) || sel != code) fail($sformatf("%s: running band or ratio wrong", what));
     expect_held(what, 200);
   endtask
@@ -299,7 +310,7 @@ module pll_logic_tb;
     rate_change(2'd0);
   endtask
 
-  task automatic standby_for(int cycles, mode_t path);
+  task automatic standby_for(int cycles, mode_t path, bit from_inside = 1'b1);
     string what;
     what = $sformatf("standby of %0d cycles", cycles);
     @(negedge ref_clk);
@@ -309,7 +320,10 @@ module pll_logic_tb;
     wait_cycles(cycles - 3);
     @(negedge ref_clk);
     standby = 1'b0;
-    if (path == WAKE) expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+    if (path == WAKE) begin
+      expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+      expect_preset(what, from_inside);
+    end
     else expect_restart(what, ACQUIRE, WAKE, RELOCK_CYCLES);
     expect_held(what, 200);
   endtask
@@ -449,7 +463,7 @@ module pll_logic_tb;
         fail($sformatf("drift: code of ratio %0d went from %0d to %0d", divide_of(2'(code)),
                        codes_before[code*5 +: 5], codes_after[code*5 +: 5]));
     if (!locked) fail("drift: lock lost while tracking");
-    standby_for(50, WAKE);
+    standby_for(50, WAKE, 1'b0);
     if (band != codes_after[10 +: 5]) fail("drift: restart did not use the tracked code");
   endtask
 
@@ -536,13 +550,14 @@ module pll_logic_tb;
     end
     if (!$value$plusargs("clock_tree_ps=%f", clock_tree_ps) || clock_tree_ps < 0.0 || clock_tree_ps > 2000.0)
       fail("no +clock_tree_ps in 0 to 2000 given");
-    cycle_limit = 60000;
+    cycle_limit = 90000;
     if (case_name == "cold_16") case_cold(2'd0);
     else if (case_name == "cold_20") case_cold(2'd1);
     else if (case_name == "cold_24") case_cold(2'd2);
     else if (case_name == "rate_changes") case_rates();
     else if (case_name == "standby_short") case_standby(200, ACQUIRE);
-    else if (case_name == "standby_long") case_standby(LONG_STANDBY, WAKE);
+    else if (case_name == "standby_under") case_standby(STANDBY_LIMIT - 1, ACQUIRE);
+    else if (case_name == "standby_over") case_standby(STANDBY_LIMIT + 1, WAKE);
     else if (case_name == "ref_jump_5ns") case_ref_jump();
     else if (case_name == "unreachable") case_unreachable();
     else if (case_name == "drift_vhi") case_drift();
