@@ -382,23 +382,32 @@ Review of the logic, model and corners
      - The band search prefers the faster band, because the first fb edge
        trails by the wake latency.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - The neighbours are compared by an error that allows for the wake
+       latency on each side (control logic document, Band search).
+     - Logic bench cases latency_slow, latency_slow_fitted and
+       latency_slow_mirror. The comparison by first sample chose the
+       +3.9 % band in latency_slow_fitted at 0 and 250 ps.
    * - 32
      - The logic samples late on the rising reference edge that clears it.
      - serious
-     - The model clears late after the fitted clear delay lockwin_clear_s
-       (245.6, 325.1 and 179.4 ps at tt, slow and fast), and a verdict that
-       ends inside the clear lands after it. pll_ctrl still samples late on
-       the rising edge through its synchroniser.
-     - Model tests of the clear delay and of a verdict closed by the
-       reference edge. The logic bench's clock delay cases are not built
-       yet.
+     - pll_ctrl samples late on the falling edge with up and dn, then
+       synchronises it. The model clears late after the fitted clear delay
+       lockwin_clear_s (245.6, 325.1 and 179.4 ps at tt, slow and fast),
+       and a verdict that ends inside the clear lands after it. The flow's
+       input constraint on late is not built yet.
+     - Logic bench, every case at 0, 250 and 500 ps of clock-tree delay; the
+       rising-edge sample failed 35 and 36 checks at 250 and 500 ps. Model
+       tests of the clear delay and of a verdict closed by the reference
+       edge.
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)
-     - Not built yet.
-     - Not built yet. The relock rows print the figures.
+     - In pll_ctrl: the long-standby preset only after 2^16 cycles
+       (finding 42), a 5-cycle preset from inside the taps (finding 43),
+       the nearer band (finding 31) and g from the gain calibration
+       (findings 30 and 41).
+     - The relock rows print the figures. The model bench has not been run
+       on this logic.
    * - 34
      - Random jitter of 24.9 ps at tt. The ring's whole current passed
        through references of 0.5 to 1.4 um2 after the fixed-plus-tuning sum.
@@ -489,14 +498,17 @@ Review of the plan revised after the logic, model and corners
      - Skipping the long-standby preset unless vhi or vlo is set misses a
        vctrl carried from one tap to the other.
      - serious
-     - Not built yet in pll_ctrl, which presets after a standby of 2^15
-       cycles.
-     - The model bench's relock cases of a standby of 2^16 + 1 cycles at
-       every ratio and of 50 ms at N = 24, each through the preset wake,
-       with the fitted leakage of each corner, under rows relock_standby and
-       relock_standby_stretch.
+     - pll_ctrl presets after a standby of more than 2^16 cycles.
+     - Logic bench cases standby_under and standby_over (2^16 - 1 and
+       2^16 + 1 cycles). The model bench's relock cases of a standby of
+       2^16 + 1 cycles at every ratio and of 50 ms at N = 24, each through
+       the preset wake with the corner's fitted leakage, under rows
+       relock_standby and relock_standby_stretch.
    * - 43
      - A 2-cycle preset can't reach vcal from inside the taps.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - A preset that begins with vhi and vlo low lasts 5 cycles, and one
+       from outside the taps 8 cycles once vctrl is back inside.
+     - Logic bench cases rate_changes, standby_over and registers (5
+       cycles) and drift_vhi (at least 8). The preset's end voltage in the
+       model's relock case is not built yet.

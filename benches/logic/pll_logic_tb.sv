@@ -5,7 +5,7 @@ module pll_logic_tb;
   localparam real PERIOD_NS      = 20.0;
   localparam int  RELOCK_CYCLES  = 100;
   localparam int  COLD_CYCLES    = 2500;
-  localparam int  LONG_STANDBY   = (1 << 15) + 200;
+  localparam int  STANDBY_LIMIT  = 1 << 16;
   localparam int  HISTORY        = 32;
   localparam real LOCK_ERROR_NS  = 1.0;
   localparam real RESOLUTION_PCT = 1.6;
@@ -30,6 +30,12 @@ module pll_logic_tb;
     end
   end
 
+  // pll_ctrl's flops see the reference late by the delay of its clock tree
+  real  clock_tree_ps = 0.0;
+  logic ctrl_clk = 1'b0;
+
+  always @(ref_clk) ctrl_clk <= #(clock_tree_ps * 1e-3) ref_clk;
+
   // product logic and loop model
   logic       rst_n = 1'b0;
   logic       standby = 1'b0;
@@ -46,7 +52,7 @@ module pll_logic_tb;
   real        vctrl_v, freq_hz;
 
   pll_ctrl ctrl (
-    .ref_clk (ref_clk), .rst_n (rst_n), .standby (standby), .ratio (ratio),
+    .ref_clk (ctrl_clk), .rst_n (rst_n), .standby (standby), .ratio (ratio),
     .addr (addr), .wdata (wdata), .we (we), .rdata (rdata),
     .up (up), .dn (dn), .late (late), .vhi (vhi), .vlo (vlo),
     .locked (locked), .cal_fail (cal_fail), .bias_start (bias_start), .run (run_req),
@@ -228,17 +234,21 @@ module pll_logic_tb;
   endtask
 
   // the restart's path, then lock within the limit
+  int preset_cycles;
+
   task automatic expect_restart(string what, mode_t wanted, mode_t unwanted, int limit);
     logic seen_wanted, seen_unwanted;
     int cycles;
     seen_wanted = 1'b0;
     seen_unwanted = 1'b0;
     cycles = -1;
+    preset_cycles = 0;
     for (int count = 0; count < limit; count++) begin
       @(posedge ref_clk);
       #1;
       seen_wanted |= mode == wanted;
       seen_unwanted |= mode == unwanted;
+      if (mode == WAKE && preset) preset_cycles++;
       if (locked && count > 4) begin
         cycles = count + 1;
         break;
@@ -251,6 +261,12 @@ module pll_logic_tb;
       finish_case();
     end
     else $display("note %s: relocked after %0d cycles (%.2f us)", what, cycles, cycles * period_ns * 1e-3);
+  endtask
+
+  // a preset from between the taps lasts 5 cycles, from outside at least 8
+  task automatic expect_preset(string what, bit from_inside);
+    if (from_inside ? preset_cycles != 5 : preset_cycles < 8)
+      fail($sformatf("%s: preset of %0d cycles from %s the taps", what, preset_cycles, from_inside ? "inside" : "outside"));
   endtask
 
   function automatic logic [4:0] code_of(logic [1:0] code);
@@ -278,6 +294,7 @@ module pll_logic_tb;
     @(negedge ref_clk);
     ratio = code;
     expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+    expect_preset(what, 1'b1);
     if (band != code_of(code) || sel != code) fail($sformatf("%s: running band or ratio wrong", what));
     expect_held(what, 200);
   endtask
@@ -293,7 +310,7 @@ module pll_logic_tb;
     rate_change(2'd0);
   endtask
 
-  task automatic standby_for(int cycles, mode_t path);
+  task automatic standby_for(int cycles, mode_t path, bit from_inside = 1'b1);
     string what;
     what = $sformatf("standby of %0d cycles", cycles);
     @(negedge ref_clk);
@@ -303,7 +320,10 @@ module pll_logic_tb;
     wait_cycles(cycles - 3);
     @(negedge ref_clk);
     standby = 1'b0;
-    if (path == WAKE) expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+    if (path == WAKE) begin
+      expect_restart(what, WAKE, SEARCH, RELOCK_CYCLES);
+      expect_preset(what, from_inside);
+    end
     else expect_restart(what, ACQUIRE, WAKE, RELOCK_CYCLES);
     expect_held(what, 200);
   endtask
@@ -404,7 +424,8 @@ module pll_logic_tb;
     expect_held("after cold start", 200);
   endtask
 
-  task automatic case_neighbours();
+  // two neighbours about the target at N = 24, the nearer one expected
+  task automatic case_nearer(real expected_pct);
     logic [7:0] value;
     real error;
     start_cold(2'd2);
@@ -412,7 +433,8 @@ module pll_logic_tb;
     check_band(2'd2);
     read_register(5'h04, value);
     error = 100.0 * (band_hz(value[4:0]) / target_hz(2'd2) - 1.0);
-    if (error > -2.5 || error < -3.5) fail($sformatf("band at %.2f %% chosen, not the one at -3.0 %%", error));
+    if (error > expected_pct + 0.5 || error < expected_pct - 0.5)
+      fail($sformatf("band at %.2f %% chosen, not the one at %.1f %%", error, expected_pct));
   endtask
 
   // the needed vctrl drifts up until vhi trips, as with a heating die
@@ -441,7 +463,7 @@ module pll_logic_tb;
         fail($sformatf("drift: code of ratio %0d went from %0d to %0d", divide_of(2'(code)),
                        codes_before[code*5 +: 5], codes_after[code*5 +: 5]));
     if (!locked) fail("drift: lock lost while tracking");
-    standby_for(50, WAKE);
+    standby_for(50, WAKE, 1'b0);
     if (band != codes_after[10 +: 5]) fail("drift: restart did not use the tracked code");
   endtask
 
@@ -526,13 +548,16 @@ module pll_logic_tb;
       fail("no +case given");
       finish_case();
     end
-    cycle_limit = 60000;
+    if (!$value$plusargs("clock_tree_ps=%f", clock_tree_ps) || clock_tree_ps < 0.0 || clock_tree_ps > 2000.0)
+      fail("no +clock_tree_ps in 0 to 2000 given");
+    cycle_limit = 90000;
     if (case_name == "cold_16") case_cold(2'd0);
     else if (case_name == "cold_20") case_cold(2'd1);
     else if (case_name == "cold_24") case_cold(2'd2);
     else if (case_name == "rate_changes") case_rates();
     else if (case_name == "standby_short") case_standby(200, ACQUIRE);
-    else if (case_name == "standby_long") case_standby(LONG_STANDBY, WAKE);
+    else if (case_name == "standby_under") case_standby(STANDBY_LIMIT - 1, ACQUIRE);
+    else if (case_name == "standby_over") case_standby(STANDBY_LIMIT + 1, WAKE);
     else if (case_name == "ref_jump_5ns") case_ref_jump();
     else if (case_name == "unreachable") case_unreachable();
     else if (case_name == "drift_vhi") case_drift();
@@ -542,7 +567,10 @@ module pll_logic_tb;
     else if (case_name == "rail_low") case_rail(0.0);
     else if (case_name == "slow_fits_24") case_corner(2'd2);
     else if (case_name == "fast_fits_16") case_corner(2'd0);
-    else if (case_name == "neighbours") case_neighbours();
+    else if (case_name == "neighbours") case_nearer(-3.0);
+    else if (case_name == "latency_slow") case_nearer(-2.6);
+    else if (case_name == "latency_slow_fitted") case_nearer(-2.6);
+    else if (case_name == "latency_slow_mirror") case_nearer(2.6);
     else if (case_name == "registers") case_registers();
     else if (case_name == "mid_search_standby") case_mid_search("standby");
     else if (case_name == "mid_search_rate") case_mid_search("rate");
