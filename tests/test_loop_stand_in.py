@@ -10,7 +10,6 @@ DECK = """* settling stand-ins alone
 .include %(dir)s/pll_div2.spice
 .include %(dir)s/pll_counter.spice
 .param osc_v0=0.9 osc_f0=1.2e9 osc_k1=6e8 osc_k2=0 fb_start=%(start)g
-.param osc_a1=%(a1)g osc_tau1=%(tau1)g osc_a2=%(a2)g osc_tau2=%(tau2)g
 %(options)s
 vsup vdd 0 1.8
 vctrl vctrl 0 %(vctrl)g
@@ -29,13 +28,12 @@ wrdata stand_in.txt v(fb) v(run)
 """
 
 
-def fb_edges(tmp_path, vctrl=0.9, sel1=1.8, start=-0.05, drift=(0.0, 1e-6, 0.0, 1e-6)):
+def fb_edges(tmp_path, vctrl=0.9, sel1=1.8, start=-0.05):
     header = tmp_path / "tt.spice"
     ngspice.write_header("tt", header)
     deck = DECK % {"header": header, "cells": ngspice.kit_cells(), "dir": loop.STAND_IN_DIR, "start": start, "vctrl": vctrl,
                    "sel1": sel1, "control": ngspice.CONTROL_HEAD,
-                   "options": loop.SETTLING_OPTIONS, "tmax": loop.SETTLING_TMAX,
-                   "a1": drift[0], "tau1": drift[1], "a2": drift[2], "tau2": drift[3]}
+                   "options": loop.SETTLING_OPTIONS, "tmax": loop.SETTLING_TMAX}
     ngspice.run(deck, "stand_in", tmp_path)
     data = ngspice.read_wrdata(tmp_path / "stand_in.txt")
     run = measure.edges(data["time"], data["v(run)"], 0.9, "rise")
@@ -60,13 +58,6 @@ def test_start_phase_moves_the_first_edge(tmp_path):
     run, early = fb_edges(tmp_path, start=0.0)
     run, late = fb_edges(tmp_path, start=-0.1)
     assert late[0] - early[0] == pytest.approx(2e-9, abs=20e-12)
-
-
-def test_drift_states_start_at_run(tmp_path):
-    run, fb = fb_edges(tmp_path, drift=(12e6, 20e-9, 0.0, 1e-6))
-    assert np.diff(fb)[-3:] == pytest.approx(24 / 1.212e9, abs=5e-12)
-    run, down = fb_edges(tmp_path, drift=(0.0, 1e-6, -12e6, 20e-9))
-    assert np.diff(down)[-3:] == pytest.approx(24 / 1.188e9, abs=5e-12)
 
 
 def fake_core(monkeypatch, vlock, gain, curve=0.0):

@@ -40,12 +40,6 @@ SETTLING_OPTIONS = ".options chgtol=1e-15 trtol=1"
 TUNE_SPAN = 40e-3
 LOCK_SPAN = 13e-3
 PROBE_SKIP = 15e-9
-# the transistor ring speeds up by a few MHz over the microseconds after run while its bias nodes
-# stay put, so the stand-in carries that drift as two first-order states
-DRIFT_STEPS_PER_CYCLE = 50
-DRIFT_SKIP = 20e-9
-DRIFT_TAUS = np.geomspace(20e-9, 20e-6, 31)
-DRIFT_RMS = 0.02
 
 # transistor run
 TRANSISTOR_CYCLES = 10
@@ -148,13 +142,10 @@ tran %g %g 0 %g
        ngspice.CONTROL_HEAD, TMAX, stop, tmax, outputs)
 
 
-def stand_in_params(fit, start, drift=None):
+def stand_in_params(fit, start):
     v0, f0, k1, k2 = fit
-    drift = drift or {"a1": 0.0, "tau1": 1e-6, "a2": 0.0, "tau2": 1e-6}
-    return ("%s\n.param osc_v0=%.6f osc_f0=%.6e osc_k1=%.6e osc_k2=%.6e fb_start=%.6f\n"
-            ".param osc_a1=%.6e osc_tau1=%.6e osc_a2=%.6e osc_tau2=%.6e" % (
-                SETTLING_OPTIONS, v0, f0, k1, k2, start,
-                drift["a1"], drift["tau1"], drift["a2"], drift["tau2"]))
+    return ("%s\n.param osc_v0=%.6f osc_f0=%.6e osc_k1=%.6e osc_k2=%.6e fb_start=%.6f" % (
+                SETTLING_OPTIONS, v0, f0, k1, k2, start))
 
 
 def check_preset(data, vctrl, name):
@@ -393,95 +384,16 @@ def oscillator_fit(c, band, start):
     return measure.tuning_fit(voltages, vco.tune(c, band, voltages, name="loop_fit"))
 
 
-def drift_fit(rises, run, skip=DRIFT_SKIP, taus=DRIFT_TAUS):
-    """Frequency drift after run, a1*(1 - exp(-t/tau1)) + a2*(1 - exp(-t/tau2)), from clk_out rises.
-
-    The cycle count of each rise is fitted as c + f0*t plus the integral of the drift, linear
-    in c, f0, a1 and a2 for each pair of time constants, and the pair with the least residual
-    is kept. Rises earlier than skip after run are start-up, not drift.
-    """
-    rises = np.asarray(rises, dtype=float)
-    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or not np.isfinite(run):
-        raise measure.MeasureError("rises and run must be finite")
-    if np.any(np.diff(rises) <= 0):
-        raise measure.MeasureError("rises must be increasing")
-    t = rises - run
-    count = np.arange(rises.size, dtype=float)
-    keep = t >= skip
-    t, count = t[keep], count[keep]
-    if t.size < 50 or t[-1] < 10 * skip:
-        raise measure.MeasureError("too few rises after run for a drift fit")
-    best = None
-    for i, tau1 in enumerate(taus):
-        for tau2 in taus[i + 1:]:
-            columns = [np.ones_like(t), t] + [t - tau * (1 - np.exp(-t / tau)) for tau in (tau1, tau2)]
-            matrix = np.column_stack(columns)
-            solution, *_ = np.linalg.lstsq(matrix, count, rcond=None)
-            rms = float(np.sqrt(np.mean((matrix @ solution - count) ** 2)))
-            if best is None or rms < best[0]:
-                best = (rms, solution, tau1, tau2)
-    rms, solution, tau1, tau2 = best
-    if rms > DRIFT_RMS:
-        raise measure.MeasureError("drift fit misses the rises by %.3f cycles rms" % rms)
-    return {"f0": float(solution[1]), "a1": float(solution[2]), "tau1": float(tau1),
-            "a2": float(solution[3]), "tau2": float(tau2), "rms_cycles": rms, "span": float(t[-1])}
-
-
-def drift_at(drift, t):
-    t = np.asarray(t, dtype=float)
-    return sum(drift[a] * (1 - np.exp(-t / drift[tau])) for a, tau in (("a1", "tau1"), ("a2", "tau2")))
-
-
-def drift_mean(drift, start, stop):
-    """Mean drift over a window of time after run."""
-    if not 0 <= start < stop:
-        raise measure.MeasureError("window must start at or after run and end after it starts")
-    total = 0.0
-    for a, tau in (("a1", "tau1"), ("a2", "tau2")):
-        tail = drift[tau] * (math.exp(-start / drift[tau]) - math.exp(-stop / drift[tau])) / (stop - start)
-        total += drift[a] * (1 - tail)
-    return total
-
-
-def oscillator_drift(c, band, vctrl, workdir):
-    """Drift of the transistor oscillator group after run, at one control voltage, over the settling run."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    step = 1 / TARGET / DRIFT_STEPS_PER_CYCLE
-    stop = vco.RUN_EDGE + (CYCLES + 3) * REF_PERIOD
-    bits = ["alter vband%d dc=%g" % (k, c.vdd if band >> k & 1 else 0.0) for k in range(vco.BITS)]
-    control = [ngspice.CONTROL_HEAD, "option method=trap"] + bits + [
-        "alter vctrl dc=%g" % vctrl, "tran %g %g 0 %g" % (step, stop, step),
-        "wrdata drift.txt v(out) v(run)", "quit", ".endc"]
-    deck = "\n".join(["* oscillator group drift after run", ngspice.includes(c, analog=["pll_osc"]),
-                      vco.bench_circuit(c)] + control + [".end", ""])
-    ngspice.run(deck, "drift", workdir)
-    data = ngspice.read_wrdata(workdir / "drift.txt")
-    t = data["time"]
-    run = measure.edges(t, data["v(run)"], c.vdd / 2, "rise")
-    if run.size != 1:
-        raise ngspice.SimulationError("drift run: %d run edges, not one" % run.size)
-    rises = measure.edges(t, data["v(out)"], c.vdd / 2, "rise")
-    if rises.size == 0 or rises[-1] - run[0] < CYCLES * REF_PERIOD:
-        raise ngspice.SimulationError("drift run: clk_out stops before the settling run would end")
-    return drift_fit(rises, run[0])
-
-
 def settling_includes(c):
     return ngspice.includes(c, analog=["pll_osc", "pll_core"], stand_ins=STAND_INS, stand_in_dir=STAND_IN_DIR)
 
 
-def fit_stand_ins(c, band, code, fit, drift, core, workdir):
-    """Stand-in fit: the bench curve scaled to the core's frequency, the drift, the start phase to its latency.
-
-    The core's probe counts clk_out from PROBE_SKIP to two periods after the wake, so the
-    drift over that window is taken off before the curve is scaled.
-    """
+def fit_stand_ins(c, band, code, fit, core, workdir):
+    """Stand-in fit: the bench curve scaled to the core's frequency, the start phase to its latency."""
     v0, f0, k1, k2 = fit
-    early = drift_mean(drift, PROBE_SKIP, 2 * REF_PERIOD)
-    scale = (core["f_probe"] - early) / float(measure.tuning_frequency(fit, core["v_probe"]))
+    scale = core["f_probe"] / float(measure.tuning_frequency(fit, core["v_probe"]))
     scaled = (v0, f0 * scale, k1 * scale, k2 * scale)
-    vlock = measure.tuning_voltage((v0, f0 * scale + early, k1 * scale, k2 * scale), TARGET, 2 * TUNE_SPAN)
+    vlock = measure.tuning_voltage(scaled, TARGET, 2 * TUNE_SPAN)
     if abs(vlock - core["vlock"]) > LOCK_SPAN:
         raise ngspice.SimulationError("stand-in lock voltage %.4f V misses the core's %.4f V"
                                       % (vlock, core["vlock"]))
@@ -489,23 +401,23 @@ def fit_stand_ins(c, band, code, fit, drift, core, workdir):
     rate = TARGET / RATIO
     guess = 1.0 - (REF_PERIOD + core["latency"]) * rate
     result = probe(c, includes, band, code, core["vlock"], workdir, "stand_in_latency",
-                   tmax=SETTLING_TMAX, params=stand_in_params(scaled, guess, drift), clock=False)
+                   tmax=SETTLING_TMAX, params=stand_in_params(scaled, guess), clock=False)
     start = guess - (core["latency"] - result["latency"]) * rate
-    return {"fit": scaled, "drift": drift, "vlock": vlock, "start": start, "latency_guess": result["latency"]}
+    return {"fit": scaled, "vlock": vlock, "start": start, "latency_guess": result["latency"]}
 
 
 def settling_step(c, band, code, core, stand_in, error, work, name="loop"):
     """100 cycles on the fitted rate stand-ins from a first phase error of error (fb late is positive)."""
     result = step_run(c, settling_includes(c), band, core["vlock"], code, core["latency"] - error,
                       work / "settling", name, tmax=SETTLING_TMAX,
-                      params=stand_in_params(stand_in["fit"], stand_in["start"], stand_in["drift"]))
+                      params=stand_in_params(stand_in["fit"], stand_in["start"]))
     check_first(result, error)
     return result
 
 
-def settling_run(c, band, code, fit, drift, core, work, error=-STEP_ERROR, name="loop"):
+def settling_run(c, band, code, fit, core, work, error=-STEP_ERROR, name="loop"):
     """100 cycles on the rate stand-ins fitted at this corner, every other block on transistors."""
-    stand_in = fit_stand_ins(c, band, code, fit, drift, core, work / "settling")
+    stand_in = fit_stand_ins(c, band, code, fit, core, work / "settling")
     return settling_step(c, band, code, core, stand_in, error, work, name), stand_in
 
 
@@ -555,15 +467,11 @@ def run():
     band, code = logic_choice(path, work / "logic")
     cpu["model_fits"] = cpu_seconds() - before
 
-    # transistor oscillator fit, drift and core lock voltage
+    # transistor oscillator fit and core lock voltage
     before = cpu_seconds()
     start = vco.lock_voltage(c, band, TARGET)
     fit = oscillator_fit(c, band, start)
     cpu["preset"] = cpu_seconds() - before
-
-    before = cpu_seconds()
-    drift = oscillator_drift(c, band, start, work / "drift")
-    cpu["drift"] = cpu_seconds() - before
 
     before = cpu_seconds()
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
@@ -572,7 +480,7 @@ def run():
 
     # 100 cycles from a 2 ns step of each sign on the rate stand-ins
     before = cpu_seconds()
-    stand_in = fit_stand_ins(c, band, code, fit, drift, core, work / "settling")
+    stand_in = fit_stand_ins(c, band, code, fit, core, work / "settling")
     settling = {sign: settling_step(c, band, code, core, stand_in, error, work, "loop_" + sign)
                 for sign, error in SIGNS.items()}
     cpu["settling"] = cpu_seconds() - before
@@ -623,15 +531,11 @@ def run():
         "vlock_transistor_run_v": transistor["vctrl_start_v"],
         "vlock_oscillator_v": start,
         "wake_latency_ps": core["latency"] * 1e12,
-        "drift_500ns_mhz": float(drift_at(drift, 500e-9)) * 1e-6,
-        "drift_1us_mhz": float(drift_at(drift, 1e-6)) * 1e-6,
-        "drift_2us_mhz": float(drift_at(drift, CYCLES * REF_PERIOD)) * 1e-6,
         "transistor_first_error_ps": transistor["first_error_ps"],
         "cpu_model_fits_s": cpu["model_fits"],
         "cpu_model_oscillator_s": extra["cpu"]["oscillator"],
         "cpu_model_blocks_s": extra["cpu"]["blocks"],
         "cpu_preset_s": cpu["preset"],
-        "cpu_drift_s": cpu["drift"],
         "cpu_core_lock_s": cpu["core_lock"],
         "cpu_settling_s": cpu["settling"],
         "cpu_transistor_s": cpu["transistor"],

@@ -124,8 +124,7 @@ def settling_record(corner_name, workdir):
     # the stand-ins must be the only pll_div2 and pll_counter the settling deck sees
     netlist = write_netlist(workdir / "blocks_settling.spice", set(BLOCKS), leave_out=loop.STAND_INS)
     c = dataclasses.replace(c, netlist=netlist)
-    drift = loop.oscillator_drift(c, band, start, workdir / "drift")
-    result, stand_in = loop.settling_run(c, band, code, fit, drift, core, workdir)
+    result, stand_in = loop.settling_run(c, band, code, fit, core, workdir)
     return finish(workdir, corner_name, {
         "lock_cycles": result["lock_cycles"],
         "settle_cycles": result["settle_cycles"],
@@ -138,10 +137,6 @@ def settling_record(corner_name, workdir):
         "fit_f0": stand_in["fit"][1],
         "fit_k1": stand_in["fit"][2],
         "fit_k2": stand_in["fit"][3],
-        "drift_a1_mhz": drift["a1"] * 1e-6,
-        "drift_tau1_ns": drift["tau1"] * 1e9,
-        "drift_a2_mhz": drift["a2"] * 1e-6,
-        "drift_tau2_ns": drift["tau2"] * 1e9,
         "first_error_ps": result["first_error_ps"],
         "cpu_total_s": loop.cpu_seconds() - before,
     })
