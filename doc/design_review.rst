@@ -330,8 +330,7 @@ Review of the revised plan
      - The settling run's oscillator and dividers give fb directly from
        vctrl, and each bench fits only what it uses.
      - loop bench, settling run on rate stand-ins that give fb from vctrl,
-       fitted in the same run, including the oscillator's drift after run.
-       Its CPU is in the loop records.
+       fitted in the same run. Its CPU is in the loop records.
    * - 27
      - A sentence still gave 5 fF a ring node until drawn.
      - minor
@@ -368,10 +367,14 @@ Review of the logic, model and corners
        hurts the other.
      - serious
      - The slow node was the bank's floating off plates, which are now tied
-       to their ring node. Both step signs, the band and code of the
-       logic's search and a centred g are not built yet.
+       to their ring node, and the loop bench's stand-in no longer needs a
+       drift. The settling run steps 2 ns of each sign from the band and
+       pump code that pll_ctrl's cold search picks around the model on the
+       corner's fits, and the model's step does the same. A centred g
+       comes with the gain calibration, which is not built yet.
      - drift bench, rows drift_after_run and drift_phase at tt, slow and
-       fast. The settling run on both signs is not built yet.
+       fast. Loop bench rows settling, static_error and model_agreement on
+       the worse sign at every corner; model bench rows on the worse sign.
    * - 30
      - The pump code table widens the gain spread over corners (g of 0.80
        to 0.89 at slow and 1.30 to 1.87 at fast).
@@ -403,11 +406,13 @@ Review of the logic, model and corners
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)
      - In pll_ctrl: the long-standby preset only after 2^16 cycles
-       (finding 42), a 5-cycle preset from inside the taps (finding 43),
-       the nearer band (finding 31) and g from the gain calibration
-       (findings 30 and 41).
-     - The relock rows print the figures. The model bench has not been run
-       on this logic.
+       (finding 42), a 5-cycle preset from inside the taps (finding 43) and
+       the nearer band (finding 31). g from the gain calibration (findings
+       30 and 41) is not built yet.
+     - Rows relock_standby and relock_rate with their stretch rows printed.
+       At slow the worst relock is still 1.13 us (the 50 ms standby: 0.23 us
+       of preset, 0.53 us acquiring, 0.37 us of lock count), over the 1 us
+       stretch figure and within the 2 us limit.
    * - 34
      - Random jitter of 24.9 ps at tt. The ring's whole current passed
        through references of 0.5 to 1.4 um2 after the fixed-plus-tuning sum.

@@ -4,9 +4,10 @@ Loop records
 The loop bench of sign-off closes the loop at N = 24 and 1.2 GHz in two
 runs after its fits. The settling run takes 100 reference cycles on rate
 stand-ins of the oscillator and both dividers, every other block on
-transistors, from the preset band with the filter at the core's lock
-voltage and fb leading by 2 ns. It gives lock_cycles, settle_cycles and
-static_error_ps. The transistor run then takes ten reference cycles of the
+transistors, from the band and pump code that pll_ctrl's search picks, with
+the filter at the core's lock voltage. It is run twice, with fb leading by
+2 ns and lagging by 2 ns, and lock_cycles, settle_cycles, static_error_ps
+and model_error_pct are taken from the worse of the two. The transistor run then takes ten reference cycles of the
 whole core on transistors, started in lock, and leads and lags fb. It gives
 power_mw, the cycle counts and the sign of correction. The whole transistor
 loop of 100 cycles is kept outside sign-off as ``make loop``.
@@ -25,8 +26,8 @@ steps.
    * - Stand-in
      - Output
    * - pll_osc
-     - clk_out at 1 V a GHz, the fitted f(vctrl) of the preset band plus
-       the fitted drift since run while run is high, 0 V while it is low
+     - clk_out at 1 V a GHz, the fitted f(vctrl) of the band while run is
+       high, 0 V while it is low
    * - pll_div2
      - div_q at half of clk_out
    * - pll_counter
@@ -36,33 +37,29 @@ steps.
 
 The fit is made in the same bench run, in this order:
 
-1. The preset band and its lock voltage come from the oscillator bench's
-   search on the transistor pll_osc.
+1. The model's block fits are measured at the corner, and pll_ctrl's RTL
+   makes a cold start around the model on them. The band and pump code it
+   runs N = 24 at are the ones the loop bench steps. The band's lock
+   voltage comes from the oscillator bench's search on the transistor
+   pll_osc.
 2. Three points of that band, at the lock voltage and 40 mV either side,
    give a quadratic f(vctrl).
-3. The oscillator bench runs the band at its lock voltage for 2.06 us from
-   run, with 50 steps a period. The cycle count of the clk_out rises from
-   20 ns on is fitted as a steady frequency plus the integral of a drift
-   a1 (1 - exp(-t/tau1)) + a2 (1 - exp(-t/tau2)). Each time constant is
-   taken from 31 values from 20 ns to 20 us, and the fit fails if it misses
-   the rises by more than 0.02 cycles rms.
-4. The whole core on transistors, with the pump off and the filter held at
+3. The whole core on transistors, with the pump off and the filter held at
    a trial voltage, gives clk_out's frequency and the wake latency (from
    the reference edge after the wake edge to the first fb edge). Newton
    and secant steps find the core's lock voltage to 2 mV, usually in two
    runs. The latency is moved to 1.2 GHz by the difference of 24 periods.
-5. The quadratic is scaled to the core's frequency at the last voltage
-   run, less the fitted drift over that run's count window (15 to 40 ns
-   after the wake), because the oscillator bench has its own bias
-   generator, supply and loads, not those of the core. With the drift put
-   back the scaled fit must reach 1.2 GHz within 13 mV of the core's lock
-   voltage.
-6. A short run of the settling deck measures the stand-ins' own latency,
+4. The quadratic is scaled to the core's frequency at the last voltage
+   run, because the oscillator bench has its own bias generator, supply
+   and loads, not those of the core. The scaled fit must reach 1.2 GHz
+   within 13 mV of the core's lock voltage.
+5. A short run of the settling deck measures the stand-ins' own latency,
    and the start phase is moved so that it equals the core's.
 
-The reference edges after the wake edge are then moved by 2 ns plus the
-latency, and the run fails unless the first phase error is -2.00 ns within
-50 ps. The settling deck sets chgtol = 1e-15 and trtol = 1 with steps of
+The reference edges after the wake edge are then moved by the latency and
+2 ns either way, and each run fails unless its first phase error is
+-2.00 ns or +2.00 ns within 50 ps. The model's step of the same sign, band
+and code on the same fits gives model_error_pct. The settling deck sets chgtol = 1e-15 and trtol = 1 with steps of
 100 ps at most. Without these options the edges fall on the time steps.
 
 Lock is counted as the logic reads it. Late, up and dn each go through a
@@ -102,8 +99,14 @@ without the drift stayed within 0.1 MHz of zero. The ramp cuts the
 overshoot of the step response, and the type-2 loop holds a static error
 against it, which is why the whole loop at slow settles sooner and holds
 a larger static error than the stand-ins did without it. The stand-in now
-carries the drift as two first-order states that sit at 0 while run is low
-and rise towards 1 with tau1 and tau2 once it is high.
+carried the drift as two first-order states fitted on a 2 us run of the
+oscillator group, until the split tail and the tied off plates took the
+drift out of the ring: the fit gave -0.018, +0.004 and +0.123 MHz at 2 us
+at tt, slow and fast in the sign-off run of b93bd50, at most 0.01 % of
+1.2 GHz. The loop bench then dropped the drift run and the stand-in's
+drift states, which saved about 200 s of CPU a corner. The drift bench
+still judges the drift after a wake at every corner (rows drift_after_run
+and drift_phase).
 
 Other causes were looked for at slow and not found. The core's own gain between
 its two probe voltages, 493 MHz/V, agreed with the scaled fit's within

@@ -172,3 +172,17 @@ def test_halved_resistor_loses_the_margin(tmp_path):
     values["filter_r_ohm"] /= 2
     bad, _ = model.margins(values, VOLTAGES, curves, {16: 16, 20: 8, 24: 0}, codes(6))
     assert good["pm_n24_deg"] > 55 > bad["pm_n24_deg"]
+
+
+def test_leak_standby_only_where_asked():
+    without = runs()
+    for name in [k for k in without["relock"] if k.startswith("standby_50ms")]:
+        del without["relock"][name]
+    figures, problems, _ = model.relock_figures(without, leak_standby=False)
+    assert not problems and "relock_standby_50ms_us" not in figures
+    # a run that left out the 50 ms case where it was asked for is a problem, and so is one that ran it unasked
+    asked, problems, _ = model.relock_figures(without, leak_standby=True)
+    assert problems and "relock_standby_us" not in asked
+    _, problems, _ = model.relock_figures(runs(), leak_standby=False)
+    assert problems
+    assert model.LEAK_STANDBY_CORNERS == ("slow",)

@@ -67,9 +67,11 @@ def margins(values, voltages, curves, bands, codes):
 RELOCK = re.compile(r"^(rate_n\d+_n\d+|standby_(short|long|50ms)_n\d+)_us$")
 PARTS = ("preset", "acquire", "lock")
 RELOCK_COUNTS = {"rate": 6, "short": 3, "long": 3, "50ms": 1}
+# the 50 ms standby is asked of the slow corner's fitted leakage, and takes about 90 s of CPU
+LEAK_STANDBY_CORNERS = ("slow",)
 
 
-def relock_figures(runs):
+def relock_figures(runs, leak_standby=True):
     """Row figures from the relock bench's runs: cold starts and the worst relock of each kind.
 
     runs holds the figures of the cold start of each ratio and of the relock run, which
@@ -103,10 +105,11 @@ def relock_figures(runs):
             cases[match.group(1)] = value
             kinds[match.group(2) or "rate"][match.group(1)] = value
     counts = {kind: len(found) for kind, found in kinds.items()}
-    if counts != RELOCK_COUNTS:
+    expected = dict(RELOCK_COUNTS, **({} if leak_standby else {"50ms": 0}))
+    if counts != expected:
         problems.append("the relock run printed %s relocks, not %s"
-                        % (", ".join("%d %s" % (counts[k], k) for k in RELOCK_COUNTS),
-                           ", ".join("%d" % n for n in RELOCK_COUNTS.values())))
+                        % (", ".join("%d %s" % (counts[k], k) for k in expected),
+                           ", ".join("%d" % n for n in expected.values())))
     problems += ["%s: no relock" % name for name, value in sorted(cases.items()) if not value > 0]
     for name in cases:
         missing = [part for part in PARTS if "%s_%s_us" % (name, part) not in relock]
@@ -121,7 +124,8 @@ def relock_figures(runs):
         figures["relock_rate_us"] = max(kinds["rate"].values())
         figures["relock_standby_us"] = max(standby.values())
         for kind in ("short", "long", "50ms"):
-            figures["relock_standby_%s_us" % kind] = max(kinds[kind].values())
+            if kinds[kind]:
+                figures["relock_standby_%s_us" % kind] = max(kinds[kind].values())
         worst = max(cases, key=lambda name: cases[name])
         figures["relock_worst_us"] = cases[worst]
         for part in PARTS:
@@ -153,13 +157,13 @@ def codes_of(runs):
     return codes
 
 
-def relock_runs(fits_path, work):
+def relock_runs(fits_path, work, leak_standby=True):
     binary = run_model.compile_bench(RELOCK_BENCH, Path(work) / "tb_relock.vvp",
                                      extra=sorted(RTL.glob("pll_ctrl*.sv")), include=[RTL])
     runs = {}
     for ratio, code in ((20, 1), (24, 2)):
         runs["cold_n%d" % ratio] = run_model.run(binary, fits_path, ["+case=cold", "+ratio=%d" % code])[0]
-    runs["relock"] = run_model.run(binary, fits_path, ["+case=relock"])[0]
+    runs["relock"] = run_model.run(binary, fits_path, ["+case=relock"] + (["+leak_standby"] if leak_standby else []))[0]
     return runs
 
 
@@ -208,8 +212,9 @@ def run():
     # the logic around the model, and the model's own checks
     before = cpu_seconds()
     try:
-        runs = relock_runs(path, work / "relock")
-        figures, problems, worst = relock_figures(runs)
+        leak_standby = c.name in LEAK_STANDBY_CORNERS
+        runs = relock_runs(path, work / "relock", leak_standby)
+        figures, problems, worst = relock_figures(runs, leak_standby)
         bands, codes = bands_of(runs["cold_n24"]), codes_of(runs)
         pm, loops = margins(values, voltages, curves, bands, codes)
         figures.update(pm)

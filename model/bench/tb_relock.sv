@@ -183,8 +183,8 @@ module tb_relock;
         standby_for(LONG_STANDBY, $sformatf("standby_long_n%0d", divide_of(2'(other))), WAKE);
       end
 
-      // the leakage carries vctrl furthest in the longest standby
-      standby_for(LEAK_STANDBY, "standby_50ms_n24", WAKE);
+      // the leakage carries vctrl furthest in the longest standby; 2.5 million cycles, so asked for
+      if ($test$plusargs("leak_standby")) standby_for(LEAK_STANDBY, "standby_50ms_n24", WAKE);
     end else fail("no +case=cold with +ratio=0..2, nor +case=relock");
     $display("tb_failures = %0d", failures);
     $finish(0);

@@ -44,7 +44,7 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `.ci/run` on a clean clone of commit 7936677, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `.ci/run` on a clean clone of commit 7936677, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the band and pump code that pll_ctrl's search picks around the model on the corner's fits, once with fb leading by 2 ns and once lagging by 2 ns and judged on the worse, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Ratios locked after a cold start, model | 3 | 3 | 3 | 3 | model |
 | Settling judged on cycles 191 to 200 / 291 to 300, worse sign, model, project (runs of 5532af0) | equal | 33 / 33 | 38 / 38 | 27 / 27 | model |
 | Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 6.32 | 6.11 | 6.72 | model |
-| Logic bench failures, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 |  |  | logic |
+| Logic bench failures over every case at 0, 250 and 500 ps of clock-tree delay, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 |  |  | logic |
 
 `signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.171 GHz at tt, slow and fast, in the same run. That bench simulates the extraction with every finger as its own device, and the other benches merge the parallel fingers (doc/ring_layout.rst). The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
 
