@@ -472,7 +472,7 @@ Merged netlist read half-written
    The copy is now written to a file of its own and renamed into place,
    and left alone when its text is unchanged, so a deck reads a whole copy;
    a unit test makes the rename fail and finds the old copy whole and no
-   part file left (fixed in the commit after 42058a2).
+   part file left (fixed in b93bd50).
 
 CI over its CPU limit on the drawn ring
    `.ci/run` on a clean clone of 7936677, with the parallel fingers merged,
@@ -480,10 +480,11 @@ CI over its CPU limit on the drawn ring
    run of ec14384 on the schematic took 152.7. The extracted ring still
    carries its wiring and junction capacitances on many more nodes than the
    schematic, and the oscillator, drift and fault runs grew most. The filter
-   fault reruns the whole model bench at three corners, and the loop bench
-   runs an oscillator drift deck that the drift bench already judges. Both
-   are taken up with the loop's calibration, which aims the fault at a short
-   bench and drops the loop bench's drift deck. Not fixed yet.
+   fault reruns the whole model bench at three corners. The fault now fails
+   row filter_margin_plan of a filter bench that runs one AC deck, and a
+   pump mismatch sample runs four offsets instead of six. `.ci/run` on a
+   clean clone of b93bd50 took 22.1 minutes and 134.1 minutes of CPU, with
+   the faults 132 s of wall time against 1202 s.
 
 Sign-off run slowed by the extracted fingers
    The first sign-off run on the drawn ring (ec69b1e) took 38.9 minutes of

@@ -44,7 +44,7 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `.ci/run` on a clean clone of commit 7936677, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `.ci/run` on a clean clone of commit b93bd50, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the preset band and a 2 ns phase error, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring (the oscillator's drift after run included) and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -67,12 +67,13 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Model against the settling run, over 40 cycles (% of the step) | at most 20 | 4.0 | 3.5 | 2.2 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 9.23 |  |  | loop |
-| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.8 |  |  | pump |
+| Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.5 |  |  | pump |
 | Reference spur (dBc) | at most −35 | -75.5 | -84.8 | -91.0 | pump |
 | Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.5 / 99.9 | 102.1 / 102.5 | 99.0 / 96.9 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
 | Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 209 / 222 | 266 / 284 (−40 °C: 307 / 326, missed) | 169 / 181 | pfd |
 | Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 60.4 / 61.7 / 61.8 | 59.2 / 62.9 / 62.2 | 58.7 / 60.0 / 60.2 | model |
+| Filter's phase margin at N = 24 in the plan's loop (degrees), project | at least 55 | 62.2 | 59.9 | 60.6 | filter |
 | Loop gain g at N = 16 / 20 / 24, model | printed | 1.26 / 1.10 / 1.07 | 1.25 / 0.92 / 0.98 | 1.51 / 1.29 / 1.25 | model |
 | Relock after standby, worst ratio (us), model | at most 2 | 0.89 | 1.07 | 0.79 | model |
 | Relock after a rate change, worst of six (us), model | at most 2 | 0.93 | 1.11 | 0.83 | model |
@@ -87,7 +88,7 @@ Random jitter is an estimate, not a simulated figure, because ngspice has no per
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures on the drawn ring, beside the model's, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the same run, all corners together, in minutes: vco 17.9, pump 25.7 (three corners and 8 mismatch samples at tt), lockwin 5.7, pfd 0.7, loop 48.0, drift 15.4, model 23.1, bias 0.9, logic 1.8. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 1202 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 41.5 minutes on 8 cores and 174.0 minutes of CPU (10305 s user, 133 s system), over the 160 CPU minutes that CI is allowed. The drawn ring added about 21 CPU minutes against the run of ec14384 (152.7), most of it in the oscillator, drift and fault runs, after the parallel fingers were merged. No 2-core run was made.
+Time of each bench in the same run, all corners together, in minutes: vco 16.0, pump 21.2 (three corners and 8 mismatch samples at tt), lockwin 5.8, pfd 0.8, filter under 0.1, loop 47.1, drift 14.4, model 23.1, bias 0.9, logic 1.8. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 132 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 22.1 minutes on 8 cores and 134.1 minutes of CPU (7935 s user, 113 s system), within the 160 CPU minutes that CI is allowed. The run of 7936677 had taken 174.0: the filter fault then reran the whole model bench at three corners and now reruns the one-second filter bench, and a pump mismatch sample now runs four offsets instead of six. No 2-core run was made.
 
 The plots in doc/ are at tt: the tuning curves of all 32 bands on the extracted ring and banks (doc/vco_tuning_tt.png, `make plots` on 85cf641, which gives the same tt figures as the sign-off run), the lock transient of the whole transistor loop on the drawn ring (doc/lock_transient_tt.png, `make loop CORNER=tt` on c0e2717), the layout of the ring and bank (doc/ring_layout.png, from the GDS of `make layout`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384 on the schematic ring, not run again).
 
