@@ -291,8 +291,11 @@ Step response
 -------------
 
 model/bench/tb_step.sv is the specification's step response at N = 24. It
-chooses the band nearest 1.2 GHz at vcal and the lock voltage of that band
-on its curve. The pump code is taken from the pump code table. The bias
+runs the band and pump code given as ``+band`` and ``+icp_code``, which the
+model and loop benches take from pll_ctrl's cold start at N = 24 on the same
+fits (tb_relock prints them as band_n24 and icp_code_n24), and the lock
+voltage of that band on its curve. Without them it takes the band nearest
+1.2 GHz at vcal and that band's code in the pump code table. The bias
 settles for 500 reference cycles with bias_start high for the first 400.
 The filter is then set to the lock voltage and run_req is raised, and every
 reference edge after the wake edge is moved by the wake latency plus the
@@ -514,8 +517,8 @@ rows fail.
      - Content
    * - pm_n16_deg, pm_n20_deg, pm_n24_deg
      - phase margin from model/loop_equations.py for each ratio, with the
-       band the logic chose in the cold start at N = 24, the code of that
-       band in model/icp_table.csv, the code's mean fitted current, the
+       band and pump code the logic ran that ratio at after its cold start,
+       the code's mean fitted current, the
        fitted R, C1 and C2, and the slope of the band's fitted curve at its
        lock voltage (the segment's own, as the model takes it)
    * - g_n16, g_n20, g_n24

@@ -134,3 +134,19 @@ def test_missing_fits_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(run_logic, "simulate", lambda image, plusargs: "unknown_outputs = 0\n")
     with pytest.raises(BenchError, match="fits file"):
         run_logic.run(tmp_path, set())
+
+
+@pytest.mark.parametrize("results, unknown, status, line", [
+    ([CaseResult("cold_16", 0, False, 16, True, 0), CaseResult("cold_24", 0, False, 6, True, 0)], 0, 0,
+     "all 2 cases passed"),
+    ([CaseResult("cold_16", 0, False, 16, True, 0), CaseResult("cold_24", 1, False, 6, True, 0, 250)], 0, 1,
+     "failed cases: cold_24 at 250 ps"),
+    ([CaseResult("cold_16", 0, False, 16, True, 2)], 0, 1, "failed cases: cold_16 at 0 ps"),
+    ([CaseResult("cold_16", 0, False, 16, True, 0)], 1, 1, "all 1 cases passed"),
+    ([], 0, 1, "all 0 cases passed"),
+])
+def test_named_cases_print_their_verdict_and_fail_on_any_miss(monkeypatch, capsys, tmp_path, results, unknown,
+                                                              status, line):
+    monkeypatch.setattr(run_logic, "run", lambda work, only, delays: (results, unknown))
+    assert run_logic.main(["--work", str(tmp_path), "--clock-tree-ps", "0", "cold_16"]) == status
+    assert capsys.readouterr().out.strip() == line

@@ -217,7 +217,9 @@ def main(argv=None):
     try:
         results, unknown = run(args.work, set(args.cases), delays)
         if args.cases or args.clock_tree_ps:
-            return 0 if all(case.total == 0 for case in results) and unknown == 0 else 1
+            failed = [f"{case.name} at {case.clock_tree_ps} ps" for case in results if case.total]
+            print("failed cases: " + ", ".join(failed) if failed else f"all {len(results)} cases passed")
+            return 0 if not failed and unknown == 0 and results else 1
         values = figures(results, unknown)
         for delay, row in figures_by_delay(results, unknown).items():
             print(f"at {delay} ps: " + ", ".join(f"{name} = {value}" for name, value in row.items()),

@@ -40,7 +40,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
 | loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
 
-The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails filter_margin_plan (the filter bench's phase margin in the plan's loop), the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails logic_bench, and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
+The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails filter_margin_plan (the filter bench's phase margin in the plan's loop), the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails the logic bench's cold searches of the three ratios (an own test), and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
