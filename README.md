@@ -44,7 +44,7 @@ The loop model, its runner and tests are in model/, with the jitter budget and t
 
 ## Results
 
-The figures in this table come from one run of `.ci/run` on a clean clone of commit b93bd50, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the band and pump code that pll_ctrl's search picks around the model on the corner's fits, once with fb leading by 2 ns and once lagging by 2 ns and judged on the worse, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `.ci/run` on a clean clone of commit 29fd50c, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the band and pump code that pll_ctrl's search picks around the model on the corner's fits, once with fb leading by 2 ns and once lagging by 2 ns and judged on the worse, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -62,9 +62,9 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Bias current over -40 to 125 C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
 | Tail current error at the end of reset (%), project | at most 1 | 0.025 | 0.007 (−40 °C: 0.38) | 0.033 | bias |
 | Cycles locked at the end of the run | at least 16 | 96 | 96 | 96 | loop |
-| Settling of a 2 ns step to 100 ps (cycles) | at most 40 | 30 | 34 | 25 | loop |
-| Static phase error, cycles 91 to 100 (ps) | at most 150 | 22.5 | 18.5 | 17.0 | loop |
-| Model against the settling run, over 40 cycles (% of the step) | at most 20 | 4.0 | 3.5 | 2.2 | loop |
+| Settling of a 2 ns step to 100 ps, worse sign (cycles) | at most 40 | 31 | 37 | 26 | loop |
+| Static phase error, cycles 91 to 100, worse sign (ps) | at most 150 | 26.0 | 32.4 | 17.3 | loop |
+| Model against the settling run, over 40 cycles, worse sign (% of the step) | at most 20 | 4.0 | 4.9 | 2.2 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 9.23 |  |  | loop |
 | Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.5 |  |  | pump |
@@ -75,20 +75,21 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 60.4 / 61.7 / 61.8 | 59.2 / 62.9 / 62.2 | 58.7 / 60.0 / 60.2 | model |
 | Filter's phase margin at N = 24 in the plan's loop (degrees), project | at least 55 | 62.2 | 59.9 | 60.6 | filter |
 | Loop gain g at N = 16 / 20 / 24, model | printed | 1.26 / 1.10 / 1.07 | 1.25 / 0.92 / 0.98 | 1.51 / 1.29 / 1.25 | model |
-| Relock after standby, worst ratio (us), model | at most 2 | 0.89 | 1.07 | 0.79 | model |
-| Relock after a rate change, worst of six (us), model | at most 2 | 0.93 | 1.11 | 0.83 | model |
+| Relock after standby, worst case (us), model | at most 2 | 0.83 | 1.13 | 0.73 | model |
+| Relock after a rate change, worst of six (us), model | at most 2 | 0.87 | 1.05 | 0.77 | model |
 | Ratios locked after a cold start, model | 3 | 3 | 3 | 3 | model |
-| Settling judged on cycles 191 to 200 / 291 to 300, worse sign, model, project (runs of 5532af0) | equal | 33 / 33 | 38 / 38 | 27 / 27 | model |
+| Settling judged on cycles 191 to 200 / 291 to 300, worse sign, model, project | equal | 33 / 33 | 38 / 38 | 27 / 27 | model |
+| Settling of the step with the pump scaled to g = 0.9 / 1.4, worse sign (cycles), model, project | at most 40 | 37 / 27 | 40 / 28 | 33 / 25 | model |
 | Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 6.32 | 6.11 | 6.72 | model |
 | Logic bench failures over every case at 0, 250 and 500 ps of clock-tree delay, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 |  |  | logic |
 
 `signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.171 GHz at tt, slow and fast, in the same run. That bench simulates the extraction with every finger as its own device, and the other benches merge the parallel fingers (doc/ring_layout.rst). The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
 
-Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse stands in signoff/pending. The model's settling window row was judged differently in the run of 7936677 and missed by a cycle at tt and slow. Its row in the table comes from `signoff sim signoff/pll.toml model --corner CORNER` on commit 5532af0, which doc/loop_model.rst records with the model bench's other figures. The same runs add a standby of 50 ms to the relock cases and give relock after standby of 0.89, 1.13 and 0.79 us at tt, slow and fast, where the slow figure is the 50 ms case.
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse stands in signoff/pending. The model judges settling against the final value of cycles 191 to 200 of a 300-cycle step of each sign, and its window row requires the same count against cycles 291 to 300 (doc/loop_model.rst). Relock after standby includes a 50 ms standby on the slow corner's fitted leakage, which is the worst relock there.
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures on the drawn ring, beside the model's, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the same run, all corners together, in minutes: vco 16.0, pump 21.2 (three corners and 8 mismatch samples at tt), lockwin 5.8, pfd 0.8, filter under 0.1, loop 47.1, drift 14.4, model 23.1, bias 0.9, logic 1.8. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 132 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 22.1 minutes on 8 cores and 134.1 minutes of CPU (7935 s user, 113 s system), within the 160 CPU minutes that CI is allowed. The run of 7936677 had taken 174.0: the filter fault then reran the whole model bench at three corners and now reruns the one-second filter bench, and a pump mismatch sample now runs four offsets instead of six. No 2-core run was made.
+Time of each bench in the same run, all corners together, in minutes: vco 14.4, pump 19.7 (three corners and 8 mismatch samples at tt), lockwin 5.2, pfd 0.7, filter under 0.1, loop 48.9, drift 14.4, model 24.9, bias 1.0, logic 6.6. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 37 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 21.6 minutes on 8 cores and 139.9 minutes of CPU (8291 s user, 101 s system), within the 160 CPU minutes that CI is allowed. Against the run of b93bd50 (134.1), the loop bench's second step sign and its fits for the logic's band came to about 8 more minutes after the drift run was dropped, the logic bench's three clock delays to about 5 and the model's 300-cycle steps of both signs and the long-standby cases to about 2, while the search fault now runs a short own test instead of the whole logic bench. No 2-core run was made.
 
 The plots in doc/ are at tt: the tuning curves of all 32 bands on the extracted ring and banks (doc/vco_tuning_tt.png, `make plots` on 85cf641, which gives the same tt figures as the sign-off run), the lock transient of the whole transistor loop on the drawn ring (doc/lock_transient_tt.png, `make loop CORNER=tt` on c0e2717), the layout of the ring and bank (doc/ring_layout.png, from the GDS of `make layout`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384 on the schematic ring, not run again).
 
