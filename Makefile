@@ -128,11 +128,12 @@ jitter: setup
 	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
 		--run "make jitter CORNER=$(CORNER)"
 
-# control logic: pump code reset table of pll_ctrl, and the logic bench
-.PHONY: rtl-table logic
+# control logic: the gain calibration's codes and g on the fits of tests/cases, and the logic bench
+.PHONY: gain-table logic
 
-rtl-table:
-	$(PYTHON) rtl/gen_icp_table.py
+gain-table:
+	$(PYTHON) benches/pllbench/calibration.py tests/cases/fits_tt.txt tests/cases/fits_slow.txt \
+		tests/cases/fits_fast.txt
 
 logic: setup
 	signoff sim signoff/pll.toml logic

@@ -683,3 +683,21 @@ Preset one cycle long after a changed band code
    for 6 cycles where 5 were wanted (registers case), because the band's
    update in the first preset cycle restarted the count. Only a change of
    ratio restarts it now.
+
+Slip counted twice inside the reset pulse
+   The first copy of the slip count in benches/pllbench/calibration.py
+   counted rising dn samples less rising up samples. For band 0 of the slow
+   fits at N = 24 (-2.6 % at vcal) it gave -1 where fb loses three cycles,
+   because two samples fell inside the detector's reset pulse with up and
+   dn both high and each also counted as a dn slip. The count, in Python
+   and in pll_ctrl_search, takes up alone and dn alone only.
+
+Unreachable case checked before its second search ended
+   With the gain calibration the cold search takes about 1980 cycles, so
+   the unreachable case's check at 2500 cycles came inside the search that
+   follows the first acquire time-out, and failed on a loop not yet closed.
+   Its first calibration at N = 16 also counted one slip more than the
+   Python copy, because at twice the reference rate the reset count leaves
+   the model's bias 0.3 % low. The case now holds reset for 4 us and checks
+   after 5000 cycles. Run: ``run_logic.py --clock-tree-ps 0`` on the
+   calibration's first build.

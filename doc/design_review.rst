@@ -154,10 +154,9 @@ Each was checked against the plan and holds for it.
      - Every bench takes icp from one table, model/icp_table.csv, made at
        tt from the measured K at vcal of each band for g = 1.15. It is the
        register block's reset table.
-     - loop bench at tt, slow and fast with the tt table. pll_ctrl's reset
-       table is generated from it (rtl/gen_icp_table.py, with a test that
-       the committed file is current). The model bench takes its codes from
-       the same table.
+     - loop bench at tt, slow and fast with the tt table. The model bench
+       takes its codes from the same table. pll_ctrl no longer uses it and
+       sets its codes by the gain calibration (findings 30 and 41).
    * - 13
      - A bank ratio of 2.4 cannot centre all three ratios at every corner.
        At the slow corner the fastest band reaches only 1.09 GHz at vcal, so
@@ -376,8 +375,13 @@ Review of the logic, model and corners
      - The pump code table widens the gain spread over corners (g of 0.80
        to 0.89 at slow and 1.30 to 1.87 at fast).
      - serious
-     - Not built yet.
-     - Not built yet. The model bench prints g for each ratio.
+     - The fallback of the finding, as finding 41 fixes it: pll_ctrl
+       measures K of the chosen band by slip counts at vcal and vedge_hi
+       and sets the ratio's pump code for g = 1.15.
+     - Logic bench, every calibration checked against the Python copy of
+       the rule on the case's fits. g of 1.00 to 1.34 on the tt, slow and
+       fast fits of tests/cases (``make gain-table``). The model bench
+       still prints g with the table's codes.
    * - 31
      - The band search prefers the faster band, because the first fb edge
        trails by the wake latency.
@@ -482,8 +486,13 @@ Review of the plan revised after the logic, model and corners
    * - 41
      - A pump table indexed by band offset reads temperature as process.
      - serious
-     - Not built yet.
-     - Not built yet.
+     - Gain calibration in each search, the code retained per ratio in
+       registers 0x05 to 0x07, reset value 8. The per-band table of
+       pll_ctrl is gone.
+     - Logic bench (calibrations, register contents, case gain_low for a
+       gain out of range). The margins at the crossings and the loop
+       searched at one temperature end and run at the other are not run
+       yet.
    * - 42
      - Skipping the long-standby preset unless vhi or vlo is set misses a
        vctrl carried from one tap to the other.

@@ -30,18 +30,19 @@ module pll_ctrl #(
   output logic [1:0] sel
 );
 
-  `include "pll_ctrl_icp_table.svh"
-
   logic        rst_sync_n;
   logic        up_fall, dn_fall, late_fall;
   logic        up_seen, dn_seen, late_sync, vhi_sync, vlo_sync;
   logic [1:0]  ctrl_ratio, ratio_request, ratio_active;
   logic        ctrl_standby, ctrl_ratio_select, restart;
   logic [14:0] codes;
-  logic [2:0]  code_we, state;
+  logic [2:0]  code_we, icp_we, state;
   logic [4:0]  code_wdata;
+  logic [3:0]  icp_wdata;
+  logic        slips_we;
+  logic [7:0]  slips_wdata;
   logic        step_faster, step_slower;
-  logic [3:0]  icp_code;
+  logic [11:0] icp_codes;
 
   pll_ctrl_reset_sync reset_sync (
     .clk        (ref_clk),
@@ -84,13 +85,16 @@ module pll_ctrl #(
     .code_wdata        (code_wdata),
     .step_faster       (step_faster),
     .step_slower       (step_slower),
+    .icp_we            (icp_we),
+    .icp_wdata         (icp_wdata),
+    .slips_we          (slips_we),
+    .slips_wdata       (slips_wdata),
     .ctrl_ratio        (ctrl_ratio),
     .ctrl_standby      (ctrl_standby),
     .ctrl_ratio_select (ctrl_ratio_select),
     .restart           (restart),
     .codes             (codes),
-    .icp_band          (band),
-    .icp_code          (icp_code)
+    .icp_codes         (icp_codes)
   );
 
   pll_ctrl_seq #(
@@ -120,12 +124,17 @@ module pll_ctrl #(
     .state       (state),
     .code_we     (code_we),
     .code_wdata  (code_wdata),
+    .icp_we      (icp_we),
+    .icp_wdata   (icp_wdata),
+    .slips_we    (slips_we),
+    .slips_wdata (slips_wdata),
     .step_faster (step_faster),
     .step_slower (step_slower)
   );
 
+  // pump code of the running ratio
   always_ff @(posedge ref_clk or negedge rst_sync_n)
-    if (!rst_sync_n) icp <= ICP_RESET_TABLE[16*4 +: 4];
-    else             icp <= icp_code;
+    if (!rst_sync_n) icp <= 4'd8;
+    else             icp <= icp_codes[sel*4 +: 4];
 
 endmodule

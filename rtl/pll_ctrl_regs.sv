@@ -14,32 +14,32 @@ module pll_ctrl_regs (
   input  logic [4:0]  code_wdata,
   input  logic        step_faster,
   input  logic        step_slower,
+  input  logic [2:0]  icp_we,
+  input  logic [3:0]  icp_wdata,
+  input  logic        slips_we,
+  input  logic [7:0]  slips_wdata,
 
   output logic [1:0]  ctrl_ratio,
   output logic        ctrl_standby,
   output logic        ctrl_ratio_select,
   output logic        restart,
   output logic [14:0] codes,
-  input  logic [4:0]  icp_band,
-  output logic [3:0]  icp_code
+  output logic [11:0] icp_codes
 );
-
-  `include "pll_ctrl_icp_table.svh"
 
   localparam logic [4:0] ADDR_CONTROL = 5'h00, ADDR_STATUS = 5'h01;
   localparam logic [4:0] ADDR_CODE_FIRST = 5'h02, ADDR_CODE_LAST = 5'h04;
-  localparam logic [4:0] ADDR_ICP_FIRST = 5'h08, ADDR_ICP_LAST = 5'h17;
+  localparam logic [4:0] ADDR_ICP_FIRST = 5'h05, ADDR_ICP_LAST = 5'h07;
+  localparam logic [4:0] ADDR_SLIPS = 5'h08;
 
-  logic [127:0] icp_codes;
-  logic         icp_hit, code_hit;
-  logic [3:0]   icp_byte;
-  logic [1:0]   code_index;
+  logic       icp_hit, code_hit;
+  logic [1:0] icp_index, code_index;
+  logic [7:0] slips;
 
   assign icp_hit    = addr >= ADDR_ICP_FIRST && addr <= ADDR_ICP_LAST;
   assign code_hit   = addr >= ADDR_CODE_FIRST && addr <= ADDR_CODE_LAST;
-  assign icp_byte   = 4'(addr - ADDR_ICP_FIRST);
+  assign icp_index  = 2'(addr - ADDR_ICP_FIRST);
   assign code_index = 2'(addr - ADDR_CODE_FIRST);
-  assign icp_code   = icp_codes[icp_band*4 +: 4];
 
   // control
   always_ff @(posedge clk or negedge rst_n)
@@ -70,10 +70,21 @@ module pll_ctrl_regs (
       else if (step_slower && code != 5'd31)     code <= code + 5'd1;
   end
 
-  // pump codes, two bands a byte
+  // pump codes from the gain calibration, with the same priority
+  for (genvar ratio = 0; ratio < 3; ratio++) begin : pump_code
+    logic [3:0] code;
+    assign icp_codes[ratio*4 +: 4] = code;
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n)                                    code <= 4'd8;
+      else if (we && icp_hit && icp_index == ratio)  code <= wdata[3:0];
+      else if (icp_we[ratio])                        code <= icp_wdata;
+  end
+
+  // slip difference of the last calibration, read only
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) icp_codes <= ICP_RESET_TABLE;
-    else if (we && icp_hit) icp_codes[icp_byte*8 +: 8] <= wdata;
+    if (!rst_n)        slips <= 8'd0;
+    else if (slips_we) slips <= slips_wdata;
 
   // read port, one cycle of latency
   always_ff @(posedge clk or negedge rst_n)
@@ -81,7 +92,8 @@ module pll_ctrl_regs (
     else if (addr == ADDR_CONTROL) rdata <= {3'd0, ctrl_ratio_select, 1'b0, ctrl_standby, ctrl_ratio};
     else if (addr == ADDR_STATUS)  rdata <= {3'd0, state, cal_fail, locked};
     else if (code_hit)             rdata <= {3'd0, codes[code_index*5 +: 5]};
-    else if (icp_hit)              rdata <= icp_codes[icp_byte*8 +: 8];
+    else if (icp_hit)              rdata <= {4'd0, icp_codes[icp_index*4 +: 4]};
+    else if (addr == ADDR_SLIPS)   rdata <= slips;
     else                           rdata <= 8'd0;
 
 endmodule

@@ -1,10 +1,14 @@
 module pll_ctrl_search #(
-  parameter int PRESET_CYCLES   = 8,
-  parameter int PRESET_LIMIT    = 48,
-  parameter int RACE_CYCLES     = 38,
-  parameter int HALF_PERIOD_PS  = 10000,
-  parameter int WAKE_LATENCY_PS = 1300,
-  parameter int RESET_PULSE_PS  = 200
+  parameter int PRESET_CYCLES      = 8,
+  // a tap 0.36 V from vcal takes 7.2 cycles at the amplifier's slew
+  parameter int EDGE_PRESET_CYCLES = 12,
+  parameter int PRESET_LIMIT       = 48,
+  parameter int RACE_CYCLES        = 38,
+  parameter int SLIP_CYCLES        = 128,
+  parameter int HALF_PERIOD_PS     = 10000,
+  parameter int WAKE_LATENCY_PS    = 1300,
+  parameter int RESET_PULSE_PS     = 200,
+  parameter int CAL_GAIN           = 159
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,14 +22,20 @@ module pll_ctrl_search #(
   output logic       fail,
   output logic       run,
   output logic [1:0] vsel,
-  output logic [4:0] band
+  output logic [4:0] band,
+  output logic [3:0] icp,
+  output logic [7:0] slips,
+  output logic       gain_fail
 );
 
   localparam logic [5:0] NONE = 6'h3f;
   localparam logic [1:0] VSEL_CAL = 2'b00, VSEL_LOW = 2'b01, VSEL_HIGH = 2'b10;
 
+  // the sample at the falling edge after the wake edge reaches the race count at 4
+  localparam int SLIP_FIRST = 4;
+
   typedef enum logic [1:0] {IDLE, SETTLE, RACE} phase_t;
-  typedef enum logic [1:0] {TRIAL, ZERO, EDGE} step_t;
+  typedef enum logic [2:0] {TRIAL, ZERO, EDGE, GAIN_LOW, GAIN_HIGH} step_t;
 
   phase_t     phase;
   step_t      step;
@@ -33,10 +43,18 @@ module pll_ctrl_search #(
   logic [4:0] prefix;
   logic       kept_any, cleared_any;
   logic [5:0] kept_first, cleared_first;
-  logic [5:0] count;
+  logic [7:0] count;
   logic [5:0] settle_count;
   logic [5:0] first;
   logic       first_up;
+  logic       gain_step, race_last, preset_done;
+
+  // slip count: dn turning high alone is fb gaining a cycle, up alone fb losing one
+  logic              up_alone, dn_alone, up_last, dn_last;
+  logic signed [7:0] slip_count, slip_next, slips_low;
+  logic signed [8:0] slip_difference;
+  logic [3:0]        gain_code;
+  logic              gain_out_of_range;
 
   // race result including this cycle's sample
   logic       hit;
@@ -44,11 +62,27 @@ module pll_ctrl_search #(
   logic       slow_now, fast_now;
 
   assign hit       = first == NONE && (up_seen || dn_seen);
-  assign first_now = hit ? count : first;
+  assign first_now = hit ? count[5:0] : first;
   assign slow_now  = first_now != NONE && (hit ? up_seen : first_up);
   assign fast_now  = first_now != NONE && !slow_now;
 
   assign busy = phase != IDLE;
+
+  assign gain_step   = step == GAIN_LOW || step == GAIN_HIGH;
+  assign race_last   = count == (gain_step ? 8'(SLIP_FIRST + SLIP_CYCLES - 1) : 8'(RACE_CYCLES - 1));
+  assign preset_done = count == (vsel == VSEL_CAL ? 8'(PRESET_CYCLES - 1) : 8'(EDGE_PRESET_CYCLES - 1));
+
+  assign up_alone  = up_seen && !dn_seen;
+  assign dn_alone  = dn_seen && !up_seen;
+  assign slip_next = count < 8'(SLIP_FIRST) ? slip_count
+                   : slip_count + 8'(dn_alone && !dn_last) - 8'(up_alone && !up_last);
+  assign slip_difference = {slip_next[7], slip_next} - {slips_low[7], slips_low};
+
+  pll_ctrl_gain #(.CAL_GAIN(CAL_GAIN)) gain (
+    .slips (slip_difference),
+    .code  (gain_code),
+    .fail  (gain_out_of_range)
+  );
 
   // Neighbours are compared by error, not by the count of their first hit. The first fb edge
   // trails its reference edge by the wake latency, so a fast band must gather half a period
@@ -97,6 +131,13 @@ module pll_ctrl_search #(
       run           <= 1'b0;
       vsel          <= VSEL_CAL;
       band          <= 5'd16;
+      up_last       <= 1'b0;
+      dn_last       <= 1'b0;
+      slip_count    <= '0;
+      slips_low     <= '0;
+      icp           <= 4'd8;
+      slips         <= '0;
+      gain_fail     <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -114,6 +155,7 @@ module pll_ctrl_search #(
         count       <= '0;
         settle_count <= '0;
         fail        <= 1'b0;
+        gain_fail   <= 1'b0;
         run         <= 1'b0;
         vsel        <= VSEL_CAL;
         band        <= 5'd16;
@@ -123,26 +165,32 @@ module pll_ctrl_search #(
           // left at a rail is settled too; a window-edge step presets outside them by design
           SETTLE: begin
             if (settle_count != 6'(PRESET_LIMIT)) settle_count <= settle_count + 6'd1;
-            if (outside && step != EDGE && settle_count != 6'(PRESET_LIMIT)) begin
+            if (outside && vsel == VSEL_CAL && settle_count != 6'(PRESET_LIMIT)) begin
               count <= '0;
-            end else if (count == 6'(PRESET_CYCLES - 1)) begin
+            end else if (preset_done) begin
               phase        <= RACE;
               count        <= '0;
               settle_count <= '0;
               first        <= NONE;
               run          <= 1'b1;
+              up_last      <= 1'b0;
+              dn_last      <= 1'b0;
+              slip_count   <= '0;
             end else begin
-              count <= count + 6'd1;
+              count <= count + 8'd1;
             end
           end
 
           RACE: begin
             if (hit) begin
-              first    <= count;
+              first    <= count[5:0];
               first_up <= up_seen;
             end
-            if (count != 6'(RACE_CYCLES - 1)) begin
-              count <= count + 6'd1;
+            up_last    <= up_alone;
+            dn_last    <= dn_alone;
+            slip_count <= slip_next;
+            if (!race_last) begin
+              count <= count + 8'd1;
             end else begin
               phase <= SETTLE;
               count <= '0;
@@ -165,16 +213,15 @@ module pll_ctrl_search #(
                       step <= EDGE;
                       vsel <= VSEL_LOW;
                     end else begin
-                      phase <= IDLE;
-                      done  <= 1'b1;
+                      step <= GAIN_LOW;
                     end
                   end else if (!next_kept_any) begin
                     step <= ZERO;
                     band <= 5'd0;
                   end else begin
-                    phase <= IDLE;
-                    done  <= 1'b1;
-                    band  <= slow_is_nearer(next_kept_first, next_cleared_first) ? next_prefix + 5'd1 : next_prefix;
+                    step <= GAIN_LOW;
+                    band <= slow_is_nearer(next_kept_first, next_cleared_first) ? next_prefix + 5'd1
+                                                                                 : next_prefix;
                   end
                 end
 
@@ -183,17 +230,32 @@ module pll_ctrl_search #(
                     step <= EDGE;
                     vsel <= VSEL_HIGH;
                   end else begin
-                    phase <= IDLE;
-                    done  <= 1'b1;
-                    band  <= fast_now && slow_is_nearer(first_now, cleared_first) ? 5'd1 : 5'd0;
+                    step <= GAIN_LOW;
+                    band <= fast_now && slow_is_nearer(first_now, cleared_first) ? 5'd1 : 5'd0;
                   end
                 end
 
                 // end code: the sign must hold at the window edge to fail
+                EDGE: begin
+                  step <= GAIN_LOW;
+                  fail <= band == 5'd0 ? slow_now : fast_now;
+                end
+
+                // gain of the chosen band: slips at vcal, then at vedge_hi
+                GAIN_LOW: begin
+                  step      <= GAIN_HIGH;
+                  vsel      <= VSEL_HIGH;
+                  slips_low <= slip_next;
+                end
+
                 default: begin
-                  phase <= IDLE;
-                  done  <= 1'b1;
-                  fail  <= band == 5'd0 ? slow_now : fast_now;
+                  phase     <= IDLE;
+                  done      <= 1'b1;
+                  icp       <= gain_code;
+                  gain_fail <= gain_out_of_range;
+                  slips     <= slip_difference > 9'sd127  ? 8'sd127
+                             : slip_difference < -9'sd128 ? -8'sd128
+                             : slip_difference[7:0];
                 end
               endcase
             end

@@ -34,6 +34,10 @@ module pll_ctrl_seq #(
   output logic [2:0]  state,
   output logic [2:0]  code_we,
   output logic [4:0]  code_wdata,
+  output logic [2:0]  icp_we,
+  output logic [3:0]  icp_wdata,
+  output logic        slips_we,
+  output logic [7:0]  slips_wdata,
   output logic        step_faster,
   output logic        step_slower
 );
@@ -57,6 +61,7 @@ module pll_ctrl_seq #(
   logic        wake_inside;
 
   logic        search_start, search_abort, search_busy, search_done, search_fail, search_run;
+  logic        search_gain_fail;
   logic [1:0]  search_vsel;
   logic [4:0]  search_band;
   logic        lock_found, lock_lost, lock_enable;
@@ -81,19 +86,22 @@ module pll_ctrl_seq #(
     .PRESET_CYCLES (PRESET_CYCLES),
     .PRESET_LIMIT  (PRESET_LIMIT)
   ) search (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .start   (search_start),
-    .abort   (search_abort),
-    .up_seen (up_seen),
-    .dn_seen (dn_seen),
-    .outside (vhi || vlo),
-    .busy    (search_busy),
-    .done    (search_done),
-    .fail    (search_fail),
-    .run     (search_run),
-    .vsel    (search_vsel),
-    .band    (search_band)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (search_start),
+    .abort     (search_abort),
+    .up_seen   (up_seen),
+    .dn_seen   (dn_seen),
+    .outside   (vhi || vlo),
+    .busy      (search_busy),
+    .done      (search_done),
+    .fail      (search_fail),
+    .run       (search_run),
+    .vsel      (search_vsel),
+    .band      (search_band),
+    .icp       (icp_wdata),
+    .slips     (slips_wdata),
+    .gain_fail (search_gain_fail)
   );
 
   pll_ctrl_lock lock (
@@ -132,6 +140,8 @@ module pll_ctrl_seq #(
       search_start <= 1'b0;
       search_abort <= 1'b0;
       code_we      <= '0;
+      icp_we       <= '0;
+      slips_we     <= 1'b0;
       code_used    <= 1'b0;
       bias_start   <= 1'b1;
       run          <= 1'b0;
@@ -145,6 +155,8 @@ module pll_ctrl_seq #(
       search_start <= 1'b0;
       search_abort <= 1'b0;
       code_we      <= '0;
+      icp_we       <= '0;
+      slips_we     <= 1'b0;
       code_used    <= 1'b0;
       timer        <= timer + 16'd1;
       if (mode != WAKE) wait_count <= '0;
@@ -195,7 +207,9 @@ module pll_ctrl_seq #(
             cp_en  <= 1'b0;
             if (search_done) begin
               code_we[search_ratio] <= 1'b1;
-              cal_fail              <= cal_fail | search_fail;
+              icp_we[search_ratio]  <= 1'b1;
+              slips_we              <= 1'b1;
+              cal_fail              <= cal_fail | search_fail | search_gain_fail;
               pending[search_ratio] <= 1'b0;
               if (remaining != 3'b000) begin
                 search_ratio <= next_pending;

@@ -134,3 +134,36 @@ def test_missing_fits_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(run_logic, "simulate", lambda image, plusargs: "unknown_outputs = 0\n")
     with pytest.raises(BenchError, match="fits file"):
         run_logic.run(tmp_path, set())
+
+
+def tt_fits():
+    return run_logic.calibration.read_fits(CASES / "fits_tt.txt")
+
+
+def test_calibrations_agreeing_with_the_python_rule():
+    case = run_logic.parse_case(read("logic_case_calibrated.txt"), "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (0, 0)
+
+
+def test_calibration_mismatch_counts():
+    text = read("logic_case_calibrated.txt").replace("slips 25 code 6", "slips 25 code 7")
+    assert run_logic.parse_case(text, "cold_24", 0, tt_fits()).calibration_errors == 1
+    text = read("logic_case_calibrated.txt").replace("slips_vcal 0 slips 27", "slips_vcal 1 slips 26")
+    case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (2, 2)
+
+
+def test_calibration_at_another_clock_tree_delay_fails():
+    with pytest.raises(BenchError, match="out of range"):
+        run_logic.parse_case(read("logic_case_calibrated.txt"), "cold_24", 250, tt_fits())
+
+
+def test_garbled_calibration_line_fails():
+    text = read("logic_case_calibrated.txt").replace("slips 25 code 6", "slips 25 code x")
+    with pytest.raises(BenchError, match="garbled calibration"):
+        run_logic.parse_case(text, "cold_24", 0, tt_fits())
+
+
+def test_case_without_calibration_fails():
+    case = run_logic.parse_case(read("logic_case_good.txt"), "cold_24", 0, tt_fits())
+    assert case.calibration_errors == 1 and case.total == 1

@@ -126,6 +126,28 @@ module pll_logic_tb;
     return model.osc.frequency(code, 0.5 * fits_pkg::value("vdd_v"));
   endfunction
 
+  // Each gain calibration is printed for the runner, which checks it against its own copy of the
+  // rule on this case's fits. The register contents expected follow it and the bench's writes.
+  int icp_expected [3] = '{8, 8, 8};
+  int slips_expected = 0;
+
+  always @(negedge rst_n) begin
+    icp_expected = '{8, 8, 8};
+    slips_expected = 0;
+  end
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (rst_n && ctrl.seq.search.done) begin
+      $display("calibration ratio %0d band %0d period_ps %.3f clock_tree_ps %.0f slips_vcal %0d slips %0d code %0d fail %0d",
+               divide_of(ctrl.seq.search_ratio), ctrl.seq.search.band, period_ns * 1e3, clock_tree_ps,
+               ctrl.seq.search.slips_low, $signed(ctrl.seq.search.slips), ctrl.seq.search.icp,
+               ctrl.seq.search.gain_fail);
+      icp_expected[ctrl.seq.search_ratio] = ctrl.seq.search.icp;
+      slips_expected = $signed(ctrl.seq.search.slips);
+    end
+  end
+
   // invariants checked in every case
   logic [4:0] band_locked;
   int         standby_cycles = 0;
@@ -137,6 +159,7 @@ module pll_logic_tb;
       if (cp_en && preset) fail("cp_en and preset both high");
       if (locked && (mode != LOCKED || !cp_en || !run)) fail("locked without a closed loop");
       if (locked && band != band_locked) fail("band changed while locked");
+      if (locked && icp != 4'(icp_expected[sel])) fail($sformatf("icp %0d while locked, not the ratio's code %0d", icp, icp_expected[sel]));
       if ((standby || ctrl.regs.ctrl_standby) && standby_cycles > 2 && (run_req || cp_en || preset)) fail("standby with run, cp_en or preset high");
     end
     band_locked = band;
@@ -162,6 +185,18 @@ module pll_logic_tb;
     addr = address;
     @(negedge ref_clk);
     data = rdata;
+  endtask
+
+  // pump codes and the slip count as the port reads them
+  task automatic check_registers();
+    logic [7:0] value;
+    for (int code = 0; code < 3; code++) begin
+      read_register(5'h05 + 5'(code), value);
+      if (value != 8'(icp_expected[code]))
+        fail($sformatf("icp code of ratio %0d reads %0d, not %0d", divide_of(2'(code)), value, icp_expected[code]));
+    end
+    read_register(5'h08, value);
+    if (value != 8'(slips_expected)) fail($sformatf("slip count reads %0d, not %0d", $signed(value), slips_expected));
   endtask
 
   task automatic wait_cycles(int cycles);
@@ -203,10 +238,10 @@ module pll_logic_tb;
     end
   endtask
 
-  task automatic start_cold(logic [1:0] code);
+  task automatic start_cold(logic [1:0] code, int reset_cycles = 4);
     ratio = code;
     rst_n = 1'b0;
-    wait_cycles(4);
+    wait_cycles(reset_cycles);
     #3.1 rst_n = 1'b1;
   endtask
 
@@ -356,11 +391,23 @@ module pll_logic_tb;
     if (cal_fail) fail("5 ns jump: cal_fail set");
   endtask
 
-  // a reference too fast for band 0 at the window's top edge
-  task automatic case_unreachable();
-    period_ns = 10.0;
+  // bands too flat for the pump codes: code 15 kept and cal_fail set, the loop still closed
+  task automatic case_gain_low();
     start_cold(2'd2);
     wait_cycles(COLD_CYCLES);
+    if (!cal_fail) fail("low gain: cal_fail not set");
+    for (int code = 0; code < 3; code++)
+      if (icp_expected[code] != 15) fail($sformatf("low gain: icp code %0d for N = %0d, not 15", icp_expected[code], divide_of(2'(code))));
+    if (!cp_en || !run) fail("low gain: loop not closed");
+  endtask
+
+  // A reference too fast for band 0 at the window's top edge. Reset is held for 4 us, because
+  // the reset count at twice the reference rate leaves the model's bias 0.3 % low in the first
+  // calibration.
+  task automatic case_unreachable();
+    period_ns = 10.0;
+    start_cold(2'd2, 400);
+    wait_cycles(2 * COLD_CYCLES);
     if (!cal_fail) fail("unreachable ratio: cal_fail not set");
     if (code_of(2'd2) != 5'd0) fail($sformatf("unreachable ratio: code %0d, not the end code 0", code_of(2'd2)));
     if (band != 5'd0 || !cp_en || !run) fail("unreachable ratio: loop not closed on the end code");
@@ -480,23 +527,33 @@ module pll_logic_tb;
     end
     if (snapshot[1] != {3'd0, 3'(LOCKED), 1'b0, 1'b1}) fail($sformatf("status reads %02h while locked", snapshot[1]));
 
-    // unmapped addresses
-    for (int address = 5; address < 8; address++) write_register(5'(address), 8'hff);
-    for (int address = 24; address < 32; address++) write_register(5'(address), 8'hff);
+    // unmapped and read-only addresses
+    for (int address = 9; address < 32; address++) write_register(5'(address), 8'hff);
     write_register(5'h01, 8'hff);
+    write_register(5'h08, 8'h5a);
     for (int address = 0; address < 32; address++) begin
       read_register(5'(address), again);
       if (address != 1 && again != snapshot[address])
         fail($sformatf("register %02h changed from %02h to %02h", address, snapshot[address], again));
-      if ((address >= 5 && address < 8 || address >= 24) && again != 8'h00)
+      if (address >= 9 && again != 8'h00)
         fail($sformatf("unmapped register %02h reads %02h", address, again));
     end
     if (!locked) fail("registers: lock lost on unmapped writes");
 
-    // pump codes of other bands, then the running band's code
-    running = band;
-    write_register(5'h08 + 5'((running ^ 5'd8) >> 1), 8'h33);
+    // pump code of N = 16, whose upper bits are dropped, then the running ratio's one step up
+    write_register(5'h05, 8'hf3);
+    icp_expected[0] = 3;
+    read_register(5'h05, again);
+    if (again != 8'h03) fail($sformatf("registers: icp code of N = 16 reads %02h after writing f3", again));
     if (!locked) fail("registers: lock lost on a pump code write");
+    write_register(5'h07, 8'(icp_expected[2] + 1));
+    icp_expected[2]++;
+    wait_cycles(2);
+    if (icp != 4'(icp_expected[2])) fail("registers: the running ratio's pump code did not reach icp");
+    if (!locked) fail("registers: lock lost on the running ratio's pump code write");
+
+    // band code of the running ratio, used only at the next restart
+    running = band;
     write_register(5'h04, {3'd0, running + 5'd1});
     wait_cycles(300);
     if (band != running) fail("registers: running band changed by a write while locked");
@@ -560,6 +617,7 @@ module pll_logic_tb;
     else if (case_name == "standby_over") case_standby(STANDBY_LIMIT + 1, WAKE);
     else if (case_name == "ref_jump_5ns") case_ref_jump();
     else if (case_name == "unreachable") case_unreachable();
+    else if (case_name == "gain_low") case_gain_low();
     else if (case_name == "drift_vhi") case_drift();
     else if (case_name == "band_slow_4p7") case_band_off(-0.047);
     else if (case_name == "band_fast_4p7") case_band_off(0.047);
@@ -576,6 +634,7 @@ module pll_logic_tb;
     else if (case_name == "mid_search_rate") case_mid_search("rate");
     else if (case_name == "mid_search_reset") case_mid_search("reset");
     else fail("unknown case");
+    if (rst_n) check_registers();
     finish_case();
   end
 

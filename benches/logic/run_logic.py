@@ -13,6 +13,10 @@ BENCH = ROOT / "benches" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
 RTL = sorted((ROOT / "rtl").glob("pll_ctrl*.sv"))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+from pllbench import calibration  # noqa: E402
+
 CASES = [
     ("cold_16", "fits_tt.txt"),
     ("cold_20", "fits_tt.txt"),
@@ -23,6 +27,7 @@ CASES = [
     ("standby_over", "fits_tt.txt"),
     ("ref_jump_5ns", "fits_tt.txt"),
     ("unreachable", "fits_tt.txt"),
+    ("gain_low", "fits_gain_low.txt"),
     ("drift_vhi", "fits_tt.txt"),
     ("band_slow_4p7", "fits_tt.txt"),
     ("band_fast_4p7", "fits_tt.txt"),
@@ -45,6 +50,8 @@ CLOCK_TREE_PS = (0, 250, 500)
 RESULT = re.compile(r"^result (\S+) failures (\d+) cal_fail ([01]) band (\d+) cp_en ([01])$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 MODEL_ERRORS = re.compile(r"^model_errors = (\d+)$")
+CALIBRATION = re.compile(r"^calibration ratio (16|20|24) band (\d+) period_ps (\d+\.\d+) clock_tree_ps (\d+) "
+                         r"slips_vcal (-?\d+) slips (-?\d+) code (\d+) fail ([01])$")
 
 
 class BenchError(RuntimeError):
@@ -60,10 +67,11 @@ class CaseResult:
     cp_en: bool
     model_errors: int
     clock_tree_ps: int = 0
+    calibration_errors: int = 0
 
     @property
     def total(self):
-        return self.failures + self.model_errors
+        return self.failures + self.model_errors + self.calibration_errors
 
     @property
     def cal_fail_closed(self):
@@ -71,15 +79,40 @@ class CaseResult:
         return self.cal_fail and self.cp_en and self.band == 0
 
 
-def parse_case(text, name, clock_tree_ps=0):
-    """Result of one case from its simulation output; a missing or garbled result fails."""
+def check_calibration(match, fits, clock_tree_ps):
+    """Mismatches of one printed calibration against the Python copy of the rule on the case's fits."""
+    ratio, band = int(match.group(1)), int(match.group(2))
+    if band > 31 or int(match.group(4)) != clock_tree_ps:
+        raise BenchError(f"calibration line out of range: {match.group(0)}")
+    want = calibration.expected(fits, band, ratio, float(match.group(3)) * 1e-12, clock_tree_ps * 1e-12)
+    seen = {"slips_vcal": int(match.group(5)), "slips": int(match.group(6)), "code": int(match.group(7)),
+            "fail": match.group(8) == "1"}
+    return [f"N = {ratio} band {band}: {key} {seen[key]}, expected {want[key]}"
+            for key in seen if seen[key] != want[key]]
+
+
+def parse_case(text, name, clock_tree_ps=0, fits=None):
+    """Result of one case from its simulation output; a missing or garbled result fails.
+
+    With fits given, every calibration printed is checked against the Python copy of the rule,
+    and a case that printed none fails.
+    """
     results = []
     counts = []
     bench_errors = 0
     model_errors = 0
+    calibrations = 0
+    mismatches = []
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("model_errors"):
+        if line.startswith("calibration"):
+            match = CALIBRATION.match(line)
+            if not match:
+                raise BenchError(f"{name}: garbled calibration line {line!r}")
+            calibrations += 1
+            if fits is not None:
+                mismatches += check_calibration(match, fits, clock_tree_ps)
+        elif line.startswith("model_errors"):
             match = MODEL_ERRORS.match(line)
             if not match:
                 raise BenchError(f"{name}: garbled model error count {line!r}")
@@ -103,8 +136,12 @@ def parse_case(text, name, clock_tree_ps=0):
     failures = int(match.group(2))
     if failures != bench_errors:
         raise BenchError(f"{name}: {failures} failures counted, {bench_errors} printed")
+    if fits is not None and calibrations == 0:
+        mismatches.append("no calibration printed")
+    for mismatch in mismatches:
+        print(f"calibration {name} at {clock_tree_ps} ps: {mismatch}", file=sys.stderr)
     return CaseResult(name, failures, match.group(3) == "1", int(match.group(4)),
-                      match.group(5) == "1", max(model_errors, counts[0]), clock_tree_ps)
+                      match.group(5) == "1", max(model_errors, counts[0]), clock_tree_ps, len(mismatches))
 
 
 def parse_reset(text):
@@ -189,6 +226,7 @@ def run(work, only, delays=CLOCK_TREE_PS):
     image = work / "pll_logic_tb.vvp"
     compile_bench(RTL + model_sources() + [BENCH / "pll_logic_tb.sv"], "pll_logic_tb", image)
     results = []
+    fits_values = {}
     for delay in delays:
         for name, fits in CASES:
             if only and name not in only:
@@ -196,11 +234,17 @@ def run(work, only, delays=CLOCK_TREE_PS):
             fits_path = CASES_DIR / fits
             if not fits_path.is_file():
                 raise BenchError(f"{name}: fits file {fits_path} not found")
+            if fits not in fits_values:
+                try:
+                    fits_values[fits] = calibration.read_fits(fits_path)
+                except calibration.CalibrationError as error:
+                    raise BenchError(str(error)) from error
             plusargs = [f"+case={name}", f"+fits={fits_path}", f"+clock_tree_ps={delay}"]
             text = simulate(image, plusargs)
             (work / f"{name}_{delay}ps.log").write_text(text)
-            case = parse_case(text, name, delay)
-            verdict = "pass" if case.total == 0 else f"FAIL ({case.failures} bench, {case.model_errors} model)"
+            case = parse_case(text, name, delay, fits_values[fits])
+            verdict = "pass" if case.total == 0 else (f"FAIL ({case.failures} bench, {case.model_errors} model, "
+                                                      f"{case.calibration_errors} calibration)")
             print(f"case {name} at {delay} ps: {verdict}", file=sys.stderr)
             results.append(case)
     return results, unknown

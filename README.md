@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods | loop, `make divider-check` | as pll_div2 |
 | pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
 | pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, model_agreement, loop_count_min, loop_count_max, loop_correction_sign |
-| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
+| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, gain calibration of the pump code, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
 | loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
 
 The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails filter_margin_plan (the filter bench's phase margin in the plan's loop), the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails logic_bench, and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
@@ -112,14 +112,14 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
-| `make icp-table`, `make rtl-table` | the pump code table from the oscillator at tt, and pll_ctrl's reset table from it |
+| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the loop and model benches use, and the pump codes and g that pll_ctrl's gain calibration gives on the fits of tests/cases |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | analog/ | one subcircuit a file, pll_osc.spice and pll_core.spice |
-| rtl/ | pll_ctrl and its parts, and the generator of its pump code table |
+| rtl/ | pll_ctrl and its parts |
 | model/ | the real-number loop model and its runner, the loop equations, the jitter budget, the pump code table with its generator, and the behavioural SPICE stand-ins |
 | benches/ | the bench package (pll_bench.py and pllbench/), the logic bench and plain check decks |
 | layout/ | the Magic scripts of the drawn ring and bank, and the layout picture's script |
