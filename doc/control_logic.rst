@@ -2,7 +2,9 @@ Control logic
 =============
 
 pll_ctrl is the PLL's control logic in synthesisable SystemVerilog for
-sky130_fd_sc_hd. It runs on ref_clk alone. rst_n clears every flop
+sky130_fd_sc_hd. It searches the band of each ratio, calibrates the
+ratio's pump code on that band, closes and watches the loop, and keeps the
+codes in its registers. It runs on ref_clk alone. rst_n clears every flop
 asynchronously and is released through a two-flop synchroniser, so every
 output is defined from the first edge of reset. The analog inputs (up, dn,
 late, vhi, vlo) reach the logic through two-flop synchronisers. up, dn and
@@ -229,11 +231,10 @@ when the ratio changed, or when the running ratio's band code differs from
 the band that the filter last held. 2^16 cycles is the time in which the
 pump's off-state leakage at 125 C moves vctrl by 30 mV. vhi and vlo can't
 replace the count, because leakage can carry vctrl from one tap to the
-other with neither flag set. A rate
-change in acquire or locked also takes the preset path. A search
-interrupted by standby is started again at the wake for the ratios that it
-had not finished. A rate change during a search takes effect when the
-search ends.
+other with neither flag set. A rate change in acquire or locked also takes
+the preset path. A search interrupted by standby is started again at the
+wake for the ratios that it had not finished. A rate change during a
+search takes effect when the search ends.
 
 The preset path holds the ring stopped while the amplifier drives both
 filter nodes to vcal, and then restarts ring and divider together on a
@@ -290,8 +291,8 @@ the 0.36 V from vcal.
 Gain calibration
 ----------------
 
-The chosen band, the end code too, is then calibrated for the pump code of
-its ratio. With the ring stopped, the filter is preset to vcal and then the
+The chosen band, an end code included, is then calibrated for the pump
+code of its ratio. With the ring stopped, the filter is preset to vcal and then the
 ring runs for 132 cycles with the filter held there. The cycle slips of fb
 against ref are counted over 128 of them, from the first sample that can
 show the race. A sample with dn alone after one without it counts +1 (fb
@@ -312,15 +313,16 @@ silicon. A D whose code would lie above 15 (D of 10 or less, a flat band or
 a count of the wrong sign) keeps code 15 and sets cal_fail, and one whose
 code would lie under 1 keeps code 1 and sets cal_fail. The code is written
 to the ratio's pump code register, and D to the slip count register. A
-count can't pass about 64 (fb gaining half a cycle each comparison), so
-codes under 3 are not reached.
+count can't pass 64, one slip every second sample, so the calibration never
+sets code 1 and sets code 2 only at that limit.
 
 The calibration adds 284 cycles to the search of each ratio. A copy of the
 rule, and of the count on the model's detector, is kept in
 benches/pllbench/calibration.py, whose tests read CAL_GAIN from the RTL and
 compare the code for every D from -256 to 255 with pll_ctrl_gain in Icarus.
-``make gain-table`` prints the calibration and g of each ratio on the tt,
-slow and fast fits of tests/cases:
+``make gain-table`` on a861d85 printed the calibration and g of each ratio
+on the tt, slow and fast fits of tests/cases. The logic bench's
+calibrations on the same fits agree with it at every clock-tree delay.
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +525,7 @@ unknown (x or z) at any change or clock edge from the first edge of reset
 on.
 
 The result column comes from ``python3 benches/logic/run_logic.py`` on
-commit RUNCOMMIT, on the model, outside sign-off. It printed failures = 0,
+commit a861d85, on the model, outside sign-off. It printed failures = 0,
 cal_fail_flagged = 1 and unknown_outputs = 0, and the same three figures
 at each of 0, 250 and 500 ps, in 628 s of CPU for the reset test and 75
 case runs. Where a figure differs between the delays, the range is given.
@@ -546,7 +548,7 @@ the 20 cases failed, with 1 to 13 failed checks each, and each ended with
 cal_fail set and the loop closed on band 0 or band 31. The cold starts chose
 band 31 for N = 20 and N = 24, at -46.5 % and -55.4 % of the target at vcal.
 The fault check takes about three times the CPU of the clean logic bench.
-On a copy of commit RUNCOMMIT with the patch applied, ``run_logic.py
+On a copy of commit a861d85 with the patch applied, ``run_logic.py
 --clock-tree-ps 0`` failed all 25 cases at 0 ps with 30 failures (26 of the
 testbench and 4 calibrations), in 156 s of CPU. The other two delays were
 not run on the fault.
