@@ -48,6 +48,8 @@ package fits_pkg;
     for (int index = 0; scalar_name(index) != ""; index++)
       if (scalar_name(index) == name) return 1;
     if (name == "icp_up_a" || name == "icp_down_a") return CODES;
+    // clear delay of late, carried by the fits files but not read by this model
+    if (name == "lockwin_clear_s") return 1;
     if (name == "osc_grid_v") return 0;
     for (int band = 0; band < BANDS; band++)
       if (band_name(band) == name) return 0;

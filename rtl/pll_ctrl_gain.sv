@@ -1,6 +1,6 @@
 module pll_ctrl_gain #(
   // slip difference times pump code at g = 1.15
-  parameter int CAL_GAIN = 159
+  parameter int CAL_GAIN = 289
 ) (
   input  logic signed [8:0] slips,
   output logic [3:0]        code,

@@ -1,14 +1,15 @@
 module pll_ctrl_search #(
   parameter int PRESET_CYCLES      = 8,
-  // a tap 0.36 V from vcal takes 7.2 cycles at the amplifier's slew
+  // a tap 0.36 V from vcal takes 7.2 cycles at the amplifier's slew, and one from the other tap 14.4
   parameter int EDGE_PRESET_CYCLES = 12,
+  parameter int GAIN_PRESET_CYCLES = 24,
   parameter int PRESET_LIMIT       = 48,
   parameter int RACE_CYCLES        = 38,
   parameter int SLIP_CYCLES        = 128,
   parameter int HALF_PERIOD_PS     = 10000,
   parameter int WAKE_LATENCY_PS    = 1300,
   parameter int RESET_PULSE_PS     = 200,
-  parameter int CAL_GAIN           = 159
+  parameter int CAL_GAIN           = 289
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -70,7 +71,8 @@ module pll_ctrl_search #(
 
   assign gain_step   = step == GAIN_LOW || step == GAIN_HIGH;
   assign race_last   = count == (gain_step ? 8'(SLIP_FIRST + SLIP_CYCLES - 1) : 8'(RACE_CYCLES - 1));
-  assign preset_done = count == (vsel == VSEL_CAL ? 8'(PRESET_CYCLES - 1) : 8'(EDGE_PRESET_CYCLES - 1));
+  assign preset_done = count == (gain_step         ? 8'(GAIN_PRESET_CYCLES - 1)
+                               : vsel == VSEL_CAL ? 8'(PRESET_CYCLES - 1) : 8'(EDGE_PRESET_CYCLES - 1));
 
   assign up_alone  = up_seen && !dn_seen;
   assign dn_alone  = dn_seen && !up_seen;
@@ -214,12 +216,14 @@ module pll_ctrl_search #(
                       vsel <= VSEL_LOW;
                     end else begin
                       step <= GAIN_LOW;
+                      vsel <= VSEL_LOW;
                     end
                   end else if (!next_kept_any) begin
                     step <= ZERO;
                     band <= 5'd0;
                   end else begin
                     step <= GAIN_LOW;
+                    vsel <= VSEL_LOW;
                     band <= slow_is_nearer(next_kept_first, next_cleared_first) ? next_prefix + 5'd1
                                                                                  : next_prefix;
                   end
@@ -231,6 +235,7 @@ module pll_ctrl_search #(
                     vsel <= VSEL_HIGH;
                   end else begin
                     step <= GAIN_LOW;
+                    vsel <= VSEL_LOW;
                     band <= fast_now && slow_is_nearer(first_now, cleared_first) ? 5'd1 : 5'd0;
                   end
                 end
@@ -238,10 +243,11 @@ module pll_ctrl_search #(
                 // end code: the sign must hold at the window edge to fail
                 EDGE: begin
                   step <= GAIN_LOW;
+                  vsel <= VSEL_LOW;
                   fail <= band == 5'd0 ? slow_now : fast_now;
                 end
 
-                // gain of the chosen band: slips at vcal, then at vedge_hi
+                // gain of the chosen band: slips at vedge_lo, then at vedge_hi
                 GAIN_LOW: begin
                   step      <= GAIN_HIGH;
                   vsel      <= VSEL_HIGH;

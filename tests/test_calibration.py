@@ -35,9 +35,16 @@ def test_python_constant_is_the_rtl_one():
 
 
 def test_constant_follows_from_the_plan_gain():
-    # 1.15 x 100 uA x 450 MHz/V / 24 x 128 cycles x 0.36 V / 50 MHz / 12.5 uA
-    assert calibration.cal_gain() == pytest.approx(158.976, abs=1e-3)
+    # 1.15 x 100 uA x 450 MHz/V / 24 x 128 cycles x 0.72 V / 50 MHz / 12.5 uA, times the secant factor
+    assert calibration.cal_gain(1.0) == pytest.approx(317.952, abs=1e-3)
+    assert calibration.cal_gain(1.0, calibration.VCAL) == pytest.approx(158.976, abs=1e-3)
+    assert calibration.cal_gain() == pytest.approx(289.336, abs=1e-3)
     assert calibration.CAL_GAIN == round(calibration.cal_gain(calibration.SECANT_FACTOR))
+
+
+def test_search_constants_are_the_rtl_ones():
+    for name in ("RACE_CYCLES", "SLIP_FIRST", "SLIP_CYCLES", "HALF_PERIOD_PS", "WAKE_LATENCY_PS", "RESET_PULSE_PS"):
+        assert calibration.rtl_parameter(name, (calibration.SEARCH_RTL,)) == getattr(calibration, name), name
 
 
 def test_rtl_constants_disagreeing_fail(tmp_path):
@@ -52,17 +59,22 @@ def test_rtl_constants_disagreeing_fail(tmp_path):
 
 
 def test_code_known_answers():
-    assert calibration.icp_code(25) == (6, False)
-    assert calibration.icp_code(11) == (14, False)
-    assert calibration.icp_code(106) == (1, False)
-    assert calibration.icp_code(53) == (3, False)
+    assert calibration.icp_code(49) == (6, False)
+    assert calibration.icp_code(36) == (8, False)
+    assert calibration.icp_code(25) == (12, False)
+    assert calibration.icp_code(128) == (2, False)
+    # 289 / 34 = 8.5 exactly rounds down, as in the RTL
+    assert calibration.icp_code(34) == (8, False)
+    assert calibration.icp_code(25, 159) == (6, False)
 
 
 def test_code_out_of_range_keeps_the_end_code():
-    assert calibration.icp_code(10) == (15, True)
+    assert calibration.icp_code(19) == (15, False)
+    assert calibration.icp_code(18) == (15, True)
     assert calibration.icp_code(0) == (15, True)
     assert calibration.icp_code(-4) == (15, True)
-    assert calibration.icp_code(318) == (1, True)
+    assert calibration.icp_code(577) == (1, False)
+    assert calibration.icp_code(578) == (1, True)
 
 
 def test_code_needs_an_integer_count():
@@ -127,8 +139,11 @@ def test_detector_needs_positive_times():
 
 def test_expected_calibration_on_tt_matches_the_logic_bench():
     # the logic bench's cold_24 printed these for band 6 at N = 24
-    assert calibration.expected(fits(), 6, 24) == {"slips_vcal": -1, "slips_edge": 24, "slips": 25,
+    assert calibration.expected(fits(), 6, 24) == {"slips_low": -25, "slips_edge": 24, "slips": 49,
                                                    "code": 6, "fail": False}
+    # the first count of 79c6ad9, at vcal
+    assert calibration.expected(fits(), 6, 24, gain_constant=159, low_tap=calibration.VCAL) == {
+        "slips_low": -1, "slips_edge": 24, "slips": 25, "code": 6, "fail": False}
 
 
 def test_loop_gain_known_answer():
@@ -136,7 +151,30 @@ def test_loop_gain_known_answer():
     assert calibration.loop_gain(fits(), 6, 24, 6) == pytest.approx(1.0734, abs=5e-4)
 
 
-def test_gain_within_the_usable_range_at_every_fits_and_ratio():
+EXTRACTED = [CASES / ("fits_b93bd50_%s.txt" % corner) for corner in ("tt", "slow", "fast")]
+
+
+def test_gain_within_the_usable_range_on_the_extracted_fits():
+    rows = calibration.gain_table(EXTRACTED)
+    assert [(row["band"], row["code"]) for row in rows] == [(14, 6), (9, 7), (5, 7), (9, 7), (5, 8), (1, 8),
+                                                            (22, 6), (15, 6), (10, 6)]
+    low, high = calibration.USABLE_GAIN
+    assert all(low <= row["g"] <= high and not row["fail"] for row in rows)
+    assert min(row["g"] for row in rows) == pytest.approx(1.071, abs=1e-3)
+    assert max(row["g"] for row in rows) == pytest.approx(1.332, abs=1e-3)
+
+
+def test_vcal_pair_spreads_the_gain_beyond_the_usable_range():
+    # the secant from vcal up flattens at slow, so no constant holds both ends
+    low, high = calibration.USABLE_GAIN
+    for gain in (105, 159):
+        spread = [row["g"] for row in calibration.gain_table(EXTRACTED, gain, calibration.VCAL)]
+        assert min(spread) < low or max(spread) > high
+    spread = [row["g"] for row in calibration.gain_table(EXTRACTED, 159, calibration.VCAL)]
+    assert max(spread) == pytest.approx(1.990, abs=1e-3)
+
+
+def test_gain_on_the_straight_line_fits():
     rows = calibration.gain_table([CASES / name for name in ("fits_tt.txt", "fits_slow.txt", "fits_fast.txt")])
     assert len(rows) == 9
     low, high = calibration.USABLE_GAIN
@@ -146,6 +184,46 @@ def test_gain_within_the_usable_range_at_every_fits_and_ratio():
 def test_nearest_band_known_answers():
     values = fits()
     assert [calibration.nearest_band(values, ratio) for ratio in (16, 20, 24)] == [16, 10, 6]
+
+
+def test_searched_band_known_answers():
+    assert [calibration.searched_band(fits(), ratio) for ratio in (16, 20, 24)] == [16, 10, 6]
+    # bands 4 and 5 at +3.9 % and -2.6 %, and at +2.6 % and -3.9 %, with the slow latencies
+    assert calibration.searched_band(fits("fits_latency_slow_fitted.txt"), 24) == 5
+    assert calibration.searched_band(fits("fits_latency_slow_mirror.txt"), 24) == 4
+    assert calibration.searched_band(fits("fits_slow.txt"), 24) == 0
+    assert calibration.searched_band(fits("fits_fast.txt"), 16) == 31
+
+
+def test_searched_band_allows_for_the_latency():
+    # at 19.9 ns band 4 is +3.38 % and band 5 -3.09 %: the search takes band 4, within its resolution
+    values = fits("fits_latency_slow_fitted.txt")
+    assert calibration.nearest_band(values, 24, 19.9e-9) == 5
+    assert calibration.searched_band(values, 24, 19.9e-9) == 4
+
+
+def test_neighbour_weights_in_both_orders():
+    # a fast band must gather half a period plus the latency, a slow one half a period less it
+    assert calibration.slow_is_nearer(20, 20)
+    assert calibration.slow_is_nearer(14, 20)
+    assert not calibration.slow_is_nearer(20, 14)
+    assert not calibration.slow_is_nearer(calibration.NO_HIT, 10)
+    assert calibration.slow_is_nearer(10, calibration.NO_HIT)
+
+
+def test_race_sign_and_first_sample():
+    values = fits()
+    # +3.48 %: dn once the lead passes 10 ns plus 1.3 ns, 16 comparisons after the race's count 4
+    assert calibration.race(values, 5, 24) == (20, False)
+    # -5.14 %: up once the lag passes 10 ns less 1.3 ns and 0.214 ns
+    assert calibration.race(values, 7, 24) == (12, True)
+    assert calibration.race(values, 6, 24) == (calibration.NO_HIT, False)
+
+
+def test_race_on_a_dead_band_fails():
+    values = dict(fits(), osc_band_16_hz=[0.0] * len(fits()["osc_grid_v"]))
+    with pytest.raises(CalibrationError):
+        calibration.searched_band(values, 24)
 
 
 def test_garbled_or_incomplete_fits_fail():

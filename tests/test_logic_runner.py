@@ -146,11 +146,18 @@ def test_calibrations_agreeing_with_the_python_rule():
 
 
 def test_calibration_mismatch_counts():
-    text = read("logic_case_calibrated.txt").replace("slips 25 code 6", "slips 25 code 7")
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code 7")
     assert run_logic.parse_case(text, "cold_24", 0, tt_fits()).calibration_errors == 1
-    text = read("logic_case_calibrated.txt").replace("slips_vcal 0 slips 27", "slips_vcal 1 slips 26")
+    text = read("logic_case_calibrated.txt").replace("slips_low -27 slips 54", "slips_low -26 slips 53")
     case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
     assert (case.calibration_errors, case.total) == (2, 2)
+
+
+def test_band_other_than_the_python_search_counts():
+    # band 7 is not the search's choice, and its counts at the taps are -30 and 17
+    text = read("logic_case_calibrated.txt").replace("ratio 24 band 6 ", "ratio 24 band 7 ")
+    case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (3, 3)
 
 
 def test_calibration_at_another_clock_tree_delay_fails():
@@ -159,7 +166,7 @@ def test_calibration_at_another_clock_tree_delay_fails():
 
 
 def test_garbled_calibration_line_fails():
-    text = read("logic_case_calibrated.txt").replace("slips 25 code 6", "slips 25 code x")
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code x")
     with pytest.raises(BenchError, match="garbled calibration"):
         run_logic.parse_case(text, "cold_24", 0, tt_fits())
 

@@ -139,7 +139,7 @@ module pll_logic_tb;
   always @(posedge ref_clk) begin
     #1;
     if (rst_n && ctrl.seq.search.done) begin
-      $display("calibration ratio %0d band %0d period_ps %.3f clock_tree_ps %.0f slips_vcal %0d slips %0d code %0d fail %0d",
+      $display("calibration ratio %0d band %0d period_ps %.3f clock_tree_ps %.0f slips_low %0d slips %0d code %0d fail %0d",
                divide_of(ctrl.seq.search_ratio), ctrl.seq.search.band, period_ns * 1e3, clock_tree_ps,
                ctrl.seq.search.slips_low, $signed(ctrl.seq.search.slips), ctrl.seq.search.icp,
                ctrl.seq.search.gain_fail);
@@ -625,6 +625,9 @@ module pll_logic_tb;
     else if (case_name == "rail_low") case_rail(0.0);
     else if (case_name == "slow_fits_24") case_corner(2'd2);
     else if (case_name == "fast_fits_16") case_corner(2'd0);
+    else if (case_name == "extracted_tt_20") case_cold(2'd1);
+    else if (case_name == "extracted_slow_24") case_cold(2'd2);
+    else if (case_name == "extracted_fast_16") case_cold(2'd0);
     else if (case_name == "neighbours") case_nearer(-3.0);
     else if (case_name == "latency_slow") case_nearer(-2.6);
     else if (case_name == "latency_slow_fitted") case_nearer(-2.6);

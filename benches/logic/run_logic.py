@@ -35,6 +35,9 @@ CASES = [
     ("rail_low", "fits_tt.txt"),
     ("slow_fits_24", "fits_slow.txt"),
     ("fast_fits_16", "fits_fast.txt"),
+    ("extracted_tt_20", "fits_b93bd50_tt.txt"),
+    ("extracted_slow_24", "fits_b93bd50_slow.txt"),
+    ("extracted_fast_16", "fits_b93bd50_fast.txt"),
     ("neighbours", "fits_neighbours.txt"),
     ("latency_slow", "fits_latency_slow.txt"),
     ("latency_slow_fitted", "fits_latency_slow_fitted.txt"),
@@ -51,7 +54,7 @@ RESULT = re.compile(r"^result (\S+) failures (\d+) cal_fail ([01]) band (\d+) cp
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 MODEL_ERRORS = re.compile(r"^model_errors = (\d+)$")
 CALIBRATION = re.compile(r"^calibration ratio (16|20|24) band (\d+) period_ps (\d+\.\d+) clock_tree_ps (\d+) "
-                         r"slips_vcal (-?\d+) slips (-?\d+) code (\d+) fail ([01])$")
+                         r"slips_low (-?\d+) slips (-?\d+) code (\d+) fail ([01])$")
 
 
 class BenchError(RuntimeError):
@@ -80,13 +83,16 @@ class CaseResult:
 
 
 def check_calibration(match, fits, clock_tree_ps):
-    """Mismatches of one printed calibration against the Python copy of the rule on the case's fits."""
+    """Mismatches of one printed calibration against the Python copy of the search and the rule on the
+    case's fits."""
     ratio, band = int(match.group(1)), int(match.group(2))
     if band > 31 or int(match.group(4)) != clock_tree_ps:
         raise BenchError(f"calibration line out of range: {match.group(0)}")
-    want = calibration.expected(fits, band, ratio, float(match.group(3)) * 1e-12, clock_tree_ps * 1e-12)
-    seen = {"slips_vcal": int(match.group(5)), "slips": int(match.group(6)), "code": int(match.group(7)),
-            "fail": match.group(8) == "1"}
+    period, clock_tree = float(match.group(3)) * 1e-12, clock_tree_ps * 1e-12
+    want = calibration.expected(fits, band, ratio, period, clock_tree)
+    want["band"] = calibration.searched_band(fits, ratio, period, clock_tree)
+    seen = {"band": band, "slips_low": int(match.group(5)), "slips": int(match.group(6)),
+            "code": int(match.group(7)), "fail": match.group(8) == "1"}
     return [f"N = {ratio} band {band}: {key} {seen[key]}, expected {want[key]}"
             for key in seen if seen[key] != want[key]]
 

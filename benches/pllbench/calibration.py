@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_equations  # noqa: E402
 
-CAL_GAIN_RTL = (ROOT / "rtl" / "pll_ctrl_search.sv", ROOT / "rtl" / "pll_ctrl_gain.sv")
+SEARCH_RTL = ROOT / "rtl" / "pll_ctrl_search.sv"
+CAL_GAIN_RTL = (SEARCH_RTL, ROOT / "rtl" / "pll_ctrl_gain.sv")
 REFERENCE = loop_equations.REFERENCE
 RATIOS = (16, 20, 24)
 SLIP_CYCLES = 128
@@ -23,23 +24,26 @@ VCAL = 0.5
 VEDGE_HI = 0.7
 VEDGE_LO = 0.3
 
-# Ratio of the tap secant to the slope at the lock voltage. The fits of tests/cases are straight
-# lines, where the two are equal.
-SECANT_FACTOR = 1.0
+# Secant from vedge_lo to vedge_hi over the slope at the lock voltage. On the extracted ring's fits
+# it lies between 0.78 and 1.03 over corners and ratios, and 0.91 puts g between 1.07 and 1.33 there.
+SECANT_FACTOR = 0.91
 
 # vdd that the tap difference is taken at, and the filter's resistor
 NOMINAL_VDD = 1.8
 FILTER_R = 7.0e3
 
 # pll_ctrl_gain's CAL_GAIN, read from the RTL by the tests
-CAL_GAIN = 159
+CAL_GAIN = 289
+
+# taps of the first count, of which pll_ctrl_search uses vedge_lo
+LOW_TAPS = {"vedge_lo": VEDGE_LO, "vcal": VCAL}
 
 
 class CalibrationError(ValueError):
     pass
 
 
-def cal_gain(secant_factor=SECANT_FACTOR, low_tap=VCAL, high_tap=VEDGE_HI, target=TARGET_GAIN):
+def cal_gain(secant_factor=SECANT_FACTOR, low_tap=VEDGE_LO, high_tap=VEDGE_HI, target=TARGET_GAIN):
     """Slip count difference times pump code that gives the target loop gain."""
     span_v = (high_tap - low_tap) * NOMINAL_VDD
     current = target * loop_equations.REFERENCE_GAIN / FILTER_R * SLIP_CYCLES * span_v * secant_factor / REFERENCE
@@ -54,17 +58,22 @@ def icp_code(slips, gain=CAL_GAIN):
     return min(max(above, 1), CODES), above in (0, CODES + 1)
 
 
-def rtl_cal_gain(paths=CAL_GAIN_RTL):
-    """CAL_GAIN as the RTL sets it; the files that set it must agree."""
+def rtl_parameter(name, paths):
+    """An integer parameter's default as the RTL sets it; the files that set it must agree."""
     values = set()
     for path in paths:
-        match = re.search(r"parameter\s+int\s+CAL_GAIN\s*=\s*(\d+)", Path(path).read_text())
+        match = re.search(r"\b(?:parameter|localparam)\s+int\s+%s\s*=\s*(\d+)" % name, Path(path).read_text())
         if not match:
-            raise CalibrationError("no CAL_GAIN parameter in %s" % path)
+            raise CalibrationError("no %s parameter in %s" % (name, path))
         values.add(int(match.group(1)))
     if len(values) != 1:
-        raise CalibrationError("CAL_GAIN differs between %s" % ", ".join(str(path) for path in paths))
+        raise CalibrationError("%s differs between %s" % (name, ", ".join(str(path) for path in paths)))
     return values.pop()
+
+
+def rtl_cal_gain(paths=CAL_GAIN_RTL):
+    """CAL_GAIN as the RTL sets it."""
+    return rtl_parameter("CAL_GAIN", paths)
 
 
 # fits
@@ -130,6 +139,72 @@ def nearest_band(fits, ratio, period=1 / REFERENCE):
     return min(range(32), key=lambda band: abs(math.log(frequency(fits, band, vcal) / target)))
 
 
+# band search
+
+# pll_ctrl_search's race and its neighbour weights, read from the RTL by the tests
+RACE_CYCLES = 38
+SLIP_FIRST = 4
+HALF_PERIOD_PS = 10000
+WAKE_LATENCY_PS = 1300
+RESET_PULSE_PS = 200
+NO_HIT = None
+
+
+def race(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0):
+    """Count of the first race sample with up or dn high, and whether up was high there (a slow band).
+
+    A race with no high sample gives NO_HIT, a close band.
+    """
+    f = frequency(fits, band, VCAL * fits["vdd_v"][0])
+    if not f > 0:
+        raise CalibrationError("band %d does not run at vcal" % band)
+    samples = detector_samples(ratio / f, period, fits["wake_latency_s"][0], fits["pfd_reset_s"][0], clock_tree,
+                               RACE_CYCLES - SLIP_FIRST)
+    for m, (up, dn) in enumerate(samples):
+        if up or dn:
+            return m + SLIP_FIRST, up
+    return NO_HIT, False
+
+
+def slow_is_nearer(fast_first, slow_first):
+    """Whether the slow neighbour has the smaller error, each error being its own phase threshold over
+    the comparisons before its first high sample, as pll_ctrl_search weighs them."""
+    if fast_first is NO_HIT:
+        return False
+    if slow_first is NO_HIT:
+        return True
+    fast_weight = (HALF_PERIOD_PS + WAKE_LATENCY_PS) // 100
+    slow_weight = (HALF_PERIOD_PS - WAKE_LATENCY_PS - RESET_PULSE_PS) // 100
+    fast_span = 2 * fast_first - 7 if fast_first > 3 else 1
+    slow_span = 2 * slow_first - 9 if slow_first > 4 else 1
+    return slow_weight * fast_span < fast_weight * slow_span
+
+
+def searched_band(fits, ratio, period=1 / REFERENCE, clock_tree=0.0):
+    """Band that pll_ctrl's search chooses: five trial bits from band 16, then the nearer neighbour.
+
+    A slow band clears its trial bit, a fast or close one keeps it. An end code is chosen whatever its
+    race at the window edge gives, which only sets cal_fail.
+    """
+    prefix, band = 0, 16
+    kept_first = cleared_first = NO_HIT
+    kept_any = cleared_any = False
+    for bit in range(4, -1, -1):
+        first, slow = race(fits, band, ratio, period, clock_tree)
+        if slow:
+            cleared_any, cleared_first = True, first
+        else:
+            kept_any, kept_first, prefix = True, first, band
+        if bit:
+            band = prefix | (1 << (bit - 1))
+    if not cleared_any:
+        return 31
+    if not kept_any:
+        first, slow = race(fits, 0, ratio, period, clock_tree)
+        return 1 if not slow and slow_is_nearer(first, cleared_first) else 0
+    return prefix + 1 if slow_is_nearer(kept_first, cleared_first) else prefix
+
+
 # slip count
 
 def detector_samples(fb_period, period, latency, reset, clock_tree, cycles):
@@ -192,13 +267,13 @@ def slip_count(f_hz, ratio, fits, period=1 / REFERENCE, clock_tree=0.0, cycles=S
     return count
 
 
-def expected(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN):
-    """Slip counts at vcal and vedge_hi, their difference, the pump code and the range failure."""
+def expected(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
+    """Slip counts at the low tap and vedge_hi, their difference, the pump code and the range failure."""
     vdd = fits["vdd_v"][0]
-    at_vcal = slip_count(frequency(fits, band, VCAL * vdd), ratio, fits, period, clock_tree)
+    at_low = slip_count(frequency(fits, band, low_tap * vdd), ratio, fits, period, clock_tree)
     at_edge = slip_count(frequency(fits, band, VEDGE_HI * vdd), ratio, fits, period, clock_tree)
-    code, fail = icp_code(at_edge - at_vcal, gain_constant)
-    return {"slips_vcal": at_vcal, "slips_edge": at_edge, "slips": at_edge - at_vcal, "code": code, "fail": fail}
+    code, fail = icp_code(at_edge - at_low, gain_constant)
+    return {"slips_low": at_low, "slips_edge": at_edge, "slips": at_edge - at_low, "code": code, "fail": fail}
 
 
 def loop_gain(fits, band, ratio, code, period=1 / REFERENCE):
@@ -209,14 +284,15 @@ def loop_gain(fits, band, ratio, code, period=1 / REFERENCE):
     return current * fits["filter_r_ohm"][0] * gain(fits, band, vlock) / ratio / loop_equations.REFERENCE_GAIN
 
 
-def gain_table(paths, gain_constant=CAL_GAIN):
+def gain_table(paths, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
     rows = []
     for path in paths:
         fits = read_fits(path)
         for ratio in RATIOS:
-            band = nearest_band(fits, ratio)
-            result = expected(fits, band, ratio, gain_constant=gain_constant)
+            band = searched_band(fits, ratio)
+            result = expected(fits, band, ratio, gain_constant=gain_constant, low_tap=low_tap)
             rows.append({"fits": Path(path).name, "ratio": ratio, "band": band,
+                         "nearest": nearest_band(fits, ratio),
                          "g": loop_gain(fits, band, ratio, result["code"]), **result})
     return rows
 
@@ -225,17 +301,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="pump codes of the gain calibration and their loop gain")
     parser.add_argument("fits", nargs="+", type=Path)
     parser.add_argument("--gain", type=int, default=CAL_GAIN, help="CAL_GAIN to try")
+    parser.add_argument("--low-tap", choices=sorted(LOW_TAPS), default="vedge_lo",
+                        help="tap of the first count (vcal was the rule of 79c6ad9)")
     args = parser.parse_args(argv)
     try:
-        rows = gain_table(args.fits, args.gain)
+        rows = gain_table(args.fits, args.gain, LOW_TAPS[args.low_tap])
     except (OSError, CalibrationError) as error:
         print("calibration: %s" % error, file=sys.stderr)
         return 1
-    print("fits ratio band slips_vcal slips_edge slips code fail g")
+    print("fits ratio band nearest slips_low slips_edge slips code fail g")
     for row in rows:
-        print("%s %d %d %d %d %d %d %d %.3f" % (row["fits"], row["ratio"], row["band"], row["slips_vcal"],
-                                                row["slips_edge"], row["slips"], row["code"], row["fail"],
-                                                row["g"]))
+        print("%s %d %d %d %d %d %d %d %d %.3f" % (row["fits"], row["ratio"], row["band"], row["nearest"],
+                                                   row["slips_low"], row["slips_edge"], row["slips"], row["code"],
+                                                   row["fail"], row["g"]))
     spread = [row["g"] for row in rows]
     print("g from %.3f to %.3f" % (min(spread), max(spread)))
     return 0
