@@ -1,8 +1,9 @@
 module pll_ctrl_search #(
   parameter int PRESET_CYCLES      = 8,
-  // a tap 0.36 V from vcal takes 7.2 cycles at the amplifier's slew, and one from the other tap 14.4
+  // A tap 0.36 V from vcal takes 7.2 cycles at the amplifier's slew, and one from the other tap
+  // 14.4. The gain steps allow twice that, so that their counts also start settled at 100 MHz.
   parameter int EDGE_PRESET_CYCLES = 12,
-  parameter int GAIN_PRESET_CYCLES = 24,
+  parameter int GAIN_PRESET_CYCLES = 32,
   parameter int PRESET_LIMIT       = 48,
   parameter int RACE_CYCLES        = 38,
   parameter int SLIP_CYCLES        = 128,
