@@ -132,8 +132,8 @@ jitter: setup
 .PHONY: gain-table logic
 
 gain-table:
-	$(PYTHON) benches/pllbench/calibration.py tests/cases/fits_tt.txt tests/cases/fits_slow.txt \
-		tests/cases/fits_fast.txt
+	$(PYTHON) benches/pllbench/calibration.py tests/cases/fits_b93bd50_tt.txt tests/cases/fits_b93bd50_slow.txt \
+		tests/cases/fits_b93bd50_fast.txt
 
 logic: setup
 	signoff sim signoff/pll.toml logic

@@ -209,7 +209,7 @@ Modes
 Reset holds bias_start high for BIAS_START_CYCLES, then holds the rest of
 RESET_CYCLES with bias_start low. A cold start then searches and calibrates
 N = 16, 20 and 24 in turn and acquires the requested ratio through the
-preset path, about 1980 cycles (40 us) after reset.
+preset path, about 2110 cycles (42 us) after reset.
 
 In acquire the pump is enabled two cycles after run, once the wake flop has
 passed run to the ring. Lock is counted once the synchronisers have been
@@ -292,37 +292,55 @@ Gain calibration
 ----------------
 
 The chosen band, an end code included, is then calibrated for the pump
-code of its ratio. With the ring stopped, the filter is preset to vcal and then the
-ring runs for 132 cycles with the filter held there. The cycle slips of fb
-against ref are counted over 128 of them, from the first sample that can
-show the race. A sample with dn alone after one without it counts +1 (fb
-has gained a cycle), and one with up alone after one without it counts -1.
-A sample with both high lies inside the detector's reset pulse and counts
-as neither. The same count is made with the filter preset to vedge_hi. The
-difference D of the two counts is 128 (f(vedge_hi) - f(vcal)) / (N fref),
-so it measures the band's secant gain over the 0.2 vdd between the taps
-relative to N.
+code of its ratio. With the ring stopped, the filter is preset to vedge_lo,
+and then the ring runs for 132 cycles with the filter held there. The cycle
+slips of fb against ref are counted over 128 of them, from the first sample
+that can show the race. A sample with dn alone after one without it counts
++1 (fb has gained a cycle), and one with up alone after one without it
+counts -1. A sample with both high lies inside the detector's reset pulse
+and counts as neither. The same count is then made with the filter preset
+to vedge_hi. The difference D of the two counts is 128 (f(vedge_hi) -
+f(vedge_lo)) / (N fref), so it measures the band's secant gain over the
+0.4 vdd between the edge taps relative to N.
 
-The pump code is CAL_GAIN / D rounded, with CAL_GAIN = 159 in
+Both presets last 32 cycles. The amplifier needs 14.4 cycles for the 0.72 V
+between the edge taps, which the filter crosses before the second count,
+and before the first count too when band 0 has raced at vedge_hi. Twice
+that time keeps the counts settled at a 100 MHz reference as well.
+
+The pump code is CAL_GAIN / D rounded, with CAL_GAIN = 289 in
 pll_ctrl_search. It is the code for g = 1.15 against the loop gain of
-100 uA x 7.0 kohm x 450 MHz/V / 24 at g = 1, with the taps 0.36 V apart at
-1.8 V, 12.5 uA a code and a secant equal to the local slope (a factor of
-1.0). N drops out, because D and the loop gain both scale with K/N. Icp R
-of the pump follows vdd as the tap difference does, so vdd drops out too on
-silicon. A D whose code would lie above 15 (D of 10 or less, a flat band or
-a count of the wrong sign) keeps code 15 and sets cal_fail, and one whose
-code would lie under 1 keeps code 1 and sets cal_fail. The code is written
-to the ratio's pump code register, and D to the slip count register. A
-count can't pass 64, one slip every second sample, so the calibration never
-sets code 1 and sets code 2 only at that limit.
+100 uA x 7.0 kohm x 450 MHz/V / 24 at g = 1, with the edge taps 0.72 V
+apart at 1.8 V, 12.5 uA a code and a secant of 0.91 times the slope at the
+lock voltage. N drops out, because D and the loop gain both scale with K/N.
+Icp R of the pump follows vdd as the tap difference does, so vdd drops out
+too on silicon. A D whose code would lie above 15 (D of 18 or less, a flat
+band or a count of the wrong sign) keeps code 15 and sets cal_fail. The
+code is written to the ratio's pump code register, and D to the slip count
+register. A count can't pass 64, one slip every second sample, so D stays
+under 129 and the code at 2 or more. The rule's other limit, code 1 with
+cal_fail, would need a D of 578.
 
-The calibration adds 284 cycles to the search of each ratio. A copy of the
-rule, and of the count on the model's detector, is kept in
-benches/pllbench/calibration.py, whose tests read CAL_GAIN from the RTL and
-compare the code for every D from -256 to 255 with pll_ctrl_gain in Icarus.
-``make gain-table`` on a861d85 printed the calibration and g of each ratio
-on the tt, slow and fast fits of tests/cases. The logic bench's
-calibrations on the same fits agree with it at every clock-tree delay.
+The secant factor comes from the ring's tuning curve, which is steepest
+near 0.7 V and flattens toward both edge taps, while the loops lock between
+0.83 and 0.98 V. On the model's fits of the extracted ring, the secant from
+vedge_lo to vedge_hi lies between 0.78 and 1.03 of the slope at the lock
+voltage over every corner and ratio, and 0.91 lies between them. The secant
+from vcal to vedge_hi, which the first calibration counted, lies between
+0.56 and 0.85 of that slope, and no single factor held g inside the usable
+range with it (Design failures, Control logic).
+
+The calibration adds 328 cycles to the search of each ratio. A copy of the
+rule, of the count on the model's detector and of the band search is kept
+in benches/pllbench/calibration.py. Its tests read CAL_GAIN and the
+search's constants from the RTL and compare the code for every D from -256
+to 255 with pll_ctrl_gain in Icarus. The table below was printed by
+``python3 benches/pllbench/calibration.py`` on commit 5bef2a1, given the
+copies in tests/cases of the model's fits that the sign-off run of b93bd50
+made on the extracted ring (fits_b93bd50_tt.txt, fits_b93bd50_slow.txt and
+fits_b93bd50_fast.txt), which ``make gain-table`` now reads. The band is
+the one that the search chooses, which is also the nearest band at vcal for
+every entry.
 
 .. list-table::
    :header-rows: 1
@@ -335,32 +353,35 @@ calibrations on the same fits agree with it at every clock-tree delay.
      - g
    * - tt
      - 16, 20, 24
-     - 16, 10, 6
-     - 27, 26, 25
-     - 6, 6, 6
-     - 1.175, 1.136, 1.073
+     - 14, 9, 5
+     - 46, 43, 43
+     - 6, 7, 7
+     - 1.082, 1.096, 1.071
    * - slow
      - 16, 20, 24
-     - 8, 3, 0
-     - 24, 21, 19
+     - 9, 5, 1
+     - 39, 38, 36
      - 7, 8, 8
-     - 1.267, 1.335, 1.197
+     - 1.252, 1.071, 1.332
    * - fast
      - 16, 20, 24
-     - 31, 23, 17
-     - 31, 29, 28
-     - 5, 5, 6
-     - 1.046, 1.004, 1.168
+     - 22, 15, 10
+     - 50, 50, 48
+     - 6, 6, 6
+     - 1.116, 1.108, 1.081
 
 g is taken with the fitted curve's slope at the lock voltage and the mean of
-the code's fitted up and down currents, and lies between 1.00 and 1.34. The
-tt code is one step under 1.15 at N = 24 (6.36 rounds to 6), and the slow
-file's 1.71 V shrinks the tap difference by 5 % where its pump currents
-stay those of 1.8 V, which raises its codes. These fits are straight lines,
-on which the secant equals the slope. The plan puts the transistor ring's
-secant from vcal to the edge at 0.64 to 0.77 of the local slope, and on such
-a curve the same constant gives 0.64 to 0.77 times the g above, so CAL_GAIN
-must be set again from the model bench's fitted curves before sign-off.
+the code's fitted up and down currents. It lies between 1.07 and 1.33,
+inside the usable 0.9 to 1.4, with a geometric mean of 1.13. The codes step
+by 14 to 17 % here, which sets most of the spread. A constant nearer 1.15
+on average is not available, because from 293 on slow N = 16 takes code 8
+and reaches 1.46. The logic bench's cases extracted_tt_20,
+extracted_slow_24 and extracted_fast_16 calibrate on the same fits, and
+every one of their calibrations equals the table's at 0, 250 and 500 ps. On
+the straight-line fits of tests/cases, whose secant equals the slope, the
+rule gives g from 0.97 to 1.17. g at the temperature crossings and for a
+loop searched at one temperature end and run at the other has not been
+taken on these codes.
 
 Parameters
 ----------
@@ -413,9 +434,12 @@ of 2 µs is 100 cycles of 20 ns.
 
 The testbench prints every gain calibration with its ratio, band, reference
 period and clock-tree delay. The runner counts a failure for each of the
-vcal count, the difference, the code and the range flag that differs from
-benches/pllbench/calibration.py on the case's fits, which emulates the
-model's detector edge by edge, and for a case that printed no calibration.
+band, the count at vedge_lo, the difference, the code and the range flag
+that differs from benches/pllbench/calibration.py on the case's fits, which
+emulates the search and the model's detector edge by edge, and for a case
+that printed no calibration. The fits files of the bench carry
+lockwin_clear_s, the clear delay of late, which this model accepts without
+reading it.
 At the end of every case the testbench reads registers 0x05 to 0x08
 through the port and compares them with the calibrations and its own
 writes.
@@ -431,7 +455,7 @@ writes.
      - tt
      - cold start at each ratio, lock within 2500 cycles, cal_fail low, the
        nearest band for all three ratios
-     - pass, lock after 1974 to 1978 cycles (39.5 us)
+     - pass, lock after 2106 to 2110 cycles (42.1 to 42.2 us)
    * - rate_changes
      - tt
      - all six rate changes in turn, each through a preset of 5 cycles,
@@ -441,15 +465,15 @@ writes.
      - tt
      - standby of 200, 2^16 - 1 and 2^16 + 1 cycles, wake without, without
        and with the preset path, relock within 2 µs, a preset of 5 cycles
-     - pass, relock after 24, 68 and 30 to 31 cycles (0.48, 1.36 and 0.62
-       us). The tt fits' leakage of 9 nA moves vctrl by 0.2 V in 2^16
-       cycles, against the 30 mV that the count is set for, which slows
+     - pass, relock after 24, 68 and 30 to 31 cycles (0.48, 1.36 and 0.60
+       to 0.62 us). The tt fits' leakage of 9 nA moves vctrl by 0.2 V in
+       2^16 cycles, against the 30 mV that the count is set for, which slows
        standby_under
    * - ref_jump_5ns
      - tt
      - a 5 ns jump of the reference while locked, loss within 12 cycles,
        relock after a new search with cal_fail low
-     - pass, relock 550 to 551 cycles after the jump
+     - pass, relock 594 to 595 cycles after the jump
    * - unreachable
      - tt
      - a 100 MHz reference at N = 24 asks 2.4 GHz of band 0, cal_fail set,
@@ -459,7 +483,7 @@ writes.
      - pass
    * - gain_low
      - gain_low
-     - every band's slope cut to a quarter about vcal, so that D is 6 or 7
+     - every band's slope cut to a quarter about vcal, so that D is 12 to 14
        and needs a code above 15. cal_fail set, code 15 for all three
        ratios, loop closed
      - pass
@@ -481,12 +505,19 @@ writes.
      - tt
      - vctrl clamped at 1.8 V or 0 V while locked (the filter's bench hook),
        loss within 8 cycles, relock after release
-     - pass, loss after 7 cycles, lock 564 to 566 cycles after the release
+     - pass, loss after 7 cycles, lock 608 to 610 cycles after the release
    * - slow_fits_24, fast_fits_16
      - slow, fast
      - band 0 at vcal 2.6 % under 1.2 GHz at N = 24, band 31 above 800 MHz
        at N = 16, both locking with cal_fail low on the nearest band
      - pass
+   * - extracted_tt_20, extracted_slow_24, extracted_fast_16
+     - b93bd50_tt, b93bd50_slow, b93bd50_fast
+     - cold start on the model's fits of the extracted ring from the
+       sign-off run of b93bd50, lock at N = 20, 24 and 16 within 2500
+       cycles, cal_fail low, the nearest band for all three ratios
+     - pass, lock after 2104 to 2115 cycles, the calibrations of the gain
+       table at every delay
    * - neighbours
      - neighbours
      - bands at -3.0 % and +6.1 % of 1.2 GHz at vcal, the -3.0 % band chosen
@@ -516,7 +547,7 @@ writes.
      - standby, a rate change to N = 16 and a reset, each arriving 600
        cycles into the cold search, then lock at the requested ratio on the
        nearest bands
-     - pass, lock after 1591 to 1593, 1374 to 1377 and 1976 to 1978 cycles
+     - pass, lock after 1723 to 1725, 1507 to 1509 and 2108 to 2110 cycles
 
 The reset test benches/logic/pll_ctrl_reset_tb.sv drives random register
 traffic and core inputs from a fixed seed, asserts rst_n once from power-up
@@ -525,15 +556,16 @@ unknown (x or z) at any change or clock edge from the first edge of reset
 on.
 
 The result column comes from ``python3 benches/logic/run_logic.py`` on
-commit a861d85, on the model, outside sign-off. It printed failures = 0,
+commit 5bef2a1, on the model, outside sign-off. It printed failures = 0,
 cal_fail_flagged = 1 and unknown_outputs = 0, and the same three figures
-at each of 0, 250 and 500 ps, in 628 s of CPU for the reset test and 75
+at each of 0, 250 and 500 ps, in 665 s of CPU for the reset test and 84
 case runs. Where a figure differs between the delays, the range is given.
 The sign-off run of ``.ci/run`` has not been made on this logic. Yosys
-(``read_slang`` and ``synth -top pll_ctrl``) synthesises the RTL of the same
-commit to 2715 generic cells, of which 234 are flops, with no warning from
-the SystemVerilog front end and no latch. The stock flow has not been run on
-it.
+(``read_slang`` and ``synth -top pll_ctrl``) synthesised the RTL of commit
+a861d85 to 2715 generic cells, of which 234 are flops, with no warning from
+the SystemVerilog front end and no latch. The synthesis has not been
+repeated on the calibration from vedge_lo, and the stock flow has not been
+run.
 
 Planted fault
 -------------

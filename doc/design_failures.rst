@@ -701,3 +701,36 @@ Unreachable case checked before its second search ended
    the model's bias 0.3 % low. The case now holds reset for 4 us and checks
    after 5000 cycles. Run: ``run_logic.py --clock-tree-ps 0`` on the
    calibration's first build.
+
+Gain constant set on straight-line fits
+   CAL_GAIN = 159 of 79c6ad9 was set on the fits of tests/cases, whose band
+   curves are straight lines. On the model's fits of the extracted ring from
+   the sign-off run of b93bd50, the same rule gave g from 1.29 to 1.99, with
+   1.99 at slow N = 16 and 24. The ring's curve flattens above vcal, so the
+   secant from vcal to vedge_hi lies between 0.56 and 0.85 of the slope at
+   the lock voltage. Run: ``python3 benches/pllbench/calibration.py
+   --low-tap vcal --gain 159`` on the copies of those fits in tests/cases.
+
+No constant for the counts at vcal and vedge_hi
+   With one secant factor for the counts at vcal and vedge_hi, no CAL_GAIN
+   held g within 0.9 to 1.4. The secant ratio spreads by 1.52 over corners
+   and ratios, which leaves no room for the code steps of 12 to 20 % at
+   codes 5 to 8. The best constants, 100 to 110 (a factor of 0.63 to
+   0.69), gave g from 0.897 at fast N = 24 to 1.332 at slow N = 24, and 116
+   to 121 gave 0.920 to 1.489. The counts are now made at vedge_lo and
+   vedge_hi, whose secant lies between 0.78 and 1.03 of the slope. A factor
+   of 0.91 (CAL_GAIN = 289) gives g from 1.071 to 1.332, and every constant
+   from 265 to 292 holds the window. Run: the command above with ``--gain
+   105`` and ``--gain 118``, and without ``--low-tap`` for the new rule.
+
+Gain preset too short at a 100 MHz reference
+   With the two gain presets at 24 cycles, the logic bench's unreachable
+   case (100 MHz reference) counted -38 slips at vedge_lo for N = 24 where
+   the Python copy gave -36. After the edge race of band 0 at vedge_hi, the
+   amplifier needs 288 ns for the 0.72 V down to vedge_lo, so 24 cycles of
+   10 ns left it slewing as the count began. Near 45 % slow the count does
+   not follow the frequency monotonically, and the short slew moved it by
+   2. Both presets now last 32 cycles. Run: ``python3
+   benches/logic/run_logic.py`` on 3db73d7, stopped after that failure, and
+   ``run_logic.py unreachable`` at the three delays on the change committed
+   as 5bef2a1.

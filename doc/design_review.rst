@@ -376,12 +376,14 @@ Review of the logic, model and corners
        to 0.89 at slow and 1.30 to 1.87 at fast).
      - serious
      - The fallback of the finding, as finding 41 fixes it: pll_ctrl
-       measures K of the chosen band by slip counts at vcal and vedge_hi
-       and sets the ratio's pump code for g = 1.15.
-     - Logic bench, every calibration checked against the Python copy of
-       the rule on the case's fits. g of 1.00 to 1.34 on the tt, slow and
-       fast fits of tests/cases (``make gain-table``). The model bench
-       still prints g with the table's codes.
+       measures K of the chosen band by slip counts at vedge_lo and
+       vedge_hi and sets the ratio's pump code for g = 1.15, with a secant
+       factor of 0.91.
+     - Logic bench, every calibration and its band checked against the
+       Python copy of the search and the rule on the case's fits, with
+       three cases on the extracted ring's fits of the sign-off run of
+       b93bd50. g of 1.07 to 1.33 on those fits (``make gain-table``). The
+       model bench still prints g with the table's codes.
    * - 31
      - The band search prefers the faster band, because the first fb edge
        trails by the wake latency.
