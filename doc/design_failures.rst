@@ -684,3 +684,54 @@ Preset one cycle long after a changed band code
    for 6 cycles where 5 were wanted (registers case), because the band's
    update in the first preset cycle restarted the count. Only a change of
    ratio restarts it now.
+
+Slip counted twice inside the reset pulse
+   The first copy of the slip count in benches/pllbench/calibration.py
+   counted rising dn samples less rising up samples. For band 0 of the slow
+   fits at N = 24 (-2.6 % at vcal) it gave -1 where fb loses three cycles,
+   because two samples fell inside the detector's reset pulse with up and
+   dn both high and each also counted as a dn slip. The count, in Python
+   and in pll_ctrl_search, takes up alone and dn alone only.
+
+Unreachable case checked before its second search ended
+   With the gain calibration the cold search takes about 1980 cycles, so
+   the unreachable case's check at 2500 cycles came inside the search that
+   follows the first acquire time-out, and failed on a loop not yet closed.
+   Its first calibration at N = 16 also counted one slip more than the
+   Python copy, because at twice the reference rate the reset count leaves
+   the model's bias 0.3 % low. The case now holds reset for 4 us and checks
+   after 5000 cycles. Run: ``run_logic.py --clock-tree-ps 0`` on the
+   calibration's first build.
+
+Gain constant set on straight-line fits
+   CAL_GAIN = 159 of 79c6ad9 was set on the fits of tests/cases, whose band
+   curves are straight lines. On the model's fits of the extracted ring from
+   the sign-off run of b93bd50, the same rule gave g from 1.29 to 1.99, with
+   1.99 at slow N = 16 and 24. The ring's curve flattens above vcal, so the
+   secant from vcal to vedge_hi lies between 0.56 and 0.85 of the slope at
+   the lock voltage. Run: ``python3 benches/pllbench/calibration.py
+   --low-tap vcal --gain 159`` on the copies of those fits in tests/cases.
+
+No constant for the counts at vcal and vedge_hi
+   With one secant factor for the counts at vcal and vedge_hi, no CAL_GAIN
+   held g within 0.9 to 1.4. The secant ratio spreads by 1.52 over corners
+   and ratios, which leaves no room for the code steps of 12 to 20 % at
+   codes 5 to 8. The best constants, 100 to 110 (a factor of 0.63 to
+   0.69), gave g from 0.897 at fast N = 24 to 1.332 at slow N = 24, and 116
+   to 121 gave 0.920 to 1.489. The counts are now made at vedge_lo and
+   vedge_hi, whose secant lies between 0.78 and 1.03 of the slope. A factor
+   of 0.91 (CAL_GAIN = 289) gives g from 1.071 to 1.332, and every constant
+   from 265 to 292 holds the window. Run: the command above with ``--gain
+   105`` and ``--gain 118``, and without ``--low-tap`` for the new rule.
+
+Gain preset too short at a 100 MHz reference
+   With the two gain presets at 24 cycles, the logic bench's unreachable
+   case (100 MHz reference) counted -38 slips at vedge_lo for N = 24 where
+   the Python copy gave -36. After the edge race of band 0 at vedge_hi, the
+   amplifier needs 288 ns for the 0.72 V down to vedge_lo, so 24 cycles of
+   10 ns left it slewing as the count began. Near 45 % slow the count does
+   not follow the frequency monotonically, and the short slew moved it by
+   2. Both presets now last 32 cycles. Run: ``python3
+   benches/logic/run_logic.py`` on 3db73d7, stopped after that failure, and
+   ``run_logic.py unreachable`` at the three delays on the change committed
+   as 5bef2a1.

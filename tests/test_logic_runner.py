@@ -150,3 +150,43 @@ def test_named_cases_print_their_verdict_and_fail_on_any_miss(monkeypatch, capsy
     monkeypatch.setattr(run_logic, "run", lambda work, only, delays: (results, unknown))
     assert run_logic.main(["--work", str(tmp_path), "--clock-tree-ps", "0", "cold_16"]) == status
     assert capsys.readouterr().out.strip() == line
+
+
+def tt_fits():
+    return run_logic.calibration.read_fits(CASES / "fits_tt.txt")
+
+
+def test_calibrations_agreeing_with_the_python_rule():
+    case = run_logic.parse_case(read("logic_case_calibrated.txt"), "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (0, 0)
+
+
+def test_calibration_mismatch_counts():
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code 7")
+    assert run_logic.parse_case(text, "cold_24", 0, tt_fits()).calibration_errors == 1
+    text = read("logic_case_calibrated.txt").replace("slips_low -27 slips 54", "slips_low -26 slips 53")
+    case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (2, 2)
+
+
+def test_band_other_than_the_python_search_counts():
+    # band 7 is not the search's choice, and its counts at the taps are -30 and 17
+    text = read("logic_case_calibrated.txt").replace("ratio 24 band 6 ", "ratio 24 band 7 ")
+    case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
+    assert (case.calibration_errors, case.total) == (3, 3)
+
+
+def test_calibration_at_another_clock_tree_delay_fails():
+    with pytest.raises(BenchError, match="out of range"):
+        run_logic.parse_case(read("logic_case_calibrated.txt"), "cold_24", 250, tt_fits())
+
+
+def test_garbled_calibration_line_fails():
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code x")
+    with pytest.raises(BenchError, match="garbled calibration"):
+        run_logic.parse_case(text, "cold_24", 0, tt_fits())
+
+
+def test_case_without_calibration_fails():
+    case = run_logic.parse_case(read("logic_case_good.txt"), "cold_24", 0, tt_fits())
+    assert case.calibration_errors == 1 and case.total == 1
