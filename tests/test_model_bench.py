@@ -131,6 +131,7 @@ def test_margin_of_the_planning_loop(tmp_path):
     assert figures["pm_n24_deg"] == pytest.approx(expected, abs=1e-6)
     assert figures["g_n24"] == pytest.approx(1.0, rel=1e-9)
     assert figures["g_n16"] == pytest.approx(1.5, rel=1e-9)
+    assert (figures["gain_min"], figures["gain_max"]) == (figures["g_n24"], figures["g_n16"])
     assert figures["vlock_n24_v"] == pytest.approx(0.85)
     assert figures["vlock_n16_v"] == pytest.approx(0.85)
     assert loops[24].phase_margin() == pytest.approx(expected)
@@ -145,6 +146,7 @@ def test_margin_follows_the_code_and_the_band(tmp_path):
     assert low["g_n24"] == pytest.approx(0.5, rel=1e-9)
     assert high["g_n24"] == pytest.approx(2.0, rel=1e-9)
     assert high["g_n20"] == pytest.approx(1.2, rel=1e-9)
+    assert high["gain_max"] == pytest.approx(2.0, rel=1e-9) and low["gain_min"] == pytest.approx(0.5, rel=1e-9)
     assert low["pm_n24_deg"] == pytest.approx(loop_equations.with_gain(loop_equations.PLAN, 0.5).phase_margin())
 
 

@@ -61,6 +61,8 @@ def margins(values, voltages, curves, bands, codes):
             "icp_code_n%d" % ratio: code,
             "vlock_n%d_v" % ratio: vlock,
         })
+    gains = [figures["g_n%d" % ratio] for ratio in RATIOS]
+    figures.update({"gain_min": min(gains), "gain_max": max(gains)})
     return figures, loops
 
 
