@@ -369,8 +369,8 @@ Review of the logic, model and corners
        to their ring node, and the loop bench's stand-in no longer needs a
        drift. The settling run steps 2 ns of each sign from the band and
        pump code that pll_ctrl's cold search picks around the model on the
-       corner's fits, and the model's step does the same. A centred g
-       comes with the gain calibration, which is not built yet.
+       corner's fits, and the model's step does the same. g is centred by
+       the gain calibration (rows 30 and 41).
      - drift bench, rows drift_after_run and drift_phase at tt, slow and
        fast. Loop bench rows settling, static_error and model_agreement on
        the worse sign at every corner; model bench rows on the worse sign.
@@ -386,7 +386,8 @@ Review of the logic, model and corners
        Python copy of the search and the rule on the case's fits, with
        three cases on the extracted ring's fits of the sign-off run of
        b93bd50. g of 1.07 to 1.33 on those fits (``make gain-table``). The
-       model bench still prints g with the table's codes.
+       model bench prints g and the margin of each ratio with the codes the
+       logic chose, under rows loop_gain_min and loop_gain_max.
    * - 31
      - The band search prefers the faster band, because the first fb edge
        trails by the wake latency.
@@ -413,12 +414,13 @@ Review of the logic, model and corners
      - serious (stretch row)
      - In pll_ctrl: the long-standby preset only after 2^16 cycles
        (finding 42), a 5-cycle preset from inside the taps (finding 43) and
-       the nearer band (finding 31). g from the gain calibration (findings
-       30 and 41) is not built yet.
+       the nearer band (finding 31), and g from the gain calibration
+       (findings 30 and 41).
      - Rows relock_standby and relock_rate with their stretch rows printed.
-       At slow the worst relock is still 1.13 us (the 50 ms standby: 0.23 us
-       of preset, 0.53 us acquiring, 0.37 us of lock count), over the 1 us
-       stretch figure and within the 2 us limit.
+       In the CI run of 1fcaf85 every relock is within 1 us: 0.95, 0.85 and
+       0.81 us at tt, slow and fast at worst, and at tt 0.15 us of preset,
+       0.43 us acquiring and 0.37 us of lock count. Before the calibration
+       (CI run of 29fd50c) slow gave 1.13 us after the 50 ms standby.
    * - 34
      - Random jitter of 24.9 ps at tt. The ring's whole current passed
        through references of 0.5 to 1.4 um2 after the fixed-plus-tuning sum.

@@ -38,13 +38,13 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
 | pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, model_agreement, loop_count_min, loop_count_max, loop_correction_sign |
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, gain calibration of the pump code, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
-| loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, model_bias_wait) |
+| loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, loop_gain_min, loop_gain_max, model_bias_wait) |
 
 The loop model, its runner and tests are in model/, with the jitter budget and the loop equations beside them. The model bench fits the model at each corner from the blocks' own simulations (benches/pllbench/fits.py) and runs pll_ctrl around it. Four planted faults (tests/faults/) must each fail an item: the filter resistor halved fails filter_margin_plan (the filter bench's phase margin in the plan's loop), the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails the logic bench's cold searches of the three ratios (an own test), and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml. The ring and its bank are drawn in Magic (doc/ring_layout.rst), and `make layout` writes their GDS and extracted netlists under build/. The stock flow is not built yet. signoff/pending lists them with every row not yet met.
 
 ## Results
 
-The figures in this table come from one run of `.ci/run` on a clean clone of commit 29fd50c, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the band and pump code that pll_ctrl's search picks around the model on the corner's fits, once with fb leading by 2 ns and once lagging by 2 ns and judged on the worse, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
+The figures in this table come from one run of `.ci/run` on a clean clone of commit 1fcaf85, which ran `signoff run` on signoff/pll.toml and signoff/ring.toml. The ring and its three banks are simulated from the sign-off's extraction of their layout (capacitance only), and every other block from its schematic, so a row marked "extracted" stands on the drawn ring. The loop rows come from the loop bench: the settling run at N = 24 for 100 reference cycles from the band and pump code that pll_ctrl's search picks around the model on the corner's fits, once with fb leading by 2 ns and once lagging by 2 ns and judged on the worse, with the oscillator and both dividers as rate stand-ins fitted in the same run on the extracted ring and every other block on transistors, then ten transistor cycles started in lock for power, the count and the sign of the correction. Lock is counted from late as the logic samples it. The drift rows come from the drift bench, which wakes the oscillator group after a standby of any length and judges its frequency and phase against its final frequency. The model rows come from the real-number model on block fits measured in the same run, with pll_ctrl's RTL around it. The sign-off prints them as "on the schematic" because the model's own cell, the filter, is not drawn, but its oscillator fits come from the extracted ring. A row marked "project" is one of the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -61,10 +61,10 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Phase gathered from run to 2 us after a wake (ns), extracted, project | at most 0.1 | 0.027 | 0.033 | 0.020 | drift |
 | Bias current over -40 to 125 C, worst deviation (%), project | at most 5 | 3.54 | 3.26 | 3.82 | bias |
 | Tail current error at the end of reset (%), project | at most 1 | 0.025 | 0.007 (−40 °C: 0.38) | 0.033 | bias |
-| Cycles locked at the end of the run | at least 16 | 96 | 96 | 96 | loop |
-| Settling of a 2 ns step to 100 ps, worse sign (cycles) | at most 40 | 31 | 37 | 26 | loop |
-| Static phase error, cycles 91 to 100, worse sign (ps) | at most 150 | 26.0 | 32.4 | 17.3 | loop |
-| Model against the settling run, over 40 cycles, worse sign (% of the step) | at most 20 | 4.0 | 4.9 | 2.2 | loop |
+| Cycles locked at the end of the run, worse sign | at least 16 | 96 | 97 | 96 | loop |
+| Settling of a 2 ns step to 100 ps, worse sign (cycles) | at most 40 | 31 | 28 | 29 | loop |
+| Static phase error, cycles 91 to 100, worse sign (ps) | at most 150 | 26.0 | 25.8 | 17.8 | loop |
+| Model against the settling run, over 40 cycles, worse sign (% of the step) | at most 20 | 4.0 | 4.2 | 1.8 | loop |
 | Ring periods per reference cycle, project | exactly 24 | 24 | 24 | 24 | loop |
 | Power at 1.2 GHz with 200 fF (mW) | at most 14 at tt | 9.23 |  |  | loop |
 | Static phase error with mismatch, worst of 8 samples (ps) | at most 150 | 36.5 |  |  | pump |
@@ -72,24 +72,24 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 | Pump gain, lagging / leading side (% of Icp), project | 95 to 105 | 99.5 / 99.9 | 102.1 / 102.5 | 99.0 / 96.9 | pump |
 | Lock window, fb leading / lagging (ns), project | 0.4 to 1.0 | 0.567 / 0.610 | 0.810 / 0.865 | 0.416 / 0.452 | lockwin |
 | Detector reset pulse, narrower / wider (ps), project | 150 to 300 | 209 / 222 | 266 / 284 (−40 °C: 307 / 326, missed) | 169 / 181 | pfd |
-| Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 60.4 / 61.7 / 61.8 | 59.2 / 62.9 / 62.2 | 58.7 / 60.0 / 60.2 | model |
+| Phase margin at N = 16 / 20 / 24 (degrees), model | at least 55 | 61.7 / 61.7 / 61.8 | 59.2 / 61.3 / 58.3 | 60.7 / 60.7 / 60.8 | model |
 | Filter's phase margin at N = 24 in the plan's loop (degrees), project | at least 55 | 62.2 | 59.9 | 60.6 | filter |
-| Loop gain g at N = 16 / 20 / 24, model | printed | 1.26 / 1.10 / 1.07 | 1.25 / 0.92 / 0.98 | 1.51 / 1.29 / 1.25 | model |
-| Relock after standby, worst case (us), model | at most 2 | 0.83 | 1.13 | 0.73 | model |
-| Relock after a rate change, worst of six (us), model | at most 2 | 0.87 | 1.05 | 0.77 | model |
+| Loop gain g at N = 16 / 20 / 24 with the calibrated pump codes, model, project rows loop_gain_min and loop_gain_max | 0.9 to 1.4 | 1.08 / 1.10 / 1.07 | 1.25 / 1.07 / 1.33 | 1.12 / 1.11 / 1.08 | model |
+| Relock after standby, worst case (us), model, stretch figure 1 | at most 2 | 0.91 | 0.81 | 0.77 | model |
+| Relock after a rate change, worst of six (us), model, stretch figure 1 | at most 2 | 0.95 | 0.85 | 0.81 | model |
 | Ratios locked after a cold start, model | 3 | 3 | 3 | 3 | model |
-| Settling judged on cycles 191 to 200 / 291 to 300, worse sign, model, project | equal | 33 / 33 | 38 / 38 | 27 / 27 | model |
+| Settling judged on cycles 191 to 200 / 291 to 300, worse sign, model, project | equal | 33 / 33 | 29 / 29 | 29 / 29 | model |
 | Settling of the step with the pump scaled to g = 0.9 / 1.4, worse sign (cycles), model, project | at most 40 | 37 / 27 | 40 / 28 | 33 / 25 | model |
-| Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 6.32 | 6.11 | 6.72 | model |
+| Integrated jitter 10 kHz to 25 MHz (ps), estimate | at most 12 | 6.32 | 5.21 | 7.39 | model |
 | Logic bench failures over every case at 0, 250 and 500 ps of clock-tree delay, cal_fail case flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 |  |  | logic |
 
 `signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.171 GHz at tt, slow and fast, in the same run. That bench simulates the extraction with every finger as its own device, and the other benches merge the parallel fingers (doc/ring_layout.rst). The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
 
-Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse stands in signoff/pending. The model judges settling against the final value of cycles 191 to 200 of a 300-cycle step of each sign, and its window row requires the same count against cycles 291 to 300 (doc/loop_model.rst). Relock after standby includes a 50 ms standby on the slow corner's fitted leakage, which is the worst relock there.
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse stands in signoff/pending. The model judges settling against the final value of cycles 191 to 200 of a 300-cycle step of each sign, and its window row requires the same count against cycles 291 to 300 (doc/loop_model.rst). Relock after standby includes a 50 ms standby on the slow corner's fitted leakage. With the gain calibration and the latency-fair search every relock is within the 1 us stretch figure; the worst, 0.95 us after a rate change at tt, is 0.15 us of preset, 0.43 us acquiring and 0.37 us of lock count.
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures on the drawn ring, beside the model's, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
-Time of each bench in the same run, all corners together, in minutes: vco 14.4, pump 19.7 (three corners and 8 mismatch samples at tt), lockwin 5.2, pfd 0.7, filter under 0.1, loop 48.9, drift 14.4, model 24.9, bias 1.0, logic 6.6. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 37 s of wall time, and the layout fault of signoff/ring.toml 3 s; each was caught. The whole `.ci/run` took 21.6 minutes on 8 cores and 139.9 minutes of CPU (8291 s user, 101 s system), within the 160 CPU minutes that CI is allowed. Against the run of b93bd50 (134.1), the loop bench's second step sign and its fits for the logic's band came to about 8 more minutes after the drift run was dropped, the logic bench's three clock delays to about 5 and the model's 300-cycle steps of both signs and the long-standby cases to about 2, while the search fault now runs a short own test instead of the whole logic bench. No 2-core run was made.
+Time of each bench in the same run, all corners together, in minutes: vco 15.0, pump 20.1 (three corners and 8 mismatch samples at tt), lockwin 4.7, pfd 0.6, filter under 0.1, loop 47.0, drift 13.6, model 22.9, bias 0.8, logic 10.1. Each is the sum of its run folders' wall times with one thread a run, on a machine fully loaded by the run, so it is close to the bench's CPU. The three planted faults of signoff/pll.toml then took 33 s of wall time, and the layout fault of signoff/ring.toml 2 s; each was caught. The whole `.ci/run` took 21.2 minutes on 8 cores and 138.3 minutes of CPU (8202 s user, 96 s system), within the 160 CPU minutes that CI is allowed. Against the run of b93bd50 (134.1), the loop bench's second step sign and its fits for the logic's band came to about 8 more minutes after the drift run was dropped, the logic bench's three clock delays and gain calibrations to about 8, and the model's 300-cycle steps of both signs and the long-standby cases to about 2, while the search fault now runs a short own test instead of the whole logic bench. No 2-core run was made.
 
 The plots in doc/ are at tt: the tuning curves of all 32 bands on the extracted ring and banks (doc/vco_tuning_tt.png, `make plots` on 85cf641, which gives the same tt figures as the sign-off run), the lock transient of the whole transistor loop on the drawn ring (doc/lock_transient_tt.png, `make loop CORNER=tt` on c0e2717), the layout of the ring and bank (doc/ring_layout.png, from the GDS of `make layout`) and the phase noise by source (doc/phase_noise_tt.png, an estimate, `make jitter` on ec14384 on the schematic ring, not run again).
 
@@ -114,7 +114,7 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
-| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the loop and model benches use, and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
+| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the pump bench, make jitter and make loop still use, and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
 
 ## Layout of the repository
 
