@@ -379,9 +379,47 @@ and reaches 1.46. The logic bench's cases extracted_tt_20,
 extracted_slow_24 and extracted_fast_16 calibrate on the same fits, and
 every one of their calibrations equals the table's at 0, 250 and 500 ps. On
 the straight-line fits of tests/cases, whose secant equals the slope, the
-rule gives g from 0.97 to 1.17. g at the temperature crossings and for a
-loop searched at one temperature end and run at the other has not been
-taken on these codes.
+rule gives g from 0.97 to 1.17.
+
+The model bench was run at the ends of each corner's temperature range on
+24a5a5e (``signoff sim signoff/pll.toml model --corner slow --at temp=-40``,
+``--corner fast --at temp=125 --at vdd=1.71``, and the corners' own 125 and
+-40 degrees), with the logic's cold search and calibration on each run's
+fits. The slow corner runs at 125 degrees and the fast one at -40. The
+model's g with the codes the logic chose at the same temperature is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - g at N = 16 / 20 / 24
+     - Phase margin (degrees)
+   * - ss, 1.71 V, -40 C (slow-cold crossing)
+     - 1.075 / 1.489 / 1.434
+     - 61.6 / 57.0 / 57.6
+   * - ss, 1.71 V, 125 C (slow)
+     - 1.252 / 1.071 / 1.332
+     - 59.2 / 61.3 / 58.3
+   * - ff, 1.89 V, -40 C (fast)
+     - 1.116 / 1.108 / 1.081
+     - 60.7 / 60.7 / 60.8
+   * - ff, 1.71 V, 125 C (fast-hot crossing)
+     - 1.098 / 1.375 / 1.079
+     - 61.2 / 59.7 / 61.2
+
+At the slow-cold crossing the secant of N = 20 and 24 reads low, and g
+passes 1.4 there, though the margins stay over 55 degrees. A loop searched
+at one temperature end and run at the other keeps its band and code while
+vctrl moves. g for the band and code chosen at one end, taken on the fits
+of the other end at the lock voltage (inside the window in every case),
+is 1.311 / 1.542 / 1.417 for slow searched cold and run hot, 0.838 /
+0.763 / 1.127 for slow searched hot and run cold, 0.560 / 0.558 / 0.547 for
+fast searched cold and run hot and 1.735 / 1.753 / 1.701 for fast searched
+hot and run cold. That is a shift of about two times at fast, where the
+plan expected 1.37. The loop equations on the plan's filter give 61.6
+degrees at g = 0.55 and 55.5 degrees at g = 1.75. The figures come from the
+model bench's own figures and from benches/pllbench/calibration.py's
+loop_gain on the fits files of these runs, which are not committed.
 
 Parameters
 ----------
