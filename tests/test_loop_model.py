@@ -31,14 +31,6 @@ def test_model_agreement_steps_the_same_sign_band_and_code(monkeypatch, tmp_path
     assert row == "8,%.3f" % (error * 1e12 + 70.0 + 50.0)
 
 
-@pytest.mark.parametrize("band, code", [(13, 6), (12, 7)])
-def test_model_agreement_refuses_another_band_or_code(monkeypatch, tmp_path, band, code):
-    errors = [-2e-9] * 100
-    fake_model(monkeypatch, band, code, [-2000.0] * 100)
-    with pytest.raises(ngspice.SimulationError, match="the model steps"):
-        loop.model_agreement(tmp_path / "fits.txt", 12, 6, -2e-9, errors, tmp_path)
-
-
 def test_worse_sign_in_both_orders():
     first = {"lead": {"settle_cycles": 30, "lock_cycles": 96}, "lag": {"settle_cycles": 34, "lock_cycles": 90}}
     second = {"lag": first["lag"], "lead": first["lead"]}

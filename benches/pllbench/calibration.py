@@ -102,23 +102,23 @@ def read_fits(path):
     return values
 
 
-def frequency(fits, band, v):
-    """Band frequency at v, piecewise linear with the end segments extended, as the model reads it."""
+def segment(fits, band, v):
+    """Grid index of the curve segment that holds v, the end segments extended, and the curve."""
     grid = fits["osc_grid_v"]
-    curve = fits["osc_band_%d_hz" % band]
     index = 0
     while index < len(grid) - 2 and v > grid[index + 1]:
         index += 1
-    f = curve[index] + (curve[index + 1] - curve[index]) * (v - grid[index]) / (grid[index + 1] - grid[index])
-    return max(f, 0.0)
+    return index, grid, fits["osc_band_%d_hz" % band]
+
+
+def frequency(fits, band, v):
+    """Band frequency at v, piecewise linear with the end segments extended, as the model reads it."""
+    index, grid, curve = segment(fits, band, v)
+    return max(curve[index] + gain(fits, band, v) * (v - grid[index]), 0.0)
 
 
 def gain(fits, band, v):
-    grid = fits["osc_grid_v"]
-    curve = fits["osc_band_%d_hz" % band]
-    index = 0
-    while index < len(grid) - 2 and v > grid[index + 1]:
-        index += 1
+    index, grid, curve = segment(fits, band, v)
     return (curve[index + 1] - curve[index]) / (grid[index + 1] - grid[index])
 
 

@@ -16,8 +16,6 @@ import run_model  # noqa: E402
 REFERENCE = 50e6
 RATIOS = (16, 20, 24)
 USABLE_GAIN = (0.9, 1.4)
-RELOCK_BENCH = ngspice.project_root() / "model" / "bench" / "tb_relock.sv"
-RTL = ngspice.project_root() / "rtl"
 
 # the budget's ISF from 20 kicks 3 periods apart and a sensitivity run of 10 cycles, where make jitter
 # takes 48 kicks 5 apart and 40 cycles; at tt the figure moved from 24.94 to 25.09 ps
@@ -160,8 +158,7 @@ def codes_of(runs):
 
 
 def relock_runs(fits_path, work, leak_standby=True):
-    binary = run_model.compile_bench(RELOCK_BENCH, Path(work) / "tb_relock.vvp",
-                                     extra=sorted(RTL.glob("pll_ctrl*.sv")), include=[RTL])
+    binary = loop.relock_bench(work)
     runs = {}
     for ratio, code in ((20, 1), (24, 2)):
         runs["cold_n%d" % ratio] = run_model.run(binary, fits_path, ["+case=cold", "+ratio=%d" % code])[0]
