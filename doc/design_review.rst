@@ -500,8 +500,8 @@ Review of the plan revised after the logic, model and corners
      - serious
      - The integral of the relative frequency error from run to 2 us is
        bounded under 0.1 ns.
-     - drift bench, row drift_phase at tt, slow and fast. Settling on both
-       signs is not built yet.
+     - drift bench, row drift_phase at tt, slow and fast, and the loop
+       bench's settling on both signs (row 29).
    * - 41
      - A pump table indexed by band offset reads temperature as process.
      - serious

@@ -879,29 +879,11 @@ instead, so a wrong resistor moves both the crossover and the zero, as it
 does in the loop.
 
 ``signoff sim signoff/pll.toml filter --corner CORNER`` on the schematic
-filter, in a clean tree and in a copy with the patch applied (working tree
-of 42058a2 with the filter bench added), gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - R (ohm), clean / patched
-     - g in the plan's loop
-     - Margin (deg), clean / patched
-   * - tt
-     - 7000 / 3639
-     - 1.00 / 0.52
-     - 62.2 / 50.7
-   * - slow
-     - 8376 / 4346
-     - 1.20 / 0.62
-     - 59.9 / 57.9
-   * - fast
-     - 5852 / 3047
-     - 0.84 / 0.44
-     - 60.6 / 42.3
-
-The row fails at tt and fast with the patch, so the fault is caught; at
-slow the kit's resistor comes out 20 % above tt and the patched margin stays
+filter, in a copy with the patch applied (working tree of 42058a2 with the
+filter bench added), measured the resistor at 3639, 4346 and 3047 ohm at
+tt, slow and fast, a loop gain of 0.52, 0.62 and 0.44 in the plan's loop,
+and margins of 50.7, 57.9 and 42.3 degrees. The clean figures are the
+README table's row for the filter's phase margin. The row fails at tt and
+fast with the patch, so the fault is caught; at slow the kit's resistor
+comes out 20 % above tt and the patched margin stays
 over 55. Each run took about a second of CPU.
