@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff results layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
@@ -56,6 +56,12 @@ build/gds/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@ || { tail -20 build/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+# results table of the datasheet and README from the last sign-off run, named by RUN
+RUN ?=
+results:
+	@test -n "$(RUN)" || { echo "results: give RUN, the run that made build/signoff (e.g. RUN='.ci/run on abc1234')" >&2; exit 1; }
+	cd benches && $(PYTHON) -m pllbench.results --run "$(RUN)"
 
 # tests: unit tests of the measurements, then the whole sign-off of every configuration
 test: setup unit layout signoff

@@ -50,202 +50,13 @@ port are taken to be synchronous to ref_clk.
      - rtl/pll_ctrl_reset_sync.sv
      - reset synchroniser
 
-Ports
------
+Ports, registers and modes
+--------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Content
-   * - ref_clk
-     - in
-     - 50 MHz reference, the logic's only clock
-   * - rst_n
-     - in
-     - reset, asserted low asynchronously, released synchronously
-   * - standby
-     - in
-     - standby request, combined with the control register's standby bit
-   * - ratio[1:0]
-     - in
-     - 0, 1 and 2 select N = 16, 20 and 24, and 3 is reserved
-   * - addr[4:0], wdata[7:0], we
-     - in
-     - register write port, written on the rising edge of ref_clk
-   * - rdata[7:0]
-     - out
-     - register read data of addr, one cycle after addr
-   * - up, dn, late, vhi, vlo
-     - in
-     - detector, lock window and window comparators of pll_core
-   * - locked
-     - out
-     - high in the locked mode only
-   * - cal_fail
-     - out
-     - a search ended on an end code whose sign held at the window edge, a
-       gain calibration needed a pump code outside 1 to 15, or acquire
-       failed twice
-   * - bias_start
-     - out
-     - bypass of the nbias filter during the first part of reset
-   * - run
-     - out
-     - run_req of pll_core, retimed there by the wake flop
-   * - cp_en, preset, vsel[1:0]
-     - out
-     - pump enable, filter preset and its tap (00 vcal, 01 vedge_lo, 10
-       vedge_hi)
-   * - icp[3:0], band[4:0], sel[1:0]
-     - out
-     - pump code of the running ratio, band code and divider select
-
-bias_en of pll_core is tied high at the top level, so the bias stays on in
-standby.
-
-Registers
----------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Register
-     - Reset
-     - Content
-   * - 0x00
-     - control
-     - 0x00
-     - bits 1:0 ratio, bit 2 standby, bit 3 restart (write 1, reads 0),
-       bit 4 ratio source
-   * - 0x01
-     - status
-     - 0x00
-     - bit 0 locked, bit 1 cal_fail, bits 4:2 mode (read only)
-   * - 0x02 to 0x04
-     - band code of N = 16, 20 and 24
-     - 16
-     - bits 4:0, written by the search and by tracking
-   * - 0x05 to 0x07
-     - pump code of N = 16, 20 and 24
-     - 8
-     - bits 3:0, written by the gain calibration
-   * - 0x08
-     - slip count
-     - 0x00
-     - difference of the last calibration's two counts, two's complement
-       (read only)
-
-Unmapped addresses read 0 and ignore writes, and so do writes to the read
-only registers. A register write wins over an update from the search,
-the calibration or tracking in the same cycle. The pins and the
-control register combine as follows:
-
-- Standby is requested while the standby pin or the standby bit is high.
-- The ratio comes from the pins while the ratio source bit is 0 and from the
-  control register's ratio field while it is 1. A requested ratio of 3 leaves
-  the running ratio unchanged.
-- Writing 1 to restart starts a new cold search of all three ratios and
-  clears cal_fail. A restart written in standby takes effect at the wake.
-
-A write to the band code of the running ratio changes nothing while the
-loop runs. The next restart uses it, and because the code then differs from
-the running band, that restart goes through the preset path. A pump code
-write reaches icp in the next cycle, for the running ratio too, and holds
-until the next search of that ratio calibrates it again.
-
-Modes
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - State
-     - run
-     - cp_en
-     - preset
-     - Left by
-   * - reset
-     - 0
-     - 0
-     - 0
-     - 1
-     - the end of RESET_CYCLES
-   * - search
-     - 1
-     - per step
-     - 0
-     - 1
-     - the last pending ratio searched and calibrated, then the preset path
-   * - acquire
-     - 2
-     - 1
-     - 1 after 2 cycles
-     - 0
-     - 16 consecutive cycles with late low
-   * - locked
-     - 3
-     - 1
-     - 1
-     - 0
-     - 4 consecutive cycles with late high, standby, rate change
-   * - standby
-     - 4
-     - 0
-     - 0
-     - 0
-     - standby low
-   * - preset wake
-     - 5
-     - 0
-     - 0
-     - 1
-     - 5 cycles when vctrl starts between the taps, otherwise 8 cycles
-       with vctrl between the taps
-
-Reset holds bias_start high for BIAS_START_CYCLES, then holds the rest of
-RESET_CYCLES with bias_start low. A cold start then searches and calibrates
-N = 16, 20 and 24 in turn and acquires the requested ratio through the
-preset path, about 2110 cycles (42 us) after reset.
-
-In acquire the pump is enabled two cycles after run, once the wake flop has
-passed run to the ring. Lock is counted once the synchronisers have been
-flushed. late, and an up or dn seen high at the falling edge of ref, count
-as late. After 256 cycles without lock, acquire searches its ratio once more,
-and a second time-out sets cal_fail and keeps the loop closed. Loss of lock
-searches the running ratio again.
-
-While locked, vhi or vlo held for 64 cycles moves all three band codes one
-step toward the centre (vhi to the faster band, vlo to the slower band).
-The running band is never changed while locked. Tracking then waits until
-a restart has used the new codes.
-
-Standby stops the ring, tri-states the pump and leaves preset low, so the
-filter keeps vctrl. On standby low, run rises on the next reference edge
-when the wake is short. The wake goes through the preset path when standby
-lasted more than 2^16 cycles (STANDBY_CYCLES of pll_ctrl_seq, 1.31 ms),
-when the ratio changed, or when the running ratio's band code differs from
-the band that the filter last held. 2^16 cycles is the time in which the
-pump's off-state leakage at 125 C moves vctrl by 30 mV. vhi and vlo can't
-replace the count, because leakage can carry vctrl from one tap to the
-other with neither flag set. A rate change in acquire or locked also takes
-the preset path. A search interrupted by standby is started again at the
-wake for the ratios that it had not finished. A rate change during a
-search takes effect when the search ends.
-
-The preset path holds the ring stopped while the amplifier drives both
-filter nodes to vcal, and then restarts ring and divider together on a
-reference edge. The ring is kept stopped rather than running during the
-preset, so that the restart is phase aligned. The amplifier slews the
-filter by about 0.05 V a cycle. When vhi and vlo are both low as the preset
-begins, vctrl lies within 0.24 V of vcal and the preset lasts 5 cycles.
-Otherwise the count of 8 cycles starts only once vhi and vlo are both low,
-at most 48 cycles after the preset began, because a filter left at a rail
-needs about twice the 0.4 V that 8 cycles give. A change of the ratio
-during the preset starts the count again.
+The ports of pll_ctrl, its register map and its modes with their sequences
+are given in the datasheet (Ports, Registers, Modes and sequences). The
+sections below describe how the search, the calibration and the lock
+detection work inside those modes.
 
 Band search
 -----------

@@ -1,14 +1,111 @@
 Datasheet
 =========
 
-The analog core, pll_core, multiplies a 50 MHz reference by N = 16, 20 or
-24. It runs from one supply of 1.71 to 1.89 V between -40 and 125 C. Its
-digital inputs are driven by the control logic pll_ctrl, which is described
-in the control logic manual. In the transistor benches those inputs are set
-by the testbench.
+The PHY clock PLL is an integer-N charge-pump PLL on SKY130 that multiplies
+a 50 MHz reference by N = 16, 20 or 24 to give 800, 1000 or 1200 MHz at
+clk_out, which drives 200 fF. It runs from one supply of 1.71 to 1.89 V
+between -40 and 125 C. It is built for a memory PHY that changes rate often
+and parks the clock between bursts. The loop keeps one searched band code
+and one calibrated pump code per ratio, and it wakes phase-aligned by
+restarting the ring and the divider together on a reference edge, so a
+relock after standby or a rate change is a small phase step.
+
+The IP consists of the analog core pll_core (transistor-level SPICE on the
+kit's devices and standard cells) and the control logic pll_ctrl
+(synthesisable SystemVerilog on sky130_fd_sc_hd, clocked by the reference).
+
+Block diagram
+-------------
+
+::
+
+   pll_ctrl (ref_clk domain): sequencer, band search, gain calibration,
+   lock and loss of lock, code tracking, registers
+      | run, bias_start, cp_en, preset, vsel, icp, band, sel    ^ up, dn, late, vhi, vlo
+      v                                                         |
+   run_req -> wake flop (ref_clk) -> run ---------------------+ |
+                                                              | |
+   ref_clk -+-> pll_pfd -up/dn-> pll_cp -> pll_filter -vctrl-> pll_osc ------> clk_out
+            |     ^     +-> pll_lockwin -> late  ^  idle  |  (pll_vtoi, pll_ring,  (200 fF)
+            |     |                    pll_cp_amp         |   3 x pll_bank,        |
+            |     |                            pll_vmon <-+   pll_buffer)          |
+            |     |                            -> vhi, vlo                         |
+            |     +------------ fb <- pll_counter (/8, /10, /12) <- pll_div2 <-----+
+            +-> pll_vmon clock         pll_bias feeds pump, amplifier, V-I converter, taps
+
+Each block is one file in analog/, and pll_osc and pll_core are the
+levels above them. The ring (pll_ring) and its band banks (pll_bank) are
+drawn in Magic. The other blocks carry estimated wire loads.
+
+Ports
+-----
+
+At the boundary of the IP stand ref_clk, rst_n, standby, ratio[1:0], the
+register port (addr[4:0], wdata[7:0], we, rdata[7:0]), locked, cal_fail,
+clk_out, vdd and vss. The other ports of the two tables below connect
+pll_ctrl with pll_core.
+
+Ports of pll_ctrl
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Content
+   * - ref_clk
+     - in
+     - 50 MHz reference, the logic's only clock
+   * - rst_n
+     - in
+     - reset, asserted low asynchronously, released synchronously
+   * - standby
+     - in
+     - standby request, combined with the control register's standby bit
+   * - ratio[1:0]
+     - in
+     - 0, 1 and 2 select N = 16, 20 and 24, and 3 is reserved
+   * - addr[4:0], wdata[7:0], we
+     - in
+     - register write port, written on the rising edge of ref_clk
+   * - rdata[7:0]
+     - out
+     - register read data of addr, one cycle after addr
+   * - up, dn, late, vhi, vlo
+     - in
+     - detector, lock window and window comparators of pll_core
+   * - locked
+     - out
+     - high in the locked mode only
+   * - cal_fail
+     - out
+     - a search ended on an end code whose sign held at the window edge, a
+       gain calibration needed a pump code outside 1 to 15, or acquire
+       failed twice
+   * - bias_start
+     - out
+     - bypass of the nbias filter during the first part of reset
+   * - run
+     - out
+     - run_req of pll_core, retimed there by the wake flop
+   * - cp_en, preset, vsel[1:0]
+     - out
+     - pump enable, filter preset and its tap (00 vcal, 01 vedge_lo, 10
+       vedge_hi)
+   * - icp[3:0], band[4:0], sel[1:0]
+     - out
+     - pump code of the running ratio, band code and divider select
+
+bias_en of pll_core is tied high at the top level, so the bias stays on in
+standby.
+
 
 Ports of pll_core
------------------
+~~~~~~~~~~~~~~~~~
+
+The analog core's digital inputs come from pll_ctrl, and its outputs up, dn,
+late, vhi and vlo return to it.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +165,148 @@ Ports of pll_core
      - supply
      - 1.8 V nominal
 
-Wake
-----
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Reset
+     - Content
+   * - 0x00
+     - control
+     - 0x00
+     - bits 1:0 ratio, bit 2 standby, bit 3 restart (write 1, reads 0),
+       bit 4 ratio source
+   * - 0x01
+     - status
+     - 0x00
+     - bit 0 locked, bit 1 cal_fail, bits 4:2 mode (read only)
+   * - 0x02 to 0x04
+     - band code of N = 16, 20 and 24
+     - 16
+     - bits 4:0, written by the search and by tracking
+   * - 0x05 to 0x07
+     - pump code of N = 16, 20 and 24
+     - 8
+     - bits 3:0, written by the gain calibration
+   * - 0x08
+     - slip count
+     - 0x00
+     - difference of the last calibration's two counts, two's complement
+       (read only)
+
+Unmapped addresses read 0 and ignore writes, and so do writes to the read
+only registers. A register write wins over an update from the search,
+the calibration or tracking in the same cycle. The pins and the
+control register combine as follows:
+
+- Standby is requested while the standby pin or the standby bit is high.
+- The ratio comes from the pins while the ratio source bit is 0 and from the
+  control register's ratio field while it is 1. A requested ratio of 3 leaves
+  the running ratio unchanged.
+- Writing 1 to restart starts a new cold search of all three ratios and
+  clears cal_fail. A restart written in standby takes effect at the wake.
+
+A write to the band code of the running ratio changes nothing while the
+loop runs. The next restart uses it, and because the code then differs from
+the running band, that restart goes through the preset path. A pump code
+write reaches icp in the next cycle, for the running ratio too, and holds
+until the next search of that ratio calibrates it again.
+
+Modes and sequences
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - State
+     - run
+     - cp_en
+     - preset
+     - Left by
+   * - reset
+     - 0
+     - 0
+     - 0
+     - 1
+     - the end of RESET_CYCLES
+   * - search
+     - 1
+     - per step
+     - 0
+     - 1
+     - the last pending ratio searched and calibrated, then the preset path
+   * - acquire
+     - 2
+     - 1
+     - 1 after 2 cycles
+     - 0
+     - 16 consecutive cycles with late low
+   * - locked
+     - 3
+     - 1
+     - 1
+     - 0
+     - 4 consecutive cycles with late high, standby, rate change
+   * - standby
+     - 4
+     - 0
+     - 0
+     - 0
+     - standby low
+   * - preset wake
+     - 5
+     - 0
+     - 0
+     - 1
+     - 5 cycles when vctrl starts between the taps, otherwise 8 cycles
+       with vctrl between the taps
+
+Reset holds bias_start high for BIAS_START_CYCLES, then holds the rest of
+RESET_CYCLES with bias_start low. A cold start then searches and calibrates
+N = 16, 20 and 24 in turn and acquires the requested ratio through the
+preset path, about 2110 cycles (42 us) after reset.
+
+In acquire the pump is enabled two cycles after run, once the wake flop has
+passed run to the ring. Lock is counted once the synchronisers have been
+flushed. late, and an up or dn seen high at the falling edge of ref, count
+as late. After 256 cycles without lock, acquire searches its ratio once more,
+and a second time-out sets cal_fail and keeps the loop closed. Loss of lock
+searches the running ratio again.
+
+While locked, vhi or vlo held for 64 cycles moves all three band codes one
+step toward the centre (vhi to the faster band, vlo to the slower band).
+The running band is never changed while locked. Tracking then waits until
+a restart has used the new codes.
+
+Standby stops the ring, tri-states the pump and leaves preset low, so the
+filter keeps vctrl. On standby low, run rises on the next reference edge
+when the wake is short. The wake goes through the preset path when standby
+lasted more than 2^16 cycles (STANDBY_CYCLES of pll_ctrl_seq, 1.31 ms),
+when the ratio changed, or when the running ratio's band code differs from
+the band that the filter last held. 2^16 cycles is the time in which the
+pump's off-state leakage at 125 C moves vctrl by 30 mV. vhi and vlo can't
+replace the count, because leakage can carry vctrl from one tap to the
+other with neither flag set. A rate change in acquire or locked also takes
+the preset path. A search interrupted by standby is started again at the
+wake for the ratios that it had not finished. A rate change during a
+search takes effect when the search ends.
+
+The preset path holds the ring stopped while the amplifier drives both
+filter nodes to vcal, and then restarts ring and divider together on a
+reference edge. The ring is kept stopped rather than running during the
+preset, so that the restart is phase aligned. The amplifier slews the
+filter by about 0.05 V a cycle. When vhi and vlo are both low as the preset
+begins, vctrl lies within 0.24 V of vcal and the preset lasts 5 cycles.
+Otherwise the count of 8 cycles starts only once vhi and vlo are both low,
+at most 48 cycles after the preset began, because a filter left at a rail
+needs about twice the 0.4 V that 8 cycles give. A change of the ratio
+during the preset starts the count again.
+
 
 While run is low the ring stands still in a fixed state, the divider is held
 with fb low and the detector is held in reset. run_req is sampled by a kit
@@ -80,10 +317,74 @@ starts from a small phase error with no cycle slip. The oscillator starts at
 its final frequency, because no node of the group holds a slow charge from
 standby (rows drift_after_run and drift_phase).
 
-Operating figures
------------------
+Electrical characteristics
+--------------------------
 
-The figures of every corner, with the run that made each, are in the results
-table of the README. They come from schematic simulations. Nothing has been
-drawn or extracted yet. Random jitter and phase noise are estimates from the
-jitter budget, given in the jitter budget document by source.
+The corners are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - fast
+     - ff
+     - 1.89
+     - -40
+     - low
+
+Rows whose figure names ss, 1.71 V and -40 C are the slow-cold crossing,
+run at the slow corner's devices, supply and passives. Each row is a row of
+the sign-off (signoff/pll.toml with its locked limits, and signoff/ring.toml
+for the drawn ring). The mark is the sign-off's verdict on the row; a missed
+row stands in the pending list with its reason and, in the design failures,
+its attempts. The source says what was simulated:
+
+- extracted ring: the ring and its three banks from the sign-off's
+  extraction of their layout (capacitance only), every other block on its
+  schematic.
+- schematic: every block of the bench on its schematic.
+- model: the real-number loop model with pll_ctrl's RTL around it, fitted
+  in the same run from the blocks' simulations at that corner (the
+  oscillator from the extracted ring).
+- RTL: pll_ctrl's SystemVerilog in Icarus.
+- routed layout: pll_ctrl through the kit's stock OpenROAD flow, timed one
+  Liberty corner at a time with the flow's parasitics.
+
+Jitter is an estimate, not a simulated figure. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the model bench
+combines the ring's simulated impulse sensitivity with .noise at the
+cycle's bias points and the fitted loop's transfer (Jitter budget).
+
+
+.. results table, generated by benches/pllbench/results.py (make results); do not edit
+
+.. end of the results table
+
+Whole transistor loop
+---------------------
+
+WHOLE_LOOP
+
+Jitter and phase noise by source
+--------------------------------
+
+JITTER_SOURCES
+
+Plots
+-----
+
+PLOTS
