@@ -4,7 +4,6 @@ CORNER ?= tt
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
-VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff results layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
@@ -14,11 +13,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the whole transistor loop of 100 cycles at one corner, outside sign-off, with its plot
-loop: setup
+loop: setup layout
 	rm -rf $(LOOP_RUN)
 	cd benches && $(PYTHON) -m pllbench.swaps --blocks all --corner $(CORNER) --dir $(CURDIR)/$(LOOP_RUN)
 	$(PYTHON) benches/pllbench/plot_loop.py $(LOOP_RUN) --corner $(CORNER) \
-		--run "make loop CORNER=$(CORNER)" --out doc/lock_transient_$(CORNER).png
+		--run "make loop CORNER=$(CORNER)" --out $(LOOP_RUN)/lock_transient_$(CORNER).png
 
 # the settling run on rate stand-ins alone, fitted as the loop bench fits it
 loop-settling: setup
@@ -31,11 +30,15 @@ loop-runs: setup
 vco pump lockwin pfd filter: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-# the plot needs every band over the whole grid, which the sign-off sweep leaves out
+# the datasheet's plots at tt; the lock transient and the phase noise come from the last make loop and
+# make jitter at tt, which take 40 and 6 CPU minutes and are not rerun here
 plots: setup layout
-	VCO_FULL_GRID=1 signoff sim signoff/pll.toml vco --corner $(CORNER)
-	$(PYTHON) benches/pllbench/plot_vco.py $(VCO_RUN)/vco_curves.csv --output doc/vco_tuning_tt.png
+	test -s build/loop/transistor_tt/lock_transient_tt.png || { echo "plots: run make loop first" >&2; exit 1; }
+	test -s build/jitter/phase_noise_tt.png || { echo "plots: run make jitter first" >&2; exit 1; }
+	VCO_FULL_GRID=1 signoff sim signoff/pll.toml vco --corner tt
+	$(PYTHON) benches/pllbench/plot_vco.py build/signoff/pll.sim.vco/spec/vco/tt/vco_curves.csv --output doc/vco_tuning_tt.png
 	$(PYTHON_EXE) layout/plot_layout.py --out doc/ring_layout.png
+	cp build/loop/transistor_tt/lock_transient_tt.png build/jitter/phase_noise_tt.png doc/
 
 # drawn cells: each Magic script writes its GDS into build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -129,7 +132,7 @@ osc-noise: layout
 
 # jitter budget of the oscillator group at 1.2 GHz, an estimate from the schematic
 .PHONY: jitter
-JITTER_PLOT ?= $(CURDIR)/doc/phase_noise_$(CORNER).png
+JITTER_PLOT ?= $(CURDIR)/build/jitter/phase_noise_$(CORNER).png
 jitter: setup
 	cd benches && $(PYTHON) -m pllbench.jitter --corner $(CORNER) --plot $(JITTER_PLOT) \
 		--run "make jitter CORNER=$(CORNER)"
