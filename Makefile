@@ -112,7 +112,7 @@ loop-swap: setup
 icp-table: setup
 	$(PYTHON) model/icp_table.py
 
-# oscillator group: bias bench, tail-current noise, ring wire load doubled
+# oscillator group: bias bench and tail-current noise
 .PHONY: bias osc-noise
 
 bias: setup

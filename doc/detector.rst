@@ -70,51 +70,14 @@ After the wake edge it runs three comparisons: the feedback edge 50 ps late,
 output, ended within a quarter period. An output that stays below half the
 supply has a pulse of zero width, because that is a dead zone. The bench
 also prints the up/dn skew at zero offset and the net pulse (the corrective
-pulse less the other one) at each 50 ps offset. The lock window bench still
-prints its own pulse figures for the record.
+pulse less the other one) at each 50 ps offset. The net pulses differ from
+the 50 ps offset by the difference of the up and dn reset pulses. The lock
+window bench still prints its own pulse figures for the record.
 
-The table gives the schematic figures of ``signoff sim signoff/pll.toml pfd
---corner CORNER`` on commit 7fd6dc1, with the lock window bench's figures of
-the sign-off run of 09acf48 beside them. The two benches differ by up to 2 ps in
-the narrower pulse and by up to 4 ps in the wider one. The lock window bench
-measures the same comparison after ten comparisons of 0.3 to 1.5 ns, and the
-cause of the difference was not examined. Each corner took 52 to 76 s of
-CPU.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - reset_ps
-     - reset_wide_ps
-     - skew_ps
-     - net_lag_ps
-     - net_lead_ps
-     - lockwin bench, 09acf48
-   * - tt
-     - 208.7
-     - 221.9
-     - 3.8
-     - 39.6
-     - 64.7
-     - 210 / 218
-   * - slow
-     - 266.0
-     - 283.5
-     - 5.0
-     - 36.5
-     - 69.8
-     - 267 / 280
-   * - fast
-     - 169.4
-     - 180.8
-     - 3.0
-     - 41.0
-     - 62.4
-     - 171 / 177
-
-The net pulses differ from the 50 ps offset by the difference of the up and
-dn reset pulses, about 13 ps at tt.
+The figures of every corner are in the datasheet's electrical
+characteristics, rows pfd_reset, pfd_reset_wide, pfd_reset_cold and
+pfd_reset_wide_cold. The runs that chose the bench's time step are in the
+records, Time steps.
 
 Planted fault
 -------------
@@ -122,35 +85,9 @@ Planted fault
 tests/faults/pfd_reset_delay_removed.patch removes the reset delay. The
 inverting taps and the two NOR gates are replaced by one a21oi_2 on qup, qdn
 and NOT run, so rstd falls one gate after the second flop output. The
-[[fault]] entry of signoff/pll.toml expects it to fail row pfd_reset. On a
-copy of commit 7fd6dc1 with the patch applied, ``signoff sim
-signoff/pll.toml pfd`` gave the figures below. At zero offset the up pulse
-peaked at 0.63 V at tt and did not reach half the supply, so reset_ps is 0
-at every corner, a dead zone, and the row fails at all three.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - reset_ps
-     - reset_wide_ps
-     - net_lag_ps
-     - net_lead_ps
-   * - tt
-     - 0
-     - 45.0
-     - 127.9
-     - 158.6
-   * - slow
-     - 0
-     - 70.0
-     - 135.8
-     - 189.8
-   * - fast
-     - 0
-     - 47.3
-     - 117.5
-     - 137.9
+[[fault]] entry of signoff/pll.toml expects it to fail row pfd_reset. With
+the patch the up pulse no longer reaches half the supply at zero offset, so
+reset_ps is 0 at every corner, a dead zone (the records, Planted faults).
 
 Lock window verdicts
 --------------------

@@ -5,9 +5,9 @@ The random jitter of clk_out at 1.2 GHz is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so the
 budget combines the ring's simulated impulse sensitivity with the device
 noise that .noise gives at the bias points of the ring's cycle. The result is
-shaped by the loop's transfer and integrated from 10 kHz to 25 MHz. Every
-figure below is an estimate from the schematic netlists, because no block is
-drawn yet.
+shaped by the loop's transfer and integrated from 10 kHz to 25 MHz. The
+model bench runs the budget at every corner on the extracted ring and banks,
+and its figure is the datasheet's electrical characteristics, row jitter.
 
 Method
 ------
@@ -16,9 +16,11 @@ The budget is built by benches/pllbench/jitter.py, which runs the decks and
 hands their results to model/jitter.py and model/loop_equations.py. Each deck
 holds pll_osc with its own pll_bias, the core's wire loads on nbias and run,
 pll_div2 on clk_out and the 200 fF output load. vctrl is held at the lock
-voltage of the preset band for 1.2 GHz. The band comes from the oscillator
-bench's search at vcal, and the lock voltage is refined on the budget's own
-deck to within 0.1 % of 1.2 GHz.
+voltage of one band for 1.2 GHz, refined on the budget's own deck to within
+0.1 % of 1.2 GHz. The model bench takes the band and pump code that
+pll_ctrl's cold start runs N = 24 at. ``make jitter`` takes the band nearest
+1.2 GHz at vcal from the oscillator bench's search and its code in the pump
+code table.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,9 @@ deck to within 0.1 % of 1.2 GHz.
      - eight copies in one transient: one plain, one for each gate line
        (ntail, ptail, nfix and pfix) with a small steady current into that
        line, one with 1 uA into p0, and two with vctrl 10 mV below and above
-       the lock voltage. They give the frequency per volt on each gate line,
-       the oscillator gain K, and a check of the mean ISF.
+       the lock voltage, run for 40 cycles. They give the frequency per
+       volt on each gate line, the oscillator gain K, and a check of the
+       mean ISF.
    * - device noise
      - 16 states of the cycle, evenly spread, with p0, p1 and p2 forced by
        voltage sources to their transient values. The copy's run is high at
@@ -47,12 +50,15 @@ deck to within 0.1 % of 1.2 GHz.
        MHz. An AC run gives the capacitance of p0 at each state.
    * - pump
      - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
-       the lock voltage with the preset band's code. A DC run with up alone
+       the lock voltage with the band's code. A DC run with up alone
        gives Icp, and .noise with up and dn both high gives the output
        current noise.
    * - filter
      - the admittance of pll_filter at 1 kHz, 400 kHz and 1 GHz, which gives
        R, C1 and C2 at the corner.
+
+The model bench shortens the first two runs to 20 kicks three periods apart
+and a sensitivity run of 10 cycles, to save CPU in sign-off.
 
 The impulse sensitivity is normalised as Gamma(x) = q_max dphi/dq, with the
 phase x in periods from the rising vdd/2 crossing of p0 and q_max = C vdd,
@@ -99,10 +105,10 @@ The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
 transfer and the pump's noise through N G/(1+G). G(s) is Icp/(2 pi) Z(s) 2 pi
 K / (N s) with the half-period sampling delay, taken with N = 24, the measured
-Icp of the preset band's code from model/icp_table.csv, the fitted filter and
-the measured K. Both sides of the pump are on only for the detector's reset
-pulse, taken as 300 ps, the top of its row. The pump's white noise is scaled
-by that duty of 1.5 % and its flicker noise by the duty squared. The rms
+Icp of the band's code, the fitted filter and the measured K. Both sides of
+the pump are on only for the detector's reset pulse, taken as 300 ps, the
+top of its row. The pump's white noise is scaled by that duty of 1.5 % and
+its flicker noise by the duty squared. The rms
 jitter is the square root of twice the integral of L(f) over 10 kHz to 25
 MHz, divided by 2 pi times the carrier.
 
@@ -110,128 +116,17 @@ A transistor whose thermal noise comes out of the model negative (ngspice
 prints it as not a number) has that component taken as zero. The budget
 lists such devices.
 
-Results
--------
+Shares
+------
 
-Every corner was run on the schematic netlists of commit ec14384, with the
-split tail in the V-I converter. The tt run was `make jitter CORNER=tt`, which
-also drew doc/phase_noise_tt.png. The slow and fast runs were `python3 -m
-pllbench.jitter --corner slow` and `--corner fast` from benches/, with the run
-folders build/jitter/slow and build/jitter/fast. They took 359 s (tt), 344 s
-(slow) and 413 s (fast) of CPU. Every figure is an estimate from .noise and
-the ring's impulse sensitivity, not a simulated random jitter. The plot shows
-the free-running phase noise of each group and the output phase noise at tt
-from this run. These runs were made before the ring was drawn. The model
-bench now takes the ring and banks from their extraction, and its jitter
-figures on the drawn ring are those of the README's results table. make
-jitter and the plot were not run again on the drawn ring.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - preset band, lock voltage (V)
-     - 8, 0.953
-     - 5, 0.889
-     - 13, 0.970
-   * - mean capacitance of p0 (fF)
-     - 474
-     - 442
-     - 522
-   * - Gamma_rms, Gamma_dc
-     - 2.77, 0.012
-     - 3.38, 0.238
-     - 2.85, -0.184
-   * - K (MHz/V)
-     - 589
-     - 575
-     - 729
-   * - K_ntail, K_ptail, K_nfix, K_pfix (GHz/V)
-     - 0.61, -0.59, 1.43, -0.99
-     - 0.29, -0.63, 0.67, -1.02
-     - 1.05, -0.58, 2.52, -0.94
-   * - R (kOhm), C1 (pF), C2 (pF)
-     - 7.00, 57.0, 1.90
-     - 8.38, 64.0, 2.14
-     - 5.85, 50.4, 1.68
-   * - pump code, Icp (uA)
-     - 6, 74.2
-     - 6, 58.9
-     - 7, 108.4
-   * - loop gain g, crossover (MHz), margin (degrees)
-     - 0.97, 1.98, 62.4
-     - 0.90, 1.81, 63.0
-     - 1.47, 2.97, 59.0
-   * - free-running L at 1 MHz, all sources (dBc/Hz)
-     - -86.9
-     - -88.4
-     - -84.7
-   * - free-running L at 1 MHz, ring devices only (dBc/Hz)
-     - -97.6
-     - -97.2
-     - -96.6
-   * - rms jitter, 10 kHz to 25 MHz (ps)
-     - 7.5
-     - 7.1
-     - 7.0
-   * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
-     - 7.8, 6.7, 6.0
-     - 7.1, 6.2, 5.6
-     - 9.6, 8.2, 7.2
-   * - V-I converter (ps)
-     - 7.0
-     - 6.4
-     - 6.7
-   * - bias generator (ps)
-     - 0.7
-     - 0.7
-     - 0.5
-   * - ring headers, footers and run switches (ps)
-     - 1.8
-     - 1.9
-     - 1.6
-   * - ring inverters (ps)
-     - 1.3
-     - 1.7
-     - 0.9
-   * - filter resistor, pump (ps)
-     - 0.8, 0.7
-     - 1.0, 0.8
-     - 0.7, 0.7
-
-Each share is its group integrated alone through the same loop, and the shares
-add as squares to the rms jitter. The bank switches, the buffer, the hold
-devices and the divider and run buffer on the ring's nodes add under 0.05 ps
-together. The pmos lines have a negative gain because a higher gate voltage
-lowers the current. Every corner is inside the specification's 12 ps and over
-the 3 ps goal.
-
-The eight largest single sources at every corner are devices of the V-I
-converter. The nfix and ntail diodes (xvtoi.xnfix_diode and xvtoi.xndiode)
-lead with 4.0 and 3.9 ps at tt and 2.2 to 4.5 ps over the corners, and the
-ptail reference (xvtoi.xpref) follows with 1.6 to 2.8 ps. These three are two
-fingers of the ring's footers and have 4.1 um2 of gate each, which keeps the
-fixed and tuning shares at finger counts. The pair's tail (xtaila), the sum
-device (xsum), the fixed sinks, the pfix diode and the copy device (xcopy)
-give 0.8 to 1.9 ps each. Without the three references, the rest of the
-converter would still give 3.1 to 3.8 ps and the sources outside it 2.2 to 3.0
-ps, or 3.8 to 4.9 ps in all. The 3 ps goal therefore needs lower flicker noise
-across the whole converter. At slow the sources outside the converter already
-give 3.0 ps, and the ring's own headers, footers and inverters alone give 2.6
-ps. At fast the thermal noise of xbuffer.xn4 and of the three run switches
-(xring.xrun0 to xrun2) came out negative and was taken as zero.
-
-With the tt code table the loop gain at N = 24 is 0.97 at tt, 0.90 at slow
-and 1.47 at fast by these equations. Slow sits at the lower edge of the
-usable window of 0.9 to 1.4 and fast just above it. A higher gain lowers the
-jitter at every corner, by 1.9 ps at tt from g = 0.9 to 1.4.
-
-The single tail of commit f1ac3e4 gave 24.9, 30.8 and 22.3 ps at tt, slow
-and fast by the same method. The sign-off figure is the model bench's own run
-of this budget, given in the jitter row of the README's results table.
+The budget integrates each group of sources alone through the same loop:
+the V-I converter, the bias generator, the ring's headers, footers and run
+switches, the ring's inverters, the filter resistor and the pump. The shares
+add as squares to the rms jitter. The pmos lines have a negative gain,
+because a higher gate voltage lowers the current. The budget also gives the
+eight largest single devices, and the jitter with the loop gain set to 0.9,
+1.15 and 1.4. The per-source figures of the latest run at each corner are in
+the records, Jitter budget.
 
 Limits of the estimate
 ----------------------
@@ -242,9 +137,10 @@ Limits of the estimate
   stages settle to their DC values at each state rather than following the
   transient.
 - Flicker noise reaches the phase only through the mean of the effective ISF.
-- The free-running L(f) reaches -17 to -22 dBc/Hz at 10 kHz, where the
-  small-angle form is rough for the free-running oscillator. The closed-loop
-  output there is -96 to -101 dBc/Hz, where the form holds.
+- In the runs of ec14384 the free-running L(f) reached -17 to -22 dBc/Hz
+  at 10 kHz, where the small-angle form is rough for the free-running
+  oscillator. The closed-loop output there was -96 to -101 dBc/Hz, where the
+  form holds.
 - A tt run with kicks of 1.5 fC in place of 3 fC (`cd benches && python3 -m
   pllbench.jitter --corner tt --kick-fc 1.5` at aabd25d) gave Gamma_rms of
   2.565 against 2.567 and the same ring devices' L at 1 MHz within 0.02 dB,

@@ -84,8 +84,9 @@ edge is issued exactly 100 ps after its crossing, whatever the length of the
 step that found it. The ring output is then the true ring delayed by exactly
 one nominal step, and the divider takes that step off the wake latency. A
 run fails when the ring's phase would advance by half a cycle in one nominal
-step, which at 100 ps is 5 GHz. The fastest band of the fast corner's fits
-reaches 2.55 GHz at the top of the grid.
+step, which at 100 ps is 5 GHz, well above the highest frequency of the
+fastest band at fast (the datasheet's electrical characteristics, row
+range_high).
 
 Outputs that a flop of pll_ctrl samples on the edge that changes them (run,
 vhi and vlo) change 1 fs after that edge, so the flop takes the old value.
@@ -295,8 +296,11 @@ runs the band and pump code given as ``+band`` and ``+icp_code``, which the
 model and loop benches take from pll_ctrl's cold start at N = 24 on the same
 fits (tb_relock prints them as band_n24 and icp_code_n24), and the lock
 voltage of that band on its curve. Without them it takes the band nearest
-1.2 GHz at vcal and that band's code in the pump code table. The bias
-settles for 500 reference cycles with bias_start high for the first 400.
+1.2 GHz at vcal and that band's code in the pump code table. That table,
+model/icp_table.csv, is made by ``make icp-table`` from the transistor
+oscillator at tt, and gives each band the code for g = 1.15 at the ratio
+that the band serves at vcal (f_vcal/fref rounded to the nearest of 16, 20
+and 24). The bias settles for 500 reference cycles with bias_start high for the first 400.
 The filter is then set to the lock voltage and run_req is raised, and every
 reference edge after the wake edge is moved by the wake latency plus the
 step (``+error_ns``), so that the first fb edge leads by the step, or lags
@@ -345,39 +349,8 @@ cycle and error_ps). The loop bench's model_settle_cycles and
 model_static_error_ps come from the same 300-cycle step, judged on cycles
 191 to 200.
 
-The figures below come from the model on the hand-made fits file
-tests/cases/fits_tt.txt, from the commands above (settling-check with
-``--gain`` for the last row) on commit 88e6ccc. They are not transistor
-figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Model, fits_tt.txt, fb leading / lagging
-   * - Preset band and pump code
-     - 6 and 7
-   * - Lock voltage (V)
-     - 0.9094
-   * - First phase error (ps)
-     - -1999.5 / 1994.7
-   * - Settling to 100 ps (cycles), final value from cycles 191 to 200
-     - 28 / 28
-   * - Settling with the final value from cycles 91 to 100 and 291 to 300
-     - 28 and 28 / 28 and 28
-   * - Static phase error, cycles 191 to 200 (ps)
-     - 4.0 / 4.0
-   * - Final value of cycles 91 to 100 and 291 to 300 less that of 191 to
-       200 (ps)
-     - 1.74 and -0.004 / -1.75 and 0.004
-   * - Cycles locked at the end of the first 200
-     - 197 / 197
-   * - Loop gain g
-     - 1.252
-   * - Settling with the pump scaled to g = 0.9, 1.15 and 1.4 (cycles)
-     - 36, 30 and 26 / 36, 30 and 26
-
-A step of 800 reference cycles in all takes about 2 s of CPU.
+The figures of these commands on tests/cases/fits_tt.txt are in the records,
+Step on the test fits.
 
 Block fits
 ----------
@@ -437,35 +410,35 @@ did so on commit 7b8f315, where band 5's segment from 0.855 to 0.95 V gave
 0.95 V. Each band's curve is its own frequency at vcal times the shape
 f(v)/f(vcal) of the swept bands on either side, interpolated linearly in
 the band code. Each swept band's shape is taken within one run, vcal
-included. Against a full
-sweep of all 32 bands at tt on the vco bench's runs (``vco.sweep`` on the
-blocks of commit c51265f, 375 s of CPU), the curves built from bands 0, 10,
-20 and 31 were within 0.99 % in frequency, but their gains were up to 5 %
-low on the bands of N = 24. The fits of the model bench's run at tt on
-commit 5b5835e, with bands 0, 4, 8, 14, 20 and 31, lie within 0.65 % of
-that sweep in frequency. Their segment gains lie within 3.7 % (band 0
-from 0.55 to 0.65 V, a band that both runs simulate, so this is the
-difference between the runs themselves), and within
-1.2 % on the bands that the logic chose at tt (7, 11 and 17), counting
-every segment whose gain is over a fifth of the band's largest.
+included.
+
+The shape bands were chosen against a full sweep of all 32 bands at tt on
+the vco bench's runs (``vco.sweep`` on the schematic blocks of commit
+c51265f). Curves built from bands 0, 10, 20 and 31 were within 0.99 % in
+frequency, but their gains were up to 5 % low on the bands of N = 24. The
+fits of the model bench's run at tt on commit 5b5835e, also schematic,
+with bands 0, 4, 8, 14, 20 and 31, lay within 0.65 % of that sweep in
+frequency. Their segment gains lay within 3.7 % (band 0 from 0.55 to
+0.65 V, a band that both runs simulate, so this is the difference between
+the runs themselves), and within 1.2 % on the bands that the logic chose at tt (7, 11 and 17),
+counting every segment whose gain is over a fifth of the band's largest.
 
 The pump currents are DC currents into the holding source, positive for
 up. The leakage is the current with en low, given positive out of vctrl.
 The reset pulse is the narrower of up and dn at zero offset. The clear
-delay is taken from the same run of the fixed offsets: the latest fall of
-late after a rising edge of ref at which late was high, where late must fall
-within half a period of each such edge. The edges lie 236 to 246 ps after ref
-at tt in the fits of the sign-off run of b93bd50, spread by the 50 ps step,
-and the figure is 245.6 ps at tt, 325.1 ps at slow and 179.4 ps at fast
-(schematic lock window). Each side of
-the lock window is placed midway between the largest error judged in lock
-and the smallest judged late. The 50 ps step widened the reset pulse at tt
-from the 209 ps of the lockwin bench's 5 ps step to 217 ps (the lockwin
-bench now gives 210 ps at 100 ps with a tight charge tolerance), and the two
-bisection steps leave each side of the window within 38 ps. The wake
-latency is the first fb edge after the wake edge less 24 periods of clk_out
-measured in the same run. The preset current is the slope of mid (C1's
-node) between 20 and 80 % of each move, times C1, C2 and the idle
+delay is taken from the same run of the fixed offsets as the latest fall of
+late after a rising edge of ref at which late was high, and late must fall
+within half a period of each such edge. In the fits of the sign-off run of
+b93bd50 those edges lay 236 to 246 ps after ref at tt, spread by the 50 ps
+step, and the figure was 245.6 ps at tt, 325.1 ps at slow and 179.4 ps at
+fast (schematic lock window), which the test inputs carry. Each side of the
+lock window is placed midway between the largest error judged in lock and
+the smallest judged late. The 50 ps step with the default charge tolerance
+widens the reset pulse by about 8 ps at tt against the lock window bench,
+and the two bisection steps leave each side of the window within 38 ps. The
+wake latency is the first fb edge after the wake edge less 24 periods of
+clk_out measured in the same run. The preset current is the slope of mid
+(C1's node) between 20 and 80 % of each move, times C1, C2 and the idle
 capacitor, for the slower move. bias_start_settle_us is the time to settle
 within 1 % with bias_start high over ln 100, and bias_settle_us comes from
 three samples of the tail current at 20, 35 and 50 us, taken as a first
@@ -487,17 +460,17 @@ asked for. The relock case starts cold at N = 16, makes the six rate
 changes between the three ratios in the order
 16, 20, 24, 16, 24, 20, 16, then for each ratio a standby of 200 cycles
 (the filter kept, through acquire) and one of 2^16 + 1 cycles (through the
-preset wake), and last a standby of 50 ms (2,500,000 cycles) at N = 24,
-also through the preset wake. A standby's length is the count of rising
+preset wake). At the slow corner, whose fitted leakage is the largest, a
+standby of 50 ms (2,500,000 cycles) at N = 24 follows, also through the
+preset wake. A standby's length is the count of rising
 reference edges with standby high. Every time is taken from the event
 (reset release, ratio change or the end of standby) to the reference edge
 on which the logic's own locked rises, and lock must then hold for 50
 cycles. The testbench fails a relock that searches again, misses the
 expected path or runs on another band than the retained one. The model's
-pump leaks at the fitted rate in standby, so the standby cases of the slow
-corner's run carry that corner's fitted leakage, which moves vctrl by about
-0.19 V in 50 ms. The 50 ms case is run at N = 24 alone because it costs
-about 90 s of CPU. N = 24 gave the slowest long-standby relock at slow
+pump leaks at the fitted rate in standby, which moved vctrl by about 0.19 V
+in 50 ms on the slow fits of the sign-off run of b93bd50. The 50 ms case
+costs about 90 s of CPU, so it is run at one corner and one ratio. N = 24 gave the slowest long-standby relock at slow
 (the relock bench on the fits of the sign-off run of b93bd50).
 
 Each relock is printed with its three parts. The preset is the time from
@@ -526,7 +499,7 @@ rows fail.
    * - relock_rate_us
      - worst of the six rate changes
    * - relock_standby_us
-     - worst of the seven standby cases
+     - worst of the standby cases
    * - relock_standby_short_us, relock_standby_long_us, relock_standby_50ms_us
      - worst standby of 200 cycles, of 2^16 + 1 cycles, and the 50 ms case
    * - relock_worst_us, relock_worst_preset_us, relock_worst_acquire_us,
@@ -536,11 +509,9 @@ rows fail.
    * - cold_start_ratios
      - cold starts that locked on the ratio asked for without cal_fail
    * - jitter_ps
-     - the jitter budget of doc/jitter_budget.rst at this corner, with 20
-       charge kicks 3 periods apart and a sensitivity run of 10 cycles in
-       place of 48 kicks 5 apart and 40 cycles. It is an estimate, which the
-       bench says in its output. At tt the shorter runs gave 25.09 ps where
-       the full budget gives 24.94 ps
+     - the jitter budget (the jitter budget document) at this corner, with
+       the model bench's shortened runs. It is an estimate, which the bench
+       says in its output
    * - settle_lead_cycles_200, settle_lag_cycles_200, settle_cycles_200
      - settling of the 2 ns step at N = 24 (tb_step) with fb leading and
        lagging, judged on cycles 191 to 200, and the worse of the two
@@ -564,173 +535,18 @@ rows fail.
      - shortfall of the model's bias level from 1 when the logic leaves
        reset after power-up, worst of the three cold starts
 
-Results
+Figures
 -------
 
-The figures below come from ``signoff sim signoff/pll.toml model --corner
-CORNER`` on commit 5532af0, with the ring and its banks from the
-extraction of ``make layout`` and every other block on its schematic. The
-three runs were made two at a time. The CPU of each part is the bench's
-own count of ngspice, iverilog and vvp, and that of the whole run comes
-from ``/usr/bin/time`` around ``signoff sim``. Every
-figure but the jitter comes from the model on the fits that the same run
-measured, and the jitter is an estimate. Every row of the model bench is
-met at every corner, but for the relock stretch rows (1 us) at slow.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - pm_n16_deg, pm_n20_deg, pm_n24_deg
-     - 60.4, 61.7, 61.8
-     - 59.2, 62.9, 62.2
-     - 58.7, 60.0, 60.2
-   * - g_n16, g_n20, g_n24
-     - 1.26, 1.10, 1.07
-     - 1.25, 0.92, 0.98
-     - 1.51, 1.29, 1.25
-   * - band and pump code of N = 16, 20, 24
-     - 14/7, 9/7, 5/7
-     - 9/7, 5/7, 1/6
-     - 22/8, 15/7, 10/7
-   * - relock_rate_us
-     - 0.93
-     - 1.11
-     - 0.83
-   * - relock_standby_us (200 cycles, 2^16 + 1 cycles, 50 ms)
-     - 0.89 (0.47, 0.89, 0.67)
-     - 1.13 (0.49, 1.07, 1.13)
-     - 0.79 (0.47, 0.79, 0.79)
-   * - worst relock, and its preset, acquisition and lock count (us)
-     - 16 to 24 to 16: 0.93 (0.21, 0.35, 0.37)
-     - 50 ms at N = 24: 1.13 (0.23, 0.53, 0.37)
-     - 20 to 24: 0.83 (0.21, 0.25, 0.37)
-   * - cold_start_ratios (lock after reset, us)
-     - 3 (22.3 to 22.5)
-     - 3 (22.3 to 22.7)
-     - 3 (22.3 to 22.5)
-   * - jitter_ps (estimate)
-     - 6.32
-     - 6.11
-     - 6.72
-   * - settle_lead_cycles_200, settle_lag_cycles_200
-     - 31, 33
-     - 36, 38
-     - 26, 27
-   * - settle_cycles_100, settle_cycles_200, settle_cycles_300 (worse sign)
-     - 33, 33, 33
-     - 36, 38, 38
-     - 27, 27, 27
-   * - final value of cycles 91 to 100 and 291 to 300 less that of 191 to
-       200, lead / lag (ps)
-     - 1.71, -0.003 / -1.83, 0.003
-     - 7.20, -0.080 / -7.55, 0.083
-     - 0.18, 0.000 / -0.18, 0.000
-   * - settle_window_diff_cycles
-     - 0
-     - 0
-     - 0
-   * - pm_g09_deg, pm_g14_deg
-     - 62.7, 59.1
-     - 63.0, 57.4
-     - 60.8, 59.4
-   * - settle_g09_cycles, settle_g14_cycles (lead, lag)
-     - 37 (35, 37), 27 (24, 27)
-     - 40 (39, 40), 28 (25, 28)
-     - 33 (32, 33), 25 (24, 25)
-   * - bias_error_at_search_pct
-     - 0.0001
-     - 0
-     - 0
-   * - filter R (ohm), C1 and C2 (pF)
-     - 7000, 57.0, 1.90
-     - 8376, 64.0, 2.14
-     - 5852, 50.4, 1.68
-   * - pump leakage (nA), reset pulse (ps)
-     - 0.0003, 217
-     - 0.25, 267
-     - 0.0006, 175
-   * - lock window lead and lag, clear delay of late (ps)
-     - 569, 631, 245.6
-     - 803, 848, 325.1
-     - 422, 479, 179.4
-   * - wake latency (ps), preset current (uA)
-     - 1677, 1190
-     - 2237, 976
-     - 1281, 1406
-   * - bias time constants without and with bias_start (us)
-     - 43.9, 0.38
-     - 74.8, 0.34
-     - 31.1, 0.35
-   * - CPU of fits, model and jitter (s)
-     - 189, 110, 194
-     - 171, 103, 187
-     - 226, 110, 273
-   * - CPU of the whole run, user and system (s)
-     - 501
-     - 470
-     - 620
-
-The model bench of the sign-off run of b93bd50 (``.ci/run`` on a clean
-clone), before the settling window and the relock cases changed, judged the
-step with fb leading alone, on a 100-cycle and a 200-cycle run. It gave
-settle_cycles_100 and settle_cycles_200 of 30 and 31 at tt, 35 and 36 at
-slow and 26 and 26 at fast, so model_settling_window failed by 1 cycle at
-tt and slow. Its settle_g09_cycles and settle_g14_cycles were 35 and 24 at
-tt, 37 and 24 at slow and 32 and 23 at fast. Judged on cycles 191 to 200
-and on the worse sign these are now 37 and 27, 40 and 28, and 33 and 25,
-so model_settling_low_gain stands exactly at its limit of 40 cycles at
-slow, with fb lagging. Its relock figures were the same as above, but for
-relock_standby_us at slow (1.07 us), where the 50 ms case now gives 1.13 us
-through a preset of 0.23 us from a vctrl that the leakage has moved down by
-about 0.19 V. The fits and every other figure are the same in both runs,
-and the 50 ms case and the steps of both signs added about 90 s to the
-model part of each run.
-
-On commit 5b5835e the step at N = 24 took the band nearest 1.2 GHz at
-vcal, which at slow was band 5 with code 5 and g = 0.66, one band faster
-than the logic's choice. Its decay there was still 9 ps above the final
-value at cycles 91 to 100, which moved settling from 48 to 49 cycles. The
-whole transistor loop of commit 09acf48 settled in 29 cycles at slow on
-the same band and code. The difference was the oscillator's drift after
-run, which the settling run's stand-in carried and the model did not (loop
-records, "Oscillator drift after run"). The loop bench's model_agreement
-row compares the model's step on the same run's fits with the settling
-run. In the sign-off run of ``.ci/run`` on a clean clone of commit 7e52811
-the largest difference over the 40 cycles after the step was 3.8, 10.0 and
-2.8 % of the step at tt, slow and fast (limit 20 %), and the model settled
-in 31, 48 and 22 cycles against the settling run's 26, 30 and 20.
-
-The fault tests/faults/filter_resistor_halved.patch draws the filter's
-resistor at half its length. Until the filter bench came (section "The
-filter fault on the filter bench" below), the [[fault]] entry of
-signoff/pll.toml expected it to fail phase_margin_n24. The patched resistor measures 3639,
-4346 and 3047 ohm at tt, slow and fast. The model bench run with ``signoff
-sim`` in a copy of commit 5b5835e with the patch applied gave the margins
-below, every one under 55 degrees, where the clean runs of that commit gave
-55.8 to 63.8 degrees. The loop equations on the clean runs' fits with the patched
-R, C1 and C2 give the same figures to 0.01 degree. ``signoff run --only
-faults`` was not run, because it takes the clean figures of the spec check
-from a run of every bench in the configuration.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Halved resistor, model
-     - tt
-     - slow
-     - fast
-   * - pm_n16_deg, pm_n20_deg, pm_n24_deg
-     - 51.6, 53.7, 53.3
-     - 54.3, 53.9, 52.8
-     - 52.8, 48.7, 50.9
-   * - g_n24
-     - 0.63
-     - 0.41
-     - 0.80
+The model bench's figures of every corner are in the datasheet's
+electrical characteristics, rows phase_margin_n16, phase_margin_n20,
+phase_margin_n24, relock_standby, relock_rate, relock_standby_stretch,
+relock_rate_stretch, cold_start and jitter, and
+the project rows model_settling_window, model_margin_low_gain,
+model_margin_high_gain, model_settling_low_gain, model_settling_high_gain,
+loop_gain_min, loop_gain_max and model_bias_wait. The loop bench's
+model_agreement row compares the model's step on the same run's fits with
+the settling run (the records, Loop bench).
 
 Not modelled
 ------------
@@ -750,140 +566,43 @@ pass through an illegal state until the next restart. Temperature drift
 within a run is not modelled, and a hot or cold part is a separate fits
 file.
 
-The model's oscillator does not carry the drift after run. The loop bench
-fits that drift for its stand-in oscillator, as two first-order terms from
-the clk_out edges of a 2.5 µs run of the oscillator group, but pll_osc
-runs on the fitted curve from the first edge, the fits file has no key for
-the drift and fits.py makes no drift run. In the sign-off run of b93bd50
-on the extracted ring the loop bench's fit gave -0.018, +0.004 and
-+0.123 MHz at 2 µs after run at tt, slow and fast, at most 0.01 % of
-1.2 GHz. The drift bench holds the transistor oscillator's drift under
-0.05 % from 0.2 µs after a wake and under 0.1 ns of phase up to 2 µs (rows
-drift_after_run and drift_phase, 0.0078 % and 0.034 ns at worst in the same
-run), so the model leaves it out.
+The model's oscillator does not carry the drift after run. pll_osc runs on
+the fitted curve from the first edge, and the fits file has no key for the
+drift. The drift bench holds the transistor oscillator's drift after a wake
+within rows drift_after_run and drift_phase, so the model leaves it out.
 
 Ring step
 ---------
 
-Up to commit 43df890 the ring was stepped on a fixed grid of 25 ps. From
-commit 8c1b92b the step is 100 ps and ends early at every change of the
-filter's segment (see Blocks). Because C2 holds vctrl continuous, a pump
-edge bends vctrl rather than stepping it, so the error that the early end
-removes is small. The model of commit 43df890 with RING_STEP_S alone set to
-100 ps moved the per-cycle phase error of the step response by up to
-0.083 ps from the 25 ps model, and the present model moves it by at most
-0.005 ps (table below). The known answer in tests/test_model_osc.py, a 185 uA pump
-pulse of 50 ps from the start of a step, shows the same effect on one pulse.
-The ring edges of the unsynchronised 100 ps step were 66 fs from the exact
-integral, and those of the present model are within 1 fs of it.
+The ring was first stepped on a fixed grid of 25 ps. The 100 ps step that
+ends early at every change of the filter's segment halves the CPU of the
+model and gives the same figures (the records, Ring step). Because C2 holds
+vctrl continuous, a pump edge bends vctrl rather than stepping it, so the
+error that the early end removes is small. The known answer in
+tests/test_model_osc.py, a 185 uA pump pulse of 50 ps from the start of a
+step, shows the effect on one pulse.
 
-The figures below come from the model on the fits of each run. The model
-and logic benches were run with ``signoff sim signoff/pll.toml model
---corner X -j 1`` and ``signoff sim signoff/pll.toml logic -j 1`` in a copy
-of commit 43df890 and in the branch at commit 8c1b92b. The two model runs at
-each corner measured identical fits files. Every figure that the model bench
-printed, CPU apart, is unchanged at all three corners to the six digits
-printed. These are the phase margins, the relock and cold-lock times,
-cold_start_ratios, bias_error_at_search_pct, the settling figures of the
-step and of the gain checks, and the bands, codes and lock voltages. The
-logic bench printed the same lines in both runs (20 cases passed,
-failures = 0, cal_fail_flagged = 1, unknown_outputs = 0) and the reset test
-passed.
+Filter fault
+------------
 
-The step of run_model.step_response (100 cycles) was run with both models,
-by a script outside the project that loads run_model from each tree, on the
-three runs' fits and on tests/cases/fits_tt.txt. No transistor loop was run
-for this comparison. model_error_pct, the loop bench's agreement figure, is
-the largest difference from the transistor run over 40 cycles in percent of
-the 2 ns step, so it can move by at most the largest change of the model's
-error divided by 20 ps. That bound is 0.0003 points here.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step response, model
-     - static error (ps), 25 ps / 100 ps
-     - settle cycles
-     - largest change of the error (ps)
-   * - tt fits
-     - 0.824 / 0.823
-     - 31 / 31
-     - 0.004
-   * - slow fits
-     - 8.139 / 8.140
-     - 48 / 48
-     - 0.002
-   * - fast fits
-     - 1.168 / 1.168
-     - 22 / 22
-     - 0.005
-   * - tests/cases/fits_tt.txt
-     - 6.160 / 6.160
-     - 32 / 32
-     - 0.003
-
-The model bench in a copy of commit 8c1b92b with
-tests/faults/filter_resistor_halved.patch applied, run at tt only, gave
-pm_n24_deg = 53.3, under the limit of 55 degrees, against 60.8 on the clean
-run, so the fault is still caught at tt. The margin comes from the loop equations,
-not from the oscillator model. Its runs at slow and fast were not repeated.
-The logic bench in a copy of commit 8c1b92b with
-tests/faults/search_direction_swapped.patch applied failed every one of the
-20 cases, with failures = 21 and cal_fail_flagged = 0, in 212.5 s of CPU.
-
-The CPU of each run is given below. The logic bench prints no CPU, so
-the logic bench was run a second time in each tree as ``python3
-benches/logic/run_logic.py`` under a wrapper that counts the CPU of every
-process it started. Those runs printed the same lines as the sign-off runs. The model bench's is its own
-cpu_model_s figure (relock runs, margins and step checks). The runs shared
-the machine with other simulations, so the CPU of the unchanged ngspice parts
-grew by 12 to 32 % between the two sets of runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - CPU (s)
-     - 25 ps
-     - 100 ps
-   * - logic bench, 20 cases and the reset test
-     - 385.6
-     - 169.6
-   * - model bench cpu_model_s, tt
-     - 57.7
-     - 29.9
-   * - model bench cpu_model_s, slow
-     - 56.5
-     - 28.5
-   * - model bench cpu_model_s, fast
-     - 51.3
-     - 25.4
-
-The filter fault on the filter bench
-------------------------------------
-
-The filter fault reran the whole model bench at three corners, about 20 of
-the 174 CPU minutes of the CI run of 7936677. It now fails row
-filter_margin_plan of the filter bench (``benches/pllbench/filter.py``),
-which runs the filter's AC deck alone and puts its R, C1 and C2 into the
-plan's loop: a pump of 100 uA and an oscillator gain of 450 MHz/V at
-N = 24, with the half-period sampling delay of the loop equations. The
-limit is phase_margin_n24's 55 degrees.
+tests/faults/filter_resistor_halved.patch draws the filter's resistor at
+half its length. Aimed at phase_margin_n24, it reran the whole model bench
+at three corners, about 20 of the 174 CPU minutes of the CI run of 7936677.
+It now fails row filter_margin_plan of the filter bench
+(benches/pllbench/filter.py), which runs the filter's AC deck alone and puts
+its R, C1 and C2 into the plan's loop, with a pump of 100 uA, an oscillator
+gain of 450 MHz/V at N = 24 and the half-period sampling delay of the loop
+equations. The limit is phase_margin_n24's 55 degrees.
 
 The model bench's own margin rows, model_margin_low_gain and
 model_margin_high_gain, can't stand in for it. They scale the pump to a
 loop gain g of 0.9 and 1.4, and g counts the resistor, so with the resistor
-halved the pump is scaled up by two and only the zero moves: the loop
+halved the pump is scaled up by two and only the zero moves. The loop
 equations on the plan's filter with R = 3.5 kohm give 56.3 and 57.5 degrees,
 both over 55. The filter bench holds the pump current and oscillator gain
 instead, so a wrong resistor moves both the crossover and the zero, as it
 does in the loop.
 
-``signoff sim signoff/pll.toml filter --corner CORNER`` on the schematic
-filter, in a copy with the patch applied (working tree of 42058a2 with the
-filter bench added), measured the resistor at 3639, 4346 and 3047 ohm at
-tt, slow and fast, a loop gain of 0.52, 0.62 and 0.44 in the plan's loop,
-and margins of 50.7, 57.9 and 42.3 degrees. The clean figures are the
-README table's row for the filter's phase margin. The row fails at tt and
-fast with the patch, so the fault is caught; at slow the kit's resistor
-comes out 20 % above tt and the patched margin stays
-over 55. Each run took about a second of CPU.
+With the patch applied the row fails at tt and fast, and the fault is
+caught. At slow the kit's resistor comes out 20 % above tt, and the patched
+margin stays over 55 degrees (the records, Planted faults).

@@ -68,7 +68,7 @@ Wiring capacitance
 ------------------
 
 Figures are summed from build/extracted/ of make layout on the drawn cells
-(extracted, capacitance only). The schematic carried 22, 20 and 26 fF on
+of commit 7ee5f77 (extracted, capacitance only). The schematic carried 22, 20 and 26 fF on
 p0, p1 and p2 until the ring was drawn, estimated as 110, 100 and 130 µm of
 metal2 at 0.2 fF/µm.
 
@@ -111,8 +111,9 @@ extraction with the parallel fingers of each transistor merged into one
 instance with m set, keeping the sums of the junction areas and perimeters
 of each net (build/extracted/merged, and the merged copy of the cells that
 sign-off hands over). The ring then has 24 instances again. On the tuning
-deck of band 4 at vcal and tt the merged ring runs at 1.2550694 GHz against
-1.2550701 GHz unmerged, in 1.97 s of CPU against 5.48 s. The drawn-ring
+deck of band 4 at vcal and tt on commit 7936677 the merged ring runs at
+1.2550694 GHz against 1.2550701 GHz unmerged, in 1.97 s of CPU against
+5.48 s. The drawn-ring
 bench of signoff/ring.toml simulates the extraction as it is.
 
 Extracted over schematic frequency
@@ -121,44 +122,17 @@ Extracted over schematic frequency
 The range_high_drawn bench (benches/ring_drawn.sp) biases the ring and its
 three banks through pll_bias and pll_vtoi and loads p0 with pll_buffer,
 200 fF and pll_div2. It prints band 31 and band 0 at vcal and the highest
-frequency of band 0 over the top of the control window. It was run with
-``signoff sim signoff/ring.toml ring --corner CORNER`` on the drawn cells and
-again with ``--schematic``, on the ring and V-I converter of this
-configuration (fixed sinks at W = 136 µm). The schematic has no wire load
-since the ring was drawn.
+frequency of band 0 over the top of the control window. The extracted
+figures are in the datasheet's electrical characteristics, rows
+range_high_drawn, band_top_at_vcal, band_bottom_at_vcal and
+band_top_at_vcal_cold. The same bench run with ``--schematic`` gives the
+schematic frequencies, and their ratios are in the records, Drawn ring. The
+schematic has carried no ring wire load since the ring was drawn.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Band 0 at vcal, extracted (GHz)
-     - Band 0 ratio
-     - Band 31 at vcal, extracted (GHz)
-     - Band 31 ratio
-   * - tt
-     - 1.558
-     - 0.742
-     - 0.500
-     - 0.909
-   * - slow
-     - 1.290
-     - 0.740
-     - 0.395
-     - 0.909
-   * - fast
-     - 1.931
-     - 0.738
-     - 0.637
-     - 0.910
-   * - ss, 1.71 V, −40 °C
-     - 1.231
-     - 0.750
-     - 0.380
-     - 0.908
-
-Band 0 loses 26 % because the ring's own node capacitance is small and the
-drawn wiring and the bank's off plates add to it. Band 31 loses 9 % on top
-of its 1.3 pF or so of bank capacitance.
+At vcal band 0 runs about 26 % slower extracted than on the schematic,
+because the ring's own node capacitance is small and the drawn wiring and
+the bank's off plates add to it. Band 31 loses about 9 % on top of its
+1.3 pF or so of bank capacitance.
 
 Re-centring
 -----------
@@ -169,7 +143,7 @@ ss, 1.71 V, −40 °C was 1.188 GHz against the 1.2 GHz of band_top_at_vcal_cold
 1.255 GHz at slow. Both fixed sinks were widened to W = 136 µm, which raises
 the fixed share of the ring current by 9 %. The tuning share, the bank and
 the ring are unchanged. The pump code table was made again from the
-extracted oscillator (``make icp-table``) and pll_ctrl's reset table from it.
+extracted oscillator (``make icp-table``).
 
 Checks
 ------

@@ -12,7 +12,7 @@ FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.3
 STEPS = 7
 
 # a kit cell node holds less than the default charge tolerance, so the tighter one lets the
-# step control find every edge, and 100 ps then gives the 5 ps step's figures (doc/bench_steps.rst)
+# step control find every edge, and 100 ps then gives the 5 ps step's figures (the records, Lock window)
 TMAX = 100e-12
 TOLERANCES = ".options chgtol=1e-15 trtol=1"
 PRINT_STEP = 5e-12

@@ -14,17 +14,17 @@ SOURCE_EDGE = 60e-12
 OFFSETS = (-200e-12, -100e-12, -50e-12, 50e-12, 100e-12, 200e-12)
 # a mismatch sample is judged on the zero alone, found between the two offsets that bracket it, so a
 # sample runs four offsets that reach the row's 150 ps either side; inside 50 ps its zero comes from
-# the same two groups as in a plain run (the eight samples at tt lay within 37 ps, doc/bench_steps.rst)
+# the same two groups as in a plain run (the records, Pump, where the eight samples at tt lay within 37 ps)
 SAMPLE_OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12)
 SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
 RIPPLE_CYCLES = 4
 TARGET = 1.2e9
 # keep 20 ps: at 50 to 200 ps the slow slopes move by up to half a point and
-# the slow spur by up to 6 dB against a 10 ps run (doc/bench_steps.rst)
+# the slow spur by up to 6 dB against a 10 ps run (the records, Pump)
 TMAX = 20e-12
 # a mismatch sample is judged on its zero offset alone, which 100 ps moved by at most 0.42 ps
-# over the eight samples (doc/bench_steps.rst)
+# over the eight samples (the records, Pump)
 SAMPLE_TMAX = 100e-12
 HOLD_RESISTANCE = 100
 

@@ -1,0 +1,928 @@
+Records
+=======
+
+These are the runs behind the design choices of the blocks and benches. Each
+record names its command and commit, and says whether the blocks were
+simulated from the schematic, from the extraction of the drawn ring and
+banks, or in the loop model. A record holds the figures of its own commit,
+which may differ from the present design. The sign-off figures are given in
+the datasheet's electrical characteristics, and the records cite them by
+row.
+
+Loop runs
+---------
+
+Loop bench
+~~~~~~~~~~
+
+The loop bench of sign-off closes the loop at N = 24 and 1.2 GHz. It first
+measures the model's block fits at the corner, and pll_ctrl's RTL makes a
+cold start around the model on them. The band and pump code that this start
+runs N = 24 at are the ones the bench steps. The settling run then takes 100
+reference cycles from a 2 ns step, once with fb leading and once lagging, on
+rate stand-ins of the oscillator and both dividers (model/behavioural/settling/)
+with every other block on transistors. Settling, static error and model
+agreement are judged on the worse sign. A run of ten cycles of the whole
+core on transistors, started in lock, then gives the power, the ring count
+and the sign of the correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - Output
+   * - pll_osc
+     - clk_out at 1 V a GHz, the fitted f(vctrl) of the band while run is
+       high, 0 V while it is low
+   * - pll_div2
+     - div_q at half of clk_out
+   * - pll_counter
+     - fb phase integrated from div_q over 8, 10 or 12 (sel0, sel1), held
+       at a fitted start while run is low, with a rising fb edge at each
+       whole cycle through a clkbuf_2 of the kit
+
+The stand-ins carry frequency rather than a waveform, so the run takes no
+time steps at 1.2 GHz. They are fitted in the same bench run, in this
+order:
+
+1. The oscillator bench finds the band's lock voltage on the transistor
+   pll_osc, and three points of the band, at that voltage and 40 mV either
+   side, give a quadratic f(vctrl).
+2. The whole core on transistors, with the pump off and the filter held at
+   a trial voltage, gives clk_out's frequency and the wake latency (from the
+   reference edge after the wake edge to the first fb edge). Newton and
+   secant steps find the core's lock voltage to 2 mV. A first step under
+   15 mV on the oscillator bench's slope is taken without a second probe.
+3. The quadratic is scaled to the core's frequency at the last voltage run,
+   because the oscillator bench has its own bias generator, supply and
+   loads. The scaled fit must reach 1.2 GHz within 13 mV of the core's lock
+   voltage.
+4. A short run of the settling deck measures the stand-ins' own latency, and
+   their start phase is moved so that it equals the core's.
+
+Each step run fails unless its first phase error lies within 50 ps of the
+step. The settling deck sets chgtol = 1e-15 and trtol = 1 with steps of
+100 ps at most. At the default charge tolerance the edges fall on the time
+steps.
+
+Lock is counted as the logic reads it. late, up and dn each go through a kit
+flop clocked on the falling edge of ref_clk, and the three are read 15 ns
+after each rising reference edge. A cycle with any of them high is out of
+lock, and lock_cycles counts the cycles at the end of the run with all three
+low. Settling and static error come from the edge times of ref_clk and fb at
+the core's ports. The final value is the mean error of cycles 91 to 100, and
+settle_cycles counts the cycles until the error stays within 100 ps of it.
+The error of every cycle is written to loop_lead_errors.csv and
+loop_lag_errors.csv in the settling folder of the run.
+
+The transistor run starts with the filter at the core's lock voltage and the
+reference aligned to the wake latency. Cycles 1 to 3 stay aligned, cycles 4
+to 6 have the reference 300 ps late (fb leads), and cycles 7 to 10 have it
+300 ps early (fb lags).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - count_min, count_max
+     - clk_out rising edges in each fb period over the ten cycles
+   * - vctrl_lead_mv
+     - vctrl 1 ns before the reference edge of cycle 7, less that before
+       cycle 4
+   * - vctrl_lag_mv
+     - vctrl 15 ns after the reference edge of cycle 10, less that before
+       cycle 7
+   * - correction_sign_ok
+     - 1 when the lead moves vctrl against the oscillator's gain and the
+       lag with it
+   * - power_mw
+     - supply power of vdd from the reference edge of cycle 1 to that of
+       cycle 10
+
+Core lock voltage from one probe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of b0fdb64 (schematic) the first Newton steps were 4.2, 11.4
+and 3.6 mV at tt, slow and fast. The second probe moved the lock voltage by
+0.02, 0.02 and 0.09 mV and the wake latency by 1.0, 2.5 and 1.0 ps. Since
+43df890 a first step under 15 mV takes no second probe, which saves about
+three quarters of the core lock's CPU. ``signoff sim signoff/pll.toml loop
+--corner CORNER -j 1`` on 43df890, schematic, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, b0fdb64
+     - tt, 43df890
+     - slow, b0fdb64
+     - slow, 43df890
+   * - lock_cycles
+     - 96
+     - 96
+     - 94
+     - 94
+   * - settle_cycles
+     - 26
+     - 26
+     - 30
+     - 31
+   * - static_error_ps
+     - 27.10
+     - 27.00
+     - 52.87
+     - 52.90
+   * - model_error_pct
+     - 3.78
+     - 3.75
+     - 10.01
+     - 9.80
+
+The slow settling count moved by one cycle with the 2.5 ps of wake latency,
+because its cycle 31 lay near the 100 ps bound.
+
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
+transistors for 100 cycles from a 2 ns step with fb leading. It starts
+from the band nearest 1.2 GHz at vcal, its code in the pump code table, and
+the core's lock voltage and latency fitted as the loop bench fits them. It draws
+doc/lock_transient_CORNER.png. It exits non-zero when a simulation or a
+measurement fails, the loop does not settle, or a figure misses a loop row
+of the limits file at that corner, and the plot step refuses a run folder
+whose result file is missing or does not say pass. A corner takes about 40
+minutes of CPU, which is why the run stays outside sign-off.
+
+``make loop CORNER=tt``, ``slow`` and ``fast`` were run on commit c0e2717,
+with the ring and its three banks from their extraction (capacitance only)
+and every other block on its schematic. Each run exited 0, so every loop row
+of the limits file held on the whole transistor loop at its corner. The tt
+run drew doc/lock_transient_tt.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band, icp code
+     - 5, 7
+     - 1, 6
+     - 10, 7
+   * - lock_cycles
+     - 96
+     - 96
+     - 96
+   * - settle_cycles
+     - 28
+     - 32
+     - 24
+   * - static_error_ps
+     - 22.8
+     - 18.3
+     - 19.1
+   * - power_mw (cycles 91 to 100)
+     - 9.22
+     - 7.53
+     - 11.14
+   * - wake latency (ps)
+     - 1703
+     - 2266
+     - 1306
+
+The loop bench's settling run and the model bench's step beside it come
+from the sign-off run of ec69b1e, which has the same analog blocks, bands
+and pump codes. All three step +2 ns (fb leading) from the same band and
+code at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle_cycles
+     - tt
+     - slow
+     - fast
+   * - whole transistor loop (make loop, c0e2717)
+     - 28
+     - 32
+     - 24
+   * - loop bench settling run (ec69b1e)
+     - 30
+     - 34
+     - 25
+   * - model bench step, final value of cycles 91 to 100 (ec69b1e)
+     - 30
+     - 35
+     - 26
+
+The model settles 2 to 3 cycles later than the whole transistor loop, the
+side on which the settling row errs safe. The loop bench's model_agreement
+row compares the model with the settling run, whose stand-ins are fitted
+from the same data, so the whole loop is the independent check.
+
+Behavioural swaps
+~~~~~~~~~~~~~~~~~
+
+The closed loop was brought up on behavioural stand-ins in
+model/behavioural/ and moved to transistors one block group at a time. Each
+stand-in has the ports of its block and is built from B sources, XSPICE
+gates and ideal switches. The bias diodes, the V-I converter's tail diode
+and its replica in the ring are kit devices, so the bias voltages that pass
+between blocks mean the same on either side of a swap.
+benches/pllbench/swaps.py builds one netlist from any mix of the two sets
+and runs the loop bench's deck on it (``make loop-behavioural``, ``make
+loop-swap BLOCKS="pll_filter pll_bias"``, ``make loop-swap BLOCKS=all``).
+Runs with the behavioural oscillator take their pump code from a table of
+that oscillator's gain (``model/icp_table.py --behavioural``). The
+bring-up runs were made on netlists that have since changed, and their
+figures are not kept.
+
+Oscillator runs
+---------------
+
+Bias
+~~~~
+
+pll_bias sums two cores into the nbias diode in equal shares. The beta
+multiplier, degenerated by an n-diffusion resistor, gives a current that
+rises about 14 % from -40 to 125 C. The threshold-referenced core (the
+gate-source voltage of a wide device in weak inversion across a poly
+resistor) gives one that falls. pbias is a copy of nbias, and the bias stays
+on in standby.
+
+The bias bench starts the bias from a 100 ns supply ramp at -40, -20, 0, 27,
+50, 75, 100 and 125 C at the corner's process and supply, and takes the
+settled nbias current of each start-up (row bias_flat). It also starts the
+bias and the stopped oscillator group from a 100 ns and a 100 us supply ramp
+(row bias_startup). bias_start is driven high through a kit buffer for the
+first 256 reference cycles (5.12 us) after the ramp, and reset ends after
+384 cycles (7.68 us). The nbias filter's resistor is bypassed while
+bias_start is high, so the filter capacitance follows the bias as it
+starts. The settle error is that of the oscillator group's supply current at
+the end of reset against its value 300 us later (rows nbias_settle and
+nbias_settle_cold).
+
+Tail current noise
+~~~~~~~~~~~~~~~~~~
+
+The ring's current comes through four gate lines. nfix and pfix drive the
+fixed share of every header and footer (14 of 20 fingers), and ntail and
+ptail the tuning share (6 of 20). Each line is held directly by a diode of
+two fingers of the devices that it drives, so the fixed footers and headers
+are 7 times their diode and the tuning ones 3 times. The fixed lines have no
+filter. Their diodes are fed by xpfix_sink and, through the xnfix_mirror and
+xnfix_source pair, by xnfix_sink. The only filter is on nbias, which reaches
+these sinks and the pair's tails through a 1.6 Mohm xhigh_po resistor. Two
+2.8 pF nfet caps and the gates of the sinks and tails give about 14 pF, a
+corner near 7 kHz. That resistor is shorted while bias_start is high. Each
+sink's drain sits behind 1 kohm and 1.8 pF, so the ring's ripple on the
+fixed lines does not reach the sinks' gates.
+
+=======================================  ===========
+Devices                                  Gate (um2)
+=======================================  ===========
+xpfix_sink, xnfix_sink                   544 each
+xnfix_mirror, xnfix_source               160 each
+xtaila, xtailb                           154 each
+xpdiode                                  11.4
+xnfix_diode, xndiode, xpref              4.1 each
+xpfix_diode                              2.9
+=======================================  ===========
+
+The check weights each line by its share of its side's current. The weight
+is the diode's ratio (7 or 3) times its gm over the side's total current,
+which is 7 times the fixed diode's current plus 3 times the tuning diode's.
+Each side sets one edge of the stage, so its relative current counts half.
+The pmos lines take a negative weight, because a rising header gate lowers
+the current, so noise common to both sides partly cancels. The relative
+noise of the ring's total current is the .noise output of the weighted sum
+of the four line voltages, with run high and vctrl at vcal. The check fails
+when a line diode is missing or carries no current. Its limits at 1 MHz are
+-137 dB/Hz, which alone gives 12 ps in the jitter budget, and -149 dB/Hz for
+the 3 ps goal. These are estimates from the device noise models and not a
+phase noise figure.
+
+``make osc-noise CORNER=tt``, ``CORNER=slow`` and ``CORNER=fast``
+(benches/osc_noise.sp through benches/run_deck.sh) were run on the netlists
+of c313eca, schematic, with ngspice's Sparse 1.3 solver, not KLU. The fixed
+sinks then had 500 um2 of gate each, before they were widened for the drawn
+ring.
+
+=========================================  ========  ========  ========
+Relative current noise (dB/Hz)             tt        slow      fast
+=========================================  ========  ========  ========
+All four lines, 100 kHz                    -133.5    -134.5    -132.8
+All four lines, 1 MHz                      -142.9    -143.4    -142.7
+nfix alone, 1 MHz                          -145.7    -146.1    -145.4
+ntail alone, 1 MHz                         -153.5    -154.0    -153.3
+pfix alone, 1 MHz                          -154.7    -154.4    -154.9
+ptail alone, 1 MHz                         -151.4    -152.1    -150.9
+nbias resistor shorted, 1 MHz              -130.0    -132.4    -128.7
+=========================================  ========  ========  ========
+
+Every corner met the 12 ps limit and missed the 3 ps goal by 5.6 to 6.3 dB.
+nfix carries the largest share, because its diode and fixed footers are nmos
+at 0.5 um. With the nbias resistor shorted, as during bias start, the total
+rose by 11.0 to 14.0 dB.
+
+Ring and bank sizes
+~~~~~~~~~~~~~~~~~~~
+
+Each header and footer of the ring is split into 20 fingers. The 14 fixed
+fingers sit on pfix and nfix (headers 4.08/0.35 um, footers 4.08/0.5 um) and
+the 6 tuning fingers on ptail and ntail (headers 8.16/0.7 um, footers
+4.08/0.5 um). The inverters are at the minimum length (pull-up 90 um,
+pull-down 35 um), and the bank's unit is 16.3 fF. On the schematic of
+ec14384 the tuning share reached 38 % of the footer current at the top of
+the window at tt, slow and fast, and 25 % at vcal at tt. Twice the minimum
+length was tried on the schematic of b3fe30e at ss, 1.71 V and -40 C with
+the wire load doubled, in a short run of four points, and band 0 reached
+0.70 GHz at vcal against the 1.2 GHz it needs. The inverters therefore stay
+at the minimum length, and the noise budget must be met at that length.
+
+Off plates
+~~~~~~~~~~
+
+Each bank capacitor's bottom plate is switched to vss by an nfet while its
+band bit is high. While the bit is low, a minimum pfet gated by the same bit
+ties the plate to the ring node, which is the capacitor's top plate. The
+capacitor then holds no charge in standby or in run, and the plate follows
+the node inside the rails.
+
+Before the tie the off plate had no DC path but its off switch, so the
+operating point with the ring stopped left it at 0 V. On p0 and p2, which
+the stopped ring holds high, the first falling edges drove the plate to
+-0.48 V, where the switch's channel and drain junction conducted. The plate
+then crept back through leakage, roughly logarithmically in time, and the
+off capacitance seen by the ring fell with it. The table gives 20 ns windows
+of a copy of the loop bench's former drift deck that also saves the plates,
+at tt, band 8 and 0.9423 V, run through signoff's ngspice init file on the
+netlists of cb5e8b4 (floating) and fafa327 (tied), schematic.
+
+===============================  =======  =======  =======  =======
+Window start after run           20 ns    250 ns   810 ns   1.95 us
+===============================  =======  =======  =======  =======
+Frequency, floating (MHz)        1199.17  1200.15  1200.63  1201.00
+xbank0.d0 lowest, floating (V)   -0.483   -0.394   -0.357   -0.331
+xbank0.d0 mean, floating (V)     0.299    0.378    0.416    0.442
+xbank1.d0 lowest, floating (V)   0.018    0.018    0.018    0.018
+Frequency, tied (MHz)            1191.69  1191.69  1191.70  1191.71
+xbank0.d0 lowest, tied (V)       0.119    0.119    0.118    0.118
+===============================  =======  =======  =======  =======
+
+The bias lines and tail nodes moved by under 0.01 mV and the ring's inner
+nodes by under 0.3 mV over the same time. The tie's junctions add to the
+fixed load of each node, so the ring ran 0.6 % slower at the same point and
+the band nearest 1.2 GHz at vcal moved one code faster at tt and slow (vco
+bench on both commits, schematic).
+
+Drift bench
+~~~~~~~~~~~
+
+The drift bench finds the preset band and its lock voltage as the loop bench
+does. It then takes the oscillator group's operating point with run low,
+which stands for a standby of any length, and runs 2.5 us after run. vctrl
+sits on pll_filter, preset to the lock voltage with the pump absent, and the
+rest is the vco bench's circuit (pll_bias, run through a kit buffer,
+pll_div2 and 200 fF on clk_out). The frequency is taken over windows of four
+periods of the clk_out rises, and f_final is the mean over the last 0.5 us.
+
+==================  =======  ==================================================
+Row                 Limit    Figure
+==================  =======  ==================================================
+drift_after_run     0.05 %   largest \|f/f_final - 1\| of a window that starts
+                             0.2 us or more after run, plus the line bound
+drift_phase         0.1 ns   \|integral of f/f_final - 1\| from the first rise
+                             after run to 2 us, plus 2 us times the line bound
+==================  =======  ==================================================
+
+A decay too slow for the run is bounded on the RC-filtered lines of
+pll_vtoi, whose resistors carry no current once settled. For each line the
+bench reads its difference from the reference side of its resistor over the
+last 0.5 us, less the same difference at the operating point, and
+multiplies it by the gm/Id of the device that the line drives. The line
+bound is the sum over the lines. The difference at the operating point is a
+static offset, because junction leakage into a line flows through its
+resistor in standby and in run alike. nbias_filtered is the one such line,
+read against nbias with the gm/Id of xpfix_sink. A line, reference or
+device missing from the netlist fails the bench. The residual is read over
+the last 0.5 us because nbias still rings by tens of uV for microseconds
+after the ring starts.
+
+The bound takes a line as settling back, and a line fed a steady current
+while the ring runs ramps instead. With the fixed sinks' drains on the
+ring's gate lines (82be88c), nbias_filtered ramped by 0.7 uV/us at fast
+after run, from the net charge that the ripple on the drains put on the
+sinks' gates. Over the filter's 23 us that is 16 uV, or 0.014 % of
+frequency. With each drain behind 1 kohm and 1.8 pF the same bench gave a
+ramp under 0.01 uV/us at fast.
+
+The step is 1/50 of a 1.2 GHz period, and 1/100 at fast. At 50 steps the
+fast corner's frequency wandered by up to 0.006 % between 200 ns blocks, and
+two runs of the same deck that saved different vectors gave 0.069 and
+0.119 ns of simulated phase. At 100 steps the blocks agree within
+0.0002 %, and at tt and slow they agree within 0.0001 % at 50 steps.
+
+``signoff sim signoff/pll.toml drift --corner CORNER`` on f2daaab,
+schematic, gave the figures below. The columns marked before are the same
+bench on the netlists of cb5e8b4, with the off plates floating. A negative
+phase is a ring that ran slower than its final frequency.
+
+=============================================  ======  =======  ======  =======  =======
+Figure                                         tt      tt       slow    slow     fast
+                                               before  after    before  after    after
+=============================================  ======  =======  ======  =======  =======
+Preset band                                    8       7        5       4        12
+Lock voltage (V)                               0.9423  0.8642   0.9191  0.7989   0.9523
+drift_after_run (%)                            0.0895  0.0056   0.192   0.0013   0.0033
+drift_phase (ns)                               0.749   0.067    1.666   0.090    0.067
+Simulated phase over the first 200 ns (ns)     -0.130  0.068    -0.330  0.090    0.047
+Line bound (%)                                 0.0000  0.0000   0.0000  0.0000   0.0009
+nbias_filtered offset in standby (uV)          -1.16   -1.16    -24.0   -24.0    -1.00
+=============================================  ======  =======  ======  =======  =======
+
+With the plates tied almost all of drift_phase came from the first ten
+periods after run, which ran up to 3 % fast while the tail nodes of the V-I
+converter recovered from the start of the ring. The offset at slow is
+14 pA of reverse leakage of the bypass switch's source junction through the
+1.6 Mohm resistor.
+
+Estimated wire load raised
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the ring was drawn, the vco bench was run on the schematic of
+ec14384 with every ring wire load scaled by 1.5 and by 2 (33, 30 and 39 fF
+and 44, 40 and 52 fF on p0, p1 and p2), at slow and at ss, 1.71 V and
+-40 C. Every oscillator row was met in every run. Band 0 at vcal was the
+row with least margin. At ss and -40 C it fell from 1.468 GHz at the
+netlist's loads to 1.386 GHz at 1.5 and 1.312 GHz at 2. The drawn ring has
+since replaced the estimate (the ring layout document, Wiring capacitance).
+
+Oscillator sweep
+~~~~~~~~~~~~~~~~
+
+The vco bench simulates bands 0, 8, 16, 24 and 31 at every point of the
+control window grid (0.45 to 1.25 V in nine points) and at vcal, and every
+other band at 0.45 V, 1.25 V and vcal only. That is 131 transients in place
+of 320. Each point keeps the period guess, and so the time step, that it has
+in a sweep of the whole grid. Bands 0 and 31 run with a 1 ns guess, and
+every other band takes a period interpolated in the band code between
+theirs at the same voltage, so a point's frequency is the same number in
+either sweep.
+
+The judged figures read each band's lowest and highest frequency over the
+window and its frequency at vcal. The first two are the window ends when the
+band rises, so the bench fails when a band does not rise from 0.45 V through
+vcal to 1.25 V, or when any simulated point lies more than 0.3 % below a
+point at a lower control voltage. The 0.3 % allows for the nearly flat foot
+of the curves from 0.45 to 0.55 V, where band 0 fell 0.15 % at fast on the
+schematic. ``VCO_FULL_GRID=1`` makes the bench sweep every band over the
+whole grid, which ``make plots`` sets for the tuning plot. The first line of
+vco_curves.csv says which points were simulated.
+
+The frequency of a point moves with its time step, a fiftieth of its period
+guess. It was measured at fast on the schematic by running the bench's
+``vco.simulate`` with the sign-off run's header, netlist and ngspice
+settings, and with the guess set to a multiple of the period found at a 1 ns
+guess. Changes are in percent of the frequency at a guess of one period.
+
+==================  =======  =======  =======  =======  =======  =======
+Guess (periods)     0.9      0.95     1.05     1.1      1.25     1.86
+==================  =======  =======  =======  =======  =======  =======
+band 0, 0.45 V      +0.154   +0.077   -0.064   -0.132   -0.271   -0.674
+band 0, 0.55 V      +0.148   +0.073   -0.062   -0.133   -0.273   -0.729
+band 0, 1.25 V      +0.060   +0.012   -0.047   -0.091   -0.199   -0.575
+band 16, vcal       +0.034   +0.019   -0.012   -0.043   -0.108   -0.211
+band 31, 0.45 V     +0.046   +0.041   +0.007   -0.009   -0.076   -0.338
+==================  =======  =======  =======  =======  =======  =======
+
+The frequency also scatters. Band 0 at 0.55 V read 1.85574 GHz at the
+sweep's 1 ns guess and 1.85817 GHz at a guess 0.6 % shorter, a difference
+of 0.13 %. The rise check's 0.3 % is twice that.
+
+``signoff sim signoff/pll.toml vco --corner CORNER --at temp=T -j 1`` on the
+schematic, the whole-grid sweep on 9d3c39d and the reduced sweep on 7aae40d,
+gave the same 131 frequencies at tt, slow, fast and slow at -40 C, so every
+printed figure was unchanged to all six digits and every row kept its
+verdict. The reduced sweep took 58 % less CPU over the four runs. With
+``VCO_FULL_GRID=1`` the bench on 7aae40d gave the same 320 frequencies as
+9d3c39d at tt.
+
+Time steps
+----------
+
+Pump
+~~~~
+
+The pump bench runs with TMAX = 20 ps and ``option reltol=1e-4 trtol=1``,
+and the step sets most of its CPU. The study below drove the bench's own
+``run()`` on the schematic cell with the corner's model header at commit
+b4caa68, with only the largest step changed, from a script outside the
+project. The finest step is the reference. A larger step is acceptable when
+the slopes stay within 0.2 points, the zero offset within 1 ps and the spur
+within 1 dB. CPU is for one bench run on a shared machine.
+
+======  =======  ===========  ========  ==========  =======  ========
+Corner  TMAX/ps  Zero/ps      Up/%      Down/%      Spur     CPU/s
+======  =======  ===========  ========  ==========  =======  ========
+tt      10       4.35         100.03    102.91      -72.7    467
+tt      20       4.24         100.05    102.91      -72.9    211
+tt      50       4.40         100.31    102.82      -72.8    124
+tt      100      4.26         99.91     102.93      -72.9    97
+tt      200      4.33         99.94     102.81      -72.8    86
+slow    10       7.29         102.17    104.95      -88.6    469
+slow    20       7.37         101.96    105.11      -88.9    209
+slow    50       7.59         102.68    104.98      -94.4    116
+slow    100      7.49         102.49    104.93      -88.5    94
+slow    200      7.57         102.08    104.73      -92.2    86
+======  =======  ===========  ========  ==========  =======  ========
+
+The spur is in dBc. At tt every step up to 200 ps stays within the bounds
+except 50 ps (up slope 0.28 points off). At slow no step above 20 ps does.
+The slopes scatter by up to half a point rather than moving steadily with
+the step, and the spur at 50 and 200 ps moves by 3.6 to 5.7 dB. The 20 ps
+step itself is 0.21 points off the 10 ps up slope at slow. This scatter is
+as large as the margin of pump_slope_down at slow, so that row can change
+its verdict with the step alone. The fast corner was not run.
+
+The lock window bench's setting was also tried on the pump, at TMAX =
+100 ps with ``chgtol=1e-15`` added, on 91ab532 with ``signoff sim
+signoff/pll.toml pump --corner CORNER --samples 0`` against a 10 ps run at
+slow. The spur moved by 1.4 dB at slow, and at fast the down slope moved by
+0.30 points and the spur by 2.1 dB. A corner saved only about a fifth of
+its CPU, because the operating point and the ripple run do not shrink, so
+the pump keeps its 20 ps step.
+
+A mismatch sample (``$SIGNOFF_SEED`` not empty) is judged on row
+static_error_mismatch alone, so it runs only the operating point search and
+the charge run, with a 100 ps step and four offsets (-150, -50, 50 and
+150 ps) where a plain run holds six from -200 to 200 ps. The zero is read
+between the two offsets that bracket it, which are the same -50 and 50 ps
+groups in both while it lies within 50 ps, and a zero beyond the four leaves
+no crossing, so the sample fails. ``signoff sim signoff/pll.toml pump
+--corner tt`` on the working tree of 42058a2, schematic, gave samples from
+1.49 to 36.81 ps with six offsets and from 1.77 to 36.50 ps with four, and
+the four offsets took 30 % less CPU. The eight samples were run with the
+charge run at 20 ps in the CI run of f7a6052 and at 100 ps with ``signoff
+sim signoff/pll.toml pump --corner tt --samples 8 -j 2`` on the working tree
+that followed it, schematic. The 100 ps step cut the CPU of a sample by a third to a half.
+
+======  ===============  ================  ===========
+Sample  Zero/ps, 20 ps   Zero/ps, 100 ps   Change/ps
+======  ===============  ================  ===========
+1       -29.12           -29.07            0.05
+2       -24.71           -25.13            0.42
+3       -16.07           -16.21            0.14
+4       17.06            17.12             0.06
+5       7.43             7.25              0.18
+6       6.96             6.89              0.07
+7       44.82            44.84             0.01
+8       -10.74           -10.68            0.06
+======  ===============  ================  ===========
+
+Lock window
+~~~~~~~~~~~
+
+The lock window bench runs at TMAX = 100 ps with ``.options chgtol=1e-15
+trtol=1``. The default charge tolerance of 10 fC is larger than the charge
+on most kit cell nodes, so at the default the truncation error estimate does
+not shorten the step at an edge, and only a forced 5 ps step held the edges
+in place. With the tighter tolerance the step control shortens the step at
+every edge, and the largest step bounds only the quiet time between
+comparisons. A caller that gives the deck its own largest step, as the fits
+do with 50 ps, keeps the default tolerances.
+
+The references are ``signoff sim signoff/pll.toml lockwin --corner CORNER
+-j 1`` at 9d3c39d with the 5 ps step. Each study run drove the bench's own
+``run()`` at the same commit from a script outside the project, with the
+reference run's model header, cell netlist and ngspice start-up file, and
+with the largest step and the tolerance line put into the deck. The sides of
+the window were held to 5 ps, the reset pulses and the up/dn skew to 3 ps,
+and every case label to its reference verdict. Every run gave misjudged = 0
+and the reference's ten case labels. All runs are on the schematic, and CPU
+is for the whole bench on a shared machine.
+
+======  =======  ==========  ========  =======  ========  =======  =======  =====
+Corner  TMAX/ps  Tolerance   Early/ps  Late/ps  Reset/ps  Wide/ps  Skew/ps  CPU/s
+======  =======  ==========  ========  =======  ========  =======  =======  =====
+tt      5        default     567.26    609.74   210.14    218.13   3.78     669
+tt      50       tight       567.20    609.74   210.35    218.40   3.81     246
+tt      100      tight       567.22    609.60   210.35    218.40   3.81     153
+tt      200      tight       567.30    609.87   210.35    218.40   3.81     165
+tt      100      default     570.84    616.42   207.74    220.71   8.97     86
+slow    5        default     810.17    865.33   267.47    279.59   5.03     641
+slow    50       tight       810.32    865.16   267.74    279.84   4.99     220
+slow    100      tight       810.19    865.43   267.74    279.84   4.99     150
+fast    2.5      default     415.77    451.73   170.93    177.10   3.07     1027
+fast    5        default     415.79    451.71   170.92    177.10   3.12     646
+fast    50       tight       415.87    451.64   170.99    177.16   3.07     260
+fast    100      tight       415.86    451.68   170.99    177.16   3.07     144
+fast    200      tight       415.88    451.68   170.99    177.16   3.07     160
+======  =======  ==========  ========  =======  ========  =======  =======  =====
+
+The 2.5 ps run at fast agrees with the 5 ps reference within 0.05 ps. With
+the tight tolerance every step from 50 to 200 ps stays within 0.3 ps of the
+reference on each side of the window and on both reset pulses, and within
+0.06 ps on the skew. At 200 ps the run takes no less CPU than at 100 ps,
+because the truncation error then sets the step nearly everywhere. The run
+at 100 ps with the default tolerance moves the late side by 6.7 ps and the
+skew by 5.2 ps, so the tolerance and not the step does the work. The 100 ps
+step is kept. ``signoff sim signoff/pll.toml lockwin --corner CORNER -j 1``
+at 3249d9e, which holds the new setting, gave the study's 100 ps figures to
+the last printed digit at tt, slow and fast, with misjudged = 0.
+
+The first two study runs were made without the sign-off start-up file,
+which sets ``ngbehavior=hsa``. At fast they gave both sides of the window
+and the reset pulse about 4 ps above the runs with the file, so figures
+from outside sign-off are compared only with runs that use the same file.
+
+Detector
+~~~~~~~~
+
+The detector bench uses the lock window deck without a step of its own, so
+it runs at the same setting. ``signoff sim signoff/pll.toml pfd --corner
+CORNER -j 1`` at 9d3c39d (5 ps, default tolerance) and at 3249d9e (100 ps,
+tight tolerance), schematic, gave the figures below. Each command also runs
+its corner at -40 C for the cold rows. Lag and lead are the net pulses at
+the 50 ps offsets. The new setting cut the bench's CPU by a factor of six.
+
+==========================  =======  ==========  ========  =======  =======  =======  ========
+Run                         TMAX/ps  Tolerance   Reset/ps  Wide/ps  Skew/ps  Lag/ps   Lead/ps
+==========================  =======  ==========  ========  =======  =======  =======  ========
+tt                          5        default     208.65    221.92   3.77     39.57    64.66
+tt                          100      tight       208.69    221.79   3.67     39.24    64.93
+slow                        5        default     266.00    283.51   5.03     36.47    69.83
+slow                        100      tight       266.30    283.65   4.97     36.08    70.10
+slow, -40 C                 5        default     307.06    325.64   6.20     33.45    69.53
+slow, -40 C                 100      tight       307.01    325.67   6.30     33.36    70.12
+fast                        5        default     169.38    180.79   3.04     41.03    62.37
+fast                        100      tight       169.38    180.72   2.96     41.09    62.54
+==========================  =======  ==========  ========  =======  =======  =======  ========
+
+Model runs
+----------
+
+Step on the test fits
+~~~~~~~~~~~~~~~~~~~~~
+
+The model on the hand-made fits file tests/cases/fits_tt.txt, with the
+commands of the loop model document's section Step response (settling-check
+with ``--gain`` for the last row) on commit 88e6ccc, gave the figures below.
+They are model figures, not transistor figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fb leading / lagging
+   * - Preset band and pump code
+     - 6 and 7
+   * - Lock voltage (V)
+     - 0.9094
+   * - First phase error (ps)
+     - -1999.5 / 1994.7
+   * - Settling to 100 ps (cycles), final value from cycles 191 to 200
+     - 28 / 28
+   * - Settling with the final value from cycles 91 to 100 and 291 to 300
+     - 28 and 28 / 28 and 28
+   * - Static phase error, cycles 191 to 200 (ps)
+     - 4.0 / 4.0
+   * - Final value of cycles 91 to 100 and 291 to 300 less that of 191 to
+       200 (ps)
+     - 1.74 and -0.004 / -1.75 and 0.004
+   * - Cycles locked at the end of the first 200
+     - 197 / 197
+   * - Loop gain g
+     - 1.252
+   * - Settling with the pump scaled to g = 0.9, 1.15 and 1.4 (cycles)
+     - 36, 30 and 26 / 36, 30 and 26
+
+Ring step
+~~~~~~~~~
+
+Up to commit 43df890 the model's ring was stepped on a fixed grid of 25 ps.
+From 8c1b92b the step is 100 ps and ends early at every change of the
+filter's segment. The model and logic benches were run with ``signoff sim
+signoff/pll.toml model --corner CORNER -j 1`` and ``signoff sim
+signoff/pll.toml logic -j 1`` in a copy of 43df890 and in the branch at
+8c1b92b, on the schematic. The two model runs at each corner measured
+identical fits, and every figure that the model bench printed was unchanged
+at all three corners to the six digits printed. The logic bench printed the
+same lines in both runs (failures = 0, cal_fail_flagged = 1,
+unknown_outputs = 0). The longer step halved the CPU of the model's runs
+and of the logic bench.
+
+The step of run_model.step_response (100 cycles) was run with both models
+on the three runs' fits and on tests/cases/fits_tt.txt, by a script outside
+the project that loads run_model from each tree. model_error_pct can move by
+at most the largest change of the model's error divided by 20 ps, which
+bounds it to 0.0003 points here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step response, model
+     - static error (ps), 25 ps / 100 ps
+     - settle cycles
+     - largest change of the error (ps)
+   * - tt fits
+     - 0.824 / 0.823
+     - 31 / 31
+     - 0.004
+   * - slow fits
+     - 8.139 / 8.140
+     - 48 / 48
+     - 0.002
+   * - fast fits
+     - 1.168 / 1.168
+     - 22 / 22
+     - 0.005
+   * - tests/cases/fits_tt.txt
+     - 6.160 / 6.160
+     - 32 / 32
+     - 0.003
+
+The ring edges of an unsynchronised 100 ps step were 66 fs from the exact
+integral, and those of the present model are within 1 fs of it.
+
+Jitter budget
+~~~~~~~~~~~~~
+
+The budget of the jitter budget document was run on the schematic netlists
+of commit ec14384, with the split tail in the V-I converter, before the ring
+was drawn. The tt run was ``make jitter CORNER=tt``, which also drew
+doc/phase_noise_tt.png. The slow and fast runs were ``python3 -m
+pllbench.jitter --corner slow`` and ``--corner fast`` from benches/. Every
+figure is an estimate. It has not been run again on the drawn ring, and the
+sign-off figure is the model bench's own run of the budget (the datasheet's
+electrical characteristics, row jitter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - preset band, lock voltage (V)
+     - 8, 0.953
+     - 5, 0.889
+     - 13, 0.970
+   * - mean capacitance of p0 (fF)
+     - 474
+     - 442
+     - 522
+   * - Gamma_rms, Gamma_dc
+     - 2.77, 0.012
+     - 3.38, 0.238
+     - 2.85, -0.184
+   * - K (MHz/V)
+     - 589
+     - 575
+     - 729
+   * - K_ntail, K_ptail, K_nfix, K_pfix (GHz/V)
+     - 0.61, -0.59, 1.43, -0.99
+     - 0.29, -0.63, 0.67, -1.02
+     - 1.05, -0.58, 2.52, -0.94
+   * - R (kOhm), C1 (pF), C2 (pF)
+     - 7.00, 57.0, 1.90
+     - 8.38, 64.0, 2.14
+     - 5.85, 50.4, 1.68
+   * - pump code, Icp (uA)
+     - 6, 74.2
+     - 6, 58.9
+     - 7, 108.4
+   * - loop gain g, crossover (MHz), margin (degrees)
+     - 0.97, 1.98, 62.4
+     - 0.90, 1.81, 63.0
+     - 1.47, 2.97, 59.0
+   * - free-running L at 1 MHz, all sources (dBc/Hz)
+     - -86.9
+     - -88.4
+     - -84.7
+   * - free-running L at 1 MHz, ring devices only (dBc/Hz)
+     - -97.6
+     - -97.2
+     - -96.6
+   * - rms jitter, 10 kHz to 25 MHz (ps)
+     - 7.5
+     - 7.1
+     - 7.0
+   * - rms jitter at g = 0.9, 1.15 and 1.4 (ps)
+     - 7.8, 6.7, 6.0
+     - 7.1, 6.2, 5.6
+     - 9.6, 8.2, 7.2
+   * - V-I converter (ps)
+     - 7.0
+     - 6.4
+     - 6.7
+   * - bias generator (ps)
+     - 0.7
+     - 0.7
+     - 0.5
+   * - ring headers, footers and run switches (ps)
+     - 1.8
+     - 1.9
+     - 1.6
+   * - ring inverters (ps)
+     - 1.3
+     - 1.7
+     - 0.9
+   * - filter resistor, pump (ps)
+     - 0.8, 0.7
+     - 1.0, 0.8
+     - 0.7, 0.7
+
+The bank switches, the buffer, the hold devices and the divider and run
+buffer on the ring's nodes added under 0.05 ps together. The pump codes came
+from the code table of tt, which put g at the lower edge of the usable
+window at slow and above it at fast.
+
+The eight largest single sources at every corner were devices of the V-I
+converter. The nfix and ntail diodes (xvtoi.xnfix_diode and xvtoi.xndiode)
+led with 4.0 and 3.9 ps at tt and 2.2 to 4.5 ps over the corners, and the
+ptail reference (xvtoi.xpref) followed with 1.6 to 2.8 ps. These three are
+two fingers of the ring's footers with 4.1 um2 of gate each, which keeps the
+fixed and tuning shares at finger counts. The pair's tail (xtaila), the sum
+device (xsum), the fixed sinks, the pfix diode and the copy device (xcopy)
+gave 0.8 to 1.9 ps each. Without the three references the rest of the
+converter would still give 3.1 to 3.8 ps and the sources outside it 2.2 to
+3.0 ps, or 3.8 to 4.9 ps in all, so the 3 ps goal needs lower flicker noise
+across the whole converter. At fast the thermal noise of xbuffer.xn4 and of
+the three run switches came out negative and was taken as zero.
+
+The single tail of commit f1ac3e4 gave 24.9, 30.8 and 22.3 ps at tt, slow
+and fast by the same method. On that netlist the model bench's shortened
+runs (20 kicks 3 periods apart and a sensitivity run of 10 cycles) gave
+25.09 ps at tt where the full budget gave 24.94 ps.
+
+Drawn ring
+----------
+
+The range_high_drawn bench was run with ``signoff sim signoff/ring.toml ring
+--corner CORNER`` on the drawn cells and again with ``--schematic``, on
+commit 7ee5f77 (fixed sinks at W = 136 um). The schematic has carried no
+ring wire load since the ring was drawn. The table gives the extracted
+frequency at vcal over the schematic one. The extracted figures themselves
+are in the datasheet's electrical characteristics, rows band_top_at_vcal,
+band_bottom_at_vcal and band_top_at_vcal_cold.
+
+=====================  ==============  ===============
+Corner                 Band 0 ratio    Band 31 ratio
+=====================  ==============  ===============
+tt                     0.742           0.909
+slow                   0.740           0.909
+fast                   0.738           0.910
+ss, 1.71 V, -40 C      0.750           0.908
+=====================  ==============  ===============
+
+Planted faults
+--------------
+
+Detector reset delay removed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a copy of commit 7fd6dc1 with tests/faults/pfd_reset_delay_removed.patch
+applied, ``signoff sim signoff/pll.toml pfd``, schematic, gave the figures
+below. At zero offset the up pulse peaked at 0.63 V at tt and did not reach
+half the supply, so reset_ps is 0 at every corner, a dead zone, and row
+pfd_reset fails at all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reset_ps
+     - reset_wide_ps
+     - net_lag_ps
+     - net_lead_ps
+   * - tt
+     - 0
+     - 45.0
+     - 127.9
+     - 158.6
+   * - slow
+     - 0
+     - 70.0
+     - 135.8
+     - 189.8
+   * - fast
+     - 0
+     - 47.3
+     - 117.5
+     - 137.9
+
+Filter resistor halved
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/pll.toml filter --corner CORNER`` on the schematic
+filter, in a copy of the working tree of 42058a2 with the filter bench added
+and tests/faults/filter_resistor_halved.patch applied, measured the resistor
+at 3639, 4346 and 3047 ohm at tt, slow and fast. In the plan's loop that is
+a loop gain of 0.52, 0.62 and 0.44 and margins of 50.7, 57.9 and 42.3
+degrees. Row filter_margin_plan fails at tt and fast, so the fault is
+caught. At slow the kit's resistor comes out 20 % above tt and the patched
+margin stays over 55 degrees.
