@@ -582,8 +582,8 @@ error that the early end removes is small. The known answer in
 tests/test_model_osc.py, a 185 uA pump pulse of 50 ps from the start of a
 step, shows the effect on one pulse.
 
-Filter fault
-------------
+The filter fault on the filter bench
+------------------------------------
 
 tests/faults/filter_resistor_halved.patch draws the filter's resistor at
 half its length. Aimed at phase_margin_n24, it reran the whole model bench

@@ -382,8 +382,8 @@ bench on both commits, schematic).
 Drift bench
 ~~~~~~~~~~~
 
-The drift bench finds the preset band and its lock voltage as the loop bench
-does. It then takes the oscillator group's operating point with run low,
+The drift bench takes the band nearest 1.2 GHz at vcal and its lock voltage
+from the oscillator bench's search. It then takes the oscillator group's operating point with run low,
 which stands for a standby of any length, and runs 2.5 us after run. vctrl
 sits on pll_filter, preset to the lock voltage with the pump absent, and the
 rest is the vco bench's circuit (pll_bias, run through a kit buffer,
