@@ -576,7 +576,7 @@ Settling run slower than the transistor loop at slow
    two first-order states fitted on a 2 us oscillator run in the same bench
    run, and settled in 30 cycles at slow. Runs: ``make loop-settling
    CORNER=slow`` and ``make loop CORNER=slow`` on the analog blocks of
-   09acf48 (loop records, "Oscillator drift after run").
+   09acf48.
 
 Lock window fits with two largest steps
    The first sign-off run of 72dec67 failed every loop and model row. The

@@ -200,7 +200,7 @@ second review of the plan, so these findings start at 14.
        a node against the 22 fF estimate, and the fixed sinks were widened
        for it. range_high_drawn in signoff/ring.toml holds at tt, slow and
        fast. The runs with the estimated load doubled are kept in the
-       oscillator records.
+       records (Estimated wire load raised).
    * - 15
      - The beta multiplier's current rises with temperature (7.34, 8.64 and
        10.33 uA at -40, 27 and 125 C on ss), and the vco bench fed the ring
@@ -221,7 +221,7 @@ second review of the plan, so these findings start at 14.
        8 um2. The impulse-sensitivity and .noise budget sets the ring length.
      - make osc-noise gives the tail current's noise with the filter in and
        bypassed. make jitter gives the budget at each corner. Both are in the
-       jitter budget and oscillator records. The estimate is still over 12
+       jitter budget and the records (Tail current noise). The estimate is still over 12
        ps (the V-I converter's tail references), so the jitter row is in the
        pending list.
    * - 17
@@ -284,7 +284,7 @@ second review of the plan, so these findings start at 14.
      - loop bench as the settling run and the ten-cycle transistor run. The
        CPU of every bench is given in the README. The CI run of 5008304 took
        32.3 minutes on 8 cores and 142 CPU minutes, after the step studies
-       of doc/bench_steps.rst, the shorter oscillator sweep, the one-probe
+       of the records (Time steps), the shorter oscillator sweep, the one-probe
        lock voltage and the model's 100 ps ring step (the run of 7e52811
        took 202).
 
@@ -329,7 +329,7 @@ Review of the revised plan
      - The settling run's oscillator and dividers give fb directly from
        vctrl, and each bench fits only what it uses.
      - loop bench, settling run on rate stand-ins that give fb from vctrl,
-       fitted in the same run. Its CPU is in the loop records.
+       fitted in the same run. Its CPU is in the closing notes of each CI run.
    * - 27
      - A sentence still gave 5 fF a ring node until drawn.
      - minor
@@ -441,8 +441,8 @@ Review of the logic, model and corners
      - The check weights all four lines by their finger ratios and takes
        its limits from the jitter budget (-137 dB/Hz for 12 ps, -149 dB/Hz
        for the 3 ps goal).
-     - make osc-noise at tt, slow and fast (oscillator records, "Tail
-       current noise").
+     - make osc-noise at tt, slow and fast (the records, Tail current
+       noise).
    * - 36
      - The model's settling window row fails on the tail whatever the
        gain, and two pending reasons were wrong.
@@ -463,8 +463,8 @@ Review of the logic, model and corners
      - The drift is removed (row 29). The whole transistor loop is run
        with make loop at tt, slow and fast on the extracted ring and
        compared with the model bench on the same analog blocks.
-     - The recorded whole-loop runs in the loop records, "Whole transistor
-       loop on the drawn ring".
+     - The recorded whole-loop runs, the datasheet's Whole transistor
+       loop.
    * - 38
      - The documents disagree and the README table marks no row met or
        missed.

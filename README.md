@@ -86,4 +86,4 @@ Four planted faults in tests/faults/ must each fail a sign-off item: the filter 
 | layout/ | the Magic scripts of the drawn ring and bank, and the layout picture's script |
 | signoff/ | the configurations (pll.toml, and ring.toml for the drawn cells), the locked limits and the pending list |
 | tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, control logic, loop model, detector, oscillator, loop and jitter records, crossings, bench time steps, design review table, design failure notes and plots |
+| doc/ | datasheet with the results table and plots, control logic, loop model, detector, jitter budget, ring layout, records of runs, crossings, design review table and design failure notes |
