@@ -8,7 +8,7 @@ VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
 .PHONY: setup test unit signoff layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
-	loop-behavioural loop-swap loop-runs loop-settling icp-table
+	loop-behavioural loop-swap loop-runs loop-settling icp-table flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -137,3 +137,8 @@ gain-table:
 
 logic: setup
 	signoff sim signoff/pll.toml logic
+
+# pll_ctrl through the stock OpenROAD flow into build/flow, timed at slow and fast, and its
+# gate-level reset test
+flow:
+	$(PYTHON) flow/run_flow.py
