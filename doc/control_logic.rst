@@ -11,9 +11,9 @@ late, vhi, vlo) reach the logic through two-flop synchronisers. up, dn and
 late are first sampled on the falling edge of ref_clk, where a locked loop
 has no pulse. late must never be sampled on the rising edge, because the
 lock window clears it shortly after that edge and a flop behind the clock
-tree would see it cleared. The flow must constrain late as an input
-launched at the rising edge. The standby and ratio pins and the register
-port are taken to be synchronous to ref_clk.
+tree would see it cleared. The flow constrains late as an input launched
+at the rising edge (Stock flow). The standby and ratio pins and the
+register port are taken to be synchronous to ref_clk.
 
 .. list-table::
    :header-rows: 1
@@ -602,8 +602,124 @@ The sign-off run of ``.ci/run`` has not been made on this logic. Yosys
 (``read_slang`` and ``synth -top pll_ctrl``) synthesised the RTL of commit
 a861d85 to 2715 generic cells, of which 234 are flops, with no warning from
 the SystemVerilog front end and no latch. The synthesis has not been
-repeated on the calibration from vedge_lo, and the stock flow has not been
-run.
+repeated on the calibration from vedge_lo. The stock flow is described
+below.
+
+Stock flow
+----------
+
+``python3 flow/run_flow.py`` (``make flow``, and the command bench flow of
+signoff/pll.toml) runs pll_ctrl through the stock OpenROAD flow (ORFS) on the
+sky130hd platform with flow/config.mk and flow/pll_ctrl.sdc. Yosys reads the
+RTL through its slang front end (SYNTH_HDL_FRONTEND = slang) and maps it onto
+the platform's typical library. Placement, clock tree synthesis and global
+routing then repair design rules and timing at two Liberty corners at once
+(CORNERS = slow fast), with a setup margin of 0.2 ns and a hold margin of
+0.1 ns. The core is placed at 35 % utilisation and 0.55 placement density,
+OR_SEED is 7, and NUM_CORES comes from the environment with a default of 2,
+which CI keeps. Every run starts from an empty build/flow, which holds the
+flow's logs, reports and results, so no stage is taken from an earlier run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty of sky130_fd_sc_hd
+   * - slow
+     - ss_100C_1v60
+   * - fast
+     - ff_n40C_1v95
+
+The kit has no Liberty view at 125 C or at 1.71 V, so ss at 100 C and 1.60 V
+stands for the slow corner and ff at -40 C and 1.95 V for the fast one.
+
+After routing, the script times 6_final.odb with the parasitics that the
+flow extracts into 6_final.spef (OpenRCX with the platform's rules), never
+with an estimate. Each corner gets its own OpenROAD session with its Liberty
+file alone, reads flow/pll_ctrl.sdc, propagates the clock and reports the
+worst setup and hold slack. A warning of check_setup (an unclocked register,
+an input without a delay, an unconstrained endpoint) stops the script, and
+the derate figure is read from the SDC that the timer writes back. The
+route figure is the detailed router's count after its last iteration, which
+must agree with its DRC report. Any failed step, missing file or line that
+does not parse ends the script with an error and no figures.
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Constraint
+     - Reason
+   * - ref_clk
+     - 20 ns, uncertainty 0.25 ns for setup and 0.10 ns for hold, transition
+       0.15 ns
+     - 50 MHz reference
+   * - every path
+     - set_timing_derate 0.95 early and 1.05 late on cells and nets
+     - on-chip variation, so the flow repairs against it
+   * - addr, wdata, we, standby, ratio
+     - input delay 6.0 ns max and 0.5 ns min from the rising edge
+     - the PHY drives them from its own ref_clk flops across the macro
+   * - rdata, locked, cal_fail
+     - output delay 6.0 ns max and 0 ns min
+     - captured by the PHY's ref_clk flops
+   * - up, dn, late
+     - input delay 4.0 ns max and 0.2 ns min from the rising edge, captured
+       on the falling edge
+     - In lock up and dn end within 1 ns of the rising edge and late clears
+       0.2 to 0.35 ns after it. 4 ns leaves room for a settling error of a
+       few ns, and late's clear is the earliest change.
+   * - vhi, vlo
+     - max delay 10 ns without clock latency, no hold check
+     - The comparators are clocked inside the core at a phase that is not
+       characterised and feed two-flop synchronisers. The bound keeps the
+       two flags close together.
+   * - rst_n
+     - false path
+     - asserts the reset synchroniser asynchronously, and its release is
+       retimed by the synchroniser's two flops
+   * - bias_start, run, cp_en, preset, vsel, icp, band, sel
+     - output delay 10 ns max and 0 ns min
+     - the core takes them as levels and they must settle before the
+       falling edge, where the detector is next sampled
+   * - inputs, outputs
+     - driven by sky130_fd_sc_hd__buf_2, 20 fF load
+     - the core's and the PHY's wiring
+
+rst_n also gets an input delay of 0 ns, only so that it has a clock and an
+unconstrained input still shows in check_setup. The reset tree from the
+synchroniser to every flop is timed by recovery and removal checks.
+
+Gate-level reset test
+~~~~~~~~~~~~~~~~~~~~~
+
+The script then runs the RTL reset test, benches/logic/pll_ctrl_reset_tb.sv
+unchanged, on the routed netlist 6_final.v, which holds the clock tree, the
+hold buffers and the resized cells. Icarus reads it with primitives.v and
+sky130_fd_sc_hd.v of the kit, with FUNCTIONAL defined and a UNIT_DELAY of
+10 ps, and run_logic's parse of the reset test gives gate_reset_unknowns.
+In these models only the flops carry UNIT_DELAY. The bench first looks
+0.1 ns after rst_n falls, and the reset passes two flops on its way to an
+output (the synchroniser, then the flop it clears), so a unit delay of 1 ns
+leaves every output unknown at that look. The test therefore shows that
+every output flop is reset and that no unknown reaches an output through
+the netlist, which RTL simulation can hide, but not how long the reset
+takes to arrive.
+
+Results
+~~~~~~~
+
+The flow bench prints route_violations, setup_slack_slow_ns,
+hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct and
+gate_reset_unknowns, judged by rows flow_route to flow_derate and
+flow_gate_reset. Their figures will stand in the datasheet's electrical
+characteristics table. ``signoff sim signoff/pll.toml flow`` on commit
+97fd823 met all seven rows, in 7.1 minutes of wall time and 655 s of CPU
+with the flow on two threads. The flow's GDS has not been checked by a DRC deck or by LVS, and
+the timing is the flow's own, not that of a configuration of kind block.
 
 Planted fault
 -------------

@@ -403,12 +403,15 @@ Review of the logic, model and corners
      - pll_ctrl samples late on the falling edge with up and dn, then
        synchronises it. The model clears late after the fitted clear delay
        lockwin_clear_s (245.6, 325.1 and 179.4 ps at tt, slow and fast),
-       and a verdict that ends inside the clear lands after it. The flow's
-       input constraint on late is not built yet.
+       and a verdict that ends inside the clear lands after it. The flow
+       constrains late with up and dn as an input launched at the rising
+       edge, 0.2 to 4.0 ns, and captured on the falling edge.
      - Logic bench, every case at 0, 250 and 500 ps of clock-tree delay; the
        rising-edge sample failed 35 and 36 checks at 250 and 500 ps. Model
        tests of the clear delay and of a verdict closed by the reference
-       edge.
+       edge. Flow bench, rows flow_setup_slow to flow_hold_fast, with late's
+       input delay in flow/pll_ctrl.sdc (control logic document, Stock
+       flow).
    * - 33
      - Relock is 1.11 to 1.53 us, over the 1 us stretch row.
      - serious (stretch row)
