@@ -126,11 +126,15 @@ def tool(name):
     return path
 
 
+def flow_makefile():
+    makefile = Path(os.environ.get("FLOW_HOME", "")) / "Makefile"
+    if not os.environ.get("FLOW_HOME") or not makefile.is_file():
+        raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
+    return makefile
+
+
 def flow_make(work, targets, log=None):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise FlowError("FLOW_HOME is not set")
-    command = [tool("make"), "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    command = [tool("make"), "-f", str(flow_makefile()), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}"] + targets
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if log is not None:
@@ -236,6 +240,7 @@ def main(argv=None):
     work = args.work.resolve()
     try:
         if not args.time_only:
+            flow_makefile()
             # start clean, so that make never takes a stage from an earlier run
             if work.exists():
                 shutil.rmtree(work)
