@@ -7,7 +7,7 @@ LOOP_RUN := build/loop/transistor_$(CORNER)
 
 .PHONY: setup test unit signoff results layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
-	loop-behavioural loop-swap loop-runs loop-settling icp-table
+	loop-behavioural loop-swap loop-runs loop-settling icp-table flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -146,3 +146,8 @@ gain-table:
 
 logic: setup
 	signoff sim signoff/pll.toml logic
+
+# pll_ctrl through the stock OpenROAD flow into build/flow, timed at slow and fast, and its
+# gate-level reset test
+flow:
+	$(PYTHON) flow/run_flow.py
