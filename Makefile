@@ -99,8 +99,8 @@ ICP_TABLE ?= $(CURDIR)/model/icp_table.csv
 BEHAVIOURAL_TABLE = $(CURDIR)/build/loop/icp_behavioural.csv
 
 # the behavioural oscillator has its own gain, so its pump codes come from its own table
-$(BEHAVIOURAL_TABLE): model/icp_table.py $(wildcard model/behavioural/*.spice)
-	$(PYTHON) model/icp_table.py --behavioural --out $@ --dir build/loop/icp_behavioural
+$(BEHAVIOURAL_TABLE): benches/pllbench/icp_table.py $(wildcard benches/behavioural/*.spice)
+	$(PYTHON) benches/pllbench/icp_table.py --behavioural --out $@ --dir build/loop/icp_behavioural
 
 loop-behavioural: setup $(BEHAVIOURAL_TABLE)
 	cd benches && $(PYTHON) -m pllbench.swaps --corner $(CORNER) --icp-table $(BEHAVIOURAL_TABLE)
@@ -110,7 +110,7 @@ loop-swap: setup
 
 # pump code table, regenerated whenever the oscillator group changes
 icp-table: setup
-	$(PYTHON) model/icp_table.py
+	$(PYTHON) benches/pllbench/icp_table.py
 
 # oscillator group: bias bench, tail-current noise, ring wire load doubled
 .PHONY: bias osc-noise

@@ -318,7 +318,7 @@ Review of the revised plan
        at tt and about 1.97 at fast, where the margin is 54.5 degrees.
      - serious
      - Each band's code from the ratio it serves at vcal.
-     - model/icp_table.py takes each band's ratio at vcal
+     - benches/pllbench/icp_table.py takes each band's ratio at vcal
        (tests/test_vco_icp.py). The model bench prints g for each ratio, and
        its rows phase_margin_n16, _n20 and _n24 use the band and code that
        the logic chooses at each corner.

@@ -15,7 +15,7 @@ loop of 100 cycles is kept outside sign-off as ``make loop``.
 Settling run
 ------------
 
-The stand-ins in model/behavioural/settling/ keep the ports and the wiring
+The stand-ins in benches/behavioural/settling/ keep the ports and the wiring
 of pll_core. They carry frequency rather than a waveform, so the run takes
 no time steps at 1.2 GHz and only the detector and pump edges need fine
 steps.

@@ -2,7 +2,7 @@ Loop swaps
 ==========
 
 The closed loop was brought up on behavioural stand-ins and then moved to
-transistors one block group at a time. Each stand-in in model/behavioural/
+transistors one block group at a time. Each stand-in in benches/behavioural/
 has the ports of its block in analog/ and is built from B sources, XSPICE
 gates and ideal switches. The bias diodes, the V-I converter's tail diode and
 its replica in the ring are kit devices, so the bias voltages that pass
@@ -28,7 +28,7 @@ reference edges after the wake edge are then moved by 2 ns plus that latency,
 so the first phase error is -2.00 ns. The run fails if
 the first error misses -2.00 ns by more than 50 ps. Runs
 with the behavioural oscillator take their pump code from a table of that
-oscillator's gain (``model/icp_table.py --behavioural``), because
+oscillator's gain (``benches/pllbench/icp_table.py --behavioural``), because
 model/icp_table.csv holds the transistor oscillator's bands.
 
 Results

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pllbench import bias, measure
+from pllbench import bias, measure, plan
 
 
 def settling(t, start, final, step, tau):
@@ -51,8 +51,8 @@ def test_final_value_and_error_at():
 
 def test_ramp_figures_known_waveforms():
     ramp = 100e-9
-    release = ramp + bias.START_CYCLES * bias.REF_PERIOD
-    reset_end = ramp + bias.RESET_CYCLES * bias.REF_PERIOD
+    release = ramp + bias.START_CYCLES * plan.REF_PERIOD
+    reset_end = ramp + bias.RESET_CYCLES * plan.REF_PERIOD
     t = np.linspace(0, bias.ramp_stop(ramp), 200001)
     diode = settling(t, ramp, 10e-6, 0.5, 0.2e-6)
     # tail current 3 % low at release, then back with a 22 us time constant

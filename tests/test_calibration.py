@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pllbench import calibration
+from pllbench import calibration, plan
 from pllbench.calibration import CalibrationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ def test_python_constant_is_the_rtl_one():
 def test_constant_follows_from_the_plan_gain():
     # 1.15 x 100 uA x 450 MHz/V / 24 x 128 cycles x 0.72 V / 50 MHz / 12.5 uA, times the secant factor
     assert calibration.cal_gain(1.0) == pytest.approx(317.952, abs=1e-3)
-    assert calibration.cal_gain(1.0, calibration.VCAL) == pytest.approx(158.976, abs=1e-3)
+    assert calibration.cal_gain(1.0, plan.VCAL) == pytest.approx(158.976, abs=1e-3)
     assert calibration.cal_gain() == pytest.approx(289.336, abs=1e-3)
     assert calibration.CAL_GAIN == round(calibration.cal_gain(calibration.SECANT_FACTOR))
 
@@ -142,7 +142,7 @@ def test_expected_calibration_on_tt_matches_the_logic_bench():
     assert calibration.expected(fits(), 6, 24) == {"slips_low": -25, "slips_edge": 24, "slips": 49,
                                                    "code": 6, "fail": False}
     # the first count of 79c6ad9, at vcal
-    assert calibration.expected(fits(), 6, 24, gain_constant=159, low_tap=calibration.VCAL) == {
+    assert calibration.expected(fits(), 6, 24, gain_constant=159, low_tap=plan.VCAL) == {
         "slips_low": -1, "slips_edge": 24, "slips": 25, "code": 6, "fail": False}
 
 
@@ -158,7 +158,7 @@ def test_gain_within_the_usable_range_on_the_extracted_fits():
     rows = calibration.gain_table(EXTRACTED)
     assert [(row["band"], row["code"]) for row in rows] == [(14, 6), (9, 7), (5, 7), (9, 7), (5, 8), (1, 8),
                                                             (22, 6), (15, 6), (10, 6)]
-    low, high = calibration.USABLE_GAIN
+    low, high = plan.USABLE_G
     assert all(low <= row["g"] <= high and not row["fail"] for row in rows)
     assert min(row["g"] for row in rows) == pytest.approx(1.071, abs=1e-3)
     assert max(row["g"] for row in rows) == pytest.approx(1.332, abs=1e-3)
@@ -166,18 +166,18 @@ def test_gain_within_the_usable_range_on_the_extracted_fits():
 
 def test_vcal_pair_spreads_the_gain_beyond_the_usable_range():
     # the secant from vcal up flattens at slow, so no constant holds both ends
-    low, high = calibration.USABLE_GAIN
+    low, high = plan.USABLE_G
     for gain in (105, 159):
-        spread = [row["g"] for row in calibration.gain_table(EXTRACTED, gain, calibration.VCAL)]
+        spread = [row["g"] for row in calibration.gain_table(EXTRACTED, gain, plan.VCAL)]
         assert min(spread) < low or max(spread) > high
-    spread = [row["g"] for row in calibration.gain_table(EXTRACTED, 159, calibration.VCAL)]
+    spread = [row["g"] for row in calibration.gain_table(EXTRACTED, 159, plan.VCAL)]
     assert max(spread) == pytest.approx(1.990, abs=1e-3)
 
 
 def test_gain_on_the_straight_line_fits():
     rows = calibration.gain_table([CASES / name for name in ("fits_tt.txt", "fits_slow.txt", "fits_fast.txt")])
     assert len(rows) == 9
-    low, high = calibration.USABLE_GAIN
+    low, high = plan.USABLE_G
     assert all(low <= row["g"] <= high and not row["fail"] for row in rows)
 
 

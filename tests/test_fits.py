@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench import fits, ngspice
+from pllbench import fits, ngspice, plan
 from pllbench.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -142,7 +142,7 @@ def test_measure_blocks_refuse_a_band_built_from_unswept_shapes(monkeypatch):
     monkeypatch.setattr(fits, "pump", lambda c, v: pytest.fail("blocks measured"))
     corner = ngspice.Corner("x", 2 * VCAL, Path("header"), Path("netlist"), Path("."))
     # band 8 runs nearest 1.2 GHz at vcal in these curves
-    assert fits.nearest_band(truth, VOLTAGES.index(VCAL), fits.TARGET) == 8
+    assert fits.nearest_band(truth, VOLTAGES.index(VCAL), plan.TARGET) == 8
     with pytest.raises(MeasureError, match="band 8"):
         fits.measure_blocks(corner, (0, 4, 31))
 

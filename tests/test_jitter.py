@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import jitter as budget  # noqa: E402
 import loop_equations as le  # noqa: E402
 
-from pllbench import jitter as runner, ngspice  # noqa: E402
+from pllbench import jitter as runner, measure, ngspice  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 STATES = np.arange(16) / 16
@@ -183,7 +183,7 @@ def test_device_split_rejects_a_plot_that_lost_devices():
 def test_filter_fit_recovers_the_planned_values():
     frequencies = (1e3, 4e5, 1e9)
     admittances = [complex(1 / le.PLAN.impedance(2j * math.pi * f)) for f in frequencies]
-    resistance, c1, c2 = runner.fit_filter(admittances, frequencies)
+    resistance, c1, c2 = measure.fit_filter(admittances, frequencies)
     assert resistance == pytest.approx(7.0e3, rel=1e-4)
     assert c1 == pytest.approx(57e-12, rel=1e-4)
     assert c2 == pytest.approx(1.9e-12, rel=1e-3)
@@ -192,8 +192,8 @@ def test_filter_fit_recovers_the_planned_values():
 def test_filter_fit_rejects_a_negative_value():
     frequencies = (1e3, 4e5, 1e9)
     admittances = [-complex(1 / le.PLAN.impedance(2j * math.pi * f)) for f in frequencies]
-    with pytest.raises(ngspice.SimulationError):
-        runner.fit_filter(admittances, frequencies)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_filter(admittances, frequencies)
 
 
 # bench-side helpers

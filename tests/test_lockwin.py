@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from pllbench import lockwin
+from pllbench import lockwin, plan
 from pllbench.measure import MeasureError
 
 from logic_waves import VDD, wave
@@ -14,8 +14,8 @@ def grid(stop):
 
 
 def reference(count):
-    rises = [lockwin.FIRST_EDGE + k * lockwin.PERIOD for k in range(count + 1)]
-    return rises, [(r, r + lockwin.PERIOD / 2) for r in rises]
+    rises = [lockwin.FIRST_EDGE + k * plan.REF_PERIOD for k in range(count + 1)]
+    return rises, [(r, r + plan.REF_PERIOD / 2) for r in rises]
 
 
 # comparisons
@@ -23,8 +23,8 @@ def reference(count):
 def test_comparisons_errors_and_verdicts():
     offsets = (0.9e-9, -0.3e-9)
     rises, ref_pulses = reference(len(offsets))
-    t = grid(rises[-1] + lockwin.PERIOD)
-    fb = [(r + o, r + o + lockwin.PERIOD / 2) for r, o in zip(rises[1:], offsets)]
+    t = grid(rises[-1] + plan.REF_PERIOD)
+    fb = [(r + o, r + o + plan.REF_PERIOD / 2) for r, o in zip(rises[1:], offsets)]
     late = [(rises[1] + 2e-9, rises[2] + 1e-9)]
     errors, verdicts = lockwin.comparisons(t, wave(t, ref_pulses), wave(t, fb), wave(t, late), VDD / 2, 2)
     assert errors == pytest.approx(offsets, abs=2e-12)
@@ -33,7 +33,7 @@ def test_comparisons_errors_and_verdicts():
 
 def test_comparisons_fail_on_a_missing_feedback_edge():
     rises, ref_pulses = reference(2)
-    t = grid(rises[-1] + lockwin.PERIOD)
+    t = grid(rises[-1] + plan.REF_PERIOD)
     fb = [(rises[1], rises[1] + 5e-9)]
     with pytest.raises(MeasureError):
         lockwin.comparisons(t, wave(t, ref_pulses), wave(t, fb), wave(t, []), VDD / 2, 2)
@@ -41,7 +41,7 @@ def test_comparisons_fail_on_a_missing_feedback_edge():
 
 def test_comparisons_fail_on_garbled_wave():
     rises, ref_pulses = reference(1)
-    t = grid(rises[-1] + lockwin.PERIOD)
+    t = grid(rises[-1] + plan.REF_PERIOD)
     fb = wave(t, [(rises[1], rises[1] + 5e-9)])
     late = wave(t, [])
     late[100] = np.nan
@@ -56,7 +56,7 @@ def test_comparisons_fail_on_garbled_wave():
 def clear_waves(delays, high=(True, True, True)):
     """Four reference edges after the wake edge; late is set mid-cycle and cleared after each delay."""
     rises, ref_pulses = reference(4)
-    t = grid(rises[-1] + lockwin.PERIOD)
+    t = grid(rises[-1] + plan.REF_PERIOD)
     late = []
     for k, (delay, set_high) in enumerate(zip(delays, high), start=1):
         if set_high:
@@ -77,7 +77,7 @@ def test_clear_delay_only_where_late_was_high():
 
 def test_clear_delay_fails_without_a_fall():
     rises, ref_pulses = reference(4)
-    t = grid(rises[-1] + lockwin.PERIOD)
+    t = grid(rises[-1] + plan.REF_PERIOD)
     ref = wave(t, ref_pulses)
     stuck = wave(t, [(rises[1] + 5e-9, rises[3] + 200e-12)])
     with pytest.raises(MeasureError, match="not cleared"):

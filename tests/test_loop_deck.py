@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pllbench import loop, ngspice
+from pllbench import loop, ngspice, plan
+from run_model import ModelError
 
 
 def test_reference_edges_shift_only_after_the_wake():
@@ -64,14 +65,21 @@ def test_unknown_corner_fails(tmp_path):
 
 
 def test_icp_code_rejects_a_missing_or_bad_table(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
-        loop.icp_code(6, tmp_path / "absent.csv")
+    with pytest.raises(ModelError):
+        plan.icp_code(6, tmp_path / "absent.csv")
     table = tmp_path / "table.csv"
     table.write_text("band,f_vcal_mhz,gain_mhz_per_v,icp_code\n6,1200.0,640.0,0\n")
-    with pytest.raises(ngspice.SimulationError):
-        loop.icp_code(6, table)
-    with pytest.raises(ngspice.SimulationError):
-        loop.icp_code(7, table)
+    with pytest.raises(ModelError):
+        plan.icp_code(6, table)
+    with pytest.raises(ModelError):
+        plan.icp_code(7, table)
+    with pytest.raises(ModelError):
+        plan.icp_code(32)
+
+
+def test_icp_code_reads_the_band_asked_for():
+    table = ngspice.project_root() / "tests" / "cases" / "icp_table_bands.csv"
+    assert [plan.icp_code(band, table) for band in (4, 5, 6, 12)] == [5, 6, 7, 9]
 
 
 def test_check_first_catches_a_swapped_step():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pllbench import loop, measure, ngspice
+from pllbench import loop, measure, ngspice, plan
 
 DECK = """* settling stand-ins alone
 .include %(header)s
@@ -67,7 +67,7 @@ def fake_core(monkeypatch, vlock, gain, curve=0.0):
     def probe(c, includes, band, code, v, workdir, name, **options):
         runs.append(v)
         dv = v - vlock
-        return {"vctrl": v, "freq": loop.TARGET + gain * dv + curve * dv * dv, "latency": 1.5e-9}
+        return {"vctrl": v, "freq": plan.TARGET + gain * dv + curve * dv * dv, "latency": 1.5e-9}
     monkeypatch.setattr(loop, "probe", probe)
     return runs
 

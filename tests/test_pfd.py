@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from pllbench import pfd
+from pllbench import pfd, plan
 from pllbench.measure import MeasureError
 
 from logic_waves import VDD, wave
@@ -13,11 +13,11 @@ FIRST = 2e-9
 
 def detector(offsets, up_widths, dn_widths, up_delay=50e-12, dn_delay=50e-12):
     """Waves of a stand-in detector: a wake edge, then one comparison per offset (fb lagging when positive)."""
-    rises = [FIRST + k * pfd.PERIOD for k in range(len(offsets) + 1)]
-    t = np.arange(0.0, rises[-1] + pfd.PERIOD, 2e-12)
-    ref = wave(t, [(r, r + pfd.PERIOD / 2) for r in rises])
+    rises = [FIRST + k * plan.REF_PERIOD for k in range(len(offsets) + 1)]
+    t = np.arange(0.0, rises[-1] + plan.REF_PERIOD, 2e-12)
+    ref = wave(t, [(r, r + plan.REF_PERIOD / 2) for r in rises])
     fb_edges = [r + o for r, o in zip(rises[1:], offsets)]
-    fb = wave(t, [(f, f + pfd.PERIOD / 2) for f in fb_edges])
+    fb = wave(t, [(f, f + plan.REF_PERIOD / 2) for f in fb_edges])
     up = wave(t, [(r + up_delay, r + up_delay + w) for r, w in zip(rises[1:], up_widths)])
     dn = wave(t, [(f + dn_delay, f + dn_delay + w) for f, w in zip(fb_edges, dn_widths)])
     return t, ref, fb, up, dn
@@ -42,9 +42,9 @@ def test_pulses_skew_sign():
 
 def test_pulses_give_zero_width_for_a_pulse_that_stays_low():
     t, ref, fb, up, dn = detector((0.0, 0.0), (200e-12, 200e-12), (200e-12, 200e-12))
-    start = FIRST + pfd.PERIOD
+    start = FIRST + plan.REF_PERIOD
     one_dn = wave(t, [(start + 50e-12, start + 250e-12)])
-    runt = np.maximum(one_dn, 0.35 * wave(t, [(start + pfd.PERIOD + 50e-12, start + pfd.PERIOD + 250e-12)]))
+    runt = np.maximum(one_dn, 0.35 * wave(t, [(start + plan.REF_PERIOD + 50e-12, start + plan.REF_PERIOD + 250e-12)]))
     widths = pfd.pulses(t, ref, fb, up, runt, VDD / 2, 2)
     assert widths[0][:2] == pytest.approx((200e-12, 200e-12), abs=3e-12)
     assert widths[1][:2] == pytest.approx((200e-12, 0.0), abs=3e-12)
@@ -55,11 +55,11 @@ def test_pulses_give_zero_width_for_a_pulse_that_stays_low():
 
 def test_pulses_fail_on_a_second_pulse_or_one_left_high():
     t, ref, fb, up, dn = detector((0.0,), (200e-12,), (200e-12,))
-    start = FIRST + pfd.PERIOD
+    start = FIRST + plan.REF_PERIOD
     glitch = np.maximum(up, wave(t, [(start + 1e-9, start + 1.2e-9)]))
     with pytest.raises(MeasureError):
         pfd.pulses(t, ref, fb, glitch, dn, VDD / 2, 1)
-    stuck = wave(t, [(start + 50e-12, start + pfd.PERIOD / 2)])
+    stuck = wave(t, [(start + 50e-12, start + plan.REF_PERIOD / 2)])
     with pytest.raises(MeasureError):
         pfd.pulses(t, ref, fb, up, stuck, VDD / 2, 1)
     early = wave(t, [(start - 100e-12, start + 200e-12)])

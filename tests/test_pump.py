@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench import pump
+from pllbench import plan, pump
 from pllbench.measure import MeasureError
+from run_model import ModelError
 
 ICP = 87.5e-6
 TABLE = Path(__file__).parent / "cases" / "icp_table_bands.csv"
@@ -14,7 +15,7 @@ TABLE = Path(__file__).parent / "cases" / "icp_table_bands.csv"
 def pump_current(zero, gain_up, gain_down, step=1e-12, offsets=pump.OFFSETS):
     """Output current of a stand-in pump: one pulse a cycle, then a held up after fb stops."""
     ref_rises, fb_rises = pump.schedule(offsets)
-    t = np.arange(0.0, ref_rises[-1] + pump.REF_PERIOD, step)
+    t = np.arange(0.0, ref_rises[-1] + plan.REF_PERIOD, step)
     current = np.zeros_like(t)
     for ref, fb in zip(ref_rises, fb_rises):
         error = (fb - ref) - zero
@@ -115,8 +116,8 @@ def test_charges_fail_on_garbled_wave():
 
 
 def test_ripple_and_power_known_answer():
-    t = np.arange(0.0, 8 * pump.REF_PERIOD, 10e-12)
-    vout = 0.9 + 1e3 * t * 1e-3 + 0.5e-3 * np.sin(2 * np.pi * t / pump.REF_PERIOD + 0.3)
+    t = np.arange(0.0, 8 * plan.REF_PERIOD, 10e-12)
+    vout = 0.9 + 1e3 * t * 1e-3 + 0.5e-3 * np.sin(2 * np.pi * t / plan.REF_PERIOD + 0.3)
     bias = np.full_like(t, -60e-6)
     cp = np.full_like(t, -150e-6)
     ripple, powers = pump.ripple_figures(t, vout, bias, cp, 1.8)
@@ -126,11 +127,11 @@ def test_ripple_and_power_known_answer():
 
 
 def test_ripple_fails_on_short_or_garbled_wave():
-    t = np.arange(0.0, 2 * pump.REF_PERIOD, 10e-12)
+    t = np.arange(0.0, 2 * plan.REF_PERIOD, 10e-12)
     flat = np.zeros_like(t)
     with pytest.raises(MeasureError):
         pump.ripple_figures(t, flat + 0.9, flat, flat, 1.8)
-    t = np.arange(0.0, 8 * pump.REF_PERIOD, 10e-12)
+    t = np.arange(0.0, 8 * plan.REF_PERIOD, 10e-12)
     flat = np.zeros_like(t)
     vout = flat + 0.9
     vout[7] = np.inf
@@ -152,9 +153,9 @@ def test_operating_point_takes_the_preset_band_code_and_lock_voltage(monkeypatch
 def test_operating_point_fails_without_a_code(monkeypatch):
     monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 7)
     monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.9)
-    with pytest.raises(pump.ngspice.SimulationError):
-        pump.operating_point(None, TABLE)
-    with pytest.raises(pump.ngspice.SimulationError):
+    with pytest.raises(ModelError):
+        pump.operating_point(None, TABLE.with_name("icp_table_bad.csv"))
+    with pytest.raises(ModelError):
         pump.operating_point(None, TABLE.with_name("missing.csv"))
 
 

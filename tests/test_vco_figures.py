@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pllbench import vco
+from pllbench import plan, vco
 from pllbench.measure import MeasureError
 
 TOP = 1.8e9
@@ -12,26 +12,26 @@ SPAN = 0.28
 def band_curves(spans=None):
     """Stand-in bank: band b tops out at TOP / RATIO ** (b / 31), linear over the window."""
     spans = spans or {}
-    grid = np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS)
+    grid = np.linspace(plan.WINDOW[0], plan.WINDOW[1], vco.POINTS)
     voltages = list(grid) + [0.9]
-    position = (np.array(voltages) - vco.WINDOW[0]) / (vco.WINDOW[1] - vco.WINDOW[0])
+    position = (np.array(voltages) - plan.WINDOW[0]) / (plan.WINDOW[1] - plan.WINDOW[0])
     curves = {}
-    for band in range(vco.BANDS):
+    for band in range(plan.BANDS):
         span = spans.get(band, SPAN)
-        top = TOP / RATIO ** (band / (vco.BANDS - 1))
+        top = TOP / RATIO ** (band / (plan.BANDS - 1))
         curves[band] = list(top * (1 + span * position) / (1 + span))
     return voltages, curves
 
 
 def at_vcal(band, span=SPAN):
-    position = (0.9 - vco.WINDOW[0]) / (vco.WINDOW[1] - vco.WINDOW[0])
-    return TOP / RATIO ** (band / (vco.BANDS - 1)) * (1 + span * position) / (1 + span)
+    position = (0.9 - plan.WINDOW[0]) / (plan.WINDOW[1] - plan.WINDOW[0])
+    return TOP / RATIO ** (band / (plan.BANDS - 1)) * (1 + span * position) / (1 + span)
 
 
 def test_figures_known_answer():
     voltages, curves = band_curves()
     figures = vco.figures_of(None, voltages, curves)
-    step = RATIO ** (1 / (vco.BANDS - 1))
+    step = RATIO ** (1 / (plan.BANDS - 1))
     assert figures["f_high_ghz"] == pytest.approx(1.8)
     assert figures["f_low_ghz"] == pytest.approx(0.6 / (1 + SPAN))
     assert figures["span_min_pct"] == pytest.approx(100 * SPAN)

@@ -1,12 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SOURCE = Path(__file__).resolve().parents[1] / "model" / "icp_table.py"
-spec = importlib.util.spec_from_file_location("icp_table", SOURCE)
-icp_table = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(icp_table)
+from pllbench import icp_table
 
 
 def test_ratio_is_the_nearest_served():

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pllbench import plot_vco, vco
+from pllbench import plan, plot_vco, vco
 from pllbench.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -17,13 +17,13 @@ RATIO = 3.2
 def full_curves(spans=None):
     """Stand-in bank whose bands bend downward over the window, band b slower than b - 1."""
     spans = spans or {}
-    voltages = list(np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS)) + [VCAL]
-    x = (np.array(voltages) - vco.WINDOW[0]) / (vco.WINDOW[1] - vco.WINDOW[0])
+    voltages = list(np.linspace(plan.WINDOW[0], plan.WINDOW[1], vco.POINTS)) + [VCAL]
+    x = (np.array(voltages) - plan.WINDOW[0]) / (plan.WINDOW[1] - plan.WINDOW[0])
     curves = {}
-    for band in range(vco.BANDS):
+    for band in range(plan.BANDS):
         span = spans.get(band, 0.3)
         shape = (1 + span * (1.4 * x - 0.4 * x ** 2)) / (1 + span)
-        curves[band] = list(TOP / RATIO ** (band / (vco.BANDS - 1)) * shape)
+        curves[band] = list(TOP / RATIO ** (band / (plan.BANDS - 1)) * shape)
     return voltages, curves
 
 
@@ -40,15 +40,15 @@ def reduced(curves):
 def test_reduced_point_list():
     ends = [0, vco.POINTS - 1, vco.POINTS]
     every = list(range(vco.POINTS + 1))
-    for band in range(vco.BANDS):
+    for band in range(plan.BANDS):
         expected = every if band in (0, 8, 16, 24, 31) else ends
         assert vco.sweep_points(band) == expected
         assert vco.sweep_points(band, full=True) == every
-    assert sum(len(vco.sweep_points(b)) for b in range(vco.BANDS)) == 5 * 10 + 27 * 3
+    assert sum(len(vco.sweep_points(b)) for b in range(plan.BANDS)) == 5 * 10 + 27 * 3
 
 
 def test_point_list_rejects_a_band_outside_the_code():
-    for band in (-1, vco.BANDS):
+    for band in (-1, plan.BANDS):
         with pytest.raises(ValueError):
             vco.sweep_points(band)
 
@@ -85,10 +85,10 @@ def test_sweep_keeps_the_period_guess_of_every_point():
     voltages, full, every = record_sweep(True)
     voltages_reduced, kept, some = record_sweep(False)
     assert voltages_reduced == voltages
-    assert len(every) == vco.BANDS * (vco.POINTS + 1)
+    assert len(every) == plan.BANDS * (vco.POINTS + 1)
     assert len(some) == 131
     assert set(some) <= set(every)
-    for band in range(vco.BANDS):
+    for band in range(plan.BANDS):
         for k, f in enumerate(kept[band]):
             if k in vco.sweep_points(band):
                 assert f == full[band][k]
@@ -176,7 +176,7 @@ def test_reduced_subset_gives_the_same_figures():
     voltages, curves = full_curves()
     whole = vco.figures_of(None, voltages, curves)
     assert vco.figures_of(None, voltages, reduced(curves)) == whole
-    step = RATIO ** (1 / (vco.BANDS - 1))
+    step = RATIO ** (1 / (plan.BANDS - 1))
     assert whole["f_high_ghz"] == pytest.approx(TOP / 1e9)
     assert whole["f_low_ghz"] == pytest.approx(TOP / RATIO / 1.3 / 1e9)
     assert whole["span_min_pct"] == pytest.approx(30.0)

@@ -3,9 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice
+from pllbench import measure, ngspice, plan
 
-REF_PERIOD = 20e-9
 START_CYCLES = 256
 RESET_CYCLES = 384
 RAMPS = {"fast": 100e-9, "slow": 100e-6}
@@ -77,11 +76,11 @@ def started_current(t, diode):
 
 
 def ramp_stop(ramp):
-    return ramp + RESET_CYCLES * REF_PERIOD + TAIL_TIME
+    return ramp + RESET_CYCLES * plan.REF_PERIOD + TAIL_TIME
 
 
 def ramp_deck(c, ramp, name):
-    release = ramp + START_CYCLES * REF_PERIOD
+    release = ramp + START_CYCLES * plan.REF_PERIOD
     supply = "pwl(0 0 %g {vdd})" % ramp
     start = "pwl(0 0 %g {vdd} %g {vdd} %g 0)" % (ramp, release, release + 100e-12)
     circuit = bench_circuit(dict(supply=supply, start=start))
@@ -109,9 +108,9 @@ def ramp_figures(t, diode, tail, ramp):
     """
     diode_final = measure.final_value(t, diode, FINAL_WINDOW, FINAL_FLATNESS)
     tail_final = measure.final_value(t, tail, FINAL_WINDOW, FINAL_FLATNESS)
-    bypassed = t <= ramp + START_CYCLES * REF_PERIOD
+    bypassed = t <= ramp + START_CYCLES * plan.REF_PERIOD
     startup = measure.settle_time(t[bypassed], diode[bypassed], diode_final, STARTUP_TOLERANCE, ramp)
-    reset_end = ramp + RESET_CYCLES * REF_PERIOD
+    reset_end = ramp + RESET_CYCLES * plan.REF_PERIOD
     return startup * 1e9, measure.error_at_pct(t, tail, reset_end, tail_final)
 
 

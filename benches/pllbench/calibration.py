@@ -4,58 +4,48 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    __package__ = "pllbench"
 
-import loop_equations  # noqa: E402
+from pllbench import plan  # noqa: E402
 
-SEARCH_RTL = ROOT / "rtl" / "pll_ctrl_search.sv"
-CAL_GAIN_RTL = (SEARCH_RTL, ROOT / "rtl" / "pll_ctrl_gain.sv")
-REFERENCE = loop_equations.REFERENCE
-RATIOS = (16, 20, 24)
+SEARCH_RTL = plan.ROOT / "rtl" / "pll_ctrl_search.sv"
+CAL_GAIN_RTL = (SEARCH_RTL, plan.ROOT / "rtl" / "pll_ctrl_gain.sv")
 SLIP_CYCLES = 128
-CODES = 15
-CODE_STEP_A = 12.5e-6
-TARGET_GAIN = 1.15
-USABLE_GAIN = (0.9, 1.4)
-
-# taps of vdd
-VCAL = 0.5
-VEDGE_HI = 0.7
-VEDGE_LO = 0.3
 
 # Secant from vedge_lo to vedge_hi over the slope at the lock voltage. On the extracted ring's fits
 # it lies between 0.78 and 1.03 over corners and ratios, and 0.91 puts g between 1.07 and 1.33 there.
 SECANT_FACTOR = 0.91
 
-# vdd that the tap difference is taken at, and the filter's resistor
+# vdd that the tap difference is taken at
 NOMINAL_VDD = 1.8
-FILTER_R = 7.0e3
 
 # pll_ctrl_gain's CAL_GAIN, read from the RTL by the tests
 CAL_GAIN = 289
 
 # taps of the first count, of which pll_ctrl_search uses vedge_lo
-LOW_TAPS = {"vedge_lo": VEDGE_LO, "vcal": VCAL}
+LOW_TAPS = {"vedge_lo": plan.VEDGE_LO, "vcal": plan.VCAL}
 
 
 class CalibrationError(ValueError):
     pass
 
 
-def cal_gain(secant_factor=SECANT_FACTOR, low_tap=VEDGE_LO, high_tap=VEDGE_HI, target=TARGET_GAIN):
+def cal_gain(secant_factor=SECANT_FACTOR, low_tap=plan.VEDGE_LO, high_tap=plan.VEDGE_HI, target=plan.TARGET_G):
     """Slip count difference times pump code that gives the target loop gain."""
     span_v = (high_tap - low_tap) * NOMINAL_VDD
-    current = target * loop_equations.REFERENCE_GAIN / FILTER_R * SLIP_CYCLES * span_v * secant_factor / REFERENCE
-    return current / CODE_STEP_A
+    current = (target * plan.REFERENCE_GAIN / plan.PLAN_RESISTANCE * SLIP_CYCLES * span_v * secant_factor
+               / plan.REFERENCE)
+    return current / plan.CODE_STEP
 
 
 def icp_code(slips, gain=CAL_GAIN):
     """Pump code and range failure for a slip count difference, as pll_ctrl_gain computes them."""
     if not isinstance(slips, int):
         raise CalibrationError("slip count must be an integer, not %r" % (slips,))
-    above = sum(1 for k in range(1, CODES + 2) if slips * (2 * k - 1) < 2 * gain)
-    return min(max(above, 1), CODES), above in (0, CODES + 1)
+    above = sum(1 for k in range(1, plan.CODES + 2) if slips * (2 * k - 1) < 2 * gain)
+    return min(max(above, 1), plan.CODES), above in (0, plan.CODES + 1)
 
 
 def rtl_parameter(name, paths):
@@ -133,10 +123,10 @@ def lock_voltage(fits, band, target):
     return 0.5 * (low + high)
 
 
-def nearest_band(fits, ratio, period=1 / REFERENCE):
-    vcal = VCAL * fits["vdd_v"][0]
+def nearest_band(fits, ratio, period=1 / plan.REFERENCE):
+    vcal = plan.VCAL * fits["vdd_v"][0]
     target = ratio / period
-    return min(range(32), key=lambda band: abs(math.log(frequency(fits, band, vcal) / target)))
+    return min(range(plan.BANDS), key=lambda band: abs(math.log(frequency(fits, band, vcal) / target)))
 
 
 # band search
@@ -150,12 +140,12 @@ RESET_PULSE_PS = 200
 NO_HIT = None
 
 
-def race(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0):
+def race(fits, band, ratio, period=1 / plan.REFERENCE, clock_tree=0.0):
     """Count of the first race sample with up or dn high, and whether up was high there (a slow band).
 
     A race with no high sample gives NO_HIT, a close band.
     """
-    f = frequency(fits, band, VCAL * fits["vdd_v"][0])
+    f = frequency(fits, band, plan.VCAL * fits["vdd_v"][0])
     if not f > 0:
         raise CalibrationError("band %d does not run at vcal" % band)
     samples = detector_samples(ratio / f, period, fits["wake_latency_s"][0], fits["pfd_reset_s"][0], clock_tree,
@@ -180,7 +170,7 @@ def slow_is_nearer(fast_first, slow_first):
     return slow_weight * fast_span < fast_weight * slow_span
 
 
-def searched_band(fits, ratio, period=1 / REFERENCE, clock_tree=0.0):
+def searched_band(fits, ratio, period=1 / plan.REFERENCE, clock_tree=0.0):
     """Band that pll_ctrl's search chooses: five trial bits from band 16, then the nearer neighbour.
 
     A slow band clears its trial bit, a fast or close one keeps it. An end code is chosen whatever its
@@ -249,7 +239,7 @@ def detector_samples(fb_period, period, latency, reset, clock_tree, cycles):
     return samples
 
 
-def slip_count(f_hz, ratio, fits, period=1 / REFERENCE, clock_tree=0.0, cycles=SLIP_CYCLES):
+def slip_count(f_hz, ratio, fits, period=1 / plan.REFERENCE, clock_tree=0.0, cycles=SLIP_CYCLES):
     """Samples turning to dn alone less samples turning to up alone, as pll_ctrl_search counts them.
 
     Both are high at a sample only inside the reset pulse, and such a sample counts as neither.
@@ -267,28 +257,29 @@ def slip_count(f_hz, ratio, fits, period=1 / REFERENCE, clock_tree=0.0, cycles=S
     return count
 
 
-def expected(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
+def expected(fits, band, ratio, period=1 / plan.REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN,
+             low_tap=plan.VEDGE_LO):
     """Slip counts at the low tap and vedge_hi, their difference, the pump code and the range failure."""
     vdd = fits["vdd_v"][0]
     at_low = slip_count(frequency(fits, band, low_tap * vdd), ratio, fits, period, clock_tree)
-    at_edge = slip_count(frequency(fits, band, VEDGE_HI * vdd), ratio, fits, period, clock_tree)
+    at_edge = slip_count(frequency(fits, band, plan.VEDGE_HI * vdd), ratio, fits, period, clock_tree)
     code, fail = icp_code(at_edge - at_low, gain_constant)
     return {"slips_low": at_low, "slips_edge": at_edge, "slips": at_edge - at_low, "code": code, "fail": fail}
 
 
-def loop_gain(fits, band, ratio, code, period=1 / REFERENCE):
+def loop_gain(fits, band, ratio, code, period=1 / plan.REFERENCE):
     """g of the ratio on the band's curve at its lock voltage, with the code's mean current."""
     target = ratio / period
     vlock = lock_voltage(fits, band, target)
     current = 0.5 * (fits["icp_up_a"][code] + fits["icp_down_a"][code])
-    return current * fits["filter_r_ohm"][0] * gain(fits, band, vlock) / ratio / loop_equations.REFERENCE_GAIN
+    return current * fits["filter_r_ohm"][0] * gain(fits, band, vlock) / ratio / plan.REFERENCE_GAIN
 
 
-def gain_table(paths, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
+def gain_table(paths, gain_constant=CAL_GAIN, low_tap=plan.VEDGE_LO):
     rows = []
     for path in paths:
         fits = read_fits(path)
-        for ratio in RATIOS:
+        for ratio in plan.RATIOS:
             band = searched_band(fits, ratio)
             result = expected(fits, band, ratio, gain_constant=gain_constant, low_tap=low_tap)
             rows.append({"fits": Path(path).name, "ratio": ratio, "band": band,

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import loop, measure, ngspice, vco
+from pllbench import loop, measure, ngspice, plan, vco
 
-TARGET = 1.2e9
 RUN_SPAN = 2.5e-6
 SETTLE = 0.2e-6
 PHASE_SPAN = 2e-6
@@ -277,13 +276,13 @@ def steps_per_cycle(corner):
 
 
 def wake_deck(c, includes, band, vlock, probes):
-    step = 1 / TARGET / steps_per_cycle(c.name)
+    step = 1 / plan.TARGET / steps_per_cycle(c.name)
     stop = vco.RUN_EDGE + RUN_SPAN
     vectors = ["v(out)", "v(run)", "v(vctrl)"]
     for probe in probes:
         vectors += [probe[k] for k in ("line", "reference", "gm", "id")]
     saved = [v[2:-1] if v.startswith("v(") else v for v in vectors]
-    bits = ["alter vband%d dc=%g" % (k, c.vdd if band >> k & 1 else 0.0) for k in range(vco.BITS)]
+    bits = ["alter vband%d dc=%g" % (k, c.vdd if band >> k & 1 else 0.0) for k in range(plan.BAND_BITS)]
     control = [ngspice.CONTROL_HEAD, "option method=trap"] + bits + [
         "save " + " ".join(saved), "tran %g %g 0 %g" % (step, stop, step),
         "wrdata wake.txt " + " ".join(vectors), "quit", ".endc"]
@@ -321,8 +320,8 @@ def run():
     work = Path(c.workdir)
 
     before = loop.cpu_seconds()
-    band = vco.preset_band(c, TARGET)
-    vlock = vco.lock_voltage(c, band, TARGET)
+    band = vco.preset_band(c, plan.TARGET)
+    vlock = vco.lock_voltage(c, band, plan.TARGET)
     cpu_preset = loop.cpu_seconds() - before
 
     before = loop.cpu_seconds()

@@ -6,20 +6,18 @@ This bench holds the plan's pump current and oscillator gain instead, so the mar
 the filter alone, in one AC run of a few seconds.
 """
 import sys
-from dataclasses import replace
 
-from pllbench import fits, measure, ngspice, vco
+from pllbench import fits, measure, ngspice, plan, vco
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
 import loop_equations  # noqa: E402
 
-RATIO = 24
 
-
-def plan_loop(resistance, c1, c2, ratio=RATIO):
+def plan_loop(resistance, c1, c2, ratio=plan.RATIO):
     """The plan's loop (100 uA, 450 MHz/V) with this filter's resistor and capacitors."""
-    return replace(loop_equations.PLAN, resistance=resistance, c1=c1, c2=c2, ratio=ratio)
+    return loop_equations.Loop(current=plan.PLAN_CURRENT, resistance=resistance, c1=c1, c2=c2,
+                               gain=plan.PLAN_GAIN, ratio=ratio, reference=plan.REFERENCE)
 
 
 def figures_of(resistance, c1, c2, idle):

@@ -6,13 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import bias, jitter, lockwin, ngspice, vco
+from pllbench import bias, lockwin, ngspice, plan, vco
 from pllbench import measure as measures
 
-REF_PERIOD = 20e-9
-TARGET = 1.2e9
-RATIO = 24
-BANDS = vco.BANDS
 CODES = 16
 
 # bands swept over the whole grid; every other band takes its shape from its two neighbours here.
@@ -79,7 +75,7 @@ def grid(c):
     the small errors of the built curves into a slope far off the band's gain.
     """
     cal = vco.vcal(c)
-    window = np.round(np.linspace(vco.WINDOW[0], vco.WINDOW[1], vco.POINTS), 6)
+    window = np.round(np.linspace(plan.WINDOW[0], plan.WINDOW[1], vco.POINTS), 6)
     return [float(v) for v in sorted([v for v in window if abs(v - cal) >= GRID_CLEARANCE] + [cal])]
 
 
@@ -92,8 +88,8 @@ def band_curves(at_vcal, shapes, voltages, vcal):
     """
     voltages = np.asarray(voltages, dtype=float)
     at_vcal = np.asarray(at_vcal, dtype=float)
-    if at_vcal.shape != (BANDS,) or not np.all(np.isfinite(at_vcal)) or np.any(at_vcal <= 0):
-        raise measures.MeasureError("need a positive frequency at vcal for each of %d bands" % BANDS)
+    if at_vcal.shape != (plan.BANDS,) or not np.all(np.isfinite(at_vcal)) or np.any(at_vcal <= 0):
+        raise measures.MeasureError("need a positive frequency at vcal for each of %d bands" % plan.BANDS)
     if np.any(np.diff(voltages) <= 0):
         raise measures.MeasureError("grid voltages must rise")
     found = np.nonzero(np.isclose(voltages, vcal, rtol=0, atol=1e-9))[0]
@@ -101,8 +97,8 @@ def band_curves(at_vcal, shapes, voltages, vcal):
         raise measures.MeasureError("vcal %.4f V is not on the grid" % vcal)
     cal = int(found[0])
     bands = sorted(shapes)
-    if bands[0] != 0 or bands[-1] != BANDS - 1:
-        raise measures.MeasureError("the shape bands must include bands 0 and %d" % (BANDS - 1))
+    if bands[0] != 0 or bands[-1] != plan.BANDS - 1:
+        raise measures.MeasureError("the shape bands must include bands 0 and %d" % (plan.BANDS - 1))
     ratios = {}
     for band in bands:
         curve = np.asarray(shapes[band], dtype=float)
@@ -113,7 +109,7 @@ def band_curves(at_vcal, shapes, voltages, vcal):
                                        % (band, curve[cal], at_vcal[band]))
         ratios[band] = curve / curve[cal]
     curves = {}
-    for band in range(BANDS):
+    for band in range(plan.BANDS):
         upper = next(b for b in bands if b >= band)
         lower = max(b for b in bands if b <= band)
         weight = 0.0 if upper == lower else (band - lower) / (upper - lower)
@@ -137,11 +133,11 @@ def curve_error_pct(built, full):
 
 def step_shape_bands(band):
     """The end bands and the shape bands that the curve of band is built from."""
-    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
-        raise measures.MeasureError("band %r outside 0 to %d" % (band, BANDS - 1))
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < plan.BANDS:
+        raise measures.MeasureError("band %r outside 0 to %d" % (band, plan.BANDS - 1))
     lower = max(b for b in SHAPE_BANDS if b <= band)
     upper = min(b for b in SHAPE_BANDS if b >= band)
-    return tuple(sorted({0, BANDS - 1, lower, upper}))
+    return tuple(sorted({0, plan.BANDS - 1, lower, upper}))
 
 
 def check_shape_bands(shape_bands):
@@ -149,8 +145,8 @@ def check_shape_bands(shape_bands):
     bands = list(shape_bands)
     if not all(isinstance(b, (int, np.integer)) and not isinstance(b, bool) for b in bands):
         raise measures.MeasureError("shape bands must be band numbers")
-    if not bands or bands[0] != 0 or bands[-1] != BANDS - 1 or any(b >= a for a, b in zip(bands[1:], bands)):
-        raise measures.MeasureError("shape bands %s must rise from 0 to %d" % (bands, BANDS - 1))
+    if not bands or bands[0] != 0 or bands[-1] != plan.BANDS - 1 or any(b >= a for a, b in zip(bands[1:], bands)):
+        raise measures.MeasureError("shape bands %s must rise from 0 to %d" % (bands, plan.BANDS - 1))
     return tuple(int(b) for b in bands)
 
 
@@ -160,8 +156,8 @@ def oscillator_curves(c, shape_bands=SHAPE_BANDS):
     voltages = grid(c)
     cal = vco.vcal(c)
     work = Path(c.workdir) / "oscillator"
-    guesses = [1 / (1.8e9 - 1.4e9 * b / (BANDS - 1)) for b in range(BANDS)]
-    at_vcal = vco.simulate(c, [(b, cal, guesses[b]) for b in range(BANDS)], "vcal", work)
+    guesses = [1 / (1.8e9 - 1.4e9 * b / (plan.BANDS - 1)) for b in range(plan.BANDS)]
+    at_vcal = vco.simulate(c, [(b, cal, guesses[b]) for b in range(plan.BANDS)], "vcal", work)
     # vcal again in the shape run, so that each shape is a ratio within one run
     points = [(b, v, 1 / at_vcal[b]) for b in shape_bands for v in voltages]
     swept = iter(vco.simulate(c, points, "shapes", work))
@@ -293,7 +289,7 @@ def filter_values(c, vlock):
     count = len(FILTER_FREQUENCIES) + 1
     values = ngspice.measures(text, ["yr%d" % k for k in range(count)] + ["yi%d" % k for k in range(count)])
     admittances = [complex(values["yr%d" % k], values["yi%d" % k]) for k in range(count)]
-    resistance, c1, c2 = jitter.fit_filter(admittances[:3], FILTER_FREQUENCIES)
+    resistance, c1, c2 = measures.fit_filter(admittances[:3], FILTER_FREQUENCIES)
     return resistance, c1, c2, capacitance(admittances[3], IDLE_FREQUENCY)
 
 
@@ -390,7 +386,7 @@ cwire_div_q div_q 0 8f $ 40 um from the divider to the counter
 cwire_run run 0 20f $ the wire load that pll_core gives run until drawn
 cwire_fb fb 0 10f $ the wire load that pll_core gives fb until drawn
 cwire_nbias nbias 0 20f $ the wire load that pll_core gives nbias until drawn
-""" % dict(vctrl=vctrl, bits=bits, edge=WAKE_EDGE, high=REF_PERIOD / 2 - 100e-12, period=REF_PERIOD)
+""" % dict(vctrl=vctrl, bits=bits, edge=WAKE_EDGE, high=plan.REF_PERIOD / 2 - 100e-12, period=plan.REF_PERIOD)
     control = [ngspice.CONTROL_HEAD, "option method=trap",
                "tran %g %g 0 %g" % (WAKE_TMAX, stop, WAKE_TMAX), "wrdata wake.txt v(ref_clk) v(fb) v(clk_out)",
                "quit", ".endc"]
@@ -421,10 +417,10 @@ def wake_figure(t, ref, fb, clk, vdd, ratio):
 
 def wake_latency(c, band, vctrl, freq):
     work = Path(c.workdir) / "wake"
-    stop = WAKE_EDGE + RATIO / freq + 3e-9
+    stop = WAKE_EDGE + plan.RATIO / freq + 3e-9
     ngspice.run(wake_deck(c, band, vctrl, stop), "wake", work)
     data = ngspice.read_wrdata(work / "wake.txt")
-    return wake_figure(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(clk_out)"], c.vdd, RATIO)
+    return wake_figure(data["time"], data["v(ref_clk)"], data["v(fb)"], data["v(clk_out)"], c.vdd, plan.RATIO)
 
 
 # amplifier preset slew
@@ -548,7 +544,7 @@ def fits_text(values, voltages, curves, source):
     missing = [name for name in SCALARS + ("icp_up_a", "icp_down_a") if name not in values]
     if missing:
         raise measures.MeasureError("fits lack " + ", ".join(missing))
-    if sorted(curves) != list(range(BANDS)):
+    if sorted(curves) != list(range(plan.BANDS)):
         raise measures.MeasureError("fits lack a band's curve")
     lines = ["# generated by benches/pllbench/fits.py from " + source, ""]
     for name in SCALARS:
@@ -562,7 +558,7 @@ def fits_text(values, voltages, curves, source):
             raise measures.MeasureError("%s needs %d finite values" % (name, CODES))
         lines.append("%s = %s" % (name, " ".join("%.6g" % x for x in items)))
     lines.append("osc_grid_v = %s" % " ".join("%.6g" % v for v in voltages))
-    for band in range(BANDS):
+    for band in range(plan.BANDS):
         items = [float(x) for x in curves[band]]
         if len(items) != len(voltages) or not all(math.isfinite(x) and x > 0 for x in items):
             raise measures.MeasureError("curve of band %d is not positive over the grid" % band)
@@ -580,10 +576,10 @@ def measure_blocks(c, shape_bands=SHAPE_BANDS):
     before = cpu_seconds()
     voltages, curves = oscillator_curves(c, shape_bands)
     cal = voltages.index(vco.vcal(c))
-    band = nearest_band(curves, cal, TARGET)
+    band = nearest_band(curves, cal, plan.TARGET)
     if not set(step_shape_bands(band)) <= set(shape_bands):
         raise measures.MeasureError("band %d is built from shape bands that were not swept" % band)
-    vlock = lock_voltage(voltages, curves[band], TARGET)
+    vlock = lock_voltage(voltages, curves[band], plan.TARGET)
     cpu["oscillator"] = cpu_seconds() - before
 
     before = cpu_seconds()
@@ -596,7 +592,7 @@ def measure_blocks(c, shape_bands=SHAPE_BANDS):
     cpu["blocks"] = cpu_seconds() - before
 
     values = {
-        "vdd_v": c.vdd, "window_low_v": vco.WINDOW[0], "window_high_v": vco.WINDOW[1],
+        "vdd_v": c.vdd, "window_low_v": plan.WINDOW[0], "window_high_v": plan.WINDOW[1],
         "pfd_reset_s": reset, "lockwin_lead_s": lead, "lockwin_lag_s": lag, "lockwin_clear_s": clear,
         "pump_leak_a": leak, "filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2,
         "idle_c_f": idle, "preset_current_a": preset, "wake_latency_s": latency,

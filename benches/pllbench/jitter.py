@@ -13,16 +13,13 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     __package__ = "pllbench"
 
-from pllbench import loop, measure, ngspice, swaps, vco  # noqa: E402
+from pllbench import measure, ngspice, plan, swaps, vco  # noqa: E402
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
 import jitter as budget  # noqa: E402
 import loop_equations  # noqa: E402
 
-TARGET = 1.2e9
-RATIO = 24
-ICP_STEP = 12.5e-6
 SETTLE_CYCLES = 10
 STEPS_PER_CYCLE = 400
 KICKS = 48
@@ -41,10 +38,9 @@ NUDGE_VOLTAGE = 10e-3
 SENSITIVITY_CYCLES = 40
 NOISE_SWEEP = "dec 10 1e4 1e8"
 TUNE_RUNS = 4
-REF_PERIOD = 20e-9
 # both pump sides are on for the detector's reset pulse, taken at the 300 ps top of its row
 PUMP_ON = 300e-12
-USABLE_GAIN = (0.9, 1.15, 1.4)
+USABLE_GAIN = (plan.USABLE_G[0], plan.TARGET_G, plan.USABLE_G[1])
 
 
 def copy_circuit(name, vctrl, run_source="runsrc"):
@@ -64,7 +60,7 @@ cload_{n} clk_{n} 0 200f
 
 def common_circuit(c, band):
     bits = "\n".join("vband%d band%d 0 dc %g" % (k, k, c.vdd if band >> k & 1 else 0.0)
-                     for k in range(vco.BITS))
+                     for k in range(plan.BAND_BITS))
     return """
 * supplies and band
 vdd vdd 0 {vdd}
@@ -98,7 +94,7 @@ def settled(edges, period):
 # lock point on the deck's own bias
 
 def frequency_at(c, band, vctrl, workdir, name, steps=100, options=""):
-    period = 1 / TARGET
+    period = 1 / plan.TARGET
     text = deck(c, band, "oscillator frequency", [copy_circuit("a", vctrl)],
                 options + transient(period, 24, "v(clk_a)", name, steps=steps))
     ngspice.run(text, name, workdir)
@@ -115,18 +111,18 @@ def lock_point(c, workdir, start=None):
     start, when given, is a band and a voltage near its lock point taken from other runs.
     """
     if start is None:
-        band = vco.preset_band(c, TARGET)
-        v0 = vco.lock_voltage(c, band, TARGET)
+        band = vco.preset_band(c, plan.TARGET)
+        v0 = vco.lock_voltage(c, band, plan.TARGET)
     else:
         band, v0 = start
     f0 = frequency_at(c, band, v0, workdir, "tune0")
-    v1 = v0 + (0.02 if f0 < TARGET else -0.02)
+    v1 = v0 + (0.02 if f0 < plan.TARGET else -0.02)
     f1 = frequency_at(c, band, v1, workdir, "tune1")
     for run in range(2, TUNE_RUNS + 2):
-        v2 = v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0)
+        v2 = v1 + (plan.TARGET - f1) * (v1 - v0) / (f1 - f0)
         v0, f0 = v1, f1
         v1, f1 = v2, frequency_at(c, band, v2, workdir, "tune%d" % run)
-        if abs(f1 / TARGET - 1) < 1e-3:
+        if abs(f1 / plan.TARGET - 1) < 1e-3:
             return band, v1, f1
     raise ngspice.SimulationError("band %d: 1.2 GHz not reached within 0.1 %% in %d runs"
                                   % (band, TUNE_RUNS + 2))
@@ -391,7 +387,7 @@ rnin nin 0 1k
     log = ngspice.run(text, "pump", workdir)
     currents = ngspice.measures(log, ["both", "source"])
     # the pump current follows vdd/R over corners, so only a gross error is caught here
-    expected = code * ICP_STEP
+    expected = code * plan.CODE_STEP
     if not 0.6 < abs(currents["source"]) / expected < 1.6 or abs(currents["both"]) > 0.1 * expected:
         raise ngspice.SimulationError("pump not on as set: %.3g A with up alone, %.3g A with both, code %d"
                                       % (currents["source"], currents["both"], code))
@@ -423,22 +419,7 @@ def filter_values(c, workdir):
         if len(found) != 2:
             raise ngspice.SimulationError("filter admittance %d missing from the log" % k)
         values.append(complex(float(found[0].split("=")[1]), float(found[1].split("=")[1])))
-    return fit_filter(values, (low, middle, high))
-
-
-def fit_filter(admittances, frequencies):
-    """R, C1, C2 of R in series with C1, shunted by C2, from admittances at low, middle, high f."""
-    (y_low, y_mid, y_high), (f_low, f_mid, f_high) = admittances, frequencies
-    total = y_low.imag / (2 * math.pi * f_low)
-    c2 = y_high.imag / (2 * math.pi * f_high)
-    for _ in range(50):
-        branch = 1 / (y_mid - 2j * math.pi * f_mid * c2)
-        resistance = branch.real
-        c1 = -1 / (2 * math.pi * f_mid * branch.imag)
-        c2 = total - c1
-    if not (resistance > 0 and c1 > 0 and c2 > 0):
-        raise ngspice.SimulationError("filter fit failed: R %.4g, C1 %.4g, C2 %.4g" % (resistance, c1, c2))
-    return resistance, c1, c2
+    return measure.fit_filter(values, (low, middle, high))
 
 
 # budget
@@ -521,15 +502,15 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
     oscillator = sum(sources.values())
 
     if code is None:
-        code = loop.icp_code(band)
+        code = plan.icp_code(band)
     pump_freq, pump_white, pump_flicker, pump_current = pump_noise(c, vlock, code, workdir / "pump")
     loop_model = loop_equations.Loop(current=pump_current, resistance=resistance, c1=c1, c2=c2,
-                                     gain=sens["gain"], ratio=RATIO)
+                                     gain=sens["gain"], ratio=plan.RATIO)
 
     def loop_sources(model):
         resistor = budget.resistor_phase_noise(model, f, temperature)
         pump = budget.pump_phase_noise(model, f, np.interp(f, pump_freq, pump_white),
-                                       np.interp(f, pump_freq, pump_flicker), PUMP_ON / REF_PERIOD)
+                                       np.interp(f, pump_freq, pump_flicker), PUMP_ON / plan.REF_PERIOD)
         return resistor, pump
 
     resistor, pump = loop_sources(loop_model)

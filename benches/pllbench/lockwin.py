@@ -4,9 +4,9 @@ import numpy as np
 
 from . import measure
 from . import ngspice
+from . import plan
 from .ngspice import CONTROL_HEAD, corner, includes, read_wrdata
 
-PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 FIXED = (1.5e-9, 0.3e-9, -1.5e-9, -0.3e-9, 0.9e-9, -0.9e-9, 1.1e-9, -1.1e-9, 0.35e-9, -0.35e-9, 0.0)
 STEPS = 7
@@ -33,13 +33,14 @@ def deck(c, offsets, name, title="lock window bench", tmax=None):
     """
     options = [TOLERANCES] if tmax is None else []
     tmax = TMAX if tmax is None else tmax
-    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(offsets) + 1)]
+    ref_edges = [FIRST_EDGE + k * plan.REF_PERIOD for k in range(len(offsets) + 1)]
     points = ["0 0"]
     for k, offset in enumerate(offsets, start=1):
         rise = ref_edges[k] + offset
         points += ["%.4e 0" % (rise - 25e-12), "%.4e {vdd}" % (rise + 25e-12),
-                   "%.4e {vdd}" % (rise + PERIOD / 2 - 25e-12), "%.4e 0" % (rise + PERIOD / 2 + 25e-12)]
-    stop = ref_edges[-1] + PERIOD / 2 + 1e-9
+                   "%.4e {vdd}" % (rise + plan.REF_PERIOD / 2 - 25e-12),
+                   "%.4e 0" % (rise + plan.REF_PERIOD / 2 + 25e-12)]
+    stop = ref_edges[-1] + plan.REF_PERIOD / 2 + 1e-9
     return "\n".join([
         title,
         includes(c),
@@ -47,7 +48,8 @@ def deck(c, offsets, name, title="lock window bench", tmax=None):
         "vsup vdd 0 {vdd}",
         "",
         "* reference, feedback and run, with the logic on its own reference buffer",
-        "vref refs 0 pulse(0 {vdd} %.4e 50p 50p %.4e %.4e)" % (FIRST_EDGE - 25e-12, PERIOD / 2 - 50e-12, PERIOD),
+        "vref refs 0 pulse(0 {vdd} %.4e 50p 50p %.4e %.4e)" % (FIRST_EDGE - 25e-12, plan.REF_PERIOD / 2 - 50e-12,
+                                                               plan.REF_PERIOD),
         "vfb fbs 0 pwl(%s)" % " ".join(points),
         "vpor pors 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "vwake wakes 0 pwl(0 0 1n 0 1.05n {vdd})",
@@ -105,7 +107,7 @@ def comparisons(t, ref, fb, late, level, count):
     if ref_rise.size != count + 1 or fb_rise.size != count:
         raise measure.MeasureError("expected %d reference and %d feedback edges, found %d and %d"
                                    % (count + 1, count, ref_rise.size, fb_rise.size))
-    errors = measure.phase_errors(ref_rise[1:], fb_rise, PERIOD)
+    errors = measure.phase_errors(ref_rise[1:], fb_rise, plan.REF_PERIOD)
     if not np.all(np.isfinite(errors)):
         raise measure.MeasureError("a comparison has no feedback edge")
     falls = []
@@ -125,7 +127,7 @@ def simulate(c, offsets, name):
     return errors, late, wave
 
 
-def clear_delay(t, ref, late, level, period=PERIOD):
+def clear_delay(t, ref, late, level, period=plan.REF_PERIOD):
     """Latest fall of late after a rising reference edge at which late was high.
 
     The wake edge is left out. late must fall within half a period of every
@@ -164,7 +166,7 @@ def reset_pulses(t, ref, fb, up, dn, level):
     ref_edge, fb_edge = ref_rise[-1], fb_rise[-1]
     up_start, up_end = up_rise[-1], up_fall[-1]
     dn_start, dn_end = dn_rise[-1], dn_fall[-1]
-    if abs(ref_edge - fb_edge) > PERIOD / 4:
+    if abs(ref_edge - fb_edge) > plan.REF_PERIOD / 4:
         raise measure.MeasureError("the last comparison has no feedback edge near its reference edge")
     if not (ref_edge < up_start < up_end and fb_edge < dn_start < dn_end):
         raise measure.MeasureError("up or dn pulse missing in the last comparison")

@@ -7,24 +7,21 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice, vco
+from pllbench import fits, measure, ngspice, plan, vco
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
 import run_model  # noqa: E402
 
-REF_PERIOD = 20e-9
-TARGET = 1.2e9
-RATIO = 24
 CYCLES = 100
 STEP_ERROR = 2e-9
 STEP_TOLERANCE = 50e-12
-PROBE_SHIFT = REF_PERIOD / 2
+PROBE_SHIFT = plan.REF_PERIOD / 2
 WAKE_EDGE = 3
 TMAX = 16e-12
 SETTLE_TOLERANCE = 100e-12
 FINAL_WINDOW = (91, 100)
-SAMPLE_DELAY = 0.75 * REF_PERIOD
+SAMPLE_DELAY = 0.75 * plan.REF_PERIOD
 
 # settling run: fb leading by 2 ns and lagging by 2 ns, judged on the worse
 SIGNS = {"lead": -STEP_ERROR, "lag": STEP_ERROR}
@@ -32,7 +29,7 @@ SIGN_CODES = {"lead": -1, "lag": 1}
 RELOCK_BENCH = ngspice.project_root() / "model" / "bench" / "tb_relock.sv"
 RTL = ngspice.project_root() / "rtl"
 STAND_INS = ("pll_osc", "pll_div2", "pll_counter")
-STAND_IN_DIR = ngspice.project_root() / "model" / "behavioural" / "settling"
+STAND_IN_DIR = ngspice.project_root() / "benches" / "behavioural" / "settling"
 SETTLING_TMAX = 100e-12
 # the default charge tolerance is larger than a kit cell node holds, so without these the
 # stand-in's fb edges and the detector's edges fall on the 100 ps steps
@@ -65,28 +62,14 @@ def logic_sources(vdd, levels):
     return "\n".join("v%s %s 0 %g" % (name, name, vdd * level) for name, level in levels.items())
 
 
-def icp_code(band, path=None):
-    path = Path(path) if path else ngspice.project_root() / "model" / "icp_table.csv"
-    if not path.is_file():
-        raise ngspice.SimulationError("missing %s" % path)
-    with open(path) as handle:
-        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
-    table = {}
-    for row in rows[1:]:
-        table[int(row[0])] = int(row[-1])
-    if band not in table or not 1 <= table[band] <= 15:
-        raise ngspice.SimulationError("icp table has no valid code for band %d" % band)
-    return table[band]
-
-
 def wake_time():
-    return (WAKE_EDGE - 0.5) * REF_PERIOD
+    return (WAKE_EDGE - 0.5) * plan.REF_PERIOD
 
 
 def reference_edges(wake, shifts):
     """Rising reference edges: every period up to the wake edge, then one per shift, each moved by it."""
-    before = [(k + 0.5) * REF_PERIOD for k in range(WAKE_EDGE)]
-    after = [wake + (k + 1) * REF_PERIOD + s for k, s in enumerate(shifts)]
+    before = [(k + 0.5) * plan.REF_PERIOD for k in range(WAKE_EDGE)]
+    after = [wake + (k + 1) * plan.REF_PERIOD + s for k, s in enumerate(shifts)]
     return before + after
 
 
@@ -94,7 +77,7 @@ def reference_wave(vdd, edges):
     """PWL of the reference with 100 ps edges and a high half period after each rising edge."""
     edge, points = 100e-12, [(0.0, 0.0)]
     for t in edges:
-        points += [(t, 0.0), (t + edge, vdd), (t + REF_PERIOD / 2, vdd), (t + REF_PERIOD / 2 + edge, 0.0)]
+        points += [(t, 0.0), (t + edge, vdd), (t + plan.REF_PERIOD / 2, vdd), (t + plan.REF_PERIOD / 2 + edge, 0.0)]
     return " ".join("%.6g %.6g" % p for p in points)
 
 
@@ -104,7 +87,7 @@ def loop_deck(includes, vdd, band, vlock, code, shifts, stop, outputs, pump=1, t
     levels.update({"band%d" % k: b for k, b in enumerate(bits(band, 5))})
     levels.update({"icp%d" % k: b for k, b in enumerate(bits(code, 4))})
     wake = wake_time()
-    edges = reference_edges(wake, shifts) + [wake + (len(shifts) + 1) * REF_PERIOD + shifts[-1]]
+    edges = reference_edges(wake, shifts) + [wake + (len(shifts) + 1) * plan.REF_PERIOD + shifts[-1]]
     return """* closed loop, N = %d
 %s
 .options method=trap
@@ -137,8 +120,8 @@ tran %g %g 0 %g
 %s
 .endc
 .end
-""" % (RATIO, includes, params, logic_sources(vdd, levels), reference_wave(vdd, edges),
-       wake - 0.75 * REF_PERIOD, wake - 0.75 * REF_PERIOD + 200e-12, vlock, vlock,
+""" % (plan.RATIO, includes, params, logic_sources(vdd, levels), reference_wave(vdd, edges),
+       wake - 0.75 * plan.REF_PERIOD, wake - 0.75 * plan.REF_PERIOD + 200e-12, vlock, vlock,
        ngspice.CONTROL_HEAD, TMAX, stop, tmax, outputs)
 
 
@@ -196,7 +179,7 @@ def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", c
     workdir = Path(workdir)
     wake = wake_time()
     cycles = 2 if clock else 1
-    stop = wake + max(cycles * REF_PERIOD, REF_PERIOD + PROBE_SHIFT + 2e-9)
+    stop = wake + max(cycles * plan.REF_PERIOD, plan.REF_PERIOD + PROBE_SHIFT + 2e-9)
     saved = "ref_clk fb vctrl" + (" clk_out" if clock else "")
     outputs = "wrdata %s.txt %s" % (name, " ".join("v(%s)" % s for s in saved.split()))
 
@@ -213,7 +196,7 @@ def probe(c, includes, band, code, vctrl, workdir, name, tmax=TMAX, params="", c
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
     result = {"vctrl": vctrl,
-              "latency": measure.wake_latency(ref[ref > wake + REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)}
+              "latency": measure.wake_latency(ref[ref > wake + plan.REF_PERIOD / 2], fb[fb > wake], PROBE_SHIFT)}
     if clock:
         rises = measure.edges(t, data["v(clk_out)"], c.vdd / 2, "rise")
         rises = rises[rises > wake + PROBE_SKIP]
@@ -237,11 +220,11 @@ def core_lock(c, includes, band, code, start, slope, workdir, runs=5, tolerance=
         points.append((v, result["freq"], result["latency"]))
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        step = (TARGET - result["freq"]) / slope
+        step = (plan.TARGET - result["freq"]) / slope
         if abs(step) < (first if k == 0 else tolerance):
             vlock, freq, latency = v + step, result["freq"], result["latency"]
             return {"vlock": vlock, "v_probe": v, "f_probe": freq,
-                    "latency": measure.latency_at(latency, freq, TARGET, RATIO)}
+                    "latency": measure.latency_at(latency, freq, plan.TARGET, plan.RATIO)}
         v += step
     raise ngspice.SimulationError("core lock voltage of band %d not found in %d runs" % (band, runs))
 
@@ -251,8 +234,8 @@ def step_run(c, includes, band, vlock, code, step, workdir, name, tmax=TMAX, par
     workdir = Path(workdir)
     wake = wake_time()
     shifts = [step] * CYCLES
-    last = wake + CYCLES * REF_PERIOD + step
-    window = (wake + FINAL_WINDOW[0] * REF_PERIOD + step, last)
+    last = wake + CYCLES * plan.REF_PERIOD + step
+    window = (wake + FINAL_WINDOW[0] * plan.REF_PERIOD + step, last)
     stop = last + SAMPLE_DELAY + 1e-9
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
     outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(vctrl) v(sync_late) v(sync_up) v(sync_dn) v(xcore.mid)" % name
@@ -271,10 +254,10 @@ def step_run(c, includes, band, vlock, code, step, workdir, name, tmax=TMAX, par
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
-    ref = ref[ref > wake + REF_PERIOD / 2][:CYCLES]
+    ref = ref[ref > wake + plan.REF_PERIOD / 2][:CYCLES]
     if ref.size != CYCLES:
         raise ngspice.SimulationError("%s: %d reference edges after the wake" % (name, ref.size))
-    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    errors = measure.phase_errors(ref, fb, plan.REF_PERIOD)
     late = measure.late_samples(t, [data["v(sync_late)"], data["v(sync_up)"], data["v(sync_dn)"]],
                                 ref, SAMPLE_DELAY, c.vdd)
     write_csv(workdir, name, ref, errors, late, t, data["v(vctrl)"])
@@ -328,9 +311,9 @@ def transistor_run(c, includes, band, vlock, code, latency, gain, workdir, name=
     workdir = Path(workdir)
     wake = wake_time()
     shifts = transistor_shifts(latency)
-    last = wake + TRANSISTOR_CYCLES * REF_PERIOD + shifts[-1]
+    last = wake + TRANSISTOR_CYCLES * plan.REF_PERIOD + shifts[-1]
     stop = last + SAMPLE_DELAY + 1e-9
-    window = (wake + REF_PERIOD + shifts[0], last)
+    window = (wake + plan.REF_PERIOD + shifts[0], last)
     outputs = "meas tran supply_current avg i(vsup) from=%g to=%g\n" % window
     outputs += "wrdata %s_waves.txt v(ref_clk) v(fb) v(clk_out) v(vctrl)" % name
 
@@ -347,14 +330,14 @@ def transistor_run(c, includes, band, vlock, code, latency, gain, workdir, name=
     check_preset(data, vlock, name)
     t = data["time"]
     ref = measure.edges(t, data["v(ref_clk)"], c.vdd / 2, "rise")
-    ref = ref[ref > wake + REF_PERIOD / 2]
+    ref = ref[ref > wake + plan.REF_PERIOD / 2]
     fb = measure.edges(t, data["v(fb)"], c.vdd / 2, "rise")
     fb = fb[fb > wake]
     clk = measure.edges(t, data["v(clk_out)"], c.vdd / 2, "rise")
     if ref.size != TRANSISTOR_CYCLES or fb.size != TRANSISTOR_CYCLES:
         raise ngspice.SimulationError("%s: %d reference and %d fb edges after the wake, not %d"
                                       % (name, ref.size, fb.size, TRANSISTOR_CYCLES))
-    errors = measure.phase_errors(ref, fb, REF_PERIOD)
+    errors = measure.phase_errors(ref, fb, plan.REF_PERIOD)
     counts = measure.counts_per_cycle(fb, clk)
 
     # vctrl before the first edge of each part and after the last pulse
@@ -393,13 +376,13 @@ def fit_stand_ins(c, band, code, fit, core, workdir):
     v0, f0, k1, k2 = fit
     scale = core["f_probe"] / float(measure.tuning_frequency(fit, core["v_probe"]))
     scaled = (v0, f0 * scale, k1 * scale, k2 * scale)
-    vlock = measure.tuning_voltage(scaled, TARGET, 2 * TUNE_SPAN)
+    vlock = measure.tuning_voltage(scaled, plan.TARGET, 2 * TUNE_SPAN)
     if abs(vlock - core["vlock"]) > LOCK_SPAN:
         raise ngspice.SimulationError("stand-in lock voltage %.4f V misses the core's %.4f V"
                                       % (vlock, core["vlock"]))
     includes = settling_includes(c)
-    rate = TARGET / RATIO
-    guess = 1.0 - (REF_PERIOD + core["latency"]) * rate
+    rate = plan.TARGET / plan.RATIO
+    guess = 1.0 - (plan.REF_PERIOD + core["latency"]) * rate
     result = probe(c, includes, band, code, core["vlock"], workdir, "stand_in_latency",
                    tmax=SETTLING_TMAX, params=stand_in_params(scaled, guess), clock=False)
     start = guess - (core["latency"] - result["latency"]) * rate
@@ -437,12 +420,12 @@ def logic_choice(fits_path, workdir):
     """Band and pump code that pll_ctrl's search settles on at N = 24, around the model on these fits."""
     binary = relock_bench(workdir)
     figures = run_model.run(binary, fits_path, ["+case=cold", "+ratio=2"])[0]
-    for name in ("cold_lock_n%d" % RATIO, "band_n%d" % RATIO, "icp_code_n%d" % RATIO):
+    for name in ("cold_lock_n%d" % plan.RATIO, "band_n%d" % plan.RATIO, "icp_code_n%d" % plan.RATIO):
         if name not in figures:
             raise ngspice.SimulationError("the logic's cold start printed no %s" % name)
-    if figures["cold_lock_n%d" % RATIO] != 1:
-        raise ngspice.SimulationError("the logic did not lock at N = %d on a cold start" % RATIO)
-    return int(figures["band_n%d" % RATIO]), int(figures["icp_code_n%d" % RATIO])
+    if figures["cold_lock_n%d" % plan.RATIO] != 1:
+        raise ngspice.SimulationError("the logic did not lock at N = %d on a cold start" % plan.RATIO)
+    return int(figures["band_n%d" % plan.RATIO]), int(figures["icp_code_n%d" % plan.RATIO])
 
 
 def model_agreement(path, band, code, error, errors, workdir):
@@ -456,9 +439,6 @@ def model_agreement(path, band, code, error, errors, workdir):
 
 
 def run():
-    # fits reaches this module through the jitter budget, so it is imported here and not at the top
-    from pllbench import fits
-
     c = ngspice.corner()
     work = Path(c.workdir)
     cpu = {}
@@ -471,7 +451,7 @@ def run():
 
     # transistor oscillator fit and core lock voltage
     before = cpu_seconds()
-    start = vco.lock_voltage(c, band, TARGET)
+    start = vco.lock_voltage(c, band, plan.TARGET)
     fit = oscillator_fit(c, band, start)
     cpu["preset"] = cpu_seconds() - before
 

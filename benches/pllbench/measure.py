@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from pllbench import plan
+
 
 class MeasureError(ValueError):
     pass
@@ -173,7 +175,7 @@ def spur_dbc(ripple_amplitude, kvco, fref):
     return 20 * math.log10(kvco * ripple_amplitude / (2 * fref))
 
 
-def band_figures(bands, low=0.8e9, high=1.2e9):
+def band_figures(bands, low=plan.RANGE[0], high=plan.RANGE[1]):
     """f_low, f_high and the smallest overlap of adjacent bands reaching into low..high.
 
     bands holds one array of frequencies over the control window per band. The
@@ -340,7 +342,7 @@ def settle_time(t, y, final, tolerance_pct, start):
     return float(t[last + 1] - start)
 
 
-def centre_error_pct(fastest, slowest, low=0.8e9, high=1.2e9):
+def centre_error_pct(fastest, slowest, low=plan.RANGE[0], high=plan.RANGE[1]):
     """Geometric middle of the bank at one voltage against that of low to high, in percent."""
     values = np.array([fastest, slowest, low, high], dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values <= 0) or fastest <= slowest:
@@ -458,3 +460,18 @@ def model_error_pct(model, transistor, step, cycles=40):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise MeasureError("a cycle in the first %d has no feedback edge" % cycles)
     return float(100.0 * np.max(np.abs(a - b)) / abs(step))
+
+
+def fit_filter(admittances, frequencies):
+    """R, C1, C2 of R in series with C1, shunted by C2, from admittances at low, middle, high f."""
+    (y_low, y_mid, y_high), (f_low, f_mid, f_high) = admittances, frequencies
+    total = y_low.imag / (2 * math.pi * f_low)
+    c2 = y_high.imag / (2 * math.pi * f_high)
+    for _ in range(50):
+        branch = 1 / (y_mid - 2j * math.pi * f_mid * c2)
+        resistance = branch.real
+        c1 = -1 / (2 * math.pi * f_mid * branch.imag)
+        c2 = total - c1
+    if not (resistance > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError("filter fit failed: R %.4g, C1 %.4g, C2 %.4g" % (resistance, c1, c2))
+    return resistance, c1, c2

@@ -5,17 +5,12 @@ import resource
 import sys
 from pathlib import Path
 
-
-from pllbench import fits, jitter, loop, ngspice
+from pllbench import fits, jitter, loop, ngspice, plan
 
 sys.path.insert(0, str(ngspice.project_root() / "model"))
 
 import loop_equations  # noqa: E402
 import run_model  # noqa: E402
-
-REFERENCE = 50e6
-RATIOS = (16, 20, 24)
-USABLE_GAIN = (0.9, 1.4)
 
 # the budget's ISF from 20 kicks 3 periods apart and a sensitivity run of 10 cycles, where make jitter
 # takes 48 kicks 5 apart and 40 cycles; at tt the figure moved from 24.94 to 25.09 ps
@@ -35,7 +30,7 @@ def cpu_seconds():
 
 def loop_of(values, voltages, curves, band, code, ratio):
     """Loop of one ratio on the fits: the band's gain at its lock voltage, the code's mean current."""
-    target = ratio * REFERENCE
+    target = plan.TARGETS[ratio]
     vlock = fits.lock_voltage(voltages, curves[band], target)
     current = 0.5 * (values["icp_up_a"][code] + values["icp_down_a"][code])
     return loop_equations.Loop(current=current, resistance=values["filter_r_ohm"], c1=values["filter_c1_f"],
@@ -47,7 +42,7 @@ def margins(values, voltages, curves, bands, codes):
     """Phase margin, loop gain and crossover of each ratio with the logic's band and pump code."""
     figures = {}
     loops = {}
-    for ratio in RATIOS:
+    for ratio in plan.RATIOS:
         band, code = bands[ratio], codes[ratio]
         model, vlock = loop_of(values, voltages, curves, band, code, ratio)
         loops[ratio] = model
@@ -59,7 +54,7 @@ def margins(values, voltages, curves, bands, codes):
             "icp_code_n%d" % ratio: code,
             "vlock_n%d_v" % ratio: vlock,
         })
-    gains = [figures["g_n%d" % ratio] for ratio in RATIOS]
+    gains = [figures["g_n%d" % ratio] for ratio in plan.RATIOS]
     figures.update({"gain_min": min(gains), "gain_max": max(gains)})
     return figures, loops
 
@@ -135,7 +130,7 @@ def relock_figures(runs, leak_standby=True):
 
 def bands_of(run):
     bands = {}
-    for ratio in RATIOS:
+    for ratio in plan.RATIOS:
         name = "band_n%d" % ratio
         if name not in run:
             raise BenchError("the logic's band for N = %d is missing" % ratio)
@@ -174,7 +169,7 @@ def model_checks(fits_path, work, loop24, band, code):
     figures, _ = run_model.both_signs(fits_path, work, band=band, code=code)
     if not math.isfinite(figures["settle_cycles_200"]):
         raise BenchError("the step did not settle")
-    for g in USABLE_GAIN:
+    for g in plan.USABLE_G:
         label = ("%.1f" % g).replace(".", "")
         gain, _ = run_model.both_signs(fits_path, work, gain=g, band=band, code=code)
         if not math.isfinite(gain["settle_cycles_200"]):

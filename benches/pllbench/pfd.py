@@ -3,9 +3,8 @@ import numpy as np
 from . import lockwin
 from . import measure
 from . import ngspice
+from . import plan
 from .ngspice import corner, read_wrdata
-
-PERIOD = lockwin.PERIOD
 
 # fb lags, then leads, then meets ref; the last comparison gives the reset pulses
 OFFSET = 50e-12
@@ -49,9 +48,9 @@ def pulses(t, ref, fb, up, dn, level, count):
 
     result = []
     for ref_edge, fb_edge in zip(ref_rise[1:], fb_rise):
-        if abs(ref_edge - fb_edge) > PERIOD / 4:
+        if abs(ref_edge - fb_edge) > plan.REF_PERIOD / 4:
             raise measure.MeasureError("no feedback edge near the reference edge at %.4g s" % ref_edge)
-        stop = min(ref_edge, fb_edge) + PERIOD / 4
+        stop = min(ref_edge, fb_edge) + plan.REF_PERIOD / 4
         up_pulse = one_pulse(t, up, level, ref_edge, stop)
         dn_pulse = one_pulse(t, dn, level, fb_edge, stop)
         widths = [0.0 if p is None else p[1] - p[0] for p in (up_pulse, dn_pulse)]

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import loop, measure, ngspice, vco
+from pllbench import measure, ngspice, plan, vco
 
-REF_PERIOD = 20e-9
 FIRST_EDGE = 4e-9
 RUN_EDGE = 1e-9
 SOURCE_EDGE = 60e-12
@@ -19,7 +18,6 @@ SAMPLE_OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12)
 SETTLE_CYCLES = 3
 AVERAGE_CYCLES = 3
 RIPPLE_CYCLES = 4
-TARGET = 1.2e9
 # keep 20 ps: at 50 to 200 ps the slow slopes move by up to half a point and
 # the slow spur by up to 6 dB against a 10 ps run (doc/bench_steps.rst)
 TMAX = 20e-12
@@ -34,7 +32,7 @@ def pwl_clock(rises, high, stop):
     points = [(0.0, 0.0)]
     for t in rises:
         points += [(t, 0.0), (t + SOURCE_EDGE, high),
-                   (t + 0.5 * REF_PERIOD, high), (t + 0.5 * REF_PERIOD + SOURCE_EDGE, 0.0)]
+                   (t + 0.5 * plan.REF_PERIOD, high), (t + 0.5 * plan.REF_PERIOD + SOURCE_EDGE, 0.0)]
     points.append((stop, 0.0))
     return "pwl(" + " ".join("%.6e %.4g" % p for p in points) + ")"
 
@@ -93,7 +91,7 @@ def schedule(offsets=OFFSETS):
     """Reference and feedback edges of the charge run: each offset in turn, then fb stopped."""
     groups = len(offsets) + 1
     cycles = SETTLE_CYCLES + AVERAGE_CYCLES
-    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(groups * cycles)]
+    ref_rises = [FIRST_EDGE + k * plan.REF_PERIOD for k in range(groups * cycles)]
     fb_rises = []
     for index, offset in enumerate(offsets):
         for k in range(cycles):
@@ -109,10 +107,10 @@ def charges_of(t, current, ref_rises, offsets=OFFSETS):
                                    % ((len(offsets) + 1) * cycles, len(ref_rises)))
     charges = []
     for index in range(len(offsets) + 1):
-        start = ref_rises[index * cycles + SETTLE_CYCLES] - 0.25 * REF_PERIOD
+        start = ref_rises[index * cycles + SETTLE_CYCLES] - 0.25 * plan.REF_PERIOD
         count = AVERAGE_CYCLES if index < len(offsets) else AVERAGE_CYCLES - 1
-        charges.append(measure.charge_per_cycle(t, current, start, REF_PERIOD, count))
-    return np.array(charges[:-1]), charges[-1] / REF_PERIOD
+        charges.append(measure.charge_per_cycle(t, current, start, plan.REF_PERIOD, count))
+    return np.array(charges[:-1]), charges[-1] / plan.REF_PERIOD
 
 
 def gain_figures(offsets, charges, icp):
@@ -139,12 +137,12 @@ def gain_figures(offsets, charges, icp):
 
 def ripple_figures(t, vout, bias_current, pump_current, vdd):
     """Ripple amplitude of out at the reference and the supply power of bias and pump, last cycles."""
-    ripple = measure.fundamental(t, vout, 1.0 / REF_PERIOD, RIPPLE_CYCLES)
-    start = t[-1] - RIPPLE_CYCLES * REF_PERIOD
+    ripple = measure.fundamental(t, vout, 1.0 / plan.REF_PERIOD, RIPPLE_CYCLES)
+    start = t[-1] - RIPPLE_CYCLES * plan.REF_PERIOD
     powers = {}
     for name, current in (("vbias", bias_current), ("vcp", pump_current)):
-        drawn = -measure.charge_per_cycle(t, current, start, REF_PERIOD, RIPPLE_CYCLES)
-        powers[name] = drawn / REF_PERIOD * vdd
+        drawn = -measure.charge_per_cycle(t, current, start, plan.REF_PERIOD, RIPPLE_CYCLES)
+        powers[name] = drawn / plan.REF_PERIOD * vdd
     return ripple, powers
 
 
@@ -153,13 +151,13 @@ Point = namedtuple("Point", "band code vctrl")
 
 
 def operating_point(c, table=None):
-    band = vco.preset_band(c, TARGET)
-    return Point(band, loop.icp_code(band, table), vco.lock_voltage(c, band, TARGET))
+    band = vco.preset_band(c, plan.TARGET)
+    return Point(band, plan.icp_code(band, table), vco.lock_voltage(c, band, plan.TARGET))
 
 
 def charge_run(c, point, tmax=TMAX, offsets=OFFSETS):
     ref_rises, fb_rises = schedule(offsets)
-    stop = ref_rises[-1] + REF_PERIOD
+    stop = ref_rises[-1] + plan.REF_PERIOD
     body = circuit(c, point, ref_rises, fb_rises, stop, hold=True)
     work = Path(c.workdir)
     ngspice.run(deck(c, "pump charge against offset", body, stop,
@@ -171,9 +169,9 @@ def charge_run(c, point, tmax=TMAX, offsets=OFFSETS):
 def ripple_run(c, point, offset):
     """Control voltage ripple with the filter free from the lock voltage, at the offset of zero net charge."""
     cycles = SETTLE_CYCLES + RIPPLE_CYCLES
-    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
+    ref_rises = [FIRST_EDGE + k * plan.REF_PERIOD for k in range(cycles)]
     fb_rises = [t + offset for t in ref_rises]
-    stop = ref_rises[-1] + REF_PERIOD - 0.25 * REF_PERIOD
+    stop = ref_rises[-1] + plan.REF_PERIOD - 0.25 * plan.REF_PERIOD
     body = circuit(c, point, ref_rises, fb_rises, stop, hold=False)
     initial = ".ic v(out)=%g v(mid)=%g" % (point.vctrl, point.vctrl)
     work = Path(c.workdir)
@@ -209,7 +207,7 @@ def run():
         figures.update({
             "ripple_mv": ripple * 1e3,
             "kvco_mhz_per_v": kvco / 1e6,
-            "spur_dbc": measure.spur_dbc(ripple, kvco, 1.0 / REF_PERIOD),
+            "spur_dbc": measure.spur_dbc(ripple, kvco, 1.0 / plan.REF_PERIOD),
             "power_bias_uw": powers["vbias"] * 1e6,
             "power_cp_uw": powers["vcp"] * 1e6,
         })

@@ -9,7 +9,11 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     __package__ = "pllbench"
 
-from pllbench import loop, measure, ngspice, vco  # noqa: E402
+from pllbench import loop, measure, ngspice, plan, vco  # noqa: E402
+
+sys.path.insert(0, str(ngspice.project_root() / "model"))
+
+import run_model  # noqa: E402
 
 BLOCKS = (
     "pll_bias", "pll_pfd", "pll_lockwin", "pll_cp", "pll_cp_amp", "pll_filter", "pll_vtoi",
@@ -22,11 +26,11 @@ LIMITS = "signoff/pll.limits.toml"
 def block_file(name, transistor):
     if name in transistor:
         return ngspice.block_netlist(name)
-    return ngspice.project_root() / "model" / "behavioural" / (name + ".spice")
+    return ngspice.project_root() / "benches" / "behavioural" / (name + ".spice")
 
 
 def write_netlist(path, transistor, leave_out=()):
-    """One netlist of every block, each from analog/ or from the behavioural models."""
+    """One netlist of every block, each from analog/ or from the behavioural stand-ins."""
     unknown = set(transistor) - set(BLOCKS)
     if unknown:
         raise ngspice.SimulationError("no such block: " + ", ".join(sorted(unknown)))
@@ -52,10 +56,10 @@ def prepare(transistor, corner_name, workdir, table=None):
     netlist = write_netlist(workdir / "blocks.spice", transistor)
     c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-    band = vco.preset_band(c, loop.TARGET)
-    start = vco.lock_voltage(c, band, loop.TARGET)
+    band = vco.preset_band(c, plan.TARGET)
+    start = vco.lock_voltage(c, band, plan.TARGET)
     fit = loop.oscillator_fit(c, band, start)
-    code = loop.icp_code(band, table)
+    code = plan.icp_code(band, table)
     core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
     return c, includes, band, start, fit, code, core
 
@@ -169,7 +173,7 @@ def main(argv):
             status = settling_record(args.corner, workdir)
         else:
             status = swap_run(transistor, args.corner, workdir, args.icp_table, args.error_ns * 1e-9)
-    except (ngspice.SimulationError, measure.MeasureError) as failure:
+    except (ngspice.SimulationError, measure.MeasureError, run_model.ModelError) as failure:
         print("loop failed: %s" % failure, file=sys.stderr)
         status = 1
     print("run folder %s, %.0f s" % (workdir, time.time() - started), file=sys.stderr)

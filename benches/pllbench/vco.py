@@ -6,12 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice
+from pllbench import measure, ngspice, plan
 
-WINDOW = (0.45, 1.25)
 POINTS = 9
-BANDS = 32
-BITS = 5
 LOAD = "200f"
 RUN_EDGE = 0.2e-9
 SKIP_EDGES = 3
@@ -32,7 +29,7 @@ RISE_SLACK = 3e-3
 
 
 def vcal(c):
-    return 0.5 * c.vdd
+    return plan.VCAL * c.vdd
 
 
 def bench_circuit(c, control=None):
@@ -40,7 +37,7 @@ def bench_circuit(c, control=None):
 
     control holds the lines that drive vctrl, by default an ideal source at vcal.
     """
-    bits = "\n".join("vband%d band%d 0 dc 0" % (k, k) for k in range(BITS))
+    bits = "\n".join("vband%d band%d 0 dc 0" % (k, k) for k in range(plan.BAND_BITS))
     return """
 * supplies, the core's own for its power
 vcore vddcore 0 {vdd}
@@ -68,9 +65,9 @@ xdivider out run div_q div_qb vdddiv 0 pll_div2
 
 
 def _band_lines(band, vdd):
-    if not 0 <= band < BANDS:
-        raise ValueError("band %r outside 0 to %d" % (band, BANDS - 1))
-    return ["alter vband%d dc=%g" % (k, vdd if band >> k & 1 else 0.0) for k in range(BITS)]
+    if not 0 <= band < plan.BANDS:
+        raise ValueError("band %r outside 0 to %d" % (band, plan.BANDS - 1))
+    return ["alter vband%d dc=%g" % (k, vdd if band >> k & 1 else 0.0) for k in range(plan.BAND_BITS)]
 
 
 def _stop_time(period):
@@ -169,7 +166,7 @@ def preset_band(c, f_target):
             cache[band] = simulate(c, [(band, vcal(c), 1.0 / f_target)], "band%d" % band, work)[0]
         return cache[band]
 
-    low, high = 0, BANDS - 1
+    low, high = 0, plan.BANDS - 1
     while low < high:
         middle = (low + high) // 2
         # higher codes are slower
@@ -177,7 +174,7 @@ def preset_band(c, f_target):
             low = middle + 1
         else:
             high = middle
-    candidates = [b for b in (low - 1, low) if 0 <= b < BANDS]
+    candidates = [b for b in (low - 1, low) if 0 <= b < plan.BANDS]
     return min(candidates, key=lambda b: abs(at(b) / f_target - 1.0))
 
 
@@ -190,7 +187,7 @@ def lock_voltage(c, band, f_target):
         runs[0] += 1
         return simulate(c, [(band, v, 1.0 / f_target)], "lock%d" % runs[0], work)[0] - f_target
 
-    low, high = WINDOW
+    low, high = plan.WINDOW
     f_low, f_high = at(low), at(high)
     if f_low > 0 or f_high < 0:
         raise ngspice.SimulationError("band %d does not reach %.4g Hz over %.2f to %.2f V"
@@ -228,8 +225,8 @@ def gain(c, band, vctrl, details=False):
 
 def sweep_points(band, full=False):
     """Indices into the window grid plus vcal at which the sweep simulates band."""
-    if not 0 <= band < BANDS:
-        raise ValueError("band %r outside 0 to %d" % (band, BANDS - 1))
+    if not 0 <= band < plan.BANDS:
+        raise ValueError("band %r outside 0 to %d" % (band, plan.BANDS - 1))
     if full or band in GRID_BANDS:
         return list(range(POINTS + 1))
     return [0, POINTS - 1, POINTS]
@@ -241,25 +238,25 @@ def sweep(c, full=False):
     Unless full is set, a band outside GRID_BANDS runs only at the window ends and
     vcal, and its curve holds None at the grid points left out.
     """
-    voltages = list(np.linspace(WINDOW[0], WINDOW[1], POINTS)) + [vcal(c)]
+    voltages = list(np.linspace(plan.WINDOW[0], plan.WINDOW[1], POINTS)) + [vcal(c)]
     work = _subdir(c, "sweep")
 
     # end bands first, then period guesses for the rest
-    ends = [(b, v, 1.0e-9) for b in (0, BANDS - 1) for v in voltages]
+    ends = [(b, v, 1.0e-9) for b in (0, plan.BANDS - 1) for v in voltages]
     f_ends = simulate(c, ends, "ends", work)
     n = len(voltages)
     fastest, slowest = f_ends[:n], f_ends[n:]
     points, slots = [], []
-    for band in range(1, BANDS - 1):
+    for band in range(1, plan.BANDS - 1):
         for k in sweep_points(band, full):
-            period = 1 / fastest[k] + (1 / slowest[k] - 1 / fastest[k]) * band / (BANDS - 1)
+            period = 1 / fastest[k] + (1 / slowest[k] - 1 / fastest[k]) * band / (plan.BANDS - 1)
             points.append((band, voltages[k], period))
             slots.append((band, k))
     half = len(points) // 2
     f_mid = simulate(c, points[:half], "mid_a", work) + simulate(c, points[half:], "mid_b", work)
 
-    curves = {0: fastest, BANDS - 1: slowest}
-    curves.update({band: [None] * n for band in range(1, BANDS - 1)})
+    curves = {0: fastest, plan.BANDS - 1: slowest}
+    curves.update({band: [None] * n for band in range(1, plan.BANDS - 1)})
     for (band, k), f in zip(slots, f_mid):
         curves[band][k] = f
     return voltages, curves
@@ -316,17 +313,17 @@ def check_rise(band, voltages, curve):
 
 
 def figures_of(c, voltages, curves):
-    if sorted(curves) != list(range(BANDS)):
+    if sorted(curves) != list(range(plan.BANDS)):
         raise measure.MeasureError("tuning curves of bands %s are missing"
-                                   % sorted(set(range(BANDS)) - set(curves)))
+                                   % sorted(set(range(plan.BANDS)) - set(curves)))
     if any(len(curves[b]) != len(voltages) for b in curves):
         raise measure.MeasureError("a tuning curve does not match the voltage grid")
     cal = len(voltages) - 1
-    for band in range(BANDS):
+    for band in range(plan.BANDS):
         check_rise(band, voltages, curves[band])
-    bands = [np.array([f for f in curves[b][:POINTS] if f is not None], dtype=float) for b in range(BANDS)]
+    bands = [np.array([f for f in curves[b][:POINTS] if f is not None], dtype=float) for b in range(plan.BANDS)]
     f_low, f_high, overlap = measure.band_figures(bands)
-    at_cal = np.array([curves[b][cal] for b in range(BANDS)], dtype=float)
+    at_cal = np.array([curves[b][cal] for b in range(plan.BANDS)], dtype=float)
     steps = measure.band_steps_pct(at_cal)
     return {
         "f_low_ghz": f_low / 1e9,
@@ -358,7 +355,7 @@ def run():
 
     # gain, power, start-up and clock edges on the band nearest 1.2 GHz at vcal
     cal = len(voltages) - 1
-    band = min(curves, key=lambda b: abs(math.log(curves[b][cal] / 1.2e9)))
+    band = min(curves, key=lambda b: abs(math.log(curves[b][cal] / plan.TARGET)))
     k, near = gain(c, band, vcal(c), details=True)
     figures["k_vcal_mhz_per_v"] = k / 1e6
     figures["k_vcal_band"] = band
