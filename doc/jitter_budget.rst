@@ -16,9 +16,14 @@ The budget is built by benches/pllbench/jitter.py, which runs the decks and
 hands their results to model/jitter.py and model/loop_equations.py. Each deck
 holds pll_osc with its own pll_bias, the core's wire loads on nbias and run,
 pll_div2 on clk_out and the 200 fF output load. vctrl is held at the lock
-voltage of the preset band for 1.2 GHz. The band comes from the oscillator
-bench's search at vcal, and the lock voltage is refined on the budget's own
-deck to within 0.1 % of 1.2 GHz.
+voltage for 1.2 GHz of the band that pll_ctrl's search picks, and the pump
+runs at the code that its gain calibration sets on that band. Inside the
+model bench both come from the logic's cold start around the model. Run
+alone, the budget takes them from the Python copy of the search and the
+calibration (benches/pllbench/calibration.py) on the oscillator bench's runs
+of the raced bands at vcal and of the chosen band at vedge_lo and vedge_hi.
+The lock voltage is refined on the budget's own deck to within 0.1 % of 1.2
+GHz.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +52,7 @@ deck to within 0.1 % of 1.2 GHz.
        MHz. An AC run gives the capacitance of p0 at each state.
    * - pump
      - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
-       the lock voltage with the preset band's code. A DC run with up alone
+       the lock voltage with the loop's pump code. A DC run with up alone
        gives Icp, and .noise with up and dn both high gives the output
        current noise.
    * - filter
@@ -99,7 +104,7 @@ The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
 transfer and the pump's noise through N G/(1+G). G(s) is Icp/(2 pi) Z(s) 2 pi
 K / (N s) with the half-period sampling delay, taken with N = 24, the measured
-Icp of the preset band's code from model/icp_table.csv, the fitted filter and
+Icp of the loop's pump code, the fitted filter and
 the measured K. Both sides of the pump are on only for the detector's reset
 pulse, taken as 300 ps, the top of its row. The pump's white noise is scaled
 by that duty of 1.5 % and its flicker noise by the duty squared. The rms
@@ -124,7 +129,10 @@ the free-running phase noise of each group and the output phase noise at tt
 from this run. These runs were made before the ring was drawn. The model
 bench now takes the ring and banks from their extraction, and its jitter
 figures on the drawn ring are those of the README's results table. make
-jitter and the plot were not run again on the drawn ring.
+jitter and the plot were not run again on the drawn ring. These runs took
+the preset band nearest 1.2 GHz at vcal and its code in the tt table
+(model/icp_table.csv), and make jitter has not been run since it takes the
+search's band and the calibration's code.
 
 .. list-table::
    :header-rows: 1

@@ -377,9 +377,15 @@ Whole transistor loop
 ---------------------
 
 ``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
-transistors for 100 cycles from the preset band and a 2 ns error, with the
-fits of band, code, lock voltage and latency, and draws
-doc/lock_transient_CORNER.png. It needs 15 to 16
+transistors for 100 cycles from a 2 ns error, with the fits of band, code,
+lock voltage and latency, and draws doc/lock_transient_CORNER.png. The band
+is the one that pll_ctrl's search picks for 1.2 GHz and the code the one
+that its gain calibration sets there, both from the Python copy of the
+logic (benches/pllbench/calibration.py) on the oscillator bench's runs of
+the raced bands at vcal and of the chosen band at vedge_lo and vedge_hi.
+The runs recorded below took the preset band nearest 1.2 GHz at vcal and
+its code in the tt table (model/icp_table.csv), and make loop has not been
+run since it takes the calibration's code. It needs 15 to 16
 minutes of CPU a corner on a quiet machine and up to three times that on a
 busy one. It exits non-zero when a simulation or a measurement fails, the
 loop does not settle, or a figure misses a loop row of the limits file at

@@ -450,3 +450,26 @@ def test_noise_copy_weights_all_four_lines():
     # one series chain from ground to ftail
     assert sources[0][2] == "0" and sources[-1][1] == "ftail"
     assert all(sources[n][1] == sources[n + 1][2] for n in range(3))
+
+
+def test_budget_takes_band_and_code_together(tmp_path):
+    c = ngspice.Corner("tt", 1.8, None, None, tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="both"):
+        runner.estimate(c, 27, tmp_path, start=(5, 0.9))
+    with pytest.raises(ngspice.SimulationError, match="both"):
+        runner.estimate(c, 27, tmp_path, code=7)
+
+
+def test_budget_alone_runs_the_logic_choice(monkeypatch, tmp_path):
+    class Started(Exception):
+        pass
+
+    def lock_point(c, workdir, start):
+        raise Started(start)
+
+    monkeypatch.setattr(runner.vco, "logic_choice", lambda c: runner.vco.Choice(6, 8, 40, False))
+    monkeypatch.setattr(runner.vco, "lock_voltage", lambda c, band, target: 0.8 + 0.01 * band)
+    monkeypatch.setattr(runner, "lock_point", lock_point)
+    with pytest.raises(Started) as started:
+        runner.estimate(ngspice.Corner("tt", 1.8, None, None, tmp_path), 27, tmp_path)
+    assert started.value.args[0] == pytest.approx((6, 0.86))

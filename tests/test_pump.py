@@ -1,15 +1,13 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pllbench import plan, pump
+from pllbench.calibration import CalibrationError
 from pllbench.measure import MeasureError
-from run_model import ModelError
 
 ICP = 87.5e-6
-TABLE = Path(__file__).parent / "cases" / "icp_table_bands.csv"
 
 
 def pump_current(zero, gain_up, gain_down, step=1e-12, offsets=pump.OFFSETS):
@@ -139,31 +137,28 @@ def test_ripple_fails_on_short_or_garbled_wave():
         pump.ripple_figures(t, vout, flat, flat, 1.8)
 
 
-def test_operating_point_takes_the_preset_band_code_and_lock_voltage(monkeypatch):
-    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 5 if target == 1.2e9 else 0)
-    monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.8 + 0.02 * band)
-    point = pump.operating_point(None, TABLE)
-    assert point.band == 5
-    assert point.code == 6
-    assert point.vctrl == pytest.approx(0.9)
-    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 12)
-    assert pump.operating_point(None, TABLE).code == 9
+def test_operating_point_takes_the_logic_band_and_code(monkeypatch):
+    monkeypatch.setattr(pump.vco, "logic_choice", lambda c: pump.vco.Choice(5, 7, 43, False))
+    monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.8 + 0.02 * band if target == 1.2e9 else 0)
+    assert pump.operating_point(None) == pytest.approx((5, 7, 0.9, 43, False))
+    monkeypatch.setattr(pump.vco, "logic_choice", lambda c: pump.vco.Choice(12, 15, 17, True))
+    point = pump.operating_point(None)
+    assert (point.band, point.code, point.fail) == (12, 15, True)
 
 
-def test_operating_point_fails_without_a_code(monkeypatch):
-    monkeypatch.setattr(pump.vco, "preset_band", lambda c, target: 7)
-    monkeypatch.setattr(pump.vco, "lock_voltage", lambda c, band, target: 0.9)
-    with pytest.raises(ModelError):
-        pump.operating_point(None, TABLE.with_name("icp_table_bad.csv"))
-    with pytest.raises(ModelError):
-        pump.operating_point(None, TABLE.with_name("missing.csv"))
+def test_operating_point_fails_when_the_search_fails(monkeypatch):
+    def search(c):
+        raise CalibrationError("band 16 does not run at vcal")
+    monkeypatch.setattr(pump.vco, "logic_choice", search)
+    with pytest.raises(CalibrationError):
+        pump.operating_point(None)
 
 
-def fake_bench(monkeypatch, seed):
+def fake_bench(monkeypatch, seed, point=pump.Point(5, 6, 0.9)):
     calls = []
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     monkeypatch.setattr(pump.ngspice, "corner", lambda: pump.ngspice.Corner("tt", 1.8, None, None, None))
-    monkeypatch.setattr(pump, "operating_point", lambda c: pump.Point(5, 6, 0.9))
+    monkeypatch.setattr(pump, "operating_point", lambda c: point)
 
     def charge(c, point, tmax, offsets):
         calls.append("charge %g ps at %s ps" % (tmax * 1e12, " ".join("%g" % (x * 1e12) for x in offsets)))
@@ -210,3 +205,10 @@ def test_deck_transient_takes_its_largest_step(monkeypatch):
         return [float(x) for x in lines[0].split()[1:]]
     assert fields() == [pump.TMAX, 1e-6, 0, pump.TMAX]
     assert fields(tmax=pump.SAMPLE_TMAX) == [100e-12, 1e-6, 0, 100e-12]
+
+
+def test_bench_prints_the_calibration(monkeypatch, capsys):
+    fake_bench(monkeypatch, "", pump.Point(5, 7, 0.9, 43, True))
+    assert pump.run() == 0
+    out = capsys.readouterr().out
+    assert "icp_code = 7\n" in out and "calibration_slips = 43\n" in out and "calibration_fail = 1\n" in out

@@ -105,16 +105,9 @@ def frequency_at(c, band, vctrl, workdir, name, steps=100, options=""):
     return measure.frequency(edges)
 
 
-def lock_point(c, workdir, start=None):
-    """Preset band for 1.2 GHz and the control voltage at which it runs there with pll_bias.
-
-    start, when given, is a band and a voltage near its lock point taken from other runs.
-    """
-    if start is None:
-        band = vco.preset_band(c, plan.TARGET)
-        v0 = vco.lock_voltage(c, band, plan.TARGET)
-    else:
-        band, v0 = start
+def lock_point(c, workdir, start):
+    """The control voltage at which a band runs at 1.2 GHz with pll_bias, from start, a band and a voltage near it."""
+    band, v0 = start
     f0 = frequency_at(c, band, v0, workdir, "tune0")
     v1 = v0 + (0.02 if f0 < plan.TARGET else -0.02)
     f1 = frequency_at(c, band, v1, workdir, "tune1")
@@ -479,11 +472,17 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
              cycles=SENSITIVITY_CYCLES, start=None, code=None):
     """The budget at corner c, as a command bench with the header and netlist it was handed.
 
-    kicks and spacing set the charge kicks of the ISF, cycles the length of the sensitivity run,
-    and start, a band and a voltage near its lock point, saves the band search. code is the pump
-    code the logic runs that band at; without it the band's table code is taken.
+    kicks and spacing set the charge kicks of the ISF, cycles the length of the sensitivity run.
+    start, a band and a voltage near its lock point, and code, the pump code that the logic runs
+    that band at, come from the logic's run where there is one; without them the band search and
+    gain calibration are run on this ring.
     """
     workdir = Path(workdir)
+    if (start is None) != (code is None):
+        raise ngspice.SimulationError("the budget needs both the band and the pump code, or neither")
+    if start is None:
+        choice = vco.logic_choice(c)
+        start, code = (choice.band, vco.lock_voltage(c, choice.band, plan.TARGET)), choice.code
     band, vlock, f_lock = lock_point(c, workdir / "tune", start)
     sens = sensitivities(c, band, vlock, f_lock, workdir / "sensitivity", cycles)
     data, phases, sensitivity, period = impulse_sensitivity(c, band, vlock, workdir / "kicks", kick_charge, kicks,
@@ -501,8 +500,6 @@ def estimate(c, temperature, workdir, kick_charge=KICK_CHARGE, kicks=KICKS, spac
     sources.update(tail)
     oscillator = sum(sources.values())
 
-    if code is None:
-        code = plan.icp_code(band)
     pump_freq, pump_white, pump_flicker, pump_current = pump_noise(c, vlock, code, workdir / "pump")
     loop_model = loop_equations.Loop(current=pump_current, resistance=resistance, c1=c1, c2=c2,
                                      gain=sens["gain"], ratio=plan.RATIO)

@@ -146,13 +146,16 @@ def ripple_figures(t, vout, bias_current, pump_current, vdd):
     return ripple, powers
 
 
-# the 1.2 GHz loop's band, pump code and lock voltage at this corner
-Point = namedtuple("Point", "band code vctrl")
+# the 1.2 GHz loop's band, pump code and lock voltage at this corner, with the calibration's slip
+# count difference and range failure
+Point = namedtuple("Point", "band code vctrl slips fail", defaults=(None, None))
 
 
-def operating_point(c, table=None):
-    band = vco.preset_band(c, plan.TARGET)
-    return Point(band, plan.icp_code(band, table), vco.lock_voltage(c, band, plan.TARGET))
+def operating_point(c):
+    """The band and pump code that pll_ctrl's search and gain calibration choose on this ring."""
+    choice = vco.logic_choice(c)
+    return Point(choice.band, choice.code, vco.lock_voltage(c, choice.band, plan.TARGET), choice.slips,
+                 choice.fail)
 
 
 def charge_run(c, point, tmax=TMAX, offsets=OFFSETS):
@@ -196,6 +199,9 @@ def run():
         "band": point.band,
         "vlock_v": point.vctrl,
     }
+    if point.slips is not None:
+        figures["calibration_slips"] = point.slips
+        figures["calibration_fail"] = int(point.fail)
 
     # a mismatch sample is judged on static_error_ps alone; its coarser step leaves the slopes,
     # ripple and spur out

@@ -47,7 +47,11 @@ def write_netlist(path, transistor, leave_out=()):
 
 
 def prepare(transistor, corner_name, workdir, table=None):
-    """Corner, includes and the fits of the preset band, for a loop run outside sign-off."""
+    """Corner, includes and the fits of the loop's band, for a loop run outside sign-off.
+
+    The band and pump code are those of pll_ctrl's search and gain calibration on this run's
+    oscillator, or with a table, the band nearest 1.2 GHz at vcal and its code there.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / RESULT).unlink(missing_ok=True)
@@ -56,10 +60,14 @@ def prepare(transistor, corner_name, workdir, table=None):
     netlist = write_netlist(workdir / "blocks.spice", transistor)
     c = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name][3], header, netlist, workdir)
     includes = ngspice.includes(c, analog=["pll_osc", "pll_core"])
-    band = vco.preset_band(c, plan.TARGET)
+    if table:
+        band = vco.preset_band(c, plan.TARGET)
+        code = plan.icp_code(band, table)
+    else:
+        choice = vco.logic_choice(c)
+        band, code = choice.band, choice.code
     start = vco.lock_voltage(c, band, plan.TARGET)
     fit = loop.oscillator_fit(c, band, start)
-    code = plan.icp_code(band, table)
     core = loop.core_lock(c, includes, band, code, start, fit[2], workdir / "core")
     return c, includes, band, start, fit, code, core
 
@@ -153,7 +161,8 @@ def main(argv):
     parser.add_argument("--dir", default=None, help="run folder")
     parser.add_argument("--error-ns", type=float, default=loop.STEP_ERROR * 1e9,
                         help="phase error at the first feedback edge, fb leading")
-    parser.add_argument("--icp-table", default=None, help="pump code table, model/icp_table.csv by default")
+    parser.add_argument("--icp-table", default=None,
+                        help="pump code table, in place of the search and gain calibration on this oscillator")
     parser.add_argument("--settling", action="store_true", help="the settling run on rate stand-ins instead")
     args = parser.parse_args(argv)
     names = args.blocks.split()

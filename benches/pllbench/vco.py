@@ -1,12 +1,14 @@
 import csv
 import math
 import os
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, ngspice, plan
+from pllbench import calibration, measure, ngspice, plan
 
 POINTS = 9
 LOAD = "200f"
@@ -176,6 +178,53 @@ def preset_band(c, f_target):
             high = middle
     candidates = [b for b in (low - 1, low) if 0 <= b < plan.BANDS]
     return min(candidates, key=lambda b: abs(at(b) / f_target - 1.0))
+
+
+# pll_ctrl's search and gain calibration on this ring
+
+Choice = namedtuple("Choice", "band code slips fail")
+BAND_KEY = re.compile(r"osc_band_(\d+)_hz")
+
+
+class RacedCurves(dict):
+    """The fits that calibration reads, with each band simulated at vcal when the search first races it.
+
+    A raced band's curve is flat at its vcal frequency, which is all that the race reads.
+    """
+
+    def __init__(self, c, target, workdir):
+        super().__init__(vdd_v=[c.vdd], osc_grid_v=[plan.VEDGE_LO * c.vdd, vcal(c), plan.VEDGE_HI * c.vdd],
+                         wake_latency_s=[calibration.WAKE_LATENCY_PS * 1e-12],
+                         pfd_reset_s=[calibration.RESET_PULSE_PS * 1e-12])
+        self.corner, self.target, self.workdir = c, target, workdir
+
+    def __missing__(self, key):
+        match = BAND_KEY.fullmatch(key)
+        if not match:
+            raise KeyError(key)
+        band = int(match.group(1))
+        f = simulate(self.corner, [(band, vcal(self.corner), 1.0 / self.target)], "band%d" % band, self.workdir)[0]
+        self[key] = [f, f, f]
+        return self[key]
+
+
+def logic_choice(c, ratio=plan.RATIO):
+    """Band that pll_ctrl's search picks for ratio, and the pump code that its gain calibration sets there.
+
+    The search's bands run at vcal, and the chosen one at vedge_lo and vedge_hi as well, in one more
+    run. The race and the slip counts take the wake latency and reset pulse that pll_ctrl_search
+    assumes; on the fits of each corner in tests/cases, band and code of every ratio stay the same
+    from 1.0 to 2.2 ns and from 150 to 300 ps.
+    """
+    target = plan.TARGETS[ratio]
+    curves = RacedCurves(c, target, _subdir(c, "search"))
+    band = calibration.searched_band(curves, ratio)
+    key = "osc_band_%d_hz" % band
+    low, high = simulate(c, [(band, v, 1.0 / target) for v in curves["osc_grid_v"][::2]], "edges",
+                         _subdir(c, "search"))
+    curves[key] = [low, curves[key][1], high]
+    found = calibration.expected(curves, band, ratio)
+    return Choice(band, found["code"], found["slips"], found["fail"])
 
 
 def lock_voltage(c, band, f_target):
