@@ -260,6 +260,37 @@ The worst sample stays 44.8 ps against the 150 ps limit, and no sample moves
 by more than 0.42 ps. The tt corner itself keeps the 20 ps step and gave the
 same zero offset (4.24 ps) and slopes (99.96 and 102.91 %) as before.
 
+Pump operating point
+--------------------
+
+The pump bench runs at the band that pll_ctrl's search picks for 1.2 GHz and
+at the pump code that its gain calibration sets on that band, both from the
+Python copy of the logic (benches/pllbench/calibration.py) on the oscillator
+bench's deck. The search races five bands at vcal, as many runs as the
+earlier search for the band nearest 1.2 GHz took, and one more run takes the
+chosen band at vedge_lo and vedge_hi. The race and the slip counts take the
+wake latency (1.3 ns) and reset pulse (200 ps) that pll_ctrl_search assumes.
+That extra run took 3.3 s of CPU at tt, or about 30 s for the plain run and
+the eight samples of the tt command. A sample runs its own search, so its
+band and code follow its mismatch.
+
+``signoff sim signoff/pll.toml pump --corner tt -j 2`` on b48522c
+(schematic pump group, extracted ring) took 819 s of CPU for the whole
+command on a machine shared with other workers. Against the CI run of
+28ee2e5, which took the code of the tt table, the plain run and seven
+samples kept their band and code and gave the same figures. Sample 1 ran
+band 4 at code 6 instead of 7:
+
+==========  ====  ===========  =================  ================  ======================
+Run         Band  Code, table  Code, calibration  Static error, ps  Static error, ps, table
+==========  ====  ===========  =================  ================  ======================
+tt          5     7            7                  2.67              2.67
+sample 1    4     7            6                  31.29             30.07
+==========  ====  ===========  =================  ================  ======================
+
+The worst sample is still sample 7 at 36.50 ps against the 150 ps limit, and
+the slopes (99.48 and 99.89 %) and the spur (-75.45 dBc) at tt are unchanged.
+
 Oscillator sweep
 ----------------
 

@@ -272,7 +272,8 @@ second review of the plan, so these findings start at 14.
        1.2 GHz loop runs codes 6 to 7 at its lock voltage.
      - minor
      - Measure at the preset band's code and lock voltage of the corner.
-     - pump bench at the preset band's code and lock voltage, rows
+     - pump bench at the band and pump code of the search and gain
+       calibration (Python copy) and the band's lock voltage, rows
        pump_slope_up, pump_slope_down and reference_spur, and the operating
        point tests in tests/test_pump.py.
    * - 23
