@@ -106,7 +106,7 @@ def frequency_at(c, band, vctrl, workdir, name, steps=100, options=""):
 
 
 def lock_point(c, workdir, start):
-    """The control voltage at which a band runs at 1.2 GHz with pll_bias, from start, a band and a voltage near it."""
+    """Control voltage at which a band runs at 1.2 GHz with pll_bias, from start, a band and a voltage near it."""
     band, v0 = start
     f0 = frequency_at(c, band, v0, workdir, "tune0")
     v1 = v0 + (0.02 if f0 < plan.TARGET else -0.02)

@@ -203,7 +203,8 @@ class RacedCurves(dict):
         if not match:
             raise KeyError(key)
         band = int(match.group(1))
-        f = simulate(self.corner, [(band, vcal(self.corner), 1.0 / self.target)], "band%d" % band, self.workdir)[0]
+        point = (band, vcal(self.corner), 1.0 / self.target)
+        f = simulate(self.corner, [point], "band%d" % band, self.workdir)[0]
         self[key] = [f, f, f]
         return self[key]
 
@@ -213,7 +214,7 @@ def logic_choice(c, ratio=plan.RATIO):
 
     The search's bands run at vcal, and the chosen one at vedge_lo and vedge_hi as well, in one more
     run. The race and the slip counts take the wake latency and reset pulse that pll_ctrl_search
-    assumes; on the fits of each corner in tests/cases, band and code of every ratio stay the same
+    assumes. On the fits of each corner in tests/cases, band and code of every ratio stay the same
     from 1.0 to 2.2 ns and from 150 to 300 ps.
     """
     target = plan.TARGETS[ratio]
