@@ -9,7 +9,8 @@ import numpy as np
 from pllbench import bias, lockwin, ngspice, plan, vco
 from pllbench import measure as measures
 
-CODES = 16
+# every pump code, off included
+CODES = plan.CODES + 1
 
 # bands swept over the whole grid; every other band takes its shape from its two neighbours here.
 # Against a full sweep at tt, bands 0, 10, 20 and 31 gave gains up to 5 % low on the bands of N = 24,
