@@ -272,7 +272,8 @@ second review of the plan, so these findings start at 14.
        1.2 GHz loop runs codes 6 to 7 at its lock voltage.
      - minor
      - Measure at the preset band's code and lock voltage of the corner.
-     - pump bench at the preset band's code and lock voltage, rows
+     - pump bench at the band and pump code of the search and gain
+       calibration (Python copy) and the band's lock voltage, rows
        pump_slope_up, pump_slope_down and reference_spur, and the operating
        point tests in tests/test_pump.py.
    * - 23
@@ -318,7 +319,7 @@ Review of the revised plan
        at tt and about 1.97 at fast, where the margin is 54.5 degrees.
      - serious
      - Each band's code from the ratio it serves at vcal.
-     - model/icp_table.py takes each band's ratio at vcal
+     - benches/pllbench/icp_table.py takes each band's ratio at vcal
        (tests/test_vco_icp.py). The model bench prints g for each ratio, and
        its rows phase_margin_n16, _n20 and _n24 use the band and code that
        the logic chooses at each corner.

@@ -16,11 +16,14 @@ The budget is built by benches/pllbench/jitter.py, which runs the decks and
 hands their results to model/jitter.py and model/loop_equations.py. Each deck
 holds pll_osc with its own pll_bias, the core's wire loads on nbias and run,
 pll_div2 on clk_out and the 200 fF output load. vctrl is held at the lock
-voltage of one band for 1.2 GHz, refined on the budget's own deck to within
-0.1 % of 1.2 GHz. The model bench takes the band and pump code that
-pll_ctrl's cold start runs N = 24 at. ``make jitter`` takes the band nearest
-1.2 GHz at vcal from the oscillator bench's search and its code in the pump
-code table.
+voltage for 1.2 GHz of the band that pll_ctrl's search picks, and the pump
+runs at the code that its gain calibration sets on that band. Inside the
+model bench both come from the logic's cold start around the model. Run
+alone, the budget takes them from the Python copy of the search and the
+calibration (benches/pllbench/calibration.py) on the oscillator bench's runs
+of the raced bands at vcal and of the chosen band at vedge_lo and vedge_hi.
+The lock voltage is refined on the budget's own deck to within 0.1 % of 1.2
+GHz.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +53,7 @@ code table.
        MHz. An AC run gives the capacitance of p0 at each state.
    * - pump
      - pll_cp with pll_bias, pll_cp_amp and pll_filter, its output held at
-       the lock voltage with the band's code. A DC run with up alone
+       the lock voltage with the loop's pump code. A DC run with up alone
        gives Icp, and .noise with up and dn both high gives the output
        current noise.
    * - filter
@@ -105,10 +108,10 @@ The output phase noise is the free-running L(f) times the loop's high-pass
 1/(1+G)^2, plus the thermal noise of the filter resistor through its own
 transfer and the pump's noise through N G/(1+G). G(s) is Icp/(2 pi) Z(s) 2 pi
 K / (N s) with the half-period sampling delay, taken with N = 24, the measured
-Icp of the band's code, the fitted filter and the measured K. Both sides of
-the pump are on only for the detector's reset pulse, taken as 300 ps, the
-top of its row. The pump's white noise is scaled by that duty of 1.5 % and
-its flicker noise by the duty squared. The rms
+Icp of the loop's pump code, the fitted filter and
+the measured K. Both sides of the pump are on only for the detector's reset
+pulse, taken as 300 ps, the top of its row. The pump's white noise is scaled
+by that duty of 1.5 % and its flicker noise by the duty squared. The rms
 jitter is the square root of twice the integral of L(f) over 10 kHz to 25
 MHz, divided by 2 pi times the carrier.
 

@@ -20,7 +20,7 @@ measures the model's block fits at the corner, and pll_ctrl's RTL makes a
 cold start around the model on them. The band and pump code that this start
 runs N = 24 at are the ones the bench steps. The settling run then takes 100
 reference cycles from a 2 ns step, once with fb leading and once lagging, on
-rate stand-ins of the oscillator and both dividers (model/behavioural/settling/)
+rate stand-ins of the oscillator and both dividers (benches/behavioural/settling/)
 with every other block on transistors. Settling, static error and model
 agreement are judged on the worse sign. A run of ten cycles of the whole
 core on transistors, started in lock, then gives the power, the ring count
@@ -147,14 +147,19 @@ Whole transistor loop
 
 ``make loop CORNER=tt`` (or slow, fast) runs the whole pll_core on
 transistors for 100 cycles from a 2 ns step with fb leading. It starts
-from the band nearest 1.2 GHz at vcal, its code in the pump code table, and
-the core's lock voltage and latency fitted as the loop bench fits them. It draws
-doc/lock_transient_CORNER.png. It exits non-zero when a simulation or a
+from the band that pll_ctrl's search picks for 1.2 GHz and the code that its
+gain calibration sets there, both from the Python copy of the logic on the
+oscillator bench's runs of the raced bands at vcal and of the chosen band at
+vedge_lo and vedge_hi, and from the core's lock voltage and latency fitted
+as the loop bench fits them. It draws
+build/loop/transistor_CORNER/lock_transient_CORNER.png. It exits non-zero when a simulation or a
 measurement fails, the loop does not settle, or a figure misses a loop row
 of the limits file at that corner, and the plot step refuses a run folder
 whose result file is missing or does not say pass. A corner takes about 40
 minutes of CPU, which is why the run stays outside sign-off.
 
+The runs below took the preset band nearest 1.2 GHz at vcal and its code in
+the tt table (model/icp_table.csv), as make loop did then.
 ``make loop CORNER=tt``, ``slow`` and ``fast`` were run on commit c0e2717,
 with the ring and its three banks from their extraction (capacitance only)
 and every other block on its schematic. Each run exited 0, so every loop row
@@ -227,7 +232,7 @@ Behavioural swaps
 ~~~~~~~~~~~~~~~~~
 
 The closed loop was brought up on behavioural stand-ins in
-model/behavioural/ and moved to transistors one block group at a time. Each
+benches/behavioural/ and moved to transistors one block group at a time. Each
 stand-in has the ports of its block and is built from B sources, XSPICE
 gates and ideal switches. The bias diodes, the V-I converter's tail diode
 and its replica in the ring are kit devices, so the bias voltages that pass
@@ -236,7 +241,7 @@ benches/pllbench/swaps.py builds one netlist from any mix of the two sets
 and runs the loop bench's deck on it (``make loop-behavioural``, ``make
 loop-swap BLOCKS="pll_filter pll_bias"``, ``make loop-swap BLOCKS=all``).
 Runs with the behavioural oscillator take their pump code from a table of
-that oscillator's gain (``model/icp_table.py --behavioural``). The
+that oscillator's gain (``benches/pllbench/icp_table.py --behavioural``). The
 bring-up runs were made on netlists that have since changed, and their
 figures are not kept.
 
@@ -582,6 +587,32 @@ Sample  Zero/ps, 20 ps   Zero/ps, 100 ps   Change/ps
 7       44.82            44.84             0.01
 8       -10.74           -10.68            0.06
 ======  ===============  ================  ===========
+
+Pump operating point
+~~~~~~~~~~~~~~~~~~~~
+
+The pump bench runs at the band that pll_ctrl's search picks for 1.2 GHz and
+at the pump code that its gain calibration sets on that band, both from the
+Python copy of the logic (benches/pllbench/calibration.py) on the oscillator
+bench's deck. The search races five bands at vcal, as many runs as the
+earlier search for the band nearest 1.2 GHz took, and one more run takes the
+chosen band at vedge_lo and vedge_hi. The race and the slip counts take the
+wake latency (1.3 ns) and reset pulse (200 ps) that pll_ctrl_search assumes.
+A sample runs its own search, so its band and code follow its mismatch.
+
+``signoff sim signoff/pll.toml pump --corner tt -j 2`` on b48522c
+(schematic pump group, extracted ring) was compared with the CI run of
+28ee2e5, which took the code of the tt table. The plain run and seven
+samples kept their band and code and gave the same figures. Sample 1 ran
+band 4 at code 6 instead of 7:
+
+==========  ====  ===========  =================  ================  ======================
+Run         Band  Code, table  Code, calibration  Static error, ps  Static error, ps, table
+==========  ====  ===========  =================  ================  ======================
+tt          5     7            7                  2.67              2.67
+sample 1    4     7            6                  31.29             30.07
+==========  ====  ===========  =================  ================  ======================
+
 
 Lock window
 ~~~~~~~~~~~

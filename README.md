@@ -49,7 +49,7 @@ SETUP_TIMES
 | `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
-| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the pump bench, make jitter and make loop still use, and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
+| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which make loop-swap and the model's step run alone take where no search has chosen a code (the pump bench, make jitter and make loop take the code of the gain calibration's Python copy), and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
 
 ## Blocks
 
@@ -81,8 +81,9 @@ Four planted faults in tests/faults/ must each fail a sign-off item: the filter 
 |---|---|
 | analog/ | one subcircuit a file, pll_osc.spice and pll_core.spice |
 | rtl/ | pll_ctrl and its parts |
-| model/ | the real-number loop model and its runner, the loop equations, the jitter budget, the pump code table with its generator, and the behavioural SPICE stand-ins |
-| benches/ | the bench package (pll_bench.py and pllbench/), the logic bench and plain check decks |
+| model/ | the real-number loop model and its runner, the loop equations, the jitter budget and the pump code table |
+| benches/ | the bench package (pll_bench.py and pllbench/, with the plan's constants in pllbench/plan.py and the pump code table's generator), the behavioural SPICE stand-ins, the logic bench and plain check decks |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for pll_ctrl |
 | layout/ | the Magic scripts of the drawn ring and bank, and the layout picture's script |
 | signoff/ | the configurations (pll.toml, and ring.toml for the drawn cells), the locked limits and the pending list |
 | tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
