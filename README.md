@@ -46,6 +46,8 @@ SETUP_TIMES
 | `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles outside sign-off (fails on a missed loop row), and the settling run on rate stand-ins alone, fitted as the loop bench fits it |
 | `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/crossings.rst) |
 | `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
+| `make flow` | pll_ctrl through the stock OpenROAD flow into build/flow/, timed at the slow and fast Liberty corners, and the reset test on the routed netlist |
+| `make results RUN=...`, `make plots` | the results table of the datasheet and this file from the last sign-off run in build/signoff/, and the datasheet's plots from the last make loop and make jitter at tt |
 | `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
@@ -70,7 +72,7 @@ SETUP_TIMES
 | pll_counter | analog/pll_counter.spice | TSPC Johnson counter of 4, 5 or 6 stages, first fb edge after exactly N periods | loop, `make divider-check` | as pll_div2 |
 | pll_vmon | analog/pll_vmon.spice | two clocked comparators of vctrl against 0.375 and 0.625 of vdd | `make vmon-check` | none yet |
 | pll_core | analog/pll_core.spice | top level of the analog blocks and the wake flop | loop | lock_typical, lock, settling, static_error, power, model_agreement, loop_count_min, loop_count_max, loop_correction_sign |
-| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search, gain calibration of the pump code, lock detection, code tracking, standby counter, registers | logic | logic_bench, logic_cal_fail, logic_reset |
+| pll_ctrl | rtl/pll_ctrl.sv, flow/config.mk, flow/pll_ctrl.sdc | sequencer, band search, gain calibration of the pump code, lock detection, code tracking, standby counter, registers; the stock OpenROAD flow on sky130hd | logic, flow | logic_bench, logic_cal_fail, logic_reset, flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate, flow_gate_reset |
 | loop model | model/*.sv, benches/pllbench/fits.py, benches/pllbench/model.py | real-number model of every block, fitted at each corner from the blocks' own simulations, with pll_ctrl's RTL around it | model | phase_margin_n16, _n20, _n24, relock_standby, relock_rate, cold_start, jitter, and the model's own checks (model_settling_window, model_margin_low_gain, model_margin_high_gain, model_settling_low_gain, model_settling_high_gain, loop_gain_min, loop_gain_max, model_bias_wait) |
 
 Four planted faults in tests/faults/ must each fail a sign-off item: the filter resistor halved fails filter_margin_plan, the detector's reset delay removed fails pfd_reset, the band search's direction swapped fails the logic bench's cold searches (an own command of the fault), and a bank switch drawn 2 % narrow fails LVS in signoff/ring.toml.
