@@ -439,21 +439,25 @@ the passives, which is a redesign of the bias, not a trim. The pump and
 lockwin benches (164a604) and the vco bench (ec14384) at both crossings take
 their bias from this pll_bias and meet every row.
 
-pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
-300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss
-gates are slower at -40 C than at 125 C. The pulse is set by kit cells alone,
-so any speed-up scales it at every corner, and the spread of 171 to 323 ps
-(a ratio of 1.89) leaves a scale factor between 0.88 and 0.93 that fits both
-ends, too narrow a margin to count as safe. Three one-cell changes of the
-reset path were tried on a cut of the lock window deck with two comparisons
-(run outside the project, 390 s of CPU in all). A nor2_2 for xboth gives a
-narrower pulse of 144 ps at fast and a wider one of 273 ps at slow_cold,
-inv_2 taps give 160 and 308 ps, and a nor2_4 for xrst lengthens both (227
-and 428 ps), so none fits both ends. The case is now the pair of rows pfd_reset_cold
-and pfd_reset_wide_cold on the detector's short bench (pfd), at slow with
-temp = -40. That bench gives 307.1 and 325.6 ps there
-(``signoff sim signoff/pll.toml pfd --corner slow``, schematic), and both
-rows stand in signoff/pending.
+pll_pfd at slow_cold. On 164a604 the reset pulses were 309 and 323 ps,
+against 150 to 300 ps, while the fast corner gave 171 and 177 ps. At low
+supply the ss gates are slower at -40 C than at 125 C. The pulse was set by
+kit cells alone, so any speed-up scaled it at every corner, and the spread
+of 171 to 323 ps (a ratio of 1.89) left a scale factor between 0.88 and 0.93
+that fits both ends. Three one-cell changes of the reset path were tried on
+a cut of the lock window deck with two comparisons (run outside the
+project, 390 s of CPU in all). A nor2_2 for xboth gave a narrower pulse of
+144 ps at fast and a wider one of 273 ps at slow_cold, inv_2 taps gave 160
+and 308 ps, and a nor2_4 for xrst lengthened both (227 and 428 ps). The case
+became the pair of rows pfd_reset_cold and pfd_reset_wide_cold on the
+detector's short bench (pfd), at slow with temp = -40, which gave 306.9 and
+325.5 ps there. Commit 16de9af builds the reset's NOR and a delay pair from
+standard-vt devices and loads fb as the lock window loads ref (detector
+document, Reset function). ``signoff sim signoff/pll.toml pfd --corner
+tt,slow,fast -j 2`` on it gives 278.4 and 280.3 ps at slow_cold and 162.2 and
+163.5 ps at fast, so both rows are met, and ``signoff sim signoff/pll.toml
+pfd --corner fast --at temp=125 --at vdd=1.71`` gives 191.9 and 193.3 ps at
+fast_hot. The pfd bench was not run at the passives crossings.
 
 pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
 0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends

@@ -244,6 +244,43 @@ Detector reset pulse too long
    through a weak pull-up, 347 to 484 ps. up and dn are now gated by the
    delayed reset, which gives 210 ps at tt, 270 ps at slow and 177 ps at fast.
 
+Detector reset pulse too long at the slow-cold crossing
+   The kit-cell reset path gave 169.4 / 180.7 ps (narrower / wider) at fast
+   and 306.9 / 325.5 ps at the slow-cold crossing (ss, 1.71 V, -40 C). Two
+   causes were found. The lock window's inv_1 on ref made the ref pin 8 ps
+   (fast) to 12 ps (slow-cold) later than fb, which widened the dn pulse by
+   as much. And the kit cells' hvt pull-ups, the nor2_1 above all, slow down
+   1.7 to 1.8 times from fast to slow-cold. The attempts below were run on a
+   copy of the pfd bench's deck with internal nodes written, outside the
+   project, and give the pulses at fast and slow-cold.
+
+   1. An inv_1 load on fb, matching the window's tap on ref: 175.0 / 176.3
+      and 313.4 / 315.4 ps. The pulses now agree within 2 ps, and the spread
+      is 1.80.
+   2. The nor2_1 replaced by a standard-vt NOR (series pull-ups 1.3 um) with
+      standard-vt taps: 125.4 / 127.0 and 207.3 / 209.7 ps, a spread of 1.67
+      but too short.
+   3. Two minimum standard-vt inverters after the NOR: 156.4 / 157.7 and
+      263.5 / 265.5 ps, and 164.7 / 166.0 and 272.3 / 274.2 ps with the
+      first at L = 0.2 um. Kit taps in place of the standard-vt ones changed
+      neither by more than 2 ps, so the kit taps were kept.
+   4. The same with drain and source areas given: 168.2 / 169.4 and 288.6 /
+      290.6 ps. The falling edges, driven by the slow edges of the flop and
+      the NOR, spread 2 times or more.
+   5. A strong pull-down (0.84 um) and a minimum pull-up in the first delay
+      inverter: 156.7 / 158.0 and 264.3 / 266.3 ps. With the NOR's pull-ups
+      at 1.0 um this gives 164.9 / 166.2 and 277.9 / 279.8 ps, which was
+      kept.
+
+   Two more changes did worse. NOR pull-ups of 0.55 um without the delay
+   pair gave 183.3 / 184.6 and 349.6 / 351.4 ps, because their slow edge
+   drives the kit nor2_2. L = 0.2 um in the second inverter's pull-up gave
+   174.2 / 175.5 and 302.9 / 304.8 ps. The pfd bench on 16de9af (``signoff
+   sim signoff/pll.toml pfd --corner tt,slow,fast -j 2``, schematic) gives
+   162.2 / 163.5 ps at fast, 255.6 / 257.2 ps at slow and 278.4 / 280.3 ps
+   at the slow-cold crossing, and the lock window bench keeps 0.421 / 0.451
+   ns at fast.
+
 late returning after its clear
    A 140 ps clear pulse did not reset the master latch of the window flop.
    The clear is now about 300 ps long, and the flop's clock is delayed by one

@@ -17,21 +17,22 @@ flop outputs gated by run:
 
 The NAND is built from the inverted taps of the flop outputs, because each
 flop output must see one inverter and no reset gate, whose Miller
-capacitance would slow the second edge. By De Morgan's law the two NOR
-gates on the taps give the same function:
+capacitance would slow the second edge. By De Morgan's law a NOR on the
+taps, delayed by two inverters, and a NOR with NOT run give the same
+function:
 
    both = NOR(NOT qup, NOT qdn) = qup AND qdn
 
    rstd = NOR(both, NOT run) = NAND(qup, qdn) AND run
 
-The netlist calls the two gates the NAND reset for this reason. The table
-gives the gates in order of their place in the reset path.
+The netlist calls the path the NAND reset for this reason. The table gives
+its stages in order of their place in the reset path.
 
 .. list-table::
    :header-rows: 1
 
    * - Instance
-     - Cell
+     - Built from
      - Output
    * - xutap, xdtap
      - inv_1
@@ -39,12 +40,32 @@ gives the gates in order of their place in the reset path.
    * - xrunb
      - inv_1
      - runb = NOT run
-   * - xboth
-     - nor2_1
+   * - xboth_p1, xboth_p2, xboth_n1, xboth_n2
+     - pfet_01v8 and nfet_01v8
      - both = qup AND qdn
+   * - xdelay1_n, xdelay1_p, xdelay2_n, xdelay2_p
+     - pfet_01v8 and nfet_01v8
+     - both_late, both delayed by two inverters
    * - xrst
      - nor2_2
      - rstd = NAND(qup, qdn) AND run
+
+The NOR and the delay pair are built from standard-vt devices and not from
+kit cells. The kit cells pull up through hvt devices, whose delay at the
+slow-cold crossing (ss, 1.71 V, -40 C) is 1.7 to 1.8 times that at the fast
+corner, and that spread nearly fills the window of 150 to 300 ps, whose ends
+differ by 2 times. In single-stage runs outside the project, standard-vt
+pull-ups spread 1.5 to 1.6 times over the same corners, while the falling
+edges of the path (the taps, the first delay inverter and xrst) spread about
+2 times. The first delay inverter therefore has a strong pull-down and a
+minimum pull-up, whose edge only releases the reset.
+
+The fb input also drives xfbload, an inv_1 whose output is left open. It
+matches the lock window's inv_1 on ref, so that ref and fb reach the flops
+together when their sources switch together. Without it the fb edge came 8
+ps ahead at fast and 12 ps ahead at the slow-cold crossing, and the two reset
+pulses differed by that much (design failures document, Detector reset pulse
+too long at the slow-cold crossing).
 
 The outputs are gated by rstd as well (up = qup AND rstd, dn = qdn AND rstd,
 each through a nand2_2 and a driver with its complement). The pulses then
@@ -74,12 +95,15 @@ pulse less the other one) at each 50 ps offset. The lock window bench still
 prints its own pulse figures for the record.
 
 The table gives the schematic figures of ``signoff sim signoff/pll.toml pfd
---corner CORNER`` on commit 7fd6dc1, with the lock window bench's figures of
-the sign-off run of 09acf48 beside them. The two benches differ by up to 2 ps in
-the narrower pulse and by up to 4 ps in the wider one. The lock window bench
-measures the same comparison after ten comparisons of 0.3 to 1.5 ns, and the
-cause of the difference was not examined. Each corner took 52 to 76 s of
-CPU.
+--corner tt,slow,fast -j 2`` on commit 16de9af, with the lock window bench's
+figures (``signoff sim signoff/pll.toml lockwin --corner tt,slow,fast -j
+2``, same commit) beside them. The row slow-cold is the -40 C run of the slow
+corner, which rows pfd_reset_cold and pfd_reset_wide_cold judge. The row
+fast-hot (ff, 1.71 V, 125 C) is not a row of sign-off and comes from
+``signoff sim signoff/pll.toml pfd --corner fast --at temp=125 --at
+vdd=1.71``. The lock window bench measures the same comparison after ten
+comparisons of 0.3 to 1.5 ns, and its wider pulse reads up to 7 ps more.
+The three corners with their -40 C runs took 62 s of CPU in all.
 
 .. list-table::
    :header-rows: 1
@@ -90,43 +114,58 @@ CPU.
      - skew_ps
      - net_lag_ps
      - net_lead_ps
-     - lockwin bench, 09acf48
+     - lockwin bench
    * - tt
-     - 208.7
-     - 221.9
-     - 3.8
-     - 39.6
-     - 64.7
-     - 210 / 218
+     - 200.7
+     - 202.0
+     - -1.7
+     - 54.1
+     - 51.2
+     - 198.5 / 205.2
    * - slow
-     - 266.0
-     - 283.5
-     - 5.0
-     - 36.5
-     - 69.8
-     - 267 / 280
+     - 255.6
+     - 257.2
+     - -1.8
+     - 55.5
+     - 51.8
+     - 252.9 / 259.9
    * - fast
-     - 169.4
-     - 180.8
-     - 3.0
-     - 41.0
-     - 62.4
-     - 171 / 177
+     - 162.2
+     - 163.5
+     - -1.3
+     - 53.4
+     - 50.5
+     - 159.7 / 166.4
+   * - slow-cold
+     - 278.4
+     - 280.3
+     - -2.7
+     - 54.2
+     - 50.5
+     -
+   * - fast-hot
+     - 191.9
+     - 193.3
+     - -1.3
+     - 55.4
+     - 51.6
+     -
 
-The net pulses differ from the 50 ps offset by the difference of the up and
-dn reset pulses, about 13 ps at tt.
+The net pulses differ from the 50 ps offset by less than 6 ps at every
+corner.
 
 Planted fault
 -------------
 
 tests/faults/pfd_reset_delay_removed.patch removes the reset delay. The
-inverting taps and the two NOR gates are replaced by one a21oi_2 on qup, qdn
-and NOT run, so rstd falls one gate after the second flop output. The
-[[fault]] entry of signoff/pll.toml expects it to fail row pfd_reset. On a
-copy of commit 7fd6dc1 with the patch applied, ``signoff sim
-signoff/pll.toml pfd`` gave the figures below. At zero offset the up pulse
-peaked at 0.63 V at tt and did not reach half the supply, so reset_ps is 0
-at every corner, a dead zone, and the row fails at all three.
+inverting taps, the NOR and its delay pair and xrst are replaced by one
+a21oi_2 on qup, qdn and NOT run, so rstd falls one gate after the second
+flop output. The [[fault]] entry of signoff/pll.toml expects it to fail row
+pfd_reset. On a copy of commit 16de9af with the patch applied, ``signoff sim
+signoff/pll.toml pfd --corner tt,slow`` and ``signoff sim signoff/pll.toml pfd
+--corner fast`` gave the figures below. At zero offset neither pulse reaches half
+the supply, so reset_ps and reset_wide_ps are 0 at every corner and at -40 C,
+a dead zone, and the rows fail at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -138,19 +177,19 @@ at every corner, a dead zone, and the row fails at all three.
      - net_lead_ps
    * - tt
      - 0
-     - 45.0
-     - 127.9
-     - 158.6
+     - 0
+     - 148.9
+     - 139.4
    * - slow
      - 0
-     - 70.0
-     - 135.8
-     - 189.8
+     - 0
+     - 171.7
+     - 159.2
    * - fast
      - 0
-     - 47.3
-     - 117.5
-     - 137.9
+     - 0
+     - 131.3
+     - 123.8
 
 Lock window verdicts
 --------------------

@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 | Block | Netlist | Content | Bench | Sign-off rows |
 |---|---|---|---|---|
 | pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core in equal shares, flat within 4 % over temperature, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
-| pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
+| pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset through a standard-vt delay, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
 | pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
@@ -85,7 +85,7 @@ The figures in this table come from one run of `.ci/run` on a clean clone of com
 
 `signoff run signoff/ring.toml` signs the drawn cells themselves: zero DRC errors in KLayout's and Magic's rules, an LVS match for pll_ring and pll_bank, and range_high_drawn (the extracted ring with its three extracted banks, biased through pll_bias and pll_vtoi) at 1.739, 1.427 and 2.171 GHz at tt, slow and fast, in the same run. That bench simulates the extraction with every finger as its own device, and the other benches merge the parallel fingers (doc/ring_layout.rst). The wiring capacitance of each node and the extracted-over-schematic frequencies are in doc/ring_layout.rst.
 
-Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse stands in signoff/pending. The model judges settling against the final value of cycles 191 to 200 of a 300-cycle step of each sign, and its window row requires the same count against cycles 291 to 300 (doc/loop_model.rst). Relock after standby includes a 50 ms standby on the slow corner's fitted leakage. With the gain calibration and the latency-fair search every relock is within the 1 us stretch figure; the worst, 0.95 us after a rate change at tt, is 0.15 us of preset, 0.43 us acquiring and 0.37 us of lock count.
+Random jitter is an estimate, not a simulated figure, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench's budget combines the ring's impulse sensitivity from 20 charge kicks with .noise at the cycle's bias points and the fitted loop's transfer. The split tail brought it from 25.1, 30.9 and 22.3 ps on the schematic to the figures above: 14 of the 20 fingers of every ring header and footer sit on fixed lines held by their own large diodes, and only the tuning share passes through the degenerated pair and its mirrors, whose diodes and fingers run at twice the first length. The three attempts are in doc/design_failures.rst. The slow-cold reset pulse of that run was missed; commit 16de9af meets it with 278.4 / 280.3 ps on the pfd bench (detector document, Reset pulse). The model judges settling against the final value of cycles 191 to 200 of a 300-cycle step of each sign, and its window row requires the same count against cycles 291 to 300 (doc/loop_model.rst). Relock after standby includes a 50 ms standby on the slow corner's fitted leakage. With the gain calibration and the latency-fair search every relock is within the 1 us stretch figure; the worst, 0.95 us after a rate change at tt, is 0.15 us of preset, 0.43 us acquiring and 0.37 us of lock count.
 
 The whole transistor loop is run outside sign-off with `make loop CORNER=...`. Its figures on the drawn ring, beside the model's, with their CPU time, are in doc/loop_records.rst. The crossings of the corners' ranges are recorded in doc/crossings.rst, and the cases that miss there stand in signoff/pending.
 
