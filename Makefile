@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 VCO_RUN := build/signoff/pll.sim.vco/spec/vco/$(CORNER)
 
-.PHONY: setup test unit signoff layout loop vco pump lockwin pfd filter plots divider-check cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff layout loop vco pump lockwin pfd filter plots divider-check ring-top cp-amp-check cp-match-check vmon-check \
 	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table
 
@@ -68,6 +68,10 @@ signoff: layout
 
 divider-check:
 	benches/run_deck.sh benches/divider.sp $(CORNER)
+
+# band 0 with vctrl at vdd on the extracted ring, the fastest the ring runs at a corner or crossing
+ring-top: layout
+	cd benches && $(PYTHON) -m pllbench.ring_top $(CORNER)
 
 cp-amp-check:
 	benches/run_deck.sh benches/cp_amp.sp $(CORNER)
