@@ -1,6 +1,7 @@
 divider chain check: first feedback edge after run and top toggle rate
 
 .include header.spice
+.include ring_top.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_div2.spice
 .include ../../../analog/pll_counter.spice
@@ -10,6 +11,12 @@ divider chain check: first feedback edge after run and top toggle rate
 .param fclk=0.6g
 .param per={1/fclk}
 .param half={vdd/2}
+
+* the runaway chains run at the ring's top at this corner (band 0, vctrl at vdd, extracted ring) and
+* 1.6 times above it. The margin covers the schematic ring, about 1.2 times faster than the extracted
+* one, and puts the fast corner's runaway case at 3.58 ghz.
+.param ftop={ring_top}
+.param frun={1.6*ring_top}
 
 * supplies, one for each chain
 vsup vdd 0 {vdd}
@@ -23,8 +30,8 @@ vsel1 one 0 {vdd}
 * clocks and run through kit buffers
 * run rises half a period before the fifth clock edge at the divider input
 vck cks 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
-vcks cks25 0 pulse(0 {vdd} {0.2n} 40p 40p {0.2n-40p} {0.4n})
-vckf cks35 0 pulse(0 {vdd} {1/3.5g/2} 30p 30p {1/3.5g/2-30p} {1/3.5g})
+vctop ckstop 0 pulse(0 {vdd} {1/ftop/2} 30p 30p {1/ftop/2-30p} {1/ftop})
+vcrun cksrun 0 pulse(0 {vdd} {1/frun/2} 30p 30p {1/frun/2-30p} {1/frun})
 vrun runs 0 pwl(0 0 {4*per} 0 {4*per+40p} {vdd})
 xbrun runs 0 0 vdd vdd run sky130_fd_sc_hd__buf_4
 
@@ -44,13 +51,13 @@ xd24 c24 run q24 qb24 vdd24 0 pll_div2
 xc24 q24 run 0 one fb24 vdd24 0 pll_counter
 xl24 fb24 vdd run 0 0 vdd vdd l24 sky130_fd_sc_hd__dfrtp_1
 
-* runaway, divide by 16 at 2.5 and 3.5 ghz
-xbs cks25 0 0 vdd vdd cslow sky130_fd_sc_hd__buf_4
+* runaway, divide by 16 at the ring's top and past it
+xbs ckstop 0 0 vdd vdd cslow sky130_fd_sc_hd__buf_4
 xds cslow run qs qbs vddslow 0 pll_div2
 xcs qs run 0 0 fbs vddslow 0 pll_counter
 xls fbs vdd run 0 0 vdd vdd ls sky130_fd_sc_hd__dfrtp_1
 
-xbf cks35 0 0 vdd vdd cfast sky130_fd_sc_hd__buf_4
+xbf cksrun 0 0 vdd vdd cfast sky130_fd_sc_hd__buf_4
 xdf cfast run qf qbf vddfast 0 pll_div2
 xcf qf run 0 0 fbf vddfast 0 pll_counter
 xlf fbf vdd run 0 0 vdd vdd lf sky130_fd_sc_hd__dfrtp_1
@@ -78,6 +85,10 @@ meas tran tsa when v(fbs)=$&half rise=2
 meas tran tsb when v(fbs)=$&half rise=6
 meas tran tfa when v(fbf)=$&half rise=2
 meas tran tfb when v(fbf)=$&half rise=6
+meas tran tsin_a when v(cslow)=$&half rise=20
+meas tran tsin_b when v(cslow)=$&half rise=84
+meas tran tfin_a when v(cfast)=$&half rise=20
+meas tran tfin_b when v(cfast)=$&half rise=84
 meas tran fb_reset_max max v(fb24) from=0.5n to=3n
 
 * power of the n = 24 chain over two feedback periods
@@ -96,11 +107,24 @@ let period_n24 = (tf24b - tf24a)/per
 let first_n24_periods = (tf24a - trun)/per
 
 * four feedback periods of the runaway chains over 64 input periods, 1 when every edge is counted
-let toggle_2g5 = (tsb - tsa)*2.5e9/64
-let toggle_3g5 = (tfb - tfa)*3.5e9/64
+let top_ghz = 64/(tsin_b - tsin_a)*1e-9
+let runaway_ghz = 64/(tfin_b - tfin_a)*1e-9
+let toggle_top = (tsb - tsa)/(tsin_b - tsin_a)
+let toggle_runaway = (tfb - tfa)/(tfin_b - tfin_a)
 let power_n24_600mhz_uw = -i24*2*half*1e6
 print edges_n16 edges_n20 edges_n24 latency_n16_ps latency_n24_ps
 print period_n16 period_n20 period_n24 first_n24_periods
-print toggle_2g5 toggle_3g5 power_n24_600mhz_uw fb_reset_max
+print top_ghz runaway_ghz toggle_top toggle_runaway power_n24_600mhz_uw fb_reset_max
+
+* verdicts
+if edges_n16 <> 16 or edges_n20 <> 20 or edges_n24 <> 24
+  echo "error: the first fb edge does not come after exactly n input edges"
+end
+if abs(period_n16 - 16) > 0.01 or abs(period_n20 - 20) > 0.01 or abs(period_n24 - 24) > 0.01
+  echo "error: the fb period is not n input periods"
+end
+if abs(toggle_top - 1) > 0.01 or abs(toggle_runaway - 1) > 0.01
+  echo "error: a runaway chain misses input edges"
+end
 .endc
 .end

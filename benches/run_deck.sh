@@ -14,6 +14,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 dir=$root/build/checks/$name-$corner
 mkdir -p "$dir"
 PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.ngspice import write_header; write_header(sys.argv[1], sys.argv[2])' "$corner" "$dir/header.spice"
+PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.ring_top import write_params; write_params(sys.argv[1], sys.argv[2])' "$corner" "$dir/ring_top.spice"
 cp "$root/$deck" "$dir/"
 cd "$dir"
 
