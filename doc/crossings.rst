@@ -61,7 +61,8 @@ does for its slow and fast corners. Mismatch samples are left out
 The plain check decks take a crossing's name in place of a corner, for
 example ``make divider-check CORNER=fast_hot``. benches/run_deck.sh gets the
 header from ``write_header`` in benches/pllbench/ngspice.py, which holds the
-four crossings beside the three corners. ``make crossing-checks`` runs the
+four crossings beside the three corners, and writes ring_top.spice with the
+ring's measured top at the corner (Divider deck on ss transistors, below). ``make crossing-checks`` runs the
 cp_match, cp_amp, divider and vmon decks at all four crossings, one after the
 other (about 2 hours of CPU), and fails at the end if any deck failed.
 
@@ -310,8 +311,10 @@ cp_amp offset under 10 mV, and the preset within 5 mV of its tap by the end
 of each 200 ns step (the deck's own check); pump current within 5 % for
 vctrl in vcal +/- 0.2 V and within 10 % over the window, up/down mismatch
 under 2 %; comparator offset under 20 mV; first fb edge after exactly N ring
-periods, and every edge counted at the ring's highest frequency (the deck
-runs 2.5 and 3.5 GHz at every corner).
+periods, and every edge counted at the ring's highest frequency. The table
+below comes from the deck of 164a604, which ran its two runaway chains at
+2.5 and 3.5 GHz at every corner. The deck now runs them at the ring's top at
+the corner and at 1.6 times that (Divider deck on ss transistors, below).
 
 .. list-table::
    :header-rows: 1
@@ -471,16 +474,60 @@ the amplifier was not located, so it was not mended. The pump bench at
 fast_hot, which ran the amplifier at the single-tail group's lock voltage of
 0.868 V, keeps both slopes within 1 % of the pump current.
 
-Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
-edge at slow_cold and slow_passives_low, and the deck fails. It fails the
-same way at the slow corner itself (``make divider-check CORNER=slow``, 302 s
-of CPU), so this is not a crossing case. The 3.5 GHz case stands for the
-runaway at the fast corner, where it passes. On ss transistors the final
-ring reaches at most 1.672 GHz at slow_cold and 1.960 GHz at
-slow_passives_low over the control window (vco bench, ec14384), and the
-2.5 GHz chain counts every edge, but the ring's frequency with vctrl at vdd
-was not measured there. The deck runs both chains at every corner, so its
-failure at ss is listed in signoff/pending.
+Divider deck on ss transistors. The deck of 164a604 ran a runaway chain at
+3.5 GHz at every corner, a case set for the fast corner. On ss transistors
+it gave no fb edge at slow_cold and slow_passives_low, and at the slow
+corner itself (``make divider-check CORNER=slow``, 302 s of CPU), so the
+deck failed there. The divider has to count every edge up to the fastest
+the ring can run at the corner, so the runaway chains now follow the ring.
+``make ring-top CORNER=NAME`` (benches/pllbench/ring_top.py) runs the vco
+bench's simulation of band 0 with vctrl at vdd on the extracted ring with
+200 fF on clk_out. On b852849 it gave the figures below, which
+benches/run_deck.sh hands to every check deck as the parameter ring_top. The
+divider deck runs one chain at ring_top and one at 1.6 times ring_top. The
+margin covers the schematic ring, which ran about 1.2 times faster than the
+extracted one at slow_cold over the control window (1.672 against 1.396 GHz,
+vco bench on ec14384 and ec69b1e), and it keeps the fast
+corner's runaway case at 3.58 GHz. Each chain must count 64 input edges in
+four fb periods to within 1 %, and the deck prints an error otherwise, as it
+now also does when the first fb edge or the fb period of N = 16, 20 or 24 is
+not exactly N input periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - ring_top (GHz)
+     - runaway chain (GHz)
+   * - tt
+     - 1.780
+     - 2.847
+   * - slow
+     - 1.447
+     - 2.316
+   * - fast
+     - 2.240
+     - 3.585
+   * - slow_cold
+     - 1.414
+     - 2.263
+   * - fast_hot
+     - 1.927
+     - 3.083
+   * - fast_passives_high
+     - 1.965
+     - 3.144
+   * - slow_passives_low
+     - 1.591
+     - 2.545
+
+On commit b86e238 ``make divider-check CORNER=CORNER`` passes at slow,
+fast, slow_cold and slow_passives_low. Both chains count every edge (toggle
+figures between 0.9999 and 1.0001), and N = 16, 20 and 24 give their first
+fb edge after exactly N input edges and an fb period of N input periods.
+The runs took 291 s of CPU at slow, 368 s at fast, 300 s at slow_cold and
+298 s at slow_passives_low. The deck was not run at tt, fast_hot or
+fast_passives_high after the change.
 
 pll_cp mismatch. Code 1 stays between 3.9 and 6.1 % at every crossing, as at
 the corners, and code 15 reaches 2.03 % at slow_passives_low. The pump

@@ -301,6 +301,16 @@ Johnson counter and the first-edge rule
    first fall holds fb low until the full count. The counter steps on the
    falling edge of q, because q rises on odd input edges and N is even.
 
+Divider runaway case at a fixed 3.5 GHz
+   The divider deck ran its runaway chain at 3.5 GHz at every corner, a
+   frequency set for the fast corner. On ss transistors the divider gave no
+   fb edge there, and the deck failed at slow, slow_cold and
+   slow_passives_low, although the ring reaches only 1.41 to 1.59 GHz at
+   those corners with vctrl at vdd. The chains now run at the ring's
+   measured top at each corner (make ring-top) and at 1.6 times that, and
+   the deck passes at slow, fast, slow_cold and slow_passives_low on
+   b86e238.
+
 Divide-by-2 reset
    Forcing only the output let the stage toggle as soon as run rose while the
    clock was high. The reset now holds the precharge node low.
