@@ -61,7 +61,8 @@ does for its slow and fast corners. Mismatch samples are left out
 The plain check decks take a crossing's name in place of a corner, for
 example ``make divider-check CORNER=fast_hot``. benches/run_deck.sh gets the
 header from ``write_header`` in benches/pllbench/ngspice.py, which holds the
-four crossings beside the three corners. ``make crossing-checks`` runs the
+four crossings beside the three corners, and writes ring_top.spice with the
+ring's measured top at the corner (Divider deck on ss transistors, below). ``make crossing-checks`` runs the
 cp_match, cp_amp, divider and vmon decks at all four crossings, one after the
 other (about 2 hours of CPU), and fails at the end if any deck failed.
 
@@ -310,8 +311,10 @@ cp_amp offset under 10 mV, and the preset within 5 mV of its tap by the end
 of each 200 ns step (the deck's own check); pump current within 5 % for
 vctrl in vcal +/- 0.2 V and within 10 % over the window, up/down mismatch
 under 2 %; comparator offset under 20 mV; first fb edge after exactly N ring
-periods, and every edge counted at the ring's highest frequency (the deck
-runs 2.5 and 3.5 GHz at every corner).
+periods, and every edge counted at the ring's highest frequency. The table
+below comes from the deck of 164a604, which ran its two runaway chains at
+2.5 and 3.5 GHz at every corner. The deck now runs them at the ring's top at
+the corner and at 1.6 times that (Divider deck on ss transistors, below).
 
 .. list-table::
    :header-rows: 1
@@ -439,21 +442,25 @@ the passives, which is a redesign of the bias, not a trim. The pump and
 lockwin benches (164a604) and the vco bench (ec14384) at both crossings take
 their bias from this pll_bias and meet every row.
 
-pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
-300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss
-gates are slower at -40 C than at 125 C. The pulse is set by kit cells alone,
-so any speed-up scales it at every corner, and the spread of 171 to 323 ps
-(a ratio of 1.89) leaves a scale factor between 0.88 and 0.93 that fits both
-ends, too narrow a margin to count as safe. Three one-cell changes of the
-reset path were tried on a cut of the lock window deck with two comparisons
-(run outside the project, 390 s of CPU in all). A nor2_2 for xboth gives a
-narrower pulse of 144 ps at fast and a wider one of 273 ps at slow_cold,
-inv_2 taps give 160 and 308 ps, and a nor2_4 for xrst lengthens both (227
-and 428 ps), so none fits both ends. The case is now the pair of rows pfd_reset_cold
-and pfd_reset_wide_cold on the detector's short bench (pfd), at slow with
-temp = -40. That bench gives 307.1 and 325.6 ps there
-(``signoff sim signoff/pll.toml pfd --corner slow``, schematic), and both
-rows stand in signoff/pending.
+pll_pfd at slow_cold. On 164a604 the reset pulses were 309 and 323 ps,
+against 150 to 300 ps, while the fast corner gave 171 and 177 ps. At low
+supply the ss gates are slower at -40 C than at 125 C. The pulse was set by
+kit cells alone, so any speed-up scaled it at every corner, and the spread
+of 171 to 323 ps (a ratio of 1.89) left a scale factor between 0.88 and 0.93
+that fits both ends. Three one-cell changes of the reset path were tried on
+a cut of the lock window deck with two comparisons (run outside the
+project, 390 s of CPU in all). A nor2_2 for xboth gave a narrower pulse of
+144 ps at fast and a wider one of 273 ps at slow_cold, inv_2 taps gave 160
+and 308 ps, and a nor2_4 for xrst lengthened both (227 and 428 ps). The case
+became the pair of rows pfd_reset_cold and pfd_reset_wide_cold on the
+detector's short bench (pfd), at slow with temp = -40, which gave 306.9 and
+325.5 ps there. Commit 16de9af builds the reset's NOR and a delay pair from
+standard-vt devices and loads fb as the lock window loads ref (detector
+document, Reset function). ``signoff sim signoff/pll.toml pfd --corner
+tt,slow,fast -j 2`` on it gives 278.4 and 280.3 ps at slow_cold and 162.2 and
+163.5 ps at fast, so both rows are met, and ``signoff sim signoff/pll.toml
+pfd --corner fast --at temp=125 --at vdd=1.71`` gives 191.9 and 193.3 ps at
+fast_hot. The pfd bench was not run at the passives crossings.
 
 pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
 0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends
@@ -467,16 +474,60 @@ the amplifier was not located, so it was not mended. The pump bench at
 fast_hot, which ran the amplifier at the single-tail group's lock voltage of
 0.868 V, keeps both slopes within 1 % of the pump current.
 
-Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
-edge at slow_cold and slow_passives_low, and the deck fails. It fails the
-same way at the slow corner itself (``make divider-check CORNER=slow``, 302 s
-of CPU), so this is not a crossing case. The 3.5 GHz case stands for the
-runaway at the fast corner, where it passes. On ss transistors the final
-ring reaches at most 1.672 GHz at slow_cold and 1.960 GHz at
-slow_passives_low over the control window (vco bench, ec14384), and the
-2.5 GHz chain counts every edge, but the ring's frequency with vctrl at vdd
-was not measured there. The deck runs both chains at every corner, so its
-failure at ss is listed in signoff/pending.
+Divider deck on ss transistors. The deck of 164a604 ran a runaway chain at
+3.5 GHz at every corner, a case set for the fast corner. On ss transistors
+it gave no fb edge at slow_cold and slow_passives_low, and at the slow
+corner itself (``make divider-check CORNER=slow``, 302 s of CPU), so the
+deck failed there. The divider has to count every edge up to the fastest
+the ring can run at the corner, so the runaway chains now follow the ring.
+``make ring-top CORNER=NAME`` (benches/pllbench/ring_top.py) runs the vco
+bench's simulation of band 0 with vctrl at vdd on the extracted ring with
+200 fF on clk_out. On b852849 it gave the figures below, which
+benches/run_deck.sh hands to every check deck as the parameter ring_top. The
+divider deck runs one chain at ring_top and one at 1.6 times ring_top. The
+margin covers the schematic ring, which ran about 1.2 times faster than the
+extracted one at slow_cold over the control window (1.672 against 1.396 GHz,
+vco bench on ec14384 and ec69b1e), and it keeps the fast
+corner's runaway case at 3.58 GHz. Each chain must count 64 input edges in
+four fb periods to within 1 %, and the deck prints an error otherwise, as it
+now also does when the first fb edge or the fb period of N = 16, 20 or 24 is
+not exactly N input periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - ring_top (GHz)
+     - runaway chain (GHz)
+   * - tt
+     - 1.780
+     - 2.847
+   * - slow
+     - 1.447
+     - 2.316
+   * - fast
+     - 2.240
+     - 3.585
+   * - slow_cold
+     - 1.414
+     - 2.263
+   * - fast_hot
+     - 1.927
+     - 3.083
+   * - fast_passives_high
+     - 1.965
+     - 3.144
+   * - slow_passives_low
+     - 1.591
+     - 2.545
+
+On commit b86e238 ``make divider-check CORNER=CORNER`` passes at slow,
+fast, slow_cold and slow_passives_low. Both chains count every edge (toggle
+figures between 0.9999 and 1.0001), and N = 16, 20 and 24 give their first
+fb edge after exactly N input edges and an fb period of N input periods.
+The runs took 291 s of CPU at slow, 368 s at fast, 300 s at slow_cold and
+298 s at slow_passives_low. The deck was not run at tt, fast_hot or
+fast_passives_high after the change.
 
 pll_cp mismatch. Code 1 stays between 3.9 and 6.1 % at every crossing, as at
 the corners, and code 15 reaches 2.03 % at slow_passives_low. The pump

@@ -17,21 +17,22 @@ flop outputs gated by run:
 
 The NAND is built from the inverted taps of the flop outputs, because each
 flop output must see one inverter and no reset gate, whose Miller
-capacitance would slow the second edge. By De Morgan's law the two NOR
-gates on the taps give the same function:
+capacitance would slow the second edge. By De Morgan's law a NOR on the
+taps, delayed by two inverters, and a NOR with NOT run give the same
+function:
 
    both = NOR(NOT qup, NOT qdn) = qup AND qdn
 
    rstd = NOR(both, NOT run) = NAND(qup, qdn) AND run
 
-The netlist calls the two gates the NAND reset for this reason. The table
-gives the gates in order of their place in the reset path.
+The netlist calls the path the NAND reset for this reason. The table gives
+its stages in order of their place in the reset path.
 
 .. list-table::
    :header-rows: 1
 
    * - Instance
-     - Cell
+     - Built from
      - Output
    * - xutap, xdtap
      - inv_1
@@ -39,12 +40,32 @@ gives the gates in order of their place in the reset path.
    * - xrunb
      - inv_1
      - runb = NOT run
-   * - xboth
-     - nor2_1
+   * - xboth_p1, xboth_p2, xboth_n1, xboth_n2
+     - pfet_01v8 and nfet_01v8
      - both = qup AND qdn
+   * - xdelay1_n, xdelay1_p, xdelay2_n, xdelay2_p
+     - pfet_01v8 and nfet_01v8
+     - both_late, both delayed by two inverters
    * - xrst
      - nor2_2
      - rstd = NAND(qup, qdn) AND run
+
+The NOR and the delay pair are built from standard-vt devices and not from
+kit cells. The kit cells pull up through hvt devices, whose delay at the
+slow-cold crossing (ss, 1.71 V, -40 C) is 1.7 to 1.8 times that at the fast
+corner, and that spread nearly fills the window of 150 to 300 ps, whose ends
+differ by 2 times. In single-stage runs outside the project, standard-vt
+pull-ups spread 1.5 to 1.6 times over the same corners, while the falling
+edges of the path (the taps, the first delay inverter and xrst) spread about
+2 times. The first delay inverter therefore has a strong pull-down and a
+minimum pull-up, whose edge only releases the reset.
+
+The fb input also drives xfbload, an inv_1 whose output is left open. It
+matches the lock window's inv_1 on ref, so that ref and fb reach the flops
+together when their sources switch together. Without it the fb edge came 8
+ps ahead at fast and 12 ps ahead at the slow-cold crossing, and the two reset
+pulses differed by that much (design failures document, Detector reset pulse
+too long at the slow-cold crossing).
 
 The outputs are gated by rstd as well (up = qup AND rstd, dn = qdn AND rstd,
 each through a nand2_2 and a driver with its complement). The pulses then
@@ -83,11 +104,12 @@ Planted fault
 -------------
 
 tests/faults/pfd_reset_delay_removed.patch removes the reset delay. The
-inverting taps and the two NOR gates are replaced by one a21oi_2 on qup, qdn
-and NOT run, so rstd falls one gate after the second flop output. The
-[[fault]] entry of signoff/pll.toml expects it to fail row pfd_reset. With
-the patch the up pulse no longer reaches half the supply at zero offset, so
-reset_ps is 0 at every corner, a dead zone (the records, Planted faults).
+inverting taps, the NOR and its delay pair and xrst are replaced by one
+a21oi_2 on qup, qdn and NOT run, so rstd falls one gate after the second
+flop output. The [[fault]] entry of signoff/pll.toml expects it to fail row
+pfd_reset. With the patch neither pulse reaches half the supply at zero
+offset, so reset_ps is 0 at every corner, a dead zone (the records, Planted
+faults).
 
 Lock window verdicts
 --------------------

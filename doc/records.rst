@@ -693,6 +693,68 @@ fast                        5        default     169.38    180.79   3.04     41.
 fast                        100      tight       169.38    180.72   2.96     41.09    62.54
 ==========================  =======  ==========  ========  =======  =======  =======  ========
 
+Detector with the standard-vt reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the schematic figures of ``signoff sim signoff/pll.toml pfd
+--corner tt,slow,fast -j 2`` on commit 16de9af, with the lock window bench's
+figures (``signoff sim signoff/pll.toml lockwin --corner tt,slow,fast -j
+2``, same commit) beside them. The row slow-cold is the -40 C run of the slow
+corner, which rows pfd_reset_cold and pfd_reset_wide_cold judge. The row
+fast-hot (ff, 1.71 V, 125 C) is not a row of sign-off and comes from
+``signoff sim signoff/pll.toml pfd --corner fast --at temp=125 --at
+vdd=1.71``. The lock window bench measures the same comparison after ten
+comparisons of 0.3 to 1.5 ns, and its wider pulse reads up to 7 ps more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reset_ps
+     - reset_wide_ps
+     - skew_ps
+     - net_lag_ps
+     - net_lead_ps
+     - lockwin bench
+   * - tt
+     - 200.7
+     - 202.0
+     - -1.7
+     - 54.1
+     - 51.2
+     - 198.5 / 205.2
+   * - slow
+     - 255.6
+     - 257.2
+     - -1.8
+     - 55.5
+     - 51.8
+     - 252.9 / 259.9
+   * - fast
+     - 162.2
+     - 163.5
+     - -1.3
+     - 53.4
+     - 50.5
+     - 159.7 / 166.4
+   * - slow-cold
+     - 278.4
+     - 280.3
+     - -2.7
+     - 54.2
+     - 50.5
+     -
+   * - fast-hot
+     - 191.9
+     - 193.3
+     - -1.3
+     - 55.4
+     - 51.6
+     -
+
+The net pulses differ from the 50 ps offset by less than 6 ps at every
+corner.
+
 Model runs
 ----------
 
@@ -916,11 +978,11 @@ Planted faults
 Detector reset delay removed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On a copy of commit 7fd6dc1 with tests/faults/pfd_reset_delay_removed.patch
-applied, ``signoff sim signoff/pll.toml pfd``, schematic, gave the figures
-below. At zero offset the up pulse peaked at 0.63 V at tt and did not reach
-half the supply, so reset_ps is 0 at every corner, a dead zone, and row
-pfd_reset fails at all three.
+On a copy of commit 16de9af with tests/faults/pfd_reset_delay_removed.patch
+applied, ``signoff sim signoff/pll.toml pfd --corner tt,slow`` and ``--corner
+fast``, schematic, gave the figures below. At zero offset neither pulse reaches half
+the supply, so reset_ps and reset_wide_ps are 0 at every corner and at -40 C,
+a dead zone, and the rows fail at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -932,19 +994,19 @@ pfd_reset fails at all three.
      - net_lead_ps
    * - tt
      - 0
-     - 45.0
-     - 127.9
-     - 158.6
+     - 0
+     - 148.9
+     - 139.4
    * - slow
      - 0
-     - 70.0
-     - 135.8
-     - 189.8
+     - 0
+     - 171.7
+     - 159.2
    * - fast
      - 0
-     - 47.3
-     - 117.5
-     - 137.9
+     - 0
+     - 131.3
+     - 123.8
 
 Filter resistor halved
 ~~~~~~~~~~~~~~~~~~~~~~
