@@ -473,8 +473,16 @@ Review of the logic, model and corners
      - The documents disagree and the README table marks no row met or
        missed.
      - serious for users
-     - Not built yet.
-     - Not built yet.
+     - The datasheet's electrical characteristics are the one results
+       table, with a mark, a source and a bench on every row, and the
+       README carries the same table. Both are written from one sign-off
+       run by benches/pllbench/results.py. Run records are kept in one
+       records file. The plan's constants and the code table's reader
+       stand in benches/pllbench/plan.py, and the benches import in layers
+       above it.
+     - tests/test_results.py for the table's generator, tests/test_layers.py
+       for import circles and for model/ importing no bench, and
+       tests/test_plan.py for the model's copies of the plan's constants.
 
 Review of the plan revised after the logic, model and corners
 --------------------------------------------------------------
