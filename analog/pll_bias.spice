@@ -2,16 +2,18 @@
 
 * beta multiplier
 * The diffusion resistor's positive temperature coefficient cancels most of the mobility's,
-* so this core rises about 14 % from -40 to 125 c and the threshold core below takes the rest.
-xbeta_p pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.4 ua unit
+* so this core rises about 15 % from -40 to 125 c and the threshold core below takes the rest.
+xbeta_p pbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.7 ua unit
 xbeta_mirror nbeta pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xbeta_p
 xbeta_n nbeta nbeta vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 xbeta_wide pbeta nbeta degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units for the delta vgs
 xdegen degen vss vss sky130_fd_pr__res_generic_nd w=1 l=83 $ 10 kohm, tc1 +1.4e-3
 
 * threshold-referenced core
-xvt_p pvt pvt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.7 ua at tt
-xvt_mirror vt_drain pvt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xvt_p
+* Its pmos are lvt, because at ss, 1.71 v and -40 c a regular pmos diode above the sense
+* device's gate left the follower no headroom, and the core's current sagged instead of rising.
+xvt_p pvt pvt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.2 ua at tt
+xvt_mirror vt_drain pvt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as xvt_p
 xvt_sense vt_drain vt_gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion, falls with temperature
 xvt_follow pvt vt_drain vt_gate vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide to keep vt_drain below vdd - 0.35 v
 xvt_res vt_gate vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ 0.5 v of vgs over 88 kohm
@@ -19,8 +21,10 @@ xvt_res vt_gate vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ 0.5 v of vgs over 
 xvt_comp vt_drain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, four times the smallest that holds at tt
 
 * output units
-xout_beta nbias pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ half of nbias from the rising core
-xout_vt nbias pvt vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half from the falling core
+* The shares are 72 and 28 % at tt, because the threshold core falls about 2.4 times as
+* steeply as the beta multiplier rises.
+xout_beta nbias pbeta vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ 7.5 ua of nbias from the rising core
+xout_vt nbias pvt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ 2.8 ua from the falling core
 xdiode_n nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit, 10 ua
 xcopy_n pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xdiode_n
 xdiode_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias unit, 10 ua
