@@ -77,11 +77,14 @@ Every figure below comes from the schematic netlists with the estimated wire
 loads. The oscillator group's figures come from the analog blocks and benches
 of commit ec14384, the final netlists of the split-tail group. Every other
 figure comes from commit 164a604, whose oscillator group had a single tail.
-Commit 1518af7, which added the crossing targets, changes neither. Each bench
+Commit 1518af7, which added the crossing targets, changes neither. The bias
+rows come from pll_bias of 4c8c5f8, with its lvt threshold core. Each bench
 ran once at each crossing with the commands above, with ``-j 1``, an
-``--out`` folder under build/ and, for the pump, ``--samples 0``. At
-slow_cold the vco figures come instead from the slow corner's -40 C rows in
-the sign-off run of ec14384. The check decks ran through
+``--out`` folder under build/ (under /work/runs for the bias) and, for the
+pump, ``--samples 0``. At slow_cold the vco figures come instead from the
+slow corner's -40 C rows in the sign-off run of ec14384, and the bias
+figures from the slow corner's -40 C run of ``signoff sim signoff/pll.toml
+bias --corner tt,slow,fast`` on 4c8c5f8. The check decks ran through
 ``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as
 ``make divider-check CORNER=CROSSING`` and the other check targets), and the
 cp_amp and cp_match decks also at tt, slow and fast for comparison.
@@ -102,28 +105,28 @@ A figure outside its row's limit is marked "miss".
      - slow_passives_low
    * - bias_flat (%)
      - at most 5
-     - 3.26
-     - 2.93
-     - 5.22 miss
-     - 6.48 miss
+     - 1.10
+     - 1.28
+     - 2.57
+     - 2.02
    * - nbias current over temperature (uA)
      -
-     - 9.22 to 9.78
-     - 10.36 to 10.97
-     - 7.77 to 8.56
-     - 11.95 to 13.16
+     - 9.55 to 9.73
+     - 10.69 to 10.91
+     - 8.09 to 8.47
+     - 12.78 to 13.13
    * - bias_startup (ns)
      - at most 4000
-     - 2728
-     - 1569
-     - 1366
-     - 1740
+     - 2677
+     - 1447
+     - 1297
+     - 1722
    * - nbias_settle (%)
      - at most 1
-     - 0.42
-     - 0.011
-     - 0.040
-     - 0.0074
+     - 0.51
+     - 0.012
+     - 0.039
+     - 0.0062
    * - pump_slope_up (%)
      - 95 to 105
      - 98.4
@@ -421,23 +424,19 @@ For comparison, at tt, slow and fast the cp_amp offset is at most 1.17,
 Cases left open
 ---------------
 
-Nothing was mended. Every case below stands in signoff/pending with its
-figure.
+One case was mended, and every other case below stands in signoff/pending
+with its figure.
 
-pll_bias at both passives crossings. The nbias current over -40 to 125 C
-deviates 5.22 % from its mean at fast_passives_high (falling with
-temperature) and 6.48 % at slow_passives_low (bowed, low at -40 C), against
-5 %. Flatness comes from balancing the rising beta multiplier against the
-falling threshold core, and the resistor corners upset that balance
-differently at the two crossings. An estimate from the two cores' currents
-at -40, 27 and 125 C (start-ups of pll_bias alone, a deck not kept in the
-project) found no weighting of the two shares, from 0.8 to 1.3 times the
-beta multiplier's present one, that brings both crossings under 5 %. More
-beta share flattens fast_passives_high and steepens slow_passives_low, and
-less does the opposite. A mend needs cores whose temperature slopes track
-the passives, which is a redesign of the bias, not a trim. The pump and
-lockwin benches (164a604) and the vco bench (ec14384) at both crossings take
-their bias from this pll_bias and meet every row.
+pll_bias at both passives crossings, mended. On 58fd0db the nbias current
+over -40 to 125 C deviated 5.22 % from its mean at fast_passives_high
+(falling with temperature) and 6.49 % at slow_passives_low (low at -40 C),
+against 5 %. The second came from the threshold core running out of
+headroom at ss, 1.71 V and -40 C (design failures, "Bias not flat at the
+passives crossings"), and the first from equal shares of a core rising 15 %
+and one falling 36 %. With lvt pmos in the threshold core and shares of 72
+and 28 % (4c8c5f8) the figures are 2.57 and 2.02 %. The pump and lockwin
+benches (164a604) and the vco bench (ec14384) at both crossings were run
+with the earlier pll_bias and were not run again.
 
 pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
 300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss
@@ -503,11 +502,11 @@ run folder took 200 s of wall time on a fully loaded machine:
      - fast_hot
      - fast_passives_high
      - slow_passives_low
-   * - bias
-     - 12
-     - 10
-     - 26 (one run of both)
-     - 26 (one run of both)
+   * - bias (4c8c5f8)
+     - 74 (run of tt, slow and fast)
+     - 14
+     - 30 (one run of both)
+     - 30 (one run of both)
    * - vco
      - 200 s of wall time (sign-off run)
      - 157

@@ -56,6 +56,26 @@ Bias current rising with temperature
    bench gives a worst deviation from the mean of 3.6 % (tt), 3.7 % (slow)
    and 3.9 % (fast).
 
+Bias not flat at the passives crossings
+   At ff, 1.89 V with resistors and capacitors high the nbias current fell
+   with temperature and deviated 5.22 % from its mean, and at ss, 1.71 V
+   with them low it deviated 6.49 %, low at -40 C (make crossing-passives
+   BENCH=bias on 58fd0db, schematic). Two causes were found in start-ups of
+   pll_bias alone at -40 to 125 C. At ss, 1.71 V and -40 C the threshold
+   core's regular pmos diode needed about 1.3 V of gate drive, which with
+   the sense device's gate voltage above it left the follower in triode.
+   vt_drain sat at the supply, and the core's current sagged at -40 C
+   where it should peak. At the other corners the beta multiplier rose 15 %
+   while the threshold core fell 36 %, so equal shares tilted with any
+   change of the resistors. The threshold core's three pmos are now lvt,
+   and the output units give shares of 72 and 28 % at tt. The worst
+   deviation is now 2.57 % at fast_passives_high and 2.02 % at
+   slow_passives_low (same target on 4c8c5f8), and 1.27, 1.10 and 1.40 %
+   at tt, slow and fast. The level at tt and 27 C is unchanged (10.329 and
+   10.330 uA), but the corners' own ends moved with the flatter curve:
+   +2.2 % at slow and 125 C, -1.2 % at fast and -40 C, and +4.6 % at ss,
+   1.71 V and -40 C with the passives high.
+
 Threshold-referenced core held by its start-up
    The start-up device was released by vt_gate, which sits near the
    threshold, so it stayed on and the core ran at 33 uA through the follower

@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices and s
 
 | Block | Netlist | Content | Bench | Sign-off rows |
 |---|---|---|---|---|
-| pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core in equal shares, flat within 4 % over temperature, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
+| pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core (lvt pmos) in shares of 72 and 28 %, flat within 1.5 % over temperature at the corners and 2.6 % at the passives crossings, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
 | pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
 | pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
