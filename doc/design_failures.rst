@@ -46,6 +46,40 @@ Ring inverters at minimum length
    -40 C with the ring wire load doubled: band 0 reached 0.70 GHz at vcal
    against the 1.2 GHz it needs, so the minimum length stays.
 
+   Once the ring was drawn, two more attempts were made on the schematic
+   ring with 37 fF on each node (the drawn ring's wiring) and the extracted
+   banks, with pll_bias, pll_vtoi and pll_buffer of 4c8c5f8, band 0 and
+   vctrl at vcal at ss, 1.71 V and -40 C with the passives high. They ran in
+   a scratch deck kept outside the project, in which the V-I converter, the
+   ring with its banks and the buffer each have their own supply. At the
+   minimum length the same deck gives 1.258 GHz, and the extracted ring
+   1.256 GHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Band 0 at vcal (GHz)
+      * - 1, inverters at 0.3 um, estimated wire load doubled (above)
+        - 0.70
+      * - 2, inverters at 0.3 um, drawn wiring
+        - 0.667
+      * - 2, inverters at 0.22 um, drawn wiring
+        - 0.876
+      * - 3, inverters at 0.3 um, fixed current 1.8 times (fixed sinks
+          245 um wide)
+        - 0.745
+      * - 3, inverters at 0.3 um and twice as wide
+        - 0.445
+      * - 3, both of the above
+        - 0.518
+
+   At 0.3 um the inverters' own drive and gate load set the speed, not the
+   starving current, so 1.8 times the fixed current gave 12 % more and
+   twice the width 33 % less. The ring's devices give 1.8, 2.1 and 1.7 ps
+   of the jitter budget at tt, slow and fast (model bench, sign-off run of
+   ec69b1e), so the length is not what limits jitter.
+
 Bias current rising with temperature
    The beta multiplier gave 7.34, 8.64 and 10.33 uA at -40, 27 and 125 C on
    the ss models, because the poly resistor's +0.5e-3 per kelvin does not
@@ -74,7 +108,12 @@ Bias not flat at the passives crossings
    at tt, slow and fast. The level at tt and 27 C is unchanged (10.329 and
    10.330 uA), but the corners' own ends moved with the flatter curve:
    +2.2 % at slow and 125 C, -1.2 % at fast and -40 C, and +4.6 % at ss,
-   1.71 V and -40 C with the passives high.
+   1.71 V and -40 C with the passives high. The vco bench at slow and at
+   fast on 4c8c5f8 (extracted ring, 406 and 544 s of CPU) meets every row.
+   Band 0 at vcal went from 1.290 to 1.300 GHz at slow, from 1.231 to
+   1.256 GHz at slow and -40 C, and from 1.930 to 1.919 GHz at fast,
+   against the sign-off run of 1fcaf85. The pump, lockwin, drift, loop and
+   model benches were not run again with this bias.
 
 Threshold-referenced core held by its start-up
    The start-up device was released by vt_gate, which sits near the
@@ -255,6 +294,49 @@ Drawn ring slower than its estimate at slow -40 C
    Both fixed sinks of pll_vtoi were widened to W = 136 um, which raises the
    fixed share of the ring current by 9 %, and band 0 at vcal is now
    1.231 GHz there (ring layout document, "Re-centring").
+
+Oscillator group over its power budget
+   The oscillator group draws 7.93 mW at 1.19 GHz at tt (vco bench,
+   extracted ring, sign-off run of ec69b1e) against 4.8 mW for the ring and
+   the V-I converter plus 1.5 mW for the buffer. The scratch deck of the
+   ring length attempts (Ring inverters at minimum length), at tt with band
+   5 and vctrl at vcal, gives 7.93 mW at 1.191 GHz on 4c8c5f8, of which the
+   V-I converter takes 2.44 mW, the ring with its banks 3.94 mW and the
+   buffer 1.55 mW. Of the converter's 1.36 mA, 0.81 mA feeds the fixed lines
+   (0.27 mA for pfix, twice that for nfix through its mirror), 0.37 mA the
+   tuning diodes, 0.15 mA the pair and 0.03 mA the half-supply divider.
+   Three attempts were made on the schematic V-I converter and buffer with
+   the extracted ring and banks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Power at tt (mW)
+        - Frequency (GHz)
+      * - 1, the buffer's last stage at 14/42 um in place of 16/48 um
+          (clk_out edge 73.7 ps at tt and 87.9 ps at slow)
+        - 7.88
+        - 1.191
+      * - 2, every line's diode at one finger, the fixed sinks at half
+          their W/L with the same gate area, xcopy at half width
+        - 7.02
+        - 1.215
+      * - 3, attempt 2 with the pair's tails halved and its degeneration
+          doubled, and attempt 1
+        - 6.85
+        - 1.216
+      * - 3 on the vco bench at tt (signoff sim signoff/pll.toml vco
+          --corner tt on a copy of 2cc6a04 with the changes, 435 s of CPU)
+        - 6.84
+        - 1.215
+
+   Attempts 1 and 2 come from the scratch deck. Attempt 3 met every vco row
+   at tt, but none reaches 6.3 mW, so none was kept. The ring alone draws
+   3.94 mW, the current that holds band 0 above 1.2 GHz at vcal at the
+   slow-cold crossing on the drawn loads, which leaves 0.86 mW of the
+   4.8 mW for the V-I converter against 1.28 mW with every reference at one
+   finger of the ring's devices.
 
 Timing blocks
 -------------
