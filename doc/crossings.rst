@@ -74,20 +74,20 @@ Runs
 ----
 
 Every figure below comes from the schematic netlists with the estimated wire
-loads. The oscillator group's figures come from the analog blocks and benches
-of commit ec14384, the final netlists of the split-tail group. Every other
-figure comes from commit 164a604, whose oscillator group had a single tail.
-Commit 1518af7, which added the crossing targets, changes neither. The bias
-rows come from pll_bias of 4c8c5f8, with its lvt threshold core. Each bench
-ran once at each crossing with the commands above, with ``-j 1``, an
-``--out`` folder under build/ (under /work/runs for the bias) and, for the
-pump, ``--samples 0``. At slow_cold the vco figures come instead from the
-slow corner's -40 C rows in the sign-off run of ec14384, and the bias
-figures from the slow corner's -40 C run of ``signoff sim signoff/pll.toml
-bias --corner tt,slow,fast`` on 4c8c5f8. The check decks ran through
-``benches/run_deck.sh benches/DECK.sp CROSSING`` (the same as
-``make divider-check CORNER=CROSSING`` and the other check targets), and the
-cp_amp and cp_match decks also at tt, slow and fast for comparison.
+loads. The oscillator group's figures come from the analog blocks and
+benches of commit ec14384, the final netlists of the split-tail group. Every
+other figure comes from commit 164a604, whose oscillator group had a single
+tail. Commit 1518af7, which added the crossing targets, changes neither. The
+bias rows come from pll_bias of 4c8c5f8, with its lvt threshold core. Each
+bench ran once at each crossing with the commands above, with ``-j 1``, an
+``--out`` folder and, for the pump, ``--samples 0``. At slow_cold the vco
+figures come instead from the slow corner's -40 C rows in the sign-off run
+of ec14384, and the bias figures from the slow corner's -40 C run of
+``signoff sim signoff/pll.toml bias --corner tt,slow,fast`` on 4c8c5f8. The
+check decks ran through ``benches/run_deck.sh benches/DECK.sp CROSSING``
+(the same as ``make divider-check CORNER=CROSSING`` and the other check
+targets), and the cp_amp and cp_match decks also at tt, slow and fast for
+comparison.
 
 Sign-off benches
 ----------------
