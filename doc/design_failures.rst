@@ -112,8 +112,16 @@ Bias not flat at the passives crossings
    fast on 4c8c5f8 (extracted ring, 406 and 544 s of CPU) meets every row.
    Band 0 at vcal went from 1.290 to 1.300 GHz at slow, from 1.231 to
    1.256 GHz at slow and -40 C, and from 1.930 to 1.919 GHz at fast,
-   against the sign-off run of 1fcaf85. The pump, lockwin, drift, loop and
-   model benches were not run again with this bias.
+   against the sign-off run of 1fcaf85. The pump bench at slow and fast
+   (4c8c5f8, 1596 s of CPU) meets every row, but at fast the slower ring
+   moved the preset band from 10 at 0.976 V to 9 at 0.919 V, and the down
+   slope there is 95.48 % against 96.89 % with the earlier bias (same bench
+   on 58fd0db, no samples, 205 s of CPU), with the pump current unchanged
+   at 107.1 uA, so the change comes with the lower lock voltage. The down
+   slope's margin at fast is now under half a point. At slow the slopes are
+   102.0 and 103.4 %. The lockwin bench at slow and fast (4c8c5f8, 182 s
+   of CPU) gives the same windows as before to the printed digits. The
+   loop and model benches were not run again with this bias.
 
 Threshold-referenced core held by its start-up
    The start-up device was released by vt_gate, which sits near the
