@@ -57,7 +57,7 @@ SETUP_TIMES
 
 | Block | Netlist | Content | Bench | Sign-off rows |
 |---|---|---|---|---|
-| pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core in equal shares, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
+| pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core (lvt pmos) in shares of 72 and 28 %, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
 | pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset through a standard-vt delay, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
 | pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
