@@ -133,7 +133,7 @@ jitter: setup
 
 gain-table:
 	$(PYTHON) benches/pllbench/calibration.py tests/cases/fits_b93bd50_tt.txt tests/cases/fits_b93bd50_slow.txt \
-		tests/cases/fits_b93bd50_fast.txt
+		tests/cases/fits_b93bd50_fast.txt tests/cases/fits_58fd0db_slow_cold.txt tests/cases/fits_58fd0db_fast_hot.txt
 
 logic: setup
 	signoff sim signoff/pll.toml logic

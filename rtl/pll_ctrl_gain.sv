@@ -1,8 +1,8 @@
 module pll_ctrl_gain #(
-  // slip difference times pump code at g = 1.15
-  parameter int CAL_GAIN = 289
+  // weighted slip count times pump code at g = 1.15
+  parameter int CAL_GAIN = 493
 ) (
-  input  logic signed [8:0] slips,
+  input  logic signed [9:0] slips,
   output logic [3:0]        code,
   output logic              fail
 );

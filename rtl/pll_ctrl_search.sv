@@ -10,7 +10,7 @@ module pll_ctrl_search #(
   parameter int HALF_PERIOD_PS     = 10000,
   parameter int WAKE_LATENCY_PS    = 1300,
   parameter int RESET_PULSE_PS     = 200,
-  parameter int CAL_GAIN           = 289
+  parameter int CAL_GAIN           = 493
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -55,6 +55,7 @@ module pll_ctrl_search #(
   logic              up_alone, dn_alone, up_last, dn_last;
   logic signed [7:0] slip_count, slip_next, slips_low;
   logic signed [8:0] slip_difference;
+  logic signed [9:0] slip_weighted;
   logic [3:0]        gain_code;
   logic              gain_out_of_range;
 
@@ -81,8 +82,13 @@ module pll_ctrl_search #(
                    : slip_count + 8'(dn_alone && !dn_last) - 8'(up_alone && !up_last);
   assign slip_difference = {slip_next[7], slip_next} - {slips_low[7], slips_low};
 
+  // The count at vedge_hi weighs three times the one at vedge_lo. A band that locks below vcal,
+  // nearer the tuning curve's steepest part, gathers more of its count at vedge_hi, so the sum
+  // follows the slope at the lock voltage where the plain difference reads it low.
+  assign slip_weighted = 10'(3 * slip_next) - 10'(slips_low);
+
   pll_ctrl_gain #(.CAL_GAIN(CAL_GAIN)) gain (
-    .slips (slip_difference),
+    .slips (slip_weighted),
     .code  (gain_code),
     .fail  (gain_out_of_range)
   );

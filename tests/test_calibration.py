@@ -12,13 +12,13 @@ CASES = ROOT / "tests" / "cases"
 
 GAIN_TB = """
 module gain_tb;
-  logic signed [8:0] slips;
+  logic signed [9:0] slips;
   logic [3:0] code;
   logic fail;
   pll_ctrl_gain #(.CAL_GAIN(%d)) dut (.slips, .code, .fail);
   initial begin
-    for (int value = -256; value < 256; value++) begin
-      slips = 9'(value);
+    for (int value = -512; value < 512; value++) begin
+      slips = 10'(value);
       #1 $display("%%0d %%0d %%0d", value, code, fail);
     end
   end
@@ -35,10 +35,13 @@ def test_python_constant_is_the_rtl_one():
 
 
 def test_constant_follows_from_the_plan_gain():
-    # 1.15 x 100 uA x 450 MHz/V / 24 x 128 cycles x 0.72 V / 50 MHz / 12.5 uA, times the secant factor
-    assert calibration.cal_gain(1.0) == pytest.approx(317.952, abs=1e-3)
-    assert calibration.cal_gain(1.0, calibration.VCAL) == pytest.approx(158.976, abs=1e-3)
-    assert calibration.cal_gain() == pytest.approx(289.336, abs=1e-3)
+    # 1.15 x 100 uA x 450 MHz/V / 24 x 128 cycles x 0.72 V / 50 MHz / 12.5 uA for the plain difference,
+    # twice that for the weighted sum, times the secant factor
+    assert calibration.cal_gain(1.0, weights=(1, 1)) == pytest.approx(317.952, abs=1e-3)
+    assert calibration.cal_gain(1.0, calibration.VCAL, weights=(1, 1)) == pytest.approx(158.976, abs=1e-3)
+    assert calibration.cal_gain(0.91, weights=(1, 1)) == pytest.approx(289.336, abs=1e-3)
+    assert calibration.cal_gain(1.0) == pytest.approx(635.904, abs=1e-3)
+    assert calibration.cal_gain() == pytest.approx(492.826, abs=1e-3)
     assert calibration.CAL_GAIN == round(calibration.cal_gain(calibration.SECANT_FACTOR))
 
 
@@ -59,22 +62,24 @@ def test_rtl_constants_disagreeing_fail(tmp_path):
 
 
 def test_code_known_answers():
-    assert calibration.icp_code(49) == (6, False)
-    assert calibration.icp_code(36) == (8, False)
-    assert calibration.icp_code(25) == (12, False)
-    assert calibration.icp_code(128) == (2, False)
-    # 289 / 34 = 8.5 exactly rounds down, as in the RTL
-    assert calibration.icp_code(34) == (8, False)
+    assert calibration.icp_code(86) == (6, False)
+    assert calibration.icp_code(62) == (8, False)
+    assert calibration.icp_code(41) == (12, False)
+    assert calibration.icp_code(256) == (2, False)
+    # 493 / 58 = 8.5 exactly rounds down, as in the RTL
+    assert calibration.icp_code(58) == (8, False)
+    assert calibration.icp_code(34, 289) == (8, False)
     assert calibration.icp_code(25, 159) == (6, False)
 
 
 def test_code_out_of_range_keeps_the_end_code():
-    assert calibration.icp_code(19) == (15, False)
-    assert calibration.icp_code(18) == (15, True)
+    assert calibration.icp_code(32) == (15, False)
+    assert calibration.icp_code(31) == (15, True)
     assert calibration.icp_code(0) == (15, True)
     assert calibration.icp_code(-4) == (15, True)
-    assert calibration.icp_code(577) == (1, False)
-    assert calibration.icp_code(578) == (1, True)
+    assert calibration.icp_code(511) == (1, False)
+    assert calibration.icp_code(985) == (1, False)
+    assert calibration.icp_code(986) == (1, True)
 
 
 def test_code_needs_an_integer_count():
@@ -94,7 +99,7 @@ def test_code_rule_equals_the_rtl(tmp_path):
                    check=True)
     lines = subprocess.run([vvp, "-n", str(image)], check=True, capture_output=True, text=True).stdout.split("\n")
     rows = [tuple(int(field) for field in line.split()) for line in lines if line.strip()]
-    assert len(rows) == 512
+    assert len(rows) == 1024
     for value, code, fail in rows:
         assert (code, bool(fail)) == calibration.icp_code(value), value
 
@@ -140,10 +145,22 @@ def test_detector_needs_positive_times():
 def test_expected_calibration_on_tt_matches_the_logic_bench():
     # the logic bench's cold_24 printed these for band 6 at N = 24
     assert calibration.expected(fits(), 6, 24) == {"slips_low": -25, "slips_edge": 24, "slips": 49,
-                                                   "code": 6, "fail": False}
+                                                   "weighted": 97, "code": 5, "fail": False}
+    # the plain difference of 5bef2a1
+    assert calibration.expected(fits(), 6, 24, gain_constant=289, weights=(1, 1))["code"] == 6
     # the first count of 79c6ad9, at vcal
-    assert calibration.expected(fits(), 6, 24, gain_constant=159, low_tap=calibration.VCAL) == {
-        "slips_low": -1, "slips_edge": 24, "slips": 25, "code": 6, "fail": False}
+    assert calibration.expected(fits(), 6, 24, gain_constant=159, low_tap=calibration.VCAL, weights=(1, 1)) == {
+        "slips_low": -1, "slips_edge": 24, "slips": 25, "weighted": 25, "code": 6, "fail": False}
+
+
+def test_weighted_sum_favours_the_count_at_vedge_hi():
+    values = fits()
+    vdd = values["vdd_v"][0]
+    low, high = (calibration.slip_count(calibration.frequency(values, 6, tap * vdd), 24, values)
+                 for tap in (calibration.VEDGE_LO, calibration.VEDGE_HI))
+    assert calibration.expected(values, 6, 24)["weighted"] == 3 * high - low
+    assert calibration.expected(values, 6, 24, weights=(1, 3))["weighted"] == high - 3 * low
+    assert 3 * high - low != high - 3 * low
 
 
 def test_loop_gain_known_answer():
@@ -152,15 +169,32 @@ def test_loop_gain_known_answer():
 
 
 EXTRACTED = [CASES / ("fits_b93bd50_%s.txt" % corner) for corner in ("tt", "slow", "fast")]
+CROSSINGS = [CASES / ("fits_58fd0db_%s.txt" % crossing) for crossing in ("slow_cold", "fast_hot")]
 
 
 def test_gain_within_the_usable_range_on_the_extracted_fits():
-    rows = calibration.gain_table(EXTRACTED)
-    assert [(row["band"], row["code"]) for row in rows] == [(14, 6), (9, 7), (5, 7), (9, 7), (5, 8), (1, 8),
-                                                            (22, 6), (15, 6), (10, 6)]
+    rows = calibration.gain_table(EXTRACTED + CROSSINGS)
+    assert [(row["band"], row["code"]) for row in rows] == [(14, 6), (9, 7), (5, 7), (9, 7), (5, 8), (1, 7),
+                                                            (22, 5), (15, 5), (10, 6), (8, 7), (3, 6), (0, 6),
+                                                            (19, 7), (12, 6), (8, 7)]
     low, high = calibration.USABLE_GAIN
     assert all(low <= row["g"] <= high and not row["fail"] for row in rows)
-    assert min(row["g"] for row in rows) == pytest.approx(1.071, abs=1e-3)
+    assert min(row["g"] for row in rows) == pytest.approx(0.920, abs=1e-3)
+    assert max(row["g"] for row in rows) == pytest.approx(1.285, abs=1e-3)
+
+
+def test_constant_lies_inside_the_range_that_holds_the_gain():
+    low, high = calibration.USABLE_GAIN
+    for gain, held in ((473, False), (474, True), (493, True), (513, True), (514, False)):
+        spread = [row["g"] for row in calibration.gain_table(EXTRACTED + CROSSINGS, gain)]
+        assert (low <= min(spread) and max(spread) <= high) == held, gain
+
+
+def test_plain_difference_passes_the_range_at_the_slow_cold_crossing():
+    # the secant reads 0.71 of the slope at N = 20 and 24 there
+    rows = calibration.gain_table(CROSSINGS[:1], 289, weights=(1, 1))
+    assert [round(row["g"], 3) for row in rows] == [1.075, 1.489, 1.434]
+    rows = calibration.gain_table(EXTRACTED, 289, weights=(1, 1))
     assert max(row["g"] for row in rows) == pytest.approx(1.332, abs=1e-3)
 
 
@@ -168,17 +202,20 @@ def test_vcal_pair_spreads_the_gain_beyond_the_usable_range():
     # the secant from vcal up flattens at slow, so no constant holds both ends
     low, high = calibration.USABLE_GAIN
     for gain in (105, 159):
-        spread = [row["g"] for row in calibration.gain_table(EXTRACTED, gain, calibration.VCAL)]
+        spread = [row["g"] for row in calibration.gain_table(EXTRACTED, gain, calibration.VCAL, (1, 1))]
         assert min(spread) < low or max(spread) > high
-    spread = [row["g"] for row in calibration.gain_table(EXTRACTED, 159, calibration.VCAL)]
+    spread = [row["g"] for row in calibration.gain_table(EXTRACTED, 159, calibration.VCAL, (1, 1))]
     assert max(spread) == pytest.approx(1.990, abs=1e-3)
 
 
 def test_gain_on_the_straight_line_fits():
+    # The rule expects the ring's curve, whose slope falls off above vcal. On straight lines the
+    # weighted secant equals the slope, so g sits near 1.15 x 0.775 and below the usable range at fast.
     rows = calibration.gain_table([CASES / name for name in ("fits_tt.txt", "fits_slow.txt", "fits_fast.txt")])
-    assert len(rows) == 9
-    low, high = calibration.USABLE_GAIN
-    assert all(low <= row["g"] <= high and not row["fail"] for row in rows)
+    assert [row["code"] for row in rows] == [5, 5, 5, 5, 6, 7, 4, 4, 4]
+    assert not any(row["fail"] for row in rows)
+    assert min(row["g"] for row in rows) == pytest.approx(0.779, abs=1e-3)
+    assert max(row["g"] for row in rows) == pytest.approx(1.047, abs=1e-3)
 
 
 def test_nearest_band_known_answers():

@@ -162,7 +162,7 @@ def test_calibrations_agreeing_with_the_python_rule():
 
 
 def test_calibration_mismatch_counts():
-    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code 7")
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 5", "slips 49 code 6")
     assert run_logic.parse_case(text, "cold_24", 0, tt_fits()).calibration_errors == 1
     text = read("logic_case_calibrated.txt").replace("slips_low -27 slips 54", "slips_low -26 slips 53")
     case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
@@ -170,10 +170,10 @@ def test_calibration_mismatch_counts():
 
 
 def test_band_other_than_the_python_search_counts():
-    # band 7 is not the search's choice, and its counts at the taps are -30 and 17
+    # band 7 is not the search's choice, and its counts at the taps are -30 and 17, for code 6
     text = read("logic_case_calibrated.txt").replace("ratio 24 band 6 ", "ratio 24 band 7 ")
     case = run_logic.parse_case(text, "cold_24", 0, tt_fits())
-    assert (case.calibration_errors, case.total) == (3, 3)
+    assert (case.calibration_errors, case.total) == (4, 4)
 
 
 def test_calibration_at_another_clock_tree_delay_fails():
@@ -182,7 +182,7 @@ def test_calibration_at_another_clock_tree_delay_fails():
 
 
 def test_garbled_calibration_line_fails():
-    text = read("logic_case_calibrated.txt").replace("slips 49 code 6", "slips 49 code x")
+    text = read("logic_case_calibrated.txt").replace("slips 49 code 5", "slips 49 code x")
     with pytest.raises(BenchError, match="garbled calibration"):
         run_logic.parse_case(text, "cold_24", 0, tt_fits())
 

@@ -24,16 +24,21 @@ VCAL = 0.5
 VEDGE_HI = 0.7
 VEDGE_LO = 0.3
 
-# Secant from vedge_lo to vedge_hi over the slope at the lock voltage. On the extracted ring's fits
-# it lies between 0.78 and 1.03 over corners and ratios, and 0.91 puts g between 1.07 and 1.33 there.
-SECANT_FACTOR = 0.91
+# Weights of the counts at vedge_hi and vedge_lo. The weighted sum is twice the difference on a
+# straight curve, and it reads a band that locks below vcal, where the ring's curve is steeper, higher.
+WEIGHTS = (3, 1)
+
+# Weighted secant over the slope at the lock voltage. With the codes' steps, constants from 474 to
+# 513 hold g within 0.9 to 1.4 on the extracted ring's fits at tt, slow, fast and the slow-cold and
+# fast-hot crossings, and 0.775 gives their geometric centre.
+SECANT_FACTOR = 0.775
 
 # vdd that the tap difference is taken at, and the filter's resistor
 NOMINAL_VDD = 1.8
 FILTER_R = 7.0e3
 
 # pll_ctrl_gain's CAL_GAIN, read from the RTL by the tests
-CAL_GAIN = 289
+CAL_GAIN = 493
 
 # taps of the first count, of which pll_ctrl_search uses vedge_lo
 LOW_TAPS = {"vedge_lo": VEDGE_LO, "vcal": VCAL}
@@ -43,15 +48,16 @@ class CalibrationError(ValueError):
     pass
 
 
-def cal_gain(secant_factor=SECANT_FACTOR, low_tap=VEDGE_LO, high_tap=VEDGE_HI, target=TARGET_GAIN):
-    """Slip count difference times pump code that gives the target loop gain."""
-    span_v = (high_tap - low_tap) * NOMINAL_VDD
+def cal_gain(secant_factor=SECANT_FACTOR, low_tap=VEDGE_LO, high_tap=VEDGE_HI, target=TARGET_GAIN,
+             weights=WEIGHTS):
+    """Weighted slip count times pump code that gives the target loop gain, on a curve through vcal."""
+    span_v = (weights[0] * (high_tap - VCAL) + weights[1] * (VCAL - low_tap)) * NOMINAL_VDD
     current = target * loop_equations.REFERENCE_GAIN / FILTER_R * SLIP_CYCLES * span_v * secant_factor / REFERENCE
     return current / CODE_STEP_A
 
 
 def icp_code(slips, gain=CAL_GAIN):
-    """Pump code and range failure for a slip count difference, as pll_ctrl_gain computes them."""
+    """Pump code and range failure for a weighted slip count, as pll_ctrl_gain computes them."""
     if not isinstance(slips, int):
         raise CalibrationError("slip count must be an integer, not %r" % (slips,))
     above = sum(1 for k in range(1, CODES + 2) if slips * (2 * k - 1) < 2 * gain)
@@ -267,13 +273,17 @@ def slip_count(f_hz, ratio, fits, period=1 / REFERENCE, clock_tree=0.0, cycles=S
     return count
 
 
-def expected(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
-    """Slip counts at the low tap and vedge_hi, their difference, the pump code and the range failure."""
+def expected(fits, band, ratio, period=1 / REFERENCE, clock_tree=0.0, gain_constant=CAL_GAIN, low_tap=VEDGE_LO,
+             weights=WEIGHTS):
+    """Slip counts at the low tap and vedge_hi, their difference and weighted sum, the pump code and the
+    range failure."""
     vdd = fits["vdd_v"][0]
     at_low = slip_count(frequency(fits, band, low_tap * vdd), ratio, fits, period, clock_tree)
     at_edge = slip_count(frequency(fits, band, VEDGE_HI * vdd), ratio, fits, period, clock_tree)
-    code, fail = icp_code(at_edge - at_low, gain_constant)
-    return {"slips_low": at_low, "slips_edge": at_edge, "slips": at_edge - at_low, "code": code, "fail": fail}
+    weighted = weights[0] * at_edge - weights[1] * at_low
+    code, fail = icp_code(weighted, gain_constant)
+    return {"slips_low": at_low, "slips_edge": at_edge, "slips": at_edge - at_low, "weighted": weighted,
+            "code": code, "fail": fail}
 
 
 def loop_gain(fits, band, ratio, code, period=1 / REFERENCE):
@@ -284,13 +294,13 @@ def loop_gain(fits, band, ratio, code, period=1 / REFERENCE):
     return current * fits["filter_r_ohm"][0] * gain(fits, band, vlock) / ratio / loop_equations.REFERENCE_GAIN
 
 
-def gain_table(paths, gain_constant=CAL_GAIN, low_tap=VEDGE_LO):
+def gain_table(paths, gain_constant=CAL_GAIN, low_tap=VEDGE_LO, weights=WEIGHTS):
     rows = []
     for path in paths:
         fits = read_fits(path)
         for ratio in RATIOS:
             band = searched_band(fits, ratio)
-            result = expected(fits, band, ratio, gain_constant=gain_constant, low_tap=low_tap)
+            result = expected(fits, band, ratio, gain_constant=gain_constant, low_tap=low_tap, weights=weights)
             rows.append({"fits": Path(path).name, "ratio": ratio, "band": band,
                          "nearest": nearest_band(fits, ratio),
                          "g": loop_gain(fits, band, ratio, result["code"]), **result})
@@ -303,17 +313,19 @@ def main(argv=None):
     parser.add_argument("--gain", type=int, default=CAL_GAIN, help="CAL_GAIN to try")
     parser.add_argument("--low-tap", choices=sorted(LOW_TAPS), default="vedge_lo",
                         help="tap of the first count (vcal was the rule of 79c6ad9)")
+    parser.add_argument("--weights", type=int, nargs=2, default=WEIGHTS, metavar=("HIGH", "LOW"),
+                        help="weights of the counts at vedge_hi and the low tap (1 1 was the rule of 5bef2a1)")
     args = parser.parse_args(argv)
     try:
-        rows = gain_table(args.fits, args.gain, LOW_TAPS[args.low_tap])
+        rows = gain_table(args.fits, args.gain, LOW_TAPS[args.low_tap], tuple(args.weights))
     except (OSError, CalibrationError) as error:
         print("calibration: %s" % error, file=sys.stderr)
         return 1
-    print("fits ratio band nearest slips_low slips_edge slips code fail g")
+    print("fits ratio band nearest slips_low slips_edge slips weighted code fail g")
     for row in rows:
-        print("%s %d %d %d %d %d %d %d %d %.3f" % (row["fits"], row["ratio"], row["band"], row["nearest"],
-                                                   row["slips_low"], row["slips_edge"], row["slips"], row["code"],
-                                                   row["fail"], row["g"]))
+        print("%s %d %d %d %d %d %d %d %d %d %.3f" % (row["fits"], row["ratio"], row["band"], row["nearest"],
+                                                      row["slips_low"], row["slips_edge"], row["slips"],
+                                                      row["weighted"], row["code"], row["fail"], row["g"]))
     spread = [row["g"] for row in rows]
     print("g from %.3f to %.3f" % (min(spread), max(spread)))
     return 0
