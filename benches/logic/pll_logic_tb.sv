@@ -130,6 +130,7 @@ module pll_logic_tb;
   // rule on this case's fits. The register contents expected follow it and the bench's writes.
   int icp_expected [3] = '{8, 8, 8};
   int slips_expected = 0;
+  int calibrations = 0;
 
   always @(negedge rst_n) begin
     icp_expected = '{8, 8, 8};
@@ -145,6 +146,7 @@ module pll_logic_tb;
                ctrl.seq.search.gain_fail);
       icp_expected[ctrl.seq.search_ratio] = ctrl.seq.search.icp;
       slips_expected = $signed(ctrl.seq.search.slips);
+      calibrations++;
     end
   end
 
@@ -516,6 +518,21 @@ module pll_logic_tb;
 
   logic [7:0] snapshot [32];
 
+  // a restart written while locked searches and calibrates every ratio again
+  task automatic case_restart_write();
+    int earlier;
+    start_cold(2'd2);
+    expect_lock("cold start", COLD_CYCLES);
+    expect_held("before the restart", 100);
+    earlier = calibrations;
+    write_register(5'h00, 8'h08);
+    expect_restart("restart from the register", SEARCH, STANDBY, COLD_CYCLES);
+    if (calibrations - earlier != 3)
+      fail($sformatf("restart from the register: %0d calibrations, not 3", calibrations - earlier));
+    if (cal_fail) fail("restart from the register: cal_fail set");
+    for (int other = 0; other < 3; other++) check_band(2'(other));
+  endtask
+
   task automatic case_registers();
     logic [7:0] again;
     logic [4:0] running;
@@ -633,6 +650,7 @@ module pll_logic_tb;
     else if (case_name == "latency_slow_fitted") case_nearer(-2.6);
     else if (case_name == "latency_slow_mirror") case_nearer(2.6);
     else if (case_name == "registers") case_registers();
+    else if (case_name == "restart_write") case_restart_write();
     else if (case_name == "mid_search_standby") case_mid_search("standby");
     else if (case_name == "mid_search_rate") case_mid_search("rate");
     else if (case_name == "mid_search_reset") case_mid_search("reset");

@@ -43,6 +43,7 @@ CASES = [
     ("latency_slow_fitted", "fits_latency_slow_fitted.txt"),
     ("latency_slow_mirror", "fits_latency_slow_mirror.txt"),
     ("registers", "fits_tt.txt"),
+    ("restart_write", "fits_tt.txt"),
     ("mid_search_standby", "fits_tt.txt"),
     ("mid_search_rate", "fits_tt.txt"),
     ("mid_search_reset", "fits_tt.txt"),
