@@ -308,39 +308,48 @@ between the edge taps, which the filter crosses before the second count,
 and before the first count too when band 0 has raced at vedge_hi. Twice
 that time keeps the counts settled at a 100 MHz reference as well.
 
-The pump code is CAL_GAIN / D rounded, with CAL_GAIN = 289 in
-pll_ctrl_search. It is the code for g = 1.15 against the loop gain of
-100 uA x 7.0 kohm x 450 MHz/V / 24 at g = 1, with the edge taps 0.72 V
-apart at 1.8 V, 12.5 uA a code and a secant of 0.91 times the slope at the
-lock voltage. N drops out, because D and the loop gain both scale with K/N.
-Icp R of the pump follows vdd as the tap difference does, so vdd drops out
-too on silicon. A D whose code would lie above 15 (D of 18 or less, a flat
-band or a count of the wrong sign) keeps code 15 and sets cal_fail. The
-code is written to the ratio's pump code register, and D to the slip count
-register. A count can't pass 64, one slip every second sample, so D stays
-under 129 and the code at 2 or more. The rule's other limit, code 1 with
-cal_fail, would need a D of 578.
+The pump code is CAL_GAIN / W rounded, where W is three times the count at
+vedge_hi less the count at vedge_lo, and CAL_GAIN = 493 in
+pll_ctrl_search. On a straight curve through vcal, W is twice D. The
+constant is the code for g = 1.15 against the loop gain of 100 uA x
+7.0 kohm x 450 MHz/V / 24 at g = 1, with the edge taps 0.72 V apart at
+1.8 V, 12.5 uA a code and a weighted secant (W / 2 over the 0.4 vdd) of
+0.775 times the slope at the lock voltage. N drops out, because W and the
+loop gain both scale with K/N. Icp R of the pump follows vdd as the tap
+difference does, so vdd drops out too on silicon. A W whose code would lie
+above 15 (W of 31 or less, a flat band or a count of the wrong sign) keeps
+code 15 and sets cal_fail. The code is written to the ratio's pump code
+register, and D to the slip count register. A count can't pass 64, one
+slip every second sample, so W stays under 257 and the code at 2 or more.
+The rule's other limit, code 1 with cal_fail, would need a W of 986.
 
-The secant factor comes from the ring's tuning curve, which is steepest
-near 0.7 V and flattens toward both edge taps, while the loops lock between
-0.83 and 0.98 V. On the model's fits of the extracted ring, the secant from
-vedge_lo to vedge_hi lies between 0.78 and 1.03 of the slope at the lock
-voltage over every corner and ratio, and 0.91 lies between them. The secant
-from vcal to vedge_hi, which the first calibration counted, lies between
-0.56 and 0.85 of that slope, and no single factor held g inside the usable
-range with it (Design failures, Control logic).
+The weights come from the ring's tuning curve, which is steepest near
+0.7 V and flattens toward both edge taps, while the loops lock between
+0.81 and 0.98 V, on either side of vcal. A band that locks below vcal sits
+on the steeper part, and the model's fits, which have a knot at vcal, give
+it a slope up to 1.4 times that of a band locked just above. On the fits of
+the extracted ring at tt, slow, fast and the slow-cold and fast-hot
+crossings, the plain secant from vedge_lo to vedge_hi lies between 0.71
+and 1.03 of the slope at the lock voltage, and only two constants on D
+(265 and 266) held g inside the usable range with the code steps. A band
+that locks lower gathers more of its count at vedge_hi and less at
+vedge_lo, so the weighted sum reads its steeper slope, and every constant
+from 474 to 513 on W holds the range. 493 is their geometric centre
+(Design failures, Control logic).
 
 The calibration adds 328 cycles to the search of each ratio. A copy of the
 rule, of the count on the model's detector and of the band search is kept
 in benches/pllbench/calibration.py. Its tests read CAL_GAIN and the
-search's constants from the RTL and compare the code for every D from -256
-to 255 with pll_ctrl_gain in Icarus. The table below was printed by
-``python3 benches/pllbench/calibration.py`` on commit 5bef2a1, given the
-copies in tests/cases of the model's fits that the sign-off run of b93bd50
-made on the extracted ring (fits_b93bd50_tt.txt, fits_b93bd50_slow.txt and
-fits_b93bd50_fast.txt), which ``make gain-table`` now reads. The band is
-the one that the search chooses, which is also the nearest band at vcal for
-every entry.
+search's constants from the RTL and compare the code for every W from -512
+to 511 with pll_ctrl_gain in Icarus. The table below was printed by
+``make gain-table`` (``python3 benches/pllbench/calibration.py`` on the
+five fits files) on commit c607f2e. The fits are the copies in tests/cases
+of the model's fits of the extracted ring that the sign-off run of b93bd50
+made at tt, slow and fast (fits_b93bd50_tt.txt, fits_b93bd50_slow.txt and
+fits_b93bd50_fast.txt) and that the model bench made on 58fd0db at the
+slow-cold and fast-hot crossings (fits_58fd0db_slow_cold.txt and
+fits_58fd0db_fast_hot.txt). The band is the one that the search chooses,
+which is also the nearest band at vcal for every entry.
 
 .. list-table::
    :header-rows: 1
@@ -349,77 +358,158 @@ every entry.
      - N
      - Band
      - D
+     - W
      - Code
      - g
    * - tt
      - 16, 20, 24
      - 14, 9, 5
      - 46, 43, 43
+     - 86, 73, 75
      - 6, 7, 7
      - 1.082, 1.096, 1.071
    * - slow
      - 16, 20, 24
      - 9, 5, 1
      - 39, 38, 36
-     - 7, 8, 8
-     - 1.252, 1.071, 1.332
+     - 69, 62, 66
+     - 7, 8, 7
+     - 1.252, 1.071, 1.140
    * - fast
      - 16, 20, 24
      - 22, 15, 10
      - 50, 50, 48
-     - 6, 6, 6
-     - 1.116, 1.108, 1.081
+     - 92, 92, 86
+     - 5, 5, 6
+     - 0.926, 0.920, 1.081
+   * - slow-cold
+     - 16, 20, 24
+     - 8, 3, 0
+     - 43, 43, 41
+     - 75, 83, 79
+     - 7, 6, 6
+     - 1.075, 1.285, 1.238
+   * - fast-hot
+     - 16, 20, 24
+     - 19, 12, 8
+     - 43, 44, 43
+     - 75, 80, 73
+     - 7, 6, 7
+     - 1.098, 1.181, 1.079
 
 g is taken with the fitted curve's slope at the lock voltage and the mean of
-the code's fitted up and down currents. It lies between 1.07 and 1.33,
-inside the usable 0.9 to 1.4, with a geometric mean of 1.13. The codes step
-by 14 to 17 % here, which sets most of the spread. A constant nearer 1.15
-on average is not available, because from 293 on slow N = 16 takes code 8
-and reaches 1.46. The logic bench's cases extracted_tt_20,
-extracted_slow_24 and extracted_fast_16 calibrate on the same fits, and
-every one of their calibrations equals the table's at 0, 250 and 500 ps. On
-the straight-line fits of tests/cases, whose secant equals the slope, the
-rule gives g from 0.97 to 1.17.
+the code's fitted up and down currents. It lies between 0.920 and 1.285,
+inside the usable 0.9 to 1.4, with a geometric mean of 1.10. The codes
+step by 14 to 20 % here, which sets most of the spread. The plain difference
+with CAL_GAIN = 289, the rule of 5bef2a1, chose one code more at slow
+N = 24, fast N = 16 and 20, slow-cold N = 20 and 24 and fast-hot N = 20,
+and gave g of 1.489 and 1.434 at slow-cold N = 20 and 24. The
+logic bench's cases extracted_tt_20, extracted_slow_24 and
+extracted_fast_16 calibrate on the fits of b93bd50, and every one of their
+calibrations equals the table's at 0, 250 and 500 ps (logic bench on
+c607f2e and 9ac041d). On the straight-line fits of tests/cases, whose weighted secant
+equals the slope, the rule gives g from 0.78 to 1.05, because it expects
+the ring's curve.
 
-The model bench was run at the ends of each corner's temperature range on
-24a5a5e (``signoff sim signoff/pll.toml model --corner slow --at temp=-40``,
-``--corner fast --at temp=125 --at vdd=1.71``, and the corners' own 125 and
--40 degrees), with the logic's cold search and calibration on each run's
-fits. The slow corner runs at 125 degrees and the fast one at -40. The
-model's g with the codes the logic chose at the same temperature is:
+The model bench runs the logic's cold search and calibration on each run's
+fits and reports g with the codes the logic chose. It was run at tt, slow
+and fast and at the slow-cold and fast-hot crossings, on 24a5a5e with the plain difference and on c607f2e with the weighted sum
+(``signoff sim signoff/pll.toml model --corner tt,slow,fast -j 3``,
+``--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at
+vdd=1.71``). The slow corner runs at 125 degrees and the fast one at -40.
+The tt row of 24a5a5e is the CI run of 1fcaf85, whose rule was the same.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - g at N = 16 / 20 / 24
-     - Phase margin (degrees)
-   * - ss, 1.71 V, -40 C (slow-cold crossing)
-     - 1.075 / 1.489 / 1.434
-     - 61.6 / 57.0 / 57.6
+     - g at N = 16 / 20 / 24, plain difference
+     - g at N = 16 / 20 / 24, weighted sum
+     - Phase margin, weighted sum (degrees)
+   * - tt, 1.8 V
+     - 1.08 / 1.10 / 1.07
+     - 1.082 / 1.096 / 1.070
+     - 61.7 / 61.7 / 61.8
    * - ss, 1.71 V, 125 C (slow)
      - 1.252 / 1.071 / 1.332
-     - 59.2 / 61.3 / 58.3
+     - 1.252 / 1.071 / 1.140
+     - 59.2 / 61.3 / 60.6
    * - ff, 1.89 V, -40 C (fast)
      - 1.116 / 1.108 / 1.081
-     - 60.7 / 60.7 / 60.8
+     - 0.926 / 0.920 / 1.081
+     - 60.9 / 60.9 / 60.8
+   * - ss, 1.71 V, -40 C (slow-cold crossing)
+     - 1.075 / 1.489 / 1.434
+     - 1.075 / 1.285 / 1.238
+     - 61.6 / 59.4 / 59.9
    * - ff, 1.71 V, 125 C (fast-hot crossing)
      - 1.098 / 1.375 / 1.079
-     - 61.2 / 59.7 / 61.2
+     - 1.098 / 1.181 / 1.079
+     - 61.2 / 60.8 / 61.2
 
-At the slow-cold crossing the secant of N = 20 and 24 reads low, and g
-passes 1.4 there, though the margins stay over 55 degrees. A loop searched
-at one temperature end and run at the other keeps its band and code while
-vctrl moves. g for the band and code chosen at one end, taken on the fits
-of the other end at the lock voltage (inside the window in every case),
-is 1.311 / 1.542 / 1.417 for slow searched cold and run hot, 0.838 /
-0.763 / 1.127 for slow searched hot and run cold, 0.560 / 0.558 / 0.547 for
-fast searched cold and run hot and 1.735 / 1.753 / 1.701 for fast searched
-hot and run cold. That is a shift of about two times at fast, where the
-plan expected 1.37. The loop equations on the plan's filter give 61.6
-degrees at g = 0.55 and 55.5 degrees at g = 1.75. The figures come from the
-model bench's own figures and from benches/pllbench/calibration.py's
-loop_gain on the fits files of these runs, which are not committed.
+On c607f2e every row of these runs was met except the stretch figures of
+relock (1 us, which gate nothing) at slow and at the slow-cold crossing.
+Relock after standby at slow rose from
+0.81 us in the CI run of 1fcaf85 to 1.05 us, because N = 24 now runs there
+on code 7 (g 1.14) where code 8 gave 1.33. Its worst case is the wake after
+50 ms of standby, with 0.23 us of preset, 0.45 us acquiring and 0.37 us of
+lock count. At the slow-cold crossing, relock after standby and after a
+rate change went from 1.01 and 1.05 us to 1.09 and 1.11 us, over the
+stretch figure before and after, and at the fast-hot crossing from 0.73
+and 0.77 us to 0.79 and 0.83 us. The steps at g = 0.9 and 1.4 settle in
+37 and 27, 40 and 28, and 33 and 25 cycles at tt, slow and fast, as
+before, and the jitter estimate rose from 5.21 to 5.62 ps at slow and from
+5.81 to 6.34 ps at the slow-cold crossing with the lower g at N = 24.
+
+A loop searched at one temperature end and run at the other keeps its band
+and code while vctrl moves. The table gives g for the band and code chosen
+at one end, taken with the loop_gain of benches/pllbench/calibration.py on
+the fits of the other end at the lock voltage, which lies inside the window
+in every case. The slow rows use fits_58fd0db_slow_cold.txt and
+fits_b93bd50_slow.txt of tests/cases, which reproduce the figures of the
+24a5a5e runs for the plain difference. The fast rows are those of 24a5a5e,
+whose fits at ff, 1.89 V, 125 C are not committed. The model bench on
+c607f2e at that condition stopped in its bias fit (Design failures, Control
+logic), so the fast rows were not recomputed. Fast N = 16 and 20 now take
+code 5 at -40 C where the plain difference took 6, which scales their g
+run hot by the ratio of the code currents (0.83) to about 0.46.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Searched, run
+     - g at N = 16 / 20 / 24, plain difference
+     - g at N = 16 / 20 / 24, weighted sum
+   * - slow, -40 C, 125 C
+     - 1.311 / 1.542 / 1.417
+     - 1.311 / 1.329 / 1.222
+   * - slow, 125 C, -40 C
+     - 0.838 / 0.763 / 1.127
+     - 0.838 / 0.763 / 0.966
+   * - fast, -40 C, 125 C
+     - 0.560 / 0.558 / 0.547
+     - not run (about 0.46 / 0.46 / 0.547)
+   * - fast, 125 C, -40 C
+     - 1.735 / 1.753 / 1.701
+     - not run
+
+That is a shift of about two times at fast, where the plan expected 1.37.
+The loop equations on the plan's filter give 60.0 degrees at g = 0.46 and
+55.5 degrees at g = 1.75, so the margin holds across the swap, but the
+settling there lies outside the g of 0.9 to 1.4 that rows
+model_settling_low_gain and model_settling_high_gain cover. This shift is a
+characteristic of the calibration and is not judged by a row.
+
+The logic has no temperature input, and it calibrates again on two paths.
+Writing 1 to the restart bit (bit 3 of the control register) searches and
+calibrates all three ratios at the present temperature and then acquires
+the requested ratio, about 1730 cycles (35 us) with the loop unlocked
+(logic bench case restart_write). A loss of lock searches and calibrates
+the running ratio again. Tracking moves the band codes only, so a pump code
+otherwise holds from its last calibration. An integrator whose die
+temperature can move by a large part of its range while the PHY runs should
+write restart after such a change, at a time when the PHY can spare the
+relock, for example in a training or refresh interval.
 
 Parameters
 ----------
@@ -521,7 +611,7 @@ writes.
      - pass
    * - gain_low
      - gain_low
-     - every band's slope cut to a quarter about vcal, so that D is 12 to 14
+     - every band's slope cut to a quarter about vcal, so that W is 22 to 28
        and needs a code above 15. cal_fail set, code 15 for all three
        ratios, loop closed
      - pass
@@ -580,6 +670,13 @@ writes.
        only at the next restart, ratio and standby from the control
        register
      - pass
+   * - restart_write
+     - tt
+     - restart written to the control register while locked at N = 24, a
+       new search and calibration of all three ratios, cal_fail low, the
+       nearest band for each, lock within 2500 cycles
+     - pass, relock 1725 to 1727 cycles after the write (logic bench on
+       9ac041d)
    * - mid_search_standby, mid_search_rate, mid_search_reset
      - tt
      - standby, a rate change to N = 16 and a reset, each arriving 600
@@ -598,6 +695,12 @@ commit 5bef2a1, on the model, outside sign-off. It printed failures = 0,
 cal_fail_flagged = 1 and unknown_outputs = 0, and the same three figures
 at each of 0, 250 and 500 ps, in 665 s of CPU for the reset test and 84
 case runs. Where a figure differs between the delays, the range is given.
+The logic bench on c607f2e, with the weighted rule (``signoff sim
+signoff/pll.toml logic``), printed the same three figures, in about 650 s of
+one process, and so did the run on 9ac041d with case restart_write added,
+in about 615 s. Every case passed at every delay in both, and the extracted
+cases locked after 2106 to 2121 cycles. Their other counts were not
+compared with the column case by case.
 The sign-off run of ``.ci/run`` has not been made on this logic. Yosys
 (``read_slang`` and ``synth -top pll_ctrl``) synthesised the RTL of commit
 a861d85 to 2715 generic cells, of which 234 are flops, with no warning from

@@ -735,3 +735,51 @@ Gain preset too short at a 100 MHz reference
    benches/logic/run_logic.py`` on 3db73d7, stopped after that failure, and
    ``run_logic.py unreachable`` at the three delays on the change committed
    as 5bef2a1.
+
+Gain over 1.4 at the slow-cold crossing
+   With CAL_GAIN = 289 on the plain difference of the two counts, the model
+   bench gave g of 1.075, 1.489 and 1.434 at N = 16, 20 and 24 at ss,
+   1.71 V, -40 C, and 1.098, 1.375 and 1.079 at ff, 1.71 V, 125 C, on
+   24a5a5e and again on 58fd0db. At -40 C the ring's curve is more sharply
+   peaked (band 0 rises by 950 MHz/V between 0.65 and 0.75 V and by
+   108 MHz/V between 0.45 and 0.55 V), and bands 3 and 0 lock at 0.82 V,
+   below vcal, on the steep side. There the secant from vedge_lo to
+   vedge_hi is 0.71 of the fitted slope at the lock voltage, against 0.78
+   to 1.03 at the corners, so both codes came out one step high. Run:
+   ``signoff sim signoff/pll.toml model --corner slow --at temp=-40`` and
+   ``--corner fast --at temp=125 --at vdd=1.71`` on 58fd0db, whose fits
+   are kept in tests/cases. Three rules were then tried offline on these
+   fits and on those of b93bd50 at tt, slow and fast, fifteen loops in all.
+
+   1. A lower constant on the plain difference. Only CAL_GAIN = 265 and
+      266 (a secant factor of 0.83) hold all fifteen within 0.9 to 1.4, at
+      0.917 to 1.285. Code 6 at fast N = 24 needs 264 or more and code 6
+      at slow-cold N = 24 needs 266 or less, so a count one slip off at
+      either would move a loop out of the range. Not taken. Run:
+      ``python3 benches/pllbench/calibration.py --weights 1 1 --gain 265``
+      on the five fits files of ``make gain-table`` (c607f2e).
+   2. Rounding toward the lower code, with the code thresholds at k - 0.4,
+      k - 0.3 or k - 0.2 in place of k - 0.5, or at the geometric mean of
+      k - 1 and k. The constants that hold the range narrow from 0.9 % wide
+      to 0.7, 0.4 and 0.1 %, and geometric rounding gives 1.1 %, because the
+      spread comes from the secant and not from the rounding. Not taken.
+      Run: a scratch evaluation of the thresholds on the same fits, not
+      kept.
+   3. The count at vedge_hi weighted three times the count at vedge_lo. A
+      band that locks lower gathers more of its count at vedge_hi, so the
+      weighted sum reads its steeper slope. The constants that hold all
+      fifteen span 8.6 % (every integer from 474 to 513), and 493, their
+      geometric centre, gives 0.920 to 1.285. Other weights hold narrower
+      spans: 4.5 % for 5 and 3, 6.0 % for 7 and 1, and 2.3 % for the count
+      at vedge_hi alone. Taken in c607f2e. Run: ``make gain-table``, and
+      the model bench at the slow-cold crossing on c607f2e, which gave
+      1.075, 1.285 and 1.238.
+
+Bias fit stopped at ff, 1.89 V, 125 C
+   The model bench on c607f2e with ``--corner fast --at temp=125`` stopped
+   in its fits. The core current of the bias start run settles by 1.2 us
+   but then ripples by 1.1 % peak to peak over the final 1 us, against the
+   0.2 % flatness that the fit of the start time constant requires. The
+   cause of the ripple was not examined and nothing was changed, so the
+   fast rows of the temperature swap in the control logic document keep
+   the figures of 24a5a5e.

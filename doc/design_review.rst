@@ -380,12 +380,15 @@ Review of the logic, model and corners
      - serious
      - The fallback of the finding, as finding 41 fixes it: pll_ctrl
        measures K of the chosen band by slip counts at vedge_lo and
-       vedge_hi and sets the ratio's pump code for g = 1.15, with a secant
-       factor of 0.91.
+       vedge_hi and sets the ratio's pump code for g = 1.15 from three
+       times the count at vedge_hi less the count at vedge_lo, with a
+       weighted secant factor of 0.775.
      - Logic bench, every calibration and its band checked against the
        Python copy of the search and the rule on the case's fits, with
        three cases on the extracted ring's fits of the sign-off run of
-       b93bd50. g of 1.07 to 1.33 on those fits (``make gain-table``). The
+       b93bd50. g of 0.920 to 1.285 on those fits and on the model bench's
+       fits at the slow-cold and fast-hot crossings (``make gain-table``
+       on c607f2e). The
        model bench prints g and the margin of each ratio with the codes the
        logic chose, under rows loop_gain_min and loop_gain_max.
    * - 31

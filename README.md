@@ -114,7 +114,7 @@ make test    # tests: unit tests, then signoff run on every configuration in sig
 | `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
 | `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
-| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the pump bench, make jitter and make loop still use, and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
+| `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which the pump bench, make jitter and make loop still use, and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 and from the model bench at the slow-cold and fast-hot crossings |
 
 ## Layout of the repository
 
