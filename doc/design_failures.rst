@@ -121,7 +121,10 @@ Bias not flat at the passives crossings
    slope's margin at fast is now under half a point. At slow the slopes are
    102.0 and 103.4 %. The lockwin bench at slow and fast (4c8c5f8, 182 s
    of CPU) gives the same windows as before to the printed digits. The
-   loop and model benches were not run again with this bias.
+   drift bench at slow and fast (4c8c5f8, extracted ring, 576 s of CPU)
+   gives drift_after_run of 0.0074 and 0.0009 % and drift_phase of 0.030
+   and 0.022 ns. The loop and model benches were not run again with this
+   bias.
 
 Threshold-referenced core held by its start-up
    The start-up device was released by vt_gate, which sits near the
