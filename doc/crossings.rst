@@ -201,7 +201,8 @@ sign-off run of ec14384, where the rows range_high_cold, bank_ratio_cold and
 band_top_at_vcal_cold take the figures of range_high, bank_ratio and
 band_top_at_vcal. fast_hot ran with the command above (with ``-j 1``), and
 the passives crossings with ``make crossing-passives BENCH=vco``. Every row
-is met at every crossing.
+is met at every crossing on the schematic. The extracted ring misses
+bank_ratio at slow_passives_low (Cases left open).
 
 .. list-table::
    :header-rows: 1
@@ -435,8 +436,17 @@ headroom at ss, 1.71 V and -40 C (design failures, "Bias not flat at the
 passives crossings"), and the first from equal shares of a core rising 15 %
 and one falling 36 %. With lvt pmos in the threshold core and shares of 72
 and 28 % (4c8c5f8) the figures are 2.57 and 2.02 %. The pump and lockwin
-benches (164a604) and the vco bench (ec14384) at both crossings were run
-with the earlier pll_bias and were not run again.
+benches (164a604) at both crossings were run with the earlier pll_bias and
+were not run again.
+
+The drawn ring at slow_passives_low. The vco bench on the extracted ring
+and banks with the new bias (make crossing-passives BENCH=vco on 4c8c5f8,
+507 s of CPU for both crossings) meets every row at fast_passives_high,
+with band 0 at 1.665 GHz at vcal and a bank ratio of 3.81. At
+slow_passives_low the bank ratio at vcal is 2.64 against 2.9, and 2.641
+with the earlier bias (58fd0db, 184 s of CPU), so the miss comes from the
+drawn wiring at the low capacitor corner, not from the bias. The figures
+of the table above are those of the schematic with estimated wire loads.
 
 pll_pfd at slow_cold. The reset pulses are 309 and 323 ps, against 150 to
 300 ps, while the fast corner gives 171 and 177 ps. At low supply the ss

@@ -306,6 +306,17 @@ Drawn ring slower than its estimate at slow -40 C
    fixed share of the ring current by 9 %, and band 0 at vcal is now
    1.231 GHz there (ring layout document, "Re-centring").
 
+Bank ratio of the drawn ring at slow_passives_low
+   The vco bench at ss, 1.71 V and 125 C with resistors and capacitors low
+   gives a bank ratio at vcal of 2.64 on the extracted ring and banks
+   (make crossing-passives BENCH=vco on 4c8c5f8, and 2.641 on 58fd0db with
+   the earlier bias), against 2.9. The schematic with estimated wire loads
+   gave 3.07 there (ec14384). The drawn wiring adds fixed capacitance on
+   each node that the MIM's low corner does not scale, so the low corner
+   cuts the ratio further than on the schematic. Every other vco row is met
+   at both passives crossings. It is not mended, because a larger bank unit
+   needs the bank redrawn.
+
 Oscillator group over its power budget
    The oscillator group draws 7.93 mW at 1.19 GHz at tt (vco bench,
    extracted ring, sign-off run of ec69b1e) against 4.8 mW for the ring and
