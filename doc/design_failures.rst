@@ -84,9 +84,10 @@ Bias current rising with temperature
    The beta multiplier gave 7.34, 8.64 and 10.33 uA at -40, 27 and 125 C on
    the ss models, because the poly resistor's +0.5e-3 per kelvin does not
    cancel the fall of mobility. An n-diffusion resistor (+1.4e-3 per kelvin)
-   cut the rise to 14 %, still a spread of 6.7 % about the mean. Half of
-   nbias now comes from a threshold-referenced core in weak inversion, whose
-   current falls with temperature. A DC sweep of temperature in the bias
+   cut the rise to 14 %, still a spread of 6.7 % about the mean. A
+   threshold-referenced core in weak inversion, whose current falls with
+   temperature, was added in an equal share (its share is now 28 %, see
+   below). A DC sweep of temperature in the bias
    bench gives a worst deviation from the mean of 3.6 % (tt), 3.7 % (slow)
    and 3.9 % (fast).
 
