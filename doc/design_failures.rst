@@ -84,9 +84,10 @@ Bias current rising with temperature
    The beta multiplier gave 7.34, 8.64 and 10.33 uA at -40, 27 and 125 C on
    the ss models, because the poly resistor's +0.5e-3 per kelvin does not
    cancel the fall of mobility. An n-diffusion resistor (+1.4e-3 per kelvin)
-   cut the rise to 14 %, still a spread of 6.7 % about the mean. Half of
-   nbias now comes from a threshold-referenced core in weak inversion, whose
-   current falls with temperature. A DC sweep of temperature in the bias
+   cut the rise to 14 %, still a spread of 6.7 % about the mean. A
+   threshold-referenced core in weak inversion, whose current falls with
+   temperature, was added in an equal share (its share is now 28 %, see
+   below). A DC sweep of temperature in the bias
    bench gives a worst deviation from the mean of 3.6 % (tt), 3.7 % (slow)
    and 3.9 % (fast).
 
@@ -121,7 +122,10 @@ Bias not flat at the passives crossings
    slope's margin at fast is now under half a point. At slow the slopes are
    102.0 and 103.4 %. The lockwin bench at slow and fast (4c8c5f8, 182 s
    of CPU) gives the same windows as before to the printed digits. The
-   loop and model benches were not run again with this bias.
+   drift bench at slow and fast (4c8c5f8, extracted ring, 576 s of CPU)
+   gives drift_after_run of 0.0074 and 0.0009 % and drift_phase of 0.030
+   and 0.022 ns. The loop and model benches were not run again with this
+   bias.
 
 Threshold-referenced core held by its start-up
    The start-up device was released by vt_gate, which sits near the
@@ -302,6 +306,17 @@ Drawn ring slower than its estimate at slow -40 C
    Both fixed sinks of pll_vtoi were widened to W = 136 um, which raises the
    fixed share of the ring current by 9 %, and band 0 at vcal is now
    1.231 GHz there (ring layout document, "Re-centring").
+
+Bank ratio of the drawn ring at slow_passives_low
+   The vco bench at ss, 1.71 V and 125 C with resistors and capacitors low
+   gives a bank ratio at vcal of 2.64 on the extracted ring and banks
+   (make crossing-passives BENCH=vco on 4c8c5f8, and 2.641 on 58fd0db with
+   the earlier bias), against 2.9. The schematic with estimated wire loads
+   gave 3.07 there (ec14384). The drawn wiring adds fixed capacitance on
+   each node that the MIM's low corner does not scale, so the low corner
+   cuts the ratio further than on the schematic. Every other vco row is met
+   at both passives crossings. It is not mended, because a larger bank unit
+   needs the bank redrawn.
 
 Oscillator group over its power budget
    The oscillator group draws 7.93 mW at 1.19 GHz at tt (vco bench,
