@@ -51,7 +51,7 @@ xb1 fb1 x1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=
 xb2 fb2 x1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for mirror accuracy
 
 * output stage
-xout idle o1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ standard vt puts o1 mid-swing
+xout idle o1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, so o1 stays within both cascodes from ff hot to ss cold
 xsink idle ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 ua standing current
 * the sink is doubled in preset, because a falling step into the 57 pf otherwise drives o1
 * to its ceiling and the output undershoots by 77 mv before it recovers
