@@ -12,8 +12,10 @@ xota_fb fold sense tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 xota_ref pgate half tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xota_fb, matched pair
 xota_load fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias unit
 xota_mir pgate fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xota_load, unity mirror
-xref_sw ref_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ replica of the bit switches
-xref_p sense pgate ref_s vdd sky130_fd_pr__pfet_01v8 w=41.54 l=2 ad=12.05 as=12.05 pd=83.66 ps=83.66 $ 25.7 ua reference, ratio trimmed for 12.5 ua units
+xref_sw_a ref_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ bit switch unit scaled with the reference half
+xref_sw_b ref_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ same as xref_sw_a
+xref_p_a sense pgate ref_s vdd sky130_fd_pr__pfet_01v8 w=20.77 l=2 ad=6.023 as=6.023 pd=42.12 ps=42.12 $ two source units, 25.7 ua, ratio trimmed for 12.5 ua units
+xref_p_b sense pgate ref_s vdd sky130_fd_pr__pfet_01v8 w=20.77 l=2 ad=6.023 as=6.023 pd=42.12 ps=42.12 $ same as xref_p_a
 xrref1 sense rref1 vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor unit
 xrref2 rref1 rref2 vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor unit
 xrref3 rref2 rref3 vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor unit
@@ -21,36 +23,86 @@ xrref4 rref3 rref4 vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor 
 xrref5 rref4 vss vss sky130_fd_pr__res_high_po_1p41 l=29.19 $ filter resistor unit
 
 * sink reference
-xcopy_sw copy_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ same as xref_sw
-xcopy_p ngate pgate copy_s vdd sky130_fd_pr__pfet_01v8 w=41.54 l=2 ad=12.05 as=12.05 pd=83.66 ps=83.66 $ same as xref_p
-xnref ngate ngate nref_s vss sky130_fd_pr__nfet_01v8 w=21.37 l=4 ad=6.197 as=6.197 pd=43.32 ps=43.32 $ 1.5 % over the up and down match at vcal, which centres the down slope over the corners
-xnref_sw nref_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0685 l=0.15 ad=0.3099 as=0.3099 pd=2.717 ps=2.717 $ replica of the bit switches
+xcopy_sw_a copy_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ bit switch unit scaled with the reference half
+xcopy_sw_b copy_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.077 l=0.15 ad=0.6023 as=0.6023 pd=4.734 ps=4.734 $ same as xcopy_sw_a
+xcopy_p_a ngate pgate copy_s vdd sky130_fd_pr__pfet_01v8 w=20.77 l=2 ad=6.023 as=6.023 pd=42.12 ps=42.12 $ same as xref_p_a
+xcopy_p_b ngate pgate copy_s vdd sky130_fd_pr__pfet_01v8 w=20.77 l=2 ad=6.023 as=6.023 pd=42.12 ps=42.12 $ same as xcopy_p_a
+xnref_a ngate ngate nref_s vss sky130_fd_pr__nfet_01v8 w=10.53 l=4 ad=3.054 as=3.054 pd=21.64 ps=21.64 $ two sink units, 0.7 % over the up and down match at vcal at tt, which keeps the down slope at slow under 105 %
+xnref_b ngate ngate nref_s vss sky130_fd_pr__nfet_01v8 w=10.53 l=4 ad=3.054 as=3.054 pd=21.64 ps=21.64 $ same as xnref_a
+xnref_sw_a nref_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.3162 l=0.15 ad=0.3817 as=0.3817 pd=3.212 ps=3.212 $ bit switch unit scaled with the reference half
+xnref_sw_b nref_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.3162 l=0.15 ad=0.3817 as=0.3817 pd=3.212 ps=3.212 $ same as xnref_sw_a
 
 * current bits
+* every bit is built from the same source, sink and switch units, because devices of
+* different widths fall in different model bins and bit 0 alone then ran 3 % weak
 xbit0_nand icp0 en vss vss vdd vdd off0 sky130_fd_sc_hd__nand2_1 $ static bit gate, smallest cell
 xbit0_inv off0 vss vss vdd vdd on0 sky130_fd_sc_hd__inv_1 $ static bit gate, smallest cell
-xsrc0_sw src0_s off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same drop in every bit
-xsrc0 src pgate src0_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit of 12.5 ua
-xsnk0 snk ngate snk0_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit of 12.5 ua
-xsnk0_sw snk0_s on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same drop in every bit
+xsrc0_sw src0_s off0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit switch, one per source unit
+xsrc0 src pgate src0_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ source unit of 12.5 ua
+xsnk0 snk ngate snk0_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sink unit of 12.5 ua
+xsnk0_sw snk0_s on0 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, one per sink unit
 xbit1_nand icp1 en vss vss vdd vdd off1 sky130_fd_sc_hd__nand2_1 $ static bit gate, smallest cell
 xbit1_inv off1 vss vss vdd vdd on1 sky130_fd_sc_hd__inv_1 $ static bit gate, smallest cell
-xsrc1_sw src1_s off1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the bit, same drop
-xsrc1 src pgate src1_s vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two units of 12.5 ua
-xsnk1 snk ngate snk1_s vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two units of 12.5 ua
-xsnk1_sw snk1_s on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the bit, same drop
+xsrc1_swa src1_s off1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc1_swb src1_s off1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc1a src pgate src1_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc1b src pgate src1_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsnk1a snk ngate snk1_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk1b snk ngate snk1_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk1_swa snk1_s on1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk1_swb snk1_s on1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
 xbit2_nand icp2 en vss vss vdd vdd off2 sky130_fd_sc_hd__nand2_1 $ static bit gate, smallest cell
 xbit2_inv off2 vss vss vdd vdd on2 sky130_fd_sc_hd__inv_1 $ static bit gate, smallest cell
-xsrc2_sw src2_s off2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the bit, same drop
-xsrc2 src pgate src2_s vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ four units of 12.5 ua
-xsnk2 snk ngate snk2_s vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units of 12.5 ua
-xsnk2_sw snk2_s on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the bit, same drop
+xsrc2_swa src2_s off2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc2_swb src2_s off2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc2_swc src2_s off2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc2_swd src2_s off2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc2a src pgate src2_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc2b src pgate src2_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc2c src pgate src2_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc2d src pgate src2_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsnk2a snk ngate snk2_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk2b snk ngate snk2_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk2c snk ngate snk2_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk2d snk ngate snk2_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk2_swa snk2_s on2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk2_swb snk2_s on2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk2_swc snk2_s on2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk2_swd snk2_s on2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
 xbit3_nand icp3 en vss vss vdd vdd off3 sky130_fd_sc_hd__nand2_1 $ static bit gate, smallest cell
 xbit3_inv off3 vss vss vdd vdd on3 sky130_fd_sc_hd__inv_1 $ static bit gate, smallest cell
-xsrc3_sw src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ scaled with the bit, same drop
-xsrc3 src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ eight units of 12.5 ua
-xsnk3 snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ eight units of 12.5 ua
-xsnk3_sw snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the bit, same drop
+xsrc3_swa src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swb src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swc src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swd src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swe src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swf src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swg src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3_swh src3_s off3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xsrc0_sw
+xsrc3a src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3b src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3c src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3d src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3e src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3f src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3g src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsrc3h src pgate src3_s vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xsrc0
+xsnk3a snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3b snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3c snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3d snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3e snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3f snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3g snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3h snk ngate snk3_s vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xsnk0
+xsnk3_swa snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swb snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swc snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swd snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swe snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swf snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swg snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
+xsnk3_swh snk3_s on3 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as xsnk0_sw
 
 * steering
 * local inverters give the switches sharp edges, because slow edges from the detector leave both
