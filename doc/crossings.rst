@@ -324,52 +324,52 @@ runs 2.5 and 3.5 GHz at every corner).
      - slow_passives_low
    * - cp_amp offset, largest over the window (mV)
      - 10
-     - 0.12
-     - 16.4 miss (at 0.45 V)
-     - 1.35
-     - 1.91
+     - 0.85
+     - 0.76
+     - 0.02
+     - 0.19
    * - cp_amp offset at 0.9 V (mV)
      - 10
-     - -0.07
-     - 4.47
-     - 0.48
-     - 0.75
+     - -0.37
+     - 0.33
+     - 0.01
+     - 0.10
    * - cp_amp preset error on the low tap (mV)
      - 5
-     - under 5
-     - 7.2 miss
-     - under 5
-     - under 5
+     - 1.30
+     - 0.61
+     - 0.30
+     - 1.23
    * - cp_amp slowest preset step to 5 mV (ns)
      - 160
-     - 149
-     - low tap never within 5 mV
-     - 93
-     - 137
+     - 144
+     - 141
+     - 94
+     - 143
    * - cp_amp recovery after a pump pulse (ns)
      - 20
-     - 10.9
-     - 10.6
-     - 7.0
-     - 10.4
+     - 16.3
+     - 12.6
+     - 7.3
+     - 12.8
    * - cp_match mismatch, codes 1 / 8 / 15 (%)
      - 2
-     - 5.72 / 1.79 / 1.59
-     - 6.13 / 1.15 / 1.35
-     - 3.93 / 1.16 / 1.26
-     - 6.10 / 1.68 / 2.03
+     - 2.06 miss / 1.50 / 1.29
+     - 3.50 miss / 1.71 / 1.49
+     - 1.43 / 1.25 / 1.12
+     - 2.01 miss / 1.63 / 1.44
    * - cp_match deviation near vcal (%)
      - 5
-     - 0.49
-     - 0.52
-     - 0.65
-     - 1.18
+     - 0.57
+     - 0.58
+     - 0.74
+     - 0.90
    * - cp_match deviation over the window (%)
      - 10
-     - 2.96
-     - 3.94
-     - 1.87
-     - 9.61
+     - 2.11
+     - 3.23
+     - 2.10
+     - 7.49
    * - vmon offset, low / high comparator (mV)
      - 20
      - 4.26 / 1.66
@@ -413,16 +413,21 @@ runs 2.5 and 3.5 GHz at every corner).
      - 1.000
      - no fb edge
 
-For comparison, at tt, slow and fast the cp_amp offset is at most 1.17,
-1.91 and 1.35 mV, every preset step lands within 5 mV, and cp_match gives
-5.10, 5.83 and 4.02 % on code 1 and a deviation over the window of 1.44,
-2.55 and 1.70 %.
+The cp_amp rows come from the amplifier of b2a0589 and the cp_match rows
+from the pump of 89e3feb, run by the same make targets as the other decks.
+The recovery figure at slow_cold is set by the deck's last pump pulse,
+which moves idle by only 12 uV there, and the pulses that move it by 6 to
+12 mV recover within 9 ns. For comparison, at tt, slow and fast the cp_amp
+offset is at most 0.015, 0.19 and 0.02 mV, every preset step lands within
+5 mV, and cp_match gives 1.69, 1.92 and 1.53 % on code 1 and a deviation
+over the window of 1.65, 2.14 and 1.94 %.
 
 Cases left open
 ---------------
 
-Nothing was mended. Every case below stands in signoff/pending with its
-figure.
+The amplifier's offset at fast_hot was mended (Design failures, Amplifier
+and monitor), and the pump's mismatch at the corners (Design failures,
+Pump). Every other case below stands in signoff/pending with its figure.
 
 pll_bias at both passives crossings. The nbias current over -40 to 125 C
 deviates 5.22 % from its mean at fast_passives_high (falling with
@@ -455,17 +460,11 @@ temp = -40. That bench gives 307.1 and 325.6 ps there
 (``signoff sim signoff/pll.toml pfd --corner slow``, schematic), and both
 rows stand in signoff/pending.
 
-pll_cp_amp at fast_hot. The amplifier holds idle 16.4 mV above vctrl at
-0.45 V and 4.5 mV above it at 0.9 V, against 10 mV, and its preset ends
-7.2 mV off the low tap, so the deck fails its own 5 mV check. Runs of the same
-deck with the header's temperature and supply edited put the cause at ff and
-125 C, not at the lower supply: at ff the largest offset is 0.72 mV at -40 C
-and 1.71 V, 1.86 mV at 27 C and 1.71 V, and 21.6 mV at 125 C and 1.89 V. With
-the deck's pump switches removed from idle it is still 15.9 mV, so it comes
-from the amplifier itself and not from leakage of its load. The cause inside
-the amplifier was not located, so it was not mended. The pump bench at
-fast_hot, which ran the amplifier at the single-tail group's lock voltage of
-0.868 V, keeps both slopes within 1 % of the pump current.
+pll_cp_amp at fast_hot. The amplifier held idle 16.4 mV above vctrl at
+0.45 V and its preset ended 7.2 mV off the low tap, because its output
+pmos worked in weak inversion at ff and 125 C and pushed o1 above the range
+of the output-side cascode. The output pmos now runs in moderate inversion,
+and the deck gives 0.76 mV and 0.61 mV there on b2a0589.
 
 Divider deck on ss transistors. The divider deck's 3.5 GHz chain gives no fb
 edge at slow_cold and slow_passives_low, and the deck fails. It fails the
@@ -478,10 +477,13 @@ slow_passives_low over the control window (vco bench, ec14384), and the
 was not measured there. The deck runs both chains at every corner, so its
 failure at ss is listed in signoff/pending.
 
-pll_cp mismatch. Code 1 stays between 3.9 and 6.1 % at every crossing, as at
-the corners, and code 15 reaches 2.03 % at slow_passives_low. The pump
-current deviates 9.61 % over the window there, inside its 10 %. These add
-crossing figures to the mismatch budget row that is already pending.
+pll_cp mismatch. With every bit built from equal units (89e3feb), codes 8
+and 15 stay under 2 % at every crossing. Code 1 reaches 3.50 % at fast_hot,
+2.06 % at slow_cold and 2.01 % at slow_passives_low. The gain calibration
+can't choose code 1 (Control logic, Gain calibration), but the pump code
+registers are writable, so the case stands in signoff/pending. The pump
+current deviates 7.49 % over the window at slow_passives_low, inside its
+10 %.
 
 Not run at the crossings: the loop bench (the whole transistor loop is not a
 shortest bench), the jitter budget, mismatch samples of the pump bench, and
@@ -523,16 +525,16 @@ run folder took 200 s of wall time on a fully loaded machine:
      - 538
      - 750
      - 779
-   * - cp_amp deck
-     - 62
-     - 70
-     - 68
-     - 63
-   * - cp_match deck
-     - 6
-     - 10
-     - 6
-     - 8
+   * - cp_amp deck (b2a0589)
+     - 76
+     - 75
+     - 74
+     - 67
+   * - cp_match deck (89e3feb)
+     - 64
+     - 32
+     - 50
+     - 52
    * - vmon deck
      - 576
      - 638

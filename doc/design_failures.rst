@@ -353,6 +353,52 @@ Down slope of 105.08 % at the slow corner
    about 1.5 points. The pump bench (without mismatch samples) then read
    101.5 % at tt, 103.4 % at slow and 96.7 % at fast.
 
+Up/down mismatch of 2 to 6.5 % at every code
+   make cp-match-check on 58fd0db gave 6.53 / 2.79 / 2.85 % at codes 1, 8
+   and 15 at tt, against 2 %, and a DC sweep of all fifteen codes at vcal
+   +/- 0.2 V (a deck outside the project, same sources as cp_match) gave
+   2.6 to 6.5 % at tt, with every odd code worse than its even neighbours.
+   Two causes were found in the operating points. The bits were single
+   devices of 10 to 80 um (sinks) and 20 to 160 um (sources) with switches
+   of 0.5 to 8 um, and these widths fall in different bins of the kit's
+   models, so bit 0's sink ran about 3 % weak against the others. The sink
+   reference was also 1.5 % over the match, which put codes 6 to 15 near
+   -2.2 % at vcal before the window added its 0.7 %. Every bit is now built
+   from equal units (a 20/2 um source, a 10/4 um sink, a 2 um pmos and a
+   1.25 um nmos switch per 12.5 uA), and the references are two units each.
+   The switches are also wider, which halves their drop. Two trims of the
+   sink reference were tried in the same sweep:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sink reference half
+        - tt, worst code (%)
+        - slow, worst code (%)
+        - fast, worst code (%)
+      * - 10.685 um, the old 1.5 % over the match
+        - 3.13 (code 1)
+        - not run
+        - not run
+      * - 10.58 um
+        - 2.16 (code 1)
+        - 2.39 (code 1)
+        - 2.00 (code 1)
+      * - 10.53 um, as landed
+        - 1.69 (code 1)
+        - 1.92 (code 1)
+        - 1.53 (code 1)
+
+   Codes 2 to 15, which the gain calibration can choose, stay at or under
+   1.79 % at the three corners. make cp-match-check on 89e3feb gives
+   1.69 / 1.43 / 1.31 % (tt), 1.92 / 1.54 / 1.42 % (slow) and
+   1.53 / 1.30 / 1.16 % (fast) at codes 1, 8 and 15. The down current sits
+   0.7 % under the up current at vcal at tt, against 2.2 % before, so every
+   down slope rises by about 1.5 points. The pump bench (signoff sim
+   signoff/pll.toml pump --samples 0 on 89e3feb) reads 99.9 / 101.4 % at
+   tt, 102.6 / 103.0 % at slow and 99.1 / 98.9 % at fast (up / down), with
+   spurs of -74.7, -82.5 and -89.7 dBc.
+
 Amplifier and monitor
 ---------------------
 
@@ -365,6 +411,28 @@ Output device pushed the cascode into triode
    An lvt output pmos put the first stage's output at 1.36 V and the offset
    at 2.7 mV. A regular-threshold output device centres that node and the
    offset falls to 0.45 mV.
+
+Output device in weak inversion at the fast-hot crossing
+   At ff, 1.71 V and 125 C the amplifier held idle 16.4 mV above vctrl at
+   0.45 V and 4.4 mV above it at 0.9 V, and the preset ended 7.2 mV off the
+   low tap (cp_amp deck at fast_hot on 58fd0db). The output pmos (W = 40 um,
+   L = 0.15 um) carried its 83 uA in weak inversion with 0.36 V of gate
+   drive there, so o1 stood at 1.35 V. The output-side pmos cascode leaves
+   saturation above about 1.03 V, and the operating point showed xc2 with
+   0.09 V across it against a vdsat of 0.40 V. xs2 then ran at 0.27 V
+   against 0.42 V on xs1 and carried 3.1 uA less, which the input pairs'
+   0.23 mS turned into most of the offset, and the DC loop gain fell to
+   44 dB against 73 dB at tt. The short pmos loses threshold with heat, so
+   the offset grew with temperature. The output pmos is now W = 20 um,
+   L = 0.25 um, in moderate inversion. o1 then lies between 0.49 V (ss,
+   -40 C) and 0.87 V (ff, 125 C), inside both cascodes over the window, and
+   the unity-gain loop's phase margin at 0.9 V at the slow-cold crossing
+   rose from 49.8 to 57.0 degrees (AC runs outside the project's decks).
+   make cp-amp-check on b2a0589 gives 0.76 mV at fast_hot and 0.015 mV at
+   tt, and every preset step ends within 5 mV of its tap (0.61 mV on the low
+   tap at fast_hot). The pump bench (signoff sim signoff/pll.toml pump
+   --samples 0 on b2a0589) reads 99.4 / 99.8 % at tt, 102.3 / 102.7 % at
+   slow and 99.0 / 96.9 % at fast (up / down).
 
 Preset boost leg
    A 400 uA sink switched on nbias gave an 80 mV bump on idle when preset
