@@ -397,7 +397,9 @@ Up/down mismatch of 2 to 6.5 % at every code
    down slope rises by about 1.5 points. The pump bench (signoff sim
    signoff/pll.toml pump --samples 0 on 89e3feb) reads 99.9 / 101.4 % at
    tt, 102.6 / 103.0 % at slow and 99.1 / 98.9 % at fast (up / down), with
-   spurs of -74.7, -82.5 and -89.7 dBc.
+   spurs of -74.7, -82.5 and -89.7 dBc. With its eight mismatch samples at
+   tt (signoff sim signoff/pll.toml pump --corner tt -j 2 on 89e3feb) the
+   static error is at most 22.2 ps.
 
 Amplifier and monitor
 ---------------------
