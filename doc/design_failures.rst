@@ -458,7 +458,12 @@ Pump slope above 100 % from switching gaps
    switch drivers with en through nand2 and nor2 widened the gap and gave
    107.6 and 114.2 % at slow, so that version was dropped. The off-state
    leakage fix waits for a steering design that is not sensitive to the idle
-   path.
+   path. A DC run of the pump of 89e3feb with en low, idle at vdd and out
+   at 0.9 V (a deck outside the project) puts src and snk at vdd through
+   the idle switches, and the current into out then passes the two off
+   pmos switches, xup_out and xdn_out_p, each at L = 0.15 um with 0.8 V
+   across it and no gate drive: 2.35 and 1.99 nA at slow, and 64.5 and
+   40.8 nA at the fast-hot crossing.
 
 
 Closed loop
