@@ -17,8 +17,9 @@ xvt_mirror vt_drain pvt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 xvt_sense vt_drain vt_gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion, falls with temperature
 xvt_follow pvt vt_drain vt_gate vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide to keep vt_drain below vdd - 0.35 v
 xvt_res vt_gate vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ 0.5 v of vgs over 88 kohm
-* the follower loop rings without a dominant pole on vt_drain
-xvt_comp vt_drain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, four times the smallest that holds at tt
+* The follower loop rings without a dominant pole on vt_drain. With the lvt pmos, 0.8 pf left a
+* steady 8 mhz oscillation at tt and ff, and 1 pf still rang for about 1 us at ff, 1.89 v and 125 c.
+xvt_comp vt_drain vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ 1.6 pf, rings out within 0.4 us at ff, 1.89 v and 125 c
 
 * output units
 * The shares are 72 and 28 % at tt, because the threshold core falls about 2.4 times as

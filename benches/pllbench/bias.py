@@ -58,13 +58,15 @@ def temperature_deck(c, name):
     A dc sweep of temperature solves every point by gmin or source stepping, and in one
     run at the fast corner it landed on a point 23 % low between two normal ones, so each
     temperature is taken from a real start-up instead.
+    The step is held at 2 ns, because with gear at a 20 ns step an 8 MHz oscillation of the
+    threshold core damped out and the start-up read as flat.
     """
     supply = "pwl(0 0 %g {vdd})" % START_RAMP
     circuit = bench_circuit(dict(supply=supply, start="pwl(0 0 %g {vdd})" % START_RAMP))
     control = [ngspice.CONTROL_HEAD, "option method=gear"]
     for index, temp in enumerate(TEMPERATURES):
         control += ["option temp=%g" % temp, "save %s" % DIODE_CURRENT,
-                    "tran 2n %g 0 20n" % START_TIME,
+                    "tran 2n %g 0 2n" % START_TIME,
                     "wrdata %s_%d.txt %s" % (name, index, DIODE_CURRENT), "destroy all"]
     control += ["quit", ".endc"]
     return "\n".join(["* bias over temperature", _includes(c), circuit] + control + [".end", ""])
