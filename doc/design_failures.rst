@@ -134,6 +134,8 @@ Threshold-referenced core ringing
    0.31 and 0.55 V, and the bias bench saw the diode current move by 40 %.
    0.2 pF on vt_drain stops it at tt. 0.8 pF of MIM is fitted, and the same
    run holds still at tt, slow, fast and the slow-cold crossing.
+   With the lvt pmos of 4c8c5f8 0.8 pF no longer held, and 1.6 pF is now
+   fitted (Bias fit stopped at ff, 1.89 V, 125 C).
 
 Wrong DC solution in the V-I converter
    At ss, 1.71 V and -40 C the operating point put sb at 79 V and psum
@@ -933,10 +935,58 @@ Gain over 1.4 at the slow-cold crossing
       1.075, 1.285 and 1.238.
 
 Bias fit stopped at ff, 1.89 V, 125 C
-   The model bench on c607f2e with ``--corner fast --at temp=125`` stopped
-   in its fits. The core current of the bias start run settles by 1.2 us
-   but then ripples by 1.1 % peak to peak over the final 1 us, against the
-   0.2 % flatness that the fit of the start time constant requires. The
-   cause of the ripple was not examined and nothing was changed, so the
-   fast rows of the temperature swap in the control logic document keep
-   the figures of 24a5a5e.
+   The model bench with ``--corner fast --at temp=125`` stopped in its fits
+   on c607f2e and again on db7be2d. Over the final 1 us of the bias start
+   run (a 6 us start-up at a 3 ns step) the core current moved by 1.1 %
+   peak to peak on c607f2e and by 2.8 % on db7be2d, where the fit allows
+   0.2 % from the mean. The waveform shows a steady oscillation of the
+   threshold-referenced core, near 9 MHz on c607f2e and 8 MHz on db7be2d,
+   with pvt swinging between 1.34 and 1.62 V and vt_gate between 0.26 and
+   0.39 V. At a 0.25 ns step the amplitude is the same, so the step is not
+   the cause. The 0.8 pF on vt_drain was sized on the regular pmos core at
+   tt. With the lvt pmos the same start run also oscillates at tt (0.56 %
+   peak to peak), at fast (6.3 %), at ff, 1.89 V and 27 C (5.4 %) and at
+   the fast-hot crossing (1.7 %), so the model bench's fits on db7be2d would
+   stop there as well. The bias bench did not see it, because its starts
+   over temperature ran at a 20 ns step, where gear damped the oscillation
+   out.
+
+   xvt_comp is now 1.6 pF. At ff, 1.89 V and 125 C, 1.0 pF still rang for
+   about 1 us and 1.2 pF for about 0.6 us, while with 1.6 pF pvt is within
+   2 mV of its final value 0.4 us after the ramp. The nbias current reaches
+   1 % of its final value at 1.8 us with each of them. With 1.6 pF the start
+   run is flat to 0.002 % at tt, slow, fast, the fast-hot crossing and ff,
+   1.89 V at 27 and 125 C. The bias bench's starts over temperature now
+   hold a 2 ns step. At that step the bench fails its final-value check at
+   fast with 0.8 pF and passes with 1.6 pF.
+
+   At the slow-cold crossing the start run's current still rises by 0.39 %
+   over its final 1 us (0.22 % from the mean) with either capacitor. This
+   is a slow settling and not an oscillation, and the model bench was not
+   run there.
+
+   Runs. The start runs above are the fit's own deck
+   (benches/pllbench/fits.py, bias_deck) run from a scratch script on the
+   model run's header, with pll_bias and the step swapped, schematic, not
+   kept. ``signoff sim signoff/pll.toml bias --corner tt,slow,fast`` gives
+   the same rows before and after the change, schematic. Each cell gives
+   tt, slow and fast, and nbias_settle_cold is at slow and -40 C.
+
+   ==========================  ====================  ====================
+   Row                         db7be2d, 20 ns        f96d6e4, 2 ns
+   ==========================  ====================  ====================
+   bias_flat (%)               1.27, 1.10, 1.40      1.27, 1.10, 1.40
+   bias_startup (ns)           1380, 1790, 1106      1388, 1781, 1104
+   nbias_settle (%)            0.025, 0.007, 0.033   0.025, 0.007, 0.033
+   nbias_settle_cold (%)       0.51                  0.51
+   ==========================  ====================  ====================
+
+   ``signoff sim signoff/pll.toml model --corner fast --at temp=125`` on
+   f96d6e4 (schematic filter, extracted ring) now completes. g is 0.919,
+   1.076 and 1.064 at N = 16, 20 and 24, and the phase margins are 61.5,
+   61.3 and 61.3 degrees. Relock takes 0.97 us after a standby and 1.01 us
+   after a rate change, which misses the 1 us stretch goal and meets the
+   2 us limit. Jitter is 7.46 ps, and every other row is met. The model
+   bench was not run again at tt, slow, fast or the crossings, so the fast
+   rows of the temperature swap in the control logic document keep the
+   figures of 24a5a5e.

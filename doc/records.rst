@@ -261,9 +261,11 @@ about 36 %. Its pmos are lvt, so that the follower keeps its headroom at ss,
 
 The bias bench starts the bias from a 100 ns supply ramp at -40, -20, 0, 27,
 50, 75, 100 and 125 C at the corner's process and supply, and takes the
-settled nbias current of each start-up (row bias_flat). It also starts the
-bias and the stopped oscillator group from a 100 ns and a 100 us supply ramp
-(row bias_startup). bias_start is driven high through a kit buffer for the
+settled nbias current of each start-up (row bias_flat). These starts run at
+a 2 ns step, which is fine enough to show an oscillation of the threshold
+core. It also starts the bias and the stopped oscillator group from a 100 ns
+and a 100 us supply ramp (row bias_startup). bias_start is driven high
+through a kit buffer for the
 first 256 reference cycles (5.12 us) after the ramp, and reset ends after
 384 cycles (7.68 us). The nbias filter's resistor is bypassed while
 bias_start is high, so the filter capacitance follows the bias as it
