@@ -986,7 +986,19 @@ Bias fit stopped at ff, 1.89 V, 125 C
    1.076 and 1.064 at N = 16, 20 and 24, and the phase margins are 61.5,
    61.3 and 61.3 degrees. Relock takes 0.97 us after a standby and 1.01 us
    after a rate change, which misses the 1 us stretch goal and meets the
-   2 us limit. Jitter is 7.46 ps, and every other row is met. The model
-   bench was not run again at tt, slow, fast or the crossings, so the fast
-   rows of the temperature swap in the control logic document keep the
-   figures of 24a5a5e.
+   2 us limit. Jitter is 7.46 ps, and every other row is met (6.5 min of
+   CPU). ``signoff sim signoff/pll.toml model --corner tt,fast -j 2`` on
+   f96d6e4 also completes, with every row met but relock_rate_stretch at
+   fast (1.03 us):
+
+   =========  ====================  ====================  ===========
+   Corner     g at N = 16, 20, 24   Phase margin (deg)    Relock (us)
+   =========  ====================  ====================  ===========
+   tt         1.082, 1.097, 1.070   61.8, 61.7, 61.8      0.91, 0.95
+   fast       1.043, 1.044, 1.038   60.9, 60.9, 60.9      0.99, 1.03
+   =========  ====================  ====================  ===========
+
+   Relock is given after a standby and after a rate change. The model bench
+   was not run again at slow or the crossings, and the control logic
+   document still gives its fast rows of the temperature swap from
+   24a5a5e.
