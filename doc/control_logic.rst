@@ -222,94 +222,15 @@ c607f2e and 9ac041d). On the straight-line fits of tests/cases, whose weighted s
 equals the slope, the rule gives g from 0.78 to 1.05, because it expects
 the ring's curve.
 
-The model bench runs the logic's cold search and calibration on each run's
-fits and reports g with the codes the logic chose. It was run at tt, slow
-and fast and at the slow-cold and fast-hot crossings, on 24a5a5e with the plain difference and on c607f2e with the weighted sum
-(``signoff sim signoff/pll.toml model --corner tt,slow,fast -j 3``,
-``--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at
-vdd=1.71``). The slow corner runs at 125 degrees and the fast one at -40.
-The tt row of 24a5a5e is the CI run of 1fcaf85, whose rule was the same.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - g at N = 16 / 20 / 24, plain difference
-     - g at N = 16 / 20 / 24, weighted sum
-     - Phase margin, weighted sum (degrees)
-   * - tt, 1.8 V
-     - 1.08 / 1.10 / 1.07
-     - 1.082 / 1.096 / 1.070
-     - 61.7 / 61.7 / 61.8
-   * - ss, 1.71 V, 125 C (slow)
-     - 1.252 / 1.071 / 1.332
-     - 1.252 / 1.071 / 1.140
-     - 59.2 / 61.3 / 60.6
-   * - ff, 1.89 V, -40 C (fast)
-     - 1.116 / 1.108 / 1.081
-     - 0.926 / 0.920 / 1.081
-     - 60.9 / 60.9 / 60.8
-   * - ss, 1.71 V, -40 C (slow-cold crossing)
-     - 1.075 / 1.489 / 1.434
-     - 1.075 / 1.285 / 1.238
-     - 61.6 / 59.4 / 59.9
-   * - ff, 1.71 V, 125 C (fast-hot crossing)
-     - 1.098 / 1.375 / 1.079
-     - 1.098 / 1.181 / 1.079
-     - 61.2 / 60.8 / 61.2
-
-On c607f2e every row of these runs was met except the stretch figures of
-relock (1 us, which gate nothing) at slow and at the slow-cold crossing.
-Relock after standby at slow rose from
-0.81 us in the CI run of 1fcaf85 to 1.05 us, because N = 24 now runs there
-on code 7 (g 1.14) where code 8 gave 1.33. Its worst case is the wake after
-50 ms of standby, with 0.23 us of preset, 0.45 us acquiring and 0.37 us of
-lock count. At the slow-cold crossing, relock after standby and after a
-rate change went from 1.01 and 1.05 us to 1.09 and 1.11 us, over the
-stretch figure before and after, and at the fast-hot crossing from 0.73
-and 0.77 us to 0.79 and 0.83 us. The steps at g = 0.9 and 1.4 settle in
-37 and 27, 40 and 28, and 33 and 25 cycles at tt, slow and fast, as
-before, and the jitter estimate rose from 5.21 to 5.62 ps at slow and from
-5.81 to 6.34 ps at the slow-cold crossing with the lower g at N = 24.
-
-A loop searched at one temperature end and run at the other keeps its band
-and code while vctrl moves. The table gives g for the band and code chosen
-at one end, taken with the loop_gain of benches/pllbench/calibration.py on
-the fits of the other end at the lock voltage, which lies inside the window
-in every case. The slow rows use fits_58fd0db_slow_cold.txt and
-fits_b93bd50_slow.txt of tests/cases, which reproduce the figures of the
-24a5a5e runs for the plain difference. The fast rows are those of 24a5a5e,
-whose fits at ff, 1.89 V, 125 C are not committed. The model bench on
-c607f2e at that condition stopped in its bias fit (Design failures, Control
-logic), so the fast rows were not recomputed. Fast N = 16 and 20 now take
-code 5 at -40 C where the plain difference took 6, which scales their g
-run hot by the ratio of the code currents (0.83) to about 0.46.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Searched, run
-     - g at N = 16 / 20 / 24, plain difference
-     - g at N = 16 / 20 / 24, weighted sum
-   * - slow, -40 C, 125 C
-     - 1.311 / 1.542 / 1.417
-     - 1.311 / 1.329 / 1.222
-   * - slow, 125 C, -40 C
-     - 0.838 / 0.763 / 1.127
-     - 0.838 / 0.763 / 0.966
-   * - fast, -40 C, 125 C
-     - 0.560 / 0.558 / 0.547
-     - not run (about 0.46 / 0.46 / 0.547)
-   * - fast, 125 C, -40 C
-     - 1.735 / 1.753 / 1.701
-     - not run
-
-That is a shift of about two times at fast, where the plan expected 1.37.
-The loop equations on the plan's filter give 60.0 degrees at g = 0.46 and
-55.5 degrees at g = 1.75, so the margin holds across the swap, but the
-settling there lies outside the g of 0.9 to 1.4 that rows
-model_settling_low_gain and model_settling_high_gain cover. This shift is a
-characteristic of the calibration and is not judged by a row.
+The model bench's g at tt, slow, fast and at the slow-cold and fast-hot
+crossings before and after the weighted sum, and g of a loop searched at
+one temperature end and run at the other, are in the records (Gain
+calibration across temperature). Across such a swap g moves by about two
+times at fast, where the plan expected 1.37. The phase margin holds across
+the swap by the loop equations, but the settling then lies outside the g of
+0.9 to 1.4 that rows model_settling_low_gain and model_settling_high_gain
+cover. This is a characteristic of the calibration and is not judged by a
+row.
 
 The logic has no temperature input, and it calibrates again on two paths.
 Writing 1 to the restart bit (bit 3 of the control register) searches and
@@ -339,8 +260,9 @@ Parameters
      - length of reset before the cold search
 
 The defaults are the counts that the bias bench holds to its nbias_settle
-rows. At ss, 1.71 V and -40 C the tail current is within 0.44 % of its final
-value at the end of reset, where 128 and 256 cycles left it 5 % low. The
+rows (the datasheet's electrical characteristics, rows nbias_settle and
+nbias_settle_cold). At ss, 1.71 V and -40 C, 128 and 256 cycles left the
+tail current 5 % low at the end of reset. The
 loop model's fits use planning values of the bias settling (0.5 us with
 bias_start high and 5 us without).
 
@@ -501,111 +423,11 @@ and once more in the middle of a cycle, and counts every output that is
 unknown (x or z) at any change or clock edge from the first edge of reset
 on.
 
-The result column comes from ``python3 benches/logic/run_logic.py`` on
-commit 5bef2a1, on the model, outside sign-off. It printed failures = 0,
-cal_fail_flagged = 1 and unknown_outputs = 0, and the same three figures
-at each of 0, 250 and 500 ps, in 665 s of CPU for the reset test and 84
-case runs. Where a figure differs between the delays, the range is given.
-The logic bench on c607f2e, with the weighted rule (``signoff sim
-signoff/pll.toml logic``), printed the same three figures, in about 650 s of
-one process, and so did the run on 9ac041d with case restart_write added,
-in about 615 s. Every case passed at every delay in both, and the extracted
-cases locked after 2106 to 2121 cycles. Their other counts were not
-compared with the column case by case.
-The sign-off run of ``.ci/run`` has not been made on this logic. Yosys
-(``read_slang`` and ``synth -top pll_ctrl``) synthesised the RTL of commit
-a861d85 to 2715 generic cells, of which 234 are flops, with no warning from
-the SystemVerilog front end and no latch. The synthesis has not been
-repeated on the calibration from vedge_lo. The stock flow is described
-below.
-
-Stock flow
-----------
-
-``python3 flow/run_flow.py`` (``make flow``, and the command bench flow of
-signoff/pll.toml) runs pll_ctrl through the stock OpenROAD flow (ORFS) on the
-sky130hd platform with flow/config.mk and flow/pll_ctrl.sdc. Yosys reads the
-RTL through its slang front end (SYNTH_HDL_FRONTEND = slang) and maps it onto
-the platform's typical library. Placement, clock tree synthesis and global
-routing then repair design rules and timing at two Liberty corners at once
-(CORNERS = slow fast), with a setup margin of 0.2 ns and a hold margin of
-0.1 ns. The core is placed at 35 % utilisation and 0.55 placement density,
-OR_SEED is 7, and NUM_CORES comes from the environment with a default of 2,
-which CI keeps. Every run starts from an empty build/flow, which holds the
-flow's logs, reports and results, so no stage is taken from an earlier run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Liberty of sky130_fd_sc_hd
-   * - slow
-     - ss_100C_1v60
-   * - fast
-     - ff_n40C_1v95
-
-The kit has no Liberty view at 125 C or at 1.71 V, so ss at 100 C and 1.60 V
-stands for the slow corner and ff at -40 C and 1.95 V for the fast one.
-
-After routing, the script times 6_final.odb with the parasitics that the
-flow extracts into 6_final.spef (OpenRCX with the platform's rules), never
-with an estimate. Each corner gets its own OpenROAD session with its Liberty
-file alone, reads flow/pll_ctrl.sdc, propagates the clock and reports the
-worst setup and hold slack. A warning of check_setup (an unclocked register,
-an input without a delay, an unconstrained endpoint) stops the script, and
-the derate figure is read from the SDC that the timer writes back. The
-route figure is the detailed router's count after its last iteration, which
-must agree with its DRC report. Any failed step, missing file or line that
-does not parse ends the script with an error and no figures.
-
-Constraints
-~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Ports
-     - Constraint
-     - Reason
-   * - ref_clk
-     - 20 ns, uncertainty 0.25 ns for setup and 0.10 ns for hold, transition
-       0.15 ns
-     - 50 MHz reference
-   * - every path
-     - set_timing_derate 0.95 early and 1.05 late on cells and nets
-     - on-chip variation, so the flow repairs against it
-   * - addr, wdata, we, standby, ratio
-     - input delay 6.0 ns max and 0.5 ns min from the rising edge
-     - the PHY drives them from its own ref_clk flops across the macro
-   * - rdata, locked, cal_fail
-     - output delay 6.0 ns max and 0 ns min
-     - captured by the PHY's ref_clk flops
-   * - up, dn, late
-     - input delay 4.0 ns max and 0.2 ns min from the rising edge, captured
-       on the falling edge
-     - In lock up and dn end within 1 ns of the rising edge and late clears
-       0.2 to 0.35 ns after it. 4 ns leaves room for a settling error of a
-       few ns, and late's clear is the earliest change.
-   * - vhi, vlo
-     - max delay 10 ns without clock latency, no hold check
-     - The comparators are clocked inside the core at a phase that is not
-       characterised and feed two-flop synchronisers. The bound keeps the
-       two flags close together.
-   * - rst_n
-     - false path
-     - asserts the reset synchroniser asynchronously, and its release is
-       retimed by the synchroniser's two flops
-   * - bias_start, run, cp_en, preset, vsel, icp, band, sel
-     - output delay 10 ns max and 0 ns min
-     - the core takes them as levels and they must settle before the
-       falling edge, where the detector is next sampled
-   * - inputs, outputs
-     - driven by sky130_fd_sc_hd__buf_2, 20 fF load
-     - the core's and the PHY's wiring
-
-rst_n also gets an input delay of 0 ns, only so that it has a clock and an
-unconstrained input still shows in check_setup. The reset tree from the
-synchroniser to every flop is timed by recovery and removal checks.
+The figures of the logic bench are in the datasheet's electrical
+characteristics, rows logic_bench, logic_cal_fail and logic_reset. Every
+case is judged at every clock-tree delay, and a figure of the bench is the
+worst over the delays. The synthesis of pll_ctrl is the stock flow's,
+described below.
 
 Gate-level reset test
 ~~~~~~~~~~~~~~~~~~~~~
@@ -629,37 +451,22 @@ Results
 The flow bench prints route_violations, setup_slack_slow_ns,
 hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct and
 gate_reset_unknowns, judged by rows flow_route to flow_derate and
-flow_gate_reset. Their figures will stand in the datasheet's electrical
-characteristics table. ``signoff sim signoff/pll.toml flow`` on commit
-97fd823 met all seven rows, in 7.1 minutes of wall time and 655 s of CPU
-with the flow on two threads. The flow's GDS has not been checked by a DRC deck or by LVS, and
-the timing is the flow's own, not that of a configuration of kind block.
+flow_gate_reset, whose figures are in the datasheet's electrical
+characteristics. The flow takes about 11 minutes of CPU with two threads.
+The flow's GDS is not checked by a DRC deck or by LVS here, and the timing
+is the flow's own, not that of a sign-off configuration of kind block.
 
 Planted fault
 -------------
 
 tests/faults/search_direction_swapped.patch swaps the direction of the band
 search in pll_ctrl_search, so a slow band keeps its trial bit and a fast or
-close band clears it. The [[fault]] entry of signoff/pll.toml first expected it to
-fail row logic_bench. On a copy of commit 7fd6dc1 with the patch applied,
-``signoff sim signoff/pll.toml logic`` printed failures = 102,
-cal_fail_flagged = 0 and unknown_outputs = 0, in 735 s of CPU. Every one of
-the 20 cases failed, with 1 to 13 failed checks each, and each ended with
-cal_fail set and the loop closed on band 0 or band 31. The cold starts chose
-band 31 for N = 20 and N = 24, at -46.5 % and -55.4 % of the target at vcal.
-The fault check takes about three times the CPU of the clean logic bench.
-
-On a copy of commit a861d85 with the patch applied, ``run_logic.py
---clock-tree-ps 0`` failed all 25 cases at 0 ps with 30 failures (26 of the
-testbench and 4 calibrations), in 156 s of CPU. The other two delays were
-not run on the fault.
-
-Once every case ran at three clock delays, the rerun of the whole logic
-bench took 467 s of the fault stage of the CI run of ea7ac39. The
-[[fault]] entry now runs a short own test instead,
-``python3 benches/logic/run_logic.py --clock-tree-ps 0 cold_16 cold_20
-cold_24``, which prints "all 3 cases passed" and exits 0 on a clean copy
-(20 s of CPU) and prints "failed cases: cold_16 at 0 ps, cold_20 at 0 ps,
-cold_24 at 0 ps" and exits 1 with the patch applied (9 s), in runs of the
-working tree that became d16fe63. Row logic_bench is still judged on every case
-at every delay in the sign-off run itself.
+close band clears it. Every case of the logic bench fails under it, and the
+cold starts end with cal_fail set on band 0 or band 31. The [[fault]] entry
+of signoff/pll.toml runs a short own test, ``python3
+benches/logic/run_logic.py --clock-tree-ps 0 cold_16 cold_20 cold_24``,
+instead of the whole logic bench. On a clean copy it prints "all 3 cases
+passed" and exits 0, and with the patch applied it prints "failed cases:
+cold_16 at 0 ps, cold_20 at 0 ps, cold_24 at 0 ps" and exits 1 (runs of the
+working tree that became d16fe63). Row logic_bench is still judged on every
+case at every delay in the sign-off run itself.

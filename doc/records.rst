@@ -964,6 +964,98 @@ and fast by the same method. On that netlist the model bench's shortened
 runs (20 kicks 3 periods apart and a sensitivity run of 10 cycles) gave
 25.09 ps at tt where the full budget gave 24.94 ps.
 
+Gain calibration across temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the logic's cold search and calibration on each run's
+fits and reports g with the codes the logic chose. It was run at tt, slow
+and fast and at the slow-cold and fast-hot crossings, on 24a5a5e with the plain difference and on c607f2e with the weighted sum
+(``signoff sim signoff/pll.toml model --corner tt,slow,fast -j 3``,
+``--corner slow --at temp=-40`` and ``--corner fast --at temp=125 --at
+vdd=1.71``). The slow corner runs at 125 degrees and the fast one at -40.
+The tt row of 24a5a5e is the CI run of 1fcaf85, whose rule was the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - g at N = 16 / 20 / 24, plain difference
+     - g at N = 16 / 20 / 24, weighted sum
+     - Phase margin, weighted sum (degrees)
+   * - tt, 1.8 V
+     - 1.08 / 1.10 / 1.07
+     - 1.082 / 1.096 / 1.070
+     - 61.7 / 61.7 / 61.8
+   * - ss, 1.71 V, 125 C (slow)
+     - 1.252 / 1.071 / 1.332
+     - 1.252 / 1.071 / 1.140
+     - 59.2 / 61.3 / 60.6
+   * - ff, 1.89 V, -40 C (fast)
+     - 1.116 / 1.108 / 1.081
+     - 0.926 / 0.920 / 1.081
+     - 60.9 / 60.9 / 60.8
+   * - ss, 1.71 V, -40 C (slow-cold crossing)
+     - 1.075 / 1.489 / 1.434
+     - 1.075 / 1.285 / 1.238
+     - 61.6 / 59.4 / 59.9
+   * - ff, 1.71 V, 125 C (fast-hot crossing)
+     - 1.098 / 1.375 / 1.079
+     - 1.098 / 1.181 / 1.079
+     - 61.2 / 60.8 / 61.2
+
+On c607f2e every row of these runs was met except the stretch figures of
+relock (1 us, which gate nothing) at slow and at the slow-cold crossing.
+Relock after standby at slow rose from
+0.81 us in the CI run of 1fcaf85 to 1.05 us, because N = 24 now runs there
+on code 7 (g 1.14) where code 8 gave 1.33. Its worst case is the wake after
+50 ms of standby, with 0.23 us of preset, 0.45 us acquiring and 0.37 us of
+lock count. At the slow-cold crossing, relock after standby and after a
+rate change went from 1.01 and 1.05 us to 1.09 and 1.11 us, over the
+stretch figure before and after, and at the fast-hot crossing from 0.73
+and 0.77 us to 0.79 and 0.83 us. The steps at g = 0.9 and 1.4 settle in
+37 and 27, 40 and 28, and 33 and 25 cycles at tt, slow and fast, as
+before, and the jitter estimate rose from 5.21 to 5.62 ps at slow and from
+5.81 to 6.34 ps at the slow-cold crossing with the lower g at N = 24.
+
+A loop searched at one temperature end and run at the other keeps its band
+and code while vctrl moves. The table gives g for the band and code chosen
+at one end, taken with the loop_gain of benches/pllbench/calibration.py on
+the fits of the other end at the lock voltage, which lies inside the window
+in every case. The slow rows use fits_58fd0db_slow_cold.txt and
+fits_b93bd50_slow.txt of tests/cases, which reproduce the figures of the
+24a5a5e runs for the plain difference. The fast rows are those of 24a5a5e,
+whose fits at ff, 1.89 V, 125 C are not committed. The model bench on
+c607f2e at that condition stopped in its bias fit (Design failures, Control
+logic), so the fast rows were not recomputed. Fast N = 16 and 20 now take
+code 5 at -40 C where the plain difference took 6, which scales their g
+run hot by the ratio of the code currents (0.83) to about 0.46.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Searched, run
+     - g at N = 16 / 20 / 24, plain difference
+     - g at N = 16 / 20 / 24, weighted sum
+   * - slow, -40 C, 125 C
+     - 1.311 / 1.542 / 1.417
+     - 1.311 / 1.329 / 1.222
+   * - slow, 125 C, -40 C
+     - 0.838 / 0.763 / 1.127
+     - 0.838 / 0.763 / 0.966
+   * - fast, -40 C, 125 C
+     - 0.560 / 0.558 / 0.547
+     - not run (about 0.46 / 0.46 / 0.547)
+   * - fast, 125 C, -40 C
+     - 1.735 / 1.753 / 1.701
+     - not run
+
+That is a shift of about two times at fast, where the plan expected 1.37.
+The loop equations on the plan's filter give 60.0 degrees at g = 0.46 and
+55.5 degrees at g = 1.75, so the margin holds across the swap, but the
+settling there lies outside the g of 0.9 to 1.4 that rows
+model_settling_low_gain and model_settling_high_gain cover. This shift is a
+characteristic of the calibration and is not judged by a row.
+
 Drawn ring
 ----------
 
