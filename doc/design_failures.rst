@@ -628,14 +628,57 @@ Pump slope above 100 % from switching gaps
    The charge kicked at each switching gap reaches out only partly within a
    250 to 450 ps pulse, which adds 2 to 4 points to the slope. Gating the
    switch drivers with en through nand2 and nor2 widened the gap and gave
-   107.6 and 114.2 % at slow, so that version was dropped. The off-state
-   leakage fix waits for a steering design that is not sensitive to the idle
-   path. A DC run of the pump of 89e3feb with en low, idle at vdd and out
+   107.6 and 114.2 % at slow, so that version was dropped. A DC run of the pump of 89e3feb with en low, idle at vdd and out
    at 0.9 V (a deck outside the project) puts src and snk at vdd through
    the idle switches, and the current into out then passes the two off
    pmos switches, xup_out and xdn_out_p, each at L = 0.15 um with 0.8 V
    across it and no gate drive: 2.35 and 1.99 nA at slow, and 64.5 and
    40.8 nA at the fast-hot crossing.
+
+Pump leakage judged with idle at vdd
+   The leakage row was held open on figures taken with idle forced to vdd,
+   a condition the product never reaches. The bias stays on in standby
+   (bias_en is tied high at the top level), the amplifier has no enable, and
+   with preset low its input select passes vctrl, so the amplifier holds
+   idle at vctrl as a follower. src and snk then sit within 2 mV of out, and
+   the off steering switches carry 4 to 7 pA. The budget is met in the
+   product's standby, and the idle-at-vdd case is a stress case only.
+
+   The figures come from DC runs of pll_cp, pll_cp_amp, pll_bias and
+   pll_filter connected as in pll_core, on the schematics of b978f28, with
+   en and preset low, up and dn low, every pump code bit high and vctrl held
+   by a source (a deck outside the project, one thread). The whole current
+   out of vctrl is given, with the pump's own part in parentheses. The rest
+   flows into the amplifier's input select and preset switches and through
+   the filter's zero resistor.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point at 125 C
+        - vctrl 0.45 V (nA)
+        - vctrl at vcal (nA)
+        - vctrl 1.25 V (nA)
+      * - ss, 1.71 V (slow)
+        - 0.238 (0.004)
+        - 0.246 (0.006)
+        - 0.254 (0.007)
+      * - ff, 1.71 V (fast_hot)
+        - 0.220 (0.004)
+        - 0.235 (0.006)
+        - 0.375 (0.007)
+      * - ff, 1.89 V, passives low
+        - 0.231 (0.004)
+        - 0.243 (0.006)
+        - 0.251 (0.007)
+
+   The worst case, 0.375 nA, moves the 59 pF of the filter by about 8 mV in
+   2^16 cycles. The model bench's pump_leak_na is measured in the same
+   condition, with out held at the lock voltage, and gave 0.245 nA at slow
+   and 0.236 nA at the fast-hot crossing on 28ee2e5. With the amplifier
+   left out and idle forced to vdd, the same deck reads 2.5 to 8.5 nA at
+   slow, 51 to 250 nA at fast_hot and 75 to 350 nA at ff, 1.89 V, into
+   vctrl over the window.
 
 
 Closed loop
