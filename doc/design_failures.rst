@@ -649,8 +649,9 @@ Pump leakage judged with idle at vdd
    en and preset low, up and dn low, every pump code bit high and vctrl held
    by a source (a deck outside the project, one thread). The whole current
    out of vctrl is given, with the pump's own part in parentheses. The rest
-   flows into the amplifier's input select and preset switches and through
-   the filter's zero resistor.
+   flows into the amplifier's input select and preset switches, about
+   0.16 nA of it through the filter's zero resistor into the preset
+   switches at mid.
 
    .. list-table::
       :header-rows: 1
