@@ -675,8 +675,9 @@ Pump leakage judged with idle at vdd
 
    The worst case, 0.375 nA, moves the 59 pF of the filter by about 8 mV in
    2^16 cycles. The model bench's pump_leak_na is measured in the same
-   condition, with out held at the lock voltage, and gave 0.245 nA at slow
-   and 0.236 nA at the fast-hot crossing on 28ee2e5. With the amplifier
+   condition, with out held at the lock voltage. It reads 0.247 nA at slow
+   on b978f28 (``signoff sim signoff/pll.toml model --corner slow``), and
+   the 50 ms standby of that run relocks in 1.19 us. With the amplifier
    left out and idle forced to vdd, the same deck reads 2.5 to 8.5 nA at
    slow, 51 to 250 nA at fast_hot and 75 to 350 nA at ff, 1.89 V, into
    vctrl over the window.
