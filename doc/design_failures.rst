@@ -647,7 +647,8 @@ Pump leakage judged with idle at vdd
    The figures come from DC runs of pll_cp, pll_cp_amp, pll_bias and
    pll_filter connected as in pll_core, on the schematics of b978f28, with
    en and preset low, up and dn low, every pump code bit high and vctrl held
-   by a source (a deck outside the project, one thread). The whole current
+   by a source (a deck outside the project, one thread). vcal is 0.855 V at
+   1.71 V and 0.945 V at 1.89 V. The whole current
    out of vctrl is given, with the pump's own part in parentheses. The rest
    flows into the amplifier's input select and preset switches, about
    0.16 nA of it through the filter's zero resistor into the preset
