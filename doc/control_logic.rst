@@ -327,9 +327,11 @@ writes.
      - standby of 200, 2^16 - 1 and 2^16 + 1 cycles, wake without, without
        and with the preset path, relock within 2 µs, a preset of 5 cycles
      - pass, relock after 24, 68 and 30 to 31 cycles (0.48, 1.36 and 0.60
-       to 0.62 us). The tt fits' leakage of 9 nA moves vctrl by 0.2 V in
-       2^16 cycles, against the 30 mV that the count is set for, which slows
-       standby_under
+       to 0.62 us). The test fits of tests/cases give the pump a
+       leakage of 9 nA as a stress value, far above the 0.25 nA measured in
+       standby at 125 C (Design failures, Pump leakage judged with idle at
+       vdd). It moves vctrl by 0.2 V in 2^16 cycles, against the 30 mV that
+       the count is set for, which slows standby_under
    * - ref_jump_5ns
      - tt
      - a 5 ns jump of the reference while locked, loss within 12 cycles,

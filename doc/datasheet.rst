@@ -387,4 +387,22 @@ JITTER_SOURCES
 Plots
 -----
 
-PLOTS
+The plots are at tt and are refreshed by ``make plots`` from the last runs
+of ``make loop`` and ``make jitter``.
+
+.. figure:: vco_tuning_tt.png
+
+   Tuning curves of the 32 bands on the extracted ring and banks
+   (``make plots`` on 85cf641).
+
+.. figure:: lock_transient_tt.png
+
+   LOCK_CAPTION
+
+.. figure:: phase_noise_tt.png
+
+   PHASE_CAPTION
+
+.. figure:: ring_layout.png
+
+   Layout of the ring with its three banks, from the GDS of ``make layout``.
