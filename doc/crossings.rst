@@ -451,6 +451,55 @@ with the earlier bias (58fd0db, 184 s of CPU), so the miss comes from the
 drawn wiring at the low capacitor corner, not from the bias. The figures
 of the table above are those of the schematic with estimated wire loads.
 
+The same run on 359c3eb (make crossing-passives BENCH=vco
+CROSSING=slow_passives_low, extracted ring and banks, about 175 s of wall
+time) gives the figures below, beside the slow corner's bench at -40 C
+(signoff sim signoff/pll.toml vco --corner slow --at temp=-40 --samples 0,
+203 s of CPU). Band 0 and band 31 at vcal still bracket 0.8 to 1.2 GHz at
+slow_passives_low, so every ratio keeps a band near vcal there. Three bank
+changes tried on copies are given in the design failures (Bank ratio of
+the drawn ring at slow_passives_low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_passives_low
+     - slow_cold
+   * - range_low (GHz)
+     - at most 0.8
+     - 0.445
+     - 0.310
+   * - range_high (GHz)
+     - at least 1.2
+     - 1.579
+     - 1.420
+   * - band_overlap (%)
+     - at least 10
+     - 28.1
+     - 32.0
+   * - band_span (%)
+     - at least 22
+     - 33.1
+     - 40.6
+   * - bank_ratio
+     - at least 2.9
+     - 2.636 (miss)
+     - 3.225
+   * - band_top_at_vcal (GHz)
+     - at least 1.2
+     - 1.447
+     - 1.256
+   * - band_bottom_at_vcal (GHz)
+     - at most 0.8
+     - 0.549
+     - 0.389
+   * - clock_edge (ps)
+     - at most 100
+     - 83.3
+     - 82.5
+
 pll_pfd at slow_cold. On 164a604 the reset pulses were 309 and 323 ps,
 against 150 to 300 ps, while the fast corner gave 171 and 177 ps. At low
 supply the ss gates are slower at -40 C than at 125 C. The pulse was set by

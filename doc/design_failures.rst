@@ -315,8 +315,60 @@ Bank ratio of the drawn ring at slow_passives_low
    gave 3.07 there (ec14384). The drawn wiring adds fixed capacitance on
    each node that the MIM's low corner does not scale, so the low corner
    cuts the ratio further than on the schematic. Every other vco row is met
-   at both passives crossings. It is not mended, because a larger bank unit
-   needs the bank redrawn.
+   at both passives crossings. On 359c3eb the same crossing gives 2.636,
+   with band 0 at 1.447 GHz and band 31 at 0.549 GHz at vcal, so the bands
+   at vcal still bracket 0.8 to 1.2 GHz there and every ratio keeps a band
+   near vcal.
+
+   Three changes of the bank were tried on scratch copies of 359c3eb. Each
+   edits the devices of the extracted bank netlist and of the schematic
+   bank alike and keeps the drawn wiring of the ring and banks. An enlarged
+   plate has its extracted capacitance to the node and to vss scaled with
+   its area. Each copy ran the vco bench at slow_passives_low (make
+   crossing-passives BENCH=vco CROSSING=slow_passives_low) and at the
+   slow-cold crossing (signoff sim signoff/pll.toml vco --corner slow --at
+   temp=-40 --samples 0). The first row is the project's bank on 359c3eb.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bank
+        - Ratio at slow_passives_low
+        - Band 0 at vcal, slow_passives_low (GHz)
+        - Ratio at slow-cold
+        - Band 0 at vcal, slow-cold (GHz)
+      * - as drawn
+        - 2.636
+        - 1.447
+        - 3.225
+        - 1.256
+      * - 1, every MIM at 1.25 times its area, switches as drawn
+        - 3.018
+        - 1.420
+        - 3.731
+        - 1.233
+      * - 2, top bit at 20 units (12.63 by 12.63 um) with its switch
+          at W = 14.28 um
+        - 2.839
+        - 1.422
+        - 3.475
+        - 1.235
+      * - 3, every switch at 0.6 of its width (0.64 to 6.85 um)
+        - 2.567
+        - 1.486
+        - 3.225
+        - 1.289
+
+   Attempt 2 falls short and raises the largest step between adjacent
+   bands at vcal from 5.5 to 17 %. Attempt 3 speeds up both ends, because
+   the narrower switches cut the off plates' load on band 0 while their
+   resistance hides part of the on capacitance of band 31. Attempt 1 meets the ratio at
+   slow_passives_low and every vco row at the slow-cold crossing, with
+   2.7 % of margin on band_top_at_vcal_cold. It is the redraw for a later
+   change: MIMs of 3.05 by 3.05, 3.05 by 6.23, 6.23 by 6.23, 6.23 by 12.63
+   and 12.63 by 12.63 um (unit about 20.4 fF) with the switches and ties as
+   drawn. It was not drawn or extracted, and it was not run at tt, slow,
+   fast or the other crossings, so the bank stays as drawn for now.
 
 Oscillator group over its power budget
    The oscillator group draws 7.93 mW at 1.19 GHz at tt (vco bench,
