@@ -367,8 +367,11 @@ Bank ratio of the drawn ring at slow_passives_low
    2.7 % of margin on band_top_at_vcal_cold. It is the redraw for a later
    change: MIMs of 3.05 by 3.05, 3.05 by 6.23, 6.23 by 6.23, 6.23 by 12.63
    and 12.63 by 12.63 um (unit about 20.4 fF) with the switches and ties as
-   drawn. It was not drawn or extracted, and it was not run at tt, slow,
-   fast or the other crossings, so the bank stays as drawn for now.
+   drawn. On the same copy the vco bench meets every row at tt (signoff sim
+   signoff/pll.toml vco --corner tt --samples 0, ratio 3.59 and band 0 at
+   vcal 1.526 GHz) and at fast_passives_high (ratio 4.42, band 0 at vcal
+   1.627 GHz). It was not drawn or extracted, and it was not run at slow,
+   fast or fast_hot, so the bank stays as drawn for now.
 
 Oscillator group over its power budget
    The oscillator group draws 7.93 mW at 1.19 GHz at tt (vco bench,
