@@ -50,6 +50,28 @@ def test_includes_take_extractions_and_leave_the_handed_over_cell(project, tmp_p
     assert str(project / "analog" / "pll_bank.spice") not in text
 
 
+def test_includes_leave_a_merged_netlist_as_it_is(project, tmp_path, monkeypatch):
+    # make loop and make jitter write one netlist from the blocks' merged copies
+    extracted = project / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    (extracted / "pll_ring.spice").write_text(".subckt pll_ring a b\n"
+                                              "X0 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                                              "X1 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends pll_ring\n")
+    (extracted / "pll_bank.spice").write_text("* pll_bank\n")
+    merged = ngspice.block_netlist("pll_ring")
+    assert "m=2" in merged.read_text()
+    netlist = tmp_path / "blocks.spice"
+    netlist.write_text(merged.read_text())
+    kit = tmp_path / "kit.spice"
+    kit.write_text("")
+    monkeypatch.setattr(ngspice, "kit_cells", lambda: kit)
+    c = ngspice.Corner("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path)
+    assert ".include %s" % netlist in ngspice.includes(c)
+    # merging the same copy again is still refused, so a stray m= never passes silently
+    with pytest.raises(ngspice.SimulationError, match="unexpected instance line"):
+        ngspice.merge_fingers(netlist.read_text())
+
+
 def instances(text, cell):
     inside, found = False, []
     for line in text.split("\n"):

@@ -124,6 +124,9 @@ def merge_fingers(text):
     return "\n".join(lines)
 
 
+MERGED_MARK = "* parallel fingers merged from"
+
+
 def merged_copy(path, folder):
     """The netlist at path with its fingers merged, written into folder.
 
@@ -135,7 +138,7 @@ def merged_copy(path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / (Path(path).stem + ".merged.spice")
-    text = "* parallel fingers merged from %s\n%s" % (path, merge_fingers(Path(path).read_text()))
+    text = "%s %s\n%s" % (MERGED_MARK, path, merge_fingers(Path(path).read_text()))
     if target.is_file() and target.read_text() == text:
         return target
     handle, temporary = tempfile.mkstemp(dir=folder, prefix=target.name + ".", suffix=".part")
@@ -174,7 +177,8 @@ def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
     if not c.netlist.is_file():
         raise SimulationError("netlist missing: %s" % c.netlist)
     netlist = c.netlist
-    if defined_cells(netlist) & set(DRAWN):
+    # a netlist written outside sign-off already holds the merged copies of the drawn blocks
+    if defined_cells(netlist) & set(DRAWN) and MERGED_MARK not in netlist.read_text():
         netlist = merged_copy(netlist, c.workdir / "merged")
     lines = [".include %s" % c.header, ".include %s" % netlist, ".include %s" % kit_cells()]
     have = defined_cells(c.netlist)
