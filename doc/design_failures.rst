@@ -824,6 +824,16 @@ Merged netlist read half-written
    a unit test makes the rename fail and finds the old copy whole and no
    part file left (fixed in b93bd50).
 
+Fingers merged twice outside sign-off
+   make loop and make jitter failed at once on a fresh clone of 2d18c5f,
+   with "finger merge: unexpected instance line" on the drawn ring. Outside
+   sign-off they write one netlist from every block, which already holds
+   the merged copy of each drawn cell, and the deck's include step merged
+   that netlist once more and met its m= lines. The include step now leaves
+   a netlist that carries the merged copy's first line as it is, and a unit
+   test builds such a netlist and includes it (fixed in deab0ab). Neither
+   target had been run since the ring was drawn.
+
 CI over its CPU limit on the drawn ring
    `.ci/run` on a clean clone of 7936677, with the parallel fingers merged,
    took 41.5 minutes on 8 cores and 174.0 minutes of CPU, against 160. The
