@@ -382,7 +382,38 @@ WHOLE_LOOP
 Jitter and phase noise by source
 --------------------------------
 
-JITTER_SOURCES
+The jitter budget at tt splits the integrated jitter of clk_out at 1.2 GHz
+(10 kHz to 25 MHz) by source. It was run with ``make jitter CORNER=tt`` on
+deab0ab, on the extracted ring and banks with every other block on its
+schematic, at band 5, pump code 7 and g = 1.11 as the logic's search and
+calibration choose them. Every figure is an estimate from .noise and the
+ring's simulated impulse sensitivity (Jitter budget). The sources add as
+squares. The row jitter above is the model bench's budget in the sign-off
+run at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps), estimate
+   * - V-I converter (tail references and mirrors)
+     - 5.95
+   * - ring devices (headers, footers, run switches, inverters)
+     - 1.83
+   * - pump
+     - 0.81
+   * - filter resistor
+     - 0.74
+   * - bias generator
+     - 0.63
+   * - bank switches and buffer
+     - under 0.01
+   * - all sources
+     - 6.36
+
+The free-running phase noise of the oscillator group is -87.6 dBc/Hz at
+1 MHz, of which the ring's own devices give -98.6 dBc/Hz. With the pump
+scaled to g = 0.9, 1.15 and 1.4 the jitter is 7.26, 6.21 and 5.52 ps.
 
 Plots
 -----
@@ -401,7 +432,9 @@ of ``make loop`` and ``make jitter``.
 
 .. figure:: phase_noise_tt.png
 
-   PHASE_CAPTION
+   Phase noise of clk_out at 1.2 GHz by source, free running and in the
+   loop, an estimate on the extracted ring (``make jitter CORNER=tt`` on
+   deab0ab).
 
 .. figure:: ring_layout.png
 

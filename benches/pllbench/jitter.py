@@ -649,10 +649,10 @@ def main(argv):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(json.dumps(result, indent=2))
     if args.plot:
-        title = "estimate from the schematic, %s, %.2f GHz, %s" % (args.corner, result["carrier_hz"] / 1e9,
+        title = "estimate, extracted ring, %s, %.2f GHz, %s" % (args.corner, result["carrier_hz"] / 1e9,
                                                                    args.run)
         plot(workdir, args.plot, title)
-    print("estimate from the schematic, not a simulated random jitter; cpu %.0f s, %.0f s, run folder %s"
+    print("estimate on the extracted ring and banks, not a simulated random jitter; cpu %.0f s, %.0f s, run folder %s"
           % (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, time.time() - started,
              workdir), file=sys.stderr)
     return 0
