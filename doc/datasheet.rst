@@ -1037,6 +1037,36 @@ Run: `.ci/run` on a clean clone of 54e3778 (SIGNOFF PASS for pll and ring).
 
 .. end of the results table
 
+Limitations
+-----------
+
+Every row of the sign-off is met at tt, slow and fast. The points below
+are known. Those that miss a budget of the architecture or a row at a
+crossing stand in the pending list with their reasons and attempts.
+
+- Relock meets its 2 us limit at every corner, but not the stretch figure
+  of 1 us at slow and fast (rows relock_standby_stretch and
+  relock_rate_stretch above). The calibration's lower codes at those
+  corners centre g across temperature at the cost of a slower acquire.
+- The pump's up and down currents match within 2 % at every code at tt,
+  slow and fast, but code 1, which only a register write can set, misses
+  2 % at the fast-hot, slow-cold and slow passives crossings.
+- At ss, 1.71 V and 125 C with the resistors and capacitors low, band 0
+  over band 31 at vcal is 2.64 on the drawn ring against the 2.9 of row
+  bank_ratio. Band 0 and band 31 at vcal still bracket 0.8 to 1.2 GHz
+  there, so every ratio keeps a band near vcal. Banks of 1.25 times the
+  MIM area are the redraw that meets it (Design failures).
+- The oscillator group drew 7.93 mW at tt (vco bench, ec69b1e) against its
+  budget of 6.3 mW,
+  and the ring's inverters are at the minimum length rather than twice
+  it. The loop's power and jitter rows are met with both.
+- The calibration holds g within 0.9 to 1.4 for the temperature at which it
+  ran. After a large change of die temperature the integrator should write
+  the restart bit of the control register (Registers), which searches and
+  calibrates all three ratios again in about 35 us.
+- pll_ctrl's routed layout from the stock flow is timed, but its GDS has
+  not been checked by DRC or LVS here.
+
 Whole transistor loop
 ---------------------
 
