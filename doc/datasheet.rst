@@ -1070,7 +1070,42 @@ crossing stand in the pending list with their reasons and attempts.
 Whole transistor loop
 ---------------------
 
-WHOLE_LOOP
+``make loop`` runs the whole pll_core on transistors for 100 reference
+cycles at N = 24, from a 2 ns step with fb leading, at the band and pump
+code that pll_ctrl's search and calibration choose (by their Python copy on
+the oscillator's runs at that corner). The ring and banks are the extracted
+ones and every other block is on its schematic. It ran at tt on a fresh
+clone of deab0ab and exited 0 (every loop row met at tt). The whole loop
+runs outside sign-off because it takes about 26 minutes of CPU a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - band, pump code
+     -
+     - 5, 7
+   * - cycles locked at the end of the run
+     - at least 16
+     - 96
+   * - settling of the 2 ns step to 100 ps (cycles)
+     - at most 40
+     - 28
+   * - static phase error, cycles 91 to 100 (ps)
+     - at most 150
+     - 25.5
+   * - power at 1.2 GHz with 200 fF (mW)
+     - at most 14
+     - 9.23
+   * - lock voltage (V)
+     -
+     - 0.919
+   * - wake latency (ps)
+     -
+     - 1711
+
 
 Jitter and phase noise by source
 --------------------------------
@@ -1121,7 +1156,8 @@ of ``make loop`` and ``make jitter``.
 
 .. figure:: lock_transient_tt.png
 
-   LOCK_CAPTION
+   Phase error and vctrl of the whole transistor loop after a 2 ns step at
+   N = 24, extracted ring (``make loop CORNER=tt`` on deab0ab).
 
 .. figure:: phase_noise_tt.png
 

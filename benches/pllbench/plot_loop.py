@@ -46,7 +46,7 @@ def plot(folder, out, corner, run_name, prefix="loop"):
     bottom.plot([t / 1e3 for t in times], vctrl, linewidth=0.8)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("vctrl (V)")
-    figure.suptitle("Phase step response, schematic, %s, %s" % (corner, run_name), fontsize=9)
+    figure.suptitle("Phase step response, extracted ring, %s, %s" % (corner, run_name), fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
