@@ -824,6 +824,18 @@ Merged netlist read half-written
    a unit test makes the rename fail and finds the old copy whole and no
    part file left (fixed in b93bd50).
 
+Bias fit stopped at the slow-cold crossing
+   With the lvt threshold core, the model bench at ss, 1.71 V and -40 C
+   stopped in its bias fit on 36bb944, because the core current still rose
+   0.39 % over the last microsecond of the 6 us start run, against the
+   0.2 % flatness that the fit requires of its final value. It is a plain
+   first-order rise with a time constant of about 1.1 us, not a ringing. The
+   start run now lasts 10 us, past the end of reset at 7.68 us, and the same
+   run on the working tree that became the next commit met every model row
+   there, with g of 1.30, 1.03 and 1.10 at N = 16, 20 and 24 and relock
+   within 0.85 us (``signoff sim signoff/pll.toml model --corner slow --at
+   temp=-40``).
+
 Fingers merged twice outside sign-off
    make loop and make jitter failed at once on a fresh clone of 2d18c5f,
    with "finger merge: unexpected instance line" on the drawn ring. Outside

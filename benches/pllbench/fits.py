@@ -42,7 +42,8 @@ PRESET_TO = 0.8
 
 # bias settling from a supply ramp
 BIAS_RAMP = 100e-9
-BIAS_START_STOP = 6e-6
+# the lvt threshold core settles with about 1.1 us at ss, 1.71 V and -40 C, still 0.4 % a us at 6 us
+BIAS_START_STOP = 10e-6
 BIAS_SLOW_STOP = 60e-6
 BIAS_SAMPLES = (20e-6, 35e-6, 50e-6)
 BIAS_TOLERANCE_PCT = 1.0
