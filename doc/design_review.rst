@@ -346,7 +346,7 @@ Review of the revised plan
        nbias_settle_cold, pfd_reset_cold and pfd_reset_wide_cold with
        corners = ["slow"]. make crossing-passives and make crossing-checks
        run the passives crossings and the check decks, recorded in the
-       crossings document. The cases that miss stand in the pending list.
+       records (Crossings). The cases that miss stand in the pending list.
 
 Review of the logic, model and corners
 --------------------------------------
@@ -441,7 +441,7 @@ Review of the logic, model and corners
      - Model bench, row jitter at tt, slow and fast. The tail noise check
        (make osc-noise) reads all four lines. The range and span rows at
        the slow-cold crossing and with the drawn wire load are recorded in
-       the crossings document.
+       the records (Crossings).
    * - 35
      - The tail noise check passed at -125 dB/Hz and read only ntail.
      - minor

@@ -121,7 +121,7 @@ SETUP_TIMES
 | `make vco`, `make pump`, `make lockwin`, `make pfd`, `make filter`, `make bias`, `make logic` | one sign-off bench at one corner (`CORNER=tt`, `slow` or `fast`) |
 | `make loop-runs` | the sign-off loop bench at one corner |
 | `make loop`, `make loop-settling` | the whole transistor loop of 100 cycles outside sign-off (fails on a missed loop row), and the settling run on rate stand-ins alone, fitted as the loop bench fits it |
-| `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/crossings.rst) |
+| `make crossing-passives BENCH=...`, `make crossing-checks` | the sign-off benches at the passives crossings, and the check decks at the four crossings (doc/records.rst, Crossings) |
 | `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
 | `make flow` | pll_ctrl through the stock OpenROAD flow into build/flow/, timed at the slow and fast Liberty corners, and the reset test on the routed netlist |
 | `make results RUN=...`, `make plots` | the results table of the datasheet and this file from the last sign-off run in build/signoff/, and the datasheet's plots from the last make loop and make jitter at tt |
@@ -166,4 +166,4 @@ Four planted faults in tests/faults/ must each fail a sign-off item: the filter 
 | layout/ | the Magic scripts of the drawn ring and bank, and the layout picture's script |
 | signoff/ | the configurations (pll.toml, and ring.toml for the drawn cells), the locked limits and the pending list |
 | tests/ | unit tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet with the results table and plots, control logic, loop model, detector, jitter budget, ring layout, records of runs, crossings, design review table and design failure notes |
+| doc/ | datasheet with the results table and plots, control logic, loop model, detector, jitter budget, ring layout, records of runs and of the crossings, design review table and design failure notes |
