@@ -349,9 +349,9 @@ The corners are those of the specification.
 Rows whose figure names ss, 1.71 V and -40 C are the slow-cold crossing,
 run at the slow corner's devices, supply and passives. Each row is a row of
 the sign-off (signoff/pll.toml with its locked limits, and signoff/ring.toml
-for the drawn ring). The mark is the sign-off's verdict on the row; a missed
-row stands in the pending list with its reason and, in the design failures,
-its attempts. The source says what was simulated:
+for the drawn ring). The mark is the sign-off's verdict on the row. A
+missed row would stand in the pending list with its reason, and its
+attempts in the design failures. The source says what was simulated:
 
 - extracted ring: the ring and its three banks from the sign-off's
   extraction of their layout (capacitance only), every other block on its
@@ -362,7 +362,9 @@ its attempts. The source says what was simulated:
   oscillator from the extracted ring).
 - RTL: pll_ctrl's SystemVerilog in Icarus.
 - routed layout: pll_ctrl through the kit's stock OpenROAD flow, timed one
-  Liberty corner at a time with the flow's parasitics.
+  Liberty corner at a time with the flow's parasitics. The kit's nearest
+  Liberty corners stand for slow and fast: ss at 100 C and 1.60 V, and ff
+  at -40 C and 1.95 V (Control logic, Stock flow).
 
 Jitter is an estimate, not a simulated figure. ngspice has no periodic
 noise analysis and its devices are silent in transient, so the model bench
