@@ -282,12 +282,10 @@ second review of the plan, so these findings start at 14.
      - serious
      - The specification's two runs in CI, the full transistor loop as a
        make target with recorded results.
-     - loop bench as the settling run and the ten-cycle transistor run. The
-       CPU of every bench is given in the README. The CI run of 5008304 took
-       32.3 minutes on 8 cores and 142 CPU minutes, after the step studies
-       of the records (Time steps), the shorter oscillator sweep, the one-probe
-       lock voltage and the model's 100 ps ring step (the run of 7e52811
-       took 202).
+     - loop bench as the settling run and the ten-cycle transistor run, and
+       the whole transistor loop as make loop (the datasheet's Whole
+       transistor loop). The CI runs with their cores, wall time and CPU,
+       the run pinned to 2 cores among them, are in the records (CI runs).
 
 Review of the revised plan
 --------------------------
@@ -330,7 +328,8 @@ Review of the revised plan
      - The settling run's oscillator and dividers give fb directly from
        vctrl, and each bench fits only what it uses.
      - loop bench, settling run on rate stand-ins that give fb from vctrl,
-       fitted in the same run. Its CPU is in the closing notes of each CI run.
+       fitted in the same run. CI's CPU and the 2-core record are in the
+       records (CI runs).
    * - 27
      - A sentence still gave 5 fF a ring node until drawn.
      - minor

@@ -1124,6 +1124,53 @@ degrees. Row filter_margin_plan fails at tt and fast, so the fault is
 caught. At slow the kit's resistor comes out 20 % above tt and the patched
 margin stays over 55 degrees.
 
+CI runs
+-------
+
+Each run is ``.ci/run`` on a clean clone beside the checkout with an empty
+HOME, timed by /usr/bin/time. CPU is the user and system time of the whole
+run. Every run below exited 0 with SIGNOFF PASS for signoff/pll.toml and
+signoff/ring.toml, all four planted faults caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Cores
+     - Wall (min)
+     - CPU (min)
+     - Beside it
+   * - 54e3778
+     - 8
+     - 28.5
+     - 162.9
+     - make loop and make jitter, one core each
+   * - 36bb944
+     - 2 (taskset -c 0,1)
+     - 88.8
+     - 172.1
+     - the run of ac00fd9 on the other six cores for its first hour
+   * - ac00fd9
+     - 6 (taskset -c 2-7)
+     - 33.5
+     - 177.2
+     - the 2-core run on the other two cores
+   * - 386569b
+     - 8
+     - 32.2
+     - 214.4
+     - nothing else of this project
+
+The 2-core run stays within the 120 minutes allowed on the smallest
+machine. The CPU of every run is over the 160 minutes that CI is allowed.
+The run of 386569b had the machine to itself and still took the most: its
+loop bench took 75.8 minutes against 47.4 in a run of 28ee2e5 on an earlier
+day, with the same loop deck, so the machine ran about 1.6 times slower
+that day and CPU figures from different days can't be compared. Of the
+CPU added since 28ee2e5 the flow bench takes about 9 minutes and the bias
+bench's finer step about 2. The benches are deterministic, and the runs of
+54e3778, 36bb944 and ac00fd9 gave equal figures.
+
 Crossings
 ---------
 
