@@ -1,6 +1,6 @@
 pll_cp_amp check: offset, step, pump pulses and preset slewing
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../kitcells/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_cp_amp.spice
 .include ../../../analog/pll_filter.spice
 

@@ -1,6 +1,6 @@
 pll_cp check: up and down current against vctrl at codes 1, 8 and 15, idle at the voltage of out
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../kitcells/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_bias.spice
 .include ../../../analog/pll_cp.spice
 

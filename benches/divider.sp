@@ -2,7 +2,7 @@ divider chain check: first feedback edge after run and top toggle rate
 
 .include header.spice
 .include ring_top.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../kitcells/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_div2.spice
 .include ../../../analog/pll_counter.spice
 

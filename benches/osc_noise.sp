@@ -1,6 +1,6 @@
 pll_vtoi check: relative noise of the ring's total current from nfix, ntail, pfix and ptail
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../kitcells/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_bias.spice
 .include ../../../analog/pll_vtoi.spice
 .include ../../../build/extracted/pll_ring.spice

@@ -3,7 +3,7 @@ drawn ring, fastest band at the top of the control window, and both end bands at
 .include $ROOT/analog/pll_vtoi.spice
 .include $ROOT/analog/pll_buffer.spice
 .include $ROOT/analog/pll_div2.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/kitcells/sky130_fd_sc_hd.spice
 
 * supplies
 vcore vdd 0 {vdd}

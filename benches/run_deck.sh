@@ -11,6 +11,7 @@ case $corner in
 esac
 name=$(basename "$deck" .sp)
 root=$(cd "$(dirname "$0")/.." && pwd)
+test -s "$root/build/kitcells/sky130_fd_sc_hd.spice" || { echo "kit cell extraction missing (make cells)" >&2; exit 1; }
 dir=$root/build/checks/$name-$corner
 mkdir -p "$dir"
 PYTHONPATH=$root/benches python3 -c 'import sys; from pllbench.ngspice import write_header; write_header(sys.argv[1], sys.argv[2])' "$corner" "$dir/header.spice"

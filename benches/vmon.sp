@@ -1,6 +1,6 @@
 pll_vmon check: trip points and kickback
 .include header.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../kitcells/sky130_fd_sc_hd.spice
 .include ../../../analog/pll_vmon.spice
 .include ../../../analog/pll_filter.spice
 

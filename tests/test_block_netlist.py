@@ -127,3 +127,48 @@ def test_merged_copy_is_renamed_into_place_whole(tmp_path, monkeypatch):
     assert sorted(p.name for p in folder.iterdir()) == ["pll_bank.merged.spice"]
     monkeypatch.undo()
     assert "a b c" in ngspice.merged_copy(source, folder).read_text()
+
+
+def kit_setup(project, tmp_path, kit_text, netlist_text):
+    library = project / "build" / "kitcells" / "sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(kit_text)
+    for name in ngspice.DRAWN:
+        (project / "build" / "extracted").mkdir(parents=True, exist_ok=True)
+        (project / "build" / "extracted" / (name + ".spice")).write_text("* %s\n" % name)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return library, ngspice.Corner("tt", 1.8, tmp_path / "header.spice", netlist, tmp_path)
+
+
+INVERTER = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+XOR = ".subckt sky130_fd_sc_hd__xor2_1 A B VGND VNB VPB VPWR X\n.ends\n"
+
+
+def test_extracted_kit_cells_come_ahead_of_the_handed_over_netlist(project, tmp_path):
+    library, c = kit_setup(project, tmp_path, INVERTER + XOR, INVERTER + ".subckt pll_cp a b\n.ends pll_cp\n")
+    lines = ngspice.includes(c).split("\n")
+    assert lines[:3] == [".include %s" % c.header, ".include %s" % library, ".include %s" % c.netlist]
+
+
+def test_kit_cell_without_extraction_fails(project, tmp_path):
+    _, c = kit_setup(project, tmp_path, INVERTER, INVERTER + XOR)
+    with pytest.raises(ngspice.SimulationError, match="sky130_fd_sc_hd__xor2_1"):
+        ngspice.includes(c)
+
+
+def test_missing_kit_cell_extraction_fails(project):
+    with pytest.raises(ngspice.SimulationError, match="make cells"):
+        ngspice.kit_cells()
+
+
+def test_ngspice_keeps_the_first_definition_of_a_subcircuit(tmp_path):
+    # the include order above rests on this
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt load a b\nr1 a b 1k\n.ends load\n")
+    second.write_text(".subckt load a b\nr1 a b 2k\n.ends load\n")
+    deck = "\n".join(["* first definition", ".include %s" % first, ".include %s" % second,
+                      "v1 in 0 1", "x1 in 0 load", ngspice.CONTROL_HEAD, "op", "print i(v1)", ".endc", ".end", ""])
+    text = ngspice.run(deck, "definition", tmp_path)
+    current = float(text.split("i(v1) =")[1].split()[0])
+    assert current == pytest.approx(-1e-3, rel=1e-6)

@@ -24,6 +24,8 @@ def tree(tmp_path, su, sd, m0, m1, pump=True, garble=False):
     shutil.copy(ROOT / "benches" / "run_deck.sh", tmp_path / "benches")
     shutil.copy(ROOT / "benches" / "cp_match.sp", tmp_path / "benches")
     (tmp_path / "benches" / "pllbench").symlink_to(ROOT / "benches" / "pllbench")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "kitcells").symlink_to(ROOT / "build" / "kitcells")
     values = dict(su=su, sd=sd, m0=m0, m1=m1, vcal=VCAL)
     bias = (CASES / "cp_match_bias.spice").read_text().replace("{vcal}", str(VCAL))
     (tmp_path / "analog" / "pll_bias.spice").write_text(bias)

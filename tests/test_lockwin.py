@@ -208,13 +208,58 @@ def test_case_labels():
     assert lockwin.case_label(0.35e-9) == "late_p0p35"
 
 
+# late after the clear
+
+CLEAR = (2e-9, 0.0, 0.0, 0.0, 0.0, -2e-9, 0.0, 0.0, 0.0, 0.0)
+CLEAR_ERRORS = [o + 5e-12 for o in CLEAR]
+
+
+def test_late_after_clear_counts_only_comparisons_without_error():
+    assert lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1, 0, 0, 0, 0, 1, 0, 0, 0, 0]) == 0
+    assert lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1] * 10) == 8
+    assert lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1, 1, 0, 0, 0, 1, 0, 0, 0, 1]) == 2
+
+
+def test_late_after_clear_needs_late_set_by_the_offsets():
+    with pytest.raises(MeasureError, match="did not set late"):
+        lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1, 0, 0, 0, 0, 0, 0, 0, 0, 0])
+
+
+def test_late_after_clear_refuses_an_error_on_a_clear_comparison():
+    errors = list(CLEAR_ERRORS)
+    errors[3] = -0.5e-9
+    with pytest.raises(MeasureError, match="without offset"):
+        lockwin.late_after_clear(CLEAR, errors, [1, 0, 0, 0, 0, 1, 0, 0, 0, 0])
+
+
+def test_late_after_clear_fails_on_garbled_input():
+    with pytest.raises(MeasureError):
+        lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1, 0, 0, 0, 0, 1, 0, 0, 0])
+    with pytest.raises(MeasureError):
+        lockwin.late_after_clear(CLEAR, CLEAR_ERRORS, [1, 0, 0, 2, 0, 1, 0, 0, 0, 0])
+    errors = list(CLEAR_ERRORS)
+    errors[2] = float("nan")
+    with pytest.raises(MeasureError):
+        lockwin.late_after_clear(CLEAR, errors, [1, 0, 0, 0, 0, 1, 0, 0, 0, 0])
+
+
+def test_clear_run_drives_like_the_loop_bench(monkeypatch):
+    monkeypatch.setattr(lockwin, "includes", lambda c: "* includes")
+    text = lockwin.deck(SimpleNamespace(vdd=VDD), lockwin.CLEAR_OFFSETS, "clear",
+                        edge=lockwin.CLEAR_EDGE, buffer=lockwin.CLEAR_BUFFER)
+    assert "xbref refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4" in text
+    source = [line for line in text.splitlines() if line.startswith("vref ")][0]
+    assert source.split()[6:8] == ["1.0000e-10", "1.0000e-10"]
+    assert lockwin.CLEAR_OFFSETS.count(0.0) == 8 and lockwin.CLEAR_OFFSETS[0] == -lockwin.CLEAR_OFFSETS[5] == 2e-9
+
+
 # whole bench on a stand-in detector
 
 def stand_in_bench(monkeypatch, capsys, early, late):
     """Run the bench with a detector whose window is early for a leading fb and late for a lagging one."""
     waves = dict(zip(("time", "v(ref)", "v(fb)", "v(up)", "v(dn)"), pulse_waves(210e-12, 220e-12)))
 
-    def simulate(c, offsets, name):
+    def simulate(c, offsets, name, **drive):
         errors = np.array(offsets, dtype=float) + 3e-12
         verdicts = np.array([int(e > late or -e > early) for e in errors])
         return errors, verdicts, waves
@@ -234,6 +279,7 @@ def test_bench_on_a_good_window(monkeypatch, capsys):
     assert figures["window_late_ns"] == pytest.approx(0.65, abs=0.005)
     assert figures["pfd_reset_ps"] == pytest.approx(210, abs=3)
     assert figures["pfd_reset_wide_ps"] == pytest.approx(220, abs=3)
+    assert figures["late_after_clear"] == 0
 
 
 def test_bench_fails_when_the_window_is_not_bracketed(monkeypatch, capsys):

@@ -28,6 +28,7 @@ def tree(tmp_path, resistors=RESISTORS, correlated=False, drop=None):
     shutil.copy(ROOT / "analog" / "pll_osc.spice", tmp_path / "analog")
     (tmp_path / "benches" / "pllbench").symlink_to(ROOT / "benches" / "pllbench")
     (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "kitcells").symlink_to(ROOT / "build" / "kitcells")
     others = (CASES / "osc_noise_others.spice").read_text()
     for block in re.findall(r"^\.subckt (\w+)", others, re.M):
         text = re.search(r"^\.subckt %s .*?^\.ends\n" % block, others, re.M | re.S).group(0)

@@ -24,9 +24,22 @@ CODE = 6
 LOCK_LIMIT = 1.0e-9
 WINDOW_FLOOR = 0.4e-9
 
+# clear run: a 2 ns comparison of each sign, each followed by four without error, with the
+# reference and feedback edges and the reference buffer of the loop bench
+CLEAR_ERROR = 2e-9
+CLEAR_AFTER = 4
+CLEAR_OFFSETS = tuple(x for sign in (1, -1) for x in [sign * CLEAR_ERROR] + [0.0] * CLEAR_AFTER)
+CLEAR_EDGE = 100e-12
+CLEAR_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+DEFAULT_EDGE = 50e-12
+DEFAULT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
-def deck(c, offsets, name, title="lock window bench", tmax=None):
+
+def deck(c, offsets, name, title="lock window bench", tmax=None, edge=DEFAULT_EDGE, buffer=DEFAULT_BUFFER):
     """PFD and window behind kit buffers; run wakes on the first reference edge.
+
+    edge is the source's 0 to 100 % edge time on the reference and feedback, and buffer the kit
+    cell that drives the reference into the blocks.
 
     Without tmax the deck runs at the bench's own largest step and tolerances. A caller that
     gives its own tmax gets the simulator's default tolerances.
@@ -37,9 +50,9 @@ def deck(c, offsets, name, title="lock window bench", tmax=None):
     points = ["0 0"]
     for k, offset in enumerate(offsets, start=1):
         rise = ref_edges[k] + offset
-        points += ["%.4e 0" % (rise - 25e-12), "%.4e {vdd}" % (rise + 25e-12),
-                   "%.4e {vdd}" % (rise + plan.REF_PERIOD / 2 - 25e-12),
-                   "%.4e 0" % (rise + plan.REF_PERIOD / 2 + 25e-12)]
+        points += ["%.4e 0" % (rise - edge / 2), "%.4e {vdd}" % (rise + edge / 2),
+                   "%.4e {vdd}" % (rise + plan.REF_PERIOD / 2 - edge / 2),
+                   "%.4e 0" % (rise + plan.REF_PERIOD / 2 + edge / 2)]
     stop = ref_edges[-1] + plan.REF_PERIOD / 2 + 1e-9
     return "\n".join([
         title,
@@ -48,12 +61,12 @@ def deck(c, offsets, name, title="lock window bench", tmax=None):
         "vsup vdd 0 {vdd}",
         "",
         "* reference, feedback and run, with the logic on its own reference buffer",
-        "vref refs 0 pulse(0 {vdd} %.4e 50p 50p %.4e %.4e)" % (FIRST_EDGE - 25e-12, plan.REF_PERIOD / 2 - 50e-12,
-                                                               plan.REF_PERIOD),
+        "vref refs 0 pulse(0 {vdd} %.4e %.4e %.4e %.4e %.4e)" % (FIRST_EDGE - edge / 2, edge, edge,
+                                                                plan.REF_PERIOD / 2 - edge, plan.REF_PERIOD),
         "vfb fbs 0 pwl(%s)" % " ".join(points),
         "vpor pors 0 pwl(0 0 0.5n 0 0.55n {vdd})",
         "vwake wakes 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "xbref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "xbref refs 0 0 vdd vdd ref %s" % buffer,
         "xbfb fbs 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
         "xbpor pors 0 0 vdd vdd por sky130_fd_sc_hd__buf_1",
         "xbwake wakes 0 0 vdd vdd wake sky130_fd_sc_hd__buf_1",
@@ -119,12 +132,34 @@ def comparisons(t, ref, fb, late, level, count):
     return errors, measure.sampled_bits(t, late, np.array(falls), level)
 
 
-def simulate(c, offsets, name):
-    ngspice.run(deck(c, offsets, name), name, c.workdir)
+def simulate(c, offsets, name, **drive):
+    ngspice.run(deck(c, offsets, name, **drive), name, c.workdir)
     wave = read_wrdata(c.workdir / (name + ".dat"))
     errors, late = comparisons(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(late)"],
                                c.vdd / 2, len(offsets))
     return errors, late, wave
+
+
+def late_after_clear(offsets, errors, late, floor=WINDOW_FLOOR):
+    """Comparisons without error that read late high after a comparison that set it.
+
+    Every comparison with an offset must read late high, and every one without must
+    have an error under floor at the detector pins.
+    """
+    if not len(offsets) == len(errors) == len(late):
+        raise measure.MeasureError("%d offsets, %d errors and %d verdicts" % (len(offsets), len(errors), len(late)))
+    count = 0
+    for offset, error, verdict in zip(offsets, errors, late):
+        if verdict not in (0, 1) or not np.isfinite(error):
+            raise measure.MeasureError("garbled comparison (%r, %r)" % (error, verdict))
+        if offset != 0:
+            if not verdict:
+                raise measure.MeasureError("the comparison of %.3g ns did not set late" % (offset * 1e9))
+        elif abs(error) >= floor:
+            raise measure.MeasureError("a comparison without offset has an error of %.3g ns" % (error * 1e9))
+        else:
+            count += int(verdict)
+    return count
 
 
 def clear_delay(t, ref, late, level, period=plan.REF_PERIOD):
@@ -268,8 +303,10 @@ def run():
 
     bisect(c, cases, fixed)
     window = {sign: window_of(cases[sign]) for sign in (1, -1)}
+    clear_errors, clear_late, _ = simulate(c, CLEAR_OFFSETS, "lockwin_clear", edge=CLEAR_EDGE, buffer=CLEAR_BUFFER)
     figures = dict(
         misjudged=misjudged(cases[1] + cases[-1]),
+        late_after_clear=late_after_clear(CLEAR_OFFSETS, clear_errors, clear_late),
         pfd_reset_ps=narrower * 1e12,
         pfd_reset_wide_ps=wider * 1e12,
         pfd_skew_ps=skew * 1e12,

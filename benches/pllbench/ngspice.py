@@ -46,13 +46,14 @@ def corner():
     )
 
 
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+
 def kit_cells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    """The kit cells that the blocks and benches use, extracted from the kit's layouts (make cells)."""
+    path = project_root() / "build" / "kitcells" / "sky130_fd_sc_hd.spice"
     if not path.is_file():
-        raise SimulationError("kit cell netlist missing: %s" % path)
+        raise SimulationError("kit cell extraction missing: %s (make cells)" % path)
     return path
 
 
@@ -164,7 +165,11 @@ def block_netlist(name):
 
 
 def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
-    """Include lines for a deck: models, the handed-over cells, kit cells, the other blocks.
+    """Include lines for a deck: models, kit cells, the handed-over cells, the other blocks.
+
+    The handed-over netlist carries the kit's plain netlist of every kit cell that the cell uses.
+    ngspice keeps the first definition of a subcircuit and ignores a later one, so the extracted
+    kit cells come ahead of it and are the ones simulated.
 
     signoff hands over the bench's own cell (schematic or extracted). Every other
     leaf block comes from analog/, or from build/extracted/ once drawn, and the upper
@@ -180,8 +185,11 @@ def includes(c, analog=(), stand_ins=(), stand_in_dir=None):
     # a netlist written outside sign-off already holds the merged copies of the drawn blocks
     if defined_cells(netlist) & set(DRAWN) and MERGED_MARK not in netlist.read_text():
         netlist = merged_copy(netlist, c.workdir / "merged")
-    lines = [".include %s" % c.header, ".include %s" % netlist, ".include %s" % kit_cells()]
     have = defined_cells(c.netlist)
+    plain = set(name for name in have if name.startswith(KIT_PREFIX)) - defined_cells(kit_cells())
+    if plain:
+        raise SimulationError("kit cells with no extraction (make cells): " + ", ".join(sorted(plain)))
+    lines = [".include %s" % c.header, ".include %s" % kit_cells(), ".include %s" % netlist]
     upper = set(analog) - set(stand_ins)
     for name in sorted(path.stem for path in (project_root() / "analog").glob("pll_*.spice")):
         if name in UPPER_LEVELS or name in have or name in stand_ins:
