@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 LOOP_RUN := build/loop/transistor_$(CORNER)
 
 # make layout also extracts the kit cells, which every bench includes
-.PHONY: setup test unit signoff results cells layout loop vco pump lockwin pfd filter plots divider-check ring-top cp-amp-check cp-match-check vmon-check \
+.PHONY: setup test unit signoff results cells layout loop vco pump lockwin pfd filter plots divider-check ring-top cp-amp-check cp-match-check vmon-check lockwin-clear-check \
 	crossing-passives crossing-checks \
 	loop-behavioural loop-swap loop-runs loop-settling icp-table flow
 
@@ -108,9 +108,13 @@ cp-match-check: cells
 vmon-check: cells
 	benches/run_deck.sh benches/vmon.sp $(CORNER)
 
+# the lock window's clear against the shortest clear that resets its flag flop, at least 1.3 times
+lockwin-clear-check: cells
+	benches/run_deck.sh benches/lockwin_clear.sp $(CORNER)
+
 # crossings of the corners' ranges, outside sign-off; the check decks take a crossing as CORNER
 CROSSINGS := slow_cold fast_hot fast_passives_high slow_passives_low
-CHECK_DECKS := cp_match cp_amp divider vmon
+CHECK_DECKS := cp_match cp_amp divider vmon lockwin_clear
 
 # the passives against the transistors for one bench: BENCH=bias, vco, pump or lockwin, and CROSSING to run one
 CROSSING ?=

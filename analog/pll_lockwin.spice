@@ -28,12 +28,18 @@ xc3 c2 vss vss vdd vdd ck sky130_fd_sc_hd__inv_1 $ rises at the end of the compa
 xflag ck d clr vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1 $ smallest flop
 
 * clear on the reference edge
-* the pulse must end before a comparison that the reference edge closes can clock the flop
+* while ck is high the flop's reset must pull its master latch up through two series hvt devices,
+* which takes up to 500 ps at the slow-cold crossing, so the clear runs through four long-channel
+* stages. It must still end before a comparison that the reference edge closes can clock the flop.
 xr0 ref vss vss vdd vdd r0 sky130_fd_sc_hd__inv_1 $ light load on the reference
 xr1n r1 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
 xr1p r1 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
 xr2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
 xr2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
+xr3n r3 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
+xr3p r3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
+xr4n r4 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
+xr4p r4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
 xr0b r0 vss vss vdd vdd rr sky130_fd_sc_hd__inv_1 $ keeps ref to a single inverter load
-xclr rr r2 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 300 ps, long enough to reset the flop's master latch
+xclr rr r4 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 600 ps at tt, 1.4 times the flop's need at slow-cold
 .ends

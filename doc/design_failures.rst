@@ -468,6 +468,30 @@ late returning after its clear
    The clear is now about 300 ps long, and the flop's clock is delayed by one
    long-channel stage so that it always arrives after the clear ends.
 
+late stuck high on the extracted kit cells
+   Once the benches simulated the kit cells from their extracted layouts
+   (make cells), late stayed high after the first late comparison at tt,
+   slow and fast, so the loop could never declare lock. Between comparisons
+   the flag flop's clock is high, and its reset must then pull the master
+   latch up through two series hvt devices. The window's clear was 258 ps
+   at tt, 337 ps at slow, 195 ps at fast and 323 ps at the slow-cold
+   crossing, and the flop needs 319, 458, 253 and 490 ps there (make
+   lockwin-clear-check, which sweeps the clear of a copy of the flop in 25
+   ps steps). On the kit's plain netlist the same flop had cleared with 150
+   to 200 ps at tt. Holding the flop's clock low during the clear was tried
+   in a scratch deck outside the project and left, because the slave latch
+   alone then still needs 175 to 250 ps at tt and over 250 ps at slow.
+
+   The clear now runs through four long-channel stages instead of two. It
+   is 590 ps at tt, 795 ps at slow, 435 ps at fast, 726 ps at the slow-cold
+   crossing and 609 ps at the fast-hot crossing, 1.85, 1.74, 1.72, 1.48 and
+   2.28 times the flop's need (make lockwin-clear-check). A comparison that
+   the reference edge closes still clocks the flop 140 ps (fast-hot) to 444
+   ps (slow-cold) after the clear ends, and in the scratch deck the flop kept
+   a verdict clocked up to 200 ps before the clear ended. The clock and
+   window chains are unchanged, so the window moved only with the cell
+   views.
+
 Lock window too wide
    Six delay stages gave 0.93 to 0.96 ns at tt. Four stages give 0.62 ns,
    near the middle of the 0.4 to 1.0 ns range.
