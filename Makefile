@@ -41,11 +41,11 @@ plots: setup layout
 	$(PYTHON_EXE) layout/plot_layout.py --out doc/ring_layout.png
 	cp build/loop/transistor_tt/lock_transient_tt.png build/jitter/phase_noise_tt.png doc/
 
-# the kit's standard cells that the analog blocks and benches instantiate, extracted from the kit's own
-# layouts by the sign-off's extraction, so that they carry junction areas and wiring capacitance
+# the kit's standard cells that the analog blocks, benches and planted faults instantiate, extracted from
+# the kit's own layouts by the sign-off's extraction, so that they carry junction areas and wiring capacitance
 KIT_CELL_USERS := $(wildcard analog/*.spice benches/*.sp benches/pllbench/*.py benches/behavioural/*.spice \
-	benches/behavioural/settling/*.spice)
-KIT_CELLS = $(sort $(shell grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*' $(KIT_CELL_USERS)))
+	benches/behavioural/settling/*.spice tests/faults/*.patch)
+KIT_CELLS = $(sort $(shell grep -ho 'sky130_fd_sc_hd__[a-z0-9][a-z0-9_]*' $(KIT_CELL_USERS)))
 KIT_LIBRARY := build/kitcells/sky130_fd_sc_hd.spice
 
 cells: $(KIT_LIBRARY)
