@@ -35,7 +35,9 @@ Block diagram
 
 Each block is one file in analog/, and pll_osc and pll_core are the
 levels above them. The ring (pll_ring) and its band banks (pll_bank) are
-drawn in Magic. The other blocks carry estimated wire loads.
+drawn in Magic. The other blocks carry estimated wire loads. Every
+simulation takes the kit's standard cells from extractions of the kit's own
+cell layouts, with their junction areas and wiring.
 
 Ports
 -----

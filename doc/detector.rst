@@ -131,3 +131,30 @@ be zero (row lockwin_judged). The window of a sign is the midpoint between
 its largest error judged in lock and its smallest error judged late. Where
 the fixed cases do not bracket it in that order, the window figure is not
 printed and the bench fails.
+
+Clear of late
+-------------
+
+late comes from a kit dfrtp_1 clocked at the end of each comparison. Its
+data input is the delayed comparison ORed with late itself, so the glitches
+of the reset edges, which clock the flop again, can't clear a verdict. A
+clear on each rising reference edge resets the flop. The logic reads late
+at the falling reference edge, so each reading covers the comparisons of
+one reference edge.
+
+Between comparisons the flop's clock is high, and its reset then has to
+pull the master latch up through two series hvt devices. The clear
+therefore runs through four long-channel stages. It must still end before
+a comparison that the reference edge closes clocks the flop, which it does
+by 140 ps at the fast-hot crossing and more elsewhere (design failures
+document, late stuck high on the extracted kit cells).
+
+The lock window bench runs a 2 ns comparison of each sign, each followed by
+four comparisons without error, with the reference through the loop
+bench's clkbuf_4 and 100 ps edges. None of the eight may read late at the
+falling reference edge (row lockwin_clear). The check deck
+benches/lockwin_clear.sp (``make lockwin-clear-check CORNER=...``) measures
+the window's clear and sweeps the clear of a copy of the flop, with its
+clock and data high, in 25 ps steps. It fails when the clear is under 1.3
+times the shortest one that resets the flop. Its figures at the corners and
+crossings are in the records (Crossings).

@@ -47,6 +47,7 @@ GROUPS = [
         ("lockwin_early", "Lock window, fb leading"),
         ("lockwin_late", "Lock window, fb lagging"),
         ("lockwin_judged", "Comparisons misjudged by the lock window"),
+        ("lockwin_clear", "Comparisons without error read late after a 2 ns one"),
         ("pump_slope_up", "Pump gain, lagging side"),
         ("pump_slope_down", "Pump gain, leading side"),
         ("static_error_mismatch", "Static phase error with mismatch, worst of the samples"),

@@ -2,7 +2,7 @@
 
 This is transistor-level clocking IP for the PHY of a wide stacked-memory interface. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by 16, 20 or 24 to give 800, 1000 or 1200 MHz, at 1.8 V ± 5 % from −40 to 125 °C. The PHY changes rate often and parks the loop in standby between bursts, so the loop is built for fast relock: it keeps one searched band code per ratio and wakes phase-aligned, restarting the ring and the divider together on a reference edge, so relock is a small phase step that settles linearly.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices and standard cells, simulated in ngspice with junction areas. The ring and its band banks are drawn in Magic and simulated from their extracted netlists; the other blocks carry estimated wire loads. No ideal source, switch, delay or amplifier stands in or between the blocks. The control logic pll_ctrl is synthesisable SystemVerilog clocked from the reference, and the loop model is real-number SystemVerilog run in Icarus.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices and standard cells, simulated in ngspice with junction areas. The standard cells are simulated from extractions of the kit's own cell layouts (`make cells`), so they carry their junction areas and wiring too. The ring and its band banks are drawn in Magic and simulated from their extracted netlists; the other blocks carry estimated wire loads. No ideal source, switch, delay or amplifier stands in or between the blocks. The control logic pll_ctrl is synthesisable SystemVerilog clocked from the reference, and the loop model is real-number SystemVerilog run in Icarus.
 
 ## Block diagram
 
@@ -125,9 +125,10 @@ On a fresh clone of deab0ab with an empty HOME, `make loop` installed the Python
 | `make loop-behavioural`, `make loop-swap BLOCKS="pll_ring pll_vtoi"` | the closed loop from behavioural stand-ins and chosen transistor blocks |
 | `make flow` | pll_ctrl through the stock OpenROAD flow into build/flow/, timed at the slow and fast Liberty corners, and the reset test on the routed netlist |
 | `make results RUN=...`, `make plots` | the results table of the datasheet and this file from the last sign-off run in build/signoff/, and the datasheet's plots from the last make loop and make jitter at tt |
-| `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates |
+| `make layout` | the drawn ring and bank: GDS in build/gds/ and the sign-off's extraction in build/extracted/, which every oscillator bench simulates, and `make cells` |
+| `make cells` | the kit's standard cells that the blocks and benches use, extracted from the kit's layouts by `signoff extract` into build/kitcells/, which every deck includes ahead of the kit's plain netlist |
 | `make osc-noise`, `make jitter` | the tail current's noise, and the jitter budget |
-| `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check` | the plain check decks |
+| `make divider-check`, `make cp-amp-check`, `make cp-match-check`, `make vmon-check`, `make lockwin-clear-check` | the plain check decks |
 | `make icp-table`, `make gain-table` | the pump code table from the oscillator at tt, which make loop-swap and the model's step run alone take where no search has chosen a code (the pump bench, make jitter and make loop take the code of the gain calibration's Python copy), and the pump codes and g that pll_ctrl's gain calibration gives on the copies in tests/cases of the extracted ring's fits from the sign-off run of b93bd50 |
 
 ## Blocks
@@ -136,7 +137,7 @@ On a fresh clone of deab0ab with an empty HOME, `make loop` installed the Python
 |---|---|---|---|---|
 | pll_bias | analog/pll_bias.spice | beta multiplier and a threshold-referenced core (lvt pmos) in shares of 72 and 28 %, poly ladder taps at 0.3, 0.375, 0.5, 0.625 and 0.7 of vdd | bias | bias_flat, bias_startup, nbias_settle, nbias_settle_cold |
 | pll_pfd | analog/pll_pfd.spice | two kit flops with a NAND reset through a standard-vt delay, held in reset while run is low | pfd | pfd_reset, pfd_reset_wide, pfd_reset_cold, pfd_reset_wide_cold |
-| pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay | lockwin | lockwin_early, lockwin_late, lockwin_judged |
+| pll_lockwin | analog/pll_lockwin.spice | XOR of up and dn, sampled at the end of each pulse through a 0.6 ns delay, held until a clear on the next reference edge | lockwin, `make lockwin-clear-check` | lockwin_early, lockwin_late, lockwin_judged, lockwin_clear |
 | pll_cp | analog/pll_cp.spice | current-steering pump, 4-bit DAC in 12.5 µA steps, reference current from vdd/2 across the filter's resistor type | pump | pump_slope_up, pump_slope_down, static_error_mismatch, reference_spur |
 | pll_cp_amp | analog/pll_cp_amp.spice | unity-gain amplifier on the idle node, presets both filter nodes to a tap | pump | as pll_cp |
 | pll_filter | analog/pll_filter.spice | 7.0 kΩ poly, 57 pF and 1.9 pF MIM, 5 pF MIM on the idle node | filter, pump, loop, model | filter_margin_plan, as pll_cp, loop rows, model rows |
