@@ -18,14 +18,14 @@ xdtap qdn vss vss vdd vdd dk sky130_fd_sc_hd__inv_1 $ isolates qdn from the rese
 * The nor and the delay pair use standard-vt devices. The kit's hvt pull-ups spread the pulse 1.8 times
 * from fast to the slow-cold crossing, against the 2 times of the 150 to 300 ps window.
 xrunb run vss vss vdd vdd runb sky130_fd_sc_hd__inv_1 $ light load on run
-xboth_p1 both_stack uk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up, its width centres the pulse in 150 to 300 ps
-xboth_p2 both dk both_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as p1
+xboth_p1 both_stack uk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pull-up, its width centres the pulse in 150 to 300 ps
+xboth_p2 both dk both_stack vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as p1
 xboth_n1 both uk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its edge ends no pulse
 xboth_n2 both dk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its edge ends no pulse
 xdelay1_n both_inv both vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast fall, since n edges spread most over the corners
 xdelay1_p both_inv both vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its edge only releases the reset
 xdelay2_n both_late both_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives one nor2 input
-xdelay2_p both_late both_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, drives one nor2 input
+xdelay2_p both_late both_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ sharp edge into xrst, whose fall is the longest stage of the reset
 xrst both_late runb vss vss vdd vdd rstd sky130_fd_sc_hd__nor2_2 $ nand(qup, qdn) and run, drives both resets and gates
 
 * up drivers
