@@ -463,6 +463,51 @@ Detector reset pulse too long at the slow-cold crossing
    at the slow-cold crossing, and the lock window bench keeps 0.421 / 0.451
    ns at fast.
 
+Detector reset pulse on the extracted kit cells
+   When the benches moved to kit cells extracted from the kit's layouts
+   (f2d73d2), the reset pulses (narrower / wider) grew from 200.6 / 202.0 to
+   237.9 / 238.8 ps at tt, from 255.6 / 257.1 to 306.4 / 307.4 ps at slow,
+   from 278.5 / 280.4 to 329.5 / 330.5 ps at the slow-cold crossing and from
+   162.2 / 163.5 to 190.1 / 190.9 ps at fast, so the four reset rows were
+   missed at slow and at the slow-cold crossing. The lock window bench read
+   235.7 / 241.8 ps at tt.
+
+   The stage delays were taken from a copy of the pfd bench's deck with
+   internal nodes written, outside the project, whose pulses equal the
+   bench's, once with the extracted cells and once with the kit's plain
+   netlist. The kit cells' own edges took most of the growth. At fast and at
+   the slow-cold crossing the fall of the taps rose from 18 to 24 ps and from
+   40 to 53 ps, the fall of xrst from 35 to 45 ps and from 57 to 75 ps, and
+   the output gating added 6 and 10 ps. The standard-vt stages grew by 6 and
+   10 ps in all. The attempts below were run on the same copy and give the
+   pulses at fast and at the slow-cold crossing.
+
+   1. NOR pull-ups of 1.3 um: 183.3 / 184.2 and 316.8 / 317.7 ps.
+   2. Second delay pull-up of 1.26 um: 177.5 / 178.4 and 302.9 / 303.9 ps.
+   3. First delay pull-down of 1.26 um: 192.7 / 193.5 and 334.6 / 335.6 ps,
+      longer, because the larger gate loads the NOR's output.
+   4. Second delay pull-up of 1.68 um: 170.1 / 170.9 and 291.8 / 292.9 ps,
+      and of 2.1 um: 166.5 / 167.4 and 286.4 / 287.5 ps.
+   5. NOR pull-ups of 1.5 um with a second delay pull-up of 1.26 um: 168.0 /
+      168.8 and 284.0 / 285.1 ps.
+   6. NOR pull-ups of 1.3 um with a second delay pull-up of 1.68 um: 162.8 /
+      163.7 and 277.6 / 278.6 ps, a spread of 1.71. Its neighbours, 1.2 um
+      with 1.68 um and 1.3 um with 1.47 um, gave 164.6 / 165.6 and 281.1 /
+      282.1 ps, and 165.9 / 166.8 and 282.9 / 283.9 ps.
+
+   The sixth was kept, because its margins to 150 and 300 ps are nearly equal
+   in ratio. The wider second pull-up sharpens the input edge of xrst, the
+   longest stage. On the kit's plain netlist these sizes would give 138.2 /
+   139.7 ps at fast, so they hold only with the extracted kit cells. The pfd
+   bench on 03305b6 (``signoff sim signoff/pll.toml pfd --corner
+   tt,slow,fast -j 2``, schematic) gives 205.8 / 206.7 ps at tt, 267.1 /
+   268.2 ps at slow, 277.6 / 278.6 ps at the slow-cold crossing and 162.8 /
+   163.7 ps at fast. With ``--corner fast --at vdd=1.71 --at temp=125`` the
+   fast-hot crossing (ff, 1.71 V, 125 C) gives 201.5 / 202.5 ps. The pump
+   bench at tt on the same sizes (``signoff sim signoff/pll.toml pump --corner
+   tt -j 2``) gives slopes of 100.79 % up and 103.27 % down, a worst
+   static_error_mismatch of 33.19 ps and a reference_spur of -76.49 dBc.
+
 late returning after its clear
    A 140 ps clear pulse did not reset the master latch of the window flop.
    The clear is now about 300 ps long, and the flop's clock is delayed by one
@@ -823,6 +868,17 @@ Merged netlist read half-written
    and left alone when its text is unchanged, so a deck reads a whole copy;
    a unit test makes the rename fail and finds the old copy whole and no
    part file left (fixed in b93bd50).
+
+Detector fault stopped on an unextracted kit cell
+   After f2d73d2 make setup layout stopped in make cells, because the cell
+   list took the bare prefix KIT_PREFIX of benches/pllbench/ngspice.py for a
+   cell. And the planted fault pfd_reset_delay_removed puts an a21oi_2 into
+   pll_pfd that no extraction covered, so under the fault the pfd bench
+   stopped with "kit cells with no extraction" at every corner, which is no
+   catch (``signoff run signoff/pll.toml --only faults -j 2``). A cell name
+   now needs a character after the prefix, and make cells also scans the
+   patches under tests/faults (cf180fa). The faulted detector then misses
+   row pfd_reset at every corner (the records, Planted faults).
 
 Bias fit stopped at the slow-cold crossing
    With the lvt threshold core, the model bench at ss, 1.71 V and -40 C

@@ -58,7 +58,9 @@ differ by 2 times. In single-stage runs outside the project, standard-vt
 pull-ups spread 1.5 to 1.6 times over the same corners, while the falling
 edges of the path (the taps, the first delay inverter and xrst) spread about
 2 times. The first delay inverter therefore has a strong pull-down and a
-minimum pull-up, whose edge only releases the reset.
+minimum pull-up, whose edge only releases the reset. The second has a wide
+pull-up, whose sharp edge shortens the fall of xrst, the longest stage of
+the path.
 
 The fb input also drives xfbload, an inv_1 whose output is left open. It
 matches the lock window's inv_1 on ref, so that ref and fb reach the flops
@@ -107,9 +109,9 @@ tests/faults/pfd_reset_delay_removed.patch removes the reset delay. The
 inverting taps, the NOR and its delay pair and xrst are replaced by one
 a21oi_2 on qup, qdn and NOT run, so rstd falls one gate after the second
 flop output. The [[fault]] entry of signoff/pll.toml expects it to fail row
-pfd_reset. With the patch neither pulse reaches half the supply at zero
-offset, so reset_ps is 0 at every corner, a dead zone (the records, Planted
-faults).
+pfd_reset. With the patch the narrower pulse is 77 to 139 ps at the three
+corners and 0 at the slow-cold crossing, a dead zone, so the row fails at
+every corner (the records, Planted faults).
 
 Lock window verdicts
 --------------------

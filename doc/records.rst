@@ -1112,6 +1112,47 @@ a dead zone, and the rows fail at all three corners.
      - 131.3
      - 123.8
 
+On the extracted kit cells the fault first stopped the bench, because its
+a21oi_2 had no extraction. With make cells scanning tests/faults (cf180fa),
+``signoff sim signoff/pll.toml pfd`` at each corner, schematic, on a copy of
+03305b6 with the patch applied gave the figures below. The pulses now reach
+half the supply at most corners, but the narrower one stays under 150 ps,
+and row pfd_reset fails at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reset_ps
+     - reset_wide_ps
+     - net_lag_ps
+     - net_lead_ps
+   * - tt
+     - 92.1
+     - 116.9
+     - 196.1
+     - 138.0
+   * - tt, -40 C
+     - 70.6
+     - 105.6
+     - 194.6
+     - 180.5
+   * - slow
+     - 138.6
+     - 166.9
+     - 179.5
+     - 127.7
+   * - slow, -40 C
+     - 0
+     - 109.8
+     - 239.5
+     - 214.6
+   * - fast
+     - 77.5
+     - 96.9
+     - 165.0
+     - 130.0
+
 Filter resistor halved
 ~~~~~~~~~~~~~~~~~~~~~~
 
