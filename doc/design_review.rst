@@ -544,3 +544,22 @@ Review of the plan revised after the logic, model and corners
      - Logic bench cases rate_changes, standby_over and registers (5
        cycles) and drift_vhi (at least 8). The preset's end voltage in the
        model's relock case is not built yet.
+
+Found after sign-off
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - On extracted kit cells the window's clear can't reset its flag flop,
+       so late stays high and lock is never declared.
+     - serious
+     - Extracted kit cells in every bench, and a four-stage clear.
+     - Row lockwin_clear; make lockwin-clear-check.

@@ -1643,6 +1643,65 @@ offset is at most 0.015, 0.19 and 0.02 mV, every preset step lands within
 5 mV, and cp_match gives 1.69, 1.92 and 1.53 % on code 1 and a deviation
 over the window of 1.65, 2.14 and 1.94 %.
 
+Lock window on the extracted kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs above took the kit's standard cells from the kit's plain netlist.
+After the move to cells extracted from the kit's layouts (make cells), the
+lock window bench and its check deck ran on 520f6fc at the corners and at
+every crossing, schematic, with the commands above and ``-j 1``. The bench's
+rows are met everywhere, with no comparison misjudged and late read low in
+all eight comparisons without error of the clear run (row lockwin_clear).
+The passives crossings change neither the window nor the clear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Window, fb leading / lagging (ns)
+     - Clear (ps)
+     - Shortest clear that resets the flop (ps)
+     - Ratio
+   * - tt
+     - 0.589 / 0.627
+     - 590
+     - 319
+     - 1.85
+   * - slow
+     - 0.864 / 0.899
+     - 795
+     - 458
+     - 1.74
+   * - fast
+     - 0.434 / 0.464
+     - 435
+     - 253
+     - 1.72
+   * - slow_cold
+     - 0.770 / 0.811
+     - 726
+     - 490
+     - 1.48
+   * - fast_hot
+     - 0.602 / 0.636
+     - 609
+     - 267
+     - 2.28
+   * - fast_passives_high
+     - 0.434 / 0.464
+     - 435
+     - 253
+     - 1.72
+   * - slow_passives_low
+     - 0.864 / 0.899
+     - 795
+     - 458
+     - 1.74
+
+The last three columns come from ``make lockwin-clear-check CORNER=PLACE``,
+which took about 37 s of CPU at each place. The bench took about 210 s of
+CPU a place (635 s for tt, slow and fast on eb1a6d4).
+
 Cases left open
 ~~~~~~~~~~~~~~~
 
