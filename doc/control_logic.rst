@@ -84,13 +84,16 @@ latency. A fast band shows dn at the falling edge before a reference edge
 only once it has gathered half a period plus the latency, while a slow band
 shows up after a reference edge once it has gathered half a period less the
 latency and the detector's reset pulse. Compared by cycle, a band at +3.9 %
-would beat one at -2.6 % with the 2.1 ns latency fitted at slow. Each
+would beat one at -2.3 % with the 2.7 ns latency fitted at slow. Each
 band's error is therefore taken as its own phase threshold over the number
 of comparisons before its first high sample, less half a comparison. The
 thresholds use WAKE_LATENCY_PS = 1300 and RESET_PULSE_PS = 200 of
 pll_ctrl_search, and a clock tree behind pll_ctrl shortens the effective
-latency by its delay. A latency wrong by 0.8 ns moves the choice only
-between bands whose errors lie within about 16 % of each other.
+latency by its delay. The latency fitted on the extracted kit cells is 2.0
+ns at tt, 2.7 ns at slow and 1.5 ns at fast (loop bench, 520f6fc), so
+without a clock tree the constant is up to 1.4 ns short. That error moves
+the choice only between bands whose errors lie within about 35 % of each
+other.
 
 At an end code with the same sign (band 31 still fast, or band 0 still
 slow), the end code is raced again with the filter preset to the window

@@ -1078,9 +1078,11 @@ Whole transistor loop
 cycles at N = 24, from a 2 ns step with fb leading, at the band and pump
 code that pll_ctrl's search and calibration choose (by their Python copy on
 the oscillator's runs at that corner). The ring and banks are the extracted
-ones and every other block is on its schematic. It ran at tt on a fresh
-clone of deab0ab and exited 0 (every loop row met at tt). The whole loop
-runs outside sign-off because it takes about 26 minutes of CPU a corner.
+ones, the kit cells come from their extractions, and every other block is
+on its schematic. It ran on 520f6fc at tt, slow and fast and exited 0 at
+each (every loop row met). The whole loop runs outside sign-off because it
+took 35 to 42 minutes of CPU a corner there, on a machine running other
+benches beside it.
 
 .. list-table::
    :header-rows: 1
@@ -1088,27 +1090,43 @@ runs outside sign-off because it takes about 26 minutes of CPU a corner.
    * - Figure
      - Limit
      - tt
+     - slow
+     - fast
    * - band, pump code
      -
      - 5, 7
+     - 2, 9
+     - 9, 5
    * - cycles locked at the end of the run
      - at least 16
      - 96
+     - 97
+     - 96
    * - settling of the 2 ns step to 100 ps (cycles)
      - at most 40
-     - 28
+     - 27
+     - 25
+     - 29
    * - static phase error, cycles 91 to 100 (ps)
      - at most 150
-     - 25.5
+     - 31.5
+     - 31.3
+     - 20.3
    * - power at 1.2 GHz with 200 fF (mW)
-     - at most 14
-     - 9.23
+     - at most 14 at tt
+     - 9.24
+     - 7.93
+     - 10.76
    * - lock voltage (V)
      -
      - 0.919
+     - 0.907
+     - 0.920
    * - wake latency (ps)
      -
-     - 1711
+     - 2013
+     - 2729
+     - 1528
 
 
 Jitter and phase noise by source
@@ -1116,7 +1134,7 @@ Jitter and phase noise by source
 
 The jitter budget at tt splits the integrated jitter of clk_out at 1.2 GHz
 (10 kHz to 25 MHz) by source. It was run with ``make jitter CORNER=tt`` on
-deab0ab, on the extracted ring and banks with every other block on its
+520f6fc, on the extracted ring and banks with every other block on its
 schematic, at band 5, pump code 7 and g = 1.11 as the logic's search and
 calibration choose them. Every figure is an estimate from .noise and the
 ring's simulated impulse sensitivity (Jitter budget). The sources add as
@@ -1144,8 +1162,8 @@ run at each corner.
      - 6.36
 
 The free-running phase noise of the oscillator group is -87.6 dBc/Hz at
-1 MHz, of which the ring's own devices give -98.6 dBc/Hz. With the pump
-scaled to g = 0.9, 1.15 and 1.4 the jitter is 7.26, 6.21 and 5.52 ps.
+1 MHz, of which the ring's own devices give -98.5 dBc/Hz. With the pump
+scaled to g = 0.9, 1.15 and 1.4 the jitter is 7.26, 6.22 and 5.53 ps.
 
 Plots
 -----
@@ -1156,18 +1174,18 @@ of ``make loop`` and ``make jitter``.
 .. figure:: vco_tuning_tt.png
 
    Tuning curves of the 32 bands on the extracted ring and banks
-   (``make plots`` on 85cf641).
+   (``make plots`` on 520f6fc).
 
 .. figure:: lock_transient_tt.png
 
    Phase error and vctrl of the whole transistor loop after a 2 ns step at
-   N = 24, extracted ring (``make loop CORNER=tt`` on deab0ab).
+   N = 24, extracted ring (``make loop CORNER=tt`` on 520f6fc).
 
 .. figure:: phase_noise_tt.png
 
    Phase noise of clk_out at 1.2 GHz by source, free running and in the
    loop, an estimate on the extracted ring (``make jitter CORNER=tt`` on
-   deab0ab).
+   520f6fc).
 
 .. figure:: ring_layout.png
 
