@@ -8,7 +8,9 @@ between -40 and 125 C. It is built for a memory PHY that changes rate often
 and parks the clock between bursts. The loop keeps one searched band code
 and one calibrated pump code per ratio, and it wakes phase-aligned by
 restarting the ring and the divider together on a reference edge, so a
-relock after standby or a rate change is a small phase step.
+relock after a short standby is a small phase step. A rate change, a long
+standby or a changed band code restarts vctrl at vcal, and the loop then
+also pulls in the band's frequency offset there (Modes and sequences).
 
 The IP consists of the analog core pll_core (transistor-level SPICE on the
 kit's devices and standard cells) and the control logic pll_ctrl
@@ -315,9 +317,12 @@ with fb low and the detector is held in reset. run_req is sampled by a kit
 flop on the rising edge of ref_clk, so run rises a clock-to-output delay
 after a reference edge. The first fb edge then trails the next reference
 edge by the start-up latency of the ring and the divider only, and the loop
-starts from a small phase error with no cycle slip. The oscillator starts at
-its final frequency, because no node of the group holds a slow charge from
-standby (rows drift_after_run and drift_phase).
+starts from a small phase error with no cycle slip. After a short wake the
+oscillator starts at its final frequency, because no node of the group holds
+a slow charge from standby (rows drift_after_run and drift_phase). Through
+the preset path it starts at its band's frequency at vcal instead, and the
+loop must pull in that offset as well as the phase, so the time of such a
+relock is the figure of rows relock_standby and relock_rate.
 
 Electrical characteristics
 --------------------------

@@ -1,6 +1,6 @@
 # PHY clock PLL on SKY130
 
-This is transistor-level clocking IP for the PHY of a wide stacked-memory interface. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by 16, 20 or 24 to give 800, 1000 or 1200 MHz, at 1.8 V ± 5 % from −40 to 125 °C. The PHY changes rate often and parks the loop in standby between bursts, so the loop is built for fast relock: it keeps one searched band code per ratio and wakes phase-aligned, restarting the ring and the divider together on a reference edge, so relock is a small phase step that settles linearly.
+This is transistor-level clocking IP for the PHY of a wide stacked-memory interface. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by 16, 20 or 24 to give 800, 1000 or 1200 MHz, at 1.8 V ± 5 % from −40 to 125 °C. The PHY changes rate often and parks the loop in standby between bursts, so the loop is built for fast relock: it keeps one searched band code per ratio and wakes phase-aligned, restarting the ring and the divider together on a reference edge, so relock after a short standby is a small phase step that settles linearly. A rate change, a long standby or a changed band code goes through the preset path, which restarts vctrl at vcal. The loop must then also pull in the band's frequency offset at vcal, so the time of that relock is the figure of the relock rows.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices and standard cells, simulated in ngspice with junction areas. The standard cells are simulated from extractions of the kit's own cell layouts (`make cells`), so they carry their junction areas and wiring too. The ring and its band banks are drawn in Magic and simulated from their extracted netlists; the other blocks carry estimated wire loads. No ideal source, switch, delay or amplifier stands in or between the blocks. The control logic pll_ctrl is synthesisable SystemVerilog clocked from the reference, and the loop model is real-number SystemVerilog run in Icarus.
 
