@@ -41,5 +41,5 @@ xr3p r3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xr4n r4 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets most of the clear width
 xr4p r4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets most of the clear width
 xr0b r0 vss vss vdd vdd rr sky130_fd_sc_hd__inv_1 $ keeps ref to a single inverter load
-xclr rr r4 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 600 ps at tt, 1.4 times the flop's need at slow-cold
+xclr rr r4 vss vss vdd vdd clr sky130_fd_sc_hd__nand2_1 $ low for about 600 ps at tt, 1.5 times the flop's need at slow-cold
 .ends
