@@ -1702,6 +1702,22 @@ The last three columns come from ``make lockwin-clear-check CORNER=PLACE``,
 which took about 37 s of CPU at each place. The bench took about 210 s of
 CPU a place (635 s for tt, slow and fast on eb1a6d4).
 
+The other benches and check decks ran again on f2d73d2, which brought the
+extracted kit cells in, at tt, slow and fast and at the four crossings
+(``signoff sim signoff/pll.toml vco drift bias filter pump --corner
+tt,slow,fast -j 3``, the check decks through their make targets and ``make
+crossing-checks``, and ``signoff run signoff/ring.toml``). Every row and
+every deck's own flag is met, and the ring's configuration gives SIGNOFF
+PASS. Most figures are equal to the printed digits. The divider's N = 24
+latency rose by 110 to 210 ps at the crossings (1153, 735, 628 and 1082 ps
+at slow_cold, fast_hot, fast_passives_high and slow_passives_low), the low
+comparator's offset fell by 0.2 to 0.6 mV there, and the amplifier's
+recovery at slow_cold is 10.3 ns. The pump's figures of that run predate
+the detector's retune and are not given. Code 1 of the pump still misses
+2 % at three crossings (2.06, 3.50 and 2.01 %), as before. With the
+extracted cells the divider deck took 402 to 623 s of CPU a place and the
+vmon deck about 10 minutes.
+
 Cases left open
 ~~~~~~~~~~~~~~~
 
