@@ -1201,6 +1201,11 @@ signoff/ring.toml, all four planted faults caught.
      - 32.2
      - 214.4
      - nothing else of this project
+   * - 74ed7cf
+     - 8
+     - 29.7
+     - 202.0
+     - nothing else of this project
 
 The 2-core run stays within the 120 minutes allowed on the smallest
 machine. The CPU of every run is over the 160 minutes that CI is allowed.
@@ -1211,6 +1216,13 @@ that day and CPU figures from different days can't be compared. Of the
 CPU added since 28ee2e5 the flow bench takes about 9 minutes and the bias
 bench's finer step about 2. The benches are deterministic, and the runs of
 54e3778, 36bb944 and ac00fd9 gave equal figures.
+
+The run of 74ed7cf is the first with the kit cells extracted from their
+layouts. Its benches took, in minutes of CPU summed over their run folders:
+loop 72.7, pump 30.9, model 29.4, vco 17.1, drift 15.2, logic 12.7,
+lockwin 8.6, flow 8.4 (on two threads), bias 1.7, pfd 0.8 and filter under
+0.1. The lockwin bench's clear run adds about 1.5 minutes over the three
+corners.
 
 Crossings
 ---------
