@@ -41,7 +41,7 @@ meas tran window_rise when v(xwin.clr)=$half rise=1 from=2n
 let window_clear_ps = 1e12 * (window_rise - window_fall)
 set window_clear_ps = "$&window_clear_ps"
 
-* shortest clear, in 25 ps steps, from which every longer one leaves late low
+* shortest clear, in 25 ps steps up to 600 ps and coarser above, from which every longer one leaves late low
 set need_ps = 0
 foreach w 100p 125p 150p 175p 200p 225p 250p 275p 300p 325p 350p 375p 400p 425p 450p 475p 500p 525p 550p 575p 600p 650p 700p 750p 800p 900p 1000p
   alterparam width = $w

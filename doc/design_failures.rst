@@ -522,7 +522,7 @@ late stuck high on the extracted kit cells
    at tt, 337 ps at slow, 195 ps at fast and 323 ps at the slow-cold
    crossing, and the flop needs 319, 458, 253 and 490 ps there (make
    lockwin-clear-check, which sweeps the clear of a copy of the flop in 25
-   ps steps). On the kit's plain netlist the same flop had cleared with 150
+   ps steps up to 600 ps). On the kit's plain netlist the same flop had cleared with 150
    to 200 ps at tt. Holding the flop's clock low during the clear was tried
    in a scratch deck outside the project and left, because the slave latch
    alone then still needs 175 to 250 ps at tt and over 250 ps at slow.

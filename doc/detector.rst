@@ -157,6 +157,6 @@ bench's clkbuf_4 and 100 ps edges. None of the eight may read late at the
 falling reference edge (row lockwin_clear). The check deck
 benches/lockwin_clear.sp (``make lockwin-clear-check CORNER=...``) measures
 the window's clear and sweeps the clear of a copy of the flop, with its
-clock and data high, in 25 ps steps. It fails when the clear is under 1.3
+clock and data high, in 25 ps steps up to 600 ps. It fails when the clear is under 1.3
 times the shortest one that resets the flop. Its figures at the corners and
 crossings are in the records (Crossings).
