@@ -1206,8 +1206,18 @@ signoff/ring.toml, all four planted faults caught.
      - 29.7
      - 202.0
      - nothing else of this project
+   * - 46f3b63
+     - 6 (taskset -c 2-7)
+     - 36.7
+     - 195.9
+     - the 2-core run on the other two cores
+   * - 46f3b63
+     - 2 (taskset -c 0,1)
+     - 97.6
+     - 189.4
+     - the 6-core run on the other six cores for its first 37 minutes
 
-The 2-core run stays within the 120 minutes allowed on the smallest
+Both 2-core runs stay within the 110 minutes allowed on the smallest
 machine. The CPU of every run is over the 160 minutes that CI is allowed.
 The run of 386569b had the machine to itself and still took the most: its
 loop bench took 75.8 minutes against 47.4 in a run of 28ee2e5 on an earlier
@@ -1222,7 +1232,8 @@ layouts. Its benches took, in minutes of CPU summed over their run folders:
 loop 72.7, pump 30.9, model 29.4, vco 17.1, drift 15.2, logic 12.7,
 lockwin 8.6, flow 8.4 (on two threads), bias 1.7, pfd 0.8 and filter under
 0.1. The lockwin bench's clear run adds about 1.5 minutes over the three
-corners.
+corners. The two runs of 46f3b63, whose code is that of 74ed7cf, gave the same
+figures.
 
 Crossings
 ---------

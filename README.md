@@ -115,7 +115,7 @@ make loop    # main job: the whole transistor loop at tt, with its plot in build
 make test    # tests: unit tests, then signoff run on every configuration in signoff/
 ```
 
-On a fresh clone of deab0ab with an empty HOME, `make loop` installed the Python packages, drew and extracted the ring and bank, and ran the whole transistor loop at tt. On 520f6fc, with the kit cells extracted too, the loop at tt took 42 minutes of CPU on a machine shared with other runs. `make test` is what `.ci/run` calls. On a clean clone of 74ed7cf it took 29.7 minutes on 8 cores, and 88.8 minutes on a clean clone of 36bb944 pinned to 2 cores. Their CPU, over the 160 minutes allowed on a slow day of this machine, is in the records (CI runs). Neither command changes a tracked file. Their outputs go to build/, and `make plots` copies the plots into doc/.
+On a fresh clone of deab0ab with an empty HOME, `make loop` installed the Python packages, drew and extracted the ring and bank, and ran the whole transistor loop at tt. On 520f6fc, with the kit cells extracted too, the loop at tt took 42 minutes of CPU on a machine shared with other runs. `make test` is what `.ci/run` calls. On a clean clone of 74ed7cf it took 29.7 minutes on 8 cores, and 97.6 minutes on a clean clone of 46f3b63 pinned to 2 cores. Their CPU, over the 160 minutes allowed on a slow day of this machine, is in the records (CI runs). Neither command changes a tracked file. Their outputs go to build/, and `make plots` copies the plots into doc/.
 
 | Target | Runs |
 |---|---|
